@@ -5,7 +5,6 @@
 #   make grade LAB=lab01 GDS=student.gds
 VENV := .venv
 PY := $(VENV)/bin/python
-JOBS ?= $(shell nproc)
 
 .PHONY: all setup test grade clean
 all: $(PY)
@@ -18,7 +17,7 @@ $(PY):
 	bash scripts/setup.sh
 
 test: $(PY)
-	FORGE_JOBS=$(JOBS) $(PY) -m pytest -q -rA tests
+	$(PY) -m pytest -q -rA tests
 
 grade: $(PY)
 	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=lab01 GDS=path/to/student.gds"; exit 2; }

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import sim
-from .tech import CORNERS, LIB_SUFFIX, VDDH, pin_volts
+from .tech import CORNERS, LIB_SUFFIX, VDDH, cpus, pin_volts
 
 SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]   # kit TIMING_DELAY_7x7ds1
 LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
@@ -18,7 +18,7 @@ SIDE_LOAD_F = 1e-15            # outputs not under test
 
 
 def jobs():
-    return max(1, os.cpu_count() or 1)
+    return cpus()
 
 
 def _edge_times(slew_ns, settle_ns=3):

@@ -213,8 +213,10 @@ def check_outline(gds: Path, lab: Lab):
 
 
 # -- the whole grade -----------------------------------------------------------------------------
-def grade(gds_path, lab_folder, keep=None, reference_mode=False) -> Report:
-    """Grade one GDS. keep: folder to keep the run in (else a private temp folder, removed)."""
+def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None) -> Report:
+    """Grade one GDS. keep: folder to keep the run in (else a private temp folder, removed).
+    drc: a signoff.DrcResult for this very layout from a batched kit DRC run (forge/drcbatch.py);
+    None runs the kit deck on the GDS, as for a student."""
     import time
     from . import model, signoff, sim
     from .tech import pin_volts
@@ -242,7 +244,8 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False) -> Report:
             return fn(*a), time.time() - t
 
         with ThreadPoolExecutor(2) as pool:
-            drc_f = pool.submit(timed, signoff.run_drc, gds, lab.cell, work / "drc")
+            drc_f = (pool.submit(timed, signoff.run_drc, gds, lab.cell, work / "drc") if drc is None
+                     else pool.submit(lambda: (drc, 0.0)))
             lvs_f = pool.submit(timed, signoff.run_lvs, gds, lab.netlist, lab.cell, work / "lvs")
             drc, drc_s = drc_f.result()
             lvs, lvs_s = lvs_f.result()

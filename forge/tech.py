@@ -45,12 +45,19 @@ CORNERS = {
     # name: (model section, supply V, temperature C)
     "typ": ("mos_tt", 1.20, 25.0),
     "slow": ("mos_ss", 1.08, 125.0),
+    "fast": ("mos_ff", 1.32, -40.0),
 }
-LIB_SUFFIX = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+LIB_SUFFIX = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 
 # Second supply of the shifter labs (3.3 V control domain): typ 3.3 V; slow 3.0 V as the kit's IO
-# library (sg13g2_io_slow_1p08V_3p0V_125C.lib). Pins in this domain are named in cell.yaml `domains:`.
-VDDH = {"typ": 3.3, "slow": 3.0}
+# library (sg13g2_io_slow_1p08V_3p0V_125C.lib), fast 3.6 V (sg13g2_io_fast_1p32V_3p6V_m40C.lib).
+# Pins in this domain are named in cell.yaml `domains:`.
+VDDH = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
+
+
+def cpus():
+    """CPUs this process may run on (taskset, cgroups), not the machine's count."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def pin_volts(spec, pin, corner):

@@ -11,8 +11,9 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from forge import build, grading  # noqa: E402
+from forge.tech import cpus  # noqa: E402
 
-JOBS = int(os.environ.get("FORGE_JOBS") or os.cpu_count() or 2)
+JOBS = int(os.environ.get("FORGE_JOBS") or cpus())
 STAGE_TIMES = {}
 
 
