@@ -5,7 +5,6 @@ Internal energy: the rising output's supply energy less C*V^2 (the load's charge
 output's supply energy as is; tools add 0.5*C*V^2 per transition for the load.
 """
 import itertools
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
