@@ -3,10 +3,12 @@
 #   make         build every lab's reference, grade it, regenerate its views, print the table
 #   make test    the landing check (pytest)
 #   make grade LAB=lab01 GDS=student.gds
+#   make grade-all LAB=lab01 DIR=submissions/   grade a folder of student GDS files (grades.csv)
+#   make release VERSION=x.y.z   tag a release (refused while docs/unmet.md lists a figure)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup test grade clean
+.PHONY: all setup test grade grade-all release unmet clean
 all: $(PY)
 	$(PY) -m forge.build $(LABS)
 
@@ -22,6 +24,19 @@ test: $(PY)
 grade: $(PY)
 	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=lab01 GDS=path/to/student.gds"; exit 2; }
 	$(PY) labs/$(LAB)_*/checker.py "$(abspath $(GDS))"
+
+grade-all: $(PY)
+	@test -n "$(LAB)" -a -n "$(DIR)" || { echo "usage: make grade-all LAB=lab01 DIR=submissions/ [OUT=dir] [SLURM=1]"; exit 2; }
+	$(PY) -m forge.gradeall "$(LAB)" "$(abspath $(DIR))" $(if $(OUT),--out "$(abspath $(OUT))") $(if $(SLURM),--slurm)
+
+unmet: $(PY)
+	@$(PY) -m forge.unmet
+
+release: $(PY)
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
+	@$(PY) -m forge.unmet --require-empty
+	@git diff --quiet && git diff --cached --quiet || { echo "release refused: uncommitted changes" >&2; exit 1; }
+	$(if $(DRY_RUN),@echo "would tag v$(VERSION)",git tag -a "v$(VERSION)" -m "forge-slices $(VERSION)")
 
 clean:
 	rm -rf build

@@ -26,6 +26,20 @@ def lab_folders(names=None):
     return folders
 
 
+def find_lab(name: str) -> Lab:
+    """One cell by its name (fs_c2mos_n), its lab path (lab02_c2mos/fs_c2mos_n) or a prefix naming
+    exactly one cell (lab01). Raises LookupError listing the valid names otherwise."""
+    labs = [Lab(f) for f in lab_folders()]
+    name = name.strip().rstrip("/")
+    hits = [lab for lab in labs if name in (lab.cell, lab.name)] or \
+           [lab for lab in labs if lab.name.startswith(name)]
+    if len(hits) == 1:
+        return hits[0]
+    valid = ", ".join(f"{lab.name} ({lab.cell})" for lab in labs)
+    what = "names several cells" if hits else "is no lab or cell"
+    raise LookupError(f"{name!r} {what}; give one of: {valid}")
+
+
 def load_generator(lab: Lab):
     spec = importlib.util.spec_from_file_location(f"{lab.name.replace('/', '_')}_generator", lab.folder / "generator.py")
     module = importlib.util.module_from_spec(spec)
@@ -72,43 +86,77 @@ def write_reference_figures(lab: Lab, report):
     lab.reference_file.write_text(yaml.safe_dump(figures, sort_keys=True))
 
 
+def say(text):
+    print(f"[{time.strftime('%H:%M:%S')}] {text}", flush=True)
+
+
+def finish_cell(lab: Lab, gds: Path, report, views: bool):
+    """After a cell's grade: its reference figures, then (graded 100) LEF, Liberty and datasheet."""
+    by = {s.name: s for s in report.stages}
+    energy = by.get("energy")
+    if energy and energy.data:
+        write_reference_figures(lab, report)
+    if views and report.grade == 100:
+        from . import datasheet
+        work = BUILD / lab.name / "grade"
+        pex = next((work / "pex").rglob(f"{lab.cell}_k25d_pex_netlist.spice"))
+        data = write_views(lab, gds, pex, BUILD / lab.name)
+        datasheet.write(lab, gds, pex, data, BUILD / lab.name)
+        if lab.name.startswith("lab01"):      # docs/slice.md shows the first slice
+            shutil.copy(BUILD / lab.name / f"{lab.cell}.png", REPO / "docs" / "slice.png")
+
+
+def table_row(lab: Lab, report, seconds):
+    by = {s.name: s for s in report.stages}
+    energy = by.get("energy")
+    drc = by["drc"].data.get("by_rule")
+    return [lab.name, lab.cell, f"{lab.spec['outline']['width'] / 1000:.2f}",
+            "0" if by["drc"].points else str(sum(drc.values())) if drc else "-",
+            "match" if by["lvs"].points else "FAIL",
+            "/".join("ok" if by.get(f"sim_{c}") and by[f"sim_{c}"].points else "FAIL" for c in CORNERS),
+            "/".join(f"{v:.1f}" for v in energy.data["energy_fJ"].values()) if energy and energy.data else "-",
+            f"{report.grade}", f"{seconds:.0f}"]
+
+
 def main(argv=None):
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+    from . import drcbatch
+    from .tech import cpus
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("labs", nargs="*", help="lab name prefixes (default: all)")
     parser.add_argument("--no-views", action="store_true", help="skip LEF, Liberty and datasheet")
     args = parser.parse_args(argv)
-    rows, failed = [], False
-    for folder in lab_folders(args.labs):
-        lab = Lab(folder)
+    t_start = time.time()
+    labs = [Lab(f) for f in lab_folders(args.labs)]
+    gds = {}
+    for lab in labs:                      # one process draws them all: gdsfactory is imported once
+        gds[lab.name] = build_reference(lab)
+    say(f"{len(labs)} references drawn in {time.time() - t_start:.0f} s; kit DRC of all of them")
+    drcs = dict(zip(gds, drcbatch.run_drc_many(list(gds.values()), BUILD / "drc_batch")))
+    say(f"kit DRC done; grading and views on {cpus()} CPUs")
+
+    def one(lab):
         t0 = time.time()
-        gds = build_reference(lab)
-        work = BUILD / lab.name / "grade"
-        report = grade(gds, folder, keep=work)
-        by = {s.name: s for s in report.stages}
-        energy = by.get("energy")
-        if energy and energy.data:
-            write_reference_figures(lab, report)
-        if not args.no_views and report.grade == 100:
-            from . import datasheet
-            pex = next((work / "pex").rglob(f"{lab.cell}_k25d_pex_netlist.spice"))
-            data = write_views(lab, gds, pex, BUILD / lab.name)
-            datasheet.write(lab, gds, pex, data, BUILD / lab.name)
-            if lab.name.startswith("lab01"):      # docs/slice.md shows the first slice
-                shutil.copy(BUILD / lab.name / f"{lab.cell}.png", REPO / "docs" / "slice.png")
-        drc = by["drc"].data.get("by_rule")
-        rows.append([lab.name, lab.cell, f"{lab.spec['outline']['width'] / 1000:.2f}",
-                     "0" if by["drc"].points else str(sum(drc.values())) if drc else "-",
-                     "match" if by["lvs"].points else "FAIL",
-                     "/".join("ok" if by.get(f"sim_{c}") and by[f"sim_{c}"].points else "FAIL" for c in CORNERS),
-                     "/".join(f"{v:.1f}" for v in energy.data["energy_fJ"].values()) if energy and energy.data else "-",
-                     f"{report.grade}", f"{time.time() - t0:.0f}"])
-        failed |= report.grade != 100
-        if report.grade != 100:
-            print(f"{lab.name}: " + "; ".join(report.reasons), file=sys.stderr)
-    head = ["lab", "cell", "width um", "DRC", "LVS", "sim typ/slow", "E fJ/tr typ/slow", "grade", "s"]
+        report = grade(gds[lab.name], lab.folder, keep=BUILD / lab.name / "grade", drc=drcs[lab.name])
+        finish_cell(lab, gds[lab.name], report, not args.no_views)
+        return lab, report, time.time() - t0
+
+    rows, failed = [], False
+    with ThreadPoolExecutor(cpus()) as pool:
+        for fut in as_completed([pool.submit(one, lab) for lab in labs]):
+            lab, report, secs = fut.result()
+            say(f"{lab.cell:16s} grade {report.grade:3d}/100  {secs:5.0f} s  ({lab.name})")
+            rows.append(table_row(lab, report, secs))
+            failed |= report.grade != 100
+            if report.grade != 100:
+                print(f"{lab.name}: " + "; ".join(report.reasons), file=sys.stderr)
+    rows.sort()
+    head = ["lab", "cell", "width um", "DRC", "LVS", "sim " + "/".join(CORNERS), "E fJ/tr " + "/".join(CORNERS),
+            "grade", "s"]
     widths = [max(len(str(r[i])) for r in rows + [head]) for i in range(len(head))]
     for r in [head] + rows:
         print("  ".join(str(v).ljust(w) for v, w in zip(r, widths)))
+    say(f"all {len(labs)} cells in {time.time() - t_start:.0f} s")
     return 1 if failed else 0
 
 

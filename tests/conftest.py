@@ -2,7 +2,7 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pytest
@@ -10,7 +10,7 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from forge import build, grading  # noqa: E402
+from forge import build, drcbatch, grading  # noqa: E402
 from forge.tech import cpus  # noqa: E402
 
 JOBS = int(os.environ.get("FORGE_JOBS") or cpus())
@@ -45,14 +45,29 @@ def references(labs, work):
         return {lab.name: build.build_reference(lab, out=work / lab.name / f"{lab.cell}.gds") for lab in labs}
 
 
+def progress(text):
+    """A line on the terminal while pytest captures output: long stages show they are alive."""
+    print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.__stderr__, flush=True)
+
+
 @pytest.fixture(scope="session")
-def grade_many():
-    """Grade (label, gds, lab folder) jobs concurrently; each grade runs DRC||LVS and typ||slow itself."""
-    def run(jobs):
-        """jobs: (label, gds, lab folder, folder to keep the run in or None)."""
-        with ThreadPoolExecutor(max(1, JOBS // 2)) as pool:
-            futs = {label: pool.submit(grading.grade, gds, folder, keep) for label, gds, folder, keep in jobs}
-            return {label: f.result() for label, f in futs.items()}
+def grade_many(work):
+    """Grade (label, gds, lab folder, keep) jobs side by side on the allowed CPUs. The kit DRC of all
+    of them runs first in a few batched runs (forge/drcbatch.py); each grade is then the checker's own
+    code with that DRC result handed in."""
+    def run(jobs, name="batch"):
+        with timed("  of which batched kit DRC"):
+            drcs = drcbatch.run_drc_many([gds for _, gds, _, _ in jobs], work / f"drc_{name}", runs=JOBS)
+        progress(f"kit DRC of {len(jobs)} layouts done; grading them on {JOBS} CPUs")
+        reports = {}
+        with ThreadPoolExecutor(JOBS) as pool:
+            futs = {pool.submit(grading.grade, gds, folder, keep, drc=drc): label
+                    for (label, gds, folder, keep), drc in zip(jobs, drcs)}
+            for k, fut in enumerate(as_completed(futs), 1):
+                label = futs[fut]
+                reports[label] = fut.result()
+                progress(f"graded {k}/{len(jobs)} {label}: {reports[label].grade}/100")
+        return reports
     return run
 
 
@@ -89,7 +104,7 @@ def graded(labs, references, work, grade_many):
         jobs.append((f"{lab.name}:reference", ref, lab.folder, work / lab.name / "grade"))
         jobs += [(f"{lab.name}:{kind}", gds, lab.folder, None) for kind, gds in made.items()]
     with timed("grade references + damaged"):
-        return grade_many(jobs)
+        return grade_many(jobs, "graded")
 
 
 @pytest.fixture(scope="session")
@@ -109,3 +124,12 @@ def pytest_terminal_summary(terminalreporter):
     out = REPO / "build" / "test-stage-times.txt"
     out.parent.mkdir(exist_ok=True)
     out.write_text(text + "\n")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A skipped or expected-to-fail test fails the landing: unmet figures belong in docs/unmet.md."""
+    reporter = session.config.pluginmanager.get_plugin("terminalreporter")
+    odd = {k: len(reporter.stats.get(k, [])) for k in ("skipped", "xfailed", "xpassed")} if reporter else {}
+    if any(odd.values()):
+        reporter.write_line(f"landing refused: {odd} (a figure not yet met goes into docs/unmet.md)")
+        session.exitstatus = 1

@@ -118,3 +118,14 @@ def test_block_places_routes_and_signs_off(references, labs, work):
     assert res.get("placement_ok") and res.get("route_drc") == 0, res
     assert res["drc_errors"] == 0, res["drc_by_rule"]
     assert res["lvs_match"], res["lvs_summary"]
+
+
+def test_batched_drc_equals_the_kit_run_on_one_layout(graded, labs, work):
+    """The landing check's batched kit DRC gives each layout what the kit deck gives it alone
+    (the checker runs the deck alone on a student's GDS)."""
+    lab = labs[-1]
+    gds = work / lab.name / "damaged" / "spacing_cut.gds"
+    batched = next(s for s in graded[f"{lab.name}:spacing_cut"].stages if s.name == "drc")
+    with timed("DRC of one layout alone"):
+        alone = signoff.run_drc(gds, lab.cell, work / lab.name / "drc_alone")
+    assert alone.errors > 0 and batched.data.get("by_rule") == alone.by_rule, (batched.data, alone.by_rule)
