@@ -15,10 +15,14 @@ from forge.tech import cpus  # noqa: E402
 
 JOBS = int(os.environ.get("FORGE_JOBS") or cpus())
 STAGE_TIMES = {}
+FIXED = set()          # stages whose cost does not grow with the number of cells
+T_START = time.time()
 
 
-def timed(stage):
-    """Context helper: add wall time to a named stage of the summary."""
+def timed(stage, fixed=False):
+    """Context helper: add wall time to a named stage of the summary (fixed: not per cell)."""
+    if fixed:
+        FIXED.add(stage)
     class _T:
         def __enter__(self):
             self.t = time.time()
@@ -117,8 +121,15 @@ def reference_pex(graded, labs, work):
 def pytest_terminal_summary(terminalreporter):
     if not STAGE_TIMES:
         return
-    lines = [f"test stage times ({JOBS} jobs):"]
-    lines += [f"  {name:28s} {secs:7.1f} s" for name, secs in STAGE_TIMES.items()]
+    total = time.time() - T_START
+    cells = len(build.lab_folders())
+    fixed = sum(v for k, v in STAGE_TIMES.items() if k in FIXED)
+    lines = [f"test stage times ({JOBS} jobs, {cells} cells):"]
+    lines += [f"  {name:34s} {secs / 60:6.1f} min{'  (fixed)' if name in FIXED else ''}"
+              for name, secs in STAGE_TIMES.items()]
+    lines += [f"  {'make test total':34s} {total / 60:6.1f} min",
+              f"  per-cell cost: (total - fixed stages) / cells = {(total - fixed) / 60:.1f} / {cells} = "
+              f"{(total - fixed) / 60 / cells:.2f} min per cell on {JOBS} CPUs"]
     text = "\n".join(lines)
     terminalreporter.write_line(text)
     out = REPO / "build" / "test-stage-times.txt"

@@ -18,7 +18,7 @@ def test_grade_all_folder_of_good_damaged_and_unreadable(references, labs, tmp_p
     (subs / "s003.gds").write_text("not a layout\n")
     (subs / "s004.gds").write_bytes(references[lab.name].read_bytes()[:400])
     out = tmp_path / "grades"
-    with timed("grade-all (4 submissions)"):
+    with timed("grade-all (4 submissions)", fixed=True):
         proc = subprocess.run([sys.executable, "-m", "forge.gradeall", lab.name, str(subs), "--out", str(out)],
                               cwd=REPO, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr[-2000:]

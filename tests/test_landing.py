@@ -65,7 +65,7 @@ def test_no_cell_equals_a_kit_cell(references, name):
 
 def test_abutment_array_is_drc_clean(references, labs, work):
     gds = array.abutment_array([(references[lab.name], lab.cell) for lab in labs], work / "array" / "array.gds")
-    with timed("DRC of the abutment array"):
+    with timed("DRC of the abutment array", fixed=True):
         result = signoff.run_drc(gds, "abutment_array", work / "array" / "drc")
     assert result.errors == 0, result.by_rule
 
@@ -113,7 +113,7 @@ def test_block_places_routes_and_signs_off(references, labs, work):
     GDS passes the kit DRC and LVS."""
     from forge import block
     cells = [block.SliceCell.from_lab(lab.folder, lab.cell, gds=references[lab.name]) for lab in labs]
-    with timed("block place, route, DRC, LVS"):
+    with timed("block place, route, DRC, LVS", fixed=True):
         res = block.place_and_route_block(work / "block", cells, threads=max(2, JOBS))
     assert res.get("placement_ok") and res.get("route_drc") == 0, res
     assert res["drc_errors"] == 0, res["drc_by_rule"]
@@ -126,6 +126,6 @@ def test_batched_drc_equals_the_kit_run_on_one_layout(graded, labs, work):
     lab = labs[-1]
     gds = work / lab.name / "damaged" / "spacing_cut.gds"
     batched = next(s for s in graded[f"{lab.name}:spacing_cut"].stages if s.name == "drc")
-    with timed("DRC of one layout alone"):
+    with timed("DRC of one layout alone", fixed=True):
         alone = signoff.run_drc(gds, lab.cell, work / lab.name / "drc_alone")
     assert alone.errors > 0 and batched.data.get("by_rule") == alone.by_rule, (batched.data, alone.by_rule)
