@@ -97,9 +97,9 @@ def finish_cell(lab: Lab, gds: Path, report, views: bool):
     if energy and energy.data:
         write_reference_figures(lab, report)
     if views and report.grade == 100:
-        from . import datasheet
-        work = BUILD / lab.name / "grade"
-        pex = next((work / "pex").rglob(f"{lab.cell}_k25d_pex_netlist.spice"))
+        from . import datasheet, signoff
+        # the views come from klayout-pex 2.5D (the library's extraction), the grade from Magic's
+        pex = signoff.run_pex(gds, lab.netlist, lab.cell, BUILD / lab.name / "kpex")
         data = write_views(lab, gds, pex, BUILD / lab.name)
         datasheet.write(lab, gds, pex, data, BUILD / lab.name)
         if lab.name.startswith("lab01"):      # docs/slice.md shows the first slice

@@ -1,6 +1,6 @@
 """The checker framework: grade a student's GDS for one lab, with a reason for every mark.
 
-DRC and LVS run side by side; the layout is then extracted (klayout-pex) and simulated as drawn,
+DRC and LVS run side by side; the layout is then extracted (Magic) and simulated as drawn,
 whatever LVS said, so a wrong connection shows up in its behaviour too.
 
 Stages and points: outline and slice invariants 20, kit DRC 25, kit LVS 25, extracted netlist
@@ -261,8 +261,9 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None) -> Re
                          f"kit LVS against the lab netlist: {lvs.summary}", lvs_s))
         t0 = time.time()
         try:
-            # extracted and simulated as drawn even after an LVS mismatch: students see what it does
-            pex = signoff.run_pex(gds, lab.netlist, lab.cell, work / "pex")
+            # extracted (Magic, lumped C: 0.5 s where klayout-pex takes 10 s, energies within 4 % on the
+            # slices) and simulated as drawn even after an LVS mismatch: students see what it does
+            pex = signoff.run_magic_pex(gds, lab.cell, work / "pex")
         except RuntimeError as exc:
             for corner in ("typ", "slow"):
                 report.add(Stage(f"sim_{corner}", 0, POINTS[f"sim_{corner}"], f"extraction failed: {exc}"))

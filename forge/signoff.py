@@ -7,7 +7,9 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tech import RUN_DRC, RUN_LVS, TOOLS_PYTHON
+from .tech import KIT, RUN_DRC, RUN_LVS, TOOLS_PYTHON
+
+KIT_MAGIC = KIT / "libs.tech" / "magic"
 
 KPEX = Path(sys.executable).parent / "kpex"
 
@@ -84,3 +86,24 @@ def run_pex(gds: Path, netlist: Path, top: str, out_dir: Path) -> Path:
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"klayout-pex failed (exit {proc.returncode}); see {out_dir / 'kpex.log'}")
     return found[0]
+
+
+MAGICRC = KIT_MAGIC / "ihp-sg13g2.magicrc"
+
+
+def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
+    """Magic's extraction with lumped coupling and ground capacitance (ext2spice cthresh 0) of a flat
+    GDS: the devices as drawn and every net's capacitance, in under a second for a slice."""
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    spice = out_dir / f"{top}_magic_pex.spice"
+    script = out_dir / "extract.tcl"
+    script.write_text("\n".join([
+        f"gds read {Path(gds).resolve()}", f"load {top}", "select top cell", f"extract path {out_dir}",
+        "extract all", "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {spice}", "quit -noprompt", ""]))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                          capture_output=True, text=True, cwd=out_dir, timeout=timeout, stdin=subprocess.DEVNULL)
+    (out_dir / "magic.log").write_text(proc.stdout + proc.stderr)
+    if not spice.exists() or f".subckt {top}" not in spice.read_text():
+        raise RuntimeError(f"Magic extraction failed (exit {proc.returncode}); see {out_dir / 'magic.log'}")
+    return spice

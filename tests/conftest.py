@@ -112,10 +112,14 @@ def graded(labs, references, work, grade_many):
 
 
 @pytest.fixture(scope="session")
-def reference_pex(graded, labs, work):
-    """{lab name: extracted netlist of the freshly built reference}."""
-    return {lab.name: next((work / lab.name / "grade" / "pex").rglob(f"{lab.cell}_k25d_pex_netlist.spice"))
-            for lab in labs}
+def reference_pex(labs, references, work):
+    """{lab name: klayout-pex 2.5D netlist of the freshly built reference}: the one extraction the
+    Liberty regeneration, the arc and constraint re-simulations share (grades use Magic's)."""
+    from forge import signoff
+    with timed("klayout-pex of the references"), ThreadPoolExecutor(JOBS) as pool:
+        futs = {lab.name: pool.submit(signoff.run_pex, references[lab.name], lab.netlist, lab.cell,
+                                      work / lab.name / "kpex") for lab in labs}
+        return {name: f.result() for name, f in futs.items()}
 
 
 def pytest_terminal_summary(terminalreporter):
