@@ -8,7 +8,10 @@ b_gates), so the N- and P- variants share the drawing:
 - block: the precharge stage in the lower row, the C2MOS stage in the upper row, the pre-node
   across the VDD rail on a short Metal2 jumper at a free grid x (no track there), Y unbuffered.
 """
-from .layout import PITCH, Canvas, Row, TRACKS, VDD_Y, frame, next_stage_column, pin_tracks, track
+from .layout import (FINGER_OFF as FO, PITCH, ROW, SLOT_PAD as SLOT, Canvas, Row, TRACKS, VDD_Y, frame,
+                     next_stage_column, pin_tracks, track)
+
+ROW_LANE_L, ROW_LANE_U = ROW["lane_l"], ROW["lane_u"]
 
 
 def _buffered(spec, draw_stack):
@@ -73,3 +76,191 @@ def block(spec):
     c.rect("Metal2", jx - 100, y_via - 145, jx + 100, y_up + 145)
     pin_tracks(c, spec)
     return c
+
+
+# -- lab 5: the toggle ----------------------------------------------------------------------------
+def toggle(spec):
+    """TSPC toggle with dual-inverter locking loop and preset/clear (lab 5; thesis 3.5.2, 2.2.2, 6.1).
+
+    Devices sit left of x 7.0 um; every pin reaches its track on a Metal3 bridge (Via2 on the track).
+    Lower row, left to right: the dual inverter (PMOS spop VDD->B, NMOS spon B->sn, 2x minimum), the SP
+    (B finger for both devices, then the PMOS CLK finger), the PN (NMOS spon, CI and CLK in series to VSS,
+    the CLK finger shared with the PMOS precharge; the CI pad between the CI and spon fingers).
+    Upper row: the output inverter (2 B fingers), preset PMOS and clear NMOS (3x minimum), the SN (pno
+    finger for both devices, NMOS CI and CLK; the CI pad and the sn contact between fingers).
+    Local nets: spon on the lower row's lane U; pno on a Metal2 jumper; sn on a jumper and a Metal3 bridge;
+    spop on a Metal3 bridge; B on the upper row's lane U and a bridge in each row."""
+    from .layout import (LANE_T, Piece, m2_stack, m3_line, track_via2, H)
+    s = spec["sizing"]
+    wn, wp, wd, w_pre, w_clr = s["wn"], s["wp"], s["dual"], s["preset"], s["clear"]
+    LL, LU = ROW_LANE_L, ROW_LANE_U
+    c = Canvas()
+    frame(c, spec["outline"]["width"])
+    up_y = lambda y: H - y                           # upper row: local y -> absolute y
+
+    # ---- lower row ---------------------------------------------------------------------------
+    lo = Piece()
+    # dual inverter: g0 (P VDD) | spop (P) | g1 (B) | spon (N) | g2 (N sn)
+    g0, g1, g2 = 600, 1110, 1620
+    lo.activ("p", g0, g1, wd)
+    lo.activ("n", g1, g2, wd)
+    lo.column(g0, p=True, to="vdd", wp=wd)
+    lo.column(g1, n=True, p=True, wn=wd, wp=wd)
+    lo.column(g2, n=True, wn=wd)
+    lo.finger(g0 + FO, "p", wp=wd)
+    lo.finger(g1 + FO, "n", wn=wd)
+    lo.pad(g0)
+    lo.bar(g0, g0 + FO)
+    lo.pad(g2)
+    lo.bar(g1 + FO, g2)
+    # SP: c1 (rails) | B (both) | c0 (N spon, P spop) | CLK (P) | cm (P spon)
+    c1, c0, cm = 2640, 3150, 3660
+    lo.activ("n", c1, c0, wn)
+    lo.activ("p", c1, cm, wp)
+    lo.column(c1, n=True, to="vss", wn=wn)
+    lo.column(c1, p=True, to="vdd", wp=wp)
+    lo.column(c0, n=True, to="U", wn=wn)
+    lo.column(c0, p=True, to="T", wp=wp)
+    lo.column(cm, p=True, to="U", wp=wp)
+    lo.finger(c1 + FO, "np", wn=wn, wp=wp)
+    lo.finger(c0 + FO, "p", wp=wp)
+    lo.pad(c1)
+    lo.bar(c1, c1 + FO)
+    lo.pad(cm)
+    lo.bar(c0 + FO, cm)
+    # PN: a2 (N pno) | spon (N) | [CI pad] | CI (N) | a1 (P pno) | CLK (both) | a0 (rails)
+    a2 = 4680
+    f_spon = a2 + FO
+    f_ci = f_spon + 610
+    a1 = f_ci + FO
+    a0 = a1 + PITCH
+    ci_pad = f_ci - SLOT
+    lo.activ("n", a2, a0, wn)
+    lo.activ("p", a1, a0, wp)
+    lo.column(a2, n=True, to="U", wn=wn)
+    lo.column(a1, p=True, to="U", wp=wp)
+    lo.column(a0, n=True, to="vss", wn=wn)
+    lo.column(a0, p=True, to="vdd", wp=wp)
+    lo.finger(f_spon, "n", wn=wn)
+    lo.finger(f_ci, "n", wn=wn)
+    lo.finger(a1 + FO, "np", wn=wn, wp=wp)
+    lo.pad(ci_pad)
+    lo.pad(a0)
+    lo.bar(a1 + FO, a0)
+    spon_pad = a2 - PITCH
+    lo.pad(spon_pad)
+    lo.bar(spon_pad, f_spon)
+    # lower-row wiring: spon on lane U (dual pad, SP drains, PN pad); pno on lane U (PN drains)
+    lo.wire(g2 - 100, spon_pad + 100, LU)
+    lo.vwire(g2, LL, LU)
+    lo.vwire(spon_pad, LL, LU)
+    lo.wire(a2 - 100, a1 + 100, LU)
+    c.merge(lo.c)
+
+    # ---- upper row (drawn in lower-row orientation, mirrored) ----------------------------------
+    hi = Piece()
+    # inverter: i0 (rails) | B | i1 (BN) | B | i2 (rails, B pad)
+    i0, i1, i2 = 1720, 2230, 2740
+    hi.activ("n", i0, i2, wn)
+    hi.activ("p", i0, i2, wp)
+    for x in (i0, i2):
+        hi.column(x, n=True, to="vss", wn=wn)
+        hi.column(x, p=True, to="vdd", wp=wp)
+    hi.column(i1, n=True, p=True, wn=wn, wp=wp)
+    hi.finger(i0 + FO, "np", wn=wn, wp=wp)
+    hi.finger(i1 + FO, "np", wn=wn, wp=wp)
+    hi.pad(i2)
+    hi.bar(i0 + FO, i2)
+    hi.vwire(i2, LL, LU)
+    # preset PMOS and clear NMOS: p0 (P VDD) | PRE_N (P) | q (B) | CLR (N) | n0 (N VSS)
+    p0, q, n0 = 3250, 3760, 4270
+    hi.activ("p", p0, q, w_pre)
+    hi.activ("n", q, n0, w_clr)
+    hi.column(p0, p=True, to="vdd", wp=w_pre)
+    hi.column(q, n=True, p=True, wn=w_clr, wp=w_pre)
+    hi.column(n0, n=True, to="vss", wn=w_clr)
+    hi.finger(p0 + FO, "p", wp=w_pre)
+    hi.finger(q + FO, "n", wn=w_clr)
+    hi.pad(p0)
+    hi.bar(p0, p0 + FO)
+    hi.pad(n0)
+    hi.bar(q + FO, n0)
+    # SN: ap (rails, pno pad) | pno (both) | xs (N sn, P B) | [CI pad] | CI (N) | CLK (N) | e (N B) | CLK pad
+    ap = 4780
+    xs = ap + PITCH
+    f_ci2 = xs + 355
+    f_clk = f_ci2 + 310
+    e = f_clk + FO
+    clk_pad = e + PITCH
+    ci_pad2 = f_ci2 - SLOT
+    hi.activ("n", ap, e, wn)
+    hi.activ("p", ap, xs, wp)
+    hi.column(ap, n=True, to="vss", wn=wn)
+    hi.column(ap, p=True, to="vdd", wp=wp)
+    hi.column(xs, n=True, wn=wn)
+    hi.column(xs, p=True, to="U", wp=wp)
+    hi.column(e, n=True, to="U", wn=wn)
+    hi.finger(ap + FO, "np", wn=wn, wp=wp)
+    hi.finger(f_ci2, "n", wn=wn)
+    hi.finger(f_clk, "n", wn=wn)
+    hi.pad(ap)
+    hi.bar(ap, ap + FO)
+    hi.pad(ci_pad2)
+    hi.pad(clk_pad)
+    hi.bar(f_clk, clk_pad)
+    hi.wire(i2 - 100, e + 100, LU)                   # B: inverter gate, preset/clear drains, SN drains
+    c.merge(hi.c, mirror_y=VDD_Y)
+
+    # ---- vias, jumpers, Metal3 bridges (absolute coordinates) ---------------------------------
+    t = TRACKS
+    n_via = 630                                      # a Via1 on an NMOS contact strip, inside the band
+    hi_n_via = up_y(n_via)
+    lvl_lo = {"ci": 430, "clk": 840, "b": 2480, "spop": 2890}
+    lvl_hi = {"bn": 4670, "pre": 5080, "clr": 5490, "b": 5900, "ci": 6310, "clk": 6720, "sn": 7130}
+    # lower row
+    m2_stack(c, g0, LL, lvl_lo["spop"])                       # spop: dual PMOS gate ...
+    ty = lo_t_via(c, c0)                                      # ... from the SP's inner node on lane T
+    m2_stack(c, c0, ty, lvl_lo["spop"])
+    m3_line(c, g0, c0, lvl_lo["spop"])
+    m2_stack(c, g1, LL, lvl_lo["b"])                          # B: dual drains, SP gate pad, track
+    m2_stack(c, c1, LL, lvl_lo["b"])
+    m3_line(c, g1, t["B"], lvl_lo["b"])
+    track_via2(c, t["B"], lvl_lo["b"])
+    for x in (cm, a0):                                        # CLK: SP and PN pads
+        m2_stack(c, x, LL, lvl_lo["clk"])
+    m3_line(c, cm, t["CLKB"], lvl_lo["clk"])
+    track_via2(c, t["CLKB"], lvl_lo["clk"])
+    m2_stack(c, ci_pad, LL, lvl_lo["ci"])
+    m3_line(c, ci_pad, t["CI"], lvl_lo["ci"])
+    track_via2(c, t["CI"], lvl_lo["ci"])
+    # pno: the PN's lane-U wire up to the SN's pno pad
+    jx = ap
+    c.rect("Via1", jx - 95, LU - 95, jx + 95, LU + 95)
+    c.rect("Metal1", jx - 160, LU - 145, jx + 160, LU + 145)
+    c.rect("Via1", jx - 95, up_y(LL) - 95, jx + 95, up_y(LL) + 95)
+    c.rect("Metal2", jx - 100, LU - 190, jx + 100, up_y(LL) + 190)
+    # sn: the dual NMOS's source (lower row, g2) to the SN's sn contact (upper row, xs)
+    c.rect("Via1", g2 - 95, n_via - 95, g2 + 95, n_via + 95)
+    c.rect("Metal1", g2 - 160, n_via - 145, g2 + 160, n_via + 145)
+    c.rect("Metal2", g2 - 100, n_via - 190, g2 + 100, lvl_hi["sn"] + 145)
+    c.rect("Via2", g2 - 95, lvl_hi["sn"] - 95, g2 + 95, lvl_hi["sn"] + 95)
+    c.rect("Metal1", xs - 160, hi_n_via - 145, xs + 160, hi_n_via + 145)
+    m2_stack(c, xs, hi_n_via, lvl_hi["sn"])
+    m3_line(c, g2, xs, lvl_hi["sn"])
+    # upper row bridges
+    for x, net, track in ((i1, "bn", "BN"), (p0, "pre", "PRE_N"), (n0, "clr", "CLR"), (ci_pad2, "ci", "CI"),
+                          (clk_pad, "clk", "CLKB")):
+        m2_stack(c, x, up_y(LL), lvl_hi[net])
+        m3_line(c, x, t[track], lvl_hi[net])
+        track_via2(c, t[track], lvl_hi[net])
+    m2_stack(c, e, up_y(LU), lvl_hi["b"])
+    m3_line(c, e, t["B"], lvl_hi["b"])
+    track_via2(c, t["B"], lvl_hi["b"])
+    pin_tracks(c, spec)
+    return c
+
+
+def lo_t_via(c, x):
+    """Via1 on lane T of the lower row at x (Metal1 pad filling the channel); returns its y."""
+    from .layout import LANE_T_VIA
+    return LANE_T_VIA

@@ -311,3 +311,156 @@ def write_gds(canvas, cell_name, path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     comp.write_gds(str(path), with_metadata=False)
     return path
+
+
+# -- free-form device islands (labs 5 and 6) ---------------------------------------------------
+# The stages above share one device width per row and pads at the ends of a stack. The toggle and
+# the carry-lookahead stage mix widths (2x and 3x minimum transistors beside 0.64/1.22 um ones) and
+# need pads between fingers, above an empty PMOS band or on Metal2 jumpers across the rows, so these
+# helpers draw one piece at a time in row-local coordinates (lower-row orientation, as Row does).
+LANE_T = 3300           # centre of a Metal1 channel above the PMOS contacts, under the VDD rail
+LANE_T_HALF = 80        # 0.16 um wide: 0.185 um above the contacts' strips, 0.18 um under the rail
+LANE_T_VIA = 3235       # a Via1 on lane T: its 0.29 um Metal1 pad reaches the channel's top
+VIA2 = 190
+M2_PAD = 190            # half side of a Metal2 landing pad: 0.38 x 0.38 um meets M2.d (0.144 um2)
+SLOT_PAD = 215          # a pad touching a finger from the side: pad centre to finger centre
+
+
+def n_contacts(wn):
+    """Contact rows (bottom edges) of an NMOS of width wn, as Row does for its own width."""
+    n_hi = ROW["nmos_bottom"] + wn
+    top = min(n_hi - CONT_ENC_ACT, ROW["lane_l"] - PAD_HALF - 180 - M1_END)
+    return contacts_in(ROW["nmos_bottom"] + CONT_ENC_ACT, top)
+
+
+def p_contacts(wp):
+    p_lo = ROW["pmos_top"] - wp
+    bot = max(p_lo + CONT_ENC_ACT, ROW["lane_u"] + 80 + 180 + M1_END)
+    return contacts_in(bot, ROW["pmos_top"] - CONT_ENC_ACT)
+
+
+class Piece:
+    """Devices and wiring of one row, drawn piece by piece (row-local, lower-row orientation).
+    Side 'n' is the NMOS band, 'p' the PMOS band; widths are per call (nm)."""
+
+    def __init__(self):
+        self.c = Canvas()
+
+    def activ(self, side, x1, x2, w):
+        e = CONT // 2 + CONT_ENC_ACT
+        if side == "n":
+            y1, y2 = ROW["nmos_bottom"], ROW["nmos_bottom"] + w
+        else:
+            y1, y2 = ROW["pmos_top"] - w, ROW["pmos_top"]
+        self.c.rect("Activ", min(x1, x2) - e, y1, max(x1, x2) + e, y2)
+
+    def contacts(self, side, x, w):
+        """A contact column; returns the (bottom, top) of its Metal1 cover."""
+        ys = n_contacts(w) if side == "n" else p_contacts(w)
+        assert ys, f"{side} device {w} nm too narrow for a contact"
+        for y in ys:
+            self.c.rect("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+        return ys[0] - M1_END, ys[-1] + CONT + M1_END
+
+    def column(self, x, n=None, p=None, to=None, wn=640, wp=1220):
+        """Contacts on the NMOS (n=True) and/or PMOS (p=True) at x and one Metal1 strip over them,
+        stretched to `to`: 'vss'/'vdd' (the rail), 'L'/'U'/'T' (a lane), 'np' (joins both sides and
+        crosses both lanes), or a y (nm). Returns the strip's (bottom, top)."""
+        ys = []
+        if n:
+            ys += list(self.contacts("n", x, wn))
+        if p:
+            ys += list(self.contacts("p", x, wp))
+        lo, hi = min(ys), max(ys)
+        if to == "vss":
+            lo = 0
+        elif to == "vdd":
+            hi = VDD_Y
+        elif to == "L":
+            lo, hi = min(lo, ROW["lane_l"] - 80), max(hi, ROW["lane_l"] + 80)
+        elif to == "U":
+            lo, hi = min(lo, ROW["lane_u"] - 80), max(hi, ROW["lane_u"] + 80)
+        elif to == "T":
+            hi = max(hi, LANE_T + LANE_T_HALF)
+        elif isinstance(to, int):
+            lo, hi = min(lo, to - 80), max(hi, to + 80)
+        self.c.rect("Metal1", x - STRIP_HALF, lo, x + STRIP_HALF, hi)
+        return lo, hi
+
+    def finger(self, x, on, wn=640, wp=1220, lo=None, hi=None):
+        """Gate poly at x over the NMOS ('n'), the PMOS ('p') or both ('np'). A one-sided finger stops
+        at lane L (where its bar or pad is) unless lo/hi stretch it (pads above or below a band)."""
+        n_lo, p_hi = ROW["nmos_bottom"], ROW["pmos_top"]
+        y1 = n_lo - ENDCAP if "n" in on else ROW["lane_l"]
+        y2 = p_hi + ENDCAP if "p" in on else ROW["lane_l"] + POLY_PAD_HALF
+        if on == "n":
+            y2 = max(y2, n_lo + wn + ENDCAP)
+        if on == "p":
+            y1 = min(y1, p_hi - wp - ENDCAP)
+        y1 = min(y1, lo) if lo is not None else y1
+        y2 = max(y2, hi) if hi is not None else y2
+        self.c.rect("GatPoly", x - FINGER_L // 2, y1, x + FINGER_L // 2, y2)
+
+    def pad(self, x, y=None, via=False, m1_half_x=PAD_HALF_X):
+        """Poly pad with its contact and Metal1 cover at (x, y) (default lane L); optional Via1."""
+        y = ROW["lane_l"] if y is None else y
+        self.c.rect("GatPoly", x - POLY_PAD_HALF, y - POLY_PAD_HALF, x + POLY_PAD_HALF, y + POLY_PAD_HALF)
+        self.c.rect("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+        self.c.rect("Metal1", x - m1_half_x, y - PAD_HALF, x + m1_half_x, y + PAD_HALF)
+        if via:
+            self.via1(x, y)
+
+    def bar(self, x1, x2, y=None):
+        y = ROW["lane_l"] if y is None else y
+        self.c.rect("GatPoly", min(x1, x2), y - POLY_PAD_HALF, max(x1, x2), y + POLY_PAD_HALF)
+
+    def wire(self, x1, x2, y, half=80):
+        self.c.rect("Metal1", min(x1, x2), y - half, max(x1, x2), y + half)
+
+    def vwire(self, x, y1, y2, half=STRIP_HALF):
+        self.c.rect("Metal1", x - half, min(y1, y2), x + half, max(y1, y2))
+
+    def via1(self, x, y):
+        """Via1 with its Metal1 pad (0.32 x 0.29) and a Metal2 landing pad."""
+        self.c.rect("Via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+        self.c.rect("Metal1", x - PAD_HALF_X, y - PAD_HALF, x + PAD_HALF_X, y + PAD_HALF)
+        self.c.rect("Metal2", x - 100, y - M2_PAD, x + 100, y + M2_PAD)
+
+    def t_via(self, x):
+        """Via1 on lane T: its Metal1 pad fills the channel's height (0.18 um from the rail)."""
+        y = LANE_T_VIA
+        self.c.rect("Via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+        self.c.rect("Metal1", x - PAD_HALF_X, y - 145, x + PAD_HALF_X, y + 145)
+        self.c.rect("Metal2", x - 100, y - M2_PAD, x + 100, y + M2_PAD)
+        return y
+
+
+def m2_jumper(c, x, y1, y2):
+    """A Metal2 wire at x from y1 to y2 (absolute): a connection across rows at a no-track x."""
+    c.rect("Metal2", x - 100, min(y1, y2) - M2_PAD, x + 100, max(y1, y2) + M2_PAD)
+
+
+def m2_stack(c, x, y1, y2, via1=True, via2=True):
+    """A Metal2 stub at x (absolute coordinates) from a Via1 at y1 (with its Metal1 pad, onto Metal1
+    below) to a Via2 at y2 (up to Metal3). A stub shorter than 0.72 um is widened instead of
+    lengthened to meet M2.d (0.144 um2), so it stays clear of stubs above and below it."""
+    lo, hi = min(y1, y2) - 145, max(y1, y2) + 145
+    half = 100
+    if (hi - lo) * 2 * half < 144_000:
+        half = -(-144_000 // (hi - lo) // 20) * 10
+    c.rect("Metal2", x - half, lo, x + half, hi)
+    if via1:
+        c.rect("Via1", x - VIA1 // 2, y1 - VIA1 // 2, x + VIA1 // 2, y1 + VIA1 // 2)
+        c.rect("Metal1", x - PAD_HALF_X, y1 - PAD_HALF, x + PAD_HALF_X, y1 + PAD_HALF)
+    if via2:
+        c.rect("Via2", x - VIA2 // 2, y2 - VIA2 // 2, x + VIA2 // 2, y2 + VIA2 // 2)
+
+
+def m3_line(c, x1, x2, y):
+    """A Metal3 bridge at y from x1 to x2 (absolute), covering the Via2 at each end."""
+    c.rect("Metal3", min(x1, x2) - 145, y - 100, max(x1, x2) + 145, y + 100)
+
+
+def track_via2(c, x, y):
+    """Via2 from a full-height Metal2 track at x onto a Metal3 bridge at y."""
+    c.rect("Via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)

@@ -1,0 +1,1 @@
+from forge.dynamic import toggle as build  # noqa: F401
