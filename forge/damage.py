@@ -145,3 +145,33 @@ def nwell_tied_to_vdd(src: Path, dst: Path, tap_box_nm, nwell_x_nm, rail_y=3780)
         x += 480
     ly.write(str(dst))
     return dst
+
+
+def short_gates(src: Path, dst: Path, boxes_nm):
+    """Remove the gate poly over each box's channel: the transistor becomes plain diffusion, its source
+    and drain joined (the toggle without its CI transistors divides the clock by two, thesis fig. 3.13).
+    Poly stubs left beside the channel are part of the damage."""
+    ly, top = _open(src)
+    li = _layer(ly, "GatPoly")
+    region = kdb.Region(top.shapes(li))
+    for box in boxes_nm:
+        region -= kdb.Region(kdb.Box(*box))
+    top.shapes(li).clear()
+    top.shapes(li).insert(region)
+    ly.write(str(dst))
+    return dst
+
+
+def narrow_device(src: Path, dst: Path, box_nm, keep_nm=150, side="top"):
+    """Cut Activ inside a box (one finger's channel and its drain/source ends) so only `keep_nm` of the
+    device width remains at the `side` edge ('top' or 'bottom' of the box): a transistor shrunk to the
+    minimum width, its contacts left in place where they still land."""
+    ly, top = _open(src)
+    li = _layer(ly, "Activ")
+    x1, y1, x2, y2 = box_nm
+    cut = kdb.Box(x1, y1, x2, y2 - keep_nm) if side == "top" else kdb.Box(x1, y1 + keep_nm, x2, y2)
+    region = kdb.Region(top.shapes(li)) - kdb.Region(cut)
+    top.shapes(li).clear()
+    top.shapes(li).insert(region)
+    ly.write(str(dst))
+    return dst
