@@ -264,3 +264,102 @@ def lo_t_via(c, x):
     """Via1 on lane T of the lower row at x (Metal1 pad filling the channel); returns its y."""
     from .layout import LANE_T_VIA
     return LANE_T_VIA
+
+
+# -- lab 6: the carry-lookahead stage -------------------------------------------------------------
+def cla(spec):
+    """Carry-lookahead stage for n inputs A0..A(n-1) (lab 6; thesis 3.5.1, figure 3.10, 6.1): a NAND
+    precharge PP (NMOS CLK pre-discharges nd while CLK is high; PMOS CLK at VDD, then the n input PMOS in
+    parallel from x to nd) followed by an SP (NMOS nd pulls CO low; PMOS nd at VDD and PMOS CLK pull it
+    high while CLK is low): CO = A0 & ... & A(n-1), evaluated while CLK is low.
+
+    Lower row: c_ (N nd) | CLK (N) | c0 (rails, CLK pad) | CLK (P) | c1 (P x) | A0 | c2 (P nd) | A1 | ...
+    The input fingers gate PMOS only; their pads sit below them in the empty NMOS band, each on a Metal2
+    stub and a Metal3 bridge to its track. nd joins on lane U, x on lane T.
+    Upper row: the SP as in the lab 3 P-block (nd finger for both devices, PMOS CLK finger), nd coming up
+    on a Metal2 jumper at c_. CLK: the lower pad on a jumper, the upper pad on a stub, one bridge.
+    Every input PMOS has the width sizing["wa"] (thesis 6.1: the first NAND's worst case, copied)."""
+    from .layout import LONG_T, LONG_T_CONT_TOP, Piece, m2_stack, m3_line, track_via2, H
+    s = spec["sizing"]
+    wn, wp, wa = s["wn"], s["wp"], s["wa"]
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input" and p != "CLK"]
+    n = len(inputs)
+    LL, LU = ROW_LANE_L, ROW_LANE_U
+    c = Canvas()
+    frame(c, spec["outline"]["width"])
+    up_y = lambda y: H - y
+    y_low_pad = 800                                  # input pads: in the NMOS band, empty under the PMOS
+
+    lo = Piece()
+    cn = 1000                                        # c_: the pre-discharge NMOS's drain (nd)
+    c0 = cn + PITCH
+    cols = [c0 + PITCH * (k + 1) for k in range(n + 1)]  # c1 .. c(n+1): x, nd, x, nd, ...
+    lo.activ("n", cn, c0, wn)
+    lo.activ("p", c0, cols[0], wp)
+    lo.activ("p", cols[0], cols[-1], wa)
+    lo.column(cn, n=True, to="U", wn=wn)
+    lo.column(c0, n=True, to="vss", wn=wn)
+    lo.column(c0, p=True, to="vdd", wp=wp)
+    for k, x in enumerate(cols):           # x columns up to a long lane T, nd columns down to lane U
+        lo.column(x, p=True, to=LONG_T[1] - 80 if k % 2 == 0 else "U", wp=wa if k else max(wa, wp),
+                  p_top=LONG_T_CONT_TOP)
+    lo.finger(c0 - FO, "n", wn=wn)
+    lo.finger(c0 + FO, "p", wp=wp)
+    lo.pad(c0)
+    lo.bar(c0 - FO, c0 + FO)
+    fingers = [x + FO for x in cols[:-1]]
+    for f in fingers:
+        lo.finger(f, "p", wp=wa, lo=y_low_pad - 150)
+        lo.pad(f, y_low_pad)
+    nd_cols = [cn] + cols[1::2]
+    lo.wire(cn - 100, nd_cols[-1] + 100, LU)
+    x_cols = cols[0::2]
+    if len(x_cols) > 1:
+        lo.c.rect("Metal1", x_cols[0] - 100, LONG_T[0], x_cols[-1] + 100, LONG_T[1])
+    c.merge(lo.c)
+
+    hi = Piece()                                     # SP: s0 (rails, nd pad) | nd | s1 (N CO) | CLK (P) | s2 (P CO)
+    s0 = cn
+    s1, s2 = s0 + PITCH, s0 + 2 * PITCH
+    clk_pad = s2 + PITCH
+    hi.activ("n", s0, s1, wn)
+    hi.activ("p", s0, s2, wp)
+    hi.column(s0, n=True, to="vss", wn=wn)
+    hi.column(s0, p=True, to="vdd", wp=wp)
+    hi.column(s1, n=True, to="U", wn=wn)
+    hi.column(s2, p=True, to="U", wp=wp)
+    hi.finger(s0 + FO, "np", wn=wn, wp=wp)
+    hi.finger(s1 + FO, "p", wp=wp)
+    hi.pad(s0)
+    hi.bar(s0, s0 + FO)
+    hi.pad(clk_pad)
+    hi.bar(s1 + FO, clk_pad)
+    hi.wire(s1 - 100, s2 + 100, LU)
+    c.merge(hi.c, mirror_y=VDD_Y)
+
+    t = TRACKS
+    lvl_clk, lvl_co = 4670, 5080
+    # nd: lower row lane U (at c_) up to the SP's nd pad
+    c.rect("Metal1", cn - 160, LU - 145, cn + 160, LU + 145)
+    c.rect("Via1", cn - 95, LU - 95, cn + 95, LU + 95)
+    c.rect("Via1", s0 - 95, up_y(LL) - 95, s0 + 95, up_y(LL) + 95)
+    c.rect("Metal2", cn - 100, LU - 190, cn + 100, up_y(LL) + 190)
+    # CLK: lower pad on a jumper, upper pad on a stub, one bridge at the upper row
+    m2_stack(c, c0, LL, lvl_clk)
+    m2_stack(c, clk_pad, up_y(LL), lvl_clk)
+    m3_line(c, c0, t["CLKB"], lvl_clk)
+    track_via2(c, t["CLKB"], lvl_clk)
+    # CO: the SP's lane-U wire to the CI track
+    m2_stack(c, s2, up_y(LU), lvl_co)
+    m3_line(c, s2, t["CI"], lvl_co)
+    track_via2(c, t["CI"], lvl_co)
+    # inputs: from each pad to its track, one Metal3 level each
+    levels = [430, 840, 1250, 1660, 2070, 2480, 2890]
+    for k, (pin, f) in enumerate(zip(inputs, fingers)):
+        y = levels[k + (1 if k >= 1 else 0)]         # skip 840: the pads sit at 800
+        m2_stack(c, f, y_low_pad, y)
+        track = t[spec["pins"][pin][1]]
+        m3_line(c, f, track, y)
+        track_via2(c, track, y)
+    pin_tracks(c, spec)
+    return c

@@ -321,6 +321,10 @@ def write_gds(canvas, cell_name, path: Path):
 LANE_T = 3300           # centre of a Metal1 channel above the PMOS contacts, under the VDD rail
 LANE_T_HALF = 80        # 0.16 um wide: 0.185 um above the contacts' strips, 0.18 um under the rail
 LANE_T_VIA = 3235       # a Via1 on lane T: its 0.29 um Metal1 pad reaches the channel's top
+# A lane-T wire longer than 1 um runs beside the 0.44 um rail: 0.22 um from it (M1.e), so it sits lower,
+# over PMOS columns whose contacts stop below LONG_T_CONT_TOP (two rows of a 1.22 um PMOS).
+LONG_T = (3160, 3340)
+LONG_T_CONT_TOP = 2930
 VIA2 = 190
 M2_PAD = 190            # half side of a Metal2 landing pad: 0.38 x 0.38 um meets M2.d (0.144 um2)
 SLOT_PAD = 215          # a pad touching a finger from the side: pad centre to finger centre
@@ -333,10 +337,11 @@ def n_contacts(wn):
     return contacts_in(ROW["nmos_bottom"] + CONT_ENC_ACT, top)
 
 
-def p_contacts(wp):
+def p_contacts(wp, top=None):
+    """PMOS contact rows; `top` caps the highest contact's top edge (a column under a long lane-T wire)."""
     p_lo = ROW["pmos_top"] - wp
     bot = max(p_lo + CONT_ENC_ACT, ROW["lane_u"] + 80 + 180 + M1_END)
-    return contacts_in(bot, ROW["pmos_top"] - CONT_ENC_ACT)
+    return contacts_in(bot, min(ROW["pmos_top"] - CONT_ENC_ACT, top or ROW["pmos_top"]))
 
 
 class Piece:
@@ -354,15 +359,15 @@ class Piece:
             y1, y2 = ROW["pmos_top"] - w, ROW["pmos_top"]
         self.c.rect("Activ", min(x1, x2) - e, y1, max(x1, x2) + e, y2)
 
-    def contacts(self, side, x, w):
+    def contacts(self, side, x, w, p_top=None):
         """A contact column; returns the (bottom, top) of its Metal1 cover."""
-        ys = n_contacts(w) if side == "n" else p_contacts(w)
+        ys = n_contacts(w) if side == "n" else p_contacts(w, p_top)
         assert ys, f"{side} device {w} nm too narrow for a contact"
         for y in ys:
             self.c.rect("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
         return ys[0] - M1_END, ys[-1] + CONT + M1_END
 
-    def column(self, x, n=None, p=None, to=None, wn=640, wp=1220):
+    def column(self, x, n=None, p=None, to=None, wn=640, wp=1220, p_top=None):
         """Contacts on the NMOS (n=True) and/or PMOS (p=True) at x and one Metal1 strip over them,
         stretched to `to`: 'vss'/'vdd' (the rail), 'L'/'U'/'T' (a lane), 'np' (joins both sides and
         crosses both lanes), or a y (nm). Returns the strip's (bottom, top)."""
@@ -370,7 +375,7 @@ class Piece:
         if n:
             ys += list(self.contacts("n", x, wn))
         if p:
-            ys += list(self.contacts("p", x, wp))
+            ys += list(self.contacts("p", x, wp, p_top))
         lo, hi = min(ys), max(ys)
         if to == "vss":
             lo = 0
