@@ -183,3 +183,59 @@ def cla_truth(netlist, cell, n, corner, period, workdir=None):
     for k, pat in enumerate(patterns):
         rows.append((pat, got[2 * k + 1]["CO"], int(all(pat))))
     return rows
+
+
+def gate_of(netlist, cell, a, b, model):
+    """The gate net of the `model` transistor between nets a and b in an extracted netlist (Magic
+    names internal nets by position): e.g. the CLA's nd is the gate of the NMOS between CO and VSS."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0][0] in "XxMm" and words[5] == model:
+            d, g, s = words[1:4]
+            if {d, s} == {a, b}:
+                return g
+    raise ValueError(f"no {model} between {a} and {b} in {cell}")
+
+
+def toggle_program_ci_high(netlist, cell, corner, level, period=2e-9, load=20e-15, workdir=None):
+    """The counter's bit 0 (carry in tied high, thesis 2.2.2): the clock running and CI high, preset
+    (level 1) or clear (level 0) held for two clock periods from the opposite state, released while CLK
+    is low. Returns B's voltage just before the next rising CLK edge: the programmed level if the
+    programming transistor won every high phase against the toggling SN."""
+    _, vdd, _ = CORNERS[corner]
+    t_set, t0 = 2.25 * period, 4.25 * period       # both inside low phases (the clock starts low)
+    t_rel = t0 + 2 * period
+    src = {"CLK": _clock(period, vdd), "CI": f"{vdd}"}
+    if level:
+        src.update(CLR=_pwl([(0, vdd), (t_set, 0)]), PRE_N=_pwl([(0, vdd), (t0, 0), (t_rel, vdd)]))
+    else:
+        src.update(PRE_N=_pwl([(0, 0), (t_set, vdd)]), CLR=_pwl([(0, 0), (t0, vdd), (t_rel, 0)]))
+    t_edge = t_rel + period / 4                      # the next rising edge after the release
+    body = [f".tran 5p {t_edge + period / 4:.5e}", f".meas tran b_end FIND v(b) AT={t_edge - 2 * EDGE:.5e}"]
+    return sim.run_deck(_deck(netlist, cell, corner, src, {"B": load, "BN": load}, body), workdir,
+                        "program_ci")["b_end"]
+
+
+def objective_single_zero(netlist, spec, cell):
+    """Proposed checker objective (lab 6): the worst single-zero case (cla_single_zero) at the stated
+    corner and clock settles within the half period and within max_settle_ratio of the reference's
+    figure (cell.yaml objectives: single_zero, reference_ps measured by bench.py)."""
+    o = next(o for o in spec["objectives"] if o["name"] == "single_zero")
+    n = sum(1 for p, (d, _) in spec["pins"].items() if d == "input" and p != "CLK")
+    r = cla_single_zero(netlist, cell, n, o["corner"], o["period_ns"] * 1e-9)
+    r.pop("all_ones")
+    if any(t is None for t in r.values()):
+        slow = [k for k, t in r.items() if t is None]
+        return False, None, f"{o['corner']}: CO not low within half the {o['period_ns']} ns clock with only A{slow[0]} low"
+    worst = max(r.values())
+    limit = o["max_settle_ratio"] * o["reference_ps"] * 1e-12
+    k = max(r, key=r.get)
+    why = (f"{o['corner']}, one input low after all ones: CO settles {worst * 1e12:.0f} ps after CLK falls (A{k}); "
+           f"reference {o['reference_ps']} ps, limit {limit * 1e12:.0f} ps")
+    return worst <= limit, worst, why

@@ -162,15 +162,12 @@ def short_gates(src: Path, dst: Path, boxes_nm):
     return dst
 
 
-def narrow_device(src: Path, dst: Path, box_nm, keep_nm=150, side="top"):
-    """Cut Activ inside a box (one finger's channel and its drain/source ends) so only `keep_nm` of the
-    device width remains at the `side` edge ('top' or 'bottom' of the box): a transistor shrunk to the
-    minimum width, its contacts left in place where they still land."""
+def narrow_device(src: Path, dst: Path, box_nm):
+    """Cut Activ inside a box across one finger's channel (clear of its contacts): the transistor keeps
+    only the Activ left outside the box, e.g. a PMOS shrunk to the minimum width (0.15 um)."""
     ly, top = _open(src)
     li = _layer(ly, "Activ")
-    x1, y1, x2, y2 = box_nm
-    cut = kdb.Box(x1, y1, x2, y2 - keep_nm) if side == "top" else kdb.Box(x1, y1 + keep_nm, x2, y2)
-    region = kdb.Region(top.shapes(li)) - kdb.Region(cut)
+    region = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*box_nm))
     top.shapes(li).clear()
     top.shapes(li).insert(region)
     ly.write(str(dst))

@@ -101,18 +101,19 @@ def toggle(spec):
     # ---- lower row ---------------------------------------------------------------------------
     lo = Piece()
     # dual inverter: g0 (P VDD) | spop (P) | g1 (B) | spon (N) | g2 (N sn)
-    g0, g1, g2 = 600, 1110, 1620
+    gp = PITCH if wd >= 300 else PITCH + 60          # a dog-bone device keeps its gate 0.07 um off the bone
+    g0, g1, g2 = 600, 600 + gp, 600 + 2 * gp
     lo.activ("p", g0, g1, wd)
     lo.activ("n", g1, g2, wd)
     lo.column(g0, p=True, to="vdd", wp=wd)
     lo.column(g1, n=True, p=True, wn=wd, wp=wd)
     lo.column(g2, n=True, wn=wd)
-    lo.finger(g0 + FO, "p", wp=wd)
-    lo.finger(g1 + FO, "n", wn=wd)
+    lo.finger(g0 + gp // 2, "p", wp=wd)
+    lo.finger(g1 + gp // 2, "n", wn=wd)
     lo.pad(g0)
-    lo.bar(g0, g0 + FO)
+    lo.bar(g0, g0 + gp // 2)
     lo.pad(g2)
-    lo.bar(g1 + FO, g2)
+    lo.bar(g1 + gp // 2, g2)
     # SP: c1 (rails) | B (both) | c0 (N spon, P spop) | CLK (P) | cm (P spon)
     c1, c0, cm = 2640, 3150, 3660
     lo.activ("n", c1, c0, wn)
@@ -338,7 +339,7 @@ def cla(spec):
     c.merge(hi.c, mirror_y=VDD_Y)
 
     t = TRACKS
-    lvl_clk, lvl_co = 4670, 5080
+    lvl_clk, lvl_co = 4670, 6310                 # apart: CO is held while CLK is high
     # nd: lower row lane U (at c_) up to the SP's nd pad
     c.rect("Metal1", cn - 160, LU - 145, cn + 160, LU + 145)
     c.rect("Via1", cn - 95, LU - 95, cn + 95, LU + 95)

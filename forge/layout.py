@@ -351,16 +351,25 @@ class Piece:
     def __init__(self):
         self.c = Canvas()
 
-    def activ(self, side, x1, x2, w):
+    def activ(self, side, x1, x2, w, cols=None):
+        """Activ of a device run between column centres x1 and x2, width w. A device narrower than a
+        contact with its enclosure (0.30 um) gets a dog bone: 0.30 um of Activ around each contact column
+        (`cols`, default x1 and x2), the channels between them w wide."""
         e = CONT // 2 + CONT_ENC_ACT
-        if side == "n":
-            y1, y2 = ROW["nmos_bottom"], ROW["nmos_bottom"] + w
-        else:
-            y1, y2 = ROW["pmos_top"] - w, ROW["pmos_top"]
+        def band(width):
+            if side == "n":
+                return ROW["nmos_bottom"], ROW["nmos_bottom"] + width
+            return ROW["pmos_top"] - width, ROW["pmos_top"]
+        y1, y2 = band(w)
         self.c.rect("Activ", min(x1, x2) - e, y1, max(x1, x2) + e, y2)
+        if w < 2 * e:
+            y1, y2 = band(2 * e)
+            for x in cols or (x1, x2):
+                self.c.rect("Activ", x - e, y1, x + e, y2)
 
     def contacts(self, side, x, w, p_top=None):
         """A contact column; returns the (bottom, top) of its Metal1 cover."""
+        w = max(w, 2 * (CONT // 2 + CONT_ENC_ACT))        # a narrow device's dog bone
         ys = n_contacts(w) if side == "n" else p_contacts(w, p_top)
         assert ys, f"{side} device {w} nm too narrow for a contact"
         for y in ys:

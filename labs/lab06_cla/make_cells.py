@@ -71,12 +71,14 @@ dynamic:              # held nodes: CO while CLK is high, nd while CLK is low
     - {{set: {st(0)}, level: 1}}                     # CO high, then CLK rises: CO held high
     - {{set: {st(0, 'A0')}, level: 0}}                    # CO low, then CLK rises: CO held low
 objectives:           # proposed (forge/grading.py does not run them yet): forge/counter.py:objective_single_zero
-  - {{name: single_zero, corner: slow, period_ns: {DESIGN_PERIOD_NS}, max_settle_ratio: 1.25}}
+  - {{name: single_zero, corner: slow, period_ns: {DESIGN_PERIOD_NS}, max_settle_ratio: 1.25, reference_ps: {REFERENCE_SZ_PS[n]}}}
 damage:               # where the test suite damages copies of the reference
 {damage(n)}"""
 
 
-DESIGN_PERIOD_NS = 2.0
+DESIGN_PERIOD_NS = 2.0   # the design clock of labs 5 and 6: the toggle divides at slow with 2 ns, not 1.5 ns
+# the reference's worst single-zero settle time at slow (bench.py, bench.txt), the objective's yardstick
+REFERENCE_SZ_PS = {1: 246, 2: 260, 3: 280, 4: 294, 5: 313, 6: 326}
 
 
 def damage(n):
@@ -84,11 +86,8 @@ def damage(n):
     f0 = x0 + 510 + 255                  # the first input finger
     lines = [f"  contact_box: [{f0 - 80}, 720, {f0 + 80}, 880]       # A0's pad contact (below its PMOS)",
              f"  cut_node: [{1000 + 200}, 1700, {1000 + 400}, 1980]   # a 0.20 um gap in nd's lane-U wire",
-             f"  wa_min: [{f0 - 255 - 150}, {3280 - WA_NM}, {f0 + 255 + 150}, 3280]   # A0's PMOS shrunk to 0.15 um"]
-    if n > 1:
-        lines.insert(0, "  swap_inputs: [CLK, A0]")
-    else:
-        lines.insert(0, "  swap_inputs: [CLK, A0]")
+             f"  wa_min: [{f0 - 110}, {3280 - WA_NM - 10}, {f0 + 110}, {3280 - 150}]   # Activ cut under A0's gate: 0.15 um left"]
+    lines.insert(0, "  swap_inputs: [CLK, A0]")
     return "\n".join(lines) + "\n"
 
 
