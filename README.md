@@ -3,8 +3,9 @@
 Graded full-custom layout labs for the IHP SG13G2 130 nm open kit. Each lab gives students a
 schematic and a slice outline; we deliver a reference cell drawn by our own generator and a
 `checker.py` that grades a student's GDS with no person in the loop: kit DRC, kit LVS against a
-hand-written netlist, extraction with klayout-pex and ngspice at the typical and slow corners
-against the lab's Verilog model, and a grade with the reason for every mark.
+hand-written netlist, extraction (Magic) and ngspice at every corner against the lab's Verilog
+model, and a grade with the reason for every mark. The library views (Liberty, datasheets) come
+from klayout-pex 2.5D extractions of the references (`docs/extraction.md` says why two extractors).
 
 The labs build a bit-sliced TSPC pulse counter (the circuit description is the pulse-counter
 thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V domain.
@@ -15,7 +16,8 @@ thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V d
 make setup     # install everything on a fresh machine (idempotent; a second run takes seconds)
 make           # build every lab's reference, grade it with its own checker, regenerate LEF,
                # Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) and datasheet; print one table
-make test      # the landing check (pytest); .ci/run runs `make setup && make test`
+make test      # the landing check (pytest); .ci/run runs `make setup && make test`, then prints
+               # stage minutes, the per-cell cost and docs/unmet.md
 ```
 
 Grade a student's layout: `make grade LAB=lab01 GDS=path/to/student.gds`, or
@@ -24,6 +26,31 @@ Grade a student's layout: `make grade LAB=lab01 GDS=path/to/student.gds`, or
 `{"grade": N, "max": 100, "stages": [...], "reasons": [...]}`. Bad input (not a GDS, empty,
 zero or several top cells, a wrongly named top cell, huge files, odd names) gets 0 and a reason.
 The checker works in its own temporary folder (`--keep DIR` keeps the run for inspection).
+
+## Grading a course
+
+`make grade-all LAB=lab02_c2mos/fs_c2mos_n DIR=submissions/` grades a folder of submissions, one
+file per student (file name = student id), side by side on every CPU the process may use: the
+readable layouts' kit DRC runs in a few batched runs (`forge/drcbatch.py`: the layouts placed
+40 um apart in one GDS, each marker given back to its layout), then each submission is graded by
+the same code as `checker.py`. It prints a line per finished submission and writes
+`submissions-grades/grades.csv` (student, grade, points per stage, first reason) and
+`reports/<student>.txt|json` (`OUT=dir` puts them elsewhere). `LAB` is a cell name, a lab folder
+path or a prefix naming one cell; anything else gets one line listing the valid names.
+
+A course larger than one machine uses its cluster's scheduler: `make grade-all LAB=... DIR=...
+SLURM=1` writes `grade-all.slurm`, a Slurm job array with one task per submission (each runs the
+lab's `checker.py --json`); submit it with `sbatch`, then merge the reports into `grades.csv` with
+`.venv/bin/python -m forge.gradeall LAB DIR --merge OUT` (the command is in the script's header).
+`scripts/bench_gradeall.py` measures grade-all against grading one by one.
+
+## Figures not yet met, releases
+
+`docs/unmet.md` is the one list of stated targets not yet reached (a lab not yet built, a figure
+above its aim, a CI time over budget), one row each with the figure measured and the target.
+`.ci/run` prints it at the end; `make release VERSION=x.y.z` refuses to tag while it holds a row.
+No test is skipped or expected to fail (`tests/test_house_rules.py`, and a skipped test fails the
+session).
 
 ## What `make setup` installs
 
