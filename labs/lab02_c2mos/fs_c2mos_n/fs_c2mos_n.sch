@@ -1,0 +1,88 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -70 0 0 {name=MP0
+l=0.13u
+w=1.22u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 580 -70 540 -70 {lab=D}
+C {devices/lab_pin.sym} 540 -70 0 0 {name=l1 sig_type=std_logic lab=D}
+N 620 -70 620 -100 {lab=VDD}
+N 620 -100 620 -150 {lab=VDD}
+N 620 -40 620 0 {lab=dn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 70 0 0 {name=MN1
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 580 70 540 70 {lab=CLK}
+C {devices/lab_pin.sym} 540 70 0 0 {name=l2 sig_type=std_logic lab=CLK}
+N 620 70 626 70 {lab=VSS}
+N 626 70 626 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MN0
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 580 180 540 180 {lab=D}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l3 sig_type=std_logic lab=D}
+N 620 180 620 210 {lab=VSS}
+N 620 100 620 125 {lab=x}
+N 620 125 620 150 {lab=x}
+C {devices/lab_pin.sym} 620 125 2 0 {name=l4 sig_type=std_logic lab=x}
+N 620 210 620 260 {lab=VSS}
+N 620 40 620 0 {lab=dn}
+N 620 0 650 0 {lab=dn}
+C {devices/lab_pin.sym} 650 0 2 0 {name=l5 sig_type=std_logic lab=dn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -70 0 0 {name=MP1
+l=0.13u
+w=2.44u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 880 -70 840 -70 {lab=dn}
+C {devices/lab_pin.sym} 840 -70 0 0 {name=l6 sig_type=std_logic lab=dn}
+N 920 -70 920 -100 {lab=VDD}
+N 920 -100 920 -150 {lab=VDD}
+N 920 -40 920 0 {lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 70 0 0 {name=MN2
+l=0.13u
+w=1.28u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 880 70 840 70 {lab=dn}
+C {devices/lab_pin.sym} 840 70 0 0 {name=l7 sig_type=std_logic lab=dn}
+N 920 70 920 100 {lab=VSS}
+N 920 100 920 260 {lab=VSS}
+N 920 40 920 0 {lab=Y}
+N 920 0 950 0 {lab=Y}
+C {devices/lab_pin.sym} 950 0 2 0 {name=l8 sig_type=std_logic lab=Y}
+N 480 -150 1100 -150 {lab=VDD}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l9 sig_type=std_logic lab=VDD}
+N 480 260 1100 260 {lab=VSS}
+C {devices/lab_pin.sym} 480 260 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} 300 -150 0 0 {name=p11 lab=CLK}
+C {devices/ipin.sym} 300 -110 0 0 {name=p12 lab=D}
+C {devices/opin.sym} 300 -70 0 0 {name=p13 lab=Y}
+C {devices/iopin.sym} 300 -30 0 0 {name=p14 lab=VDD}
+C {devices/iopin.sym} 300 10 0 0 {name=p15 lab=VSS}
+T {fs_c2mos_n: N-C2MOS stage SN (CLK high evaluates; CLK low precharges on D low, else holds)} 240 -260 0 0 0.5 0.5 {}
+T {drawn from the hand netlist fs_c2mos_n.cdl by forge/schematic.py} 240 -225 0 0 0.3 0.3 {}
