@@ -303,7 +303,14 @@ def write_views(cdl: Path, title: str, folder: Path):
 # -- xschem batch and the comparison -----------------------------------------------------------
 def _xschem(args, cwd):
     cmd = ["xschem", "-n", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl", "set dark_colorscheme 0"] + args
-    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, timeout=120)
+    return _run(cmd, cwd)
+
+
+def _run(cmd, cwd):
+    """xschemrc puts netlist_dir under $PWD (the variable, not the working folder): both point to cwd."""
+    import os
+    env = dict(os.environ, PWD=str(cwd))
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, env=env, timeout=120)
 
 
 def netlist(sch: Path, out_dir: Path) -> Path:
@@ -348,8 +355,8 @@ def svg(sch: Path, out: Path, px_per_unit=0.5) -> Path:
         script = Path(run) / "print.tcl"
         script.write_text(f"set dark_colorscheme 0\nxschem build_colors\n"
                           f"xschem print svg {{{out}}} {width} {height}\nexit\n")
-        proc = subprocess.run(["xschem", "-n", "-x", "--rcfile", str(XSCHEMRC), "--script", str(script),
-                               str(Path(sch).resolve())], capture_output=True, text=True, cwd=run, timeout=120)
+        proc = _run(["xschem", "-n", "-x", "--rcfile", str(XSCHEMRC), "--script", str(script),
+                     str(Path(sch).resolve())], run)
     if not out.exists() or out.stat().st_size == 0:
         raise RuntimeError(f"xschem wrote no SVG for {sch}: {proc.stderr[-500:]}")
     return out

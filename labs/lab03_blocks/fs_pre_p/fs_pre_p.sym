@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -70 -50 70 50 {}
+L 4 -70 -50 70 -50 {}
+L 4 70 -50 70 50 {}
+L 4 70 50 -70 50 {}
+L 4 -70 50 -70 -50 {}
 L 4 -30 -70 -30 -50 {}
 T {VDD} -27 -45 0 0 0.2 0.2 {}
 L 4 -30 70 -30 50 {}
