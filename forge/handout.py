@@ -1,0 +1,212 @@
+"""What a student is handed, per lab cell: build/handout/<lab>/ (or <lab>/<cell>/ for a lab with several cells).
+
+lab_sheet.md (one page: objective, circuit and its thesis section, pins and tracks, the slice
+outline's numbers, devices by PCell or by hand, points per stage and what this lab's simulation
+asks, how to run the checker), the xschem schematic, symbol and its picture (SVG exported by xschem),
+the hand CDL, the starter GDS (forge/starter.py), the Verilog model and the stimulus.
+
+python -m forge.handout [LAB PREFIX ...]   (make handout LAB=lab02, make handouts)
+"""
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from . import schematic, starter
+from .grading import POINTS, Lab
+from .layout import FRAME, ROW, TRACKS
+from .tech import BUILD, CORNERS, REPO, VDDH
+
+OUT = BUILD / "handout"
+THESIS_NAME = "000_74280095c0a6005a.txt"      # the pulse-counter thesis, as the seeds index names it
+THESIS_PLACES = [REPO.parent / "shared" / "seeds", REPO.parent.parent / "shared" / "seeds"]
+THESIS_TITLE = "4-7GHz Tunable Programmable Pulse Generator in 65nm CMOS (NTNU master's thesis)"
+
+
+def thesis_path():
+    return next((p / THESIS_NAME for p in THESIS_PLACES if (p / THESIS_NAME).exists()), None)
+
+
+def thesis_sections():
+    """Section number -> title, from the thesis's table of contents ({} if the text is not here)."""
+    path = thesis_path()
+    if path is None:
+        return {}
+    out = {}
+    for line in path.read_text(errors="replace").splitlines():
+        m = re.match(r"^(\d+(?:\.\d+)+)\.?\s+(.+?)\s*(?:\.\s*){3,}\s*\d+\s*$", line)
+        if m and m.group(1) not in out:
+            out[m.group(1)] = re.sub(r"\s*<sup>(.*?)</sup>\s*", r"\1", m.group(2)).strip()
+    return out
+
+
+def description(lab: Lab):
+    """The cell.yaml header comment: the project's own description of the circuit."""
+    lines = []
+    for line in (lab.folder / "cell.yaml").read_text().splitlines():
+        if not line.startswith("#"):
+            break
+        lines.append(line.lstrip("#").strip())
+    return " ".join(lines)
+
+
+def thesis_refs(lab: Lab):
+    m = re.search(r"\(thesis ([\d.,\s]+)\)", description(lab))
+    return [s.strip() for s in m.group(1).split(",") if s.strip()] if m else []
+
+
+def device_classes(lab: Lab):
+    return sorted({d.model for d in schematic.read_cdl(lab.netlist).devices})
+
+
+def pcell_note(lab: Lab):
+    """Which devices the student draws with the kit's PCells and which by hand (docs/pcell-fit.md)."""
+    models = device_classes(lab)
+    lv = [m for m in models if "_lv_" in m]
+    hv = [m for m in models if "_hv_" in m]
+    lines = []
+    if lv:
+        lines.append(f"- {', '.join(lv)}: the kit's SG13_dev PCells `nmos`/`pmos` fit the row plan as they are "
+                     "(NMOS Activ from y 0.48, PMOS Activ up to 3.28; both rows; kit DRC 0 errors, docs/pcell-fit.md). "
+                     "Multi-finger devices: one PCell with `ng` fingers at the 0.51 um pitch.")
+    if hv and starter.has_vddh(lab.spec):
+        lines.append(f"- {', '.join(hv)}: draw by hand (as forge/hvlayout.py does), or as PCells beside, not above, "
+                     "each other: the `nmosHV` PCell puts ThickGateOx 0.52 um past its Activ (the rule asks 0.34), "
+                     "so its 0.64 um NMOS sits from y 0.95 to 1.59 and the `pmosHV` PCell's own NWell (0.62 um "
+                     "past its Activ) cannot sit above it within the row (NW.d1). Placed beside each other under "
+                     "one ThickGateOx rectangle, the kit DRC still reports the VDDH NWell tie you must draw "
+                     "(LU.a) and, if the two rows' VDDH NWells are left apart, NW.b1 (docs/pcell-fit.md).")
+    elif hv:
+        lines.append(f"- {', '.join(hv)}: draw by hand, on the frame's thick-oxide plan (forge/hvlayout.py: TGO "
+                     "0.43-3.35 um per row). The kit's `nmosHV`/`pmosHV` PCells do not fit this frame: they put "
+                     "ThickGateOx 0.52 um (NMOS) and 0.62 um (PMOS, with its own NWell) past the device, which "
+                     "needs 4.00 um between the VSS rail and the VDD tap where the frame leaves 3.63 um (kit DRC: "
+                     "NW.d1 and TGO.e). With the VDD tap and the 1.2 V NWell cut over the thick-oxide devices and "
+                     "one ThickGateOx rectangle over both rows they pass (docs/pcell-fit.md); the frame will change "
+                     "in a later issue.")
+    return lines
+
+
+def stimulus_notes(lab: Lab):
+    """The stimulus file's comment lines (what its vectors exercise) and its vector count."""
+    from .model import read_stimulus
+    text = lab.stimulus.read_text()
+    notes = [line.lstrip("#").strip() for line in text.splitlines() if line.startswith("#")]
+    names, vectors = read_stimulus(lab.stimulus)
+    return notes, names, vectors
+
+
+def sheet(lab: Lab) -> str:
+    spec = lab.spec
+    cell = lab.cell
+    w, h = spec["outline"]["width"], spec["outline"]["height"]
+    um = lambda v: f"{v / 1000:.2f}"      # noqa: E731
+    sections = thesis_sections()
+    refs = thesis_refs(lab)
+    sub = schematic.read_cdl(lab.netlist)
+    notes, names, vectors = stimulus_notes(lab)
+    domains = spec.get("domains", {})
+    lab_no = re.match(r"lab0*(\d+[a-z]?)", lab.name).group(1)
+    out = [f"# Lab {lab_no}: {spec.get('title', cell)} (`{cell}`)", "",
+           f"**Objective.** Draw the full-custom layout of `{cell}` on the SG13G2 slice frame, starting from "
+           f"`{cell}_starter.gds`, so that the checker grades it 100/100: kit DRC clean, kit LVS equal to the "
+           f"schematic (`{cell}.cdl`), and the extracted layout behaving as the Verilog model `{cell}.v` at the "
+           "typical and the slow corner.", "",
+           "## Circuit", "", re.sub(r"^Lab \w+(, cell \d+)?:\s*", "", description(lab)), ""]
+    if refs:
+        named = "; ".join(f"{r} {sections[r]}" if r in sections else r for r in refs)
+        out.append(f"From the pulse-counter thesis ({THESIS_TITLE}), section {named}.")
+    else:
+        out.append("Not in the pulse-counter thesis: this cell is the counter's interface to the 3.3 V control "
+                   "domain, added for SG13G2 (docs/shifters.md compares it with the kit's IO level shifters).")
+    out += ["", f"{len(sub.devices)} transistors, drawn in `{cell}.sch` with the kit's xschem symbols "
+            f"({', '.join(device_classes(lab))}):", "", f"![schematic]({cell}.svg)", "",
+            "## Pins and Metal2 tracks", "", "| pin | direction | where | function |", "|---|---|---|---|"]
+    for pin, (direction, track) in spec["pins"].items():
+        where = (f"Metal2 track {track}, x = {um(TRACKS[track])} um, full height" if track in TRACKS else
+                 "Metal1 rail" + (" y = 0 and 7.56 um" if pin == "VSS" else " y = 3.78 um") if track == "rail"
+                 else "Metal3 strap over the VDD rail, 0.50 um wide")
+        func = spec.get("function", {}).get(pin, "")
+        if pin in domains:
+            func = (func + "; " if func else "") + f"3.3 V domain (driven at {VDDH['typ']} V typ, {VDDH['slow']} V slow)"
+        out.append(f"| {pin} | {direction} | {where} | {func} |")
+    out += ["", "## Slice outline (data/slice.yaml; the starter draws it)", "",
+            f"- {um(w)} x {um(h)} um, prBoundary (189/4) from the origin; width on the {um(FRAME['grid'])} um grid.",
+            f"- Metal1 rails {um(2 * FRAME['rail_half_width'])} um wide centred on y 0 (VSS), {um(FRAME['vdd_rail_y'])} "
+            f"(VDD), {um(h)} (VSS); taps under them: Activ {um(2 * FRAME['tap_activ_half'])} um tall, contacts "
+            f"every {um(FRAME['tap_pitch'])} um (pSD under VSS, NWell under VDD).",
+            f"- NWell band y {um(FRAME['nwell'][0])}-{um(FRAME['nwell'][1])}; lower row NMOS Activ from y "
+            f"{um(ROW['nmos_bottom'])} (W <= {um(ROW['nmos_width_max'])} per finger), PMOS Activ up to y "
+            f"{um(ROW['pmos_top'])} (W <= {um(ROW['pmos_width_max'])}); the upper row is the mirror about the VDD rail.",
+            f"- Signal pins: full-height Metal2 tracks {um(FRAME['m2_track_width'])} um wide, pin shape (10/2) and "
+            "label (10/25) named as the pin; power labels on Metal1.text (8/25)."]
+    if starter.has_vddh(spec):
+        out.append("- This cell's starter has no NWell, no VDD tap and no PMOS pSD: place the 3.3 V NWell (on VDDH) "
+                   "and keep the 1.2 V NWell with its VDD tap 1.8 um from it (NW.b1). Until the VDD tap is drawn the "
+                   "outline stage reports it missing.")
+    out += ["", "## Devices: kit PCells or by hand", ""] + pcell_note(lab)
+    vt, vs = CORNERS["typ"], CORNERS["slow"]
+    out += ["", "## Grading (checker.py)", "", "| stage | points | what it checks here |", "|---|---|---|",
+            f"| outline | {POINTS['outline']} | size, rails, taps, the pin tracks above with pin shapes and labels, no other labels |",
+            f"| drc | {POINTS['drc']} | kit run_drc.py --no_density: 0 errors |",
+            f"| lvs | {POINTS['lvs']} | kit run_lvs.py against `{cell}.cdl` ({len(sub.devices)} devices) |",
+            f"| sim_typ | {POINTS['sim_typ']} | klayout-pex extraction, ngspice at {vt[1]:.2f} V {vt[2]:.0f} C: the "
+            f"{len(vectors)} vectors of `stimulus.txt` ({', '.join(names)}), one per 2 ns, outputs sampled at 90 % of "
+            f"each period (20 fF loads) equal `{cell}.v` |",
+            f"| sim_slow | {POINTS['sim_slow']} | the same at {vs[1]:.2f} V {vs[2]:.0f} C |",
+            "| energy | 0 | energy per output transition, reported as a ratio to the reference layout's |", ""]
+    if domains:
+        out.append(f"Inputs in the 3.3 V domain ({', '.join(domains)}) swing to {VDDH['typ']} V (typ) and "
+                   f"{VDDH['slow']} V (slow) in both benches.")
+    if notes:
+        out.append("What the stimulus asks (its own comments): " + " ".join(notes))
+    where = f"labs/{lab.name}"
+    out += ["", "## Running the checker", "",
+            f"Open the starter with the kit's technology: `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout "
+            f"klayout -e -n sg13g2 {cell}_starter.gds`; keep the top cell `{cell}`. Grade from the course "
+            f"repository: `.venv/bin/python {where}/checker.py my_{cell}.gds` (add `--json` for a machine-readable "
+            "result). Each stage prints its points and the reason; the last line is `grade: N/100`. The starter "
+            "as handed out passes the outline stage" + (" except the VDD tap" if starter.has_vddh(spec) else "")
+            + "; LVS and simulation fail until the devices are drawn.", "",
+            f"Files: `{cell}.sch`, `{cell}.sym`, `{cell}.svg` (schematic), `{cell}.cdl`, `{cell}_starter.gds`, "
+            f"`{cell}.v`, `stimulus.txt`.", ""]
+    return "\n".join(out)
+
+
+def files(lab: Lab):
+    """The handout's file names, in the order the sheet lists them."""
+    c = lab.cell
+    return ["lab_sheet.md", f"{c}.sch", f"{c}.sym", f"{c}.svg", f"{c}.cdl", f"{c}_starter.gds", f"{c}.v", "stimulus.txt"]
+
+
+def folder_of(lab: Lab, root=OUT):
+    return Path(root) / lab.name
+
+
+def build_one(lab: Lab, root=OUT) -> Path:
+    out = folder_of(lab, root)
+    out.mkdir(parents=True, exist_ok=True)
+    sch = lab.folder / f"{lab.cell}.sch"
+    for src in (sch, lab.folder / f"{lab.cell}.sym", lab.netlist, lab.verilog, lab.stimulus):
+        shutil.copy(src, out / src.name)
+    schematic.svg(sch, out / f"{lab.cell}.svg")
+    starter.write(lab, out / f"{lab.cell}_starter.gds")
+    (out / "lab_sheet.md").write_text(sheet(lab))
+    return out
+
+
+def main(argv=None):
+    from . import build
+    args = sys.argv[1:] if argv is None else argv
+    folders = build.lab_folders(args)
+    if not folders:
+        print(f"no lab matches {args}", file=sys.stderr)
+        return 2
+    for folder in folders:
+        out = build_one(Lab(folder))
+        print(f"{out.relative_to(REPO)}/: " + ", ".join(files(Lab(folder))))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+"""Does the slice frame admit the kit's SG13_dev PCells? Measured with the kit's DRC (docs/pcell-fit.md).
+
+For each lab cell, every distinct device of its hand CDL (model, W per finger, L, ng) is placed as a
+kit PCell (nmos, pmos, nmosHV, pmosHV; KLayout in batch with the kit's KLAYOUT_PATH, technology
+sg13g2, parameters as strings) in both rows of the cell's frame, at the row plan's heights: thin
+oxide NMOS Activ from y 0.48, PMOS Activ up to 3.28 (data/slice.yaml). Thick-oxide devices are
+placed as tight as the PCell's own ThickGateOx allows: in the frame as it is, 0.27 um (TGO.b) from
+the rail taps; in the proposed frame (VDD tap and 1.2 V NWell cut over the thick-oxide devices) the
+NMOS 0.43 um TGO from the VSS rail (TGO.e to a stacked slice) and the PMOS TGO up to the VDD rail's
+centre, where it meets the mirrored row's. Nothing is wired: the question is only whether the
+devices, as the kit draws them, sit in the frame without a DRC error.
+
+python -m forge.pcellfit [LAB PREFIX ...] prints one line per cell and variant.
+"""
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .layout import FRAME, H, ROW, VDD_Y, Canvas, frame, write_gds
+from .tech import KIT
+
+KLAYOUT_PATH = KIT / "libs.tech" / "klayout"
+PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+# PCell geometry (nm), measured from the kit's PCells (python -m forge.pcellfit --geometry)
+LV_PITCH = 510            # finger pitch; Activ length = 300 + ng * 510 at L 0.13
+HV_STEP = 830             # finger pitch at L 0.45; Activ length = 300 + ng * 830
+TGO_N = 520               # nmosHV: ThickGateOx past the Activ, above and below
+TGO_P = 620               # pmosHV: ThickGateOx and NWell past the Activ on every side
+NW_D1 = 620               # NWell to N+ Activ under TGO (thick-oxide NMOS)
+TGO_B = 270               # TGO to Activ outside it (the rail taps)
+TGO_E = 860               # TGO to TGO
+ACT_SPACE = 600           # between two PCells' Activ in a row (Act.b 0.21 with the gate end caps' room)
+
+
+@dataclass(frozen=True)
+class Kind:
+    model: str
+    w_finger: int        # nm
+    l: int               # nm
+    ng: int
+
+    @property
+    def hv(self):
+        return "_hv_" in self.model
+
+    @property
+    def p(self):
+        return "pmos" in self.model
+
+    def length(self):
+        return 300 + self.ng * (HV_STEP if self.hv else LV_PITCH) + (self.l - (450 if self.hv else 130))
+
+    def params(self):
+        return {"w": f"{self.w_finger * self.ng / 1000:g}u", "l": f"{self.l / 1000:g}u", "ng": str(self.ng)}
+
+
+def kinds(cdl: Path):
+    from .schematic import read_cdl
+    out = []
+    for d in read_cdl(cdl).devices:
+        um = lambda v: round(float(v.rstrip("u")) * 1000)   # noqa: E731
+        k = Kind(d.model, um(d.w) // int(d.ng), um(d.l), int(d.ng))
+        if k not in out:
+            out.append(k)
+    return out
+
+
+def y_bottom(k: Kind, variant: str):
+    """Activ bottom of a device in the lower row."""
+    tap_top = FRAME["tap_activ_half"]
+    if not k.hv:
+        return ROW["nmos_bottom"] if not k.p else ROW["pmos_top"] - k.w_finger
+    if not k.p:
+        if variant == "frame":
+            return tap_top + TGO_B + TGO_N                 # 0.94: TGO.b to the VSS tap
+        return TGO_E // 2 + TGO_N                          # 0.95: TGO.e to a stacked slice's TGO
+    if variant == "frame":
+        return VDD_Y - tap_top - TGO_B - TGO_P - k.w_finger   # TGO.b to the VDD tap
+    return VDD_Y - TGO_P - k.w_finger                      # TGO meets the mirrored row's at the rail
+
+
+def stackable(ks, variant):
+    """Can every thick-oxide PMOS sit above every thick-oxide NMOS in one x column? The PMOS PCell's
+    NWell (0.62 um below its Activ) must keep NW.d1 0.62 um from the NMOS Activ."""
+    n_top = max((y_bottom(k, variant) + k.w_finger for k in ks if k.hv and not k.p), default=0)
+    nw_bottom = min((y_bottom(k, variant) - TGO_P for k in ks if k.hv and k.p), default=H)
+    return nw_bottom - NW_D1 >= n_top
+
+
+def plan(spec, cdl, variant):
+    """Placements (pcell, params, x, y, upper): every distinct device in the lower row and, mirrored,
+    in the upper; where they do not fit in one row's width, the devices of each kind alternate between
+    the rows. Thick oxide at the left, its PMOS above its NMOS where the vertical budget allows (else
+    beside them), thin oxide to the right. Returns the placements and the thick-oxide x ranges."""
+    try:
+        return _plan(spec, cdl, variant, split=False)
+    except ValueError:
+        return _plan(spec, cdl, variant, split=True)
+
+
+def _plan(spec, cdl, variant, split):
+    ks = kinds(cdl)
+    width = spec["outline"]["width"]
+    vddh = any(t == "strap" for _, t in spec["pins"].values())
+    places, hv_x = [], []
+    for row in (False, True):
+        def mine(group):
+            return [k for i, k in enumerate(group) if not split or i % 2 == row]
+
+        def put(k, x):
+            if x + k.length() > width - 300:
+                raise ValueError(f"{spec['cell']}: the devices do not fit in the rows")
+            places.append((PCELL[k.model], k.params(), x, y_bottom(k, variant), row))
+            return x + k.length()
+
+        x0 = 300 + TGO_P
+        hv_end = x0
+        for group in (mine([k for k in ks if k.hv and not k.p]), mine([k for k in ks if k.hv and k.p])):
+            x = x0
+            for k in group:
+                end = put(k, x)
+                hv_x.append((x, end))
+                hv_end = max(hv_end, end)
+                x = end + ACT_SPACE + 2 * TGO_P
+            if group and variant != "frame" and not stackable(ks, variant):
+                x0 = hv_end + NW_D1 + TGO_P + 10    # the PMOS beside the NMOS, NW.d1 apart (the frame
+                                                    # variant stacks them, as a student tries first)
+        any_hv = any(k.hv for k in ks)
+        lv_x0 = (hv_end + TGO_P + 1800 + 310 if vddh else hv_end + TGO_P + TGO_B + ACT_SPACE) if any_hv else 300
+        for group in (mine([k for k in ks if not k.hv and not k.p]), mine([k for k in ks if not k.hv and k.p])):
+            x = lv_x0
+            for k in group:
+                x = put(k, x) + ACT_SPACE
+    return places, hv_x
+
+
+def frame_variant(spec, variant, hv_x):
+    """The frame as forge.layout draws it ('frame'), or with the VDD tap and the 1.2 V NWell band
+    cut over the thick-oxide devices (the pmosHV PCell's own NWell closes the band)."""
+    c = Canvas()
+    w = spec["outline"]["width"]
+    vddh = any(t == "strap" for _, t in spec["pins"].values())
+    if variant == "frame":
+        frame(c, w)
+        return c
+    lo = min(a for a, _ in hv_x) - TGO_P
+    hi = max(b for _, b in hv_x) + TGO_P
+    if vddh:     # lab 9: the HV NWell is on VDDH; the 1.2 V NWell keeps 1.8 um (NW.b1) from it
+        nw_lv = hi + 1800
+        frame(c, w, nwell=False, vdd_tap=(nw_lv + 300, w), psd=(nw_lv, w))
+        c.rect("NWell", nw_lv, FRAME["nwell"][0], w + 240, FRAME["nwell"][1])
+        if variant == "cut+tgo":
+            c.rect("ThickGateOx", lo, TGO_E // 2, hi, H - TGO_E // 2)
+        return c
+    frame(c, w, nwell=False, vdd_tap=(hi + TGO_B, w))
+    if variant == "cut+tgo":      # one ThickGateOx over both rows' devices: the PCells' gap closed
+        c.rect("ThickGateOx", lo, TGO_E // 2, hi, H - TGO_E // 2)
+    n_lo, n_hi = FRAME["nwell"]
+    if lo - NW_D1 > -240:
+        c.rect("NWell", -240, n_lo, lo - NW_D1, n_hi)
+    c.rect("NWell", hi, n_lo, w + 240, n_hi)
+    return c
+
+
+KLAYOUT_SCRIPT = r'''
+import json, pya
+spec = json.load(open(spec_path))
+ly = pya.Layout()
+ly.read(spec["frame"])
+ly.technology_name = "sg13g2"
+top = ly.top_cell()
+for name, params, x, y, upper in spec["places"]:
+    pc = ly.create_cell(name, "SG13_dev", params)
+    if pc is None:
+        raise SystemExit("no PCell " + name)
+    t = pya.Trans(pya.Trans.M0, x, spec["H"] - y) if upper else pya.Trans(x, y)
+    top.insert(pya.CellInstArray(pc.cell_index(), t))
+    # a wire on every source/drain strip: an unwired PCell's narrow strip is below M1.d (0.09 um2)
+    m1 = ly.layer(8, 0)
+    for poly in pya.Region(pc.begin_shapes_rec(m1)).merged().each():
+        if poly.area() < 90000:
+            top.shapes(m1).insert(poly.bbox().enlarged(0, 150).transformed(t))
+ly.write(spec["out"])
+'''
+
+
+def build_gds(spec, cdl, variant, out: Path):
+    """Frame + PCells written to `out` (top cell = the lab's cell); returns the placements."""
+    places, hv_x = plan(spec, cdl, variant)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    frame_gds = write_gds(frame_variant(spec, variant, hv_x), spec["cell"], out.with_suffix(".frame.gds"))
+    with tempfile.TemporaryDirectory() as tmp:
+        js, script = Path(tmp) / "spec.json", Path(tmp) / "place.py"
+        js.write_text(json.dumps({"frame": str(frame_gds), "out": str(out), "H": H, "places": places}))
+        script.write_text(KLAYOUT_SCRIPT)
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        proc = subprocess.run(["klayout", "-zz", "-rd", f"spec_path={js}", "-r", str(script)],
+                              capture_output=True, text=True, env=env, timeout=300)
+    if proc.returncode or not out.exists():
+        raise RuntimeError(f"klayout PCell placement failed: {proc.stdout[-800:]} {proc.stderr[-800:]}")
+    return places
+
+
+def variants(spec, cdl):
+    hv = any(k.hv for k in kinds(cdl))
+    vddh = any(t == "strap" for _, t in spec["pins"].values())
+    if not hv:
+        return ["frame"]
+    return ["cut", "cut+tgo"] if vddh else ["frame", "cut", "cut+tgo"]
+
+
+def main(argv=None):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import build, signoff
+    from .grading import Lab
+    from .tech import BUILD, cpus
+    args = sys.argv[1:] if argv is None else argv
+    jobs = []
+    for folder in build.lab_folders(args):
+        lab = Lab(folder)
+        for v in variants(lab.spec, lab.netlist):
+            out = BUILD / "pcellfit" / lab.name / f"{v}.gds"
+            build_gds(lab.spec, lab.netlist, v, out)
+            jobs.append((lab, v, out))
+
+    def drc(job):
+        lab, v, out = job
+        return signoff.run_drc(out, lab.cell, out.parent / f"drc_{v}")
+
+    with ThreadPoolExecutor(max(1, cpus() // 2)) as pool:
+        results = list(pool.map(drc, jobs))
+    for (lab, v, out), r in zip(jobs, results):
+        devices = ", ".join(f"{PCELL[k.model]} {k.w_finger / 1000:g}/{k.l / 1000:g} ng{k.ng}" for k in kinds(lab.netlist))
+        print(f"{lab.name:28s} {v:8s} DRC {r.errors:3d} {dict(sorted(r.by_rule.items()))}  [{devices}]")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
