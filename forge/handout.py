@@ -50,6 +50,12 @@ def description(lab: Lab):
     return " ".join(lines)
 
 
+def circuit_text(lab: Lab):
+    """The description without its 'Lab N, cell M:' lead."""
+    text = re.sub(r"^Lab \w+(, cell \d+)?:\s*", "", description(lab))
+    return text[:1].upper() + text[1:]
+
+
 def thesis_refs(lab: Lab):
     m = re.search(r"\(thesis ([\d.,\s]+)\)", description(lab))
     return [s.strip() for s in m.group(1).split(",") if s.strip()] if m else []
@@ -112,7 +118,7 @@ def sheet(lab: Lab) -> str:
            f"`{cell}_starter.gds`, so that the checker grades it 100/100: kit DRC clean, kit LVS equal to the "
            f"schematic (`{cell}.cdl`), and the extracted layout behaving as the Verilog model `{cell}.v` at the "
            "typical and the slow corner.", "",
-           "## Circuit", "", re.sub(r"^Lab \w+(, cell \d+)?:\s*", "", description(lab)), ""]
+           "## Circuit", "", circuit_text(lab), ""]
     if refs:
         named = "; ".join(f"{r} {sections[r]}" if r in sections else r for r in refs)
         out.append(f"From the pulse-counter thesis ({THESIS_TITLE}), section {named}.")
@@ -127,6 +133,7 @@ def sheet(lab: Lab) -> str:
                  "Metal1 rail" + (" y = 0 and 7.56 um" if pin == "VSS" else " y = 3.78 um") if track == "rail"
                  else "Metal3 strap over the VDD rail, 0.50 um wide")
         func = spec.get("function", {}).get(pin, "")
+        func = "the latch's state" if func == "IQ" else func
         if pin in domains:
             func = (func + "; " if func else "") + f"3.3 V domain (driven at {VDDH['typ']} V typ, {VDDH['slow']} V slow)"
         out.append(f"| {pin} | {direction} | {where} | {func} |")
@@ -196,15 +203,20 @@ def build_one(lab: Lab, root=OUT) -> Path:
 
 
 def main(argv=None):
+    import argparse
     from . import build
-    args = sys.argv[1:] if argv is None else argv
-    folders = build.lab_folders(args)
+    parser = argparse.ArgumentParser(description="Build the student handouts")
+    parser.add_argument("labs", nargs="*", help="lab name prefixes (default: all)")
+    parser.add_argument("--out", default=str(OUT), help="root folder (default build/handout)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    folders = build.lab_folders(args.labs)
     if not folders:
-        print(f"no lab matches {args}", file=sys.stderr)
+        print(f"no lab matches {args.labs}", file=sys.stderr)
         return 2
     for folder in folders:
-        out = build_one(Lab(folder))
-        print(f"{out.relative_to(REPO)}/: " + ", ".join(files(Lab(folder))))
+        lab = Lab(folder)
+        out = build_one(lab, Path(args.out).resolve())
+        print(f"{out}/: " + ", ".join(files(lab)))
     return 0
 
 
