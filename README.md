@@ -58,6 +58,28 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
 | 4-7, 11, optional E-TSPC | see the open issues | planned |
 
+## What a student is handed
+
+`make handout LAB=lab02` (a lab name prefix) or `make handouts` writes `build/handout/<lab>/` (or
+`<lab>/<cell>/` for a lab with several cells): a one-page Markdown `lab_sheet.md` (objective, circuit
+and its thesis section, pins and Metal2 tracks, the slice outline's numbers, which devices the kit's
+PCells can draw and which are drawn by hand, points per stage and what the lab's simulation asks,
+how to run the checker), the xschem schematic `<cell>.sch`, its symbol `<cell>.sym` and an SVG of it
+exported by xschem, the hand CDL, the starter layout `<cell>_starter.gds`, the Verilog model and
+the stimulus.
+
+- Schematics (`labs/.../<cell>.sch`, `.sym`) use the kit's device symbols (`sg13g2_pr/sg13_lv_nmos`...)
+  and are drawn from the hand CDL by `forge/schematic.py` (`make schematics` redraws and checks them).
+  `tests/test_schematics.py` netlists each with xschem in batch mode (the kit's xschemrc, LVS netlist)
+  and compares it with the CDL through KLayout's NetlistComparer: same devices, W, L, ng, m and
+  connections; a widened device and a moved gate label in a temp copy fail it.
+- The starter (`forge/starter.py`) is generated from `data/slice.yaml` and the cell's pins: prBoundary,
+  rails with the frame's taps, NWell band, PMOS pSD bands, the pin tracks with pin shapes and labels
+  (and the VDDH strap; a VDDH cell gets no NWell and no VDD tap, which the student places).
+  `tests/test_handout.py` builds every handout and runs the checker on starters.
+- Kit PCells in the frame: `make pcellfit` / [`docs/pcell-fit.md`](docs/pcell-fit.md). Thin-oxide
+  `nmos`/`pmos` fit every lab; the thick-oxide PCells need the frame change measured there.
+
 ## The landing check (`make test`, run by `.ci/run` on every landing)
 
 - every reference rebuilt from source in one Python process; each earns 100 from its own checker;
