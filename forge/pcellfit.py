@@ -26,7 +26,7 @@ from .tech import KIT
 KLAYOUT_PATH = KIT / "libs.tech" / "klayout"
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
-# PCell geometry (nm), measured from the kit's PCells (python -m forge.pcellfit --geometry)
+# PCell geometry (nm), measured on the kit's PCells (docs/pcell-fit.md, "PCell geometry")
 LV_PITCH = 510            # finger pitch; Activ length = 300 + ng * 510 at L 0.13
 HV_STEP = 830             # finger pitch at L 0.45; Activ length = 300 + ng * 830
 TGO_N = 520               # nmosHV: ThickGateOx past the Activ, above and below
