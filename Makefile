@@ -5,10 +5,12 @@
 #   make grade LAB=lab01 GDS=student.gds
 #   make grade-all LAB=lab01 DIR=submissions/   grade a folder of student GDS files (grades.csv)
 #   make release VERSION=x.y.z   tag a release (refused while docs/unmet.md lists a figure)
+#   make handout LAB=lab02   what a student is handed (build/handout/<lab>/); make handouts for all
+#   make schematics          redraw every cell's xschem schematic and symbol from its CDL and check them
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup test grade grade-all release unmet clean
+.PHONY: all setup test grade grade-all release unmet handout handouts schematics pcellfit clean
 all: $(PY)
 	$(PY) -m forge.build $(LABS)
 
@@ -37,6 +39,19 @@ release: $(PY)
 	@$(PY) -m forge.unmet --require-empty
 	@git diff --quiet && git diff --cached --quiet || { echo "release refused: uncommitted changes" >&2; exit 1; }
 	$(if $(DRY_RUN),@echo "would tag v$(VERSION)",git tag -a "v$(VERSION)" -m "forge-slices $(VERSION)")
+
+handout: $(PY)
+	@test -n "$(LAB)" || { echo "usage: make handout LAB=lab02 (a lab name prefix)"; exit 2; }
+	$(PY) -m forge.handout $(if $(HANDOUT_OUT),--out $(HANDOUT_OUT)) $(LAB)
+
+handouts: $(PY)
+	$(PY) -m forge.handout $(if $(HANDOUT_OUT),--out $(HANDOUT_OUT))
+
+schematics: $(PY)
+	$(PY) -m forge.schematic
+
+pcellfit: $(PY)
+	$(PY) -m forge.pcellfit
 
 clean:
 	rm -rf build
