@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Grade a student's GDS for lab 10 (clamp-low isolation cell): python checker.py STUDENT.gds [--json]."""
+"""Grade a student's GDS for lab 10, cell fs_ls_down_en (3.3-to-1.2 V shifter with enable): python checker.py STUDENT.gds [--json]."""
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent.parent))
+sys.path.insert(0, str(HERE.parent.parent.parent))
 
 from forge.grading import main  # noqa: E402
 

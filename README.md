@@ -53,8 +53,7 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 | 2 C2MOS stages (one folder per cell) | `fs_c2mos_n` (SN: CLK high evaluates, Y = D; CLK low precharges on D low, else holds), `fs_c2mos_p` (SP: CLK low evaluates; CLK high discharges on D high, else holds); each a stacked stage (`Row.stack2`) and an output inverter | complete |
 | 3 precharge stages and blocks | `fs_pre_n` (PN: CLK low precharges, CLK high evaluates D) and `fs_pre_p` (PP: CLK high pre-discharges, CLK low evaluates D), each with an output inverter (Liberty: the CLK -> Y arc and the one-edge D -> Y evaluation arc); `fs_pblock` (PP then SP: a latch transparent while CLK is low) and `fs_nblock` (PN then SN: transparent while CLK is high), stage 1 in the lower row, stage 2 in the upper, the pre-node on a Metal2 jumper at x 4.80 um; Liberty `latch` group, opening-edge and transparent D -> Y arcs, 3x3 setup/hold tables | complete |
 | 8 3.3-to-1.2 V input shifter | `fs_ls_down2`: Y0 = A0, Y1 = A1; per bit a thick-oxide inverter (sg13_hv_nmos/sg13_hv_pmos, L 0.45) on VDD, then a 1.2 V inverter | complete |
-| 10 clamp-low isolation cell | `fs_iso_clamp0`: Q = D & !ISO (inverter, NAND2, inverter) | complete |
-| 10b shifter with enable | `fs_ls_down_en`: Y = A & !ISO, A from the 3.3 V domain (thick-oxide inverter, NOR2, two inverters) | complete |
+| 10 isolation (one folder per cell) | `fs_iso_clamp0`: clamp-low isolation cell, Q = D & !ISO (inverter, NAND2, inverter); `fs_ls_down_en`: 3.3-to-1.2 V shifter with enable, Y = A & !ISO, A from the 3.3 V domain (thick-oxide inverter, NOR2, two inverters) | complete |
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
 | 4-7, 11, optional E-TSPC | see the open issues | planned |
 

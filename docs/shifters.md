@@ -11,8 +11,8 @@ VDDH 3.3 V, 25 C; slow: VDD 1.08 V, VDDH 3.0 V (the kit IO library's slow_1p08V_
 |---|---|---|---|---|---|---|
 | fs_ls_down2 (lab 8, per bit) | 3.3 -> 1.2 | 25.40 (50.80 / 2 bits) | typ | 126.1 / 484.9 | 24.6 | no VDDH pin; its driver charges A (5.66 fF): C VDDH^2 = 61.6 fJ per rising A |
 | fs_ls_down2 (lab 8, per bit) | 3.3 -> 1.2 | | slow | 195.3 / 772.4 | 20.0 | A 5.50 fF: 49.5 fJ per rising A |
-| fs_ls_down_en (lab 10b) | 3.3 -> 1.2 | 79.83 | typ | 208.7 / 524.0 | 39.8 | A 5.21 fF: 56.7 fJ per rising A |
-| fs_ls_down_en (lab 10b) | 3.3 -> 1.2 | | slow | 329.7 / 831.2 | 31.9 | A 5.04 fF: 45.4 fJ per rising A |
+| fs_ls_down_en (lab 10) | 3.3 -> 1.2 | 79.83 | typ | 208.7 / 524.0 | 39.8 | A 5.21 fF: 56.7 fJ per rising A |
+| fs_ls_down_en (lab 10) | 3.3 -> 1.2 | | slow | 329.7 / 831.2 | 31.9 | A 5.04 fF: 45.4 fJ per rising A |
 | fs_ls_up (lab 9) | 1.2 -> 3.3 | 97.98 | typ | 593.0 / 725.0 | 8.2 | 287.7 fJ |
 | fs_ls_up (lab 9) | 1.2 -> 3.3 | | slow | 1168.5 / 1326.6 | 6.5 | 254.5 fJ |
 | sg13g2_LevelUp (kit) | 1.2 -> 3.3 | 95.19 | typ | 613.9 / 693.1 | 9.6 | 438.8 fJ |

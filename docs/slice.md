@@ -67,7 +67,7 @@ label (10/25) on it.
 | ISO_Q | 5.28 | isolation cell (lab 10) | 1.2 V logic |
 | DS_A0, DS_A1 | 1.44, 1.92 | 3.3 V control domain | input shifter (lab 8) |
 | DS_Y0, DS_Y1 | 5.76, 6.24 | input shifter (lab 8) | 1.2 V logic |
-| LSE_A, LSE_ISO, LSE_Y | 2.88, 7.20, 10.08 | 3.3 V domain, power controller / shifter with enable (lab 10b) | lab 10b / 1.2 V logic |
+| LSE_A, LSE_ISO, LSE_Y | 2.88, 7.20, 10.08 | 3.3 V domain, power controller / shifter with enable (lab 10) | lab 10 / 1.2 V logic |
 | D | 4.32 | the stage's data source | dynamic stages and blocks (labs 2, 3) |
 | Y | 6.72 | dynamic stages and blocks (labs 2, 3) | the next stage |
 | LSU_A, LSU_Y | 3.36, 9.60 | 1.2 V logic / up shifter (lab 9, Y swings to VDDH) | up shifter / 3.3 V domain |
