@@ -12,15 +12,15 @@ from pathlib import Path
 
 import yaml
 
+from . import grading
 from .grading import Lab, grade
 from .tech import BUILD, CORNERS, LIB_SUFFIX, REPO
 
-LABS = REPO / "labs"
 
 
 def lab_folders(names=None):
     # one cell per lab folder, or one sub-folder per cell in a lab with several cells
-    folders = sorted(p.parent for p in list(LABS.glob("lab*/cell.yaml")) + list(LABS.glob("lab*/*/cell.yaml")))
+    folders = grading.lab_folders()
     if names:
         folders = [f for f in folders if any(Lab(f).name.startswith(n) for n in names)]
     return folders
@@ -68,7 +68,13 @@ def write_views(lab: Lab, gds: Path, pex: Path, workdir: Path):
 def write_reference_figures(lab: Lab, report):
     energy = next(s for s in report.stages if s.name == "energy").data["energy_fJ"]
     figures = {"energy_per_transition_fJ": {c: round(v, 2) for c, v in energy.items()},
-               "note": "measured by make on the reference, extracted, logic stimulus, 20 fF per output"}
+               "note": "measured by make on the reference, extracted, logic stimulus, 20 fF per output; "
+                       "objective: the lab's lesson (forge/objectives.py), the checker's yardstick"}
+    objective = next((s for s in report.stages if s.name == "objective"), None)
+    if objective is not None and objective.data.get("figures"):
+        figures["objective"] = objective.data["figures"]
+    elif lab.reference().get("objective"):      # a run that measured none keeps the last figures
+        figures["objective"] = lab.reference()["objective"]
     lab.reference_file.write_text(yaml.safe_dump(figures, sort_keys=True))
 
 

@@ -8,13 +8,22 @@ from .tech import KLAYOUT_TECH
 LYP = KLAYOUT_TECH / "sg13g2.lyp"
 
 
-def render_png(gds_path, cell_name, png_path, width_px=1200):
-    """Write `png_path` showing `cell_name` of `gds_path`, all hierarchy levels, kit colours; returns the path."""
+def render_png(gds_path, cell_name, png_path, width_px=1200, highlights=()):
+    """Write `png_path` showing `cell_name` of `gds_path`, all hierarchy levels, kit colours; returns the path.
+    highlights: (layer, datatype, colour 0xRRGGBB, name) drawn on top in a bold frame (report markers)."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")   # white: readable in reports
     view.set_config("grid-visible", "false")
     idx = view.load_layout(str(gds_path), False)
     view.load_layer_props(str(LYP))                   # after load, so the kit's properties replace the defaults
+    for layer, datatype, colour, name in highlights:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/{datatype}@1"
+        node.name = name
+        node.frame_color = node.fill_color = colour
+        node.dither_pattern = 5                       # sparse hatch: the layout stays readable below
+        node.width = 3
+        view.insert_layer(view.end_layers(), node)
     cv = view.cellview(idx)
     cv.cell = cv.layout().cell(cell_name)             # raises if the cell is absent, no silent empty picture
     view.max_hier()                                   # show sub-cell contents, not only frames
