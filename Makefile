@@ -2,7 +2,8 @@
 #   make setup   install everything on a fresh machine (idempotent)
 #   make         build every lab's reference, grade it, regenerate its views, print the table
 #   make test    the landing check (pytest)
-#   make grade LAB=lab01 GDS=student.gds
+#   make grade CELL=fs_c2mos_n GDS=student.gds   (or LAB=lab02_c2mos/fs_c2mos_n, or LAB=lab01: a prefix naming one cell)
+#              [ARGS="--report DIR --gradescope results.json --keep DIR --json"]
 VENV := .venv
 PY := $(VENV)/bin/python
 
@@ -20,8 +21,8 @@ test: $(PY)
 	$(PY) -m pytest -q -rA tests
 
 grade: $(PY)
-	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=lab01 GDS=path/to/student.gds"; exit 2; }
-	$(PY) labs/$(LAB)_*/checker.py "$(abspath $(GDS))"
+	@test -n "$(LAB)$(CELL)" -a -n "$(GDS)" || { echo "usage: make grade CELL=fs_c2mos_n GDS=path/to/student.gds (or LAB=lab02_c2mos/fs_c2mos_n)"; exit 2; }
+	@$(PY) -m forge.grading "$(or $(CELL),$(LAB))" "$(abspath $(GDS))" $(ARGS)
 
 clean:
 	rm -rf build
