@@ -260,7 +260,7 @@ def drc_stage(drc, canon, points, seconds):
     if drc.errors == 0 and not off:
         return Stage("drc", points, points, "kit DRC (--no_density): 0 errors", seconds)
     rules = ", ".join(f"{r} x{n}" for r, n in sorted(drc.by_rule.items(), key=lambda kv: (-kv[1], kv[0])))
-    rules = rules + (", " if rules else "") + (f"OffGrid x{canon.off_grid}" if off else "")
+    rules = ", ".join(r for r in (rules, f"OffGrid x{canon.off_grid}" if off else "") if r)
     return Stage("drc", 0, points, f"kit DRC: {drc.errors + canon.off_grid} errors ({rules})", seconds,
                  {"by_rule": dict(drc.by_rule), "locations": drc.locations, "markers": drc.markers}, off + signoff.drc_findings(drc))
 
@@ -274,10 +274,11 @@ def sim_stage(corner, got, expect, vectors, points, seconds):
     def at(k):
         t_ns = (k + 0.9) * PERIOD_S * 1e9
         ins = " ".join(f"{p}={v}" for p, v in vectors[k].items())
-        return f"vector {k} at {t_ns:.1f} ns (inputs {ins}): extracted {got[k]}, model {expect[k]}"
+        outs = ", ".join(f"{o} is {got[k][o]}, the model {expect[k][o]}" for o in expect[k] if got[k][o] != expect[k][o])
+        return f"vector {k} at {t_ns:.1f} ns (inputs {ins}): {outs}"
     k = bad[0]
     why = f"{len(bad)} of {len(vectors)} samples differ from the Verilog model; first at " + at(k)
-    return Stage(name, 0, points, why, seconds, {"bad_vectors": bad}, [at(j) for j in bad[1:4]])
+    return Stage(name, 0, points, why, seconds, {"bad_vectors": bad}, [at(j) for j in bad[1:3]])
 
 
 def objective_stage(lab, pex, work, sims_ok, points):

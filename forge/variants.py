@@ -16,7 +16,8 @@ PIN, TEXT = 2, 25          # kit purposes: pin shapes, labels
 def _open(src):
     ly = kdb.Layout()
     ly.read(str(src))
-    return ly, ly.top_cell()
+    tops = [c for c in ly.top_cells() if not c.bbox().empty()]     # a stray empty cell is no design
+    return ly, tops[0]
 
 
 def _write(ly, dst: Path):
@@ -38,6 +39,10 @@ def _scaled(src, dst, dbu):
                            [c for p in shape.polygon.each_point_hull() for c in (p.x, p.y)])
                     if any(v % step for v in pts):
                         return None
+            for inst in cell.each_inst():
+                arr = inst.cell_inst
+                if any(v % step for v in (arr.trans.disp.x, arr.trans.disp.y, arr.a.x, arr.a.y, arr.b.x, arr.b.y)):
+                    return None
     ly.transform(kdb.ICplxTrans(factor))
     ly.dbu = dbu
     return _write(ly, dst)
@@ -58,6 +63,15 @@ def dbu_5nm(src, dst):
 def _flat_shapes(ly, top):
     """{layer index: [shapes]} of a flat top cell (our references are flat)."""
     return {li: list(top.shapes(li).each()) for li in ly.layer_indexes() if not top.shapes(li).is_empty()}
+
+
+def _cell_layers(ly):
+    """(cell, layer index, [shapes]) for every cell and layer with shapes: shape kinds work at any
+    level of a hierarchy, so they compose with the hierarchy kinds."""
+    for cell in list(ly.each_cell()):
+        for li in ly.layer_indexes():
+            if not cell.shapes(li).is_empty():
+                yield cell, li, list(cell.shapes(li).each())
 
 
 def _move_into(ly, top, shapes, name, trans):
@@ -106,43 +120,41 @@ def odd_names(src, dst):
 def arrays(src, dst):
     """Contacts and vias as instances of a unit cell; rows at one pitch as arrays (as a PCell or
     a student's copy-and-array would make them)."""
-    ly, top = _open(src)
-    for name in ((6, 0), (19, 0), (29, 0)):         # Cont, Via1, Via2
-        li = ly.find_layer(*name)
-        if li is None:
+    ly, _ = _open(src)
+    units = {}
+    for cell, li, shapes in list(_cell_layers(ly)):
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in ((6, 0), (19, 0), (29, 0)):      # Cont, Via1, Via2
             continue
-        boxes = [s for s in top.shapes(li).each() if s.is_box()]
-        by_size = collections.defaultdict(list)
-        for s in boxes:
-            by_size[(s.box.width(), s.box.height())].append(s)
-        for (w, h), shapes in by_size.items():
-            unit = ly.create_cell(f"cut_{name[0]}_{w}x{h}")
-            unit.shapes(li).insert(kdb.Box(0, 0, w, h))
-            rows = collections.defaultdict(list)
-            for s in shapes:
-                rows[s.box.bottom].append(s)
-            for y, row in rows.items():
-                row.sort(key=lambda s: s.box.left)
-                k = 0
-                while k < len(row):
-                    run = [row[k]]
-                    pitch = row[k + 1].box.left - row[k].box.left if k + 1 < len(row) else 0
-                    while k + len(run) < len(row) and row[k + len(run)].box.left - run[-1].box.left == pitch:
-                        run.append(row[k + len(run)])
-                    x0 = run[0].box.left
-                    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(x0, y), kdb.Vector(pitch, 0),
-                                                 kdb.Vector(0, 1), len(run), 1))
-                    for s in run:
-                        top.shapes(li).erase(s)
-                    k += len(run)
+        rows = collections.defaultdict(list)
+        for s in shapes:
+            if s.is_box():
+                rows[(s.box.width(), s.box.height(), s.box.bottom)].append(s)
+        for (w, h, y), row in rows.items():
+            key = (li, w, h)
+            if key not in units:
+                units[key] = ly.create_cell(f"cut_{info.layer}_{w}x{h}")
+                units[key].shapes(li).insert(kdb.Box(0, 0, w, h))
+            row.sort(key=lambda s: s.box.left)
+            k = 0
+            while k < len(row):
+                run = [row[k]]
+                pitch = row[k + 1].box.left - row[k].box.left if k + 1 < len(row) else 0
+                while k + len(run) < len(row) and row[k + len(run)].box.left - run[-1].box.left == pitch:
+                    run.append(row[k + len(run)])
+                cell.insert(kdb.CellInstArray(units[key].cell_index(), kdb.Trans(run[0].box.left, y),
+                                              kdb.Vector(pitch, 0), kdb.Vector(0, 1), len(run), 1))
+                for s in run:
+                    cell.shapes(li).erase(s)
+                k += len(run)
     return _write(ly, dst)
 
 
 def polygons(src, dst):
     """Every box as a polygon: started at another corner, counter-clockwise, with redundant
     vertices on its edges (KLayout keeps what it is given when stored raw)."""
-    ly, top = _open(src)
-    for li, shapes in _flat_shapes(ly, top).items():
+    ly, _ = _open(src)
+    for top, li, shapes in list(_cell_layers(ly)):
         for s in shapes:
             if not s.is_box():
                 continue
@@ -158,8 +170,8 @@ def polygons(src, dst):
 def paths(src, dst):
     """Every box as a path along its longer side: square ends (half-width extensions) where the
     width is even, flush ends otherwise."""
-    ly, top = _open(src)
-    for li, shapes in _flat_shapes(ly, top).items():
+    ly, _ = _open(src)
+    for top, li, shapes in list(_cell_layers(ly)):
         for s in shapes:
             if not s.is_box():
                 continue
@@ -185,19 +197,20 @@ def paths(src, dst):
 
 
 def split(src, dst):
-    """Every box cut in two overlapping pieces along its longer side, and every tenth drawn twice."""
-    ly, top = _open(src)
-    for li, shapes in _flat_shapes(ly, top).items():
+    """Every box cut in two pieces overlapping by 20 nm along its longer side (cuts on a 10 nm
+    grid, so a coarser unit can still hold them), and every tenth drawn twice."""
+    ly, _ = _open(src)
+    for top, li, shapes in list(_cell_layers(ly)):
         for k, s in enumerate(shapes):
             if not s.is_box():
                 continue
             b = s.box
-            if b.width() >= b.height() and b.width() >= 20:
-                m = (b.left + b.right) // 2
-                pieces = [kdb.Box(b.left, b.bottom, m + 5, b.top), kdb.Box(m - 5, b.bottom, b.right, b.top)]
-            elif b.height() >= 20:
-                m = (b.bottom + b.top) // 2
-                pieces = [kdb.Box(b.left, b.bottom, b.right, m + 5), kdb.Box(b.left, m - 5, b.right, b.top)]
+            if b.width() >= b.height() and b.width() >= 60:
+                m = (b.left + b.right) // 20 * 10
+                pieces = [kdb.Box(b.left, b.bottom, m + 10, b.top), kdb.Box(m - 10, b.bottom, b.right, b.top)]
+            elif b.height() >= 60:
+                m = (b.bottom + b.top) // 20 * 10
+                pieces = [kdb.Box(b.left, b.bottom, b.right, m + 10), kdb.Box(b.left, m - 10, b.right, b.top)]
             else:
                 continue
             for p in pieces + ([b] if k % 10 == 0 else []):
@@ -208,8 +221,8 @@ def split(src, dst):
 
 def magic_strips(src, dst):
     """Each layer as Magic stores it: merged, then cut into maximal horizontal strips (its tiles)."""
-    ly, top = _open(src)
-    for li, shapes in _flat_shapes(ly, top).items():
+    ly, _ = _open(src)
+    for top, li, shapes in list(_cell_layers(ly)):
         polys = [s for s in shapes if not s.is_text()]
         if not polys:
             continue
@@ -275,20 +288,30 @@ def wrapped(src, dst):
     return _write(ly, dst)
 
 
-# flat-input kinds first, whole-layout kinds after: a composition applies them in this order
-KINDS = {"hierarchy": hierarchy, "odd_names": odd_names, "arrays": arrays, "polygons": polygons,
-         "paths": paths, "split": split, "magic_strips": magic_strips, "wrapped": wrapped,
+# Kinds in the order a composition applies them: the hierarchy kinds need the flat reference, the
+# shape kinds work in every cell (one of the four per composition: each rewrites boxes), the rest
+# apply to the whole layout.
+KINDS = {"hierarchy": hierarchy, "odd_names": odd_names, "wrapped": wrapped,
+         "arrays": arrays, "polygons": polygons, "paths": paths, "split": split, "magic_strips": magic_strips,
          "magic_port_labels": magic_port_labels, "drawing_labels": drawing_labels,
          "context_cell": context_cell, "stray_cells": stray_cells,
          "dbu_half_nm": dbu_half_nm, "dbu_tenth_nm": dbu_tenth_nm, "dbu_5nm": dbu_5nm}
-FLAT_INPUT = ("hierarchy", "odd_names", "arrays", "polygons", "paths", "split", "magic_strips", "wrapped")
+EXCLUSIVE = [("hierarchy", "odd_names", "wrapped"), ("polygons", "paths", "split", "magic_strips"),
+             ("magic_port_labels", "drawing_labels"), ("dbu_half_nm", "dbu_tenth_nm", "dbu_5nm")]
+# The compositions the test suite grades end to end, one per cell: together they hold every kind.
+COMPOSITIONS = [("hierarchy", "arrays", "polygons", "magic_port_labels", "dbu_half_nm", "context_cell"),
+                ("odd_names", "paths", "drawing_labels", "dbu_tenth_nm", "stray_cells"),
+                ("wrapped", "split", "dbu_5nm"),
+                ("magic_strips", "arrays", "context_cell")]
 
 
 def make(kinds, src: Path, dst: Path):
-    """Apply one kind or a composition (at most one flat-input kind) to src; None if not representable."""
+    """Apply one kind or a composition (at most one of each EXCLUSIVE group) to src;
+    None if the variant cannot represent the geometry."""
     kinds = [kinds] if isinstance(kinds, str) else sorted(kinds, key=list(KINDS).index)
-    if sum(k in FLAT_INPUT for k in kinds) > 1:
-        raise ValueError(f"{kinds}: at most one kind that needs a flat cell")
+    for group in EXCLUSIVE:
+        if sum(k in group for k in kinds) > 1:
+            raise ValueError(f"{kinds}: at most one of {group}")
     current = Path(src)
     for k, kind in enumerate(kinds):
         out = dst if k == len(kinds) - 1 else dst.with_name(f"{dst.stem}.{kind}.gds")
