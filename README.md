@@ -3,8 +3,9 @@
 Graded full-custom layout labs for the IHP SG13G2 130 nm open kit. Each lab gives students a
 schematic and a slice outline; we deliver a reference cell drawn by our own generator and a
 `checker.py` that grades a student's GDS with no person in the loop: kit DRC, kit LVS against a
-hand-written netlist, extraction with klayout-pex and ngspice at the typical and slow corners
-against the lab's Verilog model, and a grade with the reason for every mark.
+hand-written netlist, extraction with klayout-pex and ngspice at the typical, slow and fast corners
+against the lab's Verilog model, the lab's own lesson measured (rise/fall balance, how long a
+dynamic node holds, switching at the lowest VDD), and a grade with the reason for every mark.
 
 The labs build a bit-sliced TSPC pulse counter (the circuit description is the pulse-counter
 thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V domain.
@@ -14,16 +15,15 @@ thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V d
 ```
 make setup     # install everything on a fresh machine (idempotent; a second run takes seconds)
 make           # build every lab's reference, grade it with its own checker, regenerate LEF,
-               # Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) and datasheet; print one table
+               # Liberty and datasheet; print one table
 make test      # the landing check (pytest); .ci/run runs `make setup && make test`
 ```
 
-Grade a student's layout: `make grade LAB=lab01 GDS=path/to/student.gds`, or
+Grade a student's layout: `make grade CELL=fs_c2mos_n GDS=path/to/student.gds` (or by the lab's
+folder, `LAB=lab02_c2mos/fs_c2mos_n`, or a prefix naming one cell, `LAB=lab01`; an unknown or
+ambiguous name gets a one-line error listing the valid names), or
 `python labs/lab01_clock_buffers/checker.py student.gds [--json]` with the venv's Python
-(`.venv/bin/python`). The last line printed is `grade: N/100`; `--json` prints
-`{"grade": N, "max": 100, "stages": [...], "reasons": [...]}`. Bad input (not a GDS, empty,
-zero or several top cells, a wrongly named top cell, huge files, odd names) gets 0 and a reason.
-The checker works in its own temporary folder (`--keep DIR` keeps the run for inspection).
+(`.venv/bin/python`). See "Grading" below.
 
 ## What `make setup` installs
 
@@ -40,8 +40,8 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 | where | what |
 |---|---|
 | `data/slice.yaml` | the slice frame and the counter-column Metal2 track plan (see `docs/slice.md`) |
-| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `damage` damaged copies for the tests, `build` the main job |
-| `labs/labNN_<name>/` (or `labs/labNN_<name>/<cell>/` for a lab with several cells) | one lab: `cell.yaml` (outline, pins, sizing, arcs), hand netlist `.cdl`, `generator.py`, Verilog model `.v`, `tests/cases/stimulus.txt`, `checker.py`, LEF, Liberty per corner, `reference.yaml` (the reference's measured energy), `datasheet.md` |
+| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `normalise` the canonical layout a grade reads, `objectives` each lab's lesson measured, `report` the student's page, `gradescope` results.json, `damage` damaged copies and `variants` valid re-saves for the tests, `build` the main job |
+| `labs/labNN_<name>/` (or `labs/labNN_<name>/<cell>/` for a lab with several cells) | one lab: `cell.yaml` (outline, pins, sizing, arcs, objectives), hand netlist `.cdl`, `generator.py`, Verilog model `.v`, `tests/cases/stimulus.txt`, `checker.py`, LEF, Liberty per corner, `reference.yaml` (the reference's measured energy), `datasheet.md` |
 | `tests/` | the landing check |
 | `build/` | everything built (GDS, runs, pictures); never committed |
 
@@ -57,12 +57,56 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
 | 4-7, 11, optional E-TSPC | see the open issues | planned |
 
+## Grading
+
+`make grade CELL=<cell> GDS=<file> [ARGS="..."]` runs the cell's `checker.py`; options:
+`--json` (`{"grade", "max", "stages": [...], "reasons": [...]}`), `--keep DIR` (keep the run: DRC,
+LVS, extraction, decks; a relative folder is fine), `--report DIR` (one Markdown page per
+submission: grade table, reasons, and a KLayout picture of the layout with the DRC markers in red
+and the first net LVS could not match in blue), `--gradescope [FILE]` (Gradescope's `results.json`,
+see `docs/gradescope.md`). The last line printed is `grade: N/100`. Bad input (not a GDS, empty, no
+or several top cells with shapes, a wrongly named top cell, huge files or hierarchies, labels that
+are not plain names) gets 0 and a reason, never a traceback. The checker works in its own temporary
+folder.
+
+**Only the top cell's name is the student's.** Before grading, the file is normalised
+(`forge/normalise.py`) into one flat top cell with a 1 nm database unit, per layer the merged
+polygons and the labels, in a fixed order: any database unit (a point off the 1 nm grid is rounded
+and charged to DRC as OffGrid), hierarchy and arrays, boxes, polygons or paths, shapes split or
+drawn twice, KLayout's `$$$CONTEXT_INFO$$$` cell, the kit's SG13_dev PCell variants whatever their
+names (`pmos$1`), empty leftover cells, labels on the pin or drawing purpose of a metal (as Magic
+and KLayout users write them) all give the same canonical GDS, hence the same grade. The tests
+check this for 15 kinds of re-save of every reference (`forge/variants.py`) and grade four
+compositions of them, and a lab 2 layout drawn with the kit's PCells
+(`labs/lab02_c2mos/fs_c2mos_n/student_pcells.py`), end to end at 100.
+
+| stage | points | what earns them |
+|---|---|---|
+| outline | 15 | prBoundary at the origin, width and height, solid rails with taps, full-height Metal2 pins and labels on the lab's tracks |
+| drc | 20 | kit DRC (`--no_density`) clean; the reason lists per rule the count, the kit's rule text and the first locations in um |
+| lvs | 20 | kit LVS against the hand netlist; the reason lists device counts per type (layout vs schematic), mislabelled, missing or shorted pins, and the nets and devices that do not match |
+| sim_typ, sim_slow, sim_fast | 10 each | the extracted netlist equals the Verilog model on the lab's stimulus at typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C; VDDH 3.6 V); the reason gives the vector, its time in ns, the inputs and the outputs that differ |
+| objective | 15 | the lab's lesson (cell.yaml `objectives:`, `forge/objectives.py`), measured on the extracted netlist when every corner works; per lab below |
+| energy | 0 | energy per output transition at every corner and the delay, as ratios to the reference (`reference.yaml`, written by `make`) |
+
+| lab | objective (15 points) |
+|---|---|
+| 1 `fs_clkbuf_pair` | rise/fall balance: the worst 20-80 % transition mismatch of the CLK arcs at typ (96.6 ps slew, 23.4 fF) within 3 percentage points of the reference's (1.2 %); the figure is in the reason |
+| 2 `fs_c2mos_n`, `fs_c2mos_p`; 3 `fs_pre_n`, `fs_pre_p`, `fs_pblock`, `fs_nblock` | how long the dynamic node holds: every held state of cell.yaml `dynamic:` at slow, the shortest at least half the reference's (reference: 15.9, 16.0, 16.1, 15.8, 2.27, 2.78 us), reported with the minimum clock frequency against the reference's |
+| 8 `fs_ls_down2`; 9 `fs_ls_up`; 10 `fs_ls_down_en` | switching at the lowest VDD: every arc switches both ways within 10 ns at VDD 1.08 V (slow models, 125 C) with VDDH at 3.0 V and at 3.6 V (inputs from the 3.3 V domain, or the up shifter's supply) |
+| 10 `fs_iso_clamp0` | every arc (data and clamp) switches both ways within 10 ns at VDD 1.08 V (slow models, 125 C) |
+
+A lab without objectives gives their 15 points to the three corners (15 each).
+
 ## The landing check (`make test`, run by `.ci/run` on every landing)
 
 - every reference rebuilt from source in one Python process; each earns 100 from its own checker;
 - kit `run_drc.py --no_density` per cell and on an abutment array (side by side, mirrored, stacked);
-- kit LVS against the hand netlist; klayout-pex extraction; ngspice at typ and slow equals the
-  Verilog model (Icarus) on the lab's stimulus;
+- kit LVS against the hand netlist; klayout-pex extraction; ngspice at typ, slow and fast equals the
+  Verilog model (Icarus) on the lab's stimulus; each lab's objective met;
+- every reference re-saved 15 ways (database unit, hierarchy, arrays, polygons, paths, split
+  shapes, Magic strips and port labels, context cell, odd and stray cells) normalises to the same
+  canonical layout; four compositions of them and a student's PCell layout earn 100;
 - committed LEF equals the regenerated one exactly; committed Liberty equals a fresh
   characterisation token for token, simulated numbers within 1 % (or 0.1 ps / fF / fJ);
   one arc per cell re-simulated within 10 % of its table at typ and slow; OpenSTA reads the
@@ -75,7 +119,9 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 - damaged copies, each caught by its check (`build/damage-matrix.txt` lists which): one grid
   step too wide (outline), a spacing cut (DRC), a gate's only contact removed (LVS), two inputs
   swapped and an inner node cut (LVS and simulation), a LEF pin moved off its shape (LEF check), a
-  Liberty delay halved (arc re-simulation); bad inputs to the checker get 0 and a reason.
+  Liberty delay halved (arc re-simulation), lab 1 with unbalanced buffers (objective); bad inputs
+  to the checker get 0 and a reason; reasons name the rule, place, pin or net; the report page and
+  Gradescope's JSON are checked.
 
 Stage times are printed at the end of `.ci/run` and kept in `docs/ci-times.md`.
 
