@@ -150,73 +150,60 @@ def arrays(src, dst):
     return _write(ly, dst)
 
 
+def _replace_boxes(src, dst, replace):
+    """Every box in every cell replaced by replace(box, k) (a list of shapes; None keeps the box)."""
+    ly, _ = _open(src)
+    for cell, li, shapes in list(_cell_layers(ly)):
+        for k, s in enumerate(shapes):
+            new = replace(s.box, k) if s.is_box() else None
+            if new is not None:
+                for shape in new:
+                    cell.shapes(li).insert(shape)
+                cell.shapes(li).erase(s)
+    return _write(ly, dst)
+
+
 def polygons(src, dst):
     """Every box as a polygon: started at another corner, counter-clockwise, with redundant
     vertices on its edges (KLayout keeps what it is given when stored raw)."""
-    ly, _ = _open(src)
-    for top, li, shapes in list(_cell_layers(ly)):
-        for s in shapes:
-            if not s.is_box():
-                continue
-            b = s.box
-            xm, ym = (b.left + b.right) // 2, (b.bottom + b.top) // 2
-            pts = [kdb.Point(b.right, b.top), kdb.Point(xm, b.top), kdb.Point(b.left, b.top), kdb.Point(b.left, ym),
-                   kdb.Point(b.left, b.bottom), kdb.Point(b.right, b.bottom), kdb.Point(b.right, ym)]
-            top.shapes(li).insert(kdb.SimplePolygon(pts, True))
-            top.shapes(li).erase(s)
-    return _write(ly, dst)
+    def poly(b, _):
+        xm, ym = (b.left + b.right) // 2, (b.bottom + b.top) // 2
+        return [kdb.SimplePolygon([kdb.Point(b.right, b.top), kdb.Point(xm, b.top), kdb.Point(b.left, b.top),
+                                   kdb.Point(b.left, ym), kdb.Point(b.left, b.bottom), kdb.Point(b.right, b.bottom),
+                                   kdb.Point(b.right, ym)], True)]
+    return _replace_boxes(src, dst, poly)
 
 
 def paths(src, dst):
-    """Every box as a path along its longer side: square ends (half-width extensions) where the
-    width is even, flush ends otherwise."""
-    ly, _ = _open(src)
-    for top, li, shapes in list(_cell_layers(ly)):
-        for s in shapes:
-            if not s.is_box():
-                continue
-            b = s.box
-            horizontal = b.width() >= b.height()
-            w = b.height() if horizontal else b.width()
-            ext = w // 2 if w % 2 == 0 else 0
-            if horizontal:
-                y = b.bottom + w // 2 if w % 2 == 0 else None
-                if y is None:           # odd width: the centre line is off the grid, keep the box
-                    continue
-                pts = [kdb.Point(b.left + ext, y), kdb.Point(b.right - ext, y)]
-            else:
-                if w % 2:
-                    continue
-                x = b.left + w // 2
-                pts = [kdb.Point(x, b.bottom + ext), kdb.Point(x, b.top - ext)]
-            if pts[0] == pts[1]:        # a square: a zero-length path is not drawn by every tool
-                continue
-            top.shapes(li).insert(kdb.Path(pts, w, ext, ext))
-            top.shapes(li).erase(s)
-    return _write(ly, dst)
+    """Every box of even width as a path along its longer side with square ends (half-width
+    extensions); a box of odd width (its centre line off the grid) or a square stays a box."""
+    def path(b, _):
+        w = min(b.width(), b.height())
+        if w % 2 or b.width() == b.height():
+            return None
+        e = w // 2
+        if b.width() > b.height():
+            pts = [kdb.Point(b.left + e, b.bottom + e), kdb.Point(b.right - e, b.bottom + e)]
+        else:
+            pts = [kdb.Point(b.left + e, b.bottom + e), kdb.Point(b.left + e, b.top - e)]
+        return [kdb.Path(pts, w, e, e)]
+    return _replace_boxes(src, dst, path)
 
 
 def split(src, dst):
     """Every box cut in two pieces overlapping by 20 nm along its longer side (cuts on a 10 nm
     grid, so a coarser unit can still hold them), and every tenth drawn twice."""
-    ly, _ = _open(src)
-    for top, li, shapes in list(_cell_layers(ly)):
-        for k, s in enumerate(shapes):
-            if not s.is_box():
-                continue
-            b = s.box
-            if b.width() >= b.height() and b.width() >= 60:
-                m = (b.left + b.right) // 20 * 10
-                pieces = [kdb.Box(b.left, b.bottom, m + 10, b.top), kdb.Box(m - 10, b.bottom, b.right, b.top)]
-            elif b.height() >= 60:
-                m = (b.bottom + b.top) // 20 * 10
-                pieces = [kdb.Box(b.left, b.bottom, b.right, m + 10), kdb.Box(b.left, m - 10, b.right, b.top)]
-            else:
-                continue
-            for p in pieces + ([b] if k % 10 == 0 else []):
-                top.shapes(li).insert(p)
-            top.shapes(li).erase(s)
-    return _write(ly, dst)
+    def pieces(b, k):
+        if b.width() >= b.height() and b.width() >= 60:
+            m = (b.left + b.right) // 20 * 10
+            cut = [kdb.Box(b.left, b.bottom, m + 10, b.top), kdb.Box(m - 10, b.bottom, b.right, b.top)]
+        elif b.height() >= 60:
+            m = (b.bottom + b.top) // 20 * 10
+            cut = [kdb.Box(b.left, b.bottom, b.right, m + 10), kdb.Box(b.left, m - 10, b.right, b.top)]
+        else:
+            return None
+        return cut + ([b] if k % 10 == 0 else [])
+    return _replace_boxes(src, dst, pieces)
 
 
 def magic_strips(src, dst):
