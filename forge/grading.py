@@ -62,7 +62,7 @@ class Report:
         return stage
 
     def as_dict(self):
-        return {"grade": self.grade, "max": 100, "lab": self.lab, "cell": self.cell,
+        return {"grade": self.grade, "max": 100, "lab": self.lab, "cell": self.cell, "seconds": round(self.seconds, 1),
                 "stages": [asdict(s) for s in self.stages], "reasons": self.reasons}
 
 
