@@ -50,6 +50,18 @@ def top_cells(layout):
             if c.name != GDS_CONTEXT_CELL and not c.bbox().empty() and not c.is_proxy()]
 
 
+def flat_shape_count(layout, top):
+    """Shapes the top cell holds once flattened, counted through the hierarchy (arrays multiply)."""
+    memo = {}
+
+    def flat(cell):
+        if cell.cell_index() not in memo:
+            own = sum(cell.shapes(li).size() for li in layout.layer_indexes())
+            memo[cell.cell_index()] = own + sum(inst.cell_inst.size() * flat(inst.cell) for inst in cell.each_inst())
+        return memo[cell.cell_index()]
+    return flat(top)
+
+
 def label_layer(layer, datatype):
     if layer in NET_LABEL_LAYERS and datatype in LABEL_FROM:
         return layer, LABEL_PURPOSE
@@ -68,14 +80,13 @@ def canonical_layout(layout, top):
             rounded += 1
         return round(exact)
 
-    polygons, texts, count = {}, {}, 0
+    if flat_shape_count(layout, top) > MAX_SHAPES:
+        raise TooLarge(f"more than {MAX_SHAPES} shapes once flattened; a slice has a few thousand")
+    polygons, texts = {}, {}
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         it = top.begin_shapes_rec(li)
         while not it.at_end():
-            count += 1
-            if count > MAX_SHAPES:
-                raise TooLarge(f"more than {MAX_SHAPES} shapes once flattened; a slice has a few thousand")
             shape, trans = it.shape(), it.trans()
             if shape.is_text():
                 t = shape.text.transformed(trans)

@@ -107,6 +107,7 @@ def composition_cells(labs):
 def student_pcell_gds(out: Path):
     """The lab 2 SN cell drawn with the kit's SG13_dev PCells, saved by KLayout (student_pcells.py)."""
     env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    out.parent.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run(["klayout", "-zz", "-rd", f"out={out}", "-r", str(STUDENT_SCRIPT)],
                           capture_output=True, text=True, env=env, timeout=300)
     assert proc.returncode == 0 and out.exists(), proc.stdout + proc.stderr
@@ -168,9 +169,9 @@ def test_student_pcell_layout_earns_100(extra_grades):
     assert report.grade == 100, report.reasons
 
 
-def test_lab1_grades_rise_fall_balance(extra_grades, graded):
+def test_lab1_grades_rise_fall_balance(extra_grades):
     """Buffers with the PMOS as narrow as the NMOS still work (every corner passes) but lose the
-    lab's objective, and the reason gives the figure; the reference keeps it."""
+    lab's objective, and the reason gives the figure against the reference's (which earns 100)."""
     report = extra_grades["lab1_unbalanced"]
     obj = stage(report, "objective")
     for corner in ("typ", "slow", "fast"):
@@ -178,8 +179,8 @@ def test_lab1_grades_rise_fall_balance(extra_grades, graded):
     assert obj.points == 0 and "rise/fall mismatch at typ" in obj.reason, obj.reason
     worst = max(obj.data["figures"]["rise_fall_mismatch"]["mismatch_pct"].values())
     assert f"{worst:.1f} %" in obj.reason
-    ref = stage(graded[f"{LAB1}:reference"], "objective")
-    assert ref.points == ref.max and "within 3 points passes" in ref.reason
+    ref = grading.Lab(grading.find_lab(LAB1)).reference()["objective"]["rise_fall_mismatch"]["mismatch_pct"]
+    assert f"the reference's is {max(ref.values()):.1f} %, within 3 points passes" in obj.reason
 
 
 @pytest.mark.parametrize("lab", LABS)
