@@ -211,6 +211,13 @@ def lvs_findings(lvsdb: Path, limit=MAX_LINES):
         diff = [f"{k} {cl.get(k, 0)} vs {cs.get(k, 0)}" for k in sorted(set(cl) | set(cs)) if cl.get(k) != cs.get(k)]
         if diff:
             lines.append("devices per type, layout vs schematic: " + ", ".join(diff))
+        for kind in sorted(set(cl) & set(cs)):       # same kind, other sizes: W/L per device, um
+            size = lambda c: collections.Counter(  # noqa: E731
+                f"{d.parameter('W'):.3g}/{d.parameter('L'):.3g}" for d in c.each_device() if d.device_class().name == kind)
+            sl, ss = size(lay), size(sch)
+            if sl != ss:
+                text = lambda c: ", ".join(f"{k} x{n}" for k, n in sorted(c.items()))  # noqa: E731
+                lines.append(f"{kind} sizes W/L um, layout {text(sl - ss)} where the schematic has {text(ss - sl)}")
         pin_lines, mentioned = [], set()
         for msg in _log_messages(lvsdb):
             m = re.match(r"Port mismatch '(.*)' vs\. '(.*)'", msg)
@@ -240,7 +247,7 @@ def lvs_findings(lvsdb: Path, limit=MAX_LINES):
             nets.append(f"{b.expanded_name()} (layout {a.expanded_name()})" if a and b else
                         f"{b.expanded_name()} (schematic only)" if b else f"{a.expanded_name()} (layout only)")
         if nets:
-            nets.sort(key=lambda n: (n.split()[0].upper() in SUPPLY_NETS, n))
+            nets.sort(key=lambda n: (n.split()[0].upper() in SUPPLY_NETS, "layout only" in n, n))
             lines.append("nets that do not match: " + ", ".join(nets[:6]) + (" ..." if len(nets) > 6 else ""))
         devs = []
         for dp in xref.each_device_pair(cp):

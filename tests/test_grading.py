@@ -177,6 +177,8 @@ def test_lab1_grades_rise_fall_balance(extra_grades):
     for corner in ("typ", "slow", "fast"):
         assert stage(report, f"sim_{corner}").points == stage(report, f"sim_{corner}").max, report.reasons
     assert obj.points == 0 and "rise/fall mismatch at typ" in obj.reason, obj.reason
+    lvs = stage(report, "lvs")      # the hand netlist's sizes no longer match: LVS says which
+    assert any(f.startswith("sg13_lv_pmos sizes W/L um, layout 0.64/0.13") for f in lvs.findings), lvs.findings
     worst = max(obj.data["figures"]["rise_fall_mismatch"]["mismatch_pct"].values())
     assert f"{worst:.1f} %" in obj.reason
     ref = grading.Lab(grading.find_lab(LAB1)).reference()["objective"]["rise_fall_mismatch"]["mismatch_pct"]
