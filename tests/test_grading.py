@@ -219,7 +219,7 @@ def test_report_page_shows_grade_reasons_and_marked_picture(extra_grades):
     assert f"**Grade {report.grade}/100**" in text and "| drc | 0/" in text and "| lvs | 0/" in text
     assert "M1.b x1: Min. Metal1 space" in text and "net G1" in text
     png = Image.open(page.with_suffix(".png")).convert("RGB")
-    colours = set(png.getdata())
+    colours = {c for _, c in png.getcolors(maxcolors=1 << 24)}
     assert (255, 0, 0) in colours and (0, 160, 255) in colours     # DRC marker, unmatched net
 
 
