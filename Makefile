@@ -2,8 +2,9 @@
 #   make setup   install everything on a fresh machine (idempotent)
 #   make         build every lab's reference, grade it, regenerate its views, print the table
 #   make test    the landing check (pytest)
-#   make grade LAB=lab01 GDS=student.gds
-#   make grade-all LAB=lab01 DIR=submissions/   grade a folder of student GDS files (grades.csv)
+#   make grade CELL=fs_c2mos_n GDS=student.gds   (or LAB=lab02_c2mos/fs_c2mos_n, or LAB=lab01: a prefix naming one cell)
+#              [ARGS="--report DIR --gradescope results.json --keep DIR --json"]
+#   make grade-all CELL=fs_c2mos_n DIR=submissions/   grade a folder of student GDS files (grades.csv)
 #   make release VERSION=x.y.z   tag a release (refused while docs/unmet.md lists a figure)
 #   make handout LAB=lab02   what a student is handed (build/handout/<lab>/); make handouts for all
 #   make schematics          redraw every cell's xschem schematic and symbol from its CDL and check them
@@ -24,11 +25,11 @@ test: $(PY)
 	$(PY) -m pytest -q -rA tests
 
 grade: $(PY)
-	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=lab01 GDS=path/to/student.gds"; exit 2; }
-	$(PY) labs/$(LAB)_*/checker.py "$(abspath $(GDS))"
+	@test -n "$(LAB)$(CELL)" -a -n "$(GDS)" || { echo "usage: make grade CELL=fs_c2mos_n GDS=path/to/student.gds (or LAB=lab02_c2mos/fs_c2mos_n)"; exit 2; }
+	@$(PY) -m forge.grading "$(or $(CELL),$(LAB))" "$(abspath $(GDS))" $(ARGS)
 
 grade-all: $(PY)
-	@test -n "$(LAB)" -a -n "$(DIR)" || { echo "usage: make grade-all LAB=lab01 DIR=submissions/ [OUT=dir] [SLURM=1]"; exit 2; }
+	@test -n "$(LAB)" -a -n "$(DIR)" || { echo "usage: make grade-all CELL=fs_c2mos_n DIR=submissions/ [OUT=dir] [SLURM=1]"; exit 2; }
 	$(PY) -m forge.gradeall "$(LAB)" "$(abspath $(DIR))" $(if $(OUT),--out "$(abspath $(OUT))") $(if $(SLURM),--slurm)
 
 unmet: $(PY)

@@ -21,8 +21,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from .build import find_lab
-from .grading import POINTS, Report, admit, grade
+from .grading import Lab, Report, admit, find_lab, grade
 from .tech import REPO, cpus
 
 
@@ -34,7 +33,7 @@ def submissions(folder: Path):
 def write_reports(out: Path, results):
     """results: {student: report dict}. grades.csv plus one report per student."""
     (out / "reports").mkdir(parents=True, exist_ok=True)
-    stages = list(POINTS)
+    stages = list(dict.fromkeys(s["name"] for rep in results.values() for s in rep["stages"] if s["max"]))
     with open(out / "grades.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["student", "grade"] + stages + ["first reason"])
@@ -54,7 +53,6 @@ def write_reports(out: Path, results):
 def grade_folder(lab, folder: Path, out: Path, jobs=None, say=print):
     """Grade every submission in `folder`; returns {student: report dict}."""
     from . import drcbatch
-    from .grading import Lab
     jobs = jobs or cpus()
     lab = Lab(lab)
     files = submissions(folder)
@@ -64,9 +62,9 @@ def grade_folder(lab, folder: Path, out: Path, jobs=None, say=print):
         for k, f in enumerate(files):
             d = scratch / f"s{k:04d}"
             d.mkdir()
-            gds, _ = admit(f, lab, d)      # refused files are graded (to 0, with the reason) below
-            if gds:
-                admitted[f] = gds
+            canon, _ = admit(f, lab, d)      # refused files are graded (to 0, with the reason) below
+            if canon:
+                admitted[f] = canon.path
         drc = {}
         if admitted:
             say(f"{len(files)} submissions, {len(admitted)} readable: kit DRC in batched runs")
@@ -76,7 +74,7 @@ def grade_folder(lab, folder: Path, out: Path, jobs=None, say=print):
                 say(f"batched DRC not usable ({str(exc)[:120]}); DRC per submission")
         results, t0 = {}, time.time()
         with ThreadPoolExecutor(jobs) as pool:
-            futs = {pool.submit(grade, f, lab.folder, None, False, drc.get(f)): f for f in files}
+            futs = {pool.submit(grade, f, lab.folder, drc=drc.get(f)): f for f in files}
             for k, fut in enumerate(as_completed(futs), 1):
                 f = futs[fut]
                 rep: Report = fut.result()
@@ -136,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="submissions side by side (default: the allowed CPUs)")
     args = parser.parse_args(argv)
     try:
-        lab = find_lab(args.lab)
+        lab = Lab(find_lab(args.lab))
     except LookupError as exc:
         print(exc, file=sys.stderr)
         return 2

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import schematic, starter
-from .grading import POINTS, Lab
+from .grading import Lab
 from .layout import FRAME, ROW, TRACKS
 from .tech import BUILD, CORNERS, REPO, VDDH
 
@@ -152,19 +152,23 @@ def sheet(lab: Lab) -> str:
                    "and keep the 1.2 V NWell with its VDD tap 1.8 um from it (NW.b1). Until the VDD tap is drawn the "
                    "outline stage reports it missing.")
     out += ["", "## Devices: kit PCells or by hand", ""] + pcell_note(lab)
-    vt, vs = CORNERS["typ"], CORNERS["slow"]
+    pts = lab.points
     out += ["", "## Grading (checker.py)", "", "| stage | points | what it checks here |", "|---|---|---|",
-            f"| outline | {POINTS['outline']} | size, rails, taps, the pin tracks above with pin shapes and labels, no other labels |",
-            f"| drc | {POINTS['drc']} | kit run_drc.py --no_density: 0 errors |",
-            f"| lvs | {POINTS['lvs']} | kit run_lvs.py against `{cell}.cdl` ({len(sub.devices)} devices) |",
-            f"| sim_typ | {POINTS['sim_typ']} | klayout-pex extraction, ngspice at {vt[1]:.2f} V {vt[2]:.0f} C: the "
-            f"{len(vectors)} vectors of `stimulus.txt` ({', '.join(names)}), one per 2 ns, outputs sampled at 90 % of "
-            f"each period (20 fF loads) equal `{cell}.v` |",
-            f"| sim_slow | {POINTS['sim_slow']} | the same at {vs[1]:.2f} V {vs[2]:.0f} C |",
-            "| energy | 0 | energy per output transition, reported as a ratio to the reference layout's |", ""]
+            f"| outline | {pts['outline']} | size, rails, taps, the pin tracks above with pin shapes and labels, no other labels |",
+            f"| drc | {pts['drc']} | kit run_drc.py --no_density: 0 errors |",
+            f"| lvs | {pts['lvs']} | kit run_lvs.py against `{cell}.cdl` ({len(sub.devices)} devices) |"]
+    for k, (corner, (_, vdd, temp)) in enumerate(CORNERS.items()):
+        what = (f"Magic extraction, ngspice at {vdd:.2f} V {temp:.0f} C: the {len(vectors)} vectors of `stimulus.txt` "
+                f"({', '.join(names)}), one per 2 ns, outputs sampled at 90 % of each period (20 fF loads) equal "
+                f"`{cell}.v`") if k == 0 else f"the same at {vdd:.2f} V {temp:.0f} C"
+        out.append(f"| sim_{corner} | {pts[f'sim_{corner}']} | {what} |")
+    if "objective" in pts:
+        out.append(f"| objective | {pts['objective']} | this lab's lesson, measured on the extracted layout "
+                   "(README, Grading: the per-lab objective) |")
+    out += ["| energy | 0 | energy per output transition and delay, reported as ratios to the reference layout's |", ""]
     if domains:
-        out.append(f"Inputs in the 3.3 V domain ({', '.join(domains)}) swing to {VDDH['typ']} V (typ) and "
-                   f"{VDDH['slow']} V (slow) in both benches.")
+        out.append(f"Inputs in the 3.3 V domain ({', '.join(domains)}) swing to VDDH in every bench: "
+                   + ", ".join(f"{v} V ({c})" for c, v in VDDH.items()) + ".")
     if notes:
         out.append("What the stimulus asks (its own comments): " + " ".join(notes))
     where = f"labs/{lab.name}"
