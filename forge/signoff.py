@@ -295,7 +295,8 @@ def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
     spice = out_dir / f"{top}_magic_pex.spice"
     script = out_dir / "extract.tcl"
     script.write_text("\n".join([
-        f"gds read {Path(gds).resolve()}", f"load {top}", "select top cell", f"extract path {out_dir}",
+        # every label a port: a student's rail labels on Metal1.text alone (no pin shape) still name ports
+        f"gds read {Path(gds).resolve()}", f"load {top}", "select top cell", "port makeall", f"extract path {out_dir}",
         "extract all", "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {spice}", "quit -noprompt", ""]))
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                           capture_output=True, text=True, cwd=out_dir, timeout=timeout, stdin=subprocess.DEVNULL)
