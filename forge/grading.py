@@ -282,7 +282,10 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None) -> Re
             for corner, fut in futs.items():
                 (got, energy), secs = fut.result()
                 energies[corner] = energy / max(transitions, 1)
-                bad = [k for k, (g, e) in enumerate(zip(got, expect)) if g != e]
+                # a sample the model leaves unknown (a flip-flop's output before its first edge: no
+                # reset, dynamic nodes) is not graded; every known sample must match
+                bad = [k for k, (g, e) in enumerate(zip(got, expect))
+                       if any(e[o] != "X" and g[o] != e[o] for o in outputs)]
                 if bad:
                     k = bad[0]
                     why = (f"{len(bad)} of {len(vectors)} samples differ from the Verilog model; first at vector "
