@@ -145,3 +145,9 @@ def nwell_tied_to_vdd(src: Path, dst: Path, tap_box_nm, nwell_x_nm, rail_y=3780)
         x += 480
     ly.write(str(dst))
     return dst
+
+
+def remove_transistor(src: Path, dst: Path, box_nm):
+    """Remove one transistor: its gate poly inside a box goes, so the diffusion under it joins its source
+    and drain (e.g. a TSPC full latch's NMOS gated by the pre-node: the latch passes in both phases)."""
+    return remove_in_box(src, dst, "GatPoly", box_nm)

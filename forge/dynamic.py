@@ -10,7 +10,7 @@ b_gates), so the N- and P- variants share the drawing:
 - flip_flop: the block, then a full latch FL beside the precharge stage in the lower row (lab 4).
 """
 from .layout import (CONT, ENDCAP, FINGER_L, FINGER_OFF, H, M1_END, PAD_HALF, PAD_HALF_X, PITCH, POLY_PAD_HALF,
-                     STRIP_HALF, ROW, Canvas, Row, TRACKS, VDD_Y, frame, next_stage_column, pin_tracks, track)
+                     STRIP_HALF, VIA1, ROW, Canvas, Row, TRACKS, VDD_Y, frame, next_stage_column, pin_tracks, track)
 
 
 def _buffered(spec, draw_stack):
@@ -99,11 +99,12 @@ def flip_flop(spec):
     drains go to the output track by a Via1 each at k1, so no Metal1 crosses the mid gap at k0.
     s comes down from the upper row on a Metal2 jumper at k2, off the 0.48 um grid (no track there)."""
     kind = spec["stage"]["latch"]
-    q_x = next(TRACKS[t] for d, t in spec["pins"].values() if d == "output")
+    q_x = TRACKS["Y"]                                # the output's home track: the latch is drawn at it
     k0, k1, k2 = q_x - PITCH, q_x, q_x + PITCH
     xs, xf = k0 + FINGER_OFF, k1 + FINGER_OFF
     clk_finger = TRACKS["CLK"] + FINGER_OFF          # the precharge stage's finger A (CLK, both devices)
     fh = FINGER_L // 2
+    q_vias = []                                      # y of the output's two Via1s on its track
 
     def latch(row):
         row.diffusion(k0, k2)
@@ -114,6 +115,7 @@ def flip_flop(spec):
             ym = (lo + hi) // 2
             row.c.rect("Metal1", k0 - STRIP_HALF, ym - PAD_HALF, k1, ym + PAD_HALF)
             row.via1(k1, ym)
+            q_vias.append(ym)
         row.n_source(k2)
         row.p_source(k2)
         row.finger(xf)                                 # shared finger: s, pad on the finger, Via1 at k2
@@ -142,5 +144,20 @@ def flip_flop(spec):
 
     c = _two_rows(spec, xs + 100, k2, latch)
     c.rect("Metal2", k2 - 100, ROW["lane_l"] - PAD_HALF, k2 + 100, H - ROW["lane_u"] + PAD_HALF)
+    out_pin = next(p for p, (d, _) in spec["pins"].items() if d == "output")
+    # a pin placed off its home track (the delay element's chain, lab 4): a Metal2 stub over its home
+    # Via1s, then a Metal3 bridge to the pin's track, a Via2 at each end; else the home track itself
+    y_d = ROW["lane_u"] + 565                        # D: stub from the pad's Via1 up to here
+    homes = {"D": (TRACKS["D"], ROW["lane_l"], y_d),
+             out_pin: (q_x, min(q_vias), (min(q_vias) + max(q_vias)) // 20 * 10)}   # on the 5 nm grid
+    for pin, (home, y_via1, y) in homes.items():
+        target = TRACKS[spec["pins"][pin][1]]
+        if target == home:
+            continue
+        top = max(q_vias) if pin == out_pin else y_d
+        c.rect("Metal2", home - 100, y_via1 - PAD_HALF, home + 100, top + PAD_HALF)
+        for x in (home, target):
+            c.rect("Via2", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+        c.rect("Metal3", min(home, target) - 145, y - 100, max(home, target) + 145, y + 100)
     pin_tracks(c, spec)
     return c

@@ -71,9 +71,18 @@ label (10/25) on it.
 | D | 4.32 | the stage's data source | dynamic stages and blocks (labs 2, 3) |
 | Y | 6.72 | dynamic stages and blocks (labs 2, 3) | the next stage |
 | LSU_A, LSU_Y | 3.36, 9.60 | 1.2 V logic / up shifter (lab 9, Y swings to VDDH) | up shifter / 3.3 V domain |
+| DLA, DLB, DLC | 7.68, 8.16, 8.64 | delay element stage k's QN (lab 4, six P-flip-flops stacked) | stage k+1's D |
 
 x 4.80 is no track: the lab 3 blocks carry their pre-node across the VDD rail on a short Metal2
 jumper there (it stays clear of the slice's top and bottom edges, so it touches no stacked slice).
+The lab 4 flip-flops use it too, and carry their C2MOS output down to the full latch on a second
+jumper at x 7.23 (off the 0.48 um grid, between the Y track and DLA).
+
+The delay element (lab 4) is the one place where a track carries different signals along the column:
+stage k of the six stacked P-flip-flops takes D on one of DLA, DLB, DLC and drives QN on the next one
+(DLA -> DLB -> DLC -> DLA ...), so a track's segment joins one stage's output to the next stage's input and
+ends at the stage after, which leaves that track undrawn. Its slices reach those tracks from the
+flip-flop's own D and Y positions by a Metal2 stub and a Metal3 bridge (Via2 at both ends).
 
 Power: VSS and VDD on the Metal1 rails (pins 8/2, labels 8/25); in a block they join the kit's
 Metal1 follow-pins, since the rails sit where the kit's rows put them (VSS, VDD, VSS).
