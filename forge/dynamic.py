@@ -72,8 +72,10 @@ def _two_rows(spec, pre_end, out_x, lower_extra=None):
     if lower_extra:
         lower_extra(low)
     c.merge(low.c)
-    # upper row (mirrored): C2MOS stage gated by the pre-node at the D column, CLK finger by the track
-    up = Row(size["wn"], size["wp"])
+    # upper row (mirrored): C2MOS stage gated by the pre-node at the D column, CLK finger by the track;
+    # sizing `upper` gives it widths of its own (lab 4: the C2MOS stage drives one gate pair only)
+    upper = size.get("upper", size)
+    up = Row(upper["wn"], upper["wp"])
     c0 = TRACKS["D"]
     _, c2 = up.stack2(c0, TRACKS["CLK"], b_gates=spec["stage"]["c2mos"], via_a=False, via_b=True, step=-PITCH)
     up.lane_wire("L", c0, jx + 160)               # pre-node from the jumper to the gate pad
