@@ -400,25 +400,34 @@ def value(res, cell, corner, key):
     return v[key[1]] if len(key) > 1 else v
 
 
+STICKY = {"fs_tspc_nff": ("setup_dfall", "hold_dhigh"), "fs_tspc_pff": ("setup_drise", "hold_dlow")}
+
+
 def table(res, corners):
+    """Markdown rows and the missed aims [(cell, figure, corner, ratio, aim)]."""
     names = [c.name for c in cells()]
     lines = ["| figure | corner | " + " | ".join(f"`{n}`" for n in names) + " | N / kit | P / kit | aim |",
              "|---|---|" + "---|" * len(names) + "---|---|---|"]
     missed = []
     for label, k, key, scale, unit, aim in figures(res, corners):
         vals = [value(res, n, k, key) for n in names]
-        kit = vals[2]
-        ratios = [v / kit if kit else float("nan") for v in vals[:2]]
+        ratios = [v / vals[2] for v in vals[:2]]
         aim_text = ""
         if aim:
             want = AIMS[aim]
             aim_text = f"{'>=' if aim == 'fmax' else '<='} {want} x"
             for n, r in zip(names[:2], ratios):
-                ok = r >= want if aim == "fmax" else r <= want
-                if not ok:
+                if not (r >= want if aim == "fmax" else r <= want):
                     missed.append((n, label, k, r, aim_text))
-        lines.append(f"| {label} | {k} | " + " | ".join(f"{v * scale:.1f} {unit}" for v in vals) + " | "
-                     + " | ".join(f"{r:.2f}" for r in ratios) + f" | {aim_text} |")
+        cols = []
+        for n, v in zip(names, vals):
+            text = f"{v * scale:.1f} {unit}"
+            if key[0] in STICKY.get(n, ()):        # the edge the precharge stage cannot take back
+                text += f" ({(v - PERIOD_S / 2 if key[0].startswith('setup') else v + PERIOD_S / 2) * scale:.1f} " \
+                        f"{unit} vs the evaluating edge)"
+            cols.append(text)
+        ratio_text = ["-", "-"] if key[0].startswith(("setup", "hold")) else [f"{r:.2f}" for r in ratios]
+        lines.append(f"| {label} | {k} | " + " | ".join(cols) + " | " + " | ".join(ratio_text) + f" | {aim_text} |")
     area = [res[n]["area_um2"] for n in names]
     lines.append("| area | - | " + " | ".join(f"{a:.2f} um2" for a in area) + " | "
                  + " | ".join(f"{a / area[2]:.2f}" for a in area[:2]) + " | |")

@@ -56,7 +56,8 @@ The checker works in its own temporary folder (`--keep DIR` keeps the run for in
 | 10 clamp-low isolation cell | `fs_iso_clamp0`: Q = D & !ISO (inverter, NAND2, inverter) | complete |
 | 10b shifter with enable | `fs_ls_down_en`: Y = A & !ISO, A from the 3.3 V domain (thick-oxide inverter, NOR2, two inverters) | complete |
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
-| 4-7, 11, optional E-TSPC | see the open issues | planned |
+| 4 TSPC flip-flops (one folder per cell) | `fs_tspc_nff` (PN, SN, full latch FL(P): QN = !D at the falling CLK edge), `fs_tspc_pff` (PP, SP, FL(N): QN = !D at the rising edge), 7.68 um slices from `forge/dynamic.py: flip_flop`; the thesis's delay element, six P-flip-flops stacked on the DLA/DLB/DLC tracks (`delay_element.py`); one bench against the kit's `sg13g2_dfrbp_1` (`compare_dfrbp.py`, [docs/tspc-vs-dfrbp.md](docs/tspc-vs-dfrbp.md)) | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
+| 5-7, 11, optional E-TSPC | see the open issues | planned |
 
 ## The landing check (`make test`, run by `.ci/run` on every landing)
 
