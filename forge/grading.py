@@ -267,14 +267,21 @@ def drc_stage(drc, canon, points, seconds):
 
 def sim_stage(corner, got, expect, vectors, points, seconds):
     name = f"sim_{corner}"
-    bad = [k for k, (g, e) in enumerate(zip(got, expect)) if g != e]
+    # a sample the model leaves unknown (a flip-flop's output before its first edge: no reset,
+    # dynamic nodes) is not graded; every known sample must match
+    differs = lambda g, e, o: e[o] != "X" and g[o] != e[o]  # noqa: E731
+    bad = [k for k, (g, e) in enumerate(zip(got, expect)) if any(differs(g, e, o) for o in e)]
+    known = sum(1 for e in expect if any(v != "X" for v in e.values()))
     if not bad:
+        if known == 0:
+            return Stage(name, 0, points, "the model gives no known output to compare", seconds)
         return Stage(name, points, points, f"extracted netlist matches the model on all {len(vectors)} vectors", seconds)
 
     def at(k):
         t_ns = (k + 0.9) * PERIOD_S * 1e9
         ins = " ".join(f"{p}={v}" for p, v in vectors[k].items())
-        outs = ", ".join(f"{o} is {got[k][o]}, the model {expect[k][o]}" for o in expect[k] if got[k][o] != expect[k][o])
+        outs = ", ".join(f"{o} is {got[k][o]}, the model {expect[k][o]}" for o in expect[k]
+                         if differs(got[k], expect[k], o))
         return f"vector {k} at {t_ns:.1f} ns (inputs {ins}): {outs}"
     k = bad[0]
     why = f"{len(bad)} of {len(vectors)} samples differ from the Verilog model; first at " + at(k)
