@@ -8,8 +8,8 @@ netlist with the kit's models: what the checker's short logic stimulus cannot sh
   through one PMOS while the clock is low; and its truth table at a clock period.
 
 Every bench is one ngspice run; `stop when` ends a hold bench as soon as the bit is lost.
-Each function returns plain numbers; `objective_*` wrap them as proposed checker objectives
-(cell.yaml `objectives:`): (passed, value, reason).
+Each function returns plain numbers; forge/objectives.py grades toggle_hold and cla_single_zero as the
+labs' objectives (cell.yaml `objectives:`).
 """
 from pathlib import Path
 
@@ -130,28 +130,15 @@ def divides(netlist, cell, corner, period, cycles=6, workdir=None):
     return all(g["B"] == w["B"] and g["BN"] == w["BN"] for g, w in zip(got, want))
 
 
-def objective_hold(netlist, spec, cell):
-    """Proposed checker objective (lab 5): the bit kept for the stated cycles with CI low, both levels,
-    at the stated corner and clock (cell.yaml objectives: hold_ci_low)."""
-    o = next(o for o in spec["objectives"] if o["name"] == "hold_ci_low")
-    rows = []
-    for level in (0, 1):
-        n, secs = toggle_hold(netlist, cell, o["corner"], level, o["cycles"], o["period_ns"] * 1e-9)
-        rows.append((level, n, secs))
-    ok = all(n >= o["cycles"] for _, n, _ in rows)
-    why = "; ".join(f"bit {lv} kept {n} cycles ({s * 1e6:.2f} us)" for lv, n, s in rows)
-    return ok, min(n for _, n, _ in rows), f"{o['corner']}, CI low, {o['period_ns']} ns clock: {why}"
-
-
 # -- the carry-lookahead stage -------------------------------------------------------------------------
-def cla_single_zero(netlist, cell, n, corner, period, load=5e-15, workdir=None):
+def cla_single_zero(netlist, cell, n, corner, period, load=5e-15, workdir=None, only=None):
     """For each input k: one clock period with every input high (CO rises while CLK is low), then input k
     falls while CLK is high. Returns {k: seconds from the falling CLK edge to CO below 10 % of VDD}
     (None if CO is still above it when CLK rises again) and the first period's CO level at the end of
-    its low phase."""
+    its low phase (`all_ones`, a list). only: measure input k alone."""
     _, vdd, _ = CORNERS[corner]
     out = {}
-    for k in range(n):
+    for k in range(n) if only is None else [only]:
         src = {"CLK": _clock(period, vdd, start_low=False, delay=period / 2)}
         t_fall = period + period / 4                                  # inside the second high phase
         for i in range(n):
@@ -220,22 +207,3 @@ def toggle_program_ci_high(netlist, cell, corner, level, period=2e-9, load=20e-1
     body = [f".tran 5p {t_edge + period / 4:.5e}", f".meas tran b_end FIND v(b) AT={t_edge - 2 * EDGE:.5e}"]
     return sim.run_deck(_deck(netlist, cell, corner, src, {"B": load, "BN": load}, body), workdir,
                         "program_ci")["b_end"]
-
-
-def objective_single_zero(netlist, spec, cell):
-    """Proposed checker objective (lab 6): the worst single-zero case (cla_single_zero) at the stated
-    corner and clock settles within the half period and within max_settle_ratio of the reference's
-    figure (cell.yaml objectives: single_zero, reference_ps measured by bench.py)."""
-    o = next(o for o in spec["objectives"] if o["name"] == "single_zero")
-    n = sum(1 for p, (d, _) in spec["pins"].items() if d == "input" and p != "CLK")
-    r = cla_single_zero(netlist, cell, n, o["corner"], o["period_ns"] * 1e-9)
-    r.pop("all_ones")
-    if any(t is None for t in r.values()):
-        slow = [k for k, t in r.items() if t is None]
-        return False, None, f"{o['corner']}: CO not low within half the {o['period_ns']} ns clock with only A{slow[0]} low"
-    worst = max(r.values())
-    limit = o["max_settle_ratio"] * o["reference_ps"] * 1e-12
-    k = max(r, key=r.get)
-    why = (f"{o['corner']}, one input low after all ones: CO settles {worst * 1e12:.0f} ps after CLK falls (A{k}); "
-           f"reference {o['reference_ps']} ps, limit {limit * 1e12:.0f} ps")
-    return worst <= limit, worst, why

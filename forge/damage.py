@@ -147,19 +147,10 @@ def nwell_tied_to_vdd(src: Path, dst: Path, tap_box_nm, nwell_x_nm, rail_y=3780)
     return dst
 
 
-def short_gates(src: Path, dst: Path, boxes_nm):
-    """Remove the gate poly over each box's channel: the transistor becomes plain diffusion, its source
-    and drain joined (the toggle without its CI transistors divides the clock by two, thesis fig. 3.13).
-    Poly stubs left beside the channel are part of the damage."""
-    ly, top = _open(src)
-    li = _layer(ly, "GatPoly")
-    region = kdb.Region(top.shapes(li))
-    for box in boxes_nm:
-        region -= kdb.Region(kdb.Box(*box))
-    top.shapes(li).clear()
-    top.shapes(li).insert(region)
-    ly.write(str(dst))
-    return dst
+def remove_transistor(src: Path, dst: Path, box_nm):
+    """Remove one transistor: its gate poly inside a box goes, so the diffusion under it joins its source
+    and drain (e.g. a TSPC full latch's NMOS gated by the pre-node: the latch passes in both phases)."""
+    return remove_in_box(src, dst, "GatPoly", box_nm)
 
 
 def narrow_device(src: Path, dst: Path, box_nm):

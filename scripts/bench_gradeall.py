@@ -15,7 +15,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from forge import build, gradeall  # noqa: E402
+from forge import build, gradeall, grading  # noqa: E402
 from forge.tech import cpus  # noqa: E402
 
 
@@ -25,7 +25,7 @@ def main():
     ap.add_argument("--copies", type=int, default=30)
     ap.add_argument("--jobs", type=int, default=cpus())
     args = ap.parse_args()
-    lab = build.find_lab(args.cell)
+    lab = grading.Lab(grading.find_lab(args.cell))
     tmp = Path(tempfile.mkdtemp(prefix="bench_gradeall_"))
     try:
         ref = build.build_reference(lab, out=tmp / "ref" / f"{lab.cell}.gds")

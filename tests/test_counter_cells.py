@@ -3,21 +3,28 @@ labs/lab06_cla/bench.py):
 
 - the toggle without its CI transistors divides the clock by two: the checker's simulation catches it;
 - without its dual inverter the toggle loses a 0 within 1000 cycles at slow, 125 C, where the reference
-  keeps it (the proposed hold objective; today LVS catches the copy);
+  keeps it (LVS catches the copy too; the checker's objective runs the same bench, 200 cycles);
 - a carry-lookahead input PMOS at minimum width: the single-zero worst case settles too slowly (the
-  proposed objective; today LVS catches the copy);
+  lab's objective; LVS catches the copy too);
 - at the fast corner (the checker simulates typ and slow): the carry-lookahead stages' truth table and
   the toggle dividing by two at the design clock.
 """
 import pytest
 
 from conftest import REPO, timed
-from forge import build, counter, damage, grading, signoff
+from forge import build, counter, damage, grading, objectives, signoff
 
 TOGGLE = grading.Lab(REPO / "labs" / "lab05_toggle")
 CLAS = [grading.Lab(f) for f in build.lab_folders(["lab06"])]
 CLA6 = next(lab for lab in CLAS if lab.cell == "fs_cla6")
 PERIOD = 2e-9            # the design clock of labs 5 and 6
+
+
+def remove_each(src, dst, boxes):
+    """Both CI transistors removed: one gate poly after the other (forge/damage.py remove_transistor)."""
+    for box in boxes:
+        src = damage.remove_transistor(src, dst, box)
+    return dst
 
 
 @pytest.fixture(scope="session")
@@ -27,7 +34,7 @@ def extra_damage(references, work, grade_many):
     out.mkdir(parents=True, exist_ok=True)
     dt, dc = TOGGLE.spec["damage"], CLA6.spec["damage"]
     made = {
-        "ci_removed": (TOGGLE, damage.short_gates(references[TOGGLE.name], out / "ci_removed.gds", dt["ci_removed"])),
+        "ci_removed": (TOGGLE, remove_each(references[TOGGLE.name], out / "ci_removed.gds", dt["ci_removed"])),
         "dual_removed": (TOGGLE, damage.remove_in_box(references[TOGGLE.name], out / "dual_removed.gds", "Via1",
                                                       dt["dual_removed"])),
         "wa_min": (CLA6, damage.narrow_device(references[CLA6.name], out / "wa_min.gds", dc["wa_min"])),
@@ -66,10 +73,13 @@ def test_toggle_holds_1000_cycles_at_slow_and_loses_a_0_without_its_dual_inverte
     assert points(extra_damage[0]["dual_removed"])["lvs"] == 0
 
 
-def test_cla_input_pmos_at_minimum_width_fails_the_worst_case(extra_damage, reference_magic):
+def test_cla_input_pmos_at_minimum_width_fails_the_worst_case(extra_damage, reference_magic, work):
+    obj = next(o for o in CLA6.spec["objectives"] if o["measure"] == "single_zero")
     with timed("labs 5-6: single-zero benches"):
-        ok_ref, t_ref, why_ref = counter.objective_single_zero(reference_magic[CLA6.name], CLA6.spec, CLA6.cell)
-        ok_min, t_min, why_min = counter.objective_single_zero(extra_damage[1]["wa_min"], CLA6.spec, CLA6.cell)
+        ref = objectives.measure_single_zero(obj, CLA6, reference_magic[CLA6.name], work / "sz_ref")
+        bad = objectives.measure_single_zero(obj, CLA6, extra_damage[1]["wa_min"], work / "sz_min")
+    ok_ref, why_ref = objectives.judge_single_zero(obj, ref, ref)
+    ok_min, why_min = objectives.judge_single_zero(obj, bad, ref)
     assert ok_ref, why_ref
     assert not ok_min, why_min
     assert points(extra_damage[0]["wa_min"])["lvs"] == 0

@@ -51,4 +51,4 @@ def test_unknown_or_ambiguous_lab_gets_one_line_with_valid_names(tmp_path):
     for name in ("lab99", "lab0"):
         proc = subprocess.run([sys.executable, "-m", "forge.gradeall", name, str(tmp_path)], cwd=REPO,
                               capture_output=True, text=True)
-        assert proc.returncode == 2 and "give one of:" in proc.stderr and len(proc.stderr.splitlines()) == 1
+        assert proc.returncode == 2 and "valid names" in proc.stderr and len(proc.stderr.splitlines()) == 1

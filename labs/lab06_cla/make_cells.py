@@ -70,15 +70,14 @@ dynamic:              # held nodes: CO while CLK is high, nd while CLK is low
   states:
     - {{set: {st(0)}, level: 1}}                     # CO high, then CLK rises: CO held high
     - {{set: {st(0, 'A0')}, level: 0}}                    # CO low, then CLK rises: CO held low
-objectives:           # proposed (forge/grading.py does not run them yet): forge/counter.py:objective_single_zero
-  - {{name: single_zero, corner: slow, period_ns: {DESIGN_PERIOD_NS}, max_settle_ratio: 1.25, reference_ps: {REFERENCE_SZ_PS[n]}}}
+objectives:           # the lab's lesson, graded on the extracted netlist (forge/objectives.py)
+  - {{measure: single_zero, corner: slow, period_ns: {DESIGN_PERIOD_NS}, max_ratio: 1.25}}   # one input low after
+                        # all ones: CO settles within half the clock and 1.25 x the reference's time
 damage:               # where the test suite damages copies of the reference
 {damage(n)}"""
 
 
 DESIGN_PERIOD_NS = 2.0   # the design clock of labs 5 and 6: the toggle divides at slow with 2 ns, not 1.5 ns
-# the reference's worst single-zero settle time at slow (bench.py, bench.txt), the objective's yardstick
-REFERENCE_SZ_PS = {1: 246, 2: 260, 3: 280, 4: 294, 5: 313, 6: 326}
 
 
 def damage(n):
