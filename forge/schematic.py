@@ -97,9 +97,8 @@ def chains(sub: Subckt, p: bool, rails):
         for n in (d.d, d.s):
             uses[n] = uses.get(n, 0) + 1
     out, used = [], set()
-    for start in devs:
-        if start.s not in rails or start.name in used:
-            continue
+
+    def grow(start):
         chain = [start]
         used.add(start.name)
         while uses.get(chain[-1].d, 0) == 2 and chain[-1].d not in sub.ports:
@@ -109,6 +108,14 @@ def chains(sub: Subckt, p: bool, rails):
             chain.append(nxt[0])
             used.add(nxt[0].name)
         out.append(chain)
+    for start in devs:
+        if start.s in rails and start.name not in used:
+            grow(start)
+    # the rest branch off an inner node (the toggle's SN stack and dual-inverter NMOS share one):
+    # stacks that start at a net other than a rail, drawn with that net's label in the rail's place
+    for start in devs:
+        if start.name not in used and any(start.s == c[-1].d or any(start.s == d.d for d in c) for c in out):
+            grow(start)
     left = [d.name for d in devs if d.name not in used]
     if left:
         raise ValueError(f"{sub.name}: devices {left} are on no series stack from a rail")
@@ -246,7 +253,11 @@ def draw_stack(sh, chain, sign, x, oy, rail_y, net):
         sh.wire(xd, y1, xd, mid, outward[j].s)
         sh.wire(xd, mid, xd, y2, outward[j].s)
         sh.label(xd, mid, outward[j].s, rot=2)
-    sh.wire(xd, ys[-1] + sign * 30, xd, rail_y[chain[0].s], chain[0].s)
+    if chain[0].s in rail_y:
+        sh.wire(xd, ys[-1] + sign * 30, xd, rail_y[chain[0].s], chain[0].s)
+    else:                                                     # a stack branching off an inner node
+        sh.wire(xd, ys[-1] + sign * 30, xd, ys[-1] + sign * 60, chain[0].s)
+        sh.label(xd, ys[-1] + sign * 60, chain[0].s, rot=2)
     sh.wire(xd, oy + sign * (FIRST - 30), xd, oy, net)
 
 

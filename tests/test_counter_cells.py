@@ -3,7 +3,7 @@ labs/lab06_cla/bench.py):
 
 - the toggle without its CI transistors divides the clock by two: the checker's simulation catches it;
 - without its dual inverter the toggle loses a 0 within 1000 cycles at slow, 125 C, where the reference
-  keeps it (LVS catches the copy too; the checker's objective runs the same bench, 200 cycles);
+  keeps it; the checker catches the copy by LVS and by its objective (the same bench, 200 cycles);
 - a carry-lookahead input PMOS at minimum width: the single-zero worst case settles too slowly (the
   lab's objective; LVS catches the copy too);
 - at the fast corner (the checker simulates typ and slow): the carry-lookahead stages' truth table and
@@ -70,7 +70,8 @@ def test_toggle_holds_1000_cycles_at_slow_and_loses_a_0_without_its_dual_inverte
         lost, secs = counter.toggle_hold(extra_damage[1]["dual_removed"], TOGGLE.cell, "slow", 0, 1000, 10e-9)
     assert kept == 1000, kept
     assert lost < 1000, (lost, secs)
-    assert points(extra_damage[0]["dual_removed"])["lvs"] == 0
+    got = points(extra_damage[0]["dual_removed"])
+    assert got["lvs"] == 0 and got["objective"] == 0, extra_damage[0]["dual_removed"].reasons
 
 
 def test_cla_input_pmos_at_minimum_width_fails_the_worst_case(extra_damage, reference_magic, work):
@@ -82,7 +83,8 @@ def test_cla_input_pmos_at_minimum_width_fails_the_worst_case(extra_damage, refe
     ok_min, why_min = objectives.judge_single_zero(obj, bad, ref)
     assert ok_ref, why_ref
     assert not ok_min, why_min
-    assert points(extra_damage[0]["wa_min"])["lvs"] == 0
+    got = points(extra_damage[0]["wa_min"])
+    assert got["lvs"] == 0 and got["objective"] == 0, extra_damage[0]["wa_min"].reasons
 
 
 @pytest.mark.parametrize("name", [lab.name for lab in CLAS])

@@ -1,0 +1,103 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -70 0 0 {name=MPA0
+l=0.13u
+w=1.22u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 580 -70 540 -70 {lab=A0}
+C {devices/lab_pin.sym} 540 -70 0 0 {name=l1 sig_type=std_logic lab=A0}
+N 620 -70 626 -70 {lab=VDD}
+N 626 -70 626 -260 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=MP0
+l=0.13u
+w=1.22u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 580 -180 540 -180 {lab=CLK}
+C {devices/lab_pin.sym} 540 -180 0 0 {name=l2 sig_type=std_logic lab=CLK}
+N 620 -180 620 -210 {lab=VDD}
+N 620 -100 620 -125 {lab=x}
+N 620 -125 620 -150 {lab=x}
+C {devices/lab_pin.sym} 620 -125 2 0 {name=l3 sig_type=std_logic lab=x}
+N 620 -210 620 -260 {lab=VDD}
+N 620 -40 620 0 {lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 70 0 0 {name=MN0
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 580 70 540 70 {lab=CLK}
+C {devices/lab_pin.sym} 540 70 0 0 {name=l4 sig_type=std_logic lab=CLK}
+N 620 70 620 100 {lab=VSS}
+N 620 100 620 150 {lab=VSS}
+N 620 40 620 0 {lab=nd}
+N 620 0 650 0 {lab=nd}
+C {devices/lab_pin.sym} 650 0 2 0 {name=l5 sig_type=std_logic lab=nd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -70 0 0 {name=MP2
+l=0.13u
+w=1.22u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 880 -70 840 -70 {lab=CLK}
+C {devices/lab_pin.sym} 840 -70 0 0 {name=l6 sig_type=std_logic lab=CLK}
+N 920 -70 926 -70 {lab=VDD}
+N 926 -70 926 -260 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -180 0 0 {name=MP1
+l=0.13u
+w=1.22u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 880 -180 840 -180 {lab=nd}
+C {devices/lab_pin.sym} 840 -180 0 0 {name=l7 sig_type=std_logic lab=nd}
+N 920 -180 920 -210 {lab=VDD}
+N 920 -100 920 -125 {lab=y1}
+N 920 -125 920 -150 {lab=y1}
+C {devices/lab_pin.sym} 920 -125 2 0 {name=l8 sig_type=std_logic lab=y1}
+N 920 -210 920 -260 {lab=VDD}
+N 920 -40 920 0 {lab=CO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 70 0 0 {name=MN1
+l=0.13u
+w=0.64u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 880 70 840 70 {lab=nd}
+C {devices/lab_pin.sym} 840 70 0 0 {name=l9 sig_type=std_logic lab=nd}
+N 920 70 920 100 {lab=VSS}
+N 920 100 920 150 {lab=VSS}
+N 920 40 920 0 {lab=CO}
+N 920 0 950 0 {lab=CO}
+C {devices/lab_pin.sym} 950 0 2 0 {name=l10 sig_type=std_logic lab=CO}
+N 480 -260 1100 -260 {lab=VDD}
+C {devices/lab_pin.sym} 480 -260 0 0 {name=l11 sig_type=std_logic lab=VDD}
+N 480 150 1100 150 {lab=VSS}
+C {devices/lab_pin.sym} 480 150 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} 300 -260 0 0 {name=p13 lab=CLK}
+C {devices/ipin.sym} 300 -220 0 0 {name=p14 lab=A0}
+C {devices/opin.sym} 300 -180 0 0 {name=p15 lab=CO}
+C {devices/iopin.sym} 300 -140 0 0 {name=p16 lab=VDD}
+C {devices/iopin.sym} 300 -100 0 0 {name=p17 lab=VSS}
+T {fs_cla1: Carry-lookahead stage, 1 input (NAND precharge PP + SP)} 240 -370 0 0 0.5 0.5 {}
+T {drawn from the hand netlist fs_cla1.cdl by forge/schematic.py} 240 -335 0 0 0.3 0.3 {}

@@ -72,11 +72,28 @@ label (10/25) on it.
 | Y | 6.72 | dynamic stages and blocks (labs 2, 3) | the next stage |
 | LSU_A, LSU_Y | 3.36, 9.60 | 1.2 V logic / up shifter (lab 9, Y swings to VDDH) | up shifter / 3.3 V domain |
 | DLA, DLB, DLC | 7.68, 8.16, 8.64 | delay element stage k's QN (lab 4, six P-flip-flops stacked) | stage k+1's D |
+| **labs 5-6 block** | | | |
+| B | 9.12 | toggle (lab 5): its bit bi | counter's readout, b7 to the gated clock buffer (lab 7) |
+| BN | 10.56 | toggle (lab 5): !bi, the down-counter's output (thesis 6.1) | higher bits' carry-lookahead (lab 7) |
+| PRE_N, CLR | 11.04, 12.48 | static-to-dynamic block (labs 4, 11): preset (active low), clear | toggle (lab 5) |
+| CI | 11.52 | carry-lookahead stage (lab 6, its pin CO) | toggle (lab 5), the same bit's |
+| A0 ... A5 | 13.44, 13.92, 14.40, 14.88, 15.36, 15.84 | the lower bits' BN | carry-lookahead stages (lab 6) |
 
 x 4.80 is no track: the lab 3 blocks carry their pre-node across the VDD rail on a short Metal2
 jumper there (it stays clear of the slice's top and bottom edges, so it touches no stacked slice).
 The lab 4 flip-flops use it too, and carry their C2MOS output down to the full latch on a second
 jumper at x 7.23 (off the 0.48 um grid, between the Y track and DLA).
+
+Labs 5-6 (`forge/dynamic.py: toggle, cla`) keep their devices left of x 7.0 um and reach the tracks above
+on Metal3 bridges: a Metal2 stub with a Via1 on the device's pad and a Via2 to a horizontal Metal3 wire,
+a Via2 onto the track. Metal3 stays between y 0.33 and 2.99 um (lower row) and 4.57 and 7.23 um (upper
+row), clear of the block's VDDH stripes (3.53 - 4.03 um, `forge/block.py`) and of a stacked slice's Metal3.
+The stubs and the row-crossing jumpers (the toggle's pno and sn, the stages' nd) are short Metal2 at x
+below 7 um, off every track of this block and clear of the slice's top and bottom edges; a column plan
+that runs the labs 1-3 and 8-10 tracks through these slices must move them (lab 7 re-plans the column).
+CI is one signal in a bit slice (the stage's output is the same bit's toggle input), so both cells draw
+it at one x; across bits it must not run as a full-height track (lab 7). The cells are 13.44 um (toggle)
+to 16.32 um (six-input stage) wide because CLKB sits at 12.96 um and the new tracks right of the others.
 
 The delay element (lab 4) is the one place where a track carries different signals along the column:
 stage k of the six stacked P-flip-flops takes D on one of DLA, DLB, DLC and drives QN on the next one
