@@ -207,3 +207,38 @@ def toggle_program_ci_high(netlist, cell, corner, level, period=2e-9, load=20e-1
     body = [f".tran 5p {t_edge + period / 4:.5e}", f".meas tran b_end FIND v(b) AT={t_edge - 2 * EDGE:.5e}"]
     return sim.run_deck(_deck(netlist, cell, corner, src, {"B": load, "BN": load}, body), workdir,
                         "program_ci")["b_end"]
+
+
+def toggle_delays(netlist, cell, corner, period=4e-9, load=20e-15, workdir=None):
+    """CI high, the clock running: 50 %-50 % delays from the rising CLK edge to B and BN, both edges
+    (seconds; keys B_rise, B_fall, BN_rise, BN_fall), 20 fF on each output."""
+    _, vdd, _ = CORNERS[corner]
+    src = {"CLK": _clock(period, vdd), "CI": f"{vdd}", "PRE_N": f"{vdd}",
+           "CLR": _pwl([(0, vdd), (period / 4, 0)])}
+    h = vdd / 2
+    body = [f".tran 5p {3 * period:.5e}"]
+    for out in ("b", "bn"):
+        for edge in ("rise", "fall"):
+            body.append(f".meas tran {out}_{edge} TRIG v(clk) VAL={h:.4g} RISE=1 TD={period * 0.4:.4e} "
+                        f"TARG v({out}) VAL={h:.4g} {edge.upper()}=1 TD={period * 0.4:.4e}")
+    res = sim.run_deck(_deck(netlist, cell, corner, src, {"B": load, "BN": load}, body), workdir, "delays")
+    # the first edge after TD toggles B one way; its other edge comes one period later: subtract it
+    out = {}
+    for o in ("b", "bn"):
+        first = min(("rise", "fall"), key=lambda e: res[f"{o}_{e}"])
+        out[f"{o.upper()}_{first}"] = res[f"{o}_{first}"]
+        other = "fall" if first == "rise" else "rise"
+        out[f"{o.upper()}_{other}"] = res[f"{o}_{other}"] - period
+    return out
+
+
+def cla_delay(netlist, cell, n, corner, period=4e-9, load=20e-15, workdir=None):
+    """A0 low for the first low phase (CO low), then every input high: the 50 %-50 % delay from the
+    next falling CLK edge to CO rising (seconds), 20 fF on CO."""
+    _, vdd, _ = CORNERS[corner]
+    src = {"CLK": _clock(period, vdd), "A0": _pwl([(0, 0), (0.75 * period, vdd)]),
+           **{f"A{i}": f"{vdd}" for i in range(1, n)}}
+    h = vdd / 2
+    body = [f".tran 5p {1.5 * period:.5e}",
+            f".meas tran d TRIG v(clk) VAL={h:.4g} FALL=1 TARG v(co) VAL={h:.4g} RISE=1"]
+    return sim.run_deck(_deck(netlist, cell, corner, src, {"CO": load}, body), workdir, "delay")["d"]

@@ -3,6 +3,7 @@
 
 - hold: CI low for 1000 cycles of a 100 MHz clock at slow (1.08 V, 125 C), bit 0 and bit 1, on the
   reference and on its damaged copy without the dual inverter (cell.yaml damage: dual_removed);
+- delays: CI high, the rising CLK edge to B and BN, both edges, at typ, slow and fast;
 - divide: CI high, B flips on every rising edge, at typ, slow and fast, 2 ns clock (the design clock of
   labs 5 and 6, 500 MHz), 20 fF on B and BN;
 - program: preset and clear against the locking loop with CI low, the clock running, stopped low or
@@ -39,6 +40,8 @@ def main():
             jobs.append(("hold", name, level, lambda n=net, lv=level, w=f"h{name[:3]}{level}":
                          counter.toggle_hold(n, lab.cell, "slow", lv, HOLD_CYCLES, HOLD_PERIOD, workdir=run / w)))
     for corner in ("typ", "slow", "fast"):
+        jobs.append(("delay", corner, None, lambda c=corner: counter.toggle_delays(pex["reference"], lab.cell, c,
+                                                                                 workdir=run / f"t{c}")))
         jobs.append(("divide", corner, None, lambda c=corner: counter.divides(pex["reference"], lab.cell, c,
                                                                               DESIGN_PERIOD, workdir=run / f"d{c}")))
         for level in (1, 0):
@@ -58,6 +61,12 @@ def main():
             n, secs = r
             verdict = "whole bench" if n >= HOLD_CYCLES else "lost"
             rows.append(f"| {name} | {level} | {n} cycles, {secs * 1e6:.2f} us | {verdict} |")
+    rows += ["", "## Delays from the rising CLK edge (CI high, 20 fF on B and BN), ps",
+             "| corner | B rise | B fall | BN rise | BN fall |", "|---|---|---|---|---|"]
+    for (kind, name, _), r in results:
+        if kind == "delay":
+            rows.append(f"| {name} | " + " | ".join(f"{r[k] * 1e12:.0f}" for k in ("B_rise", "B_fall", "BN_rise", "BN_fall"))
+                        + " |")
     rows += ["", f"## Divide by two with CI high ({1 / DESIGN_PERIOD / 1e6:.0f} MHz clock, 20 fF on B and BN)",
              "| corner | B flips on every rising edge |", "|---|---|"]
     rows += [f"| {name} | {'yes' if r else 'NO'} |" for (kind, name, _), r in results if kind == "divide"]

@@ -57,7 +57,9 @@ def main():
             print(rows[-1], flush=True)
     head = ("# size_program.py: extracted (Magic), slow 1.08 V 125 C, 20 fF on B and BN, CI low; programming\n"
             "# time from the PRE_N/CLR edge to B at 80 %/20 % of VDD with the clock stopped low ('never': the\n"
-            "# locking loop wins within 16 ns); hold: clock at 100 MHz, bit 0 (the weaker level)\n")
+            "# locking loop wins within 16 ns); hold: clock at 100 MHz, bit 0 (the weaker level).\n"
+            "# Below 0.30 um a device needs a dog bone the upper row has no room for; on the hand netlist\n"
+            "# (no extraction) a 0.15 um preset never pulls B above 0.2 V against the 0.30 um loop at slow.\n")
     (HERE / "size_program.txt").write_text(head + "\n".join(rows) + "\n")
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Functional benches of the six carry-lookahead stages after extraction (Magic), beyond the checker:
 
+- delay: every input high, CLK falling to CO rising, 20 fF on CO, at typ, slow and fast;
 - truth: every input vector with at most one zero, and all zeros, one clock period each with all ones
   between, at typ, slow and fast with the design clock of labs 5 and 6 (2 ns, 500 MHz): CO must be 1
   exactly for all ones, sampled at 90 % of each low phase;
@@ -40,6 +41,7 @@ def main():
     pex = {k: signoff.run_magic_pex(g, lab.cell, run / lab.cell / ("pex" if k[1] == "reference" else "pex_min"))
            for k, (lab, g) in cells.items()}
     jobs = [("sz", k, c) for k in cells for c in CORNERS] + \
+           [("delay", k, c) for k in cells if k[1] == "reference" for c in CORNERS] + \
            [("truth", k, c) for k in cells if k[1] == "reference" for c in CORNERS]
 
     def one(job):
@@ -48,6 +50,8 @@ def main():
         wd = run / lab.cell / f"{kind}_{variant[:3]}_{corner}"
         if kind == "sz":
             return job, counter.cla_single_zero(pex[(n, variant)], lab.cell, n, corner, PERIOD, workdir=wd)
+        if kind == "delay":
+            return job, counter.cla_delay(pex[(n, variant)], lab.cell, n, corner, workdir=wd)
         return job, counter.cla_truth(pex[(n, variant)], lab.cell, n, corner, PERIOD, workdir=wd)
     with ThreadPoolExecutor(cpus()) as pool:
         results = dict(pool.map(one, jobs))
@@ -62,6 +66,11 @@ def main():
             bad = [pat for pat, got, want in tab if got != want]
             verdicts.append("all right" if not bad else f"{len(bad)} wrong, first {bad[0]}")
         rows.append(f"| fs_cla{n} | {len(tab)} | " + " | ".join(verdicts) + " |")
+    rows += ["", "## Delay: every input high, CLK falling to CO rising (50 % - 50 %, 20 fF on CO), ps",
+             "| cell | typ | slow | fast |", "|---|---|---|---|"]
+    for n in range(1, 7):
+        rows.append(f"| fs_cla{n} | " + " | ".join(f"{results[('delay', (n, 'reference'), c)] * 1e12:.0f}"
+                                                  for c in CORNERS) + " |")
     rows += ["", "## Worst case: one input low after an all-ones period (CLK falling to CO below 10 % of VDD)",
              f"Margin: half the {PERIOD * 1e9:.0f} ns design clock period ({half * 1e12:.0f} ps) less the slowest input;"
              " f max: the clock whose half period equals that time.",
