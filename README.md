@@ -148,6 +148,8 @@ compositions of them, and a lab 2 layout drawn with the kit's PCells
 | 2 `fs_c2mos_n`, `fs_c2mos_p`; 3 `fs_pre_n`, `fs_pre_p`, `fs_pblock`, `fs_nblock` | how long the dynamic node holds: every held state of cell.yaml `dynamic:` at slow, the shortest at least half the reference's (reference: 15.9, 16.0, 16.1, 15.8, 2.27, 2.78 us), reported with the minimum clock frequency against the reference's |
 | 8 `fs_ls_down2`; 9 `fs_ls_up`; 10 `fs_ls_down_en` | switching at the lowest VDD: every arc switches both ways within 10 ns at VDD 1.08 V (slow models, 125 C) with VDDH at 3.0 V and at 3.6 V (inputs from the 3.3 V domain, or the up shifter's supply) |
 | 10 `fs_iso_clamp0` | every arc (data and clamp) switches both ways within 10 ns at VDD 1.08 V (slow models, 125 C) |
+| 5 `fs_toggle` | the bit kept with CI low: bit 0 and bit 1 for all of 200 cycles of a 20 MHz clock (10 us) at slow, 125 C (the dual inverter's job: without it a 0 is lost in about 1 us) |
+| 6 `fs_cla1` ... `fs_cla6` | the worst case, one input low after an all-ones period: CO below 10 % of VDD within half the 2 ns clock period and within 1.25 x the reference's slowest input at slow (reference: 246 to 326 ps) |
 
 A lab without objectives gives their 15 points to the three corners (15 each).
 
