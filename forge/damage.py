@@ -79,8 +79,13 @@ def swap_pin_labels(src: Path, dst: Path, a: str, b: str):
 
 def cut_metal(src: Path, dst: Path, box_nm):
     """Cut Metal1 across a box (an inner node's only wire)."""
+    return cut_layer(src, dst, "Metal1", box_nm)
+
+
+def cut_layer(src: Path, dst: Path, layer: str, box_nm):
+    """Remove `layer` inside a box, cutting through shapes that cross it."""
     ly, top = _open(src)
-    li = _layer(ly, "Metal1")
+    li = _layer(ly, layer)
     region = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*box_nm))
     top.shapes(li).clear()
     top.shapes(li).insert(region)
@@ -156,10 +161,4 @@ def remove_transistor(src: Path, dst: Path, box_nm):
 def narrow_device(src: Path, dst: Path, box_nm):
     """Cut Activ inside a box across one finger's channel (clear of its contacts): the transistor keeps
     only the Activ left outside the box, e.g. a PMOS shrunk to the minimum width (0.15 um)."""
-    ly, top = _open(src)
-    li = _layer(ly, "Activ")
-    region = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*box_nm))
-    top.shapes(li).clear()
-    top.shapes(li).insert(region)
-    ly.write(str(dst))
-    return dst
+    return cut_layer(src, dst, "Activ", box_nm)

@@ -424,6 +424,16 @@ class Piece:
         if via:
             self.via1(x, y)
 
+    def rails(self, x, wn=640, wp=1220):
+        """A source column to both rails: NMOS to VSS, PMOS to VDD."""
+        self.column(x, n=True, to="vss", wn=wn)
+        self.column(x, p=True, to="vdd", wp=wp)
+
+    def gate(self, finger_x, pad_x, y=None):
+        """A finger's pad at pad_x (lane L unless y) and the poly bar from it to the finger."""
+        self.pad(pad_x, y)
+        self.bar(finger_x, pad_x, y)
+
     def bar(self, x1, x2, y=None):
         y = ROW["lane_l"] if y is None else y
         self.c.rect("GatPoly", min(x1, x2), y - POLY_PAD_HALF, max(x1, x2), y + POLY_PAD_HALF)
