@@ -31,7 +31,7 @@ def test_every_file_is_there(handouts, lab):
     for name in handout.files(lab):
         assert (folder / name).is_file() and (folder / name).stat().st_size > 0, name
     text = (folder / "lab_sheet.md").read_text()
-    for must in (f"![schematic]({lab.cell}.svg)", f"labs/{lab.name}/checker.py", "| lvs | 25 |",
+    for must in (f"![schematic]({lab.cell}.svg)", f"labs/{lab.name}/checker.py", f"| lvs | {lab.points['lvs']} |",
                  "## Devices: kit PCells or by hand", f"{lab.spec['outline']['width'] / 1000:.2f} x 7.56 um"):
         assert must in text, must
     for pin, (_, track) in lab.spec["pins"].items():
