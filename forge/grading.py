@@ -393,6 +393,16 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None, repor
                 report.add(Stage("objective", 0, pts["objective"], "not measured: extraction failed"))
             return report
         pex_s = time.time() - t0
+        if not signoff.device_count(pex):      # an empty frame (the starter): say what is missing
+            wanted = signoff.device_count(lab.netlist)
+            lvs_stage = next(s for s in report.stages if s.name == "lvs")
+            lvs_stage.reason += f": the layout has no transistors, the lab netlist has {wanted}"
+            why = f"the extracted layout has no transistors: draw the {wanted} devices of {lab.netlist.name}"
+            for corner in SIM_CORNERS:
+                report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"], why))
+            if "objective" in pts:
+                report.add(Stage("objective", 0, pts["objective"], "not measured: " + why))
+            return report
         inputs, vectors = model.read_stimulus(lab.stimulus)
         outputs = lab.pins("output")
         expect = model.model_outputs(lab.verilog, lab.cell, inputs, outputs, vectors, PERIOD_S * 1e9)

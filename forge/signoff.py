@@ -287,6 +287,12 @@ def run_pex(gds: Path, netlist: Path, top: str, out_dir: Path) -> Path:
 MAGICRC = KIT_MAGIC / "ihp-sg13g2.magicrc"
 
 
+def device_count(netlist: Path) -> int:
+    """Transistor lines (M..., or X... of an sg13 MOS model) in a SPICE/CDL netlist."""
+    return sum(1 for line in Path(netlist).read_text().splitlines()
+               if line[:1] in "MmXx" and re.search(r"\bsg13_(lv|hv)_[np]mos\b", line))
+
+
 def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
     """Magic's extraction with lumped coupling and ground capacitance (ext2spice cthresh 0) of a flat
     GDS: the devices as drawn and every net's capacitance, in under a second for a slice."""

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from forge import build, grading, handout, starter
-from forge.tech import REPO
+from forge.tech import CORNERS, REPO
 
 LABS = [grading.Lab(f) for f in build.lab_folders()]
 IDS = [lab.name for lab in LABS]
@@ -68,8 +68,10 @@ def test_starter_is_graded_by_the_checker(handouts):
             result = json.loads(proc.stdout)
             stages = {s["name"]: s for s in result["stages"]}
             assert "internal" not in stages and not any("traceback" in r for r in result["reasons"]), result
-            assert stages["outline"]["points"] == (0 if starter.has_vddh(lab.spec) else 20), stages["outline"]
-            assert stages["lvs"]["points"] == 0 and "has 0 device lines" in stages["lvs"]["reason"], stages["lvs"]
-            for corner in ("sim_typ", "sim_slow"):
-                assert stages[corner]["points"] == 0, stages[corner]
-                assert "differ from the Verilog model" in stages[corner]["reason"], stages[corner]
+            assert stages["outline"]["points"] == (0 if starter.has_vddh(lab.spec) else lab.points["outline"]), \
+                stages["outline"]
+            assert stages["lvs"]["points"] == 0 and "the layout has no transistors" in stages["lvs"]["reason"], \
+                stages["lvs"]
+            for corner in CORNERS:
+                assert stages[f"sim_{corner}"]["points"] == 0, stages[f"sim_{corner}"]
+                assert "has no transistors: draw the" in stages[f"sim_{corner}"]["reason"], stages[f"sim_{corner}"]
