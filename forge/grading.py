@@ -326,7 +326,8 @@ def energy_stage(lab, energies, shares, transitions, figures):
             parts.append(f"{corner} {e * 1e15:.1f} fJ (no reference figure yet: run make)")
     split = {}
     if any(sh.get("VDDH") for sh in shares.values()):      # a cell with a VDDH supply pin
-        split = {c: {k: v / max(transitions, 1) * 1e15 for k, v in sh.items()} for c, sh in shares.items()}
+        split = {c: {k: v / max(transitions, 1) * 1e15 for k, v in sh.items()} for c, sh in shares.items()
+                 if c in energies}
         parts = [p + f" (VDD {split[c]['VDD']:.1f} + VDDH {split[c]['VDDH']:.1f})" for p, c in zip(parts, energies)]
     delays = {}
     for k, obj in enumerate(lab.spec.get("objectives", [])):
@@ -416,7 +417,15 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None, repor
                     for c in SIM_CORNERS}
             sims_ok = True
             for corner, fut in futs.items():
-                (got, energy), secs = fut.result()
+                try:
+                    (got, energy), secs = fut.result()
+                except RuntimeError as exc:    # ngspice gave up (a floating gate, no operating point)
+                    last = [ln for ln in str(exc).splitlines() if ln.strip()][-1:] or ["no message"]
+                    report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"],
+                                     "ngspice could not simulate the extracted layout (often a gate or node "
+                                     f"connected to nothing): {last[0].strip()[:160]}"))
+                    sims_ok = False
+                    continue
                 energies[corner] = energy / max(transitions, 1)
                 stage = report.add(sim_stage(corner, got, expect, vectors, pts[f"sim_{corner}"],
                                              secs + pex_s / len(SIM_CORNERS)))
