@@ -1,53 +1,79 @@
 """Thick-oxide (3.3 V) devices for the shifter slices, in row-local nm like forge.layout.
 
-An HV stage is a run of L = 0.45 um poly fingers between contact columns, NMOS low, PMOS high,
-under a ThickGateOx (44/0) rectangle. The numbers follow the kit's rules (the kit deck decides):
-TGO.a 0.27 over Activ and TGO.b 0.27 to the rail taps' Activ, TGO.c 0.34 over the gates,
-NW.d1 0.62 from the HV NMOS to the NWell, NW.c1 0.62 NWell enclosure of the HV PMOS,
-pSD.i1/j1 0.40, Gat.a3 0.45 (NFET), Gat.a4 0.40 (PFET), TGO.e 0.86 between the two rows' TGO.
+An HV stage is a run of L = 0.45 um poly fingers between contact columns, NMOS low, PMOS high, in
+the slice's thick-oxide zone (data/slice.yaml thick_oxide; forge.layout.frame draws its ThickGateOx,
+NWell and the VDD tap cut). The devices sit where the kit's nmosHV/pmosHV PCells fit the zone, so a
+student's PCells and this reference share one plan: HV NMOS Activ from 0.95 um, HV PMOS Activ up to
+3.16 um, one contact per column centred as the PCells put it. The numbers follow the kit's rules
+(the kit deck decides): TGO.a 0.27 and TGO.c 0.34 (the zone gives 0.52 and more), NW.d1 0.62 from
+the HV NMOS to the NWell, NW.c1 0.62 NWell enclosure of the HV PMOS, pSD.i1/j1 0.40, Gat.a3 0.45
+(NFET), Gat.a4 0.40 (PFET), TGO.e 0.86 to a stacked slice's TGO.
 """
-from .layout import CONT, CONT_ENC_ACT, ENDCAP, M1_END, STRIP_HALF, VDD_Y, contacts_in
+from .layout import CONT, ENDCAP, M1_END, STRIP_HALF, THICK, VDD_Y
 
 HV_L = 450                    # Gat.a3 (NFET 0.45); PFETs share the finger (>= Gat.a4 0.40)
 HV_CNT_GATE = 110             # Cnt.f
-HV_PITCH = HV_L + 2 * HV_CNT_GATE + CONT     # 0.83 um column pitch
-TGO_BOTTOM = 430              # >= 0.27 (TGO.b) above the VSS tap Activ; 0.86 (TGO.e) from a stacked
+HV_PITCH = HV_L + 2 * HV_CNT_GATE + CONT     # 0.83 um column pitch (the PCells' finger pitch)
+TGO_BOTTOM = THICK["tgo"][0]  # >= 0.27 (TGO.b) above the VSS tap Activ; 0.86 (TGO.e) from a stacked
                               # slice's TGO mirrored about the shared VSS rail
-TGO_TOP = 3350                # 0.28 below the VDD tap Activ; 0.86 (TGO.e) from the mirrored row's TGO
-HVN = (770, 1070)             # HV NMOS Activ: TGO.c 0.34 above TGO bottom; NW.d1 0.62 below the NWell
-HVP = (2370, 3000)            # HV PMOS Activ: NW.c1 0.62 inside the frame's NWell (1.75); TGO.c 0.34 below TGO top
-TGO_ENC = 270                 # TGO.a
-TGO_TO_ACTIV = 270            # TGO.b
+HV_WN, HV_WP = 300, 630       # per finger (labs 8, 10: 2 x 0.30 um NMOS, 2 x 0.63 um PMOS)
+HVN = (THICK["nmos_bottom"], THICK["nmos_bottom"] + HV_WN)
+HVP = (THICK["pmos_top"] - HV_WP, THICK["pmos_top"])
+E_HV = CONT // 2 + 70         # Activ past a contact column's centre (Cnt.c 0.07)
+GATE_Y = 1950                 # HV input pad in the mid gap: its Metal1 0.18 clear of the output wire
+OUT_Y = (1410, 1575)          # output wire: 0.18 above the NMOS contacts' Metal1 (1.23); meets lane L pads
+PAD_CLEAR = 160 + 180 + STRIP_HALF            # pad centre to a drain strip's centre (M1.b)
 
 
-def hv_inverter(row, c0, nf=2, via_in=True):
-    """HV inverter (sg13_hv_nmos + sg13_hv_pmos, L 0.45) on row.c; input pad at column c0 on lane L
-    (row.gate_pad). Returns (drain x, x of the TGO's right edge)."""
+def centred_contact(lo, hi):
+    """One contact centred in an Activ strip lo..hi (as the kit's HV PCells place it)."""
+    return (lo + hi) // 2 - CONT // 2
+
+
+def hv_inverter(row, c0, pad_x, nf=2, via_in=True):
+    """HV inverter (sg13_hv_nmos + sg13_hv_pmos, L 0.45) on row.c: columns from c0 (sources on even
+    columns), input pad at pad_x in the mid gap (Via1 to the input's track above it). Returns
+    (drain x, (x1, x2) the Activ span, which the zone must enclose by its margin: check_zone)."""
     c = row.c
     cols = [c0 + i * HV_PITCH for i in range(nf + 1)]
-    e = CONT // 2 + CONT_ENC_ACT
-    c.rect("Activ", cols[0] - e, HVN[0], cols[-1] + e, HVN[1])
-    c.rect("Activ", cols[0] - e, HVP[0], cols[-1] + e, HVP[1])
-    n_cont = contacts_in(HVN[0] + CONT_ENC_ACT, HVN[1] - CONT_ENC_ACT)
-    p_cont = contacts_in(HVP[0] + CONT_ENC_ACT, HVP[1] - CONT_ENC_ACT)
+    drains = cols[1::2]
+    assert all(abs(pad_x - d) >= PAD_CLEAR for d in drains), (pad_x, drains)
+    c.rect("Activ", cols[0] - E_HV, HVN[0], cols[-1] + E_HV, HVN[1])
+    c.rect("Activ", cols[0] - E_HV, HVP[0], cols[-1] + E_HV, HVP[1])
+    yn, yp = centred_contact(*HVN), centred_contact(*HVP)
     for i, x in enumerate(cols):
-        for y in n_cont + p_cont:
+        for y in (yn, yp):
             c.rect("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
         if i % 2 == 0:      # sources to the rails
-            c.rect("Metal1", x - STRIP_HALF, 0, x + STRIP_HALF, n_cont[-1] + CONT + M1_END)
-            c.rect("Metal1", x - STRIP_HALF, p_cont[0] - M1_END, x + STRIP_HALF, VDD_Y)
-        else:               # drains join across the mid gap (through lane L)
-            c.rect("Metal1", x - STRIP_HALF, n_cont[0] - M1_END, x + STRIP_HALF, p_cont[-1] + CONT + M1_END)
+            c.rect("Metal1", x - STRIP_HALF, 0, x + STRIP_HALF, yn + CONT + M1_END)
+            c.rect("Metal1", x - STRIP_HALF, yp - M1_END, x + STRIP_HALF, VDD_Y)
+        else:               # drains join across the mid gap
+            c.rect("Metal1", x - STRIP_HALF, yn - M1_END, x + STRIP_HALF, yp + CONT + M1_END)
     gates = [x + HV_PITCH // 2 for x in cols[:-1]]
     for g in gates:
         c.rect("GatPoly", g - HV_L // 2, HVN[0] - ENDCAP, g + HV_L // 2, HVP[1] + ENDCAP)
-    row.gate_pad(c0, via=via_in)
-    row.poly_bar(c0 - 150, gates[-1] + HV_L // 2)
-    drains = cols[1::2]
-    row.lane_wire("L", drains[0] - STRIP_HALF, drains[-1] + STRIP_HALF)
-    x_lo, x_hi = cols[0] - e - TGO_ENC, cols[-1] + e + TGO_ENC
-    c.rect("ThickGateOx", x_lo, TGO_BOTTOM, x_hi, TGO_TOP)
-    return drains[-1], x_hi
+    c.rect("GatPoly", min(pad_x - 150, gates[0] - HV_L // 2), GATE_Y - 150,
+           max(pad_x + 150, gates[-1] + HV_L // 2), GATE_Y + 150)
+    c.rect("Cont", pad_x - CONT // 2, GATE_Y - CONT // 2, pad_x + CONT // 2, GATE_Y + CONT // 2)
+    if via_in:
+        row.via1(pad_x, GATE_Y)
+    else:
+        c.rect("Metal1", pad_x - 160, GATE_Y - 145, pad_x + 160, GATE_Y + 145)
+    return drains[-1], (cols[0] - E_HV, cols[-1] + E_HV)
+
+
+def hv_output(row, drain_x, to_pad_x):
+    """The HV inverter's output from its drain column to a 1.2 V gate pad (lane L) at to_pad_x,
+    passing over the HV source columns above their NMOS contacts."""
+    row.c.rect("Metal1", drain_x - STRIP_HALF, OUT_Y[0], to_pad_x + 160, OUT_Y[1])
+
+
+def check_zone(spec, *spans):
+    """The cell's thick-oxide zone (cell.yaml outline) encloses every HV Activ span by the margin."""
+    z1, z2 = spec["outline"]["thick_oxide"]
+    m = THICK["margin"]
+    for x1, x2 in spans:
+        assert z1 <= x1 - m and x2 + m <= z2, f"thick-oxide zone {z1}..{z2} must enclose {x1}..{x2} by {m}"
 
 
 # -- drawers for the up-shifter (lab 9): VDDH on a Metal3 strap, HV NWell apart from the 1.2 V NWell --

@@ -17,6 +17,7 @@ SLICE = yaml.safe_load((REPO / "data" / "slice.yaml").read_text())
 FRAME = SLICE["frame"]
 ROW = SLICE["row"]
 TRACKS = SLICE["tracks"]
+THICK = SLICE["thick_oxide"]
 H = FRAME["height"]
 VDD_Y = FRAME["vdd_rail_y"]
 PITCH = ROW["column_pitch"]
@@ -242,10 +243,12 @@ def next_stage_column(last_col):
     return last_col + 2 * (CONT // 2 + CONT_ENC_ACT) + 210
 
 
-def frame(c, width, nwell=True, vdd_tap=None, psd=None):
+def frame(c, width, nwell=True, vdd_tap=None, psd=None, thick_oxide=None):
     """Rails, rail taps, NWell, prBoundary of a slice `width` nm wide.
     vdd_tap / psd: (x1, x2) limits of the VDD tap and of the PMOS pSD bands (default: the whole
-    width); a slice with a VDDH NWell keeps both off it (a tap there would tie VDD to VDDH)."""
+    width); a slice with a VDDH NWell keeps both off it (a tap there would tie VDD to VDDH).
+    thick_oxide: (x1, x2) the slice's thick-oxide zone (data/slice.yaml thick_oxide): one ThickGateOx
+    over both rows, the VDD tap cut TGO.b clear of it, the NWell raised off the HV NMOS within it."""
     half = FRAME["rail_half_width"]
     tap = FRAME["tap_activ_half"]
     for y in (0, H):
@@ -254,16 +257,29 @@ def frame(c, width, nwell=True, vdd_tap=None, psd=None):
         c.rect("pSD", -70, y - tap - 30, width + 70, y + tap + 30)   # as kit cells: past the edge
     c.rect("Metal1", 0, VDD_Y - half, width, VDD_Y + half)
     t1, t2 = vdd_tap or (0, width)
-    c.rect("Activ", t1, VDD_Y - tap, t2, VDD_Y + tap)               # NWell tie under VDD
+    taps = [(t1, t2)]
+    if thick_oxide:
+        z1, z2 = thick_oxide
+        clear = THICK["tap_clear"]
+        taps = [(a, b) for a, b in ((t1, min(t2, z1 - clear)), (max(t1, z2 + clear), t2)) if b > a]
+    for a, b in taps:
+        c.rect("Activ", a, VDD_Y - tap, b, VDD_Y + tap)             # NWell tie under VDD
     for y in (0, VDD_Y, H):
         x = 160
         while x + CONT <= width - 160:
-            if y != VDD_Y or (x >= t1 + 70 and x + CONT <= t2 - 70):
+            if y != VDD_Y or any(x >= a + 70 and x + CONT <= b - 70 for a, b in taps):
                 c.rect("Cont", x, y - CONT // 2, x + CONT, y + CONT // 2)
             x += FRAME["tap_pitch"]
     if nwell:
         lo, hi = FRAME["nwell"]
-        c.rect("NWell", -240, lo, width + 240, hi)   # NW.c/NW.e hold at a lone slice's edges
+        if thick_oxide:      # the band either side, raised within the zone
+            c.rect("NWell", -240, lo, z1, hi)
+            c.rect("NWell", z1, THICK["nwell"][0], z2, THICK["nwell"][1])
+            c.rect("NWell", z2, lo, width + 240, hi)
+        else:
+            c.rect("NWell", -240, lo, width + 240, hi)   # NW.c/NW.e hold at a lone slice's edges
+    if thick_oxide:
+        c.rect("ThickGateOx", z1, THICK["tgo"][0], z2, THICK["tgo"][1])
     p1, p2 = psd or (0, width)
     for lo, hi in ((ROW["psd"][0], ROW["psd"][1]), (H - ROW["psd"][1], H - ROW["psd"][0])):
         c.rect("pSD", p1, lo, p2, hi)
@@ -273,6 +289,11 @@ def frame(c, width, nwell=True, vdd_tap=None, psd=None):
     for y in (0, H):
         c.rect("Metal1.pin", 0, y - half, width, y + half)
     c.rect("Metal1.pin", 0, VDD_Y - half, width, VDD_Y + half)
+
+
+def cell_frame(c, spec, **kw):
+    """The frame of a lab cell: its width and, for a shifter slice, its thick-oxide zone."""
+    frame(c, spec["outline"]["width"], thick_oxide=spec["outline"].get("thick_oxide"), **kw)
 
 
 def track(c, name, pin=True, label=None):

@@ -68,22 +68,26 @@ MACRO fs_ls_down2
   END Y1
   OBS
     LAYER Metal1 ;
-      RECT 1.280 1.285 1.600 1.575 ;
-      RECT 1.340 0.220 1.540 1.050 ;
-      RECT 1.340 2.390 1.540 3.560 ;
-      RECT 1.760 5.985 2.080 6.275 ;
-      RECT 1.820 4.000 2.020 5.170 ;
-      RECT 1.820 6.510 2.020 7.340 ;
-      RECT 2.170 0.790 2.370 2.650 ;
-      RECT 2.370 1.285 4.990 1.575 ;
-      RECT 2.650 4.910 2.850 6.770 ;
-      RECT 2.850 5.985 5.470 6.275 ;
-      RECT 3.000 0.220 3.200 1.050 ;
-      RECT 3.000 2.390 3.200 3.560 ;
-      RECT 3.480 4.000 3.680 5.170 ;
-      RECT 3.480 6.510 3.680 7.340 ;
+      RECT 1.280 1.805 1.600 2.095 ;
+      RECT 1.430 0.220 1.630 1.230 ;
+      RECT 1.430 2.715 1.630 3.560 ;
+      RECT 1.430 4.000 1.630 4.845 ;
+      RECT 1.430 6.330 1.630 7.340 ;
+      RECT 1.760 5.465 2.080 5.755 ;
+      RECT 2.260 0.970 2.460 1.410 ;
+      RECT 2.260 1.410 2.460 2.975 ;
+      RECT 2.260 4.585 2.460 6.150 ;
+      RECT 2.260 6.150 2.460 6.590 ;
+      RECT 2.460 1.410 4.670 1.575 ;
+      RECT 2.460 5.985 5.150 6.150 ;
+      RECT 3.090 0.220 3.290 1.230 ;
+      RECT 3.090 2.715 3.290 3.560 ;
+      RECT 3.090 4.000 3.290 4.845 ;
+      RECT 3.090 6.330 3.290 7.340 ;
+      RECT 4.670 1.285 4.990 1.575 ;
       RECT 4.730 0.220 4.930 1.100 ;
       RECT 4.730 2.095 4.930 3.560 ;
+      RECT 5.150 5.985 5.470 6.275 ;
       RECT 5.210 4.000 5.410 5.465 ;
       RECT 5.210 6.460 5.410 7.340 ;
       RECT 5.240 0.500 5.440 3.035 ;

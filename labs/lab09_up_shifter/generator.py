@@ -9,7 +9,7 @@ Plan (x in nm; rows in lower-row coordinates, the upper row mirrored about the V
   (lower drain -> upper PMOS gate), Z at gL (upper drain -> lower PMOS gate).
   PMOS sources and the HV NWell tap reach the VDDH Metal3 strap through Via1, Metal2, Via2.
 """
-from forge.hvlayout import (HVN, HV_L, TGO_BOTTOM, m2_line, poly_contact, to_vddh, via1_pad,
+from forge.hvlayout import (HV_L, TGO_BOTTOM, m2_line, poly_contact, to_vddh, via1_pad,
                             contact_column, vddh_strap)
 from forge.layout import (CONT, CONT_ENC_ACT, ENDCAP, H, M1_END, STRIP_HALF, TRACKS, VDD_Y,
                           Canvas, contacts_in, frame, pin_tracks)
@@ -17,7 +17,7 @@ from forge.layout import (CONT, CONT_ENC_ACT, ENDCAP, H, M1_END, STRIP_HALF, TRA
 PL = 450                      # latch PMOS length (the NMOS, 4 x 0.64 um, win at VDD 1.08 V)
 H_P = HV_L // 2 + 110 + CONT // 2        # 0.415 um gate centre to contact column (Cnt.f)
 H_N = HV_L // 2 + 110 + CONT // 2        # 0.415 um: NMOS gate centre to contact column
-N_ACT = (HVN[0], 1410)        # HV NMOS 0.64 um: 0.67 um below the HV NWell (NW.d1 0.62)
+N_ACT = (770, 1410)           # HV NMOS 0.64 um: TGO.c 0.34 above the TGO; 0.67 um below the HV NWell (NW.d1 0.62)
 P_ACT = (2700, 3000)          # latch PMOS 0.30 um
 PO_ACT = (2700, 3340)         # output PMOS 0.64 um (contacts 0.24 um below the VDD rail)
 NWELL_LO = P_ACT[0] - 620     # NW.c1: 0.62 um NWell enclosure of the HV PMOS

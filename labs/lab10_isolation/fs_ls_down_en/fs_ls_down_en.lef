@@ -60,19 +60,21 @@ MACRO fs_ls_down_en
   END Y
   OBS
     LAYER Metal1 ;
-      RECT 2.720 1.285 3.040 1.575 ;
-      RECT 2.780 0.220 2.980 1.050 ;
-      RECT 2.780 2.390 2.980 3.560 ;
-      RECT 3.610 0.790 3.810 2.650 ;
-      RECT 3.810 1.285 5.560 1.575 ;
-      RECT 4.440 0.220 4.640 1.050 ;
-      RECT 4.440 2.390 4.640 3.560 ;
-      RECT 5.300 0.220 5.500 1.100 ;
-      RECT 5.300 2.095 5.500 3.560 ;
-      RECT 5.810 0.500 6.010 1.755 ;
-      RECT 5.810 1.755 7.610 1.915 ;
-      RECT 6.320 0.220 6.520 1.100 ;
-      RECT 6.320 1.915 6.520 3.035 ;
+      RECT 1.510 0.220 1.710 1.230 ;
+      RECT 1.510 2.715 1.710 3.560 ;
+      RECT 2.340 0.970 2.540 1.410 ;
+      RECT 2.340 1.410 2.540 2.975 ;
+      RECT 2.540 1.410 4.400 1.575 ;
+      RECT 2.720 1.805 3.040 2.095 ;
+      RECT 3.170 0.220 3.370 1.230 ;
+      RECT 3.170 2.715 3.370 3.560 ;
+      RECT 4.400 1.285 4.720 1.575 ;
+      RECT 4.460 0.220 4.660 1.100 ;
+      RECT 4.460 2.095 4.660 3.560 ;
+      RECT 4.970 0.500 5.170 1.755 ;
+      RECT 4.970 1.755 7.610 1.915 ;
+      RECT 5.480 0.220 5.680 1.100 ;
+      RECT 5.480 1.915 5.680 3.035 ;
       RECT 7.040 1.285 7.360 1.575 ;
       RECT 7.550 1.285 7.870 1.575 ;
       RECT 7.610 0.220 7.810 1.100 ;

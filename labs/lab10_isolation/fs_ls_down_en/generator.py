@@ -1,17 +1,19 @@
-"""Reference layout of the 3.3-to-1.2 V shifter with clamp-low enable, on the shared slice frame."""
-from forge.hvlayout import hv_inverter
-from forge.layout import H, PITCH, Canvas, Row, TRACKS, frame, next_stage_column, pin_tracks
+"""Reference layout of the 3.3-to-1.2 V shifter with clamp-low enable, on the shared slice frame.
+The thick-oxide inverter sits in the cell's thick-oxide zone (cell.yaml outline), its input pad in
+the mid gap under the LSE_A track, right of its drain column."""
+from forge.hvlayout import check_zone, hv_inverter, hv_output
+from forge.layout import PITCH, Canvas, Row, TRACKS, cell_frame, next_stage_column, pin_tracks
 
 
 def build(spec):
     size = spec["sizing"]
-    w = spec["outline"]["width"]
     c = Canvas()
-    frame(c, w)
+    cell_frame(c, spec)
     row = Row(size["wn"], size["wp"])
-    drain, _ = hv_inverter(row, TRACKS["LSE_A"], size["hv_fingers"])
+    drain, span = hv_inverter(row, size["hv_column"], TRACKS["LSE_A"], size["hv_fingers"])
+    check_zone(spec, span)
     col = size["nor_column"]
-    row.connect_l(drain, col)
+    hv_output(row, drain, col)
     out_x = row.nor2(col, TRACKS["LSE_ISO"], via_b=True)
     col = next_stage_column(TRACKS["LSE_ISO"])
     row.connect_u_down(out_x, col)
