@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import schematic, starter
 from .grading import Lab
-from .layout import FRAME, ROW, TRACKS
+from .layout import FRAME, ROW, THICK, TRACKS
 from .tech import BUILD, CORNERS, REPO, VDDH
 
 OUT = BUILD / "handout"
@@ -83,13 +83,17 @@ def pcell_note(lab: Lab):
                      "one ThickGateOx rectangle, the kit DRC still reports the VDDH NWell tie you must draw "
                      "(LU.a) and, if the two rows' VDDH NWells are left apart, NW.b1 (docs/pcell-fit.md).")
     elif hv:
-        lines.append(f"- {', '.join(hv)}: draw by hand, on the frame's thick-oxide plan (forge/hvlayout.py: TGO "
-                     "0.43-3.35 um per row). The kit's `nmosHV`/`pmosHV` PCells do not fit this frame: they put "
-                     "ThickGateOx 0.52 um (NMOS) and 0.62 um (PMOS, with its own NWell) past the device, which "
-                     "needs 4.00 um between the VSS rail and the VDD tap where the frame leaves 3.63 um (kit DRC: "
-                     "NW.d1 and TGO.e). With the VDD tap and the 1.2 V NWell cut over the thick-oxide devices and "
-                     "one ThickGateOx rectangle over both rows they pass (docs/pcell-fit.md); the frame will change "
-                     "in a later issue.")
+        z1, z2 = lab.spec["outline"]["thick_oxide"]
+        m = THICK["margin"]
+        lines.append(f"- {', '.join(hv)}: the kit's SG13_dev PCells `nmosHV`/`pmosHV` fit this slice's thick-oxide "
+                     f"zone, x {z1 / 1000:.2f}-{z2 / 1000:.2f} um (the starter draws its ThickGateOx over both rows, "
+                     f"no VDD tap within {THICK['tap_clear'] / 1000:.2f} um of it, its NWell from y "
+                     f"{THICK['nwell'][0] / 1000:.2f} um): place each device's Activ {m / 1000:.2f} um inside the zone, "
+                     f"the `nmosHV` from y {THICK['nmos_bottom'] / 1000:.2f} um and the `pmosHV` up to y "
+                     f"{THICK['pmos_top'] / 1000:.2f} um (mirrored in the upper row). The PCells' own ThickGateOx "
+                     "(0.52 um past the NMOS, 0.62 um past the PMOS, with its NWell) then sits inside the zone's, "
+                     "and the kit DRC is clean (docs/pcell-fit.md). Join each finger's gate between the two PCells "
+                     "in poly; the input pad fits in the mid gap (the reference puts it at y 1.95 um).")
     return lines
 
 
@@ -147,6 +151,12 @@ def sheet(lab: Lab) -> str:
             f"{um(ROW['pmos_top'])} (W <= {um(ROW['pmos_width_max'])}); the upper row is the mirror about the VDD rail.",
             f"- Signal pins: full-height Metal2 tracks {um(FRAME['m2_track_width'])} um wide, pin shape (10/2) and "
             "label (10/25) named as the pin; power labels on Metal1.text (8/25)."]
+    if spec["outline"].get("thick_oxide"):
+        z1, z2 = spec["outline"]["thick_oxide"]
+        out.append(f"- Thick-oxide zone x {um(z1)}-{um(z2)} um (cell.yaml outline): one ThickGateOx y "
+                   f"{um(THICK['tgo'][0])}-{um(THICK['tgo'][1])} um over both rows, no VDD tap within "
+                   f"{um(THICK['tap_clear'])} um of it, the NWell band raised to y {um(THICK['nwell'][0])}-"
+                   f"{um(THICK['nwell'][1])} um within it (NW.d1 from the HV NMOS); the 3.3 V-input inverters go here.")
     if starter.has_vddh(spec):
         out.append("- This cell's starter has no NWell, no VDD tap and no PMOS pSD: place the 3.3 V NWell (on VDDH) "
                    "and keep the 1.2 V NWell with its VDD tap 1.8 um from it (NW.b1). Until the VDD tap is drawn the "

@@ -3,12 +3,13 @@
 For each lab cell, every distinct device of its hand CDL (model, W per finger, L, ng) is placed as a
 kit PCell (nmos, pmos, nmosHV, pmosHV; KLayout in batch with the kit's KLAYOUT_PATH, technology
 sg13g2, parameters as strings) in both rows of the cell's frame, at the row plan's heights: thin
-oxide NMOS Activ from y 0.48, PMOS Activ up to 3.28 (data/slice.yaml). Thick-oxide devices are
-placed as tight as the PCell's own ThickGateOx allows: in the frame as it is, 0.27 um (TGO.b) from
-the rail taps; in the proposed frame (VDD tap and 1.2 V NWell cut over the thick-oxide devices) the
-NMOS 0.43 um TGO from the VSS rail (TGO.e to a stacked slice) and the PMOS TGO up to the VDD rail's
-centre, where it meets the mirrored row's. Nothing is wired: the question is only whether the
-devices, as the kit draws them, sit in the frame without a DRC error.
+oxide NMOS Activ from y 0.48, PMOS Activ up to 3.28 (data/slice.yaml row). Thick-oxide devices sit
+on the thick-oxide plan (data/slice.yaml thick_oxide: NMOS Activ from 0.95, PMOS Activ up to 3.16),
+0.62 um inside the cell's thick-oxide zone (labs 8, 10b: the frame draws the zone's ThickGateOx,
+cuts the VDD tap and raises the NWell there); lab 9, whose frame has no zone (its thick-oxide NWell
+is on VDDH), is measured with the VDD tap and 1.2 V NWell kept 1.8 um off the devices, without and
+with one ThickGateOx over both rows. Nothing is wired: the question is only whether the devices, as
+the kit draws them, sit in the frame without a DRC error.
 
 python -m forge.pcellfit [LAB PREFIX ...] prints one line per cell and variant.
 """
@@ -20,7 +21,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout import FRAME, H, ROW, VDD_Y, Canvas, frame, write_gds
+from .layout import FRAME, H, ROW, THICK, Canvas, cell_frame, frame, write_gds
 from .tech import KIT
 
 KLAYOUT_PATH = KIT / "libs.tech" / "klayout"
@@ -70,40 +71,35 @@ def kinds(cdl: Path):
     return out
 
 
-def y_bottom(k: Kind, variant: str):
-    """Activ bottom of a device in the lower row."""
-    tap_top = FRAME["tap_activ_half"]
+def y_bottom(k: Kind):
+    """Activ bottom of a device in the lower row: thin oxide on the row plan, thick oxide on the
+    thick-oxide plan (data/slice.yaml thick_oxide: the nmosHV PCell's TGO 0.43 um from the VSS rail,
+    TGO.e to a stacked slice's; the pmosHV PCell's TGO and NWell ending on the VDD rail's centre)."""
     if not k.hv:
         return ROW["nmos_bottom"] if not k.p else ROW["pmos_top"] - k.w_finger
-    if not k.p:
-        if variant == "frame":
-            return tap_top + TGO_B + TGO_N                 # 0.94: TGO.b to the VSS tap
-        return TGO_E // 2 + TGO_N                          # 0.95: TGO.e to a stacked slice's TGO
-    if variant == "frame":
-        return VDD_Y - tap_top - TGO_B - TGO_P - k.w_finger   # TGO.b to the VDD tap
-    return VDD_Y - TGO_P - k.w_finger                      # TGO meets the mirrored row's at the rail
+    return THICK["nmos_bottom"] if not k.p else THICK["pmos_top"] - k.w_finger
 
 
-def stackable(ks, variant):
+def stackable(ks):
     """Can every thick-oxide PMOS sit above every thick-oxide NMOS in one x column? The PMOS PCell's
     NWell (0.62 um below its Activ) must keep NW.d1 0.62 um from the NMOS Activ."""
-    n_top = max((y_bottom(k, variant) + k.w_finger for k in ks if k.hv and not k.p), default=0)
-    nw_bottom = min((y_bottom(k, variant) - TGO_P for k in ks if k.hv and k.p), default=H)
+    n_top = max((y_bottom(k) + k.w_finger for k in ks if k.hv and not k.p), default=0)
+    nw_bottom = min((y_bottom(k) - TGO_P for k in ks if k.hv and k.p), default=H)
     return nw_bottom - NW_D1 >= n_top
 
 
-def plan(spec, cdl, variant):
+def plan(spec, cdl):
     """Placements (pcell, params, x, y, upper): every distinct device in the lower row and, mirrored,
     in the upper; where they do not fit in one row's width, the devices of each kind alternate between
     the rows. Thick oxide at the left, its PMOS above its NMOS where the vertical budget allows (else
     beside them), thin oxide to the right. Returns the placements and the thick-oxide x ranges."""
     try:
-        return _plan(spec, cdl, variant, split=False)
+        return _plan(spec, cdl, split=False)
     except ValueError:
-        return _plan(spec, cdl, variant, split=True)
+        return _plan(spec, cdl, split=True)
 
 
-def _plan(spec, cdl, variant, split):
+def _plan(spec, cdl, split):
     ks = kinds(cdl)
     width = spec["outline"]["width"]
     vddh = any(t == "strap" for _, t in spec["pins"].values())
@@ -115,10 +111,11 @@ def _plan(spec, cdl, variant, split):
         def put(k, x):
             if x + k.length() > width - 300:
                 raise ValueError(f"{spec['cell']}: the devices do not fit in the rows")
-            places.append((PCELL[k.model], k.params(), x, y_bottom(k, variant), row))
+            places.append((PCELL[k.model], k.params(), x, y_bottom(k), row))
             return x + k.length()
 
-        x0 = 300 + TGO_P
+        zone = spec["outline"].get("thick_oxide")
+        x0 = zone[0] + THICK["margin"] if zone else 300 + TGO_P
         hv_end = x0
         for group in (mine([k for k in ks if k.hv and not k.p]), mine([k for k in ks if k.hv and k.p])):
             x = x0
@@ -127,11 +124,10 @@ def _plan(spec, cdl, variant, split):
                 hv_x.append((x, end))
                 hv_end = max(hv_end, end)
                 x = end + ACT_SPACE + 2 * TGO_P
-            if group and variant != "frame" and not stackable(ks, variant):
-                x0 = hv_end + NW_D1 + TGO_P + 10    # the PMOS beside the NMOS, NW.d1 apart (the frame
-                                                    # variant stacks them, as a student tries first)
+            if group and not stackable(ks):
+                x0 = hv_end + NW_D1 + TGO_P + 10    # the PMOS beside the NMOS, NW.d1 apart
         any_hv = any(k.hv for k in ks)
-        lv_x0 = (hv_end + TGO_P + 1800 + 310 if vddh else hv_end + TGO_P + TGO_B + ACT_SPACE) if any_hv else 300
+        lv_x0 = (hv_end + TGO_P + 1800 + 310 if vddh else zone[1] + TGO_B + ACT_SPACE) if any_hv else 300
         for group in (mine([k for k in ks if not k.hv and not k.p]), mine([k for k in ks if not k.hv and k.p])):
             x = lv_x0
             for k in group:
@@ -140,30 +136,22 @@ def _plan(spec, cdl, variant, split):
 
 
 def frame_variant(spec, variant, hv_x):
-    """The frame as forge.layout draws it ('frame'), or with the VDD tap and the 1.2 V NWell band
-    cut over the thick-oxide devices (the pmosHV PCell's own NWell closes the band)."""
+    """The cell's frame as forge.layout draws it ('frame': a shifter slice's thick-oxide zone
+    included), or for lab 9 (VDDH NWell, no zone in its frame) the frame with the VDD tap and the
+    1.2 V NWell 1.8 um (NW.b1) clear of the thick-oxide devices ('cut'), plus one ThickGateOx over
+    both rows' devices ('cut+tgo')."""
     c = Canvas()
     w = spec["outline"]["width"]
-    vddh = any(t == "strap" for _, t in spec["pins"].values())
     if variant == "frame":
-        frame(c, w)
+        cell_frame(c, spec)
         return c
     lo = min(a for a, _ in hv_x) - TGO_P
     hi = max(b for _, b in hv_x) + TGO_P
-    if vddh:     # lab 9: the HV NWell is on VDDH; the 1.2 V NWell keeps 1.8 um (NW.b1) from it
-        nw_lv = hi + 1800
-        frame(c, w, nwell=False, vdd_tap=(nw_lv + 300, w), psd=(nw_lv, w))
-        c.rect("NWell", nw_lv, FRAME["nwell"][0], w + 240, FRAME["nwell"][1])
-        if variant == "cut+tgo":
-            c.rect("ThickGateOx", lo, TGO_E // 2, hi, H - TGO_E // 2)
-        return c
-    frame(c, w, nwell=False, vdd_tap=(hi + TGO_B, w))
-    if variant == "cut+tgo":      # one ThickGateOx over both rows' devices: the PCells' gap closed
+    nw_lv = hi + 1800
+    frame(c, w, nwell=False, vdd_tap=(nw_lv + 300, w), psd=(nw_lv, w))
+    c.rect("NWell", nw_lv, FRAME["nwell"][0], w + 240, FRAME["nwell"][1])
+    if variant == "cut+tgo":
         c.rect("ThickGateOx", lo, TGO_E // 2, hi, H - TGO_E // 2)
-    n_lo, n_hi = FRAME["nwell"]
-    if lo - NW_D1 > -240:
-        c.rect("NWell", -240, n_lo, lo - NW_D1, n_hi)
-    c.rect("NWell", hi, n_lo, w + 240, n_hi)
     return c
 
 
@@ -180,18 +168,20 @@ for name, params, x, y, upper in spec["places"]:
         raise SystemExit("no PCell " + name)
     t = pya.Trans(pya.Trans.M0, x, spec["H"] - y) if upper else pya.Trans(x, y)
     top.insert(pya.CellInstArray(pc.cell_index(), t))
-    # a wire on every source/drain strip: an unwired PCell's narrow strip is below M1.d (0.09 um2)
+    # a wire on every source/drain strip: an unwired PCell's narrow strip is below M1.d (0.09 um2);
+    # it grows away from the rail (upward in the PCell's own coordinates, mirrored with it)
     m1 = ly.layer(8, 0)
     for poly in pya.Region(pc.begin_shapes_rec(m1)).merged().each():
         if poly.area() < 90000:
-            top.shapes(m1).insert(poly.bbox().enlarged(0, 150).transformed(t))
+            b = poly.bbox()
+            top.shapes(m1).insert(pya.Box(b.left, b.bottom, b.right, b.top + 300).transformed(t))
 ly.write(spec["out"])
 '''
 
 
 def build_gds(spec, cdl, variant, out: Path):
     """Frame + PCells written to `out` (top cell = the lab's cell); returns the placements."""
-    places, hv_x = plan(spec, cdl, variant)
+    places, hv_x = plan(spec, cdl)
     out.parent.mkdir(parents=True, exist_ok=True)
     frame_gds = write_gds(frame_variant(spec, variant, hv_x), spec["cell"], out.with_suffix(".frame.gds"))
     with tempfile.TemporaryDirectory() as tmp:
@@ -209,9 +199,7 @@ def build_gds(spec, cdl, variant, out: Path):
 def variants(spec, cdl):
     hv = any(k.hv for k in kinds(cdl))
     vddh = any(t == "strap" for _, t in spec["pins"].values())
-    if not hv:
-        return ["frame"]
-    return ["cut", "cut+tgo"] if vddh else ["frame", "cut", "cut+tgo"]
+    return ["cut", "cut+tgo"] if hv and vddh else ["frame"]
 
 
 def main(argv=None):
