@@ -169,12 +169,13 @@ for name, params, x, y, upper in spec["places"]:
     t = pya.Trans(pya.Trans.M0, x, spec["H"] - y) if upper else pya.Trans(x, y)
     top.insert(pya.CellInstArray(pc.cell_index(), t))
     # a wire on every source/drain strip: an unwired PCell's narrow strip is below M1.d (0.09 um2);
-    # it grows away from the rail (upward in the PCell's own coordinates, mirrored with it)
+    # it grows away from the device's rail (an NMOS's VSS below it, a PMOS's VDD above it)
     m1 = ly.layer(8, 0)
     for poly in pya.Region(pc.begin_shapes_rec(m1)).merged().each():
         if poly.area() < 90000:
             b = poly.bbox()
-            top.shapes(m1).insert(pya.Box(b.left, b.bottom, b.right, b.top + 300).transformed(t))
+            grow = (0, 300) if name.startswith("nmos") else (-300, 0)
+            top.shapes(m1).insert(pya.Box(b.left, b.bottom + grow[0], b.right, b.top + grow[1]).transformed(t))
 ly.write(spec["out"])
 '''
 
