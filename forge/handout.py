@@ -76,12 +76,18 @@ def pcell_note(lab: Lab):
                      "(NMOS Activ from y 0.48, PMOS Activ up to 3.28; both rows; kit DRC 0 errors, docs/pcell-fit.md). "
                      "Multi-finger devices: one PCell with `ng` fingers at the 0.51 um pitch.")
     if hv and starter.has_vddh(lab.spec):
-        lines.append(f"- {', '.join(hv)}: draw by hand (as forge/hvlayout.py does), or as PCells beside, not above, "
-                     "each other: the `nmosHV` PCell puts ThickGateOx 0.52 um past its Activ (the rule asks 0.34), "
-                     "so its 0.64 um NMOS sits from y 0.95 to 1.59 and the `pmosHV` PCell's own NWell (0.62 um "
-                     "past its Activ) cannot sit above it within the row (NW.d1). Placed beside each other under "
-                     "one ThickGateOx rectangle, the kit DRC still reports the VDDH NWell tie you must draw "
-                     "(LU.a) and, if the two rows' VDDH NWells are left apart, NW.b1 (docs/pcell-fit.md).")
+        lines.append(f"- {', '.join(hv)}: the kit's `nmosHV`/`pmosHV` PCells fit this frame, placed so: each latch "
+                     "pull-down (`nmosHV`, Activ from y 0.95 um: its PCell's ThickGateOx, 0.52 um past it, keeps "
+                     "TGO.e to a stacked slice's) with its 0.30 um latch PMOS above it (Activ from y 2.83 um: the "
+                     "PCell's NWell, 0.62 um past it, keeps NW.d1 0.62 um from the NMOS); the output inverter's "
+                     "0.64 um PMOS beside its NMOS, not above it: above, its Activ would end at y 3.47 um and the "
+                     "PCell's Metal1 0.09 um from the VDD rail (M1.b asks 0.18), so place it in y 2.74-3.38 um "
+                     "with its NWell 0.62 um clear of the NMOS sideways. Drawn by hand: one NWell over every HV PMOS "
+                     "(0.62 um from every HV NMOS; the PCells' NWells alone leave NW.b1 gaps), its N+ tie to VDDH "
+                     "as Activ, Cont and Metal1 0.62 um inside the NWell (NW.e1; without a tie LU.a; the kit's "
+                     "`ntap1` PCell is extracted by the kit LVS as a device of its own, `ntap1 1 vs 0`, that the "
+                     "netlist does not have), the 1.2 V NWell 1.8 um away (NW.b1) with its VDD tap, and one "
+                     "ThickGateOx over every thick-oxide device (the PCells' own leave TGO.e gaps).")
     elif hv:
         z1, z2 = lab.spec["outline"]["thick_oxide"]
         m = THICK["margin"]
@@ -94,6 +100,9 @@ def pcell_note(lab: Lab):
                      "(0.52 um past the NMOS, 0.62 um past the PMOS, with its NWell) then sits inside the zone's, "
                      "and the kit DRC is clean (docs/pcell-fit.md). Join each finger's gate between the two PCells "
                      "in poly; the input pad fits in the mid gap (the reference puts it at y 1.95 um).")
+    if (lab.folder / "student_pcells.py").exists():
+        lines.append(f"- A layout drawn this way from the starter earns 100 (`labs/{lab.name}/student_pcells.py`, "
+                     "a KLayout script: PCells placed, the rest drawn by hand).")
     return lines
 
 
