@@ -106,7 +106,10 @@ the stimulus.
   (and the VDDH strap; a VDDH cell gets no NWell and no VDD tap, which the student places).
   `tests/test_handout.py` builds every handout and runs the checker on starters.
 - Kit PCells in the frame: `make pcellfit` / [`docs/pcell-fit.md`](docs/pcell-fit.md). Thin-oxide
-  `nmos`/`pmos` fit every lab; the thick-oxide PCells need the frame change measured there.
+  `nmos`/`pmos` fit every lab; `nmosHV`/`pmosHV` fit the shifter slices' thick-oxide zone (labs 8, 10b:
+  the frame draws one ThickGateOx over both rows there, no VDD tap, the NWell raised) and lab 9's frame
+  as it is. One cell of every lab has a student-style layout drawn with the PCells from its starter
+  (`labs/.../student_pcells.py`, KLayout scripts), graded 100 by the checker in `tests/test_student_pcells.py`.
 
 ## Grading
 
@@ -129,7 +132,8 @@ names (`pmos$1`), empty leftover cells, labels on the pin or drawing purpose of 
 and KLayout users write them) all give the same canonical GDS, hence the same grade. The tests
 check this for 15 kinds of re-save of every reference (`forge/variants.py`) and grade four
 compositions of them, and a lab 2 layout drawn with the kit's PCells
-(`labs/lab02_c2mos/fs_c2mos_n/student_pcells.py`), end to end at 100.
+(`labs/lab02_c2mos/fs_c2mos_n/student_pcells.py`), end to end at 100; so do the PCell layouts of labs
+1, 3, 4, 8, 9 and 10 (`tests/test_student_pcells.py`).
 
 | stage | points | what earns them |
 |---|---|---|

@@ -23,6 +23,7 @@ writer read it from there.
 | 2.06 - 3.28 | lower row PMOS (W up to 1.22 per finger, top fixed at 3.28), pSD band 1.68 - 3.58 | Activ, GatPoly, pSD |
 | 0.48 - 1.12 | lower row NMOS (W up to 0.64 per finger) | Activ, GatPoly |
 | 0.00 | VSS rail, substrate tap | Metal1, Activ + pSD |
+| (zone) | a shifter slice's thick-oxide zone: TGO 0.43 - 7.13, HV NMOS from 0.95, HV PMOS up to 3.16, NWell 1.91 - 5.65, no VDD tap | ThickGateOx, Activ, NWell |
 
 The mid gap between NMOS and PMOS holds two Metal1 lanes: lane L (y 1.43) carries every gate
 pad and the wire from one stage's drains to the next stage's gate; lane U (y 1.835) is for complex
@@ -39,13 +40,20 @@ so a lane wire can pass over them.
   filler between two slices leaves no notch (NW.b, which caught 1.64 um in the block test); NWell and tap pSD extend past the left and
   right edges as in the kit's cells, so a lone slice is DRC-clean and abutted slices merge. The
   OpenROAD block test places kit cells abutting slices on both sides and checks this.
-- Taps in every slice: a full-width substrate tie under each VSS rail, a full-width NWell tie under
-  VDD (LU.a/LU.b hold everywhere).
-- Thick-oxide devices (`forge/hvlayout.py`): L 0.45 um fingers under ThickGateOx (44/0) from y 0.43 to
-  3.35 in each row (TGO.b 0.27 to the rail taps, TGO.c 0.34 over the gates, TGO.e 0.86 between the two
-  rows' TGO and to a stacked slice's). HV NMOS Activ 0.77-1.07, HV PMOS 2.37-3.00 (NW.d1 0.62 from the HV NMOS to the
-  NWell at 1.75, NW.c1 0.62 around the HV PMOS). Inputs in the 3.3 V domain (cell.yaml
-  `domains:`) swing to VDDH in every bench: 3.3 V typical, 3.0 V slow (the kit IO library's slow corner).
+- Taps in every slice: a full-width substrate tie under each VSS rail, an NWell tie under VDD across
+  the width but a shifter slice's thick-oxide zone (LU.a/LU.b hold everywhere).
+- Thick-oxide devices (`forge/hvlayout.py`) sit in the slice's **thick-oxide zone** (cell.yaml
+  `outline: thick_oxide: [x1, x2]`, plan in `data/slice.yaml` `thick_oxide`), drawn by the frame for
+  the reference, the starter and the student alike: one ThickGateOx (44/0) y 0.43-7.13 over both rows
+  (TGO.b 0.28 to the VSS taps, TGO.e 0.86 to a stacked slice's TGO), no VDD tap within it and 0.27
+  (TGO.b) beyond, the NWell raised to 1.91-5.65 within it (the band stays 1.75-5.81 either side).
+  L 0.45 um fingers; HV NMOS Activ from 0.95 (up to 1.25 at 0.30 um: NW.d1 0.66 to the NWell), HV PMOS
+  Activ up to 3.16 (from 2.53 at 0.63 um: NW.c1 0.62). These are the heights at which the kit's
+  nmosHV/pmosHV PCells, with their own TGO 0.52/0.62 um and NWell 0.62 um past the Activ, fit
+  (docs/pcell-fit.md); the zone reaches 0.62 um past the devices' Activ. The HV input pad sits in the
+  mid gap (y 1.95), the HV output leaves at 1.41-1.575 (0.18 over the HV source contacts' Metal1).
+  Inputs in the 3.3 V domain (cell.yaml `domains:`) swing to VDDH in every bench: 3.3 V typical, 3.0 V
+  slow (the kit IO library's slow corner).
 - 1.2 V NWell only in the centre band. Shifter slices (labs 8-10) put their thick-oxide NWell on
   VDDH in their own band, 1.8 um (NW.b1) from any 1.2 V NWell, and VDDH only on a Metal3 strap.
 
