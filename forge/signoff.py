@@ -140,6 +140,8 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path) -> LvsResult:
                 findings = lvs_findings(db)
             except Exception as exc:     # an unreadable database still leaves the verdict
                 findings = [f"(the LVS database could not be read: {str(exc).splitlines()[0][:120]})"]
+        if not findings:                 # nothing extracted (a starter): the database holds no circuit to compare
+            findings = [no_devices_finding(netlist)]
         return LvsResult(False, "netlists do not match", findings, db)
     errors = [ln.split("|")[-1].strip() for ln in log.splitlines() if "ERROR" in ln and ln.split("|")[-1].strip()]
     return LvsResult(False, "LVS did not finish: " + (errors[-1] if errors else log.strip().splitlines()[-1]
@@ -192,6 +194,14 @@ def first_unmatched_net(lvsdb: Path):
     for layer in lvs.layer_names():
         shapes += lvs.shapes_of_net(net, lvs.layer_by_name(layer), True)
     return name, shapes.merged()
+
+
+def no_devices_finding(netlist: Path):
+    """The finding for a layout in which the kit LVS extracts no device: the schematic's per type."""
+    from .schematic import read_cdl
+    counts = collections.Counter(d.model for d in read_cdl(netlist).devices)
+    return ("devices per type, layout vs schematic: " + ", ".join(f"{k} 0 vs {n}" for k, n in sorted(counts.items()))
+            + " (the layout has no devices)")
 
 
 def lvs_findings(lvsdb: Path, limit=MAX_LINES):

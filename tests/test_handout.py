@@ -31,7 +31,7 @@ def test_every_file_is_there(handouts, lab):
     for name in handout.files(lab):
         assert (folder / name).is_file() and (folder / name).stat().st_size > 0, name
     text = (folder / "lab_sheet.md").read_text()
-    for must in (f"![schematic]({lab.cell}.svg)", f"labs/{lab.name}/checker.py", "| lvs | 25 |",
+    for must in (f"![schematic]({lab.cell}.svg)", f"labs/{lab.name}/checker.py", f"| lvs | {lab.points['lvs']} |",
                  "## Devices: kit PCells or by hand", f"{lab.spec['outline']['width'] / 1000:.2f} x 7.56 um"):
         assert must in text, must
     for pin, (_, track) in lab.spec["pins"].items():
@@ -68,8 +68,9 @@ def test_starter_is_graded_by_the_checker(handouts):
             result = json.loads(proc.stdout)
             stages = {s["name"]: s for s in result["stages"]}
             assert "internal" not in stages and not any("traceback" in r for r in result["reasons"]), result
-            assert stages["outline"]["points"] == (0 if starter.has_vddh(lab.spec) else 20), stages["outline"]
-            assert stages["lvs"]["points"] == 0 and "has 0 device lines" in stages["lvs"]["reason"], stages["lvs"]
+            assert stages["outline"]["points"] == (0 if starter.has_vddh(lab.spec) else lab.points["outline"]), stages["outline"]
+            assert stages["lvs"]["points"] == 0 and any(r.startswith("lvs:") and "(the layout has no devices)" in r
+                                                        for r in result["reasons"]), result["reasons"]
             for corner in ("sim_typ", "sim_slow"):
                 assert stages[corner]["points"] == 0, stages[corner]
                 assert "differ from the Verilog model" in stages[corner]["reason"], stages[corner]
