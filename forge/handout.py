@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import schematic, starter
 from .grading import Lab
-from .layout import FRAME, ROW, TRACKS
+from .layout import FRAME, ROW, THICK, TRACKS
 from .tech import BUILD, CORNERS, REPO, VDDH
 
 OUT = BUILD / "handout"
@@ -76,20 +76,33 @@ def pcell_note(lab: Lab):
                      "(NMOS Activ from y 0.48, PMOS Activ up to 3.28; both rows; kit DRC 0 errors, docs/pcell-fit.md). "
                      "Multi-finger devices: one PCell with `ng` fingers at the 0.51 um pitch.")
     if hv and starter.has_vddh(lab.spec):
-        lines.append(f"- {', '.join(hv)}: draw by hand (as forge/hvlayout.py does), or as PCells beside, not above, "
-                     "each other: the `nmosHV` PCell puts ThickGateOx 0.52 um past its Activ (the rule asks 0.34), "
-                     "so its 0.64 um NMOS sits from y 0.95 to 1.59 and the `pmosHV` PCell's own NWell (0.62 um "
-                     "past its Activ) cannot sit above it within the row (NW.d1). Placed beside each other under "
-                     "one ThickGateOx rectangle, the kit DRC still reports the VDDH NWell tie you must draw "
-                     "(LU.a) and, if the two rows' VDDH NWells are left apart, NW.b1 (docs/pcell-fit.md).")
+        lines.append(f"- {', '.join(hv)}: the kit's `nmosHV`/`pmosHV` PCells fit this frame, placed so: each latch "
+                     "pull-down (`nmosHV`, Activ from y 0.95 um: its PCell's ThickGateOx, 0.52 um past it, keeps "
+                     "TGO.e to a stacked slice's) with its 0.30 um latch PMOS above it (Activ from y 2.83 um: the "
+                     "PCell's NWell, 0.62 um past it, keeps NW.d1 0.62 um from the NMOS); the output inverter's "
+                     "0.64 um PMOS beside its NMOS, not above it: above, its Activ would end at y 3.47 um and the "
+                     "PCell's Metal1 0.09 um from the VDD rail (M1.b asks 0.18), so place it in y 2.74-3.38 um "
+                     "with its NWell 0.62 um clear of the NMOS sideways. Drawn by hand: one NWell over every HV PMOS "
+                     "(0.62 um from every HV NMOS; the PCells' NWells alone leave NW.b1 gaps), its N+ tie to VDDH "
+                     "as Activ, Cont and Metal1 0.62 um inside the NWell (NW.e1; without a tie LU.a; the kit's "
+                     "`ntap1` PCell is extracted by the kit LVS as a device of its own, `ntap1 1 vs 0`, that the "
+                     "netlist does not have), the 1.2 V NWell 1.8 um away (NW.b1) with its VDD tap, and one "
+                     "ThickGateOx over every thick-oxide device (the PCells' own leave TGO.e gaps).")
     elif hv:
-        lines.append(f"- {', '.join(hv)}: draw by hand, on the frame's thick-oxide plan (forge/hvlayout.py: TGO "
-                     "0.43-3.35 um per row). The kit's `nmosHV`/`pmosHV` PCells do not fit this frame: they put "
-                     "ThickGateOx 0.52 um (NMOS) and 0.62 um (PMOS, with its own NWell) past the device, which "
-                     "needs 4.00 um between the VSS rail and the VDD tap where the frame leaves 3.63 um (kit DRC: "
-                     "NW.d1 and TGO.e). With the VDD tap and the 1.2 V NWell cut over the thick-oxide devices and "
-                     "one ThickGateOx rectangle over both rows they pass (docs/pcell-fit.md); the frame will change "
-                     "in a later issue.")
+        z1, z2 = lab.spec["outline"]["thick_oxide"]
+        m = THICK["margin"]
+        lines.append(f"- {', '.join(hv)}: the kit's SG13_dev PCells `nmosHV`/`pmosHV` fit this slice's thick-oxide "
+                     f"zone, x {z1 / 1000:.2f}-{z2 / 1000:.2f} um (the starter draws its ThickGateOx over both rows, "
+                     f"no VDD tap within {THICK['tap_clear'] / 1000:.2f} um of it, its NWell from y "
+                     f"{THICK['nwell'][0] / 1000:.2f} um): place each device's Activ {m / 1000:.2f} um inside the zone, "
+                     f"the `nmosHV` from y {THICK['nmos_bottom'] / 1000:.2f} um and the `pmosHV` up to y "
+                     f"{THICK['pmos_top'] / 1000:.2f} um (mirrored in the upper row). The PCells' own ThickGateOx "
+                     "(0.52 um past the NMOS, 0.62 um past the PMOS, with its NWell) then sits inside the zone's, "
+                     "and the kit DRC is clean (docs/pcell-fit.md). Join each finger's gate between the two PCells "
+                     "in poly; the input pad fits in the mid gap (the reference puts it at y 1.95 um).")
+    if (lab.folder / "student_pcells.py").exists():
+        lines.append(f"- A layout drawn this way from the starter earns 100 (`labs/{lab.name}/student_pcells.py`, "
+                     "a KLayout script: PCells placed, the rest drawn by hand).")
     return lines
 
 
@@ -147,6 +160,12 @@ def sheet(lab: Lab) -> str:
             f"{um(ROW['pmos_top'])} (W <= {um(ROW['pmos_width_max'])}); the upper row is the mirror about the VDD rail.",
             f"- Signal pins: full-height Metal2 tracks {um(FRAME['m2_track_width'])} um wide, pin shape (10/2) and "
             "label (10/25) named as the pin; power labels on Metal1.text (8/25)."]
+    if spec["outline"].get("thick_oxide"):
+        z1, z2 = spec["outline"]["thick_oxide"]
+        out.append(f"- Thick-oxide zone x {um(z1)}-{um(z2)} um (cell.yaml outline): one ThickGateOx y "
+                   f"{um(THICK['tgo'][0])}-{um(THICK['tgo'][1])} um over both rows, no VDD tap within "
+                   f"{um(THICK['tap_clear'])} um of it, the NWell band raised to y {um(THICK['nwell'][0])}-"
+                   f"{um(THICK['nwell'][1])} um within it (NW.d1 from the HV NMOS); the 3.3 V-input inverters go here.")
     if starter.has_vddh(spec):
         out.append("- This cell's starter has no NWell, no VDD tap and no PMOS pSD: place the 3.3 V NWell (on VDDH) "
                    "and keep the 1.2 V NWell with its VDD tap 1.8 um from it (NW.b1). Until the VDD tap is drawn the "

@@ -70,8 +70,8 @@ def test_starter_is_graded_by_the_checker(handouts):
             assert "internal" not in stages and not any("traceback" in r for r in result["reasons"]), result
             assert stages["outline"]["points"] == (0 if starter.has_vddh(lab.spec) else lab.points["outline"]), \
                 stages["outline"]
-            assert stages["lvs"]["points"] == 0 and "the layout has no transistors" in stages["lvs"]["reason"], \
-                stages["lvs"]
+            assert stages["lvs"]["points"] == 0 and any(r.startswith("lvs:") and "(the layout has no devices)" in r
+                                                        for r in result["reasons"]), result["reasons"]
             for corner in CORNERS:
                 assert stages[f"sim_{corner}"]["points"] == 0, stages[f"sim_{corner}"]
                 assert "has no transistors: draw the" in stages[f"sim_{corner}"]["reason"], stages[f"sim_{corner}"]
