@@ -60,13 +60,14 @@ def grade_many(work):
     of them runs first in a few batched runs (forge/drcbatch.py); each grade is then the checker's own
     code with that DRC result handed in."""
     def run(jobs, name="batch"):
+        """jobs: (label, gds, lab folder, keep[, dict of more grade() arguments])."""
         with timed("  of which batched kit DRC"):
-            drcs = drcbatch.run_drc_many([gds for _, gds, _, _ in jobs], work / f"drc_{name}", runs=JOBS)
+            drcs = drcbatch.run_drc_many([job[1] for job in jobs], work / f"drc_{name}", runs=JOBS)
         progress(f"kit DRC of {len(jobs)} layouts done; grading them on {JOBS} CPUs")
         reports = {}
         with ThreadPoolExecutor(JOBS) as pool:
-            futs = {pool.submit(grading.grade, gds, folder, keep, drc=drc): label
-                    for (label, gds, folder, keep), drc in zip(jobs, drcs)}
+            futs = {pool.submit(grading.grade, job[1], job[2], job[3], drc=drc, **(job[4] if len(job) > 4 else {})):
+                    job[0] for job, drc in zip(jobs, drcs)}
             for k, fut in enumerate(as_completed(futs), 1):
                 label = futs[fut]
                 reports[label] = fut.result()

@@ -5,12 +5,11 @@ import copy
 import json
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import JOBS, REPO
+from conftest import REPO
 from forge import build, damage, gradescope, grading, normalise, objectives, signoff, variants
 from forge.tech import KIT
 
@@ -115,7 +114,7 @@ def student_pcell_gds(out: Path):
 
 
 @pytest.fixture(scope="module")
-def extra_grades(labs, references, work):
+def extra_grades(labs, references, work, grade_many):
     """Full grades beyond the damaged copies: one per variant composition (each on its own cell),
     the student's PCell layout, lab 1 with unbalanced buffers, and a lab 1 copy with a DRC and a
     connectivity fault graded with --report."""
@@ -137,11 +136,9 @@ def extra_grades(labs, references, work):
     two = damage.spacing_cut(references[LAB1], out / "two_faults_a.gds")
     two = damage.cut_metal(two, out / "two faults.gds", lab1.spec["damage"]["cut_node"])
     jobs["lab1_report"] = (two, lab1.folder, out / "pages")
-    with ThreadPoolExecutor(max(1, JOBS // 2)) as pool:
-        futs = {label: pool.submit(grading.grade, gds, folder, report_dir=page)
-                for label, (gds, folder, page) in jobs.items()}
-        return {label: f.result() for label, f in futs.items()} | {"pages": out / "pages", "student_gds":
-                                                                   jobs["student_pcells"][0]}
+    graded = grade_many([(label, gds, folder, None, {"report_dir": page})
+                         for label, (gds, folder, page) in jobs.items()], "extra")
+    return graded | {"pages": out / "pages", "student_gds": jobs["student_pcells"][0]}
 
 
 @pytest.mark.parametrize("comp", variants.COMPOSITIONS, ids=["+".join(c) for c in variants.COMPOSITIONS])

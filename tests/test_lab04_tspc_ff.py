@@ -2,7 +2,6 @@
 element (six P-flip-flops stacked as slices, joined through their tracks alone) is DRC- and LVS-clean
 and, extracted, its output follows its input at the clock edge the thesis gives, at every corner."""
 import importlib.util
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -18,7 +17,7 @@ def stage(report, name):
 
 
 @pytest.fixture(scope="module")
-def full_latch_removed(references, work):
+def full_latch_removed(references, work, grade_many):
     """Each flip-flop with the full latch's transistor gated by the pre-node removed, graded."""
     jobs = {}
     for cell in CELLS:
@@ -26,9 +25,8 @@ def full_latch_removed(references, work):
         gds = damage.remove_transistor(references[lab.name], work / lab.name / "full_latch_removed.gds",
                                        lab.spec["damage"]["full_latch_gate"])
         jobs[cell] = (gds, lab.folder)
-    with timed("lab 4 full-latch damage"), ThreadPoolExecutor(len(jobs)) as pool:
-        futs = {c: pool.submit(grading.grade, g, f) for c, (g, f) in jobs.items()}
-        return {c: f.result() for c, f in futs.items()}
+    with timed("lab 4 full-latch damage"):
+        return grade_many([(c, g, f, None) for c, (g, f) in jobs.items()], "lab04")
 
 
 @pytest.mark.parametrize("cell", CELLS)
