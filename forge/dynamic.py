@@ -171,24 +171,31 @@ def flip_flop(spec):
 
 
 # -- lab 5: the toggle ----------------------------------------------------------------------------
-def toggle(spec):
-    """TSPC toggle with dual-inverter locking loop and preset/clear (lab 5; thesis 3.5.2, 2.2.2, 6.1).
+LVL_LO = {"ci": 430, "clk": 840, "b": 2480, "spop": 2890}            # Metal3 levels, lower row
+LVL_HI = {"bn": 4670, "pre": 5080, "clr": 5490, "b": 5900, "ci": 6310, "clk": 6720, "sn": 7130}
+N_VIA = 630                                  # a Via1 on an NMOS contact strip, inside the band
 
-    Devices sit left of x 7.0 um; every pin reaches its track on a Metal3 bridge (Via2 on the track).
+
+def up_y(y):
+    """Upper row: a row-local y -> absolute y."""
+    from .layout import H
+    return H - y
+
+
+def toggle_core(c, s, ox=0):
+    """The toggle's devices and its local nets, shifted right by ox (lab 5 draws it at 0, the bit slice of
+    lab 7 at its own x). Returns the x (absolute) of the pads and contacts the bridges start from.
+
     Lower row, left to right: the dual inverter (PMOS spop VDD->B, NMOS spon B->sn, 2x minimum), the SP
     (B finger for both devices, then the PMOS CLK finger), the PN (NMOS spon, CI and CLK in series to VSS,
     the CLK finger shared with the PMOS precharge; the CI pad between the CI and spon fingers).
-    Upper row: the output inverter (2 B fingers), preset PMOS and clear NMOS (3x minimum), the SN (pno
-    finger for both devices, NMOS CI and CLK; the CI pad and the sn contact between fingers).
+    Upper row: the output inverter (2 B fingers), preset PMOS and clear NMOS, the SN (pno finger for both
+    devices, NMOS CI and CLK; the CI pad and the sn contact between fingers).
     Local nets: spon on the lower row's lane U; pno on a Metal2 jumper; sn on a jumper and a Metal3 bridge;
-    spop on a Metal3 bridge; B on the upper row's lane U and a bridge in each row."""
-    from .layout import (LANE_T, Piece, m2_stack, m3_line, track_via2, H)
-    s = spec["sizing"]
+    spop on a Metal3 bridge; B on the upper row's lane U."""
+    from .layout import Piece, m2_stack, m3_line
     wn, wp, wd, w_pre, w_clr = s["wn"], s["wp"], s["dual"], s["preset"], s["clear"]
     LL, LU = ROW_LANE_L, ROW_LANE_U
-    c = Canvas()
-    frame(c, spec["outline"]["width"])
-    up_y = lambda y: H - y                           # upper row: local y -> absolute y
 
     # ---- lower row ---------------------------------------------------------------------------
     lo = Piece()
@@ -240,7 +247,7 @@ def toggle(spec):
     lo.vwire(g2, LL, LU)
     lo.vwire(spon_pad, LL, LU)
     lo.wire(a2 - 100, a1 + 100, LU)
-    c.merge(lo.c)
+    c.merge(lo.c, dx=ox)
 
     # ---- upper row (drawn in lower-row orientation, mirrored) ----------------------------------
     hi = Piece()
@@ -287,53 +294,65 @@ def toggle(spec):
     hi.pad(ci_pad2)
     hi.gate(f_clk, clk_pad)
     hi.wire(i2 - 100, e + 100, LU)                   # B: inverter gate, preset/clear drains, SN drains
-    c.merge(hi.c, mirror_y=VDD_Y)
+    c.merge(hi.c, mirror_y=VDD_Y, dx=ox)
 
-    # ---- vias, jumpers, Metal3 bridges (absolute coordinates) ---------------------------------
-    t = TRACKS
-    n_via = 630                                      # a Via1 on an NMOS contact strip, inside the band
-    hi_n_via = up_y(n_via)
-    lvl_lo = {"ci": 430, "clk": 840, "b": 2480, "spop": 2890}
-    lvl_hi = {"bn": 4670, "pre": 5080, "clr": 5490, "b": 5900, "ci": 6310, "clk": 6720, "sn": 7130}
-    # lower row
-    m2_stack(c, g0, LL, lvl_lo["spop"])                       # spop: dual PMOS gate ...
-    ty = lo_t_via(c, c0)                                      # ... from the SP's inner node on lane T
-    m2_stack(c, c0, ty, lvl_lo["spop"])
-    m3_line(c, g0, c0, lvl_lo["spop"])
-    m2_stack(c, g1, LL, lvl_lo["b"])                          # B: dual drains, SP gate pad, track
-    m2_stack(c, c1, LL, lvl_lo["b"])
-    m3_line(c, g1, t["B"], lvl_lo["b"])
-    track_via2(c, t["B"], lvl_lo["b"])
-    for x in (cm, a0):                                        # CLK: SP and PN pads
-        m2_stack(c, x, LL, lvl_lo["clk"])
-    m3_line(c, cm, t["CLKB"], lvl_lo["clk"])
-    track_via2(c, t["CLKB"], lvl_lo["clk"])
-    m2_stack(c, ci_pad, LL, lvl_lo["ci"])
-    m3_line(c, ci_pad, t["CI"], lvl_lo["ci"])
-    track_via2(c, t["CI"], lvl_lo["ci"])
+    # ---- local nets (absolute coordinates) -------------------------------------------------------
+    X = {k: v + ox for k, v in dict(g0=g0, g1=g1, g2=g2, c0=c0, c1=c1, cm=cm, a0=a0, ci_pad=ci_pad, ap=ap, xs=xs,
+                                    i1=i1, q=q, p0=p0, n0=n0, ci_pad2=ci_pad2, clk_pad=clk_pad, e=e).items()}
+    hi_n_via = up_y(N_VIA)
+    # spop: the dual PMOS's gate pad to the SP's inner node on lane T
+    m2_stack(c, X["g0"], LL, LVL_LO["spop"])
+    m2_stack(c, X["c0"], lo_t_via(c, X["c0"]), LVL_LO["spop"])
+    m3_line(c, X["g0"], X["c0"], LVL_LO["spop"])
     # pno: the PN's lane-U wire up to the SN's pno pad
-    jx = ap
+    jx = X["ap"]
     c.rect("Via1", jx - 95, LU - 95, jx + 95, LU + 95)
     c.rect("Metal1", jx - 160, LU - 145, jx + 160, LU + 145)
     c.rect("Via1", jx - 95, up_y(LL) - 95, jx + 95, up_y(LL) + 95)
     c.rect("Metal2", jx - 100, LU - 190, jx + 100, up_y(LL) + 190)
     # sn: the dual NMOS's source (lower row, g2) to the SN's sn contact (upper row, xs)
-    c.rect("Via1", g2 - 95, n_via - 95, g2 + 95, n_via + 95)
-    c.rect("Metal1", g2 - 160, n_via - 145, g2 + 160, n_via + 145)
-    c.rect("Metal2", g2 - 100, n_via - 190, g2 + 100, lvl_hi["sn"] + 145)
-    c.rect("Via2", g2 - 95, lvl_hi["sn"] - 95, g2 + 95, lvl_hi["sn"] + 95)
-    c.rect("Metal1", xs - 160, hi_n_via - 145, xs + 160, hi_n_via + 145)
-    m2_stack(c, xs, hi_n_via, lvl_hi["sn"])
-    m3_line(c, g2, xs, lvl_hi["sn"])
-    # upper row bridges
-    for x, net, track in ((i1, "bn", "BN"), (p0, "pre", "PRE_N"), (n0, "clr", "CLR"), (ci_pad2, "ci", "CI"),
-                          (clk_pad, "clk", "CLKB")):
-        m2_stack(c, x, up_y(LL), lvl_hi[net])
-        m3_line(c, x, t[track], lvl_hi[net])
-        track_via2(c, t[track], lvl_hi[net])
-    m2_stack(c, e, up_y(LU), lvl_hi["b"])
-    m3_line(c, e, t["B"], lvl_hi["b"])
-    track_via2(c, t["B"], lvl_hi["b"])
+    g2x, xsx = X["g2"], X["xs"]
+    c.rect("Via1", g2x - 95, N_VIA - 95, g2x + 95, N_VIA + 95)
+    c.rect("Metal1", g2x - 160, N_VIA - 145, g2x + 160, N_VIA + 145)
+    c.rect("Metal2", g2x - 100, N_VIA - 190, g2x + 100, LVL_HI["sn"] + 145)
+    c.rect("Via2", g2x - 95, LVL_HI["sn"] - 95, g2x + 95, LVL_HI["sn"] + 95)
+    c.rect("Metal1", xsx - 160, hi_n_via - 145, xsx + 160, hi_n_via + 145)
+    m2_stack(c, xsx, hi_n_via, LVL_HI["sn"])
+    m3_line(c, g2x, xsx, LVL_HI["sn"])
+    return X
+
+
+def bridge(c, x, y_via1, level, track_x):
+    """A pad at (x, y_via1) to a full-height track at track_x: Metal2 stub, Via2, Metal3 at `level`, Via2."""
+    from .layout import m2_stack, m3_line, track_via2
+    m2_stack(c, x, y_via1, level)
+    m3_line(c, x, track_x, level)
+    track_via2(c, track_x, level)
+
+
+def toggle(spec):
+    """TSPC toggle with dual-inverter locking loop and preset/clear (lab 5; thesis 3.5.2, 2.2.2, 6.1): the
+    devices of toggle_core left of x 7.0 um, every pin on a Metal3 bridge to its track (Via2 on the track);
+    B's two rows meet on the B track."""
+    from .layout import m2_stack, m3_line
+    s = spec["sizing"]
+    LL, LU = ROW_LANE_L, ROW_LANE_U
+    c = Canvas()
+    frame(c, spec["outline"]["width"])
+    X = toggle_core(c, s)
+    t = TRACKS
+    # lower row
+    m2_stack(c, X["g1"], LL, LVL_LO["b"])                       # B: dual drains, SP gate pad, track
+    bridge(c, X["c1"], LL, LVL_LO["b"], t["B"])
+    m3_line(c, X["g1"], X["c1"], LVL_LO["b"])
+    m2_stack(c, X["a0"], LL, LVL_LO["clk"])                     # CLK: SP and PN pads
+    bridge(c, X["cm"], LL, LVL_LO["clk"], t["CLKB"])
+    bridge(c, X["ci_pad"], LL, LVL_LO["ci"], t["CI"])
+    # upper row
+    for x, net, track in ((X["i1"], "bn", "BN"), (X["p0"], "pre", "PRE_N"), (X["n0"], "clr", "CLR"),
+                          (X["ci_pad2"], "ci", "CI"), (X["clk_pad"], "clk", "CLKB")):
+        bridge(c, x, up_y(LL), LVL_HI[net], t[track])
+    bridge(c, X["e"], up_y(LU), LVL_HI["b"], t["B"])
     pin_tracks(c, spec)
     return c
 
@@ -345,29 +364,20 @@ def lo_t_via(c, x):
 
 
 # -- lab 6: the carry-lookahead stage -------------------------------------------------------------
-def cla(spec):
-    """Carry-lookahead stage for n inputs A0..A(n-1) (lab 6; thesis 3.5.1, figure 3.10, 6.1): a NAND
-    precharge PP (NMOS CLK pre-discharges nd while CLK is high; PMOS CLK at VDD, then the n input PMOS in
-    parallel from x to nd) followed by an SP (NMOS nd pulls CO low; PMOS nd at VDD and PMOS CLK pull it
-    high while CLK is low): CO = A0 & ... & A(n-1), evaluated while CLK is low.
+CLA_INPUT_LEVELS = [430, 1250, 1660, 2070, 2480, 2890]   # Metal3 levels of the inputs' bridges (the pads sit at 800)
+
+
+def cla_core(c, s, n, ox=0):
+    """The carry-lookahead stage's devices for n inputs and its local nets, shifted right by ox. Returns the
+    x (absolute) of the CLK pads (lower c0, upper clk_pad), the CO contact (s2) and the input fingers.
 
     Lower row: c_ (N nd) | CLK (N) | c0 (rails, CLK pad) | CLK (P) | c1 (P x) | A0 | c2 (P nd) | A1 | ...
-    The input fingers gate PMOS only; their pads sit below them in the empty NMOS band, each on a Metal2
-    stub and a Metal3 bridge to its track. nd joins on lane U, x on lane T.
-    Upper row: the SP as in the lab 3 P-block (nd finger for both devices, PMOS CLK finger), nd coming up
-    on a Metal2 jumper at c_. CLK: the lower pad on a jumper, the upper pad on a stub, one bridge.
-    Every input PMOS has the width sizing["wa"] (thesis 6.1: the first NAND's worst case, copied)."""
-    from .layout import LONG_T, LONG_T_CONT_TOP, Piece, m2_stack, m3_line, track_via2, H
-    s = spec["sizing"]
+    The input fingers gate PMOS only; their pads sit below them in the empty NMOS band (y 0.80 um).
+    nd joins on lane U, x on lane T. Upper row: the SP as in the lab 3 P-block (nd finger for both devices,
+    PMOS CLK finger), nd coming up on a Metal2 jumper at c_. Every input PMOS has the width s["wa"]."""
+    from .layout import LONG_T, LONG_T_CONT_TOP, Piece
     wn, wp, wa = s["wn"], s["wp"], s["wa"]
-    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input" and p != "CLK"]
-    n = len(inputs)
     LL, LU = ROW_LANE_L, ROW_LANE_U
-    c = Canvas()
-    frame(c, spec["outline"]["width"])
-    up_y = lambda y: H - y
-    y_low_pad = 800                                  # input pads: in the NMOS band, empty under the PMOS
-
     lo = Piece()
     cn = 1000                                        # c_: the pre-discharge NMOS's drain (nd)
     c0 = cn + PITCH
@@ -386,14 +396,14 @@ def cla(spec):
     lo.bar(c0 - FO, c0 + FO)
     fingers = [x + FO for x in cols[:-1]]
     for f in fingers:
-        lo.finger(f, "p", wp=wa, lo=y_low_pad - 150)
-        lo.pad(f, y_low_pad)
+        lo.finger(f, "p", wp=wa, lo=CLA_PAD_Y - 150)
+        lo.pad(f, CLA_PAD_Y)
     nd_cols = [cn] + cols[1::2]
     lo.wire(cn - 100, nd_cols[-1] + 100, LU)
     x_cols = cols[0::2]
     if len(x_cols) > 1:
         lo.c.rect("Metal1", x_cols[0] - 100, LONG_T[0], x_cols[-1] + 100, LONG_T[1])
-    c.merge(lo.c)
+    c.merge(lo.c, dx=ox)
 
     hi = Piece()                                     # SP: s0 (rails, nd pad) | nd | s1 (N CO) | CLK (P) | s2 (P CO)
     s0 = cn
@@ -409,31 +419,112 @@ def cla(spec):
     hi.gate(s0 + FO, s0)
     hi.gate(s1 + FO, clk_pad)
     hi.wire(s1 - 100, s2 + 100, LU)
-    c.merge(hi.c, mirror_y=VDD_Y)
+    c.merge(hi.c, mirror_y=VDD_Y, dx=ox)
 
+    # nd: lower row lane U (at c_) up to the SP's nd pad
+    x = cn + ox
+    c.rect("Metal1", x - 160, LU - 145, x + 160, LU + 145)
+    c.rect("Via1", x - 95, LU - 95, x + 95, LU + 95)
+    c.rect("Via1", x - 95, up_y(LL) - 95, x + 95, up_y(LL) + 95)
+    c.rect("Metal2", x - 100, LU - 190, x + 100, up_y(LL) + 190)
+    return {"c0": c0 + ox, "clk_pad": clk_pad + ox, "s2": s2 + ox, "fingers": [f + ox for f in fingers]}
+
+
+CLA_PAD_Y = 800                                  # input pads: in the NMOS band, empty under the PMOS
+
+
+def cla_inputs(c, X, spec, inputs):
+    """Each input's pad to its track, one Metal3 level each."""
+    for k, (pin, f) in enumerate(zip(inputs, X["fingers"])):
+        bridge(c, f, CLA_PAD_Y, CLA_INPUT_LEVELS[k], TRACKS[spec["pins"][pin][1]])
+
+
+def cla(spec):
+    """Carry-lookahead stage for n inputs A0..A(n-1) (lab 6; thesis 3.5.1, figure 3.10, 6.1): a NAND
+    precharge PP (NMOS CLK pre-discharges nd while CLK is high; PMOS CLK at VDD, then the n input PMOS in
+    parallel from x to nd) followed by an SP (NMOS nd pulls CO low; PMOS nd at VDD and PMOS CLK pull it
+    high while CLK is low): CO = A0 & ... & A(n-1), evaluated while CLK is low.
+
+    Devices from cla_core; each input pad on a Metal2 stub and a Metal3 bridge to its track. CLK: the lower
+    pad on a jumper, the upper pad on a stub, one bridge; CO from the SP's lane-U wire to the CI track."""
+    from .layout import m2_stack, m3_line
+    s = spec["sizing"]
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input" and p != "CLK"]
+    LL, LU = ROW_LANE_L, ROW_LANE_U
+    c = Canvas()
+    frame(c, spec["outline"]["width"])
+    X = cla_core(c, s, len(inputs))
     t = TRACKS
     lvl_clk, lvl_co = 4670, 6310                 # apart: CO is held while CLK is high
-    # nd: lower row lane U (at c_) up to the SP's nd pad
-    c.rect("Metal1", cn - 160, LU - 145, cn + 160, LU + 145)
-    c.rect("Via1", cn - 95, LU - 95, cn + 95, LU + 95)
-    c.rect("Via1", s0 - 95, up_y(LL) - 95, s0 + 95, up_y(LL) + 95)
-    c.rect("Metal2", cn - 100, LU - 190, cn + 100, up_y(LL) + 190)
-    # CLK: lower pad on a jumper, upper pad on a stub, one bridge at the upper row
-    m2_stack(c, c0, LL, lvl_clk)
-    m2_stack(c, clk_pad, up_y(LL), lvl_clk)
-    m3_line(c, c0, t["CLKB"], lvl_clk)
-    track_via2(c, t["CLKB"], lvl_clk)
-    # CO: the SP's lane-U wire to the CI track
-    m2_stack(c, s2, up_y(LU), lvl_co)
-    m3_line(c, s2, t["CI"], lvl_co)
-    track_via2(c, t["CI"], lvl_co)
-    # inputs: from each pad to its track, one Metal3 level each
-    levels = [430, 840, 1250, 1660, 2070, 2480, 2890]
-    for k, (pin, f) in enumerate(zip(inputs, fingers)):
-        y = levels[k + (1 if k >= 1 else 0)]         # skip 840: the pads sit at 800
-        m2_stack(c, f, y_low_pad, y)
-        track = t[spec["pins"][pin][1]]
-        m3_line(c, f, track, y)
-        track_via2(c, track, y)
+    m2_stack(c, X["c0"], LL, lvl_clk)            # CLK: lower pad on a jumper, upper pad on a stub, one bridge
+    m2_stack(c, X["clk_pad"], up_y(LL), lvl_clk)
+    m3_line(c, X["c0"], t["CLKB"], lvl_clk)
+    c.rect("Via2", t["CLKB"] - 95, lvl_clk - 95, t["CLKB"] + 95, lvl_clk + 95)
+    bridge(c, X["s2"], up_y(LU), lvl_co, t["CI"])   # CO: the SP's lane-U wire to the CI track
+    cla_inputs(c, X, spec, inputs)
+    pin_tracks(c, spec)
+    return c
+
+
+# -- lab 7: the counter's bit slice ---------------------------------------------------------------
+BIT_TOGGLE_X = 480        # the toggle's devices shifted clear of B7's track (x 0.48 um, bit 7's own)
+BIT_CLA_X = 6720          # the carry-lookahead stage right of the toggle: its first Metal2 0.32 um off the toggle's
+
+
+def bit_slice(spec):
+    """The counter element for bit i (lab 7; thesis 3.5.4, figure 7.1): the carry-lookahead stage of the
+    lower bits' complements (CO = A0 & ... & A(i-1), evaluated while CLK is low) and the toggle in series,
+    its CI the stage's CO (bit 0: CI tied to VDD, a divide-by-two). The toggle of toggle_core at x 0.48,
+    the stage of cla_core at x 6.72 um; every pin on a Metal3 bridge to its column track (data/slice.yaml).
+
+    Local nets inside the slice: CI on a Metal2 jumper between the toggle's two CI pads (on the VDD rail for
+    bit 0) and a Metal3 wire to the stage's CO; B's lower row (dual drains, SP pad) joins its upper row
+    through the preset/clear drain column on a jumper, so only the upper row bridges to the B track.
+    Tracks of signals the slice passes (cell.yaml `feedthrough:`) and the column's VDD strap are drawn full
+    height without pins; every local Metal2 stays left of x 12.0 um."""
+    from .layout import SLICE, m2_stack, m3_line, track as draw_track, track_via2, VIA1
+    s = spec["sizing"]
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input" and p.startswith("A")]
+    LL, LU = ROW_LANE_L, ROW_LANE_U
+    c = Canvas()
+    frame(c, spec["outline"]["width"])
+    X = toggle_core(c, s, BIT_TOGGLE_X)
+    track_of = lambda pin: TRACKS[spec["pins"][pin][1]]  # noqa: E731
+    clk = track_of("CLK")
+    # B: the lower row on a Metal3 wire to the preset/clear drains' column, a jumper up to it
+    m2_stack(c, X["g1"], LL, LVL_LO["b"])
+    m2_stack(c, X["c1"], LL, LVL_LO["b"])
+    m2_stack(c, X["q"], up_y(LL), LVL_LO["b"])
+    m3_line(c, X["g1"], X["q"], LVL_LO["b"])
+    bridge(c, X["e"], up_y(LU), LVL_HI["b"], track_of("B"))
+    # CLK: the lower row's two pads on one wire, the upper row's pad on another, both to the track
+    m2_stack(c, X["a0"], LL, LVL_LO["clk"])
+    bridge(c, X["cm"], LL, LVL_LO["clk"], clk)
+    bridge(c, X["clk_pad"], up_y(LL), LVL_HI["clk"], clk)
+    for x, net, pin in ((X["i1"], "bn", "BN"), (X["p0"], "pre", "PRE_N"), (X["n0"], "clr", "CLR")):
+        bridge(c, x, up_y(LL), LVL_HI[net], track_of(pin))
+    # CI: a jumper joining the toggle's two CI pads
+    x1, x2 = X["ci_pad"], X["ci_pad2"]
+    top = LVL_HI["ci"] if inputs else up_y(LL)
+    c.rect("Metal2", x1 - 100, LL - 190, x2 + 100, top + 145)
+    for x, y in ((x1, LL), (x2, up_y(LL))):
+        c.rect("Via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+        c.rect("Metal1", x - 160, y - 145, x + 160, y + 145)
+    if not inputs:                                   # bit 0: carry in tied high
+        xm = (x1 + x2) // 2
+        c.rect("Via1", xm - VIA1 // 2, VDD_Y - VIA1 // 2, xm + VIA1 // 2, VDD_Y + VIA1 // 2)
+    else:
+        C = cla_core(c, s, len(inputs), BIT_CLA_X)
+        m2_stack(c, C["c0"], LL, LVL_LO["clk"])          # its CLK pads on the toggle's CLK wires
+        m2_stack(c, C["clk_pad"], up_y(LL), LVL_HI["clk"])
+        m2_stack(c, C["s2"], up_y(LU), LVL_HI["ci"])      # CO on a Metal3 wire to the CI jumper
+        track_via2(c, x2, LVL_HI["ci"])
+        m3_line(c, x2, C["s2"], LVL_HI["ci"])
+        cla_inputs(c, C, spec, inputs)
+    for name in spec.get("feedthrough", []):
+        draw_track(c, name, pin=False)
+    xv = SLICE["column"]["vdd_strap"]                  # the column's VDD strap
+    c.rect("Metal2", xv - 100, 0, xv + 100, H)
+    c.rect("Via1", xv - VIA1 // 2, VDD_Y - VIA1 // 2, xv + VIA1 // 2, VDD_Y + VIA1 // 2)
     pin_tracks(c, spec)
     return c

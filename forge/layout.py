@@ -47,14 +47,14 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, x, y))
 
-    def merge(self, other, mirror_y=None):
-        """Add another canvas; mirror_y mirrors it about the horizontal line y = mirror_y."""
+    def merge(self, other, mirror_y=None, dx=0):
+        """Add another canvas; mirror_y mirrors it about the horizontal line y = mirror_y; dx shifts it in x."""
         for layer, x1, y1, x2, y2 in other.rects:
             if mirror_y is not None:
                 y1, y2 = 2 * mirror_y - y2, 2 * mirror_y - y1
-            self.rect(layer, x1, y1, x2, y2)
+            self.rect(layer, x1 + dx, y1, x2 + dx, y2)
         for layer, text, x, y in other.labels:
-            self.label(layer, text, x, 2 * mirror_y - y if mirror_y is not None else y)
+            self.label(layer, text, x + dx, 2 * mirror_y - y if mirror_y is not None else y)
 
 
 def contacts_in(lo, hi):

@@ -1,0 +1,24 @@
+* fs_bit0: bit 0 of the pulse counter's 7-bit down-counter (thesis 3.5.4, appendix figure 7.1), SG13G2 sizes.
+* Written from the circuit description by make_cells.py, not extracted.
+.SUBCKT fs_bit0 CLK PRE_N CLR B BN VDD VSS
+*.PININFO CLK:I PRE_N:I CLR:I B:O BN:O VDD:B VSS:B
+* Toggle (lab 5, thesis figures 3.11, 3.14, 3.16): SP, PN and SN with the carry transistors (gate VDD, tied high),
+* the dual-inverter locking loop, preset PMOS and clear NMOS, the output inverter BN = !B.
+MN0 spon B VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MP0 spop B VDD VDD sg13_lv_pmos m=1 w=1.22u l=0.13u ng=1
+MP1 spon CLK spop VDD sg13_lv_pmos m=1 w=1.22u l=0.13u ng=1
+MP2 pno CLK VDD VDD sg13_lv_pmos m=1 w=1.22u l=0.13u ng=1
+MN1 pn1 CLK VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN2 pn2 VDD pn1 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN3 pno spon pn2 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MP3 B pno VDD VDD sg13_lv_pmos m=1 w=1.22u l=0.13u ng=1
+MN4 sn pno VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN5 sn2 VDD sn VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN6 B CLK sn2 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN7 B spon sn VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP4 B spop VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP5 B PRE_N VDD VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
+MN8 B CLR VSS VSS sg13_lv_nmos m=1 w=0.45u l=0.13u ng=1
+MP6 BN B VDD VDD sg13_lv_pmos m=1 w=2.44u l=0.13u ng=2
+MN9 BN B VSS VSS sg13_lv_nmos m=1 w=1.28u l=0.13u ng=2
+.ENDS
