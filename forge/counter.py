@@ -209,18 +209,21 @@ def toggle_program_ci_high(netlist, cell, corner, level, period=2e-9, load=20e-1
                         "program_ci")["b_end"]
 
 
-def toggle_delays(netlist, cell, corner, period=4e-9, load=20e-15, workdir=None):
+def toggle_delays(netlist, cell, corner, period=4e-9, load=20e-15, workdir=None, carry=("CI",), skip=0):
     """CI high, the clock running: 50 %-50 % delays from the rising CLK edge to B and BN, both edges
-    (seconds; keys B_rise, B_fall, BN_rise, BN_fall), 20 fF on each output."""
+    (seconds; keys B_rise, B_fall, BN_rise, BN_fall), 20 fF on each output. carry: the pins held high to
+    make it count (a bit slice of lab 7: its carry-lookahead inputs A0 .., none for bit 0); skip: clock
+    periods before the measured edges (a bit slice's stage needs one high phase to pre-discharge)."""
     _, vdd, _ = CORNERS[corner]
-    src = {"CLK": _clock(period, vdd), "CI": f"{vdd}", "PRE_N": f"{vdd}",
+    src = {"CLK": _clock(period, vdd), **{p: f"{vdd}" for p in carry}, "PRE_N": f"{vdd}",
            "CLR": _pwl([(0, vdd), (period / 4, 0)])}
     h = vdd / 2
-    body = [f".tran 5p {3 * period:.5e}"]
+    td = (skip + 0.4) * period
+    body = [f".tran 5p {(skip + 3) * period:.5e}"]
     for out in ("b", "bn"):
         for edge in ("rise", "fall"):
-            body.append(f".meas tran {out}_{edge} TRIG v(clk) VAL={h:.4g} RISE=1 TD={period * 0.4:.4e} "
-                        f"TARG v({out}) VAL={h:.4g} {edge.upper()}=1 TD={period * 0.4:.4e}")
+            body.append(f".meas tran {out}_{edge} TRIG v(clk) VAL={h:.4g} RISE=1 TD={td:.4e} "
+                        f"TARG v({out}) VAL={h:.4g} {edge.upper()}=1 TD={td:.4e}")
     res = sim.run_deck(_deck(netlist, cell, corner, src, {"B": load, "BN": load}, body), workdir, "delays")
     # the first edge after TD toggles B one way; its other edge comes one period later: subtract it
     out = {}

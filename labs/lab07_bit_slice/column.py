@@ -45,6 +45,8 @@ PERIOD_S = 2e-9                      # the design clock of labs 5-7 (500 MHz)
 EDGE_S = 30e-12
 LOAD_F = 5e-15                       # on every B (a readout) and on BN6 (b7's stage in the full counter)
 SAMPLE_BEFORE_S = 10e-12             # B read this long before each rising edge
+STEPS_PER_PERIOD = 100               # the time step cap: 20 ps at the 2 ns clock, far from the limit
+FMAX_STEPS_PER_PERIOD = 400          # near the limit: 100 moved it by up to 2 % (fast); 400 and 800 agree
 PLAN = [(5, 7), (65, 3)]             # (programmed value, rising edges counted)
 LONG_PLAN = [(127, 128)]
 INPUTS = ["CLK"] + [f"PRE_N{i}" for i in range(BITS)] + [f"CLR{i}" for i in range(BITS)]
@@ -116,7 +118,7 @@ def program_levels(value):
     return out
 
 
-def bench(pex: Path, corner: str, period: float, plan, workdir: Path):
+def bench(pex: Path, corner: str, period: float, plan, workdir: Path, steps=STEPS_PER_PERIOD):
     """One transient of the extracted column. Returns the counts read (per phase, a list; None for a read
     with a bit between 20 % and 80 % of VDD)."""
     _, vdd, _ = CORNERS[corner]
@@ -136,7 +138,7 @@ def bench(pex: Path, corner: str, period: float, plan, workdir: Path):
         deck.append(f"V{pin} {pin.lower()} 0 PWL({' '.join(f'{t:.5e} {v * vdd:.4g}' for t, v in pts)})")
     deck.append(sim.instance(pex, CELL, {p: p.lower() for p in INPUTS + OUTPUTS + [f"BN{i}" for i in range(BITS)]}))
     deck += [f"C{o} {o.lower()} 0 {LOAD_F}" for o in OUTPUTS + ["BN6"]]
-    deck.append(f".tran {min(5e-12, period / 200):.3e} {stop:.5e}")
+    deck.append(f".tran {period / steps:.3e} {stop:.5e}")
     for k, (_, t) in enumerate(samples):
         deck += [f".meas tran s{k}_b{i} FIND v(b{i}) AT={t:.5e}" for i in range(BITS)]
     deck.append(".end\n")
@@ -156,16 +158,17 @@ def model_counts(plan, period):
     tb = ["`timescale 1ps/1ps", "module tb;", f"  reg {', '.join(INPUTS)};", f"  wire [{BITS - 1}:0] b, bn;",
           f"  {CELL} dut (.CLK(CLK), " + ", ".join(f".{p}({p})" for p in INPUTS[1:]) + ", "
           + ", ".join(f".B{i}(b[{i}]), .BN{i}(bn[{i}])" for i in range(BITS)) + ");",
-          f"  initial begin CLK = 0; forever begin #{ps(period / 2)} CLK = 1; #{ps(period / 2)} CLK = 0; end end",
-          "  initial begin"]
+          "  initial begin", "    CLK = 1'b0;"]
     tb += [f"    {p} = 1'b{1 if p.startswith('PRE_N') else 0};" for p in INPUTS[1:]]
-    events = []
+    events = []                          # every edge at its own absolute time: no drift from a rounded period
+    for k in range(round(stop / period) + 1):
+        events += [(ps((k + 0.5) * period), ["CLK = 1'b1;"]), (ps((k + 1) * period), ["CLK = 1'b0;"])]
     for value, t_prog, t_rel in phases:
         events.append((ps(t_prog), [f"{p} = 1'b{v};" for p, v in program_levels(value).items()]))
         events.append((ps(t_rel), [f"{p} = 1'b{1 if p.startswith('PRE_N') else 0};" for p in INPUTS[1:]]))
     events += [(ps(t), [f'$display("S{p} %b", b);']) for p, t in samples]
     now = 0
-    for t, stmts in sorted(events, key=lambda e: e[0]):
+    for t, stmts in sorted((e for e in events if e[0] <= ps(stop)), key=lambda e: e[0]):
         tb.append(f"    #{t - now} " + " ".join(stmts))
         now = t
     tb += ["    $finish;", "  end", "endmodule"]
@@ -188,29 +191,36 @@ def model_counts(plan, period):
     return counts
 
 
-def counts_ok(corner, pex, period, plan, workdir):
+def counts_ok(corner, pex, period, plan, workdir, steps=STEPS_PER_PERIOD):
     """(the extracted column's counts, the model's, equal and a down-count) at one period."""
-    got = bench(pex, corner, period, plan, workdir)
+    got = bench(pex, corner, period, plan, workdir, steps)
     want = model_counts(plan, period)
     return got, want, got == want == expected(plan)
 
 
-def fmax(pex: Path, corner: str, workdir: Path, lo=0.4e-9, hi=PERIOD_S, resolution=5e-12):
-    """Bisect the clock period: the shortest at which the column counts the default plan as the model does
-    (hi must count). Returns (period, the first failing period below it)."""
-    if not counts_ok(corner, pex, hi, PLAN, workdir / "hi")[2]:
+def fmax(pex: Path, corner: str, workdir: Path, lo=0.4e-9, hi=PERIOD_S, resolution=5e-12, above=8):
+    """The shortest clock period at which the column counts the default plan as the model does, and every
+    period up to `above` resolution steps longer does too (near the limit a pass is not monotonic in the
+    period: a late BN can still meet the next edge). Bisection, then that check; a failure found above
+    restarts the bisection from it. Returns (period, the failing period just below it)."""
+    runs = iter(range(10 ** 6))
+    ok = lambda period: counts_ok(corner, pex, period, PLAN, workdir / f"r{next(runs)}",  # noqa: E731
+                                  FMAX_STEPS_PER_PERIOD)[2]
+    step = lambda t: round(t / resolution) * resolution  # noqa: E731
+    if not ok(hi):
         raise RuntimeError(f"{corner}: the column does not count at {hi * 1e9} ns")
-    if counts_ok(corner, pex, lo, PLAN, workdir / "lo")[2]:
+    if ok(lo):
         return lo, None
-    k = 0
-    while hi - lo > resolution:
-        mid = round((hi + lo) / 2 / 1e-12) * 1e-12
-        k += 1
-        if counts_ok(corner, pex, mid, PLAN, workdir / f"b{k}")[2]:
-            hi = mid
-        else:
-            lo = mid
-    return hi, lo
+    top = hi
+    while True:
+        while hi - lo > resolution * 1.001:
+            mid = step((hi + lo) / 2)
+            mid = mid if lo < mid < hi else lo + resolution
+            hi, lo = (mid, lo) if ok(mid) else (hi, mid)
+        fails = [p for p in (step(hi + k * resolution) for k in range(1, above + 1)) if p < top and not ok(p)]
+        if not fails:
+            return hi, lo
+        lo, hi = max(fails), top
 
 
 def run(out: Path, corners, period=PERIOD_S, plan=PLAN, kpex=False, signoff=None):
@@ -278,7 +288,8 @@ def main_fmax(out: Path, corners):
         found = dict(zip(corners, pool.map(lambda c: fmax(pex, c, out / f"fmax_{c}"), corners)))
     lines = ["# labs/lab07_bit_slice/column.py --fmax: the extracted column (Magic, as the checker extracts) counts",
              f"# the default sequence ({', '.join(f'program {v}, {e} edges' for v, e in PLAN)}) as the Verilog model",
-             "# does; the clock period bisected to 5 ps. 5 fF on every B and on BN6, 30 ps clock edges.",
+             f"# does; the clock period bisected to 5 ps (time step at most 1/{FMAX_STEPS_PER_PERIOD} of it). 5 fF on every B and",
+             "# on BN6, 30 ps clock edges.",
              "| corner | shortest period that counts | highest clock | first period that fails |", "|---|---|---|---|"]
     for corner, (good, bad) in found.items():
         lines.append(f"| {corner} | {good * 1e12:.0f} ps | {1e-9 / good * 1e3:.0f} MHz | "

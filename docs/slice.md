@@ -86,6 +86,15 @@ label (10/25) on it.
 | PRE_N, CLR | 11.04, 12.48 | static-to-dynamic block (labs 4, 11): preset (active low), clear | toggle (lab 5) |
 | CI | 11.52 | carry-lookahead stage (lab 6, its pin CO) | toggle (lab 5), the same bit's |
 | A0 ... A5 | 13.44, 13.92, 14.40, 14.88, 15.36, 15.84 | the lower bits' BN | carry-lookahead stages (lab 6) |
+| **the counter column (lab 7)** | | | |
+| BN0 ... BN5 | 13.44 ... 15.84 (A0 ... A5's) | bit j's toggle: !bj | bits j+1 ... 6 (their stages' input Aj), b7 |
+| BN6 | 16.32 | bit 6 | b7's carry-lookahead stage (lab 11) |
+| B0 ... B6 | 16.80, 17.28, ... 19.68 | bit j: bj | the counter's readout |
+| PRE_N0 ... PRE_N7 | 20.16, 20.64, ... 23.52 | static-to-dynamic block (labs 4, 11) | bit j's preset (b7 preset only) |
+| CLR0 ... CLR6 | 24.00, 24.48, ... 26.88 | static-to-dynamic block | bit j's clear |
+| LOAD | 27.36 | 3.3 V control through the down shifter (lab 8) | static-to-dynamic block |
+| EN | 27.84 | enable gate: b7 or the delayed preset[7] (thesis 2.2.5) | the switch |
+| (VDD strap) | 28.32 | every counter slice, Metal2 full height, Via1 on its VDD rail | joins the stacked VDD rails |
 
 x 4.80 is no track: the lab 3 blocks carry their pre-node across the VDD rail on a short Metal2
 jumper there (it stays clear of the slice's top and bottom edges, so it touches no stacked slice).
@@ -98,10 +107,30 @@ a Via2 onto the track. Metal3 stays between y 0.33 and 2.99 um (lower row) and 4
 row), clear of the block's VDDH stripes (3.53 - 4.03 um, `forge/block.py`) and of a stacked slice's Metal3.
 The stubs and the row-crossing jumpers (the toggle's pno and sn, the stages' nd) are short Metal2 at x
 below 7 um, off every track of this block and clear of the slice's top and bottom edges; a column plan
-that runs the labs 1-3 and 8-10 tracks through these slices must move them (lab 7 re-plans the column).
+that runs the labs 1-3 and 8-10 tracks through these slices must move them (the counter column of lab 7 does not: see below).
 CI is one signal in a bit slice (the stage's output is the same bit's toggle input), so both cells draw
 it at one x; across bits it must not run as a full-height track (lab 7). The cells are 13.44 um (toggle)
 to 16.32 um (six-input stage) wide because CLKB sits at 12.96 um and the new tracks right of the others.
+
+### The counter column (lab 7)
+
+The 7-bit down-counter (thesis figures 2.2, 2.3) is one column, bottom to top: input shifters (lab 8), the
+static-to-dynamic block (labs 4, 11), the bit slices b0 ... b6 (lab 7), b7, the enable gate, the clock
+buffers (lab 1). Every signal of the column owns a track in the plan above: the clocks (CLK, CLKB,
+CLKSTA), each bit's B and BN, each bit's PRE_N and CLR (PRE_N7 for b7, preset only), LOAD and EN. The
+tracks of labs 1 to 10 stay where they were; bit j's complement runs on the track the carry-lookahead
+stages already read as their input Aj (BN0 = A0 ... BN5 = A5), and the new tracks sit right of x 16.0 um.
+
+A bit slice (`forge/dynamic.py: bit_slice`, 28.80 um wide, `labs/lab07_bit_slice/`) puts the toggle's devices
+at x 0.48 um (lab 5's shifted by one track, clear of B7's track at 0.48 um) and the carry-lookahead stage's at
+x 6.72 um; all their local Metal2 stays left of x 12.0 um, so no column track crosses it. Bit i draws, with
+pins, CLKB, BN0 ... BN(i-1) (its stage's inputs), its own B, BN, PRE_N and CLR; and, without pins
+(cell.yaml `feedthrough:`), the signals that pass it in the column order above: CLKSTA (clock buffers to
+the flip-flops), PRE_N7 (to b7), and the higher bits' PRE_N and CLR. CI is the slice's own net (the stage's
+CO to the toggle's CI pads on a Metal3 wire and a Metal2 jumper), never a track: each bit has its own.
+Stacked slices share their VSS rails by abutment; their VDD rails (one per slice, at the centre) join on
+the VDD strap, a full-height Metal2 at x 28.32 um with a Via1 on the slice's VDD rail. The column of b0 ...
+b6 (`labs/lab07_bit_slice/column.py`) is therefore made by abutment alone, with no wire added.
 
 The delay element (lab 4) is the one place where a track carries different signals along the column:
 stage k of the six stacked P-flip-flops takes D on one of DLA, DLB, DLC and drives QN on the next one
