@@ -482,7 +482,7 @@ def bit_slice(spec):
     through the preset/clear drain column on a jumper, so only the upper row bridges to the B track.
     Tracks of signals the slice passes (cell.yaml `feedthrough:`) and the column's VDD strap are drawn full
     height without pins; every local Metal2 stays left of x 12.0 um."""
-    from .layout import SLICE, m2_stack, m3_line, track as draw_track, track_via2, VIA1
+    from .layout import column_tracks, m2_stack, m3_line, track_via2
     s = spec["sizing"]
     inputs = [p for p, (d, _) in spec["pins"].items() if d == "input" and p.startswith("A")]
     LL, LU = ROW_LANE_L, ROW_LANE_U
@@ -521,10 +521,6 @@ def bit_slice(spec):
         track_via2(c, x2, LVL_HI["ci"])
         m3_line(c, x2, C["s2"], LVL_HI["ci"])
         cla_inputs(c, C, spec, inputs)
-    for name in spec.get("feedthrough", []):
-        draw_track(c, name, pin=False)
-    xv = SLICE["column"]["vdd_strap"]                  # the column's VDD strap
-    c.rect("Metal2", xv - 100, 0, xv + 100, H)
-    c.rect("Via1", xv - VIA1 // 2, VDD_Y - VIA1 // 2, xv + VIA1 // 2, VDD_Y + VIA1 // 2)
+    column_tracks(c, spec)
     pin_tracks(c, spec)
     return c

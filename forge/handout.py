@@ -52,13 +52,17 @@ def description(lab: Lab):
 
 def circuit_text(lab: Lab):
     """The description without its 'Lab N, cell M:' lead."""
-    text = re.sub(r"^Lab \w+(, cell \d+)?:\s*", "", description(lab))
+    text = re.sub(r"^Lab \w+(, (cell|bit) \d+)?:\s*", "", description(lab))
     return text[:1].upper() + text[1:]
 
 
 def thesis_refs(lab: Lab):
-    m = re.search(r"\(thesis ([\d.,\s]+)\)", description(lab))
-    return [s.strip() for s in m.group(1).split(",") if s.strip()] if m else []
+    """The section numbers in the description's '(thesis ...)': figures and tables named there are not sections."""
+    m = re.search(r"\(thesis ([^)]*)\)", description(lab))
+    if not m:
+        return []
+    text = re.sub(r"(appendix\s+)?(figures?|tables?)\s+[\d.]+((\s*,\s*|\s+and\s+)[\d.]+)*", "", m.group(1))
+    return re.findall(r"\d+(?:\.\d+)+", text)
 
 
 def device_classes(lab: Lab):
@@ -160,6 +164,12 @@ def sheet(lab: Lab) -> str:
             f"{um(ROW['pmos_top'])} (W <= {um(ROW['pmos_width_max'])}); the upper row is the mirror about the VDD rail.",
             f"- Signal pins: full-height Metal2 tracks {um(FRAME['m2_track_width'])} um wide, pin shape (10/2) and "
             "label (10/25) named as the pin; power labels on Metal1.text (8/25)."]
+    if "feedthrough" in spec:
+        from .layout import SLICE
+        out.append(f"- A slice of the counter column: the starter also draws, without pins, the tracks of the column's "
+                   f"signals that pass this slice ({', '.join(spec['feedthrough'])}) and the column's VDD strap (Metal2 at "
+                   f"x {um(SLICE['column']['vdd_strap'])} um, a Via1 on the VDD rail); keep your own Metal2 off them "
+                   "and keep them: stacked slices join through them alone (docs/slice.md).")
     if spec["outline"].get("thick_oxide"):
         z1, z2 = spec["outline"]["thick_oxide"]
         out.append(f"- Thick-oxide zone x {um(z1)}-{um(z2)} um (cell.yaml outline): one ThickGateOx y "

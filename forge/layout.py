@@ -314,6 +314,20 @@ def pin_tracks(c, spec):
             track(c, t, label=pin)
 
 
+def column_tracks(c, spec):
+    """A counter-column slice (cell.yaml `feedthrough:`, lab 7): the tracks of the column's signals it passes,
+    full height without pins, and the column's VDD strap, a full-height Metal2 with a Via1 on the VDD rail,
+    so that stacked slices join every signal and their VDD rails by abutment alone (docs/slice.md)."""
+    if "feedthrough" not in spec:
+        return
+    for name in spec["feedthrough"]:
+        track(c, name, pin=False)
+    x = SLICE["column"]["vdd_strap"]
+    w = FRAME["m2_track_width"] // 2
+    c.rect("Metal2", x - w, 0, x + w, H)
+    c.rect("Via1", x - VIA1 // 2, VDD_Y - VIA1 // 2, x + VIA1 // 2, VDD_Y + VIA1 // 2)
+
+
 def write_gds(canvas, cell_name, path: Path):
     """Write the canvas as a flat GDS with one top cell, through gdsfactory."""
     import gdsfactory as gf

@@ -31,21 +31,25 @@ def model_outputs(verilog: Path, cell: str, inputs, outputs, vectors, period_ns=
         tb.append('    $display("S%0d' + "".join(f" %b" for _ in outputs) + f'", {k}, {", ".join(outputs)});')
         tb.append(f"    #{period_ns * 0.1:.3f};")
     tb += ["    $finish;", "  end", "endmodule"]
-    work = Path(tempfile.mkdtemp(prefix="iv_"))
-    try:
-        (work / "tb.v").write_text("\n".join(tb) + "\n")
-        comp = subprocess.run(["iverilog", "-gspecify", "-o", str(work / "sim"), str(work / "tb.v"), str(verilog)],
-                              capture_output=True, text=True)
-        if comp.returncode != 0:
-            raise RuntimeError("iverilog: " + comp.stderr.strip()[:500])
-        run = subprocess.run(["vvp", "-n", str(work / "sim")], capture_output=True, text=True, timeout=120)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
     samples = []
-    for line in run.stdout.splitlines():
+    for line in icarus("\n".join(tb), [verilog]).splitlines():
         if line.startswith("S"):
             vals = line.split()[1:]
             samples.append({n: (int(v) if v in "01" else "X") for n, v in zip(outputs, vals)})
     if len(samples) != len(vectors):
         raise RuntimeError("model simulation returned %d of %d samples" % (len(samples), len(vectors)))
     return samples
+
+
+def icarus(testbench: str, sources, flags=("-gspecify",)):
+    """Compile a testbench with the model sources in Icarus Verilog, run it; returns what it printed."""
+    work = Path(tempfile.mkdtemp(prefix="iv_"))
+    try:
+        (work / "tb.v").write_text(testbench + "\n")
+        comp = subprocess.run(["iverilog", *flags, "-o", str(work / "sim"), str(work / "tb.v"), *map(str, sources)],
+                              capture_output=True, text=True)
+        if comp.returncode != 0:
+            raise RuntimeError("iverilog: " + comp.stderr.strip()[:500])
+        return subprocess.run(["vvp", "-n", str(work / "sim")], capture_output=True, text=True, timeout=120).stdout
+    finally:
+        shutil.rmtree(work, ignore_errors=True)

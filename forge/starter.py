@@ -1,7 +1,8 @@
 """The starter layout a student is handed: the slice outline of one cell, generated, never drawn.
 
 prBoundary, the VSS/VDD rails with their taps as the frame draws them (forge/layout.py: frame), the
-Metal2 tracks of this cell's pins with pin shapes and labels (pin_tracks), the VDDH strap where the
+Metal2 tracks of this cell's pins with pin shapes and labels (pin_tracks), a counter-column slice's pinless
+tracks and VDD strap (column_tracks), the VDDH strap where the
 cell has that pin, a shifter slice's thick-oxide zone (its ThickGateOx, the VDD tap cut clear of it,
 the NWell raised within it: where the kit's nmosHV/pmosHV PCells go), and nothing else. A cell with a VDDH supply gets no NWell, no NWell tap and no
 PMOS pSD: where its 3.3 V NWell sits (1.8 um from the 1.2 V NWell, NW.b1) is the student's design,
@@ -9,7 +10,7 @@ and a VDD tap or 1.2 V NWell there would be wrong.
 """
 from pathlib import Path
 
-from .layout import VDD_Y, Canvas, cell_frame, frame, pin_tracks, write_gds
+from .layout import VDD_Y, Canvas, cell_frame, column_tracks, frame, pin_tracks, write_gds
 
 
 def has_vddh(spec):
@@ -34,6 +35,7 @@ def starter(spec) -> Canvas:
         vddh_strap(c, w)
     else:
         cell_frame(c, spec)        # a shifter slice's thick-oxide zone included
+    column_tracks(c, spec)         # a counter-column slice: the signals it passes and the VDD strap
     pin_tracks(c, spec)
     return c
 

@@ -18,10 +18,7 @@ same high phase). --long programs 127 and counts all the way down (typ). --fmax 
 the default sequence at each corner and writes fmax.txt.
 """
 import argparse
-import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,7 +27,7 @@ sys.path.insert(0, str(HERE.parent.parent))
 
 import klayout.db as kdb  # noqa: E402
 
-from forge import sim  # noqa: E402
+from forge import model, sim  # noqa: E402
 from forge.grading import Lab  # noqa: E402
 from forge.layout import FRAME, H, TRACKS, VDD_Y  # noqa: E402
 from forge.tech import BUILD, CORNERS, LAYER, cpus  # noqa: E402
@@ -172,19 +169,9 @@ def model_counts(plan, period):
         tb.append(f"    #{t - now} " + " ".join(stmts))
         now = t
     tb += ["    $finish;", "  end", "endmodule"]
-    work = Path(tempfile.mkdtemp(prefix="iv_count_"))
-    try:
-        (work / "tb.v").write_text("\n".join(tb) + "\n")
-        sources = [str(MODEL)] + [str(lab.verilog) for lab in LABS]
-        comp = subprocess.run(["iverilog", "-o", str(work / "sim"), str(work / "tb.v"), *sources],
-                              capture_output=True, text=True)
-        if comp.returncode != 0:
-            raise RuntimeError("iverilog: " + comp.stderr.strip()[:500])
-        run = subprocess.run(["vvp", "-n", str(work / "sim")], capture_output=True, text=True, timeout=120)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+    printed = model.icarus("\n".join(tb), [MODEL] + [lab.verilog for lab in LABS])
     counts = [[] for _ in plan]
-    for line in run.stdout.splitlines():
+    for line in printed.splitlines():
         if line.startswith("S"):
             p, word = line[1:].split()
             counts[int(p)].append(int(word, 2) if set(word) <= {"0", "1"} else None)
