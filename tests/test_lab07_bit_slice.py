@@ -20,7 +20,7 @@ def load_column():
 
 def test_column_of_bit_slices_counts_down_after_extraction(work):
     col = load_column()
-    with timed("lab 7 column"):
+    with timed("lab 7 column", fixed=True):
         result = col.run(work / "count7", ["typ", "slow", "fast"], signoff=signoff)
         long = col.counts_ok("typ", result["pex"], col.PERIOD_S, col.LONG_PLAN, work / "count7" / "long")
     assert result["drc"] == 0, result["drc_rules"]

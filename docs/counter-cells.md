@@ -84,3 +84,52 @@ The checker's objective (`single_zero`) passes within 1.25 x the reference's slo
 a minimum-width input PMOS doubles it (2.1 x in `fs_cla6`) and fails, as the thesis's worst-case argument
 predicts. At the 500 MHz design clock even that copy still settles inside the half period: in this
 process the toggle, not the carry-lookahead stage, limits the counter's clock.
+
+## Lab 7: the bit slices `fs_bit0` ... `fs_bit6` and the column `fs_count7`
+
+Bit i of the 7-bit down-counter is the counter element of thesis 3.5.4 (appendix figure 7.1): the lab 6
+carry-lookahead stage over the lower bits' complements (A0 ... A(i-1) on the tracks BN0 ... BN(i-1)),
+evaluated while CLK is low, then the lab 5 toggle, which flips the bit at the rising edge when the stage's
+CO (its CI) is high. CI is a net inside the slice. Bit 0 has no stage: its CI is tied to VDD (a
+divide-by-two, thesis 2.2.1). One drawer, `forge/dynamic.py: bit_slice`, places `toggle_core` (lab 5's
+devices, shifted 0.48 um) and `cla_core` (lab 6's, at x 6.72 um) and routes them to the counter column's
+tracks ([slice.md](slice.md)); `labs/lab07_bit_slice/make_cells.py` writes the seven folders (cell.yaml,
+hand CDL, Verilog model, stimulus, checker). Sizes are labs 5 and 6's. Every slice is 28.80 x 7.56 um
+(217.7 um2): the devices take x 0.48-12.0 um, the rest is the column's Metal2 bus (its B, BN, PRE_N, CLR
+tracks, the feedthroughs and the VDD strap).
+
+Delays from the rising CLK edge, carry inputs high, 4 ns clock, 20 fF on B and BN (`bench.py`, `bench.txt`):
+
+| cell | corner | B rise | B fall | BN rise | BN fall |
+|---|---|---|---|---|---|
+| fs_bit0 | typ / slow / fast | 223 / 350 / 152 ps | 311 / 492 / 231 ps | 480 / 782 / 333 ps | 345 / 550 / 229 ps |
+| fs_bit1 | typ / slow / fast | 219 / 343 / 150 ps | 274 / 424 / 209 ps | 436 / 700 / 309 ps | 342 / 545 / 228 ps |
+| fs_bit6 | typ / slow / fast | 223 / 347 / 152 ps | 278 / 432 / 212 ps | 444 / 713 / 314 ps | 348 / 552 / 231 ps |
+
+(bits 2 to 5 lie between bits 1 and 6.) Bit 0 falls slower than the others: its CI gates sit at VDD, while a
+stage's CO, held while CLK is high, is lifted above VDD by the clock edge through the SP's clock PMOS.
+
+The column (`labs/lab07_bit_slice/column.py`): b0 ... b6 stacked, b0 at the bottom, joined by abutment
+alone (CLKB, the BN tracks, the programming feedthroughs, the VDD strap, the shared VSS rails), 28.80 x
+52.92 um = 1524 um2; kit DRC 0 errors, kit LVS equal to `fs_count7.cdl` (the seven bit netlists wired by
+hand). Extracted by Magic as the checker extracts, it is programmed with the clock running (preset and
+clear held two periods, released while CLK is low, thesis 2.2.3) and counts down: at 500 MHz, programmed 5,
+then 5 4 3 2 1 0 127 126; programmed 65, then 65 64 63 62, at typ, slow and fast, as the Verilog model
+(`fs_count7.v` over the bit slices' models, Icarus) on the same waveform; at typ also 127 down to 0 and
+the wrap (the landing test `tests/test_lab07_bit_slice.py`); the klayout-pex 2.5D extraction counts the
+same at the three corners (`column.py --kpex`). Highest clock at which the extracted column counts the
+default sequence as the model does (`column.py --fmax`, `fmax.txt`; bisection to 5 ps, and every period up
+to 40 ps longer checked too, since passing is not monotonic near the limit):
+
+| corner | shortest period | highest clock |
+|---|---|---|
+| typ | 680 ps | 1.47 GHz |
+| slow | 1115 ps | 0.90 GHz |
+| fast | 540 ps | 1.85 GHz |
+
+Just past the limit (typ 675 ps, slow 1110 ps) the count goes 65 64 61 (and 4 -> 1): bit 1 misses its toggle.
+Its one-input stage reads BN0, which rises in the high phase after bit 0 falls: in the extracted column at
+slow, 692 ps after the rising edge, 137 ps after CLK fell at 1110 ps. A stage whose input is still low when
+CLK falls charges nd and locks its CO low for the cycle; the one-input stage, with the least capacitance on
+nd, locks first. The limit is the toggle's BN delay against the high half period, as the thesis's
+separation of the evaluations (3.5.4) says.

@@ -9,7 +9,7 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 | lab 4 N-/P-TSPC flip-flops: Liberty (ff groups, setup/hold, min_pulse_width) and datasheet | layout, LEF, models, graded 100 (typ, slow; fast matches by hand); no Liberty yet | every view, graded 100 at three corners | issue 10 (waits for issue 15) |
 | lab 5 toggle with dual inverter, preset/clear | not built | every view, graded 100 at three corners | issue 11 |
 | lab 6 carry-lookahead NAND precharge stages | not built | every view, graded 100 at three corners | issue 11 |
-| lab 7 counter bit slice and stacked column | not built | every view, column counts after extraction | issue 12 |
+| lab 7 bit slices `fs_bit0` ... `fs_bit6`: Liberty (ff groups) and datasheet; the OpenROAD block test needs their Liberty | layout, LEF, models graded 100 at three corners; the stacked column counts after extraction at three corners; no Liberty yet (arcs written in cell.yaml) | every view, graded 100 at three corners | issue 12 (waits for issue 15) |
 | lab 11 7-bit column through the shifters | not built | counts 1, 2, 3, 64, 127 at typ and slow | brief |
 | optional E-TSPC /2/3 prescaler | not built | every view | brief |
 | lab 4 `fs_tspc_pff` clock-to-Q, output rise, 13.7 fF (typ) against sg13g2_dfrbp_1 | 0.64 x | <= 0.6 x | labs/lab04_tspc_ff/compare_dfrbp.py |
