@@ -275,8 +275,8 @@ def main_fmax(out: Path, corners):
         found = dict(zip(corners, pool.map(lambda c: fmax(pex, c, out / f"fmax_{c}"), corners)))
     lines = ["# labs/lab07_bit_slice/column.py --fmax: the extracted column (Magic, as the checker extracts) counts",
              f"# the default sequence ({', '.join(f'program {v}, {e} edges' for v, e in PLAN)}) as the Verilog model",
-             f"# does; the clock period bisected to 5 ps (time step at most 1/{FMAX_STEPS_PER_PERIOD} of it). 5 fF on every B and",
-             "# on BN6, 30 ps clock edges.",
+             f"# does; the clock period bisected to 5 ps (time step at most 1/{FMAX_STEPS_PER_PERIOD} of it), every period up to",
+             "# 40 ps longer checked too. 5 fF on every B and on BN6, 30 ps clock edges.",
              "| corner | shortest period that counts | highest clock | first period that fails |", "|---|---|---|---|"]
     for corner, (good, bad) in found.items():
         lines.append(f"| {corner} | {good * 1e12:.0f} ps | {1e-9 / good * 1e3:.0f} MHz | "

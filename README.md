@@ -86,7 +86,7 @@ session).
 | 4 TSPC flip-flops (one folder per cell) | `fs_tspc_nff` (PN, SN, full latch FL(P): QN = !D at the falling CLK edge), `fs_tspc_pff` (PP, SP, FL(N): QN = !D at the rising edge), 7.68 um slices from `forge/dynamic.py: flip_flop`; the thesis's delay element, six P-flip-flops stacked on the DLA/DLB/DLC tracks (`delay_element.py`); one bench against the kit's `sg13g2_dfrbp_1` (`compare_dfrbp.py`, [docs/tspc-vs-dfrbp.md](docs/tspc-vs-dfrbp.md)) | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
 | 5 toggle | `fs_toggle`: SP, PN and SN with the CI transistors, the dual-inverter locking loop (2 x minimum), preset PMOS (4 x) and clear NMOS (3 x), output inverter (B = bi, BN = !bi, the down-counter's output); CI low keeps the bit (1000 cycles at slow, 125 C; without the loop a 0 is lost in 99), CI high toggles it on every rising CLK edge; devices left of 7 um (`forge/dynamic.py: toggle`), Metal3 bridges to the B, BN, PRE_N, CI, CLR tracks; benches and sizing in [docs/counter-cells.md](docs/counter-cells.md) | layout, LEF, models, objective graded 100; Liberty waits for the characteriser rewrite |
 | 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 754 ps (`fs_cla1`) to 674 ps (`fs_cla6`) | layout, LEF, models, objective graded 100; Liberty waits for the characteriser rewrite |
-| 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.88 / 1.86 GHz | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
+| 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.90 / 1.85 GHz (typ / slow / fast, `fmax.txt`) | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
 | 11, optional E-TSPC | see the open issues | planned |
 
 ## What a student is handed
