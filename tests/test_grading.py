@@ -191,7 +191,7 @@ def test_reference_figures_recorded(lab):
     folder = grading.find_lab(lab)
     ref = grading.Lab(folder).reference()
     assert set(ref["energy_per_transition_fJ"]) == set(grading.SIM_CORNERS)
-    for obj in grading.Lab(folder).spec["objectives"]:
+    for obj in grading.Lab(folder).spec.get("objectives", []):   # a lab without objectives records none
         assert obj["measure"] in ref["objective"], obj
 
 
