@@ -47,14 +47,14 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, x, y))
 
-    def merge(self, other, mirror_y=None):
-        """Add another canvas; mirror_y mirrors it about the horizontal line y = mirror_y."""
+    def merge(self, other, mirror_y=None, dx=0):
+        """Add another canvas; mirror_y mirrors it about the horizontal line y = mirror_y; dx shifts it in x."""
         for layer, x1, y1, x2, y2 in other.rects:
             if mirror_y is not None:
                 y1, y2 = 2 * mirror_y - y2, 2 * mirror_y - y1
-            self.rect(layer, x1, y1, x2, y2)
+            self.rect(layer, x1 + dx, y1, x2 + dx, y2)
         for layer, text, x, y in other.labels:
-            self.label(layer, text, x, 2 * mirror_y - y if mirror_y is not None else y)
+            self.label(layer, text, x + dx, 2 * mirror_y - y if mirror_y is not None else y)
 
 
 def contacts_in(lo, hi):
@@ -312,6 +312,20 @@ def pin_tracks(c, spec):
     for pin, (_, t) in spec["pins"].items():
         if t in TRACKS:          # rails (Metal1) and the VDDH strap (Metal3) are drawn elsewhere
             track(c, t, label=pin)
+
+
+def column_tracks(c, spec):
+    """A counter-column slice (cell.yaml `feedthrough:`, lab 7): the tracks of the column's signals it passes,
+    full height without pins, and the column's VDD strap, a full-height Metal2 with a Via1 on the VDD rail,
+    so that stacked slices join every signal and their VDD rails by abutment alone (docs/slice.md)."""
+    if "feedthrough" not in spec:
+        return
+    for name in spec["feedthrough"]:
+        track(c, name, pin=False)
+    x = SLICE["column"]["vdd_strap"]
+    w = FRAME["m2_track_width"] // 2
+    c.rect("Metal2", x - w, 0, x + w, H)
+    c.rect("Via1", x - VIA1 // 2, VDD_Y - VIA1 // 2, x + VIA1 // 2, VDD_Y + VIA1 // 2)
 
 
 def write_gds(canvas, cell_name, path: Path):
