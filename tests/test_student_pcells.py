@@ -21,7 +21,7 @@ ON_STARTER = [grading.Lab(f).name for f in build.lab_folders()
               if (f / SCRIPT).exists() and not grading.Lab(f).name.startswith("lab02")]
 RUNNER = '''import json
 for job in json.load(open(jobs_path)):
-    scope = {"__name__": "__main__", "starter": job["starter"], "out": job["out"]}
+    scope = {"__name__": "__main__", "__file__": job["script"], "starter": job["starter"], "out": job["out"]}
     exec(compile(open(job["script"]).read(), job["script"], "exec"), scope)
 '''
 

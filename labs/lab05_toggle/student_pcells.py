@@ -42,12 +42,13 @@ class Sheet:
         t = pya.Trans(pya.Trans.M0, x, TOP - y) if up else pya.Trans(x, y)
         self.top.insert(pya.CellInstArray(cell.cell_index(), t))
 
-    def pad(self, x, y, up=False):
+    def pad(self, x, y, up=False, via=True):
         """Poly pad with its contact and a 0.38 x 0.24 Metal1 pad centred at (x, y), Via1 on it."""
         self.rect("GatPoly", x - 150, y - 150, x + 150, y + 150, up)
         self.rect("Cont", x - 80, y - 80, x + 80, y + 80, up)
         self.rect("Metal1", x - 190, y - 120, x + 190, y + 120, up)
-        self.rect("Via1", x - 95, y - 95, x + 95, y + 95, up)
+        if via:
+            self.rect("Via1", x - 95, y - 95, x + 95, y + 95, up)
 
     def via1(self, x, y, up=False, across=False):
         """Via1 with a Metal1 landing (endcaps along y, or along x on a horizontal lane)."""

@@ -136,7 +136,7 @@ and KLayout users write them) all give the same canonical GDS, hence the same gr
 check this for 15 kinds of re-save of every reference (`forge/variants.py`) and grade four
 compositions of them, and a lab 2 layout drawn with the kit's PCells
 (`labs/lab02_c2mos/fs_c2mos_n/student_pcells.py`), end to end at 100; so do the PCell layouts of labs
-1, 3, 4, 8, 9 and 10 (`tests/test_student_pcells.py`).
+1, 3, 4, 5, 6, 7, 8, 9 and 10 (`tests/test_student_pcells.py`).
 
 | stage | points | what earns them |
 |---|---|---|

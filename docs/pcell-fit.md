@@ -128,6 +128,9 @@ the kit DRC batched); lab 2's in `tests/test_grading.py`:
 | 2 | fs_c2mos_n | nmos, pmos | 100 |
 | 3 | fs_pre_n | nmos, pmos | 100 |
 | 4 | fs_tspc_nff | nmos, pmos (0.40/0.74 um in the upper row) | 100 |
+| 5 | fs_toggle | nmos, pmos (0.30, 0.45, 0.60 um and 2-3 finger stacks in both rows; Metal3 lanes to the tracks) | 100 |
+| 6 | fs_cla2 | nmos, pmos (input pads below the PMOS in the empty NMOS band) | 100 |
+| 7 | fs_bit1 | nmos, pmos (lab 5's and lab 6's student scripts, the stage with one input) | 100 |
 | 8 | fs_ls_down2 | nmosHV, pmosHV in the zone; nmos, pmos | 100 |
 | 9 | fs_ls_up | nmosHV, pmosHV; nmos, pmos (wells, VDDH tie, VDD tap, TGO by hand) | 100 |
 | 10 | fs_ls_down_en | nmosHV, pmosHV in the zone; nmos, pmos | 100 |
