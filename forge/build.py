@@ -58,9 +58,11 @@ def write_views(lab: Lab, gds: Path, pex: Path, workdir: Path):
     from . import charact, lef
     pins = {p: d for p, (d, _) in lab.spec["pins"].items()}
     lef_path(lab).write_text(lef.write_lef(gds, lab.cell, pins))
-    data = {}
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(CORNERS)) as pool:      # sim bounds the ngspice processes to the CPUs
+        futs = {c: pool.submit(charact.characterise, pex, lab.spec, c, workdir / f"char_{c}") for c in CORNERS}
+        data = {c: f.result() for c, f in futs.items()}
     for corner in CORNERS:
-        data[corner] = charact.characterise(pex, lab.spec, corner, workdir / f"char_{corner}")
         lib_path(lab, corner).write_text(charact.liberty_text(lab.spec, data[corner], area_um2(lab)))
     return data
 

@@ -3,8 +3,17 @@
 Thresholds as the kit's Liberty: delays at 50 %, transitions 20-80 %, slew index = 20-80 % time.
 Internal energy: the rising output's supply energy less C*V^2 (the load's charge), the falling
 output's supply energy as is; tools add 0.5*C*V^2 per transition for the load.
+
+One ngspice process per arc: every slew and load of the arc is a point in one `.control` loop
+(slew, settle window and prime step are deck parameters; `alterparam` + `reset` per point). Every
+point is checked: the output crossed 20 % and 80 %, ended within SETTLE_BAND of its rail, and for a
+rising output the supply gave at least the load's C V^2 (a falling output's supply energy may be
+negative: the input's rising edge pushes charge into VDD through the PMOS gate). A point that fails is run again in a window twice as
+long, up to SETTLE_GROWTHS times; then the run stops naming the arc, slew, load and corner.
+Pin capacitance and leakage share one more process per cell.
 """
 import itertools
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,65 +23,49 @@ from .tech import CORNERS, LIB_SUFFIX, VDDH, cpus, pin_volts
 SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]   # kit TIMING_DELAY_7x7ds1
 LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 SIDE_LOAD_F = 1e-15            # outputs not under test
+HOLD_LOAD_F = 1e-9             # pin capacitance: outputs held at their level (as the kit's Liberty)
+CAP_SLEW_NS = SLEWS_NS[1]      # pin capacitance: the input's edge
+
+# ngspice's tmax is min(tstep, span/50): a 5 ps tstep forced 13,000 steps through every held phase.
+# With a 50 ps tstep and tight truncation control the steps stay small on edges only; measured on
+# fs_tspc_nff against a 1 ps tstep: delays and transitions within 1.5 %, 40 times faster.
+TRAN_STEP_S = 50e-12
+TRAN_OPTIONS = ".options trtol=1 reltol=1e-4"
+
+SETTLE_S = 2e-9                # a point's first window after its edge, plus
+SETTLE_S_PER_PF = 40e-9        # this much per pF of load (a stacked output takes ~10 ns at 0.3 pF, slow)
+SETTLE_GROWTHS = 4             # window doubled at most this often (16 x) before the run stops
+SETTLE_BAND = 0.05             # the output must end within 5 % of its rail
+ENERGY_SLACK_J = 1e-15         # sign checks allow this much (numerical noise)
+FAILED = -1e30                 # a measurement that did not happen keeps this value
+
+# Input edges are S-shaped (tanh), as a driving gate's output, not linear ramps: the kit's tables of
+# sg13g2_inv_1 and nand2_1 came out 3-6 % closer with this shape (docs/charact-accuracy.md). An edge
+# lasts `ramp` = RAMP_PER_SLEW x its 20-80 % time, sampled at EDGE_POINTS points.
+EDGE_POINTS = 33
+_TANH4 = math.tanh(4.0)
+RAMP_PER_SLEW = 8.0 / (2 * math.atanh(0.6 * _TANH4))     # ~5.77: 20-80 % of the shape is the slew
 
 
-def jobs():
-    return cpus()
+def _edge_shape(f):
+    """Fraction of the swing reached at fraction f of the edge (0 -> 0, 1 -> 1)."""
+    return (math.tanh(8.0 * (f - 0.5)) + _TANH4) / (2 * _TANH4)
 
 
-def _edge_times(slew_ns, settle_ns=3):
-    """settle_ns: time after each input edge for the output to settle (cell.yaml `settle_ns`;
-    the up shifter's 0.3 pF on a 0.64 um HV PMOS needs more than 3 ns)."""
-    ramp = slew_ns / 0.6 * 1e-9
-    t1 = 0.1e-9
-    t2 = t1 + ramp + settle_ns * 1e-9 + ramp
-    stop = t2 + ramp + settle_ns * 1e-9 + ramp
-    return ramp, t1, t2, stop
+def edge_points(start, lo, hi):
+    """PWL points of one edge from level lo to hi starting at deck expression `start`."""
+    fracs = [k / (EDGE_POINTS - 1) for k in range(EDGE_POINTS)]
+    return [(f"{{{start}+{f:.5f}*ramp}}", lo + (hi - lo) * _edge_shape(f)) for f in fracs]
 
 
-def arc_deck(netlist, cell, spec, arc, corner, slew_ns, loads_pf):
-    """One deck: input `arc['from']` rises then falls at slew_ns, for each load in loads_pf."""
-    _, vdd, _ = CORNERS[corner]
-    ramp, t1, t2, stop = _edge_times(slew_ns, spec.get("settle_ns", 3))
-    inp, out = arc["from"], arc["to"]
-    positive = arc.get("sense", "positive_unate") == "positive_unate"
-    pins = spec["pins"]
-    vin = pin_volts(spec, inp, corner)      # a 3.3 V-domain input swings to VDDH
-    vout = pin_volts(spec, out, corner)     # and so does a 3.3 V-domain output (up shifter)
-    hv = sim.has_vddh(netlist, cell)
-    lines = [f"* arc {inp}->{out} slew {slew_ns} ns", sim.header(corner), f".include {netlist}",
-             sim.supplies(netlist, cell, corner),
-             f"V{inp} {inp.lower()} 0 PWL(0 0 {t1:.4e} 0 {t1 + ramp:.4e} {vin} {t2:.4e} {vin} {t2 + ramp:.4e} 0)"]
-    for name, level in arc.get("when", {}).items():
-        lines.append(f"V{name} {name.lower()} 0 {level * pin_volts(spec, name, corner)}")
-    conn = {p: p.lower() for p in pins}
-    lines.append(sim.instance(netlist, cell, conn))
-    for p, (direction, _) in pins.items():
-        if direction == "output":
-            lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
-    o, i, h, h_in = out.lower(), inp.lower(), vout / 2, vin / 2
-    r_out, f_out = ("RISE", "FALL") if positive else ("FALL", "RISE")
-    step = 5e-12
-    lines += [".control", "set noaskquit"]
-    for load in loads_pf:
-        lines += [f"alter c{o} {load * 1e-12:.4e}",
-                  f"tran {step:.3e} {stop:.4e}",
-                  f"meas tran d_a TRIG v({i}) VAL={h_in} RISE=1 TARG v({o}) VAL={h} {r_out}=1",
-                  f"meas tran d_b TRIG v({i}) VAL={h_in} FALL=1 TARG v({o}) VAL={h} {f_out}=1",
-                  f"meas tran tr_a TRIG v({o}) VAL={0.2 * vout if positive else 0.8 * vout} {r_out}=1 "
-                  f"TARG v({o}) VAL={0.8 * vout if positive else 0.2 * vout} {r_out}=1",
-                  f"meas tran tr_b TRIG v({o}) VAL={0.8 * vout if positive else 0.2 * vout} {f_out}=1 "
-                  f"TARG v({o}) VAL={0.2 * vout if positive else 0.8 * vout} {f_out}=1",
-                  f"meas tran q_a INTEG i(VSUP) FROM=0 TO={t2:.4e}",
-                  f"meas tran q_b INTEG i(VSUP) FROM={t2:.4e} TO={stop:.4e}"]
-        if hv:      # the VDDH supply's charge, metered apart
-            lines += [f"meas tran qh_a INTEG i(VSUPH) FROM=0 TO={t2:.4e}",
-                      f"meas tran qh_b INTEG i(VSUPH) FROM={t2:.4e} TO={stop:.4e}",
-                      f'echo "POINT {load} $&d_a $&d_b $&tr_a $&tr_b $&q_a $&q_b $&qh_a $&qh_b"']
-        else:
-            lines.append(f'echo "POINT {load} $&d_a $&d_b $&tr_a $&tr_b $&q_a $&q_b"')
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t if isinstance(t, str) else f'{t:.5e}'} {v:.5g}" for t, v in points) + ")"
+
+
+PRIME_STEP_S = 1.5e-9      # each state of a primed arc's or constraint's sequence, plus
+PRIME_S_PER_PF = 40e-9     # this much per pF of load: a stacked output settles 0.3 pF at slow in ~10 ns
+PRIME_EDGE_S = 20e-12      # inputs' edges inside that sequence
+T1_S = 0.1e-9              # first input edge of a combinational or clock arc
 
 
 def clocked(arc):
@@ -80,128 +73,9 @@ def clocked(arc):
     return arc.get("type", "combinational") in ("rising_edge", "falling_edge")
 
 
-def clock_arc_deck(netlist, cell, spec, arc, corner, slew_ns, loads_pf):
-    """One deck for a clock arc: the other inputs start at `pre` (which sets the dynamic node),
-    change to `when` before the clock edge, then the clock makes its active edge (`type`) and the
-    output its one transition (`edge`); the clock's other edge (at t2) leaves the output held."""
-    _, vdd, _ = CORNERS[corner]
-    ramp, t1, t2, _ = _edge_times(slew_ns, spec.get("settle_ns", 3))
-    inp, out = arc["from"], arc["to"]
-    a = 0.0 if arc["type"] == "rising_edge" else vdd
-    b = vdd - a
-    pins = spec["pins"]
-    lines = [f"* clock arc {inp}->{out} slew {slew_ns} ns", sim.header(corner), f".include {netlist}",
-             f"VSUP vdd_dut 0 {vdd}",
-             f"V{inp} {inp.lower()} 0 PWL(0 {a} {t1:.4e} {a} {t1 + ramp:.4e} {b} {t2:.4e} {b} {t2 + ramp:.4e} {a})"]
-    for name, level in arc.get("when", {}).items():
-        pre = arc.get("pre", {}).get(name, level)
-        lines.append(f"V{name} {name.lower()} 0 PWL(0 {pre * vdd} 10p {pre * vdd} 30p {level * vdd})")
-    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in pins}))
-    for p, (direction, _) in pins.items():
-        if direction == "output":
-            lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
-    o, i, h = out.lower(), inp.lower(), vdd / 2
-    ie = "RISE" if arc["type"] == "rising_edge" else "FALL"
-    oe = arc["edge"].upper()
-    lo, hi = (0.2 * vdd, 0.8 * vdd) if oe == "RISE" else (0.8 * vdd, 0.2 * vdd)
-    lines += [".control", "set noaskquit"]
-    for load in loads_pf:
-        lines += [f"alter c{o} {load * 1e-12:.4e}",
-                  f"tran 5e-12 {t2:.4e}",
-                  f"meas tran d_a TRIG v({i}) VAL={h} {ie}=1 TARG v({o}) VAL={h} {oe}=1",
-                  f"meas tran tr_a TRIG v({o}) VAL={lo} {oe}=1 TARG v({o}) VAL={hi} {oe}=1",
-                  f"meas tran q_a INTEG i(VSUP) FROM=0 TO={t2:.4e}",
-                  f'echo "POINT {load} $&d_a $&tr_a $&q_a"']
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run_clock_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir=None, deck=None):
-    """Simulate one clock (or primed) arc at one slew over loads.
-    Returns {load: {edge: dict(delay/trans/energy)}}."""
-    _, vdd, _ = CORNERS[corner]
-    out = sim.run_deck_text((deck or clock_arc_deck)(netlist, cell, spec, arc, corner, slew_ns, loads_pf), workdir,
-                            name=f"arc_{arc['from']}_{arc['to']}_{corner}_{slew_ns}")
-    points = {}
-    for line in out.splitlines():
-        if line.startswith("POINT"):
-            load, d, tr, q = map(float, line.split()[1:])
-            e = -q * vdd - (load * 1e-12 * vdd * vdd if arc["edge"] == "rise" else 0.0)
-            points[load] = {arc["edge"]: dict(delay=d, trans=tr, energy=e)}
-    if len(points) != len(loads_pf):
-        raise RuntimeError(f"clock arc {arc['from']}->{arc['to']} {corner} slew {slew_ns}: "
-                           f"{len(points)} of {len(loads_pf)} points measured")
-    return points
-
-
-PRIME_STEP_S = 1.5e-9      # each state of a primed arc's or constraint's sequence, plus
-PRIME_S_PER_PF = 40e-9     # this much per pF of load: a stacked output settles 0.3 pF at slow in ~10 ns
-PRIME_EDGE_S = 20e-12      # inputs' edges inside that sequence
-
-
 def one_edge(arc):
     """An arc with one output edge: a clock arc, or a primed arc (its `edge`)."""
     return clocked(arc) or "prime" in arc
-
-
-def _prime_step(loads_pf):
-    return PRIME_STEP_S + PRIME_S_PER_PF * max(loads_pf)
-
-
-def _prime_sources(spec, corner, prime, step, extra=None):
-    """PWL sources for every input: the `prime` states one after another (PRIME_STEP_S each), then
-    `extra` {pin: [(time, level 0/1), ...]} points appended. Returns (lines, end of the sequence).
-    `prime` states last `step` s each."""
-    _, vdd, _ = CORNERS[corner]
-    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
-    lines = []
-    for p in inputs:
-        v = pin_volts(spec, p, corner)
-        pts, level = [(0.0, prime[0][p])], prime[0][p]
-        for k, st in enumerate(prime[1:], 1):
-            if st[p] != level:
-                t = k * step
-                pts += [(t, level), (t + PRIME_EDGE_S, st[p])]
-                level = st[p]
-        pts += (extra or {}).get(p, [])
-        text = " ".join(f"{t if isinstance(t, str) else f'{t:.5e}'} {lv * v:.4g}" for t, lv in pts)
-        lines.append(f"V{p} {p.lower()} 0 PWL({text})")
-    return lines, len(prime) * step
-
-
-def primed_arc_deck(netlist, cell, spec, arc, corner, slew_ns, loads_pf):
-    """One deck for an arc with one output edge reached through a sequence of input states
-    (`prime`, e.g. a clock cycle that sets the dynamic nodes); then `from` makes its edge at slew_ns
-    and the output its one transition (`edge`). Energy: supply charge from that edge on."""
-    _, vdd, _ = CORNERS[corner]
-    ramp = slew_ns / 0.6 * 1e-9
-    inp, out = arc["from"], arc["to"]
-    last = arc["prime"][-1][inp]
-    step = _prime_step(loads_pf)
-    t_e = len(arc["prime"]) * step
-    stop = t_e + ramp + 12e-9      # Y is the C2MOS stack itself: 0.3 pF at slow takes a few ns
-    src, _ = _prime_sources(spec, corner, arc["prime"], step, {inp: [(t_e, last), (t_e + ramp, 1 - last)]})
-    lines = [f"* primed arc {inp}->{out} slew {slew_ns} ns", sim.header(corner), f".include {netlist}",
-             f"VSUP vdd_dut 0 {vdd}"] + src
-    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
-    for p, (direction, _) in spec["pins"].items():
-        if direction == "output":
-            lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
-    o, i, h = out.lower(), inp.lower(), vdd / 2
-    ie = "FALL" if last else "RISE"
-    oe = arc["edge"].upper()
-    lo, hi = (0.2 * vdd, 0.8 * vdd) if oe == "RISE" else (0.8 * vdd, 0.2 * vdd)
-    td = f"TD={t_e - 10e-12:.5e}"
-    lines += [".control", "set noaskquit"]
-    for load in loads_pf:
-        lines += [f"alter c{o} {load * 1e-12:.4e}",
-                  f"tran 5e-12 {stop:.5e}",
-                  f"meas tran d_a TRIG v({i}) VAL={h} {td} {ie}=1 TARG v({o}) VAL={h} {td} {oe}=1",
-                  f"meas tran tr_a TRIG v({o}) VAL={lo} {td} {oe}=1 TARG v({o}) VAL={hi} {td} {oe}=1",
-                  f"meas tran q_a INTEG i(VSUP) FROM={t_e:.5e} TO={stop:.5e}",
-                  f'echo "POINT {load} $&d_a $&tr_a $&q_a"']
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def arc_key(arc, slew_ns):
@@ -209,6 +83,285 @@ def arc_key(arc, slew_ns):
     if "prime" in arc:
         return (arc["from"], arc["to"], slew_ns, arc["edge"])
     return (arc["from"], arc["to"], slew_ns)
+
+
+def _prime_sources(spec, corner, prime, step, extra=None):
+    """PWL sources for every input: the `prime` states one after another, `step` each (a number or
+    a deck expression), then `extra` {pin: [(time, level 0/1), ...]} points appended (times are
+    numbers or deck expressions). Returns the source lines."""
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
+    lines = []
+    for p in inputs:
+        v = pin_volts(spec, p, corner)
+        pts, level = [(0.0, prime[0][p])], prime[0][p]
+        for k, st in enumerate(prime[1:], 1):
+            if st[p] != level:
+                t = k * step if isinstance(step, float) else f"{{{k}*{step}}}"
+                t2 = t + PRIME_EDGE_S if isinstance(step, float) else f"{{{k}*{step}+{PRIME_EDGE_S:.4e}}}"
+                pts += [(t, level), (t2, st[p])]
+                level = st[p]
+        pts += (extra or {}).get(p, [])
+        text = " ".join(f"{t if isinstance(t, str) else f'{t:.5e}'} {lv * v:.5g}" for t, lv in pts)
+        lines.append(f"V{p} {p.lower()} 0 PWL({text})")
+    return lines
+
+
+# -- arcs -------------------------------------------------------------------------------------------
+class _Arc:
+    """One arc's deck geometry: sources, output events and where each event ends.
+
+    kind: 'comb' (input rises at T1, falls at t2: two output events a, b), 'clock' (the clock's
+    active edge at T1, one output event), 'primed' (the prime sequence, then `from` makes its edge at
+    t_e = n * pstep, one output event). Times are deck expressions in ramp, settle, pstep."""
+
+    def __init__(self, netlist, cell, spec, arc, corner):
+        self.netlist, self.cell, self.spec, self.arc, self.corner = netlist, cell, spec, arc, corner
+        self.vdd = CORNERS[corner][1]
+        self.inp, self.out = arc["from"], arc["to"]
+        self.vin = pin_volts(spec, self.inp, corner)      # a 3.3 V-domain input swings to VDDH
+        self.vout = pin_volts(spec, self.out, corner)     # and so does a 3.3 V-domain output
+        self.hv = sim.has_vddh(netlist, cell)
+        self.kind = "primed" if "prime" in arc else "clock" if clocked(arc) else "comb"
+
+    def times(self, ramp, settle, pstep):
+        """Numeric (start of the measured edge, end of event a, end of the run) for one point."""
+        if self.kind == "primed":
+            t_e = len(self.arc["prime"]) * pstep
+            return t_e, t_e + ramp + settle, t_e + ramp + settle
+        t2 = T1_S + 2 * ramp + settle
+        return T1_S, t2, (t2 + 2 * ramp + settle) if self.kind == "comb" else t2
+
+    def sources(self):
+        arc, spec, vin, vdd = self.arc, self.spec, self.vin, self.vdd
+        i = self.inp
+        if self.kind == "primed":
+            last = arc["prime"][-1][i]
+            n = len(arc["prime"])
+            return _prime_sources(spec, self.corner, arc["prime"], "pstep",
+                                  {i: edge_points(f"{n}*pstep", last, 1 - last)})
+        t1, t2 = f"{T1_S:.4e}", f"{T1_S:.4e}+2*ramp+settle"
+        if self.kind == "clock":
+            a = 0.0 if arc["type"] == "rising_edge" else vin
+            lines = [f"V{i} {i.lower()} 0 " + _pwl([(0.0, a)] + edge_points(t1, a, vin - a) +
+                                                  edge_points(t2, vin - a, a))]
+            for name, level in arc.get("when", {}).items():
+                v = pin_volts(spec, name, self.corner)
+                pre = arc.get("pre", {}).get(name, level)
+                lines.append(f"V{name} {name.lower()} 0 PWL(0 {pre * v} 10p {pre * v} 30p {level * v})")
+            return lines
+        lines = [f"V{i} {i.lower()} 0 " + _pwl([(0.0, 0.0)] + edge_points(t1, 0.0, vin) + edge_points(t2, vin, 0.0))]
+        lines += [f"V{name} {name.lower()} 0 {level * pin_volts(spec, name, self.corner)}"
+                  for name, level in arc.get("when", {}).items()]
+        return lines
+
+    def events(self):
+        """[(name, input edge, output edge)] measured per point."""
+        if self.kind == "comb":
+            positive = self.arc.get("sense", "positive_unate") == "positive_unate"
+            return [("a", "RISE", "RISE" if positive else "FALL"), ("b", "FALL", "FALL" if positive else "RISE")]
+        if self.kind == "clock":
+            return [("a", "RISE" if self.arc["type"] == "rising_edge" else "FALL", self.arc["edge"].upper())]
+        last = self.arc["prime"][-1][self.inp]
+        return [("a", "FALL" if last else "RISE", self.arc["edge"].upper())]
+
+    def deck(self, points):
+        """points: [(slew ns, load pF, settle s)]; one `.control` loop over them."""
+        o, i = self.out.lower(), self.inp.lower()
+        lines = [f"* arc {self.inp}->{self.out} ({self.kind})", sim.header(self.corner), TRAN_OPTIONS,
+                 f".include {self.netlist}", ".param ramp=1e-10 settle=2e-9 pstep=1.5e-9",
+                 sim.supplies(self.netlist, self.cell, self.corner)] + self.sources()
+        lines.append(sim.instance(self.netlist, self.cell, {p: p.lower() for p in self.spec["pins"]}))
+        for p, (direction, _) in self.spec["pins"].items():
+            if direction == "output":
+                lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
+        lines += [".control", "set noaskquit"]
+        names = ["d_a", "tr_a", "v_a", "q_a", "qh_a", "d_b", "tr_b", "v_b", "q_b", "qh_b"]
+        for k, (slew, load, settle) in enumerate(points):
+            ramp = slew * RAMP_PER_SLEW * 1e-9
+            pstep = PRIME_STEP_S + PRIME_S_PER_PF * load
+            t_e, t_a, stop = self.times(ramp, settle, pstep)
+            lines += [f"alterparam ramp = {ramp:.6e}", f"alterparam settle = {settle:.6e}",
+                      f"alterparam pstep = {pstep:.6e}", "reset", f"alter c{o} {load * 1e-12:.4e}",
+                      f"tran {TRAN_STEP_S:.3e} {stop:.6e}"]
+            lines += [f"let {n} = {FAILED:g}" for n in names]
+            ends = {"a": (t_e, t_a), "b": (t_a, stop)}
+            for ev, ie, oe in self.events():
+                start, end = ends[ev]
+                td = f"TD={start - 10e-12:.6e}"
+                lo, hi = (0.2, 0.8) if oe == "RISE" else (0.8, 0.2)
+                lines += [f"meas tran d_{ev} TRIG v({i}) VAL={self.vin / 2:.4g} {td} {ie}=1 "
+                          f"TARG v({o}) VAL={self.vout / 2:.4g} {td} {oe}=1",
+                          f"meas tran tr_{ev} TRIG v({o}) VAL={lo * self.vout:.4g} {td} {oe}=1 "
+                          f"TARG v({o}) VAL={hi * self.vout:.4g} {td} {oe}=1",
+                          f"meas tran v_{ev} FIND v({o}) AT={end - 1e-12:.6e}",
+                          f"meas tran q_{ev} INTEG i(VSUP) FROM={start:.6e} TO={end:.6e}"]
+                if self.hv:      # the VDDH supply's charge, metered apart
+                    lines.append(f"meas tran qh_{ev} INTEG i(VSUPH) FROM={start:.6e} TO={end:.6e}")
+            lines.append(f'echo "POINT {k} ' + " ".join(f"{n}=$&{n}" for n in names) + '"')
+        lines += ["quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def judge(self, fields, load):
+        """{edge: dict(delay, trans, energy, vddh)} of one point, or the reason it cannot be used."""
+        c_v2 = load * 1e-12 * self.vout ** 2      # the load charges from the output's own supply
+        result = {}
+        for ev, _, oe in self.events():
+            d, tr, v, q, qh = (fields[f"{n}_{ev}"] for n in ("d", "tr", "v", "q", "qh"))
+            edge = oe.lower()
+            if d == FAILED or tr == FAILED:
+                return f"output {edge} did not cross 20 % and 80 % of its swing"
+            if tr <= 0:
+                return f"output {edge} transition {tr:.3g} s is not positive"
+            rail = self.vout if edge == "rise" else 0.0
+            if abs(v - rail) > SETTLE_BAND * self.vout:
+                return f"output {edge} ended at {v:.3f} V, not within {SETTLE_BAND:.0%} of {rail:g} V"
+            h = -qh * VDDH[self.corner] if self.hv and qh != FAILED else 0.0
+            total = -q * self.vdd + h
+            if edge == "rise" and total < (1 - SETTLE_BAND) * c_v2 - ENERGY_SLACK_J:
+                return f"supply gave {total * 1e15:.2f} fJ for a rising output that needs C V^2 = {c_v2 * 1e15:.2f} fJ"
+            result[edge] = dict(delay=d, trans=tr, energy=total - (c_v2 if edge == "rise" else 0.0), vddh=h)
+        return result
+
+    def run(self, slews, loads, workdir=None):
+        """{(slew, load): {edge: figures}} for every point, each checked (see the module's text)."""
+        settle = {(s, c): SETTLE_S + SETTLE_S_PER_PF * c for s in slews for c in loads}
+        todo, done, why = list(settle), {}, {}
+        tag = f"{self.inp}_{self.out}_{self.arc.get('edge', '')}_{self.corner}".replace("__", "_")
+        for growth in range(SETTLE_GROWTHS + 1):
+            points = [(s, c, settle[(s, c)]) for s, c in todo]
+            out = sim.run_deck_text(self.deck(points), workdir, name=f"arc_{tag}_{growth}")
+            got = _points(out, len(points), f"arc {self.inp}->{self.out} {self.corner}")
+            for k, (s, c, _) in enumerate(points):
+                verdict = self.judge(got[k], c)
+                if isinstance(verdict, str):
+                    why[(s, c)] = verdict
+                else:
+                    done[(s, c)] = verdict
+            todo = [p for p in todo if p not in done]
+            if not todo:
+                return done
+            for p in todo:
+                settle[p] *= 2
+        s, c = todo[0]
+        raise RuntimeError(f"arc {self.inp}->{self.out} ({self.arc.get('edge', 'both edges')}) at {self.corner}, "
+                           f"slew {s} ns, load {c} pF: {why[(s, c)]} after a {settle[(s, c)] / 2 * 1e9:.1f} ns "
+                           f"window ({len(todo)} point(s) failed)")
+
+
+def _points(out, count, what):
+    """Parse `POINT k name=value ...` lines; every field must be a number."""
+    got = {}
+    for line in out.splitlines():
+        if line.startswith("POINT "):
+            k, *fields = line.split()[1:]
+            try:
+                got[int(k)] = {f.split("=")[0]: float(f.split("=")[1]) for f in fields}
+            except (IndexError, ValueError):
+                raise RuntimeError(f"{what}: unreadable measurement line {line!r}") from None
+    if len(got) != count:
+        raise RuntimeError(f"{what}: {len(got)} of {count} points printed by ngspice")
+    return got
+
+
+def run_arc_table(netlist, cell, spec, arc, corner, slews_ns, loads_pf, workdir=None):
+    """{slew: {load: {edge: dict(delay, trans, energy, vddh)}}} from one ngspice process."""
+    res = _Arc(netlist, cell, spec, arc, corner).run(slews_ns, loads_pf, workdir)
+    return {s: {c: res[(s, c)] for c in loads_pf} for s in slews_ns}
+
+
+def run_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir=None):
+    """One slew over loads: {load: {edge: dict(delay, trans, energy, vddh)}}."""
+    return run_arc_table(netlist, cell, spec, arc, corner, [slew_ns], loads_pf, workdir)[slew_ns]
+
+
+# -- pin capacitance and leakage: one process per cell ------------------------------------------------
+def static_deck(netlist, cell, spec, corner, caps, states):
+    """caps: [(pin, {other input: level})]: each input's charge over the 20-80 % band of its rising
+    and its falling edge, the outputs held (HOLD_LOAD_F), as the kit's rise_/fall_capacitance.
+    states: input states for leakage (operating point)."""
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
+    ramp = CAP_SLEW_NS / 0.6 * 1e-9
+    t1, t2, stop = 0.2e-9, 2.2e-9, 4.4e-9
+    params = " ".join(f"b_{p}=0 s_{p}=0" for p in inputs)
+    lines = ["* pin capacitance and leakage", sim.header(corner), TRAN_OPTIONS, f".include {netlist}",
+             f".param {params}", sim.supplies(netlist, cell, corner)]
+    for p in inputs:
+        lines.append(f"V{p} {p.lower()} 0 PWL(0 {{b_{p}}} {t1:.4e} {{b_{p}}} {t1 + ramp:.4e} {{b_{p}+s_{p}}} "
+                     f"{t2:.4e} {{b_{p}+s_{p}}} {t2 + ramp:.4e} {{b_{p}}})")
+    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
+    for p, (direction, _) in spec["pins"].items():
+        if direction == "output":
+            lines.append(f"C{p} {p.lower()} 0 {HOLD_LOAD_F}")
+    lines += [".control", "set noaskquit"]
+
+    def set_levels(levels, swing=None):
+        out = []
+        for p in inputs:
+            v = pin_volts(spec, p, corner)
+            out += [f"alterparam b_{p} = {levels.get(p, 0) * v:.4g}", f"alterparam s_{p} = {v if p == swing else 0:.4g}"]
+        return out + ["reset"]
+    for k, state in enumerate(states):
+        lines += set_levels(state) + ["op", f'echo "LEAK {k} $&i(VSUP)' + (' $&i(VSUPH)"' if sim.has_vddh(netlist, cell) else '"')]
+    for pin, when in caps:
+        v = pin_volts(spec, pin, corner)
+        lines += set_levels({**when, pin: 0}, pin) + [f"tran {TRAN_STEP_S / 10:.3e} {stop:.4e}", "let qr = 1e30", "let qf = 1e30"]
+        for name, edge, a, b in (("qr", "RISE", 0.2, 0.8), ("qf", "FALL", 0.8, 0.2)):
+            lines += [f"meas tran {name}_a WHEN v({pin.lower()})={a * v:.4g} {edge}=1",
+                      f"meas tran {name}_b WHEN v({pin.lower()})={b * v:.4g} {edge}=1",
+                      f"meas tran {name} INTEG i(V{pin}) FROM=$&{name}_a TO=$&{name}_b"]
+        lines.append(f'echo "CAP {pin} $&qr $&qf"')
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_static(netlist, cell, spec, corner, workdir=None):
+    """({pin: (rise cap F, fall cap F)}, [(state, leakage W)])."""
+    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
+    caps = [(p, next((a.get("when", {}) for a in spec["arcs"] if a["from"] == p), {})) for p in inputs]
+    states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    out = sim.run_deck_text(static_deck(netlist, cell, spec, corner, caps, states), workdir, "static")
+    vdd = CORNERS[corner][1]
+    pin_caps, leakage = {}, []
+    for line in out.splitlines():
+        f = line.split()
+        if f[:1] == ["CAP"]:
+            qr, qf = float(f[2]), float(f[3])
+            if max(abs(qr), abs(qf)) >= 1e29:
+                raise RuntimeError(f"{cell} {corner}: the input {f[1]} did not cross its 20-80 % band")
+            band = 0.6 * pin_volts(spec, f[1], corner)
+            pin_caps[f[1]] = (abs(qr) / band, abs(qf) / band)
+        elif f[:1] == ["LEAK"]:
+            k, i, *ih = f[1:]
+            leakage.append((states[int(k)], abs(float(i)) * vdd + sum(abs(float(v)) * VDDH[corner] for v in ih)))
+    if len(pin_caps) != len(inputs) or len(leakage) != len(states):
+        raise RuntimeError(f"{cell} {corner}: {len(pin_caps)} of {len(inputs)} pin capacitances and "
+                           f"{len(leakage)} of {len(states)} leakage states measured")
+    return pin_caps, leakage
+
+
+def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
+    """Full Liberty data for one corner: tables per arc, pin caps, leakage per state, constraints.
+    One ngspice process per arc, one for pin caps and leakage, one per constraint point; the number
+    running at once is bounded by sim's semaphore (the CPUs this process may use)."""
+    cell = spec["cell"]
+    _, vdd, _ = CORNERS[corner]
+    arcs = spec["arcs"]
+    cons = [(k, c, cs, ds) for k, c in enumerate(spec.get("constraints", []))
+            for cs in CONSTRAINT_SLEWS_NS for ds in CONSTRAINT_SLEWS_NS]
+    with ThreadPoolExecutor(len(arcs) + len(cons) + 1) as pool:
+        futs = [pool.submit(run_arc_table, netlist, cell, spec, a, corner, SLEWS_NS, LOADS_PF,
+                            workdir / f"arc{n}") for n, a in enumerate(arcs)]
+        static = pool.submit(run_static, netlist, cell, spec, corner, workdir / "static")
+        con_futs = {(k, c["type"], cs, ds): pool.submit(run_constraint, netlist, cell, spec, c, corner, cs, ds,
+                                                         workdir / f"con{k}_{cs}_{ds}") for k, c, cs, ds in cons}
+        tables = {}
+        for a, f in zip(arcs, futs):
+            for s, row in f.result().items():
+                tables[arc_key(a, s)] = row
+        pin_caps, leakage = static.result()
+        constraints = {k: f.result() for k, f in con_futs.items()}
+    return {"corner": corner, "vdd": vdd, "tables": tables, "pin_caps": pin_caps, "leakage": leakage,
+            "constraints": constraints}
 
 
 # -- setup / hold of a latch: bisection on the held output, inside one ngspice run per point ------
@@ -237,17 +390,17 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     stop = tcm + span + 2e-9
     extra = {clk: [(tcm - rc / 2, 1 - shut), (tcm + rc / 2, shut)],
              pin: [(f"{{{tcm - rd / 2:.5e}-tau}}", old), (f"{{{tcm + rd / 2:.5e}-tau}}", 1 - old)]}
-    src, _ = _prime_sources(spec, corner, con["prime"], PRIME_STEP_S, extra)
+    src = _prime_sources(spec, corner, con["prime"], PRIME_STEP_S, extra)
     want = (1 - old) if kind == "setup" else old           # the level that passes
     cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if want == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
     # setup passes for large tau (D early), hold for small tau (D late)
     lo, hi = (-CONSTRAINT_RANGE_S, CONSTRAINT_RANGE_S)
     good, bad = (hi, lo) if kind == "setup" else (lo, hi)
     lines = [f"* {con['type']} {pin} {con['edge']} vs {clk}, slews {clk_slew_ns} / {d_slew_ns} ns",
-             sim.header(corner), f".include {netlist}", ".param tau=0", f"VSUP vdd_dut 0 {vdd}"] + src
+             sim.header(corner), TRAN_OPTIONS, f".include {netlist}", ".param tau=0", f"VSUP vdd_dut 0 {vdd}"] + src
     lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
     lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
-    run = [f"tran 5e-12 {stop:.5e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
+    run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
     lines += [".control", "set noaskquit", f"alterparam tau = {good:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
         f"alterparam tau = {bad:.5e}", "reset"] + run + [
@@ -276,112 +429,7 @@ def run_constraint(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns, wor
     return tau if con["type"].startswith("setup") else -tau
 
 
-def run_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir=None):
-    """Simulate one arc at one slew over loads. Returns {load: dict(delay/transition/energy)}."""
-    if "prime" in arc:
-        return run_clock_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir,
-                             deck=primed_arc_deck)
-    if clocked(arc):
-        return run_clock_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir)
-    _, vdd, _ = CORNERS[corner]
-    vout = pin_volts(spec, arc["to"], corner)
-    positive = arc.get("sense", "positive_unate") == "positive_unate"
-    out = sim.run_deck_text(arc_deck(netlist, cell, spec, arc, corner, slew_ns, loads_pf), workdir,
-                        name=f"arc_{arc['from']}_{arc['to']}_{corner}_{slew_ns}")
-    points = {}
-    for line in out.splitlines():
-        if line.startswith("POINT"):
-            vals = list(map(float, line.split()[1:]))
-            load, d_a, d_b, tr_a, tr_b, q_a, q_b = vals[:7]
-            qh_a, qh_b = vals[7:9] if len(vals) == 9 else (0.0, 0.0)
-            h_a, h_b = -qh_a * VDDH[corner], -qh_b * VDDH[corner]     # VDDH shares
-            e_a, e_b = -q_a * vdd + h_a, -q_b * vdd + h_b
-            c_v2 = load * 1e-12 * vout * vout      # the load charges from the output's own supply
-            # input rise makes the output rise (positive) or fall (negative unate)
-            rise = dict(delay=d_a, trans=tr_a, energy=e_a - c_v2, vddh=h_a) if positive else \
-                dict(delay=d_b, trans=tr_b, energy=e_b - c_v2, vddh=h_b)
-            fall = dict(delay=d_b, trans=tr_b, energy=e_b, vddh=h_b) if positive else \
-                dict(delay=d_a, trans=tr_a, energy=e_a, vddh=h_a)
-            points[load] = {"rise": rise, "fall": fall}
-    if len(points) != len(loads_pf):
-        raise RuntimeError(f"arc {arc['from']}->{arc['to']} {corner} slew {slew_ns}: "
-                           f"{len(points)} of {len(loads_pf)} points measured")
-    return points
 
-
-def pin_cap_deck(netlist, cell, spec, pin, when, corner):
-    _, vdd, _ = CORNERS[corner]
-    vin = pin_volts(spec, pin, corner)
-    lines = [f"* input capacitance of {pin}", sim.header(corner), f".include {netlist}",
-             sim.supplies(netlist, cell, corner),
-             f"V{pin} {pin.lower()} 0 PWL(0 0 0.1n 0 0.2n {vin} 2.1n {vin} 2.2n 0)"]
-    for name, level in when.items():
-        if name != pin:
-            lines.append(f"V{name} {name.lower()} 0 {level * pin_volts(spec, name, corner)}")
-    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
-    for p, (direction, _) in spec["pins"].items():
-        if direction == "output":
-            lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
-    lines += [".tran 2p 4.2n", ".meas tran qr INTEG i(V%s) FROM=0.05n TO=2n" % pin,
-              ".meas tran qf INTEG i(V%s) FROM=2.05n TO=4.1n" % pin, ".end", ""]
-    return "\n".join(lines)
-
-
-def leakage_deck(netlist, cell, spec, states, corner):
-    _, vdd, _ = CORNERS[corner]
-    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
-    hv = sim.has_vddh(netlist, cell)
-    lines = ["* leakage per input state", sim.header(corner), f".include {netlist}",
-             sim.supplies(netlist, cell, corner)]
-    lines += [f"V{p} {p.lower()} 0 0" for p in inputs]
-    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
-    lines += [".control", "set noaskquit"]
-    for k, state in enumerate(states):
-        lines += [f"alter V{p} dc={state[p] * pin_volts(spec, p, corner)}" for p in inputs]
-        lines += ["op", f'echo "LEAK {k} $&i(VSUP)' + (' $&i(VSUPH)"' if hv else '"')]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
-    """Full Liberty data for one corner: tables per arc, pin caps, leakage per state."""
-    cell = spec["cell"]
-    _, vdd, _ = CORNERS[corner]
-    arcs = spec["arcs"]
-    inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
-    tasks = [(a, s) for a in arcs for s in SLEWS_NS]
-    with ThreadPoolExecutor(jobs()) as pool:
-        futs = {arc_key(a, s): pool.submit(run_arc, netlist, cell, spec, a, corner, s, LOADS_PF,
-                                                     workdir / "_".join(map(str, arc_key(a, s))))
-                for a, s in tasks}
-        caps = {}
-        for p in inputs:
-            when = next((a.get("when", {}) for a in arcs if a["from"] == p), {})
-            caps[p] = pool.submit(lambda p=p, when=when: sim.run_deck(
-                pin_cap_deck(netlist, cell, spec, p, when, corner), workdir / f"cap_{p}", name="cap"))
-        states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-        leak = pool.submit(sim.run_deck_text, leakage_deck(netlist, cell, spec, states, corner),
-                           workdir / "leak", "leak")
-        cons = {(k, c["type"], cs, ds): pool.submit(run_constraint, netlist, cell, spec, c, corner, cs, ds,
-                                                     workdir / f"con{k}_{cs}_{ds}")
-                for k, c in enumerate(spec.get("constraints", []))
-                for cs in CONSTRAINT_SLEWS_NS for ds in CONSTRAINT_SLEWS_NS}
-        tables = {k: f.result() for k, f in futs.items()}
-        constraints = {k: f.result() for k, f in cons.items()}
-        pin_caps = {}
-        for p, f in caps.items():
-            r = f.result()
-            pin_caps[p] = (abs(r["qr"]) + abs(r["qf"])) / 2 / pin_volts(spec, p, corner)
-        leakage = []
-        for line in leak.result().splitlines():
-            if line.startswith("LEAK"):
-                k, i, *ih = line.split()[1:]
-                leakage.append((states[int(k)], abs(float(i)) * vdd + sum(abs(float(v)) * VDDH[corner] for v in ih)))
-    return {"corner": corner, "vdd": vdd, "tables": tables, "pin_caps": pin_caps, "leakage": leakage,
-            "constraints": constraints}
-
-
-# -- Liberty writer -----------------------------------------------------------------------------
 def _fmt(v):
     return f"{v:.5g}"
 
@@ -415,14 +463,24 @@ def _clock_arc_text(arc, data):
     return out
 
 
-def _primed_group_text(group, data):
+def timing_type(arc, spec):
+    """A flip-flop's asynchronous preset / clear input drives its output through a `preset` or `clear`
+    arc (Liberty), any other arc is its `type` (combinational, rising_edge, falling_edge)."""
+    ff = spec.get("ff", {})
+    for kind in ("preset", "clear"):
+        if ff.get(kind, "").lstrip("!") == arc["from"] and not clocked(arc):
+            return kind
+    return arc.get("type", "combinational")
+
+
+def _primed_group_text(group, data, spec):
     """Primed arcs of one input and timing type (e.g. a latch's opening edge to Y rising and to Y
     falling) as one timing group, each with its own output edge."""
     first = group[0]
     out = ["      timing () {", f'        related_pin : "{first["from"]}";']
     if not clocked(first):
         out.append(f"        timing_sense : {first.get('sense', 'positive_unate')};")
-    out.append(f"        timing_type : {first.get('type', 'combinational')};")
+    out.append(f"        timing_type : {timing_type(first, spec)};")
     power = []
     for arc in group:
         edge = arc["edge"]
@@ -456,8 +514,8 @@ def _constraint_text(spec, data, pin):
 def liberty_text(spec, data, area_um2):
     corner = data["corner"]
     section, vdd, temp = CORNERS[corner]
-    lib = f"forge_slices_{LIB_SUFFIX[corner]}"
     cell = spec["cell"]
+    lib = f"{cell}_{LIB_SUFFIX[corner]}"      # one name per file: OpenSTA reads them side by side
     out = [f"library ({lib}) {{",
            '  comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";',
            "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);", '  current_unit : "1uA";',
@@ -518,6 +576,10 @@ def liberty_text(spec, data, area_um2):
     out.append(f"    cell_leakage_power : {_fmt(sum(l for _, l in leaks) / len(leaks) * 1e12)};")
     for state, l in leaks:
         out += ["    leakage_power () {", f"      value : {_fmt(l * 1e12)};", f'      when : "{_when(state)}";', "    }"]
+    if spec.get("ff"):                       # an edge-triggered flip-flop: state IQ
+        out += ['    ff ("IQ", "IQN") {'] + [f'      {k} : "{spec["ff"][k]}";' for k in
+                                              ("clocked_on", "next_state", "clear", "preset") if k in spec["ff"]]
+        out.append("    }")
     if spec.get("latch"):                    # a level-sensitive latch: state IQ, enable, data
         out += ['    latch ("IQ", "IQN") {', f'      enable : "{spec["latch"]["enable"]}";',
                 f'      data_in : "{spec["latch"]["data_in"]}";', "    }"]
@@ -526,7 +588,9 @@ def liberty_text(spec, data, area_um2):
             out += [f"    pin ({pin}) {{", '      direction : "input";']
             if pin in spec.get("clock_pins", []):
                 out.append("      clock : true;")
-            out.append(f"      capacitance : {_fmt(data['pin_caps'][pin] * 1e12)};")
+            rise, fall = data["pin_caps"][pin]
+            out += [f"      capacitance : {_fmt((rise + fall) / 2 * 1e12)};",
+                    f"      rise_capacitance : {_fmt(rise * 1e12)};", f"      fall_capacitance : {_fmt(fall * 1e12)};"]
             out += rails(pin)
             out += [attr(k, v) for k, v in extra.get("pins", {}).get(pin, {}).items()]
             out += _constraint_text(spec, data, pin)
@@ -547,7 +611,7 @@ def liberty_text(spec, data, area_um2):
                 if key not in done:
                     done.add(key)
                     out += _primed_group_text([a for a in spec["arcs"] if a["to"] == pin and "prime" in a and
-                                               (a["from"], a.get("type", "combinational")) == key], data)
+                                               (a["from"], a.get("type", "combinational")) == key], data, spec)
                 continue
             if clocked(arc):
                 out += _clock_arc_text(arc, data)

@@ -76,7 +76,7 @@ def write(lab, gds: Path, pex: Path, data: dict, build_dir: Path):
         lines += ["", "Energy per transition split by supply (VDDH share includes charging the load to VDDH):", "",
                   "| arc | corner | VDD fJ | VDDH fJ |", "|---|---|---|---|"] + vddh_rows
     lines += ["", "Input capacitance (typ): " + ", ".join(
-        f"{p} {c * 1e15:.2f} fF" for p, c in data["typ"]["pin_caps"].items()) + "; leakage (typ): "
+        f"{p} {sum(c) / 2 * 1e15:.2f} fF" for p, c in data["typ"]["pin_caps"].items()) + "; leakage (typ): "
         f"{sum(v for _, v in data['typ']['leakage']) / len(data['typ']['leakage']) * 1e12:.0f} pW mean.", "",
         "## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)", "",
         "| cell | corner | area um2 | delay rise / fall ps | transition rise / fall ps | energy fJ per transition |",

@@ -13,6 +13,22 @@ PERIOD = 4e-9          # long enough for the slow corner to settle within each h
 T0 = 0.2e-9            # first input edge; before it the DC operating point holds
 
 
+def extract_kit_cell(cell: str, out: Path) -> Path:
+    """The kit cell read from the kit's GDS (at run time, written only under `out`) and extracted by
+    klayout-pex with our own cells' settings; returns the extracted netlist."""
+    import klayout.db as kdb
+    from .signoff import run_pex
+    src = kdb.Layout()
+    src.read(str(STDCELL / "gds" / "sg13g2_stdcell.gds"))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(cell).copy_tree(src.cell(cell))
+    gds = Path(out) / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds))
+    return run_pex(gds, STDCELL / "cdl" / "sg13g2_stdcell.cdl", cell, Path(out) / "pex")
+
+
 def lef_size(cell, lef=KIT_LEF):
     """(W, H) in um from the MACRO's SIZE line."""
     m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M | re.S)

@@ -4,13 +4,16 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
-from .tech import CORNERS, NGSPICE_DIR, VDDH
+from .tech import CORNERS, NGSPICE_DIR, VDDH, cpus
 
 MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 EDGE = 50e-12          # input edge of the logic stimulus
 LOGIC_LOAD = 20e-15    # every output loaded with 20 fF in logic and energy benches
+# ngspice processes of this Python process at once: threads of any pool may call run_deck_text
+RUNNING = threading.BoundedSemaphore(cpus())
 
 
 def subckt_ports(netlist: Path, cell: str):
@@ -38,13 +41,14 @@ def run_deck_text(deck: str, workdir: Path = None, name="deck") -> str:
     (workdir / ".spiceinit").write_text(init)
     (workdir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=env,
-                          capture_output=True, text=True, timeout=900)
+    with RUNNING:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=env,
+                              capture_output=True, text=True, timeout=900)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
     if own:
         shutil.rmtree(workdir, ignore_errors=True)
-    if proc.returncode != 0 or "simulation(s) aborted" in out or "no such vector" in out:
+    if proc.returncode != 0 or any(m in out for m in ("simulation(s) aborted", "no such vector", "no such variable")):
         raise RuntimeError(f"ngspice failed on {name}: " + "\n".join(out.splitlines()[-15:]))
     return out
 

@@ -16,13 +16,13 @@ def lab_of(name):
 @pytest.fixture(scope="session")
 def regenerated(reference_pex, work, labs):
     """Liberty text per (lab, corner), characterised afresh from the rebuilt reference."""
-    out = {}
-    with timed("regenerate Liberty"):
-        for lab in labs:
-            for corner in CORNERS:
-                data = charact.characterise(reference_pex[lab.name], lab.spec, corner, work / lab.name / f"char_{corner}")
-                out[(lab.name, corner)] = charact.liberty_text(lab.spec, data, build.area_um2(lab))
-    return out
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(lab, corner) for lab in labs for corner in CORNERS]
+    with timed("regenerate Liberty"), ThreadPoolExecutor(len(jobs)) as pool:   # sim bounds ngspice to the CPUs
+        futs = {(lab.name, corner): pool.submit(charact.characterise, reference_pex[lab.name], lab.spec, corner,
+                                                work / lab.name / f"char_{corner}") for lab, corner in jobs}
+        return {(lab.name, corner): charact.liberty_text(lab.spec, futs[(lab.name, corner)].result(),
+                                                         build.area_um2(lab)) for lab, corner in jobs}
 
 
 @pytest.mark.parametrize("name", LABS)

@@ -77,25 +77,15 @@ def cells():
 # -- extraction -------------------------------------------------------------------------------------
 def extract(cell: Cell, out: Path):
     """Draw (ours) or read from the kit's GDS (kit), then klayout-pex with the same settings."""
-    import klayout.db as kdb
     if cell.name == KIT_CELL:
-        src = kdb.Layout()
-        src.read(str(STDCELL / "gds" / "sg13g2_stdcell.gds"))
-        ly = kdb.Layout()
-        ly.dbu = src.dbu
-        ly.create_cell(KIT_CELL).copy_tree(src.cell(KIT_CELL))
-        gds = out / "kit" / f"{KIT_CELL}.gds"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        ly.write(str(gds))
-        netlist = STDCELL / "cdl" / "sg13g2_stdcell.cdl"
+        cell.pex = kitref.extract_kit_cell(KIT_CELL, out / "kit")
         w, h = kitref.lef_size(KIT_CELL)
         cell.area_um2 = w * h
     else:
         lab = grading.Lab(HERE / cell.name)
         gds = build.build_reference(lab, out=out / cell.name / f"{cell.name}.gds")
-        netlist = lab.netlist
         cell.area_um2 = build.area_um2(lab)
-    cell.pex = signoff.run_pex(gds, netlist, cell.name, out / cell.name / "pex")
+        cell.pex = signoff.run_pex(gds, lab.netlist, cell.name, out / cell.name / "pex")
     cell.ports = sim.subckt_ports(cell.pex, cell.name)
 
 
