@@ -1,6 +1,8 @@
 # forge-slices: the single entry point.
 #   make setup   install everything on a fresh machine (idempotent)
 #   make         build every lab's reference, grade it, regenerate its views, print the table
+#                (a run of all labs also rebuilds the library views in lib/)
+#   make libviews  rebuild lib/ (one Liberty per corner, one LEF, one Verilog) from the committed per-cell views
 #   make test    the landing check (pytest)
 #   make grade CELL=fs_c2mos_n GDS=student.gds   (or LAB=lab02_c2mos/fs_c2mos_n, or LAB=lab01: a prefix naming one cell)
 #              [ARGS="--report DIR --gradescope results.json --keep DIR --json"]
@@ -11,7 +13,7 @@
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup test grade grade-all release unmet handout handouts schematics pcellfit clean
+.PHONY: all setup test libviews grade grade-all release unmet handout handouts schematics pcellfit clean
 all: $(PY)
 	$(PY) -m forge.build $(LABS)
 
@@ -23,6 +25,9 @@ $(PY):
 
 test: $(PY)
 	$(PY) -m pytest -q -rA tests
+
+libviews: $(PY)
+	$(PY) -m forge.libviews
 
 grade: $(PY)
 	@test -n "$(LAB)$(CELL)" -a -n "$(GDS)" || { echo "usage: make grade CELL=fs_c2mos_n GDS=path/to/student.gds (or LAB=lab02_c2mos/fs_c2mos_n)"; exit 2; }

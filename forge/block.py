@@ -17,6 +17,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .libviews import LEF_FILE, LIB_DIR, liberty_file
 from .signoff import run_drc, run_lvs
 from .tech import BUILD, REPO, STDCELL
 
@@ -44,10 +45,16 @@ class SliceCell:
 
     @classmethod
     def from_lab(cls, lab_dir, name, gds=None, **kw):
+        """A slice with the library views (lib/: one LEF, one typ Liberty for every cell), as a kit's
+        user reads them; its GDS and hand netlist from the lab."""
         lab_dir = Path(lab_dir)
         gds = Path(gds) if gds else BUILD / lab_dir.name / f"{name}.gds"
-        return cls(name, lab_dir / f"{name}.lef", lab_dir / f"{name}_typ_1p20V_25C.lib", gds,
-                   lab_dir / f"{name}.cdl", **kw)
+        return cls(name, LIB_DIR / LEF_FILE, LIB_DIR / liberty_file("typ"), gds, lab_dir / f"{name}.cdl", **kw)
+
+
+def distinct(paths):
+    """Each file once, in first-seen order: cells share the library views, read once."""
+    return list(dict.fromkeys(Path(p).resolve() for p in paths))
 
 
 def lab01_cell():
@@ -242,7 +249,9 @@ add_pdn_connect -grid {grid} -layers {Metal4 TopMetal2}
 
 
 def has_vddh(cell):
-    return re.search(r"^\s*PIN VDDH\b", cell.lef.read_text(), re.M) is not None
+    # the cell's own MACRO only: a library LEF also holds the other cells' macros
+    body = re.search(rf"^MACRO {re.escape(cell.name)}\b(.*?)^END {re.escape(cell.name)}\b", cell.lef.read_text(), re.S | re.M).group(1)
+    return re.search(r"^\s*PIN VDDH\b", body, re.M) is not None
 
 
 def run_openroad(out: Path, cells, vfile: Path, total_area: float, threads=2, pad=0):
@@ -255,8 +264,8 @@ def run_openroad(out: Path, cells, vfile: Path, total_area: float, threads=2, pa
     die_w, die_h = round(core_w + 2 * MARGIN_X, 2), round(core_h + 2 * MARGIN_Y, 2)
     tcl = TCL.format(
         threads=threads, tech_lef=TECH_LEF, sc_lef=SC_LEF, sc_lib=SC_LIB, platform=PLATFORM,
-        read_own_lefs="\n".join(f"read_lef {c.lef.resolve()}" for c in cells),
-        read_own_libs="\n".join(f"read_liberty {c.lib.resolve()}" for c in cells),
+        read_own_lefs="\n".join(f"read_lef {p}" for p in distinct(c.lef for c in cells)),
+        read_own_libs="\n".join(f"read_liberty {p}" for p in distinct(c.lib for c in cells)),
         verilog=vfile, top=TOP, die_w=die_w, die_h=die_h, mx=MARGIN_X, my=MARGIN_Y,
         core_x2=round(MARGIN_X + core_w, 2), core_y2=round(MARGIN_Y + core_h, 2),
         padding=" ".join(f"set_placement_padding -masters {c.name} -left {pad} -right {pad}"
@@ -305,7 +314,7 @@ def merge_gds(def_file: Path, gds_out: Path, cells):
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = str(LYP_MAP)
-    cfg.lef_files = [str(TECH_LEF), str(SC_LEF)] + [str(c.lef.resolve()) for c in cells]
+    cfg.lef_files = [str(TECH_LEF), str(SC_LEF)] + [str(p) for p in distinct(c.lef for c in cells)]
     cfg.read_lef_with_def = False
     cfg.macro_resolution_mode = 0          # FOREIGN cells taken from macro_layouts
     cfg.macro_layouts = libs

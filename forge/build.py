@@ -149,6 +149,13 @@ def main(argv=None):
     for r in [head] + rows:
         print("  ".join(str(v).ljust(w) for v, w in zip(r, widths)))
     say(f"all {len(labs)} cells in {time.time() - t_start:.0f} s")
+    if not args.labs and not args.no_views:     # a partial run leaves lib/ to `make libviews`
+        from . import libviews
+        try:
+            say("library views: " + ", ".join(f"lib/{n}" for n in libviews.write()))
+        except (libviews.MissingViews, ValueError) as e:
+            print(f"library views not written: {e}", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
 
 

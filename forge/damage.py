@@ -3,6 +3,7 @@
 Every function reads a clean GDS and writes a damaged one; lab-specific places (which inputs to
 swap, where to cut a node) come from the lab's cell.yaml `damage:` section.
 """
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -162,3 +163,19 @@ def narrow_device(src: Path, dst: Path, box_nm):
     """Cut Activ inside a box across one finger's channel (clear of its contacts): the transistor keeps
     only the Activ left outside the box, e.g. a PMOS shrunk to the minimum width (0.15 um)."""
     return cut_layer(src, dst, "Activ", box_nm)
+
+
+def liberty_cell_dropped(lib_text: str, cell: str):
+    """A merged Liberty without `cell`'s group (its lines from `  cell (<cell>) {` to the matching `  }`)."""
+    lines = lib_text.splitlines(keepends=True)
+    start = lines.index(f"  cell ({cell}) {{\n")      # ValueError if the cell is not there
+    end = lines.index("  }\n", start)
+    return "".join(lines[:start] + lines[end + 1:])
+
+
+def lef_macro_dropped(lef_text: str, cell: str):
+    """A LEF without `cell`'s MACRO ... END <cell> block."""
+    out, n = re.subn(rf"^MACRO {re.escape(cell)}\n.*?^END {re.escape(cell)}\n\n?", "", lef_text, flags=re.S | re.M)
+    if n != 1:
+        raise ValueError(f"no MACRO {cell}")
+    return out

@@ -73,8 +73,9 @@ def read_liberty(lib_paths, lef_paths=None, warnings_fail=True):
     return ok, log
 
 
-def openroad_reads_lef(tech_lef, cell_lefs, warnings_fail=True):
-    """OpenROAD reads the tech LEF then each cell LEF (kit stdcell LEF and ours), then lists the macros."""
+def openroad_reads_lef(tech_lef, cell_lefs, warnings_fail=True, list_limit=20):
+    """OpenROAD reads the tech LEF then each cell LEF (kit stdcell LEF and ours), then lists the macros
+    (by name for a library of at most list_limit macros: the kit's stdcell LEF holds hundreds)."""
     lines = [f"if {{[catch {{read_lef {_tcl_path(tech_lef)}}} m]}} {{puts \"FORGE_FAIL tech: $m\"}}"]
     for p in cell_lefs:
         lines.append(f"if {{[catch {{read_lef {_tcl_path(p)}}} m]}} "
@@ -84,7 +85,7 @@ def openroad_reads_lef(tech_lef, cell_lefs, warnings_fail=True):
         "foreach lib [$db getLibs] {",
         "  set ms [lsort [lmap m [$lib getMasters] {$m getName}]]",
         "  puts \"lef library [$lib getName]: [llength $ms] macros\"",
-        "  if {[llength $ms] <= 20} {foreach m $ms {puts \"  $m\"}}",
+        f"  if {{[llength $ms] <= {int(list_limit)}}} {{foreach m $ms {{puts \"  $m\"}}}}",
         "}",
         "foreach site [lsort [lmap s [concat {*}[lmap l [$db getLibs] {$l getSites}]] {$s getName}]] {",
         "  puts \"site $site\"",

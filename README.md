@@ -28,6 +28,18 @@ ambiguous name gets a one-line error listing the valid names), or
 `python labs/lab01_clock_buffers/checker.py student.gds [--json]` with the venv's Python
 (`.venv/bin/python`). See "Grading" below.
 
+## Library views
+
+Besides each cell's own views in its lab folder, `lib/` holds the library as a kit ships it:
+`forge_slices_<corner>.lib` (one `library (forge_slices_<corner>)` per corner, typ_1p20V_25C,
+slow_1p08V_125C and fast_1p32V_m40C, with every cell), `forge_slices.lef` (every MACRO under one
+header) and `forge_slices.v` (every cell's Verilog model). `forge/libviews.py` merges them from the
+per-cell files; a run of `make` over all labs rebuilds them at the end, and `make libviews` rebuilds
+only `lib/` from the committed per-cell views. A missing per-cell view is an error naming the file,
+never a cell left out. `tests/test_libviews.py` checks that `lib/` equals a rebuild byte for byte,
+that OpenSTA reads the three Liberty files in one session and OpenROAD the LEF, listing every cell,
+and that Icarus compiles the Verilog; the block test (`forge/block.py`) places and routes with them.
+
 ## Grading a course
 
 `make grade-all LAB=lab02_c2mos/fs_c2mos_n DIR=submissions/` grades a folder of submissions, one
@@ -68,8 +80,9 @@ session).
 | where | what |
 |---|---|
 | `data/slice.yaml` | the slice frame and the counter-column Metal2 track plan (see `docs/slice.md`) |
-| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `normalise` the canonical layout a grade reads, `objectives` each lab's lesson measured, `report` the student's page, `gradescope` results.json, `damage` damaged copies and `variants` valid re-saves for the tests, `build` the main job |
+| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `normalise` the canonical layout a grade reads, `objectives` each lab's lesson measured, `report` the student's page, `gradescope` results.json, `damage` damaged copies and `variants` valid re-saves for the tests, `build` the main job, `libviews` the library-level views |
 | `labs/labNN_<name>/` (or `labs/labNN_<name>/<cell>/` for a lab with several cells) | one lab: `cell.yaml` (outline, pins, sizing, arcs, objectives), hand netlist `.cdl`, `generator.py`, Verilog model `.v`, `tests/cases/stimulus.txt`, `checker.py`, LEF, Liberty per corner, `reference.yaml` (the reference's measured energy), `datasheet.md` |
+| `lib/` | library-level views merged from the cells' (see "Library views") |
 | `tests/` | the landing check |
 | `build/` | everything built (GDS, runs, pictures); never committed |
 
