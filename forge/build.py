@@ -132,18 +132,24 @@ def main(argv=None):
     def one(lab):
         t0 = time.time()
         report = grade(gds[lab.name], lab.folder, keep=BUILD / lab.name / "grade", drc=drcs[lab.name])
-        finish_cell(lab, gds[lab.name], report, not args.no_views)
-        return lab, report, time.time() - t0
+        say(f"{lab.cell:16s} grade {report.grade:3d}/100  {time.time() - t0:5.0f} s  ({lab.name}); views next")
+        try:
+            finish_cell(lab, gds[lab.name], report, not args.no_views)
+        except Exception as err:       # one cell's views failing must not stop the others
+            return lab, report, time.time() - t0, f"views failed: {err}"
+        return lab, report, time.time() - t0, None
 
     rows, failed = [], False
     with ThreadPoolExecutor(cpus()) as pool:
         for fut in as_completed([pool.submit(one, lab) for lab in labs]):
-            lab, report, secs = fut.result()
-            say(f"{lab.cell:16s} grade {report.grade:3d}/100  {secs:5.0f} s  ({lab.name})")
+            lab, report, secs, error = fut.result()
+            say(f"{lab.cell:16s} done in {secs:5.0f} s  ({lab.name})" + (f": {error}" if error else ""))
             rows.append(table_row(lab, report, secs))
-            failed |= report.grade != 100
+            failed |= report.grade != 100 or error is not None
             if report.grade != 100:
                 print(f"{lab.name}: " + "; ".join(report.reasons), file=sys.stderr)
+            if error:
+                print(f"{lab.name}: {error}", file=sys.stderr)
     rows.sort()
     head = ["lab", "cell", "width um", "DRC", "LVS", "sim " + "/".join(CORNERS), "E fJ/tr " + "/".join(CORNERS),
             "grade", "s"]

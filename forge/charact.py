@@ -6,9 +6,10 @@ output's supply energy as is; tools add 0.5*C*V^2 per transition for the load.
 
 One ngspice process per arc: every slew and load of the arc is a point in one `.control` loop
 (slew, settle window and prime step are deck parameters; `alterparam` + `reset` per point). Every
-point is checked: the output crossed 20 % and 80 %, ended within SETTLE_BAND of its rail, and for a
-rising output the supply gave at least the load's C V^2 (a falling output's supply energy may be
-negative: the input's rising edge pushes charge into VDD through the PMOS gate). A point that fails is run again in a window twice as
+point is checked: the output crossed 20 % and 80 %, ended within SETTLE_BAND of its rail and still
+(a TSPC output may rest a few % off its rail: it must have stopped moving, not reached it), and for a
+rising output the supply gave at least the load's C V^2, less the charge the input's edge itself
+delivered (gate coupling pushes charge into VDD; a falling output's supply energy may be negative). A point that fails is run again in a window twice as
 long, up to SETTLE_GROWTHS times; then the run stops naming the arc, slew, load and corner.
 Pin capacitance and leakage share one more process per cell.
 """
@@ -26,16 +27,21 @@ SIDE_LOAD_F = 1e-15            # outputs not under test
 HOLD_LOAD_F = 1e-9             # pin capacitance: outputs held at their level (as the kit's Liberty)
 CAP_SLEW_NS = SLEWS_NS[1]      # pin capacitance: the input's edge
 
-# ngspice's tmax is min(tstep, span/50): a 5 ps tstep forced 13,000 steps through every held phase.
-# With a 50 ps tstep and tight truncation control the steps stay small on edges only; measured on
-# fs_tspc_nff against a 1 ps tstep: delays and transitions within 1.5 %, 40 times faster.
+# ngspice's largest step is min(tstep, span/50) unless given: a 5 ps tstep forced 13,000 steps through
+# every held phase. Tight truncation control keeps steps small on edges only: against a 1 ps step,
+# fs_tspc_nff's delays and transitions within 1.5 % at a 50 ps step (40 times faster); a 200 ps
+# largest step then moved fs_bit3's figures by at most 1.5 % and the kit cells' errors by < 0.5 %.
 TRAN_STEP_S = 50e-12
-TRAN_OPTIONS = ".options trtol=1 reltol=1e-4"
+TRAN_TMAX_S = 200e-12
+# rshunt: a 1 POhm shunt on every node lets the operating point of a cell whose loops fight (fs_bit0's
+# clear against its dual inverter) converge; 1.2 fA per node, below any leakage measured here.
+TRAN_OPTIONS = ".options trtol=1 reltol=1e-4 rshunt=1e15"
 
 SETTLE_S = 2e-9                # a point's first window after its edge, plus
 SETTLE_S_PER_PF = 40e-9        # this much per pF of load (a stacked output takes ~10 ns at 0.3 pF, slow)
 SETTLE_GROWTHS = 4             # window doubled at most this often (16 x) before the run stops
-SETTLE_BAND = 0.05             # the output must end within 5 % of its rail
+SETTLE_BAND = 0.10             # the output must end within 10 % of its rail,
+SETTLE_STILL = 0.005           # and have moved less than 0.5 % of its swing over the window's last fifth
 ENERGY_SLACK_J = 1e-15         # sign checks allow this much (numerical noise)
 FAILED = -1e30                 # a measurement that did not happen keeps this value
 
@@ -66,6 +72,13 @@ PRIME_STEP_S = 1.5e-9      # each state of a primed arc's or constraint's sequen
 PRIME_S_PER_PF = 40e-9     # this much per pF of load: a stacked output settles 0.3 pF at slow in ~10 ns
 PRIME_EDGE_S = 20e-12      # inputs' edges inside that sequence
 T1_S = 0.1e-9              # first input edge of a combinational or clock arc
+
+
+def arc_slews(spec, arc):
+    """The input slews an arc is characterised at: the kit's index, up to the `max_transition` (ns)
+    cell.yaml gives its input pin (a TSPC clock input fails with slower edges: docs/unmet.md)."""
+    limit = spec.get("max_transition", {}).get(arc["from"])
+    return [s for s in SLEWS_NS if limit is None or s <= limit + 1e-9]
 
 
 def clocked(arc):
@@ -115,7 +128,7 @@ class _Arc:
     t_e = n * pstep, one output event). Times are deck expressions in ramp, settle, pstep."""
 
     def __init__(self, netlist, cell, spec, arc, corner):
-        self.netlist, self.cell, self.spec, self.arc, self.corner = netlist, cell, spec, arc, corner
+        self.netlist, self.cell, self.spec, self.arc, self.corner = Path(netlist).resolve(), cell, spec, arc, corner
         self.vdd = CORNERS[corner][1]
         self.inp, self.out = arc["from"], arc["to"]
         self.vin = pin_volts(spec, self.inp, corner)      # a 3.3 V-domain input swings to VDDH
@@ -175,14 +188,14 @@ class _Arc:
             if direction == "output":
                 lines.append(f"C{p} {p.lower()} 0 {SIDE_LOAD_F}")
         lines += [".control", "set noaskquit"]
-        names = ["d_a", "tr_a", "v_a", "q_a", "qh_a", "d_b", "tr_b", "v_b", "q_b", "qh_b"]
+        names = POINT_FIELDS
         for k, (slew, load, settle) in enumerate(points):
             ramp = slew * RAMP_PER_SLEW * 1e-9
             pstep = PRIME_STEP_S + PRIME_S_PER_PF * load
             t_e, t_a, stop = self.times(ramp, settle, pstep)
             lines += [f"alterparam ramp = {ramp:.6e}", f"alterparam settle = {settle:.6e}",
                       f"alterparam pstep = {pstep:.6e}", "reset", f"alter c{o} {load * 1e-12:.4e}",
-                      f"tran {TRAN_STEP_S:.3e} {stop:.6e}"]
+                      f"tran {TRAN_STEP_S:.3e} {stop:.6e} 0 {TRAN_TMAX_S:.3e}"]
             lines += [f"let {n} = {FAILED:g}" for n in names]
             ends = {"a": (t_e, t_a), "b": (t_a, stop)}
             for ev, ie, oe in self.events():
@@ -194,7 +207,9 @@ class _Arc:
                           f"meas tran tr_{ev} TRIG v({o}) VAL={lo * self.vout:.4g} {td} {oe}=1 "
                           f"TARG v({o}) VAL={hi * self.vout:.4g} {td} {oe}=1",
                           f"meas tran v_{ev} FIND v({o}) AT={end - 1e-12:.6e}",
-                          f"meas tran q_{ev} INTEG i(VSUP) FROM={start:.6e} TO={end:.6e}"]
+                          f"meas tran w_{ev} FIND v({o}) AT={end - 0.2 * (end - start):.6e}",
+                          f"meas tran q_{ev} INTEG i(VSUP) FROM={start:.6e} TO={end:.6e}",
+                          f"meas tran qi_{ev} INTEG i(V{self.inp}) FROM={start:.6e} TO={end:.6e}"]
                 if self.hv:      # the VDDH supply's charge, metered apart
                     lines.append(f"meas tran qh_{ev} INTEG i(VSUPH) FROM={start:.6e} TO={end:.6e}")
             lines.append(f'echo "POINT {k} ' + " ".join(f"{n}=$&{n}" for n in names) + '"')
@@ -206,7 +221,7 @@ class _Arc:
         c_v2 = load * 1e-12 * self.vout ** 2      # the load charges from the output's own supply
         result = {}
         for ev, _, oe in self.events():
-            d, tr, v, q, qh = (fields[f"{n}_{ev}"] for n in ("d", "tr", "v", "q", "qh"))
+            d, tr, v, w, q, qh, qi = (fields[f"{n}_{ev}"] for n in ("d", "tr", "v", "w", "q", "qh", "qi"))
             edge = oe.lower()
             if d == FAILED or tr == FAILED:
                 return f"output {edge} did not cross 20 % and 80 % of its swing"
@@ -215,10 +230,16 @@ class _Arc:
             rail = self.vout if edge == "rise" else 0.0
             if abs(v - rail) > SETTLE_BAND * self.vout:
                 return f"output {edge} ended at {v:.3f} V, not within {SETTLE_BAND:.0%} of {rail:g} V"
+            if abs(v - w) > SETTLE_STILL * self.vout:
+                return f"output {edge} still moving at the window's end ({w:.4f} V -> {v:.4f} V)"
             h = -qh * VDDH[self.corner] if self.hv and qh != FAILED else 0.0
             total = -q * self.vdd + h
-            if edge == "rise" and total < (1 - SETTLE_BAND) * c_v2 - ENERGY_SLACK_J:
-                return f"supply gave {total * 1e15:.2f} fJ for a rising output that needs C V^2 = {c_v2 * 1e15:.2f} fJ"
+            # the input's edge can push at most its own charge into the supply (gate coupling; a 3.3 V
+            # input into a thick-oxide gate pushes more than a 1 fF load takes)
+            coupled = abs(qi) * self.vdd if qi != FAILED else 0.0
+            if edge == "rise" and total < (1 - SETTLE_BAND) * c_v2 - coupled - ENERGY_SLACK_J:
+                return (f"supply gave {total * 1e15:.2f} fJ for a rising output that needs C V^2 = "
+                        f"{c_v2 * 1e15:.2f} fJ (less at most {coupled * 1e15:.2f} fJ the input's edge pushed in)")
             result[edge] = dict(delay=d, trans=tr, energy=total - (c_v2 if edge == "rise" else 0.0), vddh=h)
         return result
 
@@ -248,16 +269,25 @@ class _Arc:
                            f"window ({len(todo)} point(s) failed)")
 
 
+POINT_FIELDS = ("d_a", "tr_a", "v_a", "w_a", "q_a", "qh_a", "qi_a", "d_b", "tr_b", "v_b", "w_b", "q_b", "qh_b", "qi_b")
+
+
 def _points(out, count, what):
-    """Parse `POINT k name=value ...` lines; every field must be a number."""
+    """Parse `POINT k name=value ...` lines: every field named, present once, and a number (a missing
+    field is an error, never a shift of the others)."""
     got = {}
     for line in out.splitlines():
         if line.startswith("POINT "):
             k, *fields = line.split()[1:]
             try:
-                got[int(k)] = {f.split("=")[0]: float(f.split("=")[1]) for f in fields}
-            except (IndexError, ValueError):
+                pairs = [f.split("=") for f in fields]
+                row = {name: float(value) for name, value in pairs}
+            except ValueError:
                 raise RuntimeError(f"{what}: unreadable measurement line {line!r}") from None
+            if sorted(row) != sorted(POINT_FIELDS) or len(pairs) != len(POINT_FIELDS):
+                raise RuntimeError(f"{what}: measurement line {line!r} lacks "
+                                   f"{sorted(set(POINT_FIELDS) - set(row))} or repeats a field")
+            got[int(k)] = row
     if len(got) != count:
         raise RuntimeError(f"{what}: {len(got)} of {count} points printed by ngspice")
     return got
@@ -319,7 +349,7 @@ def run_static(netlist, cell, spec, corner, workdir=None):
     inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
     caps = [(p, next((a.get("when", {}) for a in spec["arcs"] if a["from"] == p), {})) for p in inputs]
     states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    out = sim.run_deck_text(static_deck(netlist, cell, spec, corner, caps, states), workdir, "static")
+    out = sim.run_deck_text(static_deck(Path(netlist).resolve(), cell, spec, corner, caps, states), workdir, "static")
     vdd = CORNERS[corner][1]
     pin_caps, leakage = {}, []
     for line in out.splitlines():
@@ -349,7 +379,7 @@ def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
     cons = [(k, c, cs, ds) for k, c in enumerate(spec.get("constraints", []))
             for cs in CONSTRAINT_SLEWS_NS for ds in CONSTRAINT_SLEWS_NS]
     with ThreadPoolExecutor(len(arcs) + len(cons) + 1) as pool:
-        futs = [pool.submit(run_arc_table, netlist, cell, spec, a, corner, SLEWS_NS, LOADS_PF,
+        futs = [pool.submit(run_arc_table, netlist, cell, spec, a, corner, arc_slews(spec, a), LOADS_PF,
                             workdir / f"arc{n}") for n, a in enumerate(arcs)]
         static = pool.submit(run_static, netlist, cell, spec, corner, workdir / "static")
         con_futs = {(k, c["type"], cs, ds): pool.submit(run_constraint, netlist, cell, spec, c, corner, cs, ds,
@@ -367,16 +397,21 @@ def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
 # -- setup / hold of a latch: bisection on the held output, inside one ngspice run per point ------
 CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263]   # a 3 x 3 subset of the kit's CONSTRAINT_4x4 index
 CONSTRAINT_RANGE_S = 1.5e-9      # D edge searched from this far before to this far after the clock
-CONSTRAINT_STEPS = 13            # bisection steps: 3 ns / 2^13 = 0.37 ps
-CONSTRAINT_BAND = 0.1            # the held output must end within 10 % of the rail
+CONSTRAINT_STEPS = 15            # bisection steps: up to 11.4 ns / 2^15 = 0.35 ps
+CONSTRAINT_BAND = 0.5            # the held output must end on the passing side of VDD / 2 (what the
+                                 # next gate reads: a block's unbuffered Y rests at 27 % of VDD after a
+                                 # slow closing clock edge at fast, docs/unmet.md)
 
 
 def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     """Setup or hold of input `pin` against the closing clock edge (`type` setup_rising, hold_falling...).
     The inputs run through `prime` (ending with the latch transparent and `pin` at its old level), then
     `pin` makes its `edge` with its 50 % point tau before the clock's 50 % point. The output `to`
-    (1 fF) is read well after both edges: setup passes when it ends at the new level (Y = D),
-    hold when it ends at the old level. ngspice bisects tau between the two outcomes."""
+    (1 fF) is read well after both edges: setup passes when it ends at the new level, hold when it
+    ends at the old level (`levels`: the output's [new, old] level; default Y = D). A flip-flop whose
+    output moves only at a later edge (the TSPC flip-flops' whole-period latency) names the states
+    that follow the closing edge (`after`, PRIME_STEP_S each) before the output is read.
+    ngspice bisects tau between the two outcomes."""
     _, vdd, _ = CORNERS[corner]
     kind, clk_edge = con["type"].split("_")
     clk, pin, out = con["related"], con["pin"], con["to"]
@@ -385,22 +420,34 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     shut = 1 if clk_edge == "rising" else 0
     assert con["prime"][-1][clk] == 1 - shut, "prime must end with the latch transparent"
     t_p = len(con["prime"]) * PRIME_STEP_S
-    span = max(CONSTRAINT_RANGE_S + rd / 2, rc / 2)
+    # the search reaches past both edges' own lengths (a 1.263 ns clock edge at fast closes the
+    # latch long before its 50 % point)
+    span = constraint_span(clk_slew_ns, d_slew_ns)
     tcm = t_p + 0.3e-9 + span
-    stop = tcm + span + 2e-9
+    t_after = tcm + span + 0.5e-9
+    after = con.get("after", [])
+    stop = t_after + len(after) * PRIME_STEP_S + 2e-9
     extra = {clk: [(tcm - rc / 2, 1 - shut), (tcm + rc / 2, shut)],
              pin: [(f"{{{tcm - rd / 2:.5e}-tau}}", old), (f"{{{tcm + rd / 2:.5e}-tau}}", 1 - old)]}
+    level = {**con["prime"][-1], clk: shut, pin: 1 - old}
+    for k, state in enumerate(after):
+        for p_, v_ in state.items():
+            if v_ != level[p_]:
+                t = t_after + k * PRIME_STEP_S
+                extra.setdefault(p_, []).extend([(t, level[p_]), (t + PRIME_EDGE_S, v_)])
+                level[p_] = v_
     src = _prime_sources(spec, corner, con["prime"], PRIME_STEP_S, extra)
-    want = (1 - old) if kind == "setup" else old           # the level that passes
+    new_level, old_level = con.get("levels", [1 - old, old])
+    want = new_level if kind == "setup" else old_level      # the output level that passes
     cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if want == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
     # setup passes for large tau (D early), hold for small tau (D late)
-    lo, hi = (-CONSTRAINT_RANGE_S, CONSTRAINT_RANGE_S)
+    lo, hi = (-span, span)
     good, bad = (hi, lo) if kind == "setup" else (lo, hi)
     lines = [f"* {con['type']} {pin} {con['edge']} vs {clk}, slews {clk_slew_ns} / {d_slew_ns} ns",
              sim.header(corner), TRAN_OPTIONS, f".include {netlist}", ".param tau=0", f"VSUP vdd_dut 0 {vdd}"] + src
     lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
     lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
-    run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
+    run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
     lines += [".control", "set noaskquit", f"alterparam tau = {good:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
         f"alterparam tau = {bad:.5e}", "reset"] + run + [
@@ -414,9 +461,14 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     return "\n".join(lines)
 
 
+def constraint_span(clk_slew_ns, d_slew_ns):
+    """How far before and after the clock's 50 % point the data edge is searched."""
+    return CONSTRAINT_RANGE_S + (clk_slew_ns + d_slew_ns) / 0.6 * 1e-9
+
+
 def run_constraint(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns, workdir=None):
     """Setup (D before the clock) or hold (D after the clock) time in s, at the bisection's passing end."""
-    out = sim.run_deck_text(constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns), workdir,
+    out = sim.run_deck_text(constraint_deck(Path(netlist).resolve(), cell, spec, con, corner, clk_slew_ns, d_slew_ns), workdir,
                             name=f"{con['type']}_{con['pin']}_{corner}_{clk_slew_ns}_{d_slew_ns}")
     line = next((l for l in out.splitlines() if l.startswith("BOUND")), None)
     if line is None:
@@ -424,7 +476,7 @@ def run_constraint(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns, wor
     ok_good, ok_bad, good, _ = line.split()[1:]
     if ok_good != "1" or ok_bad != "0":
         raise RuntimeError(f"{con['type']} {con['pin']} {corner} slews {clk_slew_ns}/{d_slew_ns} ns: the held "
-                           f"output does not change outcome within +-{CONSTRAINT_RANGE_S * 1e9} ns")
+                           f"output does not change outcome within +-{constraint_span(clk_slew_ns, d_slew_ns) * 1e9:.2f} ns")
     tau = float(good)
     return tau if con["type"].startswith("setup") else -tau
 
@@ -434,32 +486,32 @@ def _fmt(v):
     return f"{v:.5g}"
 
 
-def _table(kind, grid):
+def _table(kind, grid, slews=SLEWS_NS):
     rows = ", \\\n".join('            "' + ", ".join(_fmt(v) for v in row) + '"' for row in grid)
     return (f"        {kind} (TIMING_DELAY_7x7ds1) {{\n"
-            f'          index_1 ("{", ".join(_fmt(s) for s in SLEWS_NS)}");\n'
+            f'          index_1 ("{", ".join(_fmt(s) for s in slews)}");\n'
             f'          index_2 ("{", ".join(_fmt(c) for c in LOADS_PF)}");\n'
             f"          values ( \\\n{rows} \\\n          );\n        }}\n")
 
 
-def _ptable(kind, grid):
-    return _table(kind, grid).replace("TIMING_DELAY_7x7ds1", "POWER_7x7ds1")
+def _ptable(kind, grid, slews=SLEWS_NS):
+    return _table(kind, grid, slews).replace("TIMING_DELAY_7x7ds1", "POWER_7x7ds1")
 
 
 def _when(state):
     return "&".join(("" if v else "!") + p for p, v in state.items())
 
 
-def _clock_arc_text(arc, data):
+def _clock_arc_text(arc, data, spec):
     """A clock arc: the active clock edge and the one output edge it causes (no timing_sense)."""
-    edge, pin = arc["edge"], arc["to"]
+    edge, pin, slews = arc["edge"], arc["to"], arc_slews(spec, arc)
     tab = lambda q, k: [[data["tables"][(arc["from"], pin, s)][c][edge][q] * k for c in LOADS_PF]  # noqa: E731
-                        for s in SLEWS_NS]
+                        for s in slews]
     out = ["      timing () {", f'        related_pin : "{arc["from"]}";', f"        timing_type : {arc['type']};",
-           _table(f"cell_{edge}", tab("delay", 1e9)).rstrip("\n"),
-           _table(f"{edge}_transition", tab("trans", 1e9)).rstrip("\n"), "      }",
+           _table(f"cell_{edge}", tab("delay", 1e9), slews).rstrip("\n"),
+           _table(f"{edge}_transition", tab("trans", 1e9), slews).rstrip("\n"), "      }",
            "      internal_power () {", f'        related_pin : "{arc["from"]}";',
-           _ptable(f"{edge}_power", tab("energy", 1e12)).rstrip("\n"), "      }"]
+           _ptable(f"{edge}_power", tab("energy", 1e12), slews).rstrip("\n"), "      }"]
     return out
 
 
@@ -483,12 +535,12 @@ def _primed_group_text(group, data, spec):
     out.append(f"        timing_type : {timing_type(first, spec)};")
     power = []
     for arc in group:
-        edge = arc["edge"]
+        edge, slews = arc["edge"], arc_slews(spec, arc)
         tab = lambda q, k: [[data["tables"][arc_key(arc, s)][c][edge][q] * k for c in LOADS_PF]  # noqa: E731
-                            for s in SLEWS_NS]
-        out += [_table(f"cell_{edge}", tab("delay", 1e9)).rstrip("\n"),
-                _table(f"{edge}_transition", tab("trans", 1e9)).rstrip("\n")]
-        power.append(_ptable(f"{edge}_power", tab("energy", 1e12)).rstrip("\n"))
+                            for s in slews]
+        out += [_table(f"cell_{edge}", tab("delay", 1e9), slews).rstrip("\n"),
+                _table(f"{edge}_transition", tab("trans", 1e9), slews).rstrip("\n")]
+        power.append(_ptable(f"{edge}_power", tab("energy", 1e12), slews).rstrip("\n"))
     return out + ["      }", "      internal_power () {", f'        related_pin : "{first["from"]}";'] + power + \
         ["      }"]
 
@@ -592,6 +644,8 @@ def liberty_text(spec, data, area_um2):
             out += [f"      capacitance : {_fmt((rise + fall) / 2 * 1e12)};",
                     f"      rise_capacitance : {_fmt(rise * 1e12)};", f"      fall_capacitance : {_fmt(fall * 1e12)};"]
             out += rails(pin)
+            if pin in spec.get("max_transition", {}):      # the slowest edge the cell works with
+                out.append(f"      max_transition : {_fmt(spec['max_transition'][pin])};")
             out += [attr(k, v) for k, v in extra.get("pins", {}).get(pin, {}).items()]
             out += _constraint_text(spec, data, pin)
             out.append("    }")
@@ -614,9 +668,10 @@ def liberty_text(spec, data, area_um2):
                                                (a["from"], a.get("type", "combinational")) == key], data, spec)
                 continue
             if clocked(arc):
-                out += _clock_arc_text(arc, data)
+                out += _clock_arc_text(arc, data, spec)
                 continue
-            grid = {k: [[data["tables"][(arc["from"], pin, s)][c][edge][q] for c in LOADS_PF] for s in SLEWS_NS]
+            slews = arc_slews(spec, arc)
+            grid = {k: [[data["tables"][(arc["from"], pin, s)][c][edge][q] for c in LOADS_PF] for s in slews]
                     for k, (edge, q) in {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "trans"),
                                          "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "trans"),
                                          "rise_power": ("rise", "energy"), "fall_power": ("fall", "energy")}.items()}
@@ -626,11 +681,11 @@ def liberty_text(spec, data, area_um2):
             out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
                     f"        timing_sense : {arc.get('sense', 'positive_unate')};",
                     "        timing_type : combinational;"]
-            out += [_table(k, grid[k]).rstrip("\n") for k in ("cell_rise", "rise_transition", "cell_fall",
-                                                              "fall_transition")]
+            out += [_table(k, grid[k], slews).rstrip("\n") for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                                     "fall_transition")]
             out += ["      }", "      internal_power () {", f'        related_pin : "{arc["from"]}";',
-                    _ptable("rise_power", grid["rise_power"]).rstrip("\n"),
-                    _ptable("fall_power", grid["fall_power"]).rstrip("\n"), "      }"]
+                    _ptable("rise_power", grid["rise_power"], slews).rstrip("\n"),
+                    _ptable("fall_power", grid["fall_power"], slews).rstrip("\n"), "      }"]
         out.append("    }")
     out += ["  }", "}", ""]
     return "\n".join(out)

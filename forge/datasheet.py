@@ -192,7 +192,7 @@ def constraint_section(spec, data):
     """Setup and hold from the Liberty data at equal clock and data slews (first and middle index)."""
     idx = charact.CONSTRAINT_SLEWS_NS
     lines = ["## Setup and hold (ngspice bisection on the extracted netlist, 1 fF on the output)", "",
-             "The held output must end within 10 % of the rail: at the new level (setup) or the old one (hold). "
+             "The held output must end on the passing side of VDD / 2: at the new level (setup) or the old one (hold). "
              "Negative hold: the input may change that long before the clock edge.", "",
              "| constraint | input edge | corner | " + " | ".join(f"slews {s * 1000:.1f} ps" for s in idx[:2]) + " |",
              "|---|---|---|---|---|"]

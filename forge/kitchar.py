@@ -142,6 +142,24 @@ def summary(result):
     return row
 
 
+FIGURES = (("median_delay", "median delay error", MEDIAN_BAR), ("median_trans", "median transition error", MEDIAN_BAR),
+           ("worst_delay", "worst delay point", POINT_BAR), ("worst_trans", "worst transition point", POINT_BAR),
+           ("worst_cap", "worst pin capacitance", CAP_BAR))
+UNMET_PREFIX = "characteriser on kit"
+BEGIN, END = "<!-- measured by python -m forge.kitchar --out: begin -->", "<!-- end of measured part -->"
+
+
+def unmet_rows(results):
+    """{figure: measured %} for every figure beyond its bar, named as in docs/unmet.md."""
+    out = {}
+    for r in results:
+        s = summary(r)
+        for key, label, bar in FIGURES:
+            if abs(s[key]) > bar:
+                out[f"{UNMET_PREFIX} `{r['cell']}` ({r['corner']}): {label}"] = (s[key] * 100, bar * 100)
+    return out
+
+
 def run_all(workdir: Path, cells=None, corners=None, extracted=False):
     """extracted: the kit cell's layout extracted by klayout-pex (as our cells) instead of its
     transistor netlist."""
@@ -156,12 +174,12 @@ def run_all(workdir: Path, cells=None, corners=None, extracted=False):
 def report(results):
     pct = lambda v: f"{v * 100:+.1f} %"  # noqa: E731
     lines = ["| cell | corner | median delay | median transition | worst delay | worst transition | "
-             "worst pin cap | bars met | seconds |", "|---|---|---|---|---|---|---|---|---|"]
+             "worst pin cap | bars met |", "|---|---|---|---|---|---|---|---|"]
     for r in results:
         s = summary(r)
         lines.append(f"| {r['cell']} | {r['corner']} | {pct(s['median_delay'])} | {pct(s['median_trans'])} | "
                      f"{pct(s['worst_delay'])} | {pct(s['worst_trans'])} | {s['worst_cap'] * 100:.1f} % | "
-                     f"{'yes' if s['ok'] else 'NO'} | {r['seconds']:.0f} |")
+                     f"{'yes' if s['ok'] else 'NO'} |")
     lines += ["", "Pin capacitance, ours / kit's (fF, rise and fall):", ""]
     for r in results:
         lines.append(f"- {r['cell']} {r['corner']}: " + "; ".join(
@@ -185,10 +203,19 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--extracted", action="store_true", help="the kit's layout through klayout-pex")
+    parser.add_argument("--out", type=Path, help="write the report (docs/charact-accuracy.md)")
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory(prefix="kitchar_") as d:
         results = run_all(Path(d), args.cells, args.corners, args.extracted)
-    print(report(results))
+    text = report(results)
+    print(text)
+    print("seconds per cell and corner: " + ", ".join(f"{r['cell']} {r['corner']} {r['seconds']:.0f}" for r in results))
+    for figure, (measured, bar) in unmet_rows(results).items():
+        print(f"| {figure} | {measured:+.1f} % | within {bar:.0f} % | forge/kitchar.py |")
+    if args.out:          # the measured part between the markers; the prose around it is kept
+        old = args.out.read_text() if args.out.exists() else f"{BEGIN}\n{END}\n"
+        head, rest = old.split(BEGIN)
+        args.out.write_text(f"{head}{BEGIN}\n{text}\n{END}{rest.split(END)[1]}")
     return 0 if all(summary(r)["ok"] for r in results) else 1
 
 

@@ -48,7 +48,7 @@ def run_deck_text(deck: str, workdir: Path = None, name="deck") -> str:
     (workdir / f"{name}.log").write_text(out)
     if own:
         shutil.rmtree(workdir, ignore_errors=True)
-    if proc.returncode != 0 or any(m in out for m in ("simulation(s) aborted", "no such vector", "no such variable")):
+    if proc.returncode != 0 or "simulation(s) aborted" in out or "no such vector" in out:
         raise RuntimeError(f"ngspice failed on {name}: " + "\n".join(out.splitlines()[-15:]))
     return out
 

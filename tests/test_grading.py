@@ -24,8 +24,9 @@ def stage(report, name):
 def test_reference_earns_100(graded, lab):
     report = graded[f"{lab}:reference"]
     assert report.grade == 100, report.reasons
-    names = [s.name for s in report.stages]     # three corners and the lab's objective graded
-    assert names == ["outline", "drc", "lvs", "sim_typ", "sim_slow", "sim_fast", "objective", "energy"], names
+    names = [s.name for s in report.stages]     # three corners and the lab's objective (if it has one) graded
+    objective = ["objective"] if grading.Lab(grading.find_lab(lab)).spec.get("objectives") else []
+    assert names == ["outline", "drc", "lvs", "sim_typ", "sim_slow", "sim_fast"] + objective + ["energy"], names
 
 
 @pytest.mark.parametrize("lab", LABS)

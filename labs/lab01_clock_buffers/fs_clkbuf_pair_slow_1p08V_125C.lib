@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_clkbuf_pair_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_clkbuf_pair_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_clkbuf_pair_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -76,13 +76,17 @@ library (forge_slices_slow_1p08V_125C) {
     }
     pin (B7) {
       direction : "input";
-      capacitance : 0.0044069;
+      capacitance : 0.0037925;
+      rise_capacitance : 0.0039167;
+      fall_capacitance : 0.0036682;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (CLK) {
       direction : "input";
-      capacitance : 0.0087827;
+      capacitance : 0.0069953;
+      rise_capacitance : 0.006905;
+      fall_capacitance : 0.0070855;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.37385, 0.39145, 0.40102, 0.41537, 0.43789, 0.47429, 0.53424", \
-            "0.40202, 0.41964, 0.4292, 0.44355, 0.4661, 0.50251, 0.56245", \
-            "0.43339, 0.45099, 0.46056, 0.47491, 0.49745, 0.53387, 0.5938", \
-            "0.48999, 0.5076, 0.51716, 0.53151, 0.55407, 0.59048, 0.65041", \
-            "0.57327, 0.59087, 0.60044, 0.61479, 0.63734, 0.67375, 0.73367", \
-            "0.69151, 0.70911, 0.71868, 0.73303, 0.75554, 0.79192, 0.85185", \
-            "0.85821, 0.87581, 0.88537, 0.8997, 0.9222, 0.95857, 1.0185" \
+            "0.37586, 0.39343, 0.40292, 0.41725, 0.43977, 0.47642, 0.5368", \
+            "0.40917, 0.42671, 0.43622, 0.4506, 0.47311, 0.50971, 0.57005", \
+            "0.43924, 0.45677, 0.46633, 0.48066, 0.50319, 0.53987, 0.59987", \
+            "0.48871, 0.50626, 0.51582, 0.5302, 0.55278, 0.58921, 0.6491", \
+            "0.56302, 0.58048, 0.59003, 0.60436, 0.62694, 0.66353, 0.72326", \
+            "0.67085, 0.68835, 0.69793, 0.71232, 0.73494, 0.77123, 0.83177", \
+            "0.82475, 0.84233, 0.8519, 0.86624, 0.88887, 0.92525, 0.98555" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025155, 0.038642, 0.048336, 0.065076, 0.094198, 0.14423, 0.22888", \
-            "0.025182, 0.038713, 0.048384, 0.065036, 0.094184, 0.14426, 0.229", \
-            "0.025152, 0.038638, 0.048336, 0.065076, 0.09422, 0.14428, 0.22899", \
-            "0.025055, 0.038657, 0.048353, 0.064986, 0.094181, 0.14426, 0.229", \
-            "0.025034, 0.038617, 0.048314, 0.065056, 0.094213, 0.14428, 0.229", \
-            "0.025079, 0.03863, 0.048328, 0.065069, 0.094199, 0.14423, 0.22889", \
-            "0.025206, 0.038702, 0.048366, 0.065086, 0.094201, 0.14424, 0.22888" \
+            "0.0262, 0.038602, 0.048485, 0.06542, 0.094508, 0.1455, 0.22958", \
+            "0.026176, 0.038738, 0.048417, 0.065472, 0.094591, 0.14557, 0.23006", \
+            "0.025821, 0.038706, 0.048327, 0.065226, 0.09486, 0.14535, 0.23138", \
+            "0.025621, 0.038712, 0.048346, 0.065265, 0.094408, 0.14462, 0.2292", \
+            "0.025646, 0.038749, 0.04848, 0.065199, 0.094828, 0.14581, 0.22974", \
+            "0.02584, 0.038736, 0.048471, 0.065383, 0.094908, 0.14554, 0.23014", \
+            "0.026159, 0.038749, 0.048615, 0.065197, 0.095229, 0.14569, 0.23044" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33095, 0.34989, 0.36046, 0.37633, 0.40109, 0.44078, 0.50584", \
-            "0.36451, 0.38343, 0.394, 0.40987, 0.43464, 0.47432, 0.53939", \
-            "0.39543, 0.41436, 0.42493, 0.44079, 0.46556, 0.50524, 0.57031", \
-            "0.44167, 0.46059, 0.47115, 0.48701, 0.51177, 0.55146, 0.61653", \
-            "0.50382, 0.52271, 0.53326, 0.54912, 0.57387, 0.61356, 0.67864", \
-            "0.58093, 0.59979, 0.61035, 0.62621, 0.65098, 0.6907, 0.7558", \
-            "0.66636, 0.68539, 0.69598, 0.71188, 0.73669, 0.77643, 0.84154" \
+            "0.33358, 0.35242, 0.363, 0.37891, 0.40373, 0.44347, 0.50888", \
+            "0.36949, 0.38834, 0.39892, 0.41483, 0.43963, 0.47931, 0.54478", \
+            "0.39663, 0.41547, 0.42606, 0.44193, 0.46669, 0.50638, 0.57181", \
+            "0.43735, 0.45619, 0.46676, 0.4826, 0.50746, 0.54708, 0.61217", \
+            "0.49439, 0.51326, 0.52385, 0.53973, 0.5646, 0.60431, 0.6694", \
+            "0.56669, 0.58552, 0.59611, 0.61201, 0.63684, 0.6765, 0.74166", \
+            "0.64999, 0.669, 0.67958, 0.6955, 0.72031, 0.76006, 0.82513" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024377, 0.039712, 0.050123, 0.067598, 0.097533, 0.14855, 0.23465", \
-            "0.024486, 0.039638, 0.050124, 0.067604, 0.097559, 0.14855, 0.23467", \
-            "0.024371, 0.039713, 0.050125, 0.0676, 0.097534, 0.14855, 0.23465", \
-            "0.024568, 0.039674, 0.050037, 0.067587, 0.097566, 0.14854, 0.23466", \
-            "0.024573, 0.039663, 0.050123, 0.06763, 0.09755, 0.14856, 0.23466", \
-            "0.024604, 0.039652, 0.050153, 0.067645, 0.097579, 0.14854, 0.23467", \
-            "0.024514, 0.039834, 0.050213, 0.06766, 0.097582, 0.14855, 0.23466" \
+            "0.025177, 0.039668, 0.050133, 0.067684, 0.097683, 0.1489, 0.23535", \
+            "0.025203, 0.03965, 0.05016, 0.067749, 0.09771, 0.14895, 0.23536", \
+            "0.024675, 0.039711, 0.050169, 0.067611, 0.097682, 0.14877, 0.23529", \
+            "0.025139, 0.039707, 0.050165, 0.067685, 0.097831, 0.14878, 0.235", \
+            "0.024997, 0.039631, 0.050177, 0.067669, 0.097688, 0.14897, 0.23517", \
+            "0.025, 0.039693, 0.05021, 0.067708, 0.097649, 0.14886, 0.23509", \
+            "0.025006, 0.039822, 0.050245, 0.067823, 0.097844, 0.14897, 0.23523" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10604, 0.10713, 0.10764, 0.10822, 0.10879, 0.10924, 0.1095", \
-            "0.1053, 0.10638, 0.10689, 0.10748, 0.10805, 0.1085, 0.10877", \
-            "0.10501, 0.10609, 0.1066, 0.10719, 0.10776, 0.1082, 0.10848", \
-            "0.10481, 0.1059, 0.10641, 0.10699, 0.10756, 0.108, 0.10827", \
-            "0.10506, 0.10615, 0.10666, 0.10725, 0.10781, 0.10825, 0.10852", \
-            "0.10636, 0.10745, 0.10795, 0.10853, 0.10908, 0.1095, 0.10975", \
-            "0.10998, 0.11105, 0.11154, 0.1121, 0.11263, 0.11305, 0.11331" \
+            "0.10619, 0.10703, 0.10794, 0.10832, 0.1089, 0.10937, 0.10969", \
+            "0.10526, 0.10635, 0.10681, 0.1074, 0.10798, 0.10844, 0.10875", \
+            "0.105, 0.10601, 0.10652, 0.10711, 0.1077, 0.10816, 0.10847", \
+            "0.10489, 0.10592, 0.10644, 0.10704, 0.10763, 0.10815, 0.10852", \
+            "0.10537, 0.10635, 0.1069, 0.10747, 0.10804, 0.10854, 0.10895", \
+            "0.10647, 0.10753, 0.10804, 0.10862, 0.10916, 0.10962, 0.10998", \
+            "0.10974, 0.11083, 0.11135, 0.11192, 0.11246, 0.11289, 0.11321" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11147, 0.11284, 0.11348, 0.11416, 0.1148, 0.11527, 0.11559", \
-            "0.11068, 0.11205, 0.11268, 0.11337, 0.114, 0.11448, 0.11479", \
-            "0.11032, 0.1117, 0.11233, 0.11301, 0.11365, 0.11412, 0.11444", \
-            "0.1101, 0.11146, 0.11208, 0.11276, 0.11338, 0.11386, 0.11418", \
-            "0.11032, 0.11164, 0.11225, 0.11292, 0.11354, 0.11403, 0.11436", \
-            "0.11143, 0.11272, 0.11333, 0.11401, 0.11465, 0.11517, 0.11553", \
-            "0.11467, 0.11604, 0.11668, 0.1174, 0.11808, 0.11862, 0.119" \
+            "0.11153, 0.113, 0.11355, 0.11423, 0.11487, 0.11542, 0.1158", \
+            "0.11059, 0.11194, 0.11257, 0.11327, 0.11392, 0.11442, 0.11479", \
+            "0.11026, 0.11165, 0.11228, 0.11297, 0.11362, 0.11414, 0.11451", \
+            "0.11007, 0.11144, 0.11205, 0.11273, 0.11337, 0.11388, 0.11425", \
+            "0.11039, 0.11173, 0.11234, 0.113, 0.11364, 0.11416, 0.11455", \
+            "0.11143, 0.11275, 0.11336, 0.11403, 0.11469, 0.11524, 0.11565", \
+            "0.11445, 0.11584, 0.11648, 0.11719, 0.11787, 0.11843, 0.11886" \
           );
         }
       }
@@ -186,52 +190,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.37913, 0.39673, 0.4063, 0.42065, 0.4432, 0.47964, 0.53962", \
-            "0.40959, 0.42719, 0.43676, 0.45112, 0.47367, 0.51011, 0.57008", \
-            "0.43913, 0.45674, 0.4663, 0.48066, 0.50321, 0.53965, 0.59962", \
-            "0.49321, 0.51082, 0.52039, 0.53474, 0.55729, 0.59373, 0.6537", \
-            "0.57609, 0.59371, 0.60327, 0.61762, 0.64018, 0.67661, 0.73658", \
-            "0.69596, 0.71357, 0.72314, 0.73749, 0.76004, 0.79645, 0.85643", \
-            "0.86949, 0.88709, 0.89666, 0.91101, 0.93356, 0.97, 1.03" \
+            "0.38155, 0.3991, 0.40864, 0.42292, 0.44549, 0.48218, 0.54202", \
+            "0.41456, 0.43209, 0.44159, 0.45595, 0.47856, 0.51515, 0.57539", \
+            "0.44312, 0.46074, 0.47032, 0.48471, 0.50721, 0.54372, 0.60411", \
+            "0.49151, 0.50913, 0.51869, 0.53301, 0.55572, 0.5921, 0.65204", \
+            "0.56579, 0.58328, 0.59278, 0.60717, 0.62981, 0.66621, 0.72624", \
+            "0.67485, 0.69226, 0.7018, 0.71609, 0.73865, 0.77529, 0.83556", \
+            "0.8336, 0.851, 0.86053, 0.87487, 0.89739, 0.93382, 0.99444" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025126, 0.038633, 0.048333, 0.065072, 0.094218, 0.14428, 0.22899", \
-            "0.025065, 0.038625, 0.048322, 0.065061, 0.094214, 0.14428, 0.229", \
-            "0.025059, 0.038624, 0.04832, 0.06506, 0.094213, 0.14428, 0.229", \
-            "0.025116, 0.038632, 0.048331, 0.065071, 0.094218, 0.14428, 0.22899", \
-            "0.025204, 0.038711, 0.048376, 0.065058, 0.094201, 0.14427, 0.22899", \
-            "0.025145, 0.038635, 0.048336, 0.065075, 0.094219, 0.14424, 0.22888", \
-            "0.025085, 0.038631, 0.048328, 0.065066, 0.094217, 0.14428, 0.22898" \
+            "0.026217, 0.038729, 0.048372, 0.065306, 0.094499, 0.14512, 0.23143", \
+            "0.026338, 0.038638, 0.048556, 0.065483, 0.094779, 0.1456, 0.23101", \
+            "0.025598, 0.038613, 0.048446, 0.065316, 0.094572, 0.14571, 0.23014", \
+            "0.025488, 0.03868, 0.048467, 0.065449, 0.094315, 0.14466, 0.22923", \
+            "0.025883, 0.038743, 0.048541, 0.065314, 0.094853, 0.14604, 0.22989", \
+            "0.025391, 0.038706, 0.048584, 0.065438, 0.094503, 0.14564, 0.23001", \
+            "0.025625, 0.038661, 0.048401, 0.065142, 0.094355, 0.14564, 0.23001" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33528, 0.35422, 0.36479, 0.38068, 0.40548, 0.44522, 0.51033", \
-            "0.36955, 0.38848, 0.39906, 0.41495, 0.43975, 0.47949, 0.5446", \
-            "0.40174, 0.42067, 0.43125, 0.44713, 0.47193, 0.51167, 0.57678", \
-            "0.45164, 0.47057, 0.48114, 0.49703, 0.52183, 0.56157, 0.62668", \
-            "0.51965, 0.53858, 0.54916, 0.56505, 0.58985, 0.62959, 0.6947", \
-            "0.60524, 0.62417, 0.63474, 0.65063, 0.67543, 0.71517, 0.78028", \
-            "0.70208, 0.72102, 0.73159, 0.74748, 0.77228, 0.81201, 0.87713" \
+            "0.33823, 0.3571, 0.36768, 0.3836, 0.40844, 0.44829, 0.51337", \
+            "0.37552, 0.3944, 0.40498, 0.42089, 0.44571, 0.48558, 0.55084", \
+            "0.40418, 0.42308, 0.43367, 0.44954, 0.47437, 0.51409, 0.57935", \
+            "0.44781, 0.46664, 0.47722, 0.49312, 0.518, 0.55773, 0.62292", \
+            "0.50985, 0.52871, 0.5393, 0.55522, 0.58001, 0.62004, 0.68521", \
+            "0.59009, 0.60895, 0.61957, 0.63545, 0.6603, 0.70001, 0.76545", \
+            "0.68322, 0.70207, 0.71267, 0.7286, 0.75342, 0.79317, 0.85879" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024388, 0.03969, 0.050129, 0.067595, 0.09754, 0.14855, 0.23466", \
-            "0.024481, 0.039641, 0.050122, 0.067596, 0.09755, 0.14854, 0.23466", \
-            "0.024547, 0.039692, 0.050059, 0.067559, 0.097554, 0.14853, 0.23466", \
-            "0.024566, 0.039671, 0.05003, 0.067577, 0.097556, 0.14853, 0.23466", \
-            "0.02452, 0.03968, 0.050107, 0.067583, 0.097536, 0.14855, 0.23465", \
-            "0.02457, 0.039628, 0.05006, 0.067595, 0.097554, 0.14852, 0.23467", \
-            "0.024539, 0.0397, 0.050071, 0.067566, 0.097553, 0.14854, 0.23469" \
+            "0.025325, 0.03966, 0.050124, 0.067638, 0.097785, 0.14887, 0.23532", \
+            "0.025287, 0.039649, 0.050114, 0.067698, 0.097774, 0.14888, 0.23537", \
+            "0.024802, 0.039654, 0.050074, 0.067623, 0.097799, 0.14873, 0.23507", \
+            "0.025164, 0.039708, 0.050141, 0.067673, 0.097662, 0.14886, 0.23492", \
+            "0.025295, 0.039651, 0.050124, 0.067651, 0.09774, 0.14875, 0.23493", \
+            "0.025291, 0.039628, 0.050119, 0.067758, 0.097804, 0.1488, 0.23513", \
+            "0.025427, 0.039656, 0.050114, 0.067732, 0.097751, 0.14893, 0.23516" \
           );
         }
       }
@@ -241,26 +245,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.056327, 0.057413, 0.057924, 0.058511, 0.059094, 0.059572, 0.059899", \
-            "0.056074, 0.057158, 0.057669, 0.058257, 0.058839, 0.059318, 0.059645", \
-            "0.05597, 0.057057, 0.057568, 0.058156, 0.058739, 0.059217, 0.059544", \
-            "0.055876, 0.056967, 0.057474, 0.058058, 0.058643, 0.05912, 0.059449", \
-            "0.055899, 0.056991, 0.057503, 0.058092, 0.058676, 0.059154, 0.059482", \
-            "0.056315, 0.0574, 0.057911, 0.058499, 0.059081, 0.05955, 0.059863", \
-            "0.057744, 0.058827, 0.059337, 0.059924, 0.060507, 0.060982, 0.061304" \
+            "0.05639, 0.057474, 0.057969, 0.058539, 0.059125, 0.059635, 0.059999", \
+            "0.056139, 0.057342, 0.057699, 0.058284, 0.058888, 0.059381, 0.059746", \
+            "0.056066, 0.057073, 0.057576, 0.05818, 0.058765, 0.059265, 0.059627", \
+            "0.055979, 0.057024, 0.057518, 0.058113, 0.058749, 0.059292, 0.059699", \
+            "0.05609, 0.057142, 0.057613, 0.058239, 0.058817, 0.059335, 0.059807", \
+            "0.056468, 0.057486, 0.057999, 0.058598, 0.059187, 0.059708, 0.060104", \
+            "0.057911, 0.058901, 0.059435, 0.060021, 0.060615, 0.061106, 0.061485" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.061013, 0.062392, 0.063034, 0.063747, 0.064425, 0.064961, 0.065334", \
-            "0.060751, 0.062128, 0.062769, 0.063482, 0.06416, 0.064697, 0.065069", \
-            "0.060646, 0.062018, 0.062658, 0.063371, 0.064049, 0.064586, 0.064958", \
-            "0.060598, 0.061975, 0.062616, 0.063329, 0.064007, 0.064544, 0.064917", \
-            "0.060767, 0.06215, 0.062792, 0.063505, 0.064183, 0.064721, 0.065092", \
-            "0.06143, 0.062805, 0.063445, 0.064158, 0.064836, 0.065372, 0.065745", \
-            "0.063097, 0.064468, 0.065108, 0.06582, 0.066499, 0.067038, 0.06741" \
+            "0.061058, 0.062432, 0.063011, 0.063802, 0.064494, 0.065063, 0.065492", \
+            "0.060791, 0.062206, 0.062851, 0.063526, 0.064219, 0.064784, 0.06521", \
+            "0.060639, 0.062014, 0.06266, 0.063382, 0.06409, 0.064672, 0.065102", \
+            "0.060739, 0.062056, 0.0627, 0.063422, 0.064111, 0.064678, 0.065108", \
+            "0.060811, 0.062233, 0.062871, 0.063583, 0.064269, 0.064836, 0.065266", \
+            "0.061558, 0.062936, 0.063586, 0.064297, 0.064976, 0.065533, 0.065951", \
+            "0.063202, 0.064562, 0.065207, 0.065927, 0.066608, 0.067166, 0.067586" \
           );
         }
       }
@@ -279,52 +283,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22311, 0.24072, 0.25029, 0.26464, 0.2872, 0.32361, 0.38358", \
-            "0.25793, 0.27554, 0.28511, 0.29946, 0.32202, 0.35845, 0.41842", \
-            "0.29321, 0.31082, 0.32039, 0.33474, 0.35729, 0.39373, 0.4537", \
-            "0.35506, 0.37267, 0.38223, 0.39658, 0.41914, 0.45557, 0.51555", \
-            "0.44814, 0.46579, 0.47535, 0.48969, 0.51222, 0.54865, 0.60865", \
-            "0.58099, 0.59877, 0.60836, 0.62272, 0.64524, 0.68166, 0.74167", \
-            "0.76589, 0.78413, 0.79381, 0.80823, 0.83081, 0.8672, 0.92721" \
+            "0.22596, 0.24337, 0.25289, 0.26724, 0.28984, 0.32645, 0.3867", \
+            "0.26605, 0.28364, 0.29322, 0.30766, 0.33027, 0.36661, 0.4272", \
+            "0.29988, 0.31747, 0.32704, 0.3414, 0.36398, 0.40046, 0.46039", \
+            "0.35482, 0.37242, 0.38182, 0.39625, 0.41867, 0.45528, 0.51519", \
+            "0.43775, 0.45537, 0.46483, 0.47934, 0.50187, 0.53833, 0.59821", \
+            "0.55855, 0.57653, 0.58632, 0.60053, 0.62336, 0.65978, 0.71974", \
+            "0.72969, 0.74738, 0.75727, 0.77166, 0.79427, 0.8307, 0.89067" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025195, 0.038688, 0.048351, 0.065068, 0.09421, 0.14425, 0.22888", \
-            "0.0252, 0.038697, 0.04836, 0.065064, 0.094207, 0.14428, 0.22898", \
-            "0.025164, 0.038649, 0.048331, 0.065073, 0.094217, 0.14428, 0.22899", \
-            "0.025091, 0.038678, 0.048369, 0.064989, 0.094183, 0.14426, 0.229", \
-            "0.025439, 0.038886, 0.048514, 0.065154, 0.094243, 0.14427, 0.229", \
-            "0.025976, 0.039257, 0.04882, 0.065421, 0.0944, 0.1443, 0.22891", \
-            "0.027478, 0.04051, 0.049864, 0.066067, 0.094786, 0.14447, 0.22899" \
+            "0.025774, 0.038614, 0.048358, 0.065153, 0.094801, 0.14558, 0.23104", \
+            "0.02531, 0.038772, 0.048521, 0.065437, 0.094819, 0.1455, 0.22979", \
+            "0.025319, 0.038831, 0.048404, 0.065078, 0.094342, 0.14443, 0.22992", \
+            "0.026088, 0.03873, 0.048621, 0.065186, 0.094756, 0.14441, 0.22972", \
+            "0.026372, 0.039003, 0.048729, 0.065384, 0.095004, 0.14475, 0.22962", \
+            "0.027201, 0.039243, 0.048973, 0.065795, 0.094825, 0.1462, 0.23119", \
+            "0.027757, 0.040471, 0.049957, 0.066429, 0.095355, 0.14486, 0.22958" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22523, 0.24416, 0.25474, 0.27063, 0.29543, 0.33517, 0.40028", \
-            "0.25933, 0.27826, 0.28884, 0.30473, 0.32953, 0.36927, 0.43438", \
-            "0.29261, 0.31154, 0.32212, 0.33801, 0.36281, 0.40254, 0.46766", \
-            "0.3479, 0.36682, 0.37739, 0.39327, 0.41807, 0.45781, 0.52293", \
-            "0.42575, 0.44469, 0.45526, 0.47115, 0.49595, 0.5357, 0.60084", \
-            "0.52791, 0.5469, 0.55748, 0.57337, 0.59819, 0.63797, 0.70312", \
-            "0.65214, 0.67132, 0.68196, 0.6979, 0.72276, 0.76258, 0.82777" \
+            "0.22787, 0.24671, 0.25731, 0.27322, 0.29803, 0.33797, 0.40344", \
+            "0.26634, 0.28526, 0.29586, 0.31179, 0.33663, 0.37647, 0.44172", \
+            "0.29734, 0.31628, 0.32686, 0.34276, 0.3676, 0.40729, 0.47239", \
+            "0.34608, 0.36486, 0.37545, 0.3914, 0.41619, 0.45602, 0.52127", \
+            "0.41562, 0.43443, 0.44504, 0.46091, 0.48577, 0.52578, 0.59075", \
+            "0.51019, 0.52905, 0.53964, 0.55556, 0.58043, 0.6204, 0.68542", \
+            "0.62784, 0.64686, 0.65751, 0.67348, 0.69839, 0.73842, 0.80398" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024388, 0.039684, 0.050127, 0.067594, 0.097542, 0.14855, 0.23466", \
-            "0.024501, 0.039617, 0.050114, 0.067599, 0.097554, 0.14855, 0.23467", \
-            "0.02457, 0.039636, 0.050049, 0.067592, 0.097557, 0.14853, 0.23468", \
-            "0.024572, 0.039612, 0.050119, 0.067617, 0.097564, 0.14855, 0.23469", \
-            "0.024592, 0.039844, 0.050258, 0.067688, 0.097608, 0.14857, 0.23469", \
-            "0.025001, 0.040182, 0.050509, 0.067871, 0.0977, 0.14862, 0.23468", \
-            "0.026244, 0.041007, 0.051149, 0.068391, 0.098061, 0.14877, 0.23475" \
+            "0.024855, 0.039652, 0.050146, 0.067668, 0.097777, 0.14874, 0.23513", \
+            "0.024559, 0.039619, 0.050202, 0.06766, 0.097804, 0.1488, 0.2353", \
+            "0.024716, 0.039693, 0.050099, 0.067658, 0.097667, 0.1487, 0.23518", \
+            "0.024629, 0.039723, 0.050208, 0.067688, 0.09777, 0.14868, 0.23489", \
+            "0.025341, 0.039846, 0.050294, 0.067808, 0.097741, 0.14883, 0.23513", \
+            "0.025825, 0.040119, 0.050485, 0.067969, 0.097891, 0.14889, 0.23515", \
+            "0.026789, 0.04085, 0.051046, 0.068394, 0.098251, 0.14902, 0.23523" \
           );
         }
       }
@@ -334,26 +338,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046208, 0.047296, 0.047809, 0.048399, 0.048984, 0.049454, 0.049764", \
-            "0.045796, 0.046885, 0.047398, 0.047989, 0.048573, 0.049049, 0.049375", \
-            "0.045598, 0.046686, 0.047198, 0.047787, 0.04837, 0.048847, 0.049175", \
-            "0.045418, 0.046494, 0.046999, 0.04758, 0.048159, 0.048639, 0.048973", \
-            "0.045456, 0.046497, 0.046989, 0.047555, 0.04812, 0.048609, 0.048966", \
-            "0.046064, 0.047025, 0.047485, 0.048028, 0.048592, 0.049088, 0.049463", \
-            "0.047939, 0.048775, 0.049193, 0.049702, 0.050258, 0.05077, 0.05119" \
+            "0.04668, 0.047308, 0.047836, 0.04844, 0.049048, 0.049562, 0.049956", \
+            "0.045704, 0.0468, 0.047323, 0.047931, 0.048541, 0.049063, 0.049452", \
+            "0.045527, 0.046651, 0.047179, 0.047802, 0.048442, 0.048946, 0.049312", \
+            "0.045457, 0.046563, 0.047064, 0.04768, 0.048284, 0.048859, 0.04931", \
+            "0.045752, 0.046653, 0.047119, 0.047757, 0.048295, 0.048833, 0.049356", \
+            "0.046421, 0.04725, 0.047693, 0.048197, 0.048812, 0.049321, 0.049799", \
+            "0.048339, 0.049044, 0.049553, 0.0499, 0.050457, 0.050934, 0.051423" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.054084, 0.055459, 0.056102, 0.056816, 0.057495, 0.058032, 0.058403", \
-            "0.053681, 0.055058, 0.0557, 0.056414, 0.057093, 0.05763, 0.058001", \
-            "0.05348, 0.054857, 0.055498, 0.056211, 0.056888, 0.057426, 0.0578", \
-            "0.053302, 0.054657, 0.05529, 0.055996, 0.056673, 0.057218, 0.0576", \
-            "0.053353, 0.05466, 0.055276, 0.055972, 0.056652, 0.057214, 0.057618", \
-            "0.053927, 0.055153, 0.055737, 0.056414, 0.0571, 0.057688, 0.058129", \
-            "0.055728, 0.056798, 0.057334, 0.057979, 0.058668, 0.059296, 0.059796" \
+            "0.054116, 0.055506, 0.056141, 0.056958, 0.057534, 0.057992, 0.058512", \
+            "0.053601, 0.054992, 0.055636, 0.056357, 0.057056, 0.057638, 0.058069", \
+            "0.053433, 0.054837, 0.055475, 0.056188, 0.05688, 0.05745, 0.057886", \
+            "0.053328, 0.054709, 0.055343, 0.056056, 0.056747, 0.05733, 0.057767", \
+            "0.053553, 0.054801, 0.055419, 0.056116, 0.056801, 0.057379, 0.057843", \
+            "0.054176, 0.05542, 0.055999, 0.056662, 0.05734, 0.057944, 0.058436", \
+            "0.055942, 0.057, 0.057539, 0.058181, 0.058867, 0.059505, 0.060036" \
           );
         }
       }

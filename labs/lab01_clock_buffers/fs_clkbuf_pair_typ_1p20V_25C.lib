@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_clkbuf_pair_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_clkbuf_pair_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_clkbuf_pair_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,7 +57,7 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1949.9;
+    cell_leakage_power : 1950;
     leakage_power () {
       value : 2109.9;
       when : "!B7&!CLK";
@@ -67,7 +67,7 @@ library (forge_slices_typ_1p20V_25C) {
       when : "!B7&CLK";
     }
     leakage_power () {
-      value : 2098.7;
+      value : 2098.8;
       when : "B7&!CLK";
     }
     leakage_power () {
@@ -76,13 +76,17 @@ library (forge_slices_typ_1p20V_25C) {
     }
     pin (B7) {
       direction : "input";
-      capacitance : 0.0046002;
+      capacitance : 0.0042076;
+      rise_capacitance : 0.0043009;
+      fall_capacitance : 0.0041142;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (CLK) {
       direction : "input";
-      capacitance : 0.0091627;
+      capacitance : 0.0079347;
+      rise_capacitance : 0.0077649;
+      fall_capacitance : 0.0081044;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23518, 0.24651, 0.25265, 0.26187, 0.27631, 0.29957, 0.33777", \
-            "0.26441, 0.27573, 0.28188, 0.2911, 0.30554, 0.32878, 0.36699", \
-            "0.29221, 0.30355, 0.30971, 0.31892, 0.33334, 0.35659, 0.3948", \
-            "0.33374, 0.34506, 0.35121, 0.36043, 0.37486, 0.39811, 0.43634", \
-            "0.39368, 0.40501, 0.41117, 0.42037, 0.43479, 0.45804, 0.49625", \
-            "0.47961, 0.49095, 0.4971, 0.5063, 0.52072, 0.54397, 0.58217", \
-            "0.60581, 0.61714, 0.62329, 0.63249, 0.64692, 0.67017, 0.70836" \
+            "0.23702, 0.24828, 0.25441, 0.2636, 0.27806, 0.30139, 0.33965", \
+            "0.26745, 0.27877, 0.28492, 0.29417, 0.30865, 0.33199, 0.37046", \
+            "0.29146, 0.30279, 0.30895, 0.31815, 0.33261, 0.35584, 0.39409", \
+            "0.32874, 0.34001, 0.34618, 0.35537, 0.36988, 0.39318, 0.43132", \
+            "0.38312, 0.39437, 0.40053, 0.40976, 0.42423, 0.44744, 0.48578", \
+            "0.46217, 0.47346, 0.47962, 0.48884, 0.50333, 0.52669, 0.56503", \
+            "0.57902, 0.59028, 0.59645, 0.60569, 0.6201, 0.64349, 0.68171" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016243, 0.025138, 0.031271, 0.042027, 0.060832, 0.093104, 0.14783", \
-            "0.016265, 0.02504, 0.031245, 0.04203, 0.060815, 0.09312, 0.14784", \
-            "0.01646, 0.025058, 0.031324, 0.042015, 0.060765, 0.09313, 0.14783", \
-            "0.016203, 0.025089, 0.031257, 0.042034, 0.060825, 0.093115, 0.14786", \
-            "0.016438, 0.024982, 0.03129, 0.041986, 0.060769, 0.093133, 0.14783", \
-            "0.016465, 0.025076, 0.031333, 0.042025, 0.060776, 0.093131, 0.14783", \
-            "0.0163, 0.025182, 0.031332, 0.042052, 0.06084, 0.093089, 0.14781" \
+            "0.016818, 0.024853, 0.031241, 0.042073, 0.061229, 0.093995, 0.14914", \
+            "0.016373, 0.024899, 0.031331, 0.04212, 0.061308, 0.093677, 0.14925", \
+            "0.016354, 0.024878, 0.031311, 0.042202, 0.061412, 0.093152, 0.14796", \
+            "0.016628, 0.024948, 0.031219, 0.042184, 0.061256, 0.093827, 0.14816", \
+            "0.016712, 0.024977, 0.031288, 0.041979, 0.061013, 0.0943, 0.14868", \
+            "0.016655, 0.025004, 0.031229, 0.042238, 0.061294, 0.093912, 0.14885", \
+            "0.016605, 0.024949, 0.031238, 0.042211, 0.060846, 0.093542, 0.14915" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21212, 0.224, 0.23054, 0.24027, 0.25528, 0.2791, 0.31799", \
-            "0.24303, 0.25489, 0.26143, 0.27116, 0.28617, 0.31, 0.34888", \
-            "0.26557, 0.27744, 0.28399, 0.29371, 0.30871, 0.33253, 0.37143", \
-            "0.29611, 0.30798, 0.31452, 0.32423, 0.33923, 0.36306, 0.40195", \
-            "0.33461, 0.34644, 0.35297, 0.36269, 0.3777, 0.40154, 0.44045", \
-            "0.37785, 0.38976, 0.39631, 0.40605, 0.42108, 0.44492, 0.48385", \
-            "0.41722, 0.42904, 0.43555, 0.44526, 0.4603, 0.48417, 0.52308" \
+            "0.21417, 0.226, 0.23256, 0.24233, 0.25732, 0.28126, 0.32038", \
+            "0.24362, 0.25548, 0.26203, 0.27177, 0.28676, 0.31072, 0.34982", \
+            "0.26329, 0.27519, 0.28173, 0.29145, 0.30649, 0.33034, 0.36921", \
+            "0.29143, 0.30321, 0.30975, 0.31951, 0.33456, 0.35839, 0.39754", \
+            "0.32731, 0.33913, 0.34566, 0.35538, 0.37044, 0.39434, 0.43356", \
+            "0.36939, 0.38124, 0.3878, 0.39754, 0.41255, 0.43643, 0.47534", \
+            "0.41075, 0.42252, 0.42906, 0.43883, 0.45385, 0.47787, 0.51675" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015869, 0.024992, 0.031249, 0.041667, 0.059514, 0.089957, 0.14158", \
-            "0.015881, 0.024886, 0.031197, 0.041618, 0.059476, 0.089966, 0.14158", \
-            "0.015718, 0.025048, 0.031264, 0.041692, 0.059549, 0.089986, 0.14157", \
-            "0.015861, 0.024993, 0.031253, 0.041672, 0.059519, 0.089959, 0.14158", \
-            "0.015809, 0.024939, 0.0312, 0.041675, 0.05953, 0.089994, 0.14158", \
-            "0.015821, 0.025141, 0.031323, 0.041729, 0.059568, 0.089994, 0.14157", \
-            "0.015765, 0.024819, 0.031108, 0.041574, 0.059465, 0.089959, 0.1416" \
+            "0.016122, 0.024845, 0.031139, 0.041639, 0.059667, 0.09018, 0.14196", \
+            "0.015873, 0.024806, 0.0311, 0.041673, 0.059583, 0.090186, 0.14184", \
+            "0.015874, 0.024807, 0.031151, 0.041658, 0.059617, 0.089996, 0.14165", \
+            "0.015659, 0.024809, 0.031113, 0.041619, 0.059585, 0.090036, 0.14174", \
+            "0.015978, 0.024862, 0.031128, 0.04168, 0.059576, 0.090163, 0.14185", \
+            "0.015998, 0.024919, 0.031222, 0.041689, 0.059678, 0.090104, 0.14186", \
+            "0.015967, 0.024736, 0.031083, 0.041586, 0.059606, 0.090171, 0.14194" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13479, 0.13606, 0.1367, 0.13746, 0.13823, 0.13885, 0.13924", \
-            "0.13372, 0.13498, 0.13563, 0.13639, 0.13716, 0.13778, 0.13817", \
-            "0.13349, 0.13476, 0.1354, 0.13617, 0.13693, 0.13755, 0.13793", \
-            "0.13376, 0.13504, 0.13568, 0.13644, 0.13721, 0.13782, 0.13822", \
-            "0.13524, 0.1365, 0.13714, 0.1379, 0.13866, 0.13926, 0.13964", \
-            "0.13941, 0.14067, 0.14131, 0.14205, 0.14279, 0.14339, 0.14376", \
-            "0.14937, 0.15062, 0.15125, 0.15198, 0.15271, 0.1533, 0.15368" \
+            "0.13495, 0.13611, 0.13702, 0.13736, 0.13824, 0.13887, 0.13948", \
+            "0.13368, 0.1349, 0.13552, 0.13628, 0.13705, 0.13768, 0.13809", \
+            "0.13365, 0.13483, 0.13549, 0.13626, 0.13706, 0.13776, 0.13818", \
+            "0.13401, 0.13531, 0.13595, 0.1367, 0.13748, 0.13812, 0.13867", \
+            "0.1352, 0.13648, 0.13713, 0.13789, 0.13866, 0.13928, 0.13975", \
+            "0.13924, 0.14044, 0.14106, 0.14181, 0.14255, 0.14315, 0.14362", \
+            "0.14792, 0.14915, 0.14979, 0.15049, 0.15124, 0.15182, 0.15223" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14135, 0.14308, 0.14389, 0.14479, 0.14563, 0.14628, 0.14672", \
-            "0.14025, 0.14197, 0.14279, 0.14369, 0.14454, 0.14519, 0.14562", \
-            "0.13991, 0.14163, 0.14244, 0.14334, 0.14418, 0.14483, 0.14527", \
-            "0.14039, 0.14199, 0.14278, 0.14365, 0.14449, 0.14514, 0.1456", \
-            "0.14176, 0.14341, 0.14419, 0.14507, 0.14592, 0.14661, 0.14709", \
-            "0.14577, 0.14741, 0.14823, 0.14916, 0.15005, 0.15078, 0.15129", \
-            "0.15565, 0.15735, 0.15817, 0.15911, 0.16001, 0.16074, 0.16125" \
+            "0.14107, 0.14308, 0.14389, 0.14455, 0.14563, 0.14628, 0.14673", \
+            "0.14016, 0.14189, 0.1427, 0.14362, 0.14444, 0.14511, 0.14557", \
+            "0.14009, 0.14179, 0.14258, 0.14347, 0.1443, 0.14496, 0.14542", \
+            "0.14034, 0.14202, 0.1428, 0.14368, 0.14451, 0.14518, 0.14565", \
+            "0.14176, 0.14337, 0.14414, 0.145, 0.14585, 0.14654, 0.14703", \
+            "0.14531, 0.14694, 0.14773, 0.14862, 0.1495, 0.15021, 0.15072", \
+            "0.154, 0.15559, 0.15641, 0.15735, 0.15826, 0.15896, 0.15949" \
           );
         }
       }
@@ -186,52 +190,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23912, 0.25044, 0.25659, 0.26581, 0.28025, 0.3035, 0.34175", \
-            "0.26712, 0.27846, 0.28463, 0.29383, 0.30826, 0.33154, 0.36977", \
-            "0.29251, 0.30385, 0.31001, 0.31922, 0.33365, 0.35691, 0.39518", \
-            "0.33205, 0.34339, 0.34954, 0.35875, 0.37318, 0.39645, 0.43471", \
-            "0.39003, 0.40135, 0.4075, 0.41672, 0.43116, 0.45442, 0.49265", \
-            "0.47494, 0.48628, 0.49244, 0.50165, 0.51608, 0.53934, 0.5776", \
-            "0.60059, 0.61191, 0.61806, 0.62728, 0.64172, 0.665, 0.70325" \
+            "0.24073, 0.25196, 0.25809, 0.26731, 0.2818, 0.30514, 0.34336", \
+            "0.26901, 0.28027, 0.28645, 0.29566, 0.31011, 0.3335, 0.37192", \
+            "0.29153, 0.30281, 0.30897, 0.31814, 0.33264, 0.35588, 0.39414", \
+            "0.32716, 0.33832, 0.34447, 0.3537, 0.36816, 0.39149, 0.42969", \
+            "0.37983, 0.39106, 0.39722, 0.4064, 0.42085, 0.44428, 0.48241", \
+            "0.4575, 0.46875, 0.47491, 0.48411, 0.49854, 0.52193, 0.56034", \
+            "0.57343, 0.58467, 0.59077, 0.60001, 0.61449, 0.63783, 0.67633" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016325, 0.024986, 0.031225, 0.04202, 0.060803, 0.093122, 0.14785", \
-            "0.016455, 0.025128, 0.031348, 0.04204, 0.060796, 0.093122, 0.14783", \
-            "0.016448, 0.025009, 0.031302, 0.041996, 0.06076, 0.09313, 0.14786", \
-            "0.016446, 0.025004, 0.0313, 0.041993, 0.060762, 0.09313, 0.14786", \
-            "0.01625, 0.025059, 0.031251, 0.042032, 0.060818, 0.093117, 0.14782", \
-            "0.016454, 0.025023, 0.031309, 0.042001, 0.060758, 0.093131, 0.14785", \
-            "0.016293, 0.02517, 0.031312, 0.04204, 0.060835, 0.093092, 0.14784" \
+            "0.016851, 0.02497, 0.031321, 0.042154, 0.06128, 0.094014, 0.14932", \
+            "0.016279, 0.024935, 0.031273, 0.04217, 0.060914, 0.094093, 0.14871", \
+            "0.016245, 0.024889, 0.031316, 0.042199, 0.061417, 0.093152, 0.14797", \
+            "0.016521, 0.024981, 0.031195, 0.04224, 0.06118, 0.093606, 0.14836", \
+            "0.01637, 0.024932, 0.031256, 0.042076, 0.06087, 0.094268, 0.14821", \
+            "0.016444, 0.024927, 0.031272, 0.042098, 0.060938, 0.093346, 0.14938", \
+            "0.016865, 0.024929, 0.031311, 0.042202, 0.061259, 0.094012, 0.14928" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21519, 0.22706, 0.23362, 0.24335, 0.25838, 0.28224, 0.32116", \
-            "0.24707, 0.25895, 0.2655, 0.27524, 0.29027, 0.31412, 0.35303", \
-            "0.27158, 0.28346, 0.29001, 0.29975, 0.31477, 0.33863, 0.37754", \
-            "0.30536, 0.31724, 0.32379, 0.33353, 0.34856, 0.37241, 0.41134", \
-            "0.34857, 0.36043, 0.36698, 0.37672, 0.39175, 0.41561, 0.45452", \
-            "0.3985, 0.41038, 0.41693, 0.42667, 0.4417, 0.46555, 0.50447", \
-            "0.44822, 0.46008, 0.46663, 0.47637, 0.4914, 0.51526, 0.55417" \
+            "0.21746, 0.22927, 0.23582, 0.24559, 0.26064, 0.28459, 0.32368", \
+            "0.24846, 0.26031, 0.26687, 0.27664, 0.29168, 0.31556, 0.35449", \
+            "0.26985, 0.28166, 0.28822, 0.29795, 0.313, 0.33688, 0.37579", \
+            "0.30044, 0.31228, 0.31883, 0.32858, 0.34364, 0.36747, 0.40644", \
+            "0.34098, 0.3528, 0.35935, 0.36913, 0.38419, 0.40807, 0.44717", \
+            "0.38866, 0.40044, 0.407, 0.41676, 0.4318, 0.45566, 0.49484", \
+            "0.43912, 0.4509, 0.45745, 0.46721, 0.48227, 0.50622, 0.54534" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015601, 0.025029, 0.031224, 0.041672, 0.059544, 0.089991, 0.14156", \
-            "0.015866, 0.024995, 0.031248, 0.041663, 0.059509, 0.089952, 0.14158", \
-            "0.015866, 0.024994, 0.031248, 0.041663, 0.059508, 0.089952, 0.14158", \
-            "0.015777, 0.025035, 0.031259, 0.04168, 0.059532, 0.089973, 0.14158", \
-            "0.01588, 0.02488, 0.031191, 0.041608, 0.059468, 0.089965, 0.14158", \
-            "0.015803, 0.025033, 0.031261, 0.04168, 0.059531, 0.08997, 0.14159", \
-            "0.015875, 0.024858, 0.03118, 0.041613, 0.05947, 0.08997, 0.14159" \
+            "0.015907, 0.024841, 0.031114, 0.041674, 0.059644, 0.090124, 0.14193", \
+            "0.015591, 0.024848, 0.031136, 0.041678, 0.059604, 0.090219, 0.14199", \
+            "0.016056, 0.02481, 0.031104, 0.041638, 0.059504, 0.090073, 0.14172", \
+            "0.015988, 0.024823, 0.031134, 0.041656, 0.059567, 0.09004, 0.14171", \
+            "0.015914, 0.024834, 0.031103, 0.04161, 0.059604, 0.090177, 0.14188", \
+            "0.015794, 0.024807, 0.031115, 0.041677, 0.05959, 0.090033, 0.14188", \
+            "0.015788, 0.02481, 0.031129, 0.041664, 0.059616, 0.090197, 0.14188" \
           );
         }
       }
@@ -241,26 +245,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.071554, 0.07284, 0.073486, 0.074251, 0.075034, 0.075692, 0.076148", \
-            "0.071233, 0.072478, 0.07312, 0.073885, 0.074666, 0.075325, 0.075775", \
-            "0.071097, 0.072371, 0.073014, 0.073778, 0.074561, 0.07522, 0.075684", \
-            "0.071095, 0.072369, 0.073013, 0.073777, 0.074561, 0.075221, 0.075688", \
-            "0.071563, 0.072837, 0.073482, 0.074248, 0.075032, 0.075694, 0.076147", \
-            "0.07324, 0.074497, 0.075145, 0.07591, 0.076691, 0.07735, 0.077809", \
-            "0.07738, 0.078659, 0.079306, 0.080069, 0.080851, 0.081511, 0.081979" \
+            "0.071373, 0.072952, 0.073433, 0.074076, 0.075059, 0.075731, 0.076253", \
+            "0.071204, 0.07247, 0.073111, 0.073891, 0.074657, 0.075319, 0.075798", \
+            "0.071151, 0.072372, 0.073032, 0.073801, 0.074632, 0.075372, 0.075856", \
+            "0.071137, 0.072453, 0.073093, 0.073866, 0.074662, 0.075343, 0.075968", \
+            "0.071496, 0.072791, 0.073466, 0.074224, 0.075028, 0.075712, 0.07625", \
+            "0.073189, 0.074447, 0.075011, 0.075775, 0.076566, 0.07723, 0.077748", \
+            "0.077091, 0.078362, 0.078919, 0.079674, 0.080464, 0.081116, 0.081604" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.077414, 0.079078, 0.079904, 0.080842, 0.081746, 0.082474, 0.082983", \
-            "0.076999, 0.078726, 0.079551, 0.080488, 0.081389, 0.082115, 0.082622", \
-            "0.077051, 0.078693, 0.079519, 0.080454, 0.081355, 0.082082, 0.082589", \
-            "0.077194, 0.078924, 0.079744, 0.080677, 0.081574, 0.082297, 0.082803", \
-            "0.077962, 0.079692, 0.080527, 0.081465, 0.082368, 0.083095, 0.083606", \
-            "0.079994, 0.081733, 0.082558, 0.083494, 0.084395, 0.08512, 0.085629", \
-            "0.084577, 0.08628, 0.0871, 0.088034, 0.088935, 0.089662, 0.090173" \
+            "0.077105, 0.07911, 0.079937, 0.081303, 0.081838, 0.082518, 0.083046", \
+            "0.077067, 0.078681, 0.079515, 0.080441, 0.08137, 0.082133, 0.082665", \
+            "0.077109, 0.078738, 0.079563, 0.080495, 0.081395, 0.082128, 0.082656", \
+            "0.07728, 0.078952, 0.079779, 0.080718, 0.081614, 0.082339, 0.082864", \
+            "0.078051, 0.079709, 0.080534, 0.081467, 0.082364, 0.083092, 0.083614", \
+            "0.079891, 0.081557, 0.082386, 0.083318, 0.084206, 0.084921, 0.085442", \
+            "0.084003, 0.085661, 0.086489, 0.087419, 0.088302, 0.08902, 0.089541" \
           );
         }
       }
@@ -279,52 +283,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14252, 0.15387, 0.16003, 0.16923, 0.18366, 0.20694, 0.24519", \
-            "0.17663, 0.18796, 0.19413, 0.20333, 0.21777, 0.24105, 0.27931", \
-            "0.20682, 0.21817, 0.22433, 0.23353, 0.24796, 0.27123, 0.3095", \
-            "0.25301, 0.26437, 0.27052, 0.27971, 0.29416, 0.31742, 0.35569", \
-            "0.31965, 0.33104, 0.3372, 0.34642, 0.36085, 0.38411, 0.42236", \
-            "0.41338, 0.42496, 0.43118, 0.4404, 0.45484, 0.47813, 0.5164", \
-            "0.54546, 0.55743, 0.56375, 0.57306, 0.58753, 0.61082, 0.64908" \
+            "0.14477, 0.15602, 0.16216, 0.17135, 0.1858, 0.20917, 0.24746", \
+            "0.18012, 0.19143, 0.19759, 0.20685, 0.22131, 0.24454, 0.28281", \
+            "0.20683, 0.21805, 0.22418, 0.23345, 0.24786, 0.2713, 0.30942", \
+            "0.24797, 0.25931, 0.26547, 0.27467, 0.28908, 0.31237, 0.35074", \
+            "0.30879, 0.32005, 0.32605, 0.33534, 0.34965, 0.37301, 0.41158", \
+            "0.39499, 0.4064, 0.41249, 0.42175, 0.43623, 0.45938, 0.49776", \
+            "0.51729, 0.52915, 0.5356, 0.54498, 0.55949, 0.58291, 0.62109" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016458, 0.025077, 0.031329, 0.04202, 0.060773, 0.093127, 0.14785", \
-            "0.016417, 0.025159, 0.031348, 0.042047, 0.060814, 0.093111, 0.14785", \
-            "0.016469, 0.02511, 0.031345, 0.042035, 0.060787, 0.093126, 0.14786", \
-            "0.016546, 0.025023, 0.031285, 0.042062, 0.060828, 0.093137, 0.14787", \
-            "0.016671, 0.025286, 0.031474, 0.042186, 0.060895, 0.093159, 0.14785", \
-            "0.017385, 0.025957, 0.031991, 0.042508, 0.061089, 0.093241, 0.14789", \
-            "0.018786, 0.027014, 0.032854, 0.043161, 0.061518, 0.093448, 0.14796" \
+            "0.016774, 0.024938, 0.031293, 0.042233, 0.060843, 0.093976, 0.14937", \
+            "0.01636, 0.024937, 0.031233, 0.041969, 0.060897, 0.093469, 0.1483", \
+            "0.016449, 0.024978, 0.031175, 0.041974, 0.060844, 0.093165, 0.14793", \
+            "0.016362, 0.025095, 0.031266, 0.042022, 0.06127, 0.093338, 0.14799", \
+            "0.017196, 0.025239, 0.031475, 0.042281, 0.060963, 0.09401, 0.14845", \
+            "0.017882, 0.025706, 0.03184, 0.042394, 0.061153, 0.093545, 0.14926", \
+            "0.018896, 0.026645, 0.032631, 0.043166, 0.061444, 0.094136, 0.14924" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14583, 0.1577, 0.16426, 0.174, 0.18902, 0.21288, 0.2518", \
-            "0.17816, 0.19003, 0.19657, 0.20631, 0.22134, 0.2452, 0.28412", \
-            "0.20537, 0.21725, 0.2238, 0.23354, 0.24856, 0.27241, 0.31134", \
-            "0.24438, 0.25625, 0.26279, 0.27253, 0.28756, 0.31143, 0.35036", \
-            "0.29609, 0.30798, 0.31454, 0.32428, 0.33932, 0.36319, 0.40214", \
-            "0.36015, 0.3721, 0.37867, 0.38844, 0.4035, 0.4274, 0.46636", \
-            "0.43205, 0.44428, 0.45093, 0.46077, 0.4759, 0.49983, 0.53881" \
+            "0.14798, 0.1598, 0.16636, 0.17611, 0.19116, 0.21511, 0.25425", \
+            "0.18097, 0.19281, 0.19936, 0.20912, 0.22415, 0.248, 0.28693", \
+            "0.20471, 0.21656, 0.2231, 0.23286, 0.24792, 0.27176, 0.31073", \
+            "0.23961, 0.25141, 0.25798, 0.26774, 0.28279, 0.30664, 0.34572", \
+            "0.28723, 0.29903, 0.3056, 0.31538, 0.33046, 0.35433, 0.39353", \
+            "0.3474, 0.35925, 0.36585, 0.37561, 0.39072, 0.41469, 0.45361", \
+            "0.41826, 0.43024, 0.43688, 0.44676, 0.46188, 0.48595, 0.5251" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015654, 0.025044, 0.031252, 0.041683, 0.059543, 0.089986, 0.14157", \
-            "0.015874, 0.024863, 0.031181, 0.041607, 0.059466, 0.08997, 0.14158", \
-            "0.01568, 0.025055, 0.031262, 0.04169, 0.059547, 0.089987, 0.14157", \
-            "0.015842, 0.025032, 0.031207, 0.041717, 0.059573, 0.090006, 0.14158", \
-            "0.015954, 0.025267, 0.031432, 0.041823, 0.059637, 0.090034, 0.14158", \
-            "0.016581, 0.025459, 0.031678, 0.042014, 0.059724, 0.090103, 0.14163", \
-            "0.017602, 0.026454, 0.032488, 0.042623, 0.060142, 0.090313, 0.14172" \
+            "0.015855, 0.024807, 0.031111, 0.041615, 0.059627, 0.09014, 0.14182", \
+            "0.015975, 0.024856, 0.031139, 0.041648, 0.059548, 0.090105, 0.14168", \
+            "0.01596, 0.024814, 0.031145, 0.04165, 0.059651, 0.090027, 0.14169", \
+            "0.015941, 0.024889, 0.031197, 0.041711, 0.059672, 0.09013, 0.14175", \
+            "0.016353, 0.025057, 0.031338, 0.041816, 0.05977, 0.090129, 0.14174", \
+            "0.016431, 0.025337, 0.031617, 0.042002, 0.059762, 0.090204, 0.14188", \
+            "0.017431, 0.026075, 0.032238, 0.042497, 0.060186, 0.090518, 0.14207" \
           );
         }
       }
@@ -334,26 +338,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.058704, 0.059942, 0.060585, 0.061354, 0.062137, 0.062796, 0.063251", \
-            "0.058058, 0.059307, 0.05995, 0.060718, 0.0615, 0.062158, 0.062622", \
-            "0.05783, 0.059095, 0.05974, 0.060502, 0.06128, 0.06194, 0.062412", \
-            "0.057888, 0.05907, 0.059676, 0.060442, 0.06122, 0.06189, 0.06238", \
-            "0.058556, 0.059696, 0.06029, 0.061007, 0.061769, 0.062452, 0.06296", \
-            "0.060684, 0.061704, 0.062251, 0.062926, 0.06367, 0.064372, 0.064934", \
-            "0.065992, 0.066789, 0.067262, 0.067878, 0.068591, 0.069307, 0.06992" \
+            "0.059114, 0.059993, 0.060574, 0.06119, 0.062152, 0.062827, 0.063337", \
+            "0.05802, 0.059229, 0.059881, 0.060686, 0.061486, 0.062144, 0.062622", \
+            "0.057997, 0.05906, 0.059701, 0.060486, 0.061312, 0.062035, 0.062616", \
+            "0.058131, 0.059194, 0.059856, 0.060587, 0.061384, 0.06211, 0.062746", \
+            "0.058847, 0.059941, 0.060325, 0.061079, 0.061826, 0.062525, 0.063142", \
+            "0.061101, 0.061887, 0.06231, 0.06294, 0.063634, 0.064295, 0.064908", \
+            "0.065575, 0.066369, 0.066772, 0.067321, 0.068003, 0.068705, 0.069335" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.068677, 0.070363, 0.071201, 0.072144, 0.073051, 0.073781, 0.074291", \
-            "0.068097, 0.069741, 0.070573, 0.071512, 0.072416, 0.073144, 0.073653", \
-            "0.067826, 0.069557, 0.07038, 0.071315, 0.07222, 0.072954, 0.073473", \
-            "0.068, 0.069593, 0.07038, 0.07131, 0.072218, 0.072968, 0.073508", \
-            "0.068718, 0.070219, 0.070987, 0.071886, 0.072796, 0.073573, 0.074148", \
-            "0.070903, 0.072236, 0.072953, 0.073816, 0.074728, 0.075546, 0.076181", \
-            "0.076148, 0.077288, 0.077922, 0.078729, 0.079632, 0.080496, 0.081211" \
+            "0.068911, 0.070362, 0.071195, 0.072452, 0.073168, 0.073711, 0.07473", \
+            "0.068055, 0.069672, 0.070502, 0.071457, 0.072353, 0.073083, 0.07361", \
+            "0.067959, 0.069554, 0.070371, 0.071301, 0.072198, 0.072931, 0.073459", \
+            "0.068112, 0.069682, 0.070484, 0.071397, 0.072296, 0.073031, 0.073576", \
+            "0.068806, 0.070272, 0.071051, 0.071952, 0.072833, 0.073588, 0.074159", \
+            "0.070847, 0.072172, 0.072878, 0.073718, 0.074603, 0.07539, 0.076005", \
+            "0.075835, 0.076844, 0.077493, 0.078313, 0.079214, 0.08008, 0.080779" \
           );
         }
       }

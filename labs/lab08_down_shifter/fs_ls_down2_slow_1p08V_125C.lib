@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_ls_down2_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_ls_down2_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_ls_down2_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -60,26 +60,28 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 634.29;
+    cell_leakage_power : 634.31;
     leakage_power () {
-      value : 1039.6;
+      value : 1039.7;
       when : "!A0&!A1";
     }
     leakage_power () {
-      value : 634.29;
+      value : 634.31;
       when : "!A0&A1";
     }
     leakage_power () {
-      value : 634.29;
+      value : 634.31;
       when : "A0&!A1";
     }
     leakage_power () {
-      value : 228.94;
+      value : 228.97;
       when : "A0&A1";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0054975;
+      capacitance : 0.0051558;
+      rise_capacitance : 0.0052079;
+      fall_capacitance : 0.0051036;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -87,7 +89,9 @@ library (forge_slices_slow_1p08V_125C) {
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0054538;
+      capacitance : 0.0050435;
+      rise_capacitance : 0.005104;
+      fall_capacitance : 0.0049829;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -107,52 +111,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.07925, 0.17477, 0.23687, 0.33932, 0.51079, 0.79657, 1.2729", \
-            "0.098715, 0.19528, 0.25774, 0.36039, 0.53193, 0.81773, 1.2941", \
-            "0.10046, 0.20381, 0.26643, 0.36918, 0.54078, 0.82659, 1.3029", \
-            "0.08715, 0.19447, 0.26084, 0.36531, 0.53687, 0.82264, 1.2989", \
-            "0.033032, 0.14399, 0.20966, 0.31621, 0.49284, 0.78001, 1.2561", \
-            "-0.12119, -0.0016296, 0.064181, 0.16999, 0.34522, 0.63566, 1.1176", \
-            "-0.50378, -0.36734, -0.29982, -0.19397, -0.019736, 0.26917, 0.74948" \
+            "0.0807, 0.17652, 0.23869, 0.34145, 0.51378, 0.80006, 1.2759", \
+            "0.096499, 0.19536, 0.25801, 0.36101, 0.53304, 0.82043, 1.296", \
+            "0.098623, 0.20108, 0.26463, 0.36784, 0.53957, 0.82759, 1.3029", \
+            "0.087863, 0.19383, 0.25883, 0.36353, 0.53626, 0.82241, 1.3", \
+            "0.039655, 0.15057, 0.21597, 0.32199, 0.49679, 0.78482, 1.2617", \
+            "-0.099656, 0.019299, 0.085323, 0.19113, 0.36634, 0.65627, 1.1357", \
+            "-0.45763, -0.31959, -0.25177, -0.1454, 0.028609, 0.31986, 0.79875" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.032184, 0.15721, 0.2456, 0.39216, 0.63775, 1.0471, 1.7294", \
-            "0.034384, 0.15732, 0.24563, 0.39217, 0.63775, 1.0471, 1.7295", \
-            "0.039499, 0.16067, 0.24642, 0.39224, 0.63776, 1.0471, 1.7295", \
-            "0.043905, 0.16914, 0.25511, 0.39835, 0.63968, 1.0471, 1.7295", \
-            "0.052151, 0.17169, 0.25926, 0.40683, 0.64936, 1.0543, 1.7308", \
-            "0.067105, 0.17981, 0.26397, 0.40827, 0.65394, 1.0638, 1.7416", \
-            "0.093367, 0.19792, 0.27677, 0.41563, 0.65708, 1.0657, 1.7491" \
+            "0.033094, 0.15763, 0.24798, 0.39647, 0.6439, 1.0532, 1.7344", \
+            "0.035644, 0.15868, 0.2483, 0.39609, 0.64452, 1.0546, 1.7343", \
+            "0.039146, 0.162, 0.24906, 0.39576, 0.64163, 1.0549, 1.7343", \
+            "0.044591, 0.16646, 0.25416, 0.3988, 0.64164, 1.0507, 1.7348", \
+            "0.053398, 0.17155, 0.2586, 0.40526, 0.64855, 1.0546, 1.7368", \
+            "0.069013, 0.18057, 0.26455, 0.409, 0.65408, 1.0628, 1.7411", \
+            "0.10112, 0.20074, 0.27926, 0.41813, 0.66248, 1.0671, 1.7494" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.63431, 0.79934, 0.87801, 0.99639, 1.1856, 1.4933, 1.909", \
-            "0.60865, 0.77239, 0.85084, 0.969, 1.158, 1.4668, 1.9055", \
-            "0.64159, 0.80526, 0.88365, 1.0017, 1.1907, 1.5003, 1.9639", \
-            "0.73594, 0.89957, 0.97792, 1.096, 1.2849, 1.5952, 2.0891", \
-            "0.9482, 1.1118, 1.1901, 1.3081, 1.497, 1.8076, 2.3201", \
-            "1.3899, 1.5534, 1.6316, 1.7496, 1.9385, 2.2491, 2.7652", \
-            "2.2861, 2.4493, 2.5275, 2.6454, 2.8343, 3.1449, 3.6612" \
+            "0.63615, 0.80126, 0.88032, 0.99923, 1.1885, 1.5003, 2.016", \
+            "0.64654, 0.8097, 0.88848, 1.0071, 1.1967, 1.5069, 2.023", \
+            "0.70902, 0.87285, 0.95164, 1.0703, 1.2599, 1.5714, 2.0876", \
+            "0.862, 1.0259, 1.1045, 1.2227, 1.4121, 1.7231, 2.239", \
+            "1.1754, 1.3431, 1.4222, 1.5407, 1.7298, 2.0407, 2.5569", \
+            "1.7624, 1.9412, 2.0225, 2.1425, 2.332, 2.6429, 3.159", \
+            "2.8319, 3.0332, 3.1195, 3.2433, 3.4356, 3.7449, 4.2629" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11596, 0.23159, 0.30981, 0.44582, 0.68468, 1.0948, 1.787", \
-            "0.11597, 0.2316, 0.30983, 0.44587, 0.68472, 1.0948, 1.7868", \
-            "0.11599, 0.2316, 0.30985, 0.44588, 0.68472, 1.0947, 1.7867", \
-            "0.11599, 0.23161, 0.30987, 0.44589, 0.68473, 1.0947, 1.7866", \
-            "0.11596, 0.23163, 0.30987, 0.44591, 0.68474, 1.0947, 1.7865", \
-            "0.11598, 0.23166, 0.30994, 0.44595, 0.68475, 1.0947, 1.7865", \
-            "0.11601, 0.23187, 0.31012, 0.44606, 0.6848, 1.0947, 1.7865" \
+            "0.12256, 0.23331, 0.31091, 0.44745, 0.68673, 1.097, 1.7909", \
+            "0.11837, 0.23306, 0.31089, 0.44745, 0.68561, 1.0978, 1.7908", \
+            "0.12025, 0.23337, 0.31092, 0.44692, 0.68632, 1.0973, 1.7904", \
+            "0.11785, 0.23292, 0.3111, 0.44771, 0.68646, 1.0974, 1.7894", \
+            "0.12951, 0.23935, 0.31581, 0.44982, 0.68784, 1.0977, 1.7889", \
+            "0.14775, 0.25684, 0.33013, 0.46083, 0.69555, 1.1002, 1.7906", \
+            "0.18738, 0.29495, 0.36058, 0.48487, 0.71246, 1.1116, 1.797" \
           );
         }
       }
@@ -162,26 +166,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00099171, -0.00067295, -0.00069509, -0.00072533, -0.00075924, -0.0018209, -0.027058", \
-            "-0.0012503, -0.0008667, -0.00083441, -0.00083246, -0.00084996, -0.0015606, -0.021691", \
-            "-0.0013474, -0.00097481, -0.00091778, -0.00089532, -0.00089964, -0.0013619, -0.017113", \
-            "-0.0014758, -0.0011393, -0.0010607, -0.0010123, -0.00099468, -0.001175, -0.01041", \
-            "-0.0016183, -0.0013458, -0.0012597, -0.0011916, -0.001148, -0.0011556, -0.0040835", \
-            "-0.0017447, -0.0015619, -0.0014873, -0.0014108, -0.0013478, -0.0013079, -0.001553", \
-            "-0.0017801, -0.0017409, -0.0016869, -0.0016213, -0.001553, -0.0014969, -0.0014612" \
+            "-0.0011533, -0.00082145, -0.00083862, -0.00087264, -0.00091368, -0.0010152, -0.0009828", \
+            "-0.0014143, -0.0010356, -0.0010066, -0.0010039, -0.00104, -0.001161, -0.0011124", \
+            "-0.0015481, -0.0011714, -0.0011205, -0.0011047, -0.0011383, -0.0012787, -0.0011988", \
+            "-0.0016944, -0.0013578, -0.0012844, -0.0012439, -0.0012506, -0.0015617, -0.0013392", \
+            "-0.00183, -0.0015713, -0.0014879, -0.0014124, -0.0013651, -0.0014785, -0.0015811", \
+            "-0.0019312, -0.0017572, -0.0016797, -0.0015985, -0.0015098, -0.0014483, -0.0014764", \
+            "-0.0018337, -0.0018503, -0.0018036, -0.0017563, -0.0016891, -0.0016027, -0.0015584" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014407, 0.014466, 0.014578, 0.014707, 0.014815, 0.015529, 0.026991", \
-            "0.013433, 0.013477, 0.013579, 0.013687, 0.013772, 0.014269, 0.023719", \
-            "0.013189, 0.013231, 0.013328, 0.013431, 0.013511, 0.013878, 0.022344", \
-            "0.012986, 0.013027, 0.013121, 0.01322, 0.013298, 0.013489, 0.01962", \
-            "0.012841, 0.012879, 0.012969, 0.013064, 0.013141, 0.013212, 0.015636", \
-            "0.012735, 0.012765, 0.012845, 0.012933, 0.01301, 0.013064, 0.013339", \
-            "0.012664, 0.012651, 0.012715, 0.012792, 0.012871, 0.012937, 0.012984" \
+            "0.014666, 0.014446, 0.01452, 0.014688, 0.0148, 0.014835, 0.01483", \
+            "0.013581, 0.013546, 0.013648, 0.01376, 0.013849, 0.013897, 0.01391", \
+            "0.013239, 0.013283, 0.013379, 0.013484, 0.013575, 0.013624, 0.013644", \
+            "0.01305, 0.013062, 0.013146, 0.013245, 0.013332, 0.01339, 0.01342", \
+            "0.012965, 0.012891, 0.01296, 0.013045, 0.013132, 0.013199, 0.013242", \
+            "0.013068, 0.012791, 0.012829, 0.012896, 0.012974, 0.013045, 0.013099", \
+            "0.013374, 0.012802, 0.012802, 0.012833, 0.012879, 0.01294, 0.012999" \
           );
         }
       }
@@ -200,52 +204,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.079435, 0.17492, 0.23703, 0.33947, 0.51093, 0.79671, 1.2731", \
-            "0.099014, 0.19549, 0.25795, 0.36061, 0.53215, 0.81795, 1.2943", \
-            "0.10078, 0.20411, 0.26672, 0.36948, 0.54108, 0.82689, 1.3032", \
-            "0.087429, 0.19475, 0.26119, 0.36567, 0.53724, 0.823, 1.2993", \
-            "0.033264, 0.14414, 0.20985, 0.31646, 0.49321, 0.78041, 1.2565", \
-            "-0.12105, -0.0016409, 0.064182, 0.17003, 0.34534, 0.6359, 1.1179", \
-            "-0.50382, -0.36761, -0.3001, -0.19422, -0.019935, 0.26906, 0.74949" \
+            "0.081839, 0.17779, 0.2397, 0.34255, 0.51461, 0.80179, 1.277", \
+            "0.098062, 0.19698, 0.25962, 0.36242, 0.53536, 0.82144, 1.2963", \
+            "0.10044, 0.20301, 0.26662, 0.3698, 0.54158, 0.82925, 1.3043", \
+            "0.090085, 0.19619, 0.26118, 0.36606, 0.53886, 0.82501, 1.3027", \
+            "0.042506, 0.1535, 0.21913, 0.32532, 0.50018, 0.78828, 1.2653", \
+            "-0.096072, 0.023183, 0.089303, 0.19585, 0.37151, 0.66078, 1.1404", \
+            "-0.45211, -0.31412, -0.24617, -0.13991, 0.034405, 0.32468, 0.80517" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03221, 0.15724, 0.24563, 0.3922, 0.63779, 1.0472, 1.7295", \
-            "0.03436, 0.15735, 0.24566, 0.3922, 0.63779, 1.0472, 1.7295", \
-            "0.039554, 0.16073, 0.24644, 0.39227, 0.6378, 1.0472, 1.7295", \
-            "0.043938, 0.16933, 0.25527, 0.39848, 0.63973, 1.0472, 1.7295", \
-            "0.052112, 0.17177, 0.25943, 0.40708, 0.64959, 1.0545, 1.7308", \
-            "0.06697, 0.17979, 0.26401, 0.4084, 0.65418, 1.0641, 1.7419", \
-            "0.093081, 0.19774, 0.27666, 0.41563, 0.65718, 1.0659, 1.7494" \
+            "0.033552, 0.15839, 0.24805, 0.39629, 0.64493, 1.0548, 1.7345", \
+            "0.036007, 0.15882, 0.24849, 0.39604, 0.64161, 1.0526, 1.7316", \
+            "0.039191, 0.1622, 0.24912, 0.39591, 0.64202, 1.0538, 1.733", \
+            "0.044746, 0.16711, 0.2543, 0.39897, 0.64188, 1.053, 1.7349", \
+            "0.053888, 0.17191, 0.25903, 0.40557, 0.64902, 1.0548, 1.7359", \
+            "0.068928, 0.1803, 0.26487, 0.41126, 0.65477, 1.0625, 1.7416", \
+            "0.10082, 0.20127, 0.27902, 0.41819, 0.66135, 1.0676, 1.7498" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.63624, 0.80092, 0.87952, 0.99785, 1.187, 1.4948, 1.9111", \
-            "0.60963, 0.77298, 0.85136, 0.96946, 1.1584, 1.4672, 1.9063", \
-            "0.64228, 0.80556, 0.88387, 1.0019, 1.1908, 1.5004, 1.9642", \
-            "0.73639, 0.89963, 0.97791, 1.0959, 1.2848, 1.5951, 2.0891", \
-            "0.94846, 1.1117, 1.1899, 1.3079, 1.4967, 1.8073, 2.3199", \
-            "1.39, 1.5531, 1.6313, 1.7492, 1.9381, 2.2486, 2.7648", \
-            "2.2861, 2.449, 2.5271, 2.6449, 2.8338, 3.1444, 3.6607" \
+            "0.65127, 0.81636, 0.89555, 1.0146, 1.2045, 1.5156, 2.031", \
+            "0.6567, 0.82177, 0.90074, 1.0198, 1.2093, 1.5193, 2.0357", \
+            "0.71884, 0.88387, 0.9628, 1.0816, 1.2715, 1.5836, 2.0989", \
+            "0.87129, 1.0362, 1.115, 1.2333, 1.423, 1.7343, 2.25", \
+            "1.1847, 1.3533, 1.4325, 1.5512, 1.7403, 2.0517, 2.5677", \
+            "1.7719, 1.9521, 2.0336, 2.1537, 2.3437, 2.6546, 3.1706", \
+            "2.8435, 3.0462, 3.1331, 3.2567, 3.4487, 3.7595, 4.2774" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11544, 0.23104, 0.3093, 0.44537, 0.68429, 1.0944, 1.7867", \
-            "0.1154, 0.23106, 0.30932, 0.44541, 0.68433, 1.0944, 1.7865", \
-            "0.11543, 0.23105, 0.30934, 0.44543, 0.68433, 1.0944, 1.7864", \
-            "0.11544, 0.23106, 0.30936, 0.44544, 0.68434, 1.0944, 1.7863", \
-            "0.11541, 0.23109, 0.30936, 0.44545, 0.68435, 1.0944, 1.7862", \
-            "0.11543, 0.23111, 0.30943, 0.4455, 0.68436, 1.0944, 1.7862", \
-            "0.11546, 0.23133, 0.30961, 0.4456, 0.68441, 1.0944, 1.7862" \
+            "0.11833, 0.23367, 0.31143, 0.44786, 0.68649, 1.0975, 1.788", \
+            "0.12186, 0.23441, 0.31139, 0.44795, 0.68588, 1.0978, 1.7902", \
+            "0.12153, 0.23368, 0.31157, 0.44785, 0.686, 1.0959, 1.7883", \
+            "0.11883, 0.23362, 0.31168, 0.44817, 0.68579, 1.0968, 1.7901", \
+            "0.13058, 0.23924, 0.31606, 0.45027, 0.68771, 1.097, 1.7887", \
+            "0.14748, 0.25663, 0.33045, 0.46157, 0.69546, 1.1, 1.7898", \
+            "0.18866, 0.29463, 0.36271, 0.48615, 0.7123, 1.112, 1.7965" \
           );
         }
       }
@@ -255,26 +259,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00099582, -0.00067014, -0.00069163, -0.00072187, -0.00075708, -0.0018187, -0.027072", \
-            "-0.0012529, -0.00086875, -0.0008356, -0.0008329, -0.00084996, -0.0015617, -0.021707", \
-            "-0.0013498, -0.00097826, -0.00092059, -0.00089737, -0.00090072, -0.001363, -0.017129", \
-            "-0.0014785, -0.0011438, -0.001065, -0.0010168, -0.000999, -0.0011783, -0.010422", \
-            "-0.0016218, -0.0013512, -0.0012654, -0.0011975, -0.0011534, -0.001161, -0.004091", \
-            "-0.0017494, -0.0015679, -0.0014937, -0.0014176, -0.0013543, -0.0013144, -0.0015595", \
-            "-0.0017866, -0.0017471, -0.0016935, -0.0016285, -0.0015606, -0.0015055, -0.0014699" \
+            "-0.00096347, -0.00061657, -0.0006331, -0.00066269, -0.00071604, -0.00080784, -0.00077868", \
+            "-0.0012214, -0.00084067, -0.00080795, -0.00080536, -0.00085104, -0.0009666, -0.00090936", \
+            "-0.0013572, -0.00098118, -0.00092934, -0.00091217, -0.000945, -0.0010886, -0.0010022", \
+            "-0.0015062, -0.0011712, -0.0010963, -0.0010597, -0.0010508, -0.0013565, -0.001147", \
+            "-0.0016402, -0.0013807, -0.0013018, -0.0012274, -0.0011815, -0.0012766, -0.0013889", \
+            "-0.0017405, -0.0015698, -0.0014976, -0.0014215, -0.0013262, -0.0012679, -0.0012906", \
+            "-0.0016607, -0.001671, -0.0016239, -0.0015625, -0.0015001, -0.0014213, -0.0013781" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014418, 0.014479, 0.014591, 0.01472, 0.01483, 0.015553, 0.027135", \
-            "0.013433, 0.013479, 0.01358, 0.013689, 0.013775, 0.014277, 0.023797", \
-            "0.013186, 0.01323, 0.013327, 0.01343, 0.013511, 0.013881, 0.022395", \
-            "0.01298, 0.013023, 0.013117, 0.013216, 0.013294, 0.013487, 0.019645", \
-            "0.012834, 0.012873, 0.012963, 0.013057, 0.013135, 0.013207, 0.01564", \
-            "0.012726, 0.012758, 0.012838, 0.012926, 0.013003, 0.013057, 0.013334", \
-            "0.012654, 0.012643, 0.012706, 0.012783, 0.012862, 0.012928, 0.012975" \
+            "0.014369, 0.014384, 0.014534, 0.014642, 0.014748, 0.014795, 0.014812", \
+            "0.013485, 0.013492, 0.013595, 0.013709, 0.0138, 0.013855, 0.01387", \
+            "0.01318, 0.013221, 0.013315, 0.013421, 0.013508, 0.013564, 0.013589", \
+            "0.012982, 0.012989, 0.013073, 0.013172, 0.013261, 0.013321, 0.013354", \
+            "0.012889, 0.012814, 0.012879, 0.012965, 0.013051, 0.013122, 0.013166", \
+            "0.012987, 0.012707, 0.012746, 0.012816, 0.01289, 0.012961, 0.013016", \
+            "0.013276, 0.012723, 0.012727, 0.012745, 0.01279, 0.012852, 0.012911" \
           );
         }
       }

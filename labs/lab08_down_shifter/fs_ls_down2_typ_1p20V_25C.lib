@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_ls_down2_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_ls_down2_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_ls_down2_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -60,26 +60,28 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 118.82;
+    cell_leakage_power : 118.85;
     leakage_power () {
-      value : 158.65;
+      value : 158.69;
       when : "!A0&!A1";
     }
     leakage_power () {
-      value : 118.82;
+      value : 118.85;
       when : "!A0&A1";
     }
     leakage_power () {
-      value : 118.82;
+      value : 118.85;
       when : "A0&!A1";
     }
     leakage_power () {
-      value : 78.986;
+      value : 79.014;
       when : "A0&A1";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0056619;
+      capacitance : 0.0053831;
+      rise_capacitance : 0.0055155;
+      fall_capacitance : 0.0052507;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -87,7 +89,9 @@ library (forge_slices_typ_1p20V_25C) {
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0056184;
+      capacitance : 0.0052781;
+      rise_capacitance : 0.0054245;
+      fall_capacitance : 0.0051317;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -107,52 +111,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053047, 0.11438, 0.15403, 0.21936, 0.32868, 0.51088, 0.81454", \
-            "0.060847, 0.12615, 0.16607, 0.23158, 0.34098, 0.5232, 0.82686", \
-            "0.052331, 0.12039, 0.16249, 0.2282, 0.33762, 0.51984, 0.82349", \
-            "0.022531, 0.091827, 0.13366, 0.20172, 0.31387, 0.49605, 0.79964", \
-            "-0.059699, 0.013422, 0.05506, 0.12246, 0.23427, 0.41969, 0.72521", \
-            "-0.26053, -0.1795, -0.13734, -0.070289, 0.040768, 0.22508, 0.53153", \
-            "-0.71973, -0.62403, -0.57994, -0.5125, -0.40209, -0.21876, 0.086481" \
+            "0.054011, 0.11576, 0.15527, 0.221, 0.33044, 0.51363, 0.81814", \
+            "0.059806, 0.12478, 0.16518, 0.23089, 0.34064, 0.52435, 0.82871", \
+            "0.05279, 0.11976, 0.16092, 0.22749, 0.33741, 0.51973, 0.82571", \
+            "0.025856, 0.09503, 0.13664, 0.20419, 0.31534, 0.49856, 0.80244", \
+            "-0.049474, 0.023612, 0.065375, 0.13268, 0.24442, 0.42919, 0.73433", \
+            "-0.23914, -0.15695, -0.11471, -0.047453, 0.06389, 0.24816, 0.5544", \
+            "-0.67874, -0.5809, -0.53625, -0.46873, -0.35777, -0.17331, 0.13085" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020838, 0.10137, 0.15849, 0.25323, 0.41202, 0.67673, 1.1179", \
-            "0.025066, 0.1027, 0.15874, 0.25327, 0.41203, 0.67674, 1.1179", \
-            "0.027044, 0.1077, 0.16317, 0.25586, 0.4122, 0.67674, 1.1179", \
-            "0.031019, 0.10902, 0.16627, 0.26093, 0.41771, 0.67959, 1.1179", \
-            "0.038465, 0.11235, 0.16762, 0.2618, 0.42138, 0.68523, 1.1237", \
-            "0.051409, 0.1204, 0.17286, 0.26419, 0.4217, 0.68683, 1.1289", \
-            "0.072839, 0.13793, 0.18551, 0.27179, 0.4253, 0.68806, 1.1292" \
+            "0.02112, 0.1022, 0.16014, 0.25554, 0.41633, 0.68421, 1.1257", \
+            "0.024315, 0.10384, 0.16015, 0.25723, 0.41635, 0.68284, 1.1259", \
+            "0.026781, 0.10662, 0.16276, 0.25639, 0.41461, 0.68071, 1.1256", \
+            "0.032063, 0.10969, 0.16567, 0.25964, 0.41729, 0.68005, 1.1258", \
+            "0.0397, 0.11316, 0.16823, 0.26272, 0.42066, 0.68439, 1.1236", \
+            "0.054968, 0.12223, 0.17472, 0.26827, 0.42352, 0.68793, 1.1285", \
+            "0.078437, 0.14279, 0.18913, 0.27567, 0.42915, 0.69381, 1.1338" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.37885, 0.47865, 0.52605, 0.597, 0.70997, 0.89515, 1.1955", \
-            "0.38575, 0.48487, 0.53209, 0.60287, 0.71571, 0.90088, 1.2042", \
-            "0.43101, 0.53009, 0.57729, 0.64804, 0.76087, 0.94605, 1.2514", \
-            "0.53551, 0.63456, 0.68174, 0.75247, 0.86529, 1.0505, 1.3576", \
-            "0.75583, 0.85484, 0.902, 0.97271, 1.0855, 1.2707, 1.5785", \
-            "1.2043, 1.3032, 1.3503, 1.4209, 1.5338, 1.719, 2.0268", \
-            "2.1042, 2.2034, 2.2505, 2.3211, 2.4338, 2.619, 2.9269" \
+            "0.38354, 0.48311, 0.53075, 0.60118, 0.71497, 0.90072, 1.2093", \
+            "0.42362, 0.52241, 0.56985, 0.6409, 0.75429, 0.94026, 1.2489", \
+            "0.49807, 0.59731, 0.64468, 0.71565, 0.82888, 1.015, 1.323", \
+            "0.65649, 0.75689, 0.80437, 0.87529, 0.98814, 1.1742, 1.4822", \
+            "0.9585, 1.0643, 1.1128, 1.1846, 1.2976, 1.4828, 1.7905", \
+            "1.5135, 1.6293, 1.6802, 1.7533, 1.8672, 2.0527, 2.3604", \
+            "2.5276, 2.6605, 2.717, 2.7934, 2.9093, 3.0948, 3.4023" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06982, 0.14009, 0.18692, 0.26831, 0.41141, 0.65746, 1.0731", \
-            "0.069785, 0.14007, 0.18696, 0.26836, 0.41144, 0.65748, 1.0731", \
-            "0.069817, 0.1401, 0.18697, 0.26837, 0.41144, 0.65748, 1.0731", \
-            "0.069817, 0.1401, 0.18697, 0.26838, 0.41145, 0.65748, 1.0731", \
-            "0.069835, 0.14014, 0.18698, 0.2684, 0.41145, 0.65748, 1.0731", \
-            "0.069834, 0.14021, 0.18706, 0.26845, 0.41147, 0.65749, 1.0731", \
-            "0.07571, 0.14219, 0.18835, 0.26912, 0.41176, 0.65756, 1.0731" \
+            "0.070723, 0.1415, 0.18751, 0.2697, 0.4128, 0.65895, 1.0752", \
+            "0.071453, 0.14093, 0.18763, 0.26942, 0.4127, 0.65943, 1.0751", \
+            "0.070412, 0.1409, 0.18783, 0.26937, 0.41231, 0.65843, 1.0757", \
+            "0.074828, 0.14331, 0.18921, 0.2701, 0.41284, 0.65928, 1.0766", \
+            "0.085233, 0.1521, 0.1965, 0.27476, 0.41598, 0.65976, 1.075", \
+            "0.1039, 0.17061, 0.21234, 0.28681, 0.42426, 0.66553, 1.0775", \
+            "0.13729, 0.204, 0.24183, 0.31003, 0.44079, 0.67552, 1.0843" \
           );
         }
       }
@@ -162,26 +166,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0013646, -0.00090432, -0.00091428, -0.00094224, -0.000972, -0.0010344, -0.0047628", \
-            "-0.0017425, -0.001252, -0.0011826, -0.0011563, -0.0011592, -0.0011952, -0.0037572", \
-            "-0.00188, -0.0014298, -0.0013318, -0.0012766, -0.0012588, -0.0012756, -0.0029808", \
-            "-0.0020446, -0.0016757, -0.0015691, -0.0014801, -0.0014328, -0.0014208, -0.0021432", \
-            "-0.0021969, -0.0019478, -0.001846, -0.0017419, -0.0016692, -0.0016272, -0.0017328", \
-            "-0.0022545, -0.0021922, -0.0021121, -0.0020198, -0.0019284, -0.0018612, -0.001824", \
-            "-0.0020569, -0.0023254, -0.0022919, -0.0022349, -0.0021588, -0.002082, -0.0020232" \
+            "-0.0016057, -0.0011276, -0.00113, -0.0011561, -0.0012, -0.001296, -0.0014364", \
+            "-0.0019979, -0.0015052, -0.0014412, -0.0014186, -0.00144, -0.0015084, -0.0017088", \
+            "-0.0021676, -0.0017119, -0.0016194, -0.001567, -0.001572, -0.0016236, -0.0019008", \
+            "-0.0023021, -0.0019747, -0.0018674, -0.0017833, -0.00174, -0.0018048, -0.0023112", \
+            "-0.0024327, -0.0022128, -0.0021154, -0.0020028, -0.0019128, -0.0018792, -0.0021348", \
+            "-0.0023621, -0.0024002, -0.0023324, -0.002241, -0.0021228, -0.0020004, -0.0019224", \
+            "-0.0020419, -0.0024775, -0.0024613, -0.0024109, -0.0023364, -0.002214, -0.0021072" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017988, 0.017982, 0.018124, 0.018279, 0.018393, 0.018471, 0.020127", \
-            "0.016759, 0.016733, 0.016856, 0.016984, 0.01708, 0.017146, 0.018465", \
-            "0.016519, 0.01649, 0.016609, 0.016732, 0.016827, 0.016889, 0.017944", \
-            "0.016321, 0.016289, 0.016404, 0.016523, 0.016618, 0.016677, 0.017249", \
-            "0.016181, 0.016141, 0.016248, 0.016362, 0.016457, 0.01652, 0.016663", \
-            "0.016077, 0.016007, 0.016095, 0.016199, 0.016298, 0.016374, 0.016424", \
-            "0.016213, 0.015915, 0.015959, 0.016035, 0.016129, 0.016218, 0.016288" \
+            "0.017975, 0.017898, 0.018051, 0.018305, 0.018338, 0.018416, 0.018372", \
+            "0.01682, 0.016803, 0.016923, 0.017054, 0.017155, 0.017218, 0.01722", \
+            "0.016589, 0.016527, 0.016637, 0.016761, 0.016865, 0.016928, 0.016957", \
+            "0.016462, 0.016313, 0.016401, 0.016513, 0.016619, 0.016694, 0.016736", \
+            "0.016521, 0.016168, 0.016218, 0.016306, 0.016405, 0.016486, 0.016545", \
+            "0.017011, 0.016152, 0.016161, 0.016227, 0.016284, 0.016352, 0.016413", \
+            "0.01781, 0.016354, 0.016246, 0.016196, 0.016201, 0.016246, 0.016303" \
           );
         }
       }
@@ -200,52 +204,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053188, 0.11449, 0.15414, 0.21947, 0.32879, 0.51098, 0.81465", \
-            "0.061058, 0.12634, 0.16626, 0.23177, 0.34117, 0.52338, 0.82705", \
-            "0.052514, 0.12058, 0.16271, 0.22842, 0.33784, 0.52006, 0.82371", \
-            "0.02268, 0.091936, 0.1338, 0.2019, 0.3141, 0.49629, 0.79988", \
-            "-0.059606, 0.013437, 0.055086, 0.12252, 0.23437, 0.41986, 0.72543", \
-            "-0.26054, -0.17962, -0.13747, -0.070395, 0.040695, 0.22506, 0.53159", \
-            "-0.71993, -0.62437, -0.5803, -0.51284, -0.40242, -0.21904, 0.086256" \
+            "0.054811, 0.11657, 0.15639, 0.22224, 0.33212, 0.51365, 0.81938", \
+            "0.06096, 0.126, 0.16642, 0.23215, 0.34171, 0.52547, 0.83018", \
+            "0.054097, 0.12117, 0.1624, 0.22901, 0.33894, 0.52127, 0.82729", \
+            "0.027498, 0.09673, 0.13847, 0.20607, 0.31725, 0.50052, 0.80439", \
+            "-0.047546, 0.025737, 0.067619, 0.13498, 0.24685, 0.43178, 0.73693", \
+            "-0.23606, -0.15398, -0.11171, -0.044404, 0.066926, 0.2515, 0.55779", \
+            "-0.67507, -0.57696, -0.53227, -0.46465, -0.35389, -0.1686, 0.13518" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020878, 0.10139, 0.15851, 0.25326, 0.41206, 0.67676, 1.118", \
-            "0.025132, 0.10272, 0.15876, 0.25329, 0.41206, 0.67677, 1.118", \
-            "0.027061, 0.1078, 0.16326, 0.25592, 0.41223, 0.67677, 1.118", \
-            "0.03099, 0.10909, 0.16639, 0.26108, 0.41783, 0.67966, 1.118", \
-            "0.03842, 0.11236, 0.16768, 0.26191, 0.42155, 0.6854, 1.1238", \
-            "0.051288, 0.12034, 0.17284, 0.26423, 0.4218, 0.68698, 1.1291", \
-            "0.072593, 0.13775, 0.18539, 0.27174, 0.42531, 0.68814, 1.1293" \
+            "0.021344, 0.10239, 0.15986, 0.25484, 0.4155, 0.68392, 1.1257", \
+            "0.024354, 0.104, 0.16025, 0.25757, 0.41531, 0.68355, 1.1253", \
+            "0.026999, 0.10668, 0.16294, 0.25652, 0.41498, 0.68373, 1.1256", \
+            "0.032122, 0.10989, 0.1659, 0.2599, 0.41747, 0.68018, 1.1222", \
+            "0.040028, 0.11311, 0.16815, 0.26302, 0.42102, 0.68473, 1.1237", \
+            "0.053563, 0.12223, 0.17488, 0.26845, 0.42416, 0.68845, 1.1287", \
+            "0.077917, 0.14287, 0.18894, 0.27588, 0.43004, 0.69572, 1.1343" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.3798, 0.47939, 0.52674, 0.59766, 0.71062, 0.8958, 1.1962", \
-            "0.38615, 0.48504, 0.53221, 0.60296, 0.71579, 0.90095, 1.2043", \
-            "0.43127, 0.53012, 0.57728, 0.648, 0.76081, 0.94598, 1.2514", \
-            "0.53565, 0.63448, 0.68162, 0.75232, 0.86512, 1.0503, 1.3574", \
-            "0.7559, 0.85469, 0.90179, 0.97247, 1.0853, 1.2705, 1.5782", \
-            "1.2043, 1.3029, 1.35, 1.4206, 1.5335, 1.7187, 2.0265", \
-            "2.1041, 2.2032, 2.2502, 2.3207, 2.4335, 2.6187, 2.9265" \
+            "0.39119, 0.49137, 0.53908, 0.60994, 0.72358, 0.90926, 1.218", \
+            "0.42937, 0.52894, 0.57647, 0.64755, 0.76082, 0.94698, 1.2558", \
+            "0.50365, 0.60328, 0.65083, 0.72191, 0.8352, 1.0205, 1.3289", \
+            "0.66185, 0.76271, 0.81028, 0.88131, 0.99431, 1.1804, 1.4882", \
+            "0.96398, 1.0704, 1.1192, 1.191, 1.3042, 1.4894, 1.7971", \
+            "1.5198, 1.6363, 1.6872, 1.7607, 1.8748, 2.0603, 2.3681", \
+            "2.536, 2.6694, 2.7259, 2.8028, 2.9185, 3.1042, 3.4124" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.069461, 0.13975, 0.18664, 0.26806, 0.41119, 0.65727, 1.073", \
-            "0.069484, 0.13975, 0.18666, 0.26809, 0.41122, 0.65729, 1.073", \
-            "0.069506, 0.13977, 0.18667, 0.26811, 0.41122, 0.65729, 1.0729", \
-            "0.069503, 0.13978, 0.18668, 0.26812, 0.41123, 0.65729, 1.0729", \
-            "0.069517, 0.13981, 0.1867, 0.26814, 0.41123, 0.6573, 1.0729", \
-            "0.069516, 0.13988, 0.18677, 0.26818, 0.41125, 0.6573, 1.0729", \
-            "0.07539, 0.14187, 0.18805, 0.26886, 0.41154, 0.65738, 1.0729" \
+            "0.072709, 0.14169, 0.18803, 0.26975, 0.41275, 0.65901, 1.0748", \
+            "0.071097, 0.14198, 0.18793, 0.26978, 0.41283, 0.65942, 1.0747", \
+            "0.07112, 0.14138, 0.18792, 0.2701, 0.41246, 0.6595, 1.076", \
+            "0.074523, 0.14344, 0.18946, 0.27058, 0.41316, 0.65932, 1.0759", \
+            "0.084982, 0.153, 0.19735, 0.27527, 0.41616, 0.65964, 1.0747", \
+            "0.10426, 0.17067, 0.21252, 0.28693, 0.42431, 0.66597, 1.0775", \
+            "0.13803, 0.20425, 0.24281, 0.31091, 0.44041, 0.67566, 1.0839" \
           );
         }
       }
@@ -255,26 +259,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0013673, -0.0009012, -0.00091008, -0.00093768, -0.0009684, -0.0010308, -0.0047616", \
-            "-0.0017436, -0.0012541, -0.0011838, -0.0011568, -0.0011592, -0.0011952, -0.0037584", \
-            "-0.0018811, -0.0014329, -0.0013349, -0.0012791, -0.0012612, -0.0012768, -0.0029844", \
-            "-0.0020468, -0.0016801, -0.0015739, -0.0014855, -0.0014376, -0.0014244, -0.002148", \
-            "-0.0022006, -0.001953, -0.0018517, -0.001748, -0.0016752, -0.0016332, -0.0017388", \
-            "-0.0022601, -0.0021977, -0.0021184, -0.0020266, -0.0019356, -0.0018684, -0.0018312", \
-            "-0.0020666, -0.0023312, -0.0022982, -0.0022416, -0.002166, -0.0020904, -0.0020316" \
+            "-0.0013694, -0.00087804, -0.00087936, -0.00090552, -0.0009528, -0.0010584, -0.0011808", \
+            "-0.0017571, -0.001267, -0.0012005, -0.0011768, -0.0011916, -0.0012744, -0.0014592", \
+            "-0.0019331, -0.001479, -0.0013866, -0.0013312, -0.0013296, -0.0014172, -0.0016608", \
+            "-0.0020799, -0.0017438, -0.0016358, -0.0015541, -0.0015108, -0.0015612, -0.0021036", \
+            "-0.0022118, -0.001987, -0.0018892, -0.001776, -0.0016932, -0.0016428, -0.00192", \
+            "-0.0021953, -0.0021918, -0.0021182, -0.0020279, -0.00192, -0.0017796, -0.0017196", \
+            "-0.0018277, -0.0022531, -0.0022388, -0.0021887, -0.002106, -0.001998, -0.0018852" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017994, 0.017992, 0.018133, 0.018288, 0.018406, 0.018485, 0.020157", \
-            "0.01675, 0.016728, 0.016852, 0.016981, 0.017078, 0.017146, 0.018473", \
-            "0.016508, 0.016483, 0.016602, 0.016726, 0.016821, 0.016885, 0.017946", \
-            "0.016307, 0.01628, 0.016394, 0.016513, 0.016608, 0.016669, 0.017245", \
-            "0.016166, 0.01613, 0.016236, 0.01635, 0.016446, 0.016509, 0.016654", \
-            "0.016061, 0.015995, 0.016083, 0.016186, 0.016285, 0.016361, 0.016412", \
-            "0.016195, 0.015902, 0.015946, 0.016022, 0.016115, 0.016204, 0.016273" \
+            "0.017982, 0.01786, 0.018007, 0.018259, 0.018325, 0.018395, 0.018352", \
+            "0.016755, 0.016725, 0.016844, 0.016976, 0.017081, 0.017149, 0.017154", \
+            "0.016498, 0.016436, 0.016544, 0.016669, 0.016776, 0.016843, 0.016882", \
+            "0.016369, 0.016215, 0.016302, 0.016414, 0.016521, 0.016599, 0.016644", \
+            "0.016412, 0.016063, 0.016113, 0.0162, 0.016299, 0.016383, 0.016443", \
+            "0.016874, 0.016051, 0.016089, 0.016113, 0.01617, 0.016239, 0.016303", \
+            "0.01767, 0.016234, 0.016126, 0.016079, 0.016085, 0.01613, 0.016188" \
           );
         }
       }

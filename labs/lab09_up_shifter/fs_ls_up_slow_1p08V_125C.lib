@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_ls_up_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_ls_up_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_ls_up_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -64,18 +64,20 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 317.86;
+    cell_leakage_power : 318.02;
     leakage_power () {
-      value : 249.4;
+      value : 249.56;
       when : "!A";
     }
     leakage_power () {
-      value : 386.33;
+      value : 386.47;
       when : "A";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.012873;
+      capacitance : 0.0090599;
+      rise_capacitance : 0.0089794;
+      fall_capacitance : 0.0091403;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,52 +98,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.66906, 1.1287, 1.4224, 1.9134, 2.7401, 4.1212, 6.4252", \
-            "0.70891, 1.1685, 1.4623, 1.9533, 2.7801, 4.1612, 6.4652", \
-            "0.74967, 1.2092, 1.503, 1.9942, 2.821, 4.2021, 6.5061", \
-            "0.83922, 1.2986, 1.5925, 2.0837, 2.9106, 4.2919, 6.5959", \
-            "1.0362, 1.4952, 1.789, 2.2802, 3.1072, 4.4886, 6.7928", \
-            "1.4565, 1.9145, 2.208, 2.6987, 3.5254, 4.9068, 7.2111", \
-            "2.3278, 2.7809, 3.0731, 3.5622, 4.3872, 5.7674, 8.0711" \
+            "0.66678, 1.1299, 1.4244, 1.9152, 2.7414, 4.1218, 6.4259", \
+            "0.72446, 1.1864, 1.4807, 1.9709, 2.798, 4.1788, 6.4825", \
+            "0.79043, 1.2517, 1.5465, 2.0377, 2.8639, 4.2447, 6.5485", \
+            "0.9356, 1.3935, 1.6879, 2.1787, 3.0046, 4.3852, 6.6889", \
+            "1.2345, 1.6874, 1.9789, 2.4693, 3.2939, 4.674, 6.9773", \
+            "1.7957, 2.2451, 2.5344, 3.0209, 3.8438, 5.2222, 7.5241", \
+            "2.8152, 3.2632, 3.5512, 4.0346, 4.854, 6.2289, 8.5284" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.18015, 0.71067, 1.1309, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.17991, 0.71062, 1.1309, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.17948, 0.71052, 1.1309, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.17878, 0.71039, 1.1308, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.17779, 0.71022, 1.1308, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.17557, 0.70988, 1.1308, 1.8381, 3.0254, 5.0047, 8.3036", \
-            "0.16751, 0.70872, 1.1306, 1.8381, 3.0254, 5.0047, 8.3036" \
+            "0.18612, 0.71717, 1.1355, 1.8432, 3.027, 5.0063, 8.304", \
+            "0.18521, 0.71651, 1.1331, 1.8421, 3.0269, 5.006, 8.3048", \
+            "0.1837, 0.71685, 1.1332, 1.8432, 3.028, 5.0059, 8.3047", \
+            "0.17719, 0.71771, 1.1331, 1.8433, 3.0283, 5.0059, 8.3048", \
+            "0.177, 0.7149, 1.1383, 1.8404, 3.0276, 5.0058, 8.3042", \
+            "0.17892, 0.71272, 1.1316, 1.8399, 3.0284, 5.0056, 8.3043", \
+            "0.177, 0.71232, 1.1327, 1.8398, 3.0276, 5.0065, 8.3048" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.0524, 1.3144, 1.4421, 1.6358, 1.9473, 2.4244, 2.776", \
-            "1.0646, 1.3266, 1.4542, 1.648, 1.9596, 2.4403, 2.8182", \
-            "1.0894, 1.3512, 1.4788, 1.6726, 1.9843, 2.4685, 2.8729", \
-            "1.1487, 1.4103, 1.5379, 1.7316, 2.0435, 2.5336, 2.9879", \
-            "1.2629, 1.5242, 1.6519, 1.8456, 2.1576, 2.6563, 3.195", \
-            "1.4438, 1.705, 1.8326, 2.0264, 2.3386, 2.8465, 3.5038", \
-            "1.6993, 1.9616, 2.0897, 2.2838, 2.5962, 3.11, 3.8885" \
+            "1.0468, 1.3103, 1.4385, 1.633, 1.9453, 2.46, 3.3179", \
+            "1.0692, 1.3318, 1.46, 1.6545, 1.9667, 2.4808, 3.3393", \
+            "1.1019, 1.3648, 1.4933, 1.6878, 2.0005, 2.5143, 3.3727", \
+            "1.1627, 1.4252, 1.5533, 1.7474, 2.0595, 2.5751, 3.4328", \
+            "1.2637, 1.5259, 1.6537, 1.8475, 2.1613, 2.6753, 3.532", \
+            "1.4193, 1.6822, 1.8101, 2.0042, 2.3162, 2.8315, 3.6892", \
+            "1.6546, 1.9179, 2.0462, 2.2406, 2.5545, 3.0692, 3.9267" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1061, 0.31901, 0.45466, 0.68685, 1.0912, 1.7826, 2.9558", \
-            "0.10616, 0.31905, 0.45467, 0.68687, 1.0912, 1.7826, 2.9536", \
-            "0.10617, 0.31907, 0.45469, 0.68687, 1.0912, 1.7825, 2.9518", \
-            "0.10618, 0.31909, 0.45471, 0.68688, 1.0912, 1.7823, 2.9493", \
-            "0.10618, 0.3191, 0.45473, 0.68688, 1.0912, 1.7821, 2.9469", \
-            "0.1062, 0.31918, 0.45477, 0.6869, 1.0912, 1.782, 2.9452", \
-            "0.10709, 0.32061, 0.45619, 0.68799, 1.0917, 1.782, 2.9446" \
+            "0.10729, 0.32077, 0.45747, 0.69031, 1.0932, 1.7838, 2.9475", \
+            "0.10921, 0.3221, 0.45674, 0.69031, 1.0938, 1.7871, 2.9467", \
+            "0.10759, 0.32233, 0.45796, 0.6903, 1.0965, 1.7855, 2.9475", \
+            "0.10877, 0.32166, 0.45755, 0.68954, 1.0954, 1.7871, 2.9466", \
+            "0.10782, 0.32082, 0.45595, 0.68797, 1.0953, 1.7845, 2.9469", \
+            "0.10812, 0.32185, 0.45664, 0.68929, 1.0925, 1.7835, 2.9474", \
+            "0.10872, 0.32306, 0.45706, 0.69042, 1.0945, 1.7849, 2.9461" \
           );
         }
       }
@@ -151,26 +153,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15862, 0.14996, 0.14853, 0.14747, 0.14595, 0.10838, -0.29449", \
-            "0.15766, 0.14903, 0.14761, 0.14657, 0.14515, 0.11001, -0.27931", \
-            "0.157, 0.14842, 0.14701, 0.14599, 0.14466, 0.11178, -0.26453", \
-            "0.15738, 0.14887, 0.14748, 0.14647, 0.1453, 0.11644, -0.23531", \
-            "0.16195, 0.15352, 0.15211, 0.15109, 0.15011, 0.12773, -0.17975", \
-            "0.17674, 0.16842, 0.16692, 0.16579, 0.16492, 0.15124, -0.082875", \
-            "0.21257, 0.20442, 0.20261, 0.20107, 0.19991, 0.19436, 0.061101" \
+            "0.15778, 0.14912, 0.14743, 0.14659, 0.14564, 0.14569, 0.14547", \
+            "0.15756, 0.14892, 0.14721, 0.14643, 0.14551, 0.14386, 0.14517", \
+            "0.15921, 0.15062, 0.14888, 0.14809, 0.14737, 0.14596, 0.14695", \
+            "0.16491, 0.15626, 0.15434, 0.1535, 0.15279, 0.15172, 0.15216", \
+            "0.17964, 0.17061, 0.16838, 0.16706, 0.1661, 0.16526, 0.16347", \
+            "0.20771, 0.19841, 0.19583, 0.19348, 0.19193, 0.19087, 0.18979", \
+            "0.25698, 0.2472, 0.24428, 0.24133, 0.23871, 0.23675, 0.23412" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17109, 0.16707, 0.16669, 0.16633, 0.16639, 0.17895, 0.25557", \
-            "0.1665, 0.16246, 0.16208, 0.16172, 0.16176, 0.17421, 0.25419", \
-            "0.16426, 0.16016, 0.15977, 0.15941, 0.15943, 0.17184, 0.25586", \
-            "0.16208, 0.15792, 0.15752, 0.15716, 0.15714, 0.16938, 0.26101", \
-            "0.16159, 0.15738, 0.15698, 0.15662, 0.15652, 0.16782, 0.26956", \
-            "0.16352, 0.15926, 0.15884, 0.15848, 0.15828, 0.1667, 0.2716", \
-            "0.16747, 0.16303, 0.1626, 0.16224, 0.16196, 0.16563, 0.24745" \
+            "0.16995, 0.16589, 0.16549, 0.16514, 0.16496, 0.16436, 0.16414", \
+            "0.16542, 0.1613, 0.16091, 0.16057, 0.16035, 0.16053, 0.15963", \
+            "0.16412, 0.15991, 0.15959, 0.1592, 0.15894, 0.15919, 0.15828", \
+            "0.16267, 0.15858, 0.15823, 0.15785, 0.15759, 0.15771, 0.15705", \
+            "0.16221, 0.15795, 0.15754, 0.15721, 0.15685, 0.15677, 0.15727", \
+            "0.16303, 0.15875, 0.15832, 0.15794, 0.15762, 0.15732, 0.15743", \
+            "0.16636, 0.16192, 0.1615, 0.16113, 0.16082, 0.16059, 0.16165" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_ls_up_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_ls_up_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_ls_up_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -64,18 +64,20 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 32.751;
+    cell_leakage_power : 32.936;
     leakage_power () {
-      value : 29.355;
+      value : 29.549;
       when : "!A";
     }
     leakage_power () {
-      value : 36.147;
+      value : 36.323;
       when : "A";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.013321;
+      capacitance : 0.0098368;
+      rise_capacitance : 0.009791;
+      fall_capacitance : 0.0098825;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,52 +98,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.2699, 0.55295, 0.74075, 1.052, 1.5734, 2.4424, 3.8906", \
-            "0.31006, 0.59301, 0.78083, 1.0921, 1.6135, 2.4825, 3.9307", \
-            "0.35371, 0.63644, 0.82423, 1.1355, 1.657, 2.5261, 3.9743", \
-            "0.44854, 0.73063, 0.91823, 1.2294, 1.751, 2.6201, 4.0685", \
-            "0.65009, 0.92963, 1.1164, 1.427, 1.9483, 2.8173, 4.2657", \
-            "1.0591, 1.3312, 1.5159, 1.8243, 2.3438, 3.2118, 4.6596", \
-            "1.8095, 2.0807, 2.2628, 2.5683, 3.0847, 3.9502, 5.3963" \
+            "0.27207, 0.55553, 0.74388, 1.0557, 1.5774, 2.4458, 3.8935", \
+            "0.33058, 0.61323, 0.80161, 1.1133, 1.6349, 2.5029, 3.9508", \
+            "0.39433, 0.67508, 0.86281, 1.1748, 1.6948, 2.5641, 4.0121", \
+            "0.52101, 0.79907, 0.98528, 1.2973, 1.8174, 2.6856, 4.1333", \
+            "0.75424, 1.03, 1.2142, 1.5226, 2.0424, 2.9101, 4.3578", \
+            "1.1711, 1.4457, 1.6279, 1.9338, 2.4515, 3.3174, 4.7642", \
+            "1.9023, 2.1773, 2.3594, 2.6647, 3.178, 4.0422, 5.4865" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.086385, 0.43767, 0.7019, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.086197, 0.43764, 0.70189, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.085993, 0.4376, 0.70189, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.085631, 0.43757, 0.70188, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.084218, 0.43745, 0.70186, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.085365, 0.43704, 0.70176, 1.142, 1.8801, 3.1106, 5.1613", \
-            "0.094303, 0.43748, 0.70181, 1.142, 1.8801, 3.1106, 5.1613" \
+            "0.087942, 0.44176, 0.70739, 1.1464, 1.8848, 3.1134, 5.1629", \
+            "0.087355, 0.4418, 0.70956, 1.1456, 1.8835, 3.1134, 5.163", \
+            "0.086743, 0.44164, 0.70796, 1.15, 1.8848, 3.1112, 5.1626", \
+            "0.089826, 0.43874, 0.70864, 1.1499, 1.8817, 3.1136, 5.1626", \
+            "0.093677, 0.4381, 0.70255, 1.1467, 1.8826, 3.1133, 5.1629", \
+            "0.09825, 0.43993, 0.70253, 1.1434, 1.881, 3.1132, 5.1619", \
+            "0.10292, 0.44296, 0.70328, 1.1438, 1.8828, 3.1127, 5.163" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.53393, 0.70492, 0.79066, 0.92323, 1.14, 1.4991, 2.0496", \
-            "0.55428, 0.72504, 0.81076, 0.94334, 1.1601, 1.5193, 2.0748", \
-            "0.58356, 0.7542, 0.83992, 0.97249, 1.1893, 1.5486, 2.1087", \
-            "0.64035, 0.81093, 0.89664, 1.0292, 1.246, 1.6055, 2.1732", \
-            "0.73016, 0.90066, 0.98637, 1.119, 1.3357, 1.6954, 2.2742", \
-            "0.85619, 1.0274, 1.1134, 1.2461, 1.463, 1.8228, 2.4133", \
-            "1.0414, 1.2124, 1.2984, 1.4312, 1.6484, 2.0089, 2.6073" \
+            "0.53465, 0.70624, 0.7924, 0.92502, 1.1424, 1.5026, 2.1021", \
+            "0.56207, 0.73384, 0.81995, 0.95284, 1.1693, 1.5303, 2.1297", \
+            "0.59111, 0.76249, 0.84871, 0.98132, 1.1979, 1.5584, 2.1585", \
+            "0.64145, 0.81256, 0.89839, 1.031, 1.2483, 1.6085, 2.2082", \
+            "0.7195, 0.89091, 0.97678, 1.1096, 1.3263, 1.6861, 2.2865", \
+            "0.83591, 1.0074, 1.0935, 1.2265, 1.4435, 1.8036, 2.4034", \
+            "1.0042, 1.176, 1.2623, 1.3951, 1.613, 1.9727, 2.5728" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066925, 0.20806, 0.30093, 0.46137, 0.74064, 1.2156, 2.0122", \
-            "0.066917, 0.20809, 0.30096, 0.46138, 0.74064, 1.2156, 2.0122", \
-            "0.066929, 0.20811, 0.30096, 0.46138, 0.74064, 1.2156, 2.0122", \
-            "0.066907, 0.20813, 0.30098, 0.46138, 0.74065, 1.2156, 2.0122", \
-            "0.066934, 0.20816, 0.301, 0.46139, 0.74065, 1.2156, 2.0122", \
-            "0.067502, 0.20904, 0.30176, 0.46187, 0.74081, 1.2156, 2.0122", \
-            "0.067467, 0.20888, 0.30173, 0.46225, 0.74181, 1.2168, 2.013" \
+            "0.068947, 0.21015, 0.3024, 0.46303, 0.74332, 1.2179, 2.0156", \
+            "0.068663, 0.20968, 0.30274, 0.46271, 0.74279, 1.2199, 2.0147", \
+            "0.068365, 0.21, 0.30317, 0.46259, 0.74264, 1.2196, 2.0146", \
+            "0.067544, 0.20872, 0.3019, 0.46226, 0.74202, 1.2197, 2.0153", \
+            "0.068522, 0.20899, 0.30202, 0.46273, 0.74153, 1.2171, 2.0159", \
+            "0.068211, 0.21004, 0.30271, 0.46329, 0.74192, 1.2166, 2.0133", \
+            "0.068634, 0.21048, 0.30361, 0.46384, 0.74388, 1.219, 2.0141" \
           );
         }
       }
@@ -151,26 +153,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16145, 0.15639, 0.15616, 0.15614, 0.1562, 0.15506, 0.086169", \
-            "0.16072, 0.15569, 0.15547, 0.15546, 0.15554, 0.15454, 0.090262", \
-            "0.16215, 0.1571, 0.15687, 0.15688, 0.15698, 0.15612, 0.096034", \
-            "0.16911, 0.16393, 0.16361, 0.16358, 0.1637, 0.16309, 0.11046", \
-            "0.18933, 0.18356, 0.18287, 0.18255, 0.18253, 0.18216, 0.14167", \
-            "0.23496, 0.22704, 0.22536, 0.22405, 0.22322, 0.22263, 0.19843", \
-            "0.31393, 0.30362, 0.30078, 0.2981, 0.29588, 0.2943, 0.2852" \
+            "0.16105, 0.15598, 0.15564, 0.15511, 0.15628, 0.15584, 0.15589", \
+            "0.16389, 0.15867, 0.15815, 0.15792, 0.15727, 0.15847, 0.15857", \
+            "0.17021, 0.16433, 0.16393, 0.16324, 0.16311, 0.16375, 0.16407", \
+            "0.18525, 0.17815, 0.17706, 0.17618, 0.17612, 0.17482, 0.17632", \
+            "0.21329, 0.20461, 0.20268, 0.20038, 0.20019, 0.19979, 0.19993", \
+            "0.26146, 0.25129, 0.24871, 0.24608, 0.24382, 0.24277, 0.24196", \
+            "0.33698, 0.32594, 0.32299, 0.31968, 0.31655, 0.31403, 0.31231" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19343, 0.18803, 0.18743, 0.18686, 0.18635, 0.18632, 0.19987", \
-            "0.18676, 0.1812, 0.18059, 0.18002, 0.17952, 0.17951, 0.194", \
-            "0.18468, 0.17905, 0.17843, 0.17786, 0.17737, 0.17736, 0.1928", \
-            "0.1845, 0.17881, 0.17818, 0.17762, 0.17714, 0.17712, 0.19376", \
-            "0.18697, 0.18122, 0.18059, 0.18004, 0.17957, 0.17949, 0.19629", \
-            "0.19178, 0.18583, 0.18519, 0.18464, 0.18417, 0.18396, 0.19736", \
-            "0.20182, 0.19581, 0.19517, 0.19464, 0.1942, 0.19388, 0.19979" \
+            "0.19256, 0.18705, 0.18606, 0.18607, 0.18535, 0.18429, 0.18498", \
+            "0.18716, 0.18157, 0.18059, 0.1811, 0.18051, 0.17948, 0.1792", \
+            "0.18551, 0.17991, 0.17941, 0.17878, 0.17867, 0.17765, 0.17771", \
+            "0.18529, 0.17958, 0.17896, 0.17839, 0.17799, 0.17851, 0.17723", \
+            "0.18681, 0.18103, 0.18039, 0.17981, 0.17934, 0.17914, 0.17869", \
+            "0.191, 0.18506, 0.18445, 0.18392, 0.18349, 0.18315, 0.18313", \
+            "0.20039, 0.19435, 0.19371, 0.19316, 0.19268, 0.19233, 0.19208" \
           );
         }
       }

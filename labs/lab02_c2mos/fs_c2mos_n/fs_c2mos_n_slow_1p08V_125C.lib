@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_c2mos_n_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_c2mos_n_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_c2mos_n_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,13 +57,13 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1212.3;
+    cell_leakage_power : 1212.4;
     leakage_power () {
       value : 1064.7;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 1919.3;
+      value : 1919.4;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0020991;
+      capacitance : 0.0018483;
+      rise_capacitance : 0.0017944;
+      fall_capacitance : 0.0019022;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0045083;
+      capacitance : 0.0038122;
+      rise_capacitance : 0.0039514;
+      fall_capacitance : 0.0036731;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -99,26 +103,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14158, 0.20508, 0.23897, 0.29203, 0.37877, 0.52216, 0.76054", \
-            "0.17359, 0.23699, 0.27087, 0.32398, 0.41084, 0.55433, 0.79275", \
-            "0.20562, 0.26883, 0.30268, 0.35581, 0.44273, 0.58634, 0.82486", \
-            "0.26705, 0.33102, 0.36484, 0.41793, 0.50489, 0.6486, 0.88726", \
-            "0.35547, 0.4277, 0.46238, 0.51582, 0.60268, 0.74606, 0.98461", \
-            "0.46081, 0.5508, 0.58845, 0.64291, 0.72952, 0.8726, 1.111", \
-            "0.55127, 0.67032, 0.7176, 0.77868, 0.86675, 1.0081, 1.2445" \
+            "0.14354, 0.20701, 0.2409, 0.29396, 0.38119, 0.52454, 0.76328", \
+            "0.18159, 0.24511, 0.27901, 0.33244, 0.41977, 0.56399, 0.80254", \
+            "0.21488, 0.27934, 0.3133, 0.36653, 0.45343, 0.59735, 0.83715", \
+            "0.26865, 0.33598, 0.37018, 0.42352, 0.51065, 0.65423, 0.89289", \
+            "0.34697, 0.42065, 0.45575, 0.50937, 0.59615, 0.73994, 0.97848", \
+            "0.44339, 0.53266, 0.57029, 0.6249, 0.7116, 0.85506, 1.0938", \
+            "0.5352, 0.64984, 0.69596, 0.75596, 0.84384, 0.98537, 1.2244" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039124, 0.097502, 0.13911, 0.20993, 0.33105, 0.53498, 0.87592", \
-            "0.039016, 0.097541, 0.13911, 0.20994, 0.33104, 0.53498, 0.87592", \
-            "0.03919, 0.09763, 0.13918, 0.20994, 0.33105, 0.53498, 0.87592", \
-            "0.043541, 0.098812, 0.1398, 0.21022, 0.33112, 0.53499, 0.87592", \
-            "0.059411, 0.10884, 0.14694, 0.21447, 0.33313, 0.53565, 0.87595", \
-            "0.087348, 0.13375, 0.16591, 0.2269, 0.34036, 0.53982, 0.87834", \
-            "0.13478, 0.18731, 0.21423, 0.26312, 0.36181, 0.55013, 0.88381" \
+            "0.040848, 0.098209, 0.13942, 0.21087, 0.33437, 0.54088, 0.885", \
+            "0.039794, 0.097959, 0.14017, 0.21194, 0.33193, 0.53984, 0.88512", \
+            "0.042858, 0.099369, 0.14028, 0.21056, 0.33465, 0.53773, 0.88499", \
+            "0.049078, 0.10344, 0.14307, 0.21234, 0.33258, 0.53566, 0.88047", \
+            "0.062244, 0.1117, 0.14996, 0.2169, 0.33539, 0.53724, 0.87788", \
+            "0.088267, 0.13297, 0.16666, 0.22832, 0.34137, 0.54087, 0.88011", \
+            "0.12878, 0.18096, 0.20892, 0.25898, 0.36115, 0.55319, 0.89178" \
           );
         }
       }
@@ -128,13 +132,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0066712, 0.0072484, 0.0074325, 0.0075789, 0.0076594, 0.0076766, 0.0071215", \
-            "0.0066745, 0.0072172, 0.0073962, 0.0075605, 0.0076799, 0.0077317, 0.0073872", \
-            "0.0066676, 0.0071439, 0.0073128, 0.0074829, 0.0076291, 0.0077188, 0.0075287", \
-            "0.0066769, 0.0070286, 0.0071807, 0.0073491, 0.0075157, 0.0076507, 0.0076421", \
-            "0.0067854, 0.0069422, 0.0070615, 0.0072096, 0.0073753, 0.0075373, 0.007654", \
-            "0.0071212, 0.0069307, 0.0069953, 0.0070994, 0.0072382, 0.0073958, 0.0075503", \
-            "0.0079841, 0.0071011, 0.0070668, 0.0070871, 0.0071593, 0.0072749, 0.0074174" \
+            "0.0084116, 0.0089716, 0.0091582, 0.0093213, 0.0094154, 0.0094187, 0.0090958", \
+            "0.0084019, 0.0089024, 0.009079, 0.009253, 0.0093949, 0.0094705, 0.0092102", \
+            "0.0084053, 0.0088468, 0.0090218, 0.0091954, 0.0093431, 0.0094284, 0.0086864", \
+            "0.0084343, 0.0087573, 0.0089233, 0.0091127, 0.0092826, 0.0093841, 0.008694", \
+            "0.0085465, 0.0086961, 0.008821, 0.0089765, 0.0091962, 0.0093409, 0.0091897", \
+            "0.0088441, 0.0086664, 0.0087369, 0.0088524, 0.0090234, 0.0092437, 0.0094424", \
+            "0.0096454, 0.0088577, 0.0088096, 0.00883, 0.0089078, 0.0090612, 0.0092545" \
           );
         }
       }
@@ -146,52 +150,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14665, 0.21006, 0.24383, 0.29674, 0.38339, 0.52679, 0.76527", \
-            "0.17694, 0.24019, 0.27394, 0.32688, 0.41357, 0.557, 0.79549", \
-            "0.20656, 0.26964, 0.30339, 0.35636, 0.4431, 0.58658, 0.8251", \
-            "0.26277, 0.32708, 0.36088, 0.41388, 0.50066, 0.64419, 0.88275", \
-            "0.3499, 0.4213, 0.45635, 0.5101, 0.59711, 0.74043, 0.97886", \
-            "0.47539, 0.56018, 0.59785, 0.65307, 0.74055, 0.88418, 1.1228", \
-            "0.65504, 0.76135, 0.80525, 0.86492, 0.9542, 1.0977, 1.3357" \
+            "0.1485, 0.21187, 0.24559, 0.29857, 0.38588, 0.52884, 0.76813", \
+            "0.18197, 0.24541, 0.27921, 0.33246, 0.41957, 0.56359, 0.80211", \
+            "0.2116, 0.27599, 0.30988, 0.36294, 0.44971, 0.59328, 0.83417", \
+            "0.26135, 0.32847, 0.3628, 0.41616, 0.50316, 0.64662, 0.88512", \
+            "0.33975, 0.41218, 0.4476, 0.50163, 0.5887, 0.73242, 0.97096", \
+            "0.4537, 0.53758, 0.57537, 0.63074, 0.71834, 0.86276, 1.101", \
+            "0.61726, 0.72153, 0.76491, 0.82445, 0.91332, 1.0573, 1.2961" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03912, 0.097532, 0.13915, 0.20995, 0.33106, 0.53498, 0.87592", \
-            "0.039103, 0.097566, 0.13917, 0.20996, 0.33106, 0.53499, 0.87592", \
-            "0.039164, 0.097654, 0.13922, 0.20998, 0.33106, 0.53499, 0.87592", \
-            "0.04332, 0.098977, 0.13987, 0.21027, 0.33113, 0.53499, 0.87592", \
-            "0.054618, 0.10774, 0.14667, 0.21464, 0.33331, 0.53574, 0.87596", \
-            "0.075552, 0.12596, 0.16128, 0.22503, 0.34, 0.53985, 0.87834", \
-            "0.10841, 0.16113, 0.19228, 0.24862, 0.35508, 0.54829, 0.8836" \
+            "0.040559, 0.098298, 0.13998, 0.21042, 0.33337, 0.54089, 0.88483", \
+            "0.039925, 0.098099, 0.14014, 0.21197, 0.33195, 0.53993, 0.88513", \
+            "0.041852, 0.099159, 0.14024, 0.21063, 0.33484, 0.53944, 0.88312", \
+            "0.046697, 0.10259, 0.14309, 0.21245, 0.33261, 0.53576, 0.87816", \
+            "0.056738, 0.10984, 0.14895, 0.21716, 0.33604, 0.53764, 0.87807", \
+            "0.077515, 0.12587, 0.16196, 0.22744, 0.34115, 0.54118, 0.87979", \
+            "0.10745, 0.15935, 0.19038, 0.24854, 0.35557, 0.5489, 0.88658" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.098089, 0.15708, 0.19189, 0.24817, 0.34157, 0.49666, 0.75316", \
-            "0.13274, 0.19149, 0.2264, 0.28279, 0.37627, 0.53142, 0.78879", \
-            "0.16669, 0.22535, 0.26033, 0.31683, 0.41042, 0.56565, 0.82348", \
-            "0.22174, 0.28305, 0.3181, 0.37456, 0.46816, 0.62345, 0.88161", \
-            "0.29658, 0.36412, 0.39982, 0.45659, 0.55045, 0.70541, 0.96344", \
-            "0.38969, 0.4696, 0.50688, 0.56395, 0.65735, 0.81243, 1.0707", \
-            "0.49489, 0.59497, 0.63697, 0.69644, 0.78986, 0.9441, 1.2015" \
+            "0.10051, 0.1595, 0.19447, 0.25102, 0.34465, 0.50042, 0.75859", \
+            "0.13997, 0.19926, 0.23424, 0.29069, 0.38474, 0.54009, 0.79895", \
+            "0.17093, 0.23124, 0.26638, 0.32295, 0.41653, 0.5718, 0.83049", \
+            "0.21869, 0.28151, 0.3168, 0.37358, 0.46722, 0.62258, 0.8808", \
+            "0.28615, 0.35432, 0.39015, 0.44723, 0.54061, 0.69607, 0.95441", \
+            "0.37315, 0.45177, 0.4889, 0.54624, 0.63982, 0.79542, 1.054", \
+            "0.47414, 0.57074, 0.61198, 0.67131, 0.76458, 0.91853, 1.1772" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027819, 0.089463, 0.13352, 0.20743, 0.33203, 0.54014, 0.88716", \
-            "0.027886, 0.089499, 0.13353, 0.20744, 0.33203, 0.54014, 0.88716", \
-            "0.028642, 0.089652, 0.13362, 0.20746, 0.33204, 0.54014, 0.88716", \
-            "0.035539, 0.092419, 0.13516, 0.20803, 0.33217, 0.54019, 0.88718", \
-            "0.048852, 0.1007, 0.14123, 0.21225, 0.33455, 0.54135, 0.88739", \
-            "0.070743, 0.11791, 0.154, 0.22054, 0.33999, 0.54537, 0.89025", \
-            "0.10358, 0.15121, 0.18178, 0.24021, 0.35192, 0.55231, 0.89559" \
+            "0.028794, 0.089715, 0.13382, 0.20794, 0.33292, 0.54143, 0.88953", \
+            "0.029358, 0.089992, 0.13405, 0.20795, 0.33297, 0.54126, 0.8898", \
+            "0.032221, 0.091442, 0.13481, 0.20825, 0.33319, 0.54125, 0.88992", \
+            "0.038949, 0.094822, 0.1372, 0.20978, 0.33342, 0.54108, 0.88963", \
+            "0.050183, 0.10248, 0.14217, 0.21327, 0.33584, 0.54305, 0.88884", \
+            "0.069725, 0.11768, 0.15385, 0.22083, 0.34054, 0.54625, 0.89167", \
+            "0.10005, 0.14599, 0.17878, 0.23958, 0.35115, 0.55275, 0.89708" \
           );
         }
       }
@@ -201,26 +205,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.006921, 0.0074708, 0.0076114, 0.0077076, 0.0077609, 0.0077836, 0.00725", \
-            "0.0066572, 0.0071675, 0.0073074, 0.0074152, 0.0074822, 0.0075146, 0.0071874", \
-            "0.0065553, 0.007003, 0.007142, 0.0072616, 0.0073472, 0.0073969, 0.0072079", \
-            "0.0064907, 0.0068381, 0.0069715, 0.0071018, 0.0072101, 0.0072868, 0.0072479", \
-            "0.006614, 0.0068023, 0.0069143, 0.0070408, 0.0071647, 0.0072673, 0.0073278", \
-            "0.0072417, 0.0071711, 0.0072427, 0.0073419, 0.0074585, 0.007574, 0.0076702", \
-            "0.0090526, 0.008547, 0.0085559, 0.0086043, 0.0086854, 0.0087858, 0.0088895" \
+            "0.006905, 0.0074371, 0.0075856, 0.0076852, 0.0077328, 0.007736, 0.0074347", \
+            "0.0066482, 0.0071271, 0.0072688, 0.0073831, 0.0074552, 0.0074779, 0.0072047", \
+            "0.0065656, 0.006999, 0.0071426, 0.0072674, 0.0073462, 0.0073645, 0.0065999", \
+            "0.006514, 0.0068564, 0.0069995, 0.0071466, 0.0072619, 0.0072868, 0.0065783", \
+            "0.006634, 0.0068225, 0.0069407, 0.0070717, 0.0072392, 0.0073537, 0.0070351", \
+            "0.0072036, 0.0071092, 0.0071955, 0.0072994, 0.007439, 0.0076226, 0.0077749", \
+            "0.0088091, 0.0083618, 0.0083751, 0.0084225, 0.0085082, 0.0086422, 0.0088117" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012471, 0.013204, 0.013315, 0.013387, 0.013432, 0.013458, 0.013545", \
-            "0.012245, 0.012897, 0.013037, 0.013142, 0.01321, 0.01325, 0.013388", \
-            "0.012121, 0.012694, 0.012853, 0.012988, 0.013088, 0.013153, 0.013294", \
-            "0.012103, 0.012547, 0.012707, 0.012864, 0.012997, 0.013094, 0.013214", \
-            "0.012365, 0.012623, 0.012763, 0.01292, 0.013073, 0.013201, 0.013306", \
-            "0.013215, 0.013197, 0.013291, 0.01342, 0.013569, 0.013713, 0.013835", \
-            "0.015276, 0.014816, 0.014836, 0.014904, 0.015015, 0.015148, 0.01528" \
+            "0.012482, 0.01318, 0.013293, 0.013402, 0.013451, 0.013484, 0.013532", \
+            "0.012191, 0.012841, 0.013001, 0.013126, 0.013217, 0.013281, 0.013327", \
+            "0.012113, 0.012679, 0.012847, 0.012995, 0.013111, 0.013193, 0.013253", \
+            "0.01212, 0.012565, 0.01273, 0.012891, 0.013035, 0.013143, 0.013223", \
+            "0.01243, 0.012647, 0.012801, 0.012955, 0.013109, 0.013242, 0.013345", \
+            "0.013119, 0.013142, 0.013244, 0.013378, 0.013531, 0.013681, 0.013813", \
+            "0.015034, 0.014641, 0.014665, 0.014734, 0.014842, 0.014974, 0.015107" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_c2mos_n_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_c2mos_n_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_c2mos_n_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,17 +57,17 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18433;
+    cell_leakage_power : 18461;
     leakage_power () {
       value : 185.92;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 73215;
+      value : 73325;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 196.05;
+      value : 196.06;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0021365;
+      capacitance : 0.0019512;
+      rise_capacitance : 0.0019163;
+      fall_capacitance : 0.0019861;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0047017;
+      capacitance : 0.0042071;
+      rise_capacitance : 0.0043221;
+      fall_capacitance : 0.0040922;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -99,26 +103,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.089026, 0.12953, 0.15121, 0.18512, 0.24049, 0.33194, 0.48392", \
-            "0.12035, 0.1607, 0.18234, 0.21628, 0.27173, 0.36329, 0.51535", \
-            "0.15056, 0.19096, 0.21257, 0.2465, 0.30198, 0.39362, 0.54577", \
-            "0.19581, 0.23985, 0.26184, 0.29591, 0.35126, 0.4428, 0.59495", \
-            "0.25088, 0.30307, 0.3262, 0.36059, 0.41593, 0.50747, 0.65945", \
-            "0.30003, 0.36611, 0.39338, 0.43003, 0.48541, 0.57595, 0.7273", \
-            "0.29658, 0.38082, 0.41692, 0.46238, 0.52245, 0.61233, 0.76151" \
+            "0.09092, 0.13136, 0.15308, 0.18711, 0.24254, 0.33454, 0.48653", \
+            "0.12559, 0.16647, 0.1882, 0.22215, 0.27762, 0.36939, 0.52217", \
+            "0.15234, 0.19439, 0.21624, 0.25025, 0.30579, 0.39743, 0.54959", \
+            "0.1918, 0.23697, 0.25912, 0.29327, 0.34888, 0.4405, 0.59262", \
+            "0.24259, 0.29429, 0.31749, 0.35198, 0.40759, 0.49883, 0.65092", \
+            "0.29126, 0.35579, 0.38241, 0.41892, 0.47401, 0.56559, 0.71627", \
+            "0.30133, 0.38205, 0.41659, 0.46028, 0.51893, 0.60903, 0.7586" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024828, 0.062595, 0.089537, 0.1353, 0.21357, 0.34541, 0.56586", \
-            "0.024638, 0.062702, 0.089558, 0.1353, 0.21356, 0.34542, 0.56586", \
-            "0.026315, 0.063127, 0.089762, 0.13538, 0.2136, 0.34542, 0.56586", \
-            "0.034054, 0.06757, 0.092843, 0.13712, 0.21433, 0.34555, 0.56587", \
-            "0.047865, 0.079042, 0.10129, 0.14261, 0.21765, 0.34743, 0.56683", \
-            "0.071295, 0.10438, 0.12296, 0.15773, 0.22595, 0.35147, 0.56933", \
-            "0.11161, 0.15076, 0.16982, 0.19855, 0.25361, 0.36547, 0.57484" \
+            "0.025222, 0.062872, 0.090032, 0.13651, 0.21558, 0.34852, 0.57149", \
+            "0.026358, 0.06341, 0.090187, 0.13557, 0.21397, 0.34777, 0.57218", \
+            "0.029487, 0.065136, 0.09136, 0.13651, 0.21422, 0.34593, 0.57169", \
+            "0.036485, 0.069259, 0.094245, 0.13847, 0.21535, 0.34676, 0.56648", \
+            "0.048758, 0.079319, 0.10139, 0.14386, 0.21957, 0.34795, 0.5681", \
+            "0.069336, 0.10176, 0.12026, 0.15746, 0.22687, 0.35247, 0.57131", \
+            "0.10845, 0.14294, 0.16123, 0.19054, 0.24931, 0.36449, 0.57784" \
           );
         }
       }
@@ -128,13 +132,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0083443, 0.009047, 0.0092921, 0.009502, 0.0096372, 0.009684, 0.0096588", \
-            "0.0083461, 0.0089453, 0.0091705, 0.0093958, 0.0095868, 0.0097044, 0.0097308", \
-            "0.0083721, 0.0088078, 0.0090115, 0.009236, 0.0094536, 0.0096216, 0.0097056", \
-            "0.0085352, 0.0087115, 0.0088708, 0.0090714, 0.0092916, 0.009498, 0.0096492", \
-            "0.0089905, 0.0087048, 0.0087916, 0.0089339, 0.0091212, 0.0093312, 0.0095268", \
-            "0.010099, 0.008925, 0.0088828, 0.0089149, 0.0090192, 0.0091788, 0.0093696", \
-            "0.012458, 0.009679, 0.0093793, 0.0091994, 0.0091284, 0.0091584, 0.0092676" \
+            "0.010681, 0.011316, 0.01156, 0.011778, 0.011929, 0.011992, 0.011941", \
+            "0.01064, 0.011185, 0.011402, 0.011629, 0.011827, 0.011969, 0.011953", \
+            "0.010673, 0.01109, 0.0113, 0.011542, 0.011758, 0.011908, 0.011936", \
+            "0.010832, 0.011009, 0.011167, 0.011397, 0.011635, 0.011848, 0.011866", \
+            "0.011258, 0.010998, 0.011075, 0.011237, 0.011448, 0.011747, 0.011911", \
+            "0.012576, 0.01117, 0.011132, 0.011179, 0.011299, 0.011521, 0.011833", \
+            "0.014337, 0.011804, 0.011542, 0.011392, 0.011354, 0.011442, 0.011626" \
           );
         }
       }
@@ -146,52 +150,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.092466, 0.1329, 0.15451, 0.18829, 0.24357, 0.33502, 0.48705", \
-            "0.12042, 0.16068, 0.18226, 0.21608, 0.27141, 0.36289, 0.51495", \
-            "0.14689, 0.18746, 0.20907, 0.24289, 0.29825, 0.38978, 0.54186", \
-            "0.18873, 0.23269, 0.25488, 0.28909, 0.34445, 0.4359, 0.58797", \
-            "0.24999, 0.3002, 0.32354, 0.35837, 0.41409, 0.50579, 0.65779", \
-            "0.33853, 0.39903, 0.42512, 0.46172, 0.51799, 0.60945, 0.76138", \
-            "0.46952, 0.54386, 0.57555, 0.61713, 0.67634, 0.76875, 0.92074" \
+            "0.09392, 0.13421, 0.15578, 0.18964, 0.24502, 0.3374, 0.49054", \
+            "0.12288, 0.16372, 0.1854, 0.21928, 0.27461, 0.36643, 0.51989", \
+            "0.14632, 0.18833, 0.21029, 0.24424, 0.29971, 0.39122, 0.54336", \
+            "0.18374, 0.22837, 0.25071, 0.28511, 0.34059, 0.43222, 0.58435", \
+            "0.23943, 0.28939, 0.31276, 0.34764, 0.40364, 0.4951, 0.64729", \
+            "0.31962, 0.37944, 0.40534, 0.44184, 0.49825, 0.59008, 0.74177", \
+            "0.44171, 0.51293, 0.54363, 0.58442, 0.6433, 0.73556, 0.88779" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024863, 0.062648, 0.089539, 0.13532, 0.21359, 0.34542, 0.56586", \
-            "0.024641, 0.062723, 0.089585, 0.13532, 0.21357, 0.34542, 0.56586", \
-            "0.02662, 0.063199, 0.089847, 0.13545, 0.21362, 0.34542, 0.56586", \
-            "0.03199, 0.067359, 0.092986, 0.13731, 0.21448, 0.3456, 0.56587", \
-            "0.042087, 0.075912, 0.099748, 0.14214, 0.21763, 0.34748, 0.56684", \
-            "0.05826, 0.092554, 0.11388, 0.15241, 0.22385, 0.351, 0.5692", \
-            "0.082526, 0.12095, 0.14124, 0.17541, 0.24014, 0.36086, 0.57461" \
+            "0.025115, 0.063004, 0.090197, 0.13589, 0.21558, 0.34718, 0.568", \
+            "0.026431, 0.063424, 0.090019, 0.13579, 0.21558, 0.34882, 0.56803", \
+            "0.028313, 0.064868, 0.091375, 0.13647, 0.21429, 0.34725, 0.56773", \
+            "0.033867, 0.068541, 0.094036, 0.13841, 0.21554, 0.34686, 0.56654", \
+            "0.041782, 0.076394, 0.10004, 0.14267, 0.21859, 0.34805, 0.56816", \
+            "0.058621, 0.091844, 0.11274, 0.15239, 0.22516, 0.35297, 0.57033", \
+            "0.080785, 0.11606, 0.1364, 0.17238, 0.23866, 0.36008, 0.57768" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.065381, 0.1017, 0.12265, 0.15633, 0.21208, 0.3046, 0.45851", \
-            "0.098277, 0.13437, 0.15542, 0.18921, 0.24506, 0.33764, 0.49161", \
-            "0.12553, 0.16282, 0.18391, 0.21772, 0.27361, 0.36624, 0.52025", \
-            "0.16328, 0.2037, 0.22522, 0.2593, 0.31529, 0.40779, 0.56172", \
-            "0.21096, 0.2574, 0.27967, 0.3139, 0.36983, 0.46255, 0.61655", \
-            "0.26607, 0.32235, 0.34677, 0.38204, 0.43793, 0.53018, 0.68393", \
-            "0.3225, 0.39232, 0.42151, 0.4605, 0.51795, 0.61029, 0.76383" \
+            "0.067517, 0.10384, 0.12488, 0.15871, 0.21465, 0.30763, 0.46198", \
+            "0.10095, 0.13795, 0.1591, 0.19294, 0.24881, 0.34159, 0.49685", \
+            "0.12439, 0.1626, 0.18394, 0.21786, 0.27383, 0.36654, 0.52049", \
+            "0.15812, 0.19901, 0.22071, 0.25475, 0.31073, 0.40345, 0.55744", \
+            "0.20247, 0.24842, 0.27069, 0.30489, 0.3609, 0.45378, 0.60757", \
+            "0.25485, 0.30955, 0.33372, 0.369, 0.42511, 0.51742, 0.67095", \
+            "0.31175, 0.37871, 0.40683, 0.44537, 0.50246, 0.59474, 0.74932" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017917, 0.054728, 0.081022, 0.12524, 0.20001, 0.32506, 0.53367", \
-            "0.018115, 0.054783, 0.081055, 0.12526, 0.20002, 0.32507, 0.53366", \
-            "0.021532, 0.056026, 0.08166, 0.12551, 0.20007, 0.32509, 0.53367", \
-            "0.027988, 0.060326, 0.084982, 0.12764, 0.20124, 0.32555, 0.53375", \
-            "0.038814, 0.0687, 0.091157, 0.1318, 0.20409, 0.32762, 0.53515", \
-            "0.055145, 0.084747, 0.10429, 0.14097, 0.20952, 0.33092, 0.53784", \
-            "0.079534, 0.11246, 0.13004, 0.16164, 0.22362, 0.33955, 0.54317" \
+            "0.018109, 0.054772, 0.081092, 0.12543, 0.20067, 0.32615, 0.53539", \
+            "0.019886, 0.055733, 0.081726, 0.12565, 0.20057, 0.32581, 0.53541", \
+            "0.023195, 0.057388, 0.082901, 0.12643, 0.20075, 0.32554, 0.53503", \
+            "0.029162, 0.060992, 0.085383, 0.12835, 0.20194, 0.32653, 0.53452", \
+            "0.040243, 0.068527, 0.091135, 0.13203, 0.20422, 0.32803, 0.5359", \
+            "0.053261, 0.083041, 0.1034, 0.13993, 0.20943, 0.33093, 0.53834", \
+            "0.075962, 0.10778, 0.12606, 0.15882, 0.22188, 0.33905, 0.54369" \
           );
         }
       }
@@ -201,26 +205,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.008634, 0.0093008, 0.0094908, 0.0096265, 0.0097056, 0.009744, 0.0097512", \
-            "0.0082591, 0.0088201, 0.0090048, 0.0091634, 0.0092772, 0.0093444, 0.0093732", \
-            "0.0081906, 0.008615, 0.0087922, 0.0089632, 0.0091032, 0.009198, 0.009252", \
-            "0.0083369, 0.0085583, 0.0087065, 0.0088752, 0.0090348, 0.0091632, 0.0092496", \
-            "0.0090875, 0.0089656, 0.0090619, 0.0091964, 0.0093504, 0.009498, 0.0096168", \
-            "0.011282, 0.010591, 0.010603, 0.010669, 0.01078, 0.010913, 0.011045", \
-            "0.016351, 0.014742, 0.014622, 0.014579, 0.014606, 0.014687, 0.014796" \
+            "0.0085247, 0.0092633, 0.0094541, 0.0095929, 0.0096804, 0.009702, 0.0096552", \
+            "0.0082777, 0.0088115, 0.0089994, 0.0091562, 0.00927, 0.00933, 0.0092952", \
+            "0.0082194, 0.0086408, 0.0088326, 0.0090191, 0.0091512, 0.0092268, 0.0092016", \
+            "0.008347, 0.0085703, 0.0087317, 0.0089266, 0.009108, 0.0092508, 0.0091752", \
+            "0.0090232, 0.0088897, 0.0089944, 0.0091375, 0.0093408, 0.0095556, 0.0096408", \
+            "0.010999, 0.010373, 0.010328, 0.010388, 0.010514, 0.010664, 0.01095", \
+            "0.015723, 0.013921, 0.013828, 0.01379, 0.013848, 0.013958, 0.014107" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015752, 0.016688, 0.016846, 0.016951, 0.017016, 0.017056, 0.017079", \
-            "0.015407, 0.016159, 0.016367, 0.01654, 0.016666, 0.016747, 0.016798", \
-            "0.015417, 0.016004, 0.016218, 0.01642, 0.016585, 0.016703, 0.016781", \
-            "0.015724, 0.016085, 0.016277, 0.016485, 0.01668, 0.016838, 0.016949", \
-            "0.016775, 0.01678, 0.016918, 0.017097, 0.017295, 0.017479, 0.017626", \
-            "0.019335, 0.018762, 0.018808, 0.018917, 0.019075, 0.019254, 0.019421", \
-            "0.024891, 0.023362, 0.023258, 0.02324, 0.023303, 0.023426, 0.023576" \
+            "0.015699, 0.01665, 0.016824, 0.016947, 0.01703, 0.017088, 0.017127", \
+            "0.015385, 0.016136, 0.016355, 0.016543, 0.016685, 0.016783, 0.01685", \
+            "0.015413, 0.016001, 0.016221, 0.016429, 0.016603, 0.01673, 0.016818", \
+            "0.01574, 0.016093, 0.016285, 0.016491, 0.016689, 0.016848, 0.016966", \
+            "0.016618, 0.016661, 0.016809, 0.016996, 0.017199, 0.017386, 0.01754", \
+            "0.018953, 0.018463, 0.018514, 0.018622, 0.018783, 0.018957, 0.019127", \
+            "0.024169, 0.022503, 0.022437, 0.022455, 0.022559, 0.02272, 0.022849" \
           );
         }
       }

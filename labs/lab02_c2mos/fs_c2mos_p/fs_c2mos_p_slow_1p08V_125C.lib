@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_c2mos_p_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_c2mos_p_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_c2mos_p_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -67,7 +67,7 @@ library (forge_slices_slow_1p08V_125C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 1926.2;
+      value : 1926.3;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0025224;
+      capacitance : 0.0025432;
+      rise_capacitance : 0.0025925;
+      fall_capacitance : 0.0024938;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0044695;
+      capacitance : 0.0038132;
+      rise_capacitance : 0.003702;
+      fall_capacitance : 0.0039244;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10054, 0.15403, 0.18595, 0.23781, 0.32402, 0.46727, 0.70572", \
-            "0.13591, 0.1892, 0.22117, 0.27311, 0.35939, 0.50267, 0.74114", \
-            "0.17175, 0.22489, 0.25686, 0.30886, 0.39522, 0.53857, 0.77708", \
-            "0.2348, 0.29035, 0.32221, 0.3741, 0.46043, 0.60381, 0.84236", \
-            "0.32583, 0.3898, 0.42215, 0.47394, 0.56005, 0.70305, 0.94138", \
-            "0.45116, 0.53103, 0.56561, 0.61779, 0.70342, 0.84611, 1.0841", \
-            "0.62087, 0.7246, 0.76585, 0.82172, 0.90753, 1.0493, 1.2865" \
+            "0.10327, 0.15649, 0.18838, 0.24067, 0.3268, 0.47001, 0.70897", \
+            "0.14462, 0.19837, 0.23036, 0.28231, 0.36935, 0.51281, 0.75231", \
+            "0.17894, 0.23385, 0.26586, 0.31782, 0.40415, 0.54747, 0.78885", \
+            "0.23335, 0.29169, 0.32392, 0.37577, 0.46208, 0.60533, 0.84378", \
+            "0.31451, 0.38016, 0.41283, 0.46468, 0.55134, 0.69398, 0.93234", \
+            "0.42968, 0.50848, 0.54313, 0.59546, 0.6811, 0.82511, 1.0625", \
+            "0.58699, 0.68741, 0.72791, 0.78347, 0.86951, 1.0117, 1.249" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027781, 0.08622, 0.12949, 0.20224, 0.32478, 0.52936, 0.87045", \
-            "0.027806, 0.086251, 0.12951, 0.20224, 0.32478, 0.52936, 0.87045", \
-            "0.028206, 0.086313, 0.12956, 0.20224, 0.32479, 0.52936, 0.87046", \
-            "0.035577, 0.088372, 0.13048, 0.20253, 0.32487, 0.5294, 0.87047", \
-            "0.050167, 0.097299, 0.13625, 0.2057, 0.32633, 0.53004, 0.87063", \
-            "0.07345, 0.11737, 0.15086, 0.21464, 0.33134, 0.53303, 0.87249", \
-            "0.10782, 0.15546, 0.18346, 0.23763, 0.34458, 0.54015, 0.87727" \
+            "0.02875, 0.086799, 0.13051, 0.20384, 0.32824, 0.53504, 0.87971", \
+            "0.029282, 0.086682, 0.13011, 0.20377, 0.32648, 0.5352, 0.87885", \
+            "0.032716, 0.087997, 0.13074, 0.20298, 0.32715, 0.5345, 0.87315", \
+            "0.040883, 0.09192, 0.13337, 0.20414, 0.3261, 0.53003, 0.87385", \
+            "0.053619, 0.10013, 0.13829, 0.20726, 0.32804, 0.53146, 0.87187", \
+            "0.07343, 0.11735, 0.15084, 0.21533, 0.33431, 0.53574, 0.8742", \
+            "0.10912, 0.15211, 0.18115, 0.23576, 0.34481, 0.54122, 0.88482" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16242, 0.2338, 0.27144, 0.32963, 0.42401, 0.57957, 0.83666", \
-            "0.19205, 0.26327, 0.30092, 0.35915, 0.45356, 0.60914, 0.86688", \
-            "0.21877, 0.2898, 0.32745, 0.38572, 0.48019, 0.63582, 0.8939", \
-            "0.26808, 0.34017, 0.37792, 0.43627, 0.53082, 0.68652, 0.94489", \
-            "0.34039, 0.41872, 0.45793, 0.51748, 0.61261, 0.76819, 1.0265", \
-            "0.43544, 0.52496, 0.56654, 0.62765, 0.72369, 0.88019, 1.1393", \
-            "0.5514, 0.66034, 0.70717, 0.77228, 0.87035, 1.027, 1.2856" \
+            "0.1642, 0.23565, 0.27342, 0.33187, 0.4267, 0.5832, 0.84226", \
+            "0.19603, 0.26753, 0.30536, 0.36379, 0.45884, 0.61454, 0.87411", \
+            "0.22275, 0.29492, 0.33288, 0.39138, 0.48605, 0.64196, 0.90189", \
+            "0.26615, 0.34073, 0.37921, 0.43816, 0.5331, 0.68902, 0.94763", \
+            "0.33135, 0.41055, 0.45013, 0.50981, 0.60537, 0.76173, 1.0205", \
+            "0.41946, 0.50805, 0.54956, 0.61083, 0.70695, 0.86356, 1.1224", \
+            "0.52801, 0.63416, 0.68025, 0.74521, 0.8433, 0.99897, 1.257" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042356, 0.10473, 0.14719, 0.21884, 0.34136, 0.54829, 0.89493", \
-            "0.042371, 0.10478, 0.14721, 0.21886, 0.34137, 0.54831, 0.89495", \
-            "0.04244, 0.10486, 0.14727, 0.21886, 0.34138, 0.54831, 0.89495", \
-            "0.046116, 0.10615, 0.148, 0.21921, 0.3415, 0.54834, 0.89495", \
-            "0.055988, 0.11486, 0.15537, 0.22447, 0.3444, 0.54942, 0.89504", \
-            "0.074876, 0.13117, 0.1689, 0.2349, 0.35204, 0.55493, 0.8984", \
-            "0.10634, 0.16315, 0.19709, 0.25699, 0.36686, 0.56367, 0.9045" \
+            "0.043935, 0.1051, 0.14768, 0.21927, 0.34207, 0.54983, 0.89811", \
+            "0.042832, 0.10509, 0.14769, 0.21954, 0.34198, 0.54989, 0.89712", \
+            "0.045344, 0.10632, 0.14822, 0.21947, 0.34237, 0.54958, 0.89708", \
+            "0.04886, 0.10958, 0.15102, 0.22173, 0.34297, 0.54931, 0.89726", \
+            "0.058072, 0.11596, 0.15688, 0.22579, 0.34663, 0.55129, 0.89664", \
+            "0.076119, 0.13003, 0.16839, 0.23501, 0.35229, 0.55529, 0.89957", \
+            "0.10327, 0.15907, 0.19306, 0.25569, 0.36607, 0.56387, 0.90572" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0073204, 0.0079122, 0.008013, 0.0080773, 0.008114, 0.0081335, 0.0076907", \
-            "0.0070795, 0.0075993, 0.0077189, 0.0078105, 0.0078689, 0.0079002, 0.007628", \
-            "0.0069528, 0.0074015, 0.0075292, 0.0076426, 0.0077285, 0.0077825, 0.0076291", \
-            "0.006936, 0.0072701, 0.0073938, 0.0075182, 0.007628, 0.0077112, 0.0076918", \
-            "0.0072057, 0.0073782, 0.0074812, 0.0075987, 0.0077188, 0.0078246, 0.0078948", \
-            "0.008091, 0.0080024, 0.0080643, 0.008154, 0.0082631, 0.0083743, 0.0084737", \
-            "0.010238, 0.0097007, 0.0096939, 0.0097273, 0.0097967, 0.0098896, 0.0099889" \
+            "0.0073019, 0.0078915, 0.0079978, 0.0080705, 0.0081162, 0.0081205, 0.0078462", \
+            "0.0070306, 0.0075367, 0.0076627, 0.0077682, 0.0078376, 0.0078592, 0.0075643", \
+            "0.0069417, 0.0073834, 0.007526, 0.0076434, 0.0077285, 0.0077706, 0.0070384", \
+            "0.006978, 0.0072807, 0.0074183, 0.0075625, 0.0076842, 0.0077328, 0.0069973", \
+            "0.0072449, 0.0073901, 0.0074941, 0.0076242, 0.0077803, 0.0079121, 0.0076777", \
+            "0.0080063, 0.0079244, 0.007998, 0.0080968, 0.0082285, 0.0083884, 0.0085784", \
+            "0.010262, 0.0094289, 0.0094362, 0.0094802, 0.0095634, 0.0096908, 0.0098701" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012759, 0.013395, 0.013562, 0.013685, 0.013764, 0.013811, 0.013936", \
-            "0.012609, 0.013211, 0.01338, 0.013513, 0.013601, 0.013652, 0.013795", \
-            "0.012546, 0.013084, 0.013256, 0.013402, 0.013507, 0.013573, 0.013708", \
-            "0.0125, 0.012929, 0.013099, 0.01326, 0.013392, 0.013484, 0.013593", \
-            "0.012606, 0.012859, 0.013007, 0.01317, 0.013325, 0.013448, 0.013543", \
-            "0.013163, 0.01314, 0.01324, 0.013376, 0.01353, 0.013675, 0.013792", \
-            "0.014877, 0.01442, 0.014445, 0.014519, 0.014635, 0.014772, 0.014904" \
+            "0.012758, 0.013388, 0.013574, 0.013699, 0.0138, 0.013865, 0.013916", \
+            "0.012602, 0.01319, 0.013371, 0.013519, 0.013629, 0.013703, 0.013759", \
+            "0.012556, 0.013084, 0.013264, 0.013423, 0.013547, 0.013634, 0.013697", \
+            "0.012532, 0.012964, 0.013139, 0.01331, 0.013452, 0.013559, 0.013633", \
+            "0.012651, 0.01291, 0.013061, 0.013228, 0.013385, 0.013515, 0.013613", \
+            "0.013126, 0.01313, 0.013239, 0.013381, 0.013537, 0.013685, 0.013807", \
+            "0.014708, 0.014199, 0.014238, 0.014334, 0.014474, 0.014628, 0.014813" \
           );
         }
       }
@@ -185,26 +189,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15729, 0.22882, 0.26659, 0.32489, 0.41929, 0.57479, 0.83305", \
-            "0.18712, 0.25854, 0.29633, 0.35472, 0.44923, 0.6048, 0.86306", \
-            "0.21717, 0.28834, 0.32612, 0.38456, 0.47918, 0.63486, 0.89319", \
-            "0.27408, 0.34572, 0.38351, 0.44199, 0.53673, 0.69258, 0.95106", \
-            "0.35207, 0.42955, 0.46838, 0.52785, 0.62301, 0.77868, 1.0371", \
-            "0.43533, 0.52578, 0.56636, 0.62631, 0.72156, 0.87797, 1.1375", \
-            "0.47886, 0.59373, 0.6407, 0.70436, 0.79994, 0.95447, 1.212" \
+            "0.15915, 0.23066, 0.26854, 0.32697, 0.42165, 0.57748, 0.83659", \
+            "0.19479, 0.26627, 0.30415, 0.36285, 0.4576, 0.61348, 0.87179", \
+            "0.22595, 0.29799, 0.33596, 0.39454, 0.48927, 0.64574, 0.90392", \
+            "0.27504, 0.34919, 0.38756, 0.44641, 0.54143, 0.69748, 0.95604", \
+            "0.34414, 0.42233, 0.4613, 0.52076, 0.61586, 0.77221, 1.0311", \
+            "0.4222, 0.51129, 0.5518, 0.61187, 0.70706, 0.86316, 1.122", \
+            "0.47351, 0.58386, 0.62961, 0.69284, 0.78808, 0.94232, 1.2014" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042361, 0.10469, 0.14713, 0.2188, 0.34135, 0.54831, 0.89494", \
-            "0.042368, 0.10474, 0.14715, 0.21881, 0.34135, 0.54831, 0.89495", \
-            "0.042406, 0.10483, 0.14722, 0.21884, 0.34136, 0.54831, 0.89495", \
-            "0.046169, 0.10602, 0.14791, 0.21916, 0.34147, 0.54833, 0.89495", \
-            "0.06023, 0.11548, 0.15573, 0.22467, 0.3446, 0.54947, 0.89504", \
-            "0.086532, 0.13571, 0.17104, 0.23556, 0.3525, 0.55593, 0.8994", \
-            "0.13148, 0.18161, 0.21027, 0.26408, 0.36941, 0.56446, 0.90559" \
+            "0.044509, 0.10511, 0.14749, 0.21914, 0.34199, 0.54963, 0.89702", \
+            "0.042944, 0.10512, 0.14764, 0.2193, 0.34235, 0.54989, 0.89762", \
+            "0.045447, 0.1063, 0.14831, 0.21956, 0.34227, 0.54978, 0.89781", \
+            "0.050577, 0.10978, 0.15119, 0.22195, 0.34317, 0.54948, 0.89627", \
+            "0.063165, 0.11707, 0.15701, 0.22655, 0.34656, 0.55173, 0.89707", \
+            "0.0876, 0.13423, 0.17017, 0.23563, 0.3524, 0.55574, 0.90042", \
+            "0.12746, 0.17365, 0.20384, 0.26225, 0.36696, 0.56348, 0.90574" \
           );
         }
       }
@@ -214,13 +218,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013784, 0.014455, 0.014662, 0.014818, 0.014904, 0.014933, 0.014932", \
-            "0.013783, 0.014422, 0.014633, 0.014815, 0.014934, 0.014982, 0.014982", \
-            "0.013775, 0.014338, 0.014543, 0.014739, 0.014892, 0.014974, 0.014994", \
-            "0.013786, 0.014202, 0.01439, 0.014594, 0.014783, 0.01492, 0.014985", \
-            "0.013902, 0.014095, 0.014245, 0.01443, 0.01463, 0.014811, 0.014937", \
-            "0.014245, 0.014075, 0.01416, 0.014294, 0.014469, 0.01466, 0.014833", \
-            "0.01508, 0.014252, 0.014226, 0.014265, 0.014366, 0.014517, 0.01469" \
+            "0.010929, 0.011621, 0.011866, 0.012093, 0.012254, 0.012327, 0.012371", \
+            "0.010923, 0.011538, 0.01179, 0.012045, 0.012261, 0.012406, 0.012475", \
+            "0.010922, 0.011459, 0.011705, 0.011969, 0.012209, 0.01239, 0.012495", \
+            "0.010949, 0.011359, 0.011588, 0.011852, 0.012107, 0.012324, 0.012477", \
+            "0.011069, 0.011277, 0.011464, 0.011706, 0.011968, 0.012212, 0.012404", \
+            "0.01136, 0.011248, 0.011379, 0.011577, 0.011818, 0.012067, 0.012288", \
+            "0.012334, 0.011408, 0.011447, 0.011571, 0.011771, 0.011989, 0.012189" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_c2mos_p_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_c2mos_p_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_c2mos_p_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,9 +57,9 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18420;
+    cell_leakage_power : 18448;
     leakage_power () {
-      value : 221.25;
+      value : 221.26;
       when : "!CLK&!D";
     }
     leakage_power () {
@@ -67,23 +67,27 @@ library (forge_slices_typ_1p20V_25C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 73238;
+      value : 73348;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 93.77;
+      value : 93.774;
       when : "CLK&D";
     }
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0026289;
+      capacitance : 0.0026673;
+      rise_capacitance : 0.0027225;
+      fall_capacitance : 0.0026122;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0046615;
+      capacitance : 0.0041864;
+      rise_capacitance : 0.0040893;
+      fall_capacitance : 0.0042836;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064607, 0.098863, 0.11925, 0.15232, 0.20728, 0.29858, 0.45058", \
-            "0.099343, 0.13336, 0.15378, 0.18693, 0.24197, 0.33334, 0.48536", \
-            "0.13034, 0.16533, 0.18569, 0.21882, 0.27387, 0.36528, 0.51733", \
-            "0.17602, 0.21496, 0.2355, 0.26857, 0.3235, 0.41477, 0.56676", \
-            "0.2396, 0.28607, 0.30742, 0.34051, 0.39522, 0.48637, 0.63815", \
-            "0.32626, 0.38433, 0.40847, 0.44266, 0.49712, 0.58775, 0.73922", \
-            "0.44569, 0.51869, 0.54864, 0.58752, 0.6435, 0.73378, 0.88481" \
+            "0.066812, 0.10111, 0.12159, 0.15463, 0.2102, 0.30215, 0.45504", \
+            "0.10325, 0.13818, 0.15862, 0.19177, 0.2468, 0.33851, 0.49175", \
+            "0.13004, 0.16642, 0.18695, 0.22007, 0.27514, 0.36651, 0.5185", \
+            "0.17059, 0.21041, 0.23107, 0.26431, 0.31918, 0.41051, 0.56246", \
+            "0.22861, 0.27481, 0.29623, 0.32946, 0.38409, 0.47534, 0.62724", \
+            "0.30856, 0.36542, 0.38929, 0.42343, 0.4779, 0.5694, 0.72022", \
+            "0.42046, 0.49047, 0.51937, 0.55735, 0.61314, 0.7036, 0.85462" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017967, 0.05559, 0.083504, 0.13049, 0.20969, 0.34196, 0.56251", \
-            "0.018156, 0.055646, 0.083542, 0.1305, 0.2097, 0.34196, 0.56252", \
-            "0.021653, 0.056481, 0.083853, 0.13058, 0.20972, 0.34198, 0.56252", \
-            "0.028887, 0.060581, 0.086461, 0.1319, 0.2103, 0.34219, 0.56258", \
-            "0.040244, 0.069854, 0.092838, 0.13571, 0.21239, 0.34343, 0.56332", \
-            "0.05731, 0.087768, 0.10729, 0.14512, 0.21749, 0.34621, 0.56529", \
-            "0.082471, 0.11754, 0.13557, 0.16747, 0.23162, 0.35383, 0.56973" \
+            "0.018268, 0.055976, 0.084156, 0.13155, 0.21039, 0.34286, 0.56534", \
+            "0.020593, 0.056578, 0.083964, 0.13074, 0.21079, 0.34545, 0.56494", \
+            "0.023479, 0.058074, 0.085142, 0.13135, 0.21023, 0.34326, 0.56635", \
+            "0.030465, 0.061593, 0.087613, 0.13327, 0.21132, 0.34287, 0.56306", \
+            "0.041122, 0.069815, 0.093045, 0.13668, 0.2135, 0.34436, 0.56412", \
+            "0.056848, 0.086278, 0.10655, 0.14565, 0.21894, 0.34674, 0.56738", \
+            "0.079652, 0.11244, 0.13065, 0.16386, 0.23014, 0.35328, 0.5736" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10628, 0.15086, 0.17391, 0.20912, 0.26572, 0.35863, 0.51275", \
-            "0.132, 0.17638, 0.19943, 0.23467, 0.29132, 0.38426, 0.5384", \
-            "0.15514, 0.19964, 0.22272, 0.25801, 0.31471, 0.40769, 0.56187", \
-            "0.18993, 0.23763, 0.26149, 0.29742, 0.35427, 0.44724, 0.60141", \
-            "0.2373, 0.29017, 0.31519, 0.35201, 0.4097, 0.50338, 0.65773", \
-            "0.2976, 0.35948, 0.3869, 0.42557, 0.48421, 0.57791, 0.73242", \
-            "0.37013, 0.44527, 0.47763, 0.52084, 0.58282, 0.67826, 0.83323" \
+            "0.10751, 0.15209, 0.17526, 0.21054, 0.26732, 0.36091, 0.51569", \
+            "0.13405, 0.17899, 0.20219, 0.23757, 0.29431, 0.3875, 0.54275", \
+            "0.15448, 0.20043, 0.22385, 0.25947, 0.3164, 0.40952, 0.56393", \
+            "0.18562, 0.23376, 0.25779, 0.29387, 0.35116, 0.44453, 0.59888", \
+            "0.22946, 0.28169, 0.30676, 0.34363, 0.40148, 0.49497, 0.6495", \
+            "0.28553, 0.34595, 0.37314, 0.41173, 0.47027, 0.56398, 0.71787", \
+            "0.35544, 0.4281, 0.45958, 0.50177, 0.56309, 0.65832, 0.81296" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027142, 0.065102, 0.090557, 0.13334, 0.20656, 0.33058, 0.53879", \
-            "0.027123, 0.065187, 0.090591, 0.13335, 0.20655, 0.33059, 0.53879", \
-            "0.028543, 0.065551, 0.090855, 0.13348, 0.20661, 0.33059, 0.53879", \
-            "0.03336, 0.069926, 0.094452, 0.1359, 0.20787, 0.33093, 0.53883", \
-            "0.042232, 0.077731, 0.10112, 0.14139, 0.21222, 0.33395, 0.54045", \
-            "0.057269, 0.092675, 0.11421, 0.1516, 0.21899, 0.33827, 0.54381", \
-            "0.080539, 0.11929, 0.13967, 0.17378, 0.23604, 0.34967, 0.55032" \
+            "0.027285, 0.065305, 0.09068, 0.13376, 0.2071, 0.33158, 0.54057", \
+            "0.028353, 0.065778, 0.091015, 0.13379, 0.20726, 0.33135, 0.54052", \
+            "0.030263, 0.067263, 0.092439, 0.13473, 0.20751, 0.33129, 0.54046", \
+            "0.034489, 0.070757, 0.095333, 0.13699, 0.20931, 0.33234, 0.53961", \
+            "0.042122, 0.077316, 0.10096, 0.1417, 0.2126, 0.33489, 0.5413", \
+            "0.055673, 0.091344, 0.11353, 0.15066, 0.21899, 0.33816, 0.54385", \
+            "0.079485, 0.11495, 0.13602, 0.1701, 0.23327, 0.34816, 0.5497" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0090322, 0.0097847, 0.0099284, 0.010024, 0.01008, 0.010111, 0.01012", \
-            "0.0086796, 0.0092698, 0.0094415, 0.0095912, 0.0097032, 0.009774, 0.0098088", \
-            "0.0086664, 0.0090842, 0.00925, 0.0094144, 0.0095556, 0.00966, 0.0097236", \
-            "0.0089628, 0.009177, 0.0093124, 0.0094697, 0.0096276, 0.0097608, 0.0098592", \
-            "0.0099909, 0.0098582, 0.0099416, 0.010063, 0.010208, 0.010354, 0.010478", \
-            "0.012529, 0.011816, 0.011808, 0.011855, 0.011951, 0.012074, 0.012203", \
-            "0.018059, 0.016387, 0.016229, 0.016146, 0.016138, 0.01619, 0.016284" \
+            "0.0090198, 0.0097481, 0.009901, 0.010007, 0.010074, 0.010098, 0.010063", \
+            "0.0086565, 0.0092294, 0.0094109, 0.0095642, 0.0096756, 0.0097356, 0.0097128", \
+            "0.0086823, 0.0090895, 0.0092729, 0.0094566, 0.0096024, 0.0096696, 0.00966", \
+            "0.0089529, 0.0091691, 0.0093132, 0.0095017, 0.0096876, 0.0098316, 0.0097872", \
+            "0.0098634, 0.0097398, 0.0098316, 0.009962, 0.010144, 0.010366, 0.010466", \
+            "0.012223, 0.011499, 0.0115, 0.011554, 0.011659, 0.011814, 0.012086", \
+            "0.017045, 0.015532, 0.0154, 0.015336, 0.015352, 0.01544, 0.015577" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016239, 0.01701, 0.017235, 0.017404, 0.017516, 0.017583, 0.017625", \
-            "0.01601, 0.016682, 0.016907, 0.017096, 0.017234, 0.017322, 0.017375", \
-            "0.015973, 0.016512, 0.016735, 0.016944, 0.01711, 0.017225, 0.017298", \
-            "0.016107, 0.016429, 0.016629, 0.016843, 0.017038, 0.017189, 0.017291", \
-            "0.016809, 0.016779, 0.016923, 0.01711, 0.017312, 0.017494, 0.017634", \
-            "0.018926, 0.018332, 0.018384, 0.018501, 0.018666, 0.018847, 0.019013", \
-            "0.023929, 0.022435, 0.022346, 0.022346, 0.022425, 0.022559, 0.022715" \
+            "0.016275, 0.016998, 0.017245, 0.01741, 0.017506, 0.017674, 0.017683", \
+            "0.016025, 0.016674, 0.01691, 0.017115, 0.017271, 0.017376, 0.01745", \
+            "0.01599, 0.016535, 0.016763, 0.016982, 0.01716, 0.017287, 0.017374", \
+            "0.016107, 0.016447, 0.016653, 0.016873, 0.01708, 0.017232, 0.017346", \
+            "0.016728, 0.016722, 0.016879, 0.017073, 0.01728, 0.01746, 0.017606", \
+            "0.018703, 0.018029, 0.018107, 0.01825, 0.018442, 0.018647, 0.018834", \
+            "0.022983, 0.021669, 0.021604, 0.021618, 0.021692, 0.021821, 0.021972" \
           );
         }
       }
@@ -185,26 +189,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10261, 0.14728, 0.17042, 0.20571, 0.26235, 0.35524, 0.5093", \
-            "0.13124, 0.17574, 0.19887, 0.23423, 0.29096, 0.38393, 0.53804", \
-            "0.15899, 0.20338, 0.22651, 0.2619, 0.31872, 0.41178, 0.56596", \
-            "0.19909, 0.24629, 0.27006, 0.30593, 0.36279, 0.45585, 0.61005", \
-            "0.24278, 0.29594, 0.32045, 0.35676, 0.41418, 0.50801, 0.66249", \
-            "0.26738, 0.3323, 0.3597, 0.39756, 0.45502, 0.54785, 0.70205", \
-            "0.21393, 0.29555, 0.33018, 0.37441, 0.4349, 0.52705, 0.67913" \
+            "0.10447, 0.14901, 0.17221, 0.20759, 0.26425, 0.35794, 0.51231", \
+            "0.13638, 0.18128, 0.20451, 0.23994, 0.29677, 0.39036, 0.54536", \
+            "0.16083, 0.20655, 0.22993, 0.26561, 0.32258, 0.41573, 0.57011", \
+            "0.19551, 0.2434, 0.2672, 0.30309, 0.36034, 0.45382, 0.60817", \
+            "0.23648, 0.28897, 0.31346, 0.34978, 0.40729, 0.50067, 0.65529", \
+            "0.26391, 0.32716, 0.35408, 0.39182, 0.44951, 0.54204, 0.6961", \
+            "0.22892, 0.30798, 0.34109, 0.38378, 0.44364, 0.53584, 0.68928" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027137, 0.065104, 0.090478, 0.13329, 0.20654, 0.33059, 0.53878", \
-            "0.027151, 0.06514, 0.090565, 0.13332, 0.20654, 0.33058, 0.53879", \
-            "0.028092, 0.065518, 0.090776, 0.13342, 0.2066, 0.33059, 0.53879", \
-            "0.03523, 0.070251, 0.094513, 0.1359, 0.20785, 0.3309, 0.53882", \
-            "0.048409, 0.079946, 0.1022, 0.14184, 0.21271, 0.33453, 0.54094", \
-            "0.071174, 0.10242, 0.12093, 0.15521, 0.22043, 0.33901, 0.54487", \
-            "0.10986, 0.14548, 0.16261, 0.19024, 0.24423, 0.35161, 0.55004" \
+            "0.027507, 0.065219, 0.090604, 0.13367, 0.20713, 0.33141, 0.5405", \
+            "0.028207, 0.065793, 0.091074, 0.1339, 0.20726, 0.33167, 0.54079", \
+            "0.031375, 0.067694, 0.092621, 0.13472, 0.20756, 0.33123, 0.54035", \
+            "0.036855, 0.071335, 0.095549, 0.13707, 0.20938, 0.3326, 0.53982", \
+            "0.047482, 0.079575, 0.10218, 0.14195, 0.21289, 0.33519, 0.54184", \
+            "0.067911, 0.09961, 0.11919, 0.15395, 0.2202, 0.33894, 0.5446", \
+            "0.10663, 0.13792, 0.15568, 0.18464, 0.24142, 0.35024, 0.54961" \
           );
         }
       }
@@ -214,13 +218,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017548, 0.01836, 0.018639, 0.018862, 0.018996, 0.019048, 0.01905", \
-            "0.017536, 0.018248, 0.018519, 0.018775, 0.018969, 0.019072, 0.019099", \
-            "0.01756, 0.018096, 0.018349, 0.018617, 0.018855, 0.019016, 0.019087", \
-            "0.01772, 0.017965, 0.018172, 0.018423, 0.018685, 0.018906, 0.019044", \
-            "0.018175, 0.017932, 0.018057, 0.018247, 0.018488, 0.018737, 0.018943", \
-            "0.019269, 0.018129, 0.018114, 0.018188, 0.018345, 0.018559, 0.018788", \
-            "0.021537, 0.018833, 0.018561, 0.018418, 0.018397, 0.018486, 0.018652" \
+            "0.013766, 0.014661, 0.014966, 0.015256, 0.015454, 0.015678, 0.015699", \
+            "0.013869, 0.014513, 0.014812, 0.015135, 0.015434, 0.015663, 0.015795", \
+            "0.013917, 0.014406, 0.014684, 0.015009, 0.015335, 0.015607, 0.015791", \
+            "0.014049, 0.014295, 0.01453, 0.014837, 0.015176, 0.015485, 0.015723", \
+            "0.014469, 0.014261, 0.014428, 0.014676, 0.014992, 0.015315, 0.015597", \
+            "0.015622, 0.014421, 0.014463, 0.014622, 0.014889, 0.015215, 0.015482", \
+            "0.017482, 0.0151, 0.014901, 0.014843, 0.014917, 0.015091, 0.01532" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_nblock_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_nblock_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_nblock_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -63,17 +63,17 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 485.86;
+    cell_leakage_power : 485.87;
     leakage_power () {
       value : 138.52;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 205.98;
+      value : 205.99;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 986.5;
+      value : 986.53;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -87,13 +87,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0052848;
+      capacitance : 0.0048344;
+      rise_capacitance : 0.0050379;
+      fall_capacitance : 0.0046309;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0025025;
+      capacitance : 0.0021142;
+      rise_capacitance : 0.0021152;
+      fall_capacitance : 0.0021132;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -103,9 +107,9 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.11755, 0.28784, 0.40174", \
-            "0.25635, 0.37683, 0.45483", \
-            "0.41162, 0.51343, 0.59033" \
+            "0.098006, 0.25706, 0.35153", \
+            "0.23764, 0.34976, 0.41265", \
+            "0.38282, 0.48079, 0.54647" \
           );
         }
       }
@@ -116,9 +120,9 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.076172, -0.21973, -0.28931", \
-            "-0.21021, -0.30322, -0.33911", \
-            "-0.34204, -0.42664, -0.47021" \
+            "-0.097911, -0.25691, -0.35131", \
+            "-0.2375, -0.34957, -0.41238", \
+            "-0.3826, -0.48052, -0.54612" \
           );
         }
       }
@@ -136,52 +140,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1381, 0.23521, 0.29777, 0.40063, 0.57243, 0.85847, 1.335", \
-            "0.1676, 0.26484, 0.32751, 0.43046, 0.60233, 0.88843, 1.3649", \
-            "0.19614, 0.29382, 0.35658, 0.45961, 0.63154, 0.91767, 1.3942", \
-            "0.2474, 0.34769, 0.41053, 0.51361, 0.68559, 0.97176, 1.4483", \
-            "0.32506, 0.43209, 0.49556, 0.59891, 0.77078, 1.0569, 1.5334", \
-            "0.43565, 0.55607, 0.62029, 0.724, 0.89648, 1.1827, 1.6589", \
-            "0.59355, 0.73987, 0.80705, 0.91167, 1.0843, 1.3708, 1.8477" \
+            "0.13933, 0.23656, 0.29943, 0.40305, 0.57661, 0.86245, 1.337", \
+            "0.17088, 0.26882, 0.33186, 0.4356, 0.60945, 0.89553, 1.3705", \
+            "0.19818, 0.29747, 0.36033, 0.46352, 0.63628, 0.92288, 1.3995", \
+            "0.24354, 0.34575, 0.4088, 0.51215, 0.68417, 0.97043, 1.4484", \
+            "0.31286, 0.42097, 0.48443, 0.588, 0.76034, 1.0465, 1.5232", \
+            "0.41445, 0.53409, 0.59826, 0.70175, 0.87526, 1.1608, 1.6374", \
+            "0.55663, 0.70227, 0.76919, 0.87392, 1.0472, 1.333, 1.8096" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039757, 0.16224, 0.25001, 0.39636, 0.64201, 1.0515, 1.734", \
-            "0.040043, 0.16228, 0.25002, 0.39636, 0.64201, 1.0515, 1.734", \
-            "0.040847, 0.16234, 0.25004, 0.39636, 0.64201, 1.0515, 1.734", \
-            "0.044039, 0.16323, 0.25033, 0.39641, 0.64201, 1.0515, 1.734", \
-            "0.051396, 0.16599, 0.25201, 0.39704, 0.64224, 1.0515, 1.734", \
-            "0.067294, 0.17369, 0.25599, 0.39894, 0.64325, 1.0519, 1.7341", \
-            "0.092713, 0.19419, 0.26958, 0.406, 0.64612, 1.0538, 1.7352" \
+            "0.041077, 0.16308, 0.25217, 0.3986, 0.64679, 1.0594, 1.7362", \
+            "0.040794, 0.16362, 0.25183, 0.39844, 0.6466, 1.0601, 1.7351", \
+            "0.042949, 0.16289, 0.25032, 0.39933, 0.64794, 1.0563, 1.7382", \
+            "0.046719, 0.16407, 0.25091, 0.39681, 0.64304, 1.0581, 1.739", \
+            "0.05515, 0.16752, 0.25289, 0.39735, 0.64345, 1.052, 1.7377", \
+            "0.070683, 0.17353, 0.25671, 0.39931, 0.64395, 1.0539, 1.7353", \
+            "0.095195, 0.19362, 0.26854, 0.40835, 0.64731, 1.0554, 1.7362" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049156, 0.21314, 0.3248, 0.50981, 0.81995, 1.3372, 2.1999", \
-            "0.083767, 0.25284, 0.36806, 0.55894, 0.87893, 1.4126, 2.3023", \
-            "0.11155, 0.28819, 0.40468, 0.59771, 0.9213, 1.4609, 2.3607", \
-            "0.14891, 0.35657, 0.47416, 0.6691, 0.99593, 1.541, 2.4498", \
-            "0.19172, 0.48853, 0.60959, 0.80597, 1.1355, 1.6853, 2.602", \
-            "0.2226, 0.68207, 0.85487, 1.0743, 1.4056, 1.9591, 2.8824", \
-            "0.19074, 0.92157, 1.1867, 1.5164, 1.9321, 2.4946, 3.4227" \
+            "0.053169, 0.21627, 0.32833, 0.5155, 0.82527, 1.3437, 2.208", \
+            "0.088659, 0.26292, 0.37831, 0.57072, 0.89016, 1.4225, 2.3121", \
+            "0.11309, 0.30501, 0.42225, 0.61543, 0.93972, 1.4782, 2.3765", \
+            "0.14746, 0.37904, 0.50395, 0.70186, 1.0289, 1.5741, 2.4814", \
+            "0.18901, 0.49683, 0.64262, 0.85868, 1.1979, 1.7497, 2.6663", \
+            "0.22422, 0.66694, 0.85537, 1.1159, 1.4964, 2.0776, 3.0098", \
+            "0.2062, 0.88689, 1.1511, 1.4981, 1.9717, 2.6425, 3.6436" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038639, 0.25877, 0.41197, 0.66541, 1.0899, 1.7977, 2.978", \
-            "0.043878, 0.26813, 0.42668, 0.68899, 1.1283, 1.8606, 3.0813", \
-            "0.059296, 0.27144, 0.43199, 0.69757, 1.1423, 1.8837, 3.1195", \
-            "0.087632, 0.27971, 0.43658, 0.70514, 1.1549, 1.9045, 3.1542", \
-            "0.13727, 0.33085, 0.46443, 0.71416, 1.1649, 1.9219, 3.1836", \
-            "0.22431, 0.48067, 0.59178, 0.79401, 1.1933, 1.9347, 3.2069", \
-            "0.37967, 0.7465, 0.89311, 1.0869, 1.396, 2.0254, 3.226" \
+            "0.039757, 0.25998, 0.4143, 0.66963, 1.0963, 1.8072, 2.9879", \
+            "0.050198, 0.27086, 0.42813, 0.69133, 1.1321, 1.8624, 3.0835", \
+            "0.063413, 0.28051, 0.43702, 0.70022, 1.1453, 1.8866, 3.119", \
+            "0.086034, 0.31, 0.46025, 0.7181, 1.1608, 1.9061, 3.1538", \
+            "0.12752, 0.37646, 0.52365, 0.76981, 1.1966, 1.937, 3.1869", \
+            "0.20549, 0.5049, 0.65742, 0.90439, 1.3134, 2.0179, 3.2442", \
+            "0.34788, 0.7271, 0.90721, 1.169, 1.5841, 2.2649, 3.4312" \
           );
         }
       }
@@ -191,26 +195,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0052326, 0.0054967, 0.0055198, 0.0055348, 0.0055436, 0.0055469, 0.0055382", \
-            "0.0048671, 0.0051249, 0.0051657, 0.0051963, 0.0052175, 0.0052294, 0.005225", \
-            "0.0046264, 0.0049354, 0.0049927, 0.0050367, 0.0050674, 0.0050857, 0.0050868", \
-            "0.004397, 0.0047625, 0.0048376, 0.0048966, 0.0049388, 0.0049648, 0.0049712", \
-            "0.0043497, 0.0047335, 0.0048238, 0.0048978, 0.0049518, 0.0049864, 0.0049982", \
-            "0.0047611, 0.0051098, 0.0052095, 0.0052971, 0.0053644, 0.0054097, 0.0054292", \
-            "0.0061791, 0.0064385, 0.0065354, 0.0066317, 0.0067133, 0.0067727, 0.0068029" \
+            "0.0050821, 0.0053776, 0.0054067, 0.0054377, 0.0054248, 0.0053611, 0.0054302", \
+            "0.0046927, 0.0050156, 0.0050705, 0.005115, 0.0051149, 0.0050544, 0.0051376", \
+            "0.0044979, 0.0048702, 0.004933, 0.004984, 0.0049993, 0.0049162, 0.005008", \
+            "0.0043448, 0.0047385, 0.0048271, 0.0048948, 0.0048913, 0.0046559, 0.004887", \
+            "0.004313, 0.004713, 0.0048231, 0.0049084, 0.0049442, 0.0047466, 0.004847", \
+            "0.0046801, 0.0050404, 0.0051608, 0.0052582, 0.0053492, 0.0054, 0.0053406", \
+            "0.0060942, 0.0062153, 0.006327, 0.0064222, 0.0065146, 0.0065891, 0.0066182" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00039281, -0.00050062, -0.00051359, -0.00052178, -0.00052718, -0.00053163, -0.00053643", \
-            "-0.00058763, -0.0006947, -0.00070755, -0.00071547, -0.00072055, -0.00072479, -0.0007292", \
-            "-0.00063279, -0.00074899, -0.00076256, -0.00077099, -0.00077651, -0.0007811, -0.00078597", \
-            "-0.00065079, -0.00079039, -0.00080605, -0.00081592, -0.00082258, -0.00082802, -0.00083373", \
-            "-0.00061664, -0.00081233, -0.00083324, -0.00084673, -0.00085592, -0.00086316, -0.00087036", \
-            "-0.00048722, -0.00080485, -0.00083818, -0.00086053, -0.00087574, -0.00088696, -0.00089709", \
-            "-0.00024778, -0.00074314, -0.0008038, -0.00084601, -0.00087528, -0.00089593, -0.00091234" \
+            "-0.00039947, -0.00054956, -0.00056231, -0.00056934, -0.00057448, -0.00057709, -0.00057864", \
+            "-0.00055985, -0.00070892, -0.00072048, -0.00072712, -0.0007318, -0.00073209, -0.00073065", \
+            "-0.00060502, -0.00075945, -0.00077205, -0.00077862, -0.00078293, -0.00078309, -0.00078102", \
+            "-0.00062901, -0.00079824, -0.00081476, -0.00082134, -0.0008269, -0.00082746, -0.00082493", \
+            "-0.00060497, -0.00082082, -0.00084442, -0.0008524, -0.00086231, -0.00086339, -0.00086206", \
+            "-0.00049683, -0.00080887, -0.00084769, -0.00086214, -0.00088002, -0.00088627, -0.00088705", \
+            "-0.00027725, -0.00074873, -0.00081226, -0.00084435, -0.00087639, -0.00089137, -0.00089812" \
           );
         }
       }
@@ -222,26 +226,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12879, 0.22681, 0.28941, 0.39227, 0.56406, 0.85007, 1.3265", \
-            "0.16088, 0.25909, 0.32172, 0.42459, 0.59637, 0.88236, 1.3588", \
-            "0.19268, 0.29107, 0.35377, 0.45668, 0.62848, 0.91449, 1.3909", \
-            "0.24723, 0.34764, 0.41038, 0.51331, 0.68513, 0.97113, 1.4476", \
-            "0.32025, 0.42609, 0.48949, 0.59297, 0.76457, 1.0504, 1.5267", \
-            "0.39932, 0.51974, 0.58306, 0.68603, 0.85817, 1.1447, 1.6205", \
-            "0.44126, 0.59704, 0.66382, 0.76625, 0.93663, 1.2217, 1.698" \
+            "0.13094, 0.22901, 0.29191, 0.39566, 0.56867, 0.85413, 1.3296", \
+            "0.16764, 0.26628, 0.32919, 0.43268, 0.6064, 0.89209, 1.3675", \
+            "0.19793, 0.29763, 0.3604, 0.46331, 0.63576, 0.92337, 1.3983", \
+            "0.2451, 0.34692, 0.40995, 0.51313, 0.68497, 0.97088, 1.4485", \
+            "0.31005, 0.41718, 0.48029, 0.58352, 0.75577, 1.0417, 1.518", \
+            "0.38559, 0.50479, 0.56839, 0.6713, 0.84394, 1.1294, 1.6057", \
+            "0.43517, 0.58522, 0.65117, 0.75363, 0.92429, 1.2114, 1.6859" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039736, 0.16223, 0.25001, 0.39637, 0.64201, 1.0515, 1.734", \
-            "0.039971, 0.16222, 0.25001, 0.39636, 0.642, 1.0515, 1.734", \
-            "0.04022, 0.16226, 0.25002, 0.39637, 0.64201, 1.0515, 1.734", \
-            "0.04531, 0.16334, 0.25035, 0.39642, 0.64201, 1.0515, 1.734", \
-            "0.057746, 0.16864, 0.25419, 0.3987, 0.64304, 1.0515, 1.734", \
-            "0.082208, 0.18057, 0.26084, 0.40279, 0.64661, 1.0546, 1.7354", \
-            "0.12398, 0.2175, 0.28484, 0.41442, 0.65117, 1.0582, 1.7393" \
+            "0.041493, 0.1635, 0.25221, 0.39875, 0.64698, 1.0582, 1.7388", \
+            "0.040982, 0.16321, 0.25194, 0.39856, 0.64651, 1.0601, 1.739", \
+            "0.043492, 0.16324, 0.25061, 0.39892, 0.64506, 1.0599, 1.7378", \
+            "0.049564, 0.16516, 0.25206, 0.39764, 0.64377, 1.0586, 1.739", \
+            "0.060478, 0.16988, 0.25472, 0.39947, 0.64438, 1.0531, 1.7358", \
+            "0.08383, 0.17983, 0.26057, 0.40326, 0.64746, 1.0558, 1.7372", \
+            "0.12451, 0.21075, 0.28097, 0.41359, 0.65419, 1.0588, 1.7414" \
           );
         }
       }
@@ -251,13 +255,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0067272, 0.0069069, 0.0069169, 0.0069212, 0.0069217, 0.0069196, 0.0069055", \
-            "0.0066971, 0.0069063, 0.006921, 0.0069258, 0.006925, 0.0069206, 0.0069066", \
-            "0.0066451, 0.0068781, 0.0069051, 0.006918, 0.0069217, 0.0069196, 0.0069055", \
-            "0.0065964, 0.0068297, 0.0068732, 0.0069002, 0.0069131, 0.0069142, 0.0069044", \
-            "0.006574, 0.0067691, 0.0068252, 0.0068694, 0.0068969, 0.0069077, 0.0069034", \
-            "0.0066165, 0.006716, 0.0067701, 0.0068237, 0.0068677, 0.0068936, 0.006899", \
-            "0.0067999, 0.0067134, 0.0067424, 0.0067853, 0.0068321, 0.006871, 0.0068915" \
+            "0.0066383, 0.0068397, 0.0068542, 0.0068689, 0.0068504, 0.0067684, 0.0068569", \
+            "0.0066002, 0.0068345, 0.0068604, 0.0068676, 0.0068515, 0.0067792, 0.006858", \
+            "0.0065692, 0.0068248, 0.0068609, 0.0068625, 0.0068558, 0.00675, 0.0068256", \
+            "0.0065501, 0.0067972, 0.0068595, 0.0068679, 0.0068796, 0.0066042, 0.0068278", \
+            "0.0065617, 0.0067586, 0.0068359, 0.006855, 0.0069034, 0.0067057, 0.0067565", \
+            "0.0066704, 0.0067321, 0.0068207, 0.0068011, 0.0069314, 0.0069833, 0.0069206", \
+            "0.0068077, 0.0067222, 0.0067969, 0.006759, 0.0068774, 0.0069552, 0.0069995" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_nblock_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_nblock_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_nblock_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -63,21 +63,21 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1576.4;
+    cell_leakage_power : 1578.2;
     leakage_power () {
-      value : 63.015;
+      value : 63.022;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 73.148;
+      value : 73.157;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 6074.1;
+      value : 6081.1;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 95.395;
+      value : 95.4;
       when : "CLK&D";
     }
     latch ("IQ", "IQN") {
@@ -87,13 +87,17 @@ library (forge_slices_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0054817;
+      capacitance : 0.0052923;
+      rise_capacitance : 0.0054531;
+      fall_capacitance : 0.0051315;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0025298;
+      capacitance : 0.0022731;
+      rise_capacitance : 0.0023424;
+      fall_capacitance : 0.0022038;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -103,9 +107,9 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.073242, 0.19885, 0.24206", \
-            "0.19153, 0.27429, 0.29883", \
-            "0.32739, 0.41308, 0.46912" \
+            "0.061778, 0.17546, 0.20195", \
+            "0.17736, 0.25303, 0.26602", \
+            "0.28828, 0.36332, 0.39103" \
           );
         }
       }
@@ -116,9 +120,9 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.04834, -0.14392, -0.14978", \
-            "-0.15674, -0.21716, -0.21057", \
-            "-0.25891, -0.32446, -0.33875" \
+            "-0.061683, -0.17531, -0.20173", \
+            "-0.17721, -0.25284, -0.26575", \
+            "-0.28806, -0.36305, -0.39068" \
           );
         }
       }
@@ -136,52 +140,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.087216, 0.14927, 0.18919, 0.25478, 0.36432, 0.54668, 0.85046", \
-            "0.11411, 0.17644, 0.21648, 0.28218, 0.3918, 0.57421, 0.87802", \
-            "0.13787, 0.2015, 0.2416, 0.30735, 0.41701, 0.59945, 0.90328", \
-            "0.17479, 0.24179, 0.28218, 0.34799, 0.45763, 0.64007, 0.9439", \
-            "0.22829, 0.30152, 0.34228, 0.4084, 0.51827, 0.70065, 1.0044", \
-            "0.3056, 0.39103, 0.43288, 0.49927, 0.60925, 0.792, 1.0958", \
-            "0.41857, 0.5253, 0.57109, 0.63967, 0.75087, 0.93424, 1.2385" \
+            "0.088178, 0.15038, 0.19028, 0.25673, 0.36702, 0.55068, 0.85324", \
+            "0.11485, 0.17805, 0.21819, 0.28394, 0.39472, 0.57708, 0.88245", \
+            "0.1359, 0.20059, 0.24086, 0.30664, 0.41633, 0.59929, 0.90521", \
+            "0.16893, 0.2363, 0.27706, 0.34296, 0.45263, 0.63513, 0.93903", \
+            "0.21754, 0.29068, 0.33144, 0.3977, 0.50764, 0.69006, 0.99402", \
+            "0.28853, 0.37236, 0.41413, 0.48044, 0.59125, 0.77314, 1.0774", \
+            "0.39325, 0.49644, 0.54147, 0.60949, 0.72085, 0.90387, 1.2091" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025887, 0.1048, 0.16157, 0.25617, 0.41497, 0.67975, 1.121", \
-            "0.026407, 0.1049, 0.16156, 0.25616, 0.41497, 0.67975, 1.121", \
-            "0.028059, 0.10528, 0.16167, 0.25617, 0.41497, 0.67975, 1.121", \
-            "0.031155, 0.10655, 0.16233, 0.25641, 0.41511, 0.67975, 1.121", \
-            "0.038647, 0.10946, 0.16371, 0.25706, 0.41523, 0.67978, 1.1211", \
-            "0.051187, 0.11827, 0.16902, 0.25925, 0.41595, 0.68028, 1.1212", \
-            "0.070081, 0.1386, 0.18477, 0.26966, 0.42196, 0.68327, 1.1227" \
+            "0.02629, 0.10542, 0.16286, 0.25695, 0.41718, 0.6825, 1.1239", \
+            "0.027002, 0.10522, 0.16194, 0.2582, 0.41634, 0.68708, 1.1289", \
+            "0.028744, 0.10559, 0.16209, 0.25631, 0.41565, 0.68667, 1.1273", \
+            "0.032337, 0.10669, 0.16243, 0.25656, 0.41547, 0.67986, 1.1242", \
+            "0.040251, 0.10936, 0.16391, 0.2584, 0.41593, 0.68019, 1.1213", \
+            "0.051936, 0.1174, 0.17019, 0.26181, 0.42043, 0.68072, 1.1223", \
+            "0.070664, 0.13507, 0.18195, 0.26976, 0.42136, 0.68706, 1.1237" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.033401, 0.133, 0.20093, 0.31346, 0.5021, 0.81668, 1.3411", \
-            "0.063839, 0.16911, 0.23912, 0.35511, 0.54956, 0.87382, 1.4144", \
-            "0.082528, 0.20226, 0.27287, 0.38988, 0.58606, 0.91322, 1.4586", \
-            "0.10447, 0.2673, 0.33861, 0.45647, 0.65414, 0.98385, 1.5335", \
-            "0.12114, 0.36768, 0.46279, 0.58699, 0.78581, 1.1176, 1.671", \
-            "0.10731, 0.49225, 0.63551, 0.81545, 1.0447, 1.3781, 1.9344", \
-            "-0.0016685, 0.61577, 0.83759, 1.1117, 1.4541, 1.8819, 2.4513" \
+            "0.036039, 0.13553, 0.20355, 0.31661, 0.50654, 0.82155, 1.3466", \
+            "0.064339, 0.17807, 0.2484, 0.36445, 0.56009, 0.88411, 1.4235", \
+            "0.081368, 0.21458, 0.28834, 0.4064, 0.60279, 0.93033, 1.4749", \
+            "0.10219, 0.274, 0.35779, 0.48399, 0.68519, 1.0152, 1.5654", \
+            "0.12092, 0.36132, 0.46649, 0.6144, 0.83443, 1.1767, 1.7325", \
+            "0.11356, 0.47503, 0.6184, 0.81055, 1.077, 1.4611, 2.0461", \
+            "0.030356, 0.59578, 0.80479, 1.076, 1.4314, 1.9098, 2.5848" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.023551, 0.15796, 0.25158, 0.40643, 0.66577, 1.098, 1.8186", \
-            "0.033749, 0.16341, 0.26018, 0.42029, 0.6884, 1.1353, 1.8801", \
-            "0.047325, 0.16658, 0.26263, 0.42432, 0.69507, 1.1464, 1.8985", \
-            "0.070974, 0.18884, 0.27317, 0.42786, 0.70064, 1.1559, 1.9146", \
-            "0.11225, 0.26122, 0.32991, 0.46006, 0.70981, 1.1632, 1.9276", \
-            "0.18519, 0.39458, 0.47985, 0.59423, 0.79552, 1.1937, 1.9365", \
-            "0.31449, 0.62108, 0.73768, 0.88843, 1.0919, 1.4049, 2.0334" \
+            "0.023969, 0.15894, 0.25302, 0.40804, 0.6693, 1.1044, 1.8272", \
+            "0.03621, 0.16769, 0.2627, 0.42117, 0.68984, 1.1374, 1.8831", \
+            "0.047103, 0.18127, 0.27289, 0.43006, 0.69802, 1.1498, 1.8983", \
+            "0.06727, 0.21306, 0.30261, 0.45257, 0.71345, 1.1621, 1.9155", \
+            "0.10347, 0.27557, 0.36821, 0.5156, 0.76484, 1.1959, 1.9431", \
+            "0.17292, 0.3877, 0.49261, 0.64674, 0.89638, 1.3091, 2.0214", \
+            "0.28864, 0.59152, 0.71263, 0.88871, 1.1574, 1.5754, 2.2594" \
           );
         }
       }
@@ -191,26 +195,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0063506, 0.0067052, 0.006747, 0.0067768, 0.0067968, 0.0068088, 0.0068148", \
-            "0.0057132, 0.0061112, 0.0061928, 0.0062567, 0.0063024, 0.0063324, 0.0063492", \
-            "0.0054032, 0.0058798, 0.0059838, 0.0060671, 0.0061272, 0.0061668, 0.0061908", \
-            "0.0053217, 0.0058147, 0.0059389, 0.006042, 0.0061188, 0.0061704, 0.0062016", \
-            "0.0057819, 0.0062263, 0.0063624, 0.006484, 0.0065784, 0.0066444, 0.0066864", \
-            "0.0074764, 0.0077994, 0.0079303, 0.008064, 0.0081792, 0.0082632, 0.0083208", \
-            "0.011604, 0.011739, 0.011837, 0.011963, 0.012092, 0.012199, 0.012276" \
+            "0.0062025, 0.0065705, 0.0066233, 0.0066577, 0.0066792, 0.0066624, 0.0065376", \
+            "0.0055648, 0.0060247, 0.0061136, 0.006185, 0.0062376, 0.0061932, 0.0060612", \
+            "0.0053551, 0.0058572, 0.0059658, 0.0060532, 0.0061056, 0.006072, 0.0058884", \
+            "0.0052824, 0.0057901, 0.0059225, 0.0060353, 0.006114, 0.0060516, 0.0057036", \
+            "0.0056725, 0.0061306, 0.0062612, 0.0064132, 0.0065424, 0.006564, 0.00621", \
+            "0.0072433, 0.0075349, 0.0076501, 0.0077845, 0.0079104, 0.0080832, 0.0081564", \
+            "0.010878, 0.010999, 0.011089, 0.011225, 0.011357, 0.011503, 0.011638" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00073425, -0.00087701, -0.00089203, -0.00090113, -0.00090653, -0.00090986, -0.00091221", \
-            "-0.00098365, -0.0011431, -0.0011591, -0.0011688, -0.0011745, -0.0011779, -0.0011804", \
-            "-0.0010134, -0.0012027, -0.0012211, -0.0012324, -0.0012391, -0.0012432, -0.0012461", \
-            "-0.00097813, -0.00124, -0.0012647, -0.0012802, -0.0012898, -0.0012958, -0.0012999", \
-            "-0.00082031, -0.0012404, -0.0012803, -0.0013062, -0.0013228, -0.0013333, -0.0013404", \
-            "-0.00049662, -0.0011765, -0.0012492, -0.0012986, -0.0013315, -0.0013527, -0.0013666", \
-            "-0.00035723, -0.00099676, -0.0011322, -0.0012296, -0.0012971, -0.001342, -0.0013714" \
+            "-0.00074355, -0.00092712, -0.00094282, -0.00095138, -0.00095681, -0.00095989, -0.00096156", \
+            "-0.00095364, -0.0011444, -0.0011598, -0.0011688, -0.0011749, -0.0011768, -0.0011782", \
+            "-0.00098534, -0.0012006, -0.0012193, -0.001228, -0.0012351, -0.0012382, -0.0012397", \
+            "-0.00095956, -0.0012407, -0.0012657, -0.0012759, -0.0012864, -0.0012904, -0.0012938", \
+            "-0.00082647, -0.0012438, -0.0012845, -0.0013017, -0.0013216, -0.0013284, -0.0013355", \
+            "-0.00052965, -0.0011887, -0.0012598, -0.0012921, -0.0013305, -0.0013483, -0.0013654", \
+            "-0.00034983, -0.0010258, -0.0011547, -0.0012307, -0.0012997, -0.0013393, -0.0013716" \
           );
         }
       }
@@ -222,26 +226,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.08138, 0.14401, 0.18393, 0.24951, 0.35903, 0.54136, 0.84513", \
-            "0.11257, 0.17538, 0.21536, 0.28096, 0.39049, 0.57283, 0.87659", \
-            "0.13937, 0.20306, 0.24307, 0.30871, 0.41825, 0.6006, 0.90436", \
-            "0.1759, 0.24228, 0.28279, 0.34847, 0.45794, 0.64023, 0.94396", \
-            "0.2163, 0.28883, 0.32914, 0.39498, 0.50499, 0.68736, 0.9909", \
-            "0.23895, 0.32729, 0.36837, 0.4336, 0.54271, 0.72499, 1.0292", \
-            "0.18662, 0.30475, 0.35253, 0.41932, 0.52691, 0.70755, 1.0103" \
+            "0.083226, 0.14594, 0.18594, 0.25171, 0.36193, 0.54496, 0.84886", \
+            "0.11543, 0.17899, 0.21901, 0.2846, 0.39526, 0.57735, 0.8827", \
+            "0.13846, 0.20312, 0.2433, 0.30897, 0.41858, 0.60109, 0.90705", \
+            "0.17105, 0.23785, 0.27832, 0.34412, 0.45388, 0.63614, 0.93986", \
+            "0.20914, 0.28148, 0.32184, 0.38739, 0.49737, 0.67981, 0.98355", \
+            "0.23596, 0.32133, 0.36216, 0.42744, 0.53685, 0.71908, 1.0231", \
+            "0.20098, 0.3144, 0.36038, 0.42679, 0.53525, 0.71769, 1.0191" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025775, 0.1048, 0.16156, 0.25617, 0.41497, 0.67975, 1.121", \
-            "0.026124, 0.10483, 0.16156, 0.25617, 0.41497, 0.67975, 1.121", \
-            "0.02846, 0.10521, 0.16168, 0.25618, 0.41498, 0.67975, 1.121", \
-            "0.034414, 0.10793, 0.16346, 0.25715, 0.41518, 0.67975, 1.121", \
-            "0.046422, 0.11283, 0.1664, 0.25937, 0.41712, 0.68106, 1.1214", \
-            "0.066946, 0.12828, 0.1755, 0.26325, 0.419, 0.68318, 1.1235", \
-            "0.10012, 0.16834, 0.20603, 0.28073, 0.42582, 0.68529, 1.1255" \
+            "0.026552, 0.10511, 0.16274, 0.25874, 0.41896, 0.68657, 1.1222", \
+            "0.027608, 0.1054, 0.16239, 0.25839, 0.4159, 0.68705, 1.1289", \
+            "0.030124, 0.10627, 0.16272, 0.25685, 0.41555, 0.68488, 1.1282", \
+            "0.035585, 0.108, 0.16389, 0.25782, 0.41612, 0.68082, 1.1282", \
+            "0.046895, 0.11273, 0.16731, 0.25914, 0.41779, 0.6817, 1.1223", \
+            "0.066737, 0.12565, 0.17369, 0.26301, 0.42029, 0.68365, 1.1241", \
+            "0.096756, 0.16062, 0.19998, 0.27876, 0.42746, 0.68684, 1.1276" \
           );
         }
       }
@@ -251,13 +255,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0083918, 0.0086366, 0.0086516, 0.0086591, 0.0086616, 0.0086628, 0.0086604", \
-            "0.0083073, 0.0086086, 0.0086424, 0.0086599, 0.0086664, 0.0086676, 0.0086652", \
-            "0.0082434, 0.0085512, 0.0086033, 0.0086352, 0.0086508, 0.0086556, 0.0086556", \
-            "0.0082286, 0.0084841, 0.0085532, 0.008605, 0.0086364, 0.0086508, 0.0086544", \
-            "0.0082827, 0.008419, 0.0084889, 0.0085552, 0.0086064, 0.0086352, 0.0086472", \
-            "0.0085099, 0.0084082, 0.0084499, 0.0085073, 0.0085656, 0.0086112, 0.0086376", \
-            "0.0091298, 0.0085538, 0.008519, 0.0085222, 0.0085524, 0.0085932, 0.0086268" \
+            "0.0082945, 0.0085844, 0.0086045, 0.0086202, 0.0086256, 0.0085656, 0.0084324", \
+            "0.0082324, 0.008555, 0.0086021, 0.0086137, 0.0086256, 0.0085524, 0.00846", \
+            "0.0082083, 0.0085262, 0.0086035, 0.0086174, 0.0086292, 0.008538, 0.008448", \
+            "0.0082303, 0.0084709, 0.0085877, 0.0086188, 0.0086424, 0.0085968, 0.00807", \
+            "0.008296, 0.0084394, 0.0085738, 0.0085955, 0.0086592, 0.0086724, 0.0082416", \
+            "0.0085373, 0.0084188, 0.0085679, 0.0085207, 0.0085968, 0.0087552, 0.0087276", \
+            "0.0091539, 0.008628, 0.0086922, 0.0085502, 0.0085776, 0.0087024, 0.0087084" \
           );
         }
       }

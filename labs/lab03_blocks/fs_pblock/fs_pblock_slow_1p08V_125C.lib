@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_pblock_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_pblock_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_pblock_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -63,9 +63,9 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 762.1;
+    cell_leakage_power : 762.11;
     leakage_power () {
-      value : 798.68;
+      value : 798.69;
       when : "!CLK&!D";
     }
     leakage_power () {
@@ -87,13 +87,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0056203;
+      capacitance : 0.0050367;
+      rise_capacitance : 0.0049397;
+      fall_capacitance : 0.0051338;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0026819;
+      capacitance : 0.0026789;
+      rise_capacitance : 0.0027895;
+      fall_capacitance : 0.0025682;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -103,9 +107,9 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.14575, 0.30469, 0.3988", \
-            "0.25415, 0.36694, 0.42407", \
-            "0.37683, 0.46948, 0.52332" \
+            "0.12289, 0.27487, 0.35486", \
+            "0.23604, 0.3417, 0.38676", \
+            "0.34842, 0.43555, 0.48269" \
           );
         }
       }
@@ -116,9 +120,9 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.098877, -0.2406, -0.30322", \
-            "-0.21094, -0.30103, -0.32812", \
-            "-0.31055, -0.38782, -0.42078" \
+            "-0.12279, -0.27472, -0.35463", \
+            "-0.23589, -0.34151, -0.38649", \
+            "-0.3482, -0.43528, -0.48234" \
           );
         }
       }
@@ -136,52 +140,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.054063, 0.22713, 0.34703, 0.54616, 0.88042, 1.4382, 2.3684", \
-            "0.085957, 0.26173, 0.38363, 0.58611, 0.92599, 1.4932, 2.4391", \
-            "0.11099, 0.29392, 0.41649, 0.6201, 0.96191, 1.5323, 2.4836", \
-            "0.14182, 0.35726, 0.4804, 0.68502, 1.0286, 1.602, 2.5582", \
-            "0.17062, 0.4787, 0.60642, 0.81183, 1.1568, 1.7327, 2.6933", \
-            "0.17269, 0.6453, 0.82873, 1.0622, 1.4084, 1.9863, 2.9505", \
-            "0.082908, 0.82666, 1.106, 1.4552, 1.8966, 2.4871, 3.4543" \
+            "0.056456, 0.23051, 0.35086, 0.55078, 0.88604, 1.4439, 2.3748", \
+            "0.088743, 0.27126, 0.39332, 0.59724, 0.93694, 1.5029, 2.4487", \
+            "0.11014, 0.30982, 0.43315, 0.637, 0.97924, 1.5495, 2.4992", \
+            "0.1382, 0.37783, 0.50838, 0.71596, 1.06, 1.6332, 2.5886", \
+            "0.16663, 0.48414, 0.63579, 0.86103, 1.2157, 1.7935, 2.7539", \
+            "0.17407, 0.62995, 0.82554, 1.0966, 1.4923, 2.0976, 3.0702", \
+            "0.10589, 0.79934, 1.0735, 1.4341, 1.9254, 2.6213, 3.6608" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045076, 0.29045, 0.46132, 0.74396, 1.2173, 2.0063, 3.3215", \
-            "0.049639, 0.29568, 0.46952, 0.75707, 1.2386, 2.0413, 3.3794", \
-            "0.066089, 0.29743, 0.47229, 0.76155, 1.246, 2.0534, 3.3994", \
-            "0.093932, 0.30616, 0.47478, 0.76558, 1.2526, 2.0645, 3.4178", \
-            "0.14314, 0.36249, 0.50597, 0.77344, 1.2581, 2.0738, 3.4335", \
-            "0.22871, 0.51849, 0.64324, 0.86172, 1.2884, 2.0808, 3.4463", \
-            "0.38024, 0.78967, 0.95254, 1.1702, 1.5101, 2.1831, 3.4624" \
+            "0.046164, 0.29363, 0.46576, 0.75172, 1.2214, 2.0112, 3.3301", \
+            "0.056225, 0.29787, 0.47127, 0.76395, 1.2449, 2.0439, 3.3815", \
+            "0.06911, 0.30644, 0.47882, 0.7649, 1.2525, 2.0564, 3.4", \
+            "0.092768, 0.33516, 0.49805, 0.77966, 1.2622, 2.0673, 3.418", \
+            "0.13756, 0.40124, 0.56037, 0.82697, 1.289, 2.086, 3.4363", \
+            "0.21211, 0.53079, 0.69532, 0.96, 1.4009, 2.1614, 3.4797", \
+            "0.35624, 0.76103, 0.94977, 1.2333, 1.6716, 2.405, 3.6592" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15721, 0.26519, 0.33339, 0.44505, 0.63127, 0.94108, 1.4571", \
-            "0.18637, 0.29458, 0.36298, 0.47481, 0.66115, 0.97106, 1.4871", \
-            "0.21157, 0.32039, 0.38895, 0.50091, 0.68735, 0.99733, 1.5134", \
-            "0.25516, 0.36707, 0.43584, 0.54794, 0.7345, 1.0446, 1.5607", \
-            "0.31709, 0.4361, 0.50591, 0.61853, 0.80507, 1.1151, 1.6312", \
-            "0.39449, 0.52587, 0.59689, 0.71043, 0.89815, 1.2085, 1.7243", \
-            "0.48488, 0.64064, 0.71488, 0.82977, 1.0179, 1.3292, 1.8464" \
+            "0.1588, 0.26645, 0.33482, 0.44716, 0.63357, 0.94405, 1.4595", \
+            "0.18851, 0.29723, 0.3659, 0.47861, 0.66604, 0.97509, 1.4916", \
+            "0.2122, 0.32271, 0.39149, 0.50363, 0.69126, 1.0018, 1.5178", \
+            "0.25076, 0.36437, 0.43358, 0.54604, 0.73292, 1.0433, 1.5598", \
+            "0.30613, 0.426, 0.49592, 0.60881, 0.79599, 1.1064, 1.6225", \
+            "0.3785, 0.50941, 0.58054, 0.69406, 0.88224, 1.193, 1.7092", \
+            "0.46569, 0.61707, 0.6908, 0.80535, 0.9936, 1.3047, 1.8212" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045639, 0.17114, 0.26, 0.40854, 0.65836, 1.0751, 1.7695", \
-            "0.045984, 0.1712, 0.26002, 0.40854, 0.65837, 1.0751, 1.7695", \
-            "0.046824, 0.17133, 0.26005, 0.40856, 0.65837, 1.0751, 1.7695", \
-            "0.049628, 0.17247, 0.26048, 0.40864, 0.65838, 1.0751, 1.7695", \
-            "0.054188, 0.17491, 0.26233, 0.40938, 0.65873, 1.0751, 1.7695", \
-            "0.067363, 0.18115, 0.26525, 0.41079, 0.65953, 1.0752, 1.7695", \
-            "0.091655, 0.20023, 0.27808, 0.41713, 0.66128, 1.0764, 1.7703" \
+            "0.047373, 0.17179, 0.26073, 0.40944, 0.66021, 1.078, 1.7718", \
+            "0.046662, 0.17189, 0.26077, 0.40971, 0.66089, 1.0781, 1.7718", \
+            "0.048549, 0.17193, 0.26055, 0.40959, 0.66001, 1.0778, 1.7738", \
+            "0.049982, 0.17281, 0.26101, 0.4092, 0.65954, 1.0775, 1.7727", \
+            "0.056611, 0.17534, 0.2619, 0.40941, 0.6589, 1.0755, 1.7721", \
+            "0.070447, 0.18211, 0.26518, 0.41052, 0.65925, 1.0755, 1.771", \
+            "0.092404, 0.19779, 0.27708, 0.4171, 0.66116, 1.0767, 1.7705" \
           );
         }
       }
@@ -191,26 +195,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0074387, 0.007466, 0.0073895, 0.0073214, 0.0072684, 0.0072306, 0.0068591", \
-            "0.0073681, 0.0074031, 0.007327, 0.0072593, 0.0072068, 0.007169, 0.0067522", \
-            "0.0073453, 0.007377, 0.0073008, 0.007233, 0.0071809, 0.007142, 0.0067154", \
-            "0.0073354, 0.0073553, 0.007278, 0.0072095, 0.0071561, 0.0071183, 0.0066906", \
-            "0.0073555, 0.0073426, 0.0072626, 0.007192, 0.0071377, 0.0070988, 0.0066917", \
-            "0.0074341, 0.0073453, 0.0072581, 0.0071829, 0.0071248, 0.0070837, 0.0067306", \
-            "0.0075941, 0.0073786, 0.0072755, 0.0071889, 0.0071237, 0.0070772, 0.0068148" \
+            "0.0073795, 0.0074225, 0.0073486, 0.0072647, 0.0072166, 0.0071906, 0.007128", \
+            "0.007297, 0.0073403, 0.0072672, 0.007191, 0.0071356, 0.0071129, 0.007047", \
+            "0.0072715, 0.0073144, 0.0072413, 0.0071564, 0.0070978, 0.0070848, 0.0070254", \
+            "0.0072572, 0.0072948, 0.0072213, 0.0070083, 0.0070232, 0.0070589, 0.0070124", \
+            "0.0072686, 0.0072764, 0.0072141, 0.0071225, 0.0069638, 0.007006, 0.0070081", \
+            "0.0073339, 0.0072615, 0.0072108, 0.0071619, 0.0071096, 0.0070016, 0.0069952", \
+            "0.0074852, 0.0072896, 0.0072209, 0.0071613, 0.0071129, 0.0070686, 0.0070286" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012792, 0.012285, 0.012272, 0.012265, 0.012262, 0.012258, 0.012255", \
-            "0.012582, 0.012071, 0.012086, 0.012104, 0.012119, 0.012129, 0.012134", \
-            "0.012319, 0.011867, 0.011906, 0.011945, 0.011976, 0.011996, 0.012007", \
-            "0.011985, 0.011612, 0.01168, 0.011744, 0.011793, 0.011827, 0.011847", \
-            "0.011797, 0.011446, 0.011538, 0.011627, 0.011697, 0.011746, 0.011777", \
-            "0.012014, 0.011615, 0.011721, 0.011832, 0.011925, 0.011992, 0.012035", \
-            "0.013277, 0.01276, 0.012859, 0.012983, 0.0131, 0.01319, 0.013252" \
+            "0.012494, 0.012165, 0.012186, 0.012192, 0.012219, 0.012257, 0.012262", \
+            "0.012135, 0.011875, 0.011918, 0.011968, 0.012014, 0.012066, 0.012109", \
+            "0.0119, 0.0117, 0.011761, 0.011828, 0.011883, 0.011943, 0.011992", \
+            "0.011654, 0.011505, 0.011586, 0.011676, 0.011743, 0.011807, 0.011863", \
+            "0.01152, 0.01137, 0.011462, 0.011577, 0.011654, 0.011726, 0.011785", \
+            "0.011714, 0.011534, 0.011629, 0.011767, 0.011853, 0.011936, 0.011993", \
+            "0.012815, 0.012518, 0.012604, 0.012755, 0.012851, 0.01295, 0.013018" \
           );
         }
       }
@@ -222,26 +226,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15722, 0.26613, 0.33442, 0.44613, 0.63237, 0.94219, 1.4582", \
-            "0.1869, 0.29599, 0.3643, 0.476, 0.66223, 0.97205, 1.488", \
-            "0.21658, 0.3259, 0.39429, 0.50605, 0.6923, 1.0021, 1.5181", \
-            "0.26851, 0.37959, 0.44811, 0.55995, 0.74625, 1.0561, 1.5721", \
-            "0.33388, 0.44942, 0.51958, 0.63233, 0.81849, 1.1282, 1.6442", \
-            "0.39776, 0.52079, 0.59056, 0.70356, 0.89169, 1.2032, 1.7187", \
-            "0.40734, 0.55217, 0.62311, 0.73518, 0.9215, 1.2321, 1.7501" \
+            "0.15907, 0.26812, 0.33644, 0.44841, 0.63567, 0.94506, 1.4606", \
+            "0.19391, 0.3034, 0.3722, 0.48422, 0.67135, 0.98045, 1.4963", \
+            "0.22276, 0.33332, 0.40186, 0.51365, 0.70091, 1.01, 1.5264", \
+            "0.26659, 0.37924, 0.44837, 0.56066, 0.74718, 1.0571, 1.5736", \
+            "0.32546, 0.44138, 0.51093, 0.6236, 0.81063, 1.1213, 1.637", \
+            "0.38719, 0.51005, 0.57961, 0.69271, 0.88029, 1.1915, 1.7078", \
+            "0.40847, 0.54957, 0.62027, 0.7325, 0.91858, 1.229, 1.7445" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045415, 0.17106, 0.25996, 0.40854, 0.65837, 1.0751, 1.7695", \
-            "0.045508, 0.17106, 0.25996, 0.40854, 0.65837, 1.0751, 1.7695", \
-            "0.045724, 0.17109, 0.25996, 0.40854, 0.65837, 1.0751, 1.7695", \
-            "0.049823, 0.17197, 0.2603, 0.40861, 0.65838, 1.0751, 1.7695", \
-            "0.057857, 0.17871, 0.26577, 0.41212, 0.65975, 1.0751, 1.7695", \
-            "0.076495, 0.18635, 0.271, 0.41738, 0.666, 1.0802, 1.7718", \
-            "0.11163, 0.2108, 0.28617, 0.42432, 0.66907, 1.0852, 1.7785" \
+            "0.046642, 0.1717, 0.26046, 0.40904, 0.66049, 1.0777, 1.7738", \
+            "0.046291, 0.17179, 0.26079, 0.40959, 0.66089, 1.0775, 1.7728", \
+            "0.048109, 0.17222, 0.26074, 0.40928, 0.65959, 1.0785, 1.7741", \
+            "0.051578, 0.17454, 0.26266, 0.41033, 0.65976, 1.0785, 1.7744", \
+            "0.059014, 0.17831, 0.26597, 0.41332, 0.66186, 1.0776, 1.7747", \
+            "0.078258, 0.18724, 0.27076, 0.41639, 0.6656, 1.0809, 1.7747", \
+            "0.10846, 0.20678, 0.28361, 0.4238, 0.66941, 1.0843, 1.7783" \
           );
         }
       }
@@ -251,13 +255,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0099326, 0.010155, 0.010174, 0.010185, 0.010191, 0.010193, 0.010193", \
-            "0.0099257, 0.010171, 0.010192, 0.010203, 0.010208, 0.010209, 0.010207", \
-            "0.0098685, 0.01014, 0.010174, 0.010193, 0.010202, 0.010205, 0.010204", \
-            "0.0097962, 0.010082, 0.010134, 0.010169, 0.010188, 0.010197, 0.010199", \
-            "0.0097473, 0.010003, 0.010073, 0.010129, 0.010164, 0.010183, 0.01019", \
-            "0.0097536, 0.009925, 0.0099985, 0.010069, 0.010125, 0.01016, 0.010178", \
-            "0.0098765, 0.0098865, 0.0099393, 0.010005, 0.010072, 0.010126, 0.01016" \
+            "0.009876, 0.010113, 0.010135, 0.010158, 0.010175, 0.0102, 0.010234", \
+            "0.0098371, 0.010109, 0.010146, 0.010165, 0.010181, 0.010206, 0.010225", \
+            "0.009802, 0.01009, 0.010138, 0.01016, 0.010175, 0.010203, 0.010227", \
+            "0.00977, 0.010053, 0.010117, 0.010144, 0.010162, 0.010199, 0.010233", \
+            "0.0097721, 0.010009, 0.010092, 0.010121, 0.010142, 0.010198, 0.01025", \
+            "0.0098302, 0.0099699, 0.010061, 0.010078, 0.010101, 0.010191, 0.010271", \
+            "0.0099479, 0.0099382, 0.010013, 0.01003, 0.010064, 0.010173, 0.010271" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_pblock_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_pblock_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_pblock_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -63,21 +63,21 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1039.3;
+    cell_leakage_power : 1040.3;
     leakage_power () {
-      value : 132.06;
+      value : 132.07;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 3884;
+      value : 3888.3;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 87.235;
+      value : 87.239;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 53.747;
+      value : 53.751;
       when : "CLK&D";
     }
     latch ("IQ", "IQN") {
@@ -87,13 +87,17 @@ library (forge_slices_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0058395;
+      capacitance : 0.0053724;
+      rise_capacitance : 0.0053446;
+      fall_capacitance : 0.0054002;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.002794;
+      capacitance : 0.0028184;
+      rise_capacitance : 0.0029298;
+      fall_capacitance : 0.002707;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -103,9 +107,9 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.092285, 0.20508, 0.22705", \
-            "0.1853, 0.25635, 0.25818", \
-            "0.28711, 0.36328, 0.39441" \
+            "0.079034, 0.18436, 0.19285", \
+            "0.17166, 0.23829, 0.22813", \
+            "0.24545, 0.30908, 0.31715" \
           );
         }
       }
@@ -116,9 +120,9 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.064087, -0.15747, -0.15161", \
-            "-0.15234, -0.20764, -0.18494", \
-            "-0.21753, -0.27429, -0.27356" \
+            "-0.078939, -0.18422, -0.19263", \
+            "-0.17152, -0.23809, -0.22786", \
+            "-0.24523, -0.30881, -0.3168" \
           );
         }
       }
@@ -136,52 +140,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.037233, 0.1484, 0.22528, 0.35292, 0.56719, 0.92477, 1.5211", \
-            "0.064667, 0.18023, 0.25832, 0.38801, 0.60574, 0.96909, 1.575", \
-            "0.079694, 0.21031, 0.28873, 0.419, 0.63773, 1.0028, 1.6116", \
-            "0.093851, 0.26967, 0.34864, 0.4794, 0.699, 1.0656, 1.6769", \
-            "0.094552, 0.35708, 0.46144, 0.59867, 0.81903, 1.1869, 1.8004", \
-            "0.049578, 0.45213, 0.60753, 0.80415, 1.056, 1.4252, 2.0407", \
-            "-0.11818, 0.51317, 0.74995, 1.0457, 1.4182, 1.8865, 2.515" \
+            "0.03907, 0.15072, 0.22764, 0.35632, 0.57335, 0.92956, 1.5257", \
+            "0.064133, 0.18862, 0.26696, 0.39713, 0.6154, 0.97852, 1.5838", \
+            "0.077677, 0.22193, 0.30328, 0.43443, 0.65401, 1.0199, 1.6275", \
+            "0.091582, 0.27567, 0.36682, 0.50544, 0.72802, 1.0949, 1.707", \
+            "0.095517, 0.35117, 0.46438, 0.62479, 0.86528, 1.2423, 1.8576", \
+            "0.060899, 0.43874, 0.59284, 0.79915, 1.0869, 1.5046, 2.1461", \
+            "-0.080478, 0.50605, 0.72741, 1.0173, 1.3973, 1.912, 2.6431" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029268, 0.18862, 0.2996, 0.48317, 0.7906, 1.303, 2.157", \
-            "0.03993, 0.19182, 0.30464, 0.49126, 0.80378, 1.3247, 2.1929", \
-            "0.05418, 0.19465, 0.30604, 0.49357, 0.80759, 1.331, 2.2034", \
-            "0.078663, 0.21855, 0.31672, 0.49575, 0.81085, 1.3366, 2.2128", \
-            "0.12112, 0.29531, 0.37717, 0.52956, 0.81861, 1.341, 2.2206", \
-            "0.19469, 0.4351, 0.5347, 0.67074, 0.90939, 1.3712, 2.2265", \
-            "0.32296, 0.66886, 0.8031, 0.97878, 1.2193, 1.5947, 2.3274" \
+            "0.029617, 0.19007, 0.30121, 0.48701, 0.79657, 1.3057, 2.1634", \
+            "0.041808, 0.19588, 0.30846, 0.49429, 0.81046, 1.3306, 2.1929", \
+            "0.053951, 0.20871, 0.31543, 0.50022, 0.81514, 1.335, 2.2058", \
+            "0.075382, 0.24103, 0.34409, 0.51874, 0.82485, 1.3405, 2.2138", \
+            "0.11385, 0.30581, 0.41083, 0.58006, 0.86946, 1.3713, 2.2305", \
+            "0.18411, 0.42355, 0.53949, 0.71561, 0.99871, 1.4768, 2.3016", \
+            "0.30326, 0.63023, 0.77275, 0.96671, 1.2724, 1.743, 2.5354" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10174, 0.16753, 0.2084, 0.2751, 0.3862, 0.57097, 0.87865", \
-            "0.12643, 0.19271, 0.23378, 0.30063, 0.41185, 0.5967, 0.90444", \
-            "0.14643, 0.2143, 0.25551, 0.32245, 0.43374, 0.61865, 0.92641", \
-            "0.17587, 0.24761, 0.28941, 0.35656, 0.46788, 0.65281, 0.96059", \
-            "0.21412, 0.29195, 0.33451, 0.40241, 0.51428, 0.69925, 1.007", \
-            "0.26114, 0.35048, 0.39454, 0.46307, 0.57531, 0.76112, 1.0692", \
-            "0.3139, 0.42375, 0.47209, 0.54369, 0.65787, 0.84458, 1.1534" \
+            "0.10279, 0.16853, 0.20957, 0.2767, 0.3879, 0.57358, 0.88136", \
+            "0.12684, 0.19393, 0.23514, 0.30212, 0.41357, 0.59969, 0.90791", \
+            "0.14455, 0.2134, 0.25485, 0.32198, 0.43339, 0.61877, 0.92785", \
+            "0.17078, 0.24283, 0.28485, 0.35218, 0.46375, 0.64879, 0.95666", \
+            "0.20627, 0.28385, 0.32646, 0.3944, 0.50643, 0.69152, 0.99955", \
+            "0.251, 0.33852, 0.38235, 0.45079, 0.56328, 0.74858, 1.0569", \
+            "0.30209, 0.40924, 0.45681, 0.52762, 0.64176, 0.82831, 1.1373" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029172, 0.1042, 0.15731, 0.24632, 0.39634, 0.64677, 1.0642", \
-            "0.029805, 0.10432, 0.15735, 0.24633, 0.39634, 0.64677, 1.0642", \
-            "0.03166, 0.10484, 0.15756, 0.2464, 0.39635, 0.64677, 1.0642", \
-            "0.032959, 0.10646, 0.1586, 0.24691, 0.39659, 0.64678, 1.0642", \
-            "0.038686, 0.10879, 0.15982, 0.24768, 0.39686, 0.64685, 1.0643", \
-            "0.050032, 0.11724, 0.16519, 0.24977, 0.39727, 0.64745, 1.0643", \
-            "0.067943, 0.13675, 0.18138, 0.26151, 0.40439, 0.65035, 1.0657" \
+            "0.029765, 0.10442, 0.15766, 0.24679, 0.39744, 0.64813, 1.0674", \
+            "0.030246, 0.10464, 0.15776, 0.24703, 0.39709, 0.64885, 1.0663", \
+            "0.030985, 0.10521, 0.15792, 0.24663, 0.39742, 0.64857, 1.0662", \
+            "0.033658, 0.10595, 0.15837, 0.2468, 0.3966, 0.64694, 1.0668", \
+            "0.040603, 0.10891, 0.1599, 0.24769, 0.39659, 0.64693, 1.0648", \
+            "0.050472, 0.11719, 0.1645, 0.24984, 0.39787, 0.64816, 1.0647", \
+            "0.068711, 0.13451, 0.18018, 0.26031, 0.40355, 0.65112, 1.0665" \
           );
         }
       }
@@ -191,26 +195,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0094213, 0.0094975, 0.0094031, 0.0093163, 0.0092472, 0.0091992, 0.0091596", \
-            "0.0093357, 0.009415, 0.0093206, 0.009234, 0.0091656, 0.0091176, 0.0090768", \
-            "0.009326, 0.0093875, 0.009292, 0.0092045, 0.0091356, 0.0090864, 0.0090456", \
-            "0.0093518, 0.0093689, 0.0092699, 0.0091795, 0.0091092, 0.00906, 0.009018", \
-            "0.0094543, 0.0093706, 0.0092623, 0.0091658, 0.0090912, 0.0090396, 0.0089964", \
-            "0.0096622, 0.0094068, 0.0092789, 0.0091691, 0.0090852, 0.0090264, 0.008982", \
-            "0.0097818, 0.0095129, 0.0093461, 0.0092071, 0.009102, 0.00903, 0.0089796" \
+            "0.0093626, 0.0094595, 0.0093721, 0.0092737, 0.0091176, 0.009144, 0.0091572", \
+            "0.0092563, 0.0093511, 0.0092592, 0.0091655, 0.0088164, 0.0090156, 0.0090432", \
+            "0.009241, 0.0093318, 0.0092344, 0.0091349, 0.0087936, 0.0089748, 0.0090084", \
+            "0.0092604, 0.0093109, 0.0092192, 0.0091298, 0.0087612, 0.0088608, 0.0089676", \
+            "0.009347, 0.0093118, 0.009219, 0.0091405, 0.00897, 0.0087564, 0.008892", \
+            "0.009544, 0.0093382, 0.0092206, 0.0091405, 0.0090816, 0.009024, 0.0088728", \
+            "0.009696, 0.0094351, 0.0092761, 0.0091717, 0.0090888, 0.009042, 0.009006" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016031, 0.015397, 0.01539, 0.01539, 0.015392, 0.015395, 0.015395", \
-            "0.015543, 0.014961, 0.015011, 0.01506, 0.015099, 0.015127, 0.015144", \
-            "0.015113, 0.014649, 0.014737, 0.014818, 0.01488, 0.014925, 0.014952", \
-            "0.014864, 0.014437, 0.014559, 0.014672, 0.014762, 0.014825, 0.014865", \
-            "0.015126, 0.014647, 0.014789, 0.014935, 0.015054, 0.015141, 0.015198", \
-            "0.016662, 0.016034, 0.016172, 0.016339, 0.016493, 0.01661, 0.01669", \
-            "0.020714, 0.019872, 0.019959, 0.020118, 0.020296, 0.02045, 0.020564" \
+            "0.01575, 0.015257, 0.015307, 0.015333, 0.015364, 0.01545, 0.015443", \
+            "0.01511, 0.014798, 0.014862, 0.014939, 0.015003, 0.015063, 0.015123", \
+            "0.014788, 0.014556, 0.014644, 0.014746, 0.014828, 0.014901, 0.014968", \
+            "0.014593, 0.014379, 0.014481, 0.014611, 0.014711, 0.014799, 0.014873", \
+            "0.014805, 0.014565, 0.014663, 0.014826, 0.014944, 0.015053, 0.015139", \
+            "0.016124, 0.015767, 0.015826, 0.016017, 0.01615, 0.016294, 0.016409", \
+            "0.019804, 0.019158, 0.019186, 0.019361, 0.01951, 0.019674, 0.019815" \
           );
         }
       }
@@ -222,26 +226,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10129, 0.16773, 0.20863, 0.27533, 0.38642, 0.57118, 0.87885", \
-            "0.12971, 0.19634, 0.23729, 0.30401, 0.41511, 0.59988, 0.90755", \
-            "0.15538, 0.22263, 0.26366, 0.33043, 0.44155, 0.62634, 0.93402", \
-            "0.18808, 0.25839, 0.30039, 0.3673, 0.47838, 0.66312, 0.97078", \
-            "0.22037, 0.29404, 0.33603, 0.40381, 0.51645, 0.70157, 1.009", \
-            "0.22586, 0.30968, 0.35209, 0.41931, 0.53086, 0.71659, 1.0261", \
-            "0.13733, 0.24361, 0.2897, 0.35748, 0.46769, 0.65178, 0.95951" \
+            "0.10298, 0.16954, 0.2106, 0.27756, 0.3884, 0.57363, 0.8823", \
+            "0.13333, 0.20068, 0.24173, 0.3085, 0.41965, 0.60556, 0.91327", \
+            "0.1549, 0.22333, 0.2647, 0.33169, 0.44285, 0.62797, 0.93681", \
+            "0.1842, 0.25426, 0.29601, 0.36332, 0.47499, 0.65997, 0.96763", \
+            "0.21544, 0.28869, 0.33058, 0.39807, 0.51028, 0.69541, 1.0035", \
+            "0.22692, 0.3083, 0.35071, 0.41803, 0.52946, 0.71469, 1.0224", \
+            "0.15993, 0.26183, 0.30766, 0.37436, 0.48498, 0.67017, 0.97821" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029007, 0.10413, 0.15728, 0.24631, 0.39634, 0.64677, 1.0642", \
-            "0.028982, 0.10417, 0.1573, 0.24632, 0.39634, 0.64677, 1.0642", \
-            "0.030863, 0.10445, 0.15741, 0.24635, 0.39634, 0.64677, 1.0642", \
-            "0.034956, 0.10834, 0.16023, 0.24793, 0.39662, 0.64678, 1.0642", \
-            "0.044149, 0.11219, 0.16357, 0.25194, 0.4005, 0.64932, 1.0647", \
-            "0.061852, 0.12347, 0.17033, 0.25464, 0.40254, 0.65322, 1.0691", \
-            "0.091065, 0.15358, 0.1924, 0.26711, 0.40746, 0.65415, 1.0713" \
+            "0.029395, 0.10445, 0.15766, 0.24704, 0.39706, 0.64894, 1.067", \
+            "0.030126, 0.10484, 0.15787, 0.24714, 0.39697, 0.64853, 1.0677", \
+            "0.032216, 0.10607, 0.15866, 0.24733, 0.39763, 0.64863, 1.067", \
+            "0.036588, 0.10805, 0.16069, 0.2489, 0.39848, 0.6481, 1.0674", \
+            "0.044526, 0.11177, 0.16334, 0.2514, 0.40027, 0.64999, 1.0668", \
+            "0.060102, 0.12134, 0.16936, 0.25424, 0.4025, 0.65337, 1.0691", \
+            "0.090131, 0.14852, 0.18887, 0.26636, 0.40733, 0.65532, 1.0717" \
           );
         }
       }
@@ -251,13 +255,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012344, 0.012639, 0.012664, 0.012679, 0.012688, 0.012693, 0.012695", \
-            "0.012283, 0.012627, 0.012667, 0.01269, 0.012702, 0.012708, 0.01271", \
-            "0.012202, 0.012569, 0.012629, 0.012667, 0.012689, 0.012701, 0.012706", \
-            "0.012142, 0.012483, 0.012566, 0.012626, 0.012665, 0.012686, 0.012696", \
-            "0.012144, 0.01239, 0.012483, 0.012566, 0.012627, 0.012664, 0.012683", \
-            "0.01228, 0.012331, 0.012408, 0.012494, 0.012574, 0.012631, 0.012665", \
-            "0.012706, 0.01239, 0.012405, 0.012455, 0.012524, 0.012592, 0.012642" \
+            "0.012295, 0.012599, 0.012645, 0.012666, 0.012696, 0.012706, 0.012732", \
+            "0.012227, 0.012564, 0.012637, 0.012657, 0.012687, 0.012707, 0.012738", \
+            "0.012179, 0.012505, 0.012613, 0.012634, 0.012678, 0.012701, 0.012738", \
+            "0.0122, 0.012422, 0.012584, 0.012597, 0.012665, 0.012695, 0.01274", \
+            "0.012258, 0.012299, 0.012545, 0.012531, 0.012642, 0.012686, 0.012761", \
+            "0.01251, 0.012203, 0.012541, 0.012459, 0.012615, 0.012681, 0.012801", \
+            "0.013247, 0.012282, 0.012597, 0.012564, 0.01267, 0.012708, 0.012821" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_pre_n_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_pre_n_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_pre_n_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,7 +57,7 @@ library (forge_slices_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1212.3;
+    cell_leakage_power : 1212.4;
     leakage_power () {
       value : 1064.7;
       when : "!CLK&!D";
@@ -67,7 +67,7 @@ library (forge_slices_slow_1p08V_125C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 1919.3;
+      value : 1919.4;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0044106;
+      capacitance : 0.0037565;
+      rise_capacitance : 0.0039097;
+      fall_capacitance : 0.0036033;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0021687;
+      capacitance : 0.0019081;
+      rise_capacitance : 0.0018646;
+      fall_capacitance : 0.0019517;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14473, 0.20811, 0.2419, 0.29484, 0.38155, 0.52501, 0.76352", \
-            "0.1754, 0.23866, 0.27243, 0.32539, 0.41212, 0.5556, 0.79413", \
-            "0.20514, 0.26825, 0.30201, 0.355, 0.44177, 0.58529, 0.82385", \
-            "0.26145, 0.32575, 0.35955, 0.41255, 0.49935, 0.64291, 0.88152", \
-            "0.34861, 0.42, 0.455, 0.50871, 0.59568, 0.73901, 0.97747", \
-            "0.47395, 0.55879, 0.59644, 0.65162, 0.73905, 0.88262, 1.1211", \
-            "0.65344, 0.75979, 0.80369, 0.86334, 0.95259, 1.096, 1.334" \
+            "0.14662, 0.20996, 0.24376, 0.2969, 0.38406, 0.52817, 0.76796", \
+            "0.18042, 0.24387, 0.27769, 0.33096, 0.41807, 0.56247, 0.80136", \
+            "0.21013, 0.27455, 0.30847, 0.36151, 0.44831, 0.59195, 0.83168", \
+            "0.26006, 0.3271, 0.36145, 0.41482, 0.50179, 0.64529, 0.8838", \
+            "0.3385, 0.41086, 0.44625, 0.50022, 0.58731, 0.731, 0.96953", \
+            "0.45225, 0.53621, 0.57398, 0.62934, 0.71684, 0.86125, 1.0995", \
+            "0.61567, 0.71998, 0.76336, 0.82286, 0.91173, 1.0556, 1.2945" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039047, 0.097474, 0.13905, 0.2099, 0.33099, 0.53494, 0.87588", \
-            "0.039077, 0.097503, 0.13909, 0.2099, 0.331, 0.53493, 0.87588", \
-            "0.039145, 0.097583, 0.13914, 0.20991, 0.331, 0.53493, 0.87588", \
-            "0.04309, 0.09886, 0.13982, 0.21021, 0.33109, 0.53495, 0.87587", \
-            "0.054514, 0.10764, 0.14654, 0.21445, 0.33315, 0.53564, 0.87592", \
-            "0.075586, 0.12591, 0.16121, 0.22489, 0.33981, 0.5396, 0.87813", \
-            "0.10838, 0.16108, 0.19223, 0.24854, 0.35493, 0.54809, 0.88334" \
+            "0.040855, 0.098033, 0.14013, 0.21185, 0.33182, 0.53939, 0.88289", \
+            "0.039724, 0.098062, 0.14018, 0.21194, 0.33221, 0.53889, 0.88461", \
+            "0.041758, 0.098985, 0.14022, 0.21056, 0.33486, 0.53951, 0.88501", \
+            "0.046939, 0.10236, 0.14294, 0.21244, 0.33255, 0.53571, 0.87799", \
+            "0.05642, 0.10976, 0.14866, 0.21701, 0.33591, 0.5376, 0.87763", \
+            "0.077703, 0.12609, 0.16163, 0.22718, 0.34107, 0.54093, 0.87957", \
+            "0.10708, 0.15931, 0.19021, 0.24843, 0.3552, 0.5487, 0.88657" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.097074, 0.15614, 0.19101, 0.24735, 0.34079, 0.49593, 0.75245", \
-            "0.13187, 0.19068, 0.22563, 0.28206, 0.37559, 0.53078, 0.78819", \
-            "0.16584, 0.22455, 0.25955, 0.31608, 0.40971, 0.56499, 0.82286", \
-            "0.2208, 0.2821, 0.31715, 0.37362, 0.46725, 0.62258, 0.88079", \
-            "0.2955, 0.36304, 0.39872, 0.45547, 0.54929, 0.70427, 0.96233", \
-            "0.38843, 0.46837, 0.50563, 0.56268, 0.65604, 0.81108, 1.0693", \
-            "0.49348, 0.59358, 0.63556, 0.69502, 0.7884, 0.9426, 1.2" \
+            "0.099549, 0.15854, 0.1936, 0.25024, 0.34423, 0.49978, 0.75828", \
+            "0.13906, 0.19837, 0.23339, 0.28987, 0.38399, 0.53946, 0.79821", \
+            "0.16999, 0.23033, 0.2655, 0.32208, 0.4157, 0.5711, 0.83074", \
+            "0.21756, 0.28054, 0.31579, 0.37264, 0.46626, 0.62162, 0.8799", \
+            "0.28509, 0.35321, 0.38907, 0.44608, 0.5395, 0.69492, 0.9533", \
+            "0.37196, 0.45058, 0.48766, 0.54502, 0.63856, 0.79426, 1.0527", \
+            "0.47278, 0.56939, 0.61057, 0.66972, 0.76311, 0.91703, 1.1756" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027781, 0.089384, 0.13347, 0.20738, 0.33198, 0.54009, 0.88711", \
-            "0.027834, 0.089416, 0.13349, 0.20739, 0.33199, 0.54009, 0.88712", \
-            "0.028643, 0.089601, 0.13358, 0.20741, 0.332, 0.5401, 0.88712", \
-            "0.035548, 0.092346, 0.13507, 0.20799, 0.33212, 0.54015, 0.88714", \
-            "0.048804, 0.10059, 0.14114, 0.21211, 0.33443, 0.54125, 0.88735", \
-            "0.070683, 0.11783, 0.15393, 0.22042, 0.33983, 0.54516, 0.89008", \
-            "0.10356, 0.15117, 0.18171, 0.24011, 0.35178, 0.55212, 0.89535" \
+            "0.028318, 0.089605, 0.13363, 0.20784, 0.33297, 0.54154, 0.88885", \
+            "0.029327, 0.089941, 0.13402, 0.20784, 0.33293, 0.54133, 0.88977", \
+            "0.032508, 0.091412, 0.13472, 0.20817, 0.33288, 0.54165, 0.88898", \
+            "0.039265, 0.094801, 0.13711, 0.20969, 0.33347, 0.54099, 0.8895", \
+            "0.050179, 0.10227, 0.14215, 0.21315, 0.3357, 0.54292, 0.88875", \
+            "0.069441, 0.11764, 0.15373, 0.22063, 0.34038, 0.54611, 0.89149", \
+            "0.10044, 0.14597, 0.17859, 0.23864, 0.351, 0.55257, 0.89692" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0068996, 0.0074487, 0.0075964, 0.0077072, 0.0077792, 0.0078203, 0.007304", \
-            "0.006667, 0.0071817, 0.007327, 0.0074451, 0.0075276, 0.0075773, 0.0072662", \
-            "0.0065782, 0.0070359, 0.0071794, 0.0073062, 0.0074034, 0.0074671, 0.0072943", \
-            "0.0065348, 0.0068891, 0.0070254, 0.0071599, 0.0072749, 0.0073613, 0.0073364", \
-            "0.0066737, 0.0068658, 0.0069796, 0.0071088, 0.007236, 0.0073451, 0.0074142", \
-            "0.0073116, 0.0072426, 0.0073153, 0.0074161, 0.0075352, 0.0076529, 0.0077555", \
-            "0.0091302, 0.0086244, 0.0086337, 0.0086831, 0.0087664, 0.008869, 0.0089748" \
+            "0.0068833, 0.0074161, 0.0075745, 0.0076863, 0.0077576, 0.0077857, 0.0073764", \
+            "0.0066624, 0.0071461, 0.0072922, 0.0074167, 0.0075017, 0.0075438, 0.0072976", \
+            "0.0065957, 0.0070344, 0.007183, 0.0073134, 0.0074012, 0.0074347, 0.0066604", \
+            "0.0065608, 0.0069068, 0.0070526, 0.0072038, 0.0073267, 0.0073624, 0.0066636", \
+            "0.0066943, 0.0068854, 0.007004, 0.0071388, 0.0073094, 0.0074282, 0.0072198", \
+            "0.0072742, 0.0071794, 0.0072662, 0.0073728, 0.0075146, 0.0076972, 0.0078592", \
+            "0.0088884, 0.0084389, 0.0084537, 0.0085023, 0.0085882, 0.0087253, 0.008897" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012235, 0.012989, 0.013117, 0.013207, 0.013266, 0.013303, 0.013396", \
-            "0.012037, 0.012704, 0.012855, 0.012973, 0.013056, 0.01311, 0.013257", \
-            "0.011934, 0.012518, 0.012684, 0.012828, 0.012941, 0.013019, 0.013171", \
-            "0.011936, 0.012387, 0.012551, 0.012714, 0.012855, 0.012964, 0.013094", \
-            "0.012214, 0.012476, 0.012618, 0.012778, 0.012936, 0.013072, 0.013187", \
-            "0.013075, 0.013059, 0.013155, 0.013285, 0.013437, 0.013586, 0.013715", \
-            "0.015144, 0.014685, 0.014705, 0.014775, 0.014887, 0.015022, 0.015158" \
+            "0.012266, 0.012973, 0.013098, 0.01322, 0.013286, 0.013351, 0.013387", \
+            "0.011991, 0.012654, 0.012822, 0.012961, 0.013065, 0.013142, 0.0132", \
+            "0.011931, 0.012505, 0.012679, 0.012836, 0.012964, 0.013058, 0.01313", \
+            "0.011953, 0.012404, 0.012573, 0.012744, 0.012893, 0.013012, 0.013103", \
+            "0.012278, 0.012496, 0.012655, 0.012813, 0.012972, 0.013112, 0.013225", \
+            "0.012978, 0.013003, 0.013106, 0.013243, 0.013398, 0.013553, 0.013691", \
+            "0.014904, 0.014511, 0.014536, 0.014605, 0.014715, 0.014849, 0.014986" \
           );
         }
       }
@@ -186,26 +190,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.141, 0.20444, 0.23827, 0.2913, 0.37808, 0.52161, 0.76018", \
-            "0.17305, 0.23637, 0.27021, 0.32326, 0.41009, 0.55365, 0.79223", \
-            "0.2051, 0.26823, 0.30204, 0.35512, 0.442, 0.58563, 0.82426", \
-            "0.26628, 0.33033, 0.36413, 0.41718, 0.50409, 0.64778, 0.88649", \
-            "0.35403, 0.42644, 0.46114, 0.5146, 0.60149, 0.74483, 0.98335", \
-            "0.45822, 0.54852, 0.58625, 0.64074, 0.72736, 0.87047, 1.109", \
-            "0.54685, 0.66628, 0.71374, 0.77498, 0.86311, 1.0045, 1.2409" \
+            "0.14341, 0.20677, 0.24058, 0.29357, 0.3808, 0.52401, 0.76294", \
+            "0.18142, 0.24486, 0.27872, 0.33205, 0.41927, 0.5634, 0.80204", \
+            "0.21462, 0.27905, 0.31298, 0.36611, 0.45295, 0.59659, 0.83646", \
+            "0.2682, 0.33553, 0.36972, 0.42299, 0.50997, 0.65343, 0.89185", \
+            "0.34614, 0.41981, 0.45487, 0.50855, 0.59522, 0.73876, 0.9772", \
+            "0.44266, 0.5314, 0.56909, 0.62367, 0.71023, 0.85335, 1.0917", \
+            "0.53298, 0.64775, 0.69367, 0.75394, 0.84176, 0.98285, 1.2216" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039078, 0.097459, 0.13906, 0.20987, 0.331, 0.53494, 0.87588", \
-            "0.03897, 0.097479, 0.13908, 0.2099, 0.331, 0.53494, 0.87587", \
-            "0.039145, 0.097588, 0.13913, 0.2099, 0.331, 0.53494, 0.87588", \
-            "0.043696, 0.098852, 0.13982, 0.2102, 0.33108, 0.53495, 0.87587", \
-            "0.05985, 0.10913, 0.14717, 0.21464, 0.33323, 0.53568, 0.87592", \
-            "0.087959, 0.13436, 0.16638, 0.22722, 0.34058, 0.54004, 0.8785", \
-            "0.1359, 0.18846, 0.21528, 0.26398, 0.36236, 0.55046, 0.88407" \
+            "0.040807, 0.09821, 0.13948, 0.21062, 0.3343, 0.54081, 0.88491", \
+            "0.039878, 0.098078, 0.14014, 0.21191, 0.33198, 0.53956, 0.88493", \
+            "0.042871, 0.09939, 0.14024, 0.21055, 0.33466, 0.53795, 0.88472", \
+            "0.049148, 0.10351, 0.14313, 0.21238, 0.33276, 0.53566, 0.87738", \
+            "0.062566, 0.11184, 0.15019, 0.21709, 0.33548, 0.53731, 0.87795", \
+            "0.086942, 0.13329, 0.16689, 0.2282, 0.34148, 0.54098, 0.88038", \
+            "0.12894, 0.18172, 0.20896, 0.25957, 0.36214, 0.55415, 0.89219" \
           );
         }
       }
@@ -215,13 +219,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0083668, 0.0089281, 0.0090963, 0.0092334, 0.0093312, 0.009396, 0.009436", \
-            "0.0083632, 0.0088885, 0.009055, 0.0092037, 0.0093172, 0.0093906, 0.0094349", \
-            "0.0083524, 0.0088075, 0.008967, 0.0091243, 0.0092578, 0.0093539, 0.0094144", \
-            "0.0083507, 0.0086847, 0.00883, 0.0089895, 0.0091444, 0.0092729, 0.0093625", \
-            "0.0084521, 0.0085924, 0.0087066, 0.0088482, 0.0090061, 0.0091573, 0.0092815", \
-            "0.0087881, 0.0085773, 0.0086372, 0.0087363, 0.008869, 0.009018, 0.0091638", \
-            "0.0096627, 0.008749, 0.0087094, 0.0087246, 0.0087912, 0.0089014, 0.0090353" \
+            "0.008366, 0.0089262, 0.009095, 0.0092298, 0.0093323, 0.0093668, 0.0090979", \
+            "0.0083557, 0.0088456, 0.0090072, 0.0091698, 0.0092858, 0.0093506, 0.009112", \
+            "0.008353, 0.00879, 0.0089422, 0.0091154, 0.0092372, 0.0093042, 0.0085558", \
+            "0.0083697, 0.008704, 0.008837, 0.0090359, 0.0091811, 0.0092588, 0.0086076", \
+            "0.0084696, 0.0086411, 0.0087132, 0.0089109, 0.0090806, 0.0092599, 0.0090126", \
+            "0.0087528, 0.0086239, 0.0086175, 0.0088087, 0.0089089, 0.0091498, 0.0093301", \
+            "0.0095583, 0.0088186, 0.0086756, 0.0087713, 0.0087912, 0.0089575, 0.00914" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_pre_n_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_pre_n_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_pre_n_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,17 +57,17 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18434;
+    cell_leakage_power : 18461;
     leakage_power () {
       value : 185.92;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 196.05;
+      value : 196.06;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 73217;
+      value : 73325;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.004604;
+      capacitance : 0.0041252;
+      rise_capacitance : 0.0042576;
+      fall_capacitance : 0.0039927;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0021957;
+      capacitance : 0.0020201;
+      rise_capacitance : 0.0020032;
+      fall_capacitance : 0.0020369;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091372, 0.13181, 0.15341, 0.18723, 0.24254, 0.33402, 0.48608", \
-            "0.11957, 0.15984, 0.18143, 0.21527, 0.27062, 0.36213, 0.51422", \
-            "0.14611, 0.18668, 0.20827, 0.24211, 0.29749, 0.38903, 0.54115", \
-            "0.188, 0.23195, 0.25411, 0.28829, 0.34365, 0.43512, 0.5872", \
-            "0.24922, 0.29944, 0.32277, 0.35757, 0.41326, 0.50492, 0.6569", \
-            "0.33769, 0.3982, 0.42429, 0.46089, 0.51714, 0.60857, 0.76044", \
-            "0.46861, 0.54297, 0.57465, 0.61624, 0.67543, 0.76782, 0.91978" \
+            "0.09278, 0.13308, 0.15477, 0.18863, 0.24423, 0.33597, 0.48827", \
+            "0.12203, 0.16286, 0.18453, 0.21843, 0.27379, 0.36566, 0.51929", \
+            "0.14551, 0.18754, 0.2095, 0.24345, 0.29889, 0.39041, 0.54258", \
+            "0.18299, 0.22762, 0.24995, 0.28434, 0.33978, 0.43141, 0.58348", \
+            "0.23868, 0.28861, 0.31199, 0.34685, 0.40272, 0.49427, 0.64646", \
+            "0.31876, 0.37863, 0.40453, 0.44101, 0.49738, 0.58912, 0.74085", \
+            "0.4408, 0.51205, 0.54278, 0.58358, 0.64238, 0.73473, 0.88687" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024698, 0.062605, 0.089467, 0.13526, 0.21355, 0.34539, 0.56584", \
-            "0.024741, 0.06265, 0.089559, 0.1353, 0.21355, 0.34539, 0.56583", \
-            "0.026459, 0.063152, 0.089764, 0.13539, 0.21359, 0.3454, 0.56584", \
-            "0.031893, 0.067301, 0.092891, 0.13723, 0.2144, 0.34555, 0.56584", \
-            "0.042039, 0.075889, 0.099661, 0.14204, 0.2175, 0.34734, 0.56673", \
-            "0.058219, 0.092525, 0.1138, 0.15235, 0.22375, 0.35087, 0.56903", \
-            "0.08252, 0.12092, 0.1412, 0.17536, 0.24008, 0.36077, 0.57449" \
+            "0.025217, 0.062851, 0.090175, 0.13603, 0.21418, 0.34907, 0.57183", \
+            "0.026362, 0.063339, 0.090061, 0.13574, 0.21562, 0.34885, 0.57013", \
+            "0.028282, 0.064804, 0.091282, 0.13641, 0.21414, 0.34732, 0.5701", \
+            "0.033848, 0.068566, 0.093972, 0.13831, 0.21542, 0.34672, 0.56645", \
+            "0.0417, 0.076338, 0.10003, 0.14272, 0.21854, 0.34797, 0.56804", \
+            "0.058837, 0.091232, 0.11262, 0.15226, 0.22507, 0.3527, 0.57036", \
+            "0.080753, 0.11609, 0.13664, 0.17201, 0.23891, 0.35997, 0.57752" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064772, 0.10112, 0.12211, 0.15582, 0.2116, 0.30414, 0.45807", \
-            "0.097738, 0.13387, 0.15494, 0.18875, 0.24463, 0.33724, 0.49123", \
-            "0.12497, 0.16226, 0.18335, 0.21718, 0.27309, 0.36574, 0.51977", \
-            "0.16265, 0.20308, 0.22458, 0.25865, 0.31463, 0.40715, 0.5611", \
-            "0.21028, 0.25672, 0.27898, 0.31319, 0.3691, 0.46179, 0.61577", \
-            "0.26533, 0.3216, 0.34601, 0.38127, 0.43714, 0.52936, 0.68308", \
-            "0.32167, 0.3915, 0.42068, 0.45966, 0.51709, 0.60941, 0.76293" \
+            "0.066876, 0.10327, 0.12434, 0.15819, 0.21424, 0.30716, 0.4615", \
+            "0.10039, 0.13739, 0.15855, 0.19241, 0.2483, 0.34097, 0.49521", \
+            "0.1238, 0.16202, 0.18336, 0.21726, 0.27329, 0.36597, 0.51997", \
+            "0.15749, 0.1984, 0.22007, 0.25408, 0.31008, 0.40282, 0.55682", \
+            "0.20182, 0.24774, 0.27001, 0.30432, 0.36018, 0.45304, 0.60684", \
+            "0.25414, 0.30882, 0.33297, 0.36822, 0.42428, 0.51661, 0.67014", \
+            "0.31084, 0.37791, 0.40602, 0.44454, 0.50162, 0.59389, 0.74838" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017819, 0.054692, 0.080991, 0.1252, 0.19998, 0.32504, 0.53363", \
-            "0.018102, 0.054729, 0.081015, 0.12524, 0.19999, 0.32504, 0.53364", \
-            "0.021511, 0.056001, 0.081635, 0.12548, 0.20005, 0.32506, 0.53365", \
-            "0.028003, 0.060229, 0.084892, 0.12754, 0.20117, 0.32551, 0.53372", \
-            "0.038778, 0.068647, 0.091077, 0.13173, 0.20397, 0.32751, 0.53506", \
-            "0.055072, 0.08467, 0.10422, 0.1409, 0.20945, 0.3308, 0.53768", \
-            "0.079472, 0.11241, 0.12998, 0.16157, 0.22354, 0.33946, 0.54306" \
+            "0.018005, 0.054716, 0.081104, 0.12547, 0.20065, 0.32612, 0.53533", \
+            "0.019853, 0.055706, 0.081703, 0.12561, 0.20033, 0.32615, 0.5351", \
+            "0.023194, 0.057322, 0.082867, 0.12638, 0.20069, 0.32587, 0.53468", \
+            "0.029037, 0.060809, 0.08534, 0.12826, 0.20186, 0.32648, 0.53446", \
+            "0.039893, 0.06852, 0.091133, 0.13176, 0.20414, 0.32795, 0.53569", \
+            "0.053408, 0.082978, 0.10337, 0.13984, 0.20929, 0.33083, 0.53821", \
+            "0.076179, 0.10772, 0.12603, 0.15872, 0.22175, 0.33894, 0.54358" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0086184, 0.0092852, 0.0094835, 0.0096365, 0.009738, 0.0097992, 0.0098244", \
-            "0.0082858, 0.008859, 0.0090502, 0.009219, 0.009348, 0.0094332, 0.00948", \
-            "0.0082416, 0.008676, 0.0088573, 0.0090347, 0.0091848, 0.009294, 0.0093636", \
-            "0.0084084, 0.0086353, 0.0087862, 0.0089587, 0.0091248, 0.0092616, 0.00936", \
-            "0.0091724, 0.0090529, 0.009151, 0.0092878, 0.0094452, 0.0095976, 0.0097248", \
-            "0.011377, 0.010686, 0.010699, 0.010766, 0.010879, 0.011016, 0.011152", \
-            "0.016455, 0.014843, 0.014723, 0.014682, 0.01471, 0.014792, 0.014904" \
+            "0.0085814, 0.0092518, 0.0094602, 0.0096061, 0.0097188, 0.0097536, 0.0097056", \
+            "0.0083135, 0.0088538, 0.0090504, 0.0092135, 0.0093408, 0.0094188, 0.0094092", \
+            "0.0082735, 0.0087017, 0.0088972, 0.00909, 0.0092292, 0.0093168, 0.0092964", \
+            "0.0084186, 0.0086477, 0.0088104, 0.0090092, 0.0091968, 0.0093312, 0.0092928", \
+            "0.0091052, 0.0089747, 0.0090824, 0.0092269, 0.0094056, 0.0096552, 0.00975", \
+            "0.011096, 0.010427, 0.01042, 0.010483, 0.010612, 0.010765, 0.01106", \
+            "0.015831, 0.014022, 0.013923, 0.013892, 0.013949, 0.014064, 0.014215" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015471, 0.016431, 0.016608, 0.016735, 0.016819, 0.016872, 0.016905", \
-            "0.015173, 0.015942, 0.016159, 0.016346, 0.016488, 0.016586, 0.01665", \
-            "0.015209, 0.015805, 0.016025, 0.016236, 0.016414, 0.016547, 0.016638", \
-            "0.015537, 0.015903, 0.016098, 0.016311, 0.016515, 0.016683, 0.016808", \
-            "0.016601, 0.016609, 0.016749, 0.016931, 0.017134, 0.017325, 0.017482", \
-            "0.019172, 0.0186, 0.018646, 0.018757, 0.018918, 0.019101, 0.019274", \
-            "0.024736, 0.023205, 0.023102, 0.023085, 0.023149, 0.023274, 0.023428" \
+            "0.015421, 0.016395, 0.016589, 0.016732, 0.016834, 0.016903, 0.016955", \
+            "0.015159, 0.015921, 0.016149, 0.01635, 0.016508, 0.016621, 0.016701", \
+            "0.015206, 0.015802, 0.016028, 0.016246, 0.016431, 0.016572, 0.016674", \
+            "0.01555, 0.01591, 0.016105, 0.016318, 0.016523, 0.016692, 0.016823", \
+            "0.016443, 0.016489, 0.016639, 0.016829, 0.017036, 0.01723, 0.017394", \
+            "0.01879, 0.018301, 0.018352, 0.018461, 0.018625, 0.018803, 0.018979", \
+            "0.024016, 0.022345, 0.022279, 0.022298, 0.022403, 0.022569, 0.022701" \
           );
         }
       }
@@ -186,26 +190,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.088932, 0.1294, 0.15105, 0.18492, 0.24029, 0.33181, 0.48391", \
-            "0.12027, 0.16058, 0.1822, 0.21611, 0.27153, 0.3631, 0.51524", \
-            "0.15041, 0.19081, 0.21242, 0.24632, 0.30178, 0.3934, 0.54558", \
-            "0.19539, 0.2395, 0.2615, 0.29559, 0.35092, 0.44244, 0.59459", \
-            "0.25003, 0.30233, 0.32548, 0.35987, 0.41522, 0.50679, 0.65877", \
-            "0.29847, 0.36467, 0.39199, 0.42868, 0.48407, 0.5746, 0.72598", \
-            "0.29375, 0.37813, 0.41433, 0.4599, 0.52006, 0.60995, 0.75911" \
+            "0.090956, 0.13133, 0.15298, 0.18693, 0.24245, 0.33433, 0.48764", \
+            "0.12551, 0.1664, 0.18809, 0.22199, 0.27744, 0.3693, 0.52275", \
+            "0.15215, 0.19427, 0.21606, 0.25004, 0.30559, 0.39714, 0.54923", \
+            "0.19151, 0.23666, 0.2588, 0.29292, 0.34855, 0.44009, 0.59213", \
+            "0.24173, 0.29368, 0.31689, 0.35131, 0.40693, 0.49812, 0.65015", \
+            "0.29006, 0.3548, 0.38144, 0.41777, 0.4731, 0.56439, 0.71521", \
+            "0.29907, 0.38016, 0.41464, 0.45834, 0.51709, 0.60695, 0.75654" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024796, 0.062554, 0.08951, 0.13528, 0.21355, 0.34538, 0.56583", \
-            "0.024615, 0.062673, 0.089536, 0.13528, 0.21354, 0.34539, 0.56583", \
-            "0.026405, 0.06313, 0.089757, 0.13536, 0.21357, 0.3454, 0.56584", \
-            "0.034225, 0.067672, 0.092937, 0.13718, 0.21435, 0.34554, 0.56584", \
-            "0.048079, 0.079249, 0.10147, 0.14273, 0.21774, 0.34752, 0.56688", \
-            "0.071631, 0.10482, 0.12331, 0.15799, 0.22612, 0.35159, 0.56945", \
-            "0.11235, 0.15152, 0.17056, 0.1992, 0.25411, 0.36577, 0.575" \
+            "0.025246, 0.062984, 0.090086, 0.13629, 0.21567, 0.34847, 0.56972", \
+            "0.026301, 0.063398, 0.090173, 0.13558, 0.21499, 0.34751, 0.57028", \
+            "0.029531, 0.065089, 0.091361, 0.13652, 0.21423, 0.34598, 0.57169", \
+            "0.037231, 0.069337, 0.094252, 0.13851, 0.21538, 0.34678, 0.56649", \
+            "0.048032, 0.079512, 0.10154, 0.14392, 0.21952, 0.348, 0.56815", \
+            "0.069559, 0.1019, 0.12063, 0.15743, 0.22705, 0.35259, 0.57141", \
+            "0.10848, 0.14352, 0.1617, 0.1916, 0.24986, 0.36574, 0.57776" \
           );
         }
       }
@@ -215,13 +219,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010585, 0.011271, 0.011496, 0.011685, 0.011822, 0.011914, 0.01197", \
-            "0.010577, 0.011152, 0.011365, 0.011574, 0.011749, 0.011874, 0.011953", \
-            "0.010591, 0.011005, 0.0112, 0.011413, 0.011615, 0.011777, 0.011888", \
-            "0.010743, 0.0109, 0.011052, 0.011245, 0.011455, 0.01165, 0.011802", \
-            "0.011194, 0.010887, 0.010968, 0.011104, 0.011285, 0.011484, 0.011669", \
-            "0.012312, 0.011106, 0.011058, 0.011084, 0.011182, 0.011334, 0.011515", \
-            "0.014689, 0.011868, 0.01156, 0.011372, 0.011294, 0.011316, 0.011418" \
+            "0.010494, 0.011258, 0.011488, 0.011676, 0.011814, 0.011906, 0.011897", \
+            "0.010583, 0.011108, 0.011337, 0.011539, 0.011711, 0.011827, 0.011837", \
+            "0.010611, 0.011004, 0.011242, 0.011455, 0.011647, 0.011777, 0.011774", \
+            "0.010761, 0.010913, 0.011121, 0.01131, 0.011521, 0.011725, 0.011802", \
+            "0.011183, 0.01087, 0.011051, 0.011148, 0.011317, 0.011621, 0.011735", \
+            "0.012387, 0.011028, 0.01115, 0.011096, 0.011149, 0.011384, 0.011623", \
+            "0.014254, 0.01167, 0.011565, 0.011311, 0.011208, 0.011314, 0.011424" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_pre_p_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_pre_p_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_pre_p_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -63,7 +63,7 @@ library (forge_slices_slow_1p08V_125C) {
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 1926.2;
+      value : 1926.3;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -77,13 +77,17 @@ library (forge_slices_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0043649;
+      capacitance : 0.0037567;
+      rise_capacitance : 0.0036362;
+      fall_capacitance : 0.0038772;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.002565;
+      capacitance : 0.0025825;
+      rise_capacitance : 0.0026415;
+      fall_capacitance : 0.0025235;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.099428, 0.15294, 0.18492, 0.23684, 0.3231, 0.4664, 0.70487", \
-            "0.13499, 0.18831, 0.22031, 0.27229, 0.35861, 0.50194, 0.74045", \
-            "0.17089, 0.22406, 0.25607, 0.30809, 0.39448, 0.53788, 0.77643", \
-            "0.23391, 0.28947, 0.32134, 0.37324, 0.45959, 0.60301, 0.84159", \
-            "0.32482, 0.38881, 0.42116, 0.47295, 0.55904, 0.70205, 0.9404", \
-            "0.45002, 0.52994, 0.56451, 0.61668, 0.70228, 0.84494, 1.0829", \
-            "0.61959, 0.72339, 0.76464, 0.82049, 0.90628, 1.048, 1.2852" \
+            "0.10194, 0.15546, 0.18741, 0.23961, 0.32663, 0.47036, 0.70994", \
+            "0.14366, 0.19744, 0.22945, 0.28144, 0.36855, 0.51175, 0.7512", \
+            "0.17793, 0.23293, 0.26497, 0.31693, 0.40331, 0.54675, 0.78543", \
+            "0.23245, 0.29075, 0.32298, 0.37485, 0.46125, 0.60445, 0.84291", \
+            "0.31352, 0.37917, 0.41178, 0.46364, 0.55038, 0.693, 0.93132", \
+            "0.42845, 0.50736, 0.54203, 0.59435, 0.67998, 0.8239, 1.0614", \
+            "0.58574, 0.68621, 0.7267, 0.78225, 0.86825, 1.0102, 1.2475" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027667, 0.086179, 0.12944, 0.2022, 0.32474, 0.52932, 0.8704", \
-            "0.027749, 0.086214, 0.12945, 0.2022, 0.32474, 0.52932, 0.87041", \
-            "0.028209, 0.086292, 0.12951, 0.2022, 0.32474, 0.52932, 0.87041", \
-            "0.035614, 0.08828, 0.13042, 0.20247, 0.32482, 0.52935, 0.87043", \
-            "0.050184, 0.097252, 0.13617, 0.2056, 0.32624, 0.52997, 0.87058", \
-            "0.073427, 0.11735, 0.1508, 0.21458, 0.33124, 0.53289, 0.87236", \
-            "0.10778, 0.1554, 0.1834, 0.23755, 0.34447, 0.54003, 0.87712" \
+            "0.028253, 0.086858, 0.13055, 0.2042, 0.32587, 0.53392, 0.87774", \
+            "0.029195, 0.086623, 0.13008, 0.20354, 0.32577, 0.53499, 0.87914", \
+            "0.032524, 0.087981, 0.13079, 0.2029, 0.32694, 0.53281, 0.87978", \
+            "0.040645, 0.091823, 0.13323, 0.20411, 0.32614, 0.52996, 0.8751", \
+            "0.053738, 0.10004, 0.13821, 0.20711, 0.32805, 0.53221, 0.87182", \
+            "0.07364, 0.11725, 0.15089, 0.21516, 0.33414, 0.5353, 0.87407", \
+            "0.10879, 0.1521, 0.18105, 0.23592, 0.34477, 0.54291, 0.88481" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16039, 0.23177, 0.26944, 0.32768, 0.42212, 0.57774, 0.83487", \
-            "0.1904, 0.26165, 0.29932, 0.35758, 0.45205, 0.60768, 0.86547", \
-            "0.21724, 0.28831, 0.32598, 0.38428, 0.47879, 0.63447, 0.89259", \
-            "0.26665, 0.33874, 0.37649, 0.43486, 0.52944, 0.68518, 0.94359", \
-            "0.33909, 0.41739, 0.45655, 0.51603, 0.61111, 0.76671, 1.0251", \
-            "0.43409, 0.52363, 0.56519, 0.62627, 0.72223, 0.87862, 1.1376", \
-            "0.54992, 0.65894, 0.70576, 0.77086, 0.86888, 1.0254, 1.2839" \
+            "0.16222, 0.23367, 0.27146, 0.32999, 0.42491, 0.58145, 0.84049", \
+            "0.19438, 0.2659, 0.30373, 0.36225, 0.45706, 0.61316, 0.87281", \
+            "0.22123, 0.29342, 0.33135, 0.38988, 0.48458, 0.64057, 0.9005", \
+            "0.26478, 0.33932, 0.37778, 0.43672, 0.53168, 0.68763, 0.94627", \
+            "0.32996, 0.40925, 0.44879, 0.50845, 0.60395, 0.76029, 1.019", \
+            "0.41809, 0.50674, 0.54823, 0.60946, 0.70553, 0.86212, 1.1208", \
+            "0.52668, 0.63274, 0.67885, 0.74382, 0.84186, 0.99747, 1.2558" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042324, 0.10471, 0.14714, 0.21877, 0.3413, 0.54823, 0.89488", \
-            "0.042324, 0.10473, 0.14715, 0.21879, 0.34132, 0.54825, 0.8949", \
-            "0.042352, 0.10479, 0.14719, 0.21881, 0.34132, 0.54826, 0.8949", \
-            "0.045934, 0.10602, 0.14792, 0.21913, 0.34144, 0.54827, 0.8949", \
-            "0.055873, 0.11465, 0.15512, 0.22421, 0.34418, 0.54928, 0.89498", \
-            "0.074872, 0.13104, 0.16876, 0.23468, 0.35172, 0.55452, 0.89807", \
-            "0.10629, 0.16307, 0.197, 0.25684, 0.36664, 0.56336, 0.90407" \
+            "0.044183, 0.10499, 0.14761, 0.21919, 0.3419, 0.54975, 0.89733", \
+            "0.042719, 0.10507, 0.14762, 0.21946, 0.34232, 0.54984, 0.89684", \
+            "0.045285, 0.10613, 0.14814, 0.21941, 0.34237, 0.54953, 0.89707", \
+            "0.04856, 0.10945, 0.15082, 0.22151, 0.34283, 0.5492, 0.89722", \
+            "0.058107, 0.11585, 0.15669, 0.2257, 0.34642, 0.55105, 0.89646", \
+            "0.076714, 0.12977, 0.16826, 0.23485, 0.35204, 0.55497, 0.89926", \
+            "0.10292, 0.15914, 0.19294, 0.25539, 0.36597, 0.56322, 0.90537" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0072889, 0.0078934, 0.0080091, 0.0080913, 0.0081454, 0.0081778, 0.0077447", \
-            "0.0070769, 0.0076086, 0.0077361, 0.0078396, 0.0079132, 0.0079596, 0.0077004", \
-            "0.0069712, 0.0074292, 0.0075624, 0.0076836, 0.0077803, 0.0078484, 0.007709", \
-            "0.006977, 0.007317, 0.0074438, 0.007573, 0.0076907, 0.0077836, 0.007776", \
-            "0.0072636, 0.0074394, 0.0075441, 0.0076644, 0.007789, 0.0079013, 0.0079801", \
-            "0.0081608, 0.0080734, 0.0081365, 0.0082279, 0.0083387, 0.0084542, 0.008559", \
-            "0.010316, 0.0097786, 0.0097725, 0.009807, 0.0098777, 0.0099716, 0.010074" \
+            "0.0072501, 0.0078737, 0.0079943, 0.008089, 0.0081486, 0.0081745, 0.0077501", \
+            "0.0070366, 0.0075507, 0.0076839, 0.0077995, 0.0078851, 0.0079218, 0.0076453", \
+            "0.0069669, 0.0074136, 0.0075583, 0.007689, 0.0077825, 0.0078192, 0.0070319", \
+            "0.0070075, 0.0073274, 0.0074673, 0.0076176, 0.0077468, 0.007789, 0.0070816", \
+            "0.0073031, 0.0074466, 0.0075557, 0.0076892, 0.007843, 0.0079769, 0.0078041", \
+            "0.0080753, 0.0079948, 0.008065, 0.0081698, 0.0083041, 0.0084791, 0.0086648", \
+            "0.010344, 0.009505, 0.0095135, 0.0095591, 0.0096433, 0.0097729, 0.0099554" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012532, 0.013168, 0.013345, 0.013484, 0.013582, 0.013645, 0.013781", \
-            "0.012411, 0.013017, 0.013193, 0.013338, 0.013443, 0.013511, 0.013667", \
-            "0.012359, 0.012908, 0.013085, 0.01324, 0.013359, 0.01344, 0.013589", \
-            "0.012336, 0.012773, 0.012945, 0.013112, 0.013253, 0.013357, 0.013478", \
-            "0.012459, 0.012716, 0.012866, 0.013032, 0.013192, 0.013323, 0.013428", \
-            "0.013027, 0.013006, 0.013107, 0.013245, 0.013401, 0.013551, 0.013675", \
-            "0.014748, 0.014292, 0.014317, 0.014393, 0.01451, 0.014649, 0.014785" \
+            "0.012539, 0.013187, 0.01336, 0.013504, 0.013623, 0.013717, 0.013785", \
+            "0.012407, 0.013, 0.013186, 0.013348, 0.013472, 0.013563, 0.013632", \
+            "0.012377, 0.01291, 0.013096, 0.013264, 0.013398, 0.0135, 0.013576", \
+            "0.012368, 0.012807, 0.012985, 0.013161, 0.013312, 0.01343, 0.013518", \
+            "0.012505, 0.012767, 0.01292, 0.01309, 0.013252, 0.01339, 0.013497", \
+            "0.012986, 0.012997, 0.013107, 0.01325, 0.013409, 0.013561, 0.013689", \
+            "0.014573, 0.014071, 0.014109, 0.014205, 0.014346, 0.014503, 0.014695" \
           );
         }
       }
@@ -186,26 +190,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1571, 0.22856, 0.26629, 0.32458, 0.41907, 0.57472, 0.83313", \
-            "0.18697, 0.25832, 0.29606, 0.35439, 0.44892, 0.60459, 0.86302", \
-            "0.21703, 0.28812, 0.32586, 0.38425, 0.47886, 0.6346, 0.89307", \
-            "0.27377, 0.34547, 0.38323, 0.44167, 0.53637, 0.69223, 0.9508", \
-            "0.35122, 0.42883, 0.46769, 0.52722, 0.62242, 0.77805, 1.0365", \
-            "0.43359, 0.52423, 0.56486, 0.62485, 0.72014, 0.87661, 1.1363", \
-            "0.47564, 0.59074, 0.63784, 0.70158, 0.7972, 0.95176, 1.2093" \
+            "0.15912, 0.23054, 0.26835, 0.32678, 0.42164, 0.57819, 0.8369", \
+            "0.19473, 0.26612, 0.30397, 0.36259, 0.45725, 0.61313, 0.87146", \
+            "0.22582, 0.2978, 0.33576, 0.3943, 0.48893, 0.64527, 0.90395", \
+            "0.2749, 0.34885, 0.38725, 0.44607, 0.541, 0.69695, 0.95541", \
+            "0.34341, 0.4218, 0.46077, 0.52017, 0.61525, 0.77166, 1.0304", \
+            "0.42097, 0.51016, 0.55069, 0.61075, 0.70588, 0.86195, 1.1208", \
+            "0.47099, 0.58141, 0.62737, 0.69036, 0.78593, 0.93991, 1.1989" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042305, 0.10465, 0.14709, 0.21876, 0.3413, 0.54825, 0.89489", \
-            "0.04231, 0.1047, 0.14711, 0.21877, 0.3413, 0.54825, 0.8949", \
-            "0.042338, 0.1048, 0.14718, 0.2188, 0.34131, 0.54825, 0.8949", \
-            "0.04635, 0.10606, 0.14791, 0.21914, 0.34143, 0.54828, 0.8949", \
-            "0.060439, 0.11571, 0.15599, 0.22491, 0.34475, 0.54952, 0.89499", \
-            "0.08698, 0.13613, 0.17141, 0.23586, 0.35282, 0.55629, 0.89965", \
-            "0.1323, 0.18245, 0.21101, 0.26468, 0.36983, 0.56481, 0.90598" \
+            "0.043926, 0.10504, 0.14744, 0.2191, 0.34182, 0.54975, 0.89799", \
+            "0.042998, 0.1051, 0.14762, 0.21927, 0.3423, 0.54984, 0.89757", \
+            "0.045461, 0.10636, 0.14833, 0.21955, 0.34203, 0.54958, 0.8977", \
+            "0.050707, 0.10986, 0.15127, 0.22202, 0.34322, 0.54959, 0.8971", \
+            "0.063761, 0.11717, 0.15723, 0.22668, 0.34685, 0.55188, 0.89715", \
+            "0.087749, 0.13468, 0.17037, 0.2358, 0.35265, 0.55597, 0.9006", \
+            "0.12842, 0.17412, 0.20397, 0.26199, 0.3674, 0.56387, 0.90611" \
           );
         }
       }
@@ -215,13 +219,13 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011093, 0.011747, 0.011941, 0.012097, 0.012208, 0.012279, 0.012324", \
-            "0.011106, 0.011726, 0.011923, 0.012092, 0.012215, 0.012294, 0.012341", \
-            "0.011097, 0.011637, 0.011831, 0.012014, 0.012161, 0.012261, 0.012323", \
-            "0.011097, 0.011494, 0.011674, 0.011868, 0.012046, 0.012184, 0.012276", \
-            "0.011205, 0.011381, 0.011525, 0.011702, 0.011893, 0.012065, 0.012197", \
-            "0.011544, 0.011356, 0.011436, 0.011565, 0.011732, 0.011914, 0.012079", \
-            "0.012384, 0.011531, 0.011499, 0.011533, 0.011628, 0.011772, 0.011936" \
+            "0.01111, 0.011749, 0.011952, 0.01211, 0.012218, 0.012293, 0.012355", \
+            "0.011099, 0.011679, 0.011874, 0.012059, 0.012193, 0.01228, 0.012334", \
+            "0.011099, 0.011599, 0.011783, 0.011986, 0.012143, 0.012249, 0.012314", \
+            "0.011127, 0.011498, 0.011652, 0.011869, 0.012047, 0.012181, 0.012267", \
+            "0.011269, 0.01143, 0.011517, 0.011734, 0.011921, 0.012072, 0.012183", \
+            "0.011569, 0.011402, 0.011394, 0.011599, 0.011769, 0.011919, 0.012048", \
+            "0.012544, 0.011551, 0.01145, 0.011581, 0.011707, 0.011837, 0.011947" \
           );
         }
       }

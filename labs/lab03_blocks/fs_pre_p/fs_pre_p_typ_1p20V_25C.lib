@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_pre_p_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_pre_p_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_pre_p_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -57,13 +57,13 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18419;
+    cell_leakage_power : 18447;
     leakage_power () {
-      value : 221.25;
+      value : 221.26;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 73235;
+      value : 73347;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -71,19 +71,23 @@ library (forge_slices_typ_1p20V_25C) {
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 93.77;
+      value : 93.774;
       when : "CLK&D";
     }
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0045569;
+      capacitance : 0.0041053;
+      rise_capacitance : 0.0039977;
+      fall_capacitance : 0.0042128;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0026728;
+      capacitance : 0.0027084;
+      rise_capacitance : 0.0027737;
+      fall_capacitance : 0.0026432;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -100,52 +104,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063963, 0.098235, 0.11865, 0.15176, 0.20675, 0.29809, 0.4501", \
-            "0.098818, 0.13285, 0.15329, 0.18647, 0.24153, 0.33292, 0.48498", \
-            "0.12982, 0.16482, 0.18519, 0.21832, 0.27339, 0.36481, 0.51689", \
-            "0.17544, 0.2144, 0.23494, 0.268, 0.32293, 0.41421, 0.56623", \
-            "0.23898, 0.28546, 0.30682, 0.33989, 0.39459, 0.48573, 0.63751", \
-            "0.32558, 0.38367, 0.40781, 0.442, 0.49644, 0.58706, 0.73851", \
-            "0.44496, 0.51799, 0.54794, 0.58681, 0.64279, 0.73306, 0.88407" \
+            "0.066155, 0.10048, 0.12095, 0.15415, 0.20952, 0.30154, 0.4543", \
+            "0.10268, 0.13765, 0.15808, 0.19125, 0.2463, 0.33803, 0.49126", \
+            "0.12946, 0.16587, 0.1864, 0.21952, 0.27459, 0.36599, 0.518", \
+            "0.16997, 0.20984, 0.23052, 0.26367, 0.31861, 0.40988, 0.56192", \
+            "0.22794, 0.2742, 0.29563, 0.32886, 0.3835, 0.47471, 0.62656", \
+            "0.30787, 0.36477, 0.38864, 0.42284, 0.47729, 0.56871, 0.71953", \
+            "0.41969, 0.48977, 0.51867, 0.55664, 0.61244, 0.70293, 0.85454" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017786, 0.055534, 0.083485, 0.13046, 0.20967, 0.34193, 0.56249", \
-            "0.018022, 0.055587, 0.083518, 0.13047, 0.20967, 0.34193, 0.56249", \
-            "0.021652, 0.056456, 0.083805, 0.13054, 0.20969, 0.34195, 0.56249", \
-            "0.028838, 0.060577, 0.086408, 0.13184, 0.21025, 0.34216, 0.56255", \
-            "0.040289, 0.069817, 0.092803, 0.13565, 0.21233, 0.34336, 0.56326", \
-            "0.057292, 0.087732, 0.10725, 0.1451, 0.21742, 0.34615, 0.56521", \
-            "0.082419, 0.1175, 0.13554, 0.16742, 0.23158, 0.35376, 0.56965" \
+            "0.018045, 0.055942, 0.08369, 0.13179, 0.21116, 0.34388, 0.56667", \
+            "0.020521, 0.056536, 0.083961, 0.13071, 0.21023, 0.34541, 0.56368", \
+            "0.023651, 0.058015, 0.085055, 0.13139, 0.21016, 0.3428, 0.56755", \
+            "0.030442, 0.061557, 0.087483, 0.13311, 0.21127, 0.34285, 0.5632", \
+            "0.041073, 0.069803, 0.092976, 0.13678, 0.21343, 0.34429, 0.56402", \
+            "0.056754, 0.08624, 0.10652, 0.14572, 0.21867, 0.34728, 0.56732", \
+            "0.079699, 0.11245, 0.1306, 0.16373, 0.22973, 0.35303, 0.57354" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10509, 0.14966, 0.17272, 0.20796, 0.2646, 0.35754, 0.51168", \
-            "0.13104, 0.17545, 0.19851, 0.23378, 0.29045, 0.38342, 0.53759", \
-            "0.15424, 0.19876, 0.22184, 0.25715, 0.31386, 0.40687, 0.56108", \
-            "0.18916, 0.23682, 0.26065, 0.29654, 0.35338, 0.44637, 0.60055", \
-            "0.23653, 0.28942, 0.31442, 0.3512, 0.40884, 0.50245, 0.65675", \
-            "0.29682, 0.35872, 0.38613, 0.42478, 0.4834, 0.57705, 0.73148", \
-            "0.36931, 0.44448, 0.47684, 0.52005, 0.58201, 0.67744, 0.83236" \
+            "0.10637, 0.15093, 0.1741, 0.20942, 0.26618, 0.35989, 0.51458", \
+            "0.1331, 0.17805, 0.20125, 0.23665, 0.29342, 0.38706, 0.54188", \
+            "0.15361, 0.19957, 0.22298, 0.25859, 0.31552, 0.40866, 0.56309", \
+            "0.18486, 0.23298, 0.25699, 0.29306, 0.3503, 0.44367, 0.59801", \
+            "0.2287, 0.28095, 0.306, 0.34285, 0.40067, 0.4941, 0.64857", \
+            "0.28474, 0.34519, 0.37239, 0.41096, 0.46939, 0.56315, 0.71694", \
+            "0.35466, 0.42732, 0.45879, 0.50098, 0.56229, 0.6575, 0.81212" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027052, 0.065021, 0.09051, 0.13328, 0.20652, 0.33055, 0.53876", \
-            "0.027115, 0.065101, 0.090554, 0.13331, 0.20652, 0.33055, 0.53876", \
-            "0.028351, 0.065522, 0.090791, 0.13342, 0.20658, 0.33056, 0.53876", \
-            "0.033316, 0.069826, 0.094284, 0.13575, 0.20777, 0.33088, 0.5388", \
-            "0.042161, 0.077642, 0.10098, 0.14122, 0.212, 0.33371, 0.54028", \
-            "0.057218, 0.09263, 0.11412, 0.15149, 0.21885, 0.33806, 0.54351", \
-            "0.080508, 0.11924, 0.13963, 0.17369, 0.23596, 0.34955, 0.55013" \
+            "0.027225, 0.065206, 0.090529, 0.13371, 0.20708, 0.3315, 0.5405", \
+            "0.02834, 0.065699, 0.090958, 0.13378, 0.2072, 0.33118, 0.54045", \
+            "0.03012, 0.067163, 0.092371, 0.13464, 0.20741, 0.33121, 0.54043", \
+            "0.034443, 0.070595, 0.095232, 0.1369, 0.2092, 0.33221, 0.53951", \
+            "0.042075, 0.077244, 0.10106, 0.14155, 0.21242, 0.33467, 0.54111", \
+            "0.056145, 0.091313, 0.11346, 0.15048, 0.21877, 0.338, 0.54361", \
+            "0.079483, 0.11503, 0.13597, 0.16998, 0.23319, 0.34791, 0.54955" \
           );
         }
       }
@@ -155,26 +159,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0089998, 0.0097675, 0.0099282, 0.010045, 0.010122, 0.01017, 0.010192", \
-            "0.0086961, 0.0092999, 0.0094786, 0.0096392, 0.0097656, 0.0098532, 0.0099048", \
-            "0.0087144, 0.0091386, 0.0093086, 0.0094798, 0.0096324, 0.0097488, 0.009828", \
-            "0.0090312, 0.0092497, 0.0093878, 0.0095491, 0.0097128, 0.0098556, 0.009966", \
-            "0.010075, 0.0099445, 0.010029, 0.010153, 0.010302, 0.010452, 0.010585", \
-            "0.012625, 0.011912, 0.011904, 0.011953, 0.01205, 0.012176, 0.012311", \
-            "0.018162, 0.016489, 0.016331, 0.01625, 0.016242, 0.016297, 0.016392" \
+            "0.0089808, 0.009734, 0.0099025, 0.010029, 0.010117, 0.010158, 0.010142", \
+            "0.0086843, 0.0092645, 0.0094517, 0.0096163, 0.0097416, 0.0098172, 0.0098136", \
+            "0.0087313, 0.0091435, 0.0093311, 0.0095215, 0.0096744, 0.0097644, 0.0098004", \
+            "0.009022, 0.0092416, 0.0093872, 0.0095795, 0.0097728, 0.009924, 0.0099024", \
+            "0.0099467, 0.0098227, 0.0099176, 0.01005, 0.010238, 0.010464, 0.010603", \
+            "0.012324, 0.011592, 0.011595, 0.011652, 0.011756, 0.011912, 0.012194", \
+            "0.017148, 0.015634, 0.015503, 0.015439, 0.015455, 0.015541, 0.015685" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015972, 0.016743, 0.016979, 0.017168, 0.017303, 0.017391, 0.017448", \
-            "0.015781, 0.016465, 0.016698, 0.016901, 0.017057, 0.017163, 0.017234", \
-            "0.015767, 0.016319, 0.016547, 0.016764, 0.016943, 0.017074, 0.017162", \
-            "0.015924, 0.016252, 0.016456, 0.016675, 0.016878, 0.01704, 0.017156", \
-            "0.01664, 0.016613, 0.016759, 0.016949, 0.017156, 0.017345, 0.017494", \
-            "0.018767, 0.018173, 0.018226, 0.018345, 0.018512, 0.018698, 0.018869", \
-            "0.023779, 0.022283, 0.022194, 0.022195, 0.022275, 0.022411, 0.02257" \
+            "0.016013, 0.016735, 0.016994, 0.017177, 0.017296, 0.017485, 0.01751", \
+            "0.015803, 0.016462, 0.016704, 0.016921, 0.017093, 0.017217, 0.017307", \
+            "0.015788, 0.016341, 0.016574, 0.016801, 0.016992, 0.017134, 0.017236", \
+            "0.015924, 0.01627, 0.016478, 0.016702, 0.016911, 0.017082, 0.017209", \
+            "0.016556, 0.016556, 0.016713, 0.016912, 0.017123, 0.017311, 0.017466", \
+            "0.018528, 0.017871, 0.017946, 0.018088, 0.018288, 0.018488, 0.018691", \
+            "0.022832, 0.021519, 0.021453, 0.021467, 0.021542, 0.021674, 0.021828" \
           );
         }
       }
@@ -186,26 +190,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10264, 0.14726, 0.17036, 0.20564, 0.2623, 0.35526, 0.50943", \
-            "0.1313, 0.17574, 0.19884, 0.23417, 0.29089, 0.3839, 0.53809", \
-            "0.15902, 0.20338, 0.2265, 0.26186, 0.31865, 0.41172, 0.56597", \
-            "0.19886, 0.24612, 0.26991, 0.30581, 0.36266, 0.4557, 0.60993", \
-            "0.24215, 0.29539, 0.31992, 0.35625, 0.4137, 0.5076, 0.66211", \
-            "0.26612, 0.33114, 0.35858, 0.39646, 0.45395, 0.5468, 0.70105", \
-            "0.21162, 0.29334, 0.32806, 0.37237, 0.43291, 0.52508, 0.67717" \
+            "0.10442, 0.14899, 0.17217, 0.2075, 0.26417, 0.35791, 0.51242", \
+            "0.1364, 0.18126, 0.20448, 0.23989, 0.29664, 0.39029, 0.54468", \
+            "0.16076, 0.20647, 0.22986, 0.26552, 0.32246, 0.41559, 0.56995", \
+            "0.19527, 0.24317, 0.26699, 0.30288, 0.36012, 0.45361, 0.60793", \
+            "0.23588, 0.28846, 0.313, 0.34926, 0.40678, 0.50018, 0.65483", \
+            "0.26287, 0.32613, 0.35309, 0.39084, 0.44856, 0.54113, 0.69514", \
+            "0.22724, 0.3059, 0.33929, 0.38195, 0.44187, 0.53405, 0.68749" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027099, 0.065078, 0.090459, 0.13326, 0.20651, 0.33055, 0.53875", \
-            "0.027109, 0.065117, 0.090544, 0.1333, 0.20651, 0.33055, 0.53876", \
-            "0.028159, 0.065519, 0.090765, 0.1334, 0.20657, 0.33056, 0.53876", \
-            "0.035334, 0.070392, 0.094646, 0.136, 0.2079, 0.33089, 0.5388", \
-            "0.048584, 0.080116, 0.10237, 0.14201, 0.21291, 0.33471, 0.54106", \
-            "0.071521, 0.10276, 0.12123, 0.15548, 0.22066, 0.33921, 0.54512", \
-            "0.11041, 0.14608, 0.16322, 0.19078, 0.24461, 0.35189, 0.55027" \
+            "0.027583, 0.065202, 0.090582, 0.13366, 0.2071, 0.33141, 0.54048", \
+            "0.028201, 0.065795, 0.091073, 0.13367, 0.2072, 0.33164, 0.54043", \
+            "0.0314, 0.067737, 0.092659, 0.13475, 0.20758, 0.33119, 0.54032", \
+            "0.036949, 0.07143, 0.095616, 0.13715, 0.20947, 0.33266, 0.53985", \
+            "0.048938, 0.079708, 0.10223, 0.14209, 0.21302, 0.33534, 0.54196", \
+            "0.068389, 0.09983, 0.11949, 0.15405, 0.22031, 0.3391, 0.54479", \
+            "0.10753, 0.1387, 0.15619, 0.18512, 0.24179, 0.3505, 0.54982" \
           );
         }
       }
@@ -215,13 +219,13 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014053, 0.014846, 0.015104, 0.015315, 0.015467, 0.015567, 0.01563", \
-            "0.014059, 0.014744, 0.014999, 0.015236, 0.015424, 0.015552, 0.015631", \
-            "0.014074, 0.014584, 0.014826, 0.015079, 0.015304, 0.015472, 0.015584", \
-            "0.014222, 0.014445, 0.014644, 0.014884, 0.015133, 0.015347, 0.015502", \
-            "0.014672, 0.014407, 0.014524, 0.014708, 0.014938, 0.015175, 0.015377", \
-            "0.015769, 0.014601, 0.01458, 0.014647, 0.014796, 0.015001, 0.015218", \
-            "0.018052, 0.01531, 0.015031, 0.01488, 0.014851, 0.014931, 0.015088" \
+            "0.01405, 0.01487, 0.015097, 0.015327, 0.015483, 0.015585, 0.015589", \
+            "0.01409, 0.014686, 0.014947, 0.015203, 0.015407, 0.015539, 0.015618", \
+            "0.01414, 0.014563, 0.014804, 0.015074, 0.015312, 0.015473, 0.015571", \
+            "0.014286, 0.014429, 0.014628, 0.014896, 0.015163, 0.015351, 0.015479", \
+            "0.014752, 0.014354, 0.014478, 0.014725, 0.014991, 0.015178, 0.015324", \
+            "0.015952, 0.014467, 0.014464, 0.014652, 0.014897, 0.015061, 0.01516", \
+            "0.017847, 0.015159, 0.014915, 0.014886, 0.014939, 0.014945, 0.015008" \
           );
         }
       }

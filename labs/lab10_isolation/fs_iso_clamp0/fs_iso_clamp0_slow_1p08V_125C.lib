@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_iso_clamp0_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_iso_clamp0_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_iso_clamp0_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -60,7 +60,7 @@ library (forge_slices_slow_1p08V_125C) {
     }
     cell_leakage_power : 1046.4;
     leakage_power () {
-      value : 740.74;
+      value : 740.75;
       when : "!D&!ISO";
     }
     leakage_power () {
@@ -77,14 +77,18 @@ library (forge_slices_slow_1p08V_125C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0046769;
+      capacitance : 0.0038707;
+      rise_capacitance : 0.0037566;
+      fall_capacitance : 0.0039847;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
     }
     pin (ISO) {
       direction : "input";
-      capacitance : 0.004568;
+      capacitance : 0.0038651;
+      rise_capacitance : 0.0038697;
+      fall_capacitance : 0.0038605;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
@@ -103,52 +107,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12328, 0.2234, 0.28582, 0.38844, 0.56001, 0.84586, 1.3223", \
-            "0.15147, 0.25134, 0.31385, 0.41656, 0.58819, 0.87406, 1.3505", \
-            "0.18254, 0.2824, 0.34501, 0.4478, 0.6195, 0.90542, 1.3818", \
-            "0.23633, 0.33919, 0.4018, 0.50463, 0.67637, 0.96232, 1.4388", \
-            "0.31337, 0.42315, 0.48652, 0.59005, 0.76163, 1.0475, 1.5238", \
-            "0.41954, 0.54432, 0.6077, 0.71083, 0.88324, 1.17, 1.646", \
-            "0.56787, 0.72105, 0.78695, 0.89014, 1.0619, 1.3481, 1.8253" \
+            "0.12495, 0.22505, 0.28757, 0.39134, 0.56392, 0.84848, 1.3254", \
+            "0.15785, 0.25828, 0.32105, 0.42419, 0.5977, 0.88313, 1.3591", \
+            "0.18695, 0.28846, 0.35117, 0.45401, 0.62619, 0.9127, 1.3894", \
+            "0.23307, 0.33788, 0.40076, 0.50382, 0.67557, 0.96149, 1.4393", \
+            "0.30198, 0.41288, 0.47584, 0.57915, 0.75144, 1.0376, 1.514", \
+            "0.39894, 0.52349, 0.58675, 0.68973, 0.86271, 1.1483, 1.6251", \
+            "0.53565, 0.68566, 0.75141, 0.85445, 1.0261, 1.3134, 1.7896" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03602, 0.15617, 0.24366, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.036054, 0.15618, 0.24367, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.036648, 0.15625, 0.24367, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.043088, 0.15766, 0.24412, 0.3899, 0.63531, 1.0447, 1.727", \
-            "0.055943, 0.16301, 0.24815, 0.39235, 0.63644, 1.0447, 1.727", \
-            "0.076475, 0.17308, 0.25375, 0.39608, 0.6399, 1.0477, 1.7283", \
-            "0.10593, 0.19828, 0.26995, 0.40433, 0.64397, 1.0515, 1.7321" \
+            "0.037574, 0.15706, 0.24604, 0.39128, 0.63891, 1.0487, 1.7306", \
+            "0.037095, 0.1572, 0.2454, 0.39312, 0.63974, 1.0515, 1.7308", \
+            "0.040671, 0.15734, 0.2445, 0.39377, 0.64166, 1.048, 1.7306", \
+            "0.047851, 0.15951, 0.24586, 0.39123, 0.63627, 1.05, 1.7322", \
+            "0.058963, 0.16366, 0.24854, 0.39369, 0.63781, 1.0464, 1.7298", \
+            "0.078422, 0.17442, 0.25419, 0.39608, 0.64027, 1.0506, 1.73", \
+            "0.10377, 0.19615, 0.26871, 0.40553, 0.64471, 1.0529, 1.7327" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.085051, 0.18653, 0.25371, 0.36464, 0.55027, 0.85251, 1.1914", \
-            "0.1186, 0.22051, 0.28787, 0.3989, 0.5846, 0.89014, 1.2803", \
-            "0.149, 0.25151, 0.31902, 0.43016, 0.61594, 0.92322, 1.3484", \
-            "0.19265, 0.29838, 0.36586, 0.47702, 0.66283, 0.97162, 1.4406", \
-            "0.24975, 0.36036, 0.42839, 0.54029, 0.72594, 1.0352, 1.5389", \
-            "0.31697, 0.43911, 0.50703, 0.61847, 0.80477, 1.1148, 1.6293", \
-            "0.38592, 0.53206, 0.60158, 0.71313, 0.89913, 1.2088, 1.7249" \
+            "0.087446, 0.18898, 0.25651, 0.36777, 0.5533, 0.86354, 1.3786", \
+            "0.12283, 0.2255, 0.29288, 0.40409, 0.59102, 0.90021, 1.4157", \
+            "0.14904, 0.25281, 0.32045, 0.43161, 0.61742, 0.92739, 1.4435", \
+            "0.18773, 0.29377, 0.36155, 0.47298, 0.65891, 0.96836, 1.4846", \
+            "0.24039, 0.35066, 0.41884, 0.53009, 0.71631, 1.0258, 1.5414", \
+            "0.30318, 0.42443, 0.49242, 0.60455, 0.78989, 1.1001, 1.6155", \
+            "0.37252, 0.51362, 0.58277, 0.69406, 0.88031, 1.1889, 1.7051" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028243, 0.15487, 0.2449, 0.39407, 0.64395, 1.0604, 1.7546", \
-            "0.028402, 0.15487, 0.2449, 0.39407, 0.64395, 1.0604, 1.7546", \
-            "0.030768, 0.15495, 0.2449, 0.39408, 0.64396, 1.0604, 1.7546", \
-            "0.036556, 0.15672, 0.24572, 0.39414, 0.64395, 1.0604, 1.7546", \
-            "0.04759, 0.16063, 0.24885, 0.39643, 0.64515, 1.0605, 1.7546", \
-            "0.066256, 0.16871, 0.25328, 0.39962, 0.64826, 1.0631, 1.7558", \
-            "0.094971, 0.18964, 0.26679, 0.40722, 0.65266, 1.067, 1.7592" \
+            "0.029376, 0.15544, 0.24534, 0.39483, 0.64557, 1.0626, 1.7559", \
+            "0.02996, 0.15553, 0.24539, 0.39472, 0.64545, 1.0627, 1.7574", \
+            "0.032608, 0.15602, 0.24553, 0.39458, 0.64539, 1.0636, 1.7588", \
+            "0.037483, 0.1576, 0.24677, 0.39548, 0.64493, 1.0634, 1.7594", \
+            "0.049553, 0.16111, 0.24899, 0.39725, 0.64612, 1.0617, 1.7583", \
+            "0.067018, 0.1683, 0.25347, 0.39964, 0.64839, 1.064, 1.7571", \
+            "0.09344, 0.18615, 0.26459, 0.40655, 0.65347, 1.0676, 1.7615" \
           );
         }
       }
@@ -158,26 +162,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0042483, 0.0045557, 0.0045636, 0.0045576, 0.0045392, 0.0033782, -0.02339", \
-            "0.0039273, 0.0041956, 0.0042225, 0.0042311, 0.004225, 0.0034409, -0.018129", \
-            "0.0038393, 0.004094, 0.0041364, 0.0041608, 0.0041677, 0.0036374, -0.013768", \
-            "0.0038702, 0.0040914, 0.0041454, 0.0041861, 0.0042098, 0.0039776, -0.0071323", \
-            "0.0041534, 0.0043152, 0.0043724, 0.0044244, 0.0044636, 0.004441, 0.00021492", \
-            "0.0049532, 0.0050189, 0.0050691, 0.0051232, 0.0051721, 0.0052088, 0.0046775", \
-            "0.0068324, 0.0067477, 0.0067802, 0.0068247, 0.0068742, 0.0069196, 0.0069466" \
+            "0.0042157, 0.0045249, 0.0045352, 0.0045297, 0.0044842, 0.0044064, 0.0044539", \
+            "0.0039019, 0.0041751, 0.0042075, 0.0042193, 0.0041882, 0.0041072, 0.0041623", \
+            "0.0038332, 0.0040969, 0.0041393, 0.0041575, 0.0041461, 0.0039992, 0.0041105", \
+            "0.0038655, 0.0040955, 0.0041576, 0.0041991, 0.0041915, 0.0039031, 0.0041256", \
+            "0.0041582, 0.004284, 0.0043542, 0.004419, 0.0044399, 0.0042347, 0.0042887", \
+            "0.0048447, 0.0049152, 0.0049749, 0.0050407, 0.0051235, 0.0051818, 0.0051224", \
+            "0.0065395, 0.0064609, 0.0064988, 0.0065508, 0.0066204, 0.0066938, 0.0067349" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0087616, 0.0090293, 0.0090261, 0.0090193, 0.0090137, 0.0091186, 0.010469", \
-            "0.0083735, 0.0086973, 0.0087208, 0.0087286, 0.0087298, 0.0089391, 0.01241", \
-            "0.0082528, 0.0085896, 0.0086343, 0.0086588, 0.0086702, 0.0088843, 0.013215", \
-            "0.0082406, 0.0085533, 0.0086171, 0.0086621, 0.0086885, 0.0088403, 0.013198", \
-            "0.0084827, 0.0087331, 0.0088077, 0.0088707, 0.0089155, 0.0089783, 0.011504", \
-            "0.0092387, 0.0093861, 0.0094577, 0.0095292, 0.0095903, 0.0096353, 0.010109", \
-            "0.011081, 0.011072, 0.011125, 0.011191, 0.011258, 0.011316, 0.011365" \
+            "0.0087255, 0.009005, 0.009004, 0.008999, 0.0089912, 0.0089932, 0.0089937", \
+            "0.0083499, 0.0086862, 0.0087144, 0.0087252, 0.0087273, 0.0087272, 0.008728", \
+            "0.0082431, 0.0085846, 0.0086285, 0.0086557, 0.0086679, 0.0086732, 0.0086756", \
+            "0.008238, 0.0085516, 0.0086146, 0.0086587, 0.0086844, 0.0086976, 0.0087054", \
+            "0.0084418, 0.0086992, 0.008773, 0.0088356, 0.0088811, 0.008908, 0.0089239", \
+            "0.0091516, 0.0092855, 0.0093531, 0.0094181, 0.0094745, 0.0095186, 0.0095458", \
+            "0.010807, 0.010766, 0.010824, 0.010894, 0.010967, 0.011021, 0.011063" \
           );
         }
       }
@@ -189,52 +193,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17269, 0.27304, 0.33564, 0.43843, 0.61014, 0.89401, 1.2365", \
-            "0.20582, 0.30612, 0.36872, 0.47152, 0.64324, 0.92826, 1.3195", \
-            "0.23433, 0.3346, 0.3972, 0.50002, 0.67174, 0.95728, 1.3798", \
-            "0.27545, 0.37583, 0.43846, 0.54129, 0.71303, 0.99891, 1.4542", \
-            "0.33035, 0.43087, 0.49352, 0.59639, 0.76816, 1.0541, 1.5274", \
-            "0.39922, 0.50038, 0.56309, 0.66597, 0.83776, 1.1238, 1.6002", \
-            "0.47848, 0.58178, 0.64459, 0.7475, 0.91931, 1.2053, 1.6818" \
+            "0.17489, 0.27548, 0.33843, 0.44095, 0.61453, 0.90131, 1.3761", \
+            "0.20897, 0.30943, 0.37261, 0.47607, 0.64839, 0.93444, 1.4111", \
+            "0.23383, 0.33425, 0.39694, 0.49978, 0.67202, 0.96027, 1.4351", \
+            "0.27069, 0.37104, 0.43375, 0.53659, 0.70842, 0.99455, 1.4722", \
+            "0.32162, 0.42198, 0.48469, 0.58757, 0.75962, 1.0455, 1.5221", \
+            "0.38648, 0.48746, 0.55022, 0.65346, 0.82562, 1.1114, 1.5877", \
+            "0.4634, 0.56616, 0.62915, 0.733, 0.90393, 1.1903, 1.6669" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.036059, 0.15615, 0.24364, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.035968, 0.15613, 0.24366, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.035937, 0.15614, 0.24366, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.036312, 0.15621, 0.24368, 0.38982, 0.63531, 1.0447, 1.727", \
-            "0.036699, 0.15632, 0.24375, 0.38986, 0.63534, 1.0447, 1.727", \
-            "0.03808, 0.1567, 0.24389, 0.38989, 0.63533, 1.0447, 1.727", \
-            "0.041585, 0.15791, 0.24451, 0.39011, 0.63538, 1.0447, 1.727" \
+            "0.037874, 0.15765, 0.24513, 0.39401, 0.64145, 1.053, 1.7305", \
+            "0.036007, 0.15713, 0.24482, 0.39253, 0.64153, 1.0489, 1.7318", \
+            "0.036854, 0.15641, 0.24411, 0.39309, 0.64113, 1.0532, 1.7309", \
+            "0.03811, 0.15663, 0.24388, 0.39014, 0.63654, 1.05, 1.7298", \
+            "0.038332, 0.15727, 0.24441, 0.39016, 0.63638, 1.045, 1.7315", \
+            "0.040183, 0.15722, 0.2444, 0.39192, 0.63627, 1.046, 1.7274", \
+            "0.043596, 0.15816, 0.24656, 0.39133, 0.64025, 1.0479, 1.7301" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13769, 0.24073, 0.30829, 0.41954, 0.60547, 0.9151, 1.431", \
-            "0.17236, 0.27539, 0.34296, 0.45421, 0.64014, 0.94977, 1.4656", \
-            "0.20476, 0.30779, 0.37539, 0.48666, 0.6726, 0.98224, 1.4981", \
-            "0.25503, 0.35821, 0.42586, 0.53716, 0.72313, 1.0328, 1.5487", \
-            "0.32805, 0.43153, 0.49924, 0.61061, 0.79662, 1.1063, 1.6222", \
-            "0.43095, 0.53536, 0.60314, 0.71456, 0.90062, 1.2104, 1.7263", \
-            "0.57401, 0.68068, 0.74855, 0.86, 1.0461, 1.3558, 1.8718" \
+            "0.14025, 0.24329, 0.31099, 0.42293, 0.60979, 0.91833, 1.4343", \
+            "0.17721, 0.28026, 0.34823, 0.45975, 0.64652, 0.95632, 1.4709", \
+            "0.20586, 0.30891, 0.37652, 0.4878, 0.67422, 0.98437, 1.5002", \
+            "0.25041, 0.35358, 0.42118, 0.5325, 0.71845, 1.0281, 1.5447", \
+            "0.31667, 0.42036, 0.48788, 0.59922, 0.78524, 1.0949, 1.6108", \
+            "0.41152, 0.51587, 0.58402, 0.69491, 0.88104, 1.1907, 1.7067", \
+            "0.54436, 0.65055, 0.71859, 0.83032, 1.0166, 1.3262, 1.842" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029156, 0.15541, 0.24536, 0.39449, 0.64434, 1.0608, 1.755", \
-            "0.029172, 0.1554, 0.24536, 0.39449, 0.64434, 1.0608, 1.755", \
-            "0.029346, 0.1554, 0.24536, 0.39449, 0.64433, 1.0608, 1.755", \
-            "0.029723, 0.15545, 0.24539, 0.3945, 0.64434, 1.0608, 1.755", \
-            "0.030468, 0.15559, 0.24545, 0.39454, 0.64436, 1.0608, 1.755", \
-            "0.032891, 0.15605, 0.24563, 0.39459, 0.64438, 1.0608, 1.755", \
-            "0.037728, 0.15751, 0.24643, 0.39492, 0.64449, 1.0609, 1.755" \
+            "0.030116, 0.15566, 0.24606, 0.39563, 0.64552, 1.0632, 1.7586", \
+            "0.02927, 0.15593, 0.24603, 0.39545, 0.6464, 1.0632, 1.7589", \
+            "0.029558, 0.15563, 0.24544, 0.39535, 0.64598, 1.0633, 1.7583", \
+            "0.030481, 0.15565, 0.24557, 0.39487, 0.64568, 1.0632, 1.7566", \
+            "0.031713, 0.15578, 0.2457, 0.39472, 0.6447, 1.0612, 1.7595", \
+            "0.034158, 0.15648, 0.24605, 0.3951, 0.64532, 1.0614, 1.7566", \
+            "0.037847, 0.15768, 0.24693, 0.39532, 0.64523, 1.0623, 1.7562" \
           );
         }
       }
@@ -244,26 +248,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012677, 0.013026, 0.013065, 0.013086, 0.013087, 0.011478, -0.0331", \
-            "0.012347, 0.012688, 0.012728, 0.012751, 0.012758, 0.011736, -0.022162", \
-            "0.012281, 0.012616, 0.012657, 0.012682, 0.012693, 0.012036, -0.013699", \
-            "0.012303, 0.012631, 0.012675, 0.012703, 0.012719, 0.01245, -0.0021956", \
-            "0.012556, 0.012871, 0.01292, 0.012954, 0.012974, 0.012937, 0.0081961", \
-            "0.013304, 0.0136, 0.013655, 0.013696, 0.013722, 0.013738, 0.013218", \
-            "0.015134, 0.015401, 0.015462, 0.015511, 0.015547, 0.015569, 0.015576" \
+            "0.012665, 0.012995, 0.013036, 0.01306, 0.013047, 0.01297, 0.01304", \
+            "0.012344, 0.012683, 0.012725, 0.01275, 0.012741, 0.012647, 0.01273", \
+            "0.012286, 0.012625, 0.012664, 0.012687, 0.012678, 0.012558, 0.01266", \
+            "0.012307, 0.012645, 0.012697, 0.012724, 0.012696, 0.01248, 0.012665", \
+            "0.012527, 0.012842, 0.012908, 0.01296, 0.012971, 0.012795, 0.012788", \
+            "0.013209, 0.013496, 0.013552, 0.01361, 0.01367, 0.013718, 0.01364", \
+            "0.01488, 0.015115, 0.015175, 0.015233, 0.015291, 0.015349, 0.015364" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0088529, 0.0092273, 0.0092606, 0.0092815, 0.0092938, 0.0092963, 0.0091502", \
-            "0.0084856, 0.0088591, 0.0088934, 0.0089149, 0.0089276, 0.0089319, 0.008821", \
-            "0.008399, 0.0087708, 0.0088088, 0.008833, 0.0088473, 0.0088538, 0.0087712", \
-            "0.008417, 0.0087895, 0.008835, 0.0088652, 0.0088838, 0.008894, 0.0088526", \
-            "0.0086824, 0.00905, 0.009106, 0.0091455, 0.0091712, 0.009187, 0.0091832", \
-            "0.0094846, 0.0098365, 0.0099039, 0.0099554, 0.0099908, 0.010013, 0.010026", \
-            "0.011425, 0.011742, 0.011819, 0.011882, 0.011928, 0.01196, 0.01198" \
+            "0.0088038, 0.0092003, 0.0092406, 0.0092624, 0.0093069, 0.0093146, 0.0093484", \
+            "0.0084637, 0.0088506, 0.0088941, 0.0089264, 0.0089528, 0.0089765, 0.009002", \
+            "0.0083926, 0.0087762, 0.0088226, 0.0088567, 0.0088838, 0.008909, 0.0089334", \
+            "0.0084171, 0.0087937, 0.0088447, 0.0088826, 0.0089118, 0.0089372, 0.0089629", \
+            "0.00867, 0.0090368, 0.0090945, 0.0091383, 0.0091712, 0.0091982, 0.0092238", \
+            "0.0094629, 0.0097974, 0.0098663, 0.0099174, 0.0099557, 0.009985, 0.010011", \
+            "0.011168, 0.011489, 0.011565, 0.011628, 0.011678, 0.011715, 0.011745" \
           );
         }
       }

@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_iso_clamp0_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_iso_clamp0_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_iso_clamp0_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -58,17 +58,17 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 189.19;
+    cell_leakage_power : 189.2;
     leakage_power () {
-      value : 178.22;
+      value : 178.23;
       when : "!D&!ISO";
     }
     leakage_power () {
-      value : 187.8;
+      value : 187.81;
       when : "!D&ISO";
     }
     leakage_power () {
-      value : 216.05;
+      value : 216.06;
       when : "D&!ISO";
     }
     leakage_power () {
@@ -77,14 +77,18 @@ library (forge_slices_typ_1p20V_25C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0048669;
+      capacitance : 0.0043696;
+      rise_capacitance : 0.0041731;
+      fall_capacitance : 0.0045662;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
     }
     pin (ISO) {
       direction : "input";
-      capacitance : 0.0047579;
+      capacitance : 0.0044392;
+      rise_capacitance : 0.0044307;
+      fall_capacitance : 0.0044477;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
@@ -103,52 +107,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.077199, 0.14118, 0.181, 0.24643, 0.35582, 0.53805, 0.84174", \
-            "0.1063, 0.17009, 0.21001, 0.27555, 0.385, 0.56727, 0.87098", \
-            "0.13279, 0.19784, 0.23779, 0.30337, 0.41286, 0.59516, 0.89888", \
-            "0.17141, 0.23986, 0.28035, 0.34601, 0.45546, 0.63774, 0.94145", \
-            "0.22568, 0.30062, 0.34092, 0.40681, 0.51693, 0.69932, 1.0029", \
-            "0.30279, 0.39059, 0.43155, 0.49717, 0.60673, 0.78939, 1.0938", \
-            "0.41616, 0.52591, 0.57079, 0.63792, 0.7481, 0.93089, 1.2349" \
+            "0.078882, 0.14292, 0.18288, 0.24879, 0.35872, 0.54237, 0.84445", \
+            "0.10871, 0.17345, 0.21344, 0.27899, 0.38951, 0.57163, 0.87681", \
+            "0.13143, 0.19746, 0.23768, 0.30335, 0.41284, 0.59552, 0.9009", \
+            "0.16586, 0.2346, 0.2751, 0.34094, 0.45055, 0.63294, 0.93665", \
+            "0.21548, 0.28995, 0.33027, 0.39631, 0.50605, 0.68858, 0.9924", \
+            "0.286, 0.37254, 0.41336, 0.47905, 0.58937, 0.77118, 1.0752", \
+            "0.3919, 0.49694, 0.54095, 0.60782, 0.71829, 0.90058, 1.2052" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022999, 0.10058, 0.15718, 0.25167, 0.4104, 0.67509, 1.1163", \
-            "0.023132, 0.10065, 0.15719, 0.25167, 0.4104, 0.67509, 1.1163", \
-            "0.026266, 0.10115, 0.15731, 0.25168, 0.41039, 0.6751, 1.1163", \
-            "0.032556, 0.10398, 0.15923, 0.25273, 0.41062, 0.6751, 1.1163", \
-            "0.042527, 0.10807, 0.16173, 0.25483, 0.41253, 0.67638, 1.1165", \
-            "0.056911, 0.11862, 0.16786, 0.25751, 0.41419, 0.67832, 1.1186", \
-            "0.078311, 0.14273, 0.1859, 0.26883, 0.42052, 0.68186, 1.1212" \
+            "0.02374, 0.10157, 0.15759, 0.25383, 0.41437, 0.67972, 1.1206", \
+            "0.025116, 0.1012, 0.15779, 0.25242, 0.41211, 0.68272, 1.1242", \
+            "0.028341, 0.10223, 0.1583, 0.25235, 0.41451, 0.68173, 1.1199", \
+            "0.033892, 0.10447, 0.15953, 0.25332, 0.41163, 0.67644, 1.1175", \
+            "0.043096, 0.10791, 0.16176, 0.25557, 0.41332, 0.67722, 1.1176", \
+            "0.056274, 0.11819, 0.16846, 0.25965, 0.41835, 0.67861, 1.1197", \
+            "0.076258, 0.13873, 0.18223, 0.2685, 0.42027, 0.68488, 1.122" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.056057, 0.1173, 0.1574, 0.22357, 0.3343, 0.51868, 0.81409", \
-            "0.086703, 0.14849, 0.18877, 0.25505, 0.36584, 0.55033, 0.85066", \
-            "0.10788, 0.1715, 0.21179, 0.2781, 0.38891, 0.57345, 0.87659", \
-            "0.13601, 0.20224, 0.24297, 0.30964, 0.42035, 0.60485, 0.91073", \
-            "0.16983, 0.24153, 0.28216, 0.34876, 0.46004, 0.64478, 0.95188", \
-            "0.20516, 0.28843, 0.32975, 0.39634, 0.50733, 0.69213, 1.0001", \
-            "0.23206, 0.33599, 0.38078, 0.44918, 0.56149, 0.74704, 1.0548" \
+            "0.057928, 0.11949, 0.15978, 0.226, 0.33699, 0.52214, 0.83022", \
+            "0.086741, 0.14942, 0.18975, 0.25603, 0.36713, 0.55272, 0.86053", \
+            "0.10541, 0.16931, 0.20981, 0.2763, 0.38712, 0.57178, 0.88051", \
+            "0.13129, 0.19734, 0.23795, 0.30452, 0.41546, 0.59995, 0.90743", \
+            "0.16297, 0.23419, 0.27496, 0.34147, 0.45257, 0.63736, 0.94493", \
+            "0.1978, 0.27921, 0.32031, 0.38702, 0.49774, 0.68277, 0.99027", \
+            "0.22756, 0.32737, 0.37152, 0.43961, 0.55198, 0.73837, 1.0446" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01764, 0.093236, 0.1473, 0.23694, 0.38717, 0.63755, 1.0549", \
-            "0.018901, 0.093323, 0.14732, 0.23697, 0.38717, 0.63755, 1.0549", \
-            "0.021898, 0.094213, 0.14764, 0.23697, 0.38717, 0.63755, 1.0549", \
-            "0.027285, 0.096436, 0.14942, 0.23817, 0.38767, 0.63756, 1.0549", \
-            "0.036433, 0.10015, 0.15159, 0.23995, 0.38938, 0.63889, 1.0553", \
-            "0.050573, 0.10994, 0.15772, 0.2432, 0.39138, 0.64096, 1.0571", \
-            "0.071757, 0.13231, 0.175, 0.25534, 0.39959, 0.64615, 1.0606" \
+            "0.017585, 0.093435, 0.14773, 0.23757, 0.38832, 0.63951, 1.0568", \
+            "0.019988, 0.093905, 0.14768, 0.23774, 0.38813, 0.63974, 1.0576", \
+            "0.022453, 0.094718, 0.14831, 0.23758, 0.38792, 0.63917, 1.058", \
+            "0.027698, 0.096419, 0.14951, 0.23855, 0.38853, 0.6382, 1.0574", \
+            "0.036417, 0.10013, 0.15154, 0.23984, 0.39037, 0.63985, 1.0561", \
+            "0.051219, 0.10816, 0.15685, 0.24318, 0.39146, 0.64194, 1.0579", \
+            "0.069687, 0.12892, 0.17237, 0.25317, 0.39863, 0.64689, 1.0624" \
           );
         }
       }
@@ -158,26 +162,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0050762, 0.0054787, 0.0054962, 0.0054941, 0.005484, 0.0054336, 0.0015312", \
-            "0.0047005, 0.0050382, 0.0050934, 0.0051247, 0.0051372, 0.0051156, 0.0023472", \
-            "0.0047227, 0.005015, 0.0050846, 0.0051353, 0.0051636, 0.0051636, 0.003204", \
-            "0.0050375, 0.005249, 0.0053242, 0.0053899, 0.0054372, 0.0054612, 0.0045168", \
-            "0.0059494, 0.0060338, 0.0061012, 0.0061712, 0.0062328, 0.0062772, 0.0060876", \
-            "0.0081274, 0.0080178, 0.0080626, 0.0081222, 0.0081864, 0.0082428, 0.008274", \
-            "0.012994, 0.012553, 0.012556, 0.012586, 0.012635, 0.012691, 0.012742" \
+            "0.0050488, 0.005452, 0.0054744, 0.005461, 0.005442, 0.0053832, 0.0052164", \
+            "0.0046878, 0.0050328, 0.0050868, 0.0051136, 0.0051192, 0.0050364, 0.0048648", \
+            "0.0047213, 0.00502, 0.005092, 0.0051386, 0.0051492, 0.0050868, 0.0048648", \
+            "0.0050258, 0.0052133, 0.0052964, 0.0053731, 0.005394, 0.0053496, 0.0049212", \
+            "0.0058005, 0.0058852, 0.0059556, 0.0060551, 0.0061464, 0.0061548, 0.0057468", \
+            "0.0078182, 0.007674, 0.0077191, 0.0077856, 0.007866, 0.007986, 0.0080532", \
+            "0.012123, 0.011721, 0.01172, 0.011732, 0.011794, 0.011887, 0.011998" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010935, 0.011309, 0.011311, 0.011305, 0.011299, 0.011298, 0.011574", \
-            "0.010441, 0.010888, 0.010943, 0.010972, 0.010985, 0.010998, 0.011616", \
-            "0.01044, 0.010858, 0.010937, 0.010989, 0.011018, 0.011039, 0.0117", \
-            "0.010725, 0.011076, 0.01117, 0.011246, 0.011297, 0.011329, 0.011823", \
-            "0.011647, 0.011871, 0.011967, 0.012058, 0.012131, 0.01218, 0.01236", \
-            "0.013875, 0.013905, 0.013983, 0.014073, 0.014158, 0.014227, 0.014282", \
-            "0.018824, 0.018523, 0.018558, 0.018621, 0.0187, 0.018777, 0.018841" \
+            "0.010878, 0.011281, 0.011289, 0.011288, 0.011282, 0.011278, 0.011276", \
+            "0.010424, 0.010876, 0.010933, 0.010964, 0.010978, 0.010982, 0.010984", \
+            "0.010416, 0.010843, 0.010919, 0.010972, 0.011002, 0.011015, 0.011022", \
+            "0.010664, 0.011019, 0.011114, 0.011188, 0.01124, 0.011267, 0.011281", \
+            "0.011532, 0.011723, 0.011815, 0.011898, 0.011965, 0.012012, 0.012038", \
+            "0.013531, 0.013521, 0.013607, 0.013685, 0.013762, 0.013828, 0.013874", \
+            "0.017881, 0.017619, 0.017652, 0.017716, 0.017794, 0.017877, 0.017946" \
           );
         }
       }
@@ -189,52 +193,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10954, 0.17366, 0.21359, 0.27914, 0.38861, 0.5709, 0.87191", \
-            "0.13904, 0.2031, 0.24304, 0.3086, 0.41808, 0.60039, 0.90283", \
-            "0.15895, 0.22308, 0.26303, 0.3286, 0.43809, 0.62039, 0.92351", \
-            "0.18587, 0.25008, 0.29004, 0.35563, 0.46514, 0.64745, 0.95105", \
-            "0.22027, 0.28476, 0.32474, 0.39034, 0.49986, 0.68219, 0.98594", \
-            "0.26071, 0.32615, 0.36619, 0.43182, 0.54136, 0.72369, 1.0274", \
-            "0.30118, 0.36897, 0.40918, 0.47486, 0.58441, 0.76676, 1.0705" \
+            "0.11136, 0.17569, 0.21584, 0.28121, 0.39188, 0.57456, 0.87963", \
+            "0.1387, 0.20287, 0.24282, 0.30851, 0.41895, 0.60155, 0.90692", \
+            "0.15651, 0.22063, 0.26061, 0.32621, 0.43577, 0.61859, 0.92417", \
+            "0.18132, 0.2455, 0.28559, 0.35125, 0.46075, 0.64307, 0.94686", \
+            "0.2138, 0.27815, 0.31839, 0.38396, 0.49349, 0.67587, 0.97964", \
+            "0.25314, 0.31828, 0.35851, 0.42413, 0.53397, 0.71608, 1.0202", \
+            "0.29417, 0.36144, 0.40163, 0.46722, 0.57768, 0.75982, 1.0638" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022983, 0.10061, 0.15715, 0.25166, 0.41039, 0.67509, 1.1163", \
-            "0.023004, 0.10061, 0.15716, 0.25166, 0.41039, 0.6751, 1.1163", \
-            "0.023177, 0.10064, 0.15716, 0.25166, 0.41039, 0.67509, 1.1163", \
-            "0.023307, 0.10069, 0.15724, 0.2517, 0.41042, 0.6751, 1.1163", \
-            "0.023946, 0.10088, 0.15728, 0.25168, 0.41041, 0.6751, 1.1163", \
-            "0.025731, 0.10142, 0.15754, 0.25179, 0.41042, 0.67509, 1.1163", \
-            "0.029184, 0.10287, 0.15839, 0.25218, 0.41057, 0.67515, 1.1163" \
+            "0.024109, 0.1015, 0.15825, 0.25419, 0.4136, 0.68159, 1.1233", \
+            "0.023407, 0.10062, 0.15895, 0.25374, 0.41443, 0.68178, 1.1233", \
+            "0.023707, 0.10076, 0.15731, 0.25176, 0.41449, 0.68312, 1.1206", \
+            "0.024248, 0.10085, 0.15741, 0.25194, 0.41058, 0.67534, 1.123", \
+            "0.025121, 0.101, 0.15932, 0.25267, 0.41099, 0.67563, 1.1166", \
+            "0.025966, 0.10185, 0.1582, 0.25485, 0.4121, 0.67648, 1.117", \
+            "0.03025, 0.10337, 0.15863, 0.25392, 0.41448, 0.68233, 1.1214" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.088553, 0.15076, 0.19109, 0.25744, 0.36831, 0.55293, 0.86053", \
-            "0.12107, 0.18328, 0.22363, 0.29, 0.40088, 0.5855, 0.8931", \
-            "0.14548, 0.20778, 0.24815, 0.31454, 0.42543, 0.61006, 0.91766", \
-            "0.18136, 0.2438, 0.28421, 0.35063, 0.46154, 0.64619, 0.9538", \
-            "0.23275, 0.29565, 0.3361, 0.40255, 0.51348, 0.69816, 1.0058", \
-            "0.30538, 0.36937, 0.40988, 0.47637, 0.58733, 0.77202, 1.0796", \
-            "0.40843, 0.47455, 0.51527, 0.5818, 0.69277, 0.87746, 1.1851" \
+            "0.090614, 0.15296, 0.19356, 0.25991, 0.37077, 0.55592, 0.8643", \
+            "0.12152, 0.18379, 0.22414, 0.29052, 0.40216, 0.58758, 0.89516", \
+            "0.14307, 0.2054, 0.24575, 0.31211, 0.42301, 0.60788, 0.91615", \
+            "0.17566, 0.23803, 0.27852, 0.34499, 0.45578, 0.64043, 0.94801", \
+            "0.22295, 0.28588, 0.32644, 0.39286, 0.50368, 0.68826, 0.99597", \
+            "0.29012, 0.35403, 0.39469, 0.46095, 0.57251, 0.75687, 1.0646", \
+            "0.38626, 0.4521, 0.49292, 0.55921, 0.67011, 0.85563, 1.1632" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01818, 0.09362, 0.1476, 0.23719, 0.38738, 0.63774, 1.0551", \
-            "0.018383, 0.093621, 0.1476, 0.2372, 0.38738, 0.63773, 1.0551", \
-            "0.018551, 0.093652, 0.14761, 0.2372, 0.38737, 0.63774, 1.0551", \
-            "0.018961, 0.093739, 0.14766, 0.23723, 0.38739, 0.63775, 1.0551", \
-            "0.019864, 0.093946, 0.14774, 0.23725, 0.3874, 0.63775, 1.0551", \
-            "0.022141, 0.09459, 0.14807, 0.23738, 0.38744, 0.63776, 1.0551", \
-            "0.026269, 0.096176, 0.14909, 0.23796, 0.38766, 0.63785, 1.0551" \
+            "0.018736, 0.093804, 0.14801, 0.23765, 0.38849, 0.63865, 1.0578", \
+            "0.01868, 0.093646, 0.14792, 0.23769, 0.38858, 0.63995, 1.0583", \
+            "0.018919, 0.09371, 0.14768, 0.23726, 0.38828, 0.63938, 1.0587", \
+            "0.019332, 0.093835, 0.14775, 0.23738, 0.38757, 0.63791, 1.0583", \
+            "0.020258, 0.094208, 0.148, 0.23793, 0.38777, 0.63801, 1.0555", \
+            "0.022, 0.094592, 0.14827, 0.23779, 0.38868, 0.63883, 1.0557", \
+            "0.026629, 0.09608, 0.14929, 0.23857, 0.38826, 0.63981, 1.0561" \
           );
         }
       }
@@ -244,26 +248,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015899, 0.016352, 0.016406, 0.016437, 0.016453, 0.016415, 0.011441", \
-            "0.015526, 0.015965, 0.016022, 0.016057, 0.016076, 0.016061, 0.012719", \
-            "0.01557, 0.016, 0.016061, 0.016099, 0.016122, 0.01612, 0.013873", \
-            "0.015883, 0.016298, 0.016364, 0.016408, 0.016435, 0.016446, 0.015437", \
-            "0.016813, 0.017203, 0.017275, 0.017327, 0.017362, 0.017382, 0.017184", \
-            "0.019056, 0.01941, 0.01949, 0.019552, 0.019596, 0.019624, 0.019632", \
-            "0.024066, 0.024358, 0.024443, 0.024516, 0.02457, 0.024608, 0.024632" \
+            "0.01591, 0.016283, 0.016362, 0.016372, 0.016387, 0.016322, 0.016268", \
+            "0.015522, 0.015965, 0.01602, 0.016054, 0.016056, 0.015983, 0.015853", \
+            "0.015571, 0.016, 0.016066, 0.016096, 0.016104, 0.01603, 0.01583", \
+            "0.015836, 0.016243, 0.016322, 0.016382, 0.0164, 0.016322, 0.015824", \
+            "0.016663, 0.017039, 0.017113, 0.017193, 0.017256, 0.017237, 0.016898", \
+            "0.018713, 0.019012, 0.01909, 0.019156, 0.019222, 0.019333, 0.019372", \
+            "0.023192, 0.023444, 0.023518, 0.02358, 0.023645, 0.02372, 0.023818" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010913, 0.011414, 0.011459, 0.011489, 0.011507, 0.011518, 0.011518", \
-            "0.010479, 0.010973, 0.011023, 0.011055, 0.011075, 0.011087, 0.01109", \
-            "0.010493, 0.010995, 0.011054, 0.011092, 0.011117, 0.011131, 0.011137", \
-            "0.010788, 0.011275, 0.011345, 0.011393, 0.011425, 0.011444, 0.011454", \
-            "0.011704, 0.012176, 0.012259, 0.012321, 0.012362, 0.012389, 0.012405", \
-            "0.013974, 0.014409, 0.014505, 0.014581, 0.014636, 0.014673, 0.014695", \
-            "0.019075, 0.019439, 0.019543, 0.019633, 0.019702, 0.019751, 0.019783" \
+            "0.010736, 0.011344, 0.011427, 0.011431, 0.011455, 0.011522, 0.011545", \
+            "0.010464, 0.010976, 0.011035, 0.011078, 0.01111, 0.011136, 0.011158", \
+            "0.010492, 0.010989, 0.011053, 0.011099, 0.011133, 0.01116, 0.011184", \
+            "0.010753, 0.011237, 0.011309, 0.011361, 0.011399, 0.011428, 0.011453", \
+            "0.011582, 0.012046, 0.01213, 0.012193, 0.012237, 0.01227, 0.012296", \
+            "0.013649, 0.014083, 0.014179, 0.014256, 0.014314, 0.014354, 0.014383", \
+            "0.01835, 0.018683, 0.018783, 0.018871, 0.018939, 0.018995, 0.019031" \
           );
         }
       }

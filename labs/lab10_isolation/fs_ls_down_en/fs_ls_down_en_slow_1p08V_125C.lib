@@ -1,4 +1,4 @@
-library (forge_slices_slow_1p08V_125C) {
+library (fs_ls_down_en_slow_1p08V_125C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (forge_slices_slow_1p08V_125C) {
+  operating_conditions (fs_ls_down_en_slow_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : forge_slices_slow_1p08V_125C;
+  default_operating_conditions : fs_ls_down_en_slow_1p08V_125C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -67,11 +67,11 @@ library (forge_slices_slow_1p08V_125C) {
       when : "!A&!ISO";
     }
     leakage_power () {
-      value : 1411.4;
+      value : 1411.5;
       when : "!A&ISO";
     }
     leakage_power () {
-      value : 962.06;
+      value : 962.07;
       when : "A&!ISO";
     }
     leakage_power () {
@@ -80,7 +80,9 @@ library (forge_slices_slow_1p08V_125C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0050429;
+      capacitance : 0.0046528;
+      rise_capacitance : 0.00473;
+      fall_capacitance : 0.0045755;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -89,7 +91,9 @@ library (forge_slices_slow_1p08V_125C) {
     }
     pin (ISO) {
       direction : "input";
-      capacitance : 0.0048478;
+      capacitance : 0.0039041;
+      rise_capacitance : 0.0041073;
+      fall_capacitance : 0.0037008;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_enable_pin : true;
@@ -109,52 +113,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.25661, 0.31068, 0.34251, 0.39425, 0.48033, 0.62344, 0.86175", \
-            "0.27562, 0.32968, 0.36153, 0.41327, 0.49934, 0.64245, 0.88075", \
-            "0.2799, 0.33396, 0.36581, 0.41755, 0.50363, 0.64674, 0.88504", \
-            "0.26758, 0.32167, 0.35353, 0.40528, 0.49136, 0.63446, 0.87276", \
-            "0.21541, 0.26952, 0.30137, 0.35312, 0.4392, 0.5823, 0.82061", \
-            "0.066111, 0.12026, 0.15211, 0.20386, 0.28994, 0.43306, 0.67136", \
-            "-0.30575, -0.25146, -0.21961, -0.16786, -0.081769, 0.061351, 0.29966" \
+            "0.26067, 0.31467, 0.34651, 0.39857, 0.48519, 0.62895, 0.86826", \
+            "0.27727, 0.33138, 0.36326, 0.41539, 0.50131, 0.64467, 0.88478", \
+            "0.28105, 0.3352, 0.36701, 0.41872, 0.50476, 0.64829, 0.88901", \
+            "0.2721, 0.32624, 0.35803, 0.40993, 0.4959, 0.63899, 0.87722", \
+            "0.22732, 0.28139, 0.31327, 0.36499, 0.45104, 0.59415, 0.83248", \
+            "0.094028, 0.14819, 0.18015, 0.23173, 0.31843, 0.46105, 0.69941", \
+            "-0.24914, -0.19481, -0.16293, -0.11087, -0.025046, 0.11862, 0.35674" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029733, 0.086456, 0.12929, 0.20161, 0.32406, 0.52865, 0.86978", \
-            "0.029788, 0.086477, 0.12929, 0.20172, 0.32413, 0.5287, 0.8698", \
-            "0.029811, 0.08649, 0.12929, 0.20172, 0.32413, 0.5287, 0.8698", \
-            "0.029729, 0.086562, 0.12933, 0.20175, 0.32415, 0.5287, 0.86981", \
-            "0.029979, 0.086566, 0.12931, 0.20174, 0.32414, 0.52869, 0.86981", \
-            "0.030083, 0.086629, 0.12935, 0.20176, 0.32415, 0.5287, 0.86979", \
-            "0.030505, 0.086782, 0.12941, 0.20179, 0.32416, 0.5287, 0.8698" \
+            "0.031323, 0.086601, 0.13026, 0.20369, 0.32644, 0.53289, 0.87678", \
+            "0.030127, 0.0869, 0.13026, 0.20344, 0.32759, 0.53444, 0.87761", \
+            "0.030775, 0.086596, 0.12938, 0.20212, 0.32682, 0.53369, 0.87555", \
+            "0.03096, 0.086858, 0.12963, 0.20226, 0.32456, 0.52906, 0.87264", \
+            "0.031292, 0.08727, 0.13008, 0.20219, 0.3252, 0.52963, 0.87025", \
+            "0.031705, 0.087158, 0.12989, 0.20367, 0.32491, 0.52931, 0.87064", \
+            "0.032076, 0.087106, 0.13066, 0.20228, 0.3258, 0.53167, 0.87669" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.7996, 0.85846, 0.89329, 0.94958, 1.043, 1.198, 1.4558", \
-            "0.77235, 0.83122, 0.86604, 0.92233, 1.0157, 1.1708, 1.4287", \
-            "0.80514, 0.86402, 0.89884, 0.95513, 1.0485, 1.2036, 1.4616", \
-            "0.89937, 0.95824, 0.99306, 1.0494, 1.1427, 1.2978, 1.5559", \
-            "1.1115, 1.1704, 1.2052, 1.2615, 1.3549, 1.51, 1.768", \
-            "1.5531, 1.612, 1.6468, 1.7031, 1.7965, 1.9515, 2.2096", \
-            "2.4492, 2.5081, 2.5429, 2.5992, 2.6926, 2.8477, 3.1057" \
+            "0.82398, 0.88272, 0.91762, 0.9744, 1.0682, 1.2237, 1.482", \
+            "0.82832, 0.88706, 0.92202, 0.97857, 1.0724, 1.2271, 1.4867", \
+            "0.89029, 0.94901, 0.98392, 1.0406, 1.1339, 1.2894, 1.5486", \
+            "1.042, 1.1008, 1.1357, 1.192, 1.2858, 1.4413, 1.7003", \
+            "1.3578, 1.4166, 1.4516, 1.5077, 1.6012, 1.7564, 2.0147", \
+            "1.9545, 2.0134, 2.0482, 2.1048, 2.1988, 2.3535, 2.6115", \
+            "3.0431, 3.1023, 3.1372, 3.1937, 3.2871, 3.443, 3.7007" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028805, 0.089362, 0.13315, 0.20688, 0.33142, 0.53956, 0.8866", \
-            "0.028758, 0.089331, 0.13314, 0.20686, 0.33143, 0.53955, 0.8866", \
-            "0.028854, 0.089343, 0.13316, 0.20685, 0.33142, 0.53957, 0.8866", \
-            "0.02885, 0.08935, 0.13317, 0.20686, 0.33142, 0.53957, 0.8866", \
-            "0.028735, 0.08935, 0.13315, 0.20686, 0.33143, 0.53957, 0.88661", \
-            "0.028849, 0.089329, 0.13317, 0.20685, 0.33142, 0.53957, 0.88661", \
-            "0.028847, 0.089353, 0.13317, 0.20686, 0.33141, 0.53957, 0.88661" \
+            "0.029833, 0.089646, 0.13355, 0.2073, 0.33245, 0.54096, 0.88899", \
+            "0.029622, 0.089528, 0.13343, 0.20732, 0.33209, 0.54107, 0.88953", \
+            "0.03003, 0.08967, 0.13349, 0.20741, 0.33217, 0.54104, 0.88878", \
+            "0.029875, 0.089594, 0.13342, 0.20752, 0.33203, 0.54113, 0.88879", \
+            "0.029907, 0.089675, 0.1334, 0.20713, 0.33191, 0.54047, 0.88872", \
+            "0.030177, 0.089703, 0.1335, 0.20728, 0.33223, 0.54106, 0.88751", \
+            "0.031608, 0.090213, 0.1338, 0.20746, 0.33224, 0.54125, 0.88823" \
           );
         }
       }
@@ -164,26 +168,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011315, 0.011871, 0.012005, 0.012104, 0.012175, 0.012216, 0.011535", \
-            "0.011076, 0.011632, 0.011767, 0.011871, 0.01194, 0.01198, 0.011577", \
-            "0.010972, 0.011524, 0.011659, 0.011764, 0.011835, 0.011876, 0.01165", \
-            "0.010825, 0.011377, 0.011512, 0.011618, 0.011689, 0.011732, 0.011676", \
-            "0.010656, 0.011201, 0.011337, 0.011444, 0.011518, 0.011565, 0.011582", \
-            "0.010458, 0.010997, 0.011132, 0.011239, 0.011313, 0.011359, 0.011389", \
-            "0.010275, 0.010799, 0.010934, 0.011045, 0.011124, 0.011173, 0.011202" \
+            "0.011399, 0.01193, 0.01206, 0.012123, 0.012227, 0.012259, 0.01189", \
+            "0.011105, 0.011654, 0.011791, 0.011897, 0.011966, 0.011984, 0.011673", \
+            "0.010972, 0.011539, 0.011681, 0.011781, 0.011841, 0.011856, 0.011407", \
+            "0.010852, 0.011367, 0.011514, 0.01163, 0.011713, 0.011707, 0.010981", \
+            "0.010663, 0.011194, 0.011334, 0.011453, 0.011557, 0.011626, 0.011479", \
+            "0.010485, 0.011008, 0.011147, 0.011261, 0.011365, 0.011469, 0.011538", \
+            "0.010397, 0.010862, 0.010999, 0.011115, 0.011205, 0.011291, 0.011396" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025229, 0.025888, 0.026044, 0.026168, 0.026258, 0.026319, 0.026958", \
-            "0.024239, 0.024898, 0.025054, 0.025178, 0.025269, 0.025328, 0.025737", \
-            "0.023998, 0.024657, 0.024812, 0.024936, 0.025027, 0.025086, 0.025346", \
-            "0.023798, 0.024457, 0.024612, 0.024737, 0.024827, 0.024886, 0.024996", \
-            "0.02366, 0.02432, 0.024475, 0.024599, 0.02469, 0.024749, 0.024791", \
-            "0.023564, 0.024224, 0.024379, 0.024503, 0.024594, 0.024653, 0.024688", \
-            "0.023503, 0.024162, 0.024317, 0.024441, 0.024532, 0.024591, 0.024626" \
+            "0.025355, 0.026011, 0.026173, 0.02632, 0.026426, 0.026495, 0.026556", \
+            "0.024536, 0.025126, 0.025301, 0.025506, 0.025616, 0.025655, 0.025725", \
+            "0.024204, 0.02485, 0.025005, 0.025143, 0.025235, 0.025322, 0.025356", \
+            "0.023965, 0.024608, 0.024766, 0.024899, 0.025, 0.025088, 0.025118", \
+            "0.023858, 0.024484, 0.02464, 0.024771, 0.024874, 0.02495, 0.025008", \
+            "0.023899, 0.024497, 0.024655, 0.024785, 0.024886, 0.024962, 0.025019", \
+            "0.024086, 0.024666, 0.024828, 0.024969, 0.025079, 0.02516, 0.025221" \
           );
         }
       }
@@ -195,52 +199,52 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20001, 0.25408, 0.28595, 0.33771, 0.42381, 0.56695, 0.80505", \
-            "0.2267, 0.28076, 0.31261, 0.36438, 0.45048, 0.59362, 0.83186", \
-            "0.2558, 0.30985, 0.3417, 0.39347, 0.47957, 0.62271, 0.86102", \
-            "0.30618, 0.36044, 0.39229, 0.44406, 0.53016, 0.67331, 0.91165", \
-            "0.37349, 0.42846, 0.46036, 0.51212, 0.59824, 0.74138, 0.97971", \
-            "0.46163, 0.51822, 0.55012, 0.60187, 0.68791, 0.83104, 1.0694", \
-            "0.56991, 0.63071, 0.66282, 0.71451, 0.80044, 0.94342, 1.1817" \
+            "0.20263, 0.2567, 0.28856, 0.34061, 0.42729, 0.57132, 0.81056", \
+            "0.23397, 0.28806, 0.32008, 0.3722, 0.45833, 0.60197, 0.84028", \
+            "0.26138, 0.31557, 0.34743, 0.39926, 0.48535, 0.62855, 0.86978", \
+            "0.30425, 0.35872, 0.39067, 0.44232, 0.52838, 0.6715, 0.90983", \
+            "0.36564, 0.42073, 0.45264, 0.50449, 0.59037, 0.73354, 0.97181", \
+            "0.44799, 0.5041, 0.53611, 0.58813, 0.67413, 0.81811, 1.0561", \
+            "0.55044, 0.61057, 0.64262, 0.69433, 0.7806, 0.92348, 1.1628" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029772, 0.086487, 0.12929, 0.20172, 0.32413, 0.52869, 0.86979", \
-            "0.029728, 0.08646, 0.12932, 0.20172, 0.32414, 0.52869, 0.86981", \
-            "0.029792, 0.086465, 0.12932, 0.20172, 0.32413, 0.52869, 0.86981", \
-            "0.030626, 0.086728, 0.12943, 0.20177, 0.32415, 0.52869, 0.86981", \
-            "0.032299, 0.087545, 0.12992, 0.20206, 0.32429, 0.52877, 0.86982", \
-            "0.035912, 0.089061, 0.13078, 0.20242, 0.32443, 0.52882, 0.86989", \
-            "0.04338, 0.093072, 0.1332, 0.20361, 0.32492, 0.52893, 0.8699" \
+            "0.031357, 0.086903, 0.13035, 0.20275, 0.32645, 0.53145, 0.87604", \
+            "0.030014, 0.087038, 0.1302, 0.20307, 0.32757, 0.53404, 0.87877", \
+            "0.030762, 0.087009, 0.12948, 0.2019, 0.32691, 0.53312, 0.87386", \
+            "0.031771, 0.087147, 0.13048, 0.20203, 0.32434, 0.52897, 0.87291", \
+            "0.033047, 0.087719, 0.13078, 0.20294, 0.32479, 0.52919, 0.87072", \
+            "0.036222, 0.089289, 0.13161, 0.20296, 0.327, 0.53047, 0.87057", \
+            "0.045541, 0.093034, 0.13372, 0.20455, 0.32613, 0.53384, 0.87647" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14588, 0.20467, 0.23942, 0.29565, 0.38898, 0.54402, 0.80207", \
-            "0.18011, 0.23883, 0.27359, 0.32981, 0.42315, 0.57819, 0.83625", \
-            "0.21337, 0.27202, 0.30679, 0.36303, 0.45638, 0.61143, 0.8695", \
-            "0.26651, 0.32521, 0.36, 0.41627, 0.50965, 0.66472, 0.9228", \
-            "0.34364, 0.40264, 0.43749, 0.49381, 0.58724, 0.74234, 1.0005", \
-            "0.45157, 0.51186, 0.54681, 0.60314, 0.69657, 0.8517, 1.1099", \
-            "0.5979, 0.66162, 0.69693, 0.75337, 0.8467, 1.0017, 1.2598" \
+            "0.1488, 0.20752, 0.24244, 0.29897, 0.39282, 0.54737, 0.80689", \
+            "0.18657, 0.24526, 0.28003, 0.33642, 0.43047, 0.58585, 0.84468", \
+            "0.21643, 0.27514, 0.30991, 0.36613, 0.45945, 0.6149, 0.8742", \
+            "0.26346, 0.32214, 0.35685, 0.4132, 0.50654, 0.66162, 0.91972", \
+            "0.33367, 0.39263, 0.42756, 0.48383, 0.57728, 0.73243, 0.99055", \
+            "0.43344, 0.49354, 0.52857, 0.58509, 0.67831, 0.83386, 1.092", \
+            "0.57007, 0.63324, 0.66859, 0.72534, 0.81891, 0.97384, 1.2332" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027635, 0.088875, 0.13291, 0.20678, 0.33139, 0.53954, 0.88658", \
-            "0.027622, 0.088898, 0.13292, 0.2068, 0.33141, 0.53956, 0.8866", \
-            "0.027586, 0.088914, 0.13291, 0.2068, 0.33142, 0.53956, 0.8866", \
-            "0.028053, 0.089059, 0.13299, 0.20682, 0.33142, 0.53956, 0.8866", \
-            "0.029277, 0.08957, 0.13328, 0.20697, 0.33148, 0.53959, 0.8866", \
-            "0.032786, 0.090998, 0.13412, 0.20732, 0.33155, 0.53962, 0.88665", \
-            "0.040079, 0.095064, 0.13679, 0.2088, 0.33217, 0.53973, 0.88667" \
+            "0.028194, 0.089158, 0.13309, 0.20724, 0.33234, 0.54064, 0.88875", \
+            "0.027866, 0.089049, 0.13313, 0.20705, 0.3324, 0.54083, 0.88908", \
+            "0.028439, 0.089121, 0.13297, 0.20688, 0.33215, 0.54082, 0.88897", \
+            "0.029141, 0.089264, 0.13321, 0.20724, 0.3318, 0.5397, 0.88839", \
+            "0.030493, 0.089737, 0.13365, 0.20727, 0.33191, 0.53995, 0.88723", \
+            "0.033676, 0.091207, 0.1344, 0.20758, 0.33221, 0.54022, 0.88789", \
+            "0.039716, 0.094795, 0.13646, 0.20878, 0.33293, 0.54113, 0.88828" \
           );
         }
       }
@@ -250,26 +254,26 @@ library (forge_slices_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016518, 0.017077, 0.017215, 0.017325, 0.017404, 0.017456, 0.016815", \
-            "0.016219, 0.016775, 0.016911, 0.017019, 0.017097, 0.017151, 0.016786", \
-            "0.016131, 0.016678, 0.016813, 0.016923, 0.017002, 0.017058, 0.01685", \
-            "0.016131, 0.016649, 0.016787, 0.016902, 0.016989, 0.01705, 0.017001", \
-            "0.016366, 0.016834, 0.016971, 0.017092, 0.017188, 0.017257, 0.017293", \
-            "0.017078, 0.017475, 0.017609, 0.017737, 0.017845, 0.017927, 0.017986", \
-            "0.01884, 0.019138, 0.019263, 0.019393, 0.019513, 0.019608, 0.019681" \
+            "0.016581, 0.017155, 0.017278, 0.017361, 0.017437, 0.017458, 0.01711", \
+            "0.016272, 0.016816, 0.016952, 0.017062, 0.017141, 0.017176, 0.016904", \
+            "0.016213, 0.016739, 0.016879, 0.01699, 0.017065, 0.017089, 0.016359", \
+            "0.016201, 0.016718, 0.016867, 0.016996, 0.017088, 0.017099, 0.016264", \
+            "0.01646, 0.016907, 0.017041, 0.01716, 0.017305, 0.017356, 0.017189", \
+            "0.01721, 0.017456, 0.017588, 0.017742, 0.017858, 0.017983, 0.018128", \
+            "0.018675, 0.018981, 0.019107, 0.019242, 0.019374, 0.019506, 0.019646" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0099434, 0.01072, 0.010859, 0.01096, 0.011029, 0.011074, 0.0111", \
-            "0.0094977, 0.01026, 0.010399, 0.0105, 0.010571, 0.010618, 0.010647", \
-            "0.0093448, 0.010085, 0.010227, 0.010333, 0.010407, 0.010457, 0.01049", \
-            "0.0092972, 0.0099991, 0.010151, 0.010269, 0.010354, 0.010411, 0.01045", \
-            "0.0095041, 0.010137, 0.0103, 0.010435, 0.010537, 0.010608, 0.010656", \
-            "0.010227, 0.01077, 0.010938, 0.011092, 0.011215, 0.011307, 0.011369", \
-            "0.01205, 0.012469, 0.012633, 0.012798, 0.012943, 0.013055, 0.013135" \
+            "0.0099415, 0.010688, 0.010855, 0.010901, 0.010999, 0.011029, 0.011099", \
+            "0.009464, 0.010213, 0.010357, 0.010463, 0.010538, 0.010592, 0.010632", \
+            "0.0093273, 0.010053, 0.010203, 0.010314, 0.010394, 0.010452, 0.010495", \
+            "0.0093055, 0.0099805, 0.010131, 0.01025, 0.010338, 0.010402, 0.01045", \
+            "0.009509, 0.010116, 0.010274, 0.010407, 0.010507, 0.01058, 0.010635", \
+            "0.010208, 0.010716, 0.010886, 0.01104, 0.011161, 0.01125, 0.011315", \
+            "0.011794, 0.01222, 0.012384, 0.012547, 0.01269, 0.012804, 0.012889" \
           );
         }
       }

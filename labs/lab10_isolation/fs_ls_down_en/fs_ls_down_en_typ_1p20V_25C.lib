@@ -1,4 +1,4 @@
-library (forge_slices_typ_1p20V_25C) {
+library (fs_ls_down_en_typ_1p20V_25C) {
   comment : "forge-slices: characterised with ngspice on the klayout-pex (2.5D, CC) netlist";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -26,12 +26,12 @@ library (forge_slices_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (forge_slices_typ_1p20V_25C) {
+  operating_conditions (fs_ls_down_en_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : forge_slices_typ_1p20V_25C;
+  default_operating_conditions : fs_ls_down_en_typ_1p20V_25C;
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -61,26 +61,28 @@ library (forge_slices_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 254.2;
+    cell_leakage_power : 254.23;
     leakage_power () {
-      value : 267.43;
+      value : 267.46;
       when : "!A&!ISO";
     }
     leakage_power () {
-      value : 233.1;
+      value : 233.13;
       when : "!A&ISO";
     }
     leakage_power () {
-      value : 237.02;
+      value : 237.04;
       when : "A&!ISO";
     }
     leakage_power () {
-      value : 279.26;
+      value : 279.28;
       when : "A&ISO";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0052066;
+      capacitance : 0.0048747;
+      rise_capacitance : 0.0050242;
+      fall_capacitance : 0.0047253;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -89,7 +91,9 @@ library (forge_slices_typ_1p20V_25C) {
     }
     pin (ISO) {
       direction : "input";
-      capacitance : 0.0050377;
+      capacitance : 0.00438;
+      rise_capacitance : 0.004668;
+      fall_capacitance : 0.0040921;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_enable_pin : true;
@@ -109,52 +113,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16522, 0.19991, 0.22027, 0.25325, 0.30815, 0.3994, 0.55133", \
-            "0.17402, 0.20869, 0.22905, 0.26207, 0.31696, 0.4082, 0.56013", \
-            "0.16606, 0.20082, 0.22117, 0.25419, 0.30908, 0.40032, 0.55225", \
-            "0.13693, 0.17166, 0.19202, 0.22505, 0.27993, 0.37118, 0.5231", \
-            "0.056805, 0.091561, 0.11192, 0.14494, 0.19984, 0.29108, 0.443", \
-            "-0.13919, -0.1044, -0.084042, -0.051025, 0.0038789, 0.095126, 0.24706", \
-            "-0.58893, -0.55395, -0.53359, -0.50056, -0.44566, -0.3544, -0.20248" \
+            "0.16798, 0.20267, 0.22305, 0.25625, 0.31144, 0.40268, 0.55588", \
+            "0.17476, 0.20945, 0.22982, 0.26285, 0.31791, 0.40993, 0.56243", \
+            "0.16852, 0.20328, 0.22363, 0.25666, 0.31155, 0.40281, 0.55488", \
+            "0.14325, 0.17793, 0.1984, 0.23136, 0.28624, 0.37751, 0.52942", \
+            "0.070721, 0.10542, 0.12575, 0.15894, 0.21411, 0.30533, 0.457", \
+            "-0.1119, -0.07718, -0.056837, -0.023551, 0.031311, 0.12308, 0.27461", \
+            "-0.53953, -0.50455, -0.48407, -0.45126, -0.39577, -0.30415, -0.15157" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019437, 0.055864, 0.083442, 0.1302, 0.20928, 0.34156, 0.56214", \
-            "0.019297, 0.055845, 0.083467, 0.13024, 0.20936, 0.34161, 0.56218", \
-            "0.01947, 0.055876, 0.083479, 0.13023, 0.20936, 0.34162, 0.56218", \
-            "0.0194, 0.055847, 0.083485, 0.13026, 0.20937, 0.34161, 0.56218", \
-            "0.01957, 0.055907, 0.08348, 0.13025, 0.20936, 0.34162, 0.56218", \
-            "0.01962, 0.055978, 0.083545, 0.13027, 0.20937, 0.34161, 0.56218", \
-            "0.020218, 0.05616, 0.083623, 0.1303, 0.20939, 0.34163, 0.56218" \
+            "0.019997, 0.055853, 0.084045, 0.13151, 0.21142, 0.34533, 0.56716", \
+            "0.01963, 0.055942, 0.083527, 0.13155, 0.21146, 0.34416, 0.56806", \
+            "0.019559, 0.055857, 0.08374, 0.13031, 0.20949, 0.34199, 0.56713", \
+            "0.019786, 0.056185, 0.083624, 0.1304, 0.20992, 0.34215, 0.56235", \
+            "0.020307, 0.056459, 0.084316, 0.13051, 0.21103, 0.34185, 0.56321", \
+            "0.020405, 0.05613, 0.08378, 0.13195, 0.21137, 0.34215, 0.56441", \
+            "0.021, 0.056559, 0.083956, 0.13158, 0.20997, 0.34473, 0.56351" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.48153, 0.51776, 0.53872, 0.5724, 0.62814, 0.72065, 0.87454", \
-            "0.48779, 0.52401, 0.54498, 0.57865, 0.6344, 0.72689, 0.88079", \
-            "0.53299, 0.56921, 0.59017, 0.62384, 0.67959, 0.77208, 0.92598", \
-            "0.63743, 0.67365, 0.69461, 0.72829, 0.78403, 0.87652, 1.0304", \
-            "0.8577, 0.89392, 0.91488, 0.94856, 1.0043, 1.0968, 1.2507", \
-            "1.3061, 1.3423, 1.3633, 1.3969, 1.4527, 1.5452, 1.6991", \
-            "2.2066, 2.2428, 2.2638, 2.2974, 2.3532, 2.4457, 2.5996" \
+            "0.49828, 0.53441, 0.55545, 0.58936, 0.64503, 0.73775, 0.89285", \
+            "0.53547, 0.57162, 0.59259, 0.62652, 0.6823, 0.77513, 0.93016", \
+            "0.60972, 0.64587, 0.66694, 0.70076, 0.75658, 0.84945, 1.0042", \
+            "0.76864, 0.80482, 0.82584, 0.85951, 0.91527, 1.0078, 1.1629", \
+            "1.0751, 1.1113, 1.1323, 1.166, 1.2222, 1.3144, 1.4685", \
+            "1.6387, 1.6751, 1.6961, 1.73, 1.786, 1.8784, 2.0324", \
+            "2.6662, 2.7028, 2.7238, 2.7576, 2.8134, 2.9061, 3.0611" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018423, 0.05466, 0.080805, 0.12488, 0.19962, 0.32471, 0.53334", \
-            "0.018316, 0.054597, 0.080786, 0.1249, 0.19964, 0.32471, 0.53334", \
-            "0.018288, 0.054633, 0.080804, 0.12489, 0.19964, 0.32471, 0.53334", \
-            "0.018291, 0.054629, 0.080802, 0.12488, 0.19964, 0.32473, 0.53334", \
-            "0.018297, 0.054668, 0.08082, 0.12486, 0.19964, 0.32474, 0.53335", \
-            "0.018264, 0.054663, 0.080818, 0.12487, 0.19964, 0.32474, 0.53336", \
-            "0.018348, 0.054615, 0.080786, 0.1249, 0.19962, 0.32474, 0.53336" \
+            "0.018926, 0.054834, 0.081014, 0.1251, 0.20017, 0.32585, 0.53472", \
+            "0.018925, 0.054806, 0.081036, 0.12516, 0.20014, 0.32591, 0.53451", \
+            "0.018666, 0.054818, 0.0809, 0.12524, 0.2003, 0.32577, 0.53465", \
+            "0.018822, 0.054694, 0.081043, 0.12526, 0.20015, 0.32516, 0.53505", \
+            "0.018879, 0.054893, 0.080994, 0.12519, 0.20017, 0.32542, 0.53362", \
+            "0.019224, 0.054987, 0.081159, 0.1253, 0.19999, 0.32518, 0.53404", \
+            "0.021042, 0.055452, 0.081353, 0.12548, 0.20038, 0.32554, 0.53425" \
           );
         }
       }
@@ -164,26 +168,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014457, 0.015155, 0.015339, 0.01548, 0.015575, 0.015637, 0.015661", \
-            "0.014071, 0.014759, 0.014942, 0.015087, 0.015186, 0.015247, 0.015277", \
-            "0.013934, 0.014624, 0.014808, 0.014954, 0.015055, 0.015118, 0.015151", \
-            "0.013717, 0.014393, 0.014577, 0.014723, 0.014826, 0.014892, 0.014929", \
-            "0.013474, 0.014143, 0.014326, 0.014475, 0.014578, 0.014641, 0.014681", \
-            "0.013227, 0.013884, 0.014067, 0.014218, 0.014328, 0.014396, 0.014436", \
-            "0.013073, 0.013695, 0.013878, 0.014033, 0.014148, 0.014224, 0.014269" \
+            "0.014648, 0.014997, 0.01539, 0.015495, 0.015598, 0.015568, 0.01561", \
+            "0.014084, 0.014782, 0.014959, 0.015097, 0.015193, 0.015241, 0.015206", \
+            "0.013891, 0.014587, 0.014789, 0.014947, 0.015048, 0.015073, 0.015064", \
+            "0.013746, 0.014377, 0.014565, 0.014733, 0.01486, 0.014923, 0.01483", \
+            "0.013491, 0.014144, 0.014323, 0.014486, 0.014608, 0.014735, 0.014809", \
+            "0.013324, 0.013904, 0.014089, 0.014249, 0.014377, 0.01447, 0.014648", \
+            "0.013291, 0.013808, 0.013996, 0.014139, 0.014263, 0.014365, 0.014495" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031575, 0.032425, 0.032633, 0.032796, 0.032917, 0.032996, 0.033056", \
-            "0.030334, 0.03118, 0.031388, 0.031551, 0.031672, 0.03175, 0.031805", \
-            "0.030082, 0.03094, 0.031148, 0.031312, 0.031432, 0.031511, 0.031563", \
-            "0.029901, 0.030747, 0.030955, 0.031118, 0.031238, 0.031317, 0.031366", \
-            "0.02976, 0.03061, 0.030818, 0.030981, 0.031101, 0.031182, 0.03123", \
-            "0.029655, 0.030512, 0.03072, 0.030883, 0.031004, 0.031084, 0.031133", \
-            "0.029702, 0.030552, 0.030761, 0.030926, 0.031049, 0.031131, 0.031181" \
+            "0.031871, 0.032621, 0.032829, 0.03303, 0.033132, 0.033225, 0.033292", \
+            "0.030528, 0.031408, 0.031618, 0.031784, 0.031918, 0.032009, 0.032073", \
+            "0.030281, 0.031101, 0.031312, 0.031495, 0.031611, 0.031702, 0.031769", \
+            "0.030105, 0.030927, 0.031137, 0.031307, 0.031438, 0.031529, 0.031593", \
+            "0.030048, 0.03087, 0.03108, 0.031256, 0.03139, 0.031485, 0.031551", \
+            "0.03026, 0.031038, 0.031252, 0.031436, 0.031578, 0.03168, 0.031751", \
+            "0.03103, 0.031602, 0.031821, 0.032016, 0.032162, 0.03227, 0.032347" \
           );
         }
       }
@@ -195,52 +199,52 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12779, 0.16248, 0.18284, 0.21588, 0.27079, 0.36206, 0.514", \
-            "0.15468, 0.18936, 0.20972, 0.24274, 0.29765, 0.38892, 0.54087", \
-            "0.1798, 0.21454, 0.23489, 0.26792, 0.32284, 0.41412, 0.56607", \
-            "0.21402, 0.24919, 0.26956, 0.30261, 0.35753, 0.44879, 0.60074", \
-            "0.25988, 0.29573, 0.31611, 0.34913, 0.40404, 0.4953, 0.64727", \
-            "0.31881, 0.35647, 0.37692, 0.40992, 0.46478, 0.55599, 0.70793", \
-            "0.38994, 0.43156, 0.45231, 0.48533, 0.5401, 0.63119, 0.78301" \
+            "0.13005, 0.1647, 0.18508, 0.21826, 0.27329, 0.36554, 0.51863", \
+            "0.15815, 0.19292, 0.2133, 0.24632, 0.30129, 0.3934, 0.5459", \
+            "0.17935, 0.2142, 0.23453, 0.26762, 0.32247, 0.41373, 0.56582", \
+            "0.21032, 0.2454, 0.26589, 0.2988, 0.35378, 0.44507, 0.59694", \
+            "0.25285, 0.28863, 0.30902, 0.34197, 0.39709, 0.48826, 0.64038", \
+            "0.30783, 0.34514, 0.36565, 0.39884, 0.45366, 0.54551, 0.69693", \
+            "0.37742, 0.41828, 0.43899, 0.472, 0.52736, 0.61839, 0.7706" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019152, 0.055786, 0.083473, 0.13024, 0.20936, 0.3416, 0.56216", \
-            "0.019413, 0.055866, 0.083456, 0.13024, 0.20936, 0.34161, 0.56218", \
-            "0.019753, 0.055954, 0.083481, 0.13024, 0.20935, 0.34162, 0.56218", \
-            "0.020619, 0.056391, 0.083771, 0.1304, 0.20943, 0.34165, 0.56218", \
-            "0.022205, 0.057082, 0.08413, 0.13057, 0.20952, 0.34169, 0.56223", \
-            "0.025581, 0.058815, 0.085177, 0.13107, 0.20971, 0.34173, 0.56222", \
-            "0.031631, 0.062969, 0.087884, 0.1325, 0.21036, 0.34202, 0.56229" \
+            "0.019724, 0.05618, 0.083563, 0.13157, 0.21124, 0.34357, 0.56505", \
+            "0.019814, 0.055992, 0.083567, 0.13155, 0.20973, 0.34359, 0.56685", \
+            "0.020093, 0.056192, 0.083712, 0.13039, 0.20947, 0.34482, 0.56342", \
+            "0.02078, 0.056545, 0.084081, 0.13077, 0.20959, 0.34195, 0.56246", \
+            "0.022626, 0.057234, 0.084285, 0.13152, 0.21007, 0.3422, 0.56277", \
+            "0.025742, 0.058891, 0.085138, 0.13126, 0.21173, 0.34312, 0.5645", \
+            "0.031572, 0.062092, 0.088, 0.1334, 0.21182, 0.34542, 0.56692" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.094001, 0.13016, 0.15107, 0.1847, 0.24042, 0.33289, 0.48678", \
-            "0.12671, 0.1628, 0.18372, 0.21737, 0.27308, 0.36558, 0.51948", \
-            "0.1525, 0.18861, 0.20954, 0.24319, 0.29893, 0.39143, 0.54533", \
-            "0.19028, 0.22651, 0.24747, 0.28116, 0.33692, 0.42943, 0.58335", \
-            "0.24378, 0.2805, 0.30153, 0.33524, 0.39101, 0.48355, 0.63749", \
-            "0.31696, 0.35521, 0.37642, 0.41019, 0.46595, 0.55847, 0.7124", \
-            "0.41467, 0.45609, 0.4777, 0.51173, 0.56751, 0.65992, 0.81376" \
+            "0.096319, 0.1325, 0.15349, 0.18726, 0.24342, 0.33595, 0.49043", \
+            "0.12827, 0.16439, 0.18533, 0.21896, 0.27468, 0.3673, 0.52227", \
+            "0.15105, 0.18717, 0.20813, 0.24181, 0.29754, 0.39003, 0.54394", \
+            "0.18524, 0.22143, 0.2424, 0.27629, 0.33201, 0.42441, 0.57838", \
+            "0.23488, 0.27142, 0.29252, 0.32619, 0.38212, 0.47456, 0.62857", \
+            "0.30298, 0.34094, 0.36216, 0.3961, 0.45188, 0.54482, 0.69831", \
+            "0.3954, 0.43638, 0.45784, 0.49202, 0.54783, 0.64043, 0.79431" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017566, 0.054339, 0.08063, 0.12484, 0.19962, 0.32472, 0.53334", \
-            "0.017656, 0.05435, 0.080625, 0.12487, 0.19965, 0.32472, 0.53335", \
-            "0.017809, 0.054369, 0.08064, 0.12488, 0.19964, 0.32473, 0.53335", \
-            "0.018507, 0.054707, 0.080825, 0.12497, 0.19969, 0.32474, 0.53336", \
-            "0.019645, 0.055285, 0.081187, 0.12511, 0.19974, 0.32477, 0.53338", \
-            "0.023061, 0.057068, 0.082349, 0.12576, 0.19997, 0.32482, 0.53338", \
-            "0.02887, 0.061057, 0.085303, 0.12763, 0.20098, 0.3252, 0.53348" \
+            "0.01804, 0.054417, 0.08076, 0.12515, 0.20011, 0.3256, 0.53493", \
+            "0.0177, 0.054362, 0.080659, 0.12489, 0.20015, 0.32536, 0.53514", \
+            "0.017931, 0.054516, 0.080756, 0.12503, 0.19971, 0.32556, 0.53489", \
+            "0.018775, 0.054754, 0.08096, 0.12506, 0.19994, 0.32486, 0.53355", \
+            "0.019908, 0.055292, 0.081307, 0.12523, 0.19999, 0.32558, 0.53375", \
+            "0.023326, 0.056955, 0.082282, 0.12576, 0.20025, 0.32543, 0.5341", \
+            "0.028937, 0.060662, 0.084871, 0.12763, 0.20119, 0.32551, 0.53426" \
           );
         }
       }
@@ -250,26 +254,26 @@ library (forge_slices_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020844, 0.021536, 0.021722, 0.021872, 0.021983, 0.022058, 0.022098", \
-            "0.020477, 0.021168, 0.021351, 0.021502, 0.021613, 0.02169, 0.021738", \
-            "0.020505, 0.021156, 0.021342, 0.0215, 0.021619, 0.021703, 0.021758", \
-            "0.020793, 0.021382, 0.021564, 0.021728, 0.021856, 0.021948, 0.02201", \
-            "0.02166, 0.022167, 0.022345, 0.022514, 0.022657, 0.02276, 0.022836", \
-            "0.023777, 0.024155, 0.024322, 0.024494, 0.024649, 0.024772, 0.02486", \
-            "0.028534, 0.028722, 0.028865, 0.029028, 0.029191, 0.029332, 0.029436" \
+            "0.02071, 0.021648, 0.021785, 0.021935, 0.0221, 0.022103, 0.022076", \
+            "0.02057, 0.02125, 0.021434, 0.021576, 0.021688, 0.021751, 0.021755", \
+            "0.020644, 0.021225, 0.021427, 0.021602, 0.021715, 0.021773, 0.021746", \
+            "0.020895, 0.021455, 0.021635, 0.02182, 0.021962, 0.022085, 0.022044", \
+            "0.021682, 0.022119, 0.022296, 0.022459, 0.022625, 0.022807, 0.022902", \
+            "0.023561, 0.023896, 0.024062, 0.024241, 0.024414, 0.02458, 0.024793", \
+            "0.027923, 0.028091, 0.028229, 0.028387, 0.028558, 0.028699, 0.028873" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012364, 0.013362, 0.013548, 0.013684, 0.013777, 0.01384, 0.01388", \
-            "0.01175, 0.012714, 0.012904, 0.013046, 0.013146, 0.013214, 0.013258", \
-            "0.011679, 0.012599, 0.0128, 0.012954, 0.013065, 0.013142, 0.013192", \
-            "0.011882, 0.012732, 0.012944, 0.013116, 0.013244, 0.013333, 0.013394", \
-            "0.012687, 0.013434, 0.013655, 0.013849, 0.014001, 0.014111, 0.014186", \
-            "0.014786, 0.015379, 0.015599, 0.015811, 0.01599, 0.016124, 0.016219", \
-            "0.019561, 0.019937, 0.020138, 0.020353, 0.020553, 0.020716, 0.020835" \
+            "0.012319, 0.013299, 0.013486, 0.013623, 0.013689, 0.013808, 0.013826", \
+            "0.011744, 0.012679, 0.012876, 0.013023, 0.013126, 0.013197, 0.013244", \
+            "0.011683, 0.012577, 0.012775, 0.012929, 0.01304, 0.013116, 0.013168", \
+            "0.011864, 0.012687, 0.012898, 0.013068, 0.013195, 0.013284, 0.013346", \
+            "0.012695, 0.013312, 0.013541, 0.013744, 0.013882, 0.013979, 0.014047", \
+            "0.014561, 0.015104, 0.015332, 0.015532, 0.015701, 0.015829, 0.01592", \
+            "0.018891, 0.01923, 0.019407, 0.0196, 0.019781, 0.019929, 0.020044" \
           );
         }
       }

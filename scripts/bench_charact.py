@@ -1,0 +1,76 @@
+"""Characterisation cost, side by side in one run: the characteriser of an earlier commit against
+today's, on the same extracted netlist, cell and corner, on the CPUs this process may use.
+
+    .venv/bin/python scripts/bench_charact.py [--cell fs_tspc_nff] [--corner typ] [--old f5a7f0c]
+
+Prints wall seconds and ngspice processes for both. The earlier commit's forge/charact.py, sim.py
+and tech.py are taken with `git show` into a temporary package; nothing of it is kept.
+"""
+import argparse
+import importlib
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from forge import grading, signoff  # noqa: E402
+
+
+def load_old(commit, where: Path):
+    pkg = where / "forge_old"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    for name in ("charact", "sim", "tech"):
+        text = subprocess.run(["git", "show", f"{commit}:forge/{name}.py"], cwd=REPO, check=True,
+                              capture_output=True, text=True).stdout
+        (pkg / f"{name}.py").write_text(text.replace("REPO = Path(__file__).resolve().parent.parent",
+                                                     f"REPO = Path({str(REPO)!r})"))
+    sys.path.insert(0, str(where))
+    return importlib.import_module("forge_old.charact"), importlib.import_module("forge_old.sim")
+
+
+def counted(sim_module):
+    """Count the ngspice processes a sim module starts."""
+    count = [0]
+    real = sim_module.subprocess.run
+
+    def run(cmd, *a, **k):
+        if cmd and cmd[0] == "ngspice":
+            count[0] += 1
+        return real(cmd, *a, **k)
+    sim_module.subprocess = type("sp", (), {"run": staticmethod(run), "TimeoutExpired": subprocess.TimeoutExpired})
+    return count
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="fs_tspc_nff")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--old", default="f5a7f0c", help="the commit to compare with")
+    args = parser.parse_args(argv)
+    from forge import build, charact, sim
+    lab = grading.Lab(grading.find_lab(args.cell))
+    with tempfile.TemporaryDirectory(prefix="bench_charact_") as d:
+        d = Path(d)
+        gds = build.build_reference(lab, out=d / f"{lab.cell}.gds")
+        pex = signoff.run_pex(gds, lab.netlist, lab.cell, d / "pex")
+        old_charact, old_sim = load_old(args.old, d)
+        rows = []
+        for name, mod, smod in ((f"{args.old} (earlier)", old_charact, old_sim), ("today", charact, sim)):
+            count = counted(smod)
+            t0 = time.time()
+            mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
+            rows.append((name, time.time() - t0, count[0]))
+    print(f"characterise {lab.cell} at {args.corner} ({len(lab.spec['arcs'])} arcs), "
+          f"{len(__import__('os').sched_getaffinity(0))} CPUs:")
+    for name, secs, n in rows:
+        print(f"  {name:20s} {secs:7.1f} s  {n:4d} ngspice processes")
+    print(f"  speed-up {rows[0][1] / rows[1][1]:.1f} x, processes {rows[0][2]} -> {rows[1][2]}")
+
+
+if __name__ == "__main__":
+    main()

@@ -96,10 +96,10 @@ session).
 | 8 3.3-to-1.2 V input shifter | `fs_ls_down2`: Y0 = A0, Y1 = A1; per bit a thick-oxide inverter (sg13_hv_nmos/sg13_hv_pmos, L 0.45) on VDD, then a 1.2 V inverter | complete |
 | 10 isolation (one folder per cell) | `fs_iso_clamp0`: clamp-low isolation cell, Q = D & !ISO (inverter, NAND2, inverter); `fs_ls_down_en`: 3.3-to-1.2 V shifter with enable, Y = A & !ISO, A from the 3.3 V domain (thick-oxide inverter, NOR2, two inverters) | complete |
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
-| 4 TSPC flip-flops (one folder per cell) | `fs_tspc_nff` (PN, SN, full latch FL(P): QN = !D at the falling CLK edge), `fs_tspc_pff` (PP, SP, FL(N): QN = !D at the rising edge), 7.68 um slices from `forge/dynamic.py: flip_flop`; the thesis's delay element, six P-flip-flops stacked on the DLA/DLB/DLC tracks (`delay_element.py`); one bench against the kit's `sg13g2_dfrbp_1` (`compare_dfrbp.py`, [docs/tspc-vs-dfrbp.md](docs/tspc-vs-dfrbp.md)) | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
-| 5 toggle | `fs_toggle`: SP, PN and SN with the CI transistors, the dual-inverter locking loop (2 x minimum), preset PMOS (4 x) and clear NMOS (3 x), output inverter (B = bi, BN = !bi, the down-counter's output); CI low keeps the bit (1000 cycles at slow, 125 C; without the loop a 0 is lost in 99), CI high toggles it on every rising CLK edge; devices left of 7 um (`forge/dynamic.py: toggle`), Metal3 bridges to the B, BN, PRE_N, CI, CLR tracks; benches and sizing in [docs/counter-cells.md](docs/counter-cells.md) | layout, LEF, models, objective graded 100; Liberty waits for the characteriser rewrite |
-| 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 754 ps (`fs_cla1`) to 674 ps (`fs_cla6`) | layout, LEF, models, objective graded 100; Liberty waits for the characteriser rewrite |
-| 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.90 / 1.85 GHz (typ / slow / fast, `fmax.txt`) | layout, LEF, models graded 100; Liberty waits for the characteriser rewrite |
+| 4 TSPC flip-flops (one folder per cell) | `fs_tspc_nff` (PN, SN, full latch FL(P): QN = !D at the falling CLK edge), `fs_tspc_pff` (PP, SP, FL(N): QN = !D at the rising edge), 7.68 um slices from `forge/dynamic.py: flip_flop`; the thesis's delay element, six P-flip-flops stacked on the DLA/DLB/DLC tracks (`delay_element.py`); one bench against the kit's `sg13g2_dfrbp_1` (`compare_dfrbp.py`, [docs/tspc-vs-dfrbp.md](docs/tspc-vs-dfrbp.md)) | complete: layout, LEF, models, Liberty at three corners (`ff` group, clock-to-QN arcs, D setup/hold against the edge that takes it), graded 100; `min_pulse_width` not yet (docs/unmet.md) |
+| 5 toggle | `fs_toggle`: SP, PN and SN with the CI transistors, the dual-inverter locking loop (2 x minimum), preset PMOS (4 x) and clear NMOS (3 x), output inverter (B = bi, BN = !bi, the down-counter's output); CI low keeps the bit (1000 cycles at slow, 125 C; without the loop a 0 is lost in 99), CI high toggles it on every rising CLK edge; devices left of 7 um (`forge/dynamic.py: toggle`), Metal3 bridges to the B, BN, PRE_N, CI, CLR tracks; benches and sizing in [docs/counter-cells.md](docs/counter-cells.md) | complete: layout, LEF, models, Liberty at three corners (`ff` group, clock, preset and clear arcs), objective graded 100; CI setup/hold not yet (docs/unmet.md) |
+| 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 754 ps (`fs_cla1`) to 674 ps (`fs_cla6`) | complete: layout, LEF, models, Liberty at three corners, objective graded 100 (`latch` group, opening-edge and evaluation arcs) |
+| 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.90 / 1.85 GHz (typ / slow / fast, `fmax.txt`) | complete: layout, LEF, models, Liberty (`ff` group, clock, preset and clear arcs) at three corners, graded 100; A0..A5 setup/hold and `min_pulse_width` not yet (docs/unmet.md) |
 | 11, optional E-TSPC | see the open issues | planned |
 
 ## What a student is handed
@@ -221,10 +221,17 @@ Stage times are printed at the end of `.ci/run` and kept in `docs/ci-times.md`.
   beside kit cells and each other, never on top of one another (the abutment array checks stacking).
 - Latches (lab 3 blocks): arcs with `prime` (a sequence of input states, then one edge) reach a held state before
   the measured edge; `constraints` give setup/hold by bisection inside one ngspice run per table point
-  (`forge/charact.py: constraint_deck`), passing when the held output ends within 10 % of the rail.
-- Dynamic stages (lab 2): a clock arc is characterised as `rising_edge`/`falling_edge` with its one
-  output edge (`forge/charact.py: clock_arc_deck`, the other inputs set by `pre` then `when`); the
-  datasheet's dynamic section measures how long the held output lasts (slow, 125 C) and gives the
-  minimum clock frequency from it, and the energy per clock cycle.
+  (`forge/charact.py: constraint_deck`), passing when the held output ends on the passing side of VDD / 2 (flip-flops: after the states named in `after`).
+- Characterisation (`forge/charact.py`, checked against the kit's own cells in
+  [docs/charact-accuracy.md](docs/charact-accuracy.md)): one ngspice process per arc holds every slew
+  and load of its table; input edges are S-shaped (tanh) with the index's 20-80 % time; each point must
+  cross 20 % and 80 %, end within 5 % of its rail and (rising) draw at least C V^2 from the supply less the charge the
+  input edge itself delivered, else
+  it is re-run in a window twice as long, up to four times, and then the run stops naming the arc,
+  slew, load and corner. Pin capacitance is measured over the 20-80 % band with the outputs held
+  (`rise_capacitance`, `fall_capacitance`), in one process with the leakage states. A clock arc or an
+  arc reached through a sequence of input states (`prime`) has its one output edge; flip-flops carry an
+  `ff` group and `preset`/`clear` arcs. `scripts/bench_charact.py` times an earlier commit's
+  characteriser against today's on the same netlist.
 - The kit's `pdn.tcl` core stripes put Metal2 via pads 0.18 um from a slice's full-height Metal2
   pins (M2.b); the block flow uses Metal1 follow-pins and the ring only (`forge/block.py`).

@@ -6,10 +6,7 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 
 | figure | measured | target | where |
 |---|---|---|---|
-| lab 4 N-/P-TSPC flip-flops: Liberty (ff groups, setup/hold, min_pulse_width) and datasheet | layout, LEF, models, graded 100 (typ, slow; fast matches by hand); no Liberty yet | every view, graded 100 at three corners | issue 10 (waits for issue 15) |
-| lab 5 toggle with dual inverter, preset/clear | not built | every view, graded 100 at three corners | issue 11 |
-| lab 6 carry-lookahead NAND precharge stages | not built | every view, graded 100 at three corners | issue 11 |
-| lab 7 bit slices `fs_bit0` ... `fs_bit6`: Liberty (ff groups) and datasheet; the OpenROAD block test needs their Liberty | layout, LEF, models graded 100 at three corners; the stacked column counts after extraction at three corners; no Liberty yet (arcs written in cell.yaml) | every view, graded 100 at three corners | issue 12 (waits for issue 15) |
+| Liberty of the counter's flip-flop cells (`fs_toggle`, `fs_bit1` ... `fs_bit6`): setup/hold of CI and A0..A5 against CLK; `min_pulse_width` of every flip-flop (labs 4, 5, 7) | `ff` group, clock-to-output, preset and clear arcs at three corners; lab 4's D setup/hold at three corners; none for CI / A0..A5 (a rising CI toggles the bit anywhere in the high phase and a rising A is taken only before the falling edge: each needs its own reference edge and a bench that reads the bit a clock edge later, 4 tables per input, 24 for `fs_bit6`) | setup/hold and `min_pulse_width` at three corners | issues 11, 12 |
 | lab 11 7-bit column through the shifters | not built | counts 1, 2, 3, 64, 127 at typ and slow | brief |
 | optional E-TSPC /2/3 prescaler | not built | every view | brief |
 | lab 4 `fs_tspc_pff` clock-to-Q, output rise, 13.7 fF (typ) against sg13g2_dfrbp_1 | 0.64 x | <= 0.6 x | labs/lab04_tspc_ff/compare_dfrbp.py |
@@ -24,3 +21,10 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 | lab 4 `fs_tspc_pff` maximum toggle frequency (divide-by-two) (slow) against sg13g2_dfrbp_1 | 1.74 x | >= 2.0 x | labs/lab04_tspc_ff/compare_dfrbp.py |
 | lab 4 `fs_tspc_pff` energy per clock cycle, D held low (slow) against sg13g2_dfrbp_1 | 1.02 x | <= 0.5 x | labs/lab04_tspc_ff/compare_dfrbp.py |
 | lab 4 `fs_tspc_nff` energy per clock cycle, D held high (slow) against sg13g2_dfrbp_1 | 0.88 x | <= 0.5 x | labs/lab04_tspc_ff/compare_dfrbp.py |
+| lab 3 `fs_pblock` / `fs_nblock`: held Y level after the closing clock edge, fast corner, 1.263 ns clock edge | 0.36 V low, 1.40 V high (27 % and 106 % of 1.32 V: clock feedthrough on the unbuffered C2MOS node) | within 10 % of the rail (an output buffer, as the thesis's other stages have) | forge/charact.py constraint bench |
+| characteriser on kit `sg13g2_nand2_1` (slow): worst pin capacitance | +10.4 % | within 10 % | forge/kitchar.py |
+| characteriser on kit `sg13g2_nand2_1` (fast): worst delay point | -20.8 % | within 15 % | forge/kitchar.py |
+| characteriser on kit `sg13g2_dlhq_1` (typ): worst pin capacitance | +62.6 % | within 10 % | forge/kitchar.py |
+| characteriser on kit `sg13g2_dlhq_1` (slow): worst pin capacitance | +53.4 % | within 10 % | forge/kitchar.py |
+| characteriser on kit `sg13g2_dlhq_1` (fast): worst pin capacitance | +77.3 % | within 10 % | forge/kitchar.py |
+| lab 4 `fs_tspc_nff`: slowest CLK edge the flip-flop works with (Liberty `max_transition` on CLK; its clock tables stop there) | 1.263 ns (at 2.5074 ns, fast, -40 C: SN's NMOS still conducts while pno precharges, sno collapses to 0.72 V, QN rests at 0.135 V drawing 22 uA) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_nff/cell.yaml |

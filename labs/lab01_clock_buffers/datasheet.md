@@ -21,14 +21,17 @@ Size 13.44 x 7.56 um = 101.61 um2; 22 transistors (hand netlist `fs_clkbuf_pair.
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> CLKB | typ | 275.7 / 254.9 | 25.0 / 24.9 | 0.6 % | 155.3 |
-| CLK -> CLKB | slow | 419.6 / 383.4 | 38.7 / 39.6 | 2.3 % | 122.9 |
-| B7 -> CLKB | typ | 278.5 / 258.9 | 25.1 / 25.0 | 0.5 % | 92.5 |
-| B7 -> CLKB | slow | 427.2 / 388.5 | 38.6 / 39.6 | 2.6 % | 73.3 |
-| CLK -> CLKSTA | typ | 188.0 / 190.0 | 25.2 / 24.9 | 1.2 % | 81.4 |
-| CLK -> CLKSTA | slow | 275.5 / 278.3 | 38.7 / 39.6 | 2.3 % | 64.6 |
+| CLK -> CLKB | typ | 278.8 / 255.5 | 24.9 / 24.8 | 0.4 % | 155.2 |
+| CLK -> CLKB | slow | 426.7 / 388.3 | 38.7 / 39.7 | 2.3 % | 122.8 |
+| CLK -> CLKB | fast | 193.3 / 173.0 | 16.9 / 16.8 | 0.7 % | 194.1 |
+| B7 -> CLKB | typ | 280.3 / 260.3 | 24.9 / 24.8 | 0.3 % | 92.4 |
+| B7 -> CLKB | slow | 432.1 / 394.4 | 38.6 / 39.6 | 2.5 % | 73.4 |
+| B7 -> CLKB | fast | 192.0 / 177.1 | 16.9 / 16.8 | 0.3 % | 115.0 |
+| CLK -> CLKSTA | typ | 191.4 / 192.8 | 24.9 / 24.9 | 0.3 % | 81.3 |
+| CLK -> CLKSTA | slow | 283.6 / 285.3 | 38.8 / 39.6 | 2.1 % | 64.5 |
+| CLK -> CLKSTA | fast | 135.4 / 133.7 | 17.0 / 16.9 | 0.8 % | 101.2 |
 
-Input capacitance (typ): B7 4.60 fF, CLK 9.16 fF; leakage (typ): 1950 pW mean.
+Input capacitance (typ): B7 4.21 fF, CLK 7.93 fF; leakage (typ): 1950 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -36,9 +39,12 @@ Input capacitance (typ): B7 4.60 fF, CLK 9.16 fF; leakage (typ): 1950 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.

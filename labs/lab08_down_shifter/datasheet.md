@@ -21,12 +21,14 @@ Size 6.72 x 7.56 um = 50.80 um2; 8 transistors (hand netlist `fs_ls_down2.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| A0 -> Y0 | typ | 126.1 / 484.9 | 102.7 / 140.1 | 26.7 % | 24.6 |
-| A0 -> Y0 | slow | 195.3 / 772.4 | 157.3 / 231.6 | 32.1 % | 20.0 |
-| A1 -> Y1 | typ | 126.3 / 485.0 | 102.7 / 139.8 | 26.5 % | 24.6 |
-| A1 -> Y1 | slow | 195.5 / 773.0 | 157.4 / 231.1 | 31.9 % | 20.0 |
+| A0 -> Y0 | typ | 124.8 / 522.4 | 103.8 / 140.9 | 26.3 % | 24.5 |
+| A0 -> Y0 | slow | 195.4 / 809.7 | 158.7 / 233.1 | 31.9 % | 19.9 |
+| A0 -> Y0 | fast | 77.1 / 346.0 | 68.2 / 91.5 | 25.4 % | 29.7 |
+| A1 -> Y1 | typ | 126.0 / 528.9 | 104.0 / 142.0 | 26.8 % | 24.6 |
+| A1 -> Y1 | slow | 197.0 / 821.8 | 158.8 / 234.4 | 32.2 % | 20.0 |
+| A1 -> Y1 | fast | 78.0 / 349.3 | 68.4 / 91.9 | 25.6 % | 29.7 |
 
-Input capacitance (typ): A0 5.66 fF, A1 5.62 fF; leakage (typ): 119 pW mean.
+Input capacitance (typ): A0 5.38 fF, A1 5.28 fF; leakage (typ): 119 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -34,9 +36,12 @@ Input capacitance (typ): A0 5.66 fF, A1 5.62 fF; leakage (typ): 119 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.

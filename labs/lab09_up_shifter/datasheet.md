@@ -20,17 +20,19 @@ Size 12.96 x 7.56 um = 97.98 um2; 8 transistors (hand netlist `fs_ls_up.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| A -> Y | typ | 593.0 / 725.0 | 437.6 / 208.1 | 52.5 % | 295.9 |
-| A -> Y | slow | 1168.5 / 1326.6 | 710.6 / 319.1 | 55.1 % | 261.0 |
+| A -> Y | typ | 613.2 / 733.8 | 441.8 / 209.7 | 52.5 % | 297.5 |
+| A -> Y | slow | 1186.4 / 1331.8 | 716.5 / 322.1 | 55.0 % | 260.4 |
+| A -> Y | fast | 382.6 / 471.5 | 295.7 / 153.6 | 48.0 % | 345.1 |
 
 Energy per transition split by supply (VDDH share includes charging the load to VDDH):
 
 | arc | corner | VDD fJ | VDDH fJ |
 |---|---|---|---|
-| A -> Y | typ | 8.2 | 287.7 |
-| A -> Y | slow | 6.5 | 254.5 |
+| A -> Y | typ | 8.2 | 289.4 |
+| A -> Y | slow | 6.5 | 253.9 |
+| A -> Y | fast | 10.3 | 334.9 |
 
-Input capacitance (typ): A 13.32 fF; leakage (typ): 33 pW mean.
+Input capacitance (typ): A 9.84 fF; leakage (typ): 33 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -38,9 +40,12 @@ Input capacitance (typ): A 13.32 fF; leakage (typ): 33 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.

@@ -20,12 +20,14 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_c2mos_n.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> Y (rising_edge) | typ | 160.7 / - | 62.7 / - | - | 42.6 |
-| CLK -> Y (rising_edge) | slow | 237.0 / - | 97.5 / - | - | 34.5 |
-| D -> Y | typ | 160.7 / 134.4 | 62.7 / 54.8 | 12.7 % | 29.3 |
-| D -> Y | slow | 240.2 / 191.5 | 97.6 / 89.5 | 8.3 % | 23.7 |
+| CLK -> Y (rising_edge) | typ | 166.5 / - | 63.4 / - | - | 44.9 |
+| CLK -> Y (rising_edge) | slow | 245.1 / - | 98.0 / - | - | 36.2 |
+| CLK -> Y (rising_edge) | fast | 120.4 / - | 43.4 / - | - | 54.7 |
+| D -> Y | typ | 163.7 / 138.0 | 63.4 / 55.7 | 12.1 % | 29.3 |
+| D -> Y | slow | 245.4 / 199.3 | 98.1 / 90.0 | 8.3 % | 23.6 |
+| D -> Y | fast | 115.9 / 97.7 | 43.3 / 38.5 | 11.2 % | 35.9 |
 
-Input capacitance (typ): CLK 2.14 fF, D 4.70 fF; leakage (typ): 18433 pW mean.
+Input capacitance (typ): CLK 1.95 fF, D 4.21 fF; leakage (typ): 18461 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -33,10 +35,13 @@ Input capacitance (typ): CLK 2.14 fF, D 4.70 fF; leakage (typ): 18433 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.
 
@@ -50,7 +55,9 @@ The held (locked) output is set, then the inputs go to the hold state CLK=0, D=1
 | typ | CLK=0, D=0 | 0 | more than 20 us |
 | slow | CLK=1, D=1 | 1 | 15929.0 ns |
 | slow | CLK=0, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 | 0 | more than 20 us |
 
 Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % clock period): 0.0314 MHz (shortest hold 15929.0 ns).
 
-Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 27.2 fJ, slow 21.9 fJ.
+Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 27.2 fJ, slow 21.9 fJ, fast 33.1 fJ.

@@ -20,12 +20,14 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_c2mos_p.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| D -> Y | typ | 133.4 / 176.4 | 55.6 / 65.2 | 14.6 % | 29.8 |
-| D -> Y | slow | 189.2 / 263.3 | 86.3 / 104.8 | 17.7 % | 24.1 |
-| CLK -> Y (falling_edge) | typ | - / 175.7 | - / 65.1 | - | 18.2 |
-| CLK -> Y (falling_edge) | slow | - / 258.5 | - / 104.7 | - | 14.4 |
+| D -> Y | typ | 138.2 / 179.0 | 56.6 / 65.8 | 14.0 % | 29.8 |
+| D -> Y | slow | 198.4 / 267.5 | 86.7 / 105.1 | 17.5 % | 24.0 |
+| D -> Y | fast | 100.7 / 121.4 | 37.9 / 45.0 | 15.7 % | 36.5 |
+| CLK -> Y (falling_edge) | typ | - / 181.3 | - / 65.8 | - | 14.5 |
+| CLK -> Y (falling_edge) | slow | - / 266.3 | - / 105.1 | - | 11.5 |
+| CLK -> Y (falling_edge) | fast | - / 125.0 | - / 45.1 | - | 18.0 |
 
-Input capacitance (typ): CLK 2.63 fF, D 4.66 fF; leakage (typ): 18420 pW mean.
+Input capacitance (typ): CLK 2.67 fF, D 4.19 fF; leakage (typ): 18448 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -33,10 +35,13 @@ Input capacitance (typ): CLK 2.63 fF, D 4.66 fF; leakage (typ): 18420 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.
 
@@ -50,7 +55,9 @@ The held (locked) output is set, then the inputs go to the hold state CLK=1, D=0
 | typ | CLK=0, D=0 | 0 | more than 20 us |
 | slow | CLK=1, D=1 | 1 | 15975.6 ns |
 | slow | CLK=0, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 | 0 | more than 20 us |
 
 Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % clock period): 0.0313 MHz (shortest hold 15975.6 ns).
 
-Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 27.6 fJ, slow 22.2 fJ.
+Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 27.6 fJ, slow 22.2 fJ, fast 33.8 fJ.

@@ -20,14 +20,17 @@ Size 7.20 x 7.56 um = 54.43 um2; 6 transistors (hand netlist `fs_nblock.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> Y (rising_edge) | typ | 176.4 / - | 104.9 / - | - | 39.8 |
-| CLK -> Y (rising_edge) | slow | 264.8 / - | 162.3 / - | - | 32.4 |
-| CLK -> Y (rising_edge) | typ | - / 169.1 | - / 163.4 | - | -1.1 |
-| CLK -> Y (rising_edge) | slow | - / 252.8 | - / 268.1 | - | -0.7 |
-| D -> Y | typ | 175.4 / - | 104.8 / - | - | 42.3 |
-| D -> Y | slow | 259.1 / - | 162.2 / - | - | 34.2 |
+| CLK -> Y (rising_edge) | typ | 178.1 / - | 105.2 / - | - | 39.7 |
+| CLK -> Y (rising_edge) | slow | 268.8 / - | 163.6 / - | - | 32.3 |
+| CLK -> Y (rising_edge) | fast | 123.2 / - | 68.8 / - | - | 48.0 |
+| CLK -> Y (rising_edge) | typ | - / 178.1 | - / 167.7 | - | -1.1 |
+| CLK -> Y (rising_edge) | slow | - / 262.9 | - / 270.9 | - | -0.7 |
+| CLK -> Y (rising_edge) | fast | - / 134.0 | - / 122.4 | - | -1.7 |
+| D -> Y | typ | 179.0 / - | 105.4 / - | - | 42.3 |
+| D -> Y | slow | 266.3 / - | 163.2 / - | - | 34.1 |
+| D -> Y | fast | 125.2 / - | 69.2 / - | - | 51.3 |
 
-Input capacitance (typ): CLK 5.48 fF, D 2.53 fF; leakage (typ): 1576 pW mean.
+Input capacitance (typ): CLK 5.29 fF, D 2.27 fF; leakage (typ): 1578 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -35,23 +38,28 @@ Input capacitance (typ): CLK 5.48 fF, D 2.53 fF; leakage (typ): 1576 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.
 
 ## Setup and hold (ngspice bisection on the extracted netlist, 1 fF on the output)
 
-The held output must end within 10 % of the rail: at the new level (setup) or the old one (hold). Negative hold: the input may change that long before the clock edge.
+The held output must end on the passing side of VDD / 2: at the new level (setup) or the old one (hold). Negative hold: the input may change that long before the clock edge.
 
 | constraint | input edge | corner | slews 18.6 ps | slews 516.4 ps |
 |---|---|---|---|---|
-| setup_falling D vs CLK | D rise | typ | 73.2 ps | 274.3 ps |
-| setup_falling D vs CLK | D rise | slow | 117.6 ps | 376.8 ps |
-| hold_falling D vs CLK | D rise | typ | -48.3 ps | -217.2 ps |
-| hold_falling D vs CLK | D rise | slow | -76.2 ps | -303.2 ps |
+| setup_falling D vs CLK | D rise | typ | 61.8 ps | 253.0 ps |
+| setup_falling D vs CLK | D rise | slow | 98.0 ps | 349.8 ps |
+| setup_falling D vs CLK | D rise | fast | 43.5 ps | 183.6 ps |
+| hold_falling D vs CLK | D rise | typ | -61.7 ps | -252.8 ps |
+| hold_falling D vs CLK | D rise | slow | -97.9 ps | -349.6 ps |
+| hold_falling D vs CLK | D rise | fast | -43.4 ps | -183.4 ps |
 
 ## Dynamic node: held output and minimum clock frequency
 
@@ -67,7 +75,11 @@ The held (locked) output is set, then the inputs go to the hold state CLK=0, D=0
 | slow | CLK=1, D=1 | 1 | more than 20 us |
 | slow | CLK=0, D=0 then CLK=1, D=0 | 0 | more than 20 us |
 | slow | CLK=1, D=1 then CLK=1, D=0 | 1 | 12193.0 ns |
+| fast | CLK=1, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 then CLK=1, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 then CLK=1, D=0 | 1 | more than 20 us |
 
 Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % clock period): 0.18 MHz (shortest hold 2775.8 ns).
 
-Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 24.8 fJ, slow 20.0 fJ.
+Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 24.8 fJ, slow 20.0 fJ, fast 30.1 fJ.

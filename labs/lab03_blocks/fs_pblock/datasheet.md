@@ -20,14 +20,17 @@ Size 7.20 x 7.56 um = 54.43 um2; 6 transistors (hand netlist `fs_pblock.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> Y (falling_edge) | typ | 180.2 / - | 191.8 / - | - | 43.1 |
-| CLK -> Y (falling_edge) | slow | 261.7 / - | 295.7 / - | - | 34.7 |
-| CLK -> Y (falling_edge) | typ | - / 192.7 | - / 104.3 | - | 15.0 |
-| CLK -> Y (falling_edge) | slow | - / 294.6 | - / 171.2 | - | 12.1 |
-| D -> Y | typ | - / 196.3 | - / 104.2 | - | 12.6 |
-| D -> Y | slow | - / 296.0 | - / 171.1 | - | 10.2 |
+| CLK -> Y (falling_edge) | typ | 188.6 / - | 195.9 / - | - | 43.0 |
+| CLK -> Y (falling_edge) | slow | 271.3 / - | 297.9 / - | - | 34.6 |
+| CLK -> Y (falling_edge) | fast | 131.4 / - | 130.8 / - | - | 52.5 |
+| CLK -> Y (falling_edge) | typ | - / 193.9 | - / 104.6 | - | 14.8 |
+| CLK -> Y (falling_edge) | slow | - / 297.2 | - / 171.9 | - | 11.9 |
+| CLK -> Y (falling_edge) | fast | - / 130.7 | - / 71.7 | - | 18.2 |
+| D -> Y | typ | - / 200.7 | - / 104.8 | - | 12.6 |
+| D -> Y | slow | - / 303.4 | - / 171.8 | - | 10.1 |
+| D -> Y | fast | - / 136.8 | - / 72.1 | - | 15.4 |
 
-Input capacitance (typ): CLK 5.84 fF, D 2.79 fF; leakage (typ): 1039 pW mean.
+Input capacitance (typ): CLK 5.37 fF, D 2.82 fF; leakage (typ): 1040 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -35,23 +38,28 @@ Input capacitance (typ): CLK 5.84 fF, D 2.79 fF; leakage (typ): 1039 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.
 
 ## Setup and hold (ngspice bisection on the extracted netlist, 1 fF on the output)
 
-The held output must end within 10 % of the rail: at the new level (setup) or the old one (hold). Negative hold: the input may change that long before the clock edge.
+The held output must end on the passing side of VDD / 2: at the new level (setup) or the old one (hold). Negative hold: the input may change that long before the clock edge.
 
 | constraint | input edge | corner | slews 18.6 ps | slews 516.4 ps |
 |---|---|---|---|---|
-| setup_rising D vs CLK | D fall | typ | 92.3 ps | 256.3 ps |
-| setup_rising D vs CLK | D fall | slow | 145.8 ps | 366.9 ps |
-| hold_rising D vs CLK | D fall | typ | -64.1 ps | -207.6 ps |
-| hold_rising D vs CLK | D fall | slow | -98.9 ps | -301.0 ps |
+| setup_rising D vs CLK | D fall | typ | 79.0 ps | 238.3 ps |
+| setup_rising D vs CLK | D fall | slow | 122.9 ps | 341.7 ps |
+| setup_rising D vs CLK | D fall | fast | 51.4 ps | 149.6 ps |
+| hold_rising D vs CLK | D fall | typ | -78.9 ps | -238.1 ps |
+| hold_rising D vs CLK | D fall | slow | -122.8 ps | -341.5 ps |
+| hold_rising D vs CLK | D fall | fast | -51.3 ps | -149.4 ps |
 
 ## Dynamic node: held output and minimum clock frequency
 
@@ -67,7 +75,11 @@ The held (locked) output is set, then the inputs go to the hold state CLK=1, D=1
 | slow | CLK=0, D=0 | 0 | 2272.3 ns |
 | slow | CLK=1, D=1 then CLK=0, D=1 | 1 | 11229.0 ns |
 | slow | CLK=0, D=0 then CLK=0, D=1 | 0 | more than 20 us |
+| fast | CLK=0, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 then CLK=0, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 then CLK=0, D=1 | 0 | more than 20 us |
 
 Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % clock period): 0.22 MHz (shortest hold 2272.3 ns).
 
-Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 34.3 fJ, slow 27.1 fJ.
+Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 34.3 fJ, slow 27.1 fJ, fast 42.1 fJ.

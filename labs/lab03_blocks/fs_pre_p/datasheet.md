@@ -20,12 +20,14 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_pre_p.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> Y | typ | 132.9 / 175.4 | 55.6 / 65.1 | 14.6 % | 29.7 |
-| CLK -> Y | slow | 188.3 / 261.7 | 86.2 / 104.7 | 17.7 % | 24.0 |
-| D -> Y | typ | - / 175.7 | - / 65.1 | - | 14.7 |
-| D -> Y | slow | - / 258.3 | - / 104.7 | - | 11.7 |
+| CLK -> Y | typ | 137.7 / 178.0 | 56.5 / 65.7 | 13.9 % | 29.7 |
+| CLK -> Y | slow | 197.4 / 265.9 | 86.6 / 105.1 | 17.6 % | 23.9 |
+| CLK -> Y | fast | 100.3 / 120.9 | 37.9 / 44.9 | 15.6 % | 36.4 |
+| D -> Y | typ | - / 181.3 | - / 65.8 | - | 14.7 |
+| D -> Y | slow | - / 266.1 | - / 105.1 | - | 11.7 |
+| D -> Y | fast | - / 125.0 | - / 45.1 | - | 18.2 |
 
-Input capacitance (typ): CLK 4.56 fF, D 2.67 fF; leakage (typ): 18419 pW mean.
+Input capacitance (typ): CLK 4.11 fF, D 2.71 fF; leakage (typ): 18447 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
@@ -33,10 +35,13 @@ Input capacitance (typ): CLK 4.56 fF, D 2.67 fF; leakage (typ): 18419 pW mean.
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | typ | 5.44 | 115.9 / 103.6 | 101.1 / 76.0 | 18.6 |
 | sg13g2_inv_1 | slow | 5.44 | 160.2 / 144.7 | 155.2 / 123.5 | 15.1 |
+| sg13g2_inv_1 | fast | 5.44 | 86.3 / 81.4 | 70.1 / 57.4 | 22.5 |
 | sg13g2_buf_1 | typ | 7.26 | 142.1 / 135.4 | 102.2 / 78.3 | 22.5 |
 | sg13g2_buf_1 | slow | 7.26 | 205.0 / 197.5 | 158.5 / 129.3 | 18.2 |
+| sg13g2_buf_1 | fast | 7.26 | 99.9 / 96.2 | 66.0 / 53.9 | 27.6 |
 | sg13g2_buf_4 | typ | 14.52 | 115.5 / 105.2 | 36.1 / 30.0 | 32.4 |
 | sg13g2_buf_4 | slow | 14.52 | 159.5 / 143.1 | 55.9 / 47.4 | 26.0 |
+| sg13g2_buf_4 | fast | 14.52 | 88.8 / 78.0 | 25.4 / 21.8 | 40.3 |
 
 Energy is the supply energy of the cell alone per output transition (load charge included). The kit cells are simulated from their schematic netlists, ours after extraction.
 
@@ -50,7 +55,9 @@ The held (locked) output is set, then the inputs go to the hold state CLK=0, D=1
 | typ | CLK=0, D=0 | 0 | more than 20 us |
 | slow | CLK=1, D=1 | 1 | 15784.7 ns |
 | slow | CLK=0, D=0 | 0 | more than 20 us |
+| fast | CLK=1, D=1 | 1 | more than 20 us |
+| fast | CLK=0, D=0 | 0 | more than 20 us |
 
 Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % clock period): 0.0317 MHz (shortest hold 15784.7 ns).
 
-Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 54.3 fJ, slow 43.6 fJ.
+Energy per clock cycle (CLK 500 MHz, D toggling once per cycle, 20 fF on the output): typ 54.3 fJ, slow 43.6 fJ, fast 66.4 fJ.
