@@ -143,7 +143,7 @@ def cla_single_zero(netlist, cell, n, corner, period, load=5e-15, workdir=None, 
         t_fall = period + period / 4                                  # inside the second high phase
         for i in range(n):
             src[f"A{i}"] = _pwl([(0, vdd), (t_fall, 0)]) if i == k else f"{vdd}"
-        body = [f".tran 2p {2 * period:.5e}",
+        body = [sim.tran(2e-12, 2 * period),
                 f".meas tran co_one FIND v(co) AT={period - EDGE:.5e}",
                 f".meas tran tsz TRIG v(clk) VAL={vdd / 2:.4g} FALL=2 TARG v(co) VAL={0.1 * vdd:.4g} FALL=1",
                 f".meas tran co_end FIND v(co) AT={2 * period - EDGE:.5e}"]

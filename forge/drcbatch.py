@@ -6,31 +6,24 @@ A student's single GDS still goes through the kit deck alone (forge/signoff.run_
 """
 import collections
 import re
-import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 
-from .signoff import DrcResult, run_drc
+from .signoff import FIRST_LOCATIONS, MAX_MARKERS, DrcResult, value_box, run_drc
 from .tech import cpus
 
 GAP_NM = 40_000      # between layouts: far beyond the kit's largest spacing rule (NWell, TGO: a few um)
-NUMBER = r"-?[0-9.]+(?:e-?[0-9]+)?"
-
-
-def _marker_points(value: str):
-    """(x, y) in um of every coordinate in a report-database value (polygon, box, edge, edge-pair)."""
-    return [(float(x), float(y)) for x, y in re.findall(rf"({NUMBER}),({NUMBER})", value)]
 
 
 def _place(gds_files, out: Path, top: str):
     """Write one GDS: every layout flattened into a cell of its own, in a row, GAP_NM apart.
-    Returns the placed windows (left, bottom, right, top) in nm, one per input."""
+    Returns the placed windows (left, bottom, right, top) and offsets (dx, dy) in nm, one per input."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     root = ly.create_cell(top)
-    windows, x = [], 0
+    windows, offsets, x = [], [], 0
     for k, gds in enumerate(gds_files):
         src = kdb.Layout()
         src.read(str(gds))
@@ -41,39 +34,59 @@ def _place(gds_files, out: Path, top: str):
         box = cell.bbox()
         if box.empty():
             windows.append(None)
+            offsets.append(None)
             continue
         dx, dy = x - box.left, -box.bottom
         root.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(dx, dy)))
         windows.append((x, 0, x + box.width(), box.height()))
+        offsets.append((dx, dy))
         x += box.width() + GAP_NM
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
-    return windows
+    return windows, offsets
 
 
-def _attribute(db: Path, windows, top: str):
-    """Counter per layout {rule: n}, from the markers' cell (L####) or, in the top cell, their position."""
+def _attribute(db: Path, windows, offsets, top: str):
+    """One DrcResult per layout from the batch's report database: each item given to the layout whose
+    cell (L####) holds it or, in the top cell, whose window holds its centre; its locations and marker
+    boxes moved back into that layout's own coordinates (um), as the kit deck run alone reports them.
+    Returns (results, orphans: Counter of rules placed in no window)."""
+    import klayout.rdb as rdb
     counts = [collections.Counter() for _ in windows]
+    locations = [{} for _ in windows]
+    markers = [[] for _ in windows]
     orphans = collections.Counter()
-    root = ET.parse(db).getroot()
-    for item in root.find("items").iter("item"):
-        rule = item.findtext("category").strip("'")
-        cell = (item.findtext("cell") or top).strip("'")
+    rdbase = rdb.ReportDatabase("")
+    rdbase.load(str(db))
+    for item in rdbase.each_item():
+        rule = rdbase.category_by_id(item.category_id()).name().strip("'")
+        cell = rdbase.cell_by_id(item.cell_id()).name() if item.cell_id() is not None else top
+        boxes = [b for b in map(value_box, item.each_value()) if b is not None]
         m = re.fullmatch(r"L(\d{4})", cell.split(":")[0])
+        shift = (0.0, 0.0)                           # a layout's own cell: already its coordinates
         if m:
-            counts[int(m.group(1))][rule] += 1
-            continue
-        pts = [p for v in item.find("values").iter("value") for p in _marker_points(v.text or "")]
-        owner = None
-        if pts:
-            x, y = (sum(c) / len(pts) * 1000 for c in zip(*pts))
-            owner = next((k for k, w in enumerate(windows)
-                          if w and w[0] - GAP_NM / 2 <= x <= w[2] + GAP_NM / 2), None)
+            owner = int(m.group(1))
+        else:
+            owner = None
+            if boxes:
+                x = boxes[0].center().x * 1000
+                owner = next((k for k, w in enumerate(windows)
+                              if w and w[0] - GAP_NM / 2 <= x <= w[2] + GAP_NM / 2), None)
+            if owner is not None:
+                shift = (offsets[owner][0] / 1000, offsets[owner][1] / 1000)
         if owner is None:
             orphans[rule] += 1
-        else:
-            counts[owner][rule] += 1
-    return counts, orphans
+            continue
+        counts[owner][rule] += 1
+        if boxes:
+            box = boxes[0].moved(-shift[0], -shift[1])
+            if len(locations[owner].setdefault(rule, [])) < FIRST_LOCATIONS:
+                c = box.center()
+                locations[owner][rule].append((round(c.x, 3), round(c.y, 3)))
+            if len(markers[owner]) < MAX_MARKERS:
+                markers[owner].append((rule, (box.left, box.bottom, box.right, box.top)))
+    results = [DrcResult(sum(c.values()), dict(c), "", loc, mk) for c, loc, mk in zip(counts, locations, markers)]
+    return results, orphans
 
 
 def run_drc_many(gds_files, run_dir: Path, runs=None):
@@ -86,18 +99,18 @@ def run_drc_many(gds_files, run_dir: Path, runs=None):
     def one(k, members):
         d = run_dir / f"batch{k}"
         top = f"drc_batch{k}"
-        windows = _place([gds_files[i] for i in members], d / f"{top}.gds", top)
+        windows, offsets = _place([gds_files[i] for i in members], d / f"{top}.gds", top)
         result = run_drc(d / f"{top}.gds", top, d)
         if result.errors < 0:
             raise RuntimeError(f"batched kit DRC did not run in {d}: {result.log[-500:]}")
-        counts, orphans = _attribute(next(d.glob("*.lyrdb")), windows, top)
+        each, orphans = _attribute(next(d.glob("*.lyrdb")), windows, offsets, top)
         if orphans:
             raise RuntimeError(f"batched kit DRC: markers outside every layout in {d}: {dict(orphans)}")
-        return members, counts
+        return members, each
 
     results = [None] * len(gds_files)
     with ThreadPoolExecutor(runs) as pool:
-        for members, counts in pool.map(lambda a: one(*a), enumerate(groups)):
-            for i, c in zip(members, counts):
-                results[i] = DrcResult(sum(c.values()), dict(c))
+        for members, each in pool.map(lambda a: one(*a), enumerate(groups)):
+            for i, r in zip(members, each):
+                results[i] = r
     return results

@@ -116,7 +116,7 @@ def switching_deck(lab, pex, arcs, levels, corner, window_ns):
                       f".meas tran v{k}_a FIND v({o}) AT={t_down - 1e-12:.4e}",
                       f".meas tran v{k}_b FIND v({o}) AT={stop - 1e-12:.4e}"]
             cases.append((k, arc, vddh, vout, first == "RISE"))
-    lines += [f".tran 2p {stop:.4e}", ".end", ""]
+    lines += [sim.tran(2e-12, stop), ".end", ""]
     return "\n".join(lines), cases
 
 

@@ -16,6 +16,7 @@ KIT_MAGIC = KIT / "libs.tech" / "magic"
 KPEX = Path(sys.executable).parent / "kpex"
 RULE_DOCS = [KLAYOUT_TECH / "drc" / "docs" / f for f in ("main_rules.md", "extra_rules.md", "precheck_rules.md")]
 FIRST_LOCATIONS = 3      # locations shown per rule
+MAX_MARKERS = 200        # marker boxes kept for the report page
 MAX_LINES = 5            # findings per stage: a student's screen, not a log
 
 
@@ -60,19 +61,19 @@ def read_lyrdb(dbs) -> DrcResult:
             rule = db.category_by_id(item.category_id()).name().strip("'")
             counts[rule] += 1
             for value in item.each_value():
-                box = _value_box(value)
+                box = value_box(value)
                 if box is None:
                     continue
                 if len(locations.setdefault(rule, [])) < FIRST_LOCATIONS:
                     c = box.center()
                     locations[rule].append((round(c.x, 3), round(c.y, 3)))
-                if len(markers) < 200:
+                if len(markers) < MAX_MARKERS:
                     markers.append((rule, (box.left, box.bottom, box.right, box.top)))
                 break
     return DrcResult(sum(counts.values()), dict(counts), "", locations, markers)
 
 
-def _value_box(value):
+def value_box(value):
     """Bounding box in um of one report value (edge pair, polygon, box, edge), else None."""
     for kind, get in (("is_edge_pair", "edge_pair"), ("is_polygon", "polygon"), ("is_box", "box"),
                       ("is_edge", "edge")):
@@ -291,7 +292,39 @@ def run_pex(gds: Path, netlist: Path, top: str, out_dir: Path) -> Path:
     found = sorted(out_dir.rglob(f"{top}_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"klayout-pex failed (exit {proc.returncode}); see {out_dir / 'kpex.log'}")
+    found[0].write_text(canonical_spice(found[0].read_text()))
     return found[0]
+
+
+def canonical_spice(text: str) -> str:
+    """The same netlist with its elements in a fixed order: klayout-pex numbers and orders devices
+    and capacitors differently from run to run on one layout, and ngspice's operating point of a
+    cell with a bistable or floating node follows the order (a Liberty pin capacitance moved by 7 %).
+    Element lines are sorted by what they connect and are named by their place (X1.., C1..)."""
+    lines = text.replace("\n+", " ").splitlines()
+    out, body, inside = [], [], False
+
+    def flush():
+        kinds = []                                  # element letters in the order they first appear
+        for words in body:
+            if words[0][0].upper() not in kinds:
+                kinds.append(words[0][0].upper())
+        for kind in kinds:
+            rows = sorted(" ".join(w[1:]) for w in body if w[0][0].upper() == kind)
+            out.extend(f"{kind}{k} {row}" for k, row in enumerate(rows, 1))
+        body.clear()
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].upper() == ".SUBCKT":
+            inside = True
+        elif words[:1] and words[0].upper() == ".ENDS":
+            flush()
+            inside = False
+        elif inside and words and words[0][0] not in "*.":
+            body.append(words)
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 MAGICRC = KIT_MAGIC / "ihp-sg13g2.magicrc"

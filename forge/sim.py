@@ -11,6 +11,11 @@ from .tech import CORNERS, NGSPICE_DIR, VDDH, cpus
 
 MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 EDGE = 50e-12          # input edge of the logic stimulus
+# ngspice's largest step is min(tstep, span/50) unless it is given: `.tran 2p 90n` took 2 ps steps
+# through every held phase. Benches give a 50 ps largest step and tight truncation control instead, so
+# steps stay small on edges only (scripts/bench_sim_step.py runs both ways side by side).
+BENCH_TMAX_S = 50e-12
+BENCH_OPTIONS = ".options trtol=1 reltol=1e-4"
 LOGIC_LOAD = 20e-15    # every output loaded with 20 fF in logic and energy benches
 # ngspice processes of this Python process at once: threads of any pool may call run_deck_text
 RUNNING = threading.BoundedSemaphore(cpus())
@@ -89,6 +94,11 @@ def instance(netlist: Path, cell: str, conn: dict, supply="vdd_dut") -> str:
     return f"Xdut {' '.join(nodes)} {cell}\n"
 
 
+def tran(step_s, stop_s, tmax_s=BENCH_TMAX_S):
+    """A bench's transient: BENCH_OPTIONS and `.tran` with its largest step given."""
+    return f"{BENCH_OPTIONS}\n.tran {step_s:.4e} {stop_s:.5e} 0 {min(tmax_s, stop_s / 50):.4e}"
+
+
 def pwl(values, period, vdd, edge=EDGE):
     """PWL text for a bit sequence, one bit per period."""
     pts, level, t = [(0.0, values[0] * vdd)], values[0], 0.0
@@ -116,7 +126,7 @@ def logic_sim(netlist: Path, cell: str, inputs, outputs, vectors, corner: str, p
     for name in outputs:
         deck.append(f"CL{name} {name.lower()} 0 {LOGIC_LOAD}")
     stop = period * len(vectors)
-    deck.append(f".tran 2p {stop:.4e}")
+    deck.append(tran(2e-12, stop))
     for k in range(len(vectors)):
         for name in outputs:
             deck.append(f".meas tran s{k}_{name.lower()} FIND v({name.lower()}) AT={(k + 0.9) * period:.4e}")

@@ -63,13 +63,31 @@ def main(argv=None):
         for name, mod, smod in ((f"{args.old} (earlier)", old_charact, old_sim), ("today", charact, sim)):
             count = counted(smod)
             t0 = time.time()
-            mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
-            rows.append((name, time.time() - t0, count[0]))
+            data = mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
+            rows.append((name, time.time() - t0, count[0], charact.liberty_text(lab.spec, data, 1.0)))
     print(f"characterise {lab.cell} at {args.corner} ({len(lab.spec['arcs'])} arcs), "
           f"{len(__import__('os').sched_getaffinity(0))} CPUs:")
-    for name, secs, n in rows:
+    for name, secs, n, _ in rows:
         print(f"  {name:20s} {secs:7.1f} s  {n:4d} ngspice processes")
     print(f"  speed-up {rows[0][1] / rows[1][1]:.1f} x, processes {rows[0][2]} -> {rows[1][2]}")
+    print(f"  largest difference between the two Liberty texts' numbers: {largest_difference(rows[0][3], rows[1][3])}")
+
+
+def largest_difference(a, b):
+    """The largest relative difference between the numbers of two Liberty texts of the same structure
+    (values under 1e-3 in Liberty units, 1 ps / 1 fJ, compared absolutely)."""
+    from forge import libcheck
+    ta, tb = libcheck._tokens(a), libcheck._tokens(b)
+    if len(ta) != len(tb):
+        return "different structure"
+    worst, where = 0.0, ""
+    for k, (x, y) in enumerate(zip(ta, tb)):
+        if x != y and libcheck.NUM.fullmatch(x) and libcheck.NUM.fullmatch(y):
+            fx, fy = float(x), float(y)
+            d = abs(fx - fy) / max(abs(fx), abs(fy)) if max(abs(fx), abs(fy)) > 1e-3 else 0.0
+            if d > worst:
+                worst, where = d, " ".join(ta[max(0, k - 8):k + 1])
+    return f"{worst * 100:.2f} % (at ... {where})"
 
 
 if __name__ == "__main__":

@@ -28,7 +28,10 @@ def timed(stage, fixed=False):
             self.t = time.time()
 
         def __exit__(self, *exc):
-            STAGE_TIMES[stage] = STAGE_TIMES.get(stage, 0.0) + time.time() - self.t
+            secs = time.time() - self.t
+            STAGE_TIMES[stage] = STAGE_TIMES.get(stage, 0.0) + secs
+            if secs > 10:           # long work says when it ends
+                progress(f"{stage}: {secs:.0f} s")
     return _T()
 
 
@@ -49,9 +52,23 @@ def references(labs, work):
         return {lab.name: build.build_reference(lab, out=work / lab.name / f"{lab.cell}.gds") for lab in labs}
 
 
+CONFIG = {}
+
+
+def pytest_configure(config):
+    CONFIG["config"] = config
+
+
 def progress(text):
-    """A line on the terminal while pytest captures output: long stages show they are alive."""
-    print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.__stderr__, flush=True)
+    """A line on the terminal while pytest captures output (its fd capture swallows even
+    sys.__stderr__): long stages show they are alive, in CI's log too."""
+    line = f"[{time.strftime('%H:%M:%S')}] {text}"
+    capman = CONFIG["config"].pluginmanager.getplugin("capturemanager") if CONFIG else None
+    if capman is None:
+        print(line, file=sys.__stderr__, flush=True)
+        return
+    with capman.global_and_fixture_disabled():
+        print(line, file=sys.__stderr__, flush=True)
 
 
 @pytest.fixture(scope="session")

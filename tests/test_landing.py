@@ -2,7 +2,7 @@
 slices abut cleanly, and a matrix of which check catches which damaged copy."""
 import pytest
 
-from conftest import JOBS, REPO, timed
+from conftest import JOBS, REPO, progress, timed
 from forge import array, build, charact, damage, grading, kitxor, lef, libcheck, signoff
 from forge.tech import CORNERS
 
@@ -16,13 +16,18 @@ def lab_of(name):
 @pytest.fixture(scope="session")
 def regenerated(reference_pex, work, labs):
     """Liberty text per (lab, corner), characterised afresh from the rebuilt reference."""
-    from concurrent.futures import ThreadPoolExecutor
-    jobs = [(lab, corner) for lab in labs for corner in CORNERS]
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+    jobs = {(lab.name, corner): lab for lab in labs for corner in CORNERS}
+    out = {}
     with timed("regenerate Liberty"), ThreadPoolExecutor(len(jobs)) as pool:   # sim bounds ngspice to the CPUs
-        futs = {(lab.name, corner): pool.submit(charact.characterise, reference_pex[lab.name], lab.spec, corner,
-                                                work / lab.name / f"char_{corner}") for lab, corner in jobs}
-        return {(lab.name, corner): charact.liberty_text(lab.spec, futs[(lab.name, corner)].result(),
-                                                         build.area_um2(lab)) for lab, corner in jobs}
+        futs = {pool.submit(charact.characterise, reference_pex[name], lab.spec, corner,
+                            work / name / f"char_{corner}"): (name, corner) for (name, corner), lab in jobs.items()}
+        for k, fut in enumerate(as_completed(futs), 1):
+            name, corner = futs[fut]
+            lab = jobs[(name, corner)]
+            out[(name, corner)] = charact.liberty_text(lab.spec, fut.result(), build.area_um2(lab))
+            progress(f"Liberty {k}/{len(jobs)}: {lab.cell} {corner}")
+    return out
 
 
 @pytest.mark.parametrize("name", LABS)
@@ -121,11 +126,14 @@ def test_block_places_routes_and_signs_off(references, labs, work):
 
 
 def test_batched_drc_equals_the_kit_run_on_one_layout(graded, labs, work):
-    """The landing check's batched kit DRC gives each layout what the kit deck gives it alone
-    (the checker runs the deck alone on a student's GDS)."""
+    """The landing check's batched kit DRC gives each layout what the kit deck gives it alone: the
+    same rules, counts, locations and marker boxes (the checker runs the deck alone on a student's GDS)."""
     lab = labs[-1]
     gds = work / lab.name / "damaged" / "spacing_cut.gds"
     batched = next(s for s in graded[f"{lab.name}:spacing_cut"].stages if s.name == "drc")
     with timed("DRC of one layout alone", fixed=True):
         alone = signoff.run_drc(gds, lab.cell, work / lab.name / "drc_alone")
     assert alone.errors > 0 and batched.data.get("by_rule") == alone.by_rule, (batched.data, alone.by_rule)
+    # where: the same first locations and marker boxes, in the layout's own coordinates
+    assert batched.data.get("locations") == alone.locations, (batched.data.get("locations"), alone.locations)
+    assert batched.data.get("markers") == alone.markers, (batched.data.get("markers"), alone.markers)

@@ -129,7 +129,7 @@ def bench(pex: Path, corner: str, workdir: Path):
             f"VCLK clk 0 PULSE(0 {vdd} {p / 2:.4e} {EDGE_S} {EDGE_S} {p / 2 - EDGE_S:.4e} {p:.4e})",
             f"VD d 0 PWL({' '.join(pts)})",
             sim.instance(pex, CELL, {"CLK": "clk", "D": "d", "Q": "q"}), "CL q 0 1f",
-            f".tran 5p {stop:.4e}"]
+            sim.tran(5e-12, stop)]
     for k, (t, v, _) in enumerate(evs):
         deck.append(f".meas tran tq{k} WHEN v(q)={vdd / 2} {'RISE' if v else 'FALL'}=1 TD={t:.4e}")
     deck.append(".end\n")
