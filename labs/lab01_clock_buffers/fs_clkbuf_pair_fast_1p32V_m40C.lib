@@ -352,7 +352,7 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.086101, 0.087777, 0.08876, 0.089954, 0.092295, 0.092125, 0.092854", \
-            "0.085558, 0.087328, 0.088286, 0.089433, 0.090609, 0.091622, 0.092379", \
+            "0.085558, 0.087328, 0.088286, 0.089433, 0.090609, 0.091622, 0.09238", \
             "0.086111, 0.087808, 0.088739, 0.089864, 0.091023, 0.092032, 0.092795", \
             "0.087387, 0.088902, 0.08982, 0.090944, 0.092099, 0.093127, 0.093908", \
             "0.090649, 0.091939, 0.092801, 0.093889, 0.095056, 0.096097, 0.096928", \

@@ -260,7 +260,7 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           values ( \
             "0.061058, 0.062432, 0.063011, 0.063802, 0.064494, 0.065063, 0.065492", \
             "0.060791, 0.062206, 0.062851, 0.063526, 0.064219, 0.064784, 0.06521", \
-            "0.060639, 0.062014, 0.06266, 0.063382, 0.06409, 0.064672, 0.065102", \
+            "0.060639, 0.062014, 0.06266, 0.063382, 0.06409, 0.064672, 0.065104", \
             "0.060739, 0.062056, 0.0627, 0.063422, 0.064111, 0.064678, 0.065108", \
             "0.060811, 0.062233, 0.062871, 0.063583, 0.064269, 0.064836, 0.065266", \
             "0.061558, 0.062936, 0.063586, 0.064297, 0.064976, 0.065533, 0.065951", \
@@ -352,7 +352,7 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.054116, 0.055506, 0.056141, 0.056958, 0.057534, 0.057992, 0.058512", \
-            "0.053601, 0.054992, 0.055636, 0.056357, 0.057056, 0.057638, 0.058069", \
+            "0.053601, 0.054992, 0.055636, 0.056357, 0.057056, 0.057638, 0.058066", \
             "0.053433, 0.054837, 0.055475, 0.056188, 0.05688, 0.05745, 0.057886", \
             "0.053328, 0.054709, 0.055343, 0.056056, 0.056747, 0.05733, 0.057767", \
             "0.053553, 0.054801, 0.055419, 0.056116, 0.056801, 0.057379, 0.057843", \

@@ -259,7 +259,7 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.077105, 0.07911, 0.079937, 0.081303, 0.081838, 0.082518, 0.083046", \
-            "0.077067, 0.078681, 0.079515, 0.080441, 0.08137, 0.082133, 0.082665", \
+            "0.077067, 0.078681, 0.079515, 0.080441, 0.08137, 0.082133, 0.082668", \
             "0.077109, 0.078738, 0.079563, 0.080495, 0.081395, 0.082128, 0.082656", \
             "0.07728, 0.078952, 0.079779, 0.080718, 0.081614, 0.082339, 0.082864", \
             "0.078051, 0.079709, 0.080534, 0.081467, 0.082364, 0.083092, 0.083614", \

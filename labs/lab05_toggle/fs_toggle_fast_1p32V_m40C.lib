@@ -231,7 +231,7 @@ library (fs_toggle_fast_1p32V_m40C) {
           values ( \
             "0.030034, 0.030168, 0.030593, 0.031545, 0.033416, 0.03677, 0.042553", \
             "0.028836, 0.029248, 0.029694, 0.030648, 0.032438, 0.035936, 0.041617", \
-            "0.028813, 0.029299, 0.029777, 0.03073, 0.032568, 0.035917, 0.041535", \
+            "0.028813, 0.029299, 0.029777, 0.03073, 0.032568, 0.035911, 0.041535", \
             "0.029483, 0.029927, 0.030485, 0.031449, 0.033341, 0.036635, 0.042356", \
             "0.031887, 0.032372, 0.032859, 0.033822, 0.035661, 0.03908, 0.044893", \
             "0.037313, 0.03821, 0.038807, 0.039832, 0.041666, 0.044914, 0.050957", \
@@ -289,7 +289,7 @@ library (fs_toggle_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.059596, 0.080723, 0.094995, 0.11819, 0.15643, 0.21867, 0.32162", \
+            "0.059596, 0.080723, 0.094995, 0.11819, 0.15643, 0.21867, 0.32165", \
             "0.06366, 0.083015, 0.096739, 0.11922, 0.15718, 0.21848, 0.32195", \
             "0.069271, 0.087359, 0.10045, 0.12218, 0.15922, 0.22035, 0.32306", \
             "0.081041, 0.097989, 0.11002, 0.13043, 0.16564, 0.22467, 0.32581", \
@@ -415,7 +415,7 @@ library (fs_toggle_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031776, 0.032385, 0.032692, 0.033005, 0.033265, 0.033546, 0.033761", \
+            "0.031776, 0.032385, 0.032692, 0.033005, 0.033265, 0.033557, 0.033761", \
             "0.030579, 0.031206, 0.031514, 0.031839, 0.03214, 0.032397, 0.032611", \
             "0.030555, 0.031142, 0.031453, 0.03177, 0.032062, 0.032313, 0.03252", \
             "0.031225, 0.031754, 0.032049, 0.032361, 0.032653, 0.032901, 0.033105", \
@@ -428,7 +428,7 @@ library (fs_toggle_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028836, 0.027505, 0.027375, 0.027386, 0.027439, 0.027546, 0.027617", \
+            "0.028836, 0.027505, 0.027375, 0.027386, 0.027439, 0.027533, 0.027617", \
             "0.029849, 0.028388, 0.02821, 0.028137, 0.028169, 0.028255, 0.028313", \
             "0.031569, 0.029941, 0.029706, 0.029597, 0.029586, 0.02961, 0.029651", \
             "0.035087, 0.033157, 0.0328, 0.032554, 0.032468, 0.03251, 0.032518", \

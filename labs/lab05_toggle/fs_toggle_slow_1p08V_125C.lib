@@ -99,7 +99,7 @@ library (fs_toggle_slow_1p08V_125C) {
       when : "CLK&!CI&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 1596.4;
+      value : 2244.7;
       when : "CLK&!CI&PRE_N&!CLR";
     }
     leakage_power () {
@@ -201,7 +201,7 @@ library (fs_toggle_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.2441, 0.53401, 0.72761, 1.0482, 1.5812, 2.4557, 3.8893", \
-            "0.28591, 0.58229, 0.78253, 1.1057, 1.6476, 2.5378, 3.9971", \
+            "0.28591, 0.58229, 0.78117, 1.1057, 1.6476, 2.5378, 3.9971", \
             "0.3272, 0.62523, 0.8262, 1.1508, 1.6947, 2.5907, 4.0594", \
             "0.40675, 0.70805, 0.91017, 1.2403, 1.7815, 2.6804, 4.1576", \
             "0.54766, 0.86802, 1.0738, 1.4044, 1.9493, 2.8483, 4.3286", \
@@ -214,7 +214,7 @@ library (fs_toggle_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.37042, 0.72028, 0.96049, 1.3614, 2.0353, 3.1402, 4.968", \
-            "0.38235, 0.73901, 0.98642, 1.3924, 2.0724, 3.2009, 5.0649", \
+            "0.38235, 0.73901, 0.98558, 1.3924, 2.0724, 3.2009, 5.0649", \
             "0.39319, 0.74851, 0.99667, 1.4038, 2.0909, 3.2261, 5.1005", \
             "0.4278, 0.76575, 1.0134, 1.4232, 2.1078, 3.2484, 5.1346", \
             "0.5062, 0.82276, 1.0562, 1.4562, 2.1338, 3.2714, 5.1662", \
@@ -229,7 +229,7 @@ library (fs_toggle_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019756, 0.019556, 0.019563, 0.019805, 0.020327, 0.021071, 0.023057", \
+            "0.019756, 0.019556, 0.019563, 0.019805, 0.020327, 0.021076, 0.023057", \
             "0.019051, 0.018954, 0.019011, 0.019252, 0.019739, 0.020506, 0.022543", \
             "0.018814, 0.018744, 0.018812, 0.019012, 0.019547, 0.020279, 0.022287", \
             "0.018617, 0.01863, 0.018704, 0.018921, 0.019404, 0.020107, 0.022281", \
@@ -242,11 +242,11 @@ library (fs_toggle_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01788, 0.020601, 0.022232, 0.024992, 0.029658, 0.037023, 0.048402", \
-            "0.017886, 0.020649, 0.022459, 0.02514, 0.029812, 0.037212, 0.048763", \
+            "0.01788, 0.020601, 0.022232, 0.024992, 0.029658, 0.037002, 0.048402", \
+            "0.017886, 0.020649, 0.022399, 0.02514, 0.029823, 0.037204, 0.048755", \
             "0.01803, 0.020792, 0.022562, 0.025266, 0.02991, 0.037306, 0.048976", \
-            "0.018627, 0.021172, 0.022911, 0.025757, 0.030183, 0.037501, 0.049245", \
-            "0.02, 0.022322, 0.023921, 0.026555, 0.030921, 0.038074, 0.049579", \
+            "0.018627, 0.021172, 0.022911, 0.025757, 0.030183, 0.037501, 0.049248", \
+            "0.02, 0.022322, 0.023921, 0.026555, 0.030921, 0.038074, 0.049572", \
             "0.0226, 0.024819, 0.026298, 0.028741, 0.032776, 0.039526, 0.050722", \
             "0.027237, 0.029522, 0.030986, 0.033365, 0.03719, 0.043437, 0.053835" \
           );
@@ -340,7 +340,7 @@ library (fs_toggle_slow_1p08V_125C) {
             "0.026276, 0.029347, 0.031361, 0.034549, 0.039227, 0.047187, 0.060018", \
             "0.026745, 0.029689, 0.031706, 0.034768, 0.039613, 0.047346, 0.060114", \
             "0.027794, 0.030562, 0.032409, 0.035375, 0.040269, 0.047742, 0.060177", \
-            "0.02986, 0.03254, 0.034301, 0.037072, 0.041583, 0.049012, 0.061041", \
+            "0.02986, 0.03254, 0.034301, 0.037072, 0.041583, 0.048999, 0.061041", \
             "0.033623, 0.036338, 0.038063, 0.040756, 0.045037, 0.051992, 0.063407", \
             "0.040347, 0.043076, 0.045005, 0.047673, 0.051934, 0.058722, 0.069502" \
           );
@@ -415,8 +415,8 @@ library (fs_toggle_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020922, 0.021503, 0.021723, 0.021928, 0.022126, 0.022303, 0.022496", \
-            "0.020218, 0.020797, 0.021027, 0.021245, 0.021431, 0.02162, 0.02179", \
+            "0.020922, 0.021503, 0.021723, 0.021928, 0.022126, 0.02229, 0.022496", \
+            "0.020218, 0.020797, 0.021027, 0.021245, 0.021431, 0.021619, 0.02179", \
             "0.019981, 0.020553, 0.020772, 0.020986, 0.021184, 0.021361, 0.021518", \
             "0.019784, 0.020334, 0.020556, 0.020755, 0.02095, 0.021119, 0.021275", \
             "0.019756, 0.020254, 0.020462, 0.020666, 0.020853, 0.02102, 0.021165", \
@@ -429,9 +429,9 @@ library (fs_toggle_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.016714, 0.016643, 0.016747, 0.01687, 0.016986, 0.017068, 0.016352", \
-            "0.01672, 0.016604, 0.016685, 0.016805, 0.016933, 0.017027, 0.016371", \
-            "0.016864, 0.016743, 0.016812, 0.016923, 0.017052, 0.017162, 0.016414", \
-            "0.01746, 0.017272, 0.01733, 0.017419, 0.017526, 0.0176, 0.016989", \
+            "0.01672, 0.016604, 0.016685, 0.016805, 0.016933, 0.017029, 0.016371", \
+            "0.016864, 0.016743, 0.016812, 0.016923, 0.017052, 0.017163, 0.016414", \
+            "0.01746, 0.017272, 0.01733, 0.017419, 0.017526, 0.017603, 0.016989", \
             "0.018833, 0.018512, 0.018511, 0.018573, 0.01869, 0.018775, 0.018285", \
             "0.021433, 0.02091, 0.020853, 0.020832, 0.020882, 0.021029, 0.021199", \
             "0.026071, 0.025211, 0.025066, 0.02496, 0.024912, 0.024927, 0.025042" \

@@ -103,7 +103,7 @@ library (fs_toggle_typ_1p20V_25C) {
       when : "CLK&!CI&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 4663.6;
+      value : 4663.5;
       when : "CLK&!CI&PRE_N&CLR";
     }
     leakage_power () {
@@ -229,10 +229,10 @@ library (fs_toggle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024517, 0.024307, 0.024436, 0.024815, 0.025661, 0.027299, 0.029777", \
-            "0.023509, 0.023488, 0.023618, 0.024025, 0.024952, 0.026578, 0.029058", \
-            "0.023242, 0.023306, 0.023466, 0.023848, 0.024714, 0.026328, 0.028822", \
-            "0.023115, 0.023253, 0.023455, 0.023878, 0.02473, 0.026309, 0.028691", \
+            "0.024517, 0.024307, 0.024436, 0.024815, 0.025661, 0.027294, 0.029777", \
+            "0.023509, 0.023488, 0.023618, 0.024025, 0.024952, 0.026576, 0.029058", \
+            "0.023242, 0.023306, 0.023466, 0.023848, 0.024714, 0.026332, 0.028822", \
+            "0.023115, 0.023253, 0.023455, 0.023878, 0.02473, 0.026302, 0.028691", \
             "0.023517, 0.02362, 0.023819, 0.024355, 0.025214, 0.026752, 0.02947", \
             "0.02497, 0.025148, 0.025313, 0.025752, 0.026688, 0.028337, 0.031429", \
             "0.028299, 0.0288, 0.029082, 0.029574, 0.030474, 0.032136, 0.035137" \
@@ -244,7 +244,7 @@ library (fs_toggle_typ_1p20V_25C) {
           values ( \
             "0.023248, 0.027522, 0.030237, 0.03452, 0.040998, 0.052459, 0.070631", \
             "0.023511, 0.027759, 0.030474, 0.034848, 0.041586, 0.05304, 0.071201", \
-            "0.024212, 0.028174, 0.030948, 0.035241, 0.042163, 0.053307, 0.071841", \
+            "0.024212, 0.028174, 0.030948, 0.035241, 0.042163, 0.053306, 0.071841", \
             "0.025844, 0.02948, 0.031997, 0.036156, 0.043139, 0.054189, 0.071869", \
             "0.029046, 0.032487, 0.034802, 0.038632, 0.045066, 0.055838, 0.073458", \
             "0.034699, 0.038237, 0.0406, 0.044213, 0.05022, 0.060268, 0.076993", \
@@ -291,9 +291,9 @@ library (fs_toggle_typ_1p20V_25C) {
           values ( \
             "0.04996, 0.068871, 0.081522, 0.1021, 0.13571, 0.1912, 0.28296", \
             "0.051839, 0.069725, 0.082129, 0.10257, 0.13598, 0.19142, 0.2831", \
-            "0.054743, 0.071692, 0.083654, 0.1036, 0.13667, 0.19194, 0.28343", \
+            "0.054743, 0.071692, 0.083654, 0.1036, 0.13667, 0.19194, 0.28346", \
             "0.061365, 0.077174, 0.088508, 0.10738, 0.13937, 0.1937, 0.2846", \
-            "0.074724, 0.089916, 0.10041, 0.118, 0.14803, 0.20005, 0.28878", \
+            "0.074724, 0.089916, 0.10041, 0.118, 0.14803, 0.20006, 0.28878", \
             "0.099665, 0.11588, 0.12633, 0.14312, 0.17115, 0.21923, 0.30313", \
             "0.14567, 0.16457, 0.17615, 0.19363, 0.22177, 0.2674, 0.34461" \
           );
@@ -417,7 +417,7 @@ library (fs_toggle_typ_1p20V_25C) {
           values ( \
             "0.025957, 0.026632, 0.026886, 0.027154, 0.02739, 0.027595, 0.027769", \
             "0.024949, 0.02564, 0.025912, 0.026179, 0.026422, 0.026628, 0.026804", \
-            "0.024682, 0.025353, 0.025618, 0.025885, 0.026127, 0.026331, 0.026503", \
+            "0.024682, 0.025353, 0.025618, 0.025885, 0.026127, 0.02633, 0.026503", \
             "0.024555, 0.025201, 0.025456, 0.025718, 0.025957, 0.026157, 0.026325", \
             "0.024957, 0.025521, 0.025767, 0.026028, 0.026265, 0.026458, 0.026618", \
             "0.02641, 0.026896, 0.027119, 0.027377, 0.027682, 0.027821, 0.027995", \
@@ -428,7 +428,7 @@ library (fs_toggle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.021808, 0.021523, 0.021594, 0.021725, 0.021876, 0.022004, 0.022076", \
+            "0.021808, 0.021523, 0.021594, 0.021725, 0.021876, 0.02201, 0.022076", \
             "0.022071, 0.02169, 0.021738, 0.021849, 0.021997, 0.02213, 0.022208", \
             "0.022772, 0.022322, 0.022334, 0.022411, 0.022535, 0.022668, 0.02274", \
             "0.024404, 0.023783, 0.023757, 0.023806, 0.023916, 0.024044, 0.024094", \

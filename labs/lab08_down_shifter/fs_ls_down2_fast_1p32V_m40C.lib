@@ -180,7 +180,7 @@ library (fs_ls_down2_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.022443, 0.022079, 0.02223, 0.022362, 0.022501, 0.022532, 0.02255", \
-            "0.021185, 0.020781, 0.020897, 0.021032, 0.021142, 0.021201, 0.021259", \
+            "0.021185, 0.020781, 0.020897, 0.021032, 0.021142, 0.021201, 0.021234", \
             "0.021058, 0.02052, 0.020608, 0.020728, 0.02084, 0.020916, 0.020956", \
             "0.021199, 0.020378, 0.020413, 0.020497, 0.020596, 0.02068, 0.020735", \
             "0.021965, 0.020389, 0.020368, 0.020394, 0.020445, 0.02051, 0.020567", \
@@ -273,7 +273,7 @@ library (fs_ls_down2_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.022392, 0.022016, 0.022166, 0.022315, 0.022445, 0.022473, 0.022505", \
-            "0.021078, 0.020673, 0.020785, 0.020922, 0.021034, 0.021096, 0.021163", \
+            "0.021078, 0.020673, 0.020785, 0.020922, 0.021034, 0.021096, 0.021133", \
             "0.020935, 0.0204, 0.020486, 0.020607, 0.020719, 0.020799, 0.020842", \
             "0.021076, 0.020251, 0.020282, 0.020365, 0.020466, 0.020551, 0.020608", \
             "0.021816, 0.02027, 0.020226, 0.020262, 0.020315, 0.020381, 0.02044", \

@@ -180,7 +180,7 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.014666, 0.014446, 0.01452, 0.014688, 0.0148, 0.014835, 0.01483", \
-            "0.013581, 0.013546, 0.013648, 0.01376, 0.013849, 0.013897, 0.01391", \
+            "0.013581, 0.013546, 0.013648, 0.01376, 0.013849, 0.013897, 0.013911", \
             "0.013239, 0.013283, 0.013379, 0.013484, 0.013575, 0.013624, 0.013644", \
             "0.01305, 0.013062, 0.013146, 0.013245, 0.013332, 0.01339, 0.01342", \
             "0.012965, 0.012891, 0.01296, 0.013045, 0.013132, 0.013199, 0.013242", \
@@ -273,7 +273,7 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.014369, 0.014384, 0.014534, 0.014642, 0.014748, 0.014795, 0.014812", \
-            "0.013485, 0.013492, 0.013595, 0.013709, 0.0138, 0.013855, 0.01387", \
+            "0.013485, 0.013492, 0.013595, 0.013709, 0.0138, 0.013855, 0.013869", \
             "0.01318, 0.013221, 0.013315, 0.013421, 0.013508, 0.013564, 0.013589", \
             "0.012982, 0.012989, 0.013073, 0.013172, 0.013261, 0.013321, 0.013354", \
             "0.012889, 0.012814, 0.012879, 0.012965, 0.013051, 0.013122, 0.013166", \

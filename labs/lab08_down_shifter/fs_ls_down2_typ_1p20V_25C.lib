@@ -219,7 +219,7 @@ library (fs_ls_down2_typ_1p20V_25C) {
           values ( \
             "0.021344, 0.10239, 0.15986, 0.25484, 0.4155, 0.68392, 1.1257", \
             "0.024354, 0.104, 0.16025, 0.25757, 0.41531, 0.68355, 1.1253", \
-            "0.026999, 0.10668, 0.16294, 0.25652, 0.41498, 0.68373, 1.1256", \
+            "0.026999, 0.10668, 0.16294, 0.25652, 0.41457, 0.68373, 1.1256", \
             "0.032122, 0.10989, 0.1659, 0.2599, 0.41747, 0.68018, 1.1222", \
             "0.040028, 0.11311, 0.16815, 0.26302, 0.42102, 0.68473, 1.1237", \
             "0.053563, 0.12223, 0.17488, 0.26845, 0.42416, 0.68845, 1.1287", \
@@ -261,7 +261,7 @@ library (fs_ls_down2_typ_1p20V_25C) {
           values ( \
             "-0.0013694, -0.00087804, -0.00087936, -0.00090552, -0.0009528, -0.0010584, -0.0011808", \
             "-0.0017571, -0.001267, -0.0012005, -0.0011768, -0.0011916, -0.0012744, -0.0014592", \
-            "-0.0019331, -0.001479, -0.0013866, -0.0013312, -0.0013296, -0.0014172, -0.0016608", \
+            "-0.0019331, -0.001479, -0.0013866, -0.0013312, -0.0013272, -0.0014172, -0.0016608", \
             "-0.0020799, -0.0017438, -0.0016358, -0.0015541, -0.0015108, -0.0015612, -0.0021036", \
             "-0.0022118, -0.001987, -0.0018892, -0.001776, -0.0016932, -0.0016428, -0.00192", \
             "-0.0021953, -0.0021918, -0.0021182, -0.0020279, -0.00192, -0.0017796, -0.0017196", \
@@ -273,8 +273,8 @@ library (fs_ls_down2_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.017982, 0.01786, 0.018007, 0.018259, 0.018325, 0.018395, 0.018352", \
-            "0.016755, 0.016725, 0.016844, 0.016976, 0.017081, 0.017149, 0.017154", \
-            "0.016498, 0.016436, 0.016544, 0.016669, 0.016776, 0.016843, 0.016882", \
+            "0.016755, 0.016725, 0.016844, 0.016976, 0.017081, 0.017149, 0.017174", \
+            "0.016498, 0.016436, 0.016544, 0.016669, 0.016776, 0.016843, 0.016877", \
             "0.016369, 0.016215, 0.016302, 0.016414, 0.016521, 0.016599, 0.016644", \
             "0.016412, 0.016063, 0.016113, 0.0162, 0.016299, 0.016383, 0.016443", \
             "0.016874, 0.016051, 0.016089, 0.016113, 0.01617, 0.016239, 0.016303", \

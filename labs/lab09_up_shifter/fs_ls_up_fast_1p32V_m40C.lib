@@ -66,7 +66,7 @@ library (fs_ls_up_fast_1p32V_m40C) {
     }
     cell_leakage_power : 36.369;
     leakage_power () {
-      value : 48.769;
+      value : 48.768;
       when : "!A";
     }
     leakage_power () {
@@ -167,7 +167,7 @@ library (fs_ls_up_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.22481, 0.2161, 0.21498, 0.214, 0.21321, 0.21262, 0.21233", \
-            "0.21881, 0.21001, 0.20937, 0.20795, 0.20717, 0.20663, 0.20561", \
+            "0.21881, 0.21001, 0.20937, 0.20795, 0.20717, 0.20663, 0.20719", \
             "0.21856, 0.20956, 0.20844, 0.20746, 0.20666, 0.20608, 0.20579", \
             "0.22017, 0.21104, 0.20994, 0.20896, 0.20814, 0.20753, 0.2072", \
             "0.22405, 0.21486, 0.21376, 0.2128, 0.21199, 0.21138, 0.21094", \

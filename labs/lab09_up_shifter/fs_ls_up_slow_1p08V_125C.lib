@@ -156,7 +156,7 @@ library (fs_ls_up_slow_1p08V_125C) {
             "0.15778, 0.14912, 0.14743, 0.14659, 0.14564, 0.14569, 0.14547", \
             "0.15756, 0.14892, 0.14721, 0.14643, 0.14551, 0.14386, 0.14517", \
             "0.15921, 0.15062, 0.14888, 0.14809, 0.14737, 0.14596, 0.14695", \
-            "0.16491, 0.15626, 0.15434, 0.1535, 0.15279, 0.15172, 0.15216", \
+            "0.16491, 0.15626, 0.15434, 0.1535, 0.15279, 0.15172, 0.15218", \
             "0.17964, 0.17061, 0.16838, 0.16706, 0.1661, 0.16526, 0.16347", \
             "0.20771, 0.19841, 0.19583, 0.19348, 0.19193, 0.19087, 0.18979", \
             "0.25698, 0.2472, 0.24428, 0.24133, 0.23871, 0.23675, 0.23412" \
@@ -166,9 +166,9 @@ library (fs_ls_up_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16995, 0.16589, 0.16549, 0.16514, 0.16496, 0.16436, 0.16414", \
+            "0.16995, 0.16589, 0.16549, 0.16514, 0.16496, 0.16439, 0.16414", \
             "0.16542, 0.1613, 0.16091, 0.16057, 0.16035, 0.16053, 0.15963", \
-            "0.16412, 0.15991, 0.15959, 0.1592, 0.15894, 0.15919, 0.15828", \
+            "0.16412, 0.15991, 0.15959, 0.1592, 0.15894, 0.15911, 0.15828", \
             "0.16267, 0.15858, 0.15823, 0.15785, 0.15759, 0.15771, 0.15705", \
             "0.16221, 0.15795, 0.15754, 0.15721, 0.15685, 0.15677, 0.15727", \
             "0.16303, 0.15875, 0.15832, 0.15794, 0.15762, 0.15732, 0.15743", \

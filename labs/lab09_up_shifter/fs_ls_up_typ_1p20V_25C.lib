@@ -155,7 +155,7 @@ library (fs_ls_up_typ_1p20V_25C) {
           values ( \
             "0.16105, 0.15598, 0.15564, 0.15511, 0.15628, 0.15584, 0.15589", \
             "0.16389, 0.15867, 0.15815, 0.15792, 0.15727, 0.15847, 0.15857", \
-            "0.17021, 0.16433, 0.16393, 0.16324, 0.16311, 0.16375, 0.16407", \
+            "0.17021, 0.16433, 0.16393, 0.16324, 0.16311, 0.16375, 0.16385", \
             "0.18525, 0.17815, 0.17706, 0.17618, 0.17612, 0.17482, 0.17632", \
             "0.21329, 0.20461, 0.20268, 0.20038, 0.20019, 0.19979, 0.19993", \
             "0.26146, 0.25129, 0.24871, 0.24608, 0.24382, 0.24277, 0.24196", \
@@ -166,9 +166,9 @@ library (fs_ls_up_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19256, 0.18705, 0.18606, 0.18607, 0.18535, 0.18429, 0.18498", \
+            "0.19256, 0.18705, 0.18606, 0.18607, 0.18535, 0.18493, 0.18498", \
             "0.18716, 0.18157, 0.18059, 0.1811, 0.18051, 0.17948, 0.1792", \
-            "0.18551, 0.17991, 0.17941, 0.17878, 0.17867, 0.17765, 0.17771", \
+            "0.18551, 0.17991, 0.17941, 0.17878, 0.17867, 0.17826, 0.17771", \
             "0.18529, 0.17958, 0.17896, 0.17839, 0.17799, 0.17851, 0.17723", \
             "0.18681, 0.18103, 0.18039, 0.17981, 0.17934, 0.17914, 0.17869", \
             "0.191, 0.18506, 0.18445, 0.18392, 0.18349, 0.18315, 0.18313", \

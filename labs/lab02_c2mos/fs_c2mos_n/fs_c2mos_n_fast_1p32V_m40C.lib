@@ -107,7 +107,7 @@ library (fs_c2mos_n_fast_1p32V_m40C) {
             "0.092497, 0.12041, 0.13477, 0.15671, 0.19216, 0.2504, 0.3473", \
             "0.11152, 0.14081, 0.1553, 0.17747, 0.21288, 0.27119, 0.3678", \
             "0.13567, 0.16797, 0.18301, 0.20536, 0.24079, 0.29906, 0.39569", \
-            "0.15733, 0.19529, 0.21188, 0.235, 0.27053, 0.3285, 0.42502", \
+            "0.15734, 0.19529, 0.21188, 0.235, 0.27053, 0.3285, 0.42502", \
             "0.1532, 0.19866, 0.21902, 0.24547, 0.28245, 0.3398, 0.43513", \
             "0.060897, 0.11585, 0.14234, 0.17629, 0.22032, 0.28016, 0.37441" \
           );
@@ -120,7 +120,7 @@ library (fs_c2mos_n_fast_1p32V_m40C) {
             "0.019735, 0.043372, 0.060216, 0.088769, 0.13836, 0.22474, 0.36719", \
             "0.022891, 0.04555, 0.061608, 0.089921, 0.13907, 0.22295, 0.36495", \
             "0.028743, 0.050682, 0.065616, 0.092579, 0.1407, 0.22369, 0.36437", \
-            "0.039843, 0.062031, 0.075327, 0.099369, 0.14412, 0.22547, 0.36637", \
+            "0.039871, 0.062031, 0.075327, 0.099369, 0.14412, 0.22547, 0.36637", \
             "0.059013, 0.082845, 0.095756, 0.11661, 0.15569, 0.23087, 0.36815", \
             "0.094742, 0.12055, 0.1358, 0.15603, 0.18825, 0.25144, 0.38044" \
           );
@@ -136,7 +136,7 @@ library (fs_c2mos_n_fast_1p32V_m40C) {
             "0.013695, 0.013907, 0.014159, 0.014434, 0.014688, 0.014878, 0.014961", \
             "0.014015, 0.013864, 0.014051, 0.014305, 0.014608, 0.014838, 0.014941", \
             "0.014785, 0.013951, 0.014013, 0.014179, 0.014454, 0.014717, 0.014957", \
-            "0.016745, 0.014374, 0.014237, 0.014224, 0.01434, 0.014581, 0.014868", \
+            "0.01674, 0.014374, 0.014237, 0.014224, 0.01434, 0.014581, 0.014868", \
             "0.01976, 0.015623, 0.0151, 0.014745, 0.01459, 0.014591, 0.014801", \
             "0.02627, 0.018978, 0.017541, 0.016489, 0.015746, 0.015294, 0.015069" \
           );

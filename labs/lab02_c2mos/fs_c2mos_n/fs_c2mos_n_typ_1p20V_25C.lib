@@ -219,7 +219,7 @@ library (fs_c2mos_n_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.015699, 0.01665, 0.016824, 0.016947, 0.01703, 0.017088, 0.017127", \
-            "0.015385, 0.016136, 0.016355, 0.016543, 0.016685, 0.016783, 0.01685", \
+            "0.015385, 0.016136, 0.016355, 0.016543, 0.016685, 0.016783, 0.016849", \
             "0.015413, 0.016001, 0.016221, 0.016429, 0.016603, 0.01673, 0.016818", \
             "0.01574, 0.016093, 0.016285, 0.016491, 0.016689, 0.016848, 0.016966", \
             "0.016618, 0.016661, 0.016809, 0.016996, 0.017199, 0.017386, 0.01754", \

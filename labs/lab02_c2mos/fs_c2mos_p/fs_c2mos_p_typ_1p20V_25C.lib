@@ -57,7 +57,7 @@ library (fs_c2mos_p_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18448;
+    cell_leakage_power : 18447;
     leakage_power () {
       value : 221.26;
       when : "!CLK&!D";
@@ -67,7 +67,7 @@ library (fs_c2mos_p_typ_1p20V_25C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 73348;
+      value : 73347;
       when : "CLK&!D";
     }
     leakage_power () {

@@ -212,7 +212,7 @@ library (fs_nblock_fast_1p32V_m40C) {
             "-0.0014494, -0.0017103, -0.0017352, -0.0017481, -0.0017568, -0.0017617, -0.0017628", \
             "-0.0014019, -0.0017595, -0.0017944, -0.0018117, -0.0018246, -0.0018318, -0.0018348", \
             "-0.0012019, -0.0017622, -0.0018202, -0.0018502, -0.0018731, -0.0018864, -0.0018922", \
-            "-0.00080188, -0.0016803, -0.0017856, -0.0018417, -0.0018882, -0.0019163, -0.0019338", \
+            "-0.00080188, -0.0016803, -0.0017856, -0.0018417, -0.0018881, -0.0019163, -0.0019338", \
             "-0.00067099, -0.0014555, -0.0016459, -0.0017535, -0.0018458, -0.0019077, -0.0019458", \
             "-0.00072467, -0.0010815, -0.0013323, -0.0015407, -0.0017121, -0.0018312, -0.0019091" \
           );
@@ -255,7 +255,7 @@ library (fs_nblock_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010282, 0.010602, 0.010632, 0.010654, 0.010664, 0.010658, 0.010557", \
+            "0.010282, 0.010602, 0.010632, 0.010654, 0.010664, 0.010658, 0.010547", \
             "0.010202, 0.010553, 0.010629, 0.01065, 0.010664, 0.010639, 0.01049", \
             "0.010234, 0.010497, 0.010611, 0.010658, 0.010692, 0.010635, 0.010449", \
             "0.010371, 0.010447, 0.010574, 0.010648, 0.010708, 0.01072, 0.010482", \

@@ -195,7 +195,7 @@ library (fs_pblock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0073795, 0.0074225, 0.0073486, 0.0072647, 0.0072166, 0.0071906, 0.007128", \
+            "0.0073795, 0.0074225, 0.0073486, 0.0072647, 0.0072166, 0.0072014, 0.007128", \
             "0.007297, 0.0073403, 0.0072672, 0.007191, 0.0071356, 0.0071129, 0.007047", \
             "0.0072715, 0.0073144, 0.0072413, 0.0071564, 0.0070978, 0.0070848, 0.0070254", \
             "0.0072572, 0.0072948, 0.0072213, 0.0070083, 0.0070232, 0.0070589, 0.0070124", \
@@ -209,7 +209,7 @@ library (fs_pblock_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.012494, 0.012165, 0.012186, 0.012192, 0.012219, 0.012257, 0.012262", \
-            "0.012135, 0.011875, 0.011918, 0.011968, 0.012014, 0.012066, 0.012109", \
+            "0.012135, 0.011875, 0.011918, 0.011968, 0.012015, 0.012066, 0.012109", \
             "0.0119, 0.0117, 0.011761, 0.011828, 0.011883, 0.011943, 0.011992", \
             "0.011654, 0.011505, 0.011586, 0.011676, 0.011743, 0.011807, 0.011863", \
             "0.01152, 0.01137, 0.011462, 0.011577, 0.011654, 0.011726, 0.011785", \
@@ -255,9 +255,9 @@ library (fs_pblock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.009876, 0.010113, 0.010135, 0.010158, 0.010175, 0.0102, 0.010234", \
+            "0.009876, 0.010113, 0.010135, 0.010158, 0.010175, 0.0102, 0.010215", \
             "0.0098371, 0.010109, 0.010146, 0.010165, 0.010181, 0.010206, 0.010225", \
-            "0.009802, 0.01009, 0.010138, 0.01016, 0.010175, 0.010203, 0.010227", \
+            "0.009802, 0.01009, 0.010138, 0.01016, 0.010175, 0.010203, 0.010228", \
             "0.00977, 0.010053, 0.010117, 0.010144, 0.010162, 0.010199, 0.010233", \
             "0.0097721, 0.010009, 0.010092, 0.010121, 0.010142, 0.010198, 0.01025", \
             "0.0098302, 0.0099699, 0.010061, 0.010078, 0.010101, 0.010191, 0.010271", \

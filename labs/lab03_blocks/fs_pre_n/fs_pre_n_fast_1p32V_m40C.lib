@@ -219,7 +219,7 @@ library (fs_pre_n_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0134, 0.014007, 0.014273, 0.014516, 0.014703, 0.014825, 0.01488", \
+            "0.0134, 0.014007, 0.014273, 0.014516, 0.014703, 0.014825, 0.014868", \
             "0.013652, 0.013832, 0.014057, 0.014328, 0.014557, 0.014719, 0.014793", \
             "0.013967, 0.01379, 0.013938, 0.014204, 0.014487, 0.014693, 0.014768", \
             "0.014761, 0.013876, 0.013887, 0.014074, 0.014337, 0.014595, 0.014814", \

@@ -104,7 +104,7 @@ library (fs_pre_n_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14662, 0.20996, 0.24376, 0.2969, 0.38406, 0.52817, 0.76796", \
+            "0.14662, 0.20996, 0.24376, 0.2969, 0.38406, 0.52817, 0.76795", \
             "0.18042, 0.24387, 0.27769, 0.33096, 0.41807, 0.56247, 0.80136", \
             "0.21013, 0.27455, 0.30847, 0.36151, 0.44831, 0.59195, 0.83168", \
             "0.26006, 0.3271, 0.36145, 0.41482, 0.50179, 0.64529, 0.8838", \
@@ -159,7 +159,7 @@ library (fs_pre_n_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0068833, 0.0074161, 0.0075745, 0.0076863, 0.0077576, 0.0077857, 0.0073764", \
+            "0.0068833, 0.0074161, 0.0075745, 0.0076863, 0.0077576, 0.0077857, 0.0073753", \
             "0.0066624, 0.0071461, 0.0072922, 0.0074167, 0.0075017, 0.0075438, 0.0072976", \
             "0.0065957, 0.0070344, 0.007183, 0.0073134, 0.0074012, 0.0074347, 0.0066604", \
             "0.0065608, 0.0069068, 0.0070526, 0.0072038, 0.0073267, 0.0073624, 0.0066636", \
@@ -219,8 +219,8 @@ library (fs_pre_n_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.008366, 0.0089262, 0.009095, 0.0092298, 0.0093323, 0.0093668, 0.0090979", \
-            "0.0083557, 0.0088456, 0.0090072, 0.0091698, 0.0092858, 0.0093506, 0.009112", \
+            "0.008366, 0.0089262, 0.009095, 0.0092298, 0.0093323, 0.0093668, 0.009113", \
+            "0.0083557, 0.0088456, 0.0090072, 0.0091698, 0.0092858, 0.0093506, 0.0091087", \
             "0.008353, 0.00879, 0.0089422, 0.0091154, 0.0092372, 0.0093042, 0.0085558", \
             "0.0083697, 0.008704, 0.008837, 0.0090359, 0.0091811, 0.0092588, 0.0086076", \
             "0.0084696, 0.0086411, 0.0087132, 0.0089109, 0.0090806, 0.0092599, 0.0090126", \

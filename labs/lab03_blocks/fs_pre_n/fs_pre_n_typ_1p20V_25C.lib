@@ -67,7 +67,7 @@ library (fs_pre_n_typ_1p20V_25C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 73325;
+      value : 73323;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -219,10 +219,10 @@ library (fs_pre_n_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010494, 0.011258, 0.011488, 0.011676, 0.011814, 0.011906, 0.011897", \
-            "0.010583, 0.011108, 0.011337, 0.011539, 0.011711, 0.011827, 0.011837", \
-            "0.010611, 0.011004, 0.011242, 0.011455, 0.011647, 0.011777, 0.011774", \
-            "0.010761, 0.010913, 0.011121, 0.01131, 0.011521, 0.011725, 0.011802", \
+            "0.010494, 0.011258, 0.011488, 0.011676, 0.011814, 0.011906, 0.011898", \
+            "0.010583, 0.011108, 0.011337, 0.011539, 0.011711, 0.011827, 0.011834", \
+            "0.010611, 0.011004, 0.011242, 0.011455, 0.011647, 0.011777, 0.011779", \
+            "0.010761, 0.010913, 0.011121, 0.01131, 0.011521, 0.011725, 0.01174", \
             "0.011183, 0.01087, 0.011051, 0.011148, 0.011317, 0.011621, 0.011735", \
             "0.012387, 0.011028, 0.01115, 0.011096, 0.011149, 0.011384, 0.011623", \
             "0.014254, 0.01167, 0.011565, 0.011311, 0.011208, 0.011314, 0.011424" \

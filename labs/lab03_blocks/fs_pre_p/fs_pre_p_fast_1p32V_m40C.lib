@@ -219,7 +219,7 @@ library (fs_pre_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017718, 0.018483, 0.018802, 0.019085, 0.019295, 0.019436, 0.019504", \
+            "0.017718, 0.018483, 0.018802, 0.019085, 0.019295, 0.019436, 0.019543", \
             "0.017878, 0.018238, 0.018497, 0.018822, 0.019105, 0.019312, 0.01944", \
             "0.018128, 0.018156, 0.018335, 0.018651, 0.01895, 0.019193, 0.01935", \
             "0.018861, 0.018184, 0.01821, 0.018473, 0.018754, 0.019012, 0.019196", \

@@ -173,7 +173,7 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.016013, 0.016735, 0.016994, 0.017177, 0.017296, 0.017485, 0.01751", \
-            "0.015803, 0.016462, 0.016704, 0.016921, 0.017093, 0.017217, 0.017307", \
+            "0.015803, 0.016462, 0.016704, 0.016921, 0.017093, 0.017217, 0.017306", \
             "0.015788, 0.016341, 0.016574, 0.016801, 0.016992, 0.017134, 0.017236", \
             "0.015924, 0.01627, 0.016478, 0.016702, 0.016911, 0.017082, 0.017209", \
             "0.016556, 0.016556, 0.016713, 0.016912, 0.017123, 0.017311, 0.017466", \
@@ -219,7 +219,7 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01405, 0.01487, 0.015097, 0.015327, 0.015483, 0.015585, 0.015589", \
+            "0.01405, 0.01487, 0.015097, 0.015327, 0.015483, 0.015585, 0.015702", \
             "0.01409, 0.014686, 0.014947, 0.015203, 0.015407, 0.015539, 0.015618", \
             "0.01414, 0.014563, 0.014804, 0.015074, 0.015312, 0.015473, 0.015571", \
             "0.014286, 0.014429, 0.014628, 0.014896, 0.015163, 0.015351, 0.015479", \

@@ -227,10 +227,10 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0099602, 0.0098157, 0.0096801, 0.0095385, 0.009464, 0.009423, 0.0093668", \
+            "0.0099602, 0.0098157, 0.0096801, 0.0095385, 0.009464, 0.0094338, 0.0093668", \
             "0.0098492, 0.0097104, 0.0095727, 0.0094403, 0.0093463, 0.0093161, 0.0092599", \
-            "0.009813, 0.0096731, 0.0095329, 0.0093902, 0.0093074, 0.0092923, 0.0092275", \
-            "0.0097798, 0.0096482, 0.0095126, 0.0093619, 0.0092416, 0.0092437, 0.0092059", \
+            "0.009813, 0.0096731, 0.0095329, 0.0093902, 0.0093074, 0.0092815, 0.0092275", \
+            "0.0097798, 0.0096482, 0.0095126, 0.0093619, 0.0092416, 0.009248, 0.0092059", \
             "0.0097735, 0.0096304, 0.009504, 0.0093556, 0.0091562, 0.0092059, 0.0091994", \
             "0.0098132, 0.0096234, 0.0095079, 0.0094057, 0.0093215, 0.0092124, 0.0091919", \
             "0.0099314, 0.0096576, 0.0095282, 0.0094168, 0.0093398, 0.0092988, 0.0092448" \
@@ -240,8 +240,8 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015398, 0.014825, 0.014833, 0.014864, 0.014913, 0.014971, 0.015019", \
-            "0.015023, 0.014463, 0.014518, 0.014578, 0.014649, 0.014726, 0.014794", \
+            "0.015398, 0.014825, 0.014833, 0.014864, 0.014913, 0.014971, 0.015015", \
+            "0.015023, 0.014463, 0.014518, 0.014578, 0.01465, 0.014726, 0.014794", \
             "0.014775, 0.014249, 0.014329, 0.014409, 0.014495, 0.014586, 0.014662", \
             "0.01449, 0.014003, 0.014113, 0.014215, 0.014322, 0.01442, 0.014511", \
             "0.014286, 0.013791, 0.01393, 0.014043, 0.014178, 0.014296, 0.014396", \
@@ -334,7 +334,7 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010391, 0.010626, 0.010649, 0.010693, 0.010717, 0.010745, 0.010732", \
+            "0.010391, 0.010626, 0.010649, 0.010693, 0.010717, 0.010745, 0.010677", \
             "0.010373, 0.010607, 0.01065, 0.01069, 0.010721, 0.010747, 0.010768", \
             "0.010353, 0.010579, 0.010627, 0.010678, 0.010715, 0.010744, 0.010771", \
             "0.010336, 0.010528, 0.010584, 0.010655, 0.010706, 0.010737, 0.010778", \

@@ -258,7 +258,7 @@ library (fs_cla4_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.021933, 0.12317, 0.19492, 0.31311, 0.51025, 0.83989, 1.383", \
-            "0.034931, 0.13239, 0.20069, 0.31925, 0.51843, 0.85224, 1.4005", \
+            "0.034931, 0.13239, 0.2007, 0.31925, 0.51843, 0.85224, 1.4005", \
             "0.046476, 0.14819, 0.214, 0.32573, 0.52194, 0.85549, 1.4059", \
             "0.06781, 0.18158, 0.24675, 0.35384, 0.5387, 0.86512, 1.4099", \
             "0.10805, 0.2432, 0.31321, 0.42228, 0.5991, 0.90278, 1.4293", \
@@ -312,7 +312,7 @@ library (fs_cla4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025969, 0.024866, 0.024788, 0.024736, 0.024905, 0.025081, 0.025048", \
+            "0.025969, 0.024866, 0.024788, 0.024736, 0.024905, 0.025081, 0.02494", \
             "0.024931, 0.023835, 0.023963, 0.024091, 0.02425, 0.024377, 0.024488", \
             "0.024571, 0.02351, 0.023688, 0.023851, 0.024055, 0.024206, 0.024336", \
             "0.024727, 0.023614, 0.023806, 0.023975, 0.024237, 0.02441, 0.024557", \

@@ -119,7 +119,7 @@ library (fs_cla4_typ_1p20V_25C) {
       when : "!CLK&A0&A1&A2&!A3";
     }
     leakage_power () {
-      value : 134.54;
+      value : 134.53;
       when : "!CLK&A0&A1&A2&A3";
     }
     leakage_power () {

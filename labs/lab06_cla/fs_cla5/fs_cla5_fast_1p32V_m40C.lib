@@ -435,8 +435,8 @@ library (fs_cla5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017141, 0.017082, 0.016895, 0.016719, 0.016536, 0.015931, 0.016385", \
-            "0.016987, 0.016915, 0.016725, 0.016543, 0.016363, 0.015635, 0.016175", \
+            "0.017141, 0.017082, 0.016895, 0.016719, 0.016536, 0.015932, 0.016385", \
+            "0.016987, 0.016915, 0.016725, 0.016543, 0.016363, 0.015633, 0.016175", \
             "0.016983, 0.016887, 0.016711, 0.016523, 0.016353, 0.015724, 0.016112", \
             "0.017075, 0.016908, 0.016731, 0.016557, 0.016388, 0.015596, 0.015971", \
             "0.017285, 0.016961, 0.016774, 0.016609, 0.016472, 0.016154, 0.015816", \
@@ -449,7 +449,7 @@ library (fs_cla5_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.027743, 0.026618, 0.026562, 0.026617, 0.026691, 0.026693, 0.026852", \
-            "0.026785, 0.025636, 0.025742, 0.025886, 0.026043, 0.026181, 0.026306", \
+            "0.026785, 0.025636, 0.025742, 0.025886, 0.026042, 0.026181, 0.026306", \
             "0.026435, 0.025302, 0.025442, 0.025626, 0.025824, 0.025989, 0.02614", \
             "0.026578, 0.025368, 0.025504, 0.025696, 0.025937, 0.02613, 0.026304", \
             "0.028295, 0.026785, 0.026895, 0.027068, 0.027343, 0.027557, 0.027767", \

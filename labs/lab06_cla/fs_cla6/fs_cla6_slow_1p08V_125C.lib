@@ -701,7 +701,7 @@ library (fs_cla6_slow_1p08V_125C) {
           values ( \
             "0.01121, 0.011168, 0.011055, 0.010943, 0.010879, 0.010872, 0.01083", \
             "0.011115, 0.011073, 0.010963, 0.010851, 0.010788, 0.010772, 0.010738", \
-            "0.011081, 0.011039, 0.010924, 0.01081, 0.010741, 0.01074, 0.01071", \
+            "0.011081, 0.011039, 0.010924, 0.01081, 0.010741, 0.01075, 0.01071", \
             "0.011051, 0.011011, 0.010903, 0.010656, 0.010669, 0.010707, 0.01069", \
             "0.011043, 0.010987, 0.0109, 0.010763, 0.010598, 0.010663, 0.010688", \
             "0.011088, 0.010974, 0.010908, 0.010823, 0.01076, 0.010668, 0.010689", \
@@ -712,8 +712,8 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018494, 0.017981, 0.018012, 0.018064, 0.018135, 0.018222, 0.018308", \
-            "0.018214, 0.017673, 0.017731, 0.017807, 0.017902, 0.018007, 0.018105", \
+            "0.018494, 0.017981, 0.018012, 0.018064, 0.018135, 0.018222, 0.018335", \
+            "0.018214, 0.017673, 0.017731, 0.017807, 0.017903, 0.018007, 0.018105", \
             "0.018025, 0.017484, 0.017561, 0.017652, 0.017764, 0.01788, 0.017986", \
             "0.017775, 0.017251, 0.017353, 0.017462, 0.017595, 0.017716, 0.017837", \
             "0.017576, 0.017042, 0.017167, 0.017283, 0.017442, 0.017583, 0.01771", \
@@ -759,7 +759,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01237, 0.012607, 0.012646, 0.012664, 0.012703, 0.012728, 0.012747", \
+            "0.01237, 0.012607, 0.012646, 0.012664, 0.012703, 0.012728, 0.012735", \
             "0.012343, 0.012601, 0.012633, 0.012672, 0.012706, 0.012733, 0.01275", \
             "0.012319, 0.012589, 0.012614, 0.012658, 0.012703, 0.012732, 0.012754", \
             "0.012283, 0.012565, 0.012574, 0.012632, 0.012696, 0.012725, 0.012761", \
@@ -806,7 +806,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012377, 0.012614, 0.01264, 0.012672, 0.012711, 0.012737, 0.012695", \
+            "0.012377, 0.012614, 0.01264, 0.012672, 0.012711, 0.012737, 0.012749", \
             "0.012351, 0.012609, 0.012641, 0.012679, 0.012715, 0.01274, 0.012758", \
             "0.012326, 0.012597, 0.012621, 0.012666, 0.012711, 0.012739, 0.012762", \
             "0.01229, 0.012572, 0.012581, 0.012639, 0.012703, 0.012732, 0.012768", \
@@ -853,7 +853,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012399, 0.012637, 0.012663, 0.012694, 0.012735, 0.012761, 0.012716", \
+            "0.012399, 0.012637, 0.012663, 0.012694, 0.012735, 0.012761, 0.012773", \
             "0.012372, 0.012632, 0.012665, 0.012703, 0.012739, 0.012764, 0.012783", \
             "0.012348, 0.01262, 0.012644, 0.01269, 0.012735, 0.012763, 0.012787", \
             "0.012312, 0.012595, 0.012604, 0.012663, 0.012726, 0.012756, 0.012792", \
@@ -900,7 +900,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012468, 0.012707, 0.012732, 0.012763, 0.012805, 0.012831, 0.012843", \
+            "0.012468, 0.012707, 0.012732, 0.012763, 0.012805, 0.012831, 0.012784", \
             "0.012442, 0.012702, 0.012735, 0.012773, 0.012809, 0.012834, 0.012853", \
             "0.012418, 0.01269, 0.012715, 0.01276, 0.012805, 0.012834, 0.012857", \
             "0.012382, 0.012665, 0.012674, 0.012733, 0.012797, 0.012827, 0.012863", \
@@ -948,7 +948,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.01249, 0.012729, 0.012767, 0.012782, 0.012827, 0.012853, 0.012865", \
-            "0.012464, 0.012724, 0.012757, 0.012795, 0.012831, 0.012855, 0.012875", \
+            "0.012464, 0.012724, 0.012757, 0.012795, 0.012831, 0.012855, 0.012874", \
             "0.012439, 0.012712, 0.012737, 0.012782, 0.012827, 0.012855, 0.012879", \
             "0.012403, 0.012687, 0.012696, 0.012755, 0.012819, 0.012849, 0.012885", \
             "0.012372, 0.012667, 0.01263, 0.012708, 0.012806, 0.012843, 0.012897", \
@@ -994,7 +994,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012704, 0.012936, 0.012973, 0.013003, 0.013029, 0.013054, 0.013066", \
+            "0.012704, 0.012936, 0.012973, 0.013003, 0.013029, 0.013054, 0.013001", \
             "0.012679, 0.012933, 0.012963, 0.013, 0.013034, 0.013058, 0.013076", \
             "0.012653, 0.012921, 0.012944, 0.012987, 0.013031, 0.013058, 0.013081", \
             "0.012616, 0.012896, 0.012904, 0.012961, 0.013024, 0.013052, 0.013087", \

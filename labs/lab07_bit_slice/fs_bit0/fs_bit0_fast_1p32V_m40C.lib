@@ -190,7 +190,7 @@ library (fs_bit0_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.030759, 0.030765, 0.031236, 0.032158, 0.033956, 0.037192, 0.042971", \
-            "0.029572, 0.029911, 0.030324, 0.03123, 0.033003, 0.036365, 0.042191", \
+            "0.029572, 0.029911, 0.030324, 0.03123, 0.033003, 0.036365, 0.042211", \
             "0.02959, 0.029974, 0.030417, 0.031309, 0.033091, 0.036363, 0.042086", \
             "0.030334, 0.030698, 0.031193, 0.032091, 0.033896, 0.037087, 0.042759", \
             "0.032818, 0.033212, 0.033674, 0.034558, 0.036283, 0.039568, 0.045287", \
@@ -203,7 +203,7 @@ library (fs_bit0_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.032261, 0.039142, 0.043494, 0.050664, 0.062167, 0.079732, 0.11033", \
-            "0.033241, 0.03979, 0.04426, 0.051319, 0.062385, 0.080618, 0.11122", \
+            "0.033241, 0.03979, 0.04426, 0.051319, 0.062385, 0.080618, 0.11117", \
             "0.034897, 0.040991, 0.045186, 0.052101, 0.063773, 0.082079, 0.1118", \
             "0.038353, 0.043999, 0.047873, 0.054355, 0.065324, 0.083743, 0.11346", \
             "0.044791, 0.050312, 0.053888, 0.060044, 0.070218, 0.087388, 0.11648", \
@@ -249,8 +249,8 @@ library (fs_bit0_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.062449, 0.083601, 0.097866, 0.12109, 0.15927, 0.22134, 0.32388", \
-            "0.066476, 0.085844, 0.099587, 0.12214, 0.16011, 0.22199, 0.32477", \
+            "0.062449, 0.083601, 0.097866, 0.12109, 0.15927, 0.22134, 0.32393", \
+            "0.066476, 0.085844, 0.099587, 0.12214, 0.16011, 0.22199, 0.32481", \
             "0.071983, 0.090163, 0.10329, 0.12495, 0.16193, 0.22321, 0.32564", \
             "0.083715, 0.10071, 0.11278, 0.1332, 0.16844, 0.22755, 0.32844", \
             "0.10618, 0.12325, 0.13482, 0.15385, 0.1864, 0.24207, 0.33925", \
@@ -375,7 +375,7 @@ library (fs_bit0_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.032502, 0.033065, 0.033451, 0.033702, 0.034138, 0.034542, 0.034943", \
+            "0.032502, 0.033065, 0.033451, 0.033702, 0.034138, 0.034542, 0.034924", \
             "0.031314, 0.031894, 0.032202, 0.032559, 0.032947, 0.033345, 0.033729", \
             "0.031333, 0.031877, 0.032182, 0.032532, 0.032888, 0.033247, 0.033597", \
             "0.032077, 0.032582, 0.032863, 0.033186, 0.033515, 0.03383, 0.034137", \
@@ -388,7 +388,7 @@ library (fs_bit0_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030519, 0.029177, 0.029012, 0.028921, 0.028846, 0.028698, 0.028561", \
+            "0.030519, 0.029177, 0.029012, 0.028921, 0.028846, 0.028698, 0.028519", \
             "0.031499, 0.030008, 0.029782, 0.029645, 0.029551, 0.029462, 0.029328", \
             "0.033154, 0.031515, 0.031245, 0.031078, 0.030958, 0.030844, 0.03073", \
             "0.03661, 0.034693, 0.034299, 0.034027, 0.033861, 0.033777, 0.033704", \

@@ -202,7 +202,7 @@ library (fs_bit0_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018342, 0.021067, 0.022802, 0.025577, 0.030296, 0.037734, 0.049244", \
+            "0.018342, 0.021067, 0.022802, 0.025577, 0.030296, 0.037734, 0.049248", \
             "0.018346, 0.021093, 0.022911, 0.025657, 0.030458, 0.037901, 0.049616", \
             "0.018476, 0.021308, 0.023083, 0.0259, 0.030572, 0.038004, 0.049834", \
             "0.019043, 0.021664, 0.023462, 0.026326, 0.030793, 0.038214, 0.050007", \
@@ -249,10 +249,10 @@ library (fs_bit0_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039312, 0.052362, 0.061235, 0.075272, 0.098887, 0.13779, 0.20169", \
+            "0.039312, 0.052362, 0.061235, 0.075272, 0.098887, 0.13779, 0.2017", \
             "0.039877, 0.052626, 0.061457, 0.075532, 0.098917, 0.13766, 0.20167", \
             "0.041077, 0.053303, 0.061861, 0.075772, 0.099173, 0.138, 0.20177", \
-            "0.043838, 0.055544, 0.063596, 0.077049, 0.10009, 0.13859, 0.20191", \
+            "0.043838, 0.055544, 0.063596, 0.077049, 0.10009, 0.13859, 0.2019", \
             "0.049969, 0.060913, 0.068568, 0.081333, 0.10306, 0.14064, 0.20329", \
             "0.061774, 0.072841, 0.080097, 0.09207, 0.11246, 0.14766, 0.20804", \
             "0.08385, 0.096036, 0.1036, 0.11555, 0.13494, 0.16763, 0.22393" \
@@ -300,7 +300,7 @@ library (fs_bit0_slow_1p08V_125C) {
             "0.026538, 0.029786, 0.031784, 0.035013, 0.039781, 0.047829, 0.060702", \
             "0.026915, 0.03003, 0.032114, 0.035175, 0.040022, 0.047941, 0.060827", \
             "0.027883, 0.030818, 0.032724, 0.035769, 0.040764, 0.048313, 0.060819", \
-            "0.029896, 0.03271, 0.034538, 0.037384, 0.041999, 0.049527, 0.06172", \
+            "0.029896, 0.03271, 0.034538, 0.037384, 0.041999, 0.049497, 0.06172", \
             "0.033698, 0.036442, 0.038243, 0.040983, 0.045365, 0.052461, 0.063977", \
             "0.040448, 0.043258, 0.045163, 0.047918, 0.052264, 0.059125, 0.069998" \
           );
@@ -388,10 +388,10 @@ library (fs_bit0_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017175, 0.017078, 0.017142, 0.017194, 0.017186, 0.017148, 0.016276", \
-            "0.017179, 0.01703, 0.01708, 0.017142, 0.017181, 0.017137, 0.016291", \
-            "0.017309, 0.017151, 0.017192, 0.01725, 0.017302, 0.017299, 0.016421", \
-            "0.017877, 0.017649, 0.01768, 0.017722, 0.017769, 0.017771, 0.016944", \
+            "0.017175, 0.017078, 0.017142, 0.017194, 0.017186, 0.017148, 0.016278", \
+            "0.017179, 0.01703, 0.01708, 0.017142, 0.017181, 0.017137, 0.016403", \
+            "0.017309, 0.017151, 0.017192, 0.01725, 0.017302, 0.017299, 0.016557", \
+            "0.017877, 0.017649, 0.01768, 0.017722, 0.017769, 0.017771, 0.017099", \
             "0.019182, 0.018866, 0.01884, 0.018847, 0.018927, 0.018944, 0.018344", \
             "0.021773, 0.021252, 0.021167, 0.021135, 0.021159, 0.021244, 0.021335", \
             "0.026463, 0.025643, 0.025468, 0.025351, 0.025281, 0.025282, 0.025314" \

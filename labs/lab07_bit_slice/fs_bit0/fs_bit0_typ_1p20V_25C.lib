@@ -189,9 +189,9 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025144, 0.024898, 0.024989, 0.025356, 0.026168, 0.027732, 0.030239", \
+            "0.025144, 0.024898, 0.024989, 0.025356, 0.026168, 0.027732, 0.030215", \
             "0.024151, 0.024078, 0.024183, 0.024505, 0.025436, 0.026987, 0.029544", \
-            "0.023887, 0.023892, 0.02403, 0.024375, 0.025187, 0.026746, 0.029322", \
+            "0.023887, 0.023892, 0.02403, 0.024375, 0.025187, 0.026746, 0.029216", \
             "0.023791, 0.023872, 0.024039, 0.024411, 0.025217, 0.026743, 0.029093", \
             "0.024286, 0.024306, 0.024481, 0.024944, 0.025729, 0.027209, 0.029882", \
             "0.025779, 0.025916, 0.026052, 0.02643, 0.027318, 0.028868, 0.031846", \
@@ -204,9 +204,9 @@ library (fs_bit0_typ_1p20V_25C) {
           values ( \
             "0.024086, 0.028396, 0.031073, 0.035491, 0.042114, 0.053765, 0.071994", \
             "0.024357, 0.028669, 0.031424, 0.035861, 0.04266, 0.054183, 0.072604", \
-            "0.025016, 0.029119, 0.031875, 0.036261, 0.04301, 0.054475, 0.072806", \
+            "0.025016, 0.029119, 0.031875, 0.036261, 0.04301, 0.054475, 0.073139", \
             "0.026606, 0.030354, 0.032916, 0.037141, 0.044102, 0.055285, 0.073279", \
-            "0.029772, 0.033314, 0.035694, 0.039626, 0.046135, 0.057008, 0.074779", \
+            "0.029772, 0.033314, 0.035694, 0.039626, 0.046135, 0.057013, 0.074779", \
             "0.035588, 0.039166, 0.041446, 0.045208, 0.051326, 0.061405, 0.078379", \
             "0.045285, 0.049771, 0.052006, 0.055993, 0.061996, 0.071868, 0.087674" \
           );
@@ -249,11 +249,11 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052468, 0.071361, 0.084012, 0.10456, 0.13799, 0.19366, 0.28534", \
+            "0.052468, 0.071361, 0.084012, 0.10456, 0.13799, 0.19366, 0.28527", \
             "0.054271, 0.07215, 0.08457, 0.10508, 0.13833, 0.19374, 0.28557", \
             "0.05714, 0.074138, 0.086209, 0.10602, 0.13905, 0.19423, 0.28565", \
-            "0.063688, 0.07954, 0.09092, 0.10977, 0.14167, 0.19598, 0.28684", \
-            "0.077044, 0.092176, 0.1027, 0.12033, 0.1504, 0.20193, 0.29068", \
+            "0.063688, 0.07954, 0.09092, 0.10977, 0.14167, 0.19598, 0.28686", \
+            "0.077044, 0.092176, 0.1027, 0.12033, 0.1504, 0.20192, 0.29068", \
             "0.10207, 0.11818, 0.12847, 0.14534, 0.17337, 0.22159, 0.30534", \
             "0.14826, 0.16692, 0.17835, 0.19545, 0.22337, 0.26962, 0.34691" \
           );
@@ -375,7 +375,7 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026584, 0.027214, 0.02747, 0.027804, 0.028102, 0.028456, 0.028835", \
+            "0.026584, 0.027214, 0.02747, 0.027804, 0.028102, 0.028456, 0.028721", \
             "0.025591, 0.026225, 0.026497, 0.026792, 0.027116, 0.027451, 0.027772", \
             "0.025327, 0.02596, 0.026229, 0.026518, 0.026823, 0.027135, 0.027438", \
             "0.025231, 0.025854, 0.026112, 0.02639, 0.026673, 0.026949, 0.027221", \

@@ -83,11 +83,11 @@ library (fs_bit1_fast_1p32V_m40C) {
       when : "!CLK&A0&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 3.1929e+06;
+      value : 3.1928e+06;
       when : "!CLK&A0&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 3.1929e+06;
+      value : 3.1928e+06;
       when : "!CLK&A0&PRE_N&CLR";
     }
     leakage_power () {
@@ -290,7 +290,7 @@ library (fs_bit1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.063142, 0.084283, 0.098523, 0.12178, 0.15992, 0.22198, 0.32465", \
-            "0.067129, 0.086501, 0.10025, 0.12279, 0.16079, 0.22254, 0.32544", \
+            "0.067129, 0.086501, 0.10025, 0.12279, 0.16079, 0.22254, 0.32548", \
             "0.072628, 0.090812, 0.10392, 0.12554, 0.16261, 0.22386, 0.32624", \
             "0.084373, 0.10134, 0.11341, 0.13382, 0.16906, 0.22825, 0.32911", \
             "0.10687, 0.12389, 0.13547, 0.15449, 0.18699, 0.24268, 0.33983", \
@@ -405,7 +405,7 @@ library (fs_bit1_fast_1p32V_m40C) {
             "0.047795, 0.075075, 0.090818, 0.11693, 0.16221, 0.23999, 0.37583", \
             "0.05342, 0.080233, 0.095909, 0.12104, 0.16598, 0.24276, 0.37713", \
             "0.061926, 0.088328, 0.10366, 0.12891, 0.17165, 0.24707, 0.38029", \
-            "0.068129, 0.097284, 0.11315, 0.13845, 0.17957, 0.25401, 0.38306" \
+            "0.068129, 0.097284, 0.11314, 0.13845, 0.17957, 0.25401, 0.38306" \
           );
         }
       }

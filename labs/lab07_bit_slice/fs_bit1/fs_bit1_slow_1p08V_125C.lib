@@ -91,7 +91,7 @@ library (fs_bit1_slow_1p08V_125C) {
       when : "!CLK&A0&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -107,7 +107,7 @@ library (fs_bit1_slow_1p08V_125C) {
       when : "CLK&!A0&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7779e+07;
+      value : 4.7776e+07;
       when : "CLK&A0&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -242,13 +242,13 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015121, 0.017622, 0.019194, 0.021627, 0.02583, 0.032446, 0.04275", \
-            "0.014834, 0.017414, 0.019144, 0.021558, 0.026025, 0.032973, 0.04385", \
+            "0.015121, 0.017622, 0.019194, 0.021627, 0.025828, 0.032446, 0.04275", \
+            "0.014834, 0.017414, 0.019144, 0.021558, 0.026025, 0.032961, 0.04385", \
             "0.014902, 0.01752, 0.019258, 0.021866, 0.026209, 0.033216, 0.044361", \
             "0.015479, 0.017928, 0.01966, 0.022321, 0.026492, 0.033581, 0.04484", \
-            "0.016901, 0.019146, 0.020755, 0.023153, 0.027201, 0.034114, 0.045193", \
+            "0.016901, 0.019146, 0.020755, 0.023153, 0.027201, 0.034098, 0.045193", \
             "0.019681, 0.021806, 0.023305, 0.02542, 0.029043, 0.035495, 0.046136", \
-            "0.024452, 0.026619, 0.028117, 0.030162, 0.033594, 0.039537, 0.049304" \
+            "0.024452, 0.026619, 0.028117, 0.030162, 0.033594, 0.039536, 0.049304" \
           );
         }
       }
@@ -340,7 +340,7 @@ library (fs_bit1_slow_1p08V_125C) {
             "0.026417, 0.029673, 0.031585, 0.034865, 0.039517, 0.047664, 0.060546", \
             "0.026787, 0.0299, 0.031972, 0.035063, 0.039932, 0.04781, 0.060675", \
             "0.027749, 0.030682, 0.032576, 0.035621, 0.040611, 0.04816, 0.060763", \
-            "0.029752, 0.032559, 0.034366, 0.037219, 0.041843, 0.049356, 0.06159", \
+            "0.029752, 0.032559, 0.034366, 0.037219, 0.041843, 0.04936, 0.06159", \
             "0.033543, 0.03628, 0.038066, 0.040812, 0.045202, 0.052297, 0.063817", \
             "0.040283, 0.043102, 0.044984, 0.047737, 0.052097, 0.05896, 0.069838" \
           );

@@ -83,11 +83,11 @@ library (fs_bit1_typ_1p20V_25C) {
       when : "!CLK&A0&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 4184.9;
+      value : 4185.1;
       when : "!CLK&A0&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 4191;
+      value : 4191.1;
       when : "!CLK&A0&PRE_N&CLR";
     }
     leakage_power () {
@@ -290,9 +290,9 @@ library (fs_bit1_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.053092, 0.071955, 0.084565, 0.10518, 0.13857, 0.19428, 0.28599", \
-            "0.054841, 0.07273, 0.085154, 0.10572, 0.13902, 0.1943, 0.28609", \
+            "0.054841, 0.07273, 0.085154, 0.10572, 0.13902, 0.1943, 0.28608", \
             "0.057717, 0.074698, 0.086744, 0.10644, 0.1392, 0.19491, 0.28622", \
-            "0.064245, 0.080105, 0.091487, 0.11022, 0.14224, 0.19653, 0.28743", \
+            "0.064245, 0.080105, 0.091487, 0.11022, 0.14224, 0.19653, 0.28741", \
             "0.077634, 0.092742, 0.10325, 0.12087, 0.15095, 0.2025, 0.29136", \
             "0.10269, 0.11874, 0.12905, 0.14588, 0.17391, 0.22215, 0.30591", \
             "0.14895, 0.16752, 0.17893, 0.19605, 0.22394, 0.27016, 0.34744" \

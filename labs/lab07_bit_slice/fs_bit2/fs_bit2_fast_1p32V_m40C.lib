@@ -115,7 +115,7 @@ library (fs_bit2_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 2.7516e+05;
+      value : 2.7515e+05;
       when : "!CLK&A0&A1&PRE_N&!CLR";
     }
     leakage_power () {
@@ -361,8 +361,8 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063453, 0.084614, 0.098819, 0.12204, 0.16025, 0.2222, 0.32529", \
-            "0.067419, 0.086794, 0.10055, 0.12311, 0.1611, 0.22255, 0.32582", \
+            "0.063453, 0.084614, 0.098819, 0.12204, 0.16025, 0.2222, 0.32527", \
+            "0.067419, 0.086794, 0.10055, 0.12311, 0.1611, 0.22255, 0.32579", \
             "0.072913, 0.091097, 0.1042, 0.12579, 0.16291, 0.22435, 0.32651", \
             "0.084632, 0.10161, 0.11366, 0.13411, 0.16934, 0.22822, 0.32942", \
             "0.10713, 0.12417, 0.13575, 0.15478, 0.18732, 0.24294, 0.34009", \

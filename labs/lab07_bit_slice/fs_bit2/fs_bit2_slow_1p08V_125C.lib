@@ -139,7 +139,7 @@ library (fs_bit2_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&A1&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -155,7 +155,7 @@ library (fs_bit2_slow_1p08V_125C) {
       when : "CLK&!A0&A1&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&!A1&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -316,7 +316,7 @@ library (fs_bit2_slow_1p08V_125C) {
           values ( \
             "0.015346, 0.017883, 0.019445, 0.021896, 0.026066, 0.032715, 0.043088", \
             "0.015016, 0.017615, 0.019244, 0.021773, 0.026231, 0.033185, 0.044095", \
-            "0.015052, 0.017726, 0.019392, 0.022045, 0.026405, 0.033464, 0.044588", \
+            "0.015052, 0.017726, 0.019392, 0.022045, 0.026405, 0.033462, 0.044588", \
             "0.015584, 0.018128, 0.019708, 0.022457, 0.026695, 0.033812, 0.045058", \
             "0.01692, 0.019352, 0.020696, 0.023234, 0.027389, 0.034355, 0.045402", \
             "0.01957, 0.02202, 0.023073, 0.025479, 0.029222, 0.035775, 0.046431", \
@@ -362,9 +362,9 @@ library (fs_bit2_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.039989, 0.053026, 0.061877, 0.075924, 0.099514, 0.13839, 0.20233", \
-            "0.040566, 0.053299, 0.062131, 0.076203, 0.099534, 0.13833, 0.20243", \
+            "0.040566, 0.053299, 0.062131, 0.076203, 0.099534, 0.13833, 0.20242", \
             "0.041743, 0.053979, 0.062559, 0.076405, 0.09981, 0.13859, 0.20245", \
-            "0.044497, 0.056227, 0.064255, 0.077704, 0.10057, 0.13913, 0.20253", \
+            "0.044497, 0.056227, 0.064255, 0.077704, 0.10057, 0.13913, 0.20252", \
             "0.050624, 0.061557, 0.069214, 0.081973, 0.10369, 0.14118, 0.20393", \
             "0.062504, 0.073486, 0.080748, 0.092714, 0.1131, 0.14833, 0.20867", \
             "0.084419, 0.09671, 0.10427, 0.1162, 0.13559, 0.16828, 0.22457" \
@@ -412,7 +412,7 @@ library (fs_bit2_slow_1p08V_125C) {
             "0.026487, 0.029702, 0.031718, 0.03498, 0.039683, 0.047758, 0.060617", \
             "0.026846, 0.029969, 0.032032, 0.035116, 0.039959, 0.047877, 0.060736", \
             "0.027802, 0.030735, 0.032646, 0.035691, 0.040674, 0.048223, 0.060807", \
-            "0.029809, 0.032615, 0.034421, 0.037292, 0.041911, 0.049417, 0.061633", \
+            "0.029809, 0.032615, 0.034421, 0.037292, 0.041911, 0.049432, 0.061633", \
             "0.033593, 0.036324, 0.03811, 0.040869, 0.045256, 0.052353, 0.063874", \
             "0.040331, 0.043151, 0.04503, 0.047784, 0.052143, 0.059009, 0.069887" \
           );
@@ -502,7 +502,7 @@ library (fs_bit2_slow_1p08V_125C) {
           values ( \
             "0.014179, 0.014198, 0.01429, 0.014407, 0.014539, 0.014615, 0.013878", \
             "0.013849, 0.013766, 0.013814, 0.013928, 0.014038, 0.014154, 0.013396", \
-            "0.013886, 0.013818, 0.013827, 0.013927, 0.014036, 0.014156, 0.013458", \
+            "0.013886, 0.013818, 0.013827, 0.013927, 0.014036, 0.014156, 0.013457", \
             "0.014417, 0.014318, 0.014267, 0.014365, 0.014428, 0.014572, 0.013873", \
             "0.015754, 0.015637, 0.015431, 0.015549, 0.015562, 0.015752, 0.015284", \
             "0.018403, 0.018215, 0.017806, 0.017934, 0.017801, 0.018135, 0.018364", \

@@ -249,7 +249,7 @@ library (fs_bit2_typ_1p20V_25C) {
             "0.1589, 0.21688, 0.25667, 0.3223, 0.43189, 0.61451, 0.91825", \
             "0.19501, 0.25425, 0.29429, 0.3602, 0.46978, 0.6523, 0.95611", \
             "0.21885, 0.2789, 0.31902, 0.38482, 0.49452, 0.6772, 0.98091", \
-            "0.25321, 0.31421, 0.35467, 0.42069, 0.53059, 0.71304, 1.0169", \
+            "0.25321, 0.31421, 0.35467, 0.42069, 0.5305, 0.71304, 1.0169", \
             "0.30234, 0.36447, 0.4053, 0.47151, 0.58158, 0.76443, 1.068", \
             "0.38111, 0.4451, 0.48628, 0.55287, 0.66285, 0.84555, 1.1491", \
             "0.50588, 0.57705, 0.61986, 0.68765, 0.79869, 0.98128, 1.2847" \
@@ -304,7 +304,7 @@ library (fs_bit2_typ_1p20V_25C) {
             "0.021887, 0.021691, 0.021769, 0.022177, 0.02301, 0.024658, 0.02711", \
             "0.020256, 0.020325, 0.020382, 0.020849, 0.021731, 0.023335, 0.025825", \
             "0.019842, 0.020055, 0.020086, 0.020539, 0.021392, 0.022908, 0.025519", \
-            "0.019651, 0.020071, 0.020021, 0.020585, 0.021436, 0.022912, 0.025414", \
+            "0.019651, 0.020071, 0.020021, 0.020585, 0.02143, 0.022912, 0.025414", \
             "0.020056, 0.02069, 0.020409, 0.021194, 0.022043, 0.023426, 0.026317", \
             "0.021526, 0.022612, 0.021943, 0.022861, 0.02374, 0.025138, 0.028544", \
             "0.024942, 0.026251, 0.025723, 0.026718, 0.027576, 0.029022, 0.032315" \
@@ -363,7 +363,7 @@ library (fs_bit2_typ_1p20V_25C) {
           values ( \
             "0.053358, 0.072206, 0.084896, 0.10544, 0.13883, 0.19454, 0.28624", \
             "0.055088, 0.072986, 0.085468, 0.10597, 0.13926, 0.19428, 0.2862", \
-            "0.057961, 0.074932, 0.08693, 0.10694, 0.13943, 0.19496, 0.28683", \
+            "0.057961, 0.074932, 0.08693, 0.10694, 0.13943, 0.19496, 0.28674", \
             "0.064488, 0.080347, 0.091729, 0.11059, 0.14247, 0.19678, 0.28769", \
             "0.077862, 0.092981, 0.1035, 0.12111, 0.15119, 0.20275, 0.29178", \
             "0.10292, 0.11898, 0.12929, 0.14612, 0.17414, 0.22238, 0.30616", \
@@ -505,7 +505,7 @@ library (fs_bit2_typ_1p20V_25C) {
             "0.018876, 0.018436, 0.018411, 0.01855, 0.018728, 0.018757, 0.018782", \
             "0.020512, 0.019912, 0.019816, 0.019991, 0.020232, 0.02013, 0.020152", \
             "0.023777, 0.022953, 0.022714, 0.022944, 0.023232, 0.022985, 0.022829", \
-            "0.029407, 0.028508, 0.028095, 0.028381, 0.028754, 0.028134, 0.02814", \
+            "0.029407, 0.028508, 0.028094, 0.028381, 0.028754, 0.028134, 0.02814", \
             "0.039281, 0.038086, 0.037551, 0.037784, 0.038033, 0.037268, 0.037105" \
           );
         }

@@ -183,7 +183,7 @@ library (fs_bit3_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&A2&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 46421;
+      value : 46422;
       when : "!CLK&A0&A1&A2&PRE_N&CLR";
     }
     leakage_power () {
@@ -497,7 +497,7 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063743, 0.084885, 0.099121, 0.12238, 0.16053, 0.22244, 0.32523", \
+            "0.063743, 0.084885, 0.099121, 0.12238, 0.16053, 0.22244, 0.32525", \
             "0.067709, 0.087092, 0.10085, 0.12346, 0.16099, 0.2228, 0.32551", \
             "0.073195, 0.091386, 0.10449, 0.12615, 0.16316, 0.22449, 0.32687", \
             "0.084923, 0.1019, 0.11397, 0.13439, 0.16962, 0.22851, 0.32974", \

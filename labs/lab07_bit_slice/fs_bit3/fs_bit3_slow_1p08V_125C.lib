@@ -187,7 +187,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "!CLK&A0&A1&A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&!A1&!A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -383,10 +383,10 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.24455, 0.33583, 0.39838, 0.50185, 0.67388, 0.96036, 1.4374", \
-            "0.2906, 0.38313, 0.4459, 0.54937, 0.72135, 1.0083, 1.4855", \
-            "0.32375, 0.41699, 0.47991, 0.58338, 0.75585, 1.0426, 1.5203", \
-            "0.37413, 0.46891, 0.53213, 0.63576, 0.8081, 1.0949, 1.572", \
-            "0.44719, 0.54376, 0.60749, 0.71161, 0.88435, 1.171, 1.648", \
+            "0.2906, 0.38313, 0.4459, 0.54937, 0.72178, 1.0083, 1.4855", \
+            "0.32375, 0.41699, 0.47991, 0.58338, 0.75586, 1.0426, 1.5203", \
+            "0.37413, 0.46891, 0.53213, 0.63579, 0.8081, 1.0949, 1.572", \
+            "0.44719, 0.54376, 0.6075, 0.71161, 0.88435, 1.171, 1.648", \
             "0.55279, 0.65236, 0.71647, 0.82113, 0.994, 1.2811, 1.7582", \
             "0.71898, 0.82298, 0.8887, 0.9936, 1.1665, 1.453, 1.9291" \
           );
@@ -396,10 +396,10 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.14968, 0.28071, 0.36571, 0.50413, 0.73907, 1.1345, 1.7985", \
-            "0.15145, 0.28136, 0.36592, 0.50413, 0.73854, 1.1341, 1.8004", \
-            "0.15261, 0.28192, 0.36624, 0.50457, 0.73893, 1.1355, 1.801", \
-            "0.15515, 0.28296, 0.36696, 0.50512, 0.74045, 1.1369, 1.8007", \
-            "0.15821, 0.28457, 0.36796, 0.50596, 0.74001, 1.1344, 1.8001", \
+            "0.15145, 0.28136, 0.36592, 0.50413, 0.73903, 1.1341, 1.8004", \
+            "0.15261, 0.28191, 0.36624, 0.50457, 0.73886, 1.1355, 1.801", \
+            "0.15514, 0.28296, 0.36696, 0.50504, 0.74045, 1.1369, 1.8007", \
+            "0.15821, 0.28457, 0.36796, 0.50596, 0.74001, 1.1344, 1.8", \
             "0.1669, 0.28775, 0.36962, 0.50659, 0.74054, 1.136, 1.7982", \
             "0.19343, 0.30081, 0.3782, 0.51016, 0.7405, 1.1355, 1.8021" \
           );
@@ -438,10 +438,10 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.018098, 0.017889, 0.01789, 0.018107, 0.018606, 0.019351, 0.021291", \
-            "0.016894, 0.01683, 0.01685, 0.017101, 0.017671, 0.018343, 0.020353", \
+            "0.016894, 0.01683, 0.01685, 0.017101, 0.017696, 0.018343, 0.020353", \
             "0.016509, 0.016497, 0.016508, 0.016739, 0.017325, 0.018033, 0.019954", \
-            "0.016186, 0.016317, 0.016286, 0.016572, 0.01715, 0.017722, 0.019834", \
-            "0.01613, 0.016379, 0.016282, 0.016649, 0.017346, 0.017882, 0.019742", \
+            "0.016187, 0.016317, 0.016286, 0.016569, 0.01715, 0.017722, 0.019834", \
+            "0.01613, 0.016379, 0.016282, 0.016649, 0.017346, 0.01788, 0.019742", \
             "0.01652, 0.016953, 0.016685, 0.017166, 0.018095, 0.018669, 0.020367", \
             "0.01792, 0.018403, 0.018158, 0.018585, 0.019512, 0.020102, 0.021867" \
           );
@@ -453,7 +453,7 @@ library (fs_bit3_slow_1p08V_125C) {
             "0.015506, 0.017978, 0.019632, 0.021997, 0.026265, 0.032911, 0.043215", \
             "0.01515, 0.017728, 0.019495, 0.022004, 0.02641, 0.033338, 0.044219", \
             "0.015206, 0.017795, 0.019595, 0.022233, 0.026592, 0.033694, 0.044682", \
-            "0.015736, 0.018106, 0.019929, 0.02266, 0.026919, 0.033907, 0.045012", \
+            "0.015736, 0.018106, 0.019929, 0.02266, 0.026919, 0.033926, 0.045012", \
             "0.017062, 0.019165, 0.021026, 0.023485, 0.027687, 0.034496, 0.045343", \
             "0.019713, 0.021588, 0.023538, 0.025761, 0.029659, 0.035812, 0.046234", \
             "0.024487, 0.0264, 0.028355, 0.030506, 0.034214, 0.039852, 0.049391" \
@@ -497,12 +497,12 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.040208, 0.053232, 0.06208, 0.076127, 0.099711, 0.13858, 0.20252", \
+            "0.040208, 0.053232, 0.06208, 0.076127, 0.099711, 0.13858, 0.20251", \
             "0.040776, 0.053508, 0.062347, 0.076386, 0.099788, 0.13855, 0.20254", \
             "0.041944, 0.054185, 0.062779, 0.076753, 0.10002, 0.13879, 0.20261", \
             "0.044695, 0.056424, 0.064501, 0.077901, 0.10088, 0.13932, 0.20271", \
             "0.050817, 0.061753, 0.069411, 0.082161, 0.10393, 0.14137, 0.20407", \
-            "0.062701, 0.073689, 0.080943, 0.092917, 0.11329, 0.1484, 0.20886", \
+            "0.062701, 0.073689, 0.080943, 0.092917, 0.11329, 0.14841, 0.20886", \
             "0.084617, 0.096916, 0.10447, 0.11639, 0.13578, 0.16846, 0.22475" \
           );
         }
@@ -548,7 +548,7 @@ library (fs_bit3_slow_1p08V_125C) {
             "0.02656, 0.029789, 0.031721, 0.035038, 0.039617, 0.047809, 0.060679", \
             "0.026921, 0.030038, 0.0321, 0.035227, 0.040063, 0.047931, 0.060785", \
             "0.027879, 0.030806, 0.0327, 0.03575, 0.040733, 0.048283, 0.060806", \
-            "0.029901, 0.032678, 0.034475, 0.037342, 0.041961, 0.049476, 0.061716", \
+            "0.029901, 0.032678, 0.034475, 0.037342, 0.041961, 0.049484, 0.061716", \
             "0.033713, 0.036384, 0.038157, 0.040919, 0.045307, 0.052405, 0.063927", \
             "0.040451, 0.043214, 0.045075, 0.047827, 0.052185, 0.059054, 0.069934" \
           );
@@ -569,9 +569,9 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.32448, 0.39652, 0.43478, 0.49334, 0.58839, 0.74486, 1.0038", \
-            "0.37107, 0.44324, 0.48145, 0.54011, 0.63538, 0.7926, 1.0525", \
+            "0.37107, 0.44324, 0.48145, 0.54011, 0.63537, 0.7926, 1.0525", \
             "0.40424, 0.47641, 0.51463, 0.57336, 0.66871, 0.82581, 1.0852", \
-            "0.45489, 0.52708, 0.56538, 0.62411, 0.7191, 0.8755, 1.135", \
+            "0.45489, 0.52709, 0.56538, 0.62411, 0.7191, 0.8755, 1.135", \
             "0.52815, 0.60037, 0.63878, 0.69737, 0.7927, 0.94905, 1.2087", \
             "0.63521, 0.70723, 0.74547, 0.80421, 0.89914, 1.0557, 1.3157", \
             "0.80524, 0.87866, 0.91685, 0.97566, 1.0705, 1.2268, 1.4856" \
@@ -582,9 +582,9 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.051952, 0.11171, 0.15229, 0.22206, 0.34348, 0.5505, 0.89855", \
-            "0.052017, 0.11156, 0.15212, 0.22214, 0.34375, 0.55095, 0.89812", \
-            "0.050848, 0.11162, 0.15207, 0.22215, 0.3435, 0.55076, 0.89853", \
-            "0.051696, 0.11186, 0.1522, 0.22208, 0.34333, 0.55006, 0.89865", \
+            "0.052017, 0.11156, 0.15212, 0.22214, 0.34377, 0.55094, 0.89812", \
+            "0.050849, 0.11162, 0.15207, 0.22215, 0.3435, 0.55076, 0.89853", \
+            "0.051691, 0.11186, 0.1522, 0.22208, 0.34333, 0.55008, 0.89865", \
             "0.052509, 0.11184, 0.15244, 0.22212, 0.34388, 0.55031, 0.89745", \
             "0.05336, 0.11187, 0.15249, 0.22213, 0.34409, 0.55136, 0.89815", \
             "0.056554, 0.11334, 0.15312, 0.22257, 0.34399, 0.55077, 0.89787" \
@@ -624,12 +624,12 @@ library (fs_bit3_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.019265, 0.019804, 0.020012, 0.020203, 0.020391, 0.020567, 0.020723", \
-            "0.01806, 0.018636, 0.018859, 0.019047, 0.019225, 0.019423, 0.019581", \
+            "0.01806, 0.018636, 0.018859, 0.019048, 0.019226, 0.019423, 0.019581", \
             "0.017675, 0.018254, 0.018488, 0.018657, 0.018802, 0.019018, 0.019164", \
-            "0.017353, 0.017963, 0.018211, 0.018342, 0.01844, 0.018671, 0.018801", \
+            "0.017353, 0.017963, 0.018211, 0.018342, 0.01844, 0.018672, 0.018801", \
             "0.017297, 0.017953, 0.018239, 0.018286, 0.018272, 0.018572, 0.01866", \
             "0.017687, 0.018453, 0.018795, 0.018723, 0.018551, 0.01894, 0.018971", \
-            "0.019086, 0.019772, 0.020078, 0.019987, 0.019805, 0.020187, 0.020223" \
+            "0.019086, 0.019772, 0.020078, 0.019987, 0.019805, 0.020187, 0.020222" \
           );
         }
         rise_power (POWER_7x7ds1) {

@@ -499,9 +499,9 @@ library (fs_bit3_typ_1p20V_25C) {
           values ( \
             "0.053613, 0.072461, 0.085157, 0.1057, 0.1391, 0.19479, 0.28661", \
             "0.05534, 0.073246, 0.085728, 0.10622, 0.13949, 0.19452, 0.28658", \
-            "0.058214, 0.075184, 0.087214, 0.10712, 0.13966, 0.19505, 0.2868", \
-            "0.06474, 0.080593, 0.091972, 0.11074, 0.1429, 0.19706, 0.28797", \
-            "0.078112, 0.093222, 0.10373, 0.12134, 0.15143, 0.20299, 0.29201", \
+            "0.058214, 0.075184, 0.087214, 0.10712, 0.13966, 0.19505, 0.28673", \
+            "0.06474, 0.080593, 0.091972, 0.11074, 0.1429, 0.19706, 0.28795", \
+            "0.078112, 0.093222, 0.10373, 0.12134, 0.15143, 0.203, 0.29201", \
             "0.10318, 0.11921, 0.12953, 0.14636, 0.17438, 0.22262, 0.30641", \
             "0.14951, 0.168, 0.17942, 0.1966, 0.2248, 0.27061, 0.34789" \
           );

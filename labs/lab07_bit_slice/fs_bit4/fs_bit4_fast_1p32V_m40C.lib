@@ -675,7 +675,7 @@ library (fs_bit4_fast_1p32V_m40C) {
             "0.12226, 0.24115, 0.31978, 0.45095, 0.66406, 1.0134, 1.5914", \
             "0.16754, 0.2903, 0.37367, 0.50896, 0.73227, 1.098, 1.6999", \
             "0.20602, 0.33023, 0.41301, 0.54828, 0.77207, 1.137, 1.7376", \
-            "0.27162, 0.40428, 0.48882, 0.62374, 0.84478, 1.2078, 1.8069", \
+            "0.27162, 0.40429, 0.48882, 0.62374, 0.84478, 1.2078, 1.8069", \
             "0.38097, 0.53531, 0.62798, 0.7725, 0.99972, 1.3634, 1.9597", \
             "0.56451, 0.75089, 0.86044, 1.0281, 1.281, 1.6694, 2.2796", \
             "0.87085, 1.0983, 1.2341, 1.441, 1.7399, 2.1868, 2.8596" \
@@ -717,7 +717,7 @@ library (fs_bit4_fast_1p32V_m40C) {
             "0.026453, 0.032875, 0.036935, 0.043743, 0.054319, 0.071353, 0.099417", \
             "0.027103, 0.033314, 0.037583, 0.044419, 0.055494, 0.073457, 0.10254", \
             "0.028843, 0.034535, 0.038476, 0.045181, 0.056383, 0.074032, 0.10287", \
-            "0.032515, 0.03766, 0.041175, 0.0474, 0.057932, 0.075235, 0.1041", \
+            "0.032515, 0.037659, 0.041175, 0.0474, 0.057932, 0.075235, 0.1041", \
             "0.03902, 0.044169, 0.047221, 0.053238, 0.063076, 0.07907, 0.10694", \
             "0.050297, 0.055856, 0.058746, 0.06502, 0.074731, 0.089924, 0.11623", \
             "0.069249, 0.075903, 0.079402, 0.086635, 0.096592, 0.11177, 0.13787" \
@@ -761,11 +761,11 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064135, 0.085147, 0.099368, 0.12271, 0.16088, 0.22308, 0.32603", \
-            "0.067986, 0.087343, 0.10111, 0.12381, 0.16159, 0.22356, 0.32634", \
+            "0.064135, 0.085147, 0.099368, 0.12271, 0.16088, 0.22308, 0.32598", \
+            "0.067986, 0.087343, 0.10111, 0.12381, 0.16159, 0.22356, 0.32637", \
             "0.073468, 0.091658, 0.10476, 0.12645, 0.1634, 0.22457, 0.3271", \
             "0.085108, 0.10217, 0.11419, 0.13466, 0.16985, 0.22911, 0.33004", \
-            "0.10768, 0.12471, 0.13628, 0.15529, 0.18778, 0.24339, 0.34062", \
+            "0.10768, 0.12471, 0.13628, 0.15529, 0.18778, 0.24338, 0.34062", \
             "0.14855, 0.16804, 0.18002, 0.1993, 0.23057, 0.28287, 0.37225", \
             "0.22399, 0.24753, 0.26175, 0.28345, 0.3162, 0.36844, 0.45426" \
           );

@@ -379,7 +379,7 @@ library (fs_bit4_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&A2&A3&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&A1&!A2&!A3&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -411,7 +411,7 @@ library (fs_bit4_slow_1p08V_125C) {
       when : "CLK&!A0&A1&!A2&A3&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&A1&A2&!A3&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -507,7 +507,7 @@ library (fs_bit4_slow_1p08V_125C) {
       when : "CLK&A0&!A1&A2&A3&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&A1&!A2&!A3&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -676,7 +676,7 @@ library (fs_bit4_slow_1p08V_125C) {
             "0.2911, 0.56527, 0.75077, 1.0511, 1.5538, 2.3811, 3.7369", \
             "0.33855, 0.61898, 0.80844, 1.116, 1.6265, 2.4702, 3.8536", \
             "0.42468, 0.71159, 0.90399, 1.2182, 1.7334, 2.5871, 3.9918", \
-            "0.57165, 0.87878, 1.0753, 1.3904, 1.9082, 2.7624, 4.169", \
+            "0.57165, 0.87878, 1.0753, 1.3904, 1.9081, 2.7624, 4.169", \
             "0.81238, 1.1644, 1.378, 1.7082, 2.2326, 3.0799, 4.473", \
             "1.2103, 1.6391, 1.8905, 2.271, 2.8453, 3.7309, 5.1346" \
           );
@@ -689,7 +689,7 @@ library (fs_bit4_slow_1p08V_125C) {
             "0.38725, 0.72345, 0.959, 1.3451, 1.9941, 3.065, 4.837", \
             "0.40397, 0.74377, 0.98428, 1.3797, 2.0355, 3.1298, 4.9377", \
             "0.44277, 0.76937, 1.0101, 1.409, 2.0718, 3.1817, 5.0182", \
-            "0.52266, 0.82986, 1.0548, 1.4424, 2.0983, 3.2025, 5.0442", \
+            "0.52266, 0.82986, 1.0548, 1.4424, 2.0984, 3.2025, 5.0442", \
             "0.6703, 0.96663, 1.1792, 1.5366, 2.1551, 3.2188, 5.027", \
             "0.91972, 1.2392, 1.4516, 1.8047, 2.3928, 3.3954, 5.1247" \
           );
@@ -714,11 +714,11 @@ library (fs_bit4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015634, 0.018044, 0.019758, 0.022121, 0.026406, 0.033028, 0.043363", \
-            "0.015344, 0.017856, 0.019577, 0.02214, 0.026551, 0.033526, 0.044424", \
+            "0.015634, 0.018044, 0.019758, 0.022121, 0.026399, 0.033028, 0.043363", \
+            "0.015344, 0.017856, 0.019577, 0.02214, 0.026551, 0.033513, 0.044424", \
             "0.015383, 0.017957, 0.019721, 0.022367, 0.026678, 0.033822, 0.044937", \
-            "0.015952, 0.018293, 0.02009, 0.022802, 0.027017, 0.034017, 0.04531", \
-            "0.017348, 0.019413, 0.021147, 0.023651, 0.027751, 0.034583, 0.045795", \
+            "0.015952, 0.018293, 0.02009, 0.022802, 0.027017, 0.034026, 0.04531", \
+            "0.017348, 0.019413, 0.021147, 0.023651, 0.027764, 0.034573, 0.045795", \
             "0.020143, 0.021933, 0.023661, 0.025954, 0.029647, 0.035932, 0.046893", \
             "0.02492, 0.026746, 0.028462, 0.030702, 0.034204, 0.039973, 0.050045" \
           );
@@ -761,10 +761,10 @@ library (fs_bit4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.040392, 0.053502, 0.06228, 0.076379, 0.099899, 0.13868, 0.20266", \
+            "0.040392, 0.053502, 0.06228, 0.076379, 0.099899, 0.13868, 0.20267", \
             "0.040968, 0.053762, 0.062558, 0.076521, 0.09997, 0.13873, 0.20269", \
-            "0.042143, 0.054406, 0.063021, 0.076868, 0.10023, 0.13898, 0.20289", \
-            "0.044887, 0.056613, 0.064697, 0.078129, 0.10109, 0.1395, 0.20289", \
+            "0.042143, 0.054406, 0.063021, 0.076868, 0.10023, 0.13898, 0.20287", \
+            "0.044887, 0.056613, 0.064697, 0.078129, 0.10109, 0.1395, 0.2029", \
             "0.050996, 0.061943, 0.069589, 0.082345, 0.10407, 0.14155, 0.20428", \
             "0.062889, 0.073826, 0.081125, 0.093081, 0.11347, 0.14858, 0.20909", \
             "0.084967, 0.097116, 0.10465, 0.11657, 0.13597, 0.16863, 0.22493" \
@@ -859,7 +859,7 @@ library (fs_bit4_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.34472, 0.44935, 0.49587, 0.56069, 0.65674, 0.80557, 1.0468", \
-            "0.40366, 0.51043, 0.55805, 0.62424, 0.72137, 0.87135, 1.1128", \
+            "0.40366, 0.51043, 0.55805, 0.62425, 0.72137, 0.87135, 1.1128", \
             "0.45213, 0.55988, 0.60783, 0.67445, 0.77222, 0.9223, 1.1639", \
             "0.54046, 0.6498, 0.69821, 0.7652, 0.86316, 1.0134, 1.2553", \
             "0.69153, 0.8059, 0.85497, 0.9229, 1.0216, 1.172, 1.4134", \
@@ -872,7 +872,7 @@ library (fs_bit4_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.097171, 0.15928, 0.19696, 0.26026, 0.37063, 0.56527, 0.90406", \
-            "0.10144, 0.16419, 0.20217, 0.26556, 0.37723, 0.56886, 0.90605", \
+            "0.10144, 0.16419, 0.20217, 0.26602, 0.37723, 0.56886, 0.90605", \
             "0.10099, 0.16643, 0.2035, 0.26753, 0.37681, 0.56958, 0.90669", \
             "0.10534, 0.16914, 0.20615, 0.26843, 0.3781, 0.57033, 0.90524", \
             "0.11579, 0.17661, 0.21271, 0.27366, 0.38238, 0.57109, 0.9011", \
@@ -901,7 +901,7 @@ library (fs_bit4_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.014467, 0.014488, 0.014591, 0.014718, 0.014836, 0.014907, 0.014187", \
-            "0.014178, 0.01403, 0.014139, 0.014236, 0.014367, 0.014443, 0.013745", \
+            "0.014178, 0.01403, 0.014139, 0.01424, 0.014367, 0.014443, 0.013745", \
             "0.014217, 0.014055, 0.014167, 0.01425, 0.014385, 0.014457, 0.013781", \
             "0.014786, 0.014508, 0.014649, 0.014691, 0.014817, 0.014871, 0.014228", \
             "0.016182, 0.015722, 0.015897, 0.015883, 0.016043, 0.016041, 0.015685", \

@@ -763,9 +763,9 @@ library (fs_bit4_typ_1p20V_25C) {
           values ( \
             "0.053863, 0.072719, 0.085408, 0.10595, 0.13939, 0.19499, 0.28678", \
             "0.05558, 0.073507, 0.085969, 0.10646, 0.13972, 0.19491, 0.28683", \
-            "0.058453, 0.075426, 0.087424, 0.10737, 0.13988, 0.19563, 0.28724", \
+            "0.058453, 0.075426, 0.087424, 0.10737, 0.13988, 0.19563, 0.28715", \
             "0.064974, 0.080831, 0.092202, 0.11098, 0.14293, 0.19727, 0.28821", \
-            "0.078344, 0.093454, 0.10396, 0.12157, 0.15166, 0.20323, 0.29194", \
+            "0.078344, 0.093454, 0.10396, 0.12157, 0.15166, 0.20324, 0.29194", \
             "0.10341, 0.11944, 0.12977, 0.1466, 0.1746, 0.22286, 0.30665", \
             "0.14975, 0.16824, 0.17965, 0.19682, 0.22504, 0.27087, 0.3481" \
           );

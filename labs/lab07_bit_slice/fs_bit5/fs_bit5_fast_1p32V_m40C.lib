@@ -563,11 +563,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&A2&A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 5194.4;
+      value : 5194.3;
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 5195.8;
+      value : 5195.7;
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -1281,7 +1281,7 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064436, 0.085463, 0.099605, 0.1228, 0.16107, 0.22306, 0.32632", \
+            "0.064436, 0.085463, 0.099605, 0.1228, 0.16107, 0.22306, 0.32636", \
             "0.068271, 0.08765, 0.10127, 0.1241, 0.16197, 0.22387, 0.32657", \
             "0.073745, 0.091939, 0.10505, 0.12677, 0.16366, 0.22515, 0.32754", \
             "0.08539, 0.10243, 0.11446, 0.13493, 0.17017, 0.22927, 0.33034", \

@@ -571,7 +571,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&!A1&!A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -587,7 +587,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&!A2&!A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&!A1&!A2&!A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -603,7 +603,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&!A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&!A1&!A2&A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -635,7 +635,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&!A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&!A1&A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -699,7 +699,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&A1&!A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -811,7 +811,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&A1&A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&!A0&A1&A2&A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -827,7 +827,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&!A0&A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&!A1&!A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -939,7 +939,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&A0&!A1&A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&!A1&A2&A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -1003,7 +1003,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&A0&A1&!A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&A1&!A2&A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -1035,7 +1035,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&A0&A1&A2&!A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&A1&A2&!A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -1051,7 +1051,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&A0&A1&A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&A1&A2&A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -1067,7 +1067,7 @@ library (fs_bit5_slow_1p08V_125C) {
       when : "CLK&A0&A1&A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.778e+07;
+      value : 4.7777e+07;
       when : "CLK&A0&A1&A2&A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -1234,11 +1234,11 @@ library (fs_bit5_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015754, 0.018243, 0.01992, 0.022351, 0.026531, 0.033165, 0.043502", \
+            "0.015754, 0.018243, 0.01992, 0.022351, 0.026518, 0.033155, 0.043502", \
             "0.015482, 0.018037, 0.019738, 0.022276, 0.026686, 0.033638, 0.044549", \
             "0.01554, 0.018109, 0.019869, 0.022485, 0.026826, 0.033975, 0.045044", \
             "0.016111, 0.018445, 0.020217, 0.022892, 0.027168, 0.034184, 0.045385", \
-            "0.01752, 0.019567, 0.02129, 0.02369, 0.027941, 0.034736, 0.045816", \
+            "0.01752, 0.019567, 0.02129, 0.02369, 0.027941, 0.034739, 0.045816", \
             "0.020314, 0.022091, 0.0238, 0.025915, 0.029914, 0.036164, 0.046824", \
             "0.025091, 0.026904, 0.0286, 0.030663, 0.03447, 0.040206, 0.049977" \
           );
@@ -1365,7 +1365,7 @@ library (fs_bit5_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053438, 0.11213, 0.15287, 0.22263, 0.34383, 0.55057, 0.89847", \
+            "0.053438, 0.11213, 0.15287, 0.22263, 0.34384, 0.55057, 0.89847", \
             "0.052625, 0.11209, 0.15271, 0.22258, 0.34382, 0.55125, 0.89862", \
             "0.051689, 0.11221, 0.15262, 0.22267, 0.3441, 0.55131, 0.89842", \
             "0.052093, 0.11243, 0.15274, 0.22263, 0.34385, 0.55052, 0.89919", \

@@ -107,7 +107,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&!A0&!A1&!A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&!A0&!A1&!A2&A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -139,7 +139,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&!A0&!A1&A2&!A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&!A0&!A1&A2&!A3&A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -219,7 +219,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&!A0&A1&!A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&!A0&A1&!A2&A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -251,7 +251,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&!A0&A1&!A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&!A0&A1&A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -347,7 +347,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&A0&!A1&!A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&A0&!A1&!A2&A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -443,7 +443,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&A0&!A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
-      value : 485.71;
+      value : 485.7;
       when : "!CLK&A0&A1&!A2&!A3&!A4&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -563,7 +563,7 @@ library (fs_bit5_typ_1p20V_25C) {
       when : "!CLK&A0&A1&A2&A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 429.97;
+      value : 423.9;
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
@@ -1091,9 +1091,9 @@ library (fs_bit5_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.01498;
-      rise_capacitance : 0.014866;
-      fall_capacitance : 0.015094;
+      capacitance : 0.013946;
+      rise_capacitance : 0.013697;
+      fall_capacitance : 0.014196;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -1281,11 +1281,11 @@ library (fs_bit5_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.054127, 0.072977, 0.085579, 0.10622, 0.13971, 0.19513, 0.28694", \
-            "0.055843, 0.073789, 0.086124, 0.10667, 0.13995, 0.19511, 0.28705", \
+            "0.054127, 0.072977, 0.085579, 0.10622, 0.13971, 0.19513, 0.28692", \
+            "0.055843, 0.073789, 0.086124, 0.10667, 0.13995, 0.19511, 0.28706", \
             "0.058695, 0.075673, 0.087672, 0.10748, 0.14064, 0.19578, 0.28734", \
             "0.06521, 0.081067, 0.092436, 0.11132, 0.14338, 0.19751, 0.28848", \
-            "0.078519, 0.093737, 0.10421, 0.12181, 0.15192, 0.20349, 0.2925", \
+            "0.078519, 0.093737, 0.10421, 0.12181, 0.15192, 0.20348, 0.2925", \
             "0.10365, 0.11967, 0.13, 0.14683, 0.17483, 0.22303, 0.3069", \
             "0.14999, 0.16848, 0.1799, 0.19705, 0.22528, 0.27108, 0.34833" \
           );

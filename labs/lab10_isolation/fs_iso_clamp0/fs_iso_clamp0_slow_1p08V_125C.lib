@@ -176,7 +176,7 @@ library (fs_iso_clamp0_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0087255, 0.009005, 0.009004, 0.008999, 0.0089912, 0.0089932, 0.0089937", \
-            "0.0083499, 0.0086862, 0.0087144, 0.0087252, 0.0087273, 0.0087272, 0.008728", \
+            "0.0083499, 0.0086862, 0.0087144, 0.0087252, 0.0087273, 0.0087272, 0.0087279", \
             "0.0082431, 0.0085846, 0.0086285, 0.0086557, 0.0086679, 0.0086732, 0.0086756", \
             "0.008238, 0.0085516, 0.0086146, 0.0086587, 0.0086844, 0.0086976, 0.0087054", \
             "0.0084418, 0.0086992, 0.008773, 0.0088356, 0.0088811, 0.008908, 0.0089239", \

@@ -183,7 +183,7 @@ library (fs_ls_down_en_slow_1p08V_125C) {
           values ( \
             "0.025355, 0.026011, 0.026173, 0.02632, 0.026426, 0.026495, 0.026556", \
             "0.024536, 0.025126, 0.025301, 0.025506, 0.025616, 0.025655, 0.025725", \
-            "0.024204, 0.02485, 0.025005, 0.025143, 0.025235, 0.025322, 0.025356", \
+            "0.024204, 0.02485, 0.025005, 0.025143, 0.025235, 0.025322, 0.025355", \
             "0.023965, 0.024608, 0.024766, 0.024899, 0.025, 0.025088, 0.025118", \
             "0.023858, 0.024484, 0.02464, 0.024771, 0.024874, 0.02495, 0.025008", \
             "0.023899, 0.024497, 0.024655, 0.024785, 0.024886, 0.024962, 0.025019", \

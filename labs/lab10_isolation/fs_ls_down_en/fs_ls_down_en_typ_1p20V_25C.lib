@@ -182,10 +182,10 @@ library (fs_ls_down_en_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.031871, 0.032621, 0.032829, 0.03303, 0.033132, 0.033225, 0.033292", \
-            "0.030528, 0.031408, 0.031618, 0.031784, 0.031918, 0.032009, 0.032073", \
-            "0.030281, 0.031101, 0.031312, 0.031495, 0.031611, 0.031702, 0.031769", \
+            "0.030528, 0.031408, 0.031618, 0.031784, 0.031918, 0.032009, 0.032035", \
+            "0.030281, 0.031101, 0.031312, 0.031495, 0.031611, 0.031702, 0.031765", \
             "0.030105, 0.030927, 0.031137, 0.031307, 0.031438, 0.031529, 0.031593", \
-            "0.030048, 0.03087, 0.03108, 0.031256, 0.03139, 0.031485, 0.031551", \
+            "0.030048, 0.03087, 0.03108, 0.031256, 0.03139, 0.031485, 0.031552", \
             "0.03026, 0.031038, 0.031252, 0.031436, 0.031578, 0.03168, 0.031751", \
             "0.03103, 0.031602, 0.031821, 0.032016, 0.032162, 0.03227, 0.032347" \
           );

@@ -42,7 +42,7 @@ Size 13.44 x 7.56 um = 101.61 um2; 17 transistors (hand netlist `fs_toggle.cdl`)
 | CLR -> B | slow | - / 373.4 | - / 451.0 | - | 29.3 |
 | CLR -> B | fast | - / 182.9 | - / 189.4 | - | 48.7 |
 
-Input capacitance (typ): CLK 9.14 fF, CI 5.67 fF, PRE_N 4.65 fF, CLR 3.77 fF; leakage (typ): 47445685 pW mean.
+Input capacitance (typ): CLK 9.14 fF, CI 5.67 fF, PRE_N 4.65 fF, CLR 3.77 fF; leakage (typ): 47445677 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

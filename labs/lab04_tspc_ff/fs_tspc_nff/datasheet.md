@@ -57,9 +57,9 @@ The held output must end on the passing side of VDD / 2: at the new level (setup
 | hold_falling D vs CLK | D rise | typ | -88.9 ps | -296.9 ps |
 | hold_falling D vs CLK | D rise | slow | -142.9 ps | -407.8 ps |
 | hold_falling D vs CLK | D rise | fast | -61.3 ps | -211.4 ps |
-| setup_rising D vs CLK | D fall | typ | -46.1 ps | -214.3 ps |
+| setup_rising D vs CLK | D fall | typ | -46.0 ps | -214.3 ps |
 | setup_rising D vs CLK | D fall | slow | -66.1 ps | -305.1 ps |
 | setup_rising D vs CLK | D fall | fast | -35.1 ps | -142.3 ps |
-| hold_rising D vs CLK | D fall | typ | 46.2 ps | 214.5 ps |
+| hold_rising D vs CLK | D fall | typ | 46.1 ps | 214.5 ps |
 | hold_rising D vs CLK | D fall | slow | 66.2 ps | 305.3 ps |
 | hold_rising D vs CLK | D fall | fast | 35.2 ps | 142.5 ps |

@@ -41,7 +41,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 17 transistors (hand netlist `fs_bit0.cdl`).
 | CLR -> B | slow | - / 390.9 | - / 460.2 | - | 29.8 |
 | CLR -> B | fast | - / 189.3 | - / 192.5 | - | 48.4 |
 
-Input capacitance (typ): CLK 8.00 fF, PRE_N 5.45 fF, CLR 5.38 fF; leakage (typ): 58641981 pW mean.
+Input capacitance (typ): CLK 8.00 fF, PRE_N 5.45 fF, CLR 5.38 fF; leakage (typ): 58641966 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

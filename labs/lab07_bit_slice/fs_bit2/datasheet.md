@@ -43,7 +43,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 24 transistors (hand netlist `fs_bit2.cdl`).
 | CLR -> B | slow | - / 394.9 | - / 463.7 | - | 29.7 |
 | CLR -> B | fast | - / 190.8 | - / 193.6 | - | 49.1 |
 
-Input capacitance (typ): CLK 14.97 fF, A0 4.37 fF, A1 4.26 fF, PRE_N 5.71 fF, CLR 5.71 fF; leakage (typ): 56028896 pW mean.
+Input capacitance (typ): CLK 14.97 fF, A0 4.37 fF, A1 4.26 fF, PRE_N 5.71 fF, CLR 5.71 fF; leakage (typ): 56028909 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

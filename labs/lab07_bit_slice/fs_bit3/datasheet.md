@@ -44,7 +44,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 25 transistors (hand netlist `fs_bit3.cdl`).
 | CLR -> B | slow | - / 396.1 | - / 464.7 | - | 29.8 |
 | CLR -> B | fast | - / 191.3 | - / 193.9 | - | 49.1 |
 
-Input capacitance (typ): CLK 13.93 fF, A0 4.38 fF, A1 4.73 fF, A2 4.37 fF, PRE_N 5.83 fF, CLR 5.83 fF; leakage (typ): 56028899 pW mean.
+Input capacitance (typ): CLK 13.93 fF, A0 4.38 fF, A1 4.73 fF, A2 4.37 fF, PRE_N 5.83 fF, CLR 5.83 fF; leakage (typ): 56028892 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

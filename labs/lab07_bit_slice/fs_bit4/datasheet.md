@@ -45,7 +45,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 26 transistors (hand netlist `fs_bit4.cdl`).
 | CLR -> B | slow | - / 397.3 | - / 465.5 | - | 29.9 |
 | CLR -> B | fast | - / 191.7 | - / 194.1 | - | 49.3 |
 
-Input capacitance (typ): CLK 13.94 fF, A0 4.39 fF, A1 4.75 fF, A2 4.84 fF, A3 4.43 fF, PRE_N 5.95 fF, CLR 5.95 fF; leakage (typ): 56028899 pW mean.
+Input capacitance (typ): CLK 13.94 fF, A0 4.39 fF, A1 4.75 fF, A2 4.84 fF, A3 4.43 fF, PRE_N 5.95 fF, CLR 5.95 fF; leakage (typ): 56028889 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -46,7 +46,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 27 transistors (hand netlist `fs_bit5.cdl`).
 | CLR -> B | slow | - / 398.5 | - / 466.3 | - | 30.0 |
 | CLR -> B | fast | - / 192.2 | - / 194.4 | - | 49.3 |
 
-Input capacitance (typ): CLK 14.98 fF, A0 4.40 fF, A1 4.76 fF, A2 4.86 fF, A3 4.92 fF, A4 4.52 fF, PRE_N 6.07 fF, CLR 6.07 fF; leakage (typ): 56028907 pW mean.
+Input capacitance (typ): CLK 13.95 fF, A0 4.40 fF, A1 4.76 fF, A2 4.86 fF, A3 4.92 fF, A4 4.52 fF, PRE_N 6.07 fF, CLR 6.07 fF; leakage (typ): 56028906 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -47,7 +47,7 @@ Size 28.80 x 7.56 um = 217.73 um2; 28 transistors (hand netlist `fs_bit6.cdl`).
 | CLR -> B | slow | - / 399.7 | - / 467.0 | - | 30.0 |
 | CLR -> B | fast | - / 192.6 | - / 194.6 | - | 49.4 |
 
-Input capacitance (typ): CLK 13.97 fF, A0 4.41 fF, A1 4.78 fF, A2 4.87 fF, A3 4.93 fF, A4 5.01 fF, A5 4.66 fF, PRE_N 6.19 fF, CLR 6.18 fF; leakage (typ): 56028913 pW mean.
+Input capacitance (typ): CLK 13.97 fF, A0 4.41 fF, A1 4.78 fF, A2 4.87 fF, A3 4.93 fF, A4 5.01 fF, A5 4.66 fF, PRE_N 6.19 fF, CLR 6.18 fF; leakage (typ): 56028910 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 
