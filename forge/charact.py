@@ -74,11 +74,16 @@ PRIME_EDGE_S = 20e-12      # inputs' edges inside that sequence
 T1_S = 0.1e-9              # first input edge of a combinational or clock arc
 
 
+def pin_slews(spec, pin, index=SLEWS_NS):
+    """The slews of an index a pin is characterised at: all of them, or those up to the
+    `max_transition` (ns) cell.yaml gives the pin (a TSPC clock input fails with slower edges)."""
+    limit = spec.get("max_transition", {}).get(pin)
+    return [s for s in index if limit is None or s <= limit + 1e-9]
+
+
 def arc_slews(spec, arc):
-    """The input slews an arc is characterised at: the kit's index, up to the `max_transition` (ns)
-    cell.yaml gives its input pin (a TSPC clock input fails with slower edges: docs/unmet.md)."""
-    limit = spec.get("max_transition", {}).get(arc["from"])
-    return [s for s in SLEWS_NS if limit is None or s <= limit + 1e-9]
+    """The input slews an arc's tables are characterised at."""
+    return pin_slews(spec, arc["from"])
 
 
 def clocked(arc):
@@ -377,8 +382,11 @@ def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
     _, vdd, _ = CORNERS[corner]
     arcs = spec["arcs"]
     cons = [(k, c, cs, ds) for k, c in enumerate(spec.get("constraints", []))
-            for cs in CONSTRAINT_SLEWS_NS for ds in CONSTRAINT_SLEWS_NS]
-    with ThreadPoolExecutor(len(arcs) + len(cons) + 1) as pool:
+            for cs in pin_slews(spec, c["related"], CONSTRAINT_SLEWS_NS)
+            for ds in pin_slews(spec, c["pin"], CONSTRAINT_SLEWS_NS)]
+    pulses = [(k, pw, cs) for k, pw in enumerate(spec.get("pulse_widths", []))
+              for cs in pin_slews(spec, pw["pin"], CONSTRAINT_SLEWS_NS)]
+    with ThreadPoolExecutor(len(arcs) + len(cons) + len(pulses) + 1) as pool:
         futs = [pool.submit(run_arc_table, netlist, cell, spec, a, corner, arc_slews(spec, a), LOADS_PF,
                             workdir / f"arc{n}") for n, a in enumerate(arcs)]
         static = pool.submit(run_static, netlist, cell, spec, corner, workdir / "static")
@@ -389,9 +397,12 @@ def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
             for s, row in f.result().items():
                 tables[arc_key(a, s)] = row
         pin_caps, leakage = static.result()
+        pulse_futs = {(k, cs): pool.submit(run_pulse_width, netlist, cell, spec, pw, corner, cs,
+                                           workdir / f"pulse{k}_{cs}") for k, pw, cs in pulses}
         constraints = {k: f.result() for k, f in con_futs.items()}
+        pulse_widths = {k: f.result() for k, f in pulse_futs.items()}
     return {"corner": corner, "vdd": vdd, "tables": tables, "pin_caps": pin_caps, "leakage": leakage,
-            "constraints": constraints}
+            "constraints": constraints, "pulse_widths": pulse_widths}
 
 
 # -- setup / hold of a latch: bisection on the held output, inside one ngspice run per point ------
@@ -481,6 +492,70 @@ def run_constraint(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns, wor
     return tau if con["type"].startswith("setup") else -tau
 
 
+# -- min_pulse_width of a flip-flop's clock: bisection on the pulse, inside one ngspice run ----------
+PULSE_RANGE_S = 3e-9             # pulses searched from the edges' own length to this much longer
+
+
+def pulse_deck(netlist, cell, spec, pw, corner, slew_ns):
+    """The narrowest pulse of `pin` to `level` (50 % to 50 %, edges of `slew_ns`) after which the output
+    `to` (1 fF) still ends at `takes` (0/1). The inputs run through `prime` (ending with `pin` at the
+    other level and the flip-flop ready to take a new value), then the pulse, then the states of
+    `after` (PRIME_STEP_S each); the output is read at the end. A pulse is never narrower than its
+    own edges: the search starts there. ngspice bisects the width between a failing and a passing one."""
+    _, vdd, _ = CORNERS[corner]
+    pin, out, level = pw["pin"], pw["to"], pw["level"]
+    ramp = slew_ns / 0.6 * 1e-9
+    assert pw["prime"][-1][pin] == 1 - level, "prime must end with the pin at the pulse's other level"
+    t_p = len(pw["prime"]) * PRIME_STEP_S
+    t_l = t_p + ramp / 2                                    # the leading edge's 50 % point
+    t_after = t_l + ramp + PULSE_RANGE_S + 0.5e-9
+    after = pw.get("after", [])
+    stop = t_after + len(after) * PRIME_STEP_S + 2e-9
+    extra = {pin: [(t_l - ramp / 2, 1 - level), (t_l + ramp / 2, level),
+                   (f"{{{t_l - ramp / 2:.5e}+width}}", level), (f"{{{t_l + ramp / 2:.5e}+width}}", 1 - level)]}
+    state = dict(pw["prime"][-1])
+    for k, nxt in enumerate(after):
+        for p_, v_ in nxt.items():
+            if v_ != state[p_]:
+                t = t_after + k * PRIME_STEP_S
+                extra.setdefault(p_, []).extend([(t, state[p_]), (t + PRIME_EDGE_S, v_)])
+                state[p_] = v_
+    src = _prime_sources(spec, corner, pw["prime"], PRIME_STEP_S, extra)
+    cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if pw["takes"] == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
+    good, bad = ramp + PULSE_RANGE_S, ramp + 1e-12      # (the PWL's times must increase)
+    lines = [f"* min pulse width {pin} {'high' if level else 'low'}, slew {slew_ns} ns", sim.header(corner),
+             TRAN_OPTIONS, f".include {netlist}", ".param width=1n", f"VSUP vdd_dut 0 {vdd}"] + src
+    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
+    lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
+    run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
+    lines += [".control", "set noaskquit", f"alterparam width = {good:.5e}", "reset"] + run + [
+        f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
+        f"alterparam width = {bad:.5e}", "reset"] + run + [
+        f"if {cond}", "  set ok_bad = 1", "else", "  set ok_bad = 0", "end",
+        f"set good = {good:.5e}", f"set bad = {bad:.5e}", "setplot const", "let k = 0",
+        f"while k < {CONSTRAINT_STEPS}", "  setplot const", "  let mid = ($good + $bad) / 2", "  alterparam width = $&mid",
+        "  reset", *["  " + r for r in run],
+        f"  if {cond}", "    set good = $&mid", "  else", "    set bad = $&mid", "  end",
+        "  setplot const", "  let k = k + 1", "end",
+        'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_pulse_width(netlist, cell, spec, pw, corner, slew_ns, workdir=None):
+    """The narrowest pulse (s, 50 % to 50 %) the flip-flop takes; its edges' own length when even
+    that pulse is taken."""
+    deck = pulse_deck(Path(netlist).resolve(), cell, spec, pw, corner, slew_ns)
+    out = sim.run_deck_text(deck, workdir, name=f"pulse_{pw['pin']}_{pw['level']}_{corner}_{slew_ns}")
+    line = next((l for l in out.splitlines() if l.startswith("BOUND")), None)
+    if line is None:
+        raise RuntimeError(f"min pulse width {pw['pin']} {corner}: no result\n" + out[-1500:])
+    ok_good, ok_bad, good, _ = line.split()[1:]
+    if ok_good != "1":
+        raise RuntimeError(f"min pulse width {pw['pin']} {'high' if pw['level'] else 'low'} {corner} slew {slew_ns} "
+                           f"ns: even a {float(good) * 1e9:.2f} ns pulse is not taken")
+    return float(good) if ok_bad == "0" else slew_ns / 0.6 * 1e-9
+
+
 
 def _fmt(v):
     return f"{v:.5g}"
@@ -548,19 +623,37 @@ def _primed_group_text(group, data, spec):
 def _constraint_text(spec, data, pin):
     """Setup and hold tables of an input against its clock: index_1 the clock's slew, index_2 the pin's."""
     out = []
-    idx = ", ".join(_fmt(s) for s in CONSTRAINT_SLEWS_NS)
     for k, con in enumerate(spec.get("constraints", [])):
         if con["pin"] != pin:
             continue
+        clock_slews = pin_slews(spec, con["related"], CONSTRAINT_SLEWS_NS)
+        data_slews = pin_slews(spec, pin, CONSTRAINT_SLEWS_NS)
         rows = ", \\\n".join('            "' + ", ".join(
-            _fmt(data["constraints"][(k, con["type"], cs, ds)] * 1e9) for ds in CONSTRAINT_SLEWS_NS) + '"'
-            for cs in CONSTRAINT_SLEWS_NS)
+            _fmt(data["constraints"][(k, con["type"], cs, ds)] * 1e9) for ds in data_slews) + '"'
+            for cs in clock_slews)
         out += ["      timing () {", f'        related_pin : "{con["related"]}";',
                 f"        timing_type : {con['type']};",
                 f"        {con['edge']}_constraint (CONSTRAINT_3x3) {{",
-                f'          index_1 ("{idx}");', f'          index_2 ("{idx}");',
+                f'          index_1 ("{", ".join(_fmt(s) for s in clock_slews)}");',
+                f'          index_2 ("{", ".join(_fmt(s) for s in data_slews)}");',
                 f"          values ( \\\n{rows} \\\n          );", "        }", "      }"]
     return out
+
+
+def _pulse_text(spec, data, pin):
+    """min_pulse_width of a clock pin: rise_constraint the high pulse, fall_constraint the low one,
+    over the clock's slew."""
+    widths = [(k, pw) for k, pw in enumerate(spec.get("pulse_widths", [])) if pw["pin"] == pin]
+    if not widths:
+        return []
+    slews = pin_slews(spec, pin, CONSTRAINT_SLEWS_NS)
+    idx = ", ".join(_fmt(s) for s in slews)
+    out = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+    for k, pw in sorted(widths, key=lambda kp: -kp[1]["level"]):
+        vals = ", ".join(_fmt(data["pulse_widths"][(k, s)] * 1e9) for s in slews)
+        out += [f"        {'rise' if pw['level'] else 'fall'}_constraint (MPW_CONSTRAINT_3) {{",
+                f'          index_1 ("{idx}");', f'          values ("{vals}");', "        }"]
+    return out + ["      }"]
 
 
 def liberty_text(spec, data, area_um2):
@@ -593,6 +686,9 @@ def liberty_text(spec, data, area_um2):
            f'    index_1 ("{", ".join(_fmt(s) for s in SLEWS_NS)}");',
            f'    index_2 ("{", ".join(_fmt(c) for c in LOADS_PF)}");', "  }",
            ]
+    if spec.get("pulse_widths"):
+        out += ["  lu_table_template (MPW_CONSTRAINT_3) {", "    variable_1 : related_pin_transition;",
+                f'    index_1 ("{", ".join(_fmt(s) for s in CONSTRAINT_SLEWS_NS)}");', "  }"]
     if spec.get("constraints"):
         out += ["  lu_table_template (CONSTRAINT_3x3) {", "    variable_1 : related_pin_transition;",
                 "    variable_2 : constrained_pin_transition;",
@@ -648,6 +744,7 @@ def liberty_text(spec, data, area_um2):
                 out.append(f"      max_transition : {_fmt(spec['max_transition'][pin])};")
             out += [attr(k, v) for k, v in extra.get("pins", {}).get(pin, {}).items()]
             out += _constraint_text(spec, data, pin)
+            out += _pulse_text(spec, data, pin)
             out.append("    }")
     for pin, (direction, _) in spec["pins"].items():
         if direction != "output":

@@ -91,6 +91,8 @@ def write(lab, gds: Path, pex: Path, data: dict, build_dir: Path):
               "The kit cells are simulated from their schematic netlists, ours after extraction.", ""]
     if spec.get("constraints"):
         lines += constraint_section(spec, data)
+    if spec.get("pulse_widths"):
+        lines += pulse_section(spec, data)
     if spec.get("dynamic"):
         lines += dynamic_section(lab, pex)
     if spec.get("notes"):
@@ -201,4 +203,21 @@ def constraint_section(spec, data):
             vals = [data[corner]["constraints"][(k, con["type"], s, s)] * 1e12 for s in idx[:2]]
             lines.append(f"| {con['type']} {con['pin']} vs {con['related']} | {con['pin']} {con['edge']} | "
                          f"{corner} | " + " | ".join(f"{v:.1f} ps" for v in vals) + " |")
+    return lines + [""]
+
+
+def pulse_section(spec, data):
+    """min_pulse_width from the Liberty data at the first two clock slews."""
+    idx = charact.CONSTRAINT_SLEWS_NS[:2]
+    lines = ["## Minimum clock pulse width (ngspice bisection on the extracted netlist, 1 fF on the output)", "",
+             "The narrowest pulse, 50 % to 50 %, after which the output still takes its new level; a pulse is "
+             "never narrower than its own edges (slew / 0.6)." + (
+                 " " + "; ".join(f"{p} edges up to {v} ns" for p, v in spec["max_transition"].items()) +
+                 " (Liberty `max_transition`)." if spec.get("max_transition") else ""), "",
+             "| pulse | corner | " + " | ".join(f"clock slew {s * 1000:.1f} ps" for s in idx) + " |", "|---|---|---|---|"]
+    for k, pw in enumerate(spec["pulse_widths"]):
+        for corner in CORNERS:
+            vals = [data[corner]["pulse_widths"][(k, s)] * 1e12 for s in idx]
+            lines.append(f"| {pw['pin']} {'high' if pw['level'] else 'low'} | {corner} | " +
+                         " | ".join(f"{v:.1f} ps" for v in vals) + " |")
     return lines + [""]

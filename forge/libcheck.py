@@ -93,7 +93,8 @@ def verify_constraint(netlist, spec, lib_text, corner, k=0, ci=1, di=1):
     """Re-simulate constraint k of the spec at index point (clock slew ci, data slew di): within
     ARC_TOL of the table, or 1 ps for values near zero. Returns a list of problems."""
     con = spec["constraints"][k]
-    cs, ds = charact.CONSTRAINT_SLEWS_NS[ci], charact.CONSTRAINT_SLEWS_NS[di]
+    cs = charact.pin_slews(spec, con["related"], charact.CONSTRAINT_SLEWS_NS)[ci]
+    ds = charact.pin_slews(spec, con["pin"], charact.CONSTRAINT_SLEWS_NS)[di]
     key = (con["pin"], con["related"], con["type"], con["edge"])
     tables = constraint_tables(lib_text)
     if key not in tables:
@@ -103,6 +104,35 @@ def verify_constraint(netlist, spec, lib_text, corner, k=0, ci=1, di=1):
     if abs(value - table) > max(ARC_TOL * abs(table), 1e-12):
         return [f"{corner} {con['type']} {con['pin']} at slews {cs}/{ds} ns: simulated {value * 1e12:.1f} ps, "
                 f"Liberty {table * 1e12:.1f} ps"]
+    return []
+
+
+def pulse_tables(text):
+    """{(pin, 'rise'/'fall'): [values]} of min_pulse_width groups in a forge Liberty."""
+    tables = {}
+    for pin_m in re.finditer(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S):
+        for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_m.group(2), re.S):
+            if "min_pulse_width" not in t.group(1):
+                continue
+            for edge, vals in re.findall(r"(rise|fall)_constraint \(\w+\) \{.*?values \(\"([^\"]*)\"\);", t.group(1), re.S):
+                tables[(pin_m.group(1), edge)] = [float(v) for v in vals.split(",")]
+    return tables
+
+
+def verify_pulse(netlist, spec, lib_text, corner, k=0, si=1):
+    """Re-simulate pulse width k of the spec at the clock slew index si: within ARC_TOL of the table.
+    Returns a list of problems."""
+    pw = spec["pulse_widths"][k]
+    slew = charact.pin_slews(spec, pw["pin"], charact.CONSTRAINT_SLEWS_NS)[si]
+    key = (pw["pin"], "rise" if pw["level"] else "fall")
+    tables = pulse_tables(lib_text)
+    if key not in tables:
+        return [f"no min_pulse_width {key[1]}_constraint table for {pw['pin']}"]
+    table = tables[key][si] * 1e-9
+    value = charact.run_pulse_width(netlist, spec["cell"], spec, pw, corner, slew)
+    if abs(value - table) > ARC_TOL * abs(table):
+        return [f"{corner} min pulse width {pw['pin']} {'high' if pw['level'] else 'low'} at slew {slew} ns: "
+                f"simulated {value * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps"]
     return []
 
 

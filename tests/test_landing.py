@@ -61,6 +61,20 @@ def test_setup_and_hold_resimulate_within_10_percent(reference_pex, name, corner
     assert problems == []
 
 
+FLIP_FLOPS = [n for n in LABS if lab_of(n).spec.get("pulse_widths")]
+
+
+@pytest.mark.parametrize("name", FLIP_FLOPS)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_min_pulse_width_resimulates_within_10_percent(reference_pex, name, corner):
+    lab = lab_of(name)
+    text = build.lib_path(lab, corner).read_text()
+    with timed("re-simulate min pulse width"):
+        problems = [p for k in range(len(lab.spec["pulse_widths"]))
+                    for p in libcheck.verify_pulse(reference_pex[name], lab.spec, text, corner, k)]
+    assert problems == []
+
+
 @pytest.mark.parametrize("name", LABS)
 def test_no_cell_equals_a_kit_cell(references, name):
     with timed("XOR against kit cells"):

@@ -44,6 +44,10 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (MPW_CONSTRAINT_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+  }
   lu_table_template (CONSTRAINT_3x3) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -92,6 +96,19 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
       fall_capacitance : 0.0073373;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_transition : 1.263;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (MPW_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.039505, 0.8606, 2.105");
+        }
+        fall_constraint (MPW_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.056986, 0.8606, 2.105");
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -163,7 +180,7 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.055128, 0.12873, 0.17828, 0.26028, 0.39616, 0.62429, 1.0013", \
@@ -171,12 +188,11 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "0.10322, 0.17878, 0.22868, 0.31135, 0.44985, 0.68115, 1.0666", \
             "0.13091, 0.20886, 0.25899, 0.34192, 0.48096, 0.71312, 1.1008", \
             "0.16903, 0.25263, 0.30355, 0.3875, 0.52854, 0.76356, 1.1565", \
-            "0.22076, 0.31708, 0.37047, 0.45884, 0.60993, 0.86003, 1.2807", \
-            "0.29104, 0.4133, 0.47204, 0.57682, 0.76824, 1.1208, 1.7329" \
+            "0.22076, 0.31708, 0.37047, 0.45884, 0.60993, 0.86003, 1.2807" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.026524, 0.12667, 0.19899, 0.31767, 0.51755, 0.85177, 1.3992", \
@@ -184,12 +200,11 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "0.030105, 0.12731, 0.20042, 0.32135, 0.52744, 0.86303, 1.4235", \
             "0.034389, 0.12832, 0.20052, 0.32229, 0.52602, 0.86897, 1.4359", \
             "0.041714, 0.13007, 0.20415, 0.32509, 0.5323, 0.87794, 1.4551", \
-            "0.054477, 0.13894, 0.21322, 0.34466, 0.56527, 0.93864, 1.5627", \
-            "0.077077, 0.1616, 0.24927, 0.42492, 0.76045, 1.3365, 2.3348" \
+            "0.054477, 0.13894, 0.21322, 0.34466, 0.56527, 0.93864, 1.5627" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.033401, 0.10524, 0.15336, 0.23275, 0.36644, 0.58968, 0.95746", \
@@ -197,12 +212,11 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "0.071796, 0.17307, 0.22743, 0.31229, 0.45091, 0.68158, 1.0651", \
             "0.086011, 0.21862, 0.28289, 0.37718, 0.52299, 0.75695, 1.1438", \
             "0.089874, 0.27825, 0.36209, 0.47783, 0.64478, 0.89555, 1.2912", \
-            "0.057471, 0.3397, 0.45849, 0.61358, 0.82518, 1.1215, 1.5559", \
-            "-0.084227, 0.36213, 0.53985, 0.76307, 1.0576, 1.4442, 1.9725" \
+            "0.057471, 0.3397, 0.45849, 0.61358, 0.82518, 1.1215, 1.5559" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.023773, 0.12106, 0.18873, 0.3011, 0.48914, 0.80088, 1.3232", \
@@ -210,15 +224,14 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "0.047179, 0.14517, 0.21024, 0.32062, 0.51216, 0.83454, 1.3779", \
             "0.066715, 0.1755, 0.2415, 0.34796, 0.53163, 0.84931, 1.3933", \
             "0.10168, 0.23305, 0.30291, 0.41156, 0.58903, 0.89242, 1.4194", \
-            "0.16768, 0.33763, 0.41622, 0.53548, 0.71713, 1.0144, 1.5158", \
-            "0.28084, 0.5164, 0.6194, 0.76178, 0.96, 1.2692, 1.7657" \
+            "0.16768, 0.33763, 0.41622, 0.53548, 0.71713, 1.0144, 1.5158" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0083183, 0.0086963, 0.0087405, 0.0087635, 0.0087688, 0.0080467, 0.0087028", \
@@ -226,12 +239,11 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "0.0081248, 0.0085854, 0.0086428, 0.0086773, 0.008675, 0.0078685, 0.0085602", \
             "0.0090166, 0.0094915, 0.0095652, 0.0096258, 0.0096004, 0.0087886, 0.0093245", \
             "0.011475, 0.011946, 0.012025, 0.012136, 0.012184, 0.011851, 0.011689", \
-            "0.017274, 0.017772, 0.017867, 0.017996, 0.018129, 0.017908, 0.018062", \
-            "0.046872, 0.073162, 0.081098, 0.092594, 0.10655, 0.12446, 0.15185" \
+            "0.017274, 0.017772, 0.017867, 0.017996, 0.018129, 0.017908, 0.018062" \
           );
         }
         fall_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "-0.0023663, -0.0027481, -0.0027912, -0.0028129, -0.0028278, -0.0028294, -0.0028298", \
@@ -239,8 +251,7 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
             "-0.002818, -0.003253, -0.0033195, -0.0033291, -0.0033765, -0.0034295, -0.0033978", \
             "-0.0027228, -0.0032592, -0.0033568, -0.0033614, -0.003446, -0.003548, -0.003502", \
             "-0.0024213, -0.0031627, -0.0033039, -0.0032975, -0.0034617, -0.0036645, -0.0035771", \
-            "-0.0020598, -0.00296, -0.0031214, -0.003114, -0.0034053, -0.0037731, -0.0036353", \
-            "-0.0020451, -0.0025774, -0.0028096, -0.0028984, -0.0032728, -0.0037022, -0.0036083" \
+            "-0.0020598, -0.00296, -0.0031214, -0.003114, -0.0034053, -0.0037731, -0.0036353" \
           );
         }
       }

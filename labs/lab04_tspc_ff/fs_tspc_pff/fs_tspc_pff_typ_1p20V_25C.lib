@@ -44,6 +44,10 @@ library (fs_tspc_pff_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (MPW_CONSTRAINT_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+  }
   lu_table_template (CONSTRAINT_3x3) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -92,6 +96,19 @@ library (fs_tspc_pff_typ_1p20V_25C) {
       fall_capacitance : 0.006688;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_transition : 1.263;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (MPW_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.053874, 0.8606, 2.105");
+        }
+        fall_constraint (MPW_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.087554, 0.8606, 2.105");
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -163,7 +180,7 @@ library (fs_tspc_pff_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.079938, 0.19453, 0.27267, 0.40192, 0.61888, 0.9753, 1.5716", \
@@ -171,12 +188,11 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "0.14223, 0.25877, 0.33785, 0.46852, 0.68837, 1.0534, 1.6595", \
             "0.18214, 0.30037, 0.37976, 0.51106, 0.73096, 1.0978, 1.71", \
             "0.23874, 0.36087, 0.44059, 0.57229, 0.79342, 1.1623, 1.778", \
-            "0.31495, 0.44736, 0.52781, 0.66034, 0.8838, 1.2563, 1.8796", \
-            "0.4181, 0.57218, 0.65506, 0.79331, 1.0259, 1.4175, 2.0747" \
+            "0.31495, 0.44736, 0.52781, 0.66034, 0.8838, 1.2563, 1.8796" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.038363, 0.19675, 0.30908, 0.495, 0.80316, 1.3183, 2.1781", \
@@ -184,12 +200,11 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "0.040565, 0.1983, 0.31213, 0.50383, 0.82188, 1.3464, 2.2177", \
             "0.04436, 0.19827, 0.31311, 0.50288, 0.82477, 1.3524, 2.2328", \
             "0.052588, 0.19823, 0.31288, 0.50435, 0.82425, 1.3585, 2.2479", \
-            "0.066529, 0.20241, 0.31488, 0.50676, 0.83136, 1.3737, 2.2772", \
-            "0.087251, 0.21504, 0.33071, 0.53284, 0.87032, 1.4429, 2.4057" \
+            "0.066529, 0.20241, 0.31488, 0.50676, 0.83136, 1.3737, 2.2772" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.044942, 0.14805, 0.21751, 0.33263, 0.52709, 0.84553, 1.3804", \
@@ -197,12 +212,11 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "0.098898, 0.22832, 0.30304, 0.42328, 0.62329, 0.95654, 1.5124", \
             "0.12775, 0.28986, 0.37364, 0.50141, 0.70644, 1.0437, 1.6053", \
             "0.15955, 0.38113, 0.4847, 0.63289, 0.85559, 1.2042, 1.7719", \
-            "0.1766, 0.50199, 0.6414, 0.83142, 1.0987, 1.4871, 2.0821", \
-            "0.13437, 0.63339, 0.83686, 1.1023, 1.4558, 1.9361, 2.6183" \
+            "0.1766, 0.50199, 0.6414, 0.83142, 1.0987, 1.4871, 2.0821" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.032597, 0.17129, 0.26743, 0.42708, 0.69343, 1.1396, 1.8798", \
@@ -210,15 +224,14 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "0.055575, 0.19274, 0.28766, 0.44948, 0.72513, 1.1907, 1.9647", \
             "0.077288, 0.22358, 0.31635, 0.47273, 0.74351, 1.2075, 1.9882", \
             "0.11634, 0.28445, 0.38058, 0.53342, 0.7927, 1.2401, 2.0115", \
-            "0.17942, 0.39489, 0.50225, 0.66173, 0.92121, 1.3498, 2.087", \
-            "0.30715, 0.59543, 0.721, 0.90218, 1.1775, 1.6077, 2.3196" \
+            "0.17942, 0.39489, 0.50225, 0.66173, 0.92121, 1.3498, 2.087" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0069938, 0.0072188, 0.0072418, 0.0072527, 0.0069576, 0.0072276, 0.0072888", \
@@ -226,12 +239,11 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "0.0065191, 0.0067714, 0.006785, 0.0067897, 0.0065244, 0.006768, 0.006816", \
             "0.0066807, 0.0069203, 0.0069371, 0.0069407, 0.0066708, 0.0068388, 0.0069312", \
             "0.0073681, 0.007537, 0.0075601, 0.0075767, 0.00753, 0.0073956, 0.0074712", \
-            "0.0091464, 0.0092041, 0.0092068, 0.0092226, 0.0092916, 0.0093492, 0.0091344", \
-            "0.013082, 0.013113, 0.013113, 0.013118, 0.013195, 0.01327, 0.013157" \
+            "0.0091464, 0.0092041, 0.0092068, 0.0092226, 0.0092916, 0.0093492, 0.0091344" \
           );
         }
         fall_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "-0.0015494, -0.0018911, -0.0019354, -0.0019498, -0.0019458, -0.001955, -0.0019512", \
@@ -239,8 +251,7 @@ library (fs_tspc_pff_typ_1p20V_25C) {
             "-0.0019846, -0.0023165, -0.0024066, -0.0024021, -0.0024002, -0.0023816, -0.0023953", \
             "-0.0020224, -0.0023741, -0.0025203, -0.0024988, -0.0024899, -0.0024597, -0.0024893", \
             "-0.0019618, -0.0023712, -0.0026272, -0.0025716, -0.0025519, -0.0024956, -0.0025614", \
-            "-0.001746, -0.0022845, -0.0027113, -0.0026112, -0.0025803, -0.0024897, -0.00261", \
-            "-0.001398, -0.0021355, -0.0026144, -0.0025566, -0.0025557, -0.0024877, -0.0026241" \
+            "-0.001746, -0.0022845, -0.0027113, -0.0026112, -0.0025803, -0.0024897, -0.00261" \
           );
         }
       }

@@ -6,7 +6,7 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 
 | figure | measured | target | where |
 |---|---|---|---|
-| Liberty of the counter's flip-flop cells (`fs_toggle`, `fs_bit1` ... `fs_bit6`): setup/hold of CI and A0..A5 against CLK; `min_pulse_width` of every flip-flop (labs 4, 5, 7) | `ff` group, clock-to-output, preset and clear arcs at three corners; lab 4's D setup/hold at three corners; none for CI / A0..A5 (a rising CI toggles the bit anywhere in the high phase and a rising A is taken only before the falling edge: each needs its own reference edge and a bench that reads the bit a clock edge later, 4 tables per input, 24 for `fs_bit6`) | setup/hold and `min_pulse_width` at three corners | issues 11, 12 |
+| Liberty of the counter's flip-flop cells (`fs_toggle`, `fs_bit1` ... `fs_bit6`): setup/hold of CI and A0..A5 against CLK; `min_pulse_width` of the toggle and the bit slices (labs 5, 7) | `ff` group, clock-to-output, preset and clear arcs at three corners; lab 4's D setup/hold and CLK `min_pulse_width` at three corners; none for CI / A0..A5 (a rising CI toggles the bit anywhere in the high phase and a rising A is taken only before the falling edge: each needs its own reference edge and a bench that reads the bit a clock edge later, 4 tables per input, 24 for `fs_bit6`) | setup/hold and `min_pulse_width` at three corners | issues 11, 12 |
 | lab 11 7-bit column through the shifters | not built | counts 1, 2, 3, 64, 127 at typ and slow | brief |
 | optional E-TSPC /2/3 prescaler | not built | every view | brief |
 | lab 4 `fs_tspc_pff` clock-to-Q, output rise, 13.7 fF (typ) against sg13g2_dfrbp_1 | 0.64 x | <= 0.6 x | labs/lab04_tspc_ff/compare_dfrbp.py |
@@ -27,4 +27,5 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 | characteriser on kit `sg13g2_dlhq_1` (typ): worst pin capacitance | +62.6 % | within 10 % | forge/kitchar.py |
 | characteriser on kit `sg13g2_dlhq_1` (slow): worst pin capacitance | +53.4 % | within 10 % | forge/kitchar.py |
 | characteriser on kit `sg13g2_dlhq_1` (fast): worst pin capacitance | +77.3 % | within 10 % | forge/kitchar.py |
-| lab 4 `fs_tspc_nff`: slowest CLK edge the flip-flop works with (Liberty `max_transition` on CLK; its clock tables stop there) | 1.263 ns (at 2.5074 ns, fast, -40 C: SN's NMOS still conducts while pno precharges, sno collapses to 0.72 V, QN rests at 0.135 V drawing 22 uA) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_nff/cell.yaml |
+| lab 4 `fs_tspc_nff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK; its CLK tables stop there) | 0.6408 ns (fast, -40 C: a low CLK pulse with 1.263 ns edges is not taken, one with 1.1 ns edges is; after a 2.5 ns falling edge SN's node sits at 0.72 V and QN at 0.135 V drawing 22 uA) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_nff/cell.yaml |
+| lab 4 `fs_tspc_pff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK) | 1.263 ns (fast, -40 C: a high CLK pulse with 2.5074 ns edges is not taken, even 7.2 ns wide) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_pff/cell.yaml |

@@ -63,3 +63,16 @@ The held output must end on the passing side of VDD / 2: at the new level (setup
 | hold_rising D vs CLK | D fall | typ | 46.1 ps | 214.5 ps |
 | hold_rising D vs CLK | D fall | slow | 66.2 ps | 305.3 ps |
 | hold_rising D vs CLK | D fall | fast | 35.2 ps | 142.5 ps |
+
+## Minimum clock pulse width (ngspice bisection on the extracted netlist, 1 fF on the output)
+
+The narrowest pulse, 50 % to 50 %, after which the output still takes its new level; a pulse is never narrower than its own edges (slew / 0.6). CLK edges up to 0.6408 ns (CLK) (Liberty `max_transition`).
+
+| pulse | corner | clock slew 18.6 ps | clock slew 516.4 ps |
+|---|---|---|---|
+| CLK high | typ | 87.6 ps | 860.6 ps |
+| CLK high | slow | 141.5 ps | 860.6 ps |
+| CLK high | fast | 60.4 ps | 860.6 ps |
+| CLK low | typ | 49.8 ps | 860.6 ps |
+| CLK low | slow | 72.5 ps | 860.6 ps |
+| CLK low | fast | 35.7 ps | 860.6 ps |

@@ -63,3 +63,16 @@ The held output must end on the passing side of VDD / 2: at the new level (setup
 | hold_falling D vs CLK | D rise | typ | 52.4 ps | 196.4 ps |
 | hold_falling D vs CLK | D rise | slow | 74.2 ps | 292.7 ps |
 | hold_falling D vs CLK | D rise | fast | 37.4 ps | 105.6 ps |
+
+## Minimum clock pulse width (ngspice bisection on the extracted netlist, 1 fF on the output)
+
+The narrowest pulse, 50 % to 50 %, after which the output still takes its new level; a pulse is never narrower than its own edges (slew / 0.6). CLK edges up to 1.263 ns (CLK) (Liberty `max_transition`).
+
+| pulse | corner | clock slew 18.6 ps | clock slew 516.4 ps |
+|---|---|---|---|
+| CLK low | typ | 87.6 ps | 860.6 ps |
+| CLK low | slow | 135.9 ps | 860.6 ps |
+| CLK low | fast | 57.0 ps | 860.6 ps |
+| CLK high | typ | 53.9 ps | 860.6 ps |
+| CLK high | slow | 81.3 ps | 860.6 ps |
+| CLK high | fast | 39.5 ps | 860.6 ps |
