@@ -297,9 +297,10 @@ def run_pex(gds: Path, netlist: Path, top: str, out_dir: Path) -> Path:
 
 
 def canonical_spice(text: str) -> str:
-    """The same netlist with its elements in a fixed order: klayout-pex numbers and orders devices
-    and capacitors differently from run to run on one layout, and ngspice's operating point of a
-    cell with a bistable or floating node follows the order (a Liberty pin capacitance moved by 7 %).
+    """The same netlist with its elements in a fixed order: klayout-pex and Magic number and order
+    devices and capacitors differently from run to run on one layout, and ngspice's operating point
+    of a cell with a bistable or floating node follows the order (a Liberty pin capacitance moved by
+    7 %, energies by 0.1 %).
     Element lines are sorted by what they connect and are named by their place (X1.., C1..)."""
     lines = text.replace("\n+", " ").splitlines()
     out, body, inside = [], [], False
@@ -352,4 +353,5 @@ def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
     (out_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     if not spice.exists() or f".subckt {top}" not in spice.read_text():
         raise RuntimeError(f"Magic extraction failed (exit {proc.returncode}); see {out_dir / 'magic.log'}")
+    spice.write_text(canonical_spice(spice.read_text()))     # Magic's order varies too: one grade per layout
     return spice

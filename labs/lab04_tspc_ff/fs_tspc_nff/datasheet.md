@@ -66,7 +66,7 @@ The held output must end on the passing side of VDD / 2: at the new level (setup
 
 ## Minimum clock pulse width (ngspice bisection on the extracted netlist, 1 fF on the output)
 
-The narrowest pulse, 50 % to 50 %, after which the output still takes its new level; a pulse is never narrower than its own edges (slew / 0.6). CLK edges up to 0.6408 ns (CLK) (Liberty `max_transition`).
+The narrowest pulse, 50 % to 50 %, after which the output still takes its new level; a pulse is never narrower than its own edges (slew / 0.6). CLK edges up to 0.6408 ns (Liberty `max_transition`).
 
 | pulse | corner | clock slew 18.6 ps | clock slew 516.4 ps |
 |---|---|---|---|
