@@ -459,17 +459,23 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
     lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
     run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
-    lines += [".control", "set noaskquit", f"alterparam tau = {good:.5e}", "reset"] + run + [
+    return "\n".join(lines + _bisection("tau", good, bad, run, cond))
+
+
+def _bisection(param, good, bad, run, cond):
+    """The .control block that bisects deck parameter `param` between a passing value `good` and a
+    failing one `bad` (both tried first), each try running `run` and judging `cond`; it prints
+    `BOUND ok_good ok_bad good bad`."""
+    return [".control", "set noaskquit", f"alterparam {param} = {good:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
-        f"alterparam tau = {bad:.5e}", "reset"] + run + [
+        f"alterparam {param} = {bad:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_bad = 1", "else", "  set ok_bad = 0", "end",
         f"set good = {good:.5e}", f"set bad = {bad:.5e}", "setplot const", "let k = 0",
-        f"while k < {CONSTRAINT_STEPS}", "  setplot const", "  let mid = ($good + $bad) / 2", "  alterparam tau = $&mid", "  reset",
-        *["  " + r for r in run],
+        f"while k < {CONSTRAINT_STEPS}", "  setplot const", "  let mid = ($good + $bad) / 2",
+        f"  alterparam {param} = $&mid", "  reset", *["  " + r for r in run],
         f"  if {cond}", "    set good = $&mid", "  else", "    set bad = $&mid", "  end",
         "  setplot const", "  let k = k + 1", "end",
         'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def constraint_span(clk_slew_ns, d_slew_ns):
@@ -528,17 +534,7 @@ def pulse_deck(netlist, cell, spec, pw, corner, slew_ns):
     lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
     lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
     run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
-    lines += [".control", "set noaskquit", f"alterparam width = {good:.5e}", "reset"] + run + [
-        f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
-        f"alterparam width = {bad:.5e}", "reset"] + run + [
-        f"if {cond}", "  set ok_bad = 1", "else", "  set ok_bad = 0", "end",
-        f"set good = {good:.5e}", f"set bad = {bad:.5e}", "setplot const", "let k = 0",
-        f"while k < {CONSTRAINT_STEPS}", "  setplot const", "  let mid = ($good + $bad) / 2", "  alterparam width = $&mid",
-        "  reset", *["  " + r for r in run],
-        f"  if {cond}", "    set good = $&mid", "  else", "    set bad = $&mid", "  end",
-        "  setplot const", "  let k = k + 1", "end",
-        'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _bisection("width", good, bad, run, cond))
 
 
 def run_pulse_width(netlist, cell, spec, pw, corner, slew_ns, workdir=None):

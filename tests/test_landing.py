@@ -47,31 +47,21 @@ def test_one_arc_resimulates_within_10_percent(reference_pex, name, corner):
     assert problems == []
 
 
-LATCHES = [n for n in LABS if lab_of(n).spec.get("constraints")]
+TIMED_INPUTS = [n for n in LABS if lab_of(n).spec.get("constraints") or lab_of(n).spec.get("pulse_widths")]
 
 
-@pytest.mark.parametrize("name", LATCHES)
+@pytest.mark.parametrize("name", TIMED_INPUTS)
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_setup_and_hold_resimulate_within_10_percent(reference_pex, name, corner):
+def test_setup_hold_and_pulse_width_resimulate_within_10_percent(reference_pex, name, corner):
+    """Latches and flip-flops: every setup/hold constraint and every min_pulse_width, re-simulated at
+    one index point, within 10 % of its table."""
     lab = lab_of(name)
     text = build.lib_path(lab, corner).read_text()
-    with timed("re-simulate setup/hold"):
-        problems = [p for k in range(len(lab.spec["constraints"]))
+    with timed("re-simulate setup/hold and pulse widths"):
+        problems = [p for k in range(len(lab.spec.get("constraints", [])))
                     for p in libcheck.verify_constraint(reference_pex[name], lab.spec, text, corner, k)]
-    assert problems == []
-
-
-FLIP_FLOPS = [n for n in LABS if lab_of(n).spec.get("pulse_widths")]
-
-
-@pytest.mark.parametrize("name", FLIP_FLOPS)
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_min_pulse_width_resimulates_within_10_percent(reference_pex, name, corner):
-    lab = lab_of(name)
-    text = build.lib_path(lab, corner).read_text()
-    with timed("re-simulate min pulse width"):
-        problems = [p for k in range(len(lab.spec["pulse_widths"]))
-                    for p in libcheck.verify_pulse(reference_pex[name], lab.spec, text, corner, k)]
+        problems += [p for k in range(len(lab.spec.get("pulse_widths", [])))
+                     for p in libcheck.verify_pulse(reference_pex[name], lab.spec, text, corner, k)]
     assert problems == []
 
 
