@@ -147,9 +147,9 @@ def pytest_terminal_summary(terminalreporter):
     cells = len(build.lab_folders())
     fixed = sum(v for k, v in STAGE_TIMES.items() if k in FIXED)
     lines = [f"test stage times ({JOBS} jobs, {cells} cells):"]
-    lines += [f"  {name:34s} {secs / 60:6.1f} min{'  (fixed)' if name in FIXED else ''}"
+    lines += [f"  {name:42s} {secs / 60:6.1f} min{'  (fixed)' if name in FIXED else ''}"
               for name, secs in STAGE_TIMES.items()]
-    lines += [f"  {'make test total':34s} {total / 60:6.1f} min",
+    lines += [f"  {'make test total':42s} {total / 60:6.1f} min",
               f"  per-cell cost: (total - fixed stages) / cells = {(total - fixed) / 60:.1f} / {cells} = "
               f"{(total - fixed) / 60 / cells:.2f} min per cell on {JOBS} CPUs"]
     text = "\n".join(lines)
