@@ -13,9 +13,11 @@ MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 EDGE = 50e-12          # input edge of the logic stimulus
 # ngspice's largest step is min(tstep, span/50) unless it is given: `.tran 2p 90n` took 2 ps steps
 # through every held phase. Benches give a 50 ps largest step and tight truncation control instead, so
-# steps stay small on edges only (scripts/bench_sim_step.py runs both ways side by side).
+# steps stay small on edges only (scripts/bench_sim_step.py runs both ways side by side). rshunt: a
+# 1 POhm shunt on every node (1.2 fA) lets a layout with a floating gate (a student's cut wire) simulate
+# and show what it does, where ngspice stopped with "timestep too small".
 BENCH_TMAX_S = 50e-12
-BENCH_OPTIONS = ".options trtol=1 reltol=1e-4"
+BENCH_OPTIONS = ".options trtol=1 reltol=1e-4 rshunt=1e15"
 LOGIC_LOAD = 20e-15    # every output loaded with 20 fF in logic and energy benches
 # ngspice processes of this Python process at once: threads of any pool may call run_deck_text
 RUNNING = threading.BoundedSemaphore(cpus())
