@@ -1,74 +1,53 @@
 # Landing-check stage times
 
-Measured with `CI=true bash .ci/run` on a clean clone (lab 1 only: one cell, 28 tests).
-Re-measure when a lab lands; the per-stage lines come from the end of `.ci/run`.
+`.ci/run` prints the stage minutes and the per-cell cost at its end (`build/test-stage-times.txt`);
+the per-cell cost is (total less the fixed stages) / cells. Budget: 60 minutes on 2 cores, and
+1.5 minutes per cell so that 30 cells fit (issue 9). Re-measure when cells or checks are added.
 
-| stage | 8 cores (s) | 2 cores, `taskset -c 0,1` (s) |
-|---|---|---|
-| make setup (venv present in uv cache) | 16 | 17 |
-| build references (one process) | 7.7 | 10.4 |
-| grade references + 5 damaged copies (DRC, LVS, extraction, ngspice typ/slow) | 76.5 | 239.5 |
-| regenerate Liberty (2 corners x 3 arcs x 7 slews x 7 loads) | 110.4 | 326.9 |
-| re-simulate one arc (typ, slow) | 3.6 | 4.0 |
-| XOR against kit cells | 0.5 | 0.6 |
-| DRC of the abutment array | 16.3 | 15.6 |
-| OpenROAD block: place, route, DRC, LVS | 49.3 | 56.4 |
-| **make test total** | **310** | **703** |
+## 27 cells (labs 1 to 10), 701 tests
 
-The 2-core run shared the machine with other work, so it is an upper bound. Liberty
-regeneration dominates and grows with the number of arcs: about 55 s per arc and corner on
-2 cores for this 66-device cell; smaller cells simulate faster.
+| stage | start of session 16, 8 cores | after, 6 cores (`taskset -c 2-7`) | after, 2 cores, clean clone (`CI=true taskset -c 0,1 bash .ci/run`) |
+|---|---|---|---|
+| make setup | - | - | 0.2 min |
+| characterise kit cells, 3 corners (fixed) | 0.8 min | 1.0 min | 2.6 min |
+| grade references + damaged copies (163 grades, batched kit DRC) | 10.7 min | 4.2 min | 10.6 min |
+| labs 4-6 own damaged copies and benches | 1.9 min | 1.4 min | 1.6 min |
+| lab 7 column (fixed) | 1.4 min | 1.2 min | 1.4 min |
+| klayout-pex of the references | 0.7 min | 0.7 min | 2.2 min |
+| regenerate Liberty (27 cells x 3 corners) | 8.4 min | 10.2 min | 26.1 min |
+| re-simulate one arc, setup/hold | 1.0 min | 1.1 min | 1.0 min |
+| abutment array DRC, block place-route-DRC-LVS, one DRC alone (fixed) | 2.7 min | 2.8 min | 2.7 min |
+| student PCell layouts graded | 0.7 min | 0.5 min | 0.8 min |
+| **make test** | **33.4 min** (177 min CPU) | **28.8 min** (107 min CPU) | **54.3 min** (passed) |
+| **per-cell cost** | 1.03 min on 8 CPUs | 0.87 min on 6 CPUs | **1.74 min on 2 CPUs** |
 
-## Labs 1, 8, 10, 10b (4 cells, 70 tests), clean clone, 8 cores
+- The start-of-session column is commit 9b842d4 (`make test`, 698 of 701 passed); the other two are
+  commit 149b25a. The 2-core and 6-core runs ran at the same time on the same machine (cores 0-1 and
+  2-7), so both are upper bounds.
+- What changed between the columns: the checker's logic bench and the low-VDD and single-zero
+  objectives gave ngspice 2 ps as the largest step (`.tran 2p STOP` caps every step at 2 ps, held phases
+  too); they now give 50 ps with tight truncation control (`forge/sim.py: tran`;
+  `scripts/bench_sim_step.py`: 5 to 14 times faster per bench, every sample the same, energy within
+  0.1 %). Grading 163 layouts went from 10.7 to 4.2 minutes and the test's CPU time from 177 to 107
+  minutes.
+- With 27 cells the 2-core check fits 60 minutes; 30 cells at 1.74 min would take about 60 minutes, so
+  the per-cell cost is listed in `docs/unmet.md` until it is at 1.5 or below. What is left is Liberty
+  regeneration (26 of 54 minutes): the flip-flops' setup/hold bisections and the bit slices' primed
+  arcs (each point re-runs the arc's priming sequence). Two ways were measured and not taken: the
+  input edge as a smooth B source (1.1 times faster, a power table point moved by 29 %) and altering
+  the sources in place instead of `reset` per point (1.2 times faster, points moved by up to 1.1 %:
+  ngspice's operating point then depends on the point before).
 
-| stage | s |
-|---|---|
-| make setup | 17 |
-| build references | 8.9 |
-| grade references + damaged copies | 175.2 |
-| regenerate Liberty | 165.8 |
-| re-simulate one arc | 6.8 |
-| XOR against kit cells | 0.9 |
-| DRC of the abutment array | 16.6 |
-| OpenROAD block | 45.3 |
-| **make test total** | **465** |
+## The main job (`make`, 8 cores)
 
-Not yet measured on 2 cores with four cells; from the lab-1 run (703 s) and the cells' sizes, an
-estimate is 25-30 minutes.
+| run | cells | wall | CPU |
+|---|---|---|---|
+| issue 9's measurement (one lab after another) | 11 | 17.7 min | 53 min |
+| start of session 16 (side by side, a line per cell) | 27 | 12.2 min (+1.1 min for `fs_tspc_nff`) | 85.5 min |
+| after | 27 | 10.6 min | 76 min |
 
-## Labs 1, 2, 3, 8, 9, 10, 10b (12 cells, 174 tests), 8 cores
+## Earlier measurements
 
-`make test` on main (machine shared with a second test run part of the time):
-
-| stage | s |
-|---|---|
-| build references | 7.8 |
-| grade references + damaged copies (12 cells x 6 grades, plus lab 9's two well/latch faults) | 419.2 |
-| regenerate Liberty (12 cells x 2 corners; blocks with setup/hold) | 342.7 |
-| re-simulate one arc | 11.2 |
-| re-simulate setup/hold (blocks) | 17.0 |
-| XOR against kit cells | 1.6 |
-| DRC of the abutment array | 21.1 |
-| OpenROAD block (every slice, VDDH grid) | 48.6 |
-| **make test total** | **918** |
-
-Clean clone, `CI=true taskset -c 0,1 bash .ci/run` (2 cores): **passed, 173 tests, 49.0 min**
-(setup 35 s, test 2907 s). That is an upper bound: for the first 25 minutes a stale pytest from an
-aborted run shared cores 0-1, and an 8-core test ran beside it for 12 minutes.
-
-| stage | 2 cores (s) |
-|---|---|
-| build references | 8.6 |
-| grade references + damaged copies | 1814.6 |
-| regenerate Liberty | 853.2 |
-| re-simulate one arc | 8.7 |
-| re-simulate setup/hold | 14.4 |
-| XOR against kit cells | 1.2 |
-| DRC of the abutment array | 15.7 |
-| OpenROAD block | 44.7 |
-
-The budget is 60 minutes and there is little room left. Grading the damaged copies is now the
-largest stage: six full grades per cell, each with kit DRC (about 10 s of deck start-up per run),
-LVS, extraction and two ngspice benches. The next lab must pay for itself before it lands, for
-example by placing a cell's damaged copies side by side in one GDS for a single DRC run (not
-tried yet).
+- 12 cells (labs 1, 2, 3, 8, 9, 10, 10b), clean clone on 2 cores: passed in 49.0 min (grading 30 min,
+  Liberty at two corners 14 min); issue 9 measured 67.3 min for 11 cells on 2 cores.
+- Lab 1 alone: 5.4 min on 8 cores, 12.0 min on 2 cores.
