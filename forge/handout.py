@@ -134,7 +134,8 @@ def sheet(lab: Lab) -> str:
            f"**Objective.** Draw the full-custom layout of `{cell}` on the SG13G2 slice frame, starting from "
            f"`{cell}_starter.gds`, so that the checker grades it 100/100: kit DRC clean, kit LVS equal to the "
            f"schematic (`{cell}.cdl`), and the extracted layout behaving as the Verilog model `{cell}.v` at the "
-           "typical and the slow corner.", "",
+           "typical, slow and fast corners" + (", and the lab's lesson measured on it" if spec.get("objectives")
+                                                else "") + ".", "",
            "## Circuit", "", circuit_text(lab), ""]
     if refs:
         named = "; ".join(f"{r} {sections[r]}" if r in sections else r for r in refs)

@@ -6,7 +6,7 @@ labs/lab06_cla/bench.py):
   keeps it; the checker catches the copy by LVS and by its objective (the same bench, 200 cycles);
 - a carry-lookahead input PMOS at minimum width: the single-zero worst case settles too slowly (the
   lab's objective; LVS catches the copy too);
-- at the fast corner (the checker simulates typ and slow): the carry-lookahead stages' truth table and
+- at the fast corner, beyond the checker's own stimulus: the carry-lookahead stages' truth table and
   the toggle dividing by two at the design clock.
 """
 import pytest
