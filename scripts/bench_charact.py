@@ -64,7 +64,7 @@ def main(argv=None):
             count = counted(smod)
             t0 = time.time()
             data = mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
-            rows.append((name, time.time() - t0, count[0], charact.liberty_text(lab.spec, data, 1.0)))
+            rows.append((name, time.time() - t0, count[0], mod.liberty_text(lab.spec, data, 1.0)))
     print(f"characterise {lab.cell} at {args.corner} ({len(lab.spec['arcs'])} arcs), "
           f"{len(__import__('os').sched_getaffinity(0))} CPUs:")
     for name, secs, n, _ in rows:

@@ -98,7 +98,7 @@ session).
 | 9 1.2-to-3.3 V up-shifter | `fs_ls_up`: Y = A; 1.2 V inverter, cross-coupled HV latch (4 x 0.64 um HV NMOS per side, 0.30 um HV PMOS), HV output inverter on VDDH; VDDH only on a Metal3 strap, HV NWell 1.8 um from the 1.2 V NWell | complete; in the block its VDDH strap joins Metal3 VDDH stripes and a third core ring |
 | 4 TSPC flip-flops (one folder per cell) | `fs_tspc_nff` (PN, SN, full latch FL(P): QN = !D at the falling CLK edge), `fs_tspc_pff` (PP, SP, FL(N): QN = !D at the rising edge), 7.68 um slices from `forge/dynamic.py: flip_flop`; the thesis's delay element, six P-flip-flops stacked on the DLA/DLB/DLC tracks (`delay_element.py`); one bench against the kit's `sg13g2_dfrbp_1` (`compare_dfrbp.py`, [docs/tspc-vs-dfrbp.md](docs/tspc-vs-dfrbp.md)) | complete: layout, LEF, models, Liberty at three corners (`ff` group, clock-to-QN arcs, D setup/hold against the edge that takes it), CLK `min_pulse_width` (high and low pulses, bisected on the extracted netlist), graded 100; characterised for CLK edges up to 0.6408 ns (`fs_tspc_nff`) and 1.263 ns (`fs_tspc_pff`): slower edges at fast lose a pulse (Liberty `max_transition` on CLK, docs/unmet.md) |
 | 5 toggle | `fs_toggle`: SP, PN and SN with the CI transistors, the dual-inverter locking loop (2 x minimum), preset PMOS (4 x) and clear NMOS (3 x), output inverter (B = bi, BN = !bi, the down-counter's output); CI low keeps the bit (1000 cycles at slow, 125 C; without the loop a 0 is lost in 99), CI high toggles it on every rising CLK edge; devices left of 7 um (`forge/dynamic.py: toggle`), Metal3 bridges to the B, BN, PRE_N, CI, CLR tracks; benches and sizing in [docs/counter-cells.md](docs/counter-cells.md) | complete: layout, LEF, models, Liberty at three corners (`ff` group, clock, preset and clear arcs), objective graded 100; CI setup/hold not yet (docs/unmet.md) |
-| 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 754 ps (`fs_cla1`) to 674 ps (`fs_cla6`) | complete: layout, LEF, models, Liberty at three corners, objective graded 100 (`latch` group, opening-edge and evaluation arcs) |
+| 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 753 ps (`fs_cla1`) to 673 ps (`fs_cla6`) | complete: layout, LEF, models, Liberty at three corners, objective graded 100 (`latch` group, opening-edge and evaluation arcs) |
 | 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.90 / 1.85 GHz (typ / slow / fast, `fmax.txt`) | complete: layout, LEF, models, Liberty (`ff` group, clock, preset and clear arcs) at three corners, graded 100; A0..A5 setup/hold and `min_pulse_width` not yet (docs/unmet.md) |
 | 11, optional E-TSPC | see the open issues | planned |
 

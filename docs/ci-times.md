@@ -6,24 +6,24 @@ the per-cell cost is (total less the fixed stages) / cells. Budget: 60 minutes o
 
 ## 27 cells (labs 1 to 10), 701 tests
 
-| stage | start of session 16, 8 cores | after, 6 cores (`taskset -c 2-7`) | after, 2 cores, clean clone (`CI=true taskset -c 0,1 bash .ci/run`) |
-|---|---|---|---|
-| make setup | - | - | 0.2 min |
-| characterise kit cells, 3 corners (fixed) | 0.8 min | 1.0 min | 2.6 min |
-| grade references + damaged copies (163 grades, batched kit DRC) | 10.7 min | 4.2 min | 10.6 min |
-| labs 4-6 own damaged copies and benches | 1.9 min | 1.4 min | 1.6 min |
-| lab 7 column (fixed) | 1.4 min | 1.2 min | 1.4 min |
-| klayout-pex of the references | 0.7 min | 0.7 min | 2.2 min |
-| regenerate Liberty (27 cells x 3 corners) | 8.4 min | 10.2 min | 26.1 min |
-| re-simulate one arc, setup/hold | 1.0 min | 1.1 min | 1.0 min |
-| abutment array DRC, block place-route-DRC-LVS, one DRC alone (fixed) | 2.7 min | 2.8 min | 2.7 min |
-| student PCell layouts graded | 0.7 min | 0.5 min | 0.8 min |
-| **make test** | **33.4 min** (177 min CPU) | **28.8 min** (107 min CPU) | **54.3 min** (passed) |
-| **per-cell cost** | 1.03 min on 8 CPUs | 0.87 min on 6 CPUs | **1.74 min on 2 CPUs** |
+| stage | start of session 16, 8 cores | after, 8 cores, clean clone (`CI=true bash .ci/run`) | after, 6 cores (`taskset -c 2-7`) | after, 2 cores, clean clone (`CI=true taskset -c 0,1 bash .ci/run`) |
+|---|---|---|---|---|
+| make setup | - | 0.2 min | - | 0.2 min |
+| characterise kit cells, 3 corners (fixed) | 0.8 min | 0.6 min | 1.0 min | 2.6 min |
+| grade references + damaged copies (163 grades, batched kit DRC) | 10.7 min | 2.4 min | 4.2 min | 10.6 min |
+| labs 4-6 own damaged copies and benches | 1.9 min | 1.2 min | 1.4 min | 1.6 min |
+| lab 7 column (fixed) | 1.4 min | 1.0 min | 1.2 min | 1.4 min |
+| klayout-pex of the references | 0.7 min | 0.5 min | 0.7 min | 2.2 min |
+| regenerate Liberty (27 cells x 3 corners) | 8.4 min | 7.3 min | 10.2 min | 26.1 min |
+| re-simulate one arc, setup/hold | 1.0 min | 1.5 min (and pulse widths) | 1.1 min | 1.0 min |
+| abutment array DRC, block place-route-DRC-LVS, one DRC alone (fixed) | 2.7 min | 2.7 min | 2.8 min | 2.7 min |
+| student PCell layouts graded | 0.7 min | 0.5 min | 0.5 min | 0.8 min |
+| **make test** | **33.4 min** (177 min CPU) | **22.1 min** (passed) | **28.8 min** (107 min CPU) | **54.3 min** (passed) |
+| **per-cell cost** | 1.03 min on 8 CPUs | 0.65 min on 8 CPUs | 0.87 min on 6 CPUs | **1.74 min on 2 CPUs** |
 
-- The start-of-session column is commit 9b842d4 (`make test`, 698 of 701 passed); the other two are
-  commit 149b25a. The 2-core and 6-core runs ran at the same time on the same machine (cores 0-1 and
-  2-7), so both are upper bounds.
+- The start-of-session column is commit 9b842d4 (`make test`, 698 of 701 passed); the 8-core clean
+  clone is commit 7e76f6d (701 passed, the machine to itself); the 6-core and 2-core runs are commit
+  149b25a, run at the same time on the same machine (cores 2-7 and 0-1), so both are upper bounds.
 - What changed between the columns: the checker's logic bench and the low-VDD and single-zero
   objectives gave ngspice 2 ps as the largest step (`.tran 2p STOP` caps every step at 2 ps, held phases
   too); they now give 50 ps with tight truncation control (`forge/sim.py: tran`;

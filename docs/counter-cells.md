@@ -69,14 +69,14 @@ and CO down within the low half of the clock; the slowest input, from CLK fallin
 
 | cell | typ | slow | fast | margin at slow (half of 2 ns less it) | clock limit at slow |
 |---|---|---|---|---|---|
-| fs_cla1 | 157 ps | 246 ps | 105 ps | 754 ps | 2.03 GHz |
-| fs_cla2 | 166 ps | 260 ps | 110 ps | 740 ps | 1.92 GHz |
-| fs_cla3 | 178 ps | 280 ps | 118 ps | 720 ps | 1.79 GHz |
-| fs_cla4 | 186 ps | 294 ps | 123 ps | 706 ps | 1.70 GHz |
-| fs_cla5 | 198 ps | 313 ps | 130 ps | 687 ps | 1.60 GHz |
-| fs_cla6 | 207 ps | 326 ps | 136 ps | 674 ps | 1.53 GHz |
-| fs_cla1, A0 PMOS 0.15 um | 277 ps | 480 ps | 186 ps | 520 ps | 1.04 GHz |
-| fs_cla6, A0 PMOS 0.15 um | 388 ps | 681 ps | 257 ps | 319 ps | 0.73 GHz |
+| fs_cla1 | 157 ps | 247 ps | 105 ps | 753 ps | 2.03 GHz |
+| fs_cla2 | 166 ps | 261 ps | 110 ps | 739 ps | 1.91 GHz |
+| fs_cla3 | 178 ps | 281 ps | 118 ps | 719 ps | 1.78 GHz |
+| fs_cla4 | 187 ps | 295 ps | 124 ps | 705 ps | 1.70 GHz |
+| fs_cla5 | 199 ps | 314 ps | 131 ps | 686 ps | 1.59 GHz |
+| fs_cla6 | 207 ps | 327 ps | 136 ps | 673 ps | 1.53 GHz |
+| fs_cla1, A0 PMOS 0.15 um | 277 ps | 481 ps | 186 ps | 519 ps | 1.04 GHz |
+| fs_cla6, A0 PMOS 0.15 um | 389 ps | 682 ps | 258 ps | 318 ps | 0.73 GHz |
 
 CO rises 205-216 ps (slow) after CLK falls with all inputs high (20 fF). The truth table (every
 single-zero vector, all zeros, all ones) is right at typ, slow and fast at 500 MHz for all six.
