@@ -440,13 +440,7 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     stop = t_after + len(after) * PRIME_STEP_S + 2e-9
     extra = {clk: [(tcm - rc / 2, 1 - shut), (tcm + rc / 2, shut)],
              pin: [(f"{{{tcm - rd / 2:.5e}-tau}}", old), (f"{{{tcm + rd / 2:.5e}-tau}}", 1 - old)]}
-    level = {**con["prime"][-1], clk: shut, pin: 1 - old}
-    for k, state in enumerate(after):
-        for p_, v_ in state.items():
-            if v_ != level[p_]:
-                t = t_after + k * PRIME_STEP_S
-                extra.setdefault(p_, []).extend([(t, level[p_]), (t + PRIME_EDGE_S, v_)])
-                level[p_] = v_
+    _after_edges(extra, after, {**con["prime"][-1], clk: shut, pin: 1 - old}, t_after)
     src = _prime_sources(spec, corner, con["prime"], PRIME_STEP_S, extra)
     new_level, old_level = con.get("levels", [1 - old, old])
     want = new_level if kind == "setup" else old_level      # the output level that passes
@@ -476,6 +470,17 @@ def _bisection(param, good, bad, run, cond):
         f"  if {cond}", "    set good = $&mid", "  else", "    set bad = $&mid", "  end",
         "  setplot const", "  let k = k + 1", "end",
         'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""]
+
+
+def _after_edges(extra, after, level, t_after):
+    """Append to `extra` the edges that take the inputs from `level` through the states of `after`,
+    one every PRIME_STEP_S from t_after."""
+    for k, state in enumerate(after):
+        for p, v in state.items():
+            if v != level[p]:
+                t = t_after + k * PRIME_STEP_S
+                extra.setdefault(p, []).extend([(t, level[p]), (t + PRIME_EDGE_S, v)])
+                level[p] = v
 
 
 def constraint_span(clk_slew_ns, d_slew_ns):
@@ -519,13 +524,7 @@ def pulse_deck(netlist, cell, spec, pw, corner, slew_ns):
     stop = t_after + len(after) * PRIME_STEP_S + 2e-9
     extra = {pin: [(t_l - ramp / 2, 1 - level), (t_l + ramp / 2, level),
                    (f"{{{t_l - ramp / 2:.5e}+width}}", level), (f"{{{t_l + ramp / 2:.5e}+width}}", 1 - level)]}
-    state = dict(pw["prime"][-1])
-    for k, nxt in enumerate(after):
-        for p_, v_ in nxt.items():
-            if v_ != state[p_]:
-                t = t_after + k * PRIME_STEP_S
-                extra.setdefault(p_, []).extend([(t, state[p_]), (t + PRIME_EDGE_S, v_)])
-                state[p_] = v_
+    _after_edges(extra, after, dict(pw["prime"][-1]), t_after)
     src = _prime_sources(spec, corner, pw["prime"], PRIME_STEP_S, extra)
     cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if pw["takes"] == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
     good, bad = ramp + PULSE_RANGE_S, ramp + 1e-12      # (the PWL's times must increase)
