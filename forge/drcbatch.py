@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .signoff import FIRST_LOCATIONS, MAX_MARKERS, DrcResult, value_box, run_drc
+from .signoff import DrcResult, run_drc, value_box
 from .tech import cpus
 
 GAP_NM = 40_000      # between layouts: far beyond the kit's largest spacing rule (NWell, TGO: a few um)
@@ -52,40 +52,27 @@ def _attribute(db: Path, windows, offsets, top: str):
     boxes moved back into that layout's own coordinates (um), as the kit deck run alone reports them.
     Returns (results, orphans: Counter of rules placed in no window)."""
     import klayout.rdb as rdb
-    counts = [collections.Counter() for _ in windows]
-    locations = [{} for _ in windows]
-    markers = [[] for _ in windows]
+    results = [DrcResult(0) for _ in windows]
     orphans = collections.Counter()
     rdbase = rdb.ReportDatabase("")
     rdbase.load(str(db))
     for item in rdbase.each_item():
         rule = rdbase.category_by_id(item.category_id()).name().strip("'")
         cell = rdbase.cell_by_id(item.cell_id()).name() if item.cell_id() is not None else top
-        boxes = [b for b in map(value_box, item.each_value()) if b is not None]
+        box = next((b for b in map(value_box, item.each_value()) if b is not None), None)
         m = re.fullmatch(r"L(\d{4})", cell.split(":")[0])
-        shift = (0.0, 0.0)                           # a layout's own cell: already its coordinates
-        if m:
+        if m:                                        # a layout's own cell: already its coordinates
             owner = int(m.group(1))
         else:
-            owner = None
-            if boxes:
-                x = boxes[0].center().x * 1000
-                owner = next((k for k, w in enumerate(windows)
-                              if w and w[0] - GAP_NM / 2 <= x <= w[2] + GAP_NM / 2), None)
+            x = box.center().x * 1000 if box else None
+            owner = next((k for k, w in enumerate(windows)
+                          if x is not None and w and w[0] - GAP_NM / 2 <= x <= w[2] + GAP_NM / 2), None)
             if owner is not None:
-                shift = (offsets[owner][0] / 1000, offsets[owner][1] / 1000)
+                box = box.moved(-offsets[owner][0] / 1000, -offsets[owner][1] / 1000)
         if owner is None:
             orphans[rule] += 1
             continue
-        counts[owner][rule] += 1
-        if boxes:
-            box = boxes[0].moved(-shift[0], -shift[1])
-            if len(locations[owner].setdefault(rule, [])) < FIRST_LOCATIONS:
-                c = box.center()
-                locations[owner][rule].append((round(c.x, 3), round(c.y, 3)))
-            if len(markers[owner]) < MAX_MARKERS:
-                markers[owner].append((rule, (box.left, box.bottom, box.right, box.top)))
-    results = [DrcResult(sum(c.values()), dict(c), "", loc, mk) for c, loc, mk in zip(counts, locations, markers)]
+        results[owner].add(rule, box)
     return results, orphans
 
 

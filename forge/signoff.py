@@ -33,6 +33,19 @@ class DrcResult:
     def clean(self):
         return self.errors == 0
 
+    def add(self, rule, box=None):
+        """Count one marker of `rule`; keep its place (a box in um) among the rule's first locations
+        and the report page's marker boxes."""
+        self.errors += 1
+        self.by_rule[rule] = self.by_rule.get(rule, 0) + 1
+        if box is None:
+            return
+        if len(self.locations.setdefault(rule, [])) < FIRST_LOCATIONS:
+            c = box.center()
+            self.locations[rule].append((round(c.x, 3), round(c.y, 3)))
+        if len(self.markers) < MAX_MARKERS:
+            self.markers.append((rule, (box.left, box.bottom, box.right, box.top)))
+
 
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     """Kit run_drc.py --no_density; errors counted from the report database, not the exit code.
@@ -53,24 +66,14 @@ def read_lyrdb(dbs) -> DrcResult:
     """Count items per rule and keep each rule's first locations (um) from KLayout report databases."""
     import klayout.db  # noqa: F401  (binds the geometry types the report values return)
     import klayout.rdb as rdb
-    counts, locations, markers = collections.Counter(), {}, []
+    result = DrcResult(0)
     for path in dbs:
         db = rdb.ReportDatabase("")
         db.load(str(path))
         for item in db.each_item():
             rule = db.category_by_id(item.category_id()).name().strip("'")
-            counts[rule] += 1
-            for value in item.each_value():
-                box = value_box(value)
-                if box is None:
-                    continue
-                if len(locations.setdefault(rule, [])) < FIRST_LOCATIONS:
-                    c = box.center()
-                    locations[rule].append((round(c.x, 3), round(c.y, 3)))
-                if len(markers) < MAX_MARKERS:
-                    markers.append((rule, (box.left, box.bottom, box.right, box.top)))
-                break
-    return DrcResult(sum(counts.values()), dict(counts), "", locations, markers)
+            result.add(rule, next((b for b in map(value_box, item.each_value()) if b is not None), None))
+    return result
 
 
 def value_box(value):
