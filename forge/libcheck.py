@@ -77,7 +77,8 @@ def verify_arc(netlist, spec, lib_text, corner, arc=None, si=3, li=3):
 
 
 def constraint_tables(text):
-    """{(pin, related pin, timing_type, rise/fall): [[values]]} of setup/hold groups in a forge Liberty."""
+    """{(pin, related pin, timing_type, rise/fall): [[values]]} of constraint groups (setup/hold,
+    min_pulse_width) in a forge Liberty."""
     tables = {}
     for pin_m in re.finditer(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S):
         for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_m.group(2), re.S):
@@ -107,28 +108,17 @@ def verify_constraint(netlist, spec, lib_text, corner, k=0, ci=1, di=1):
     return []
 
 
-def pulse_tables(text):
-    """{(pin, 'rise'/'fall'): [values]} of min_pulse_width groups in a forge Liberty."""
-    tables = {}
-    for pin_m in re.finditer(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S):
-        for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_m.group(2), re.S):
-            if "min_pulse_width" not in t.group(1):
-                continue
-            for edge, vals in re.findall(r"(rise|fall)_constraint \(\w+\) \{.*?values \(\"([^\"]*)\"\);", t.group(1), re.S):
-                tables[(pin_m.group(1), edge)] = [float(v) for v in vals.split(",")]
-    return tables
-
-
 def verify_pulse(netlist, spec, lib_text, corner, k=0, si=1):
     """Re-simulate pulse width k of the spec at the clock slew index si: within ARC_TOL of the table.
     Returns a list of problems."""
     pw = spec["pulse_widths"][k]
     slew = charact.pin_slews(spec, pw["pin"], charact.CONSTRAINT_SLEWS_NS)[si]
-    key = (pw["pin"], "rise" if pw["level"] else "fall")
-    tables = pulse_tables(lib_text)
+    edge = "rise" if pw["level"] else "fall"
+    tables = constraint_tables(lib_text)      # min_pulse_width groups read as any constraint group
+    key = (pw["pin"], pw["pin"], "min_pulse_width", edge)
     if key not in tables:
-        return [f"no min_pulse_width {key[1]}_constraint table for {pw['pin']}"]
-    table = tables[key][si] * 1e-9
+        return [f"no min_pulse_width {edge}_constraint table for {pw['pin']}"]
+    table = tables[key][0][si] * 1e-9
     value = charact.run_pulse_width(netlist, spec["cell"], spec, pw, corner, slew)
     if abs(value - table) > ARC_TOL * abs(table):
         return [f"{corner} min pulse width {pw['pin']} {'high' if pw['level'] else 'low'} at slew {slew} ns: "
