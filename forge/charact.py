@@ -33,9 +33,9 @@ CAP_SLEW_NS = SLEWS_NS[1]      # pin capacitance: the input's edge
 # largest step then moved fs_bit3's figures by at most 1.5 % and the kit cells' errors by < 0.5 %.
 TRAN_STEP_S = 50e-12
 TRAN_TMAX_S = 200e-12
-# rshunt: a 1 POhm shunt on every node lets the operating point of a cell whose loops fight (fs_bit0's
-# clear against its dual inverter) converge; 1.2 fA per node, below any leakage measured here.
-TRAN_OPTIONS = ".options trtol=1 reltol=1e-4 rshunt=1e15"
+# The benches' options (sim.BENCH_OPTIONS); its 1 POhm shunt on every node also lets the operating
+# point of a cell whose loops fight (fs_bit0's clear against its dual inverter) converge.
+TRAN_OPTIONS = sim.BENCH_OPTIONS
 
 SETTLE_S = 2e-9                # a point's first window after its edge, plus
 SETTLE_S_PER_PF = 40e-9        # this much per pF of load (a stacked output takes ~10 ns at 0.3 pF, slow)
@@ -392,13 +392,13 @@ def characterise(netlist: Path, spec: dict, corner: str, workdir: Path):
         static = pool.submit(run_static, netlist, cell, spec, corner, workdir / "static")
         con_futs = {(k, c["type"], cs, ds): pool.submit(run_constraint, netlist, cell, spec, c, corner, cs, ds,
                                                          workdir / f"con{k}_{cs}_{ds}") for k, c, cs, ds in cons}
+        pulse_futs = {(k, cs): pool.submit(run_pulse_width, netlist, cell, spec, pw, corner, cs,
+                                           workdir / f"pulse{k}_{cs}") for k, pw, cs in pulses}
         tables = {}
         for a, f in zip(arcs, futs):
             for s, row in f.result().items():
                 tables[arc_key(a, s)] = row
         pin_caps, leakage = static.result()
-        pulse_futs = {(k, cs): pool.submit(run_pulse_width, netlist, cell, spec, pw, corner, cs,
-                                           workdir / f"pulse{k}_{cs}") for k, pw, cs in pulses}
         constraints = {k: f.result() for k, f in con_futs.items()}
         pulse_widths = {k: f.result() for k, f in pulse_futs.items()}
     return {"corner": corner, "vdd": vdd, "tables": tables, "pin_caps": pin_caps, "leakage": leakage,
@@ -423,7 +423,6 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     output moves only at a later edge (the TSPC flip-flops' whole-period latency) names the states
     that follow the closing edge (`after`, PRIME_STEP_S each) before the output is read.
     ngspice bisects tau between the two outcomes."""
-    _, vdd, _ = CORNERS[corner]
     kind, clk_edge = con["type"].split("_")
     clk, pin, out = con["related"], con["pin"], con["to"]
     rc, rd = clk_slew_ns / 0.6 * 1e-9, d_slew_ns / 0.6 * 1e-9
@@ -444,23 +443,25 @@ def constraint_deck(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns):
     src = _prime_sources(spec, corner, con["prime"], PRIME_STEP_S, extra)
     new_level, old_level = con.get("levels", [1 - old, old])
     want = new_level if kind == "setup" else old_level      # the output level that passes
-    cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if want == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
     # setup passes for large tau (D early), hold for small tau (D late)
     lo, hi = (-span, span)
     good, bad = (hi, lo) if kind == "setup" else (lo, hi)
-    lines = [f"* {con['type']} {pin} {con['edge']} vs {clk}, slews {clk_slew_ns} / {d_slew_ns} ns",
-             sim.header(corner), TRAN_OPTIONS, f".include {netlist}", ".param tau=0", f"VSUP vdd_dut 0 {vdd}"] + src
+    return _bisection_deck(f"{con['type']} {pin} {con['edge']} vs {clk}, slews {clk_slew_ns} / {d_slew_ns} ns",
+                           netlist, cell, spec, corner, src, out, stop, want, "tau", "0", good, bad)
+
+
+def _bisection_deck(title, netlist, cell, spec, corner, src, out, stop, want, param, default, good, bad):
+    """A deck that bisects deck parameter `param` between a passing value `good` and a failing one
+    `bad` (both tried first): each try runs the sources `src` to `stop` and passes when the output
+    `out` (1 fF) ends on `want`'s side of CONSTRAINT_BAND. It prints `BOUND ok_good ok_bad good bad`."""
+    _, vdd, _ = CORNERS[corner]
+    cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if want == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
+    lines = [f"* {title}", sim.header(corner), TRAN_OPTIONS, f".include {netlist}", f".param {param}={default}",
+             f"VSUP vdd_dut 0 {vdd}"] + src
     lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
     lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
     run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
-    return "\n".join(lines + _bisection("tau", good, bad, run, cond))
-
-
-def _bisection(param, good, bad, run, cond):
-    """The .control block that bisects deck parameter `param` between a passing value `good` and a
-    failing one `bad` (both tried first), each try running `run` and judging `cond`; it prints
-    `BOUND ok_good ok_bad good bad`."""
-    return [".control", "set noaskquit", f"alterparam {param} = {good:.5e}", "reset"] + run + [
+    return "\n".join(lines + [".control", "set noaskquit", f"alterparam {param} = {good:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_good = 1", "else", "  set ok_good = 0", "end",
         f"alterparam {param} = {bad:.5e}", "reset"] + run + [
         f"if {cond}", "  set ok_bad = 1", "else", "  set ok_bad = 0", "end",
@@ -469,7 +470,17 @@ def _bisection(param, good, bad, run, cond):
         f"  alterparam {param} = $&mid", "  reset", *["  " + r for r in run],
         f"  if {cond}", "    set good = $&mid", "  else", "    set bad = $&mid", "  end",
         "  setplot const", "  let k = k + 1", "end",
-        'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""]
+        'echo "BOUND $ok_good $ok_bad $good $bad"', "quit", ".endc", ".end", ""])
+
+
+def _bound(out, what):
+    """(the passing value passed, the failing value passed, the bisection's passing end) from a
+    bisection deck's output."""
+    line = next((l for l in out.splitlines() if l.startswith("BOUND")), None)
+    if line is None:
+        raise RuntimeError(f"{what}: no result\n" + out[-1500:])
+    ok_good, ok_bad, good, _ = line.split()[1:]
+    return ok_good == "1", ok_bad == "1", float(good)
 
 
 def _after_edges(extra, after, level, t_after):
@@ -492,14 +503,10 @@ def run_constraint(netlist, cell, spec, con, corner, clk_slew_ns, d_slew_ns, wor
     """Setup (D before the clock) or hold (D after the clock) time in s, at the bisection's passing end."""
     out = sim.run_deck_text(constraint_deck(Path(netlist).resolve(), cell, spec, con, corner, clk_slew_ns, d_slew_ns), workdir,
                             name=f"{con['type']}_{con['pin']}_{corner}_{clk_slew_ns}_{d_slew_ns}")
-    line = next((l for l in out.splitlines() if l.startswith("BOUND")), None)
-    if line is None:
-        raise RuntimeError(f"{con['type']} {corner}: no result\n" + out[-1500:])
-    ok_good, ok_bad, good, _ = line.split()[1:]
-    if ok_good != "1" or ok_bad != "0":
+    ok_good, ok_bad, tau = _bound(out, f"{con['type']} {corner}")
+    if not ok_good or ok_bad:
         raise RuntimeError(f"{con['type']} {con['pin']} {corner} slews {clk_slew_ns}/{d_slew_ns} ns: the held "
                            f"output does not change outcome within +-{constraint_span(clk_slew_ns, d_slew_ns) * 1e9:.2f} ns")
-    tau = float(good)
     return tau if con["type"].startswith("setup") else -tau
 
 
@@ -513,7 +520,6 @@ def pulse_deck(netlist, cell, spec, pw, corner, slew_ns):
     other level and the flip-flop ready to take a new value), then the pulse, then the states of
     `after` (PRIME_STEP_S each); the output is read at the end. A pulse is never narrower than its
     own edges: the search starts there. ngspice bisects the width between a failing and a passing one."""
-    _, vdd, _ = CORNERS[corner]
     pin, out, level = pw["pin"], pw["to"], pw["level"]
     ramp = slew_ns / 0.6 * 1e-9
     assert pw["prime"][-1][pin] == 1 - level, "prime must end with the pin at the pulse's other level"
@@ -526,14 +532,9 @@ def pulse_deck(netlist, cell, spec, pw, corner, slew_ns):
                    (f"{{{t_l - ramp / 2:.5e}+width}}", level), (f"{{{t_l + ramp / 2:.5e}+width}}", 1 - level)]}
     _after_edges(extra, after, dict(pw["prime"][-1]), t_after)
     src = _prime_sources(spec, corner, pw["prime"], PRIME_STEP_S, extra)
-    cond = f"vy < {CONSTRAINT_BAND * vdd:.4g}" if pw["takes"] == 0 else f"vy > {(1 - CONSTRAINT_BAND) * vdd:.4g}"
     good, bad = ramp + PULSE_RANGE_S, ramp + 1e-12      # (the PWL's times must increase)
-    lines = [f"* min pulse width {pin} {'high' if level else 'low'}, slew {slew_ns} ns", sim.header(corner),
-             TRAN_OPTIONS, f".include {netlist}", ".param width=1n", f"VSUP vdd_dut 0 {vdd}"] + src
-    lines.append(sim.instance(netlist, cell, {p: p.lower() for p in spec["pins"]}))
-    lines.append(f"C{out} {out.lower()} 0 {SIDE_LOAD_F}")
-    run = [f"tran {TRAN_STEP_S:.3e} {stop:.5e} 0 {TRAN_TMAX_S:.3e}", f"meas tran vy FIND v({out.lower()}) AT={stop - 1e-12:.5e}"]
-    return "\n".join(lines + _bisection("width", good, bad, run, cond))
+    return _bisection_deck(f"min pulse width {pin} {'high' if level else 'low'}, slew {slew_ns} ns",
+                           netlist, cell, spec, corner, src, out, stop, pw["takes"], "width", "1n", good, bad)
 
 
 def run_pulse_width(netlist, cell, spec, pw, corner, slew_ns, workdir=None):
@@ -541,14 +542,11 @@ def run_pulse_width(netlist, cell, spec, pw, corner, slew_ns, workdir=None):
     that pulse is taken."""
     deck = pulse_deck(Path(netlist).resolve(), cell, spec, pw, corner, slew_ns)
     out = sim.run_deck_text(deck, workdir, name=f"pulse_{pw['pin']}_{pw['level']}_{corner}_{slew_ns}")
-    line = next((l for l in out.splitlines() if l.startswith("BOUND")), None)
-    if line is None:
-        raise RuntimeError(f"min pulse width {pw['pin']} {corner}: no result\n" + out[-1500:])
-    ok_good, ok_bad, good, _ = line.split()[1:]
-    if ok_good != "1":
+    ok_good, ok_bad, width = _bound(out, f"min pulse width {pw['pin']} {corner}")
+    if not ok_good:
         raise RuntimeError(f"min pulse width {pw['pin']} {'high' if pw['level'] else 'low'} {corner} slew {slew_ns} "
-                           f"ns: even a {float(good) * 1e9:.2f} ns pulse is not taken")
-    return float(good) if ok_bad == "0" else slew_ns / 0.6 * 1e-9
+                           f"ns: even a {width * 1e9:.2f} ns pulse is not taken")
+    return width if not ok_bad else slew_ns / 0.6 * 1e-9
 
 
 
