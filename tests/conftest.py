@@ -1,4 +1,5 @@
 """Shared fixtures: references built once per session (one gdsfactory import), graded in parallel."""
+import contextlib
 import os
 import sys
 import time
@@ -62,13 +63,9 @@ def pytest_configure(config):
 def progress(text):
     """A line on the terminal while pytest captures output (its fd capture swallows even
     sys.__stderr__): long stages show they are alive, in CI's log too."""
-    line = f"[{time.strftime('%H:%M:%S')}] {text}"
     capman = CONFIG["config"].pluginmanager.getplugin("capturemanager") if CONFIG else None
-    if capman is None:
-        print(line, file=sys.__stderr__, flush=True)
-        return
-    with capman.global_and_fixture_disabled():
-        print(line, file=sys.__stderr__, flush=True)
+    with capman.global_and_fixture_disabled() if capman else contextlib.nullcontext():
+        print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.__stderr__, flush=True)
 
 
 @pytest.fixture(scope="session")
