@@ -310,12 +310,13 @@ def run_arc(netlist, cell, spec, arc, corner, slew_ns, loads_pf, workdir=None):
 
 
 # -- pin capacitance and leakage: one process per cell ------------------------------------------------
-def static_deck(netlist, cell, spec, corner, caps, states):
+def static_deck(netlist, cell, spec, corner, caps, states, cap_slew_ns=CAP_SLEW_NS, leak_reset=False):
     """caps: [(pin, {other input: level})]: each input's charge over the 20-80 % band of its rising
     and its falling edge, the outputs held (HOLD_LOAD_F), as the kit's rise_/fall_capacitance.
-    states: input states for leakage (operating point)."""
+    states: input states for leakage (operating point), measured first: the pin capacitances'
+    `reset` re-reads the deck, which drops the leakage part's `alter`s."""
     inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
-    ramp = CAP_SLEW_NS / 0.6 * 1e-9
+    ramp = cap_slew_ns / 0.6 * 1e-9
     t1, t2, stop = 0.2e-9, 2.2e-9, 4.4e-9
     params = " ".join(f"b_{p}=0 s_{p}=0" for p in inputs)
     lines = ["* pin capacitance and leakage", sim.header(corner), TRAN_OPTIONS, f".include {netlist}",
@@ -335,8 +336,21 @@ def static_deck(netlist, cell, spec, corner, caps, states):
             v = pin_volts(spec, p, corner)
             out += [f"alterparam b_{p} = {levels.get(p, 0) * v:.4g}", f"alterparam s_{p} = {v if p == swing else 0:.4g}"]
         return out + ["reset"]
+    # leakage states set by `alter` (a `reset` re-reads the deck: 47 ms a state on fs_bit6): every
+    # leakage value of the 27 cells at 3 corners came out the same as with a reset per state, and the
+    # statics took 133 instead of 287 CPU-s. leak_reset=True is the reset way (the tests compare them).
+    echo = f'echo "LEAK {{k}} $&i(VSUP)' + (' $&i(VSUPH)"' if sim.has_vddh(netlist, cell) else '"')
+    level = {}
     for k, state in enumerate(states):
-        lines += set_levels(state) + ["op", f'echo "LEAK {k} $&i(VSUP)' + (' $&i(VSUPH)"' if sim.has_vddh(netlist, cell) else '"')]
+        if not leak_reset:
+            for p in inputs:
+                v = state.get(p, 0) * pin_volts(spec, p, corner)
+                if level.get(p) != v:
+                    lines.append(f"alter @V{p}[pwl] = [ 0 {v:.4g} {stop:.4e} {v:.4g} ]")
+                    level[p] = v
+            lines += ["op", echo.format(k=k)]
+        else:
+            lines += set_levels(state) + ["op", echo.format(k=k)]
     for pin, when in caps:
         v = pin_volts(spec, pin, corner)
         lines += set_levels({**when, pin: 0}, pin) + [f"tran {TRAN_STEP_S / 10:.3e} {stop:.4e}", "let qr = 1e30", "let qf = 1e30"]
@@ -349,12 +363,14 @@ def static_deck(netlist, cell, spec, corner, caps, states):
     return "\n".join(lines)
 
 
-def run_static(netlist, cell, spec, corner, workdir=None):
+def run_static(netlist, cell, spec, corner, workdir=None, cap_slew_ns=CAP_SLEW_NS, leak_reset=False):
     """({pin: (rise cap F, fall cap F)}, [(state, leakage W)])."""
     inputs = [p for p, (d, _) in spec["pins"].items() if d == "input"]
     caps = [(p, next((a.get("when", {}) for a in spec["arcs"] if a["from"] == p), {})) for p in inputs]
     states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    out = sim.run_deck_text(static_deck(Path(netlist).resolve(), cell, spec, corner, caps, states), workdir, "static")
+    out = sim.run_deck_text(static_deck(Path(netlist).resolve(), cell, spec, corner, caps, states, cap_slew_ns,
+                                        leak_reset),
+                            workdir, "static")
     vdd = CORNERS[corner][1]
     pin_caps, leakage = {}, []
     for line in out.splitlines():

@@ -171,6 +171,20 @@ def run_all(workdir: Path, cells=None, corners=None, extracted=False):
         return [f.result() for f in futs]
 
 
+def cap_survey(workdir: Path, slews_ns, cells=None, corners=None):
+    """Pin capacitance of the kit cells with the measuring edge at each of `slews_ns` (the deck's band
+    and held outputs unchanged): [(cell, corner, slew, {pin: ((rise, fall) ours, (rise, fall) kit's) pF})]."""
+    jobs = [(c, k, s) for c in cells or list(KIT_SPECS) for k in corners or LIB_SUFFIX for s in slews_ns]
+
+    def one(job):
+        cell, corner, slew = job
+        caps, _ = charact.run_static(KIT_SPICE, cell, KIT_SPECS[cell], corner, workdir / f"{cell}_{corner}_{slew}", slew)
+        kit = kit_tables(cell, corner)[1]
+        return cell, corner, slew, {p: (tuple(v * 1e12 for v in caps[p]), kit[p]) for p in kit}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(one, jobs))
+
+
 def report(results):
     pct = lambda v: f"{v * 100:+.1f} %"  # noqa: E731
     lines = ["| cell | corner | median delay | median transition | worst delay | worst transition | "
@@ -204,7 +218,16 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--extracted", action="store_true", help="the kit's layout through klayout-pex")
     parser.add_argument("--out", type=Path, help="write the report (docs/charact-accuracy.md)")
+    parser.add_argument("--cap-slews", nargs="*", type=float,
+                        help="only the pin capacitance, measured with edges of these slews (ns)")
     args = parser.parse_args(argv)
+    if args.cap_slews:
+        with tempfile.TemporaryDirectory(prefix="kitcap_") as d:
+            for cell, corner, slew, caps in cap_survey(Path(d), args.cap_slews, args.cells, args.corners):
+                print(f"{cell} {corner} edge {slew} ns: " + "; ".join(
+                    f"{p} {o[0] * 1e3:.2f}/{k[0] * 1e3:.2f} rise, {o[1] * 1e3:.2f}/{k[1] * 1e3:.2f} fall"
+                    for p, (o, k) in caps.items()))
+        return 0
     with tempfile.TemporaryDirectory(prefix="kitchar_") as d:
         results = run_all(Path(d), args.cells, args.corners, args.extracted)
     text = report(results)

@@ -299,11 +299,52 @@ def run_pex(gds: Path, netlist: Path, top: str, out_dir: Path) -> Path:
     return found[0]
 
 
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
+SWAPPED_ON_REVERSE = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def merge_parallel_mos(rows):
+    """Transistor rows (words after the element name: d g s b model k=v ...) with the same gate, bulk,
+    model and sizes whose drain and source are the same two nets (either way round, the diffusion
+    areas and perimeters following them) written once with m = their count. PSP103's `mult` scales
+    an instance's currents and charges exactly; a wide driver drawn as fingers then costs ngspice one
+    evaluation instead of one per finger (fs_clkbuf_pair: 66 -> 30 instances, its characterisation
+    twice as fast and closer to a 1 ps-step run). Other rows are returned as they are."""
+    merged, order, rest = {}, [], []
+    for words in rows:
+        if len(words) < 6 or not MOS_MODEL.fullmatch(words[4]) or any("=" not in w for w in words[5:]):
+            rest.append(words)
+            continue
+        d, g, s, b = words[:4]
+        params = [w.split("=", 1) for w in words[5:]]
+        if d > s:                                   # one way round: drain before source
+            d, s = s, d
+            params = [[SWAPPED_ON_REVERSE.get(k.lower(), k), v] for k, v in params]
+        count = 1.0
+        kept = []
+        for k, v in params:
+            if k.lower() == "m":
+                count = float(v)
+            else:
+                kept.append((k.lower(), v))
+        key = (d, g, s, b, words[4], tuple(sorted(kept)))
+        if key not in merged:
+            order.append(key)
+            merged[key] = [0.0, kept]
+        merged[key][0] += count
+    out = []
+    for key in order:
+        count, kept = merged[key]
+        m = [f"m={count:g}"] if count != 1 else []
+        out.append(list(key[:5]) + [f"{k}={v}" for k, v in kept] + m)
+    return out + rest
+
+
 def canonical_spice(text: str) -> str:
     """The same netlist with its elements in a fixed order: klayout-pex and Magic number and order
     devices and capacitors differently from run to run on one layout, and ngspice's operating point
     of a cell with a bistable or floating node follows the order (a Liberty pin capacitance moved by
-    7 %, energies by 0.1 %).
+    7 %, energies by 0.1 %). Parallel transistors are one instance with m = N (merge_parallel_mos).
     Element lines are sorted by what they connect and are named by their place (X1.., C1..)."""
     lines = text.replace("\n+", " ").splitlines()
     out, body, inside = [], [], False
@@ -314,7 +355,10 @@ def canonical_spice(text: str) -> str:
             if words[0][0].upper() not in kinds:
                 kinds.append(words[0][0].upper())
         for kind in kinds:
-            rows = sorted(" ".join(w[1:]) for w in body if w[0][0].upper() == kind)
+            rows = [w[1:] for w in body if w[0][0].upper() == kind]
+            if kind in "XM":
+                rows = merge_parallel_mos(rows)
+            rows = sorted(" ".join(r) for r in rows)
             out.extend(f"{kind}{k} {row}" for k, row in enumerate(rows, 1))
         body.clear()
     for line in lines:

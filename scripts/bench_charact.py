@@ -3,10 +3,12 @@ today's, on the same extracted netlist, cell and corner, on the CPUs this proces
 
     .venv/bin/python scripts/bench_charact.py [--cell fs_tspc_nff] [--corner typ] [--old f5a7f0c]
 
-Prints wall seconds and ngspice processes for both. The earlier commit's forge/charact.py, sim.py
+Prints wall seconds, the ngspice processes' CPU seconds (the cost on a 2-core CI machine) and their
+number for both. The earlier commit's forge/charact.py, sim.py
 and tech.py are taken with `git show` into a temporary package; nothing of it is kept.
 """
 import argparse
+import resource
 import importlib
 import subprocess
 import sys
@@ -31,6 +33,12 @@ def load_old(commit, where: Path):
                                                      f"REPO = Path({str(REPO)!r})"))
     sys.path.insert(0, str(where))
     return importlib.import_module("forge_old.charact"), importlib.import_module("forge_old.sim")
+
+
+def child_cpu():
+    """CPU seconds (user + system) of the finished child processes (the ngspice runs)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def counted(sim_module):
@@ -62,14 +70,15 @@ def main(argv=None):
         rows = []
         for name, mod, smod in ((f"{args.old} (earlier)", old_charact, old_sim), ("today", charact, sim)):
             count = counted(smod)
-            t0 = time.time()
+            t0, c0 = time.time(), child_cpu()
             data = mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
-            rows.append((name, time.time() - t0, count[0], mod.liberty_text(lab.spec, data, 1.0)))
+            rows.append((name, time.time() - t0, count[0], mod.liberty_text(lab.spec, data, 1.0), child_cpu() - c0))
     print(f"characterise {lab.cell} at {args.corner} ({len(lab.spec['arcs'])} arcs), "
           f"{len(__import__('os').sched_getaffinity(0))} CPUs:")
-    for name, secs, n, _ in rows:
-        print(f"  {name:20s} {secs:7.1f} s  {n:4d} ngspice processes")
-    print(f"  speed-up {rows[0][1] / rows[1][1]:.1f} x, processes {rows[0][2]} -> {rows[1][2]}")
+    for name, secs, n, _, cpu in rows:
+        print(f"  {name:20s} {secs:7.1f} s wall  {cpu:7.1f} s CPU (ngspice)  {n:4d} ngspice processes")
+    print(f"  today / earlier: wall {rows[1][1] / rows[0][1]:.2f} x, CPU {rows[1][4] / rows[0][4]:.2f} x, "
+          f"processes {rows[0][2]} -> {rows[1][2]}")
     print(f"  largest difference between the two Liberty texts' numbers: {largest_difference(rows[0][3], rows[1][3])}")
 
 

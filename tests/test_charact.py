@@ -66,6 +66,18 @@ def test_a_short_window_grows_until_the_point_settles(tmp_path, monkeypatch):
         charact.run_arc(kitchar.KIT_SPICE, "sg13g2_nand2_1", NAND2, arc, "slow", 0.0966, [0.3], tmp_path / "c")
 
 
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_nand2_1"])
+def test_leakage_states_set_by_alter_equal_a_reset_per_state(tmp_path, cell):
+    """The statics set each leakage state by `alter` (the operating point starts from the state
+    before); a reset per state starts each from nothing. Same values, the latch's bistable loop too."""
+    for corner in ("typ", "slow", "fast"):
+        spec = kitchar.KIT_SPECS[cell]
+        by_alter = charact.run_static(kitchar.KIT_SPICE, cell, spec, corner, tmp_path / f"a_{corner}")
+        by_reset = charact.run_static(kitchar.KIT_SPICE, cell, spec, corner, tmp_path / f"r_{corner}", leak_reset=True)
+        assert by_alter == by_reset, (corner, by_alter, by_reset)
+        assert "alter @V" in (tmp_path / f"a_{corner}" / "static.sp").read_text()
+
+
 def test_a_missing_measured_field_is_an_error_not_a_shift():
     full = "POINT 0 " + " ".join(f"{n}=1e-12" for n in charact.POINT_FIELDS)
     assert charact._points(full, 1, "x")[0]["qh_b"] == 1e-12

@@ -63,15 +63,15 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
       when : "!B7&!CLK";
     }
     leakage_power () {
-      value : 3342.1;
+      value : 3342;
       when : "!B7&CLK";
     }
     leakage_power () {
-      value : 3714.2;
+      value : 3714.1;
       when : "B7&!CLK";
     }
     leakage_power () {
-      value : 3003.7;
+      value : 3003.6;
       when : "B7&CLK";
     }
     pin (B7) {
@@ -84,9 +84,9 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
     }
     pin (CLK) {
       direction : "input";
-      capacitance : 0.0092197;
+      capacitance : 0.0092193;
       rise_capacitance : 0.0088709;
-      fall_capacitance : 0.0095686;
+      fall_capacitance : 0.0095678;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -104,52 +104,52 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16016, 0.16765, 0.17174, 0.1778, 0.18715, 0.20209, 0.22658", \
-            "0.18577, 0.19335, 0.19747, 0.20355, 0.21289, 0.22777, 0.2521", \
-            "0.20409, 0.21165, 0.21575, 0.22181, 0.23121, 0.24607, 0.27038", \
-            "0.23217, 0.23971, 0.24382, 0.2499, 0.25928, 0.27419, 0.29846", \
-            "0.2751, 0.28266, 0.28676, 0.29282, 0.30219, 0.31714, 0.34143", \
-            "0.34099, 0.34854, 0.35266, 0.35872, 0.3681, 0.38302, 0.40747", \
-            "0.44513, 0.45263, 0.45672, 0.4628, 0.47217, 0.48711, 0.51142" \
+            "0.15993, 0.16755, 0.17166, 0.17774, 0.18713, 0.20206, 0.22638", \
+            "0.18571, 0.19331, 0.19743, 0.20352, 0.21286, 0.22774, 0.2521", \
+            "0.20393, 0.21155, 0.21567, 0.22173, 0.2311, 0.24598, 0.27045", \
+            "0.23203, 0.23964, 0.24375, 0.24984, 0.25923, 0.27416, 0.29841", \
+            "0.27495, 0.28257, 0.28668, 0.29275, 0.30214, 0.31706, 0.34143", \
+            "0.34086, 0.34848, 0.35259, 0.35867, 0.36805, 0.38295, 0.40746", \
+            "0.44501, 0.45261, 0.45672, 0.46281, 0.47219, 0.48713, 0.51158" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01154, 0.01692, 0.020985, 0.027863, 0.039921, 0.06062, 0.09619", \
-            "0.011228, 0.016946, 0.020948, 0.028089, 0.039837, 0.060305, 0.095987", \
-            "0.011357, 0.0169, 0.021088, 0.028006, 0.039767, 0.060469, 0.09528", \
-            "0.011323, 0.01697, 0.021029, 0.027844, 0.040049, 0.06049, 0.095606", \
-            "0.011434, 0.016934, 0.020991, 0.027955, 0.040061, 0.060389, 0.095552", \
-            "0.011403, 0.016978, 0.020949, 0.027995, 0.040074, 0.060738, 0.095429", \
-            "0.011503, 0.016897, 0.021064, 0.027837, 0.039889, 0.060843, 0.095771" \
+            "0.01108, 0.016926, 0.021019, 0.027843, 0.040041, 0.060831, 0.096188", \
+            "0.011113, 0.016951, 0.020948, 0.028082, 0.039838, 0.060304, 0.095619", \
+            "0.011058, 0.016899, 0.021093, 0.02799, 0.039761, 0.060498, 0.095313", \
+            "0.011007, 0.01695, 0.021024, 0.027873, 0.040036, 0.060482, 0.095525", \
+            "0.011105, 0.016985, 0.020989, 0.027919, 0.040071, 0.060387, 0.095648", \
+            "0.011088, 0.01697, 0.021037, 0.027994, 0.040077, 0.06045, 0.095393", \
+            "0.011085, 0.016939, 0.021052, 0.027837, 0.040029, 0.060902, 0.096157" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14328, 0.15115, 0.15554, 0.16208, 0.17215, 0.18807, 0.21409", \
-            "0.16508, 0.173, 0.17739, 0.18392, 0.19395, 0.20986, 0.23577", \
-            "0.17788, 0.18575, 0.19014, 0.19668, 0.20676, 0.22265, 0.24862", \
-            "0.19441, 0.20232, 0.20671, 0.21326, 0.22334, 0.23922, 0.26529", \
-            "0.21316, 0.22108, 0.22547, 0.23199, 0.24207, 0.25805, 0.28405", \
-            "0.22915, 0.23704, 0.24145, 0.24799, 0.25809, 0.27403, 0.30007", \
-            "0.23059, 0.23845, 0.24286, 0.24938, 0.2594, 0.27526, 0.30123" \
+            "0.14315, 0.1511, 0.1555, 0.16204, 0.17209, 0.18803, 0.21403", \
+            "0.16502, 0.17295, 0.17734, 0.18387, 0.1939, 0.20981, 0.23572", \
+            "0.17774, 0.18568, 0.19006, 0.1966, 0.20667, 0.22253, 0.24846", \
+            "0.19431, 0.20223, 0.20663, 0.21316, 0.22321, 0.23909, 0.26504", \
+            "0.21305, 0.22097, 0.22536, 0.23188, 0.24197, 0.25789, 0.28382", \
+            "0.22902, 0.23695, 0.24135, 0.2479, 0.25797, 0.27391, 0.29986", \
+            "0.23035, 0.23829, 0.24269, 0.24921, 0.25921, 0.27507, 0.30101" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010986, 0.016852, 0.021146, 0.028283, 0.040535, 0.06139, 0.096719", \
-            "0.010798, 0.01683, 0.021148, 0.028264, 0.040423, 0.061222, 0.096466", \
-            "0.010619, 0.0168, 0.021126, 0.028269, 0.040464, 0.06124, 0.096663", \
-            "0.010824, 0.016837, 0.021147, 0.028295, 0.040439, 0.061279, 0.096741", \
-            "0.010698, 0.016869, 0.021157, 0.028301, 0.040509, 0.061325, 0.096738", \
-            "0.010813, 0.016836, 0.021156, 0.028293, 0.040471, 0.061357, 0.096585", \
-            "0.010584, 0.016812, 0.021096, 0.028143, 0.040288, 0.061168, 0.096491" \
+            "0.010645, 0.016842, 0.021132, 0.02832, 0.040532, 0.06137, 0.09673", \
+            "0.010536, 0.01685, 0.021141, 0.028296, 0.040413, 0.061214, 0.096435", \
+            "0.010588, 0.01683, 0.021106, 0.028309, 0.04046, 0.061226, 0.09666", \
+            "0.010631, 0.016842, 0.021146, 0.028325, 0.040468, 0.061344, 0.096726", \
+            "0.010654, 0.016875, 0.021143, 0.028292, 0.040507, 0.061312, 0.096573", \
+            "0.01053, 0.016821, 0.021138, 0.028303, 0.040477, 0.061368, 0.096483", \
+            "0.010593, 0.016837, 0.02109, 0.028151, 0.040305, 0.061087, 0.096623" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17016, 0.17046, 0.17119, 0.17179, 0.1727, 0.17386, 0.17441", \
-            "0.16869, 0.16966, 0.1704, 0.17134, 0.17233, 0.17316, 0.17367", \
-            "0.16923, 0.1703, 0.17102, 0.17193, 0.1729, 0.17375, 0.17442", \
-            "0.17187, 0.17289, 0.17359, 0.17449, 0.17545, 0.17626, 0.1769", \
-            "0.1781, 0.17909, 0.17979, 0.18069, 0.18166, 0.18245, 0.18305", \
-            "0.1916, 0.19263, 0.19336, 0.19427, 0.1952, 0.19602, 0.19657", \
-            "0.22158, 0.22244, 0.22318, 0.22408, 0.22502, 0.22581, 0.22635" \
+            "0.16817, 0.17031, 0.17104, 0.17141, 0.17238, 0.17371, 0.17425", \
+            "0.16847, 0.16963, 0.17037, 0.1713, 0.17229, 0.17311, 0.17361", \
+            "0.1691, 0.17029, 0.17102, 0.17196, 0.17292, 0.17377, 0.17442", \
+            "0.17134, 0.17251, 0.17325, 0.17417, 0.17513, 0.17597, 0.17661", \
+            "0.17745, 0.17863, 0.17936, 0.18028, 0.18125, 0.18205, 0.18262", \
+            "0.19096, 0.19212, 0.19285, 0.19376, 0.19471, 0.19551, 0.1961", \
+            "0.2202, 0.22138, 0.22212, 0.223, 0.22395, 0.22471, 0.22524" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17609, 0.17874, 0.1797, 0.18084, 0.18225, 0.18288, 0.18353", \
-            "0.17609, 0.17778, 0.17875, 0.17987, 0.18099, 0.1819, 0.18258", \
-            "0.17682, 0.17856, 0.17949, 0.1806, 0.18171, 0.18264, 0.18332", \
-            "0.17946, 0.18118, 0.1821, 0.18319, 0.18429, 0.18523, 0.18593", \
-            "0.18543, 0.18706, 0.18797, 0.18907, 0.19021, 0.19118, 0.1919", \
-            "0.19866, 0.20036, 0.20133, 0.20247, 0.20364, 0.20462, 0.20536", \
-            "0.22853, 0.23008, 0.23095, 0.23205, 0.23319, 0.23413, 0.23489" \
+            "0.17671, 0.17861, 0.17957, 0.17997, 0.181, 0.18275, 0.18283", \
+            "0.17604, 0.17778, 0.17875, 0.17987, 0.18098, 0.1819, 0.18256", \
+            "0.17672, 0.17845, 0.17941, 0.18053, 0.18164, 0.18257, 0.18325", \
+            "0.17915, 0.18083, 0.18175, 0.18286, 0.18398, 0.18492, 0.18562", \
+            "0.18502, 0.18666, 0.18759, 0.18871, 0.18986, 0.19083, 0.19155", \
+            "0.19837, 0.2001, 0.20108, 0.20225, 0.20343, 0.20445, 0.2052", \
+            "0.22819, 0.2298, 0.23072, 0.23179, 0.23294, 0.23387, 0.23455" \
           );
         }
       }
@@ -190,52 +190,52 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16236, 0.16991, 0.174, 0.18008, 0.18943, 0.20442, 0.22882", \
-            "0.18438, 0.19195, 0.19605, 0.20212, 0.21147, 0.22636, 0.2507", \
-            "0.20038, 0.20797, 0.21207, 0.21813, 0.22755, 0.24241, 0.2668", \
-            "0.22542, 0.23295, 0.23703, 0.24309, 0.25245, 0.26734, 0.29181", \
-            "0.26436, 0.27192, 0.27603, 0.28211, 0.29148, 0.30645, 0.33094", \
-            "0.32456, 0.3321, 0.3362, 0.34226, 0.35165, 0.36658, 0.39094", \
-            "0.41692, 0.42443, 0.42854, 0.4346, 0.44396, 0.45886, 0.48333" \
+            "0.16221, 0.16982, 0.17393, 0.18002, 0.18941, 0.20435, 0.22873", \
+            "0.18425, 0.19187, 0.19598, 0.20206, 0.21142, 0.22632, 0.25066", \
+            "0.20029, 0.20789, 0.212, 0.21809, 0.22748, 0.2424, 0.26669", \
+            "0.22521, 0.23284, 0.23695, 0.24302, 0.2524, 0.26729, 0.29165", \
+            "0.26424, 0.27186, 0.27597, 0.28206, 0.29144, 0.30638, 0.33081", \
+            "0.3244, 0.33203, 0.33615, 0.34222, 0.35161, 0.36649, 0.39086", \
+            "0.41674, 0.42436, 0.42847, 0.43456, 0.44393, 0.4588, 0.48338" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011563, 0.016976, 0.021027, 0.02793, 0.040036, 0.060852, 0.096232", \
-            "0.011219, 0.016893, 0.021052, 0.028022, 0.039854, 0.060315, 0.095956", \
-            "0.011406, 0.016884, 0.020997, 0.027963, 0.039823, 0.060958, 0.095354", \
-            "0.011141, 0.016886, 0.021036, 0.027989, 0.039948, 0.060381, 0.095326", \
-            "0.011377, 0.016942, 0.021018, 0.02783, 0.040064, 0.060593, 0.096424", \
-            "0.011416, 0.016945, 0.021043, 0.027976, 0.04008, 0.060694, 0.095841", \
-            "0.011466, 0.016986, 0.020954, 0.027911, 0.040196, 0.060855, 0.095836" \
+            "0.011104, 0.016974, 0.021026, 0.027977, 0.039997, 0.060798, 0.096236", \
+            "0.011065, 0.016921, 0.02104, 0.028018, 0.03985, 0.060318, 0.095913", \
+            "0.011157, 0.016901, 0.02098, 0.027971, 0.039834, 0.060746, 0.095366", \
+            "0.011084, 0.016907, 0.021028, 0.027984, 0.039844, 0.060375, 0.095334", \
+            "0.011083, 0.016969, 0.021031, 0.027913, 0.039952, 0.060543, 0.096412", \
+            "0.01108, 0.016988, 0.020961, 0.027994, 0.039842, 0.060402, 0.096002", \
+            "0.011108, 0.016967, 0.021023, 0.027878, 0.040192, 0.060823, 0.095719" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14557, 0.15346, 0.15787, 0.1644, 0.17447, 0.19047, 0.21653", \
-            "0.16917, 0.17706, 0.18147, 0.18804, 0.19809, 0.21399, 0.23995", \
-            "0.18338, 0.19124, 0.19565, 0.2022, 0.21229, 0.2282, 0.25412", \
-            "0.20235, 0.21026, 0.21466, 0.22119, 0.2313, 0.24723, 0.27316", \
-            "0.22501, 0.23289, 0.2373, 0.24385, 0.25393, 0.26983, 0.29586", \
-            "0.24816, 0.25605, 0.26046, 0.26699, 0.27708, 0.29303, 0.319", \
-            "0.26375, 0.27164, 0.27605, 0.28257, 0.29266, 0.30864, 0.33472" \
+            "0.14543, 0.15337, 0.15778, 0.16432, 0.17438, 0.19031, 0.21628", \
+            "0.16909, 0.17702, 0.18142, 0.18797, 0.19802, 0.21394, 0.23985", \
+            "0.18325, 0.19119, 0.19558, 0.20214, 0.21221, 0.22811, 0.25404", \
+            "0.20222, 0.21017, 0.21458, 0.22111, 0.23117, 0.24717, 0.27317", \
+            "0.22478, 0.23272, 0.23712, 0.24367, 0.25376, 0.26973, 0.29577", \
+            "0.24796, 0.2559, 0.26029, 0.26683, 0.27693, 0.2929, 0.31895", \
+            "0.26356, 0.2715, 0.2759, 0.28244, 0.2925, 0.30844, 0.33442" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010741, 0.016812, 0.021141, 0.02825, 0.040517, 0.061288, 0.096673", \
-            "0.010612, 0.016845, 0.021081, 0.028251, 0.040488, 0.061183, 0.096397", \
-            "0.010544, 0.016846, 0.021137, 0.028263, 0.040444, 0.061269, 0.096759", \
-            "0.01094, 0.016808, 0.021147, 0.028233, 0.040487, 0.061332, 0.096532", \
-            "0.010712, 0.016825, 0.021111, 0.028227, 0.040522, 0.061385, 0.096491", \
-            "0.010858, 0.016853, 0.021139, 0.028227, 0.040536, 0.061384, 0.096755", \
-            "0.010829, 0.016812, 0.021143, 0.028224, 0.040441, 0.061311, 0.096676" \
+            "0.010583, 0.016816, 0.021131, 0.028307, 0.04054, 0.061341, 0.096675", \
+            "0.010529, 0.016875, 0.021087, 0.028262, 0.040497, 0.061173, 0.096386", \
+            "0.010553, 0.016821, 0.021128, 0.028268, 0.040471, 0.061203, 0.096701", \
+            "0.010613, 0.016847, 0.021125, 0.028324, 0.040494, 0.061351, 0.096599", \
+            "0.010599, 0.016841, 0.021144, 0.028262, 0.040481, 0.061338, 0.096502", \
+            "0.01059, 0.01682, 0.021091, 0.028226, 0.040439, 0.061253, 0.096644", \
+            "0.010616, 0.016846, 0.02116, 0.028319, 0.040533, 0.061356, 0.09671" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091256, 0.09114, 0.091867, 0.092322, 0.093238, 0.094599, 0.095221", \
-            "0.089703, 0.09074, 0.091479, 0.092417, 0.093449, 0.094321, 0.094915", \
-            "0.089925, 0.090951, 0.091666, 0.092595, 0.093585, 0.094467, 0.095272", \
-            "0.090666, 0.091638, 0.092383, 0.093296, 0.094303, 0.095167, 0.095909", \
-            "0.093291, 0.094274, 0.095014, 0.095939, 0.096947, 0.097815, 0.098477", \
-            "0.099158, 0.10013, 0.10089, 0.10181, 0.10278, 0.10363, 0.10429", \
-            "0.11227, 0.1132, 0.11399, 0.11487, 0.11584, 0.11666, 0.11727" \
+            "0.089186, 0.091107, 0.091844, 0.092532, 0.09354, 0.094587, 0.095208", \
+            "0.08959, 0.090767, 0.091504, 0.092445, 0.093459, 0.094319, 0.094907", \
+            "0.089758, 0.090911, 0.091649, 0.092569, 0.093566, 0.094475, 0.095168", \
+            "0.090459, 0.091638, 0.092368, 0.093294, 0.094289, 0.095157, 0.095914", \
+            "0.093087, 0.094257, 0.094991, 0.095918, 0.0969, 0.097783, 0.098448", \
+            "0.098912, 0.1001, 0.10083, 0.10175, 0.10273, 0.10358, 0.10424", \
+            "0.11194, 0.11311, 0.11385, 0.11477, 0.11573, 0.11655, 0.11716" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.097152, 0.098721, 0.099715, 0.10077, 0.1031, 0.10306, 0.10382", \
-            "0.096898, 0.098534, 0.099536, 0.10071, 0.1019, 0.1029, 0.10365", \
-            "0.097187, 0.098871, 0.099849, 0.10103, 0.10223, 0.10325, 0.10401", \
-            "0.098336, 0.10012, 0.10108, 0.10225, 0.10344, 0.10445, 0.10521", \
-            "0.10135, 0.10306, 0.10405, 0.10521, 0.10638, 0.10738, 0.10813", \
-            "0.10765, 0.10939, 0.11044, 0.11153, 0.11272, 0.11372, 0.11446", \
-            "0.12101, 0.1227, 0.12374, 0.12484, 0.12599, 0.12696, 0.1277" \
+            "0.097132, 0.098679, 0.099667, 0.10006, 0.10204, 0.10307, 0.10382", \
+            "0.096757, 0.098502, 0.099481, 0.10065, 0.10185, 0.10287, 0.10364", \
+            "0.097111, 0.098876, 0.099853, 0.10103, 0.10223, 0.10326, 0.10402", \
+            "0.098331, 0.10009, 0.10108, 0.10225, 0.10345, 0.1045, 0.10523", \
+            "0.10123, 0.10297, 0.10395, 0.10513, 0.10633, 0.10734, 0.1081", \
+            "0.10754, 0.10933, 0.11024, 0.11144, 0.11265, 0.11367, 0.11442", \
+            "0.12077, 0.12258, 0.12351, 0.12469, 0.12588, 0.12688, 0.12761" \
           );
         }
       }
@@ -283,52 +283,52 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.098943, 0.10649, 0.1106, 0.11667, 0.12603, 0.14098, 0.16546", \
-            "0.12779, 0.1354, 0.13948, 0.14556, 0.15492, 0.16984, 0.19415", \
-            "0.1478, 0.15538, 0.15948, 0.16553, 0.17488, 0.18978, 0.21426", \
-            "0.17783, 0.18537, 0.18949, 0.19554, 0.20489, 0.21982, 0.24414", \
-            "0.22206, 0.22965, 0.23374, 0.23981, 0.24918, 0.26413, 0.28867", \
-            "0.28655, 0.29415, 0.2984, 0.30447, 0.3139, 0.32887, 0.35322", \
-            "0.38153, 0.38957, 0.39382, 0.40003, 0.40947, 0.42445, 0.44878" \
+            "0.098825, 0.10645, 0.11056, 0.11665, 0.12603, 0.14093, 0.1653", \
+            "0.12776, 0.13539, 0.1395, 0.14559, 0.15495, 0.16988, 0.19418", \
+            "0.14769, 0.15532, 0.15943, 0.16552, 0.17487, 0.18976, 0.21414", \
+            "0.1777, 0.18536, 0.18948, 0.19556, 0.20495, 0.21987, 0.24417", \
+            "0.22199, 0.2297, 0.23383, 0.23992, 0.2493, 0.26422, 0.28858", \
+            "0.28644, 0.29426, 0.29844, 0.30456, 0.31396, 0.32886, 0.35343", \
+            "0.38178, 0.38991, 0.39419, 0.40038, 0.40984, 0.42482, 0.4492" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011401, 0.016929, 0.021042, 0.02786, 0.04007, 0.060795, 0.096184", \
-            "0.011224, 0.017001, 0.02096, 0.027846, 0.039768, 0.060381, 0.095275", \
-            "0.011433, 0.017006, 0.021025, 0.028032, 0.039772, 0.060372, 0.09558", \
-            "0.011567, 0.017121, 0.021123, 0.027998, 0.040125, 0.060416, 0.095344", \
-            "0.011998, 0.017318, 0.021302, 0.028216, 0.040157, 0.06079, 0.095468", \
-            "0.012496, 0.01779, 0.021745, 0.028514, 0.040256, 0.060952, 0.095837", \
-            "0.013149, 0.01862, 0.022523, 0.029035, 0.040549, 0.060782, 0.095779" \
+            "0.011093, 0.016982, 0.021011, 0.027846, 0.040077, 0.060685, 0.095957", \
+            "0.011059, 0.017005, 0.020987, 0.02785, 0.03977, 0.060425, 0.095263", \
+            "0.011163, 0.016984, 0.021015, 0.028017, 0.03985, 0.060371, 0.095517", \
+            "0.011305, 0.017135, 0.021098, 0.028003, 0.040045, 0.060349, 0.095342", \
+            "0.011513, 0.017301, 0.021273, 0.028219, 0.040089, 0.06061, 0.095768", \
+            "0.012084, 0.017695, 0.021705, 0.02847, 0.040137, 0.060591, 0.095801", \
+            "0.013041, 0.018634, 0.022501, 0.029081, 0.040785, 0.060809, 0.096286" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.099964, 0.10783, 0.11222, 0.11877, 0.12886, 0.14487, 0.17075", \
-            "0.12574, 0.13368, 0.13808, 0.14461, 0.15467, 0.1706, 0.19651", \
-            "0.14225, 0.15016, 0.15456, 0.1611, 0.17117, 0.18711, 0.21308", \
-            "0.16492, 0.17282, 0.17722, 0.18376, 0.19385, 0.20983, 0.23576", \
-            "0.1939, 0.2018, 0.20621, 0.21277, 0.22287, 0.23882, 0.26484", \
-            "0.22805, 0.23604, 0.24047, 0.24703, 0.25715, 0.27318, 0.29921", \
-            "0.26062, 0.26878, 0.27331, 0.27996, 0.29013, 0.30617, 0.33216" \
+            "0.099811, 0.10776, 0.11216, 0.1187, 0.12877, 0.14476, 0.17081", \
+            "0.12569, 0.13365, 0.13804, 0.14458, 0.15464, 0.17058, 0.19648", \
+            "0.14212, 0.15006, 0.15446, 0.16099, 0.17106, 0.187, 0.21302", \
+            "0.16487, 0.17282, 0.17721, 0.18375, 0.19383, 0.20977, 0.23572", \
+            "0.194, 0.20197, 0.20638, 0.21292, 0.22302, 0.23893, 0.26503", \
+            "0.22814, 0.23618, 0.24061, 0.24718, 0.25729, 0.27328, 0.29933", \
+            "0.26073, 0.26902, 0.27352, 0.28015, 0.29031, 0.3063, 0.33237" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01091, 0.016816, 0.021135, 0.028274, 0.040528, 0.061376, 0.096762", \
-            "0.010735, 0.016869, 0.021124, 0.028241, 0.040419, 0.061315, 0.096403", \
-            "0.010849, 0.016847, 0.021143, 0.028285, 0.040473, 0.061204, 0.096526", \
-            "0.01105, 0.016912, 0.021233, 0.028308, 0.040561, 0.061284, 0.096507", \
-            "0.01128, 0.017118, 0.021374, 0.028482, 0.040573, 0.061402, 0.096739", \
-            "0.011549, 0.01746, 0.021657, 0.028721, 0.040817, 0.061416, 0.096645", \
-            "0.012772, 0.018279, 0.02236, 0.029269, 0.041177, 0.061772, 0.096906" \
+            "0.01061, 0.016842, 0.021133, 0.028315, 0.04053, 0.061301, 0.096546", \
+            "0.010516, 0.016863, 0.021168, 0.028254, 0.040398, 0.061326, 0.096415", \
+            "0.010553, 0.016877, 0.021194, 0.028331, 0.040465, 0.061203, 0.096421", \
+            "0.010721, 0.016949, 0.021202, 0.028356, 0.040488, 0.061282, 0.096759", \
+            "0.010894, 0.017101, 0.021392, 0.028417, 0.040543, 0.061416, 0.096706", \
+            "0.011394, 0.017455, 0.021629, 0.028665, 0.040738, 0.061447, 0.096676", \
+            "0.012316, 0.01828, 0.022373, 0.029305, 0.04113, 0.061695, 0.096774" \
           );
         }
       }
@@ -338,26 +338,26 @@ library (fs_clkbuf_pair_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.074698, 0.07485, 0.075586, 0.076511, 0.077435, 0.078358, 0.078997", \
-            "0.073181, 0.074355, 0.075076, 0.076011, 0.077044, 0.077945, 0.078599", \
-            "0.073475, 0.074615, 0.07534, 0.076248, 0.077248, 0.078197, 0.078974", \
-            "0.07486, 0.07563, 0.076324, 0.07719, 0.07817, 0.079083, 0.079869", \
-            "0.078503, 0.078954, 0.079545, 0.08036, 0.081304, 0.0822, 0.082983", \
-            "0.086522, 0.086231, 0.086927, 0.087567, 0.088478, 0.089274, 0.090013", \
-            "0.10237, 0.10247, 0.10258, 0.10326, 0.10402, 0.1049, 0.10569" \
+            "0.072983, 0.074837, 0.075578, 0.076516, 0.077378, 0.078363, 0.078999", \
+            "0.073146, 0.074326, 0.075074, 0.07601, 0.077047, 0.077937, 0.078619", \
+            "0.073447, 0.074584, 0.075309, 0.076234, 0.077225, 0.078174, 0.078957", \
+            "0.074564, 0.075613, 0.076304, 0.077184, 0.078174, 0.079081, 0.07986", \
+            "0.078011, 0.078905, 0.079534, 0.080362, 0.081299, 0.082203, 0.082986", \
+            "0.085344, 0.085934, 0.086484, 0.087247, 0.088135, 0.089033, 0.08986", \
+            "0.10144, 0.10164, 0.10206, 0.10271, 0.10354, 0.10442, 0.1052" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.086101, 0.087777, 0.08876, 0.089954, 0.092295, 0.092125, 0.092854", \
-            "0.085558, 0.087328, 0.088286, 0.089433, 0.090609, 0.091622, 0.09238", \
-            "0.086111, 0.087808, 0.088739, 0.089864, 0.091023, 0.092032, 0.092795", \
-            "0.087387, 0.088902, 0.08982, 0.090944, 0.092099, 0.093127, 0.093908", \
-            "0.090649, 0.091939, 0.092801, 0.093889, 0.095056, 0.096097, 0.096928", \
-            "0.098367, 0.099497, 0.10023, 0.1012, 0.1023, 0.10337, 0.10425", \
-            "0.11479, 0.11506, 0.11576, 0.11682, 0.11781, 0.11882, 0.11972" \
+            "0.085826, 0.087747, 0.088722, 0.089897, 0.090865, 0.092106, 0.092849", \
+            "0.085512, 0.087263, 0.088223, 0.089397, 0.090594, 0.091616, 0.092379", \
+            "0.085946, 0.087616, 0.088575, 0.089724, 0.09091, 0.091937, 0.092713", \
+            "0.087355, 0.088958, 0.089872, 0.090982, 0.092158, 0.093196, 0.093997", \
+            "0.090365, 0.09182, 0.092674, 0.093757, 0.094921, 0.095988, 0.096827", \
+            "0.097864, 0.099031, 0.099802, 0.10081, 0.10194, 0.10304, 0.10395", \
+            "0.1139, 0.11469, 0.11535, 0.11626, 0.11734, 0.11844, 0.1194" \
           );
         }
       }

@@ -104,52 +104,52 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.37586, 0.39343, 0.40292, 0.41725, 0.43977, 0.47642, 0.5368", \
-            "0.40917, 0.42671, 0.43622, 0.4506, 0.47311, 0.50971, 0.57005", \
-            "0.43924, 0.45677, 0.46633, 0.48066, 0.50319, 0.53987, 0.59987", \
-            "0.48871, 0.50626, 0.51582, 0.5302, 0.55278, 0.58921, 0.6491", \
-            "0.56302, 0.58048, 0.59003, 0.60436, 0.62694, 0.66353, 0.72326", \
-            "0.67085, 0.68835, 0.69793, 0.71232, 0.73494, 0.77123, 0.83177", \
-            "0.82475, 0.84233, 0.8519, 0.86624, 0.88887, 0.92525, 0.98555" \
+            "0.37541, 0.39301, 0.40257, 0.41699, 0.43956, 0.47622, 0.53649", \
+            "0.40898, 0.42657, 0.43615, 0.45055, 0.47312, 0.50973, 0.5699", \
+            "0.43907, 0.45667, 0.46626, 0.48061, 0.50315, 0.53984, 0.59971", \
+            "0.48824, 0.50585, 0.5154, 0.52979, 0.55232, 0.58886, 0.64871", \
+            "0.56292, 0.5805, 0.59009, 0.60448, 0.62702, 0.66363, 0.72344", \
+            "0.67058, 0.68816, 0.69772, 0.71214, 0.73472, 0.7713, 0.83142", \
+            "0.82425, 0.84182, 0.8514, 0.86574, 0.88835, 0.92473, 0.98514" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0262, 0.038602, 0.048485, 0.06542, 0.094508, 0.1455, 0.22958", \
-            "0.026176, 0.038738, 0.048417, 0.065472, 0.094591, 0.14557, 0.23006", \
-            "0.025821, 0.038706, 0.048327, 0.065226, 0.09486, 0.14535, 0.23138", \
-            "0.025621, 0.038712, 0.048346, 0.065265, 0.094408, 0.14462, 0.2292", \
-            "0.025646, 0.038749, 0.04848, 0.065199, 0.094828, 0.14581, 0.22974", \
-            "0.02584, 0.038736, 0.048471, 0.065383, 0.094908, 0.14554, 0.23014", \
-            "0.026159, 0.038749, 0.048615, 0.065197, 0.095229, 0.14569, 0.23044" \
+            "0.025069, 0.03869, 0.048546, 0.065503, 0.094707, 0.14489, 0.22998", \
+            "0.025242, 0.038615, 0.048579, 0.065304, 0.094692, 0.14558, 0.23051", \
+            "0.025233, 0.03864, 0.048347, 0.065227, 0.094865, 0.14531, 0.23124", \
+            "0.025098, 0.038745, 0.048325, 0.065228, 0.094412, 0.14463, 0.2292", \
+            "0.025391, 0.038759, 0.048512, 0.065459, 0.094763, 0.14583, 0.2298", \
+            "0.025141, 0.038731, 0.048591, 0.065478, 0.094729, 0.14458, 0.23011", \
+            "0.025246, 0.038663, 0.048506, 0.065192, 0.095266, 0.14584, 0.22983" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33358, 0.35242, 0.363, 0.37891, 0.40373, 0.44347, 0.50888", \
-            "0.36949, 0.38834, 0.39892, 0.41483, 0.43963, 0.47931, 0.54478", \
-            "0.39663, 0.41547, 0.42606, 0.44193, 0.46669, 0.50638, 0.57181", \
-            "0.43735, 0.45619, 0.46676, 0.4826, 0.50746, 0.54708, 0.61217", \
-            "0.49439, 0.51326, 0.52385, 0.53973, 0.5646, 0.60431, 0.6694", \
-            "0.56669, 0.58552, 0.59611, 0.61201, 0.63684, 0.6765, 0.74166", \
-            "0.64999, 0.669, 0.67958, 0.6955, 0.72031, 0.76006, 0.82513" \
+            "0.33322, 0.35216, 0.36276, 0.37867, 0.40351, 0.44319, 0.50821", \
+            "0.36933, 0.38822, 0.39883, 0.41471, 0.43952, 0.4792, 0.54456", \
+            "0.39656, 0.41547, 0.42606, 0.44193, 0.46671, 0.50636, 0.57185", \
+            "0.4372, 0.45612, 0.46669, 0.48254, 0.50745, 0.54702, 0.61212", \
+            "0.49424, 0.51315, 0.52373, 0.5396, 0.56444, 0.60412, 0.66939", \
+            "0.56664, 0.5855, 0.59608, 0.61198, 0.63681, 0.67646, 0.74175", \
+            "0.65016, 0.66915, 0.67975, 0.69566, 0.72045, 0.76021, 0.82555" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025177, 0.039668, 0.050133, 0.067684, 0.097683, 0.1489, 0.23535", \
-            "0.025203, 0.03965, 0.05016, 0.067749, 0.09771, 0.14895, 0.23536", \
-            "0.024675, 0.039711, 0.050169, 0.067611, 0.097682, 0.14877, 0.23529", \
-            "0.025139, 0.039707, 0.050165, 0.067685, 0.097831, 0.14878, 0.235", \
-            "0.024997, 0.039631, 0.050177, 0.067669, 0.097688, 0.14897, 0.23517", \
-            "0.025, 0.039693, 0.05021, 0.067708, 0.097649, 0.14886, 0.23509", \
-            "0.025006, 0.039822, 0.050245, 0.067823, 0.097844, 0.14897, 0.23523" \
+            "0.024527, 0.039683, 0.050102, 0.067712, 0.097716, 0.14887, 0.235", \
+            "0.024742, 0.039688, 0.050166, 0.067692, 0.09778, 0.14893, 0.23529", \
+            "0.024502, 0.039715, 0.050162, 0.067606, 0.097674, 0.1488, 0.2351", \
+            "0.024644, 0.039701, 0.050124, 0.067726, 0.097716, 0.1488, 0.23498", \
+            "0.024582, 0.039673, 0.050179, 0.067755, 0.097682, 0.149, 0.23506", \
+            "0.024706, 0.039741, 0.05022, 0.067639, 0.097672, 0.1489, 0.23529", \
+            "0.024847, 0.039839, 0.050224, 0.067729, 0.097826, 0.14894, 0.23522" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10619, 0.10703, 0.10794, 0.10832, 0.1089, 0.10937, 0.10969", \
-            "0.10526, 0.10635, 0.10681, 0.1074, 0.10798, 0.10844, 0.10875", \
-            "0.105, 0.10601, 0.10652, 0.10711, 0.1077, 0.10816, 0.10847", \
-            "0.10489, 0.10592, 0.10644, 0.10704, 0.10763, 0.10815, 0.10852", \
-            "0.10537, 0.10635, 0.1069, 0.10747, 0.10804, 0.10854, 0.10895", \
-            "0.10647, 0.10753, 0.10804, 0.10862, 0.10916, 0.10962, 0.10998", \
-            "0.10974, 0.11083, 0.11135, 0.11192, 0.11246, 0.11289, 0.11321" \
+            "0.10604, 0.10717, 0.10767, 0.10823, 0.10882, 0.10929, 0.1096", \
+            "0.10521, 0.10628, 0.10681, 0.1074, 0.10798, 0.10844, 0.10876", \
+            "0.10494, 0.10601, 0.10652, 0.10712, 0.1077, 0.10817, 0.10848", \
+            "0.10483, 0.10591, 0.10642, 0.10702, 0.10763, 0.10815, 0.10851", \
+            "0.10518, 0.10627, 0.10678, 0.10737, 0.10797, 0.10846, 0.10885", \
+            "0.10641, 0.10748, 0.108, 0.10858, 0.10915, 0.10963, 0.10997", \
+            "0.10964, 0.11071, 0.11122, 0.11179, 0.11234, 0.11278, 0.1131" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11153, 0.113, 0.11355, 0.11423, 0.11487, 0.11542, 0.1158", \
-            "0.11059, 0.11194, 0.11257, 0.11327, 0.11392, 0.11442, 0.11479", \
-            "0.11026, 0.11165, 0.11228, 0.11297, 0.11362, 0.11414, 0.11451", \
-            "0.11007, 0.11144, 0.11205, 0.11273, 0.11337, 0.11388, 0.11425", \
-            "0.11039, 0.11173, 0.11234, 0.113, 0.11364, 0.11416, 0.11455", \
-            "0.11143, 0.11275, 0.11336, 0.11403, 0.11469, 0.11524, 0.11565", \
-            "0.11445, 0.11584, 0.11648, 0.11719, 0.11787, 0.11843, 0.11886" \
+            "0.1114, 0.11284, 0.11344, 0.11412, 0.11477, 0.11529, 0.1157", \
+            "0.11056, 0.11193, 0.1126, 0.11326, 0.11392, 0.11442, 0.1148", \
+            "0.11025, 0.11164, 0.11227, 0.11296, 0.11361, 0.11413, 0.1145", \
+            "0.11006, 0.11143, 0.11205, 0.11273, 0.11338, 0.11389, 0.11428", \
+            "0.1103, 0.11165, 0.11226, 0.11294, 0.11358, 0.1141, 0.11449", \
+            "0.11143, 0.11273, 0.11334, 0.11402, 0.11468, 0.11523, 0.11564", \
+            "0.11438, 0.11574, 0.11638, 0.1171, 0.11779, 0.11836, 0.1188" \
           );
         }
       }
@@ -190,52 +190,52 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.38155, 0.3991, 0.40864, 0.42292, 0.44549, 0.48218, 0.54202", \
-            "0.41456, 0.43209, 0.44159, 0.45595, 0.47856, 0.51515, 0.57539", \
-            "0.44312, 0.46074, 0.47032, 0.48471, 0.50721, 0.54372, 0.60411", \
-            "0.49151, 0.50913, 0.51869, 0.53301, 0.55572, 0.5921, 0.65204", \
-            "0.56579, 0.58328, 0.59278, 0.60717, 0.62981, 0.66621, 0.72624", \
-            "0.67485, 0.69226, 0.7018, 0.71609, 0.73865, 0.77529, 0.83556", \
-            "0.8336, 0.851, 0.86053, 0.87487, 0.89739, 0.93382, 0.99444" \
+            "0.38122, 0.39881, 0.40837, 0.42277, 0.44532, 0.48194, 0.5419", \
+            "0.41432, 0.43191, 0.44147, 0.45587, 0.47844, 0.51514, 0.57523", \
+            "0.44319, 0.46076, 0.47034, 0.48472, 0.50724, 0.54376, 0.60425", \
+            "0.49134, 0.50896, 0.51855, 0.5329, 0.55556, 0.59196, 0.65189", \
+            "0.56561, 0.58318, 0.59275, 0.60718, 0.62981, 0.66635, 0.72617", \
+            "0.67451, 0.69207, 0.70165, 0.71601, 0.7386, 0.77525, 0.83555", \
+            "0.83299, 0.85054, 0.86012, 0.87451, 0.89706, 0.93362, 0.99397" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026217, 0.038729, 0.048372, 0.065306, 0.094499, 0.14512, 0.23143", \
-            "0.026338, 0.038638, 0.048556, 0.065483, 0.094779, 0.1456, 0.23101", \
-            "0.025598, 0.038613, 0.048446, 0.065316, 0.094572, 0.14571, 0.23014", \
-            "0.025488, 0.03868, 0.048467, 0.065449, 0.094315, 0.14466, 0.22923", \
-            "0.025883, 0.038743, 0.048541, 0.065314, 0.094853, 0.14604, 0.22989", \
-            "0.025391, 0.038706, 0.048584, 0.065438, 0.094503, 0.14564, 0.23001", \
-            "0.025625, 0.038661, 0.048401, 0.065142, 0.094355, 0.14564, 0.23001" \
+            "0.025312, 0.038783, 0.048571, 0.065494, 0.094463, 0.14568, 0.23138", \
+            "0.025257, 0.038597, 0.048583, 0.065492, 0.094572, 0.14494, 0.23124", \
+            "0.02514, 0.038565, 0.04838, 0.065297, 0.094582, 0.1457, 0.23026", \
+            "0.025136, 0.03869, 0.048473, 0.065399, 0.094349, 0.14451, 0.22923", \
+            "0.025172, 0.03875, 0.048534, 0.065313, 0.094831, 0.14614, 0.22991", \
+            "0.025186, 0.038667, 0.0486, 0.065482, 0.094527, 0.14564, 0.23005", \
+            "0.025309, 0.038752, 0.04861, 0.065125, 0.094581, 0.14473, 0.23099" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33823, 0.3571, 0.36768, 0.3836, 0.40844, 0.44829, 0.51337", \
-            "0.37552, 0.3944, 0.40498, 0.42089, 0.44571, 0.48558, 0.55084", \
-            "0.40418, 0.42308, 0.43367, 0.44954, 0.47437, 0.51409, 0.57935", \
-            "0.44781, 0.46664, 0.47722, 0.49312, 0.518, 0.55773, 0.62292", \
-            "0.50985, 0.52871, 0.5393, 0.55522, 0.58001, 0.62004, 0.68521", \
-            "0.59009, 0.60895, 0.61957, 0.63545, 0.6603, 0.70001, 0.76545", \
-            "0.68322, 0.70207, 0.71267, 0.7286, 0.75342, 0.79317, 0.85879" \
+            "0.33781, 0.35675, 0.36735, 0.38328, 0.40815, 0.44791, 0.51293", \
+            "0.37537, 0.3943, 0.40489, 0.42083, 0.4457, 0.4855, 0.5506", \
+            "0.40406, 0.42298, 0.43358, 0.44947, 0.47426, 0.51399, 0.57939", \
+            "0.44766, 0.46662, 0.47719, 0.49312, 0.51801, 0.55768, 0.62275", \
+            "0.50964, 0.52857, 0.53917, 0.55512, 0.57974, 0.61981, 0.68491", \
+            "0.58969, 0.60861, 0.61921, 0.63514, 0.66001, 0.69965, 0.76495", \
+            "0.68316, 0.70206, 0.71266, 0.72857, 0.75343, 0.79314, 0.85842" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025325, 0.03966, 0.050124, 0.067638, 0.097785, 0.14887, 0.23532", \
-            "0.025287, 0.039649, 0.050114, 0.067698, 0.097774, 0.14888, 0.23537", \
-            "0.024802, 0.039654, 0.050074, 0.067623, 0.097799, 0.14873, 0.23507", \
-            "0.025164, 0.039708, 0.050141, 0.067673, 0.097662, 0.14886, 0.23492", \
-            "0.025295, 0.039651, 0.050124, 0.067651, 0.09774, 0.14875, 0.23493", \
-            "0.025291, 0.039628, 0.050119, 0.067758, 0.097804, 0.1488, 0.23513", \
-            "0.025427, 0.039656, 0.050114, 0.067732, 0.097751, 0.14893, 0.23516" \
+            "0.024569, 0.039692, 0.050144, 0.067725, 0.097705, 0.14885, 0.23495", \
+            "0.024474, 0.039675, 0.050098, 0.067668, 0.097748, 0.14896, 0.2351", \
+            "0.024652, 0.03966, 0.05007, 0.067609, 0.09773, 0.1488, 0.23503", \
+            "0.024567, 0.039714, 0.050164, 0.067703, 0.097628, 0.14886, 0.23489", \
+            "0.024628, 0.039664, 0.050093, 0.067657, 0.097635, 0.14871, 0.23494", \
+            "0.024742, 0.039657, 0.050114, 0.067627, 0.097704, 0.14883, 0.23515", \
+            "0.024657, 0.039684, 0.050149, 0.067663, 0.097749, 0.14891, 0.23508" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05639, 0.057474, 0.057969, 0.058539, 0.059125, 0.059635, 0.059999", \
-            "0.056139, 0.057342, 0.057699, 0.058284, 0.058888, 0.059381, 0.059746", \
-            "0.056066, 0.057073, 0.057576, 0.05818, 0.058765, 0.059265, 0.059627", \
-            "0.055979, 0.057024, 0.057518, 0.058113, 0.058749, 0.059292, 0.059699", \
-            "0.05609, 0.057142, 0.057613, 0.058239, 0.058817, 0.059335, 0.059807", \
-            "0.056468, 0.057486, 0.057999, 0.058598, 0.059187, 0.059708, 0.060104", \
-            "0.057911, 0.058901, 0.059435, 0.060021, 0.060615, 0.061106, 0.061485" \
+            "0.056342, 0.057368, 0.057909, 0.058533, 0.059127, 0.059625, 0.059989", \
+            "0.056094, 0.057156, 0.057668, 0.05828, 0.05887, 0.059386, 0.059736", \
+            "0.056004, 0.057085, 0.057596, 0.058188, 0.058779, 0.059278, 0.059644", \
+            "0.055939, 0.057021, 0.057535, 0.058134, 0.058754, 0.059294, 0.059713", \
+            "0.056019, 0.057097, 0.057613, 0.058207, 0.058812, 0.059334, 0.059816", \
+            "0.056397, 0.057477, 0.05799, 0.058584, 0.05918, 0.059703, 0.060113", \
+            "0.057784, 0.058864, 0.059382, 0.059976, 0.060565, 0.061059, 0.061436" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.061058, 0.062432, 0.063011, 0.063802, 0.064494, 0.065063, 0.065492", \
-            "0.060791, 0.062206, 0.062851, 0.063526, 0.064219, 0.064784, 0.06521", \
-            "0.060639, 0.062014, 0.06266, 0.063382, 0.06409, 0.064672, 0.065104", \
-            "0.060739, 0.062056, 0.0627, 0.063422, 0.064111, 0.064678, 0.065108", \
-            "0.060811, 0.062233, 0.062871, 0.063583, 0.064269, 0.064836, 0.065266", \
-            "0.061558, 0.062936, 0.063586, 0.064297, 0.064976, 0.065533, 0.065951", \
-            "0.063202, 0.064562, 0.065207, 0.065927, 0.066608, 0.067166, 0.067586" \
+            "0.061006, 0.062384, 0.062978, 0.063777, 0.064484, 0.065067, 0.065605", \
+            "0.060719, 0.062161, 0.062768, 0.063487, 0.064193, 0.064716, 0.065209", \
+            "0.060638, 0.062024, 0.062671, 0.063396, 0.064102, 0.064682, 0.065117", \
+            "0.060645, 0.062027, 0.062675, 0.063399, 0.0641, 0.064677, 0.065112", \
+            "0.060813, 0.062204, 0.06285, 0.063574, 0.064274, 0.064854, 0.065288", \
+            "0.061512, 0.062899, 0.063541, 0.064259, 0.064958, 0.065532, 0.06596", \
+            "0.063157, 0.064539, 0.065182, 0.065898, 0.066595, 0.067167, 0.067595" \
           );
         }
       }
@@ -283,52 +283,52 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22596, 0.24337, 0.25289, 0.26724, 0.28984, 0.32645, 0.3867", \
-            "0.26605, 0.28364, 0.29322, 0.30766, 0.33027, 0.36661, 0.4272", \
-            "0.29988, 0.31747, 0.32704, 0.3414, 0.36398, 0.40046, 0.46039", \
-            "0.35482, 0.37242, 0.38182, 0.39625, 0.41867, 0.45528, 0.51519", \
-            "0.43775, 0.45537, 0.46483, 0.47934, 0.50187, 0.53833, 0.59821", \
-            "0.55855, 0.57653, 0.58632, 0.60053, 0.62336, 0.65978, 0.71974", \
-            "0.72969, 0.74738, 0.75727, 0.77166, 0.79427, 0.8307, 0.89067" \
+            "0.22557, 0.24314, 0.25271, 0.26709, 0.2897, 0.32637, 0.38648", \
+            "0.26604, 0.28365, 0.29323, 0.30765, 0.33028, 0.36669, 0.42685", \
+            "0.29976, 0.31738, 0.32697, 0.34133, 0.36389, 0.40037, 0.46033", \
+            "0.35445, 0.37203, 0.38161, 0.39596, 0.41851, 0.45519, 0.51508", \
+            "0.43792, 0.45552, 0.46508, 0.4795, 0.50212, 0.53872, 0.59852", \
+            "0.55897, 0.57673, 0.58629, 0.60067, 0.62334, 0.65973, 0.71978", \
+            "0.72949, 0.7476, 0.75729, 0.77173, 0.7943, 0.83095, 0.89091" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025774, 0.038614, 0.048358, 0.065153, 0.094801, 0.14558, 0.23104", \
-            "0.02531, 0.038772, 0.048521, 0.065437, 0.094819, 0.1455, 0.22979", \
-            "0.025319, 0.038831, 0.048404, 0.065078, 0.094342, 0.14443, 0.22992", \
-            "0.026088, 0.03873, 0.048621, 0.065186, 0.094756, 0.14441, 0.22972", \
-            "0.026372, 0.039003, 0.048729, 0.065384, 0.095004, 0.14475, 0.22962", \
-            "0.027201, 0.039243, 0.048973, 0.065795, 0.094825, 0.1462, 0.23119", \
-            "0.027757, 0.040471, 0.049957, 0.066429, 0.095355, 0.14486, 0.22958" \
+            "0.025285, 0.038659, 0.048595, 0.065485, 0.094795, 0.14514, 0.2312", \
+            "0.025068, 0.038771, 0.048522, 0.065416, 0.094821, 0.14545, 0.23129", \
+            "0.02526, 0.0388, 0.048413, 0.06507, 0.094342, 0.14443, 0.22996", \
+            "0.025296, 0.038722, 0.04838, 0.065197, 0.094718, 0.14441, 0.22972", \
+            "0.025648, 0.038989, 0.048719, 0.065312, 0.09505, 0.14491, 0.22933", \
+            "0.026095, 0.039435, 0.049004, 0.065621, 0.095033, 0.14616, 0.23147", \
+            "0.027522, 0.040469, 0.049948, 0.066419, 0.094907, 0.14483, 0.22959" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22787, 0.24671, 0.25731, 0.27322, 0.29803, 0.33797, 0.40344", \
-            "0.26634, 0.28526, 0.29586, 0.31179, 0.33663, 0.37647, 0.44172", \
-            "0.29734, 0.31628, 0.32686, 0.34276, 0.3676, 0.40729, 0.47239", \
-            "0.34608, 0.36486, 0.37545, 0.3914, 0.41619, 0.45602, 0.52127", \
-            "0.41562, 0.43443, 0.44504, 0.46091, 0.48577, 0.52578, 0.59075", \
-            "0.51019, 0.52905, 0.53964, 0.55556, 0.58043, 0.6204, 0.68542", \
-            "0.62784, 0.64686, 0.65751, 0.67348, 0.69839, 0.73842, 0.80398" \
+            "0.22758, 0.24649, 0.25711, 0.27303, 0.29782, 0.33763, 0.4031", \
+            "0.26631, 0.28526, 0.29586, 0.31179, 0.33663, 0.37653, 0.44179", \
+            "0.29731, 0.31623, 0.32682, 0.34268, 0.36756, 0.40725, 0.47236", \
+            "0.34572, 0.36464, 0.37525, 0.39124, 0.416, 0.45593, 0.52092", \
+            "0.41568, 0.43458, 0.44518, 0.46109, 0.48594, 0.52594, 0.59079", \
+            "0.51024, 0.5292, 0.53981, 0.55574, 0.58065, 0.62043, 0.68549", \
+            "0.62804, 0.64714, 0.6578, 0.67377, 0.69865, 0.73864, 0.80419" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024855, 0.039652, 0.050146, 0.067668, 0.097777, 0.14874, 0.23513", \
-            "0.024559, 0.039619, 0.050202, 0.06766, 0.097804, 0.1488, 0.2353", \
-            "0.024716, 0.039693, 0.050099, 0.067658, 0.097667, 0.1487, 0.23518", \
-            "0.024629, 0.039723, 0.050208, 0.067688, 0.09777, 0.14868, 0.23489", \
-            "0.025341, 0.039846, 0.050294, 0.067808, 0.097741, 0.14883, 0.23513", \
-            "0.025825, 0.040119, 0.050485, 0.067969, 0.097891, 0.14889, 0.23515", \
-            "0.026789, 0.04085, 0.051046, 0.068394, 0.098251, 0.14902, 0.23523" \
+            "0.024664, 0.03968, 0.050179, 0.067734, 0.097808, 0.14893, 0.23533", \
+            "0.02455, 0.039616, 0.050198, 0.067626, 0.097794, 0.14879, 0.23513", \
+            "0.024487, 0.039761, 0.050088, 0.067655, 0.097665, 0.14872, 0.23514", \
+            "0.024477, 0.03972, 0.05015, 0.067675, 0.097749, 0.14871, 0.23493", \
+            "0.024899, 0.039835, 0.050262, 0.067748, 0.097746, 0.14889, 0.23508", \
+            "0.025341, 0.040125, 0.050542, 0.067881, 0.097896, 0.14889, 0.23502", \
+            "0.026148, 0.040858, 0.05116, 0.068462, 0.098174, 0.14893, 0.23526" \
           );
         }
       }
@@ -338,26 +338,26 @@ library (fs_clkbuf_pair_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04668, 0.047308, 0.047836, 0.04844, 0.049048, 0.049562, 0.049956", \
-            "0.045704, 0.0468, 0.047323, 0.047931, 0.048541, 0.049063, 0.049452", \
-            "0.045527, 0.046651, 0.047179, 0.047802, 0.048442, 0.048946, 0.049312", \
-            "0.045457, 0.046563, 0.047064, 0.04768, 0.048284, 0.048859, 0.04931", \
-            "0.045752, 0.046653, 0.047119, 0.047757, 0.048295, 0.048833, 0.049356", \
-            "0.046421, 0.04725, 0.047693, 0.048197, 0.048812, 0.049321, 0.049799", \
-            "0.048339, 0.049044, 0.049553, 0.0499, 0.050457, 0.050934, 0.051423" \
+            "0.046197, 0.047297, 0.04782, 0.048426, 0.049036, 0.04955, 0.049939", \
+            "0.045694, 0.046803, 0.047314, 0.047935, 0.048546, 0.049063, 0.049456", \
+            "0.045528, 0.046637, 0.047166, 0.047784, 0.048415, 0.048928, 0.0493", \
+            "0.045438, 0.046506, 0.047016, 0.047624, 0.048244, 0.048821, 0.049271", \
+            "0.045588, 0.046619, 0.047114, 0.047693, 0.048308, 0.048864, 0.049366", \
+            "0.046196, 0.047146, 0.047614, 0.048176, 0.048772, 0.049314, 0.049796", \
+            "0.047969, 0.048791, 0.049218, 0.049739, 0.050333, 0.050898, 0.05138" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.054116, 0.055506, 0.056141, 0.056958, 0.057534, 0.057992, 0.058512", \
-            "0.053601, 0.054992, 0.055636, 0.056357, 0.057056, 0.057638, 0.058066", \
-            "0.053433, 0.054837, 0.055475, 0.056188, 0.05688, 0.05745, 0.057886", \
-            "0.053328, 0.054709, 0.055343, 0.056056, 0.056747, 0.05733, 0.057767", \
-            "0.053553, 0.054801, 0.055419, 0.056116, 0.056801, 0.057379, 0.057843", \
-            "0.054176, 0.05542, 0.055999, 0.056662, 0.05734, 0.057944, 0.058436", \
-            "0.055942, 0.057, 0.057539, 0.058181, 0.058867, 0.059505, 0.060036" \
+            "0.054059, 0.055447, 0.056091, 0.056811, 0.05751, 0.058077, 0.058513", \
+            "0.0536, 0.054987, 0.055635, 0.05637, 0.057061, 0.057635, 0.058067", \
+            "0.053442, 0.054818, 0.055461, 0.056178, 0.05688, 0.057457, 0.057892", \
+            "0.05331, 0.05467, 0.055304, 0.056026, 0.056725, 0.057309, 0.057755", \
+            "0.053417, 0.054724, 0.055338, 0.056039, 0.056739, 0.057334, 0.057797", \
+            "0.054081, 0.055325, 0.055914, 0.0566, 0.057305, 0.057923, 0.058415", \
+            "0.055695, 0.056793, 0.057338, 0.057993, 0.0587, 0.059354, 0.059898" \
           );
         }
       }

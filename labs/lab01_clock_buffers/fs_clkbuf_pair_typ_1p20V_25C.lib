@@ -57,7 +57,7 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1950;
+    cell_leakage_power : 1949.9;
     leakage_power () {
       value : 2109.9;
       when : "!B7&!CLK";
@@ -67,7 +67,7 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
       when : "!B7&CLK";
     }
     leakage_power () {
-      value : 2098.8;
+      value : 2098.7;
       when : "B7&!CLK";
     }
     leakage_power () {
@@ -104,52 +104,52 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23702, 0.24828, 0.25441, 0.2636, 0.27806, 0.30139, 0.33965", \
-            "0.26745, 0.27877, 0.28492, 0.29417, 0.30865, 0.33199, 0.37046", \
-            "0.29146, 0.30279, 0.30895, 0.31815, 0.33261, 0.35584, 0.39409", \
-            "0.32874, 0.34001, 0.34618, 0.35537, 0.36988, 0.39318, 0.43132", \
-            "0.38312, 0.39437, 0.40053, 0.40976, 0.42423, 0.44744, 0.48578", \
-            "0.46217, 0.47346, 0.47962, 0.48884, 0.50333, 0.52669, 0.56503", \
-            "0.57902, 0.59028, 0.59645, 0.60569, 0.6201, 0.64349, 0.68171" \
+            "0.23673, 0.24804, 0.25419, 0.26343, 0.27789, 0.30131, 0.33973", \
+            "0.26745, 0.27877, 0.28492, 0.29417, 0.30865, 0.332, 0.37032", \
+            "0.29143, 0.30275, 0.30891, 0.31812, 0.33263, 0.35584, 0.39415", \
+            "0.32856, 0.33986, 0.34603, 0.35525, 0.36977, 0.39307, 0.43121", \
+            "0.38305, 0.39436, 0.40053, 0.40975, 0.42421, 0.44745, 0.48582", \
+            "0.46191, 0.47325, 0.4794, 0.48864, 0.50307, 0.52644, 0.56499", \
+            "0.5787, 0.59, 0.59616, 0.60539, 0.61983, 0.64309, 0.68135" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016818, 0.024853, 0.031241, 0.042073, 0.061229, 0.093995, 0.14914", \
-            "0.016373, 0.024899, 0.031331, 0.04212, 0.061308, 0.093677, 0.14925", \
-            "0.016354, 0.024878, 0.031311, 0.042202, 0.061412, 0.093152, 0.14796", \
-            "0.016628, 0.024948, 0.031219, 0.042184, 0.061256, 0.093827, 0.14816", \
-            "0.016712, 0.024977, 0.031288, 0.041979, 0.061013, 0.0943, 0.14868", \
-            "0.016655, 0.025004, 0.031229, 0.042238, 0.061294, 0.093912, 0.14885", \
-            "0.016605, 0.024949, 0.031238, 0.042211, 0.060846, 0.093542, 0.14915" \
+            "0.016102, 0.024846, 0.031269, 0.041973, 0.060958, 0.093772, 0.14926", \
+            "0.016104, 0.024901, 0.031318, 0.042232, 0.061306, 0.093765, 0.14894", \
+            "0.016094, 0.024888, 0.031317, 0.042203, 0.061429, 0.093152, 0.14793", \
+            "0.016112, 0.024954, 0.031223, 0.042167, 0.061218, 0.093876, 0.1483", \
+            "0.016088, 0.02496, 0.031316, 0.042238, 0.060942, 0.094306, 0.14835", \
+            "0.016066, 0.024986, 0.031194, 0.042185, 0.060988, 0.094057, 0.14832", \
+            "0.016177, 0.024923, 0.031302, 0.04217, 0.061168, 0.093621, 0.14933" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21417, 0.226, 0.23256, 0.24233, 0.25732, 0.28126, 0.32038", \
-            "0.24362, 0.25548, 0.26203, 0.27177, 0.28676, 0.31072, 0.34982", \
-            "0.26329, 0.27519, 0.28173, 0.29145, 0.30649, 0.33034, 0.36921", \
-            "0.29143, 0.30321, 0.30975, 0.31951, 0.33456, 0.35839, 0.39754", \
-            "0.32731, 0.33913, 0.34566, 0.35538, 0.37044, 0.39434, 0.43356", \
-            "0.36939, 0.38124, 0.3878, 0.39754, 0.41255, 0.43643, 0.47534", \
-            "0.41075, 0.42252, 0.42906, 0.43883, 0.45385, 0.47787, 0.51675" \
+            "0.21403, 0.2259, 0.23246, 0.24221, 0.25723, 0.28109, 0.32007", \
+            "0.24355, 0.25542, 0.26197, 0.27169, 0.28671, 0.31068, 0.34975", \
+            "0.26324, 0.2751, 0.28165, 0.29138, 0.30643, 0.33026, 0.36917", \
+            "0.2912, 0.30304, 0.3096, 0.31935, 0.33437, 0.35817, 0.39723", \
+            "0.32738, 0.33921, 0.34575, 0.35548, 0.37053, 0.39444, 0.43349", \
+            "0.36941, 0.3813, 0.38786, 0.39761, 0.41267, 0.4366, 0.47545", \
+            "0.41064, 0.42245, 0.42899, 0.43873, 0.45378, 0.47767, 0.5166" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016122, 0.024845, 0.031139, 0.041639, 0.059667, 0.09018, 0.14196", \
-            "0.015873, 0.024806, 0.0311, 0.041673, 0.059583, 0.090186, 0.14184", \
-            "0.015874, 0.024807, 0.031151, 0.041658, 0.059617, 0.089996, 0.14165", \
-            "0.015659, 0.024809, 0.031113, 0.041619, 0.059585, 0.090036, 0.14174", \
-            "0.015978, 0.024862, 0.031128, 0.04168, 0.059576, 0.090163, 0.14185", \
-            "0.015998, 0.024919, 0.031222, 0.041689, 0.059678, 0.090104, 0.14186", \
-            "0.015967, 0.024736, 0.031083, 0.041586, 0.059606, 0.090171, 0.14194" \
+            "0.015693, 0.024834, 0.031122, 0.041647, 0.059626, 0.090193, 0.1419", \
+            "0.015585, 0.024808, 0.031091, 0.04162, 0.059606, 0.090147, 0.14184", \
+            "0.015588, 0.024805, 0.031156, 0.041672, 0.059617, 0.090004, 0.14164", \
+            "0.015588, 0.024847, 0.03112, 0.041663, 0.059605, 0.090145, 0.14171", \
+            "0.015585, 0.024857, 0.031162, 0.041606, 0.059594, 0.090188, 0.14183", \
+            "0.015741, 0.024903, 0.031193, 0.041722, 0.059663, 0.09016, 0.14196", \
+            "0.015496, 0.024702, 0.031056, 0.041534, 0.059579, 0.090134, 0.14175" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13495, 0.13611, 0.13702, 0.13736, 0.13824, 0.13887, 0.13948", \
-            "0.13368, 0.1349, 0.13552, 0.13628, 0.13705, 0.13768, 0.13809", \
-            "0.13365, 0.13483, 0.13549, 0.13626, 0.13706, 0.13776, 0.13818", \
-            "0.13401, 0.13531, 0.13595, 0.1367, 0.13748, 0.13812, 0.13867", \
-            "0.1352, 0.13648, 0.13713, 0.13789, 0.13866, 0.13928, 0.13975", \
-            "0.13924, 0.14044, 0.14106, 0.14181, 0.14255, 0.14315, 0.14362", \
-            "0.14792, 0.14915, 0.14979, 0.15049, 0.15124, 0.15182, 0.15223" \
+            "0.13457, 0.13596, 0.13659, 0.13751, 0.13813, 0.13876, 0.13917", \
+            "0.1336, 0.13488, 0.13552, 0.13628, 0.13706, 0.13768, 0.13809", \
+            "0.13347, 0.13473, 0.13538, 0.13615, 0.13696, 0.13765, 0.13805", \
+            "0.13375, 0.13504, 0.13568, 0.13646, 0.13724, 0.13791, 0.13845", \
+            "0.13506, 0.13633, 0.13698, 0.13775, 0.13852, 0.13914, 0.13962", \
+            "0.13891, 0.14019, 0.14083, 0.14158, 0.14232, 0.14292, 0.14338", \
+            "0.14762, 0.14884, 0.1495, 0.15021, 0.15095, 0.15155, 0.15197" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14107, 0.14308, 0.14389, 0.14455, 0.14563, 0.14628, 0.14673", \
-            "0.14016, 0.14189, 0.1427, 0.14362, 0.14444, 0.14511, 0.14557", \
-            "0.14009, 0.14179, 0.14258, 0.14347, 0.1443, 0.14496, 0.14542", \
-            "0.14034, 0.14202, 0.1428, 0.14368, 0.14451, 0.14518, 0.14565", \
-            "0.14176, 0.14337, 0.14414, 0.145, 0.14585, 0.14654, 0.14703", \
-            "0.14531, 0.14694, 0.14773, 0.14862, 0.1495, 0.15021, 0.15072", \
-            "0.154, 0.15559, 0.15641, 0.15735, 0.15826, 0.15896, 0.15949" \
+            "0.14122, 0.14292, 0.14373, 0.14499, 0.1455, 0.14616, 0.14661", \
+            "0.14012, 0.14181, 0.14262, 0.14355, 0.14438, 0.14504, 0.14549", \
+            "0.13995, 0.14164, 0.14244, 0.14334, 0.14418, 0.14484, 0.1453", \
+            "0.14016, 0.14183, 0.14262, 0.14351, 0.14435, 0.14502, 0.14549", \
+            "0.14156, 0.14317, 0.14395, 0.14483, 0.14568, 0.14637, 0.14686", \
+            "0.14503, 0.14666, 0.14747, 0.14839, 0.14928, 0.15, 0.15052", \
+            "0.15387, 0.15556, 0.15639, 0.15733, 0.15824, 0.15898, 0.1595" \
           );
         }
       }
@@ -190,52 +190,52 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24073, 0.25196, 0.25809, 0.26731, 0.2818, 0.30514, 0.34336", \
-            "0.26901, 0.28027, 0.28645, 0.29566, 0.31011, 0.3335, 0.37192", \
-            "0.29153, 0.30281, 0.30897, 0.31814, 0.33264, 0.35588, 0.39414", \
-            "0.32716, 0.33832, 0.34447, 0.3537, 0.36816, 0.39149, 0.42969", \
-            "0.37983, 0.39106, 0.39722, 0.4064, 0.42085, 0.44428, 0.48241", \
-            "0.4575, 0.46875, 0.47491, 0.48411, 0.49854, 0.52193, 0.56034", \
-            "0.57343, 0.58467, 0.59077, 0.60001, 0.61449, 0.63783, 0.67633" \
+            "0.24053, 0.25183, 0.25798, 0.26722, 0.28169, 0.3051, 0.34364", \
+            "0.26893, 0.28023, 0.28641, 0.29562, 0.31014, 0.33339, 0.37198", \
+            "0.29145, 0.30276, 0.30893, 0.31813, 0.33265, 0.35589, 0.3942", \
+            "0.32689, 0.3382, 0.34435, 0.35358, 0.36807, 0.39141, 0.42964", \
+            "0.37973, 0.39104, 0.39721, 0.40643, 0.42088, 0.4443, 0.48252", \
+            "0.45722, 0.46855, 0.47472, 0.48395, 0.49845, 0.52175, 0.56022", \
+            "0.57349, 0.5848, 0.59095, 0.6002, 0.61463, 0.63807, 0.67663" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016851, 0.02497, 0.031321, 0.042154, 0.06128, 0.094014, 0.14932", \
-            "0.016279, 0.024935, 0.031273, 0.04217, 0.060914, 0.094093, 0.14871", \
-            "0.016245, 0.024889, 0.031316, 0.042199, 0.061417, 0.093152, 0.14797", \
-            "0.016521, 0.024981, 0.031195, 0.04224, 0.06118, 0.093606, 0.14836", \
-            "0.01637, 0.024932, 0.031256, 0.042076, 0.06087, 0.094268, 0.14821", \
-            "0.016444, 0.024927, 0.031272, 0.042098, 0.060938, 0.093346, 0.14938", \
-            "0.016865, 0.024929, 0.031311, 0.042202, 0.061259, 0.094012, 0.14928" \
+            "0.016168, 0.024973, 0.031309, 0.041979, 0.06113, 0.093682, 0.14854", \
+            "0.016176, 0.024943, 0.031276, 0.042169, 0.061275, 0.093999, 0.14923", \
+            "0.016068, 0.024892, 0.031319, 0.042207, 0.061431, 0.093148, 0.14796", \
+            "0.016095, 0.024977, 0.031174, 0.042146, 0.061028, 0.093638, 0.14834", \
+            "0.016205, 0.024971, 0.031315, 0.042238, 0.06096, 0.094256, 0.14876", \
+            "0.016043, 0.024917, 0.031269, 0.042156, 0.0613, 0.093483, 0.14937", \
+            "0.016171, 0.024941, 0.031311, 0.042187, 0.061007, 0.093911, 0.1483" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21746, 0.22927, 0.23582, 0.24559, 0.26064, 0.28459, 0.32368", \
-            "0.24846, 0.26031, 0.26687, 0.27664, 0.29168, 0.31556, 0.35449", \
-            "0.26985, 0.28166, 0.28822, 0.29795, 0.313, 0.33688, 0.37579", \
-            "0.30044, 0.31228, 0.31883, 0.32858, 0.34364, 0.36747, 0.40644", \
-            "0.34098, 0.3528, 0.35935, 0.36913, 0.38419, 0.40807, 0.44717", \
-            "0.38866, 0.40044, 0.407, 0.41676, 0.4318, 0.45566, 0.49484", \
-            "0.43912, 0.4509, 0.45745, 0.46721, 0.48227, 0.50622, 0.54534" \
+            "0.21721, 0.22908, 0.23565, 0.24541, 0.26046, 0.28438, 0.32343", \
+            "0.24838, 0.26026, 0.26682, 0.27657, 0.29163, 0.31558, 0.35441", \
+            "0.26969, 0.28157, 0.28812, 0.2979, 0.31293, 0.33687, 0.3757", \
+            "0.30029, 0.31217, 0.31874, 0.32848, 0.34356, 0.36737, 0.40638", \
+            "0.34077, 0.35263, 0.3592, 0.36896, 0.38403, 0.40797, 0.44689", \
+            "0.38845, 0.40032, 0.40689, 0.41665, 0.43171, 0.45554, 0.49467", \
+            "0.43904, 0.4509, 0.45746, 0.46722, 0.48227, 0.5062, 0.54529" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015907, 0.024841, 0.031114, 0.041674, 0.059644, 0.090124, 0.14193", \
-            "0.015591, 0.024848, 0.031136, 0.041678, 0.059604, 0.090219, 0.14199", \
-            "0.016056, 0.02481, 0.031104, 0.041638, 0.059504, 0.090073, 0.14172", \
-            "0.015988, 0.024823, 0.031134, 0.041656, 0.059567, 0.09004, 0.14171", \
-            "0.015914, 0.024834, 0.031103, 0.04161, 0.059604, 0.090177, 0.14188", \
-            "0.015794, 0.024807, 0.031115, 0.041677, 0.05959, 0.090033, 0.14188", \
-            "0.015788, 0.02481, 0.031129, 0.041664, 0.059616, 0.090197, 0.14188" \
+            "0.015551, 0.024816, 0.031117, 0.041707, 0.059652, 0.09019, 0.14199", \
+            "0.015617, 0.024805, 0.031154, 0.041678, 0.059598, 0.090152, 0.14198", \
+            "0.015668, 0.024868, 0.031139, 0.041643, 0.059511, 0.09006, 0.14172", \
+            "0.015493, 0.024822, 0.031153, 0.041637, 0.059585, 0.090026, 0.1417", \
+            "0.015507, 0.024803, 0.031115, 0.041655, 0.059647, 0.090106, 0.14189", \
+            "0.015624, 0.02482, 0.031109, 0.041707, 0.059578, 0.090137, 0.14182", \
+            "0.015655, 0.024857, 0.03113, 0.041649, 0.059615, 0.090207, 0.14184" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.071373, 0.072952, 0.073433, 0.074076, 0.075059, 0.075731, 0.076253", \
-            "0.071204, 0.07247, 0.073111, 0.073891, 0.074657, 0.075319, 0.075798", \
-            "0.071151, 0.072372, 0.073032, 0.073801, 0.074632, 0.075372, 0.075856", \
-            "0.071137, 0.072453, 0.073093, 0.073866, 0.074662, 0.075343, 0.075968", \
-            "0.071496, 0.072791, 0.073466, 0.074224, 0.075028, 0.075712, 0.07625", \
-            "0.073189, 0.074447, 0.075011, 0.075775, 0.076566, 0.07723, 0.077748", \
-            "0.077091, 0.078362, 0.078919, 0.079674, 0.080464, 0.081116, 0.081604" \
+            "0.071663, 0.072855, 0.073498, 0.074136, 0.075041, 0.075703, 0.076261", \
+            "0.071204, 0.072479, 0.073123, 0.073902, 0.07467, 0.075332, 0.075806", \
+            "0.071126, 0.072379, 0.073028, 0.073807, 0.074628, 0.075359, 0.075835", \
+            "0.071142, 0.072426, 0.073074, 0.073844, 0.07464, 0.075365, 0.07597", \
+            "0.07152, 0.072795, 0.073446, 0.074221, 0.075024, 0.075702, 0.076231", \
+            "0.073071, 0.074338, 0.074983, 0.075742, 0.076524, 0.077192, 0.077737", \
+            "0.07695, 0.078202, 0.078852, 0.079608, 0.080396, 0.081059, 0.081546" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.077105, 0.07911, 0.079937, 0.081303, 0.081838, 0.082518, 0.083046", \
-            "0.077067, 0.078681, 0.079515, 0.080441, 0.08137, 0.082133, 0.082668", \
-            "0.077109, 0.078738, 0.079563, 0.080495, 0.081395, 0.082128, 0.082656", \
-            "0.07728, 0.078952, 0.079779, 0.080718, 0.081614, 0.082339, 0.082864", \
-            "0.078051, 0.079709, 0.080534, 0.081467, 0.082364, 0.083092, 0.083614", \
-            "0.079891, 0.081557, 0.082386, 0.083318, 0.084206, 0.084921, 0.085442", \
-            "0.084003, 0.085661, 0.086489, 0.087419, 0.088302, 0.08902, 0.089541" \
+            "0.077351, 0.079074, 0.080187, 0.080737, 0.081769, 0.082518, 0.083052", \
+            "0.076984, 0.078689, 0.079523, 0.08045, 0.081391, 0.082136, 0.082674", \
+            "0.076975, 0.078675, 0.079509, 0.080451, 0.081365, 0.082108, 0.082641", \
+            "0.077178, 0.078891, 0.079724, 0.080665, 0.081581, 0.08234, 0.082859", \
+            "0.077938, 0.079651, 0.080479, 0.081419, 0.082328, 0.083072, 0.083606", \
+            "0.079792, 0.081505, 0.082329, 0.083266, 0.084178, 0.084919, 0.085447", \
+            "0.083889, 0.08559, 0.086412, 0.087349, 0.088259, 0.088996, 0.089525" \
           );
         }
       }
@@ -283,52 +283,52 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14477, 0.15602, 0.16216, 0.17135, 0.1858, 0.20917, 0.24746", \
-            "0.18012, 0.19143, 0.19759, 0.20685, 0.22131, 0.24454, 0.28281", \
-            "0.20683, 0.21805, 0.22418, 0.23345, 0.24786, 0.2713, 0.30942", \
-            "0.24797, 0.25931, 0.26547, 0.27467, 0.28908, 0.31237, 0.35074", \
-            "0.30879, 0.32005, 0.32605, 0.33534, 0.34965, 0.37301, 0.41158", \
-            "0.39499, 0.4064, 0.41249, 0.42175, 0.43623, 0.45938, 0.49776", \
-            "0.51729, 0.52915, 0.5356, 0.54498, 0.55949, 0.58291, 0.62109" \
+            "0.14461, 0.15593, 0.16209, 0.17133, 0.18577, 0.20921, 0.24777", \
+            "0.1801, 0.19141, 0.19756, 0.20681, 0.2213, 0.24451, 0.28278", \
+            "0.20672, 0.21802, 0.22417, 0.23343, 0.24786, 0.27126, 0.30945", \
+            "0.24793, 0.25928, 0.26544, 0.27467, 0.2891, 0.31238, 0.35088", \
+            "0.30854, 0.31991, 0.32609, 0.33533, 0.34974, 0.37315, 0.4117", \
+            "0.39495, 0.40648, 0.41269, 0.42192, 0.43639, 0.45964, 0.49812", \
+            "0.51752, 0.52937, 0.53567, 0.54497, 0.55948, 0.58285, 0.62107" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016774, 0.024938, 0.031293, 0.042233, 0.060843, 0.093976, 0.14937", \
-            "0.01636, 0.024937, 0.031233, 0.041969, 0.060897, 0.093469, 0.1483", \
-            "0.016449, 0.024978, 0.031175, 0.041974, 0.060844, 0.093165, 0.14793", \
-            "0.016362, 0.025095, 0.031266, 0.042022, 0.06127, 0.093338, 0.14799", \
-            "0.017196, 0.025239, 0.031475, 0.042281, 0.060963, 0.09401, 0.14845", \
-            "0.017882, 0.025706, 0.03184, 0.042394, 0.061153, 0.093545, 0.14926", \
-            "0.018896, 0.026645, 0.032631, 0.043166, 0.061444, 0.094136, 0.14924" \
+            "0.016128, 0.024924, 0.03131, 0.042193, 0.06107, 0.093885, 0.14828", \
+            "0.016143, 0.024927, 0.031225, 0.041986, 0.060957, 0.093467, 0.14831", \
+            "0.016192, 0.024997, 0.031191, 0.041992, 0.060844, 0.093187, 0.148", \
+            "0.016158, 0.025094, 0.031396, 0.042026, 0.061268, 0.093345, 0.14804", \
+            "0.016522, 0.025207, 0.031421, 0.042228, 0.061028, 0.093737, 0.14854", \
+            "0.016987, 0.025672, 0.03182, 0.042578, 0.061152, 0.093325, 0.1486", \
+            "0.018145, 0.026607, 0.032588, 0.043159, 0.061513, 0.093873, 0.1494" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14798, 0.1598, 0.16636, 0.17611, 0.19116, 0.21511, 0.25425", \
-            "0.18097, 0.19281, 0.19936, 0.20912, 0.22415, 0.248, 0.28693", \
-            "0.20471, 0.21656, 0.2231, 0.23286, 0.24792, 0.27176, 0.31073", \
-            "0.23961, 0.25141, 0.25798, 0.26774, 0.28279, 0.30664, 0.34572", \
-            "0.28723, 0.29903, 0.3056, 0.31538, 0.33046, 0.35433, 0.39353", \
-            "0.3474, 0.35925, 0.36585, 0.37561, 0.39072, 0.41469, 0.45361", \
-            "0.41826, 0.43024, 0.43688, 0.44676, 0.46188, 0.48595, 0.5251" \
+            "0.14785, 0.15972, 0.16629, 0.17606, 0.19113, 0.21506, 0.25406", \
+            "0.18092, 0.1928, 0.19936, 0.20911, 0.22415, 0.248, 0.28693", \
+            "0.20461, 0.21649, 0.22304, 0.2328, 0.24787, 0.27176, 0.31063", \
+            "0.23946, 0.25133, 0.25789, 0.26764, 0.28273, 0.30654, 0.34556", \
+            "0.28717, 0.29905, 0.30562, 0.31538, 0.33047, 0.3543, 0.39335", \
+            "0.34762, 0.35956, 0.36615, 0.37592, 0.39099, 0.41495, 0.45388", \
+            "0.41858, 0.43073, 0.4374, 0.44723, 0.46235, 0.48641, 0.52543" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015855, 0.024807, 0.031111, 0.041615, 0.059627, 0.09014, 0.14182", \
-            "0.015975, 0.024856, 0.031139, 0.041648, 0.059548, 0.090105, 0.14168", \
-            "0.01596, 0.024814, 0.031145, 0.04165, 0.059651, 0.090027, 0.14169", \
-            "0.015941, 0.024889, 0.031197, 0.041711, 0.059672, 0.09013, 0.14175", \
-            "0.016353, 0.025057, 0.031338, 0.041816, 0.05977, 0.090129, 0.14174", \
-            "0.016431, 0.025337, 0.031617, 0.042002, 0.059762, 0.090204, 0.14188", \
-            "0.017431, 0.026075, 0.032238, 0.042497, 0.060186, 0.090518, 0.14207" \
+            "0.015691, 0.02485, 0.031122, 0.041684, 0.059579, 0.090062, 0.14186", \
+            "0.015587, 0.024852, 0.031127, 0.041621, 0.059542, 0.090106, 0.14176", \
+            "0.01567, 0.024806, 0.031169, 0.041614, 0.05965, 0.090021, 0.1417", \
+            "0.015809, 0.024883, 0.031204, 0.04169, 0.059647, 0.090062, 0.14172", \
+            "0.01592, 0.025034, 0.031348, 0.041767, 0.059679, 0.09014, 0.14175", \
+            "0.016184, 0.025341, 0.031555, 0.04199, 0.059852, 0.090194, 0.14178", \
+            "0.017164, 0.026147, 0.032272, 0.042476, 0.060181, 0.090478, 0.1421" \
           );
         }
       }
@@ -338,26 +338,26 @@ library (fs_clkbuf_pair_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.059114, 0.059993, 0.060574, 0.06119, 0.062152, 0.062827, 0.063337", \
-            "0.05802, 0.059229, 0.059881, 0.060686, 0.061486, 0.062144, 0.062622", \
-            "0.057997, 0.05906, 0.059701, 0.060486, 0.061312, 0.062035, 0.062616", \
-            "0.058131, 0.059194, 0.059856, 0.060587, 0.061384, 0.06211, 0.062746", \
-            "0.058847, 0.059941, 0.060325, 0.061079, 0.061826, 0.062525, 0.063142", \
-            "0.061101, 0.061887, 0.06231, 0.06294, 0.063634, 0.064295, 0.064908", \
-            "0.065575, 0.066369, 0.066772, 0.067321, 0.068003, 0.068705, 0.069335" \
+            "0.058675, 0.059904, 0.060564, 0.061408, 0.062137, 0.062809, 0.063348", \
+            "0.057966, 0.059244, 0.059892, 0.060692, 0.061494, 0.062148, 0.062629", \
+            "0.057834, 0.059073, 0.059718, 0.060492, 0.061319, 0.062041, 0.062587", \
+            "0.05793, 0.059149, 0.059782, 0.060532, 0.061337, 0.062063, 0.062696", \
+            "0.058571, 0.059715, 0.060313, 0.061032, 0.061806, 0.062533, 0.063138", \
+            "0.060495, 0.061498, 0.062049, 0.062744, 0.063502, 0.064208, 0.064817", \
+            "0.065203, 0.065983, 0.066467, 0.067094, 0.067817, 0.068538, 0.069172" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.068911, 0.070362, 0.071195, 0.072452, 0.073168, 0.073711, 0.07473", \
-            "0.068055, 0.069672, 0.070502, 0.071457, 0.072353, 0.073083, 0.07361", \
-            "0.067959, 0.069554, 0.070371, 0.071301, 0.072198, 0.072931, 0.073459", \
-            "0.068112, 0.069682, 0.070484, 0.071397, 0.072296, 0.073031, 0.073576", \
-            "0.068806, 0.070272, 0.071051, 0.071952, 0.072833, 0.073588, 0.074159", \
-            "0.070847, 0.072172, 0.072878, 0.073718, 0.074603, 0.07539, 0.076005", \
-            "0.075835, 0.076844, 0.077493, 0.078313, 0.079214, 0.08008, 0.080779" \
+            "0.068613, 0.070323, 0.071152, 0.072002, 0.072909, 0.073734, 0.074215", \
+            "0.068001, 0.069684, 0.070512, 0.071452, 0.072358, 0.073097, 0.073625", \
+            "0.067869, 0.06953, 0.070345, 0.071266, 0.072176, 0.072921, 0.073457", \
+            "0.067961, 0.069591, 0.070395, 0.071315, 0.072224, 0.072979, 0.073532", \
+            "0.068756, 0.070308, 0.071072, 0.071972, 0.07288, 0.073655, 0.074236", \
+            "0.070527, 0.071925, 0.072646, 0.07351, 0.074421, 0.075233, 0.075867", \
+            "0.075282, 0.07646, 0.07711, 0.077926, 0.078827, 0.079679, 0.080389" \
           );
         }
       }

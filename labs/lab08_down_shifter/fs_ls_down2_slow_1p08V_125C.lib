@@ -60,28 +60,28 @@ library (fs_ls_down2_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 634.31;
+    cell_leakage_power : 634.3;
     leakage_power () {
-      value : 1039.7;
+      value : 1039.6;
       when : "!A0&!A1";
     }
     leakage_power () {
-      value : 634.31;
+      value : 634.3;
       when : "!A0&A1";
     }
     leakage_power () {
-      value : 634.31;
+      value : 634.3;
       when : "A0&!A1";
     }
     leakage_power () {
-      value : 228.97;
+      value : 228.95;
       when : "A0&A1";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.0051558;
-      rise_capacitance : 0.0052079;
-      fall_capacitance : 0.0051036;
+      capacitance : 0.0051477;
+      rise_capacitance : 0.0051981;
+      fall_capacitance : 0.0050973;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -89,9 +89,9 @@ library (fs_ls_down2_slow_1p08V_125C) {
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.0050435;
-      rise_capacitance : 0.005104;
-      fall_capacitance : 0.0049829;
+      capacitance : 0.0050355;
+      rise_capacitance : 0.0050943;
+      fall_capacitance : 0.0049767;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -111,12 +111,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0807, 0.17652, 0.23869, 0.34145, 0.51378, 0.80006, 1.2759", \
-            "0.096499, 0.19536, 0.25801, 0.36101, 0.53304, 0.82043, 1.296", \
-            "0.098623, 0.20108, 0.26463, 0.36784, 0.53957, 0.82759, 1.3029", \
-            "0.087863, 0.19383, 0.25883, 0.36353, 0.53626, 0.82241, 1.3", \
-            "0.039655, 0.15057, 0.21597, 0.32199, 0.49679, 0.78482, 1.2617", \
-            "-0.099656, 0.019299, 0.085323, 0.19113, 0.36634, 0.65627, 1.1357", \
+            "0.080774, 0.17644, 0.23894, 0.34199, 0.51342, 0.80034, 1.276", \
+            "0.096494, 0.19538, 0.258, 0.36118, 0.5334, 0.8204, 1.2958", \
+            "0.098665, 0.20103, 0.26459, 0.36779, 0.53954, 0.82767, 1.3027", \
+            "0.087867, 0.19384, 0.25874, 0.3635, 0.53629, 0.82244, 1.2994", \
+            "0.039663, 0.15046, 0.21591, 0.32195, 0.4967, 0.78467, 1.2617", \
+            "-0.099928, 0.019142, 0.085206, 0.19095, 0.36655, 0.65599, 1.1355", \
             "-0.45763, -0.31959, -0.25177, -0.1454, 0.028609, 0.31986, 0.79875" \
           );
         }
@@ -124,12 +124,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.033094, 0.15763, 0.24798, 0.39647, 0.6439, 1.0532, 1.7344", \
-            "0.035644, 0.15868, 0.2483, 0.39609, 0.64452, 1.0546, 1.7343", \
-            "0.039146, 0.162, 0.24906, 0.39576, 0.64163, 1.0549, 1.7343", \
-            "0.044591, 0.16646, 0.25416, 0.3988, 0.64164, 1.0507, 1.7348", \
-            "0.053398, 0.17155, 0.2586, 0.40526, 0.64855, 1.0546, 1.7368", \
-            "0.069013, 0.18057, 0.26455, 0.409, 0.65408, 1.0628, 1.7411", \
+            "0.032993, 0.15796, 0.24743, 0.3952, 0.6443, 1.0542, 1.7343", \
+            "0.035887, 0.1587, 0.24733, 0.39344, 0.6442, 1.0545, 1.7345", \
+            "0.039262, 0.16197, 0.24906, 0.39563, 0.6429, 1.0554, 1.734", \
+            "0.044595, 0.16656, 0.25383, 0.39851, 0.64165, 1.056, 1.7335", \
+            "0.053476, 0.17145, 0.25861, 0.40453, 0.64811, 1.0545, 1.7341", \
+            "0.06859, 0.18052, 0.26447, 0.40904, 0.65395, 1.0626, 1.7409", \
             "0.10112, 0.20074, 0.27926, 0.41813, 0.66248, 1.0671, 1.7494" \
           );
         }
@@ -137,12 +137,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.63615, 0.80126, 0.88032, 0.99923, 1.1885, 1.5003, 2.016", \
-            "0.64654, 0.8097, 0.88848, 1.0071, 1.1967, 1.5069, 2.023", \
-            "0.70902, 0.87285, 0.95164, 1.0703, 1.2599, 1.5714, 2.0876", \
-            "0.862, 1.0259, 1.1045, 1.2227, 1.4121, 1.7231, 2.239", \
-            "1.1754, 1.3431, 1.4222, 1.5407, 1.7298, 2.0407, 2.5569", \
-            "1.7624, 1.9412, 2.0225, 2.1425, 2.332, 2.6429, 3.159", \
+            "0.63673, 0.80111, 0.88038, 0.99912, 1.1887, 1.4998, 2.0154", \
+            "0.64559, 0.80969, 0.88836, 1.0065, 1.1965, 1.5083, 2.0239", \
+            "0.70902, 0.8729, 0.95159, 1.0704, 1.2597, 1.5707, 2.0882", \
+            "0.86206, 1.0261, 1.1046, 1.2228, 1.4123, 1.7232, 2.2385", \
+            "1.1757, 1.3432, 1.4223, 1.5408, 1.7299, 2.0407, 2.5573", \
+            "1.7629, 1.9415, 2.0228, 2.1429, 2.3325, 2.6436, 3.1596", \
             "2.8319, 3.0332, 3.1195, 3.2433, 3.4356, 3.7449, 4.2629" \
           );
         }
@@ -150,12 +150,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12256, 0.23331, 0.31091, 0.44745, 0.68673, 1.097, 1.7909", \
-            "0.11837, 0.23306, 0.31089, 0.44745, 0.68561, 1.0978, 1.7908", \
-            "0.12025, 0.23337, 0.31092, 0.44692, 0.68632, 1.0973, 1.7904", \
-            "0.11785, 0.23292, 0.3111, 0.44771, 0.68646, 1.0974, 1.7894", \
-            "0.12951, 0.23935, 0.31581, 0.44982, 0.68784, 1.0977, 1.7889", \
-            "0.14775, 0.25684, 0.33013, 0.46083, 0.69555, 1.1002, 1.7906", \
+            "0.1198, 0.23322, 0.31084, 0.44762, 0.68664, 1.0977, 1.7879", \
+            "0.12116, 0.23364, 0.31117, 0.44768, 0.68569, 1.097, 1.7908", \
+            "0.12028, 0.23308, 0.3108, 0.44754, 0.68673, 1.0978, 1.7902", \
+            "0.11784, 0.23302, 0.31103, 0.44695, 0.68595, 1.0966, 1.7894", \
+            "0.12853, 0.2393, 0.3158, 0.44965, 0.68775, 1.0982, 1.7908", \
+            "0.14875, 0.25682, 0.33013, 0.4604, 0.69536, 1.1002, 1.7906", \
             "0.18738, 0.29495, 0.36058, 0.48487, 0.71246, 1.1116, 1.797" \
           );
         }
@@ -166,26 +166,26 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0011533, -0.00082145, -0.00083862, -0.00087264, -0.00091368, -0.0010152, -0.0009828", \
-            "-0.0014143, -0.0010356, -0.0010066, -0.0010039, -0.00104, -0.001161, -0.0011124", \
-            "-0.0015481, -0.0011714, -0.0011205, -0.0011047, -0.0011383, -0.0012787, -0.0011988", \
-            "-0.0016944, -0.0013578, -0.0012844, -0.0012439, -0.0012506, -0.0015617, -0.0013392", \
-            "-0.00183, -0.0015713, -0.0014879, -0.0014124, -0.0013651, -0.0014785, -0.0015811", \
-            "-0.0019312, -0.0017572, -0.0016797, -0.0015985, -0.0015098, -0.0014483, -0.0014764", \
-            "-0.0018337, -0.0018503, -0.0018036, -0.0017563, -0.0016891, -0.0016027, -0.0015584" \
+            "-0.0011579, -0.00082156, -0.00083916, -0.00086789, -0.00091476, -0.001013, -0.0009828", \
+            "-0.0014161, -0.0010369, -0.0010088, -0.0010127, -0.0010411, -0.0011642, -0.0011146", \
+            "-0.0015552, -0.0011767, -0.0011243, -0.0011078, -0.0011448, -0.0012787, -0.0011999", \
+            "-0.0016986, -0.0013656, -0.0012916, -0.0012504, -0.001255, -0.001593, -0.0013554", \
+            "-0.0018273, -0.0015728, -0.0014914, -0.0014241, -0.0013824, -0.0015131, -0.0015703", \
+            "-0.0019236, -0.0017567, -0.0016833, -0.0016039, -0.0015185, -0.0014688, -0.0014764", \
+            "-0.0018337, -0.0018503, -0.0018036, -0.0017582, -0.001688, -0.0016027, -0.0015584" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014666, 0.014446, 0.01452, 0.014688, 0.0148, 0.014835, 0.01483", \
-            "0.013581, 0.013546, 0.013648, 0.01376, 0.013849, 0.013897, 0.013911", \
-            "0.013239, 0.013283, 0.013379, 0.013484, 0.013575, 0.013624, 0.013644", \
-            "0.01305, 0.013062, 0.013146, 0.013245, 0.013332, 0.01339, 0.01342", \
-            "0.012965, 0.012891, 0.01296, 0.013045, 0.013132, 0.013199, 0.013242", \
-            "0.013068, 0.012791, 0.012829, 0.012896, 0.012974, 0.013045, 0.013099", \
-            "0.013374, 0.012802, 0.012802, 0.012833, 0.012879, 0.01294, 0.012999" \
+            "0.014375, 0.014469, 0.014515, 0.014663, 0.014765, 0.014808, 0.014819", \
+            "0.013592, 0.013553, 0.013662, 0.013774, 0.013852, 0.013894, 0.0139", \
+            "0.013244, 0.013286, 0.013379, 0.013487, 0.013573, 0.013622, 0.013646", \
+            "0.013052, 0.013066, 0.01315, 0.013248, 0.013336, 0.013396, 0.013425", \
+            "0.012963, 0.012894, 0.01296, 0.013045, 0.013132, 0.0132, 0.013243", \
+            "0.01306, 0.012792, 0.01283, 0.012896, 0.012976, 0.013047, 0.013101", \
+            "0.013374, 0.012802, 0.012802, 0.012833, 0.012879, 0.01294, 0.012998" \
           );
         }
       }
@@ -204,12 +204,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.081839, 0.17779, 0.2397, 0.34255, 0.51461, 0.80179, 1.277", \
-            "0.098062, 0.19698, 0.25962, 0.36242, 0.53536, 0.82144, 1.2963", \
-            "0.10044, 0.20301, 0.26662, 0.3698, 0.54158, 0.82925, 1.3043", \
-            "0.090085, 0.19619, 0.26118, 0.36606, 0.53886, 0.82501, 1.3027", \
-            "0.042506, 0.1535, 0.21913, 0.32532, 0.50018, 0.78828, 1.2653", \
-            "-0.096072, 0.023183, 0.089303, 0.19585, 0.37151, 0.66078, 1.1404", \
+            "0.081922, 0.17777, 0.24004, 0.34261, 0.5152, 0.80085, 1.2773", \
+            "0.098087, 0.19698, 0.25964, 0.36282, 0.53482, 0.82207, 1.2975", \
+            "0.10049, 0.20307, 0.26661, 0.36983, 0.5416, 0.82972, 1.3048", \
+            "0.090009, 0.19625, 0.26128, 0.36614, 0.53896, 0.82511, 1.3019", \
+            "0.042524, 0.15351, 0.2191, 0.32523, 0.50017, 0.7883, 1.2653", \
+            "-0.096341, 0.02296, 0.089084, 0.19556, 0.37126, 0.66055, 1.1402", \
             "-0.45211, -0.31412, -0.24617, -0.13991, 0.034405, 0.32468, 0.80517" \
           );
         }
@@ -217,12 +217,12 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.033552, 0.15839, 0.24805, 0.39629, 0.64493, 1.0548, 1.7345", \
-            "0.036007, 0.15882, 0.24849, 0.39604, 0.64161, 1.0526, 1.7316", \
-            "0.039191, 0.1622, 0.24912, 0.39591, 0.64202, 1.0538, 1.733", \
-            "0.044746, 0.16711, 0.2543, 0.39897, 0.64188, 1.053, 1.7349", \
-            "0.053888, 0.17191, 0.25903, 0.40557, 0.64902, 1.0548, 1.7359", \
-            "0.068928, 0.1803, 0.26487, 0.41126, 0.65477, 1.0625, 1.7416", \
+            "0.032958, 0.15768, 0.24807, 0.3963, 0.64379, 1.0515, 1.7343", \
+            "0.036117, 0.15879, 0.24746, 0.39397, 0.64449, 1.0552, 1.7331", \
+            "0.039571, 0.16215, 0.24915, 0.39578, 0.64306, 1.0555, 1.7341", \
+            "0.044238, 0.167, 0.25425, 0.39874, 0.64184, 1.0561, 1.7332", \
+            "0.053965, 0.17189, 0.25903, 0.405, 0.64875, 1.0547, 1.7337", \
+            "0.068429, 0.1804, 0.26487, 0.41105, 0.65477, 1.0633, 1.7415", \
             "0.10082, 0.20127, 0.27902, 0.41819, 0.66135, 1.0676, 1.7498" \
           );
         }
@@ -230,26 +230,26 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.65127, 0.81636, 0.89555, 1.0146, 1.2045, 1.5156, 2.031", \
-            "0.6567, 0.82177, 0.90074, 1.0198, 1.2093, 1.5193, 2.0357", \
-            "0.71884, 0.88387, 0.9628, 1.0816, 1.2715, 1.5836, 2.0989", \
-            "0.87129, 1.0362, 1.115, 1.2333, 1.423, 1.7343, 2.25", \
-            "1.1847, 1.3533, 1.4325, 1.5512, 1.7403, 2.0517, 2.5677", \
-            "1.7719, 1.9521, 2.0336, 2.1537, 2.3437, 2.6546, 3.1706", \
-            "2.8435, 3.0462, 3.1331, 3.2567, 3.4487, 3.7595, 4.2774" \
+            "0.6503, 0.81657, 0.8956, 1.0147, 1.2046, 1.5156, 2.0308", \
+            "0.65763, 0.8217, 0.90073, 1.0193, 1.2089, 1.521, 2.0365", \
+            "0.71879, 0.88385, 0.96288, 1.0818, 1.2712, 1.5823, 2.0997", \
+            "0.87147, 1.0363, 1.115, 1.2333, 1.4224, 1.7333, 2.25", \
+            "1.1848, 1.3534, 1.4326, 1.5513, 1.7404, 2.0511, 2.568", \
+            "1.7728, 1.9524, 2.0339, 2.1539, 2.3439, 2.6549, 3.1709", \
+            "2.8435, 3.0462, 3.1331, 3.2567, 3.4487, 3.7595, 4.2772" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11833, 0.23367, 0.31143, 0.44786, 0.68649, 1.0975, 1.788", \
-            "0.12186, 0.23441, 0.31139, 0.44795, 0.68588, 1.0978, 1.7902", \
-            "0.12153, 0.23368, 0.31157, 0.44785, 0.686, 1.0959, 1.7883", \
-            "0.11883, 0.23362, 0.31168, 0.44817, 0.68579, 1.0968, 1.7901", \
-            "0.13058, 0.23924, 0.31606, 0.45027, 0.68771, 1.097, 1.7887", \
-            "0.14748, 0.25663, 0.33045, 0.46157, 0.69546, 1.1, 1.7898", \
-            "0.18866, 0.29463, 0.36271, 0.48615, 0.7123, 1.112, 1.7965" \
+            "0.12337, 0.23473, 0.31148, 0.4472, 0.68624, 1.0975, 1.7891", \
+            "0.11861, 0.2341, 0.31148, 0.44785, 0.68673, 1.0964, 1.7902", \
+            "0.12368, 0.23364, 0.3115, 0.44724, 0.68654, 1.0977, 1.7904", \
+            "0.11881, 0.23355, 0.31136, 0.44813, 0.68732, 1.0978, 1.7901", \
+            "0.1307, 0.23933, 0.31605, 0.45027, 0.68763, 1.0984, 1.7897", \
+            "0.14793, 0.25647, 0.33043, 0.46158, 0.69544, 1.1, 1.7898", \
+            "0.18866, 0.29463, 0.36271, 0.48615, 0.7123, 1.112, 1.7964" \
           );
         }
       }
@@ -259,26 +259,26 @@ library (fs_ls_down2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00096347, -0.00061657, -0.0006331, -0.00066269, -0.00071604, -0.00080784, -0.00077868", \
-            "-0.0012214, -0.00084067, -0.00080795, -0.00080536, -0.00085104, -0.0009666, -0.00090936", \
-            "-0.0013572, -0.00098118, -0.00092934, -0.00091217, -0.000945, -0.0010886, -0.0010022", \
-            "-0.0015062, -0.0011712, -0.0010963, -0.0010597, -0.0010508, -0.0013565, -0.001147", \
-            "-0.0016402, -0.0013807, -0.0013018, -0.0012274, -0.0011815, -0.0012766, -0.0013889", \
-            "-0.0017405, -0.0015698, -0.0014976, -0.0014215, -0.0013262, -0.0012679, -0.0012906", \
-            "-0.0016607, -0.001671, -0.0016239, -0.0015625, -0.0015001, -0.0014213, -0.0013781" \
+            "-0.0009676, -0.00061733, -0.0006345, -0.00066647, -0.00070848, -0.00081216, -0.00077976", \
+            "-0.0012192, -0.00084445, -0.00081086, -0.00080795, -0.0008424, -0.00095364, -0.00091692", \
+            "-0.0013585, -0.00098107, -0.00093042, -0.00091314, -0.00094932, -0.0010822, -0.0010044", \
+            "-0.0015083, -0.0011726, -0.0011015, -0.0010582, -0.0010595, -0.0013954, -0.0011588", \
+            "-0.001635, -0.0013847, -0.0013087, -0.0012384, -0.0011988, -0.0013295, -0.0013824", \
+            "-0.00174, -0.0015751, -0.0015008, -0.0014265, -0.001337, -0.0012895, -0.001296", \
+            "-0.0016607, -0.0016703, -0.0016239, -0.0015616, -0.0015001, -0.0014213, -0.0013781" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014369, 0.014384, 0.014534, 0.014642, 0.014748, 0.014795, 0.014812", \
-            "0.013485, 0.013492, 0.013595, 0.013709, 0.0138, 0.013855, 0.013869", \
-            "0.01318, 0.013221, 0.013315, 0.013421, 0.013508, 0.013564, 0.013589", \
-            "0.012982, 0.012989, 0.013073, 0.013172, 0.013261, 0.013321, 0.013354", \
-            "0.012889, 0.012814, 0.012879, 0.012965, 0.013051, 0.013122, 0.013166", \
-            "0.012987, 0.012707, 0.012746, 0.012816, 0.01289, 0.012961, 0.013016", \
-            "0.013276, 0.012723, 0.012727, 0.012745, 0.01279, 0.012852, 0.012911" \
+            "0.01465, 0.014408, 0.014498, 0.01466, 0.014749, 0.014792, 0.014809", \
+            "0.013539, 0.013509, 0.013617, 0.013721, 0.013802, 0.013846, 0.013857", \
+            "0.013188, 0.013223, 0.013318, 0.013424, 0.013514, 0.013567, 0.013592", \
+            "0.012987, 0.012992, 0.013076, 0.013175, 0.013263, 0.013322, 0.013358", \
+            "0.012891, 0.012816, 0.012881, 0.012966, 0.013053, 0.013122, 0.013167", \
+            "0.012968, 0.01271, 0.012748, 0.012816, 0.01289, 0.012962, 0.013017", \
+            "0.013276, 0.012723, 0.012727, 0.012745, 0.01279, 0.012852, 0.01291" \
           );
         }
       }

@@ -64,20 +64,20 @@ library (fs_ls_up_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 36.369;
+    cell_leakage_power : 36.342;
     leakage_power () {
-      value : 48.768;
+      value : 48.739;
       when : "!A";
     }
     leakage_power () {
-      value : 23.97;
+      value : 23.944;
       when : "A";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.011095;
+      capacitance : 0.01108;
       rise_capacitance : 0.011165;
-      fall_capacitance : 0.011025;
+      fall_capacitance : 0.010996;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -98,52 +98,52 @@ library (fs_ls_up_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14162, 0.33259, 0.46234, 0.67684, 1.0357, 1.6303, 2.6224", \
-            "0.19325, 0.3826, 0.51198, 0.7258, 1.0843, 1.6796, 2.6717", \
-            "0.2434, 0.43076, 0.55941, 0.77393, 1.1317, 1.7265, 2.7188", \
-            "0.33426, 0.5199, 0.64735, 0.8598, 1.2181, 1.8132, 2.805", \
-            "0.49326, 0.67723, 0.80328, 1.0145, 1.37, 1.9646, 2.9567", \
-            "0.7644, 0.94874, 1.0738, 1.2829, 1.6363, 2.2293, 3.22", \
-            "1.2289, 1.4146, 1.5388, 1.7475, 2.0983, 2.6893, 3.6781" \
+            "0.14172, 0.33271, 0.46259, 0.67688, 1.0352, 1.6304, 2.6224", \
+            "0.19329, 0.38256, 0.51201, 0.72683, 1.085, 1.6796, 2.6718", \
+            "0.2434, 0.43078, 0.55944, 0.77425, 1.1323, 1.7262, 2.7188", \
+            "0.33433, 0.51998, 0.6474, 0.85983, 1.2181, 1.8132, 2.805", \
+            "0.49321, 0.67753, 0.80361, 1.0147, 1.3702, 1.9647, 2.9568", \
+            "0.76449, 0.94877, 1.074, 1.2831, 1.6365, 2.2294, 3.2202", \
+            "1.2277, 1.4143, 1.5385, 1.7479, 2.0985, 2.6896, 3.6784" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.048888, 0.29708, 0.47646, 0.77805, 1.2735, 2.1075, 3.493", \
-            "0.048519, 0.29566, 0.47824, 0.77904, 1.2785, 2.1073, 3.493", \
-            "0.050331, 0.29705, 0.47717, 0.77488, 1.2783, 2.1064, 3.4928", \
-            "0.05373, 0.29533, 0.47433, 0.77351, 1.2753, 2.1079, 3.4926", \
-            "0.058074, 0.29568, 0.47477, 0.77276, 1.2759, 2.1072, 3.493", \
-            "0.062974, 0.29705, 0.47711, 0.77431, 1.2725, 2.1042, 3.4925", \
-            "0.066498, 0.29771, 0.47574, 0.77963, 1.2736, 2.1061, 3.4922" \
+            "0.048753, 0.29554, 0.47848, 0.77609, 1.2781, 2.1077, 3.493", \
+            "0.048499, 0.29618, 0.4782, 0.77963, 1.2736, 2.1073, 3.493", \
+            "0.050313, 0.29774, 0.47729, 0.77954, 1.2757, 2.1056, 3.4928", \
+            "0.053749, 0.29534, 0.47433, 0.77286, 1.2753, 2.1079, 3.4926", \
+            "0.058025, 0.29568, 0.47477, 0.77279, 1.2758, 2.1071, 3.493", \
+            "0.062735, 0.29708, 0.47708, 0.77431, 1.2722, 2.104, 3.4918", \
+            "0.066477, 0.29864, 0.47586, 0.78007, 1.2737, 2.1061, 3.4922" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.32139, 0.44575, 0.50998, 0.61094, 0.77791, 1.0557, 1.5192", \
-            "0.34717, 0.47146, 0.53578, 0.6367, 0.80376, 1.0826, 1.5455", \
-            "0.3704, 0.49426, 0.55838, 0.65926, 0.82608, 1.1043, 1.568", \
-            "0.40634, 0.53065, 0.59476, 0.69564, 0.8624, 1.1406, 1.6043", \
-            "0.46023, 0.58465, 0.64894, 0.74984, 0.91668, 1.1947, 1.6582", \
-            "0.54007, 0.66467, 0.72904, 0.83017, 0.99708, 1.2752, 1.7392", \
-            "0.66376, 0.78831, 0.85272, 0.95372, 1.1208, 1.3989, 1.8627" \
+            "0.32089, 0.44555, 0.50986, 0.61082, 0.77812, 1.0566, 1.5193", \
+            "0.34718, 0.47145, 0.53578, 0.63666, 0.80369, 1.0827, 1.545", \
+            "0.37037, 0.49423, 0.55835, 0.65931, 0.82654, 1.1053, 1.5682", \
+            "0.40633, 0.53068, 0.59481, 0.69569, 0.86242, 1.1406, 1.6045", \
+            "0.46053, 0.58461, 0.64895, 0.74995, 0.9168, 1.1949, 1.6584", \
+            "0.54024, 0.66477, 0.72913, 0.83032, 0.99713, 1.2753, 1.7392", \
+            "0.66381, 0.78852, 0.85289, 0.95385, 1.1209, 1.399, 1.8628" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049027, 0.15392, 0.22459, 0.34779, 0.56188, 0.92678, 1.5356", \
-            "0.049958, 0.15363, 0.22459, 0.34758, 0.56237, 0.92676, 1.5343", \
-            "0.049173, 0.1529, 0.22407, 0.34736, 0.56281, 0.92681, 1.5329", \
-            "0.049322, 0.1534, 0.22399, 0.34723, 0.56239, 0.9261, 1.5332", \
-            "0.049606, 0.15368, 0.22471, 0.34744, 0.56209, 0.92442, 1.5349", \
-            "0.04958, 0.15436, 0.2247, 0.34799, 0.56298, 0.92539, 1.532", \
-            "0.049848, 0.15433, 0.22509, 0.34807, 0.56283, 0.92587, 1.5341" \
+            "0.049232, 0.15358, 0.22447, 0.3479, 0.56225, 0.92619, 1.5348", \
+            "0.049957, 0.15388, 0.22446, 0.34784, 0.5626, 0.9267, 1.5335", \
+            "0.049176, 0.15303, 0.22405, 0.34747, 0.56264, 0.92674, 1.535", \
+            "0.049375, 0.15339, 0.22399, 0.34722, 0.5624, 0.9261, 1.5328", \
+            "0.049605, 0.15363, 0.22465, 0.34737, 0.56209, 0.9244, 1.5322", \
+            "0.049477, 0.15434, 0.22475, 0.34825, 0.56298, 0.9254, 1.5319", \
+            "0.050181, 0.15406, 0.22524, 0.34802, 0.56283, 0.92602, 1.5341" \
           );
         }
       }
@@ -153,26 +153,26 @@ library (fs_ls_up_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.172, 0.17079, 0.17017, 0.17031, 0.17051, 0.17075, 0.17019", \
-            "0.18066, 0.17702, 0.17708, 0.17723, 0.17796, 0.17786, 0.17758", \
-            "0.19319, 0.18787, 0.18751, 0.18726, 0.18741, 0.18782, 0.18772", \
-            "0.21745, 0.20975, 0.20855, 0.20755, 0.20678, 0.20735, 0.20741", \
-            "0.25956, 0.24929, 0.24694, 0.24451, 0.24214, 0.24248, 0.24254", \
-            "0.32752, 0.31553, 0.31215, 0.30895, 0.30607, 0.30337, 0.30252", \
-            "0.43689, 0.42404, 0.41967, 0.41519, 0.41114, 0.40761, 0.40482" \
+            "0.17206, 0.16918, 0.17018, 0.17029, 0.17058, 0.17086, 0.1703", \
+            "0.18069, 0.1775, 0.1771, 0.17687, 0.17743, 0.17787, 0.17758", \
+            "0.1932, 0.18789, 0.18755, 0.18722, 0.18743, 0.18786, 0.18775", \
+            "0.21751, 0.20982, 0.20858, 0.20756, 0.20678, 0.20735, 0.20741", \
+            "0.25964, 0.24959, 0.24724, 0.24511, 0.24234, 0.24267, 0.24273", \
+            "0.32753, 0.31548, 0.31217, 0.30897, 0.30604, 0.30335, 0.30254", \
+            "0.43619, 0.42367, 0.41962, 0.41528, 0.41109, 0.40761, 0.40482" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22481, 0.2161, 0.21498, 0.214, 0.21321, 0.21262, 0.21233", \
-            "0.21881, 0.21001, 0.20937, 0.20795, 0.20717, 0.20663, 0.20719", \
-            "0.21856, 0.20956, 0.20844, 0.20746, 0.20666, 0.20608, 0.20579", \
-            "0.22017, 0.21104, 0.20994, 0.20896, 0.20814, 0.20753, 0.2072", \
-            "0.22405, 0.21486, 0.21376, 0.2128, 0.21199, 0.21138, 0.21094", \
-            "0.23435, 0.22493, 0.22381, 0.22287, 0.22214, 0.22158, 0.2212", \
-            "0.25429, 0.24479, 0.24366, 0.24274, 0.24197, 0.24141, 0.24104" \
+            "0.22396, 0.21608, 0.21448, 0.21402, 0.21322, 0.21264, 0.21151", \
+            "0.21882, 0.20994, 0.20962, 0.20722, 0.20717, 0.20666, 0.2064", \
+            "0.21854, 0.20956, 0.20842, 0.20745, 0.20664, 0.20605, 0.20578", \
+            "0.22013, 0.21101, 0.20991, 0.20889, 0.20811, 0.2075, 0.20717", \
+            "0.22409, 0.21478, 0.21368, 0.21272, 0.212, 0.21139, 0.21099", \
+            "0.23307, 0.22372, 0.22259, 0.2217, 0.22093, 0.22037, 0.21998", \
+            "0.25284, 0.24338, 0.24222, 0.2413, 0.24054, 0.23998, 0.23959" \
           );
         }
       }

@@ -64,13 +64,13 @@ library (fs_ls_up_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 318.02;
+    cell_leakage_power : 318;
     leakage_power () {
-      value : 249.56;
+      value : 249.54;
       when : "!A";
     }
     leakage_power () {
-      value : 386.47;
+      value : 386.45;
       when : "A";
     }
     pin (A) {
@@ -98,52 +98,52 @@ library (fs_ls_up_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.66678, 1.1299, 1.4244, 1.9152, 2.7414, 4.1218, 6.4259", \
-            "0.72446, 1.1864, 1.4807, 1.9709, 2.798, 4.1788, 6.4825", \
-            "0.79043, 1.2517, 1.5465, 2.0377, 2.8639, 4.2447, 6.5485", \
-            "0.9356, 1.3935, 1.6879, 2.1787, 3.0046, 4.3852, 6.6889", \
-            "1.2345, 1.6874, 1.9789, 2.4693, 3.2939, 4.674, 6.9773", \
-            "1.7957, 2.2451, 2.5344, 3.0209, 3.8438, 5.2222, 7.5241", \
-            "2.8152, 3.2632, 3.5512, 4.0346, 4.854, 6.2289, 8.5284" \
+            "0.66869, 1.1299, 1.4239, 1.9143, 2.7418, 4.1225, 6.4258", \
+            "0.72494, 1.1859, 1.4809, 1.9712, 2.7983, 4.179, 6.4828", \
+            "0.79063, 1.2521, 1.5469, 2.0371, 2.8643, 4.2449, 6.5484", \
+            "0.93539, 1.3937, 1.6883, 2.1776, 3.0044, 4.3852, 6.6892", \
+            "1.2342, 1.6871, 1.9787, 2.4686, 3.2939, 4.6733, 6.9769", \
+            "1.7955, 2.2452, 2.5348, 3.0212, 3.844, 5.2224, 7.5244", \
+            "2.815, 3.263, 3.5511, 4.0344, 4.8538, 6.2287, 8.5282" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.18612, 0.71717, 1.1355, 1.8432, 3.027, 5.0063, 8.304", \
-            "0.18521, 0.71651, 1.1331, 1.8421, 3.0269, 5.006, 8.3048", \
-            "0.1837, 0.71685, 1.1332, 1.8432, 3.028, 5.0059, 8.3047", \
-            "0.17719, 0.71771, 1.1331, 1.8433, 3.0283, 5.0059, 8.3048", \
-            "0.177, 0.7149, 1.1383, 1.8404, 3.0276, 5.0058, 8.3042", \
-            "0.17892, 0.71272, 1.1316, 1.8399, 3.0284, 5.0056, 8.3043", \
-            "0.177, 0.71232, 1.1327, 1.8398, 3.0276, 5.0065, 8.3048" \
+            "0.18498, 0.71867, 1.1339, 1.8423, 3.0279, 5.0062, 8.3047", \
+            "0.18446, 0.71881, 1.137, 1.8415, 3.0279, 5.0065, 8.3046", \
+            "0.18299, 0.71718, 1.1341, 1.8419, 3.028, 5.0064, 8.3048", \
+            "0.17853, 0.71647, 1.1369, 1.8423, 3.0277, 5.0064, 8.3045", \
+            "0.17624, 0.7146, 1.1383, 1.8404, 3.0274, 5.0062, 8.3043", \
+            "0.17928, 0.71295, 1.1316, 1.8399, 3.0284, 5.0056, 8.3043", \
+            "0.17696, 0.71231, 1.1327, 1.8398, 3.0276, 5.0065, 8.3048" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.0468, 1.3103, 1.4385, 1.633, 1.9453, 2.46, 3.3179", \
-            "1.0692, 1.3318, 1.46, 1.6545, 1.9667, 2.4808, 3.3393", \
-            "1.1019, 1.3648, 1.4933, 1.6878, 2.0005, 2.5143, 3.3727", \
-            "1.1627, 1.4252, 1.5533, 1.7474, 2.0595, 2.5751, 3.4328", \
-            "1.2637, 1.5259, 1.6537, 1.8475, 2.1613, 2.6753, 3.532", \
-            "1.4193, 1.6822, 1.8101, 2.0042, 2.3162, 2.8315, 3.6892", \
-            "1.6546, 1.9179, 2.0462, 2.2406, 2.5545, 3.0692, 3.9267" \
+            "1.0484, 1.311, 1.4398, 1.6339, 1.9464, 2.4613, 3.3188", \
+            "1.0696, 1.3323, 1.4605, 1.6548, 1.9669, 2.4804, 3.3398", \
+            "1.1019, 1.365, 1.4933, 1.6879, 2.0005, 2.5143, 3.3728", \
+            "1.162, 1.4249, 1.5532, 1.7473, 2.0593, 2.575, 3.4328", \
+            "1.264, 1.5261, 1.6538, 1.8478, 2.1616, 2.676, 3.5321", \
+            "1.4195, 1.6825, 1.8105, 2.0047, 2.3166, 2.832, 3.6896", \
+            "1.6533, 1.9159, 2.0443, 2.2386, 2.5525, 3.0671, 3.9246" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10729, 0.32077, 0.45747, 0.69031, 1.0932, 1.7838, 2.9475", \
-            "0.10921, 0.3221, 0.45674, 0.69031, 1.0938, 1.7871, 2.9467", \
-            "0.10759, 0.32233, 0.45796, 0.6903, 1.0965, 1.7855, 2.9475", \
-            "0.10877, 0.32166, 0.45755, 0.68954, 1.0954, 1.7871, 2.9466", \
-            "0.10782, 0.32082, 0.45595, 0.68797, 1.0953, 1.7845, 2.9469", \
-            "0.10812, 0.32185, 0.45664, 0.68929, 1.0925, 1.7835, 2.9474", \
-            "0.10872, 0.32306, 0.45706, 0.69042, 1.0945, 1.7849, 2.9461" \
+            "0.1076, 0.32179, 0.45739, 0.69025, 1.0957, 1.7854, 2.9475", \
+            "0.10908, 0.32193, 0.45699, 0.69031, 1.0937, 1.7853, 2.9475", \
+            "0.10855, 0.32131, 0.45762, 0.69026, 1.0966, 1.7857, 2.9475", \
+            "0.10865, 0.32174, 0.45741, 0.68957, 1.0953, 1.7871, 2.9468", \
+            "0.10793, 0.32083, 0.45596, 0.68802, 1.0952, 1.7866, 2.9469", \
+            "0.11017, 0.32158, 0.45655, 0.68935, 1.0925, 1.7833, 2.9475", \
+            "0.10996, 0.32238, 0.45708, 0.69065, 1.0943, 1.785, 2.9461" \
           );
         }
       }
@@ -153,26 +153,26 @@ library (fs_ls_up_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15778, 0.14912, 0.14743, 0.14659, 0.14564, 0.14569, 0.14547", \
-            "0.15756, 0.14892, 0.14721, 0.14643, 0.14551, 0.14386, 0.14517", \
-            "0.15921, 0.15062, 0.14888, 0.14809, 0.14737, 0.14596, 0.14695", \
-            "0.16491, 0.15626, 0.15434, 0.1535, 0.15279, 0.15172, 0.15218", \
-            "0.17964, 0.17061, 0.16838, 0.16706, 0.1661, 0.16526, 0.16347", \
-            "0.20771, 0.19841, 0.19583, 0.19348, 0.19193, 0.19087, 0.18979", \
-            "0.25698, 0.2472, 0.24428, 0.24133, 0.23871, 0.23675, 0.23412" \
+            "0.15793, 0.14921, 0.1474, 0.14668, 0.14567, 0.14569, 0.14545", \
+            "0.15754, 0.14886, 0.14726, 0.14644, 0.14553, 0.1439, 0.14522", \
+            "0.15927, 0.1507, 0.14894, 0.1482, 0.1474, 0.14599, 0.14694", \
+            "0.16491, 0.15627, 0.15431, 0.15342, 0.15275, 0.15172, 0.15217", \
+            "0.17955, 0.17053, 0.16832, 0.16699, 0.16602, 0.16518, 0.16339", \
+            "0.20769, 0.1984, 0.19588, 0.19352, 0.19196, 0.1909, 0.18982", \
+            "0.25692, 0.24715, 0.24422, 0.24128, 0.23865, 0.23669, 0.23406" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16995, 0.16589, 0.16549, 0.16514, 0.16496, 0.16439, 0.16414", \
-            "0.16542, 0.1613, 0.16091, 0.16057, 0.16035, 0.16053, 0.15963", \
-            "0.16412, 0.15991, 0.15959, 0.1592, 0.15894, 0.15911, 0.15828", \
-            "0.16267, 0.15858, 0.15823, 0.15785, 0.15759, 0.15771, 0.15705", \
-            "0.16221, 0.15795, 0.15754, 0.15721, 0.15685, 0.15677, 0.15727", \
-            "0.16303, 0.15875, 0.15832, 0.15794, 0.15762, 0.15732, 0.15743", \
-            "0.16636, 0.16192, 0.1615, 0.16113, 0.16082, 0.16059, 0.16165" \
+            "0.1703, 0.16597, 0.16573, 0.16531, 0.16513, 0.16454, 0.16431", \
+            "0.16551, 0.16142, 0.16103, 0.16063, 0.16041, 0.16059, 0.15981", \
+            "0.16414, 0.15994, 0.15961, 0.15923, 0.15897, 0.15917, 0.15831", \
+            "0.16264, 0.15856, 0.15822, 0.15784, 0.15758, 0.15769, 0.15704", \
+            "0.16228, 0.15799, 0.15757, 0.15727, 0.1569, 0.15676, 0.1573", \
+            "0.16299, 0.15872, 0.1583, 0.15791, 0.15761, 0.15732, 0.15742", \
+            "0.16619, 0.16177, 0.16137, 0.161, 0.16069, 0.16045, 0.1615" \
           );
         }
       }

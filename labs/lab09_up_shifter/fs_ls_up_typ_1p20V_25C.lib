@@ -64,13 +64,13 @@ library (fs_ls_up_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 32.936;
+    cell_leakage_power : 32.913;
     leakage_power () {
-      value : 29.549;
+      value : 29.524;
       when : "!A";
     }
     leakage_power () {
-      value : 36.323;
+      value : 36.301;
       when : "A";
     }
     pin (A) {
@@ -98,52 +98,52 @@ library (fs_ls_up_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.27207, 0.55553, 0.74388, 1.0557, 1.5774, 2.4458, 3.8935", \
-            "0.33058, 0.61323, 0.80161, 1.1133, 1.6349, 2.5029, 3.9508", \
-            "0.39433, 0.67508, 0.86281, 1.1748, 1.6948, 2.5641, 4.0121", \
-            "0.52101, 0.79907, 0.98528, 1.2973, 1.8174, 2.6856, 4.1333", \
-            "0.75424, 1.03, 1.2142, 1.5226, 2.0424, 2.9101, 4.3578", \
-            "1.1711, 1.4457, 1.6279, 1.9338, 2.4515, 3.3174, 4.7642", \
-            "1.9023, 2.1773, 2.3594, 2.6647, 3.178, 4.0422, 5.4865" \
+            "0.27225, 0.5556, 0.74367, 1.0556, 1.5774, 2.4458, 3.8937", \
+            "0.33055, 0.61323, 0.80159, 1.1131, 1.6349, 2.5027, 3.9511", \
+            "0.39438, 0.67519, 0.86289, 1.1748, 1.6955, 2.5638, 4.0119", \
+            "0.52102, 0.79909, 0.9853, 1.2971, 1.8174, 2.6856, 4.1334", \
+            "0.7545, 1.0302, 1.2145, 1.5228, 2.0427, 2.9103, 4.358", \
+            "1.1708, 1.4455, 1.6277, 1.934, 2.4515, 3.3173, 4.764", \
+            "1.9026, 2.1777, 2.3587, 2.6642, 3.1786, 4.0424, 5.4867" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.087942, 0.44176, 0.70739, 1.1464, 1.8848, 3.1134, 5.1629", \
-            "0.087355, 0.4418, 0.70956, 1.1456, 1.8835, 3.1134, 5.163", \
-            "0.086743, 0.44164, 0.70796, 1.15, 1.8848, 3.1112, 5.1626", \
-            "0.089826, 0.43874, 0.70864, 1.1499, 1.8817, 3.1136, 5.1626", \
-            "0.093677, 0.4381, 0.70255, 1.1467, 1.8826, 3.1133, 5.1629", \
-            "0.09825, 0.43993, 0.70253, 1.1434, 1.881, 3.1132, 5.1619", \
-            "0.10292, 0.44296, 0.70328, 1.1438, 1.8828, 3.1127, 5.163" \
+            "0.088578, 0.44177, 0.70509, 1.1467, 1.8827, 3.1136, 5.1624", \
+            "0.086858, 0.44063, 0.70863, 1.1496, 1.8828, 3.1126, 5.1628", \
+            "0.086495, 0.44142, 0.70753, 1.1445, 1.8833, 3.1125, 5.163", \
+            "0.089677, 0.43873, 0.70864, 1.1447, 1.8851, 3.1122, 5.1626", \
+            "0.093695, 0.43805, 0.70254, 1.1471, 1.8822, 3.1131, 5.1628", \
+            "0.098334, 0.43992, 0.70263, 1.1434, 1.8815, 3.1115, 5.1619", \
+            "0.10303, 0.44081, 0.70326, 1.1437, 1.8828, 3.1127, 5.163" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.53465, 0.70624, 0.7924, 0.92502, 1.1424, 1.5026, 2.1021", \
-            "0.56207, 0.73384, 0.81995, 0.95284, 1.1693, 1.5303, 2.1297", \
-            "0.59111, 0.76249, 0.84871, 0.98132, 1.1979, 1.5584, 2.1585", \
-            "0.64145, 0.81256, 0.89839, 1.031, 1.2483, 1.6085, 2.2082", \
-            "0.7195, 0.89091, 0.97678, 1.1096, 1.3263, 1.6861, 2.2865", \
-            "0.83591, 1.0074, 1.0935, 1.2265, 1.4435, 1.8036, 2.4034", \
-            "1.0042, 1.176, 1.2623, 1.3951, 1.613, 1.9727, 2.5728" \
+            "0.53448, 0.70607, 0.79218, 0.92484, 1.142, 1.5026, 2.1019", \
+            "0.56224, 0.7338, 0.81995, 0.95285, 1.1693, 1.5303, 2.1297", \
+            "0.59111, 0.76248, 0.84873, 0.98138, 1.198, 1.5584, 2.1585", \
+            "0.64145, 0.81249, 0.89832, 1.0309, 1.2483, 1.6082, 2.2081", \
+            "0.71966, 0.89109, 0.97697, 1.1098, 1.3265, 1.6863, 2.2868", \
+            "0.83559, 1.0067, 1.0928, 1.2257, 1.4427, 1.803, 2.4028", \
+            "1.0046, 1.1763, 1.2625, 1.3954, 1.6133, 1.973, 2.5729" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.068947, 0.21015, 0.3024, 0.46303, 0.74332, 1.2179, 2.0156", \
-            "0.068663, 0.20968, 0.30274, 0.46271, 0.74279, 1.2199, 2.0147", \
-            "0.068365, 0.21, 0.30317, 0.46259, 0.74264, 1.2196, 2.0146", \
-            "0.067544, 0.20872, 0.3019, 0.46226, 0.74202, 1.2197, 2.0153", \
-            "0.068522, 0.20899, 0.30202, 0.46273, 0.74153, 1.2171, 2.0159", \
-            "0.068211, 0.21004, 0.30271, 0.46329, 0.74192, 1.2166, 2.0133", \
-            "0.068634, 0.21048, 0.30361, 0.46384, 0.74388, 1.219, 2.0141" \
+            "0.06789, 0.20995, 0.30273, 0.46306, 0.7429, 1.2196, 2.0141", \
+            "0.069035, 0.21019, 0.30274, 0.46271, 0.7428, 1.2198, 2.0147", \
+            "0.068373, 0.21001, 0.30323, 0.46276, 0.74274, 1.2196, 2.0145", \
+            "0.067546, 0.20872, 0.30151, 0.46226, 0.74201, 1.2201, 2.0161", \
+            "0.068555, 0.20898, 0.30199, 0.46267, 0.74155, 1.2168, 2.0144", \
+            "0.068255, 0.21034, 0.30259, 0.46319, 0.74189, 1.2167, 2.0133", \
+            "0.068296, 0.21057, 0.30349, 0.4638, 0.74385, 1.219, 2.0141" \
           );
         }
       }
@@ -153,26 +153,26 @@ library (fs_ls_up_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16105, 0.15598, 0.15564, 0.15511, 0.15628, 0.15584, 0.15589", \
-            "0.16389, 0.15867, 0.15815, 0.15792, 0.15727, 0.15847, 0.15857", \
-            "0.17021, 0.16433, 0.16393, 0.16324, 0.16311, 0.16375, 0.16385", \
-            "0.18525, 0.17815, 0.17706, 0.17618, 0.17612, 0.17482, 0.17632", \
-            "0.21329, 0.20461, 0.20268, 0.20038, 0.20019, 0.19979, 0.19993", \
-            "0.26146, 0.25129, 0.24871, 0.24608, 0.24382, 0.24277, 0.24196", \
-            "0.33698, 0.32594, 0.32299, 0.31968, 0.31655, 0.31403, 0.31231" \
+            "0.16084, 0.15601, 0.15576, 0.15517, 0.15625, 0.15589, 0.15593", \
+            "0.16411, 0.15868, 0.15838, 0.1578, 0.15728, 0.15848, 0.15857", \
+            "0.17024, 0.16438, 0.16369, 0.16336, 0.16314, 0.16379, 0.16322", \
+            "0.18525, 0.17816, 0.17707, 0.17625, 0.17616, 0.17485, 0.17635", \
+            "0.21337, 0.20466, 0.20276, 0.20046, 0.20027, 0.19987, 0.19999", \
+            "0.26129, 0.25117, 0.24857, 0.24606, 0.24373, 0.24266, 0.24182", \
+            "0.33703, 0.326, 0.32278, 0.31964, 0.31665, 0.31405, 0.31235" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19256, 0.18705, 0.18606, 0.18607, 0.18535, 0.18493, 0.18498", \
-            "0.18716, 0.18157, 0.18059, 0.1811, 0.18051, 0.17948, 0.1792", \
-            "0.18551, 0.17991, 0.17941, 0.17878, 0.17867, 0.17826, 0.17771", \
-            "0.18529, 0.17958, 0.17896, 0.17839, 0.17799, 0.17851, 0.17723", \
-            "0.18681, 0.18103, 0.18039, 0.17981, 0.17934, 0.17914, 0.17869", \
-            "0.191, 0.18506, 0.18445, 0.18392, 0.18349, 0.18315, 0.18313", \
-            "0.20039, 0.19435, 0.19371, 0.19316, 0.19268, 0.19233, 0.19208" \
+            "0.19265, 0.18714, 0.18688, 0.18613, 0.18539, 0.18499, 0.18468", \
+            "0.18716, 0.1818, 0.18059, 0.1811, 0.18052, 0.17949, 0.17919", \
+            "0.18551, 0.17992, 0.17941, 0.1788, 0.17866, 0.17825, 0.17769", \
+            "0.18534, 0.17962, 0.179, 0.17844, 0.17803, 0.17854, 0.17727", \
+            "0.18676, 0.18098, 0.18034, 0.17976, 0.17928, 0.17909, 0.17863", \
+            "0.19092, 0.18496, 0.18433, 0.18383, 0.18339, 0.18307, 0.18306", \
+            "0.2003, 0.19418, 0.19352, 0.19297, 0.19249, 0.19212, 0.19186" \
           );
         }
       }

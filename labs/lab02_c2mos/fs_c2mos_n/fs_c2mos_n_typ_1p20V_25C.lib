@@ -57,17 +57,17 @@ library (fs_c2mos_n_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18461;
+    cell_leakage_power : 18449;
     leakage_power () {
       value : 185.92;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 73325;
+      value : 73279;
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 196.06;
+      value : 196.05;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -103,26 +103,26 @@ library (fs_c2mos_n_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.09092, 0.13136, 0.15308, 0.18711, 0.24254, 0.33454, 0.48653", \
+            "0.09097, 0.13136, 0.15309, 0.18711, 0.24254, 0.33454, 0.4866", \
             "0.12559, 0.16647, 0.1882, 0.22215, 0.27762, 0.36939, 0.52217", \
-            "0.15234, 0.19439, 0.21624, 0.25025, 0.30579, 0.39743, 0.54959", \
-            "0.1918, 0.23697, 0.25912, 0.29327, 0.34888, 0.4405, 0.59262", \
-            "0.24259, 0.29429, 0.31749, 0.35198, 0.40759, 0.49883, 0.65092", \
-            "0.29126, 0.35579, 0.38241, 0.41892, 0.47401, 0.56559, 0.71627", \
-            "0.30133, 0.38205, 0.41659, 0.46028, 0.51893, 0.60903, 0.7586" \
+            "0.15233, 0.1944, 0.21623, 0.25025, 0.30579, 0.39743, 0.54959", \
+            "0.19184, 0.23698, 0.25918, 0.29335, 0.34891, 0.44051, 0.59265", \
+            "0.24255, 0.29435, 0.31758, 0.35198, 0.4075, 0.49888, 0.65099", \
+            "0.29167, 0.35594, 0.38264, 0.41903, 0.47411, 0.56564, 0.71652", \
+            "0.30141, 0.38207, 0.41661, 0.46029, 0.51894, 0.6091, 0.75909" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025222, 0.062872, 0.090032, 0.13651, 0.21558, 0.34852, 0.57149", \
+            "0.02525, 0.062922, 0.090102, 0.13651, 0.21558, 0.34852, 0.57132", \
             "0.026358, 0.06341, 0.090187, 0.13557, 0.21397, 0.34777, 0.57218", \
-            "0.029487, 0.065136, 0.09136, 0.13651, 0.21422, 0.34593, 0.57169", \
-            "0.036485, 0.069259, 0.094245, 0.13847, 0.21535, 0.34676, 0.56648", \
-            "0.048758, 0.079319, 0.10139, 0.14386, 0.21957, 0.34795, 0.5681", \
-            "0.069336, 0.10176, 0.12026, 0.15746, 0.22687, 0.35247, 0.57131", \
-            "0.10845, 0.14294, 0.16123, 0.19054, 0.24931, 0.36449, 0.57784" \
+            "0.029347, 0.06508, 0.091349, 0.13651, 0.21422, 0.34593, 0.57169", \
+            "0.036283, 0.06926, 0.09425, 0.13848, 0.21535, 0.34676, 0.56648", \
+            "0.048074, 0.079212, 0.10131, 0.1439, 0.21939, 0.34795, 0.5681", \
+            "0.069147, 0.10128, 0.12024, 0.15783, 0.22686, 0.35247, 0.57133", \
+            "0.1068, 0.14296, 0.16121, 0.19053, 0.24965, 0.36439, 0.57772" \
           );
         }
       }
@@ -132,13 +132,13 @@ library (fs_c2mos_n_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010681, 0.011316, 0.01156, 0.011778, 0.011929, 0.011992, 0.011941", \
-            "0.01064, 0.011185, 0.011402, 0.011629, 0.011827, 0.011969, 0.011953", \
-            "0.010673, 0.01109, 0.0113, 0.011542, 0.011758, 0.011908, 0.011936", \
-            "0.010832, 0.011009, 0.011167, 0.011397, 0.011635, 0.011848, 0.011866", \
-            "0.011258, 0.010998, 0.011075, 0.011237, 0.011448, 0.011747, 0.011911", \
-            "0.012576, 0.01117, 0.011132, 0.011179, 0.011299, 0.011521, 0.011833", \
-            "0.014337, 0.011804, 0.011542, 0.011392, 0.011354, 0.011442, 0.011626" \
+            "0.010617, 0.011316, 0.01156, 0.011778, 0.011929, 0.011992, 0.011941", \
+            "0.01064, 0.011185, 0.011402, 0.011629, 0.011827, 0.01197, 0.011953", \
+            "0.010673, 0.011095, 0.0113, 0.011542, 0.011758, 0.011908, 0.011936", \
+            "0.01082, 0.011007, 0.011177, 0.011405, 0.011642, 0.01185, 0.011869", \
+            "0.011262, 0.011003, 0.011085, 0.011239, 0.011442, 0.011748, 0.011911", \
+            "0.012287, 0.011201, 0.011166, 0.01121, 0.01132, 0.011539, 0.011844", \
+            "0.014348, 0.011805, 0.011542, 0.011393, 0.011356, 0.011442, 0.011628" \
           );
         }
       }
@@ -150,52 +150,52 @@ library (fs_c2mos_n_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.09392, 0.13421, 0.15578, 0.18964, 0.24502, 0.3374, 0.49054", \
-            "0.12288, 0.16372, 0.1854, 0.21928, 0.27461, 0.36643, 0.51989", \
+            "0.093827, 0.13421, 0.15578, 0.18964, 0.24503, 0.3374, 0.49051", \
+            "0.12287, 0.16372, 0.1854, 0.21928, 0.27461, 0.36643, 0.51989", \
             "0.14632, 0.18833, 0.21029, 0.24424, 0.29971, 0.39122, 0.54336", \
-            "0.18374, 0.22837, 0.25071, 0.28511, 0.34059, 0.43222, 0.58435", \
-            "0.23943, 0.28939, 0.31276, 0.34764, 0.40364, 0.4951, 0.64729", \
-            "0.31962, 0.37944, 0.40534, 0.44184, 0.49825, 0.59008, 0.74177", \
-            "0.44171, 0.51293, 0.54363, 0.58442, 0.6433, 0.73556, 0.88779" \
+            "0.18371, 0.22838, 0.25072, 0.28512, 0.3406, 0.43222, 0.58436", \
+            "0.2394, 0.28939, 0.31277, 0.34764, 0.40341, 0.4951, 0.64729", \
+            "0.3199, 0.37952, 0.40541, 0.44192, 0.49831, 0.59006, 0.74177", \
+            "0.44126, 0.51289, 0.54363, 0.58445, 0.64315, 0.73551, 0.88772" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025115, 0.063004, 0.090197, 0.13589, 0.21558, 0.34718, 0.568", \
-            "0.026431, 0.063424, 0.090019, 0.13579, 0.21558, 0.34882, 0.56803", \
-            "0.028313, 0.064868, 0.091375, 0.13647, 0.21429, 0.34725, 0.56773", \
-            "0.033867, 0.068541, 0.094036, 0.13841, 0.21554, 0.34686, 0.56654", \
-            "0.041782, 0.076394, 0.10004, 0.14267, 0.21859, 0.34805, 0.56816", \
-            "0.058621, 0.091844, 0.11274, 0.15239, 0.22516, 0.35297, 0.57033", \
-            "0.080785, 0.11606, 0.1364, 0.17238, 0.23866, 0.36008, 0.57768" \
+            "0.024842, 0.063004, 0.090197, 0.13585, 0.2156, 0.34725, 0.56795", \
+            "0.026273, 0.063424, 0.090019, 0.13579, 0.21558, 0.34883, 0.56804", \
+            "0.02832, 0.064868, 0.091375, 0.13647, 0.21429, 0.34725, 0.56773", \
+            "0.033476, 0.06854, 0.09404, 0.13841, 0.21554, 0.34686, 0.56655", \
+            "0.041967, 0.076393, 0.10005, 0.14271, 0.21904, 0.34805, 0.56816", \
+            "0.058072, 0.091343, 0.11268, 0.15251, 0.22516, 0.35298, 0.57033", \
+            "0.080108, 0.11574, 0.13668, 0.17297, 0.23924, 0.3601, 0.57747" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.067517, 0.10384, 0.12488, 0.15871, 0.21465, 0.30763, 0.46198", \
-            "0.10095, 0.13795, 0.1591, 0.19294, 0.24881, 0.34159, 0.49685", \
-            "0.12439, 0.1626, 0.18394, 0.21786, 0.27383, 0.36654, 0.52049", \
-            "0.15812, 0.19901, 0.22071, 0.25475, 0.31073, 0.40345, 0.55744", \
-            "0.20247, 0.24842, 0.27069, 0.30489, 0.3609, 0.45378, 0.60757", \
-            "0.25485, 0.30955, 0.33372, 0.369, 0.42511, 0.51742, 0.67095", \
-            "0.31175, 0.37871, 0.40683, 0.44537, 0.50246, 0.59474, 0.74932" \
+            "0.067508, 0.10384, 0.12488, 0.15871, 0.21471, 0.30727, 0.4616", \
+            "0.10095, 0.13795, 0.1591, 0.19293, 0.24879, 0.34147, 0.49697", \
+            "0.12445, 0.16263, 0.18401, 0.21788, 0.27382, 0.36643, 0.52038", \
+            "0.15833, 0.19905, 0.22071, 0.2547, 0.31071, 0.40346, 0.5574", \
+            "0.20249, 0.2485, 0.27077, 0.30503, 0.36101, 0.45354, 0.60736", \
+            "0.25484, 0.30972, 0.33391, 0.36918, 0.42509, 0.51713, 0.6706", \
+            "0.31201, 0.37932, 0.40744, 0.44573, 0.50322, 0.59576, 0.74926" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018109, 0.054772, 0.081092, 0.12543, 0.20067, 0.32615, 0.53539", \
-            "0.019886, 0.055733, 0.081726, 0.12565, 0.20057, 0.32581, 0.53541", \
-            "0.023195, 0.057388, 0.082901, 0.12643, 0.20075, 0.32554, 0.53503", \
-            "0.029162, 0.060992, 0.085383, 0.12835, 0.20194, 0.32653, 0.53452", \
-            "0.040243, 0.068527, 0.091135, 0.13203, 0.20422, 0.32803, 0.5359", \
-            "0.053261, 0.083041, 0.1034, 0.13993, 0.20943, 0.33093, 0.53834", \
-            "0.075962, 0.10778, 0.12606, 0.15882, 0.22188, 0.33905, 0.54369" \
+            "0.018104, 0.054772, 0.081092, 0.12543, 0.20065, 0.32573, 0.53465", \
+            "0.019801, 0.055736, 0.081727, 0.12565, 0.20047, 0.32614, 0.53519", \
+            "0.023201, 0.057389, 0.082919, 0.12643, 0.20074, 0.32591, 0.53529", \
+            "0.028783, 0.060895, 0.085395, 0.12837, 0.20194, 0.32656, 0.53451", \
+            "0.039264, 0.068653, 0.091208, 0.13189, 0.20421, 0.32795, 0.53586", \
+            "0.052757, 0.082987, 0.10312, 0.14019, 0.20937, 0.33097, 0.53834", \
+            "0.077381, 0.10771, 0.12589, 0.1587, 0.22288, 0.33837, 0.54372" \
           );
         }
       }
@@ -205,26 +205,26 @@ library (fs_c2mos_n_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0085247, 0.0092633, 0.0094541, 0.0095929, 0.0096804, 0.009702, 0.0096552", \
-            "0.0082777, 0.0088115, 0.0089994, 0.0091562, 0.00927, 0.00933, 0.0092952", \
-            "0.0082194, 0.0086408, 0.0088326, 0.0090191, 0.0091512, 0.0092268, 0.0092016", \
-            "0.008347, 0.0085703, 0.0087317, 0.0089266, 0.009108, 0.0092508, 0.0091752", \
-            "0.0090232, 0.0088897, 0.0089944, 0.0091375, 0.0093408, 0.0095556, 0.0096408", \
-            "0.010999, 0.010373, 0.010328, 0.010388, 0.010514, 0.010664, 0.01095", \
-            "0.015723, 0.013921, 0.013828, 0.01379, 0.013848, 0.013958, 0.014107" \
+            "0.0086508, 0.0092633, 0.0094541, 0.0095929, 0.0096804, 0.009702, 0.0096552", \
+            "0.0082774, 0.0088115, 0.0089994, 0.0091562, 0.00927, 0.0093312, 0.0092952", \
+            "0.0082188, 0.0086408, 0.0088326, 0.0090191, 0.0091512, 0.0092268, 0.0092016", \
+            "0.0083477, 0.0085711, 0.0087326, 0.0089276, 0.0091092, 0.009252, 0.0092076", \
+            "0.0090341, 0.0088898, 0.0089946, 0.0091366, 0.009318, 0.0095556, 0.0096396", \
+            "0.011024, 0.010311, 0.010313, 0.010381, 0.010511, 0.010664, 0.010951", \
+            "0.015444, 0.01395, 0.01385, 0.013822, 0.013867, 0.013979, 0.014123" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015699, 0.01665, 0.016824, 0.016947, 0.01703, 0.017088, 0.017127", \
-            "0.015385, 0.016136, 0.016355, 0.016543, 0.016685, 0.016783, 0.016849", \
-            "0.015413, 0.016001, 0.016221, 0.016429, 0.016603, 0.01673, 0.016818", \
-            "0.01574, 0.016093, 0.016285, 0.016491, 0.016689, 0.016848, 0.016966", \
-            "0.016618, 0.016661, 0.016809, 0.016996, 0.017199, 0.017386, 0.01754", \
-            "0.018953, 0.018463, 0.018514, 0.018622, 0.018783, 0.018957, 0.019127", \
-            "0.024169, 0.022503, 0.022437, 0.022455, 0.022559, 0.02272, 0.022849" \
+            "0.015702, 0.01665, 0.016824, 0.016947, 0.01703, 0.017088, 0.017127", \
+            "0.015386, 0.016136, 0.016357, 0.016543, 0.016684, 0.016782, 0.016848", \
+            "0.015418, 0.015998, 0.016221, 0.016433, 0.016605, 0.016731, 0.016816", \
+            "0.01573, 0.016086, 0.016279, 0.016487, 0.016683, 0.016844, 0.016961", \
+            "0.016638, 0.016691, 0.016833, 0.017015, 0.017212, 0.017396, 0.017545", \
+            "0.018915, 0.018402, 0.018469, 0.018598, 0.01878, 0.018981, 0.019147", \
+            "0.023868, 0.022545, 0.022473, 0.022464, 0.022537, 0.022667, 0.022825" \
           );
         }
       }

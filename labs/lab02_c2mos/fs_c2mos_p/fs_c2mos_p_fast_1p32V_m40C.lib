@@ -57,9 +57,9 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 6.929e+06;
+    cell_leakage_power : 6.9277e+06;
     leakage_power () {
-      value : 424.31;
+      value : 424.3;
       when : "!CLK&!D";
     }
     leakage_power () {
@@ -67,7 +67,7 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 2.7715e+07;
+      value : 2.771e+07;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -104,52 +104,52 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.047285, 0.070095, 0.083243, 0.10432, 0.13948, 0.19795, 0.29481", \
-            "0.076762, 0.1007, 0.11387, 0.13506, 0.16999, 0.22798, 0.32449", \
-            "0.096515, 0.12197, 0.13528, 0.15642, 0.1914, 0.24941, 0.34585", \
-            "0.12526, 0.15383, 0.16753, 0.18873, 0.2239, 0.28176, 0.37804", \
-            "0.16596, 0.19977, 0.21461, 0.23622, 0.27117, 0.3289, 0.42542", \
-            "0.22435, 0.2645, 0.28184, 0.30534, 0.34068, 0.39868, 0.4947", \
-            "0.30887, 0.35706, 0.37868, 0.40643, 0.44469, 0.50358, 0.6011" \
+            "0.047285, 0.070095, 0.083243, 0.10432, 0.13948, 0.19794, 0.29498", \
+            "0.076735, 0.1007, 0.11387, 0.13506, 0.17002, 0.22798, 0.32465", \
+            "0.096492, 0.12197, 0.1353, 0.15643, 0.1914, 0.24941, 0.34585", \
+            "0.12529, 0.15385, 0.16755, 0.18875, 0.2239, 0.28185, 0.37808", \
+            "0.1662, 0.19984, 0.21467, 0.23628, 0.27118, 0.32891, 0.42524", \
+            "0.22434, 0.2645, 0.28184, 0.30529, 0.34069, 0.39856, 0.49475", \
+            "0.30866, 0.35715, 0.37867, 0.40652, 0.44476, 0.50367, 0.60117" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012336, 0.036815, 0.054698, 0.084611, 0.13633, 0.22036, 0.36328", \
-            "0.01563, 0.037922, 0.055135, 0.0847, 0.13509, 0.22073, 0.362", \
-            "0.018787, 0.040015, 0.056518, 0.085628, 0.13554, 0.21999, 0.36142", \
-            "0.023918, 0.044097, 0.05979, 0.087187, 0.13654, 0.22108, 0.36199", \
-            "0.032967, 0.052514, 0.065975, 0.092044, 0.13879, 0.2228, 0.36344", \
-            "0.044929, 0.0657, 0.078386, 0.10163, 0.14587, 0.22699, 0.36495", \
-            "0.064483, 0.088269, 0.10085, 0.12159, 0.16046, 0.23639, 0.37517" \
+            "0.012336, 0.036815, 0.054698, 0.084611, 0.13633, 0.22057, 0.3623", \
+            "0.015667, 0.037922, 0.055135, 0.0847, 0.1351, 0.22092, 0.36502", \
+            "0.018931, 0.040071, 0.056526, 0.085627, 0.13579, 0.22, 0.36142", \
+            "0.023855, 0.044075, 0.059789, 0.087176, 0.13654, 0.22063, 0.36196", \
+            "0.032108, 0.052257, 0.066274, 0.091881, 0.13876, 0.22279, 0.36339", \
+            "0.044668, 0.065599, 0.078386, 0.10096, 0.14566, 0.22692, 0.36496", \
+            "0.063083, 0.088098, 0.10132, 0.12112, 0.16038, 0.23618, 0.37516" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.070912, 0.10051, 0.11595, 0.13952, 0.17735, 0.23942, 0.3424", \
-            "0.091206, 0.12138, 0.13696, 0.16062, 0.19847, 0.2604, 0.36351", \
-            "0.10488, 0.13617, 0.15206, 0.17599, 0.21404, 0.27609, 0.37871", \
-            "0.12503, 0.15815, 0.17452, 0.19882, 0.23709, 0.29932, 0.40217", \
-            "0.15234, 0.18898, 0.20635, 0.23146, 0.27031, 0.3324, 0.43508", \
-            "0.18669, 0.22876, 0.24808, 0.27508, 0.31532, 0.37865, 0.48155", \
-            "0.22433, 0.27361, 0.2968, 0.32778, 0.37202, 0.43819, 0.54437" \
+            "0.070912, 0.10051, 0.11594, 0.13946, 0.17718, 0.2395, 0.34285", \
+            "0.091205, 0.12138, 0.13696, 0.16062, 0.19846, 0.26038, 0.36311", \
+            "0.10491, 0.13619, 0.15208, 0.176, 0.21405, 0.27607, 0.37871", \
+            "0.12499, 0.15812, 0.17449, 0.19881, 0.23709, 0.29927, 0.40213", \
+            "0.15245, 0.18896, 0.20632, 0.2315, 0.27021, 0.33259, 0.43532", \
+            "0.18714, 0.22912, 0.24846, 0.27542, 0.31567, 0.37893, 0.48175", \
+            "0.22436, 0.27385, 0.29699, 0.32808, 0.37199, 0.43863, 0.54476" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018212, 0.043912, 0.061387, 0.090456, 0.1405, 0.22597, 0.36844", \
-            "0.01976, 0.044996, 0.062172, 0.090999, 0.1408, 0.2258, 0.36866", \
-            "0.021568, 0.046701, 0.06379, 0.092199, 0.14161, 0.22589, 0.36862", \
-            "0.025718, 0.049933, 0.066514, 0.094561, 0.14334, 0.2269, 0.36842", \
-            "0.032447, 0.0568, 0.072111, 0.099143, 0.14632, 0.22896, 0.37055", \
-            "0.042817, 0.068431, 0.083491, 0.10891, 0.15372, 0.2342, 0.37267", \
-            "0.060363, 0.088423, 0.10354, 0.12843, 0.17223, 0.24946, 0.38541" \
+            "0.01819, 0.043946, 0.061411, 0.090709, 0.1409, 0.22554, 0.36882", \
+            "0.019739, 0.044996, 0.062172, 0.091048, 0.1408, 0.22575, 0.36861", \
+            "0.021739, 0.0467, 0.063752, 0.092204, 0.14159, 0.22592, 0.36884", \
+            "0.025503, 0.04993, 0.06652, 0.094587, 0.14338, 0.2269, 0.36841", \
+            "0.032372, 0.056521, 0.07213, 0.099076, 0.14625, 0.229, 0.37018", \
+            "0.043352, 0.068523, 0.083625, 0.10823, 0.15384, 0.23427, 0.37264", \
+            "0.061611, 0.088588, 0.10412, 0.12874, 0.17111, 0.24874, 0.3854" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011049, 0.011865, 0.012067, 0.012216, 0.012316, 0.012375, 0.01239", \
-            "0.010983, 0.011377, 0.011589, 0.011799, 0.011968, 0.012063, 0.012095", \
-            "0.011514, 0.011589, 0.011756, 0.011971, 0.012176, 0.012301, 0.012347", \
-            "0.012987, 0.012532, 0.012607, 0.012755, 0.012973, 0.013203, 0.013321", \
-            "0.016596, 0.015232, 0.015159, 0.015184, 0.015291, 0.015498, 0.015754", \
-            "0.024048, 0.021513, 0.021155, 0.020958, 0.020902, 0.020946, 0.021128", \
-            "0.039505, 0.034769, 0.034059, 0.033498, 0.0331, 0.032876, 0.032838" \
+            "0.011066, 0.011865, 0.012067, 0.012216, 0.012316, 0.012375, 0.012386", \
+            "0.010986, 0.011377, 0.011589, 0.011799, 0.011958, 0.012061, 0.0121", \
+            "0.011501, 0.011577, 0.011749, 0.011966, 0.012169, 0.012306, 0.012347", \
+            "0.013011, 0.01253, 0.012611, 0.01276, 0.012978, 0.013171, 0.01334", \
+            "0.0165, 0.015211, 0.015145, 0.015163, 0.015271, 0.01549, 0.015742", \
+            "0.024072, 0.021456, 0.021159, 0.020975, 0.020907, 0.020958, 0.021142", \
+            "0.039341, 0.034746, 0.034035, 0.033475, 0.033079, 0.032859, 0.032826" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020537, 0.021281, 0.02157, 0.021794, 0.021977, 0.022094, 0.022173", \
-            "0.020424, 0.020853, 0.021128, 0.021393, 0.021611, 0.021768, 0.021875", \
-            "0.020693, 0.020863, 0.021106, 0.021367, 0.021605, 0.021794, 0.021927", \
-            "0.021818, 0.02149, 0.021658, 0.021887, 0.022125, 0.022335, 0.022502", \
-            "0.02519, 0.023794, 0.023843, 0.02401, 0.024183, 0.024471, 0.024599", \
-            "0.031889, 0.029604, 0.029415, 0.02934, 0.029373, 0.029494, 0.029642", \
-            "0.046451, 0.042034, 0.041513, 0.041172, 0.04101, 0.041029, 0.041046" \
+            "0.020524, 0.021281, 0.02157, 0.021797, 0.021979, 0.022094, 0.022173", \
+            "0.020423, 0.020853, 0.021127, 0.021392, 0.021609, 0.021767, 0.021875", \
+            "0.020687, 0.020862, 0.021105, 0.02137, 0.021612, 0.021797, 0.021927", \
+            "0.021815, 0.021484, 0.021652, 0.021876, 0.022119, 0.022337, 0.022496", \
+            "0.025108, 0.023974, 0.023972, 0.024056, 0.024199, 0.02437, 0.024533", \
+            "0.031874, 0.029474, 0.029313, 0.029276, 0.029353, 0.029513, 0.029657", \
+            "0.04613, 0.042048, 0.041516, 0.041154, 0.040964, 0.040917, 0.040978" \
           );
         }
       }
@@ -189,26 +189,26 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06909, 0.098676, 0.11412, 0.13772, 0.17557, 0.23776, 0.34042", \
-            "0.094919, 0.12496, 0.14054, 0.16426, 0.20214, 0.2641, 0.36674", \
-            "0.11076, 0.14186, 0.15762, 0.18154, 0.21952, 0.28166, 0.38436", \
-            "0.12866, 0.16172, 0.17784, 0.20191, 0.24007, 0.3023, 0.40516", \
-            "0.13638, 0.17446, 0.19163, 0.21639, 0.25448, 0.31659, 0.41922", \
-            "0.10393, 0.14897, 0.16935, 0.19617, 0.23518, 0.29678, 0.39908", \
-            "-0.044813, 0.0090796, 0.034687, 0.068422, 0.11236, 0.1748, 0.27491" \
+            "0.069077, 0.098678, 0.11413, 0.13771, 0.17555, 0.23776, 0.34059", \
+            "0.094898, 0.12496, 0.14054, 0.16426, 0.20214, 0.2641, 0.36712", \
+            "0.11086, 0.14187, 0.15764, 0.18157, 0.21954, 0.2816, 0.38431", \
+            "0.1287, 0.16179, 0.17791, 0.20203, 0.24013, 0.30231, 0.40514", \
+            "0.1366, 0.17452, 0.19166, 0.2164, 0.25444, 0.31655, 0.41904", \
+            "0.10407, 0.14928, 0.16945, 0.19651, 0.23529, 0.29691, 0.39879", \
+            "-0.044711, 0.0093835, 0.0352, 0.068692, 0.11272, 0.1752, 0.27556" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01834, 0.043795, 0.061223, 0.090675, 0.14084, 0.22587, 0.36874", \
-            "0.019724, 0.045129, 0.062235, 0.091048, 0.14077, 0.22563, 0.36849", \
-            "0.022758, 0.047018, 0.063721, 0.092379, 0.14177, 0.22589, 0.36841", \
-            "0.029303, 0.051334, 0.067312, 0.094926, 0.14349, 0.22721, 0.36871", \
-            "0.03958, 0.061628, 0.075922, 0.10097, 0.14744, 0.22989, 0.3705", \
-            "0.05946, 0.081654, 0.094718, 0.11644, 0.15792, 0.23493, 0.37298", \
-            "0.092103, 0.11797, 0.13239, 0.15147, 0.18442, 0.25196, 0.38053" \
+            "0.018306, 0.043853, 0.061372, 0.090651, 0.14073, 0.22575, 0.36896", \
+            "0.019709, 0.045129, 0.062235, 0.091047, 0.14077, 0.22587, 0.36869", \
+            "0.02282, 0.04701, 0.063708, 0.092423, 0.14178, 0.22595, 0.3687", \
+            "0.029144, 0.051314, 0.067282, 0.094826, 0.14336, 0.2272, 0.36872", \
+            "0.039116, 0.061617, 0.075947, 0.10067, 0.14733, 0.2299, 0.37031", \
+            "0.060874, 0.0815, 0.094653, 0.11629, 0.15694, 0.2349, 0.37301", \
+            "0.093826, 0.1179, 0.13129, 0.1509, 0.18432, 0.25185, 0.38085" \
           );
         }
       }
@@ -218,13 +218,13 @@ library (fs_c2mos_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017438, 0.018231, 0.018588, 0.018931, 0.019241, 0.019456, 0.019576", \
-            "0.017626, 0.017991, 0.018299, 0.018667, 0.01905, 0.019382, 0.019617", \
-            "0.017885, 0.017905, 0.018154, 0.018495, 0.018887, 0.019258, 0.019551", \
-            "0.018633, 0.017926, 0.01806, 0.018328, 0.018688, 0.019075, 0.019405", \
-            "0.020298, 0.018305, 0.01824, 0.018333, 0.018608, 0.018945, 0.019319", \
-            "0.023837, 0.019772, 0.019299, 0.019001, 0.01895, 0.019073, 0.019266", \
-            "0.03003, 0.022581, 0.021291, 0.02048, 0.020032, 0.019688, 0.019569" \
+            "0.017453, 0.018231, 0.018588, 0.018944, 0.019241, 0.019456, 0.019576", \
+            "0.017624, 0.017991, 0.018299, 0.018667, 0.019049, 0.019381, 0.019615", \
+            "0.017911, 0.017912, 0.01816, 0.0185, 0.018891, 0.019259, 0.019552", \
+            "0.018616, 0.017936, 0.018061, 0.01832, 0.018681, 0.019076, 0.01942", \
+            "0.020316, 0.018387, 0.018299, 0.018373, 0.018601, 0.018943, 0.019291", \
+            "0.024077, 0.019531, 0.019167, 0.018959, 0.019073, 0.019188, 0.01935", \
+            "0.029651, 0.022576, 0.021218, 0.020312, 0.019747, 0.019475, 0.019448" \
           );
         }
       }

@@ -57,9 +57,9 @@ library (fs_c2mos_p_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18447;
+    cell_leakage_power : 18437;
     leakage_power () {
-      value : 221.26;
+      value : 221.25;
       when : "!CLK&!D";
     }
     leakage_power () {
@@ -67,11 +67,11 @@ library (fs_c2mos_p_typ_1p20V_25C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 73347;
+      value : 73304;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 93.774;
+      value : 93.772;
       when : "CLK&D";
     }
     pin (CLK) {
@@ -104,52 +104,52 @@ library (fs_c2mos_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066812, 0.10111, 0.12159, 0.15463, 0.2102, 0.30215, 0.45504", \
-            "0.10325, 0.13818, 0.15862, 0.19177, 0.2468, 0.33851, 0.49175", \
-            "0.13004, 0.16642, 0.18695, 0.22007, 0.27514, 0.36651, 0.5185", \
-            "0.17059, 0.21041, 0.23107, 0.26431, 0.31918, 0.41051, 0.56246", \
-            "0.22861, 0.27481, 0.29623, 0.32946, 0.38409, 0.47534, 0.62724", \
-            "0.30856, 0.36542, 0.38929, 0.42343, 0.4779, 0.5694, 0.72022", \
-            "0.42046, 0.49047, 0.51937, 0.55735, 0.61314, 0.7036, 0.85462" \
+            "0.066812, 0.10111, 0.12159, 0.15463, 0.2102, 0.30215, 0.45507", \
+            "0.1032, 0.13818, 0.15863, 0.19178, 0.24681, 0.33846, 0.4917", \
+            "0.13007, 0.16643, 0.18692, 0.22006, 0.27514, 0.36649, 0.51848", \
+            "0.17054, 0.2104, 0.23109, 0.26422, 0.31919, 0.41045, 0.56246", \
+            "0.2286, 0.27486, 0.29627, 0.3295, 0.38416, 0.47537, 0.62727", \
+            "0.30887, 0.3655, 0.38938, 0.42352, 0.47808, 0.56961, 0.72036", \
+            "0.42014, 0.49053, 0.51937, 0.55734, 0.61316, 0.70367, 0.85547" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018268, 0.055976, 0.084156, 0.13155, 0.21039, 0.34286, 0.56534", \
-            "0.020593, 0.056578, 0.083964, 0.13074, 0.21079, 0.34545, 0.56494", \
-            "0.023479, 0.058074, 0.085142, 0.13135, 0.21023, 0.34326, 0.56635", \
-            "0.030465, 0.061593, 0.087613, 0.13327, 0.21132, 0.34287, 0.56306", \
-            "0.041122, 0.069815, 0.093045, 0.13668, 0.2135, 0.34436, 0.56412", \
-            "0.056848, 0.086278, 0.10655, 0.14565, 0.21894, 0.34674, 0.56738", \
-            "0.079652, 0.11244, 0.13065, 0.16386, 0.23014, 0.35328, 0.5736" \
+            "0.018161, 0.055976, 0.084156, 0.13155, 0.21039, 0.34286, 0.56499", \
+            "0.020338, 0.056576, 0.084093, 0.13075, 0.21236, 0.34559, 0.5669", \
+            "0.023945, 0.058056, 0.085094, 0.13129, 0.21022, 0.34278, 0.5679", \
+            "0.030619, 0.061593, 0.08794, 0.13338, 0.21124, 0.34293, 0.56323", \
+            "0.040945, 0.069912, 0.093008, 0.13675, 0.21351, 0.34433, 0.56412", \
+            "0.056273, 0.08661, 0.10616, 0.14541, 0.21925, 0.34725, 0.56742", \
+            "0.079292, 0.11297, 0.13065, 0.16384, 0.22939, 0.3533, 0.57362" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10751, 0.15209, 0.17526, 0.21054, 0.26732, 0.36091, 0.51569", \
-            "0.13405, 0.17899, 0.20219, 0.23757, 0.29431, 0.3875, 0.54275", \
-            "0.15448, 0.20043, 0.22385, 0.25947, 0.3164, 0.40952, 0.56393", \
-            "0.18562, 0.23376, 0.25779, 0.29387, 0.35116, 0.44453, 0.59888", \
-            "0.22946, 0.28169, 0.30676, 0.34363, 0.40148, 0.49497, 0.6495", \
-            "0.28553, 0.34595, 0.37314, 0.41173, 0.47027, 0.56398, 0.71787", \
-            "0.35544, 0.4281, 0.45958, 0.50177, 0.56309, 0.65832, 0.81296" \
+            "0.10746, 0.1521, 0.17525, 0.21053, 0.2674, 0.36051, 0.51514", \
+            "0.13405, 0.17899, 0.20219, 0.23757, 0.29431, 0.38816, 0.54259", \
+            "0.15441, 0.20043, 0.22386, 0.25947, 0.31638, 0.4095, 0.56387", \
+            "0.18566, 0.23378, 0.2578, 0.29389, 0.35114, 0.44454, 0.59892", \
+            "0.22939, 0.2817, 0.30676, 0.34364, 0.40155, 0.49501, 0.64944", \
+            "0.28549, 0.34593, 0.37294, 0.41152, 0.47022, 0.56392, 0.71822", \
+            "0.35584, 0.42818, 0.45964, 0.50196, 0.5633, 0.65851, 0.81284" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027285, 0.065305, 0.09068, 0.13376, 0.2071, 0.33158, 0.54057", \
-            "0.028353, 0.065778, 0.091015, 0.13379, 0.20726, 0.33135, 0.54052", \
-            "0.030263, 0.067263, 0.092439, 0.13473, 0.20751, 0.33129, 0.54046", \
-            "0.034489, 0.070757, 0.095333, 0.13699, 0.20931, 0.33234, 0.53961", \
-            "0.042122, 0.077316, 0.10096, 0.1417, 0.2126, 0.33489, 0.5413", \
-            "0.055673, 0.091344, 0.11353, 0.15066, 0.21899, 0.33816, 0.54385", \
-            "0.079485, 0.11495, 0.13602, 0.1701, 0.23327, 0.34816, 0.5497" \
+            "0.027863, 0.065282, 0.090677, 0.13376, 0.20698, 0.33159, 0.54009", \
+            "0.028272, 0.065777, 0.091015, 0.13379, 0.20726, 0.33145, 0.54051", \
+            "0.030203, 0.067257, 0.092417, 0.13472, 0.20752, 0.33172, 0.53947", \
+            "0.03463, 0.070761, 0.095363, 0.137, 0.20932, 0.33233, 0.53962", \
+            "0.041962, 0.077318, 0.10096, 0.14169, 0.21258, 0.33508, 0.5413", \
+            "0.055287, 0.091396, 0.11328, 0.15129, 0.21889, 0.33804, 0.54378", \
+            "0.076971, 0.11479, 0.13581, 0.17119, 0.23309, 0.34843, 0.5497" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_c2mos_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0090198, 0.0097481, 0.009901, 0.010007, 0.010074, 0.010098, 0.010063", \
-            "0.0086565, 0.0092294, 0.0094109, 0.0095642, 0.0096756, 0.0097356, 0.0097128", \
-            "0.0086823, 0.0090895, 0.0092729, 0.0094566, 0.0096024, 0.0096696, 0.00966", \
-            "0.0089529, 0.0091691, 0.0093132, 0.0095017, 0.0096876, 0.0098316, 0.0097872", \
-            "0.0098634, 0.0097398, 0.0098316, 0.009962, 0.010144, 0.010366, 0.010466", \
-            "0.012223, 0.011499, 0.0115, 0.011554, 0.011659, 0.011814, 0.012086", \
-            "0.017045, 0.015532, 0.0154, 0.015336, 0.015352, 0.01544, 0.015577" \
+            "0.0089849, 0.0097481, 0.009901, 0.010007, 0.010074, 0.010098, 0.010062", \
+            "0.0086539, 0.0092302, 0.0094124, 0.0095671, 0.0096756, 0.0097476, 0.0097128", \
+            "0.0086803, 0.0090924, 0.009275, 0.009449, 0.0096, 0.009672, 0.0096348", \
+            "0.0089489, 0.0091651, 0.0093116, 0.0094968, 0.0096624, 0.0098436, 0.0098496", \
+            "0.009872, 0.009746, 0.009836, 0.0099671, 0.01014, 0.010366, 0.010501", \
+            "0.012187, 0.01148, 0.011481, 0.011537, 0.011645, 0.011818, 0.012079", \
+            "0.017024, 0.015527, 0.015387, 0.015322, 0.015338, 0.015431, 0.015568" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016275, 0.016998, 0.017245, 0.01741, 0.017506, 0.017674, 0.017683", \
-            "0.016025, 0.016674, 0.01691, 0.017115, 0.017271, 0.017376, 0.01745", \
-            "0.01599, 0.016535, 0.016763, 0.016982, 0.01716, 0.017287, 0.017374", \
-            "0.016107, 0.016447, 0.016653, 0.016873, 0.01708, 0.017232, 0.017346", \
-            "0.016728, 0.016722, 0.016879, 0.017073, 0.01728, 0.01746, 0.017606", \
-            "0.018703, 0.018029, 0.018107, 0.01825, 0.018442, 0.018647, 0.018834", \
-            "0.022983, 0.021669, 0.021604, 0.021618, 0.021692, 0.021821, 0.021972" \
+            "0.01621, 0.016998, 0.017244, 0.01741, 0.01756, 0.017603, 0.017663", \
+            "0.016025, 0.016674, 0.01691, 0.017115, 0.01727, 0.017376, 0.017449", \
+            "0.016001, 0.016534, 0.016764, 0.016981, 0.017159, 0.017287, 0.017374", \
+            "0.016105, 0.016449, 0.016653, 0.016874, 0.017076, 0.017235, 0.017346", \
+            "0.016719, 0.016723, 0.016879, 0.017074, 0.017281, 0.017464, 0.017606", \
+            "0.018785, 0.018225, 0.018254, 0.018339, 0.01847, 0.01862, 0.018762", \
+            "0.022971, 0.021617, 0.021554, 0.021577, 0.021675, 0.02182, 0.021995" \
           );
         }
       }
@@ -189,26 +189,26 @@ library (fs_c2mos_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10447, 0.14901, 0.17221, 0.20759, 0.26425, 0.35794, 0.51231", \
+            "0.10441, 0.149, 0.17221, 0.20761, 0.26449, 0.35781, 0.51235", \
             "0.13638, 0.18128, 0.20451, 0.23994, 0.29677, 0.39036, 0.54536", \
-            "0.16083, 0.20655, 0.22993, 0.26561, 0.32258, 0.41573, 0.57011", \
-            "0.19551, 0.2434, 0.2672, 0.30309, 0.36034, 0.45382, 0.60817", \
-            "0.23648, 0.28897, 0.31346, 0.34978, 0.40729, 0.50067, 0.65529", \
-            "0.26391, 0.32716, 0.35408, 0.39182, 0.44951, 0.54204, 0.6961", \
-            "0.22892, 0.30798, 0.34109, 0.38378, 0.44364, 0.53584, 0.68928" \
+            "0.16083, 0.20655, 0.22993, 0.26561, 0.32258, 0.41573, 0.57003", \
+            "0.19561, 0.24343, 0.26723, 0.30315, 0.36042, 0.45385, 0.60821", \
+            "0.23656, 0.28909, 0.31362, 0.34995, 0.40749, 0.50068, 0.65524", \
+            "0.2642, 0.32727, 0.35424, 0.39201, 0.44942, 0.54266, 0.69631", \
+            "0.22924, 0.30811, 0.34112, 0.3841, 0.44412, 0.53633, 0.68963" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027507, 0.065219, 0.090604, 0.13367, 0.20713, 0.33141, 0.5405", \
-            "0.028207, 0.065793, 0.091074, 0.1339, 0.20726, 0.33167, 0.54079", \
-            "0.031375, 0.067694, 0.092621, 0.13472, 0.20756, 0.33123, 0.54035", \
-            "0.036855, 0.071335, 0.095549, 0.13707, 0.20938, 0.3326, 0.53982", \
-            "0.047482, 0.079575, 0.10218, 0.14195, 0.21289, 0.33519, 0.54184", \
-            "0.067911, 0.09961, 0.11919, 0.15395, 0.2202, 0.33894, 0.5446", \
-            "0.10663, 0.13792, 0.15568, 0.18464, 0.24142, 0.35024, 0.54961" \
+            "0.027521, 0.065254, 0.090597, 0.13361, 0.20685, 0.33153, 0.54068", \
+            "0.028407, 0.065793, 0.091074, 0.1339, 0.20726, 0.33167, 0.54079", \
+            "0.031307, 0.067694, 0.092625, 0.13472, 0.2075, 0.33208, 0.53994", \
+            "0.037152, 0.071394, 0.095558, 0.13706, 0.20936, 0.33259, 0.53987", \
+            "0.048778, 0.079547, 0.10211, 0.14185, 0.21289, 0.33518, 0.54178", \
+            "0.067516, 0.099633, 0.11905, 0.15393, 0.22032, 0.33899, 0.54456", \
+            "0.10569, 0.13803, 0.15485, 0.18378, 0.24162, 0.35025, 0.54977" \
           );
         }
       }
@@ -218,13 +218,13 @@ library (fs_c2mos_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013766, 0.014661, 0.014966, 0.015256, 0.015454, 0.015678, 0.015699", \
-            "0.013869, 0.014513, 0.014812, 0.015135, 0.015434, 0.015663, 0.015795", \
-            "0.013917, 0.014406, 0.014684, 0.015009, 0.015335, 0.015607, 0.015791", \
-            "0.014049, 0.014295, 0.01453, 0.014837, 0.015176, 0.015485, 0.015723", \
-            "0.014469, 0.014261, 0.014428, 0.014676, 0.014992, 0.015315, 0.015597", \
-            "0.015622, 0.014421, 0.014463, 0.014622, 0.014889, 0.015215, 0.015482", \
-            "0.017482, 0.0151, 0.014901, 0.014843, 0.014917, 0.015091, 0.01532" \
+            "0.013837, 0.014661, 0.014981, 0.015256, 0.015516, 0.015601, 0.0157", \
+            "0.013868, 0.014513, 0.014812, 0.015135, 0.015434, 0.015663, 0.015795", \
+            "0.013918, 0.014406, 0.014684, 0.01501, 0.015335, 0.015606, 0.01579", \
+            "0.014049, 0.014297, 0.014531, 0.014839, 0.015179, 0.015486, 0.015724", \
+            "0.014444, 0.014261, 0.014417, 0.014669, 0.01499, 0.015316, 0.015597", \
+            "0.015463, 0.014482, 0.014505, 0.01464, 0.014873, 0.015164, 0.015454", \
+            "0.01746, 0.015095, 0.014896, 0.014838, 0.014912, 0.01509, 0.015319" \
           );
         }
       }

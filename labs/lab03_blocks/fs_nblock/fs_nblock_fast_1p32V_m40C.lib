@@ -63,7 +63,7 @@ library (fs_nblock_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1.498e+06;
+    cell_leakage_power : 1.4979e+06;
     leakage_power () {
       value : 184.41;
       when : "!CLK&!D";
@@ -73,7 +73,7 @@ library (fs_nblock_fast_1p32V_m40C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 5.9914e+06;
+      value : 5.9913e+06;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -209,10 +209,10 @@ library (fs_nblock_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "-0.0012455, -0.0014425, -0.0014611, -0.0014719, -0.0014786, -0.0014818, -0.0014836", \
-            "-0.0014494, -0.0017103, -0.0017352, -0.0017481, -0.0017568, -0.0017617, -0.0017628", \
+            "-0.0014494, -0.0017103, -0.0017352, -0.0017481, -0.0017569, -0.0017617, -0.0017628", \
             "-0.0014019, -0.0017595, -0.0017944, -0.0018117, -0.0018246, -0.0018318, -0.0018348", \
             "-0.0012019, -0.0017622, -0.0018202, -0.0018502, -0.0018731, -0.0018864, -0.0018922", \
-            "-0.00080188, -0.0016803, -0.0017856, -0.0018417, -0.0018881, -0.0019163, -0.0019338", \
+            "-0.00080188, -0.0016803, -0.0017856, -0.0018417, -0.0018882, -0.0019163, -0.0019338", \
             "-0.00067099, -0.0014555, -0.0016459, -0.0017535, -0.0018458, -0.0019077, -0.0019458", \
             "-0.00072467, -0.0010815, -0.0013323, -0.0015407, -0.0017121, -0.0018312, -0.0019091" \
           );
@@ -257,7 +257,7 @@ library (fs_nblock_fast_1p32V_m40C) {
           values ( \
             "0.010282, 0.010602, 0.010632, 0.010654, 0.010664, 0.010658, 0.010547", \
             "0.010202, 0.010553, 0.010629, 0.01065, 0.010664, 0.010639, 0.01049", \
-            "0.010234, 0.010497, 0.010611, 0.010658, 0.010692, 0.010635, 0.010449", \
+            "0.010234, 0.010497, 0.010611, 0.010658, 0.010692, 0.010635, 0.010445", \
             "0.010371, 0.010447, 0.010574, 0.010648, 0.010708, 0.01072, 0.010482", \
             "0.010706, 0.010436, 0.010582, 0.010597, 0.010704, 0.01079, 0.010643", \
             "0.011727, 0.010694, 0.010788, 0.010664, 0.010699, 0.010759, 0.010813", \

@@ -180,7 +180,7 @@ library (fs_nblock_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.039757, 0.25998, 0.4143, 0.66963, 1.0963, 1.8072, 2.9879", \
-            "0.050198, 0.27086, 0.42813, 0.69133, 1.1321, 1.8624, 3.0835", \
+            "0.050198, 0.27086, 0.42814, 0.69133, 1.1321, 1.8624, 3.0835", \
             "0.063413, 0.28051, 0.43702, 0.70022, 1.1453, 1.8866, 3.119", \
             "0.086034, 0.31, 0.46025, 0.7181, 1.1608, 1.9061, 3.1538", \
             "0.12752, 0.37646, 0.52365, 0.76981, 1.1966, 1.937, 3.1869", \
@@ -195,10 +195,10 @@ library (fs_nblock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0050821, 0.0053776, 0.0054067, 0.0054377, 0.0054248, 0.0053611, 0.0054302", \
+            "0.0050821, 0.0053776, 0.0054067, 0.0054377, 0.0054248, 0.0053611, 0.0054378", \
             "0.0046927, 0.0050156, 0.0050705, 0.005115, 0.0051149, 0.0050544, 0.0051376", \
             "0.0044979, 0.0048702, 0.004933, 0.004984, 0.0049993, 0.0049162, 0.005008", \
-            "0.0043448, 0.0047385, 0.0048271, 0.0048948, 0.0048913, 0.0046559, 0.004887", \
+            "0.0043448, 0.0047385, 0.0048271, 0.0048948, 0.0048902, 0.0046559, 0.004887", \
             "0.004313, 0.004713, 0.0048231, 0.0049084, 0.0049442, 0.0047466, 0.0048254", \
             "0.0046801, 0.0050404, 0.0051608, 0.0052582, 0.0053492, 0.0054, 0.0053406", \
             "0.0060942, 0.0062153, 0.006327, 0.0064222, 0.0065146, 0.0065891, 0.0066182" \
@@ -208,10 +208,10 @@ library (fs_nblock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00039947, -0.00054956, -0.00056231, -0.00056934, -0.00057448, -0.00057709, -0.00057864", \
+            "-0.00039947, -0.00054956, -0.00056231, -0.00056934, -0.00057448, -0.00057709, -0.00057877", \
             "-0.00055985, -0.00070892, -0.00072048, -0.00072712, -0.0007318, -0.00073209, -0.00073065", \
             "-0.00060502, -0.00075945, -0.00077205, -0.00077862, -0.00078293, -0.00078309, -0.000781", \
-            "-0.00062901, -0.00079824, -0.00081476, -0.00082134, -0.0008269, -0.00082746, -0.00082493", \
+            "-0.00062901, -0.00079824, -0.00081476, -0.00082134, -0.00082692, -0.00082746, -0.00082493", \
             "-0.00060497, -0.00082082, -0.00084442, -0.0008524, -0.00086231, -0.00086339, -0.00086206", \
             "-0.00049683, -0.00080887, -0.00084769, -0.00086214, -0.00088002, -0.00088627, -0.00088705", \
             "-0.00027725, -0.00074873, -0.00081226, -0.00084435, -0.00087639, -0.00089137, -0.00089812" \
@@ -255,7 +255,7 @@ library (fs_nblock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0066383, 0.0068397, 0.0068542, 0.0068689, 0.0068504, 0.0067684, 0.0068537", \
+            "0.0066383, 0.0068397, 0.0068542, 0.0068689, 0.0068504, 0.0067684, 0.0068569", \
             "0.0066002, 0.0068345, 0.0068604, 0.0068676, 0.0068515, 0.0067792, 0.006858", \
             "0.0065692, 0.0068248, 0.0068609, 0.0068625, 0.0068558, 0.00675, 0.0068256", \
             "0.0065501, 0.0067972, 0.0068595, 0.0068679, 0.0068796, 0.0066042, 0.0068278", \

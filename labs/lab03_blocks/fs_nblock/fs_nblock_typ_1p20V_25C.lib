@@ -63,7 +63,7 @@ library (fs_nblock_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1578.2;
+    cell_leakage_power : 1578.1;
     leakage_power () {
       value : 63.022;
       when : "!CLK&!D";
@@ -73,7 +73,7 @@ library (fs_nblock_typ_1p20V_25C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 6081.1;
+      value : 6081;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -196,7 +196,7 @@ library (fs_nblock_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0062025, 0.0065705, 0.0066233, 0.0066577, 0.0066792, 0.0066624, 0.0065292", \
-            "0.0055648, 0.0060247, 0.0061136, 0.006185, 0.0062376, 0.0061932, 0.0060612", \
+            "0.0055648, 0.0060247, 0.0061136, 0.006185, 0.0062364, 0.0061932, 0.0060612", \
             "0.0053551, 0.0058572, 0.0059658, 0.0060532, 0.0061056, 0.006072, 0.0058884", \
             "0.0052824, 0.0057901, 0.0059225, 0.0060353, 0.006114, 0.0060516, 0.0057036", \
             "0.0056725, 0.0061306, 0.0062612, 0.0064132, 0.0065424, 0.006564, 0.00621", \
@@ -208,8 +208,8 @@ library (fs_nblock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00074355, -0.00092712, -0.00094282, -0.00095138, -0.00095681, -0.00095989, -0.00096184", \
-            "-0.00095364, -0.0011444, -0.0011598, -0.0011688, -0.0011746, -0.0011768, -0.0011781", \
+            "-0.00074355, -0.00092712, -0.00094282, -0.00095138, -0.00095681, -0.00095989, -0.00096156", \
+            "-0.00095364, -0.0011444, -0.0011598, -0.0011688, -0.0011749, -0.0011768, -0.0011781", \
             "-0.00098534, -0.0012006, -0.0012193, -0.001228, -0.0012351, -0.0012382, -0.0012397", \
             "-0.00095956, -0.0012407, -0.0012657, -0.0012759, -0.0012864, -0.0012904, -0.0012938", \
             "-0.00082647, -0.0012438, -0.0012845, -0.0013017, -0.0013216, -0.0013284, -0.0013355", \
@@ -258,7 +258,7 @@ library (fs_nblock_typ_1p20V_25C) {
             "0.0082945, 0.0085844, 0.0086045, 0.0086202, 0.0086256, 0.0085656, 0.0084408", \
             "0.0082324, 0.008555, 0.0086021, 0.0086137, 0.0086256, 0.0085524, 0.00846", \
             "0.0082083, 0.0085262, 0.0086035, 0.0086174, 0.0086292, 0.008538, 0.008448", \
-            "0.0082303, 0.0084709, 0.0085877, 0.0086188, 0.0086424, 0.0085968, 0.0080712", \
+            "0.0082303, 0.0084709, 0.0085877, 0.0086188, 0.0086424, 0.0085968, 0.00807", \
             "0.008296, 0.0084394, 0.0085738, 0.0085955, 0.0086592, 0.0086724, 0.0082416", \
             "0.0085373, 0.0084188, 0.0085679, 0.0085207, 0.0085968, 0.0087552, 0.0087276", \
             "0.0091539, 0.008628, 0.0086922, 0.0085502, 0.0085776, 0.0087024, 0.0087084" \

@@ -197,7 +197,7 @@ library (fs_pblock_fast_1p32V_m40C) {
           values ( \
             "0.011699, 0.011857, 0.01176, 0.011671, 0.011559, 0.011266, 0.011421", \
             "0.011595, 0.011723, 0.011617, 0.011522, 0.011409, 0.010644, 0.011246", \
-            "0.01163, 0.011697, 0.011598, 0.011494, 0.011388, 0.010692, 0.011162", \
+            "0.01163, 0.011697, 0.011598, 0.011494, 0.011388, 0.010688, 0.011162", \
             "0.011772, 0.011691, 0.011592, 0.011492, 0.011378, 0.010545, 0.010963", \
             "0.012035, 0.01173, 0.011603, 0.011513, 0.011422, 0.011187, 0.010815", \
             "0.012138, 0.011863, 0.01168, 0.011546, 0.011456, 0.011413, 0.011308", \

@@ -209,7 +209,7 @@ library (fs_pblock_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.012494, 0.012165, 0.012186, 0.012192, 0.012219, 0.012257, 0.012262", \
-            "0.012135, 0.011875, 0.011918, 0.011968, 0.012015, 0.012066, 0.012109", \
+            "0.012135, 0.011875, 0.011918, 0.011968, 0.012014, 0.012066, 0.012109", \
             "0.0119, 0.0117, 0.011761, 0.011828, 0.011883, 0.011943, 0.011992", \
             "0.011654, 0.011505, 0.011586, 0.011676, 0.011743, 0.011807, 0.011863", \
             "0.01152, 0.01137, 0.011462, 0.011577, 0.011654, 0.011726, 0.011785", \

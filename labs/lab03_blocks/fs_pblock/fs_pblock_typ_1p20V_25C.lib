@@ -195,9 +195,9 @@ library (fs_pblock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0093626, 0.0094595, 0.0093721, 0.0092737, 0.0091176, 0.009144, 0.0091572", \
+            "0.0093626, 0.0094595, 0.0093721, 0.0092737, 0.0091176, 0.0091548, 0.0091572", \
             "0.0092563, 0.0093511, 0.0092592, 0.0091655, 0.0088164, 0.0090156, 0.0090432", \
-            "0.009241, 0.0093318, 0.0092344, 0.0091349, 0.0087936, 0.0089892, 0.0090084", \
+            "0.009241, 0.0093318, 0.0092344, 0.0091349, 0.0087936, 0.0089748, 0.0090084", \
             "0.0092604, 0.0093109, 0.0092192, 0.0091298, 0.0087612, 0.0088608, 0.0089676", \
             "0.009347, 0.0093118, 0.009219, 0.0091405, 0.00897, 0.0087564, 0.008892", \
             "0.009544, 0.0093382, 0.0092206, 0.0091405, 0.0090816, 0.009024, 0.0088728", \

@@ -57,7 +57,7 @@ library (fs_pre_n_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 6.929e+06;
+    cell_leakage_power : 6.9276e+06;
     leakage_power () {
       value : 346.57;
       when : "!CLK&!D";
@@ -67,7 +67,7 @@ library (fs_pre_n_fast_1p32V_m40C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 2.7715e+07;
+      value : 2.771e+07;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -104,52 +104,52 @@ library (fs_pre_n_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064486, 0.091692, 0.1059, 0.12778, 0.16305, 0.2218, 0.31892", \
-            "0.087491, 0.11538, 0.12972, 0.1517, 0.18704, 0.24521, 0.34213", \
-            "0.10436, 0.13347, 0.14809, 0.17023, 0.20577, 0.26395, 0.36051", \
-            "0.13087, 0.16217, 0.1773, 0.19985, 0.23547, 0.2938, 0.39042", \
-            "0.17175, 0.20717, 0.22344, 0.24668, 0.28271, 0.34098, 0.43773", \
-            "0.23447, 0.27571, 0.2944, 0.31991, 0.35741, 0.41662, 0.51348", \
-            "0.33129, 0.38003, 0.40281, 0.43269, 0.47406, 0.53619, 0.63607" \
+            "0.064486, 0.091692, 0.1059, 0.12778, 0.16305, 0.2218, 0.31886", \
+            "0.08748, 0.11538, 0.12972, 0.1517, 0.18704, 0.24521, 0.34213", \
+            "0.10437, 0.13347, 0.14809, 0.17023, 0.20577, 0.26396, 0.36052", \
+            "0.13082, 0.16219, 0.17732, 0.19987, 0.2355, 0.29382, 0.39045", \
+            "0.17169, 0.2072, 0.2235, 0.24673, 0.28277, 0.34105, 0.43783", \
+            "0.23469, 0.27588, 0.29458, 0.32009, 0.35763, 0.4169, 0.51368", \
+            "0.33144, 0.38028, 0.40296, 0.43288, 0.47426, 0.53634, 0.63624" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017409, 0.042192, 0.059501, 0.088981, 0.13852, 0.2241, 0.3668", \
-            "0.019155, 0.043332, 0.060062, 0.088837, 0.13829, 0.22422, 0.3661", \
-            "0.021459, 0.045015, 0.061765, 0.089796, 0.139, 0.2228, 0.36487", \
-            "0.025645, 0.04878, 0.064465, 0.092081, 0.14062, 0.22367, 0.36431", \
-            "0.033107, 0.056202, 0.070901, 0.097176, 0.1435, 0.22539, 0.36577", \
-            "0.045365, 0.068724, 0.08295, 0.1075, 0.15203, 0.2328, 0.36871", \
-            "0.063901, 0.090323, 0.10487, 0.12824, 0.16912, 0.24525, 0.38243" \
+            "0.017352, 0.042192, 0.059501, 0.088981, 0.13852, 0.2241, 0.36701", \
+            "0.019064, 0.043332, 0.060062, 0.088837, 0.13829, 0.22422, 0.3661", \
+            "0.021245, 0.045015, 0.061765, 0.089796, 0.139, 0.2228, 0.36487", \
+            "0.025726, 0.048779, 0.06446, 0.092078, 0.14059, 0.22368, 0.36431", \
+            "0.033137, 0.056149, 0.071005, 0.097188, 0.14349, 0.22539, 0.36577", \
+            "0.04431, 0.068694, 0.082922, 0.10742, 0.15159, 0.23295, 0.36861", \
+            "0.063348, 0.090318, 0.10489, 0.12813, 0.16925, 0.24511, 0.38238" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046066, 0.070379, 0.084393, 0.10697, 0.1442, 0.20607, 0.30872", \
-            "0.072121, 0.097327, 0.11149, 0.13411, 0.1713, 0.23292, 0.33548", \
-            "0.088052, 0.11448, 0.12877, 0.15149, 0.18866, 0.25035, 0.35281", \
-            "0.10905, 0.13798, 0.15259, 0.17529, 0.2127, 0.27432, 0.3767", \
-            "0.13413, 0.16733, 0.18278, 0.20598, 0.24302, 0.30493, 0.40691", \
-            "0.16113, 0.20033, 0.21781, 0.24219, 0.28003, 0.34157, 0.44405", \
-            "0.1818, 0.22875, 0.24985, 0.27791, 0.31801, 0.38135, 0.48525" \
+            "0.046066, 0.070379, 0.084393, 0.10699, 0.14423, 0.2058, 0.30839", \
+            "0.072124, 0.097329, 0.11147, 0.13409, 0.1713, 0.23293, 0.33549", \
+            "0.088105, 0.11449, 0.12877, 0.15148, 0.18868, 0.25037, 0.35283", \
+            "0.10914, 0.13799, 0.15263, 0.17532, 0.21271, 0.27423, 0.37665", \
+            "0.13441, 0.16751, 0.183, 0.20604, 0.24316, 0.30488, 0.40708", \
+            "0.16127, 0.20046, 0.21785, 0.24244, 0.28027, 0.34202, 0.444", \
+            "0.18265, 0.22936, 0.25035, 0.27842, 0.31857, 0.38181, 0.48525" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011842, 0.037182, 0.055141, 0.085346, 0.1365, 0.22208, 0.3653", \
-            "0.014781, 0.038472, 0.055965, 0.085813, 0.13655, 0.22265, 0.36465", \
-            "0.017767, 0.040221, 0.057232, 0.08669, 0.13721, 0.22228, 0.36506", \
-            "0.023022, 0.043799, 0.059835, 0.088429, 0.13822, 0.22346, 0.36528", \
-            "0.030132, 0.05129, 0.065527, 0.092261, 0.14044, 0.22484, 0.36646", \
-            "0.042994, 0.063566, 0.076708, 0.1011, 0.14678, 0.22812, 0.36922", \
-            "0.062414, 0.084716, 0.098163, 0.12018, 0.16062, 0.23947, 0.37702" \
+            "0.011842, 0.037182, 0.055141, 0.085309, 0.13678, 0.22241, 0.36473", \
+            "0.014984, 0.038433, 0.055936, 0.085801, 0.13654, 0.22259, 0.36566", \
+            "0.017646, 0.04023, 0.057238, 0.086726, 0.1372, 0.22226, 0.36519", \
+            "0.023188, 0.043806, 0.059796, 0.08843, 0.13817, 0.22363, 0.36532", \
+            "0.029766, 0.0512, 0.065669, 0.092566, 0.14062, 0.22478, 0.36643", \
+            "0.042999, 0.063617, 0.077025, 0.10156, 0.147, 0.22814, 0.3694", \
+            "0.060645, 0.084799, 0.098024, 0.12, 0.16073, 0.23996, 0.37779" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_pre_n_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01078, 0.011354, 0.011591, 0.011802, 0.011926, 0.012016, 0.012034", \
-            "0.010614, 0.010894, 0.011116, 0.011327, 0.011489, 0.011607, 0.011646", \
-            "0.010933, 0.010935, 0.011118, 0.011337, 0.011565, 0.011703, 0.011739", \
-            "0.012222, 0.011602, 0.011702, 0.011867, 0.0121, 0.012304, 0.012458", \
-            "0.015307, 0.014032, 0.013984, 0.014023, 0.014153, 0.014344, 0.014607", \
-            "0.022944, 0.019848, 0.019602, 0.019475, 0.019467, 0.019557, 0.019743", \
-            "0.037509, 0.032931, 0.03228, 0.031815, 0.03152, 0.031383, 0.031419" \
+            "0.010782, 0.011354, 0.011591, 0.011802, 0.011926, 0.012016, 0.012036", \
+            "0.010612, 0.010894, 0.011116, 0.011327, 0.011489, 0.011607, 0.011646", \
+            "0.010935, 0.010935, 0.011118, 0.011337, 0.011566, 0.011704, 0.011743", \
+            "0.012141, 0.011604, 0.011705, 0.011869, 0.012103, 0.012313, 0.012477", \
+            "0.015334, 0.014022, 0.013961, 0.013999, 0.014133, 0.014331, 0.014598", \
+            "0.022483, 0.019862, 0.019602, 0.019473, 0.019469, 0.019576, 0.019743", \
+            "0.037292, 0.032864, 0.032236, 0.031782, 0.03149, 0.031354, 0.03139" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019273, 0.020402, 0.020669, 0.020876, 0.021024, 0.021126, 0.021197", \
-            "0.019305, 0.019965, 0.02025, 0.020522, 0.020751, 0.020922, 0.021046", \
-            "0.019903, 0.020217, 0.020466, 0.020748, 0.020998, 0.021199, 0.021338", \
-            "0.021396, 0.021238, 0.021406, 0.02163, 0.021876, 0.022107, 0.022298", \
-            "0.025065, 0.024073, 0.024098, 0.024213, 0.024386, 0.0246, 0.024806", \
-            "0.032975, 0.030396, 0.030221, 0.030173, 0.030236, 0.030402, 0.030543", \
-            "0.048251, 0.043948, 0.043393, 0.043007, 0.042795, 0.042691, 0.042713" \
+            "0.019261, 0.020402, 0.020669, 0.020877, 0.021024, 0.021126, 0.021197", \
+            "0.019319, 0.019969, 0.020249, 0.020523, 0.020749, 0.020923, 0.021046", \
+            "0.019884, 0.020223, 0.020461, 0.020726, 0.020977, 0.021184, 0.021337", \
+            "0.021429, 0.021282, 0.02144, 0.021654, 0.021895, 0.02212, 0.02231", \
+            "0.02504, 0.024022, 0.024067, 0.024201, 0.024407, 0.024624, 0.024816", \
+            "0.032686, 0.030428, 0.030241, 0.03017, 0.030215, 0.030342, 0.030516", \
+            "0.048211, 0.043938, 0.043376, 0.042986, 0.042774, 0.042716, 0.042735" \
           );
         }
       }
@@ -190,26 +190,26 @@ library (fs_pre_n_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063656, 0.090907, 0.10513, 0.12698, 0.16239, 0.22113, 0.31817", \
-            "0.092468, 0.1204, 0.13474, 0.15666, 0.19209, 0.2503, 0.34716", \
-            "0.11139, 0.14074, 0.15518, 0.17736, 0.21277, 0.27104, 0.36761", \
-            "0.13534, 0.16774, 0.18272, 0.20506, 0.24051, 0.29874, 0.39536", \
-            "0.15675, 0.19474, 0.21131, 0.23444, 0.26996, 0.32793, 0.42448", \
-            "0.15214, 0.19769, 0.218, 0.24449, 0.28148, 0.33886, 0.43469", \
-            "0.059078, 0.11409, 0.14018, 0.17445, 0.21868, 0.27835, 0.37242" \
+            "0.063656, 0.090907, 0.10513, 0.12698, 0.16239, 0.2211, 0.3181", \
+            "0.092468, 0.12041, 0.13474, 0.15666, 0.19209, 0.2503, 0.34716", \
+            "0.11142, 0.14074, 0.15519, 0.17737, 0.21277, 0.27104, 0.36761", \
+            "0.13545, 0.1678, 0.18278, 0.20514, 0.24057, 0.29879, 0.3954", \
+            "0.15696, 0.19481, 0.21139, 0.23452, 0.27003, 0.328, 0.42467", \
+            "0.15202, 0.19785, 0.21812, 0.24471, 0.28164, 0.33899, 0.43466", \
+            "0.059309, 0.11443, 0.14054, 0.1747, 0.21886, 0.27863, 0.37263" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017423, 0.042264, 0.059567, 0.088613, 0.13875, 0.22314, 0.36705", \
-            "0.019588, 0.043382, 0.060221, 0.088775, 0.13836, 0.22473, 0.36718", \
-            "0.022908, 0.045559, 0.061651, 0.089943, 0.13908, 0.22296, 0.3648", \
-            "0.028919, 0.050754, 0.065694, 0.092634, 0.14069, 0.22377, 0.36441", \
-            "0.03996, 0.062027, 0.07543, 0.099579, 0.14419, 0.22553, 0.36641", \
-            "0.059379, 0.083123, 0.096088, 0.11677, 0.15563, 0.23099, 0.36825", \
-            "0.095159, 0.1207, 0.13629, 0.1568, 0.18781, 0.25257, 0.38063" \
+            "0.017401, 0.042264, 0.059567, 0.088613, 0.13875, 0.22257, 0.36715", \
+            "0.019647, 0.043381, 0.060221, 0.088775, 0.13836, 0.22472, 0.36718", \
+            "0.02294, 0.045545, 0.061645, 0.08994, 0.13908, 0.22296, 0.36475", \
+            "0.028786, 0.050642, 0.06567, 0.092622, 0.14058, 0.22376, 0.36441", \
+            "0.040645, 0.061989, 0.075301, 0.099607, 0.14419, 0.22552, 0.36641", \
+            "0.060718, 0.083232, 0.096163, 0.1161, 0.15598, 0.23096, 0.36794", \
+            "0.095113, 0.12071, 0.13591, 0.15669, 0.18853, 0.25313, 0.38064" \
           );
         }
       }
@@ -219,13 +219,13 @@ library (fs_pre_n_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0134, 0.014007, 0.014273, 0.014516, 0.014703, 0.014825, 0.014868", \
-            "0.013652, 0.013832, 0.014057, 0.014328, 0.014557, 0.014719, 0.014793", \
-            "0.013967, 0.01379, 0.013938, 0.014204, 0.014487, 0.014693, 0.014768", \
-            "0.014761, 0.013876, 0.013887, 0.014074, 0.014337, 0.014595, 0.014814", \
-            "0.016785, 0.014339, 0.014092, 0.014126, 0.014231, 0.014458, 0.014756", \
-            "0.019841, 0.01565, 0.014937, 0.014663, 0.014498, 0.014486, 0.01471", \
-            "0.026385, 0.019042, 0.017421, 0.016442, 0.015683, 0.015218, 0.01501" \
+            "0.013423, 0.014007, 0.014273, 0.014516, 0.014703, 0.014825, 0.01487", \
+            "0.013653, 0.013832, 0.014057, 0.014328, 0.014558, 0.014721, 0.014795", \
+            "0.013977, 0.013792, 0.013943, 0.014208, 0.01449, 0.014696, 0.014809", \
+            "0.01477, 0.013884, 0.01389, 0.014076, 0.014335, 0.014591, 0.014814", \
+            "0.016612, 0.014371, 0.014107, 0.014134, 0.014235, 0.014461, 0.0148", \
+            "0.019804, 0.01566, 0.014941, 0.014671, 0.014507, 0.014494, 0.014721", \
+            "0.026195, 0.018997, 0.017338, 0.016363, 0.015605, 0.015144, 0.014952" \
           );
         }
       }

@@ -57,13 +57,13 @@ library (fs_pre_p_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 6.929e+06;
+    cell_leakage_power : 6.9277e+06;
     leakage_power () {
-      value : 424.31;
+      value : 424.3;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 2.7715e+07;
+      value : 2.771e+07;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -104,52 +104,52 @@ library (fs_pre_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046884, 0.069702, 0.082846, 0.10398, 0.13928, 0.19746, 0.29412", \
-            "0.076402, 0.10035, 0.11353, 0.13472, 0.16968, 0.22766, 0.3243", \
-            "0.096143, 0.12162, 0.13492, 0.15607, 0.19104, 0.24905, 0.34551", \
-            "0.12489, 0.15348, 0.16718, 0.1884, 0.22352, 0.28127, 0.37771", \
-            "0.16557, 0.19939, 0.21423, 0.23584, 0.27079, 0.32849, 0.42497", \
-            "0.2241, 0.26412, 0.28146, 0.30497, 0.34028, 0.39829, 0.49431", \
-            "0.30845, 0.35667, 0.37826, 0.40603, 0.44429, 0.50318, 0.60069" \
+            "0.046884, 0.069702, 0.082846, 0.10398, 0.13928, 0.19747, 0.29446", \
+            "0.076379, 0.10035, 0.11353, 0.13472, 0.16968, 0.22766, 0.32434", \
+            "0.096133, 0.12163, 0.13494, 0.15607, 0.19105, 0.24905, 0.34551", \
+            "0.12491, 0.15349, 0.16718, 0.18838, 0.22351, 0.28128, 0.3777", \
+            "0.16586, 0.19948, 0.2143, 0.2359, 0.27078, 0.3285, 0.4249", \
+            "0.22394, 0.26412, 0.28146, 0.30491, 0.34032, 0.39811, 0.49433", \
+            "0.30825, 0.35675, 0.37827, 0.40612, 0.44436, 0.50327, 0.60077" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012337, 0.036802, 0.054532, 0.084831, 0.13548, 0.2208, 0.36411", \
-            "0.01568, 0.037944, 0.055114, 0.084643, 0.13508, 0.22168, 0.36479", \
-            "0.01879, 0.039982, 0.056465, 0.08557, 0.13567, 0.22002, 0.36147", \
-            "0.024042, 0.04408, 0.059786, 0.087165, 0.13649, 0.2208, 0.36184", \
-            "0.032991, 0.052455, 0.066106, 0.092, 0.13875, 0.2228, 0.36343", \
-            "0.044266, 0.06567, 0.078349, 0.1015, 0.14584, 0.22692, 0.36491", \
-            "0.064332, 0.08824, 0.10088, 0.12153, 0.16044, 0.23643, 0.37515" \
+            "0.012337, 0.036802, 0.054532, 0.084831, 0.13548, 0.22067, 0.36328", \
+            "0.015611, 0.037944, 0.055114, 0.084643, 0.13508, 0.22133, 0.36522", \
+            "0.018884, 0.040034, 0.056471, 0.085569, 0.13573, 0.22002, 0.36147", \
+            "0.023829, 0.044044, 0.05979, 0.087185, 0.13649, 0.2208, 0.3618", \
+            "0.032165, 0.052256, 0.066214, 0.09185, 0.13871, 0.22279, 0.36335", \
+            "0.044482, 0.065538, 0.07835, 0.10078, 0.14556, 0.22682, 0.36492", \
+            "0.063056, 0.08807, 0.10129, 0.12104, 0.1604, 0.23622, 0.37514" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.070228, 0.099815, 0.11527, 0.13886, 0.17673, 0.23872, 0.34177", \
-            "0.090684, 0.12085, 0.13643, 0.16009, 0.19794, 0.25989, 0.36302", \
-            "0.10442, 0.13569, 0.15157, 0.17549, 0.21353, 0.27558, 0.3782", \
-            "0.12458, 0.15771, 0.17406, 0.19836, 0.2366, 0.29882, 0.40165", \
-            "0.15196, 0.18856, 0.20592, 0.23102, 0.26985, 0.33207, 0.43452", \
-            "0.18625, 0.22832, 0.24766, 0.27466, 0.31484, 0.37819, 0.48105", \
-            "0.22388, 0.27318, 0.29637, 0.32735, 0.37158, 0.43773, 0.5439" \
+            "0.070228, 0.099819, 0.11526, 0.1388, 0.17657, 0.23882, 0.34193", \
+            "0.090681, 0.12085, 0.13643, 0.16009, 0.19794, 0.25988, 0.3627", \
+            "0.10445, 0.13571, 0.1516, 0.1755, 0.21354, 0.27558, 0.37821", \
+            "0.12455, 0.15768, 0.17404, 0.19833, 0.2366, 0.29875, 0.40161", \
+            "0.152, 0.18854, 0.20589, 0.23106, 0.26974, 0.3321, 0.43479", \
+            "0.18669, 0.22869, 0.24803, 0.27499, 0.31523, 0.37847, 0.48128", \
+            "0.22387, 0.27342, 0.29656, 0.32765, 0.37155, 0.43819, 0.54429" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018159, 0.04385, 0.061361, 0.090434, 0.14046, 0.2257, 0.36813", \
-            "0.019576, 0.044949, 0.062097, 0.09096, 0.14076, 0.22579, 0.36801", \
-            "0.021545, 0.046644, 0.063723, 0.092125, 0.14151, 0.22584, 0.36857", \
-            "0.025543, 0.049896, 0.066457, 0.094446, 0.14325, 0.22679, 0.36833", \
-            "0.03243, 0.056796, 0.072118, 0.099006, 0.14622, 0.22885, 0.37041", \
-            "0.042725, 0.068437, 0.083473, 0.10887, 0.15368, 0.23412, 0.37255", \
-            "0.060248, 0.088391, 0.1035, 0.1284, 0.17217, 0.24939, 0.3853" \
+            "0.018165, 0.043916, 0.06138, 0.090682, 0.14088, 0.22545, 0.36885", \
+            "0.019605, 0.044949, 0.062097, 0.090998, 0.14077, 0.22538, 0.36863", \
+            "0.021683, 0.046643, 0.063686, 0.092128, 0.14149, 0.22576, 0.36842", \
+            "0.025366, 0.049902, 0.06646, 0.094482, 0.14323, 0.22679, 0.36831", \
+            "0.032318, 0.056565, 0.072033, 0.099053, 0.14615, 0.22893, 0.37003", \
+            "0.043269, 0.068497, 0.083573, 0.10814, 0.15359, 0.23419, 0.37259", \
+            "0.061651, 0.088487, 0.10409, 0.12869, 0.17104, 0.24868, 0.38529" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_pre_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011031, 0.011865, 0.012084, 0.012257, 0.01238, 0.012459, 0.012495", \
-            "0.011037, 0.011441, 0.011661, 0.011881, 0.012065, 0.012177, 0.01223", \
-            "0.011592, 0.011675, 0.011848, 0.012068, 0.012263, 0.012425, 0.012486", \
-            "0.013105, 0.012632, 0.012713, 0.012873, 0.013093, 0.013324, 0.013468", \
-            "0.016699, 0.015349, 0.015279, 0.015302, 0.015414, 0.015625, 0.015888", \
-            "0.024206, 0.021638, 0.021276, 0.021082, 0.021028, 0.021074, 0.021263", \
-            "0.039644, 0.034895, 0.034191, 0.033627, 0.033231, 0.033008, 0.032971" \
+            "0.011048, 0.011865, 0.012084, 0.012257, 0.01238, 0.012461, 0.012491", \
+            "0.011044, 0.011441, 0.011661, 0.011881, 0.012065, 0.012173, 0.012242", \
+            "0.011582, 0.011663, 0.011841, 0.012062, 0.012261, 0.012426, 0.012486", \
+            "0.013114, 0.01264, 0.012716, 0.012868, 0.013092, 0.013321, 0.013419", \
+            "0.016616, 0.015325, 0.015261, 0.015281, 0.01539, 0.015617, 0.015878", \
+            "0.024194, 0.021578, 0.021283, 0.021099, 0.021033, 0.02109, 0.021276", \
+            "0.039474, 0.034874, 0.034162, 0.033603, 0.03321, 0.032989, 0.032959" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02023, 0.02098, 0.021282, 0.021528, 0.021738, 0.021879, 0.021977", \
-            "0.020179, 0.02062, 0.020902, 0.021178, 0.021412, 0.021589, 0.021713", \
-            "0.020467, 0.020646, 0.020895, 0.021164, 0.021413, 0.021617, 0.021767", \
-            "0.021607, 0.021288, 0.021461, 0.021687, 0.021938, 0.022157, 0.022338", \
-            "0.024959, 0.023595, 0.023648, 0.023821, 0.023995, 0.024237, 0.024434", \
-            "0.031709, 0.029421, 0.029231, 0.029157, 0.029192, 0.029316, 0.029469", \
-            "0.046278, 0.041853, 0.041333, 0.040992, 0.04083, 0.040853, 0.040872" \
+            "0.020221, 0.02098, 0.021282, 0.021541, 0.021739, 0.021879, 0.021977", \
+            "0.020178, 0.02062, 0.020901, 0.021178, 0.021409, 0.021587, 0.021714", \
+            "0.020459, 0.020646, 0.020894, 0.021167, 0.02142, 0.021621, 0.021768", \
+            "0.021606, 0.02128, 0.021451, 0.02168, 0.021931, 0.022158, 0.022331", \
+            "0.024922, 0.023786, 0.023786, 0.023871, 0.024017, 0.024194, 0.024365", \
+            "0.031684, 0.029288, 0.029127, 0.029091, 0.02917, 0.029333, 0.029483", \
+            "0.045954, 0.041868, 0.041337, 0.040976, 0.040786, 0.040741, 0.040805" \
           );
         }
       }
@@ -190,26 +190,26 @@ library (fs_pre_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06917, 0.098722, 0.11415, 0.13771, 0.17553, 0.23774, 0.34045", \
-            "0.094943, 0.12498, 0.14056, 0.16427, 0.20212, 0.26406, 0.36669", \
-            "0.1107, 0.1418, 0.15757, 0.1815, 0.21946, 0.28159, 0.38427", \
-            "0.12841, 0.16153, 0.17767, 0.20174, 0.23982, 0.30206, 0.40501", \
-            "0.136, 0.17401, 0.19124, 0.21601, 0.25408, 0.31587, 0.41886", \
-            "0.10301, 0.14805, 0.16851, 0.19536, 0.23433, 0.29587, 0.39821", \
-            "-0.046504, 0.0073667, 0.033108, 0.066868, 0.11079, 0.17326, 0.27337" \
+            "0.069156, 0.098723, 0.11416, 0.13771, 0.17552, 0.23776, 0.34031", \
+            "0.094922, 0.12498, 0.14056, 0.16427, 0.20212, 0.26406, 0.36722", \
+            "0.11079, 0.14182, 0.15759, 0.18153, 0.21948, 0.28153, 0.38422", \
+            "0.1285, 0.16159, 0.17774, 0.20185, 0.23994, 0.30212, 0.40496", \
+            "0.13615, 0.17407, 0.19127, 0.21597, 0.25401, 0.31612, 0.41854", \
+            "0.10307, 0.14827, 0.16859, 0.19556, 0.2344, 0.29632, 0.39783", \
+            "-0.046365, 0.0076774, 0.033548, 0.067149, 0.11116, 0.17367, 0.27409" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018323, 0.043781, 0.061197, 0.090666, 0.14083, 0.22586, 0.36871", \
-            "0.019741, 0.045148, 0.062253, 0.091063, 0.14077, 0.2255, 0.36848", \
-            "0.022775, 0.047061, 0.063764, 0.092418, 0.1418, 0.22591, 0.3684", \
-            "0.029332, 0.051395, 0.067385, 0.094954, 0.14351, 0.22728, 0.36882", \
-            "0.039709, 0.061756, 0.076037, 0.1011, 0.14746, 0.22992, 0.37061", \
-            "0.059995, 0.081952, 0.094976, 0.11658, 0.15812, 0.23503, 0.37303", \
-            "0.093222, 0.1184, 0.13285, 0.15204, 0.18477, 0.25227, 0.38068" \
+            "0.018278, 0.043844, 0.061357, 0.090634, 0.1407, 0.22576, 0.36877", \
+            "0.019721, 0.045148, 0.062253, 0.09106, 0.14078, 0.22586, 0.3681", \
+            "0.022837, 0.047053, 0.06375, 0.092464, 0.14184, 0.22597, 0.36872", \
+            "0.029201, 0.051376, 0.067358, 0.094893, 0.14344, 0.22727, 0.36877", \
+            "0.03939, 0.061746, 0.076066, 0.10073, 0.14748, 0.22997, 0.37052", \
+            "0.05964, 0.081673, 0.094913, 0.11617, 0.1571, 0.23504, 0.37305", \
+            "0.094078, 0.11839, 0.13194, 0.15167, 0.18462, 0.25216, 0.38103" \
           );
         }
       }
@@ -219,13 +219,13 @@ library (fs_pre_p_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017718, 0.018483, 0.018802, 0.019085, 0.019295, 0.019436, 0.019543", \
-            "0.017878, 0.018238, 0.018497, 0.018822, 0.019105, 0.019312, 0.01944", \
-            "0.018128, 0.018156, 0.018335, 0.018651, 0.01895, 0.019193, 0.01935", \
-            "0.018861, 0.018184, 0.01821, 0.018473, 0.018754, 0.019012, 0.019196", \
-            "0.020585, 0.018588, 0.018324, 0.018478, 0.018667, 0.018905, 0.019035", \
-            "0.024025, 0.020123, 0.019297, 0.019131, 0.019007, 0.01896, 0.018909", \
-            "0.030252, 0.022928, 0.021282, 0.020579, 0.020118, 0.019615, 0.019241" \
+            "0.017718, 0.018483, 0.018802, 0.019085, 0.019295, 0.019423, 0.019544", \
+            "0.017877, 0.018238, 0.018497, 0.018824, 0.019104, 0.019311, 0.019439", \
+            "0.01815, 0.018161, 0.018341, 0.018656, 0.018953, 0.019195, 0.019351", \
+            "0.018839, 0.018194, 0.018211, 0.018476, 0.018753, 0.019021, 0.019205", \
+            "0.020514, 0.018634, 0.018379, 0.01851, 0.018664, 0.018874, 0.019027", \
+            "0.024202, 0.019885, 0.019127, 0.019302, 0.019142, 0.019067, 0.018997", \
+            "0.029859, 0.022938, 0.021232, 0.020443, 0.019816, 0.019392, 0.019105" \
           );
         }
       }

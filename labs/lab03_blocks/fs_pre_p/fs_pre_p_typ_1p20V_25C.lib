@@ -57,13 +57,13 @@ library (fs_pre_p_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 18447;
+    cell_leakage_power : 18437;
     leakage_power () {
-      value : 221.26;
+      value : 221.25;
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 73347;
+      value : 73304;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -71,7 +71,7 @@ library (fs_pre_p_typ_1p20V_25C) {
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 93.774;
+      value : 93.772;
       when : "CLK&D";
     }
     pin (CLK) {
@@ -104,52 +104,52 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066155, 0.10048, 0.12095, 0.15415, 0.20952, 0.30154, 0.4543", \
-            "0.10268, 0.13765, 0.15808, 0.19125, 0.2463, 0.33803, 0.49126", \
-            "0.12946, 0.16587, 0.1864, 0.21952, 0.27459, 0.36599, 0.518", \
-            "0.16997, 0.20984, 0.23052, 0.26367, 0.31861, 0.40988, 0.56192", \
-            "0.22794, 0.2742, 0.29563, 0.32886, 0.3835, 0.47471, 0.62656", \
-            "0.30787, 0.36477, 0.38864, 0.42284, 0.47729, 0.56871, 0.71953", \
-            "0.41969, 0.48977, 0.51867, 0.55664, 0.61244, 0.70293, 0.85454" \
+            "0.066155, 0.10048, 0.12095, 0.15415, 0.20952, 0.30154, 0.45439", \
+            "0.10264, 0.13767, 0.15808, 0.19126, 0.2463, 0.33799, 0.49125", \
+            "0.12951, 0.16586, 0.18639, 0.21952, 0.27462, 0.36599, 0.51799", \
+            "0.16998, 0.20982, 0.2305, 0.26371, 0.31854, 0.40988, 0.5619", \
+            "0.22795, 0.27425, 0.29565, 0.32882, 0.3835, 0.47474, 0.6266", \
+            "0.30808, 0.36485, 0.38872, 0.42286, 0.47737, 0.56876, 0.71966", \
+            "0.41941, 0.48982, 0.51866, 0.55664, 0.61245, 0.70295, 0.85474" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018045, 0.055942, 0.08369, 0.13179, 0.21116, 0.34388, 0.56667", \
-            "0.020521, 0.056536, 0.083961, 0.13071, 0.21023, 0.34541, 0.56368", \
-            "0.023651, 0.058015, 0.085055, 0.13139, 0.21016, 0.3428, 0.56755", \
-            "0.030442, 0.061557, 0.087483, 0.13311, 0.21127, 0.34285, 0.5632", \
-            "0.041073, 0.069803, 0.092976, 0.13678, 0.21343, 0.34429, 0.56402", \
-            "0.056754, 0.08624, 0.10652, 0.14572, 0.21867, 0.34728, 0.56732", \
-            "0.079699, 0.11245, 0.1306, 0.16373, 0.22973, 0.35303, 0.57354" \
+            "0.01793, 0.055942, 0.08369, 0.13179, 0.21116, 0.34388, 0.56652", \
+            "0.020262, 0.056542, 0.083987, 0.13071, 0.21219, 0.34556, 0.56663", \
+            "0.023779, 0.057991, 0.085029, 0.13133, 0.21025, 0.3428, 0.56755", \
+            "0.030186, 0.061559, 0.087884, 0.1332, 0.21109, 0.34284, 0.56323", \
+            "0.040868, 0.069878, 0.093018, 0.13665, 0.21344, 0.3443, 0.56403", \
+            "0.056341, 0.086592, 0.10609, 0.14492, 0.21912, 0.34745, 0.56732", \
+            "0.079236, 0.11292, 0.1306, 0.16371, 0.22933, 0.3533, 0.57364" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10637, 0.15093, 0.1741, 0.20942, 0.26618, 0.35989, 0.51458", \
-            "0.1331, 0.17805, 0.20125, 0.23665, 0.29342, 0.38706, 0.54188", \
-            "0.15361, 0.19957, 0.22298, 0.25859, 0.31552, 0.40866, 0.56309", \
-            "0.18486, 0.23298, 0.25699, 0.29306, 0.3503, 0.44367, 0.59801", \
-            "0.2287, 0.28095, 0.306, 0.34285, 0.40067, 0.4941, 0.64857", \
-            "0.28474, 0.34519, 0.37239, 0.41096, 0.46939, 0.56315, 0.71694", \
-            "0.35466, 0.42732, 0.45879, 0.50098, 0.56229, 0.6575, 0.81212" \
+            "0.10631, 0.15093, 0.17409, 0.20943, 0.26638, 0.35964, 0.51355", \
+            "0.1331, 0.17805, 0.20125, 0.23665, 0.29342, 0.38701, 0.54101", \
+            "0.15354, 0.19957, 0.22299, 0.25859, 0.3155, 0.40864, 0.56304", \
+            "0.18488, 0.23299, 0.25699, 0.29306, 0.35029, 0.44368, 0.59806", \
+            "0.22864, 0.28095, 0.30603, 0.34285, 0.40076, 0.4941, 0.64857", \
+            "0.2847, 0.3451, 0.37215, 0.41073, 0.4694, 0.56307, 0.71732", \
+            "0.35501, 0.4274, 0.45887, 0.50117, 0.5625, 0.65767, 0.81201" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027225, 0.065206, 0.090529, 0.13371, 0.20708, 0.3315, 0.5405", \
-            "0.02834, 0.065699, 0.090958, 0.13378, 0.2072, 0.33118, 0.54045", \
-            "0.03012, 0.067163, 0.092371, 0.13464, 0.20741, 0.33121, 0.54043", \
-            "0.034443, 0.070595, 0.095232, 0.1369, 0.2092, 0.33221, 0.53951", \
-            "0.042075, 0.077244, 0.10106, 0.14155, 0.21242, 0.33467, 0.54111", \
-            "0.056145, 0.091313, 0.11346, 0.15048, 0.21877, 0.338, 0.54361", \
-            "0.079483, 0.11503, 0.13597, 0.16998, 0.23319, 0.34791, 0.54955" \
+            "0.027601, 0.065251, 0.090664, 0.13369, 0.20688, 0.3316, 0.53986", \
+            "0.028287, 0.065699, 0.090958, 0.13378, 0.2072, 0.33121, 0.53968", \
+            "0.029965, 0.067157, 0.092353, 0.13464, 0.20743, 0.33166, 0.53937", \
+            "0.034454, 0.070598, 0.095254, 0.13687, 0.20919, 0.33218, 0.53951", \
+            "0.041768, 0.077244, 0.10114, 0.14154, 0.21236, 0.33471, 0.5411", \
+            "0.055273, 0.090988, 0.11302, 0.15115, 0.21872, 0.33789, 0.54354", \
+            "0.076962, 0.1148, 0.13578, 0.17108, 0.23297, 0.34819, 0.54956" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0089808, 0.009734, 0.0099025, 0.010029, 0.010117, 0.010158, 0.010142", \
-            "0.0086843, 0.0092645, 0.0094517, 0.0096163, 0.0097416, 0.0098172, 0.0098136", \
-            "0.0087313, 0.0091435, 0.0093311, 0.0095215, 0.0096744, 0.0097644, 0.0098004", \
-            "0.009022, 0.0092416, 0.0093872, 0.0095795, 0.0097728, 0.009924, 0.0099024", \
-            "0.0099467, 0.0098227, 0.0099176, 0.01005, 0.010238, 0.010464, 0.010603", \
-            "0.012324, 0.011592, 0.011595, 0.011652, 0.011756, 0.011912, 0.012194", \
-            "0.017148, 0.015634, 0.015503, 0.015439, 0.015455, 0.015541, 0.015685" \
+            "0.0089759, 0.009734, 0.0099025, 0.010029, 0.010117, 0.010158, 0.010141", \
+            "0.0086835, 0.0092654, 0.0094478, 0.0096179, 0.0097428, 0.0098304, 0.00981", \
+            "0.0087291, 0.0091468, 0.0093329, 0.0095087, 0.0096732, 0.0097656, 0.0098016", \
+            "0.009018, 0.0092372, 0.0093858, 0.0095758, 0.0097716, 0.0099228, 0.0099216", \
+            "0.0099537, 0.0098308, 0.0099229, 0.010053, 0.010235, 0.010465, 0.010561", \
+            "0.012279, 0.011572, 0.011577, 0.01163, 0.011742, 0.01193, 0.012187", \
+            "0.017126, 0.015628, 0.015489, 0.015424, 0.015442, 0.015536, 0.015676" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016013, 0.016735, 0.016994, 0.017177, 0.017296, 0.017485, 0.01751", \
-            "0.015803, 0.016462, 0.016704, 0.016921, 0.017093, 0.017217, 0.017306", \
-            "0.015788, 0.016341, 0.016574, 0.016801, 0.016992, 0.017134, 0.017236", \
-            "0.015924, 0.01627, 0.016478, 0.016702, 0.016911, 0.017082, 0.017209", \
-            "0.016556, 0.016556, 0.016713, 0.016912, 0.017123, 0.017311, 0.017466", \
-            "0.018528, 0.017871, 0.017946, 0.018088, 0.018288, 0.018488, 0.018691", \
-            "0.022832, 0.021519, 0.021453, 0.021467, 0.021542, 0.021674, 0.021828" \
+            "0.015911, 0.016735, 0.016993, 0.017177, 0.017358, 0.017409, 0.017511", \
+            "0.015803, 0.016462, 0.016704, 0.016921, 0.017093, 0.017217, 0.017305", \
+            "0.015797, 0.01634, 0.016575, 0.0168, 0.01699, 0.017134, 0.017236", \
+            "0.015923, 0.016272, 0.016479, 0.016705, 0.016915, 0.017085, 0.017209", \
+            "0.016548, 0.016557, 0.016713, 0.016912, 0.017128, 0.017311, 0.017465", \
+            "0.018639, 0.018077, 0.018103, 0.018189, 0.01832, 0.018472, 0.01862", \
+            "0.022818, 0.021463, 0.021401, 0.021425, 0.021524, 0.021671, 0.021849" \
           );
         }
       }
@@ -190,26 +190,26 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10442, 0.14899, 0.17217, 0.2075, 0.26417, 0.35791, 0.51242", \
+            "0.10444, 0.14899, 0.17216, 0.20752, 0.26442, 0.35771, 0.51221", \
             "0.1364, 0.18126, 0.20448, 0.23989, 0.29664, 0.39029, 0.54468", \
-            "0.16076, 0.20647, 0.22986, 0.26552, 0.32246, 0.41559, 0.56995", \
-            "0.19527, 0.24317, 0.26699, 0.30288, 0.36012, 0.45361, 0.60793", \
-            "0.23588, 0.28846, 0.313, 0.34926, 0.40678, 0.50018, 0.65483", \
-            "0.26287, 0.32613, 0.35309, 0.39084, 0.44856, 0.54113, 0.69514", \
-            "0.22724, 0.3059, 0.33929, 0.38195, 0.44187, 0.53405, 0.68749" \
+            "0.16076, 0.20648, 0.22986, 0.26552, 0.32246, 0.41559, 0.56987", \
+            "0.19537, 0.24319, 0.26703, 0.30294, 0.3602, 0.45364, 0.60797", \
+            "0.23599, 0.28854, 0.31312, 0.34945, 0.40699, 0.50022, 0.65466", \
+            "0.26313, 0.32624, 0.35325, 0.39103, 0.44843, 0.54173, 0.69539", \
+            "0.22726, 0.306, 0.33938, 0.38233, 0.44246, 0.53457, 0.68789" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027583, 0.065202, 0.090582, 0.13366, 0.2071, 0.33141, 0.54048", \
-            "0.028201, 0.065795, 0.091073, 0.13367, 0.2072, 0.33164, 0.54043", \
-            "0.0314, 0.067737, 0.092659, 0.13475, 0.20758, 0.33119, 0.54032", \
-            "0.036949, 0.07143, 0.095616, 0.13715, 0.20947, 0.33266, 0.53985", \
-            "0.048938, 0.079708, 0.10223, 0.14209, 0.21302, 0.33534, 0.54196", \
-            "0.068389, 0.09983, 0.11949, 0.15405, 0.22031, 0.3391, 0.54479", \
-            "0.10753, 0.1387, 0.15619, 0.18512, 0.24179, 0.3505, 0.54982" \
+            "0.027466, 0.065219, 0.090575, 0.13363, 0.20678, 0.33158, 0.54054", \
+            "0.028407, 0.065795, 0.091073, 0.13367, 0.2072, 0.33164, 0.54043", \
+            "0.031342, 0.067737, 0.092664, 0.13475, 0.20752, 0.33208, 0.53995", \
+            "0.037294, 0.071487, 0.095625, 0.13714, 0.20944, 0.33265, 0.5399", \
+            "0.048936, 0.079685, 0.10222, 0.14202, 0.21301, 0.33532, 0.54194", \
+            "0.068009, 0.099874, 0.11938, 0.15428, 0.22045, 0.33915, 0.54475", \
+            "0.10586, 0.13876, 0.15599, 0.18399, 0.2416, 0.3505, 0.55002" \
           );
         }
       }
@@ -219,13 +219,13 @@ library (fs_pre_p_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01405, 0.01487, 0.015097, 0.015327, 0.015483, 0.015585, 0.015702", \
-            "0.01409, 0.014686, 0.014947, 0.015203, 0.015407, 0.015539, 0.015618", \
-            "0.01414, 0.014563, 0.014804, 0.015074, 0.015312, 0.015473, 0.015571", \
-            "0.014286, 0.014429, 0.014628, 0.014896, 0.015163, 0.015351, 0.015479", \
-            "0.014752, 0.014354, 0.014478, 0.014725, 0.014991, 0.015178, 0.015324", \
-            "0.015952, 0.014467, 0.014464, 0.014652, 0.014897, 0.015061, 0.01516", \
-            "0.017847, 0.015159, 0.014915, 0.014886, 0.014939, 0.014945, 0.015008" \
+            "0.014058, 0.01487, 0.015126, 0.015327, 0.015483, 0.015559, 0.015683", \
+            "0.014089, 0.014686, 0.014947, 0.015203, 0.015407, 0.015539, 0.015618", \
+            "0.014141, 0.014563, 0.014805, 0.015074, 0.015312, 0.015472, 0.015571", \
+            "0.014285, 0.01443, 0.014629, 0.014898, 0.015165, 0.015353, 0.015479", \
+            "0.014721, 0.014356, 0.014475, 0.014718, 0.014988, 0.015177, 0.015324", \
+            "0.015816, 0.01453, 0.014511, 0.014674, 0.014888, 0.01501, 0.015133", \
+            "0.017833, 0.015154, 0.014912, 0.014883, 0.014936, 0.014945, 0.015008" \
           );
         }
       }

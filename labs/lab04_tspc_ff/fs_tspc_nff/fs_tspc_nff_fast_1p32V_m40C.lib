@@ -77,7 +77,7 @@ library (fs_tspc_nff_fast_1p32V_m40C) {
       when : "!CLK&D";
     }
     leakage_power () {
-      value : 6.2777e+05;
+      value : 6.2778e+05;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -227,8 +227,8 @@ library (fs_tspc_nff_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.011593, 0.011689, 0.011585, 0.011487, 0.011369, 0.010648, 0.011216", \
-            "0.011368, 0.011424, 0.011305, 0.011223, 0.011105, 0.010363, 0.010914", \
-            "0.01137, 0.011361, 0.011244, 0.011168, 0.01104, 0.010354, 0.010787", \
+            "0.011368, 0.011424, 0.011305, 0.011223, 0.011101, 0.010363, 0.010915", \
+            "0.01137, 0.011361, 0.011244, 0.011168, 0.01104, 0.010354, 0.010784", \
             "0.011504, 0.011327, 0.011194, 0.011163, 0.011009, 0.010122, 0.010643", \
             "0.011834, 0.011334, 0.01116, 0.011213, 0.011056, 0.010692, 0.010407" \
           );
@@ -239,7 +239,7 @@ library (fs_tspc_nff_fast_1p32V_m40C) {
           values ( \
             "0.019486, 0.019125, 0.019098, 0.019084, 0.019075, 0.019075, 0.019077", \
             "0.019237, 0.018934, 0.018924, 0.018923, 0.018905, 0.018907, 0.018907", \
-            "0.019585, 0.019292, 0.019296, 0.019307, 0.019278, 0.019284, 0.019283", \
+            "0.019585, 0.019292, 0.019296, 0.019307, 0.019278, 0.019284, 0.019282", \
             "0.020689, 0.020373, 0.020404, 0.020439, 0.020391, 0.0204, 0.020386", \
             "0.023445, 0.023086, 0.023165, 0.023246, 0.023162, 0.023189, 0.023165" \
           );

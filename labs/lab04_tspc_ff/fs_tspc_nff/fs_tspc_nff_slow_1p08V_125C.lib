@@ -228,9 +228,9 @@ library (fs_tspc_nff_slow_1p08V_125C) {
           values ( \
             "0.0073452, 0.0073453, 0.007263, 0.0071838, 0.0071258, 0.0070988, 0.0070362", \
             "0.0072109, 0.0072131, 0.0071218, 0.0070497, 0.0069736, 0.006953, 0.0068828", \
-            "0.0071696, 0.0071725, 0.0070721, 0.0068609, 0.0069217, 0.0069001, 0.006831", \
-            "0.0071403, 0.0071429, 0.0070294, 0.0068286, 0.0068321, 0.0068483, 0.0067964", \
-            "0.0071551, 0.0071352, 0.0070046, 0.0069438, 0.0067576, 0.0067867, 0.0067738" \
+            "0.0071696, 0.0071725, 0.0070721, 0.0068609, 0.0069217, 0.0069001, 0.0068342", \
+            "0.0071403, 0.0071429, 0.0070294, 0.0068286, 0.0068321, 0.0068483, 0.0067954", \
+            "0.0071551, 0.0071352, 0.0070046, 0.0069438, 0.0067565, 0.0067867, 0.0067781" \
           );
         }
         fall_power (POWER_7x7ds1) {

@@ -69,7 +69,7 @@ library (fs_tspc_nff_typ_1p20V_25C) {
     }
     cell_leakage_power : 2466.6;
     leakage_power () {
-      value : 4411.7;
+      value : 4411.8;
       when : "!CLK&!D";
     }
     leakage_power () {
@@ -149,7 +149,7 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
             "-0.046048, -0.14378, -0.15601", \
-            "-0.14335, -0.2143, -0.21641" \
+            "-0.14335, -0.2143, -0.21614" \
           );
         }
       }
@@ -161,7 +161,7 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
             "0.046143, 0.14393, 0.15624", \
-            "0.14349, 0.2145, 0.21669" \
+            "0.14349, 0.2145, 0.21641" \
           );
         }
       }
@@ -203,7 +203,7 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           values ( \
             "0.073667, 0.17852, 0.24866, 0.36478, 0.55908, 0.87965, 1.4164", \
             "0.10555, 0.21155, 0.28269, 0.40042, 0.59775, 0.9237, 1.4677", \
-            "0.12714, 0.23419, 0.30582, 0.42405, 0.6223, 0.95272, 1.5009", \
+            "0.12714, 0.23419, 0.30582, 0.42405, 0.6223, 0.95289, 1.5009", \
             "0.15743, 0.26627, 0.33832, 0.45742, 0.65687, 0.98951, 1.5442", \
             "0.19575, 0.30813, 0.38052, 0.5006, 0.70156, 1.0373, 1.5977" \
           );
@@ -214,7 +214,7 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           values ( \
             "0.035949, 0.17257, 0.26884, 0.43042, 0.69926, 1.1471, 1.8904", \
             "0.03583, 0.17466, 0.27368, 0.43659, 0.71114, 1.1648, 1.9225", \
-            "0.036879, 0.17538, 0.27499, 0.43994, 0.71724, 1.1784, 1.9424", \
+            "0.036879, 0.17538, 0.27499, 0.43994, 0.71724, 1.1785, 1.9424", \
             "0.038514, 0.17492, 0.27567, 0.44301, 0.72248, 1.1895, 1.9642", \
             "0.043247, 0.17488, 0.27569, 0.44386, 0.72775, 1.1995, 1.9858" \
           );
@@ -226,8 +226,8 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0093053, 0.0093856, 0.0092923, 0.0092066, 0.0089928, 0.0090516, 0.0090684", \
-            "0.0091128, 0.0091808, 0.0090895, 0.0090158, 0.0086652, 0.0088128, 0.00885", \
+            "0.0093053, 0.0093856, 0.0092923, 0.0092066, 0.0089928, 0.0090516, 0.0090636", \
+            "0.0091128, 0.0091808, 0.0090895, 0.0090158, 0.0086652, 0.0088128, 0.008856", \
             "0.0090728, 0.0091212, 0.0090282, 0.0089623, 0.0086196, 0.0087336, 0.0087792", \
             "0.0090723, 0.0090541, 0.0089827, 0.0089466, 0.008478, 0.0086052, 0.0087204", \
             "0.0091664, 0.0089959, 0.0089396, 0.0089794, 0.0087564, 0.0084288, 0.0086292" \
@@ -238,8 +238,8 @@ library (fs_tspc_nff_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.015813, 0.015502, 0.015481, 0.015468, 0.015468, 0.015474, 0.015478", \
-            "0.015461, 0.015175, 0.015165, 0.015146, 0.015149, 0.01516, 0.015161", \
-            "0.015428, 0.015161, 0.015156, 0.015131, 0.01514, 0.015152, 0.01515", \
+            "0.015461, 0.015175, 0.015165, 0.015146, 0.015151, 0.01516, 0.015161", \
+            "0.015428, 0.015161, 0.015156, 0.015131, 0.01514, 0.015155, 0.01515", \
             "0.015615, 0.015357, 0.015372, 0.015332, 0.015353, 0.015369, 0.015361", \
             "0.016304, 0.016036, 0.016078, 0.01601, 0.016056, 0.016086, 0.016064" \
           );

@@ -183,10 +183,10 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.055128, 0.12873, 0.17828, 0.26028, 0.39616, 0.62429, 1.0013", \
+            "0.055128, 0.12873, 0.17828, 0.26028, 0.39616, 0.6243, 1.0013", \
             "0.084091, 0.15845, 0.20834, 0.2907, 0.42988, 0.65859, 1.0419", \
             "0.10322, 0.17878, 0.22868, 0.31135, 0.44985, 0.68115, 1.0666", \
-            "0.13091, 0.20886, 0.25899, 0.34192, 0.48096, 0.71312, 1.1008", \
+            "0.13091, 0.20886, 0.25899, 0.34192, 0.48096, 0.71313, 1.1008", \
             "0.16903, 0.25263, 0.30355, 0.3875, 0.52854, 0.76356, 1.1565", \
             "0.22076, 0.31708, 0.37047, 0.45884, 0.60993, 0.86003, 1.2807" \
           );
@@ -234,20 +234,20 @@ library (fs_tspc_pff_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0083183, 0.0086963, 0.0087405, 0.0087635, 0.0087688, 0.0080467, 0.0087028", \
-            "0.0079111, 0.0083493, 0.0083936, 0.0084178, 0.0084031, 0.0076573, 0.0083556", \
-            "0.0081248, 0.0085854, 0.0086428, 0.0086773, 0.008675, 0.0078685, 0.0085602", \
-            "0.0090166, 0.0094915, 0.0095652, 0.0096258, 0.0096004, 0.0087886, 0.0093245", \
-            "0.011475, 0.011946, 0.012025, 0.012136, 0.012184, 0.011851, 0.011689", \
-            "0.017274, 0.017772, 0.017867, 0.017996, 0.018129, 0.017908, 0.018062" \
+            "0.0083183, 0.0086963, 0.0087405, 0.0087635, 0.0087688, 0.0080494, 0.0087028", \
+            "0.0079111, 0.0083493, 0.0083936, 0.0084178, 0.0084031, 0.0076679, 0.0083556", \
+            "0.0081248, 0.0085854, 0.0086428, 0.0086772, 0.008675, 0.007887, 0.0085602", \
+            "0.0090166, 0.0094915, 0.0095652, 0.0096258, 0.0096004, 0.0088229, 0.0093245", \
+            "0.011475, 0.011946, 0.012025, 0.012136, 0.012184, 0.011918, 0.011689", \
+            "0.017274, 0.017772, 0.017867, 0.017996, 0.018129, 0.018025, 0.018062" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0023663, -0.0027481, -0.0027912, -0.0028129, -0.0028278, -0.0028294, -0.0028298", \
-            "-0.00278, -0.0031717, -0.0032239, -0.0032379, -0.003268, -0.0032973, -0.0032816", \
+            "-0.0023663, -0.0027481, -0.0027912, -0.0028129, -0.0028278, -0.0028294, -0.0028313", \
+            "-0.00278, -0.0031717, -0.0032239, -0.0032379, -0.0032661, -0.0032973, -0.0032816", \
             "-0.002818, -0.003253, -0.0033195, -0.0033291, -0.0033765, -0.0034295, -0.0033978", \
             "-0.0027228, -0.0032592, -0.0033568, -0.0033614, -0.003446, -0.003548, -0.003502", \
             "-0.0024213, -0.0031627, -0.0033039, -0.0032975, -0.0034617, -0.0036645, -0.0035771", \

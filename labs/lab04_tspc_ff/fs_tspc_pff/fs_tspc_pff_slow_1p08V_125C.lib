@@ -197,7 +197,7 @@ library (fs_tspc_pff_slow_1p08V_125C) {
           values ( \
             "0.058559, 0.30381, 0.47721, 0.7661, 1.2404, 2.034, 3.3621", \
             "0.058074, 0.30487, 0.4814, 0.76804, 1.2548, 2.0544, 3.3907", \
-            "0.059793, 0.30627, 0.48341, 0.77355, 1.2578, 2.0645, 3.4129", \
+            "0.059793, 0.30628, 0.48341, 0.77355, 1.2578, 2.0645, 3.4129", \
             "0.063981, 0.30694, 0.48365, 0.78365, 1.2718, 2.0836, 3.4398", \
             "0.070972, 0.30728, 0.48512, 0.78029, 1.2741, 2.0994, 3.4685", \
             "0.092226, 0.31014, 0.48549, 0.78275, 1.2821, 2.1146, 3.5018" \
@@ -236,9 +236,9 @@ library (fs_tspc_pff_slow_1p08V_125C) {
           values ( \
             "0.0057883, 0.0059381, 0.0059329, 0.0059344, 0.0059443, 0.0059551, 0.0059162", \
             "0.0054873, 0.0056245, 0.0056352, 0.0056266, 0.005629, 0.0056646, 0.0056203", \
-            "0.0053946, 0.0055267, 0.0055325, 0.0055269, 0.005522, 0.0055706, 0.0055231", \
-            "0.0053893, 0.0055072, 0.0055039, 0.0054893, 0.0054443, 0.0055512, 0.0055037", \
-            "0.0056026, 0.0056739, 0.0056667, 0.0056457, 0.0055523, 0.0057046, 0.0056689", \
+            "0.0053946, 0.0055268, 0.0055325, 0.0055269, 0.005522, 0.0055696, 0.0055231", \
+            "0.0053893, 0.0055072, 0.0055039, 0.0054893, 0.0054443, 0.0055523, 0.0055037", \
+            "0.0056026, 0.0056739, 0.0056667, 0.0056462, 0.0055523, 0.0057024, 0.0056689", \
             "0.0062707, 0.0062476, 0.0062268, 0.0062659, 0.0062651, 0.006331, 0.0062402" \
           );
         }
@@ -247,7 +247,7 @@ library (fs_tspc_pff_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "-0.00093909, -0.0012212, -0.0012532, -0.0012653, -0.0012671, -0.0012628, -0.0012531", \
-            "-0.0011885, -0.0014666, -0.0014937, -0.0015172, -0.001502, -0.0014942, -0.0014889", \
+            "-0.0011885, -0.0014666, -0.0014937, -0.0015172, -0.0015012, -0.0014942, -0.0014889", \
             "-0.0012798, -0.0015573, -0.0015862, -0.0016144, -0.0015943, -0.0015774, -0.0015758", \
             "-0.0013507, -0.0016372, -0.0016701, -0.0017134, -0.0016724, -0.0016473, -0.0016555", \
             "-0.001379, -0.0016934, -0.0017337, -0.0018102, -0.0017283, -0.0016882, -0.0017179", \

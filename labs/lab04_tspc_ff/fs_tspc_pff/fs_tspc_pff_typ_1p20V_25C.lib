@@ -73,7 +73,7 @@ library (fs_tspc_pff_typ_1p20V_25C) {
       when : "!CLK&!D";
     }
     leakage_power () {
-      value : 2240;
+      value : 2239.9;
       when : "!CLK&D";
     }
     leakage_power () {
@@ -183,24 +183,24 @@ library (fs_tspc_pff_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.079938, 0.19453, 0.27267, 0.40192, 0.61888, 0.9753, 1.5716", \
-            "0.11581, 0.23152, 0.31022, 0.44103, 0.65993, 1.0217, 1.6244", \
-            "0.14223, 0.25877, 0.33785, 0.46852, 0.68837, 1.0534, 1.6595", \
-            "0.18214, 0.30037, 0.37976, 0.51106, 0.73096, 1.0978, 1.71", \
-            "0.23874, 0.36087, 0.44059, 0.57229, 0.79342, 1.1623, 1.778", \
-            "0.31495, 0.44736, 0.52781, 0.66034, 0.8838, 1.2563, 1.8796" \
+            "0.079947, 0.19453, 0.27267, 0.40192, 0.61888, 0.9753, 1.5716", \
+            "0.11582, 0.23152, 0.31022, 0.44103, 0.65993, 1.0217, 1.6244", \
+            "0.14224, 0.25877, 0.33785, 0.46852, 0.68837, 1.0534, 1.6595", \
+            "0.18215, 0.30037, 0.37976, 0.51106, 0.73096, 1.0978, 1.71", \
+            "0.23876, 0.36087, 0.44059, 0.57229, 0.79342, 1.1623, 1.778", \
+            "0.31496, 0.44736, 0.52781, 0.66034, 0.8838, 1.2563, 1.8796" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038363, 0.19675, 0.30908, 0.495, 0.80316, 1.3183, 2.1781", \
-            "0.039332, 0.19804, 0.31274, 0.5015, 0.81778, 1.3353, 2.2035", \
-            "0.040565, 0.1983, 0.31213, 0.50383, 0.82188, 1.3464, 2.2177", \
-            "0.04436, 0.19827, 0.31311, 0.50288, 0.82477, 1.3524, 2.2328", \
-            "0.052588, 0.19823, 0.31288, 0.50435, 0.82425, 1.3585, 2.2479", \
-            "0.066529, 0.20241, 0.31488, 0.50676, 0.83136, 1.3737, 2.2772" \
+            "0.038359, 0.19675, 0.30908, 0.495, 0.80316, 1.3183, 2.1781", \
+            "0.039328, 0.19804, 0.31274, 0.5015, 0.81778, 1.3353, 2.2035", \
+            "0.040559, 0.1983, 0.31213, 0.50383, 0.82188, 1.3464, 2.2177", \
+            "0.044353, 0.19827, 0.31311, 0.50288, 0.82477, 1.3524, 2.2328", \
+            "0.052573, 0.19822, 0.31288, 0.50435, 0.82425, 1.3585, 2.2479", \
+            "0.066517, 0.20241, 0.31488, 0.50676, 0.83136, 1.3737, 2.2772" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -234,22 +234,22 @@ library (fs_tspc_pff_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0069938, 0.0072188, 0.0072418, 0.0072527, 0.0069576, 0.0072276, 0.0072888", \
-            "0.0065681, 0.0068161, 0.0068368, 0.0068486, 0.0065772, 0.0068352, 0.0068808", \
-            "0.0065191, 0.0067714, 0.006785, 0.0067897, 0.0065244, 0.006768, 0.006816", \
-            "0.0066807, 0.0069203, 0.0069371, 0.0069407, 0.0066708, 0.0068388, 0.0069312", \
-            "0.0073681, 0.007537, 0.0075601, 0.0075767, 0.00753, 0.0073956, 0.0074712", \
-            "0.0091464, 0.0092041, 0.0092068, 0.0092226, 0.0092916, 0.0093492, 0.0091344" \
+            "0.0069881, 0.0072188, 0.0072418, 0.0072536, 0.0069576, 0.0072276, 0.0072888", \
+            "0.0065328, 0.0068161, 0.0068368, 0.0068539, 0.0065772, 0.0068352, 0.0068808", \
+            "0.0064545, 0.0067714, 0.006785, 0.0067991, 0.0065244, 0.006768, 0.006816", \
+            "0.0065571, 0.0069203, 0.0069371, 0.0069584, 0.0066708, 0.0068388, 0.0069312", \
+            "0.0071262, 0.0075367, 0.0075601, 0.0076112, 0.00753, 0.0073956, 0.0074712", \
+            "0.0087262, 0.0092041, 0.0092068, 0.0092824, 0.0092916, 0.0093492, 0.0091344" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0015494, -0.0018911, -0.0019354, -0.0019498, -0.0019458, -0.001955, -0.0019512", \
-            "-0.0018947, -0.0022217, -0.002286, -0.0022896, -0.0022929, -0.0022804, -0.0022878", \
-            "-0.0019846, -0.0023165, -0.0024066, -0.0024021, -0.0024002, -0.0023816, -0.0023953", \
-            "-0.0020224, -0.0023741, -0.0025203, -0.0024988, -0.0024899, -0.0024597, -0.0024893", \
+            "-0.0015494, -0.0018911, -0.0019354, -0.0019498, -0.0019458, -0.001955, -0.0019514", \
+            "-0.0018947, -0.0022217, -0.002286, -0.0022896, -0.0022899, -0.0022804, -0.0022878", \
+            "-0.0019846, -0.0023165, -0.0024066, -0.0024021, -0.0024, -0.0023816, -0.0023953", \
+            "-0.0020224, -0.0023741, -0.0025203, -0.0024988, -0.00249, -0.0024597, -0.0024893", \
             "-0.0019618, -0.0023712, -0.0026272, -0.0025716, -0.0025519, -0.0024956, -0.0025614", \
             "-0.001746, -0.0022845, -0.0027113, -0.0026112, -0.0025803, -0.0024897, -0.00261" \
           );

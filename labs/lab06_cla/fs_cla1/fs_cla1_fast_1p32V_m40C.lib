@@ -164,9 +164,9 @@ library (fs_cla1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.014237, 0.013989, 0.013782, 0.013599, 0.013414, 0.012796, 0.013197", \
-            "0.014078, 0.013808, 0.013593, 0.013401, 0.01322, 0.012413, 0.012957", \
-            "0.014086, 0.013771, 0.013562, 0.013369, 0.013188, 0.0125, 0.012875", \
-            "0.014184, 0.013757, 0.013542, 0.013361, 0.013176, 0.012314, 0.01269", \
+            "0.014078, 0.013808, 0.013593, 0.013401, 0.01322, 0.012417, 0.012957", \
+            "0.014086, 0.013771, 0.013562, 0.013369, 0.013188, 0.012496, 0.012875", \
+            "0.014184, 0.013757, 0.013542, 0.013361, 0.013176, 0.012333, 0.01269", \
             "0.01438, 0.013767, 0.013543, 0.013368, 0.013228, 0.012885, 0.012518", \
             "0.01446, 0.013852, 0.013583, 0.013379, 0.013238, 0.013129, 0.012995", \
             "0.014442, 0.014044, 0.013732, 0.013483, 0.013261, 0.013108, 0.01305" \
@@ -177,7 +177,7 @@ library (fs_cla1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.020821, 0.019644, 0.019665, 0.019702, 0.019748, 0.019795, 0.019838", \
-            "0.019633, 0.018691, 0.018832, 0.018961, 0.019083, 0.019182, 0.019252", \
+            "0.019633, 0.018691, 0.018832, 0.018961, 0.019083, 0.019182, 0.019253", \
             "0.019428, 0.018499, 0.018681, 0.018845, 0.019001, 0.019124, 0.019204", \
             "0.01992, 0.018891, 0.01911, 0.019305, 0.019507, 0.019664, 0.019752", \
             "0.022133, 0.020882, 0.021095, 0.021289, 0.021546, 0.021758, 0.021863", \

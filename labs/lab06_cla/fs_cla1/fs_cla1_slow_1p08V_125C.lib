@@ -177,7 +177,7 @@ library (fs_cla1_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.013259, 0.012663, 0.012644, 0.012686, 0.012712, 0.012751, 0.012829", \
-            "0.012792, 0.012266, 0.012319, 0.012371, 0.012426, 0.012482, 0.012533", \
+            "0.012792, 0.012266, 0.012319, 0.012371, 0.012425, 0.012482, 0.012533", \
             "0.012512, 0.012044, 0.012129, 0.012199, 0.012267, 0.012331, 0.012393", \
             "0.012222, 0.011799, 0.011925, 0.012016, 0.012098, 0.012173, 0.012249", \
             "0.012039, 0.011609, 0.011779, 0.011886, 0.011985, 0.012077, 0.012169", \
@@ -223,10 +223,10 @@ library (fs_cla1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0092692, 0.0094968, 0.0095103, 0.0096072, 0.0095742, 0.0096013, 0.0097839", \
+            "0.0092692, 0.0094968, 0.0095103, 0.0096072, 0.0095742, 0.0096013, 0.0096709", \
             "0.0092375, 0.0094854, 0.0095284, 0.0095538, 0.0095744, 0.0096035, 0.0096223", \
             "0.0092076, 0.0094642, 0.0095169, 0.0095444, 0.0095645, 0.0095975, 0.009625", \
-            "0.0091802, 0.0094288, 0.0094951, 0.0095243, 0.0095462, 0.0095901, 0.0096275", \
+            "0.0091802, 0.0094288, 0.0094951, 0.0095243, 0.0095462, 0.0095901, 0.0096283", \
             "0.009194, 0.0093902, 0.0094726, 0.0095014, 0.0095204, 0.0095845, 0.0096417", \
             "0.009254, 0.0093662, 0.0094522, 0.0094587, 0.0094744, 0.009571, 0.0096593", \
             "0.0093516, 0.0093369, 0.0094074, 0.0094111, 0.0094337, 0.0095446, 0.009648" \

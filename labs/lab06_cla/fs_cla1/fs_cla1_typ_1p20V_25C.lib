@@ -63,7 +63,7 @@ library (fs_cla1_typ_1p20V_25C) {
       when : "!CLK&!A0";
     }
     leakage_power () {
-      value : 3888.3;
+      value : 3888.2;
       when : "!CLK&A0";
     }
     leakage_power () {
@@ -164,7 +164,7 @@ library (fs_cla1_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.011465, 0.011236, 0.011058, 0.010896, 0.010714, 0.010657, 0.010633", \
-            "0.011311, 0.011084, 0.010903, 0.010731, 0.010564, 0.010474, 0.01048", \
+            "0.011311, 0.011084, 0.010903, 0.010731, 0.010564, 0.010489, 0.01048", \
             "0.011282, 0.011051, 0.010868, 0.010695, 0.010495, 0.010409, 0.010432", \
             "0.011275, 0.01102, 0.010845, 0.010668, 0.01024, 0.010303, 0.010379", \
             "0.011328, 0.011005, 0.010835, 0.010681, 0.010478, 0.010186, 0.010294", \

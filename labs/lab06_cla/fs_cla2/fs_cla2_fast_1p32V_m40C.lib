@@ -190,7 +190,7 @@ library (fs_cla2_fast_1p32V_m40C) {
             "0.015069, 0.014863, 0.014666, 0.014482, 0.014296, 0.013695, 0.014102", \
             "0.014911, 0.014694, 0.014485, 0.014297, 0.014131, 0.013344, 0.013877", \
             "0.014919, 0.014674, 0.014468, 0.014274, 0.014099, 0.013475, 0.013814", \
-            "0.015006, 0.014674, 0.01446, 0.014281, 0.014095, 0.013294, 0.01364", \
+            "0.015006, 0.014674, 0.01446, 0.014281, 0.014095, 0.013275, 0.01364", \
             "0.015195, 0.014708, 0.014468, 0.014293, 0.014132, 0.013865, 0.013479", \
             "0.01526, 0.014802, 0.014501, 0.014295, 0.014156, 0.014153, 0.013981", \
             "0.015239, 0.014979, 0.014636, 0.014388, 0.014173, 0.014128, 0.01402" \

@@ -187,10 +187,10 @@ library (fs_cla2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0095742, 0.0093875, 0.0092442, 0.0091067, 0.0090191, 0.0089845, 0.0089143", \
+            "0.0095742, 0.0093875, 0.0092442, 0.0091067, 0.0090191, 0.0089737, 0.0089143", \
             "0.0094648, 0.0092815, 0.0091382, 0.0089897, 0.0089111, 0.0088657, 0.0088063", \
             "0.0094319, 0.0092471, 0.009106, 0.0089574, 0.0088582, 0.0088409, 0.0087728", \
-            "0.0094042, 0.0092214, 0.0090786, 0.0087982, 0.0087998, 0.0087944, 0.0087491", \
+            "0.0094042, 0.0092214, 0.0090786, 0.0087982, 0.0087998, 0.0087869, 0.0087491", \
             "0.009408, 0.0092042, 0.0090722, 0.0089234, 0.008721, 0.0087307, 0.0087394", \
             "0.009459, 0.0091991, 0.0090711, 0.0089671, 0.008869, 0.0087275, 0.008721", \
             "0.0095729, 0.0092223, 0.0090829, 0.0089694, 0.0088787, 0.0088063, 0.008762" \
@@ -200,7 +200,7 @@ library (fs_cla2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014307, 0.013718, 0.013678, 0.013804, 0.013787, 0.01378, 0.013936", \
+            "0.014307, 0.013718, 0.013678, 0.013804, 0.013787, 0.01378, 0.013991", \
             "0.013892, 0.013344, 0.013391, 0.01345, 0.013514, 0.013581, 0.01364", \
             "0.01363, 0.013129, 0.013199, 0.01328, 0.01336, 0.013438, 0.013504", \
             "0.013345, 0.012887, 0.01298, 0.013084, 0.013188, 0.013278, 0.013355", \
@@ -248,7 +248,7 @@ library (fs_cla2_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0096986, 0.0099301, 0.0099284, 0.0099927, 0.010015, 0.01004, 0.010044", \
-            "0.0096738, 0.0099095, 0.0099505, 0.0099888, 0.010018, 0.010044, 0.010055", \
+            "0.0096738, 0.0099095, 0.0099505, 0.0099888, 0.010018, 0.010044, 0.010056", \
             "0.0096485, 0.0098795, 0.0099269, 0.0099761, 0.010012, 0.010041, 0.010053", \
             "0.0096247, 0.009839, 0.00988, 0.0099489, 0.010001, 0.010033, 0.010044", \
             "0.0096518, 0.009791, 0.0098122, 0.0099146, 0.0099875, 0.010028, 0.010035", \
@@ -294,7 +294,7 @@ library (fs_cla2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0099262, 0.010154, 0.010152, 0.010215, 0.010237, 0.010262, 0.010385", \
+            "0.0099262, 0.010154, 0.010152, 0.010215, 0.010237, 0.010262, 0.010275", \
             "0.0099014, 0.010134, 0.010174, 0.010212, 0.01024, 0.010266, 0.010277", \
             "0.0098752, 0.010104, 0.010151, 0.010199, 0.010234, 0.010263, 0.010274", \
             "0.0098512, 0.010064, 0.010104, 0.010172, 0.010223, 0.010255, 0.010267", \

@@ -190,7 +190,7 @@ library (fs_cla2_typ_1p20V_25C) {
             "0.012105, 0.011918, 0.011745, 0.011585, 0.0114, 0.011353, 0.011345", \
             "0.011964, 0.011779, 0.011602, 0.011437, 0.01102, 0.011196, 0.0112", \
             "0.011927, 0.011749, 0.011566, 0.011396, 0.010973, 0.011158, 0.011156", \
-            "0.011922, 0.01173, 0.011555, 0.011386, 0.010948, 0.011027, 0.011113", \
+            "0.011922, 0.01173, 0.011555, 0.011386, 0.010948, 0.011068, 0.011113", \
             "0.011969, 0.01173, 0.011562, 0.011397, 0.011192, 0.010939, 0.011039", \
             "0.01211, 0.011757, 0.011568, 0.011401, 0.011298, 0.011218, 0.011035", \
             "0.012215, 0.01182, 0.011599, 0.011413, 0.011284, 0.011226, 0.011167" \

@@ -230,7 +230,7 @@ library (fs_cla3_fast_1p32V_m40C) {
             "0.015731, 0.015581, 0.015385, 0.015202, 0.015014, 0.014422, 0.014834", \
             "0.015568, 0.015411, 0.015207, 0.015014, 0.014818, 0.014061, 0.014634", \
             "0.015578, 0.01539, 0.015192, 0.014998, 0.014822, 0.014195, 0.014549", \
-            "0.015676, 0.0154, 0.015194, 0.015011, 0.014846, 0.014053, 0.014387", \
+            "0.015676, 0.0154, 0.015194, 0.015011, 0.014846, 0.014038, 0.014387", \
             "0.015888, 0.015441, 0.015216, 0.015043, 0.014894, 0.014635, 0.014228", \
             "0.015995, 0.015531, 0.015249, 0.015047, 0.014917, 0.014861, 0.014717", \
             "0.015977, 0.0157, 0.015379, 0.015137, 0.014931, 0.014829, 0.014759" \

@@ -229,7 +229,7 @@ library (fs_cla3_slow_1p08V_125C) {
           values ( \
             "0.0099602, 0.0098157, 0.0096801, 0.0095385, 0.009464, 0.0094338, 0.0093668", \
             "0.0098492, 0.0097104, 0.0095727, 0.0094403, 0.0093463, 0.0093161, 0.0092599", \
-            "0.009813, 0.0096731, 0.0095329, 0.0093902, 0.0093074, 0.0092815, 0.0092275", \
+            "0.009813, 0.0096731, 0.0095329, 0.0093902, 0.0093074, 0.0092923, 0.0092275", \
             "0.0097798, 0.0096482, 0.0095126, 0.0093619, 0.0092416, 0.009248, 0.0092059", \
             "0.0097735, 0.0096304, 0.009504, 0.0093556, 0.0091562, 0.0092059, 0.0091994", \
             "0.0098132, 0.0096234, 0.0095079, 0.0094057, 0.0093215, 0.0092124, 0.0091919", \
@@ -240,8 +240,8 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015398, 0.014825, 0.014833, 0.014864, 0.014913, 0.014971, 0.015015", \
-            "0.015023, 0.014463, 0.014518, 0.014578, 0.01465, 0.014726, 0.014794", \
+            "0.015398, 0.014825, 0.014833, 0.014864, 0.014913, 0.014971, 0.015019", \
+            "0.015023, 0.014463, 0.014518, 0.014578, 0.014649, 0.014726, 0.014794", \
             "0.014775, 0.014249, 0.014329, 0.014409, 0.014495, 0.014586, 0.014662", \
             "0.01449, 0.014003, 0.014113, 0.014215, 0.014322, 0.01442, 0.014511", \
             "0.014286, 0.013791, 0.01393, 0.014043, 0.014178, 0.014296, 0.014396", \
@@ -287,7 +287,7 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010383, 0.010618, 0.01064, 0.010685, 0.010709, 0.010736, 0.010638", \
+            "0.010383, 0.010618, 0.01064, 0.010685, 0.010709, 0.010736, 0.010713", \
             "0.010366, 0.010599, 0.010642, 0.010682, 0.010713, 0.01074, 0.01076", \
             "0.010346, 0.010572, 0.010619, 0.010671, 0.010707, 0.010737, 0.010764", \
             "0.010326, 0.01052, 0.010573, 0.010645, 0.010695, 0.010727, 0.010766", \
@@ -381,7 +381,7 @@ library (fs_cla3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010642, 0.010875, 0.010898, 0.010941, 0.010965, 0.010992, 0.010924", \
+            "0.010642, 0.010875, 0.010898, 0.010941, 0.010965, 0.010992, 0.010978", \
             "0.010624, 0.010856, 0.010898, 0.010938, 0.010969, 0.010995, 0.011015", \
             "0.010604, 0.010829, 0.010876, 0.010927, 0.010963, 0.010991, 0.011019", \
             "0.010586, 0.010777, 0.010833, 0.010904, 0.010954, 0.010985, 0.011025", \

@@ -229,7 +229,7 @@ library (fs_cla3_typ_1p20V_25C) {
           values ( \
             "0.012611, 0.012469, 0.012301, 0.012143, 0.011711, 0.011921, 0.011918", \
             "0.012465, 0.012327, 0.012156, 0.011997, 0.01158, 0.011761, 0.011771", \
-            "0.012427, 0.012298, 0.012125, 0.011946, 0.011546, 0.011726, 0.011729", \
+            "0.012427, 0.012298, 0.012125, 0.011946, 0.011546, 0.011711, 0.011729", \
             "0.012418, 0.012278, 0.012108, 0.011938, 0.011508, 0.011654, 0.011688", \
             "0.012464, 0.012287, 0.012122, 0.011959, 0.011764, 0.011501, 0.01162", \
             "0.012605, 0.012324, 0.012138, 0.011974, 0.01188, 0.011797, 0.011629", \
@@ -241,7 +241,7 @@ library (fs_cla3_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.019413, 0.01863, 0.01864, 0.018675, 0.018724, 0.018777, 0.01884", \
-            "0.018746, 0.018017, 0.018102, 0.018191, 0.018287, 0.018375, 0.018457", \
+            "0.018746, 0.018017, 0.018102, 0.018191, 0.018286, 0.018375, 0.018458", \
             "0.018375, 0.017705, 0.017833, 0.01795, 0.018078, 0.018177, 0.01827", \
             "0.018051, 0.017408, 0.017576, 0.01772, 0.01789, 0.018008, 0.018103", \
             "0.01809, 0.01739, 0.017583, 0.017729, 0.017944, 0.018078, 0.018173", \

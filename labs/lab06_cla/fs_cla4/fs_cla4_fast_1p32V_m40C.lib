@@ -300,9 +300,9 @@ library (fs_cla4_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.016489, 0.01638, 0.016188, 0.016009, 0.015852, 0.015163, 0.015664", \
-            "0.016334, 0.016221, 0.016019, 0.015839, 0.015643, 0.014921, 0.015448", \
-            "0.016341, 0.016198, 0.016006, 0.015815, 0.015641, 0.0148, 0.015363", \
-            "0.016434, 0.016217, 0.016023, 0.015845, 0.015663, 0.014833, 0.015267", \
+            "0.016334, 0.016221, 0.016019, 0.015839, 0.015643, 0.014924, 0.015448", \
+            "0.016341, 0.016198, 0.016006, 0.015815, 0.015641, 0.014795, 0.015363", \
+            "0.016434, 0.016217, 0.016023, 0.015845, 0.015663, 0.014851, 0.015267", \
             "0.016635, 0.016268, 0.016046, 0.015884, 0.015734, 0.015431, 0.015085", \
             "0.01677, 0.016365, 0.016078, 0.015895, 0.015767, 0.01568, 0.015577", \
             "0.016744, 0.016522, 0.0162, 0.015978, 0.015779, 0.01565, 0.015618" \
@@ -312,8 +312,8 @@ library (fs_cla4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025969, 0.024866, 0.024788, 0.024736, 0.024905, 0.025081, 0.02494", \
-            "0.024931, 0.023835, 0.023963, 0.024091, 0.02425, 0.024377, 0.024488", \
+            "0.025969, 0.024866, 0.024788, 0.024736, 0.024905, 0.025081, 0.025048", \
+            "0.024931, 0.023835, 0.023963, 0.024091, 0.02425, 0.024377, 0.024487", \
             "0.024571, 0.02351, 0.023688, 0.023851, 0.024055, 0.024206, 0.024336", \
             "0.024727, 0.023614, 0.023806, 0.023975, 0.024237, 0.02441, 0.024557", \
             "0.026495, 0.025142, 0.025333, 0.025476, 0.025786, 0.025974, 0.026144", \

@@ -299,7 +299,7 @@ library (fs_cla4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010397, 0.010285, 0.010153, 0.010025, 0.0099544, 0.0099317, 0.0098744", \
+            "0.010397, 0.010285, 0.010153, 0.010025, 0.0099544, 0.0099198, 0.0098744", \
             "0.010293, 0.010183, 0.010056, 0.0099298, 0.0098539, 0.0098215, 0.0097729", \
             "0.010258, 0.01015, 0.010019, 0.0098933, 0.0098064, 0.0097967, 0.0097427", \
             "0.010224, 0.010122, 0.0099925, 0.009861, 0.0097189, 0.0097438, 0.00972", \
@@ -312,7 +312,7 @@ library (fs_cla4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016396, 0.015846, 0.015863, 0.015869, 0.015954, 0.016021, 0.016018", \
+            "0.016396, 0.015846, 0.015863, 0.015869, 0.015954, 0.016021, 0.016052", \
             "0.016061, 0.015503, 0.015556, 0.015627, 0.015703, 0.015786, 0.015865", \
             "0.015836, 0.015299, 0.015376, 0.015468, 0.015556, 0.015652, 0.015739", \
             "0.015566, 0.015054, 0.015159, 0.01528, 0.015383, 0.015488, 0.015589", \
@@ -362,7 +362,7 @@ library (fs_cla4_slow_1p08V_125C) {
             "0.011018, 0.011255, 0.011269, 0.011357, 0.011346, 0.011373, 0.011253", \
             "0.011005, 0.011249, 0.011279, 0.011319, 0.01135, 0.011378, 0.011396", \
             "0.010988, 0.011234, 0.011257, 0.011308, 0.011346, 0.011375, 0.0114", \
-            "0.010972, 0.011206, 0.011213, 0.011284, 0.011334, 0.011365, 0.011403", \
+            "0.010972, 0.011206, 0.011213, 0.011284, 0.011334, 0.011365, 0.011404", \
             "0.011, 0.011182, 0.011143, 0.011246, 0.011319, 0.01136, 0.011419", \
             "0.011053, 0.01117, 0.011053, 0.011195, 0.011301, 0.011351, 0.011442", \
             "0.011311, 0.011183, 0.01105, 0.011199, 0.011295, 0.011344, 0.011432" \
@@ -407,7 +407,7 @@ library (fs_cla4_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.011026, 0.011264, 0.01129, 0.011297, 0.011354, 0.011381, 0.011315", \
-            "0.011012, 0.011257, 0.011287, 0.011328, 0.011359, 0.011386, 0.011404", \
+            "0.011012, 0.011257, 0.011287, 0.011328, 0.011359, 0.011386, 0.011405", \
             "0.010996, 0.011242, 0.011265, 0.011316, 0.011354, 0.011382, 0.011408", \
             "0.01098, 0.011215, 0.011223, 0.011293, 0.011344, 0.011375, 0.011414", \
             "0.011011, 0.011191, 0.011152, 0.011256, 0.01133, 0.011369, 0.011428", \
@@ -500,7 +500,7 @@ library (fs_cla4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011329, 0.011562, 0.011586, 0.011593, 0.011649, 0.011675, 0.011665", \
+            "0.011329, 0.011562, 0.011586, 0.011593, 0.011649, 0.011675, 0.01162", \
             "0.011315, 0.011556, 0.011584, 0.011624, 0.011654, 0.011681, 0.011699", \
             "0.011297, 0.011541, 0.011563, 0.011613, 0.011649, 0.011677, 0.011703", \
             "0.011281, 0.011514, 0.011521, 0.011591, 0.011641, 0.011671, 0.011709", \

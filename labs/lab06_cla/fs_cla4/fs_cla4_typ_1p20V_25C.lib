@@ -299,7 +299,7 @@ library (fs_cla4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01319, 0.013083, 0.012921, 0.012762, 0.012586, 0.012557, 0.012564", \
+            "0.01319, 0.013083, 0.012921, 0.012762, 0.012586, 0.012565, 0.012564", \
             "0.01305, 0.012948, 0.012783, 0.01263, 0.012452, 0.012407, 0.012426", \
             "0.013013, 0.012918, 0.01275, 0.012579, 0.01217, 0.01235, 0.012383", \
             "0.012994, 0.012901, 0.012734, 0.012568, 0.012038, 0.012241, 0.012343", \

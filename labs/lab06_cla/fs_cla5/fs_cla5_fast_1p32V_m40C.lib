@@ -437,7 +437,7 @@ library (fs_cla5_fast_1p32V_m40C) {
           values ( \
             "0.017141, 0.017082, 0.016895, 0.016719, 0.016536, 0.015932, 0.016385", \
             "0.016987, 0.016915, 0.016725, 0.016543, 0.016363, 0.015633, 0.016175", \
-            "0.016983, 0.016887, 0.016711, 0.016523, 0.016353, 0.015724, 0.016112", \
+            "0.016983, 0.016887, 0.016711, 0.016523, 0.016353, 0.01572, 0.016112", \
             "0.017075, 0.016908, 0.016731, 0.016557, 0.016388, 0.015596, 0.015971", \
             "0.017285, 0.016961, 0.016774, 0.016609, 0.016472, 0.016154, 0.015816", \
             "0.017437, 0.017048, 0.016827, 0.016634, 0.016504, 0.016433, 0.016322", \

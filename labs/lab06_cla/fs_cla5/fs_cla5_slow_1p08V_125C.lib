@@ -436,9 +436,9 @@ library (fs_cla5_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.01077, 0.0107, 0.010577, 0.010445, 0.010386, 0.010369, 0.010316", \
-            "0.010669, 0.010601, 0.010478, 0.010356, 0.010286, 0.010263, 0.010218", \
+            "0.010669, 0.010601, 0.010478, 0.010356, 0.010286, 0.010264, 0.010218", \
             "0.010635, 0.010567, 0.010439, 0.010317, 0.010237, 0.010232, 0.010189", \
-            "0.010605, 0.010542, 0.010418, 0.01028, 0.010179, 0.010201, 0.010168", \
+            "0.010605, 0.010542, 0.010418, 0.01028, 0.010179, 0.010196, 0.010168", \
             "0.010596, 0.010529, 0.010412, 0.010266, 0.010092, 0.010166, 0.010167", \
             "0.010645, 0.010532, 0.010422, 0.010328, 0.010254, 0.010185, 0.010175", \
             "0.010764, 0.010579, 0.010458, 0.010355, 0.010292, 0.010296, 0.010243" \
@@ -448,7 +448,7 @@ library (fs_cla5_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017483, 0.016951, 0.016976, 0.01702, 0.01708, 0.017156, 0.01724", \
+            "0.017483, 0.016951, 0.016976, 0.01702, 0.01708, 0.017156, 0.017232", \
             "0.017176, 0.016626, 0.016681, 0.016751, 0.016839, 0.016931, 0.01702", \
             "0.016967, 0.016428, 0.016504, 0.01659, 0.016696, 0.016798, 0.016897", \
             "0.016702, 0.016187, 0.016289, 0.016393, 0.016523, 0.016629, 0.01675", \
@@ -589,7 +589,7 @@ library (fs_cla5_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011765, 0.012005, 0.012042, 0.012049, 0.012102, 0.012129, 0.012142", \
+            "0.011765, 0.012005, 0.012042, 0.012049, 0.012102, 0.012129, 0.012067", \
             "0.011738, 0.012, 0.012032, 0.012074, 0.012106, 0.012131, 0.012152", \
             "0.011711, 0.011987, 0.012012, 0.012064, 0.012102, 0.012131, 0.012156", \
             "0.011673, 0.011961, 0.011971, 0.01204, 0.012093, 0.012124, 0.012162", \
@@ -637,7 +637,7 @@ library (fs_cla5_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.011834, 0.012076, 0.012113, 0.012119, 0.012172, 0.012199, 0.012212", \
-            "0.011808, 0.01207, 0.012103, 0.012145, 0.012177, 0.012201, 0.012223", \
+            "0.011808, 0.01207, 0.012103, 0.012145, 0.012177, 0.012201, 0.012222", \
             "0.011782, 0.012057, 0.012082, 0.012134, 0.012172, 0.012202, 0.012226", \
             "0.011743, 0.012031, 0.012041, 0.012109, 0.012164, 0.012195, 0.012232", \
             "0.01171, 0.01201, 0.011975, 0.012077, 0.012149, 0.012188, 0.012244", \
@@ -683,7 +683,7 @@ library (fs_cla5_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012078, 0.012313, 0.012349, 0.012353, 0.012404, 0.012431, 0.012444", \
+            "0.012078, 0.012313, 0.012349, 0.012353, 0.012404, 0.012431, 0.012369", \
             "0.012052, 0.012309, 0.012339, 0.012379, 0.01241, 0.012433, 0.012454", \
             "0.012024, 0.012296, 0.012319, 0.012369, 0.012406, 0.012434, 0.012458", \
             "0.011985, 0.01227, 0.012279, 0.012346, 0.012398, 0.012428, 0.012465", \

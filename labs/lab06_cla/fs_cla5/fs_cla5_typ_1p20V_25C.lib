@@ -435,10 +435,10 @@ library (fs_cla5_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013685, 0.013621, 0.013467, 0.013312, 0.012922, 0.013127, 0.013128", \
+            "0.013685, 0.013621, 0.013467, 0.013312, 0.012922, 0.013117, 0.013128", \
             "0.013546, 0.013484, 0.013328, 0.013177, 0.012781, 0.012978, 0.012988", \
-            "0.013509, 0.013456, 0.013292, 0.013136, 0.012742, 0.012912, 0.012943", \
-            "0.01349, 0.013435, 0.013273, 0.013123, 0.012709, 0.012768, 0.012899", \
+            "0.013509, 0.013456, 0.013292, 0.013136, 0.012742, 0.012926, 0.012943", \
+            "0.01349, 0.013435, 0.013273, 0.013123, 0.012709, 0.012806, 0.012899", \
             "0.013538, 0.013442, 0.013285, 0.013157, 0.012942, 0.012695, 0.012838", \
             "0.013673, 0.013491, 0.013309, 0.013197, 0.013094, 0.012995, 0.012863", \
             "0.013832, 0.013576, 0.013364, 0.013236, 0.01311, 0.013036, 0.013024" \

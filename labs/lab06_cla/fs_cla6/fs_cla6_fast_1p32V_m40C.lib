@@ -699,10 +699,10 @@ library (fs_cla6_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017921, 0.017894, 0.017715, 0.017547, 0.017396, 0.01664, 0.017218", \
+            "0.017921, 0.017894, 0.017715, 0.017547, 0.017396, 0.016639, 0.017218", \
             "0.017767, 0.017741, 0.017554, 0.017378, 0.017209, 0.016396, 0.01704", \
-            "0.017764, 0.017718, 0.017539, 0.017355, 0.017197, 0.016408, 0.016961", \
-            "0.017849, 0.017736, 0.017554, 0.017384, 0.017225, 0.016412, 0.016771", \
+            "0.017764, 0.017718, 0.017539, 0.017355, 0.017197, 0.01641, 0.016961", \
+            "0.017849, 0.017736, 0.017554, 0.017384, 0.017225, 0.016427, 0.016771", \
             "0.018059, 0.017809, 0.01762, 0.017455, 0.017326, 0.017029, 0.01669", \
             "0.018242, 0.01792, 0.017686, 0.017493, 0.01739, 0.017246, 0.017208", \
             "0.018212, 0.018067, 0.017796, 0.017567, 0.017402, 0.017225, 0.017241" \
@@ -712,7 +712,7 @@ library (fs_cla6_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029512, 0.028279, 0.028178, 0.0282, 0.028383, 0.028421, 0.02856", \
+            "0.029512, 0.028279, 0.028178, 0.0282, 0.028383, 0.028421, 0.028568", \
             "0.028509, 0.027321, 0.02745, 0.027597, 0.027746, 0.027892, 0.028019", \
             "0.028144, 0.026962, 0.027142, 0.027329, 0.027511, 0.027687, 0.027831", \
             "0.028228, 0.026938, 0.027147, 0.027358, 0.027559, 0.027759, 0.027914", \

@@ -712,7 +712,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018494, 0.017981, 0.018012, 0.018064, 0.018135, 0.018222, 0.018335", \
+            "0.018494, 0.017981, 0.018012, 0.018064, 0.018135, 0.018222, 0.018308", \
             "0.018214, 0.017673, 0.017731, 0.017807, 0.017903, 0.018007, 0.018105", \
             "0.018025, 0.017484, 0.017561, 0.017652, 0.017764, 0.01788, 0.017986", \
             "0.017775, 0.017251, 0.017353, 0.017462, 0.017595, 0.017716, 0.017837", \
@@ -900,7 +900,7 @@ library (fs_cla6_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012468, 0.012707, 0.012732, 0.012763, 0.012805, 0.012831, 0.012784", \
+            "0.012468, 0.012707, 0.012732, 0.012763, 0.012805, 0.012831, 0.012843", \
             "0.012442, 0.012702, 0.012735, 0.012773, 0.012809, 0.012834, 0.012853", \
             "0.012418, 0.01269, 0.012715, 0.01276, 0.012805, 0.012834, 0.012857", \
             "0.012382, 0.012665, 0.012674, 0.012733, 0.012797, 0.012827, 0.012863", \

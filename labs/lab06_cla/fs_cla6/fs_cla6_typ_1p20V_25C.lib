@@ -699,10 +699,10 @@ library (fs_cla6_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014274, 0.014241, 0.014094, 0.013949, 0.013546, 0.013772, 0.013788", \
+            "0.014274, 0.014241, 0.014094, 0.013949, 0.013546, 0.013763, 0.013788", \
             "0.014138, 0.014113, 0.013963, 0.013817, 0.013434, 0.013624, 0.013656", \
             "0.0141, 0.014084, 0.013928, 0.013776, 0.013374, 0.01356, 0.013615", \
-            "0.014075, 0.014064, 0.013914, 0.013759, 0.01336, 0.013435, 0.013571", \
+            "0.014075, 0.014064, 0.013914, 0.013759, 0.01336, 0.013474, 0.013571", \
             "0.014114, 0.014068, 0.013923, 0.01378, 0.013601, 0.013362, 0.013507", \
             "0.01423, 0.01412, 0.013956, 0.013836, 0.013746, 0.013686, 0.013549", \
             "0.014395, 0.014214, 0.014022, 0.013886, 0.013777, 0.013739, 0.013718" \
@@ -713,7 +713,7 @@ library (fs_cla6_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.023422, 0.022635, 0.022704, 0.022756, 0.022827, 0.022907, 0.022887", \
-            "0.0229, 0.022134, 0.02221, 0.022306, 0.022427, 0.02254, 0.022648", \
+            "0.0229, 0.022134, 0.02221, 0.022306, 0.022428, 0.02254, 0.022648", \
             "0.022568, 0.021838, 0.021945, 0.022063, 0.022218, 0.022348, 0.022464", \
             "0.022256, 0.02154, 0.021674, 0.021807, 0.022005, 0.022155, 0.022273", \
             "0.022207, 0.021447, 0.021577, 0.021693, 0.021941, 0.022101, 0.02221", \

@@ -67,7 +67,7 @@ library (fs_bit0_typ_1p20V_25C) {
       when : "!CLK&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 332.53;
+      value : 332.52;
       when : "!CLK&PRE_N&!CLR";
     }
     leakage_power () {
@@ -134,52 +134,52 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16429, 0.2226, 0.26239, 0.32804, 0.43746, 0.61986, 0.92355", \
-            "0.19635, 0.25554, 0.2955, 0.36138, 0.47094, 0.65331, 0.95718", \
-            "0.21971, 0.27959, 0.31966, 0.38542, 0.49502, 0.6776, 0.9812", \
-            "0.25447, 0.31527, 0.35563, 0.42167, 0.53141, 0.71373, 1.0175", \
-            "0.30453, 0.36643, 0.40723, 0.47317, 0.58334, 0.7662, 1.0695", \
-            "0.38155, 0.44568, 0.48672, 0.55325, 0.66296, 0.84594, 1.1493", \
-            "0.50471, 0.57588, 0.61882, 0.68661, 0.79756, 0.98014, 1.2837" \
+            "0.16424, 0.2226, 0.26236, 0.3279, 0.43747, 0.61971, 0.92336", \
+            "0.19635, 0.25554, 0.2955, 0.36131, 0.47094, 0.65331, 0.95704", \
+            "0.21969, 0.27959, 0.31966, 0.38542, 0.49502, 0.67753, 0.98121", \
+            "0.25435, 0.31527, 0.35563, 0.42167, 0.53141, 0.71373, 1.0175", \
+            "0.30432, 0.36643, 0.4071, 0.47317, 0.58334, 0.7661, 1.0695", \
+            "0.38148, 0.44568, 0.48672, 0.55322, 0.66302, 0.84587, 1.1493", \
+            "0.50504, 0.57588, 0.61882, 0.68661, 0.79753, 0.98014, 1.2837" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10271, 0.18285, 0.23646, 0.32583, 0.47809, 0.73595, 1.1633", \
-            "0.1036, 0.18311, 0.23648, 0.32629, 0.47846, 0.73471, 1.1711", \
-            "0.10449, 0.18347, 0.23686, 0.32639, 0.47811, 0.7374, 1.1697", \
-            "0.10587, 0.18384, 0.23725, 0.32652, 0.47849, 0.73797, 1.1689", \
-            "0.10861, 0.18476, 0.23748, 0.32659, 0.47841, 0.7342, 1.1639", \
-            "0.12106, 0.18944, 0.23991, 0.32689, 0.47732, 0.73587, 1.165", \
-            "0.14398, 0.20518, 0.25227, 0.33488, 0.48111, 0.73315, 1.1636" \
+            "0.10265, 0.18283, 0.23644, 0.32595, 0.4788, 0.73739, 1.1675", \
+            "0.1036, 0.18308, 0.23647, 0.32611, 0.47896, 0.73374, 1.1691", \
+            "0.10449, 0.18347, 0.23676, 0.3263, 0.47901, 0.73417, 1.1699", \
+            "0.10553, 0.18385, 0.23716, 0.3265, 0.47856, 0.73764, 1.1669", \
+            "0.10867, 0.18475, 0.23741, 0.32653, 0.47846, 0.73442, 1.164", \
+            "0.11852, 0.18945, 0.23988, 0.32693, 0.47737, 0.73571, 1.1653", \
+            "0.14091, 0.20519, 0.2522, 0.33493, 0.48169, 0.73294, 1.1637" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1697, 0.35123, 0.47305, 0.67299, 0.99774, 1.5419, 2.4367", \
-            "0.21119, 0.39572, 0.52, 0.72303, 1.0543, 1.6048, 2.515", \
-            "0.25168, 0.43658, 0.56182, 0.7652, 1.0969, 1.6495, 2.5639", \
-            "0.326, 0.51742, 0.64301, 0.84634, 1.1832, 1.7353, 2.6491", \
-            "0.45413, 0.66568, 0.79822, 1.0068, 1.3445, 1.8983, 2.8126", \
-            "0.66856, 0.91813, 1.0676, 1.2974, 1.6533, 2.2166, 3.1295", \
-            "1.0205, 1.3359, 1.5132, 1.7857, 2.1915, 2.8063, 3.7527" \
+            "0.16954, 0.35109, 0.473, 0.67316, 0.9974, 1.5417, 2.4365", \
+            "0.21119, 0.39567, 0.51994, 0.72293, 1.0541, 1.6047, 2.5148", \
+            "0.25168, 0.43658, 0.56182, 0.7651, 1.097, 1.6493, 2.5637", \
+            "0.326, 0.51742, 0.64301, 0.84634, 1.1833, 1.7353, 2.6491", \
+            "0.45413, 0.66568, 0.79817, 1.0068, 1.3445, 1.8983, 2.8125", \
+            "0.66914, 0.91813, 1.0676, 1.2972, 1.653, 2.2166, 3.1295", \
+            "1.0238, 1.3354, 1.513, 1.7856, 2.1912, 2.8058, 3.7527" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24581, 0.46368, 0.61231, 0.86156, 1.2668, 1.9546, 3.0896", \
-            "0.25654, 0.47601, 0.62855, 0.88153, 1.2986, 1.9947, 3.1463", \
-            "0.27226, 0.48441, 0.63592, 0.88901, 1.3074, 2.0045, 3.1652", \
-            "0.31026, 0.50932, 0.65491, 0.90313, 1.3234, 2.0196, 3.1824", \
-            "0.38653, 0.57699, 0.71492, 0.94931, 1.3537, 2.0449, 3.2026", \
-            "0.51853, 0.71617, 0.85118, 1.076, 1.4581, 2.115, 3.2466", \
-            "0.72442, 0.95939, 1.1012, 1.3325, 1.7088, 2.3422, 3.415" \
+            "0.2452, 0.46313, 0.61348, 0.86031, 1.2685, 1.9535, 3.0887", \
+            "0.25645, 0.47602, 0.62889, 0.88188, 1.2976, 1.9937, 3.1475", \
+            "0.27201, 0.48436, 0.6358, 0.88832, 1.3072, 2.0041, 3.1646", \
+            "0.31026, 0.50932, 0.65484, 0.9023, 1.3237, 2.0199, 3.1822", \
+            "0.38619, 0.57704, 0.71477, 0.94922, 1.3543, 2.0453, 3.2023", \
+            "0.51916, 0.7157, 0.85112, 1.0759, 1.4581, 2.1153, 3.2461", \
+            "0.72732, 0.95948, 1.1017, 1.3324, 1.7094, 2.3418, 3.415" \
           );
         }
       }
@@ -189,26 +189,26 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025144, 0.024898, 0.024989, 0.025356, 0.026168, 0.027732, 0.030215", \
-            "0.024151, 0.024078, 0.024183, 0.024505, 0.025436, 0.026987, 0.029544", \
-            "0.023887, 0.023892, 0.02403, 0.024375, 0.025187, 0.026746, 0.029216", \
-            "0.023791, 0.023872, 0.024039, 0.024411, 0.025217, 0.026743, 0.029093", \
-            "0.024286, 0.024306, 0.024481, 0.024944, 0.025729, 0.027209, 0.029882", \
-            "0.025779, 0.025916, 0.026052, 0.02643, 0.027318, 0.028868, 0.031846", \
-            "0.029134, 0.029602, 0.02986, 0.030334, 0.031188, 0.032795, 0.035654" \
+            "0.025128, 0.024897, 0.024991, 0.02535, 0.02621, 0.027706, 0.030236", \
+            "0.02415, 0.024109, 0.024179, 0.024594, 0.025441, 0.027042, 0.029528", \
+            "0.023892, 0.023892, 0.024029, 0.024376, 0.025198, 0.026798, 0.029231", \
+            "0.023779, 0.023871, 0.02404, 0.024412, 0.02522, 0.026759, 0.029212", \
+            "0.024266, 0.024306, 0.024477, 0.024942, 0.025736, 0.027216, 0.029874", \
+            "0.025851, 0.025917, 0.026051, 0.02644, 0.027306, 0.02888, 0.031848", \
+            "0.029101, 0.029602, 0.02986, 0.030324, 0.031194, 0.032776, 0.035665" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024086, 0.028396, 0.031073, 0.035491, 0.042114, 0.053765, 0.071994", \
-            "0.024357, 0.028669, 0.031424, 0.035861, 0.04266, 0.054183, 0.072604", \
-            "0.025016, 0.029119, 0.031875, 0.036261, 0.04301, 0.054475, 0.073139", \
-            "0.026606, 0.030354, 0.032916, 0.037141, 0.044102, 0.055285, 0.073279", \
-            "0.029772, 0.033314, 0.035694, 0.039626, 0.046135, 0.057013, 0.074779", \
-            "0.035588, 0.039166, 0.041446, 0.045208, 0.051326, 0.061405, 0.078379", \
-            "0.045285, 0.049771, 0.052006, 0.055993, 0.061996, 0.071868, 0.087674" \
+            "0.024051, 0.028392, 0.031089, 0.035503, 0.0421, 0.053752, 0.072", \
+            "0.024356, 0.02865, 0.031379, 0.035857, 0.042618, 0.054193, 0.072615", \
+            "0.025016, 0.029056, 0.031869, 0.036166, 0.042996, 0.054485, 0.073186", \
+            "0.026602, 0.030355, 0.032917, 0.03714, 0.044189, 0.05531, 0.073277", \
+            "0.029779, 0.033323, 0.035697, 0.039624, 0.046129, 0.057027, 0.074806", \
+            "0.035641, 0.039165, 0.041445, 0.045202, 0.051301, 0.061393, 0.078327", \
+            "0.04543, 0.049752, 0.051999, 0.055985, 0.061983, 0.071838, 0.087615" \
           );
         }
       }
@@ -220,26 +220,26 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21715, 0.43811, 0.58938, 0.8381, 1.253, 1.9423, 3.091", \
-            "0.27118, 0.48709, 0.63678, 0.88488, 1.2983, 1.9873, 3.1346", \
-            "0.33218, 0.54278, 0.69041, 0.9346, 1.3457, 2.0337, 3.1795", \
-            "0.45608, 0.66346, 0.80723, 1.0471, 1.4508, 2.1321, 3.2733", \
-            "0.69324, 0.90948, 1.0532, 1.2881, 1.683, 2.3465, 3.4732", \
-            "1.1368, 1.3795, 1.5337, 1.7758, 2.1705, 2.8214, 3.9186", \
-            "1.978, 2.2625, 2.4373, 2.7057, 3.1274, 3.7981, 4.8788" \
+            "0.21731, 0.43811, 0.58946, 0.83826, 1.2538, 1.9433, 3.091", \
+            "0.27118, 0.48709, 0.63689, 0.88521, 1.2993, 1.9886, 3.1351", \
+            "0.33218, 0.54278, 0.69062, 0.93484, 1.3462, 2.035, 3.1795", \
+            "0.45608, 0.66346, 0.80723, 1.0471, 1.4519, 2.1334, 3.2749", \
+            "0.69324, 0.90948, 1.0532, 1.2881, 1.683, 2.3485, 3.4759", \
+            "1.1379, 1.3795, 1.5334, 1.7763, 2.1705, 2.8214, 3.9192", \
+            "1.9775, 2.2625, 2.4378, 2.7082, 3.1311, 3.798, 4.8788" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33948, 0.6004, 0.77801, 1.0697, 1.5548, 2.3535, 3.6719", \
-            "0.34962, 0.60216, 0.77867, 1.0711, 1.5531, 2.3543, 3.6737", \
-            "0.37101, 0.61305, 0.78586, 1.0725, 1.5565, 2.3544, 3.6721", \
-            "0.42529, 0.65127, 0.81499, 1.0916, 1.5646, 2.3564, 3.6756", \
-            "0.53767, 0.75377, 0.90637, 1.1642, 1.6149, 2.3778, 3.6803", \
-            "0.7399, 0.96899, 1.1186, 1.3652, 1.7816, 2.5012, 3.7483", \
-            "1.0973, 1.3575, 1.5217, 1.7753, 2.19, 2.8767, 4.0384" \
+            "0.33994, 0.6005, 0.77844, 1.0697, 1.5553, 2.3537, 3.6721", \
+            "0.34965, 0.60227, 0.77924, 1.0712, 1.5555, 2.3543, 3.6733", \
+            "0.37099, 0.61285, 0.78566, 1.0728, 1.5555, 2.3543, 3.6698", \
+            "0.42527, 0.65124, 0.81492, 1.0912, 1.5648, 2.356, 3.6764", \
+            "0.53768, 0.75393, 0.90654, 1.1641, 1.6117, 2.3813, 3.6803", \
+            "0.74086, 0.96877, 1.1186, 1.3655, 1.7815, 2.5004, 3.7496", \
+            "1.0969, 1.3577, 1.522, 1.7784, 2.1949, 2.8748, 4.0383" \
           );
         }
       }
@@ -249,13 +249,13 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052468, 0.071361, 0.084012, 0.10456, 0.13799, 0.19366, 0.28527", \
-            "0.054271, 0.07215, 0.08457, 0.10508, 0.13833, 0.19374, 0.28557", \
-            "0.05714, 0.074138, 0.086209, 0.10602, 0.13905, 0.19423, 0.28565", \
-            "0.063688, 0.07954, 0.09092, 0.10977, 0.14167, 0.19598, 0.28686", \
-            "0.077044, 0.092176, 0.1027, 0.12033, 0.1504, 0.20192, 0.29068", \
-            "0.10207, 0.11818, 0.12847, 0.14534, 0.17337, 0.22159, 0.30534", \
-            "0.14826, 0.16692, 0.17835, 0.19545, 0.22337, 0.26962, 0.34691" \
+            "0.052516, 0.071366, 0.084095, 0.10464, 0.13814, 0.19375, 0.28544", \
+            "0.054305, 0.072155, 0.084668, 0.10519, 0.13847, 0.19396, 0.28561", \
+            "0.057141, 0.074114, 0.086228, 0.1061, 0.13904, 0.19444, 0.28559", \
+            "0.063688, 0.079536, 0.090905, 0.10976, 0.14172, 0.19617, 0.28706", \
+            "0.07706, 0.092196, 0.10273, 0.12032, 0.15039, 0.20241, 0.29105", \
+            "0.10216, 0.11818, 0.12845, 0.14539, 0.17343, 0.22156, 0.30545", \
+            "0.14823, 0.16698, 0.17843, 0.19599, 0.22403, 0.26961, 0.3469" \
           );
         }
       }
@@ -267,26 +267,26 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10533, 0.21027, 0.2807, 0.39625, 0.58418, 0.89109, 1.3983", \
-            "0.15237, 0.25759, 0.32853, 0.44354, 0.63166, 0.93823, 1.4437", \
-            "0.19635, 0.30515, 0.37627, 0.4912, 0.67927, 0.98584, 1.489", \
-            "0.27461, 0.39496, 0.46952, 0.58658, 0.77529, 1.0827, 1.5859", \
-            "0.40948, 0.55189, 0.63699, 0.76476, 0.96258, 1.2739, 1.7768", \
-            "0.64344, 0.8181, 0.92098, 1.0725, 1.2975, 1.6351, 2.1553", \
-            "1.0364, 1.271, 1.3998, 1.5845, 1.8635, 2.2635, 2.8478" \
+            "0.10539, 0.21026, 0.28077, 0.39625, 0.58417, 0.89104, 1.3976", \
+            "0.15237, 0.25759, 0.32855, 0.44351, 0.63174, 0.93833, 1.4428", \
+            "0.19635, 0.30515, 0.37627, 0.4912, 0.67955, 0.9858, 1.4886", \
+            "0.27464, 0.39496, 0.46952, 0.58658, 0.77529, 1.0826, 1.5853", \
+            "0.40955, 0.5521, 0.63699, 0.76478, 0.96258, 1.2738, 1.7768", \
+            "0.64384, 0.81838, 0.92098, 1.0725, 1.2974, 1.6351, 2.1553", \
+            "1.0364, 1.2712, 1.3998, 1.5845, 1.8635, 2.2631, 2.8478" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14949, 0.27669, 0.35733, 0.48513, 0.69013, 1.0249, 1.5792", \
-            "0.16047, 0.28114, 0.36129, 0.48833, 0.69427, 1.0282, 1.5787", \
-            "0.18106, 0.2931, 0.36941, 0.49322, 0.69733, 1.0308, 1.5796", \
-            "0.22536, 0.32851, 0.3993, 0.51507, 0.71042, 1.0385, 1.5852", \
-            "0.30367, 0.40523, 0.47147, 0.58023, 0.76221, 1.0723, 1.6015", \
-            "0.43488, 0.54139, 0.60879, 0.71825, 0.89307, 1.1854, 1.6841", \
-            "0.62059, 0.76322, 0.84284, 0.95513, 1.1446, 1.4385, 1.9208" \
+            "0.14954, 0.27664, 0.35718, 0.48528, 0.69016, 1.0255, 1.5794", \
+            "0.16047, 0.2811, 0.36126, 0.48831, 0.69427, 1.0284, 1.579", \
+            "0.18102, 0.29311, 0.3694, 0.49324, 0.69725, 1.0308, 1.5799", \
+            "0.22538, 0.32855, 0.39931, 0.51511, 0.71019, 1.0387, 1.5858", \
+            "0.30385, 0.40531, 0.47148, 0.58026, 0.76231, 1.0722, 1.6039", \
+            "0.43559, 0.54119, 0.60881, 0.71812, 0.89268, 1.1855, 1.684", \
+            "0.62092, 0.7632, 0.84259, 0.95485, 1.1446, 1.4381, 1.9209" \
           );
         }
       }
@@ -296,13 +296,13 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0333, 0.037584, 0.040324, 0.044489, 0.051156, 0.061665, 0.079458", \
-            "0.033924, 0.038058, 0.04076, 0.04493, 0.051615, 0.062091, 0.07953", \
-            "0.034982, 0.038835, 0.041385, 0.045527, 0.052193, 0.062687, 0.079984", \
-            "0.0372, 0.040855, 0.043275, 0.04715, 0.053519, 0.064082, 0.080958", \
-            "0.041413, 0.044957, 0.047368, 0.051064, 0.057075, 0.067015, 0.083351", \
-            "0.049051, 0.052851, 0.055108, 0.058853, 0.064773, 0.074273, 0.089799", \
-            "0.061357, 0.066675, 0.069298, 0.072843, 0.079353, 0.089178, 0.1045" \
+            "0.033314, 0.037575, 0.040165, 0.044542, 0.051113, 0.061647, 0.079341", \
+            "0.033926, 0.038048, 0.040753, 0.044937, 0.051621, 0.062097, 0.079406", \
+            "0.034977, 0.038835, 0.041384, 0.045526, 0.052221, 0.062666, 0.079875", \
+            "0.037216, 0.04086, 0.043273, 0.047151, 0.053513, 0.06406, 0.080877", \
+            "0.041422, 0.044989, 0.047371, 0.05107, 0.057072, 0.066983, 0.083316", \
+            "0.049128, 0.052827, 0.055109, 0.058835, 0.064737, 0.07424, 0.08974", \
+            "0.061404, 0.066684, 0.069287, 0.072836, 0.079334, 0.089084, 0.10444" \
           );
         }
       }
@@ -320,52 +320,52 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.2121, 0.25695, 0.28029, 0.3158, 0.37277, 0.46652, 0.62159", \
-            "0.2444, 0.28938, 0.31278, 0.3483, 0.40537, 0.49931, 0.65467", \
-            "0.26773, 0.31288, 0.33628, 0.37174, 0.4287, 0.52205, 0.67745", \
-            "0.30268, 0.34768, 0.37107, 0.40669, 0.4636, 0.55698, 0.71163", \
-            "0.3527, 0.39767, 0.42101, 0.45642, 0.51356, 0.60691, 0.76176", \
-            "0.43169, 0.47677, 0.50014, 0.53554, 0.59244, 0.68563, 0.84136", \
-            "0.55824, 0.60491, 0.62857, 0.66426, 0.72119, 0.81436, 0.96867" \
+            "0.21208, 0.25696, 0.2803, 0.31584, 0.37278, 0.46664, 0.622", \
+            "0.2444, 0.28938, 0.31278, 0.3483, 0.40537, 0.49934, 0.65391", \
+            "0.26773, 0.31288, 0.33627, 0.37174, 0.4287, 0.52205, 0.67769", \
+            "0.30258, 0.34764, 0.37101, 0.40662, 0.46353, 0.55693, 0.71158", \
+            "0.35269, 0.39761, 0.42096, 0.45641, 0.5136, 0.60685, 0.76183", \
+            "0.4315, 0.47662, 0.49997, 0.53535, 0.59236, 0.68539, 0.84097", \
+            "0.55841, 0.60506, 0.62877, 0.66443, 0.72143, 0.81445, 0.96876" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031557, 0.068389, 0.092707, 0.1345, 0.2072, 0.33088, 0.53957", \
-            "0.031211, 0.068368, 0.092737, 0.13455, 0.20705, 0.33099, 0.54005", \
-            "0.031309, 0.068377, 0.092734, 0.13437, 0.20716, 0.33089, 0.53969", \
-            "0.031931, 0.068483, 0.092874, 0.13464, 0.20748, 0.33109, 0.53911", \
-            "0.032675, 0.068525, 0.092903, 0.13478, 0.20783, 0.33228, 0.5398", \
-            "0.032547, 0.068929, 0.092968, 0.1347, 0.20732, 0.33123, 0.54019", \
-            "0.035936, 0.071077, 0.094659, 0.13558, 0.20785, 0.33154, 0.54051" \
+            "0.031336, 0.068498, 0.092728, 0.13449, 0.20719, 0.33105, 0.54034", \
+            "0.031221, 0.068368, 0.092737, 0.13455, 0.20705, 0.33117, 0.54009", \
+            "0.031308, 0.06834, 0.092732, 0.13436, 0.20721, 0.33087, 0.53954", \
+            "0.032362, 0.068522, 0.092814, 0.13459, 0.20745, 0.33114, 0.53946", \
+            "0.031977, 0.068571, 0.092838, 0.13472, 0.20774, 0.33224, 0.53976", \
+            "0.032969, 0.068922, 0.093036, 0.13478, 0.20734, 0.33144, 0.54015", \
+            "0.03619, 0.070747, 0.094694, 0.1355, 0.20756, 0.33153, 0.53963" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23316, 0.29979, 0.33008, 0.37187, 0.43336, 0.52836, 0.68215", \
+            "0.23277, 0.29979, 0.33008, 0.37189, 0.43338, 0.52836, 0.68215", \
             "0.27525, 0.34237, 0.37252, 0.41453, 0.47634, 0.57177, 0.72582", \
             "0.31603, 0.3834, 0.41366, 0.45572, 0.51757, 0.61304, 0.76713", \
-            "0.39154, 0.46057, 0.49131, 0.53379, 0.59592, 0.6915, 0.84509", \
-            "0.52219, 0.59523, 0.62674, 0.67005, 0.7328, 0.82878, 0.98304", \
-            "0.74043, 0.82006, 0.85322, 0.89792, 0.96232, 1.0593, 1.2134", \
-            "1.0983, 1.1909, 1.2271, 1.2765, 1.3431, 1.4409, 1.5958" \
+            "0.39177, 0.46057, 0.49131, 0.53379, 0.59592, 0.6915, 0.84509", \
+            "0.52238, 0.59523, 0.62674, 0.67005, 0.7328, 0.82878, 0.98304", \
+            "0.74145, 0.82006, 0.85322, 0.89792, 0.96232, 1.0593, 1.2134", \
+            "1.1019, 1.1909, 1.2271, 1.2765, 1.3431, 1.441, 1.5958" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06179, 0.10319, 0.12734, 0.16888, 0.24083, 0.36667, 0.58003", \
-            "0.062405, 0.10449, 0.12908, 0.1698, 0.24193, 0.36739, 0.58421", \
+            "0.062233, 0.10319, 0.12716, 0.16889, 0.24086, 0.36667, 0.58003", \
+            "0.062342, 0.10449, 0.12908, 0.1698, 0.24193, 0.36739, 0.58421", \
             "0.063037, 0.10513, 0.12892, 0.17054, 0.24242, 0.3675, 0.58346", \
-            "0.066914, 0.10828, 0.1317, 0.17227, 0.2422, 0.36559, 0.5853", \
-            "0.074803, 0.11452, 0.13732, 0.17598, 0.24605, 0.36818, 0.58122", \
-            "0.084149, 0.12531, 0.14668, 0.18519, 0.25276, 0.37552, 0.58462", \
-            "0.10053, 0.14052, 0.16183, 0.19705, 0.26331, 0.37877, 0.58876" \
+            "0.066759, 0.10828, 0.1317, 0.17227, 0.2422, 0.36559, 0.5853", \
+            "0.074282, 0.11452, 0.13732, 0.17598, 0.24605, 0.36818, 0.58122", \
+            "0.084085, 0.12531, 0.14668, 0.18519, 0.25276, 0.37552, 0.58462", \
+            "0.098278, 0.14052, 0.16183, 0.19705, 0.26331, 0.37884, 0.58876" \
           );
         }
       }
@@ -375,26 +375,26 @@ library (fs_bit0_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026584, 0.027214, 0.02747, 0.027804, 0.028102, 0.028456, 0.028721", \
-            "0.025591, 0.026225, 0.026497, 0.026792, 0.027116, 0.027451, 0.027772", \
-            "0.025327, 0.02596, 0.026229, 0.026518, 0.026823, 0.027135, 0.027438", \
-            "0.025231, 0.025854, 0.026112, 0.02639, 0.026673, 0.026949, 0.027221", \
-            "0.025726, 0.026254, 0.026496, 0.026756, 0.027014, 0.02725, 0.027478", \
-            "0.027219, 0.027679, 0.027896, 0.028144, 0.028396, 0.028616, 0.028811", \
-            "0.030574, 0.030899, 0.031069, 0.031297, 0.03154, 0.031763, 0.031957" \
+            "0.026568, 0.027186, 0.027462, 0.027806, 0.028101, 0.028457, 0.028721", \
+            "0.02559, 0.026225, 0.026498, 0.026793, 0.027115, 0.027451, 0.027774", \
+            "0.025332, 0.025964, 0.026233, 0.026523, 0.026827, 0.027139, 0.027445", \
+            "0.025219, 0.025847, 0.026111, 0.026389, 0.026674, 0.026954, 0.027231", \
+            "0.025706, 0.026247, 0.026497, 0.026756, 0.027016, 0.027263, 0.027502", \
+            "0.027291, 0.027717, 0.027932, 0.028169, 0.028406, 0.028631, 0.028837", \
+            "0.030541, 0.030839, 0.031038, 0.03127, 0.031504, 0.031738, 0.031946" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022646, 0.022322, 0.02237, 0.022425, 0.022435, 0.022392, 0.022262", \
-            "0.022917, 0.02249, 0.022507, 0.022551, 0.022592, 0.02259, 0.02247", \
-            "0.023576, 0.023068, 0.023061, 0.023082, 0.023122, 0.023142, 0.023114", \
-            "0.025166, 0.024493, 0.024455, 0.024459, 0.024511, 0.024517, 0.024434", \
-            "0.028332, 0.02743, 0.027323, 0.027242, 0.027234, 0.027293, 0.027146", \
-            "0.034148, 0.032887, 0.032703, 0.032479, 0.032383, 0.032332, 0.032491", \
-            "0.043845, 0.042456, 0.042163, 0.041933, 0.04168, 0.04149, 0.041518" \
+            "0.022611, 0.022322, 0.022372, 0.022427, 0.022436, 0.022392, 0.022262", \
+            "0.022916, 0.02249, 0.022505, 0.022551, 0.022592, 0.02259, 0.022466", \
+            "0.023576, 0.023068, 0.023062, 0.023082, 0.023122, 0.023142, 0.023114", \
+            "0.025162, 0.024493, 0.024455, 0.024459, 0.024511, 0.024517, 0.024434", \
+            "0.028339, 0.02743, 0.027323, 0.027242, 0.027234, 0.027293, 0.027146", \
+            "0.034201, 0.032887, 0.032703, 0.032479, 0.032383, 0.032332, 0.032491", \
+            "0.04399, 0.042456, 0.042164, 0.041933, 0.04168, 0.04149, 0.041518" \
           );
         }
       }

@@ -107,7 +107,7 @@ library (fs_bit1_slow_1p08V_125C) {
       when : "CLK&!A0&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7776e+07;
+      value : 4.7779e+07;
       when : "CLK&A0&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -174,52 +174,52 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24387, 0.33547, 0.39784, 0.50108, 0.67334, 0.95982, 1.4366", \
-            "0.28996, 0.38272, 0.44529, 0.54877, 0.72075, 1.0077, 1.4849", \
-            "0.3231, 0.41641, 0.47931, 0.58272, 0.75537, 1.0418, 1.5196", \
-            "0.37351, 0.46837, 0.53152, 0.63505, 0.8074, 1.0941, 1.5713", \
-            "0.44652, 0.54319, 0.60692, 0.71099, 0.8837, 1.1704, 1.6474", \
-            "0.55207, 0.65175, 0.71585, 0.82051, 0.9934, 1.2804, 1.7574", \
-            "0.71812, 0.82232, 0.88807, 0.99296, 1.166, 1.4524, 1.9285" \
+            "0.24388, 0.33545, 0.39782, 0.50093, 0.67297, 0.95966, 1.4365", \
+            "0.28994, 0.38269, 0.44529, 0.54864, 0.72082, 1.0076, 1.4847", \
+            "0.32309, 0.41638, 0.47931, 0.58272, 0.75507, 1.0418, 1.5187", \
+            "0.37337, 0.46834, 0.53153, 0.63505, 0.8074, 1.0941, 1.5713", \
+            "0.44658, 0.54316, 0.60692, 0.71099, 0.8837, 1.1704, 1.6474", \
+            "0.55237, 0.65174, 0.71585, 0.82033, 0.9934, 1.2804, 1.7572", \
+            "0.71816, 0.82232, 0.88807, 0.99297, 1.1657, 1.4524, 1.9285" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14934, 0.27981, 0.36474, 0.50321, 0.73796, 1.1363, 1.7966", \
-            "0.15081, 0.2804, 0.36494, 0.50339, 0.73743, 1.1343, 1.799", \
-            "0.15209, 0.28118, 0.36532, 0.50352, 0.73928, 1.132, 1.7987", \
-            "0.15463, 0.28218, 0.36603, 0.50421, 0.7394, 1.1338, 1.7994", \
-            "0.15769, 0.28378, 0.36708, 0.50499, 0.73908, 1.1334, 1.7998", \
-            "0.16611, 0.28693, 0.36872, 0.50561, 0.73969, 1.1351, 1.7975", \
-            "0.19327, 0.30012, 0.37739, 0.50935, 0.73919, 1.1362, 1.8009" \
+            "0.14925, 0.27978, 0.36484, 0.50324, 0.73758, 1.1375, 1.7983", \
+            "0.15074, 0.28045, 0.365, 0.50307, 0.73836, 1.1339, 1.7963", \
+            "0.15209, 0.28117, 0.36522, 0.50339, 0.73864, 1.1362, 1.7975", \
+            "0.15469, 0.28219, 0.36604, 0.50418, 0.73894, 1.1372, 1.7978", \
+            "0.15807, 0.28377, 0.36707, 0.50509, 0.73918, 1.1335, 1.7984", \
+            "0.16618, 0.28711, 0.36869, 0.50564, 0.73964, 1.135, 1.7973", \
+            "0.19155, 0.30012, 0.37733, 0.50915, 0.73936, 1.1359, 1.8009" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23239, 0.49122, 0.6655, 0.94986, 1.4243, 2.2048, 3.4861", \
-            "0.28794, 0.56265, 0.74881, 1.0475, 1.5512, 2.3772, 3.7323", \
-            "0.33531, 0.61596, 0.80544, 1.1132, 1.6237, 2.4673, 3.8498", \
-            "0.42142, 0.70861, 0.90104, 1.2159, 1.7314, 2.5839, 3.9877", \
-            "0.56801, 0.87542, 1.0721, 1.3873, 1.9049, 2.7602, 4.165", \
-            "0.80802, 1.1609, 1.3747, 1.705, 2.2294, 3.0766, 4.4691", \
-            "1.2048, 1.635, 1.8868, 2.2678, 2.8423, 3.7279, 5.1316" \
+            "0.23253, 0.49124, 0.66548, 0.94975, 1.4242, 2.2044, 3.4861", \
+            "0.28794, 0.56279, 0.74889, 1.0472, 1.5509, 2.3769, 3.7323", \
+            "0.33531, 0.61595, 0.80543, 1.1129, 1.6232, 2.4668, 3.8498", \
+            "0.42142, 0.7086, 0.90107, 1.2153, 1.7302, 2.5841, 3.9877", \
+            "0.56801, 0.87559, 1.0722, 1.3873, 1.905, 2.7601, 4.1651", \
+            "0.80799, 1.1611, 1.3747, 1.705, 2.2294, 3.0766, 4.4692", \
+            "1.2051, 1.6349, 1.8868, 2.2675, 2.8423, 3.7279, 5.1316" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.35482, 0.67439, 0.897, 1.2597, 1.8738, 2.8866, 4.5608", \
-            "0.38281, 0.72059, 0.95666, 1.3409, 1.9885, 3.0593, 4.8312", \
-            "0.39975, 0.73922, 0.9788, 1.3743, 2.0317, 3.1243, 4.9325", \
-            "0.43905, 0.76624, 1.0063, 1.4014, 2.0682, 3.1764, 5.0117", \
-            "0.5193, 0.82581, 1.0514, 1.4377, 2.0926, 3.1979, 5.0384", \
-            "0.66716, 0.96314, 1.1743, 1.5322, 2.1506, 3.2142, 5.0215", \
-            "0.91579, 1.234, 1.4485, 1.801, 2.389, 3.3916, 5.1202" \
+            "0.35442, 0.67421, 0.89632, 1.2602, 1.8735, 2.8856, 4.5621", \
+            "0.38294, 0.71997, 0.95617, 1.3403, 1.9892, 3.0604, 4.8305", \
+            "0.39992, 0.74021, 0.97802, 1.3729, 2.0332, 3.126, 4.9334", \
+            "0.43898, 0.76601, 1.0033, 1.4016, 2.0687, 3.1776, 5.0125", \
+            "0.51911, 0.82588, 1.0509, 1.4381, 2.0905, 3.1975, 5.0381", \
+            "0.66685, 0.96332, 1.175, 1.5326, 2.1506, 3.2146, 5.0213", \
+            "0.9157, 1.235, 1.4481, 1.7989, 2.3906, 3.3916, 5.1202" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017665, 0.017447, 0.017448, 0.017661, 0.018185, 0.018879, 0.0208", \
-            "0.016501, 0.016428, 0.016452, 0.016713, 0.017153, 0.017932, 0.019926", \
-            "0.016127, 0.016098, 0.016085, 0.016366, 0.016807, 0.017566, 0.019554", \
-            "0.015818, 0.015923, 0.015847, 0.01621, 0.016534, 0.017282, 0.019453", \
-            "0.015776, 0.015974, 0.015788, 0.016331, 0.016465, 0.017414, 0.019368", \
-            "0.016186, 0.016527, 0.016103, 0.016895, 0.016911, 0.018219, 0.020015", \
-            "0.017584, 0.017972, 0.017573, 0.018314, 0.018328, 0.019658, 0.021516" \
+            "0.017657, 0.017442, 0.017448, 0.017658, 0.018182, 0.018881, 0.020791", \
+            "0.016499, 0.016393, 0.016428, 0.016719, 0.017124, 0.017918, 0.019935", \
+            "0.016123, 0.016031, 0.016072, 0.016368, 0.016802, 0.017593, 0.019573", \
+            "0.015814, 0.015794, 0.015826, 0.016211, 0.016538, 0.017301, 0.019451", \
+            "0.015772, 0.015728, 0.015752, 0.016333, 0.016461, 0.017409, 0.019375", \
+            "0.016164, 0.016103, 0.016042, 0.016891, 0.016906, 0.018219, 0.020037", \
+            "0.017546, 0.01755, 0.017512, 0.018317, 0.018331, 0.01966, 0.021516" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015121, 0.017622, 0.019194, 0.021627, 0.025828, 0.032446, 0.04275", \
-            "0.014834, 0.017414, 0.019144, 0.021558, 0.026025, 0.032961, 0.04385", \
-            "0.014902, 0.01752, 0.019258, 0.021866, 0.026209, 0.033216, 0.044361", \
-            "0.015479, 0.017928, 0.01966, 0.022321, 0.026492, 0.033581, 0.04484", \
-            "0.016901, 0.019146, 0.020755, 0.023153, 0.027201, 0.034098, 0.045193", \
-            "0.019681, 0.021806, 0.023305, 0.02542, 0.029043, 0.035495, 0.046136", \
-            "0.024452, 0.026619, 0.028117, 0.030162, 0.033594, 0.039536, 0.049304" \
+            "0.015111, 0.017632, 0.019177, 0.021628, 0.025821, 0.032449, 0.042745", \
+            "0.014844, 0.01743, 0.019098, 0.021541, 0.025998, 0.032951, 0.043845", \
+            "0.014903, 0.017527, 0.019169, 0.021881, 0.026121, 0.033334, 0.044365", \
+            "0.015484, 0.017935, 0.019452, 0.022316, 0.026426, 0.033565, 0.044849", \
+            "0.0169, 0.019161, 0.020412, 0.023154, 0.027104, 0.034087, 0.045159", \
+            "0.019692, 0.021839, 0.022728, 0.025416, 0.028774, 0.035494, 0.04615", \
+            "0.024454, 0.026641, 0.027538, 0.030162, 0.033328, 0.039535, 0.049306" \
           );
         }
       }
@@ -260,26 +260,26 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.30923, 0.63527, 0.85874, 1.2258, 1.8404, 2.8617, 4.5564", \
-            "0.36145, 0.68419, 0.90712, 1.2738, 1.8867, 2.9077, 4.6032", \
-            "0.42065, 0.73836, 0.95865, 1.3234, 1.9356, 2.9567, 4.6501", \
-            "0.54553, 0.85595, 1.073, 1.4322, 2.0379, 3.0559, 4.7467", \
+            "0.3084, 0.63533, 0.85874, 1.2259, 1.8405, 2.8617, 4.5564", \
+            "0.36145, 0.68419, 0.90715, 1.2746, 1.8873, 2.9077, 4.6032", \
+            "0.42065, 0.73825, 0.95878, 1.3238, 1.936, 2.9567, 4.6501", \
+            "0.54553, 0.85595, 1.073, 1.4325, 2.0389, 3.0559, 4.7467", \
             "0.78997, 1.1045, 1.3174, 1.6695, 2.263, 3.2664, 4.9477", \
             "1.2476, 1.59, 1.8108, 2.1639, 2.748, 3.7259, 5.3778", \
-            "2.1049, 2.5022, 2.7476, 3.1283, 3.7342, 4.707, 6.3215" \
+            "2.1076, 2.5031, 2.7476, 3.1283, 3.7342, 4.707, 6.3215" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.49802, 0.88794, 1.1523, 1.5872, 2.3071, 3.5013, 5.4747", \
-            "0.50333, 0.88963, 1.154, 1.588, 2.3099, 3.5001, 5.476", \
-            "0.51867, 0.89331, 1.1553, 1.5883, 2.3101, 3.5003, 5.4745", \
-            "0.56271, 0.92015, 1.1712, 1.5968, 2.3125, 3.5019, 5.474", \
-            "0.66826, 1.0017, 1.239, 1.644, 2.3333, 3.5093, 5.4762", \
-            "0.87234, 1.2012, 1.4274, 1.8041, 2.4543, 3.5781, 5.4955", \
-            "1.2264, 1.5912, 1.8221, 2.1951, 2.8115, 3.8619, 5.6762" \
+            "0.49777, 0.88894, 1.1525, 1.5865, 2.3105, 3.5028, 5.4741", \
+            "0.50361, 0.8886, 1.1545, 1.5876, 2.3076, 3.4976, 5.4762", \
+            "0.51853, 0.89414, 1.1564, 1.5891, 2.3087, 3.5021, 5.4738", \
+            "0.5627, 0.91962, 1.1716, 1.596, 2.3097, 3.5041, 5.4728", \
+            "0.6684, 1.0015, 1.239, 1.6434, 2.3349, 3.5091, 5.4761", \
+            "0.87225, 1.2013, 1.4275, 1.8044, 2.4544, 3.5756, 5.4967", \
+            "1.2308, 1.5922, 1.8228, 2.1953, 2.8132, 3.8603, 5.6758" \
           );
         }
       }
@@ -289,13 +289,13 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039776, 0.052876, 0.061672, 0.075736, 0.099309, 0.13819, 0.20212", \
-            "0.040351, 0.053162, 0.061921, 0.075948, 0.099355, 0.13813, 0.20221", \
-            "0.041543, 0.053793, 0.062364, 0.07627, 0.099616, 0.13846, 0.20226", \
-            "0.044302, 0.056032, 0.064058, 0.077597, 0.10037, 0.13903, 0.20234", \
-            "0.050419, 0.061369, 0.06902, 0.08178, 0.1035, 0.141, 0.20373", \
-            "0.06231, 0.073257, 0.080558, 0.092524, 0.11291, 0.14813, 0.20849", \
-            "0.084223, 0.096507, 0.10407, 0.11601, 0.13539, 0.16811, 0.22438" \
+            "0.03976, 0.052964, 0.061693, 0.075787, 0.099341, 0.13815, 0.20212", \
+            "0.040366, 0.053107, 0.061969, 0.076034, 0.099436, 0.13809, 0.20223", \
+            "0.041542, 0.053834, 0.062452, 0.076374, 0.099671, 0.13841, 0.20226", \
+            "0.044305, 0.056002, 0.064067, 0.077601, 0.10048, 0.13893, 0.20235", \
+            "0.050438, 0.061364, 0.06902, 0.081773, 0.10349, 0.1409, 0.20374", \
+            "0.062327, 0.073264, 0.080572, 0.09252, 0.11291, 0.14809, 0.20848", \
+            "0.084525, 0.09661, 0.1041, 0.11603, 0.13541, 0.16807, 0.22437" \
           );
         }
       }
@@ -307,26 +307,26 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16971, 0.34467, 0.46364, 0.65589, 0.97243, 1.493, 2.3465", \
-            "0.21757, 0.39378, 0.51208, 0.70611, 1.0191, 1.5399, 2.3932", \
-            "0.26616, 0.44307, 0.56218, 0.7549, 1.0706, 1.5873, 2.4401", \
-            "0.35647, 0.54192, 0.66187, 0.85495, 1.1714, 1.6855, 2.5354", \
-            "0.51526, 0.72491, 0.85325, 1.0526, 1.3709, 1.8861, 2.7311", \
-            "0.78813, 1.0403, 1.1902, 1.4134, 1.7536, 2.2825, 3.1272", \
-            "1.2635, 1.5767, 1.7637, 2.0307, 2.4277, 3.0153, 3.9043" \
+            "0.16963, 0.34468, 0.46371, 0.65588, 0.97241, 1.4928, 2.3461", \
+            "0.21757, 0.39379, 0.51216, 0.70619, 1.0193, 1.5398, 2.3931", \
+            "0.26616, 0.44307, 0.56218, 0.75502, 1.0708, 1.5871, 2.4397", \
+            "0.35647, 0.54192, 0.66187, 0.85495, 1.1714, 1.6854, 2.5352", \
+            "0.51526, 0.72491, 0.85325, 1.0526, 1.3709, 1.8861, 2.7308", \
+            "0.78797, 1.0403, 1.1901, 1.413, 1.7537, 2.2822, 3.1272", \
+            "1.2645, 1.5767, 1.7635, 2.0311, 2.4276, 3.0152, 3.9043" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24491, 0.45881, 0.59787, 0.8112, 1.1584, 1.7265, 2.6558", \
-            "0.25097, 0.46317, 0.5995, 0.8173, 1.1602, 1.728, 2.6548", \
-            "0.26663, 0.46933, 0.60508, 0.81937, 1.1654, 1.7275, 2.6559", \
-            "0.30924, 0.49595, 0.6234, 0.83078, 1.173, 1.7321, 2.6561", \
-            "0.39768, 0.57022, 0.68796, 0.88037, 1.2037, 1.7488, 2.6599", \
-            "0.54969, 0.72316, 0.83462, 1.0166, 1.3173, 1.8289, 2.7031", \
-            "0.79358, 0.98349, 1.1037, 1.2854, 1.5821, 2.069, 2.8874" \
+            "0.2447, 0.45906, 0.59762, 0.81155, 1.1585, 1.7261, 2.6534", \
+            "0.25096, 0.4632, 0.59989, 0.81721, 1.1597, 1.7274, 2.6553", \
+            "0.26664, 0.46941, 0.60511, 0.81934, 1.1651, 1.7273, 2.6534", \
+            "0.30923, 0.49598, 0.62345, 0.8306, 1.1728, 1.7305, 2.6549", \
+            "0.39777, 0.57024, 0.68789, 0.8804, 1.2035, 1.7482, 2.6592", \
+            "0.54983, 0.7229, 0.8344, 1.0151, 1.3173, 1.8284, 2.7038", \
+            "0.7947, 0.98341, 1.1037, 1.285, 1.5818, 2.0698, 2.8875" \
           );
         }
       }
@@ -336,13 +336,13 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026276, 0.029451, 0.031488, 0.034544, 0.039514, 0.047732, 0.060621", \
-            "0.026417, 0.029673, 0.031585, 0.034865, 0.039517, 0.047664, 0.060546", \
-            "0.026787, 0.0299, 0.031972, 0.035063, 0.039932, 0.04781, 0.060675", \
-            "0.027749, 0.030682, 0.032576, 0.035621, 0.040611, 0.04816, 0.060763", \
-            "0.029752, 0.032559, 0.034366, 0.037219, 0.041843, 0.04936, 0.06159", \
-            "0.033543, 0.03628, 0.038066, 0.040812, 0.045202, 0.052297, 0.063817", \
-            "0.040283, 0.043102, 0.044984, 0.047737, 0.052097, 0.05896, 0.069838" \
+            "0.026261, 0.029449, 0.03147, 0.034569, 0.039519, 0.047713, 0.060611", \
+            "0.026418, 0.029613, 0.031622, 0.034863, 0.039502, 0.047666, 0.06056", \
+            "0.026786, 0.0299, 0.031949, 0.035069, 0.039946, 0.047794, 0.060654", \
+            "0.027751, 0.030684, 0.032575, 0.035627, 0.04059, 0.048145, 0.06076", \
+            "0.029759, 0.032559, 0.034359, 0.037238, 0.041842, 0.049368, 0.06159", \
+            "0.033543, 0.036259, 0.038053, 0.040808, 0.045204, 0.052263, 0.063818", \
+            "0.040317, 0.043103, 0.044996, 0.047739, 0.052086, 0.058951, 0.069839" \
           );
         }
       }
@@ -360,52 +360,52 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.32289, 0.39508, 0.43302, 0.49167, 0.58641, 0.74356, 1.0035", \
-            "0.36952, 0.44181, 0.47991, 0.5386, 0.6335, 0.7908, 1.0509", \
-            "0.40265, 0.47494, 0.51308, 0.57187, 0.6671, 0.82431, 1.0842", \
-            "0.45327, 0.52564, 0.56375, 0.62251, 0.71749, 0.87395, 1.1335", \
-            "0.52649, 0.59889, 0.63719, 0.69584, 0.79114, 0.94747, 1.2071", \
-            "0.63319, 0.70569, 0.74389, 0.8026, 0.89761, 1.0541, 1.3141", \
-            "0.80359, 0.87704, 0.91521, 0.97399, 1.0688, 1.225, 1.484" \
+            "0.3227, 0.39507, 0.43314, 0.49181, 0.58658, 0.74388, 1.0034", \
+            "0.3695, 0.44181, 0.47991, 0.53862, 0.63368, 0.79038, 1.0509", \
+            "0.40266, 0.47494, 0.51307, 0.57186, 0.66711, 0.82417, 1.0828", \
+            "0.45314, 0.52553, 0.56365, 0.62243, 0.7174, 0.87389, 1.1335", \
+            "0.52657, 0.59893, 0.63712, 0.69585, 0.79117, 0.94749, 1.2071", \
+            "0.6337, 0.70613, 0.74429, 0.80282, 0.89789, 1.0543, 1.3144", \
+            "0.80343, 0.87695, 0.91522, 0.97391, 1.0689, 1.2257, 1.4839" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.051218, 0.111, 0.15175, 0.22153, 0.34296, 0.54971, 0.89773", \
-            "0.051225, 0.11093, 0.15148, 0.2216, 0.34304, 0.54977, 0.89778", \
-            "0.050212, 0.111, 0.15159, 0.22162, 0.34312, 0.55008, 0.89759", \
-            "0.050838, 0.11128, 0.15167, 0.22152, 0.34281, 0.54967, 0.89816", \
-            "0.051933, 0.11131, 0.15187, 0.22157, 0.34338, 0.5499, 0.89676", \
-            "0.053694, 0.11134, 0.15192, 0.22158, 0.34345, 0.55096, 0.89777", \
-            "0.055571, 0.11272, 0.15262, 0.22208, 0.34349, 0.5506, 0.89746" \
+            "0.051996, 0.11105, 0.15176, 0.22149, 0.3429, 0.54988, 0.89765", \
+            "0.051223, 0.11093, 0.15148, 0.22156, 0.3434, 0.54982, 0.89764", \
+            "0.050187, 0.111, 0.15159, 0.2216, 0.34312, 0.55047, 0.89834", \
+            "0.050747, 0.11131, 0.15168, 0.22149, 0.34282, 0.54968, 0.89816", \
+            "0.052169, 0.11129, 0.15191, 0.22156, 0.3434, 0.54992, 0.89701", \
+            "0.053375, 0.11134, 0.1519, 0.22149, 0.34353, 0.55087, 0.89767", \
+            "0.056269, 0.11253, 0.1525, 0.22197, 0.34338, 0.55058, 0.89745" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33879, 0.44397, 0.49054, 0.55512, 0.65118, 0.8001, 1.0415", \
-            "0.39894, 0.50535, 0.55287, 0.61886, 0.7158, 0.8652, 1.1068", \
+            "0.3386, 0.44397, 0.49054, 0.55512, 0.65118, 0.8001, 1.0415", \
+            "0.39806, 0.50535, 0.55287, 0.61886, 0.7158, 0.8652, 1.1068", \
             "0.44669, 0.55474, 0.60261, 0.66904, 0.76655, 0.91654, 1.1583", \
-            "0.53488, 0.64458, 0.69291, 0.7597, 0.8574, 1.0074, 1.2497", \
-            "0.68551, 0.80026, 0.84928, 0.91705, 1.0156, 1.1659, 1.407", \
-            "0.93372, 1.0564, 1.1079, 1.1778, 1.2776, 1.4285, 1.6696", \
-            "1.3406, 1.4761, 1.5309, 1.6047, 1.7072, 1.8591, 2.101" \
+            "0.53489, 0.64458, 0.69291, 0.7597, 0.8574, 1.0074, 1.2497", \
+            "0.68532, 0.80026, 0.84928, 0.91705, 1.0156, 1.1659, 1.407", \
+            "0.93394, 1.0564, 1.1079, 1.1778, 1.2776, 1.4285, 1.6696", \
+            "1.3401, 1.4761, 1.5309, 1.6047, 1.7072, 1.8591, 2.101" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.097019, 0.15818, 0.19575, 0.25901, 0.37148, 0.56385, 0.90307", \
-            "0.099711, 0.16276, 0.2009, 0.26373, 0.37546, 0.56858, 0.89906", \
-            "0.099704, 0.16507, 0.20216, 0.26551, 0.37601, 0.56931, 0.90639", \
+            "0.097495, 0.15818, 0.19575, 0.25901, 0.37148, 0.56385, 0.90307", \
+            "0.10007, 0.16276, 0.2009, 0.26373, 0.37546, 0.56858, 0.89906", \
+            "0.099705, 0.16507, 0.20216, 0.26551, 0.37601, 0.56931, 0.90639", \
             "0.1046, 0.16764, 0.20483, 0.26718, 0.37657, 0.57216, 0.9055", \
-            "0.11405, 0.17505, 0.21113, 0.27175, 0.38094, 0.57043, 0.90012", \
-            "0.12899, 0.18847, 0.22359, 0.28231, 0.39047, 0.57496, 0.90455", \
-            "0.15347, 0.21216, 0.24479, 0.2998, 0.40256, 0.58825, 0.91584" \
+            "0.1148, 0.17505, 0.21113, 0.27175, 0.38094, 0.57043, 0.90012", \
+            "0.13074, 0.18847, 0.22359, 0.28231, 0.39047, 0.57496, 0.90455", \
+            "0.15374, 0.21216, 0.24479, 0.2998, 0.40256, 0.58825, 0.91584" \
           );
         }
       }
@@ -415,26 +415,26 @@ library (fs_bit1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018832, 0.019377, 0.019562, 0.019762, 0.019949, 0.020108, 0.020222", \
-            "0.017667, 0.018239, 0.018416, 0.018646, 0.018848, 0.019012, 0.019148", \
-            "0.017293, 0.017864, 0.018017, 0.018267, 0.018491, 0.018624, 0.018771", \
-            "0.016985, 0.017578, 0.017688, 0.017959, 0.018204, 0.01829, 0.018417", \
-            "0.016942, 0.017563, 0.017576, 0.017903, 0.0182, 0.018198, 0.018289", \
-            "0.017352, 0.018051, 0.017922, 0.018334, 0.018705, 0.018571, 0.018612", \
-            "0.018751, 0.019366, 0.019202, 0.019594, 0.019953, 0.019814, 0.019859" \
+            "0.018824, 0.019365, 0.019556, 0.01976, 0.019943, 0.020109, 0.020265", \
+            "0.017666, 0.018237, 0.018416, 0.018635, 0.018815, 0.019013, 0.019176", \
+            "0.01729, 0.017862, 0.018017, 0.018266, 0.018431, 0.018624, 0.01877", \
+            "0.01698, 0.017579, 0.017689, 0.017956, 0.018091, 0.018293, 0.018421", \
+            "0.016938, 0.017573, 0.017578, 0.017904, 0.017979, 0.018202, 0.018294", \
+            "0.01733, 0.018045, 0.017917, 0.018328, 0.018316, 0.018575, 0.018615", \
+            "0.018712, 0.019337, 0.019191, 0.019589, 0.019562, 0.019816, 0.019847" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013954, 0.013966, 0.014054, 0.014167, 0.014287, 0.014343, 0.013605", \
-            "0.013668, 0.013558, 0.013605, 0.013729, 0.013849, 0.013888, 0.01314", \
-            "0.013736, 0.013609, 0.013626, 0.013751, 0.01389, 0.013917, 0.013204", \
-            "0.014313, 0.014112, 0.014074, 0.0142, 0.014339, 0.014345, 0.013611", \
-            "0.015735, 0.015423, 0.015249, 0.015399, 0.015591, 0.015488, 0.014942", \
-            "0.018515, 0.017986, 0.017635, 0.017799, 0.018001, 0.017824, 0.018004", \
-            "0.023286, 0.022442, 0.021993, 0.02207, 0.022162, 0.021873, 0.02195" \
+            "0.013945, 0.013971, 0.014054, 0.014167, 0.014287, 0.014343, 0.013605", \
+            "0.013678, 0.013558, 0.013605, 0.013729, 0.013849, 0.013888, 0.01314", \
+            "0.013737, 0.013611, 0.013626, 0.013751, 0.01389, 0.013917, 0.013204", \
+            "0.014318, 0.01412, 0.014074, 0.0142, 0.014339, 0.014345, 0.013611", \
+            "0.015734, 0.015423, 0.015249, 0.015399, 0.015591, 0.015488, 0.014942", \
+            "0.018525, 0.017985, 0.017635, 0.017799, 0.018001, 0.017824, 0.018004", \
+            "0.023287, 0.022442, 0.021993, 0.02207, 0.022162, 0.021873, 0.02195" \
           );
         }
       }

@@ -67,11 +67,11 @@ library (fs_bit2_fast_1p32V_m40C) {
       when : "!CLK&!A0&!A1&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&PRE_N&CLR";
     }
     leakage_power () {
@@ -115,7 +115,7 @@ library (fs_bit2_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 2.7515e+05;
+      value : 2.7516e+05;
       when : "!CLK&A0&A1&PRE_N&!CLR";
     }
     leakage_power () {
@@ -246,52 +246,52 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11128, 0.1489, 0.17423, 0.21614, 0.28574, 0.40144, 0.59395", \
-            "0.13709, 0.17558, 0.20124, 0.24311, 0.31294, 0.42864, 0.62108", \
-            "0.15197, 0.191, 0.21679, 0.25876, 0.32851, 0.4442, 0.63687", \
-            "0.17399, 0.21377, 0.23962, 0.28198, 0.35176, 0.46748, 0.65996", \
-            "0.2126, 0.25359, 0.27993, 0.32212, 0.39215, 0.5078, 0.70041", \
-            "0.27697, 0.32173, 0.34925, 0.3927, 0.46329, 0.57944, 0.77199", \
-            "0.37939, 0.43071, 0.46062, 0.507, 0.58137, 0.7013, 0.89617" \
+            "0.11132, 0.14887, 0.17423, 0.21605, 0.28569, 0.40141, 0.5939", \
+            "0.13712, 0.17558, 0.20124, 0.24311, 0.31294, 0.42863, 0.62112", \
+            "0.15199, 0.191, 0.21679, 0.25876, 0.32851, 0.4442, 0.63681", \
+            "0.17394, 0.21375, 0.23962, 0.28192, 0.35176, 0.46748, 0.65996", \
+            "0.21257, 0.25358, 0.27993, 0.32212, 0.39207, 0.5078, 0.7004", \
+            "0.27717, 0.32173, 0.34923, 0.39268, 0.46329, 0.57943, 0.77199", \
+            "0.37945, 0.43071, 0.46062, 0.50702, 0.58137, 0.70125, 0.89617" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.072392, 0.12173, 0.15568, 0.21284, 0.31005, 0.4757, 0.75672", \
-            "0.073526, 0.12215, 0.15607, 0.21315, 0.3106, 0.47689, 0.75767", \
-            "0.074183, 0.12262, 0.15627, 0.21322, 0.31054, 0.47776, 0.75639", \
-            "0.075525, 0.12295, 0.15646, 0.21349, 0.31055, 0.47498, 0.75385", \
-            "0.08097, 0.12492, 0.15749, 0.21331, 0.3103, 0.47558, 0.7528", \
-            "0.091098, 0.13371, 0.16463, 0.21831, 0.3125, 0.47466, 0.75206", \
-            "0.11354, 0.15293, 0.18311, 0.23688, 0.3333, 0.49285, 0.76218" \
+            "0.072247, 0.12167, 0.15556, 0.21272, 0.31075, 0.47584, 0.75523", \
+            "0.073564, 0.12215, 0.156, 0.2132, 0.31125, 0.47645, 0.75577", \
+            "0.074318, 0.12262, 0.15636, 0.21322, 0.31055, 0.4765, 0.75604", \
+            "0.075115, 0.12293, 0.1564, 0.21349, 0.3106, 0.47507, 0.75157", \
+            "0.079957, 0.1249, 0.15746, 0.21339, 0.30998, 0.4757, 0.75279", \
+            "0.090846, 0.13371, 0.16453, 0.21837, 0.31294, 0.47425, 0.75202", \
+            "0.11299, 0.15292, 0.18311, 0.23704, 0.33216, 0.49356, 0.76332" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12139, 0.24038, 0.31883, 0.45017, 0.66305, 1.0124, 1.5904", \
-            "0.16664, 0.28946, 0.37286, 0.50835, 0.73159, 1.0976, 1.6994", \
-            "0.20508, 0.3294, 0.41218, 0.54749, 0.77132, 1.1363, 1.7369", \
-            "0.27052, 0.40341, 0.48796, 0.62302, 0.84393, 1.2071, 1.8055", \
-            "0.37976, 0.53439, 0.62719, 0.7716, 0.99901, 1.3626, 1.959", \
-            "0.56324, 0.75012, 0.85933, 1.0271, 1.2804, 1.6686, 2.2789", \
-            "0.86932, 1.0968, 1.2328, 1.4399, 1.7389, 2.1859, 2.8588" \
+            "0.12142, 0.23972, 0.31852, 0.44991, 0.66298, 1.0125, 1.5904", \
+            "0.16665, 0.28947, 0.37289, 0.5082, 0.73154, 1.0976, 1.6994", \
+            "0.20508, 0.3294, 0.41219, 0.54748, 0.7713, 1.1363, 1.7369", \
+            "0.27052, 0.40342, 0.48796, 0.62301, 0.84393, 1.207, 1.8055", \
+            "0.37976, 0.53402, 0.62716, 0.77162, 0.99901, 1.3626, 1.959", \
+            "0.56383, 0.75001, 0.85936, 1.0271, 1.2804, 1.6686, 2.2789", \
+            "0.87071, 1.0968, 1.2328, 1.4399, 1.7389, 2.1859, 2.8589" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17247, 0.31928, 0.4195, 0.58557, 0.86049, 1.3201, 2.079", \
-            "0.18973, 0.33685, 0.44206, 0.61562, 0.90476, 1.3841, 2.1707", \
-            "0.20809, 0.34659, 0.44919, 0.61979, 0.9088, 1.3859, 2.1759", \
-            "0.24548, 0.37576, 0.4704, 0.63196, 0.91141, 1.385, 2.1701", \
-            "0.31383, 0.44598, 0.53626, 0.68982, 0.95282, 1.4084, 2.1815", \
-            "0.42622, 0.57494, 0.66699, 0.82156, 1.0796, 1.5122, 2.2539", \
-            "0.59447, 0.77483, 0.88555, 1.0573, 1.3226, 1.7583, 2.477" \
+            "0.17244, 0.31867, 0.41882, 0.58652, 0.86124, 1.3173, 2.0776", \
+            "0.18973, 0.33724, 0.4414, 0.61531, 0.90401, 1.3841, 2.1709", \
+            "0.20789, 0.34661, 0.44837, 0.61942, 0.90799, 1.3859, 2.1752", \
+            "0.24538, 0.37623, 0.47041, 0.63201, 0.90931, 1.3841, 2.1673", \
+            "0.31401, 0.44547, 0.53683, 0.68985, 0.95324, 1.4092, 2.1778", \
+            "0.42697, 0.57555, 0.66741, 0.82156, 1.0793, 1.5122, 2.2539", \
+            "0.59556, 0.77457, 0.8856, 1.0574, 1.3225, 1.7575, 2.4771" \
           );
         }
       }
@@ -301,26 +301,26 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026311, 0.026459, 0.026883, 0.02783, 0.029664, 0.032912, 0.038706", \
-            "0.024528, 0.024995, 0.025428, 0.026349, 0.028227, 0.031522, 0.037344", \
-            "0.024499, 0.025086, 0.025565, 0.026471, 0.028368, 0.031532, 0.03736", \
-            "0.025309, 0.025946, 0.02648, 0.027344, 0.029396, 0.032431, 0.038281", \
-            "0.02786, 0.028704, 0.029157, 0.030001, 0.032109, 0.035017, 0.041102", \
-            "0.033055, 0.034608, 0.035142, 0.035991, 0.038374, 0.040832, 0.047335", \
-            "0.14465, 0.057852, 0.04925, 0.047639, 0.050242, 0.053076, 0.059285" \
+            "0.026284, 0.026461, 0.026882, 0.027814, 0.029671, 0.032972, 0.038783", \
+            "0.024527, 0.024993, 0.025428, 0.02635, 0.028219, 0.031552, 0.037427", \
+            "0.024525, 0.025085, 0.025557, 0.026465, 0.02838, 0.031552, 0.037406", \
+            "0.025325, 0.025951, 0.026473, 0.02737, 0.029399, 0.032432, 0.038192", \
+            "0.027941, 0.028697, 0.029147, 0.029998, 0.032122, 0.035013, 0.041089", \
+            "0.033084, 0.034607, 0.035144, 0.035992, 0.03838, 0.040829, 0.047323", \
+            "0.14478, 0.057791, 0.049245, 0.047635, 0.050241, 0.053073, 0.059277" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025984, 0.032424, 0.036475, 0.043333, 0.053884, 0.07096, 0.099093", \
-            "0.026644, 0.032882, 0.037207, 0.04407, 0.05524, 0.073188, 0.10216", \
-            "0.028358, 0.034107, 0.038126, 0.044862, 0.056078, 0.073724, 0.1023", \
-            "0.031956, 0.037204, 0.040843, 0.047149, 0.057647, 0.075032, 0.10356", \
-            "0.038305, 0.043637, 0.046975, 0.053069, 0.062944, 0.078924, 0.10611", \
-            "0.049308, 0.055236, 0.05857, 0.065006, 0.074786, 0.089944, 0.11527", \
-            "0.068294, 0.075229, 0.079235, 0.086639, 0.096599, 0.11182, 0.13689" \
+            "0.026011, 0.032384, 0.03641, 0.043286, 0.05386, 0.070959, 0.099076", \
+            "0.026641, 0.032976, 0.037186, 0.044035, 0.055135, 0.073286, 0.10224", \
+            "0.028356, 0.03426, 0.038084, 0.044797, 0.056023, 0.073732, 0.10252", \
+            "0.031945, 0.037496, 0.040774, 0.047021, 0.05756, 0.074993, 0.10346", \
+            "0.038293, 0.043979, 0.046845, 0.052832, 0.062763, 0.078947, 0.1062", \
+            "0.049373, 0.055752, 0.058336, 0.064591, 0.074466, 0.089981, 0.11529", \
+            "0.068414, 0.075761, 0.078999, 0.086226, 0.096278, 0.11181, 0.13694" \
           );
         }
       }
@@ -332,26 +332,26 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134, 0.26118, 0.34865, 0.49283, 0.73308, 1.1317, 1.7948", \
-            "0.18591, 0.30904, 0.39504, 0.53716, 0.77631, 1.1732, 1.8373", \
-            "0.24114, 0.36244, 0.44671, 0.58705, 0.82324, 1.2189, 1.8799", \
-            "0.34687, 0.47222, 0.55615, 0.69378, 0.92558, 1.3143, 1.9708", \
-            "0.54431, 0.6822, 0.77109, 0.91233, 1.1428, 1.5251, 2.1691", \
-            "0.9123, 1.073, 1.1725, 1.3278, 1.5722, 1.9607, 2.5948", \
-            "1.61, 1.8026, 1.9206, 2.1015, 2.3766, 2.8003, 3.4623" \
+            "0.13344, 0.26118, 0.34865, 0.49285, 0.73326, 1.1317, 1.7951", \
+            "0.18591, 0.30904, 0.39514, 0.53716, 0.77645, 1.1734, 1.8379", \
+            "0.24114, 0.36244, 0.44671, 0.58705, 0.82329, 1.219, 1.8809", \
+            "0.34687, 0.47222, 0.55615, 0.69378, 0.92558, 1.3153, 1.9711", \
+            "0.54441, 0.6823, 0.77117, 0.91233, 1.1428, 1.5251, 2.1695", \
+            "0.91306, 1.0732, 1.1725, 1.3288, 1.5721, 1.9606, 2.5951", \
+            "1.6103, 1.8026, 1.9205, 2.1017, 2.377, 2.8005, 3.4629" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20826, 0.36125, 0.46565, 0.63836, 0.9228, 1.3973, 2.1772", \
-            "0.22331, 0.36677, 0.46921, 0.63871, 0.92541, 1.3926, 2.1755", \
-            "0.24913, 0.38362, 0.48137, 0.64539, 0.92805, 1.4003, 2.1758", \
-            "0.30517, 0.43138, 0.52229, 0.67733, 0.9481, 1.4077, 2.1808", \
-            "0.41064, 0.53751, 0.62519, 0.77069, 1.0203, 1.459, 2.2068", \
-            "0.59497, 0.7381, 0.82917, 0.97614, 1.2192, 1.6229, 2.3238", \
-            "0.92186, 1.0938, 1.2002, 1.3633, 1.6145, 2.0256, 2.6936" \
+            "0.20857, 0.36114, 0.46558, 0.63733, 0.92425, 1.398, 2.1747", \
+            "0.22331, 0.36681, 0.469, 0.63832, 0.92461, 1.398, 2.1769", \
+            "0.24914, 0.38364, 0.48156, 0.64568, 0.92775, 1.4, 2.1803", \
+            "0.30519, 0.43143, 0.52233, 0.67735, 0.94742, 1.4091, 2.1821", \
+            "0.41065, 0.53773, 0.62543, 0.77047, 1.0204, 1.4581, 2.2065", \
+            "0.59632, 0.73807, 0.82933, 0.97675, 1.2189, 1.6229, 2.3241", \
+            "0.92193, 1.0941, 1.2, 1.3639, 1.6135, 2.0257, 2.6939" \
           );
         }
       }
@@ -361,13 +361,13 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063453, 0.084614, 0.098819, 0.12204, 0.16025, 0.2222, 0.32527", \
-            "0.067419, 0.086794, 0.10055, 0.12311, 0.1611, 0.22255, 0.32579", \
-            "0.072913, 0.091097, 0.1042, 0.12579, 0.16291, 0.22435, 0.32651", \
-            "0.084632, 0.10161, 0.11366, 0.13411, 0.16934, 0.22822, 0.32942", \
-            "0.10713, 0.12417, 0.13575, 0.15478, 0.18732, 0.24294, 0.34009", \
-            "0.14805, 0.16751, 0.17948, 0.19872, 0.23007, 0.28233, 0.37165", \
-            "0.22335, 0.24696, 0.26122, 0.28289, 0.31568, 0.36787, 0.45369" \
+            "0.063501, 0.08458, 0.098834, 0.12206, 0.16032, 0.22238, 0.32526", \
+            "0.067417, 0.08679, 0.10055, 0.12311, 0.16114, 0.22271, 0.32603", \
+            "0.072915, 0.091096, 0.10421, 0.12574, 0.16295, 0.22441, 0.32686", \
+            "0.084632, 0.10163, 0.11368, 0.13412, 0.16933, 0.22862, 0.32959", \
+            "0.10714, 0.12425, 0.13576, 0.15475, 0.18734, 0.24301, 0.34007", \
+            "0.14837, 0.16748, 0.17954, 0.19892, 0.23006, 0.28233, 0.3718", \
+            "0.22336, 0.24701, 0.26113, 0.28297, 0.31573, 0.36795, 0.45378" \
           );
         }
       }
@@ -379,26 +379,26 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.077244, 0.14641, 0.19276, 0.26801, 0.3908, 0.59159, 0.92374", \
-            "0.1206, 0.19085, 0.23721, 0.31217, 0.43486, 0.63576, 0.96693", \
-            "0.15856, 0.23364, 0.28114, 0.35645, 0.47889, 0.68057, 1.01", \
-            "0.22361, 0.30969, 0.36193, 0.44171, 0.56728, 0.76843, 1.0988", \
-            "0.33291, 0.43755, 0.49936, 0.59082, 0.72934, 0.94144, 1.2762", \
-            "0.51675, 0.64922, 0.72579, 0.83788, 1.0032, 1.2461, 1.6098", \
-            "0.83662, 0.99925, 1.0957, 1.2397, 1.4507, 1.7501, 2.1807" \
+            "0.077213, 0.1464, 0.19232, 0.26782, 0.39078, 0.59156, 0.92376", \
+            "0.1206, 0.19085, 0.23721, 0.31217, 0.43484, 0.63546, 0.96688", \
+            "0.15856, 0.23364, 0.28114, 0.35645, 0.47889, 0.68051, 1.0101", \
+            "0.22363, 0.30969, 0.36195, 0.44171, 0.56718, 0.76843, 1.0987", \
+            "0.33343, 0.43757, 0.49932, 0.59082, 0.72953, 0.94144, 1.2762", \
+            "0.51778, 0.64919, 0.7258, 0.83783, 1.0035, 1.2461, 1.6098", \
+            "0.83773, 0.99924, 1.0956, 1.2397, 1.4507, 1.7502, 2.1807" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10627, 0.18666, 0.23855, 0.32154, 0.45698, 0.67911, 1.0464", \
-            "0.1209, 0.19364, 0.24333, 0.32485, 0.45986, 0.68197, 1.05", \
-            "0.1419, 0.20919, 0.25583, 0.33306, 0.46434, 0.68561, 1.0505", \
-            "0.18095, 0.24555, 0.28926, 0.36158, 0.48492, 0.69619, 1.0567", \
-            "0.24715, 0.31359, 0.35754, 0.42782, 0.54517, 0.745, 1.0855", \
-            "0.3484, 0.42842, 0.47499, 0.54959, 0.67019, 0.86479, 1.1903", \
-            "0.50099, 0.60219, 0.66108, 0.74964, 0.88787, 1.095, 1.4247" \
+            "0.10626, 0.18666, 0.238, 0.32138, 0.4569, 0.67851, 1.046", \
+            "0.1209, 0.19363, 0.24336, 0.32481, 0.45963, 0.68263, 1.0493", \
+            "0.14189, 0.20921, 0.25582, 0.33306, 0.46413, 0.68476, 1.0513", \
+            "0.18098, 0.24555, 0.28927, 0.36161, 0.48482, 0.69674, 1.0565", \
+            "0.24747, 0.31356, 0.35754, 0.42778, 0.54553, 0.74448, 1.0855", \
+            "0.34931, 0.42842, 0.47499, 0.54976, 0.66985, 0.86521, 1.1905", \
+            "0.50183, 0.60218, 0.66103, 0.74957, 0.88741, 1.0949, 1.4247" \
           );
         }
       }
@@ -408,13 +408,13 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042118, 0.047921, 0.051665, 0.057696, 0.067291, 0.082849, 0.10889", \
-            "0.043743, 0.049057, 0.052648, 0.058572, 0.068203, 0.083852, 0.10915", \
-            "0.045968, 0.050993, 0.054367, 0.059944, 0.069239, 0.084936, 0.10974", \
-            "0.050213, 0.055142, 0.058359, 0.063667, 0.072442, 0.087149, 0.11172", \
-            "0.057915, 0.063056, 0.066347, 0.071496, 0.080034, 0.093994, 0.11732", \
-            "0.071288, 0.077284, 0.080811, 0.086314, 0.094942, 0.10881, 0.13123", \
-            "0.094275, 0.10144, 0.10561, 0.11215, 0.12213, 0.13693, 0.15974" \
+            "0.042118, 0.047972, 0.051523, 0.057724, 0.067272, 0.082849, 0.10889", \
+            "0.043743, 0.049058, 0.052645, 0.058647, 0.068196, 0.083773, 0.10916", \
+            "0.045962, 0.050991, 0.054369, 0.059943, 0.069237, 0.085008, 0.10976", \
+            "0.050234, 0.055136, 0.05837, 0.063667, 0.072416, 0.08715, 0.11173", \
+            "0.057996, 0.063048, 0.066342, 0.071496, 0.080075, 0.093992, 0.11733", \
+            "0.071425, 0.07727, 0.080814, 0.086311, 0.094999, 0.10882, 0.1313", \
+            "0.094395, 0.10143, 0.1056, 0.11215, 0.12213, 0.13693, 0.15976" \
           );
         }
       }
@@ -432,52 +432,52 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14194, 0.17183, 0.18744, 0.21108, 0.24903, 0.31133, 0.41471", \
-            "0.16794, 0.1979, 0.21353, 0.23718, 0.27501, 0.33732, 0.44045", \
-            "0.18281, 0.21269, 0.22829, 0.25195, 0.28981, 0.35185, 0.45466", \
-            "0.20479, 0.2346, 0.25012, 0.27383, 0.31166, 0.37377, 0.47659", \
-            "0.24404, 0.27401, 0.28962, 0.31328, 0.35106, 0.41344, 0.51605", \
-            "0.31018, 0.3408, 0.35657, 0.38039, 0.41824, 0.48011, 0.58291", \
-            "0.41543, 0.44773, 0.46404, 0.4882, 0.52645, 0.58888, 0.69218" \
+            "0.1419, 0.17184, 0.18745, 0.21111, 0.24886, 0.31122, 0.41431", \
+            "0.16798, 0.1979, 0.21352, 0.23717, 0.275, 0.33722, 0.44048", \
+            "0.18285, 0.21271, 0.22832, 0.25197, 0.28984, 0.35188, 0.45469", \
+            "0.20481, 0.23456, 0.25011, 0.27379, 0.31162, 0.37374, 0.47657", \
+            "0.24399, 0.27394, 0.28955, 0.3132, 0.35099, 0.41343, 0.51601", \
+            "0.31044, 0.34095, 0.35677, 0.38051, 0.41846, 0.48036, 0.58351", \
+            "0.41545, 0.44776, 0.46411, 0.48841, 0.52644, 0.58883, 0.69168" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02202, 0.046955, 0.063595, 0.092078, 0.14153, 0.22617, 0.36923", \
-            "0.021561, 0.046912, 0.063462, 0.091827, 0.14166, 0.22654, 0.36891", \
-            "0.021949, 0.046825, 0.063495, 0.092001, 0.14138, 0.22582, 0.36897", \
-            "0.021901, 0.046867, 0.063587, 0.092053, 0.14183, 0.22619, 0.36839", \
-            "0.022219, 0.047018, 0.063636, 0.092017, 0.14172, 0.226, 0.36849", \
-            "0.023902, 0.048147, 0.064487, 0.092486, 0.14191, 0.22644, 0.36899", \
-            "0.026648, 0.050925, 0.066856, 0.094831, 0.14357, 0.22744, 0.37057" \
+            "0.022507, 0.046837, 0.063636, 0.09185, 0.14162, 0.22642, 0.36923", \
+            "0.021542, 0.046913, 0.063456, 0.091819, 0.14155, 0.22649, 0.36914", \
+            "0.021904, 0.046856, 0.063503, 0.092008, 0.14139, 0.22582, 0.36874", \
+            "0.021903, 0.046865, 0.063543, 0.092058, 0.14183, 0.22617, 0.36839", \
+            "0.022208, 0.047026, 0.063612, 0.092058, 0.14172, 0.22602, 0.36849", \
+            "0.02376, 0.048081, 0.064473, 0.092672, 0.14194, 0.22655, 0.36893", \
+            "0.026985, 0.050802, 0.06687, 0.094645, 0.14359, 0.22795, 0.37066" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15827, 0.20126, 0.22136, 0.24927, 0.28996, 0.35193, 0.45059", \
+            "0.15845, 0.20126, 0.22136, 0.24927, 0.28996, 0.35193, 0.45059", \
             "0.20421, 0.24754, 0.26779, 0.29597, 0.3371, 0.39938, 0.49781", \
-            "0.24283, 0.28659, 0.30693, 0.33521, 0.37627, 0.43841, 0.53695", \
-            "0.30943, 0.35443, 0.37512, 0.4037, 0.44504, 0.50739, 0.60589", \
-            "0.42051, 0.46916, 0.49098, 0.52025, 0.56223, 0.62511, 0.72379", \
-            "0.60592, 0.65801, 0.68212, 0.71274, 0.75583, 0.81943, 0.91832", \
-            "0.91415, 0.97253, 0.99859, 1.0306, 1.0762, 1.1407, 1.2402" \
+            "0.24291, 0.28659, 0.30693, 0.33521, 0.37627, 0.43841, 0.53695", \
+            "0.3094, 0.35443, 0.37512, 0.4037, 0.44504, 0.50739, 0.60589", \
+            "0.42073, 0.46916, 0.49095, 0.52025, 0.56223, 0.62511, 0.72379", \
+            "0.60647, 0.65801, 0.68076, 0.71274, 0.75583, 0.81943, 0.91831", \
+            "0.91592, 0.97253, 0.99865, 1.0306, 1.0762, 1.1407, 1.2402" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042783, 0.069977, 0.086452, 0.11331, 0.15957, 0.23928, 0.37751", \
-            "0.042506, 0.071247, 0.087706, 0.11456, 0.16076, 0.23997, 0.37631", \
-            "0.043604, 0.072375, 0.088521, 0.1154, 0.16068, 0.24073, 0.37891", \
-            "0.048459, 0.075273, 0.091003, 0.11722, 0.16235, 0.24027, 0.37598", \
-            "0.053626, 0.080283, 0.09613, 0.12125, 0.16627, 0.2431, 0.37728", \
-            "0.061141, 0.088565, 0.10394, 0.12909, 0.17219, 0.24731, 0.38008", \
-            "0.0684, 0.097508, 0.11319, 0.13886, 0.18056, 0.25427, 0.38356" \
+            "0.041605, 0.069977, 0.086451, 0.11331, 0.15957, 0.23928, 0.37751", \
+            "0.042506, 0.071247, 0.087705, 0.11456, 0.16076, 0.23997, 0.37631", \
+            "0.043551, 0.072375, 0.08852, 0.1154, 0.16068, 0.24073, 0.37891", \
+            "0.048332, 0.075273, 0.091003, 0.11722, 0.16235, 0.24027, 0.37598", \
+            "0.053418, 0.080283, 0.096129, 0.12125, 0.16627, 0.2431, 0.37728", \
+            "0.059977, 0.088565, 0.10388, 0.12909, 0.17219, 0.24731, 0.38062", \
+            "0.067922, 0.097508, 0.11318, 0.13886, 0.18056, 0.25427, 0.38356" \
           );
         }
       }
@@ -487,26 +487,26 @@ library (fs_bit2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028054, 0.028632, 0.028972, 0.029194, 0.029463, 0.029743, 0.029946", \
-            "0.02627, 0.026882, 0.027104, 0.027431, 0.027703, 0.028024, 0.028188", \
-            "0.026242, 0.02688, 0.027046, 0.02737, 0.027618, 0.02798, 0.028091", \
-            "0.027051, 0.027741, 0.027792, 0.028121, 0.028319, 0.028766, 0.028771", \
-            "0.029602, 0.03039, 0.030218, 0.030553, 0.03065, 0.031299, 0.031108", \
-            "0.034798, 0.03567, 0.03515, 0.03552, 0.035509, 0.036464, 0.036037", \
-            "0.14639, 0.16253, 0.17149, 0.19018, 0.21094, 0.25163, 0.31908" \
+            "0.028026, 0.028609, 0.028878, 0.029189, 0.02948, 0.029699, 0.029963", \
+            "0.026269, 0.026881, 0.0272, 0.027435, 0.02778, 0.028024, 0.028277", \
+            "0.026267, 0.026875, 0.027219, 0.027383, 0.02776, 0.027985, 0.028251", \
+            "0.027068, 0.027731, 0.028103, 0.028137, 0.028582, 0.028776, 0.029077", \
+            "0.029683, 0.030418, 0.030851, 0.030607, 0.031172, 0.031321, 0.031701", \
+            "0.034826, 0.035658, 0.036194, 0.03555, 0.036363, 0.036448, 0.037008", \
+            "0.14652, 0.16299, 0.17107, 0.18346, 0.20708, 0.24523, 0.3109" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024241, 0.023082, 0.022937, 0.022957, 0.023006, 0.023089, 0.023154", \
-            "0.024901, 0.023556, 0.023272, 0.023257, 0.02329, 0.02329, 0.023334", \
-            "0.026616, 0.025182, 0.024783, 0.024786, 0.02478, 0.024672, 0.024701", \
-            "0.030214, 0.028615, 0.027958, 0.027958, 0.027868, 0.027712, 0.027707", \
-            "0.036563, 0.034842, 0.033873, 0.033858, 0.03348, 0.033156, 0.033169", \
-            "0.047566, 0.045609, 0.044382, 0.04425, 0.043544, 0.04287, 0.042632", \
-            "0.066552, 0.064204, 0.062829, 0.062462, 0.061612, 0.060683, 0.060185" \
+            "0.024268, 0.023098, 0.022962, 0.022957, 0.023006, 0.023089, 0.023154", \
+            "0.024899, 0.023556, 0.023299, 0.023257, 0.02329, 0.02329, 0.023334", \
+            "0.026614, 0.025182, 0.024836, 0.024786, 0.02478, 0.024672, 0.024701", \
+            "0.030202, 0.028615, 0.028057, 0.027958, 0.027868, 0.027712, 0.027707", \
+            "0.036551, 0.03484, 0.033981, 0.033858, 0.03348, 0.033156, 0.033169", \
+            "0.04763, 0.045609, 0.044213, 0.04425, 0.043544, 0.04287, 0.042607", \
+            "0.066672, 0.064203, 0.062799, 0.062462, 0.061612, 0.060683, 0.060185" \
           );
         }
       }

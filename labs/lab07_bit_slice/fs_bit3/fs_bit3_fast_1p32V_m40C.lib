@@ -83,11 +83,11 @@ library (fs_bit3_fast_1p32V_m40C) {
       when : "!CLK&!A0&!A1&A2&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&PRE_N&CLR";
     }
     leakage_power () {
@@ -99,11 +99,11 @@ library (fs_bit3_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&!A2&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&PRE_N&CLR";
     }
     leakage_power () {
@@ -131,11 +131,11 @@ library (fs_bit3_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&!A2&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&PRE_N&CLR";
     }
     leakage_power () {
@@ -183,7 +183,7 @@ library (fs_bit3_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&A2&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 46422;
+      value : 46421;
       when : "!CLK&A0&A1&A2&PRE_N&CLR";
     }
     leakage_power () {
@@ -382,52 +382,52 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11143, 0.14904, 0.17436, 0.21626, 0.28579, 0.40154, 0.594", \
-            "0.13724, 0.17572, 0.20136, 0.24321, 0.31304, 0.42874, 0.62116", \
-            "0.15212, 0.19113, 0.2169, 0.25887, 0.32861, 0.44431, 0.63697", \
-            "0.17414, 0.21392, 0.23974, 0.2821, 0.35187, 0.4676, 0.66008", \
-            "0.21276, 0.2537, 0.28005, 0.32229, 0.39227, 0.50796, 0.70056", \
-            "0.27716, 0.32188, 0.34939, 0.39283, 0.46342, 0.57957, 0.77211", \
-            "0.37961, 0.43088, 0.46071, 0.50715, 0.58152, 0.70142, 0.8963" \
+            "0.11146, 0.14901, 0.17436, 0.21617, 0.2858, 0.40153, 0.59407", \
+            "0.13727, 0.17572, 0.20136, 0.24321, 0.31304, 0.42873, 0.62122", \
+            "0.15214, 0.19113, 0.2169, 0.25887, 0.32861, 0.44431, 0.63692", \
+            "0.17409, 0.21392, 0.23974, 0.28204, 0.35187, 0.4676, 0.66008", \
+            "0.21273, 0.25369, 0.28005, 0.32228, 0.39219, 0.50796, 0.70056", \
+            "0.27735, 0.32188, 0.34937, 0.39281, 0.46342, 0.57956, 0.77211", \
+            "0.37967, 0.43088, 0.46071, 0.50716, 0.58152, 0.70139, 0.8963" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.072511, 0.12193, 0.1558, 0.21285, 0.31096, 0.47515, 0.75719", \
-            "0.073657, 0.12234, 0.15627, 0.2134, 0.31121, 0.47641, 0.75827", \
-            "0.074329, 0.12281, 0.15648, 0.21341, 0.31074, 0.47752, 0.75773", \
-            "0.075648, 0.12314, 0.15669, 0.2137, 0.31092, 0.47515, 0.75191", \
-            "0.081071, 0.12518, 0.15763, 0.21345, 0.31016, 0.47503, 0.75274", \
-            "0.091219, 0.13388, 0.16481, 0.21857, 0.31281, 0.47423, 0.75216", \
-            "0.11371, 0.15309, 0.18324, 0.23719, 0.33326, 0.49383, 0.76266" \
+            "0.072395, 0.1219, 0.15581, 0.21307, 0.31062, 0.47625, 0.75512", \
+            "0.073682, 0.12234, 0.1562, 0.21338, 0.31139, 0.47657, 0.75616", \
+            "0.074458, 0.12281, 0.15655, 0.21342, 0.31074, 0.47662, 0.75624", \
+            "0.07525, 0.12311, 0.15661, 0.21367, 0.31096, 0.47524, 0.75235", \
+            "0.080068, 0.12518, 0.15765, 0.21358, 0.31019, 0.47608, 0.75321", \
+            "0.090935, 0.13389, 0.16474, 0.21857, 0.31298, 0.47402, 0.75221", \
+            "0.11314, 0.1531, 0.18322, 0.23722, 0.33235, 0.49386, 0.76355" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12183, 0.24078, 0.31923, 0.45056, 0.66349, 1.0129, 1.5908", \
-            "0.16709, 0.28987, 0.37325, 0.50862, 0.73189, 1.0978, 1.6996", \
-            "0.20555, 0.32981, 0.41257, 0.54786, 0.77167, 1.1365, 1.7371", \
-            "0.27139, 0.40386, 0.4884, 0.62344, 0.84435, 1.2074, 1.806", \
-            "0.38041, 0.5349, 0.62763, 0.77207, 0.99943, 1.3631, 1.9594", \
-            "0.56391, 0.75077, 0.85992, 1.0276, 1.2809, 1.6691, 2.2793", \
-            "0.87025, 1.0976, 1.2335, 1.4405, 1.7395, 2.1864, 2.8593" \
+            "0.12185, 0.24017, 0.31898, 0.45034, 0.66347, 1.0129, 1.5909", \
+            "0.16709, 0.28987, 0.37328, 0.50854, 0.73188, 1.0979, 1.6996", \
+            "0.20555, 0.32981, 0.41259, 0.54785, 0.77168, 1.1366, 1.7372", \
+            "0.27137, 0.40386, 0.48841, 0.62344, 0.84435, 1.2074, 1.8059", \
+            "0.38042, 0.5349, 0.62763, 0.77207, 0.99943, 1.3631, 1.9594", \
+            "0.56451, 0.75076, 0.85993, 1.0276, 1.2809, 1.669, 2.2793", \
+            "0.87171, 1.0976, 1.2335, 1.4405, 1.7395, 2.1864, 2.8593" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17296, 0.32022, 0.41952, 0.58636, 0.861, 1.321, 2.0798", \
-            "0.19023, 0.33748, 0.44265, 0.61494, 0.90517, 1.3845, 2.1703", \
-            "0.20857, 0.34714, 0.44962, 0.6203, 0.90929, 1.3885, 2.1757", \
-            "0.24573, 0.37632, 0.47095, 0.6326, 0.91206, 1.3853, 2.1701", \
-            "0.31446, 0.44648, 0.5371, 0.69039, 0.95374, 1.4071, 2.1815", \
-            "0.42685, 0.57535, 0.66758, 0.82212, 1.0804, 1.513, 2.2544", \
-            "0.59525, 0.77535, 0.88621, 1.0579, 1.3231, 1.7603, 2.4775" \
+            "0.17304, 0.31926, 0.41955, 0.5871, 0.86186, 1.3179, 2.0784", \
+            "0.1903, 0.33779, 0.44228, 0.61582, 0.90438, 1.3846, 2.1713", \
+            "0.20842, 0.34714, 0.44887, 0.62004, 0.90846, 1.3866, 2.1756", \
+            "0.24594, 0.37666, 0.47096, 0.63246, 0.9105, 1.3844, 2.1684", \
+            "0.31449, 0.44657, 0.53671, 0.69039, 0.95375, 1.4065, 2.179", \
+            "0.42749, 0.57627, 0.66797, 0.82214, 1.0797, 1.5128, 2.2544", \
+            "0.59697, 0.77519, 0.88613, 1.058, 1.3231, 1.7589, 2.4776" \
           );
         }
       }
@@ -437,26 +437,26 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026583, 0.026655, 0.027136, 0.028057, 0.02988, 0.033194, 0.038878", \
-            "0.024847, 0.025131, 0.025683, 0.026541, 0.02841, 0.031772, 0.037454", \
-            "0.024888, 0.025144, 0.025828, 0.026632, 0.02852, 0.031728, 0.037376", \
-            "0.025842, 0.02585, 0.026777, 0.027453, 0.029469, 0.032622, 0.03814", \
-            "0.028678, 0.028317, 0.029532, 0.030012, 0.032093, 0.035207, 0.040694", \
-            "0.03434, 0.033786, 0.03566, 0.03588, 0.038189, 0.041006, 0.046696", \
-            "0.14481, 0.056974, 0.049769, 0.047523, 0.05006, 0.053241, 0.058652" \
+            "0.026537, 0.026689, 0.027135, 0.02805, 0.029886, 0.033193, 0.038957", \
+            "0.024752, 0.025129, 0.025684, 0.026541, 0.028401, 0.031758, 0.037545", \
+            "0.024736, 0.025145, 0.025824, 0.026631, 0.028528, 0.031753, 0.037463", \
+            "0.025521, 0.025848, 0.026772, 0.02748, 0.029468, 0.032625, 0.038106", \
+            "0.028102, 0.028315, 0.029529, 0.030015, 0.032097, 0.03519, 0.040693", \
+            "0.033225, 0.03379, 0.035661, 0.035882, 0.038196, 0.041004, 0.046698", \
+            "0.14383, 0.056887, 0.049762, 0.047517, 0.050058, 0.053244, 0.058646" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026237, 0.032737, 0.036723, 0.043572, 0.054136, 0.071175, 0.099321", \
-            "0.026858, 0.033074, 0.037425, 0.044268, 0.055433, 0.073358, 0.10234", \
-            "0.028557, 0.034266, 0.038343, 0.045045, 0.056273, 0.073889, 0.10263", \
-            "0.032139, 0.037309, 0.041063, 0.047306, 0.057847, 0.07509, 0.10371", \
-            "0.038457, 0.043654, 0.047206, 0.053193, 0.063126, 0.07895, 0.10643", \
-            "0.049439, 0.055118, 0.058829, 0.065074, 0.074965, 0.089847, 0.11542", \
-            "0.068408, 0.075113, 0.07949, 0.086697, 0.096788, 0.1117, 0.13706" \
+            "0.026261, 0.032609, 0.036672, 0.043531, 0.054107, 0.071184, 0.099321", \
+            "0.026858, 0.03308, 0.037482, 0.044272, 0.055367, 0.073453, 0.1025", \
+            "0.02856, 0.034267, 0.038437, 0.04505, 0.056272, 0.073861, 0.10284", \
+            "0.032146, 0.03731, 0.041253, 0.047312, 0.057853, 0.075045, 0.10388", \
+            "0.038469, 0.043654, 0.047577, 0.053216, 0.063129, 0.078896, 0.10687", \
+            "0.049531, 0.055121, 0.059464, 0.065108, 0.074952, 0.089752, 0.11632", \
+            "0.068583, 0.075117, 0.080124, 0.086737, 0.096766, 0.11163, 0.13797" \
           );
         }
       }
@@ -468,26 +468,26 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13437, 0.2617, 0.3491, 0.49328, 0.73343, 1.1321, 1.7944", \
-            "0.18636, 0.30949, 0.3955, 0.53768, 0.77613, 1.1736, 1.8359", \
-            "0.24161, 0.36287, 0.44715, 0.58755, 0.82368, 1.2188, 1.8807", \
-            "0.3473, 0.47266, 0.55656, 0.69422, 0.92602, 1.3148, 1.9713", \
-            "0.54494, 0.68267, 0.77155, 0.91277, 1.1433, 1.5255, 2.1695", \
-            "0.91288, 1.0736, 1.173, 1.3284, 1.5726, 1.9612, 2.5954", \
-            "1.6109, 1.8033, 1.9212, 2.1021, 2.3772, 2.8008, 3.4628" \
+            "0.13406, 0.2617, 0.3491, 0.4933, 0.73356, 1.1321, 1.796", \
+            "0.18636, 0.30949, 0.39559, 0.53769, 0.77659, 1.1737, 1.8377", \
+            "0.24161, 0.36287, 0.44715, 0.58758, 0.82406, 1.2192, 1.8807", \
+            "0.3473, 0.47266, 0.55656, 0.69422, 0.92602, 1.3157, 1.9715", \
+            "0.54495, 0.68277, 0.77162, 0.91277, 1.1433, 1.5255, 2.17", \
+            "0.91366, 1.0737, 1.173, 1.3292, 1.5725, 1.9611, 2.5955", \
+            "1.6111, 1.8033, 1.9211, 2.1023, 2.3775, 2.8009, 3.4634" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.2088, 0.36167, 0.46618, 0.63787, 0.92263, 1.3936, 2.1774", \
-            "0.22381, 0.3673, 0.46974, 0.63987, 0.92498, 1.3951, 2.1774", \
-            "0.2496, 0.38416, 0.48204, 0.64625, 0.92904, 1.4004, 2.1791", \
-            "0.30563, 0.43189, 0.52283, 0.67786, 0.94834, 1.4087, 2.1816", \
-            "0.41123, 0.53795, 0.62583, 0.77125, 1.0208, 1.4603, 2.2077", \
-            "0.5955, 0.73858, 0.82975, 0.97667, 1.2197, 1.6233, 2.324", \
-            "0.92264, 1.0945, 1.2004, 1.3643, 1.6149, 2.0209, 2.6941" \
+            "0.20908, 0.36154, 0.46597, 0.63793, 0.92516, 1.3987, 2.1776", \
+            "0.22381, 0.36739, 0.46948, 0.63875, 0.92497, 1.3981, 2.1778", \
+            "0.24961, 0.38411, 0.48209, 0.64733, 0.92918, 1.3998, 2.1794", \
+            "0.30564, 0.4319, 0.52285, 0.67787, 0.94789, 1.4095, 2.1828", \
+            "0.41098, 0.53816, 0.62587, 0.77089, 1.0208, 1.4576, 2.2068", \
+            "0.59685, 0.73853, 0.82976, 0.9772, 1.2194, 1.6233, 2.3246", \
+            "0.92259, 1.0947, 1.2005, 1.3643, 1.6141, 2.0261, 2.6943" \
           );
         }
       }
@@ -497,13 +497,13 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.063743, 0.084885, 0.099121, 0.12238, 0.16053, 0.22244, 0.32525", \
-            "0.067709, 0.087092, 0.10085, 0.12346, 0.16099, 0.2228, 0.32551", \
-            "0.073195, 0.091386, 0.10449, 0.12615, 0.16316, 0.22449, 0.32687", \
-            "0.084923, 0.1019, 0.11397, 0.13439, 0.16962, 0.22851, 0.32974", \
-            "0.10743, 0.12444, 0.13602, 0.15504, 0.18757, 0.2432, 0.34035", \
-            "0.14832, 0.16778, 0.17975, 0.19902, 0.23033, 0.2826, 0.37195", \
-            "0.22368, 0.24725, 0.26149, 0.28318, 0.31596, 0.36818, 0.45399" \
+            "0.063792, 0.084842, 0.099114, 0.12235, 0.16057, 0.22264, 0.32569", \
+            "0.067706, 0.087084, 0.10084, 0.12345, 0.16129, 0.22296, 0.32605", \
+            "0.073191, 0.091386, 0.1045, 0.12616, 0.16329, 0.22444, 0.32697", \
+            "0.084921, 0.1019, 0.11398, 0.1344, 0.16961, 0.2289, 0.32985", \
+            "0.10733, 0.12451, 0.13603, 0.15502, 0.18759, 0.24311, 0.34034", \
+            "0.14864, 0.16776, 0.1798, 0.19919, 0.23033, 0.2826, 0.37206", \
+            "0.22364, 0.24729, 0.2614, 0.28323, 0.31599, 0.36821, 0.45404" \
           );
         }
       }
@@ -515,26 +515,26 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.077614, 0.1467, 0.19327, 0.26798, 0.3911, 0.59314, 0.92349", \
-            "0.12104, 0.19129, 0.23766, 0.31262, 0.4353, 0.63572, 0.96757", \
-            "0.15897, 0.23405, 0.28159, 0.3569, 0.47934, 0.6807, 1.0101", \
-            "0.22441, 0.31013, 0.36235, 0.44213, 0.56766, 0.76889, 1.099", \
-            "0.33367, 0.4376, 0.49982, 0.59125, 0.73013, 0.94177, 1.2766", \
-            "0.51725, 0.64978, 0.72633, 0.83833, 1.0037, 1.2465, 1.6102", \
-            "0.83746, 0.99981, 1.0963, 1.2403, 1.4512, 1.7506, 2.1811" \
+            "0.077614, 0.1467, 0.19304, 0.26768, 0.39091, 0.5929, 0.92347", \
+            "0.12104, 0.19129, 0.23766, 0.31262, 0.43525, 0.63566, 0.96754", \
+            "0.15897, 0.23405, 0.28159, 0.3569, 0.47934, 0.68066, 1.0102", \
+            "0.2244, 0.31013, 0.36235, 0.44213, 0.56766, 0.76889, 1.099", \
+            "0.33406, 0.43761, 0.49982, 0.59125, 0.73013, 0.94177, 1.2766", \
+            "0.51835, 0.64976, 0.72634, 0.8383, 1.004, 1.2465, 1.6102", \
+            "0.83855, 0.9998, 1.0962, 1.2403, 1.4512, 1.7507, 2.1812" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10653, 0.18674, 0.23892, 0.32172, 0.45768, 0.68114, 1.0453", \
-            "0.12116, 0.19388, 0.2436, 0.32509, 0.46002, 0.68262, 1.0504", \
-            "0.14197, 0.20939, 0.25606, 0.33328, 0.46457, 0.68582, 1.0498", \
-            "0.18139, 0.24571, 0.28942, 0.36172, 0.48508, 0.69679, 1.0554", \
-            "0.24733, 0.31339, 0.35768, 0.42791, 0.54569, 0.74511, 1.0857", \
-            "0.34852, 0.42862, 0.47526, 0.54981, 0.67031, 0.86495, 1.1907", \
-            "0.50134, 0.60224, 0.66127, 0.7499, 0.88805, 1.0953, 1.4248" \
+            "0.10657, 0.18678, 0.23867, 0.32132, 0.45743, 0.68103, 1.0458", \
+            "0.12116, 0.19386, 0.24365, 0.32508, 0.4599, 0.68221, 1.0507", \
+            "0.14197, 0.20935, 0.25605, 0.33327, 0.46435, 0.6855, 1.0507", \
+            "0.18142, 0.2457, 0.28941, 0.36173, 0.48506, 0.69697, 1.0567", \
+            "0.2476, 0.31335, 0.35769, 0.42793, 0.54559, 0.74523, 1.0857", \
+            "0.34949, 0.42861, 0.47525, 0.54995, 0.66999, 0.86541, 1.1907", \
+            "0.50224, 0.60232, 0.66126, 0.74976, 0.88785, 1.0951, 1.4249" \
           );
         }
       }
@@ -544,13 +544,13 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042206, 0.047977, 0.05179, 0.057659, 0.067383, 0.083364, 0.10853", \
-            "0.04382, 0.04915, 0.052758, 0.058666, 0.068269, 0.083679, 0.10938", \
-            "0.046039, 0.051045, 0.054454, 0.060031, 0.069327, 0.08499, 0.10975", \
-            "0.050329, 0.055206, 0.05841, 0.063728, 0.072506, 0.087208, 0.11179", \
-            "0.058015, 0.063034, 0.066412, 0.071557, 0.080194, 0.09405, 0.11739", \
-            "0.071325, 0.077339, 0.080876, 0.086367, 0.095005, 0.10887, 0.13135", \
-            "0.094341, 0.10148, 0.10566, 0.11221, 0.12218, 0.13698, 0.1598" \
+            "0.042204, 0.0481, 0.051715, 0.057564, 0.067324, 0.083302, 0.10854", \
+            "0.04382, 0.049151, 0.052752, 0.058743, 0.068257, 0.083676, 0.10938", \
+            "0.04604, 0.051046, 0.054454, 0.06003, 0.069326, 0.084977, 0.10976", \
+            "0.050338, 0.055201, 0.058409, 0.063728, 0.072505, 0.087208, 0.11181", \
+            "0.058075, 0.063023, 0.066409, 0.071558, 0.080185, 0.094053, 0.1174", \
+            "0.071471, 0.077329, 0.080872, 0.086366, 0.095062, 0.10888, 0.13137", \
+            "0.09446, 0.10148, 0.10565, 0.11221, 0.12218, 0.13698, 0.15982" \
           );
         }
       }
@@ -568,52 +568,52 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14227, 0.17213, 0.18775, 0.21139, 0.24934, 0.31163, 0.41517", \
-            "0.16827, 0.19822, 0.21384, 0.23751, 0.2753, 0.33751, 0.44084", \
-            "0.18314, 0.21299, 0.2286, 0.25225, 0.29012, 0.35215, 0.45498", \
-            "0.20515, 0.2349, 0.25045, 0.27414, 0.31198, 0.37409, 0.47691", \
-            "0.24439, 0.27431, 0.28992, 0.31363, 0.3514, 0.41392, 0.51645", \
-            "0.31052, 0.34113, 0.35691, 0.38083, 0.41858, 0.48046, 0.58333", \
-            "0.41581, 0.4481, 0.46441, 0.48882, 0.52681, 0.58927, 0.69256" \
+            "0.14221, 0.17213, 0.18775, 0.21141, 0.24919, 0.31141, 0.41426", \
+            "0.16832, 0.19818, 0.21383, 0.23747, 0.27532, 0.33747, 0.44079", \
+            "0.18318, 0.21299, 0.22862, 0.25226, 0.29016, 0.35219, 0.45499", \
+            "0.20514, 0.23485, 0.25043, 0.27411, 0.31197, 0.37406, 0.47688", \
+            "0.24433, 0.27425, 0.28985, 0.31352, 0.35134, 0.41351, 0.51642", \
+            "0.31078, 0.34128, 0.35711, 0.38084, 0.41882, 0.48071, 0.58384", \
+            "0.41586, 0.44813, 0.46449, 0.48884, 0.52682, 0.58923, 0.69203" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022177, 0.047078, 0.063717, 0.09219, 0.14164, 0.22629, 0.36887", \
-            "0.02169, 0.047033, 0.063586, 0.091933, 0.14179, 0.22654, 0.36934", \
-            "0.02209, 0.046968, 0.063613, 0.092131, 0.1415, 0.22592, 0.36864", \
-            "0.022031, 0.046997, 0.063719, 0.092158, 0.14194, 0.22629, 0.36848", \
-            "0.022365, 0.047145, 0.063769, 0.092002, 0.14183, 0.22611, 0.36858", \
-            "0.024132, 0.048265, 0.064605, 0.092631, 0.14201, 0.22656, 0.36907", \
-            "0.026828, 0.051053, 0.066975, 0.094815, 0.14366, 0.22761, 0.37066" \
+            "0.022514, 0.047032, 0.063757, 0.091944, 0.14172, 0.22634, 0.36845", \
+            "0.021683, 0.047037, 0.063587, 0.091939, 0.14177, 0.22647, 0.36928", \
+            "0.022033, 0.046988, 0.063622, 0.092131, 0.14151, 0.22593, 0.36887", \
+            "0.022015, 0.046973, 0.063672, 0.092152, 0.14193, 0.22626, 0.36849", \
+            "0.022364, 0.047153, 0.063777, 0.092017, 0.14183, 0.22609, 0.36855", \
+            "0.023719, 0.048198, 0.064598, 0.092779, 0.14204, 0.22664, 0.36904", \
+            "0.027109, 0.050925, 0.067107, 0.09484, 0.14369, 0.22804, 0.37073" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15921, 0.20194, 0.22205, 0.24999, 0.29074, 0.35272, 0.45135", \
-            "0.20491, 0.24822, 0.26847, 0.29668, 0.3378, 0.39996, 0.49901", \
-            "0.24362, 0.28728, 0.30763, 0.33594, 0.37704, 0.4392, 0.53786", \
+            "0.15916, 0.20194, 0.22205, 0.24999, 0.29074, 0.35272, 0.45135", \
+            "0.20491, 0.24821, 0.26847, 0.29668, 0.3378, 0.39996, 0.49901", \
+            "0.24368, 0.28728, 0.30763, 0.33594, 0.37704, 0.4392, 0.53786", \
             "0.31042, 0.35508, 0.37576, 0.40434, 0.44572, 0.5082, 0.60673", \
             "0.42164, 0.47003, 0.49185, 0.52117, 0.56321, 0.62611, 0.72481", \
-            "0.60689, 0.65906, 0.68187, 0.71378, 0.75709, 0.82061, 0.91952", \
-            "0.91539, 0.97361, 0.9999, 1.0321, 1.0776, 1.1422, 1.2422" \
+            "0.60748, 0.65906, 0.68188, 0.71378, 0.75709, 0.82061, 0.91952", \
+            "0.91726, 0.97364, 0.99997, 1.0321, 1.0776, 1.1422, 1.2422" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042693, 0.070174, 0.086634, 0.11352, 0.15965, 0.23938, 0.37754", \
-            "0.042674, 0.071429, 0.087858, 0.11487, 0.16118, 0.24074, 0.37848", \
-            "0.043821, 0.072537, 0.088711, 0.11562, 0.16091, 0.24088, 0.37737", \
-            "0.047454, 0.075469, 0.091192, 0.11753, 0.16251, 0.2404, 0.37592", \
-            "0.053704, 0.080468, 0.096309, 0.12147, 0.16655, 0.2435, 0.3774", \
-            "0.059906, 0.088788, 0.10407, 0.12922, 0.17235, 0.24714, 0.38039", \
-            "0.068484, 0.097737, 0.11342, 0.13911, 0.1805, 0.25447, 0.38365" \
+            "0.04182, 0.070174, 0.086633, 0.11352, 0.15965, 0.23938, 0.37754", \
+            "0.042674, 0.071429, 0.087857, 0.11487, 0.16118, 0.24074, 0.37848", \
+            "0.04374, 0.072537, 0.088711, 0.11562, 0.16091, 0.24088, 0.37737", \
+            "0.047142, 0.075469, 0.091192, 0.11753, 0.16251, 0.2404, 0.37592", \
+            "0.053566, 0.080468, 0.096309, 0.12147, 0.16655, 0.2435, 0.3774", \
+            "0.06026, 0.088788, 0.10407, 0.12922, 0.17235, 0.24714, 0.38032", \
+            "0.068122, 0.097736, 0.11343, 0.13911, 0.1805, 0.25447, 0.38365" \
           );
         }
       }
@@ -623,26 +623,26 @@ library (fs_bit3_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028325, 0.028864, 0.029233, 0.029442, 0.02971, 0.02999, 0.03021", \
-            "0.026589, 0.027009, 0.027393, 0.027655, 0.027933, 0.028242, 0.02851", \
-            "0.02663, 0.026929, 0.027379, 0.027608, 0.027844, 0.028187, 0.028491", \
-            "0.027584, 0.027636, 0.028219, 0.028392, 0.028546, 0.028958, 0.029329", \
-            "0.03042, 0.029976, 0.030852, 0.030869, 0.030906, 0.031469, 0.031999", \
-            "0.036082, 0.034796, 0.036079, 0.035942, 0.035766, 0.0366, 0.03741", \
-            "0.14655, 0.1604, 0.17129, 0.1839, 0.20978, 0.24997, 0.31812" \
+            "0.02828, 0.028849, 0.029123, 0.029442, 0.029733, 0.029989, 0.030145", \
+            "0.026494, 0.027042, 0.0274, 0.027691, 0.028041, 0.028244, 0.028418", \
+            "0.026478, 0.026974, 0.027384, 0.027651, 0.028035, 0.028187, 0.028322", \
+            "0.027264, 0.027715, 0.028214, 0.028433, 0.028895, 0.028952, 0.029006", \
+            "0.029844, 0.030186, 0.030872, 0.031013, 0.031607, 0.031472, 0.031381", \
+            "0.034967, 0.0351, 0.036059, 0.036071, 0.036934, 0.036556, 0.036283", \
+            "0.14558, 0.16109, 0.16787, 0.18266, 0.20619, 0.24356, 0.3078" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024494, 0.023321, 0.0232, 0.02321, 0.023265, 0.023343, 0.023384", \
-            "0.025115, 0.023696, 0.023532, 0.023484, 0.02353, 0.023522, 0.023558", \
-            "0.026814, 0.025243, 0.025059, 0.025002, 0.025029, 0.024904, 0.024906", \
-            "0.030397, 0.028513, 0.028261, 0.028149, 0.028182, 0.027948, 0.027843", \
-            "0.036714, 0.03446, 0.034193, 0.034059, 0.034001, 0.033417, 0.033309", \
-            "0.047697, 0.0448, 0.044435, 0.044442, 0.044352, 0.043147, 0.042728", \
-            "0.066665, 0.063382, 0.063019, 0.062674, 0.062404, 0.060959, 0.060299" \
+            "0.024519, 0.023354, 0.023215, 0.02321, 0.023265, 0.023343, 0.023384", \
+            "0.025116, 0.023784, 0.023517, 0.023484, 0.02353, 0.023522, 0.023558", \
+            "0.026817, 0.025401, 0.025038, 0.025002, 0.025029, 0.024904, 0.024907", \
+            "0.030403, 0.028812, 0.028222, 0.028149, 0.028182, 0.027948, 0.027843", \
+            "0.036727, 0.035042, 0.034119, 0.034059, 0.034001, 0.033417, 0.033309", \
+            "0.047788, 0.045807, 0.044308, 0.044442, 0.044352, 0.043147, 0.04274", \
+            "0.06684, 0.064391, 0.062898, 0.062674, 0.062404, 0.060959, 0.060299" \
           );
         }
       }

@@ -203,7 +203,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&!A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&!A1&A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -219,7 +219,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "CLK&!A0&!A1&A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&!A0&A1&!A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -251,7 +251,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "CLK&!A0&A1&A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&A0&!A1&!A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -267,7 +267,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "CLK&A0&!A1&!A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&A0&!A1&A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -283,7 +283,7 @@ library (fs_bit3_slow_1p08V_125C) {
       when : "CLK&A0&!A1&A2&PRE_N&CLR";
     }
     leakage_power () {
-      value : 4.7777e+07;
+      value : 4.778e+07;
       when : "CLK&A0&A1&!A2&!PRE_N&!CLR";
     }
     leakage_power () {
@@ -382,52 +382,52 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24455, 0.33583, 0.39838, 0.50185, 0.67388, 0.96036, 1.4374", \
-            "0.2906, 0.38313, 0.4459, 0.54937, 0.72178, 1.0083, 1.4855", \
-            "0.32375, 0.41699, 0.47991, 0.58338, 0.75586, 1.0426, 1.5203", \
-            "0.37413, 0.46891, 0.53213, 0.63579, 0.8081, 1.0949, 1.572", \
-            "0.44719, 0.54376, 0.6075, 0.71161, 0.88435, 1.171, 1.648", \
-            "0.55279, 0.65236, 0.71647, 0.82113, 0.994, 1.2811, 1.7582", \
-            "0.71898, 0.82298, 0.8887, 0.9936, 1.1665, 1.453, 1.9291" \
+            "0.24467, 0.33583, 0.39838, 0.50176, 0.67372, 0.96038, 1.4374", \
+            "0.2906, 0.38313, 0.4459, 0.54929, 0.72155, 1.0082, 1.4854", \
+            "0.32375, 0.41699, 0.47991, 0.58338, 0.75581, 1.0425, 1.5194", \
+            "0.37404, 0.46891, 0.53213, 0.63579, 0.8081, 1.0949, 1.572", \
+            "0.44726, 0.54376, 0.6075, 0.71161, 0.88435, 1.171, 1.648", \
+            "0.55311, 0.65236, 0.71647, 0.82096, 0.994, 1.2811, 1.7582", \
+            "0.71902, 0.82298, 0.8887, 0.99361, 1.1663, 1.453, 1.9291" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14968, 0.28071, 0.36571, 0.50413, 0.73907, 1.1345, 1.7985", \
-            "0.15145, 0.28136, 0.36592, 0.50413, 0.73903, 1.1341, 1.8004", \
-            "0.15261, 0.28191, 0.36624, 0.50457, 0.73886, 1.1355, 1.801", \
-            "0.15514, 0.28296, 0.36696, 0.50504, 0.74045, 1.1369, 1.8007", \
-            "0.15821, 0.28457, 0.36796, 0.50596, 0.74001, 1.1344, 1.8", \
-            "0.1669, 0.28775, 0.36962, 0.50659, 0.74054, 1.136, 1.7982", \
-            "0.19343, 0.30081, 0.3782, 0.51016, 0.7405, 1.1355, 1.8021" \
+            "0.14978, 0.28082, 0.36576, 0.50405, 0.73795, 1.1362, 1.8003", \
+            "0.15138, 0.28146, 0.36597, 0.5043, 0.73901, 1.134, 1.7966", \
+            "0.15263, 0.28192, 0.36614, 0.50445, 0.73916, 1.1372, 1.7975", \
+            "0.15524, 0.28295, 0.36696, 0.50506, 0.73997, 1.1364, 1.7989", \
+            "0.15857, 0.28459, 0.36796, 0.50589, 0.74008, 1.1343, 1.7992", \
+            "0.16659, 0.28785, 0.3696, 0.50659, 0.74064, 1.136, 1.7982", \
+            "0.19155, 0.30079, 0.37819, 0.50996, 0.74059, 1.1358, 1.8021" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23506, 0.49244, 0.66873, 0.95153, 1.4271, 2.2081, 3.4902", \
-            "0.29, 0.56425, 0.75093, 1.0499, 1.5526, 2.3803, 3.7349", \
-            "0.33748, 0.61802, 0.80743, 1.115, 1.6256, 2.4691, 3.852", \
-            "0.42361, 0.71067, 0.90304, 1.2178, 1.7321, 2.5861, 3.9901", \
-            "0.57047, 0.8777, 1.0742, 1.3893, 1.9071, 2.7619, 4.1674", \
-            "0.81096, 1.1633, 1.3769, 1.7071, 2.2315, 3.0788, 4.4716", \
-            "1.2085, 1.6378, 1.8892, 2.27, 2.8443, 3.73, 5.1337" \
+            "0.23516, 0.49263, 0.66883, 0.95141, 1.4267, 2.2078, 3.4901", \
+            "0.29, 0.56422, 0.75081, 1.0499, 1.5527, 2.3801, 3.7348", \
+            "0.33748, 0.61798, 0.80768, 1.1149, 1.6252, 2.4688, 3.852", \
+            "0.42361, 0.71065, 0.9031, 1.2173, 1.7321, 2.586, 3.99", \
+            "0.57047, 0.87761, 1.0742, 1.3893, 1.907, 2.7622, 4.1674", \
+            "0.81097, 1.1634, 1.377, 1.7071, 2.2315, 3.0788, 4.4716", \
+            "1.2088, 1.6378, 1.8893, 2.2699, 2.8443, 3.73, 5.1337" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.35777, 0.67642, 0.90027, 1.265, 1.8761, 2.8898, 4.5666", \
-            "0.38501, 0.72236, 0.95899, 1.3444, 1.9913, 3.0637, 4.8341", \
-            "0.40276, 0.74271, 0.98354, 1.3777, 2.036, 3.1291, 4.9373", \
-            "0.44152, 0.76854, 1.0077, 1.4071, 2.0716, 3.1784, 5.0149", \
-            "0.52151, 0.82861, 1.0535, 1.4415, 2.0958, 3.2008, 5.0408", \
-            "0.66934, 0.96565, 1.1776, 1.5349, 2.1536, 3.2173, 5.0249", \
-            "0.91803, 1.238, 1.4517, 1.8037, 2.3916, 3.3942, 5.1233" \
+            "0.35789, 0.67651, 0.9009, 1.2649, 1.8776, 2.8884, 4.566", \
+            "0.38496, 0.72253, 0.9595, 1.3441, 1.9921, 3.064, 4.8348", \
+            "0.40271, 0.74264, 0.98086, 1.3751, 2.0362, 3.1288, 4.9361", \
+            "0.44149, 0.76828, 1.0058, 1.4052, 2.0719, 3.1797, 5.0155", \
+            "0.52155, 0.82842, 1.0537, 1.4415, 2.0934, 3.2012, 5.0415", \
+            "0.66933, 0.96572, 1.1781, 1.5348, 2.1531, 3.2178, 5.0248", \
+            "0.91832, 1.2377, 1.4512, 1.8028, 2.3917, 3.3942, 5.1233" \
           );
         }
       }
@@ -437,26 +437,26 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018098, 0.017889, 0.01789, 0.018107, 0.018606, 0.019351, 0.021291", \
-            "0.016894, 0.01683, 0.01685, 0.017101, 0.017696, 0.018343, 0.020353", \
-            "0.016509, 0.016497, 0.016508, 0.016739, 0.017325, 0.018033, 0.019954", \
-            "0.016187, 0.016317, 0.016286, 0.016569, 0.01715, 0.017722, 0.019834", \
-            "0.01613, 0.016379, 0.016282, 0.016649, 0.017346, 0.01788, 0.019742", \
-            "0.01652, 0.016953, 0.016685, 0.017166, 0.018095, 0.018669, 0.020367", \
-            "0.01792, 0.018403, 0.018158, 0.018585, 0.019512, 0.020102, 0.021867" \
+            "0.01808, 0.017888, 0.017889, 0.018106, 0.018567, 0.019316, 0.021284", \
+            "0.016895, 0.01683, 0.016849, 0.017105, 0.017698, 0.018341, 0.02035", \
+            "0.016508, 0.016497, 0.016506, 0.01674, 0.017297, 0.018014, 0.019972", \
+            "0.016188, 0.016317, 0.016287, 0.01656, 0.017163, 0.017702, 0.019832", \
+            "0.016134, 0.016381, 0.016282, 0.016653, 0.017338, 0.017828, 0.01974", \
+            "0.016518, 0.016951, 0.016685, 0.017161, 0.018086, 0.018666, 0.020366", \
+            "0.017901, 0.018401, 0.018158, 0.018589, 0.019515, 0.020104, 0.021865" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015506, 0.017978, 0.019632, 0.021997, 0.026265, 0.032911, 0.043215", \
-            "0.01515, 0.017728, 0.019495, 0.022004, 0.02641, 0.033338, 0.044219", \
-            "0.015206, 0.017795, 0.019595, 0.022233, 0.026592, 0.033694, 0.044682", \
-            "0.015736, 0.018106, 0.019929, 0.02266, 0.026919, 0.033926, 0.045012", \
-            "0.017062, 0.019165, 0.021026, 0.023485, 0.027687, 0.034496, 0.045343", \
-            "0.019713, 0.021588, 0.023538, 0.025761, 0.029659, 0.035812, 0.046234", \
-            "0.024487, 0.0264, 0.028355, 0.030506, 0.034214, 0.039852, 0.049391" \
+            "0.01552, 0.01799, 0.019635, 0.021995, 0.026241, 0.0329, 0.04322", \
+            "0.015156, 0.017723, 0.019444, 0.022006, 0.026423, 0.033315, 0.044225", \
+            "0.015206, 0.017815, 0.019507, 0.022224, 0.026577, 0.033695, 0.044684", \
+            "0.015739, 0.018133, 0.019761, 0.022655, 0.026916, 0.03389, 0.045106", \
+            "0.017062, 0.01921, 0.020689, 0.023485, 0.027734, 0.034384, 0.045346", \
+            "0.01972, 0.021685, 0.022962, 0.025757, 0.029659, 0.035796, 0.046244", \
+            "0.024484, 0.026491, 0.027778, 0.030506, 0.034215, 0.039838, 0.04939" \
           );
         }
       }
@@ -468,26 +468,26 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.31135, 0.63744, 0.86106, 1.2282, 1.843, 2.8647, 4.5587", \
-            "0.36395, 0.68665, 0.90951, 1.2763, 1.8893, 2.9099, 4.6053", \
-            "0.42294, 0.74077, 0.96088, 1.3258, 1.938, 2.9587, 4.6532", \
-            "0.5478, 0.85819, 1.0752, 1.4345, 2.0412, 3.058, 4.749", \
-            "0.79228, 1.1067, 1.3196, 1.6717, 2.2645, 3.2687, 4.9514", \
+            "0.31045, 0.63756, 0.86106, 1.2282, 1.843, 2.8647, 4.5587", \
+            "0.36395, 0.68673, 0.90953, 1.2768, 1.8896, 2.9099, 4.6053", \
+            "0.42294, 0.74069, 0.96095, 1.326, 1.9382, 2.9587, 4.6532", \
+            "0.5478, 0.85819, 1.0752, 1.4349, 2.0414, 3.058, 4.749", \
+            "0.79228, 1.1067, 1.3196, 1.6717, 2.2661, 3.2687, 4.9514", \
             "1.2503, 1.5926, 1.813, 2.1661, 2.7502, 3.7283, 5.3801", \
-            "2.1083, 2.5051, 2.75, 3.1307, 3.7365, 4.7091, 6.3238" \
+            "2.1106, 2.5057, 2.75, 3.1307, 3.7365, 4.7091, 6.3238" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.50098, 0.89011, 1.1553, 1.5897, 2.3126, 3.504, 5.4779", \
-            "0.50643, 0.89136, 1.157, 1.5896, 2.3142, 3.5049, 5.4766", \
-            "0.52148, 0.89611, 1.1582, 1.5923, 2.3142, 3.5042, 5.4759", \
-            "0.56532, 0.92259, 1.1745, 1.598, 2.3157, 3.5061, 5.4757", \
-            "0.67089, 1.0037, 1.2415, 1.646, 2.3368, 3.5117, 5.4779", \
-            "0.87488, 1.2041, 1.4295, 1.8085, 2.4567, 3.5795, 5.4988", \
-            "1.2291, 1.5941, 1.8249, 2.1975, 2.8157, 3.8628, 5.6786" \
+            "0.5008, 0.8918, 1.1556, 1.5891, 2.3139, 3.5048, 5.4779", \
+            "0.50642, 0.89273, 1.1574, 1.5907, 2.3122, 3.5032, 5.476", \
+            "0.52131, 0.89668, 1.1586, 1.5922, 2.3123, 3.505, 5.4761", \
+            "0.56532, 0.92233, 1.1742, 1.5988, 2.3154, 3.5069, 5.4752", \
+            "0.67096, 1.0039, 1.2415, 1.6467, 2.3399, 3.5124, 5.4779", \
+            "0.87475, 1.2042, 1.4296, 1.807, 2.4568, 3.5794, 5.4993", \
+            "1.2337, 1.5947, 1.8251, 2.1977, 2.8157, 3.8626, 5.6783" \
           );
         }
       }
@@ -497,13 +497,13 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.040208, 0.053232, 0.06208, 0.076127, 0.099711, 0.13858, 0.20251", \
-            "0.040776, 0.053508, 0.062347, 0.076386, 0.099788, 0.13855, 0.20254", \
-            "0.041944, 0.054185, 0.062779, 0.076753, 0.10002, 0.13879, 0.20261", \
-            "0.044695, 0.056424, 0.064501, 0.077901, 0.10088, 0.13932, 0.20271", \
-            "0.050817, 0.061753, 0.069411, 0.082161, 0.10393, 0.14137, 0.20407", \
-            "0.062701, 0.073689, 0.080943, 0.092917, 0.11329, 0.14841, 0.20886", \
-            "0.084617, 0.096916, 0.10447, 0.11639, 0.13578, 0.16846, 0.22475" \
+            "0.040165, 0.053375, 0.062089, 0.076155, 0.099728, 0.13857, 0.20251", \
+            "0.040767, 0.053612, 0.062375, 0.076437, 0.099823, 0.13847, 0.20253", \
+            "0.041944, 0.054221, 0.062808, 0.076778, 0.10006, 0.13878, 0.20259", \
+            "0.044698, 0.056408, 0.064452, 0.077999, 0.1009, 0.13931, 0.20272", \
+            "0.05083, 0.061748, 0.069411, 0.082159, 0.10399, 0.14136, 0.20406", \
+            "0.062707, 0.073697, 0.080955, 0.092901, 0.11329, 0.1484, 0.20885", \
+            "0.08492, 0.096987, 0.10449, 0.1164, 0.13578, 0.16845, 0.22474" \
           );
         }
       }
@@ -515,26 +515,26 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1721, 0.34714, 0.46608, 0.65831, 0.97486, 1.4954, 2.3488", \
-            "0.21983, 0.39612, 0.51438, 0.70853, 1.0213, 1.5422, 2.3955", \
-            "0.26841, 0.44536, 0.5645, 0.75724, 1.0729, 1.5896, 2.4423", \
-            "0.35873, 0.54414, 0.6641, 0.85721, 1.1737, 1.6877, 2.5377", \
-            "0.51774, 0.72714, 0.85536, 1.0547, 1.3731, 1.8883, 2.7333", \
-            "0.7909, 1.0427, 1.1924, 1.4157, 1.7558, 2.2846, 3.1294", \
-            "1.2667, 1.5795, 1.7662, 2.0332, 2.4299, 3.0175, 3.9065" \
+            "0.172, 0.34715, 0.46613, 0.65834, 0.97485, 1.4952, 2.3485", \
+            "0.21983, 0.39613, 0.51445, 0.70859, 1.0215, 1.5421, 2.3954", \
+            "0.26841, 0.44536, 0.5645, 0.7573, 1.073, 1.5894, 2.4421", \
+            "0.35873, 0.54414, 0.6641, 0.85721, 1.1737, 1.6877, 2.5376", \
+            "0.51775, 0.72714, 0.85536, 1.0548, 1.3731, 1.8883, 2.7331", \
+            "0.79081, 1.0427, 1.1924, 1.4157, 1.7559, 2.2843, 3.1294", \
+            "1.2678, 1.5795, 1.7661, 2.0336, 2.4299, 3.0174, 3.9065" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.24648, 0.46045, 0.59919, 0.8131, 1.1599, 1.7282, 2.6564", \
-            "0.25235, 0.46469, 0.60084, 0.81888, 1.1609, 1.729, 2.6547", \
-            "0.26787, 0.47078, 0.60638, 0.82078, 1.1666, 1.7301, 2.6542", \
-            "0.31018, 0.49721, 0.62462, 0.83194, 1.1745, 1.733, 2.6568", \
-            "0.39877, 0.57127, 0.68887, 0.88152, 1.2046, 1.7501, 2.6635", \
-            "0.55087, 0.72389, 0.83543, 1.0175, 1.3182, 1.8298, 2.7049", \
-            "0.79472, 0.9845, 1.1046, 1.2862, 1.5829, 2.0706, 2.8885" \
+            "0.24624, 0.46069, 0.59895, 0.81294, 1.1598, 1.7269, 2.6537", \
+            "0.25238, 0.4647, 0.60119, 0.81852, 1.161, 1.7276, 2.6537", \
+            "0.26785, 0.47088, 0.60646, 0.8205, 1.1665, 1.7294, 2.6541", \
+            "0.31028, 0.49726, 0.62467, 0.83185, 1.1742, 1.732, 2.6559", \
+            "0.39882, 0.57134, 0.68882, 0.88132, 1.2047, 1.7494, 2.6612", \
+            "0.55098, 0.72367, 0.83527, 1.0174, 1.3182, 1.8293, 2.7036", \
+            "0.79562, 0.98447, 1.1046, 1.286, 1.5824, 2.0703, 2.8886" \
           );
         }
       }
@@ -544,13 +544,13 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026434, 0.029586, 0.031631, 0.034685, 0.039658, 0.047865, 0.060737", \
-            "0.02656, 0.029789, 0.031721, 0.035038, 0.039617, 0.047809, 0.060679", \
-            "0.026921, 0.030038, 0.0321, 0.035227, 0.040063, 0.047931, 0.060785", \
-            "0.027879, 0.030806, 0.0327, 0.03575, 0.040733, 0.048283, 0.060806", \
-            "0.029901, 0.032678, 0.034475, 0.037342, 0.041961, 0.049484, 0.061716", \
-            "0.033713, 0.036384, 0.038157, 0.040919, 0.045307, 0.052405, 0.063927", \
-            "0.040451, 0.043214, 0.045075, 0.047827, 0.052185, 0.059054, 0.069934" \
+            "0.02641, 0.029593, 0.031617, 0.034682, 0.039662, 0.047854, 0.060735", \
+            "0.02656, 0.029759, 0.031755, 0.035005, 0.03963, 0.047806, 0.060666", \
+            "0.026921, 0.030038, 0.032087, 0.035203, 0.040075, 0.047928, 0.060784", \
+            "0.027879, 0.030809, 0.0327, 0.03575, 0.040719, 0.048274, 0.060801", \
+            "0.029907, 0.032679, 0.034467, 0.037349, 0.041962, 0.049479, 0.061707", \
+            "0.033708, 0.036373, 0.038152, 0.040913, 0.045307, 0.052373, 0.063924", \
+            "0.040479, 0.043214, 0.045084, 0.047818, 0.052178, 0.059048, 0.069937" \
           );
         }
       }
@@ -568,52 +568,52 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.32448, 0.39652, 0.43478, 0.49334, 0.58839, 0.74486, 1.0038", \
-            "0.37107, 0.44324, 0.48145, 0.54011, 0.63537, 0.7926, 1.0525", \
-            "0.40424, 0.47641, 0.51463, 0.57336, 0.66871, 0.82581, 1.0852", \
-            "0.45489, 0.52709, 0.56538, 0.62411, 0.7191, 0.8755, 1.135", \
-            "0.52815, 0.60037, 0.63878, 0.69737, 0.7927, 0.94905, 1.2087", \
-            "0.63521, 0.70723, 0.74547, 0.80421, 0.89914, 1.0557, 1.3157", \
-            "0.80524, 0.87866, 0.91685, 0.97566, 1.0705, 1.2268, 1.4856" \
+            "0.3243, 0.39657, 0.43473, 0.49336, 0.58813, 0.74546, 1.0048", \
+            "0.37105, 0.44324, 0.48142, 0.54013, 0.63539, 0.79251, 1.052", \
+            "0.40432, 0.4764, 0.51459, 0.57339, 0.66871, 0.82563, 1.0849", \
+            "0.45475, 0.52696, 0.56522, 0.624, 0.719, 0.87543, 1.135", \
+            "0.52825, 0.6004, 0.63867, 0.69741, 0.79271, 0.94906, 1.2087", \
+            "0.63538, 0.70766, 0.74586, 0.80446, 0.89947, 1.0559, 1.316", \
+            "0.80514, 0.87857, 0.91685, 0.97557, 1.0705, 1.2274, 1.4857" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.051952, 0.11171, 0.15229, 0.22206, 0.34348, 0.5505, 0.89855", \
-            "0.052017, 0.11156, 0.15212, 0.22214, 0.34377, 0.55094, 0.89812", \
-            "0.050849, 0.11162, 0.15207, 0.22215, 0.3435, 0.55076, 0.89853", \
-            "0.051691, 0.11186, 0.1522, 0.22208, 0.34333, 0.55008, 0.89865", \
-            "0.052509, 0.11184, 0.15244, 0.22212, 0.34388, 0.55031, 0.89745", \
-            "0.05336, 0.11187, 0.15249, 0.22213, 0.34409, 0.55136, 0.89815", \
-            "0.056554, 0.11334, 0.15312, 0.22257, 0.34399, 0.55077, 0.89787" \
+            "0.052697, 0.1115, 0.15224, 0.22206, 0.34343, 0.55031, 0.8983", \
+            "0.052042, 0.11156, 0.15212, 0.22213, 0.34366, 0.5504, 0.89831", \
+            "0.051068, 0.11162, 0.15207, 0.22215, 0.3435, 0.55103, 0.89871", \
+            "0.051439, 0.11189, 0.15219, 0.22209, 0.34333, 0.55008, 0.89865", \
+            "0.0528, 0.11184, 0.15248, 0.22211, 0.34386, 0.55032, 0.89738", \
+            "0.053397, 0.11188, 0.15245, 0.22205, 0.34398, 0.55136, 0.89823", \
+            "0.056767, 0.11315, 0.15323, 0.22248, 0.34387, 0.55103, 0.89801" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.34289, 0.44788, 0.49414, 0.559, 0.65498, 0.80389, 1.0451", \
-            "0.40234, 0.50874, 0.55625, 0.6224, 0.71947, 0.86947, 1.1104", \
+            "0.34286, 0.44788, 0.49414, 0.559, 0.65498, 0.80389, 1.0451", \
+            "0.4019, 0.50874, 0.55625, 0.6224, 0.71947, 0.86947, 1.1104", \
             "0.45029, 0.55822, 0.6061, 0.67271, 0.77037, 0.92044, 1.1621", \
             "0.53863, 0.64808, 0.69654, 0.76343, 0.86132, 1.0115, 1.2535", \
-            "0.68964, 0.80403, 0.85306, 0.92096, 1.0196, 1.1699, 1.4113", \
-            "0.93832, 1.0605, 1.1122, 1.1821, 1.2822, 1.4332, 1.6745", \
-            "1.3463, 1.4812, 1.5361, 1.61, 1.7127, 1.8648, 2.1067" \
+            "0.6896, 0.80403, 0.85306, 0.92096, 1.0196, 1.1699, 1.4113", \
+            "0.93846, 1.0605, 1.1122, 1.1821, 1.2822, 1.4332, 1.6745", \
+            "1.346, 1.4812, 1.5361, 1.61, 1.7127, 1.8648, 2.1067" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.095958, 0.15927, 0.19611, 0.25974, 0.37095, 0.56583, 0.90384", \
-            "0.10233, 0.16399, 0.20139, 0.26448, 0.37683, 0.56949, 0.90056", \
+            "0.096931, 0.15927, 0.19611, 0.25974, 0.37095, 0.56583, 0.90384", \
+            "0.10278, 0.16399, 0.20139, 0.26448, 0.37683, 0.56949, 0.90056", \
             "0.10053, 0.16601, 0.2031, 0.26699, 0.37715, 0.56999, 0.90689", \
             "0.10498, 0.16869, 0.20573, 0.26798, 0.37856, 0.57009, 0.90555", \
-            "0.11541, 0.17612, 0.21222, 0.27299, 0.38188, 0.5707, 0.90083", \
-            "0.13196, 0.18938, 0.22425, 0.28322, 0.39133, 0.57629, 0.90534", \
-            "0.15519, 0.21292, 0.24608, 0.30115, 0.40455, 0.58867, 0.91638" \
+            "0.11553, 0.17612, 0.21222, 0.27299, 0.38188, 0.5707, 0.90083", \
+            "0.13304, 0.18938, 0.22425, 0.28322, 0.39133, 0.57629, 0.90534", \
+            "0.15557, 0.21292, 0.24608, 0.30115, 0.40455, 0.58867, 0.91638" \
           );
         }
       }
@@ -623,26 +623,26 @@ library (fs_bit3_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019265, 0.019804, 0.020012, 0.020203, 0.020391, 0.020567, 0.020723", \
-            "0.01806, 0.018636, 0.018859, 0.019048, 0.019226, 0.019423, 0.019581", \
-            "0.017675, 0.018254, 0.018488, 0.018657, 0.018802, 0.019018, 0.019164", \
-            "0.017353, 0.017963, 0.018211, 0.018342, 0.01844, 0.018672, 0.018801", \
-            "0.017297, 0.017953, 0.018239, 0.018286, 0.018272, 0.018572, 0.01866", \
-            "0.017687, 0.018453, 0.018795, 0.018723, 0.018551, 0.01894, 0.018971", \
-            "0.019086, 0.019772, 0.020078, 0.019987, 0.019805, 0.020187, 0.020222" \
+            "0.019246, 0.019796, 0.019992, 0.0202, 0.020397, 0.020565, 0.020717", \
+            "0.018061, 0.018641, 0.018815, 0.019056, 0.019278, 0.019435, 0.019612", \
+            "0.017674, 0.018261, 0.018408, 0.018671, 0.018913, 0.019038, 0.019224", \
+            "0.017355, 0.017981, 0.018064, 0.018372, 0.018646, 0.018716, 0.018921", \
+            "0.0173, 0.017995, 0.017945, 0.018338, 0.018686, 0.018652, 0.018893", \
+            "0.017684, 0.018501, 0.018278, 0.018804, 0.019264, 0.019076, 0.019369", \
+            "0.019068, 0.019799, 0.019556, 0.02007, 0.020514, 0.020321, 0.020606" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01434, 0.014372, 0.014476, 0.014595, 0.014711, 0.014778, 0.014043", \
-            "0.013984, 0.013937, 0.014001, 0.01409, 0.014229, 0.014293, 0.013533", \
-            "0.014039, 0.013986, 0.014035, 0.014099, 0.014253, 0.014297, 0.013562", \
-            "0.01457, 0.014504, 0.014518, 0.014528, 0.014685, 0.014697, 0.013933", \
-            "0.015896, 0.015838, 0.015772, 0.015692, 0.015913, 0.01583, 0.015245", \
-            "0.018547, 0.018453, 0.018284, 0.018047, 0.018294, 0.018176, 0.018188", \
-            "0.023321, 0.02292, 0.022647, 0.022328, 0.022463, 0.022231, 0.022153" \
+            "0.014354, 0.014385, 0.014476, 0.014595, 0.014711, 0.014778, 0.014043", \
+            "0.013989, 0.013936, 0.014001, 0.01409, 0.014229, 0.014293, 0.013533", \
+            "0.014039, 0.013988, 0.014035, 0.014099, 0.014253, 0.014297, 0.013562", \
+            "0.014573, 0.014504, 0.014518, 0.014528, 0.014685, 0.014697, 0.013933", \
+            "0.015895, 0.015838, 0.015772, 0.015692, 0.015913, 0.01583, 0.015245", \
+            "0.018554, 0.018453, 0.018284, 0.018047, 0.018294, 0.018176, 0.018188", \
+            "0.023318, 0.02292, 0.022647, 0.022328, 0.022463, 0.022231, 0.022153" \
           );
         }
       }

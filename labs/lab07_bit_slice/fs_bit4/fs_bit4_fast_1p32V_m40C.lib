@@ -115,11 +115,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&!A0&!A1&A2&A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -147,11 +147,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&!A2&A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -163,11 +163,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&A2&!A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&!A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&!A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -211,11 +211,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&!A2&A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -227,11 +227,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&A2&!A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&!A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&!A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -259,11 +259,11 @@ library (fs_bit4_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&!A2&!A3&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&!A3&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&!A3&PRE_N&CLR";
     }
     leakage_power () {
@@ -646,52 +646,52 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11156, 0.14916, 0.17448, 0.21637, 0.28591, 0.40166, 0.59415", \
-            "0.1374, 0.17584, 0.20146, 0.24334, 0.31316, 0.42885, 0.6213", \
-            "0.15225, 0.19126, 0.21702, 0.25899, 0.32873, 0.44442, 0.63709", \
-            "0.17427, 0.21405, 0.23987, 0.28222, 0.35198, 0.46771, 0.6602", \
-            "0.21291, 0.25381, 0.28018, 0.32241, 0.39238, 0.50804, 0.70066", \
-            "0.27733, 0.32202, 0.34952, 0.39295, 0.46354, 0.57968, 0.77223", \
-            "0.37982, 0.43103, 0.46091, 0.50728, 0.58164, 0.70154, 0.89642" \
+            "0.11158, 0.14913, 0.17448, 0.21629, 0.28585, 0.40166, 0.5942", \
+            "0.13741, 0.17584, 0.20146, 0.24334, 0.31316, 0.42885, 0.62136", \
+            "0.15226, 0.19126, 0.21702, 0.25899, 0.32873, 0.44442, 0.63705", \
+            "0.17422, 0.21405, 0.23987, 0.28217, 0.35198, 0.46771, 0.6602", \
+            "0.21288, 0.25381, 0.28018, 0.32241, 0.39231, 0.50804, 0.70066", \
+            "0.27752, 0.32202, 0.3495, 0.39293, 0.46354, 0.57968, 0.77223", \
+            "0.37988, 0.43103, 0.46091, 0.50729, 0.58162, 0.70151, 0.89642" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.072663, 0.12207, 0.15603, 0.2131, 0.31101, 0.47472, 0.75716", \
-            "0.073852, 0.12253, 0.15647, 0.21355, 0.31155, 0.47602, 0.75847", \
-            "0.074466, 0.12299, 0.15668, 0.21361, 0.31096, 0.47717, 0.7583", \
-            "0.07576, 0.12333, 0.15689, 0.2139, 0.31069, 0.47552, 0.75343", \
-            "0.081174, 0.12537, 0.15782, 0.21352, 0.31045, 0.47575, 0.75357", \
-            "0.091348, 0.13404, 0.16498, 0.21873, 0.31327, 0.47441, 0.75233", \
-            "0.11395, 0.15325, 0.18314, 0.23741, 0.3336, 0.49372, 0.763" \
+            "0.072576, 0.1221, 0.15604, 0.21327, 0.31095, 0.47649, 0.7551", \
+            "0.073827, 0.12253, 0.15636, 0.21355, 0.3114, 0.47702, 0.75601", \
+            "0.074591, 0.12299, 0.15667, 0.21361, 0.31094, 0.47746, 0.75644", \
+            "0.075363, 0.1233, 0.15681, 0.21384, 0.31067, 0.47542, 0.75362", \
+            "0.080094, 0.12535, 0.15777, 0.21373, 0.31048, 0.47576, 0.75356", \
+            "0.091043, 0.13405, 0.16495, 0.21875, 0.31298, 0.47448, 0.75241", \
+            "0.11336, 0.15327, 0.18316, 0.23741, 0.33367, 0.49402, 0.76374" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12226, 0.24115, 0.31978, 0.45095, 0.66406, 1.0134, 1.5914", \
-            "0.16754, 0.2903, 0.37367, 0.50896, 0.73227, 1.098, 1.6999", \
-            "0.20602, 0.33023, 0.41301, 0.54828, 0.77207, 1.137, 1.7376", \
-            "0.27162, 0.40429, 0.48882, 0.62374, 0.84478, 1.2078, 1.8069", \
-            "0.38097, 0.53531, 0.62798, 0.7725, 0.99972, 1.3634, 1.9597", \
-            "0.56451, 0.75089, 0.86044, 1.0281, 1.281, 1.6694, 2.2796", \
-            "0.87085, 1.0983, 1.2341, 1.441, 1.7399, 2.1868, 2.8596" \
+            "0.1223, 0.2407, 0.31949, 0.45079, 0.66407, 1.0134, 1.5914", \
+            "0.16754, 0.29031, 0.37366, 0.50895, 0.73228, 1.098, 1.6998", \
+            "0.20602, 0.33023, 0.41301, 0.54829, 0.77209, 1.137, 1.7376", \
+            "0.27158, 0.40429, 0.4888, 0.62379, 0.84481, 1.2079, 1.8071", \
+            "0.38097, 0.53473, 0.62798, 0.7725, 0.99973, 1.3634, 1.9597", \
+            "0.56514, 0.75125, 0.86044, 1.0281, 1.281, 1.6694, 2.2796", \
+            "0.87243, 1.0983, 1.2341, 1.4411, 1.7399, 2.1868, 2.8597" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17359, 0.32049, 0.42079, 0.58709, 0.86282, 1.3215, 2.0783", \
-            "0.19083, 0.33799, 0.44319, 0.61591, 0.90469, 1.3845, 2.1705", \
-            "0.20906, 0.34768, 0.45008, 0.62104, 0.9099, 1.3894, 2.1753", \
-            "0.24649, 0.37686, 0.4715, 0.63301, 0.91298, 1.3852, 2.1685", \
-            "0.31503, 0.44654, 0.53768, 0.69097, 0.95417, 1.4104, 2.1811", \
-            "0.42734, 0.57617, 0.66812, 0.82267, 1.0807, 1.5138, 2.255", \
-            "0.59518, 0.77588, 0.8867, 1.0584, 1.3236, 1.7588, 2.478" \
+            "0.17365, 0.31996, 0.42028, 0.58778, 0.86269, 1.319, 2.0791", \
+            "0.19081, 0.33824, 0.44283, 0.61644, 0.90502, 1.3836, 2.171", \
+            "0.20895, 0.34769, 0.4494, 0.62072, 0.90894, 1.3873, 2.1764", \
+            "0.24637, 0.37689, 0.47148, 0.63292, 0.91206, 1.3854, 2.1704", \
+            "0.31489, 0.44632, 0.53709, 0.69098, 0.95417, 1.4064, 2.1802", \
+            "0.428, 0.57695, 0.66819, 0.82272, 1.0798, 1.5134, 2.2549", \
+            "0.59767, 0.77574, 0.88658, 1.0586, 1.3236, 1.7586, 2.4781" \
           );
         }
       }
@@ -701,26 +701,26 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026751, 0.02684, 0.027301, 0.02824, 0.030058, 0.033358, 0.039065", \
-            "0.024909, 0.025333, 0.025759, 0.026743, 0.028523, 0.031927, 0.037693", \
-            "0.024873, 0.025366, 0.025829, 0.026853, 0.028603, 0.031871, 0.037679", \
-            "0.025661, 0.026124, 0.026626, 0.027724, 0.029499, 0.032735, 0.038718", \
-            "0.028154, 0.02868, 0.029086, 0.030375, 0.031937, 0.03536, 0.041515", \
-            "0.033311, 0.034289, 0.034756, 0.03639, 0.037814, 0.041103, 0.047932", \
-            "0.14292, 0.057399, 0.048842, 0.04803, 0.049677, 0.053341, 0.059882" \
+            "0.026719, 0.026887, 0.0273, 0.028276, 0.030062, 0.033358, 0.039142", \
+            "0.024914, 0.025331, 0.025759, 0.026743, 0.028517, 0.031914, 0.03778", \
+            "0.024885, 0.025368, 0.025833, 0.026854, 0.028602, 0.031907, 0.037785", \
+            "0.025653, 0.026122, 0.026624, 0.027748, 0.029499, 0.032762, 0.038566", \
+            "0.028193, 0.028678, 0.029078, 0.030376, 0.031931, 0.035356, 0.041506", \
+            "0.033262, 0.034294, 0.034756, 0.03639, 0.03781, 0.0411, 0.047936", \
+            "0.14286, 0.057342, 0.048844, 0.048027, 0.049681, 0.05334, 0.059884" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026453, 0.032875, 0.036935, 0.043743, 0.054319, 0.071353, 0.099417", \
-            "0.027103, 0.033314, 0.037583, 0.044419, 0.055494, 0.073457, 0.10254", \
-            "0.028843, 0.034535, 0.038476, 0.045181, 0.056383, 0.074032, 0.10287", \
-            "0.032515, 0.037659, 0.041175, 0.0474, 0.057932, 0.075235, 0.1041", \
-            "0.03902, 0.044169, 0.047221, 0.053238, 0.063076, 0.07907, 0.10694", \
-            "0.050297, 0.055856, 0.058746, 0.06502, 0.074731, 0.089924, 0.11623", \
-            "0.069249, 0.075903, 0.079402, 0.086635, 0.096592, 0.11177, 0.13787" \
+            "0.02646, 0.032876, 0.036865, 0.043714, 0.054298, 0.071363, 0.099505", \
+            "0.027025, 0.033328, 0.037582, 0.044428, 0.055463, 0.073483, 0.10262", \
+            "0.028707, 0.034537, 0.038472, 0.045187, 0.056303, 0.074024, 0.10296", \
+            "0.032284, 0.037664, 0.041174, 0.047424, 0.057771, 0.075256, 0.10422", \
+            "0.038525, 0.044095, 0.047225, 0.053262, 0.062778, 0.079067, 0.1069", \
+            "0.049505, 0.055897, 0.058748, 0.065063, 0.074209, 0.089923, 0.11627", \
+            "0.068557, 0.075905, 0.079405, 0.086683, 0.096066, 0.11176, 0.13792" \
           );
         }
       }
@@ -732,26 +732,26 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13475, 0.26218, 0.3497, 0.49393, 0.73403, 1.1329, 1.7965", \
-            "0.18679, 0.30992, 0.39595, 0.53833, 0.77696, 1.1749, 1.8381", \
-            "0.242, 0.3633, 0.44759, 0.58801, 0.82394, 1.2188, 1.8809", \
-            "0.34787, 0.4731, 0.55702, 0.69464, 0.92643, 1.3161, 1.9718", \
-            "0.54523, 0.68314, 0.77201, 0.9132, 1.1435, 1.526, 2.17", \
-            "0.9134, 1.0741, 1.1735, 1.3289, 1.573, 1.9616, 2.5958", \
-            "1.6118, 1.8039, 1.9218, 2.1027, 2.3777, 2.8013, 3.4633" \
+            "0.13481, 0.26214, 0.34969, 0.494, 0.73441, 1.1333, 1.7972", \
+            "0.18679, 0.30992, 0.39604, 0.53837, 0.777, 1.1751, 1.8388", \
+            "0.242, 0.3633, 0.44759, 0.58802, 0.82436, 1.22, 1.8817", \
+            "0.34787, 0.4731, 0.55702, 0.69464, 0.92643, 1.3162, 1.9719", \
+            "0.54546, 0.68314, 0.77207, 0.9132, 1.1435, 1.526, 2.1704", \
+            "0.91425, 1.0743, 1.1735, 1.3296, 1.5729, 1.9615, 2.5959", \
+            "1.6119, 1.8039, 1.9216, 2.1028, 2.378, 2.8014, 3.4638" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20971, 0.36211, 0.46669, 0.6386, 0.92517, 1.3999, 2.1781", \
-            "0.2243, 0.36771, 0.47004, 0.64051, 0.92427, 1.4002, 2.1777", \
-            "0.2501, 0.38465, 0.48248, 0.64664, 0.92861, 1.4007, 2.1784", \
-            "0.30593, 0.43245, 0.52318, 0.67835, 0.94935, 1.4104, 2.1822", \
-            "0.41155, 0.53844, 0.62621, 0.77139, 1.021, 1.4586, 2.2075", \
-            "0.59596, 0.73905, 0.83029, 0.97719, 1.2197, 1.6238, 2.3249", \
-            "0.92333, 1.0951, 1.2008, 1.3646, 1.6152, 2.0226, 2.6947" \
+            "0.20974, 0.36223, 0.46674, 0.63954, 0.92454, 1.3995, 2.1808", \
+            "0.2243, 0.36771, 0.47015, 0.63962, 0.925, 1.3999, 2.1803", \
+            "0.2501, 0.38461, 0.48249, 0.6477, 0.92991, 1.3996, 2.1809", \
+            "0.30591, 0.43252, 0.5232, 0.67836, 0.94864, 1.4094, 2.1832", \
+            "0.41149, 0.53846, 0.62628, 0.77166, 1.0211, 1.4584, 2.2073", \
+            "0.59735, 0.73901, 0.83024, 0.97762, 1.2199, 1.6238, 2.3251", \
+            "0.92322, 1.0952, 1.201, 1.3647, 1.6143, 2.0266, 2.6948" \
           );
         }
       }
@@ -761,13 +761,13 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064135, 0.085147, 0.099368, 0.12271, 0.16088, 0.22308, 0.32598", \
-            "0.067986, 0.087343, 0.10111, 0.12381, 0.16159, 0.22356, 0.32637", \
-            "0.073468, 0.091658, 0.10476, 0.12645, 0.1634, 0.22457, 0.3271", \
-            "0.085108, 0.10217, 0.11419, 0.13466, 0.16985, 0.22911, 0.33004", \
-            "0.10768, 0.12471, 0.13628, 0.15529, 0.18778, 0.24338, 0.34062", \
-            "0.14855, 0.16804, 0.18002, 0.1993, 0.23057, 0.28287, 0.37225", \
-            "0.22399, 0.24753, 0.26175, 0.28345, 0.3162, 0.36844, 0.45426" \
+            "0.064135, 0.085179, 0.099458, 0.12275, 0.16096, 0.2231, 0.32627", \
+            "0.067983, 0.087343, 0.10111, 0.12384, 0.16162, 0.22364, 0.32659", \
+            "0.073465, 0.091658, 0.10476, 0.12645, 0.16354, 0.22484, 0.32741", \
+            "0.085103, 0.10219, 0.1142, 0.13466, 0.16984, 0.22911, 0.3301", \
+            "0.10762, 0.12473, 0.13629, 0.15528, 0.18778, 0.24336, 0.3406", \
+            "0.14889, 0.16802, 0.18005, 0.19944, 0.23058, 0.28286, 0.37231", \
+            "0.22392, 0.24756, 0.26166, 0.28349, 0.31624, 0.36846, 0.45429" \
           );
         }
       }
@@ -779,26 +779,26 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.078113, 0.14733, 0.1934, 0.26891, 0.39094, 0.59343, 0.92314", \
-            "0.12146, 0.19172, 0.2381, 0.31304, 0.43571, 0.63674, 0.96805", \
+            "0.078112, 0.14731, 0.19337, 0.26872, 0.3908, 0.59332, 0.92314", \
+            "0.12146, 0.19172, 0.2381, 0.31304, 0.43569, 0.63662, 0.96804", \
             "0.15947, 0.23446, 0.28202, 0.35732, 0.47977, 0.68089, 1.0113", \
-            "0.22448, 0.31067, 0.36278, 0.44251, 0.56813, 0.76929, 1.0996", \
-            "0.33422, 0.43864, 0.50034, 0.59175, 0.7305, 0.94219, 1.2771", \
-            "0.51772, 0.65033, 0.72687, 0.83879, 1.0041, 1.2469, 1.6106", \
-            "0.83828, 1.0003, 1.0968, 1.2409, 1.4517, 1.7511, 2.1816" \
+            "0.22452, 0.31067, 0.36279, 0.44251, 0.56813, 0.76929, 1.0996", \
+            "0.3345, 0.43865, 0.50033, 0.59175, 0.7305, 0.94219, 1.2771", \
+            "0.51889, 0.65032, 0.72687, 0.83878, 1.0041, 1.247, 1.6106", \
+            "0.83934, 1.0003, 1.0968, 1.2409, 1.4518, 1.7511, 2.1816" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10693, 0.1872, 0.23874, 0.32215, 0.45691, 0.68168, 1.0467", \
-            "0.12136, 0.19414, 0.24388, 0.32544, 0.4603, 0.68341, 1.0497", \
-            "0.14237, 0.20961, 0.25626, 0.33351, 0.46477, 0.68541, 1.0507", \
-            "0.18128, 0.24581, 0.2896, 0.36196, 0.48531, 0.69713, 1.0573", \
-            "0.24729, 0.31408, 0.35794, 0.42759, 0.5456, 0.74546, 1.086", \
-            "0.34852, 0.42879, 0.47554, 0.55002, 0.67005, 0.86509, 1.1909", \
-            "0.50164, 0.60244, 0.66143, 0.75008, 0.88819, 1.096, 1.4255" \
+            "0.10691, 0.18717, 0.23875, 0.32183, 0.45666, 0.68169, 1.0463", \
+            "0.12136, 0.19411, 0.24376, 0.32536, 0.46, 0.68335, 1.0505", \
+            "0.14238, 0.20961, 0.25626, 0.33351, 0.46464, 0.68564, 1.052", \
+            "0.18131, 0.24578, 0.28959, 0.36199, 0.4853, 0.69727, 1.0573", \
+            "0.24771, 0.31408, 0.35797, 0.42768, 0.54547, 0.74486, 1.086", \
+            "0.34964, 0.42878, 0.47541, 0.55014, 0.67007, 0.86514, 1.1909", \
+            "0.50262, 0.60242, 0.66147, 0.74992, 0.8882, 1.0952, 1.425" \
           );
         }
       }
@@ -808,13 +808,13 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042153, 0.048132, 0.051791, 0.057831, 0.067305, 0.08333, 0.10819", \
-            "0.043914, 0.04925, 0.052848, 0.058748, 0.068375, 0.084054, 0.10935", \
-            "0.046123, 0.051149, 0.054538, 0.060129, 0.069417, 0.084868, 0.1103", \
-            "0.050341, 0.055333, 0.058515, 0.063824, 0.072604, 0.087329, 0.11188", \
-            "0.058068, 0.063214, 0.066517, 0.071654, 0.080246, 0.094159, 0.1175", \
-            "0.071365, 0.077397, 0.080942, 0.086426, 0.095083, 0.10894, 0.13143", \
-            "0.094409, 0.10152, 0.10571, 0.11226, 0.12224, 0.13704, 0.15987" \
+            "0.042328, 0.048129, 0.051785, 0.057926, 0.067269, 0.083304, 0.10817", \
+            "0.043914, 0.049249, 0.052827, 0.058828, 0.068313, 0.084007, 0.10935", \
+            "0.04612, 0.05115, 0.054538, 0.060132, 0.069416, 0.084879, 0.11031", \
+            "0.050356, 0.055329, 0.05852, 0.063835, 0.072604, 0.087329, 0.11189", \
+            "0.058158, 0.063215, 0.066514, 0.071664, 0.080246, 0.094158, 0.1175", \
+            "0.071519, 0.077391, 0.080941, 0.086445, 0.095091, 0.10896, 0.13144", \
+            "0.094525, 0.10152, 0.10571, 0.11228, 0.12226, 0.13704, 0.15988" \
           );
         }
       }
@@ -832,26 +832,26 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14257, 0.17242, 0.18806, 0.21168, 0.24966, 0.31194, 0.41516", \
-            "0.16861, 0.19851, 0.21413, 0.23779, 0.27564, 0.33776, 0.44074", \
-            "0.18345, 0.21329, 0.2289, 0.25255, 0.29045, 0.35247, 0.45529", \
-            "0.20551, 0.23521, 0.25076, 0.27449, 0.31232, 0.37441, 0.47722", \
-            "0.24474, 0.27462, 0.29024, 0.3139, 0.35169, 0.41403, 0.51674", \
-            "0.31086, 0.34145, 0.35724, 0.38106, 0.41892, 0.48081, 0.58373", \
-            "0.41619, 0.44845, 0.46477, 0.48904, 0.52716, 0.58964, 0.69291" \
+            "0.14252, 0.17244, 0.18804, 0.21171, 0.24948, 0.31154, 0.41501", \
+            "0.16866, 0.1985, 0.21412, 0.23777, 0.27561, 0.33774, 0.44112", \
+            "0.18348, 0.21331, 0.22892, 0.25257, 0.29046, 0.35251, 0.45533", \
+            "0.20545, 0.23518, 0.25072, 0.27441, 0.31226, 0.37436, 0.47719", \
+            "0.24465, 0.27456, 0.29016, 0.31391, 0.35161, 0.41393, 0.51659", \
+            "0.31112, 0.3416, 0.35743, 0.38122, 0.41915, 0.48105, 0.58417", \
+            "0.41627, 0.44848, 0.46485, 0.48901, 0.52719, 0.58962, 0.69238" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022372, 0.047199, 0.063846, 0.092306, 0.1417, 0.22638, 0.36953", \
-            "0.021847, 0.047144, 0.06371, 0.092042, 0.1419, 0.22649, 0.36904", \
-            "0.022214, 0.047113, 0.06373, 0.092262, 0.14162, 0.22603, 0.36872", \
-            "0.022168, 0.047109, 0.06382, 0.092274, 0.14204, 0.22639, 0.36855", \
-            "0.022503, 0.047273, 0.063885, 0.092239, 0.14184, 0.22617, 0.36869", \
-            "0.024353, 0.048383, 0.064724, 0.09271, 0.14215, 0.22668, 0.36915", \
-            "0.027251, 0.051177, 0.067123, 0.095115, 0.14375, 0.22778, 0.37076" \
+            "0.022716, 0.047158, 0.063879, 0.092086, 0.14182, 0.22661, 0.36945", \
+            "0.021855, 0.047146, 0.063711, 0.092038, 0.1419, 0.22645, 0.36961", \
+            "0.022147, 0.047126, 0.06374, 0.092255, 0.14163, 0.22603, 0.36901", \
+            "0.022162, 0.047082, 0.063832, 0.092259, 0.14204, 0.22636, 0.36859", \
+            "0.022498, 0.047235, 0.063894, 0.092114, 0.14194, 0.22617, 0.3687", \
+            "0.023789, 0.048316, 0.064721, 0.092885, 0.14215, 0.22673, 0.36912", \
+            "0.0273, 0.051044, 0.067085, 0.094979, 0.1438, 0.22813, 0.37079" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
@@ -859,25 +859,25 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.15986, 0.20261, 0.22273, 0.25069, 0.29148, 0.3535, 0.45207", \
-            "0.20562, 0.24887, 0.26916, 0.29739, 0.33856, 0.4008, 0.49965", \
-            "0.24445, 0.28796, 0.30834, 0.33667, 0.3778, 0.44, 0.53866", \
-            "0.31106, 0.35596, 0.37665, 0.40526, 0.44662, 0.50906, 0.60763", \
-            "0.42249, 0.47083, 0.49264, 0.52203, 0.56401, 0.62703, 0.72578", \
-            "0.60783, 0.66005, 0.68292, 0.71475, 0.75814, 0.8217, 0.92066", \
-            "0.91634, 0.97483, 1.0011, 1.0338, 1.0791, 1.1437, 1.2433" \
+            "0.20562, 0.24888, 0.26916, 0.29739, 0.33856, 0.4008, 0.49965", \
+            "0.24443, 0.28797, 0.30834, 0.33667, 0.3778, 0.44, 0.53866", \
+            "0.31108, 0.35596, 0.37665, 0.40526, 0.44662, 0.50906, 0.60763", \
+            "0.42248, 0.47083, 0.49264, 0.52203, 0.56401, 0.62703, 0.72578", \
+            "0.60844, 0.66005, 0.68292, 0.71475, 0.75814, 0.8217, 0.92065", \
+            "0.91832, 0.97482, 1.0011, 1.0338, 1.0791, 1.1437, 1.2433" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042434, 0.070238, 0.086767, 0.11373, 0.15974, 0.23914, 0.37719", \
-            "0.042885, 0.071635, 0.088007, 0.11528, 0.16117, 0.2411, 0.37752", \
-            "0.044067, 0.072748, 0.088915, 0.11582, 0.16114, 0.24104, 0.37616", \
-            "0.047989, 0.075644, 0.091318, 0.11784, 0.16268, 0.24053, 0.37624", \
-            "0.053781, 0.080755, 0.096519, 0.12166, 0.16678, 0.24388, 0.37763", \
-            "0.06035, 0.089001, 0.10426, 0.12923, 0.17266, 0.24766, 0.38013", \
-            "0.068614, 0.097882, 0.11374, 0.13921, 0.18041, 0.2547, 0.38439" \
+            "0.042232, 0.070239, 0.086767, 0.11373, 0.15974, 0.23914, 0.37719", \
+            "0.042884, 0.071636, 0.088007, 0.11528, 0.16117, 0.2411, 0.37752", \
+            "0.044026, 0.072749, 0.088915, 0.11582, 0.16114, 0.24104, 0.37616", \
+            "0.04879, 0.075645, 0.091318, 0.11784, 0.16268, 0.24053, 0.37624", \
+            "0.053754, 0.080755, 0.096519, 0.12166, 0.16678, 0.24388, 0.37763", \
+            "0.060555, 0.089001, 0.10426, 0.12923, 0.17266, 0.24766, 0.38003", \
+            "0.068452, 0.097884, 0.11374, 0.13921, 0.18041, 0.2547, 0.38438" \
           );
         }
       }
@@ -887,26 +887,26 @@ library (fs_bit4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028493, 0.029054, 0.029427, 0.029624, 0.02992, 0.030169, 0.030388", \
-            "0.026652, 0.02721, 0.027472, 0.027834, 0.028082, 0.028412, 0.028655", \
-            "0.026616, 0.027154, 0.027388, 0.02778, 0.027982, 0.02836, 0.028604", \
-            "0.027403, 0.027908, 0.028087, 0.028547, 0.028657, 0.029134, 0.029392", \
-            "0.029896, 0.030336, 0.030423, 0.031026, 0.030975, 0.031677, 0.031954", \
-            "0.035054, 0.035301, 0.035227, 0.036036, 0.035732, 0.036783, 0.037209", \
-            "0.14466, 0.16002, 0.16954, 0.18831, 0.20843, 0.24852, 0.31579" \
+            "0.028462, 0.029035, 0.029287, 0.029624, 0.02991, 0.030157, 0.030395", \
+            "0.026657, 0.027216, 0.027479, 0.027863, 0.028184, 0.028389, 0.028693", \
+            "0.026627, 0.027151, 0.027393, 0.027824, 0.028159, 0.028313, 0.028661", \
+            "0.027396, 0.027895, 0.028084, 0.028593, 0.028988, 0.029044, 0.029502", \
+            "0.029935, 0.030362, 0.030443, 0.031095, 0.031629, 0.031504, 0.032167", \
+            "0.035004, 0.035287, 0.035208, 0.036149, 0.036814, 0.036434, 0.037517", \
+            "0.1446, 0.16031, 0.16637, 0.1795, 0.20486, 0.24182, 0.30689" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024711, 0.023506, 0.023398, 0.023408, 0.023466, 0.023544, 0.02362", \
-            "0.02536, 0.023912, 0.023699, 0.023648, 0.023697, 0.023703, 0.023818", \
-            "0.0271, 0.025474, 0.025202, 0.025141, 0.025174, 0.025079, 0.025184", \
-            "0.030772, 0.028791, 0.028377, 0.028261, 0.028296, 0.028115, 0.02827", \
-            "0.037277, 0.034798, 0.034208, 0.034065, 0.034023, 0.03356, 0.033884", \
-            "0.048554, 0.045255, 0.044343, 0.044322, 0.044273, 0.043293, 0.043596", \
-            "0.067507, 0.06384, 0.062928, 0.062589, 0.06234, 0.061086, 0.061166" \
+            "0.024718, 0.023544, 0.023416, 0.023408, 0.023466, 0.023544, 0.02362", \
+            "0.025283, 0.023976, 0.023696, 0.023649, 0.023697, 0.023703, 0.023818", \
+            "0.026964, 0.025589, 0.025202, 0.025141, 0.025174, 0.025079, 0.025186", \
+            "0.030541, 0.029008, 0.028377, 0.028261, 0.028296, 0.028115, 0.02827", \
+            "0.036783, 0.035219, 0.034208, 0.034065, 0.034023, 0.03356, 0.033884", \
+            "0.047763, 0.045984, 0.044342, 0.044322, 0.044273, 0.043293, 0.043597", \
+            "0.066814, 0.06457, 0.062926, 0.062589, 0.06234, 0.061086, 0.061166" \
           );
         }
       }

@@ -179,11 +179,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&!A0&!A1&A2&A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&!A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -243,11 +243,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&!A2&A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&!A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -275,11 +275,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&A2&!A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&!A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -291,11 +291,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&!A0&A1&A2&A3&!A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&A3&!A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&!A0&A1&A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -371,11 +371,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&!A2&A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&!A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -403,11 +403,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&A2&!A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&!A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -419,11 +419,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&!A1&A2&A3&!A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&A3&!A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&!A1&A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -467,11 +467,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&!A2&!A3&A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&!A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&!A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -483,11 +483,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&!A2&A3&!A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&A3&!A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&!A2&A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -515,11 +515,11 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&A2&!A3&!A4&!PRE_N&CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&A2&!A3&!A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 949.74;
+      value : 949.73;
       when : "!CLK&A0&A1&A2&!A3&!A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -567,7 +567,7 @@ library (fs_bit5_fast_1p32V_m40C) {
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&!CLR";
     }
     leakage_power () {
-      value : 5195.7;
+      value : 5195.8;
       when : "!CLK&A0&A1&A2&A3&A4&PRE_N&CLR";
     }
     leakage_power () {
@@ -1166,52 +1166,52 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11169, 0.14928, 0.17461, 0.21648, 0.286, 0.40178, 0.59432", \
-            "0.13754, 0.17595, 0.20157, 0.24344, 0.31327, 0.42895, 0.62141", \
-            "0.15239, 0.19138, 0.21715, 0.25911, 0.32885, 0.44454, 0.63719", \
-            "0.17441, 0.21416, 0.23998, 0.28233, 0.3521, 0.46783, 0.66032", \
-            "0.21307, 0.25397, 0.28031, 0.32249, 0.39252, 0.50818, 0.70079", \
-            "0.27752, 0.32217, 0.34965, 0.39308, 0.46368, 0.57988, 0.77237", \
-            "0.38005, 0.4312, 0.46097, 0.50742, 0.58173, 0.70167, 0.89655" \
+            "0.11171, 0.14926, 0.17461, 0.21641, 0.28597, 0.40178, 0.59429", \
+            "0.13756, 0.17595, 0.20157, 0.24344, 0.31327, 0.42895, 0.62145", \
+            "0.15241, 0.19138, 0.21715, 0.25911, 0.32885, 0.44454, 0.63717", \
+            "0.17433, 0.21416, 0.23998, 0.28228, 0.3521, 0.46783, 0.66032", \
+            "0.21305, 0.25397, 0.28031, 0.32249, 0.39244, 0.50818, 0.70079", \
+            "0.2777, 0.32217, 0.34964, 0.39307, 0.46368, 0.57988, 0.77237", \
+            "0.3801, 0.4312, 0.46097, 0.50743, 0.58174, 0.70165, 0.89655" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.072823, 0.12228, 0.15626, 0.21335, 0.31148, 0.47747, 0.75784", \
-            "0.073966, 0.12273, 0.15666, 0.21369, 0.31141, 0.47596, 0.758", \
-            "0.074605, 0.12319, 0.15688, 0.21382, 0.31116, 0.4768, 0.75845", \
-            "0.075885, 0.12354, 0.15694, 0.21409, 0.3111, 0.47574, 0.75432", \
-            "0.081309, 0.12547, 0.15799, 0.21384, 0.31071, 0.47568, 0.75396", \
-            "0.091503, 0.13422, 0.16515, 0.21888, 0.31305, 0.47507, 0.75251", \
-            "0.11401, 0.15341, 0.18347, 0.23751, 0.33271, 0.4943, 0.76312" \
+            "0.072801, 0.12225, 0.15625, 0.21344, 0.31056, 0.47679, 0.75595", \
+            "0.073939, 0.12273, 0.15653, 0.2137, 0.31132, 0.47663, 0.75553", \
+            "0.074727, 0.12318, 0.15687, 0.21382, 0.31113, 0.47726, 0.75659", \
+            "0.075343, 0.12349, 0.15701, 0.21397, 0.31107, 0.47575, 0.75432", \
+            "0.080217, 0.12548, 0.15801, 0.21379, 0.31082, 0.47576, 0.75392", \
+            "0.091171, 0.13421, 0.16514, 0.21894, 0.31294, 0.47481, 0.75242", \
+            "0.11337, 0.15344, 0.18349, 0.23758, 0.3335, 0.49417, 0.76403" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12268, 0.24153, 0.32029, 0.45132, 0.66446, 1.0137, 1.5918", \
-            "0.168, 0.2907, 0.37414, 0.5093, 0.73255, 1.0984, 1.7004", \
-            "0.20649, 0.33064, 0.41339, 0.54868, 0.77249, 1.1374, 1.7379", \
-            "0.27232, 0.40476, 0.48925, 0.6242, 0.84518, 1.2085, 1.8069", \
-            "0.38233, 0.53583, 0.62851, 0.77276, 1.0005, 1.3637, 1.9603", \
-            "0.56507, 0.75194, 0.86099, 1.0286, 1.2813, 1.6698, 2.28", \
-            "0.87146, 1.099, 1.2348, 1.4416, 1.7404, 2.1872, 2.86" \
+            "0.12277, 0.24117, 0.31991, 0.45117, 0.66446, 1.0137, 1.5918", \
+            "0.16801, 0.2907, 0.37413, 0.50929, 0.73254, 1.0984, 1.7003", \
+            "0.2065, 0.33064, 0.41339, 0.54868, 0.77248, 1.1373, 1.7379", \
+            "0.27238, 0.40476, 0.48925, 0.6242, 0.84518, 1.2085, 1.8069", \
+            "0.3824, 0.53583, 0.62851, 0.77276, 1.0005, 1.3637, 1.9603", \
+            "0.5658, 0.75194, 0.86099, 1.0286, 1.2813, 1.6698, 2.28", \
+            "0.87302, 1.099, 1.2348, 1.4416, 1.7404, 2.1872, 2.8601" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17432, 0.32054, 0.4213, 0.5886, 0.86204, 1.322, 2.0811", \
-            "0.19143, 0.33861, 0.44355, 0.61693, 0.90408, 1.3844, 2.1704", \
-            "0.20945, 0.34823, 0.45045, 0.62164, 0.90912, 1.3896, 2.1748", \
-            "0.24701, 0.37741, 0.47203, 0.63368, 0.91186, 1.3852, 2.1722", \
-            "0.3161, 0.44716, 0.53849, 0.69135, 0.95508, 1.4108, 2.1815", \
-            "0.42782, 0.57666, 0.66866, 0.82322, 1.0812, 1.5144, 2.2555", \
-            "0.59651, 0.77638, 0.88729, 1.059, 1.3242, 1.7592, 2.4785" \
+            "0.17426, 0.32037, 0.42078, 0.58838, 0.86318, 1.3213, 2.0779", \
+            "0.19142, 0.33889, 0.44314, 0.61699, 0.90623, 1.3849, 2.1725", \
+            "0.20947, 0.34823, 0.44989, 0.62131, 0.90936, 1.388, 2.177", \
+            "0.24682, 0.37744, 0.47201, 0.63368, 0.91321, 1.3868, 2.1689", \
+            "0.31604, 0.44749, 0.53777, 0.69136, 0.95506, 1.4072, 2.1806", \
+            "0.42853, 0.57719, 0.66853, 0.82327, 1.0802, 1.514, 2.2555", \
+            "0.5981, 0.77637, 0.88705, 1.0591, 1.3242, 1.7599, 2.4786" \
           );
         }
       }
@@ -1221,26 +1221,26 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02698, 0.027085, 0.027525, 0.028459, 0.03026, 0.03356, 0.039267", \
-            "0.025116, 0.025545, 0.025965, 0.02695, 0.02869, 0.03215, 0.037789", \
-            "0.025066, 0.025567, 0.026026, 0.027059, 0.028735, 0.03215, 0.037649", \
-            "0.025838, 0.026315, 0.026814, 0.02794, 0.029561, 0.033005, 0.038491", \
-            "0.028318, 0.028861, 0.02937, 0.030612, 0.031891, 0.035701, 0.040898", \
-            "0.033426, 0.034465, 0.035248, 0.036648, 0.037613, 0.041579, 0.046806", \
-            "0.14243, 0.057468, 0.049288, 0.048284, 0.049464, 0.053799, 0.058751" \
+            "0.027008, 0.027115, 0.027524, 0.028495, 0.030265, 0.033572, 0.039385", \
+            "0.025206, 0.025543, 0.025971, 0.02695, 0.028657, 0.032133, 0.037843", \
+            "0.025229, 0.025566, 0.026028, 0.027061, 0.028735, 0.032138, 0.037765", \
+            "0.026116, 0.026313, 0.026814, 0.027948, 0.029556, 0.033004, 0.038337", \
+            "0.028918, 0.028861, 0.029369, 0.030613, 0.031902, 0.035702, 0.040898", \
+            "0.034351, 0.034466, 0.035248, 0.036646, 0.037607, 0.041572, 0.046799", \
+            "0.14284, 0.057438, 0.049285, 0.048279, 0.049463, 0.053801, 0.058756" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026703, 0.033175, 0.037153, 0.043974, 0.054532, 0.07157, 0.099733", \
-            "0.027336, 0.033586, 0.037882, 0.044631, 0.055722, 0.07369, 0.1027", \
-            "0.029077, 0.034835, 0.038835, 0.045388, 0.056612, 0.074235, 0.10298", \
-            "0.032763, 0.038038, 0.041655, 0.047617, 0.058177, 0.075532, 0.1041", \
-            "0.039368, 0.044697, 0.047989, 0.053408, 0.063501, 0.079277, 0.10671", \
-            "0.050617, 0.05664, 0.059914, 0.065231, 0.075142, 0.090192, 0.11582", \
-            "0.069553, 0.076627, 0.080576, 0.086837, 0.097032, 0.11203, 0.13746" \
+            "0.026714, 0.03304, 0.037173, 0.043946, 0.054517, 0.071579, 0.099774", \
+            "0.027277, 0.033593, 0.03788, 0.044634, 0.05564, 0.073697, 0.10277", \
+            "0.028968, 0.034835, 0.03883, 0.045388, 0.056472, 0.074213, 0.103", \
+            "0.032551, 0.038039, 0.041654, 0.047616, 0.057909, 0.075458, 0.10396", \
+            "0.038971, 0.044695, 0.047988, 0.053412, 0.062969, 0.079223, 0.10659", \
+            "0.049987, 0.05664, 0.059912, 0.065239, 0.074216, 0.090101, 0.11552", \
+            "0.069018, 0.076627, 0.080572, 0.086854, 0.096104, 0.11198, 0.13717" \
           );
         }
       }
@@ -1252,26 +1252,26 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13516, 0.26262, 0.35017, 0.49408, 0.73429, 1.1333, 1.7971", \
-            "0.18722, 0.31038, 0.39617, 0.53868, 0.77779, 1.1754, 1.8387", \
-            "0.24244, 0.36374, 0.44803, 0.58847, 0.82439, 1.2199, 1.8816", \
-            "0.34835, 0.47354, 0.55745, 0.69509, 0.9269, 1.3165, 1.9723", \
-            "0.54574, 0.68361, 0.77249, 0.91364, 1.144, 1.5264, 2.1704", \
-            "0.91392, 1.0747, 1.1741, 1.3294, 1.5733, 1.962, 2.5963", \
-            "1.6126, 1.8046, 1.9223, 2.1033, 2.3783, 2.8018, 3.4638" \
+            "0.1353, 0.2626, 0.35018, 0.49428, 0.73481, 1.1336, 1.7977", \
+            "0.18722, 0.31038, 0.39633, 0.53869, 0.77785, 1.1756, 1.8386", \
+            "0.24244, 0.36374, 0.44803, 0.58847, 0.82476, 1.22, 1.8817", \
+            "0.34835, 0.47354, 0.55745, 0.69509, 0.9269, 1.3166, 1.9724", \
+            "0.54598, 0.68361, 0.77252, 0.91364, 1.144, 1.5264, 2.1708", \
+            "0.91486, 1.0748, 1.1741, 1.3301, 1.5733, 1.9619, 2.5964", \
+            "1.6126, 1.8046, 1.9222, 2.1034, 2.3785, 2.8019, 3.4642" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21029, 0.3629, 0.46722, 0.63833, 0.92638, 1.3946, 2.1789", \
-            "0.22487, 0.3684, 0.47015, 0.63997, 0.92648, 1.4008, 2.1789", \
-            "0.25058, 0.38515, 0.48305, 0.64848, 0.92986, 1.4012, 2.1806", \
-            "0.30639, 0.4328, 0.52367, 0.67887, 0.94915, 1.4099, 2.1831", \
-            "0.41196, 0.53887, 0.62669, 0.77191, 1.0217, 1.4604, 2.2048", \
-            "0.5964, 0.73961, 0.83082, 0.97771, 1.2201, 1.6243, 2.3255", \
-            "0.92416, 1.0957, 1.2017, 1.3648, 1.6154, 2.0246, 2.6952" \
+            "0.21033, 0.36276, 0.46739, 0.63963, 0.92656, 1.4, 2.1812", \
+            "0.22487, 0.36843, 0.47045, 0.64121, 0.92655, 1.4007, 2.1795", \
+            "0.25058, 0.38514, 0.4828, 0.64817, 0.93016, 1.3985, 2.181", \
+            "0.3064, 0.43283, 0.5237, 0.67887, 0.94897, 1.4101, 2.1836", \
+            "0.41196, 0.53887, 0.62669, 0.772, 1.0217, 1.4593, 2.208", \
+            "0.59786, 0.73947, 0.83094, 0.97806, 1.2205, 1.6242, 2.3256", \
+            "0.9239, 1.0958, 1.2016, 1.3649, 1.6153, 2.0261, 2.6953" \
           );
         }
       }
@@ -1281,13 +1281,13 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064436, 0.085463, 0.099605, 0.1228, 0.16107, 0.22306, 0.32636", \
-            "0.068271, 0.08765, 0.10127, 0.1241, 0.16197, 0.22387, 0.32657", \
-            "0.073745, 0.091939, 0.10505, 0.12677, 0.16366, 0.22515, 0.32754", \
-            "0.08539, 0.10243, 0.11446, 0.13493, 0.17017, 0.22927, 0.33034", \
-            "0.10793, 0.12497, 0.13655, 0.15555, 0.18809, 0.24371, 0.34084", \
-            "0.14879, 0.1683, 0.18029, 0.19959, 0.23081, 0.28312, 0.37252", \
-            "0.2243, 0.2478, 0.26202, 0.28372, 0.31649, 0.36871, 0.45453" \
+            "0.064427, 0.085479, 0.099752, 0.12294, 0.16122, 0.22333, 0.32653", \
+            "0.06827, 0.087647, 0.10133, 0.1241, 0.162, 0.22392, 0.32658", \
+            "0.073744, 0.091938, 0.10505, 0.12677, 0.16381, 0.22517, 0.3276", \
+            "0.085384, 0.10244, 0.11448, 0.13494, 0.17015, 0.22937, 0.33039", \
+            "0.1079, 0.12498, 0.13655, 0.15555, 0.1881, 0.24362, 0.34087", \
+            "0.14915, 0.16829, 0.18028, 0.1997, 0.23083, 0.28311, 0.37256", \
+            "0.22419, 0.24783, 0.26192, 0.28375, 0.31651, 0.36871, 0.45455" \
           );
         }
       }
@@ -1299,26 +1299,26 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.078602, 0.14763, 0.19406, 0.26938, 0.39219, 0.59365, 0.92473", \
-            "0.12191, 0.19217, 0.23853, 0.3135, 0.43614, 0.63631, 0.96739", \
+            "0.078586, 0.14763, 0.19376, 0.26919, 0.39217, 0.59359, 0.92473", \
+            "0.12191, 0.19217, 0.23853, 0.3135, 0.43613, 0.63632, 0.96739", \
             "0.15992, 0.23492, 0.28245, 0.35775, 0.48022, 0.68129, 1.0114", \
-            "0.22517, 0.31103, 0.36321, 0.44292, 0.56845, 0.76975, 1.1", \
-            "0.33486, 0.43863, 0.50076, 0.59214, 0.73039, 0.94268, 1.2774", \
-            "0.5182, 0.6509, 0.72741, 0.83926, 1.0046, 1.2473, 1.6111", \
-            "0.83913, 1.0009, 1.0974, 1.2415, 1.4522, 1.7516, 2.182" \
+            "0.22519, 0.31103, 0.36321, 0.44292, 0.56845, 0.76975, 1.1", \
+            "0.33514, 0.43864, 0.50076, 0.59214, 0.73039, 0.94268, 1.2774", \
+            "0.51944, 0.6509, 0.72741, 0.83926, 1.0046, 1.2473, 1.6111", \
+            "0.84016, 1.0009, 1.0974, 1.2414, 1.4522, 1.7516, 2.182" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10722, 0.1873, 0.23921, 0.32241, 0.45762, 0.6811, 1.0474", \
-            "0.12164, 0.19438, 0.24413, 0.32573, 0.46045, 0.68271, 1.0481", \
-            "0.14251, 0.20985, 0.25647, 0.33376, 0.46503, 0.68573, 1.0506", \
-            "0.18164, 0.2461, 0.28979, 0.36212, 0.48545, 0.69748, 1.0575", \
-            "0.24727, 0.3138, 0.35811, 0.42817, 0.5455, 0.74576, 1.0862", \
-            "0.34865, 0.42896, 0.47576, 0.55024, 0.67033, 0.86535, 1.1911", \
-            "0.5021, 0.60254, 0.66163, 0.7503, 0.88836, 1.0962, 1.425" \
+            "0.10727, 0.18732, 0.23886, 0.32208, 0.45761, 0.68144, 1.0474", \
+            "0.12164, 0.19435, 0.24408, 0.32564, 0.4601, 0.68295, 1.0493", \
+            "0.14251, 0.20983, 0.25647, 0.33375, 0.46471, 0.68561, 1.0518", \
+            "0.18167, 0.24609, 0.28977, 0.36211, 0.48544, 0.69756, 1.0575", \
+            "0.24807, 0.3138, 0.35808, 0.42828, 0.5454, 0.74501, 1.0862", \
+            "0.3498, 0.42897, 0.47569, 0.5503, 0.67024, 0.86575, 1.1911", \
+            "0.50303, 0.60255, 0.66168, 0.75008, 0.88829, 1.0952, 1.4252" \
           );
         }
       }
@@ -1328,13 +1328,13 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042438, 0.048195, 0.051955, 0.058, 0.067721, 0.08335, 0.10903", \
-            "0.044014, 0.049337, 0.052956, 0.058918, 0.068434, 0.083834, 0.10918", \
-            "0.046207, 0.051218, 0.054634, 0.060224, 0.069513, 0.085073, 0.11002", \
-            "0.050461, 0.055379, 0.058571, 0.063899, 0.072654, 0.087433, 0.11197", \
-            "0.058226, 0.063185, 0.066561, 0.071724, 0.080153, 0.094246, 0.11759", \
-            "0.071469, 0.077458, 0.081011, 0.086502, 0.095151, 0.10901, 0.13151", \
-            "0.094547, 0.10157, 0.10577, 0.11234, 0.12228, 0.13711, 0.15993" \
+            "0.04244, 0.048324, 0.051857, 0.057941, 0.067577, 0.08334, 0.10901", \
+            "0.044016, 0.049336, 0.052949, 0.058917, 0.068435, 0.083837, 0.10919", \
+            "0.046207, 0.05122, 0.054634, 0.060217, 0.069514, 0.085044, 0.11002", \
+            "0.050466, 0.055378, 0.05857, 0.063886, 0.072657, 0.087433, 0.11197", \
+            "0.058259, 0.063186, 0.066561, 0.071699, 0.08016, 0.094244, 0.11759", \
+            "0.071635, 0.077454, 0.08101, 0.086461, 0.095176, 0.109, 0.13152", \
+            "0.094659, 0.10157, 0.10577, 0.1123, 0.12229, 0.1371, 0.15993" \
           );
         }
       }
@@ -1352,52 +1352,52 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14288, 0.17269, 0.18836, 0.21198, 0.24998, 0.31228, 0.41543", \
-            "0.16897, 0.19876, 0.21442, 0.23806, 0.27593, 0.33811, 0.44143", \
-            "0.18377, 0.21357, 0.22921, 0.25287, 0.29078, 0.35279, 0.45561", \
-            "0.20582, 0.2355, 0.25107, 0.2748, 0.31265, 0.37473, 0.47755", \
-            "0.2451, 0.27494, 0.29055, 0.31423, 0.35202, 0.41442, 0.51703", \
-            "0.31121, 0.34179, 0.35758, 0.38141, 0.41927, 0.48118, 0.58416", \
-            "0.41659, 0.44883, 0.46514, 0.48939, 0.52757, 0.59003, 0.69355" \
+            "0.14285, 0.17272, 0.18832, 0.21202, 0.24981, 0.31223, 0.41524", \
+            "0.16899, 0.19876, 0.2144, 0.23806, 0.27592, 0.33802, 0.44143", \
+            "0.18381, 0.21359, 0.22921, 0.25288, 0.29079, 0.35282, 0.45565", \
+            "0.20579, 0.23545, 0.25103, 0.27472, 0.31261, 0.37469, 0.47754", \
+            "0.24501, 0.27488, 0.29048, 0.31416, 0.35196, 0.41423, 0.5169", \
+            "0.31148, 0.34193, 0.35777, 0.38152, 0.4195, 0.4814, 0.58453", \
+            "0.41676, 0.44886, 0.46522, 0.48929, 0.52757, 0.59002, 0.69273" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022564, 0.047318, 0.063972, 0.092423, 0.14178, 0.22624, 0.36956", \
-            "0.021996, 0.047267, 0.06383, 0.092163, 0.1419, 0.22675, 0.36962", \
-            "0.022325, 0.047284, 0.063847, 0.092392, 0.14175, 0.22613, 0.36951", \
-            "0.022279, 0.047266, 0.063946, 0.092377, 0.14214, 0.22649, 0.36862", \
-            "0.022631, 0.047402, 0.064047, 0.092226, 0.14197, 0.22627, 0.3688", \
-            "0.024562, 0.048502, 0.064843, 0.092824, 0.14225, 0.2268, 0.36923", \
-            "0.027223, 0.051296, 0.067285, 0.095123, 0.14384, 0.22794, 0.37132" \
+            "0.022722, 0.047281, 0.064002, 0.09223, 0.14192, 0.22641, 0.36948", \
+            "0.021995, 0.047267, 0.063836, 0.092181, 0.14202, 0.22652, 0.36962", \
+            "0.022247, 0.047263, 0.063856, 0.092381, 0.14175, 0.22614, 0.36915", \
+            "0.022273, 0.04721, 0.06394, 0.092365, 0.14214, 0.22645, 0.36869", \
+            "0.022597, 0.047391, 0.064026, 0.09235, 0.14204, 0.22625, 0.36882", \
+            "0.02399, 0.048436, 0.064844, 0.093006, 0.14225, 0.22683, 0.36919", \
+            "0.02711, 0.051159, 0.067266, 0.095017, 0.14391, 0.22822, 0.37085" \
           );
         }
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16054, 0.20328, 0.22341, 0.25141, 0.29224, 0.35427, 0.45283", \
-            "0.20634, 0.24956, 0.26986, 0.29811, 0.33937, 0.40172, 0.50041", \
-            "0.24515, 0.28866, 0.30905, 0.33741, 0.37858, 0.4408, 0.53948", \
-            "0.31193, 0.35668, 0.37736, 0.40599, 0.44739, 0.50984, 0.60852", \
-            "0.42386, 0.47165, 0.49342, 0.5229, 0.56492, 0.62789, 0.72654", \
-            "0.60875, 0.66125, 0.68401, 0.71576, 0.75923, 0.82291, 0.92184", \
-            "0.91731, 0.97568, 1.0023, 1.0351, 1.0804, 1.1449, 1.2448" \
+            "0.16058, 0.20328, 0.22341, 0.25141, 0.29224, 0.35427, 0.45283", \
+            "0.20635, 0.24956, 0.26986, 0.29811, 0.33937, 0.40172, 0.50041", \
+            "0.24516, 0.28866, 0.30905, 0.33741, 0.37858, 0.4408, 0.53948", \
+            "0.3119, 0.35668, 0.37736, 0.40599, 0.44739, 0.50984, 0.60852", \
+            "0.42394, 0.47165, 0.49342, 0.5229, 0.56492, 0.62789, 0.72654", \
+            "0.60944, 0.66126, 0.68401, 0.71576, 0.75923, 0.82292, 0.92183", \
+            "0.91926, 0.97562, 1.0023, 1.0351, 1.0804, 1.1449, 1.2446" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042541, 0.070388, 0.086929, 0.11389, 0.15991, 0.23904, 0.37702", \
-            "0.04311, 0.071841, 0.088257, 0.11552, 0.1611, 0.24088, 0.3779", \
-            "0.044307, 0.072967, 0.089157, 0.11601, 0.16137, 0.241, 0.37693", \
-            "0.047892, 0.075801, 0.091544, 0.11806, 0.16281, 0.24074, 0.37618", \
-            "0.053279, 0.081022, 0.096703, 0.12184, 0.16701, 0.24442, 0.37775", \
-            "0.060776, 0.089249, 0.10442, 0.12938, 0.17293, 0.24799, 0.38036", \
-            "0.068719, 0.098207, 0.1141, 0.13934, 0.18056, 0.25506, 0.38557" \
+            "0.042566, 0.070388, 0.086929, 0.11389, 0.15991, 0.23904, 0.37702", \
+            "0.043114, 0.07184, 0.088257, 0.11552, 0.1611, 0.24088, 0.3779", \
+            "0.044291, 0.072966, 0.089157, 0.11601, 0.16137, 0.241, 0.37693", \
+            "0.047503, 0.075801, 0.091544, 0.11806, 0.16281, 0.24074, 0.37618", \
+            "0.053308, 0.081022, 0.096703, 0.12184, 0.16701, 0.24442, 0.37775", \
+            "0.060851, 0.089247, 0.10442, 0.12938, 0.17293, 0.24791, 0.3802", \
+            "0.068713, 0.098211, 0.1141, 0.13934, 0.18056, 0.25506, 0.3851" \
           );
         }
       }
@@ -1407,26 +1407,26 @@ library (fs_bit5_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028722, 0.029277, 0.029649, 0.029849, 0.030153, 0.030394, 0.03061", \
-            "0.026858, 0.027426, 0.027684, 0.028048, 0.028328, 0.028623, 0.028853", \
-            "0.026808, 0.027344, 0.027587, 0.027982, 0.028242, 0.028561, 0.028801", \
-            "0.02758, 0.028082, 0.028277, 0.028741, 0.028961, 0.029329, 0.029581", \
-            "0.030061, 0.030496, 0.030608, 0.031217, 0.031375, 0.031866, 0.032131", \
-            "0.035169, 0.035417, 0.035396, 0.036216, 0.036275, 0.036967, 0.037373", \
-            "0.14417, 0.15928, 0.1691, 0.18335, 0.20756, 0.24693, 0.31432" \
+            "0.028751, 0.029262, 0.029531, 0.029843, 0.030135, 0.030394, 0.030599", \
+            "0.026948, 0.027427, 0.02779, 0.028043, 0.028397, 0.02862, 0.028807", \
+            "0.026972, 0.02734, 0.027771, 0.027982, 0.028377, 0.028562, 0.028711", \
+            "0.027859, 0.028066, 0.028603, 0.028722, 0.029206, 0.029325, 0.029405", \
+            "0.030661, 0.030521, 0.031292, 0.03122, 0.031879, 0.031873, 0.031796", \
+            "0.036093, 0.035405, 0.036519, 0.036168, 0.037103, 0.036931, 0.036734", \
+            "0.14458, 0.15957, 0.16735, 0.18063, 0.20374, 0.24056, 0.30378" \
           );
         }
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024961, 0.02376, 0.023644, 0.023653, 0.023701, 0.023789, 0.023859", \
-            "0.025594, 0.02415, 0.023927, 0.023879, 0.023867, 0.023967, 0.024028", \
-            "0.027335, 0.025707, 0.025418, 0.02536, 0.025287, 0.025351, 0.025405", \
-            "0.03102, 0.029022, 0.028577, 0.028466, 0.028298, 0.028409, 0.028459", \
-            "0.037625, 0.035048, 0.034394, 0.034266, 0.033842, 0.033931, 0.034051", \
-            "0.048875, 0.045618, 0.044536, 0.044516, 0.043795, 0.043802, 0.043795", \
-            "0.06781, 0.064158, 0.063105, 0.062792, 0.061866, 0.06161, 0.061355" \
+            "0.024972, 0.02378, 0.023662, 0.023653, 0.023701, 0.023789, 0.023859", \
+            "0.025534, 0.024142, 0.023924, 0.023879, 0.023867, 0.023967, 0.024028", \
+            "0.027225, 0.025692, 0.025418, 0.02536, 0.025287, 0.025351, 0.025405", \
+            "0.030809, 0.028995, 0.028577, 0.028466, 0.028298, 0.028409, 0.028459", \
+            "0.037228, 0.034996, 0.034395, 0.034266, 0.033842, 0.033931, 0.034051", \
+            "0.048245, 0.045514, 0.044529, 0.044516, 0.043795, 0.043803, 0.043795", \
+            "0.067275, 0.064049, 0.063104, 0.062792, 0.061866, 0.06161, 0.06136" \
           );
         }
       }

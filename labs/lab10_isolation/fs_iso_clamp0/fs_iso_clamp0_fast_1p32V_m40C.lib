@@ -176,7 +176,7 @@ library (fs_iso_clamp0_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.013379, 0.013937, 0.013966, 0.013974, 0.013975, 0.013974, 0.013973", \
-            "0.01315, 0.013679, 0.013775, 0.013839, 0.013876, 0.013895, 0.013905", \
+            "0.01315, 0.013679, 0.013775, 0.013839, 0.013876, 0.013895, 0.013904", \
             "0.013581, 0.014014, 0.014128, 0.014217, 0.014276, 0.01431, 0.014327", \
             "0.014921, 0.015114, 0.01523, 0.015327, 0.015407, 0.015458, 0.015486", \
             "0.017919, 0.017813, 0.01792, 0.018012, 0.0181, 0.018177, 0.018228", \

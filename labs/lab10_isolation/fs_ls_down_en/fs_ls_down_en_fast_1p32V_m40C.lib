@@ -61,28 +61,28 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 462.35;
+    cell_leakage_power : 462.33;
     leakage_power () {
-      value : 476.95;
+      value : 476.93;
       when : "!A&!ISO";
     }
     leakage_power () {
-      value : 456.99;
+      value : 456.97;
       when : "!A&ISO";
     }
     leakage_power () {
-      value : 459.64;
+      value : 459.63;
       when : "A&!ISO";
     }
     leakage_power () {
-      value : 455.82;
+      value : 455.8;
       when : "A&ISO";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0051039;
-      rise_capacitance : 0.0052974;
-      fall_capacitance : 0.0049104;
+      capacitance : 0.0051018;
+      rise_capacitance : 0.0053013;
+      fall_capacitance : 0.0049022;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -91,9 +91,9 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
     }
     pin (ISO) {
       direction : "input";
-      capacitance : 0.005042;
+      capacitance : 0.0050419;
       rise_capacitance : 0.0053923;
-      fall_capacitance : 0.0046916;
+      fall_capacitance : 0.0046915;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_enable_pin : true;
@@ -113,52 +113,52 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1123, 0.13519, 0.1483, 0.16937, 0.20449, 0.26267, 0.35915", \
-            "0.10905, 0.13203, 0.14509, 0.16617, 0.20101, 0.25895, 0.35584", \
-            "0.094037, 0.11699, 0.13003, 0.15111, 0.186, 0.24393, 0.3403", \
-            "0.05302, 0.075914, 0.08903, 0.11005, 0.14499, 0.20293, 0.29925", \
-            "-0.049135, -0.026183, -0.013057, 0.0079442, 0.04307, 0.10127, 0.19763", \
-            "-0.2861, -0.26305, -0.24992, -0.22892, -0.19375, -0.13596, -0.039563", \
-            "-0.81746, -0.79424, -0.78108, -0.76006, -0.72497, -0.66684, -0.57046" \
+            "0.11226, 0.13517, 0.14831, 0.16946, 0.20439, 0.26285, 0.35962", \
+            "0.10905, 0.13203, 0.14509, 0.16614, 0.20103, 0.25894, 0.35589", \
+            "0.094022, 0.11695, 0.13003, 0.15111, 0.186, 0.24391, 0.34031", \
+            "0.052903, 0.075881, 0.089001, 0.11001, 0.14499, 0.20288, 0.29921", \
+            "-0.049176, -0.026195, -0.013045, 0.0079497, 0.042852, 0.10106, 0.19763", \
+            "-0.28612, -0.26303, -0.2499, -0.22885, -0.19377, -0.13597, -0.039366", \
+            "-0.81765, -0.79426, -0.78117, -0.76003, -0.72484, -0.66706, -0.57008" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013733, 0.036875, 0.054533, 0.084645, 0.13509, 0.22088, 0.36405", \
-            "0.013626, 0.03698, 0.054229, 0.084074, 0.13463, 0.22007, 0.36462", \
-            "0.013452, 0.037073, 0.054254, 0.084067, 0.13485, 0.21962, 0.36123", \
-            "0.013777, 0.036935, 0.054279, 0.084701, 0.13551, 0.21989, 0.3611", \
-            "0.013859, 0.037021, 0.054802, 0.08467, 0.13489, 0.2202, 0.36143", \
-            "0.013956, 0.036971, 0.054482, 0.08489, 0.13505, 0.22059, 0.36431", \
-            "0.014536, 0.037469, 0.054805, 0.084671, 0.1361, 0.22177, 0.36189" \
+            "0.013562, 0.036897, 0.054653, 0.084889, 0.1354, 0.22011, 0.36323", \
+            "0.013278, 0.036978, 0.054225, 0.084081, 0.13466, 0.22113, 0.36137", \
+            "0.013575, 0.037068, 0.054257, 0.084086, 0.13477, 0.21958, 0.36078", \
+            "0.013621, 0.036978, 0.054282, 0.084289, 0.13519, 0.21987, 0.36108", \
+            "0.013613, 0.036995, 0.054795, 0.084514, 0.13491, 0.2202, 0.3613", \
+            "0.014082, 0.03713, 0.054463, 0.084868, 0.13611, 0.22065, 0.36469", \
+            "0.014813, 0.037343, 0.054949, 0.084481, 0.13571, 0.22038, 0.36214" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.29616, 0.32031, 0.3343, 0.3569, 0.39397, 0.45609, 0.55801", \
-            "0.35343, 0.37761, 0.39161, 0.41413, 0.45148, 0.51332, 0.61571", \
-            "0.42934, 0.45355, 0.46757, 0.49, 0.52719, 0.58908, 0.69178", \
-            "0.57773, 0.60197, 0.61601, 0.63858, 0.67562, 0.73714, 0.83951", \
-            "0.85296, 0.87722, 0.89127, 0.91386, 0.95096, 1.0125, 1.1152", \
-            "1.3542, 1.3787, 1.3927, 1.4153, 1.4526, 1.5141, 1.6164", \
-            "2.2729, 2.2977, 2.3118, 2.3342, 2.3717, 2.4333, 2.5366" \
+            "0.29604, 0.32023, 0.33421, 0.35667, 0.39406, 0.45594, 0.55881", \
+            "0.35342, 0.37762, 0.39164, 0.41413, 0.45138, 0.51342, 0.61574", \
+            "0.42936, 0.45354, 0.46755, 0.49001, 0.52719, 0.58898, 0.69185", \
+            "0.57785, 0.60204, 0.6161, 0.63863, 0.67568, 0.73726, 0.83957", \
+            "0.85311, 0.87737, 0.89143, 0.91396, 0.95107, 1.0126, 1.1153", \
+            "1.3542, 1.3786, 1.3926, 1.4152, 1.4522, 1.514, 1.6162", \
+            "2.2729, 2.2978, 2.3119, 2.3344, 2.3717, 2.4333, 2.5362" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012701, 0.03707, 0.055081, 0.085122, 0.13645, 0.22192, 0.3652", \
-            "0.012802, 0.037065, 0.05507, 0.085295, 0.13656, 0.22244, 0.36518", \
-            "0.01268, 0.037108, 0.054996, 0.085229, 0.13652, 0.22236, 0.3655", \
-            "0.012887, 0.037149, 0.054967, 0.08521, 0.13643, 0.22173, 0.36488", \
-            "0.013084, 0.037258, 0.055062, 0.085308, 0.13644, 0.22235, 0.36446", \
-            "0.013747, 0.03751, 0.055246, 0.085359, 0.13631, 0.22253, 0.3645", \
-            "0.014225, 0.038055, 0.055513, 0.085589, 0.13655, 0.2224, 0.36477" \
+            "0.012663, 0.037163, 0.055064, 0.085329, 0.13647, 0.22246, 0.36536", \
+            "0.012719, 0.037071, 0.055056, 0.08526, 0.13626, 0.22226, 0.36497", \
+            "0.01273, 0.03709, 0.054996, 0.085277, 0.13653, 0.2223, 0.36559", \
+            "0.012788, 0.037229, 0.054954, 0.085225, 0.13648, 0.22168, 0.36516", \
+            "0.012959, 0.037297, 0.055035, 0.085293, 0.13625, 0.22235, 0.36446", \
+            "0.01324, 0.037553, 0.055249, 0.085368, 0.13648, 0.22254, 0.36458", \
+            "0.014341, 0.038053, 0.05555, 0.085544, 0.13662, 0.22179, 0.36455" \
           );
         }
       }
@@ -168,26 +168,26 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018143, 0.018867, 0.019093, 0.01935, 0.019401, 0.019339, 0.019387", \
-            "0.017493, 0.01826, 0.018503, 0.018688, 0.018809, 0.018875, 0.018896", \
-            "0.017239, 0.017967, 0.018199, 0.018419, 0.018588, 0.018662, 0.018652", \
-            "0.017026, 0.017702, 0.01794, 0.018143, 0.01831, 0.018439, 0.018509", \
-            "0.016821, 0.017462, 0.017696, 0.017885, 0.018054, 0.018225, 0.018407", \
-            "0.01693, 0.017495, 0.017725, 0.01791, 0.018062, 0.018209, 0.018355", \
-            "0.017755, 0.018105, 0.018322, 0.018524, 0.018691, 0.018823, 0.018946" \
+            "0.017861, 0.01886, 0.019089, 0.018988, 0.019399, 0.019479, 0.019508", \
+            "0.017485, 0.018253, 0.018498, 0.018692, 0.018799, 0.018863, 0.018877", \
+            "0.017216, 0.017968, 0.018198, 0.018412, 0.018568, 0.018661, 0.018653", \
+            "0.01697, 0.017703, 0.017941, 0.01814, 0.018303, 0.018413, 0.018488", \
+            "0.016805, 0.017482, 0.017708, 0.017901, 0.018067, 0.018212, 0.018316", \
+            "0.016867, 0.017499, 0.017719, 0.017916, 0.018069, 0.018213, 0.018361", \
+            "0.017613, 0.018101, 0.018315, 0.018518, 0.018681, 0.018805, 0.018954" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039606, 0.040566, 0.040793, 0.041053, 0.041165, 0.041264, 0.041349", \
-            "0.03813, 0.038858, 0.039424, 0.039588, 0.039868, 0.039807, 0.04003", \
-            "0.037904, 0.038888, 0.039161, 0.039391, 0.039567, 0.039692, 0.039778", \
-            "0.037964, 0.038901, 0.039174, 0.039408, 0.039585, 0.039712, 0.039794", \
-            "0.038414, 0.039281, 0.039556, 0.039796, 0.039983, 0.040117, 0.040211", \
-            "0.039335, 0.040128, 0.040398, 0.040645, 0.04084, 0.040985, 0.041087", \
-            "0.041284, 0.041929, 0.042192, 0.042444, 0.042653, 0.042813, 0.042924" \
+            "0.039439, 0.040573, 0.040683, 0.040941, 0.041153, 0.041214, 0.041326", \
+            "0.038098, 0.039128, 0.039478, 0.039587, 0.039849, 0.039792, 0.039966", \
+            "0.037886, 0.038873, 0.03915, 0.039383, 0.039557, 0.039681, 0.039767", \
+            "0.037947, 0.038894, 0.039169, 0.039404, 0.039584, 0.039711, 0.039799", \
+            "0.038345, 0.039229, 0.039504, 0.039743, 0.03993, 0.040064, 0.040158", \
+            "0.039356, 0.040129, 0.040399, 0.040642, 0.040836, 0.040978, 0.041077", \
+            "0.041185, 0.041841, 0.042105, 0.042355, 0.042566, 0.042725, 0.042835" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.085813, 0.10876, 0.12187, 0.14303, 0.17788, 0.23633, 0.33355", \
-            "0.10851, 0.13159, 0.14466, 0.16572, 0.2006, 0.25854, 0.35545", \
-            "0.12334, 0.1465, 0.15957, 0.18064, 0.21561, 0.27349, 0.36994", \
-            "0.14426, 0.16771, 0.18081, 0.20192, 0.23676, 0.2947, 0.39123", \
-            "0.17285, 0.19692, 0.21011, 0.23112, 0.26632, 0.32436, 0.42088", \
-            "0.21072, 0.23632, 0.24961, 0.2707, 0.30584, 0.36402, 0.45997", \
-            "0.25584, 0.28433, 0.29804, 0.31928, 0.35414, 0.41199, 0.50829" \
+            "0.085808, 0.10874, 0.12187, 0.14289, 0.17812, 0.23596, 0.33327", \
+            "0.10847, 0.13157, 0.14464, 0.16571, 0.20059, 0.25853, 0.35553", \
+            "0.12327, 0.14648, 0.15957, 0.18067, 0.21559, 0.27351, 0.3699", \
+            "0.14423, 0.16768, 0.18078, 0.20188, 0.23679, 0.29472, 0.39122", \
+            "0.17286, 0.19699, 0.21018, 0.23119, 0.2664, 0.32427, 0.42095", \
+            "0.21074, 0.23635, 0.24965, 0.27073, 0.30578, 0.36398, 0.45994", \
+            "0.25581, 0.28438, 0.29807, 0.31924, 0.35407, 0.41234, 0.50845" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013569, 0.03691, 0.054478, 0.084474, 0.1359, 0.22068, 0.36214", \
-            "0.014023, 0.037133, 0.054311, 0.084121, 0.13466, 0.21991, 0.36461", \
-            "0.014358, 0.037116, 0.054458, 0.084227, 0.13479, 0.21961, 0.36213", \
-            "0.01486, 0.037448, 0.055108, 0.084322, 0.13497, 0.21958, 0.36091", \
-            "0.016303, 0.038208, 0.055234, 0.085192, 0.13514, 0.22117, 0.36167", \
-            "0.018861, 0.039912, 0.056563, 0.085415, 0.13647, 0.22021, 0.36238", \
-            "0.022997, 0.043569, 0.058841, 0.087346, 0.13687, 0.22268, 0.36389" \
+            "0.013452, 0.036923, 0.054478, 0.084458, 0.13598, 0.2217, 0.36299", \
+            "0.013873, 0.037131, 0.054311, 0.084111, 0.13466, 0.21997, 0.36408", \
+            "0.014182, 0.037158, 0.05447, 0.084222, 0.13479, 0.21948, 0.36081", \
+            "0.014978, 0.037454, 0.054922, 0.084432, 0.13497, 0.21956, 0.36092", \
+            "0.016334, 0.038298, 0.055227, 0.085215, 0.13509, 0.22117, 0.36164", \
+            "0.018711, 0.039889, 0.056585, 0.085381, 0.13647, 0.22036, 0.36222", \
+            "0.022831, 0.043799, 0.058908, 0.086812, 0.13629, 0.22268, 0.365" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066196, 0.090336, 0.10434, 0.12686, 0.16401, 0.22582, 0.32828", \
-            "0.091235, 0.11541, 0.12935, 0.1518, 0.1889, 0.25044, 0.3532", \
-            "0.1076, 0.13174, 0.14578, 0.16817, 0.20533, 0.26688, 0.36929", \
-            "0.13182, 0.15612, 0.17017, 0.19261, 0.22973, 0.29135, 0.39371", \
-            "0.16565, 0.19058, 0.2047, 0.2272, 0.26449, 0.32652, 0.42875", \
-            "0.21236, 0.23859, 0.25288, 0.27555, 0.31268, 0.37466, 0.47666", \
-            "0.27376, 0.30246, 0.3171, 0.33994, 0.3774, 0.43869, 0.541" \
+            "0.066146, 0.09034, 0.10433, 0.12677, 0.16409, 0.22558, 0.32806", \
+            "0.091196, 0.11537, 0.12933, 0.15174, 0.18885, 0.25039, 0.35304", \
+            "0.1076, 0.13176, 0.14577, 0.16817, 0.2053, 0.26687, 0.36929", \
+            "0.13167, 0.15606, 0.1701, 0.19257, 0.2297, 0.29132, 0.39368", \
+            "0.16568, 0.19061, 0.20475, 0.22721, 0.26449, 0.32637, 0.42855", \
+            "0.21246, 0.23865, 0.25291, 0.27552, 0.3127, 0.37416, 0.4766", \
+            "0.27367, 0.30247, 0.31706, 0.33992, 0.37722, 0.43855, 0.54093" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011974, 0.036859, 0.054903, 0.085187, 0.13623, 0.2219, 0.36533", \
-            "0.012279, 0.036944, 0.054801, 0.08502, 0.13603, 0.22224, 0.36539", \
-            "0.012507, 0.037162, 0.0549, 0.085118, 0.13612, 0.22154, 0.36448", \
-            "0.013154, 0.03744, 0.055167, 0.085116, 0.13615, 0.22171, 0.3641", \
-            "0.014707, 0.038162, 0.055543, 0.085518, 0.13675, 0.22235, 0.36433", \
-            "0.017649, 0.039862, 0.056817, 0.086231, 0.13705, 0.22259, 0.3645", \
-            "0.021831, 0.043312, 0.05947, 0.087983, 0.13762, 0.22268, 0.36529" \
+            "0.011876, 0.036925, 0.054837, 0.085249, 0.13652, 0.22208, 0.36457", \
+            "0.012319, 0.036945, 0.0548, 0.085024, 0.13604, 0.22224, 0.36538", \
+            "0.012503, 0.037157, 0.055054, 0.085121, 0.13617, 0.22157, 0.36451", \
+            "0.013013, 0.037359, 0.055182, 0.085121, 0.13615, 0.2217, 0.36411", \
+            "0.014855, 0.038165, 0.055533, 0.085461, 0.13659, 0.22252, 0.36428", \
+            "0.017078, 0.039945, 0.056731, 0.086168, 0.13694, 0.22251, 0.36456", \
+            "0.021972, 0.043391, 0.059548, 0.087903, 0.13765, 0.22284, 0.36527" \
           );
         }
       }
@@ -254,26 +254,26 @@ library (fs_ls_down_en_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026106, 0.026845, 0.027076, 0.027243, 0.027414, 0.027476, 0.027544", \
-            "0.026008, 0.026711, 0.026954, 0.02716, 0.0273, 0.027387, 0.027419", \
-            "0.026491, 0.027134, 0.027369, 0.027599, 0.027791, 0.027907, 0.027894", \
-            "0.027697, 0.028224, 0.028442, 0.028655, 0.028882, 0.029068, 0.029136", \
-            "0.030696, 0.030968, 0.031165, 0.031372, 0.031582, 0.031819, 0.032022", \
-            "0.037125, 0.037137, 0.037287, 0.037472, 0.037677, 0.037844, 0.03807", \
-            "0.05065, 0.050045, 0.050138, 0.050277, 0.05046, 0.050615, 0.050757" \
+            "0.026084, 0.026845, 0.027076, 0.027242, 0.027414, 0.027514, 0.027558", \
+            "0.026003, 0.026711, 0.026956, 0.027156, 0.027302, 0.027387, 0.027419", \
+            "0.026486, 0.027134, 0.027367, 0.027583, 0.027777, 0.027885, 0.027894", \
+            "0.027687, 0.028216, 0.028436, 0.028656, 0.028886, 0.029064, 0.029139", \
+            "0.030647, 0.030958, 0.031164, 0.031374, 0.03158, 0.031805, 0.031981", \
+            "0.037113, 0.037124, 0.03728, 0.037464, 0.037668, 0.03783, 0.038082", \
+            "0.050425, 0.050041, 0.050121, 0.050251, 0.050433, 0.050593, 0.050774" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015083, 0.016237, 0.016497, 0.016692, 0.016864, 0.016924, 0.016986", \
-            "0.014627, 0.01573, 0.015994, 0.016204, 0.016357, 0.016464, 0.016537", \
-            "0.015024, 0.015992, 0.016264, 0.016485, 0.01665, 0.016767, 0.016847", \
-            "0.016237, 0.017046, 0.017305, 0.017535, 0.017715, 0.017843, 0.017933", \
-            "0.019014, 0.01967, 0.019939, 0.020195, 0.020412, 0.020572, 0.020683", \
-            "0.025467, 0.025829, 0.026062, 0.026307, 0.026539, 0.026729, 0.02687", \
-            "0.038787, 0.038737, 0.03889, 0.039099, 0.039329, 0.039537, 0.039703" \
+            "0.015036, 0.016237, 0.016496, 0.016692, 0.016831, 0.016924, 0.016986", \
+            "0.014607, 0.015717, 0.015987, 0.0162, 0.016356, 0.016463, 0.016536", \
+            "0.014988, 0.015983, 0.016255, 0.016478, 0.016645, 0.016762, 0.016843", \
+            "0.016119, 0.016992, 0.017269, 0.017511, 0.017699, 0.017833, 0.017926", \
+            "0.019004, 0.019661, 0.019938, 0.020197, 0.020413, 0.020576, 0.020688", \
+            "0.0254, 0.025742, 0.025973, 0.02622, 0.026448, 0.026634, 0.026777", \
+            "0.038678, 0.038644, 0.038799, 0.039005, 0.039235, 0.039438, 0.039606" \
           );
         }
       }

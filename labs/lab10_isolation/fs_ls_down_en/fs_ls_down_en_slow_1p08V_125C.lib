@@ -80,9 +80,9 @@ library (fs_ls_down_en_slow_1p08V_125C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0046528;
-      rise_capacitance : 0.00473;
-      fall_capacitance : 0.0045755;
+      capacitance : 0.004645;
+      rise_capacitance : 0.0047207;
+      fall_capacitance : 0.0045693;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -113,52 +113,52 @@ library (fs_ls_down_en_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.26067, 0.31467, 0.34651, 0.39857, 0.48519, 0.62895, 0.86826", \
-            "0.27727, 0.33138, 0.36326, 0.41539, 0.50131, 0.64467, 0.88478", \
-            "0.28105, 0.3352, 0.36701, 0.41872, 0.50476, 0.64829, 0.88901", \
-            "0.2721, 0.32624, 0.35803, 0.40993, 0.4959, 0.63899, 0.87722", \
-            "0.22732, 0.28139, 0.31327, 0.36499, 0.45104, 0.59415, 0.83248", \
-            "0.094028, 0.14819, 0.18015, 0.23173, 0.31843, 0.46105, 0.69941", \
-            "-0.24914, -0.19481, -0.16293, -0.11087, -0.025046, 0.11862, 0.35674" \
+            "0.26064, 0.31456, 0.34651, 0.39851, 0.48531, 0.62912, 0.86687", \
+            "0.27722, 0.33139, 0.36327, 0.41539, 0.50132, 0.64468, 0.88479", \
+            "0.2809, 0.33512, 0.36694, 0.41864, 0.50469, 0.64809, 0.88901", \
+            "0.27204, 0.32621, 0.358, 0.40987, 0.49584, 0.63899, 0.87725", \
+            "0.22749, 0.28153, 0.31348, 0.36519, 0.4513, 0.59433, 0.83261", \
+            "0.094109, 0.14814, 0.18003, 0.23177, 0.31864, 0.4611, 0.69935", \
+            "-0.24926, -0.19496, -0.16305, -0.11122, -0.02451, 0.11858, 0.35898" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031323, 0.086601, 0.13026, 0.20369, 0.32644, 0.53289, 0.87678", \
-            "0.030127, 0.0869, 0.13026, 0.20344, 0.32759, 0.53444, 0.87761", \
-            "0.030775, 0.086596, 0.12938, 0.20212, 0.32682, 0.53369, 0.87555", \
-            "0.03096, 0.086858, 0.12963, 0.20226, 0.32456, 0.52906, 0.87264", \
-            "0.031292, 0.08727, 0.13008, 0.20219, 0.3252, 0.52963, 0.87025", \
-            "0.031705, 0.087158, 0.12989, 0.20367, 0.32491, 0.52931, 0.87064", \
-            "0.032076, 0.087106, 0.13066, 0.20228, 0.3258, 0.53167, 0.87669" \
+            "0.03006, 0.086614, 0.13043, 0.20375, 0.32597, 0.53222, 0.87877", \
+            "0.030064, 0.086899, 0.13026, 0.20344, 0.32759, 0.53444, 0.8776", \
+            "0.030531, 0.086602, 0.12937, 0.20212, 0.32682, 0.53348, 0.87521", \
+            "0.031048, 0.086869, 0.12963, 0.20237, 0.32443, 0.52884, 0.87715", \
+            "0.03073, 0.087177, 0.13009, 0.20219, 0.32506, 0.53015, 0.87033", \
+            "0.030446, 0.08705, 0.12992, 0.20294, 0.32501, 0.52942, 0.87062", \
+            "0.031986, 0.087272, 0.13061, 0.20224, 0.32567, 0.53256, 0.87518" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.82398, 0.88272, 0.91762, 0.9744, 1.0682, 1.2237, 1.482", \
-            "0.82832, 0.88706, 0.92202, 0.97857, 1.0724, 1.2271, 1.4867", \
-            "0.89029, 0.94901, 0.98392, 1.0406, 1.1339, 1.2894, 1.5486", \
-            "1.042, 1.1008, 1.1357, 1.192, 1.2858, 1.4413, 1.7003", \
-            "1.3578, 1.4166, 1.4516, 1.5077, 1.6012, 1.7564, 2.0147", \
-            "1.9545, 2.0134, 2.0482, 2.1048, 2.1988, 2.3535, 2.6115", \
-            "3.0431, 3.1023, 3.1372, 3.1937, 3.2871, 3.443, 3.7007" \
+            "0.82403, 0.88295, 0.91783, 0.97451, 1.0687, 1.224, 1.4821", \
+            "0.82805, 0.88689, 0.92182, 0.97832, 1.0722, 1.2283, 1.485", \
+            "0.88992, 0.94877, 0.98369, 1.0402, 1.134, 1.2902, 1.5467", \
+            "1.0419, 1.1007, 1.1356, 1.1923, 1.286, 1.4421, 1.6999", \
+            "1.358, 1.4169, 1.4518, 1.508, 1.6015, 1.7565, 2.0145", \
+            "1.9545, 2.0134, 2.0483, 2.1048, 2.1986, 2.3534, 2.6114", \
+            "3.0432, 3.1023, 3.1374, 3.1936, 3.2871, 3.4432, 3.7005" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029833, 0.089646, 0.13355, 0.2073, 0.33245, 0.54096, 0.88899", \
-            "0.029622, 0.089528, 0.13343, 0.20732, 0.33209, 0.54107, 0.88953", \
-            "0.03003, 0.08967, 0.13349, 0.20741, 0.33217, 0.54104, 0.88878", \
-            "0.029875, 0.089594, 0.13342, 0.20752, 0.33203, 0.54113, 0.88879", \
-            "0.029907, 0.089675, 0.1334, 0.20713, 0.33191, 0.54047, 0.88872", \
-            "0.030177, 0.089703, 0.1335, 0.20728, 0.33223, 0.54106, 0.88751", \
-            "0.031608, 0.090213, 0.1338, 0.20746, 0.33224, 0.54125, 0.88823" \
+            "0.029937, 0.089552, 0.13353, 0.20727, 0.33214, 0.54064, 0.88853", \
+            "0.029933, 0.089504, 0.13347, 0.20747, 0.33225, 0.5409, 0.88917", \
+            "0.029937, 0.089505, 0.13346, 0.20749, 0.33223, 0.54082, 0.88917", \
+            "0.029989, 0.089562, 0.13351, 0.2072, 0.33223, 0.54123, 0.88897", \
+            "0.029833, 0.089601, 0.1334, 0.20713, 0.33185, 0.54002, 0.88889", \
+            "0.029816, 0.089694, 0.13347, 0.20729, 0.3322, 0.54107, 0.88751", \
+            "0.031349, 0.090109, 0.13372, 0.20749, 0.33225, 0.54135, 0.8881" \
           );
         }
       }
@@ -168,26 +168,26 @@ library (fs_ls_down_en_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011399, 0.01193, 0.01206, 0.012123, 0.012227, 0.012259, 0.01189", \
-            "0.011105, 0.011654, 0.011791, 0.011897, 0.011966, 0.011984, 0.011673", \
-            "0.010972, 0.011539, 0.011681, 0.011781, 0.011841, 0.011856, 0.011407", \
-            "0.010852, 0.011367, 0.011514, 0.01163, 0.011713, 0.011707, 0.010981", \
-            "0.010663, 0.011194, 0.011334, 0.011453, 0.011557, 0.011626, 0.011479", \
-            "0.010485, 0.011008, 0.011147, 0.011261, 0.011365, 0.011469, 0.011538", \
-            "0.010397, 0.010862, 0.010999, 0.011115, 0.011205, 0.011291, 0.011396" \
+            "0.011374, 0.011929, 0.012063, 0.012261, 0.012232, 0.012235, 0.011993", \
+            "0.011101, 0.011653, 0.01179, 0.011896, 0.011965, 0.011983, 0.011672", \
+            "0.010968, 0.011533, 0.011675, 0.011775, 0.011834, 0.011848, 0.011399", \
+            "0.010823, 0.011364, 0.011509, 0.011627, 0.011705, 0.0117, 0.010891", \
+            "0.010652, 0.011192, 0.011334, 0.011453, 0.01156, 0.011608, 0.011425", \
+            "0.010484, 0.011011, 0.011151, 0.011259, 0.011362, 0.011466, 0.011527", \
+            "0.010353, 0.010861, 0.011002, 0.011118, 0.011204, 0.011272, 0.011353" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025355, 0.026011, 0.026173, 0.02632, 0.026426, 0.026495, 0.026556", \
-            "0.024536, 0.025126, 0.025301, 0.025506, 0.025616, 0.025655, 0.025725", \
-            "0.024204, 0.02485, 0.025005, 0.025143, 0.025235, 0.025322, 0.025355", \
-            "0.023965, 0.024608, 0.024766, 0.024899, 0.025, 0.025088, 0.025118", \
-            "0.023858, 0.024484, 0.02464, 0.024771, 0.024874, 0.02495, 0.025008", \
-            "0.023899, 0.024497, 0.024655, 0.024785, 0.024886, 0.024962, 0.025019", \
-            "0.024086, 0.024666, 0.024828, 0.024969, 0.025079, 0.02516, 0.025221" \
+            "0.025414, 0.026085, 0.02622, 0.026384, 0.026438, 0.026642, 0.026637", \
+            "0.024488, 0.025145, 0.025305, 0.025446, 0.02557, 0.025646, 0.025697", \
+            "0.024175, 0.024878, 0.025042, 0.025174, 0.025209, 0.025288, 0.025408", \
+            "0.023955, 0.024616, 0.024772, 0.024903, 0.025004, 0.025086, 0.025131", \
+            "0.023841, 0.024485, 0.024643, 0.024777, 0.02488, 0.024955, 0.025012", \
+            "0.023849, 0.02447, 0.024629, 0.024764, 0.024869, 0.024946, 0.025005", \
+            "0.024076, 0.02466, 0.024823, 0.024965, 0.025075, 0.025157, 0.025219" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (fs_ls_down_en_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20263, 0.2567, 0.28856, 0.34061, 0.42729, 0.57132, 0.81056", \
+            "0.20249, 0.25656, 0.28862, 0.3405, 0.42704, 0.57113, 0.81013", \
             "0.23397, 0.28806, 0.32008, 0.3722, 0.45833, 0.60197, 0.84028", \
-            "0.26138, 0.31557, 0.34743, 0.39926, 0.48535, 0.62855, 0.86978", \
-            "0.30425, 0.35872, 0.39067, 0.44232, 0.52838, 0.6715, 0.90983", \
-            "0.36564, 0.42073, 0.45264, 0.50449, 0.59037, 0.73354, 0.97181", \
-            "0.44799, 0.5041, 0.53611, 0.58813, 0.67413, 0.81811, 1.0561", \
-            "0.55044, 0.61057, 0.64262, 0.69433, 0.7806, 0.92348, 1.1628" \
+            "0.26137, 0.31559, 0.34745, 0.39924, 0.48535, 0.62853, 0.86977", \
+            "0.30414, 0.35858, 0.39054, 0.44225, 0.52834, 0.67148, 0.90982", \
+            "0.36545, 0.42054, 0.45247, 0.50438, 0.5903, 0.7335, 0.97182", \
+            "0.44781, 0.5042, 0.53601, 0.5881, 0.67409, 0.81776, 1.0561", \
+            "0.55054, 0.61069, 0.64269, 0.69454, 0.78114, 0.92355, 1.1632" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031357, 0.086903, 0.13035, 0.20275, 0.32645, 0.53145, 0.87604", \
+            "0.031055, 0.087112, 0.13052, 0.20299, 0.3271, 0.53247, 0.87744", \
             "0.030014, 0.087038, 0.1302, 0.20307, 0.32757, 0.53404, 0.87877", \
-            "0.030762, 0.087009, 0.12948, 0.2019, 0.32691, 0.53312, 0.87386", \
-            "0.031771, 0.087147, 0.13048, 0.20203, 0.32434, 0.52897, 0.87291", \
-            "0.033047, 0.087719, 0.13078, 0.20294, 0.32479, 0.52919, 0.87072", \
-            "0.036222, 0.089289, 0.13161, 0.20296, 0.327, 0.53047, 0.87057", \
-            "0.045541, 0.093034, 0.13372, 0.20455, 0.32613, 0.53384, 0.87647" \
+            "0.030595, 0.087007, 0.12948, 0.20191, 0.32703, 0.53312, 0.87386", \
+            "0.031728, 0.087181, 0.13049, 0.20204, 0.32434, 0.52896, 0.87302", \
+            "0.032992, 0.087707, 0.13075, 0.20294, 0.3248, 0.52947, 0.87064", \
+            "0.03701, 0.089095, 0.13098, 0.203, 0.32692, 0.53079, 0.87056", \
+            "0.043266, 0.092964, 0.13337, 0.20426, 0.3264, 0.53395, 0.87645" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1488, 0.20752, 0.24244, 0.29897, 0.39282, 0.54737, 0.80689", \
-            "0.18657, 0.24526, 0.28003, 0.33642, 0.43047, 0.58585, 0.84468", \
-            "0.21643, 0.27514, 0.30991, 0.36613, 0.45945, 0.6149, 0.8742", \
-            "0.26346, 0.32214, 0.35685, 0.4132, 0.50654, 0.66162, 0.91972", \
-            "0.33367, 0.39263, 0.42756, 0.48383, 0.57728, 0.73243, 0.99055", \
-            "0.43344, 0.49354, 0.52857, 0.58509, 0.67831, 0.83386, 1.092", \
-            "0.57007, 0.63324, 0.66859, 0.72534, 0.81891, 0.97384, 1.2332" \
+            "0.14884, 0.20749, 0.24238, 0.29899, 0.39275, 0.54804, 0.80577", \
+            "0.18657, 0.24527, 0.28003, 0.33649, 0.43045, 0.58584, 0.84407", \
+            "0.21637, 0.27507, 0.30988, 0.36611, 0.45949, 0.61493, 0.8741", \
+            "0.26339, 0.3222, 0.35692, 0.41328, 0.50667, 0.6617, 0.91979", \
+            "0.33364, 0.39262, 0.42759, 0.48378, 0.57722, 0.73235, 0.99042", \
+            "0.43342, 0.49357, 0.52864, 0.58494, 0.67853, 0.83399, 1.0918", \
+            "0.57022, 0.63331, 0.66862, 0.72514, 0.81842, 0.9735, 1.2327" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028194, 0.089158, 0.13309, 0.20724, 0.33234, 0.54064, 0.88875", \
-            "0.027866, 0.089049, 0.13313, 0.20705, 0.3324, 0.54083, 0.88908", \
-            "0.028439, 0.089121, 0.13297, 0.20688, 0.33215, 0.54082, 0.88897", \
-            "0.029141, 0.089264, 0.13321, 0.20724, 0.3318, 0.5397, 0.88839", \
-            "0.030493, 0.089737, 0.13365, 0.20727, 0.33191, 0.53995, 0.88723", \
-            "0.033676, 0.091207, 0.1344, 0.20758, 0.33221, 0.54022, 0.88789", \
-            "0.039716, 0.094795, 0.13646, 0.20878, 0.33293, 0.54113, 0.88828" \
+            "0.028392, 0.089036, 0.1332, 0.20717, 0.33241, 0.54068, 0.88932", \
+            "0.027801, 0.089044, 0.13316, 0.20726, 0.33239, 0.54079, 0.88898", \
+            "0.028581, 0.089125, 0.13297, 0.20687, 0.33206, 0.54081, 0.88907", \
+            "0.028973, 0.089344, 0.13318, 0.20709, 0.3318, 0.53969, 0.8882", \
+            "0.029976, 0.089849, 0.13361, 0.20729, 0.33184, 0.54002, 0.8874", \
+            "0.034046, 0.091138, 0.13439, 0.20758, 0.33226, 0.54092, 0.88768", \
+            "0.039387, 0.094613, 0.13661, 0.20915, 0.33289, 0.541, 0.88836" \
           );
         }
       }
@@ -254,26 +254,26 @@ library (fs_ls_down_en_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016581, 0.017155, 0.017278, 0.017361, 0.017437, 0.017458, 0.01711", \
-            "0.016272, 0.016816, 0.016952, 0.017062, 0.017141, 0.017176, 0.016904", \
-            "0.016213, 0.016739, 0.016879, 0.01699, 0.017065, 0.017089, 0.016359", \
-            "0.016201, 0.016718, 0.016867, 0.016996, 0.017088, 0.017099, 0.016264", \
-            "0.01646, 0.016907, 0.017041, 0.01716, 0.017305, 0.017356, 0.017189", \
-            "0.01721, 0.017456, 0.017588, 0.017742, 0.017858, 0.017983, 0.018128", \
-            "0.018675, 0.018981, 0.019107, 0.019242, 0.019374, 0.019506, 0.019646" \
+            "0.016565, 0.017101, 0.017257, 0.017362, 0.017441, 0.017481, 0.01708", \
+            "0.016271, 0.016816, 0.016952, 0.017062, 0.017141, 0.017176, 0.016904", \
+            "0.01621, 0.01674, 0.01688, 0.016988, 0.017066, 0.017088, 0.016358", \
+            "0.016201, 0.016716, 0.016865, 0.016996, 0.017089, 0.017101, 0.016265", \
+            "0.016442, 0.01689, 0.01703, 0.017156, 0.017304, 0.017394, 0.017173", \
+            "0.017122, 0.017448, 0.017586, 0.017718, 0.017848, 0.017996, 0.018126", \
+            "0.018674, 0.018985, 0.019111, 0.019247, 0.019371, 0.0195, 0.019645" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0099415, 0.010688, 0.010855, 0.010901, 0.010999, 0.011029, 0.011099", \
-            "0.009464, 0.010213, 0.010357, 0.010463, 0.010538, 0.010592, 0.010632", \
-            "0.0093273, 0.010053, 0.010203, 0.010314, 0.010394, 0.010452, 0.010495", \
-            "0.0093055, 0.0099805, 0.010131, 0.01025, 0.010338, 0.010402, 0.01045", \
-            "0.009509, 0.010116, 0.010274, 0.010407, 0.010507, 0.01058, 0.010635", \
-            "0.010208, 0.010716, 0.010886, 0.01104, 0.011161, 0.01125, 0.011315", \
-            "0.011794, 0.01222, 0.012384, 0.012547, 0.01269, 0.012804, 0.012889" \
+            "0.0098609, 0.01068, 0.010824, 0.010917, 0.011002, 0.011046, 0.011077", \
+            "0.0094623, 0.010213, 0.010357, 0.010465, 0.01054, 0.010594, 0.010635", \
+            "0.0093212, 0.010055, 0.010203, 0.010315, 0.010395, 0.010453, 0.010497", \
+            "0.0092961, 0.0099805, 0.010132, 0.010253, 0.010341, 0.010405, 0.010453", \
+            "0.0094778, 0.010105, 0.010266, 0.010402, 0.010505, 0.01058, 0.010636", \
+            "0.010176, 0.010713, 0.010881, 0.011032, 0.011155, 0.011247, 0.011315", \
+            "0.011819, 0.012221, 0.012387, 0.01255, 0.012692, 0.012804, 0.012889" \
           );
         }
       }

@@ -61,13 +61,13 @@ library (fs_ls_down_en_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 254.23;
+    cell_leakage_power : 254.22;
     leakage_power () {
-      value : 267.46;
+      value : 267.45;
       when : "!A&!ISO";
     }
     leakage_power () {
-      value : 233.13;
+      value : 233.11;
       when : "!A&ISO";
     }
     leakage_power () {
@@ -75,14 +75,14 @@ library (fs_ls_down_en_typ_1p20V_25C) {
       when : "A&!ISO";
     }
     leakage_power () {
-      value : 279.28;
+      value : 279.27;
       when : "A&ISO";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0048747;
-      rise_capacitance : 0.0050242;
-      fall_capacitance : 0.0047253;
+      capacitance : 0.0048683;
+      rise_capacitance : 0.0050188;
+      fall_capacitance : 0.0047177;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
@@ -113,52 +113,52 @@ library (fs_ls_down_en_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16798, 0.20267, 0.22305, 0.25625, 0.31144, 0.40268, 0.55588", \
-            "0.17476, 0.20945, 0.22982, 0.26285, 0.31791, 0.40993, 0.56243", \
-            "0.16852, 0.20328, 0.22363, 0.25666, 0.31155, 0.40281, 0.55488", \
-            "0.14325, 0.17793, 0.1984, 0.23136, 0.28624, 0.37751, 0.52942", \
-            "0.070721, 0.10542, 0.12575, 0.15894, 0.21411, 0.30533, 0.457", \
-            "-0.1119, -0.07718, -0.056837, -0.023551, 0.031311, 0.12308, 0.27461", \
-            "-0.53953, -0.50455, -0.48407, -0.45126, -0.39577, -0.30415, -0.15157" \
+            "0.16796, 0.20262, 0.22299, 0.25623, 0.31144, 0.40345, 0.55544", \
+            "0.17476, 0.20944, 0.2298, 0.26283, 0.31788, 0.40993, 0.56326", \
+            "0.16851, 0.20331, 0.22365, 0.25668, 0.31157, 0.40283, 0.55486", \
+            "0.14326, 0.17791, 0.19839, 0.23138, 0.28646, 0.37751, 0.52943", \
+            "0.070731, 0.10544, 0.12583, 0.15917, 0.21423, 0.30535, 0.45698", \
+            "-0.11172, -0.076922, -0.056475, -0.023277, 0.031392, 0.12291, 0.2749", \
+            "-0.53963, -0.50472, -0.48427, -0.45131, -0.39595, -0.30422, -0.15197" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019997, 0.055853, 0.084045, 0.13151, 0.21142, 0.34533, 0.56716", \
-            "0.01963, 0.055942, 0.083527, 0.13155, 0.21146, 0.34416, 0.56806", \
-            "0.019559, 0.055857, 0.08374, 0.13031, 0.20949, 0.34199, 0.56713", \
-            "0.019786, 0.056185, 0.083624, 0.1304, 0.20992, 0.34215, 0.56235", \
-            "0.020307, 0.056459, 0.084316, 0.13051, 0.21103, 0.34185, 0.56321", \
-            "0.020405, 0.05613, 0.08378, 0.13195, 0.21137, 0.34215, 0.56441", \
-            "0.021, 0.056559, 0.083956, 0.13158, 0.20997, 0.34473, 0.56351" \
+            "0.019985, 0.056088, 0.084028, 0.13155, 0.21138, 0.34327, 0.56815", \
+            "0.019397, 0.055932, 0.083532, 0.13155, 0.21146, 0.34344, 0.56407", \
+            "0.019579, 0.055866, 0.083741, 0.13034, 0.20948, 0.34178, 0.56803", \
+            "0.019958, 0.056199, 0.083608, 0.13043, 0.20985, 0.34216, 0.5624", \
+            "0.019843, 0.056459, 0.084343, 0.13051, 0.20992, 0.34217, 0.56279", \
+            "0.020083, 0.056378, 0.084082, 0.13195, 0.21049, 0.34258, 0.56397", \
+            "0.020599, 0.05651, 0.083966, 0.13159, 0.20987, 0.34428, 0.56357" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.49828, 0.53441, 0.55545, 0.58936, 0.64503, 0.73775, 0.89285", \
-            "0.53547, 0.57162, 0.59259, 0.62652, 0.6823, 0.77513, 0.93016", \
-            "0.60972, 0.64587, 0.66694, 0.70076, 0.75658, 0.84945, 1.0042", \
-            "0.76864, 0.80482, 0.82584, 0.85951, 0.91527, 1.0078, 1.1629", \
-            "1.0751, 1.1113, 1.1323, 1.166, 1.2222, 1.3144, 1.4685", \
-            "1.6387, 1.6751, 1.6961, 1.73, 1.786, 1.8784, 2.0324", \
-            "2.6662, 2.7028, 2.7238, 2.7576, 2.8134, 2.9061, 3.0611" \
+            "0.49801, 0.53422, 0.55526, 0.58907, 0.64494, 0.73732, 0.89227", \
+            "0.53536, 0.57152, 0.59258, 0.62635, 0.68243, 0.77542, 0.92983", \
+            "0.60973, 0.64595, 0.667, 0.70081, 0.75675, 0.84919, 1.0041", \
+            "0.76865, 0.80484, 0.82583, 0.85949, 0.91524, 1.008, 1.1627", \
+            "1.0754, 1.1117, 1.1327, 1.1663, 1.2223, 1.3147, 1.4685", \
+            "1.6386, 1.6751, 1.6961, 1.73, 1.7861, 1.8783, 2.0324", \
+            "2.6663, 2.703, 2.7241, 2.7578, 2.8138, 2.9069, 3.0612" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018926, 0.054834, 0.081014, 0.1251, 0.20017, 0.32585, 0.53472", \
-            "0.018925, 0.054806, 0.081036, 0.12516, 0.20014, 0.32591, 0.53451", \
-            "0.018666, 0.054818, 0.0809, 0.12524, 0.2003, 0.32577, 0.53465", \
-            "0.018822, 0.054694, 0.081043, 0.12526, 0.20015, 0.32516, 0.53505", \
-            "0.018879, 0.054893, 0.080994, 0.12519, 0.20017, 0.32542, 0.53362", \
-            "0.019224, 0.054987, 0.081159, 0.1253, 0.19999, 0.32518, 0.53404", \
-            "0.021042, 0.055452, 0.081353, 0.12548, 0.20038, 0.32554, 0.53425" \
+            "0.018847, 0.054712, 0.08091, 0.12526, 0.20029, 0.32587, 0.53513", \
+            "0.018848, 0.054708, 0.080945, 0.12524, 0.20026, 0.32592, 0.5351", \
+            "0.018786, 0.054726, 0.080952, 0.12523, 0.20034, 0.32592, 0.53518", \
+            "0.018641, 0.054692, 0.080978, 0.12524, 0.20005, 0.32568, 0.53505", \
+            "0.018997, 0.054906, 0.080964, 0.12524, 0.20016, 0.32517, 0.53372", \
+            "0.019583, 0.054972, 0.081094, 0.12526, 0.20012, 0.32514, 0.5341", \
+            "0.020701, 0.055487, 0.081361, 0.12541, 0.20028, 0.32584, 0.53463" \
           );
         }
       }
@@ -168,26 +168,26 @@ library (fs_ls_down_en_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014648, 0.014997, 0.01539, 0.015495, 0.015598, 0.015568, 0.01561", \
-            "0.014084, 0.014782, 0.014959, 0.015097, 0.015193, 0.015241, 0.015206", \
-            "0.013891, 0.014587, 0.014789, 0.014947, 0.015048, 0.015073, 0.015064", \
-            "0.013746, 0.014377, 0.014565, 0.014733, 0.01486, 0.014923, 0.01483", \
-            "0.013491, 0.014144, 0.014323, 0.014486, 0.014608, 0.014735, 0.014809", \
-            "0.013324, 0.013904, 0.014089, 0.014249, 0.014377, 0.01447, 0.014648", \
-            "0.013291, 0.013808, 0.013996, 0.014139, 0.014263, 0.014365, 0.014495" \
+            "0.014517, 0.015216, 0.0154, 0.015507, 0.015605, 0.015649, 0.015612", \
+            "0.014078, 0.014778, 0.014954, 0.015095, 0.015191, 0.015238, 0.015199", \
+            "0.013883, 0.014587, 0.014789, 0.014948, 0.015049, 0.015077, 0.01501", \
+            "0.013708, 0.01436, 0.014544, 0.014705, 0.014827, 0.01489, 0.014852", \
+            "0.013461, 0.014129, 0.014316, 0.014476, 0.014604, 0.014687, 0.014726", \
+            "0.013265, 0.0139, 0.01409, 0.014243, 0.014368, 0.014473, 0.014633", \
+            "0.013217, 0.013805, 0.013984, 0.014138, 0.014261, 0.014346, 0.01449" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031871, 0.032621, 0.032829, 0.03303, 0.033132, 0.033225, 0.033292", \
-            "0.030528, 0.031408, 0.031618, 0.031784, 0.031918, 0.032009, 0.032035", \
-            "0.030281, 0.031101, 0.031312, 0.031495, 0.031611, 0.031702, 0.031765", \
-            "0.030105, 0.030927, 0.031137, 0.031307, 0.031438, 0.031529, 0.031593", \
-            "0.030048, 0.03087, 0.03108, 0.031256, 0.03139, 0.031485, 0.031552", \
-            "0.03026, 0.031038, 0.031252, 0.031436, 0.031578, 0.03168, 0.031751", \
-            "0.03103, 0.031602, 0.031821, 0.032016, 0.032162, 0.03227, 0.032347" \
+            "0.031722, 0.032575, 0.032786, 0.032963, 0.033105, 0.033194, 0.033267", \
+            "0.030589, 0.031416, 0.031628, 0.031718, 0.031936, 0.032029, 0.032032", \
+            "0.030285, 0.031101, 0.031311, 0.031533, 0.031613, 0.031703, 0.031766", \
+            "0.030079, 0.030916, 0.031126, 0.0313, 0.031432, 0.031524, 0.031587", \
+            "0.03006, 0.030868, 0.031077, 0.031251, 0.031382, 0.031475, 0.031539", \
+            "0.030393, 0.031177, 0.031391, 0.031576, 0.031719, 0.031822, 0.031894", \
+            "0.030831, 0.031506, 0.031727, 0.031917, 0.03207, 0.032181, 0.032259" \
           );
         }
       }
@@ -199,52 +199,52 @@ library (fs_ls_down_en_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13005, 0.1647, 0.18508, 0.21826, 0.27329, 0.36554, 0.51863", \
-            "0.15815, 0.19292, 0.2133, 0.24632, 0.30129, 0.3934, 0.5459", \
-            "0.17935, 0.2142, 0.23453, 0.26762, 0.32247, 0.41373, 0.56582", \
-            "0.21032, 0.2454, 0.26589, 0.2988, 0.35378, 0.44507, 0.59694", \
-            "0.25285, 0.28863, 0.30902, 0.34197, 0.39709, 0.48826, 0.64038", \
-            "0.30783, 0.34514, 0.36565, 0.39884, 0.45366, 0.54551, 0.69693", \
-            "0.37742, 0.41828, 0.43899, 0.472, 0.52736, 0.61839, 0.7706" \
+            "0.13002, 0.16471, 0.1851, 0.21834, 0.27317, 0.36494, 0.51709", \
+            "0.15815, 0.19293, 0.21329, 0.24634, 0.30132, 0.39347, 0.54588", \
+            "0.17924, 0.21414, 0.23448, 0.2676, 0.32245, 0.41373, 0.56579", \
+            "0.21055, 0.24554, 0.26604, 0.29897, 0.35394, 0.44524, 0.5971", \
+            "0.25272, 0.28856, 0.30897, 0.34197, 0.39707, 0.48827, 0.64021", \
+            "0.30788, 0.34531, 0.36578, 0.39896, 0.45366, 0.54549, 0.69695", \
+            "0.37746, 0.41828, 0.43897, 0.47202, 0.52737, 0.61844, 0.77003" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019724, 0.05618, 0.083563, 0.13157, 0.21124, 0.34357, 0.56505", \
-            "0.019814, 0.055992, 0.083567, 0.13155, 0.20973, 0.34359, 0.56685", \
-            "0.020093, 0.056192, 0.083712, 0.13039, 0.20947, 0.34482, 0.56342", \
-            "0.02078, 0.056545, 0.084081, 0.13077, 0.20959, 0.34195, 0.56246", \
-            "0.022626, 0.057234, 0.084285, 0.13152, 0.21007, 0.3422, 0.56277", \
-            "0.025742, 0.058891, 0.085138, 0.13126, 0.21173, 0.34312, 0.5645", \
-            "0.031572, 0.062092, 0.088, 0.1334, 0.21182, 0.34542, 0.56692" \
+            "0.019507, 0.05619, 0.084127, 0.13147, 0.21149, 0.34534, 0.56793", \
+            "0.019658, 0.055955, 0.083563, 0.13155, 0.21046, 0.34404, 0.56687", \
+            "0.020221, 0.05623, 0.083756, 0.13039, 0.20947, 0.34477, 0.56469", \
+            "0.020845, 0.056509, 0.084101, 0.13077, 0.20959, 0.34196, 0.56246", \
+            "0.022567, 0.057214, 0.084286, 0.13152, 0.21009, 0.34226, 0.56282", \
+            "0.025971, 0.058849, 0.085397, 0.13126, 0.21151, 0.34313, 0.5645", \
+            "0.031431, 0.062181, 0.088066, 0.1334, 0.21152, 0.34483, 0.5687" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.096319, 0.1325, 0.15349, 0.18726, 0.24342, 0.33595, 0.49043", \
-            "0.12827, 0.16439, 0.18533, 0.21896, 0.27468, 0.3673, 0.52227", \
-            "0.15105, 0.18717, 0.20813, 0.24181, 0.29754, 0.39003, 0.54394", \
-            "0.18524, 0.22143, 0.2424, 0.27629, 0.33201, 0.42441, 0.57838", \
-            "0.23488, 0.27142, 0.29252, 0.32619, 0.38212, 0.47456, 0.62857", \
-            "0.30298, 0.34094, 0.36216, 0.3961, 0.45188, 0.54482, 0.69831", \
-            "0.3954, 0.43638, 0.45784, 0.49202, 0.54783, 0.64043, 0.79431" \
+            "0.096347, 0.1325, 0.15351, 0.18723, 0.2432, 0.33574, 0.4903", \
+            "0.12829, 0.16441, 0.18537, 0.21901, 0.27472, 0.36734, 0.52231", \
+            "0.151, 0.18712, 0.2081, 0.24179, 0.29747, 0.38996, 0.54389", \
+            "0.18527, 0.22152, 0.24247, 0.2762, 0.33196, 0.42444, 0.57837", \
+            "0.23476, 0.2714, 0.29248, 0.32617, 0.38205, 0.47447, 0.62854", \
+            "0.30304, 0.34102, 0.36226, 0.39618, 0.45185, 0.54481, 0.69835", \
+            "0.39556, 0.43639, 0.458, 0.49209, 0.54787, 0.64023, 0.79432" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01804, 0.054417, 0.08076, 0.12515, 0.20011, 0.3256, 0.53493", \
-            "0.0177, 0.054362, 0.080659, 0.12489, 0.20015, 0.32536, 0.53514", \
-            "0.017931, 0.054516, 0.080756, 0.12503, 0.19971, 0.32556, 0.53489", \
-            "0.018775, 0.054754, 0.08096, 0.12506, 0.19994, 0.32486, 0.53355", \
-            "0.019908, 0.055292, 0.081307, 0.12523, 0.19999, 0.32558, 0.53375", \
-            "0.023326, 0.056955, 0.082282, 0.12576, 0.20025, 0.32543, 0.5341", \
-            "0.028937, 0.060662, 0.084871, 0.12763, 0.20119, 0.32551, 0.53426" \
+            "0.017915, 0.05441, 0.080728, 0.12514, 0.20027, 0.32526, 0.53466", \
+            "0.017842, 0.054363, 0.080658, 0.12488, 0.20014, 0.32536, 0.53514", \
+            "0.017933, 0.054521, 0.080745, 0.12504, 0.19976, 0.32546, 0.53437", \
+            "0.018867, 0.054696, 0.080935, 0.1251, 0.19997, 0.32486, 0.53371", \
+            "0.019766, 0.055363, 0.081281, 0.12521, 0.19997, 0.32551, 0.53374", \
+            "0.023127, 0.056956, 0.082228, 0.1258, 0.20025, 0.32544, 0.5342", \
+            "0.029188, 0.060429, 0.084838, 0.12754, 0.20102, 0.32545, 0.53429" \
           );
         }
       }
@@ -254,26 +254,26 @@ library (fs_ls_down_en_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02071, 0.021648, 0.021785, 0.021935, 0.0221, 0.022103, 0.022076", \
-            "0.02057, 0.02125, 0.021434, 0.021576, 0.021688, 0.021751, 0.021755", \
-            "0.020644, 0.021225, 0.021427, 0.021602, 0.021715, 0.021773, 0.021746", \
-            "0.020895, 0.021455, 0.021635, 0.02182, 0.021962, 0.022085, 0.022044", \
-            "0.021682, 0.022119, 0.022296, 0.022459, 0.022625, 0.022807, 0.022902", \
-            "0.023561, 0.023896, 0.024062, 0.024241, 0.024414, 0.02458, 0.024793", \
-            "0.027923, 0.028091, 0.028229, 0.028387, 0.028558, 0.028699, 0.028873" \
+            "0.020723, 0.021607, 0.021709, 0.021936, 0.022115, 0.022099, 0.022004", \
+            "0.020557, 0.021247, 0.021432, 0.021575, 0.021685, 0.021751, 0.021756", \
+            "0.020614, 0.021228, 0.021421, 0.021603, 0.021715, 0.021773, 0.021738", \
+            "0.020879, 0.021459, 0.021648, 0.021836, 0.021977, 0.022093, 0.02205", \
+            "0.021621, 0.02211, 0.022287, 0.022461, 0.022624, 0.022808, 0.022852", \
+            "0.023553, 0.023902, 0.024066, 0.024244, 0.024414, 0.024578, 0.024793", \
+            "0.027927, 0.027994, 0.028128, 0.028288, 0.02845, 0.028619, 0.02877" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012319, 0.013299, 0.013486, 0.013623, 0.013689, 0.013808, 0.013826", \
-            "0.011744, 0.012679, 0.012876, 0.013023, 0.013126, 0.013197, 0.013244", \
-            "0.011683, 0.012577, 0.012775, 0.012929, 0.01304, 0.013116, 0.013168", \
-            "0.011864, 0.012687, 0.012898, 0.013068, 0.013195, 0.013284, 0.013346", \
-            "0.012695, 0.013312, 0.013541, 0.013744, 0.013882, 0.013979, 0.014047", \
-            "0.014561, 0.015104, 0.015332, 0.015532, 0.015701, 0.015829, 0.01592", \
-            "0.018891, 0.01923, 0.019407, 0.0196, 0.019781, 0.019929, 0.020044" \
+            "0.012291, 0.013299, 0.013487, 0.013625, 0.013699, 0.013794, 0.013827", \
+            "0.011744, 0.012683, 0.012878, 0.013025, 0.013128, 0.013199, 0.013247", \
+            "0.011665, 0.01257, 0.012771, 0.012927, 0.013039, 0.013116, 0.013169", \
+            "0.011843, 0.012686, 0.012894, 0.013066, 0.013193, 0.013281, 0.013342", \
+            "0.012569, 0.013298, 0.013519, 0.01371, 0.013859, 0.013965, 0.014037", \
+            "0.014507, 0.015096, 0.015314, 0.015521, 0.015694, 0.015825, 0.015918", \
+            "0.018796, 0.019078, 0.019283, 0.019507, 0.019697, 0.019849, 0.019967" \
           );
         }
       }

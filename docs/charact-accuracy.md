@@ -35,7 +35,22 @@ test fails when such a figure is missing from that list, or listed while it now 
   not state. Every other point of that table is within 8 %.
 - **dlhq_1 pin capacitance (GATE fall 1.69 fF in the kit's typ table, range 1.69-2.72 fF).** The kit
   states one value per pin over a range of input states; ours is measured in one state (the `when`
-  of the pin's first arc). The kit's GATE value changes by 60 % across its own range.
+  of the pin's first arc). The kit's GATE value changes by 60 % across its own range. The latch's
+  figure also depends on the measuring edge, unlike the gates' (`python -m forge.kitchar --cap-slews
+  0.0186 0.0966 0.3294 --corners typ`): D and GATE each drive an inverter inside the latch whose
+  output swings within a slower edge, and its Miller charge falls inside the band.
+
+  | pin (typ, rise / fall fF) | edge 18.6 ps | edge 96.6 ps (ours) | edge 329 ps | kit |
+  |---|---|---|---|---|
+  | inv_1 A | 2.74 / 2.79 | 2.76 / 2.76 | 2.76 / 2.76 | 2.92 / 2.82 |
+  | nand2_1 B | 2.89 / 3.03 | 3.31 / 3.06 | 3.32 / 3.09 | 3.10 / 2.86 |
+  | dlhq_1 D | 2.09 / 2.08 | 2.62 / 2.54 | 3.31 / 3.26 | 2.31 / 2.25 |
+  | dlhq_1 GATE | 2.40 / 2.36 | 2.97 / 2.74 | 3.76 / 3.46 | 2.58 / 1.69 |
+
+  The kit's D and GATE-rise values lie between our 18.6 ps and 96.6 ps figures; no edge, band
+  (10-90 %, 30-70 %, full swing; one-off decks) or input state of ours gives GATE fall near 1.69 fF
+  (2.36-3.84 fF), so the kit's measurement of that pin is not one we can name. The edge was not
+  changed to suit the latch: the gates' figures barely move with it.
 - **Setup and hold (listed, no bar).** Ours pass when the held output ends at the new (setup) or old
   (hold) level; the kit's setup for D rising at a slow clock edge is larger than ours (102 ps against
   37 ps at typ, 1.263 / 0.0186 ns), as a clock-to-Q push-out criterion would give. Hold agrees within

@@ -21,15 +21,15 @@ Size 13.44 x 7.56 um = 101.61 um2; 22 transistors (hand netlist `fs_clkbuf_pair.
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> CLKB | typ | 278.8 / 255.5 | 24.9 / 24.8 | 0.4 % | 155.2 |
-| CLK -> CLKB | slow | 426.7 / 388.3 | 38.7 / 39.7 | 2.3 % | 122.8 |
-| CLK -> CLKB | fast | 193.3 / 173.0 | 16.9 / 16.8 | 0.7 % | 194.1 |
-| B7 -> CLKB | typ | 280.3 / 260.3 | 24.9 / 24.8 | 0.3 % | 92.4 |
-| B7 -> CLKB | slow | 432.1 / 394.4 | 38.6 / 39.6 | 2.5 % | 73.4 |
-| B7 -> CLKB | fast | 192.0 / 177.1 | 16.9 / 16.8 | 0.3 % | 115.0 |
+| CLK -> CLKB | typ | 278.8 / 255.4 | 24.9 / 24.8 | 0.4 % | 155.2 |
+| CLK -> CLKB | slow | 426.6 / 388.2 | 38.6 / 39.7 | 2.7 % | 122.8 |
+| CLK -> CLKB | fast | 193.3 / 172.9 | 17.0 / 16.8 | 0.6 % | 194.1 |
+| B7 -> CLKB | typ | 280.2 / 260.3 | 24.9 / 24.8 | 0.6 % | 92.4 |
+| B7 -> CLKB | slow | 431.9 / 394.3 | 38.6 / 39.7 | 2.7 % | 73.3 |
+| B7 -> CLKB | fast | 191.9 / 177.0 | 16.9 / 16.9 | 0.3 % | 115.0 |
 | CLK -> CLKSTA | typ | 191.4 / 192.8 | 24.9 / 24.9 | 0.3 % | 81.3 |
-| CLK -> CLKSTA | slow | 283.6 / 285.3 | 38.8 / 39.6 | 2.1 % | 64.5 |
-| CLK -> CLKSTA | fast | 135.4 / 133.7 | 17.0 / 16.9 | 0.8 % | 101.2 |
+| CLK -> CLKSTA | slow | 283.7 / 285.3 | 38.8 / 39.6 | 2.1 % | 64.5 |
+| CLK -> CLKSTA | fast | 135.4 / 133.6 | 17.0 / 16.9 | 0.8 % | 101.2 |
 
 Input capacitance (typ): B7 4.21 fF, CLK 7.93 fF; leakage (typ): 1950 pW mean.
 

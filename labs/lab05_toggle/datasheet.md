@@ -26,9 +26,9 @@ Size 13.44 x 7.56 um = 101.61 um2; 17 transistors (hand netlist `fs_toggle.cdl`)
 | CLK -> B (rising_edge) | typ | 252.5 / - | 180.1 / - | - | 57.2 |
 | CLK -> B (rising_edge) | slow | 383.7 / - | 273.7 / - | - | 46.2 |
 | CLK -> B (rising_edge) | fast | 173.8 / - | 119.0 / - | - | 70.0 |
-| CLK -> B (rising_edge) | typ | - / 385.2 | - / 465.5 | - | 27.8 |
-| CLK -> B (rising_edge) | slow | - / 582.3 | - / 739.0 | - | 20.6 |
-| CLK -> B (rising_edge) | fast | - / 288.6 | - / 335.5 | - | 38.0 |
+| CLK -> B (rising_edge) | typ | - / 385.2 | - / 465.1 | - | 27.7 |
+| CLK -> B (rising_edge) | slow | - / 582.3 | - / 739.7 | - | 20.6 |
+| CLK -> B (rising_edge) | fast | - / 288.6 | - / 335.5 | - | 38.1 |
 | CLK -> BN (rising_edge) | typ | - / 284.2 | - / 67.2 | - | 25.6 |
 | CLK -> BN (rising_edge) | slow | - / 438.0 | - / 108.4 | - | 20.8 |
 | CLK -> BN (rising_edge) | fast | - / 194.3 | - / 45.6 | - | 31.2 |
@@ -38,11 +38,11 @@ Size 13.44 x 7.56 um = 101.61 um2; 17 transistors (hand netlist `fs_toggle.cdl`)
 | PRE_N -> B | typ | 475.7 / - | 592.3 / - | - | 103.4 |
 | PRE_N -> B | slow | 663.6 / - | 869.1 / - | - | 78.1 |
 | PRE_N -> B | fast | 300.7 / - | 358.5 / - | - | 123.8 |
-| CLR -> B | typ | - / 247.5 | - / 275.7 | - | 37.8 |
-| CLR -> B | slow | - / 373.4 | - / 451.0 | - | 29.3 |
+| CLR -> B | typ | - / 247.5 | - / 275.8 | - | 37.8 |
+| CLR -> B | slow | - / 373.4 | - / 451.2 | - | 29.4 |
 | CLR -> B | fast | - / 182.9 | - / 189.4 | - | 48.7 |
 
-Input capacitance (typ): CLK 9.14 fF, CI 5.67 fF, PRE_N 4.65 fF, CLR 3.77 fF; leakage (typ): 47445677 pW mean.
+Input capacitance (typ): CLK 9.14 fF, CI 5.67 fF, PRE_N 4.65 fF, CLR 3.77 fF; leakage (typ): 47445642 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -22,13 +22,13 @@ Size 6.72 x 7.56 um = 50.80 um2; 8 transistors (hand netlist `fs_ls_down2.cdl`).
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
 | A0 -> Y0 | typ | 124.8 / 522.4 | 103.8 / 140.9 | 26.3 % | 24.5 |
-| A0 -> Y0 | slow | 195.4 / 809.7 | 158.7 / 233.1 | 31.9 % | 19.9 |
-| A0 -> Y0 | fast | 77.1 / 346.0 | 68.2 / 91.5 | 25.4 % | 29.7 |
-| A1 -> Y1 | typ | 126.0 / 528.9 | 104.0 / 142.0 | 26.8 % | 24.6 |
-| A1 -> Y1 | slow | 197.0 / 821.8 | 158.8 / 234.4 | 32.2 % | 20.0 |
+| A0 -> Y0 | slow | 195.4 / 809.7 | 158.7 / 233.6 | 32.1 % | 19.9 |
+| A0 -> Y0 | fast | 77.1 / 346.0 | 68.3 / 91.3 | 25.2 % | 29.6 |
+| A1 -> Y1 | typ | 126.0 / 528.9 | 103.9 / 141.1 | 26.3 % | 24.6 |
+| A1 -> Y1 | slow | 197.0 / 821.7 | 158.8 / 234.1 | 32.2 % | 20.0 |
 | A1 -> Y1 | fast | 78.0 / 349.3 | 68.4 / 91.9 | 25.6 % | 29.7 |
 
-Input capacitance (typ): A0 5.38 fF, A1 5.28 fF; leakage (typ): 119 pW mean.
+Input capacitance (typ): A0 5.38 fF, A1 5.27 fF; leakage (typ): 119 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

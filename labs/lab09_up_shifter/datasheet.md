@@ -20,17 +20,17 @@ Size 12.96 x 7.56 um = 97.98 um2; 8 transistors (hand netlist `fs_ls_up.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| A -> Y | typ | 613.2 / 733.8 | 441.8 / 209.7 | 52.5 % | 297.5 |
-| A -> Y | slow | 1186.4 / 1331.8 | 716.5 / 322.1 | 55.0 % | 260.4 |
-| A -> Y | fast | 382.6 / 471.5 | 295.7 / 153.6 | 48.0 % | 345.1 |
+| A -> Y | typ | 613.2 / 733.8 | 440.6 / 210.2 | 52.3 % | 297.7 |
+| A -> Y | slow | 1185.9 / 1332.3 | 718.8 / 321.9 | 55.2 % | 260.4 |
+| A -> Y | fast | 382.6 / 471.4 | 296.2 / 153.9 | 48.0 % | 345.4 |
 
 Energy per transition split by supply (VDDH share includes charging the load to VDDH):
 
 | arc | corner | VDD fJ | VDDH fJ |
 |---|---|---|---|
-| A -> Y | typ | 8.2 | 289.4 |
+| A -> Y | typ | 8.2 | 289.5 |
 | A -> Y | slow | 6.5 | 253.9 |
-| A -> Y | fast | 10.3 | 334.9 |
+| A -> Y | fast | 10.3 | 335.1 |
 
 Input capacitance (typ): A 9.84 fF; leakage (typ): 33 pW mean.
 

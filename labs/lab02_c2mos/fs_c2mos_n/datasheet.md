@@ -27,7 +27,7 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_c2mos_n.cdl`).
 | D -> Y | slow | 245.4 / 199.3 | 98.1 / 90.0 | 8.3 % | 23.6 |
 | D -> Y | fast | 115.9 / 97.7 | 43.3 / 38.5 | 11.2 % | 35.9 |
 
-Input capacitance (typ): CLK 1.95 fF, D 4.21 fF; leakage (typ): 18461 pW mean.
+Input capacitance (typ): CLK 1.95 fF, D 4.21 fF; leakage (typ): 18449 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -27,7 +27,7 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_c2mos_p.cdl`).
 | CLK -> Y (falling_edge) | slow | - / 266.3 | - / 105.1 | - | 11.5 |
 | CLK -> Y (falling_edge) | fast | - / 125.0 | - / 45.1 | - | 18.0 |
 
-Input capacitance (typ): CLK 2.67 fF, D 4.19 fF; leakage (typ): 18447 pW mean.
+Input capacitance (typ): CLK 2.67 fF, D 4.19 fF; leakage (typ): 18437 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -20,14 +20,14 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_pre_n.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> Y | typ | 162.9 / 137.4 | 63.3 / 55.7 | 12.1 % | 29.2 |
+| CLK -> Y | typ | 162.9 / 137.4 | 63.3 / 55.7 | 12.0 % | 29.2 |
 | CLK -> Y | slow | 243.9 / 198.4 | 98.1 / 89.9 | 8.3 % | 23.5 |
-| CLK -> Y | fast | 115.4 / 97.3 | 43.3 / 38.5 | 11.2 % | 35.8 |
+| CLK -> Y | fast | 115.4 / 97.3 | 43.3 / 38.4 | 11.3 % | 35.8 |
 | D -> Y | typ | 166.4 / - | 63.4 / - | - | 44.8 |
 | D -> Y | slow | 244.9 / - | 98.1 / - | - | 36.1 |
 | D -> Y | fast | 120.4 / - | 43.4 / - | - | 54.6 |
 
-Input capacitance (typ): CLK 4.13 fF, D 2.02 fF; leakage (typ): 18461 pW mean.
+Input capacitance (typ): CLK 4.13 fF, D 2.02 fF; leakage (typ): 18450 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -27,7 +27,7 @@ Size 7.20 x 7.56 um = 54.43 um2; 5 transistors (hand netlist `fs_pre_p.cdl`).
 | D -> Y | slow | - / 266.1 | - / 105.1 | - | 11.7 |
 | D -> Y | fast | - / 125.0 | - / 45.1 | - | 18.2 |
 
-Input capacitance (typ): CLK 4.11 fF, D 2.71 fF; leakage (typ): 18447 pW mean.
+Input capacitance (typ): CLK 4.11 fF, D 2.71 fF; leakage (typ): 18437 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -23,25 +23,25 @@ Size 28.80 x 7.56 um = 217.73 um2; 17 transistors (hand netlist `fs_bit0.cdl`).
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
 | CLK -> B (rising_edge) | typ | 255.5 / - | 183.1 / - | - | 57.8 |
-| CLK -> B (rising_edge) | slow | 388.1 / - | 278.0 / - | - | 46.7 |
+| CLK -> B (rising_edge) | slow | 388.1 / - | 278.2 / - | - | 46.7 |
 | CLK -> B (rising_edge) | fast | 176.2 / - | 120.9 / - | - | 70.7 |
-| CLK -> B (rising_edge) | typ | - / 395.7 | - / 476.0 | - | 28.7 |
+| CLK -> B (rising_edge) | typ | - / 395.7 | - / 476.0 | - | 28.6 |
 | CLK -> B (rising_edge) | slow | - / 598.3 | - / 755.3 | - | 21.1 |
-| CLK -> B (rising_edge) | fast | - / 296.0 | - / 343.0 | - | 39.8 |
+| CLK -> B (rising_edge) | fast | - / 296.0 | - / 342.7 | - | 39.9 |
 | CLK -> BN (rising_edge) | typ | - / 289.4 | - / 68.4 | - | 26.2 |
 | CLK -> BN (rising_edge) | slow | - / 446.1 | - / 110.2 | - | 21.3 |
 | CLK -> BN (rising_edge) | fast | - / 198.0 | - / 46.5 | - | 31.9 |
 | CLK -> BN (rising_edge) | typ | 342.4 / - | 104.5 / - | - | 56.2 |
 | CLK -> BN (rising_edge) | slow | 522.0 / - | 165.2 / - | - | 44.3 |
 | CLK -> BN (rising_edge) | fast | 248.3 / - | 71.1 / - | - | 70.8 |
-| PRE_N -> B | typ | 487.1 / - | 602.2 / - | - | 105.8 |
-| PRE_N -> B | slow | 680.7 / - | 883.1 / - | - | 79.9 |
-| PRE_N -> B | fast | 307.2 / - | 364.4 / - | - | 126.6 |
-| CLR -> B | typ | - / 257.6 | - / 281.1 | - | 38.1 |
-| CLR -> B | slow | - / 390.9 | - / 460.2 | - | 29.8 |
+| PRE_N -> B | typ | 487.1 / - | 602.3 / - | - | 105.9 |
+| PRE_N -> B | slow | 680.8 / - | 885.0 / - | - | 80.0 |
+| PRE_N -> B | fast | 307.2 / - | 364.2 / - | - | 126.6 |
+| CLR -> B | typ | - / 257.6 | - / 281.1 | - | 38.0 |
+| CLR -> B | slow | - / 391.0 | - / 460.4 | - | 29.8 |
 | CLR -> B | fast | - / 189.3 | - / 192.5 | - | 48.4 |
 
-Input capacitance (typ): CLK 8.00 fF, PRE_N 5.45 fF, CLR 5.38 fF; leakage (typ): 58641966 pW mean.
+Input capacitance (typ): CLK 8.00 fF, PRE_N 5.45 fF, CLR 5.38 fF; leakage (typ): 58641981 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

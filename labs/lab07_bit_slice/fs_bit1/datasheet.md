@@ -23,23 +23,23 @@ Size 28.80 x 7.56 um = 217.73 um2; 23 transistors (hand netlist `fs_bit1.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> B (rising_edge) | typ | 254.0 / - | 184.6 / - | - | 53.7 |
+| CLK -> B (rising_edge) | typ | 254.1 / - | 184.6 / - | - | 53.7 |
 | CLK -> B (rising_edge) | slow | 382.7 / - | 280.4 / - | - | 43.7 |
-| CLK -> B (rising_edge) | fast | 175.5 / - | 122.0 / - | - | 65.5 |
-| CLK -> B (rising_edge) | typ | - / 380.6 | - / 461.9 | - | 23.6 |
-| CLK -> B (rising_edge) | slow | - / 562.7 | - / 720.6 | - | 17.4 |
-| CLK -> B (rising_edge) | fast | - / 289.0 | - / 336.1 | - | 32.7 |
-| CLK -> BN (rising_edge) | typ | - / 288.6 | - / 68.9 | - | 22.0 |
+| CLK -> B (rising_edge) | fast | 175.5 / - | 122.0 / - | - | 65.3 |
+| CLK -> B (rising_edge) | typ | - / 380.6 | - / 462.1 | - | 23.6 |
+| CLK -> B (rising_edge) | slow | - / 562.8 | - / 720.0 | - | 17.4 |
+| CLK -> B (rising_edge) | fast | - / 289.0 | - / 336.6 | - | 32.6 |
+| CLK -> BN (rising_edge) | typ | - / 288.6 | - / 68.9 | - | 22.1 |
 | CLK -> BN (rising_edge) | slow | - / 441.8 | - / 110.9 | - | 18.2 |
 | CLK -> BN (rising_edge) | fast | - / 197.6 | - / 46.8 | - | 26.5 |
 | CLK -> BN (rising_edge) | typ | 337.1 / - | 104.0 / - | - | 51.3 |
 | CLK -> BN (rising_edge) | slow | 505.3 / - | 162.8 / - | - | 40.9 |
-| CLK -> BN (rising_edge) | fast | 246.9 / - | 71.1 / - | - | 64.1 |
-| PRE_N -> B | typ | 489.4 / - | 605.6 / - | - | 106.4 |
-| PRE_N -> B | slow | 684.2 / - | 889.6 / - | - | 80.5 |
+| CLK -> BN (rising_edge) | fast | 246.9 / - | 71.1 / - | - | 64.0 |
+| PRE_N -> B | typ | 489.4 / - | 605.8 / - | - | 106.5 |
+| PRE_N -> B | slow | 684.2 / - | 888.6 / - | - | 80.4 |
 | PRE_N -> B | fast | 308.6 / - | 366.3 / - | - | 127.3 |
 | CLR -> B | typ | - / 259.2 | - / 282.6 | - | 38.1 |
-| CLR -> B | slow | - / 393.8 | - / 463.2 | - | 29.7 |
+| CLR -> B | slow | - / 393.8 | - / 463.2 | - | 29.6 |
 | CLR -> B | fast | - / 190.4 | - / 193.4 | - | 49.0 |
 
 Input capacitance (typ): CLK 13.56 fF, A0 4.24 fF, PRE_N 5.59 fF, CLR 5.59 fF; leakage (typ): 56029818 pW mean.

@@ -25,25 +25,25 @@ Size 28.80 x 7.56 um = 217.73 um2; 24 transistors (hand netlist `fs_bit2.cdl`).
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
 | CLK -> B (rising_edge) | typ | 254.2 / - | 184.9 / - | - | 54.0 |
-| CLK -> B (rising_edge) | slow | 383.0 / - | 280.8 / - | - | 44.0 |
+| CLK -> B (rising_edge) | slow | 383.0 / - | 280.9 / - | - | 44.0 |
 | CLK -> B (rising_edge) | fast | 175.6 / - | 122.1 / - | - | 65.8 |
-| CLK -> B (rising_edge) | typ | - / 381.2 | - / 462.7 | - | 23.8 |
-| CLK -> B (rising_edge) | slow | - / 563.4 | - / 721.2 | - | 17.6 |
-| CLK -> B (rising_edge) | fast | - / 289.5 | - / 336.9 | - | 32.9 |
-| CLK -> BN (rising_edge) | typ | - / 289.0 | - / 69.1 | - | 22.3 |
+| CLK -> B (rising_edge) | typ | - / 381.2 | - / 463.0 | - | 23.8 |
+| CLK -> B (rising_edge) | slow | - / 563.5 | - / 721.0 | - | 17.6 |
+| CLK -> B (rising_edge) | fast | - / 289.5 | - / 337.2 | - | 33.0 |
+| CLK -> BN (rising_edge) | typ | - / 289.0 | - / 69.1 | - | 22.4 |
 | CLK -> BN (rising_edge) | slow | - / 442.5 | - / 111.3 | - | 18.5 |
 | CLK -> BN (rising_edge) | fast | - / 197.9 | - / 46.9 | - | 26.9 |
 | CLK -> BN (rising_edge) | typ | 338.1 / - | 104.3 / - | - | 51.6 |
 | CLK -> BN (rising_edge) | slow | 507.0 / - | 163.0 / - | - | 41.1 |
 | CLK -> BN (rising_edge) | fast | 247.5 / - | 71.2 / - | - | 64.3 |
-| PRE_N -> B | typ | 490.2 / - | 606.6 / - | - | 106.7 |
-| PRE_N -> B | slow | 685.5 / - | 889.8 / - | - | 80.6 |
+| PRE_N -> B | typ | 490.2 / - | 606.7 / - | - | 106.7 |
+| PRE_N -> B | slow | 685.6 / - | 891.4 / - | - | 80.7 |
 | PRE_N -> B | fast | 309.0 / - | 366.8 / - | - | 127.6 |
 | CLR -> B | typ | - / 259.9 | - / 283.1 | - | 38.2 |
-| CLR -> B | slow | - / 394.9 | - / 463.7 | - | 29.7 |
+| CLR -> B | slow | - / 394.9 | - / 463.9 | - | 29.7 |
 | CLR -> B | fast | - / 190.8 | - / 193.6 | - | 49.1 |
 
-Input capacitance (typ): CLK 14.97 fF, A0 4.37 fF, A1 4.26 fF, PRE_N 5.71 fF, CLR 5.71 fF; leakage (typ): 56028909 pW mean.
+Input capacitance (typ): CLK 14.97 fF, A0 4.37 fF, A1 4.26 fF, PRE_N 5.71 fF, CLR 5.71 fF; leakage (typ): 56028905 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -25,26 +25,26 @@ Size 28.80 x 7.56 um = 217.73 um2; 25 transistors (hand netlist `fs_bit3.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> B (rising_edge) | typ | 254.4 / - | 185.2 / - | - | 54.1 |
-| CLK -> B (rising_edge) | slow | 383.1 / - | 281.4 / - | - | 44.1 |
+| CLK -> B (rising_edge) | typ | 254.4 / - | 185.2 / - | - | 54.2 |
+| CLK -> B (rising_edge) | slow | 383.1 / - | 281.5 / - | - | 44.1 |
 | CLK -> B (rising_edge) | fast | 175.7 / - | 122.3 / - | - | 65.9 |
-| CLK -> B (rising_edge) | typ | - / 381.8 | - / 463.5 | - | 23.9 |
-| CLK -> B (rising_edge) | slow | - / 564.3 | - / 722.4 | - | 17.7 |
-| CLK -> B (rising_edge) | fast | - / 289.9 | - / 337.5 | - | 33.1 |
+| CLK -> B (rising_edge) | typ | - / 381.8 | - / 463.8 | - | 23.9 |
+| CLK -> B (rising_edge) | slow | - / 564.2 | - / 722.5 | - | 17.7 |
+| CLK -> B (rising_edge) | fast | - / 289.9 | - / 337.8 | - | 33.1 |
 | CLK -> BN (rising_edge) | typ | - / 289.5 | - / 69.2 | - | 22.5 |
 | CLK -> BN (rising_edge) | slow | - / 443.2 | - / 111.6 | - | 18.6 |
 | CLK -> BN (rising_edge) | fast | - / 198.2 | - / 47.0 | - | 27.0 |
 | CLK -> BN (rising_edge) | typ | 339.1 / - | 104.7 / - | - | 51.8 |
 | CLK -> BN (rising_edge) | slow | 508.7 / - | 164.0 / - | - | 41.2 |
-| CLK -> BN (rising_edge) | fast | 248.2 / - | 71.4 / - | - | 64.5 |
-| PRE_N -> B | typ | 491.0 / - | 607.5 / - | - | 106.9 |
-| PRE_N -> B | slow | 686.6 / - | 891.4 / - | - | 80.8 |
-| PRE_N -> B | fast | 309.5 / - | 367.3 / - | - | 127.9 |
+| CLK -> BN (rising_edge) | fast | 248.2 / - | 71.4 / - | - | 64.6 |
+| PRE_N -> B | typ | 491.0 / - | 607.6 / - | - | 107.0 |
+| PRE_N -> B | slow | 686.7 / - | 892.7 / - | - | 80.9 |
+| PRE_N -> B | fast | 309.5 / - | 367.4 / - | - | 127.9 |
 | CLR -> B | typ | - / 260.6 | - / 283.5 | - | 38.3 |
 | CLR -> B | slow | - / 396.1 | - / 464.7 | - | 29.8 |
-| CLR -> B | fast | - / 191.3 | - / 193.9 | - | 49.1 |
+| CLR -> B | fast | - / 191.3 | - / 193.9 | - | 49.2 |
 
-Input capacitance (typ): CLK 13.93 fF, A0 4.38 fF, A1 4.73 fF, A2 4.37 fF, PRE_N 5.83 fF, CLR 5.83 fF; leakage (typ): 56028892 pW mean.
+Input capacitance (typ): CLK 13.93 fF, A0 4.38 fF, A1 4.73 fF, A2 4.37 fF, PRE_N 5.83 fF, CLR 5.83 fF; leakage (typ): 56028897 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -26,26 +26,26 @@ Size 28.80 x 7.56 um = 217.73 um2; 26 transistors (hand netlist `fs_bit4.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> B (rising_edge) | typ | 254.6 / - | 185.4 / - | - | 54.4 |
-| CLK -> B (rising_edge) | slow | 383.7 / - | 281.8 / - | - | 44.2 |
+| CLK -> B (rising_edge) | typ | 254.6 / - | 185.5 / - | - | 54.4 |
+| CLK -> B (rising_edge) | slow | 383.7 / - | 281.7 / - | - | 44.2 |
 | CLK -> B (rising_edge) | fast | 175.8 / - | 122.5 / - | - | 66.1 |
-| CLK -> B (rising_edge) | typ | - / 382.4 | - / 464.4 | - | 24.1 |
-| CLK -> B (rising_edge) | slow | - / 565.3 | - / 723.5 | - | 17.9 |
-| CLK -> B (rising_edge) | fast | - / 290.3 | - / 338.0 | - | 33.3 |
+| CLK -> B (rising_edge) | typ | - / 382.4 | - / 464.7 | - | 24.1 |
+| CLK -> B (rising_edge) | slow | - / 565.3 | - / 724.0 | - | 17.9 |
+| CLK -> B (rising_edge) | fast | - / 290.3 | - / 338.2 | - | 33.3 |
 | CLK -> BN (rising_edge) | typ | - / 289.9 | - / 69.4 | - | 22.7 |
-| CLK -> BN (rising_edge) | slow | - / 444.0 | - / 111.8 | - | 18.7 |
+| CLK -> BN (rising_edge) | slow | - / 444.0 | - / 111.9 | - | 18.7 |
 | CLK -> BN (rising_edge) | fast | - / 198.5 | - / 47.1 | - | 27.2 |
 | CLK -> BN (rising_edge) | typ | 340.1 / - | 105.0 / - | - | 52.0 |
 | CLK -> BN (rising_edge) | slow | 510.4 / - | 164.2 / - | - | 41.3 |
 | CLK -> BN (rising_edge) | fast | 248.9 / - | 71.6 / - | - | 64.7 |
-| PRE_N -> B | typ | 491.7 / - | 608.6 / - | - | 107.2 |
-| PRE_N -> B | slow | 687.7 / - | 893.4 / - | - | 81.1 |
+| PRE_N -> B | typ | 491.7 / - | 608.5 / - | - | 107.2 |
+| PRE_N -> B | slow | 687.7 / - | 893.1 / - | - | 81.0 |
 | PRE_N -> B | fast | 309.9 / - | 367.7 / - | - | 128.1 |
 | CLR -> B | typ | - / 261.3 | - / 283.9 | - | 38.4 |
-| CLR -> B | slow | - / 397.3 | - / 465.5 | - | 29.9 |
-| CLR -> B | fast | - / 191.7 | - / 194.1 | - | 49.3 |
+| CLR -> B | slow | - / 397.3 | - / 465.5 | - | 29.8 |
+| CLR -> B | fast | - / 191.7 | - / 194.1 | - | 49.2 |
 
-Input capacitance (typ): CLK 13.94 fF, A0 4.39 fF, A1 4.75 fF, A2 4.84 fF, A3 4.43 fF, PRE_N 5.95 fF, CLR 5.95 fF; leakage (typ): 56028889 pW mean.
+Input capacitance (typ): CLK 13.94 fF, A0 4.39 fF, A1 4.75 fF, A2 4.84 fF, A3 4.43 fF, PRE_N 5.95 fF, CLR 5.95 fF; leakage (typ): 56028902 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -27,26 +27,26 @@ Size 28.80 x 7.56 um = 217.73 um2; 27 transistors (hand netlist `fs_bit5.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> B (rising_edge) | typ | 254.8 / - | 185.7 / - | - | 54.5 |
+| CLK -> B (rising_edge) | typ | 254.8 / - | 185.8 / - | - | 54.5 |
 | CLK -> B (rising_edge) | slow | 384.1 / - | 282.2 / - | - | 44.4 |
 | CLK -> B (rising_edge) | fast | 175.9 / - | 122.7 / - | - | 66.3 |
-| CLK -> B (rising_edge) | typ | - / 383.0 | - / 465.4 | - | 24.4 |
-| CLK -> B (rising_edge) | slow | - / 566.4 | - / 725.6 | - | 18.0 |
-| CLK -> B (rising_edge) | fast | - / 290.7 | - / 338.6 | - | 33.6 |
-| CLK -> BN (rising_edge) | typ | - / 290.4 | - / 69.6 | - | 22.8 |
+| CLK -> B (rising_edge) | typ | - / 383.0 | - / 465.3 | - | 24.4 |
+| CLK -> B (rising_edge) | slow | - / 566.5 | - / 725.3 | - | 18.0 |
+| CLK -> B (rising_edge) | fast | - / 290.7 | - / 338.9 | - | 33.6 |
+| CLK -> BN (rising_edge) | typ | - / 290.4 | - / 69.7 | - | 22.9 |
 | CLK -> BN (rising_edge) | slow | - / 444.7 | - / 112.1 | - | 18.9 |
 | CLK -> BN (rising_edge) | fast | - / 198.8 | - / 47.3 | - | 27.4 |
 | CLK -> BN (rising_edge) | typ | 341.1 / - | 105.2 / - | - | 52.2 |
 | CLK -> BN (rising_edge) | slow | 512.1 / - | 164.7 / - | - | 41.5 |
 | CLK -> BN (rising_edge) | fast | 249.6 / - | 71.8 / - | - | 64.9 |
 | PRE_N -> B | typ | 492.5 / - | 609.9 / - | - | 107.5 |
-| PRE_N -> B | slow | 688.8 / - | 894.8 / - | - | 81.3 |
+| PRE_N -> B | slow | 688.8 / - | 894.5 / - | - | 81.2 |
 | PRE_N -> B | fast | 310.4 / - | 368.4 / - | - | 128.4 |
 | CLR -> B | typ | - / 262.0 | - / 284.3 | - | 38.4 |
-| CLR -> B | slow | - / 398.5 | - / 466.3 | - | 30.0 |
+| CLR -> B | slow | - / 398.5 | - / 466.3 | - | 29.9 |
 | CLR -> B | fast | - / 192.2 | - / 194.4 | - | 49.3 |
 
-Input capacitance (typ): CLK 13.95 fF, A0 4.40 fF, A1 4.76 fF, A2 4.86 fF, A3 4.92 fF, A4 4.52 fF, PRE_N 6.07 fF, CLR 6.07 fF; leakage (typ): 56028906 pW mean.
+Input capacitance (typ): CLK 14.98 fF, A0 4.40 fF, A1 4.76 fF, A2 4.86 fF, A3 4.92 fF, A4 4.52 fF, PRE_N 6.07 fF, CLR 6.07 fF; leakage (typ): 56028906 pW mean.
 
 ## Kit cells under the same slew and load (ngspice, kit's own schematic netlists)
 

@@ -28,22 +28,22 @@ Size 28.80 x 7.56 um = 217.73 um2; 28 transistors (hand netlist `fs_bit6.cdl`).
 
 | arc | corner | delay rise / fall ps | transition rise / fall ps | rise/fall mismatch | energy fJ per transition |
 |---|---|---|---|---|---|
-| CLK -> B (rising_edge) | typ | 255.0 / - | 186.0 / - | - | 54.7 |
-| CLK -> B (rising_edge) | slow | 384.1 / - | 282.5 / - | - | 44.5 |
+| CLK -> B (rising_edge) | typ | 255.0 / - | 186.1 / - | - | 54.7 |
+| CLK -> B (rising_edge) | slow | 384.1 / - | 282.7 / - | - | 44.5 |
 | CLK -> B (rising_edge) | fast | 176.0 / - | 122.9 / - | - | 66.5 |
-| CLK -> B (rising_edge) | typ | - / 383.6 | - / 465.7 | - | 24.4 |
-| CLK -> B (rising_edge) | slow | - / 567.6 | - / 727.0 | - | 18.2 |
-| CLK -> B (rising_edge) | fast | - / 291.1 | - / 339.3 | - | 33.8 |
+| CLK -> B (rising_edge) | typ | - / 383.6 | - / 466.2 | - | 24.4 |
+| CLK -> B (rising_edge) | slow | - / 567.6 | - / 726.5 | - | 18.2 |
+| CLK -> B (rising_edge) | fast | - / 291.1 | - / 339.5 | - | 33.8 |
 | CLK -> BN (rising_edge) | typ | - / 290.9 | - / 69.9 | - | 23.1 |
-| CLK -> BN (rising_edge) | slow | - / 445.5 | - / 112.4 | - | 19.0 |
-| CLK -> BN (rising_edge) | fast | - / 199.1 | - / 47.4 | - | 27.7 |
+| CLK -> BN (rising_edge) | slow | - / 445.5 | - / 112.5 | - | 19.0 |
+| CLK -> BN (rising_edge) | fast | - / 199.1 | - / 47.4 | - | 27.6 |
 | CLK -> BN (rising_edge) | typ | 342.2 / - | 105.6 / - | - | 52.4 |
 | CLK -> BN (rising_edge) | slow | 513.8 / - | 165.2 / - | - | 41.7 |
-| CLK -> BN (rising_edge) | fast | 250.3 / - | 72.0 / - | - | 65.2 |
+| CLK -> BN (rising_edge) | fast | 250.2 / - | 72.0 / - | - | 65.2 |
 | PRE_N -> B | typ | 493.3 / - | 610.9 / - | - | 107.8 |
-| PRE_N -> B | slow | 689.9 / - | 896.2 / - | - | 81.4 |
+| PRE_N -> B | slow | 689.9 / - | 896.0 / - | - | 81.4 |
 | PRE_N -> B | fast | 310.8 / - | 368.9 / - | - | 128.7 |
-| CLR -> B | typ | - / 262.7 | - / 284.8 | - | 38.5 |
+| CLR -> B | typ | - / 262.7 | - / 284.7 | - | 38.5 |
 | CLR -> B | slow | - / 399.7 | - / 467.0 | - | 30.0 |
 | CLR -> B | fast | - / 192.6 | - / 194.6 | - | 49.4 |
 
