@@ -226,7 +226,10 @@ Stage times are printed at the end of `.ci/run` and kept in `docs/ci-times.md`.
   side (5 to 14 times faster, every sample the same, energy within 0.1 %).
 - klayout-pex numbers and orders a layout's devices and capacitors differently from run to run; the
   operating point of a cell with a bistable or floating node follows that order (a bit slice's CLK
-  capacitance moved by 7 %). `forge/signoff.py: canonical_spice` writes its netlist in a fixed order.
+  capacitance moved by 7 %). `forge/signoff.py: canonical_spice` writes its netlist in a fixed order,
+  with parallel transistors (a driver drawn as fingers) as one instance with `m=N`: the kit's device
+  wrapper builds its own model cards per instance, so `fs_clkbuf_pair`'s 66 instances (30 after) made
+  every `reset` and every step twice as slow, and the merged netlist is closer to a 1 ps-step run.
 - ngspice with the kit's OSDI models uses OpenMP threads; several decks side by side then spin
   on shared cores (8 parallel decks ran ten times slower than one). `forge/sim.py` appends
   `set num_threads=1` to its copy of the kit's `.spiceinit` and runs `nproc` decks at once.
@@ -239,13 +242,15 @@ Stage times are printed at the end of `.ci/run` and kept in `docs/ci-times.md`.
 - Characterisation (`forge/charact.py`, checked against the kit's own cells in
   [docs/charact-accuracy.md](docs/charact-accuracy.md)): one ngspice process per arc holds every slew
   and load of its table; input edges are S-shaped (tanh) with the index's 20-80 % time; each point must
-  cross 20 % and 80 %, end within 5 % of its rail and (rising) draw at least C V^2 from the supply less the charge the
-  input edge itself delivered, else
-  it is re-run in a window twice as long, up to four times, and then the run stops naming the arc,
+  cross 20 % and 80 %, end within 10 % of its rail and still (less than 0.5 % of the swing over the
+  window's last fifth), and (rising) draw at least C V^2 from the supply less the charge the input edge
+  itself delivered, else it is re-run in a window twice as long, up to four times, and then the run stops naming the arc,
   slew, load and corner. Pin capacitance is measured over the 20-80 % band with the outputs held
   (`rise_capacitance`, `fall_capacitance`), in one process with the leakage states. A clock arc or an
   arc reached through a sequence of input states (`prime`) has its one output edge; flip-flops carry an
   `ff` group and `preset`/`clear` arcs. `scripts/bench_charact.py` times an earlier commit's
-  characteriser against today's on the same netlist.
+  characteriser against today's on the same netlist (wall and CPU seconds);
+  `scripts/charact_step_error.py` compares an arc's points with a 1 ps-step run;
+  `python -m forge.kitchar --cap-slews ...` measures the kit cells' pin capacitance with other edges.
 - The kit's `pdn.tcl` core stripes put Metal2 via pads 0.18 um from a slice's full-height Metal2
   pins (M2.b); the block flow uses Metal1 follow-pins and the ring only (`forge/block.py`).

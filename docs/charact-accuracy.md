@@ -19,8 +19,26 @@ test fails when such a figure is missing from that list, or listed while it now 
 |---|---|
 | S-shaped (tanh) input edges instead of linear ramps, same 20-80 % time | worst delay and transition points from -12 % / -19 % to -7 % / -8 % (inv_1); the linear ramp reaches the rail early, which drives the output harder in the last 20 % of the edge |
 | pin capacitance over the 20-80 % band of the input with the outputs held (1 nF), rise and fall apart | inv_1 A 2.76 fF against the kit's 2.92 / 2.82 fF (rise / fall); the old deck integrated the full swing with the output switching: 3.75 fF (+31 %) |
-| each point checked (crossed 20 % and 80 %, ended within 5 % of the rail, a rising output got at least C V^2) and re-run in a doubled window | no table point from an unsettled window; nand2_1 at 0.3 pF, slow needed no manual `settle_ns` |
-| 50 ps step, 200 ps largest step, `trtol=1 reltol=1e-4` instead of a 5 ps largest step | within 1.5 % of a 1 ps step; the kit cells' errors moved by less than 0.5 % |
+| each point checked (crossed 20 % and 80 %, ended within 10 % of the rail and still, a rising output got at least C V^2) and re-run in a doubled window | no table point from an unsettled window; nand2_1 at 0.3 pF, slow needed no manual `settle_ns` |
+| 50 ps step, 200 ps largest step, `trtol=1 reltol=1e-4` instead of a 5 ps largest step | `fs_tspc_nff` within 1.5 % of a 1 ps step; the kit cells' errors moved by less than 0.5 % (our cells: see "Numerical error" below) |
+| parallel transistors of an extracted netlist as one instance with `m=N` (`signoff.canonical_spice`) | `fs_clkbuf_pair` (66 -> 30 instances): its arcs 2.0 times faster, worst transition against a 1 ps step 5.6 % -> 1.7 %; the kit cells are transistor netlists and do not change |
+
+## Numerical error of our own cells' tables
+
+`scripts/charact_step_error.py` runs 12 points of one arc (slews 18.6 ps to 2.5 ns, loads 1 to 300 fF)
+with the bench's settings and with a 1 ps step, side by side (worst error against the 1 ps run, typ):
+
+| arc | delay | transition | energy | with `chgtol=1e-15` added: transition |
+|---|---|---|---|---|
+| `fs_c2mos_n` D -> Y | 0.46 % | 4.94 % (0.64 ns, 1 fF) | 1.08 % | 1.07 % |
+| `fs_clkbuf_pair` CLK -> CLKB | 0.16 % | 1.74 % | 0.29 % | 0.74 % |
+| `fs_bit3` CLK -> B (primed) | 0.29 % | 1.60 % | 1.02 % | 0.71 % |
+
+The largest errors are transitions of a few tens of picoseconds at 1 fF: ngspice's truncation control
+works on charge with a 10 fC floor (`chgtol`), above a 1 fF node's whole charge, so the step on such an
+edge is set by the edge's breakpoints alone. A 1e-15 floor cuts those errors three to five times for
+10 to 20 % more CPU time per arc; it is not taken while the landing check's 2-core budget (issue 9)
+holds only 1.48 of 1.5 minutes per cell.
 
 ## Causes of what is still beyond a bar
 
@@ -51,6 +69,12 @@ test fails when such a figure is missing from that list, or listed while it now 
   (10-90 %, 30-70 %, full swing; one-off decks) or input state of ours gives GATE fall near 1.69 fF
   (2.36-3.84 fF), so the kit's measurement of that pin is not one we can name. The edge was not
   changed to suit the latch: the gates' figures barely move with it.
+- **Pin capacitance of a cell with a loop (latches, flip-flops, bit slices) is measured in the state
+  the operating point gives** (the outputs are held by 1 nF, so a sequence of input states cannot set
+  the loop first). That state can change with the netlist's details: merging parallel transistors
+  moved `fs_bit5`'s CLK capacitance at typ from 13.70 to 14.87 fF (rise) and `fs_toggle`'s leakage in
+  one input state from 591 pW to 127 uA at fast (a state where preset and clear fight). Not yet measured
+  in a defined state.
 - **Setup and hold (listed, no bar).** Ours pass when the held output ends at the new (setup) or old
   (hold) level; the kit's setup for D rising at a slow clock edge is larger than ours (102 ps against
   37 ps at typ, 1.263 / 0.0186 ns), as a clock-to-Q push-out criterion would give. Hold agrees within

@@ -29,5 +29,3 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 | characteriser on kit `sg13g2_dlhq_1` (fast): worst pin capacitance | +77.3 % | within 10 % | forge/kitchar.py |
 | lab 4 `fs_tspc_nff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK; its CLK tables stop there) | 0.6408 ns (fast, -40 C: a low CLK pulse with 1.263 ns edges is not taken, one with 1.1 ns edges is; after a 2.5 ns falling edge SN's node sits at 0.72 V and QN at 0.135 V drawing 22 uA) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_nff/cell.yaml |
 | lab 4 `fs_tspc_pff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK) | 1.263 ns (fast, -40 C: a high CLK pulse with 2.5074 ns edges is not taken, even 7.2 ns wide) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_pff/cell.yaml |
-| landing check's per-cell cost on 2 cores (issue 9) | 1.74 min (27 cells, 701 tests: 54.3 min on a clean clone, `CI=true taskset -c 0,1 bash .ci/run`; Liberty regeneration 26.1 of it) | <= 1.5 min, so that 30 cells fit 60 minutes | docs/ci-times.md |
-| characterisation cost per cell against the characteriser of f5a7f0c (issue 15), one corner (typ), side by side in one run (`scripts/bench_charact.py`, 6-8 CPUs) | `fs_clkbuf_pair` 29.7 s against 44.0 s (0.68 x), `fs_c2mos_n` 3.2 s against 4.8 s (0.67 x); `fs_nblock` 0.13 x and `fs_bit3` 0.07 x | <= 0.5 x for every cell | scripts/bench_charact.py |
