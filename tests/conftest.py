@@ -144,8 +144,11 @@ def pytest_terminal_summary(terminalreporter):
     cells = len(build.lab_folders())
     fixed = sum(v for k, v in STAGE_TIMES.items() if k in FIXED)
     lines = [f"test stage times ({JOBS} jobs, {cells} cells):"]
+    parts = {k: v for k, v in STAGE_TIMES.items() if k.startswith("  of which")}   # inside stages above
     lines += [f"  {name:42s} {secs / 60:6.1f} min{'  (fixed)' if name in FIXED else ''}"
-              for name, secs in STAGE_TIMES.items()]
+              for name, secs in STAGE_TIMES.items() if name not in parts]
+    lines += [f"  {'(inside the grading) ' + name.replace('  of which ', ''):42s} {secs / 60:6.1f} min"
+              for name, secs in parts.items()]
     lines += [f"  {'make test total':42s} {total / 60:6.1f} min",
               f"  per-cell cost: (total - fixed stages) / cells = {(total - fixed) / 60:.1f} / {cells} = "
               f"{(total - fixed) / 60 / cells:.2f} min per cell on {JOBS} CPUs"]

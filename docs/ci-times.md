@@ -4,7 +4,39 @@
 the per-cell cost is (total less the fixed stages) / cells. Budget: 60 minutes on 2 cores, and
 1.5 minutes per cell so that 30 cells fit (issue 9). Re-measure when cells or checks are added.
 
-## 27 cells (labs 1 to 10), 701 tests
+## Session 17: 27 cells, 703 tests, after merging parallel transistors and setting leakage states by `alter`
+
+Clean clones of commit 7882fee (the code of the final commit; later commits changed documents and
+the summary's layout only), the machine otherwise idle.
+
+| stage | before (session 16, 2 cores, 149b25a) | after, 2 cores (`CI=true taskset -c 0,1 bash .ci/run`) | before (session 16, 8 cores, 7e76f6d) | after, 8 cores (`CI=true bash .ci/run`) |
+|---|---|---|---|---|
+| make setup | 0.2 min | 0.2 min | 0.2 min | 0.2 min |
+| characterise kit cells, 3 corners (fixed) | 2.6 min | 2.4 min | 0.6 min | 0.8 min |
+| grade references + damaged copies (163 grades) | 10.6 min | 9.6 min | 2.4 min | 3.5 min |
+| (inside the grading) batched kit DRC | - | 2.1 min | - | 1.6 min |
+| labs 4-6 own damaged copies and benches | 1.6 min | 1.4 min | 1.2 min | 1.6 min |
+| lab 7 column (fixed) | 1.4 min | 1.0 min | 1.0 min | 1.2 min |
+| klayout-pex of the references | 2.2 min | 1.8 min | 0.5 min | 0.7 min |
+| regenerate Liberty (27 cells x 3 corners) | 26.1 min | 21.6 min | 7.3 min | 6.0 min |
+| re-simulate one arc, setup/hold, pulse widths | 1.0 min | 1.3 min | 1.5 min | 1.3 min |
+| abutment DRC, block, one DRC alone, grade-all (fixed) | 2.7 min | 3.5 min | 2.7 min | 3.4 min |
+| student PCell layouts, XOR | 0.8 min | 0.8 min | 0.5 min | 0.7 min |
+| **make test** | **54.3 min** (passed) | **46.9 min** (703 passed) | 22.1 min (passed; 3b3ed05: 19.1 min) | **23.1 min** (703 passed) |
+| **per-cell cost** | **1.74 min** | **1.48 min** | 0.65 min | **0.66 min** |
+
+- The 2-core "before" ran beside a 6-core run on the other cores, so it is an upper bound; the 2-core
+  "after" had the machine to itself. The 8-core runs are on a shared machine: the same `make` took
+  369 s in one run and 470 s in another this session, so stage differences under a minute are noise.
+- What changed: extracted netlists give parallel transistors as one instance with `m=N` (the kit's
+  device wrapper builds its own model cards per instance; `fs_clkbuf_pair` 66 -> 30 instances, its arcs
+  twice as fast), and the leakage states of the statics are set by `alter` instead of a re-read of the
+  deck per state (the 27 cells' statics at 3 corners: 287 -> 133 CPU-s, every value the same).
+- Characterisation CPU at typ per cell after (`charact.characterise`, ngspice CPU seconds): bit slices
+  37-84 s (`fs_bit6` 84), `fs_tspc_pff` 78, `fs_clkbuf_pair` 49, `fs_tspc_nff` 48, `fs_toggle` 41,
+  `fs_cla1`-`fs_cla6` 8-32, `fs_nblock`/`fs_pblock` 21, the others 5-9; 14.4 CPU-min for all 27.
+
+## 27 cells (labs 1 to 10), 701 tests (session 16)
 
 | stage | start of session 16, 8 cores | after, 8 cores, clean clone (`CI=true bash .ci/run`) | after, 6 cores (`taskset -c 2-7`) | after, 2 cores, clean clone (`CI=true taskset -c 0,1 bash .ci/run`) |
 |---|---|---|---|---|
@@ -45,6 +77,11 @@ the per-cell cost is (total less the fixed stages) / cells. Budget: 60 minutes o
 | issue 9's measurement (one lab after another) | 11 | 17.7 min | 53 min |
 | start of session 16 (side by side, a line per cell) | 27 | 12.2 min (+1.1 min for `fs_tspc_nff`) | 85.5 min |
 | after | 27 | 10.6 min | 76 min |
+| start of session 17 (3b3ed05, a fresh checkout) | 27 | 7.95 min | - |
+| session 17, merged transistors | 27 | 6.2 min | 46 min |
+| session 17, final (7882fee's code) | 27 | 7.9 min | 60.6 min |
+
+The last two differ by more than their code does (the final one does less): the machine is shared.
 
 ## Earlier measurements
 
