@@ -75,6 +75,12 @@ holds only 1.48 of 1.5 minutes per cell.
   moved `fs_bit5`'s CLK capacitance at typ from 13.70 to 14.87 fF (rise) and `fs_toggle`'s leakage in
   one input state from 591 pW to 127 uA at fast (a state where preset and clear fight). Not yet measured
   in a defined state.
+- **Leakage of the counter's flip-flops (not a kit-cell bar; listed in docs/unmet.md).** Each input
+  state's leakage is ngspice's DC operating point. In a cell with dynamic nodes or a ratioed loop that
+  point can be a fight (preset or clear against the loop) or a node at its leakage balance driving an
+  inverter half on: `fs_toggle` and the bit slices average 47-59 uW at typ, five orders above
+  `sg13g2_dfrbp_1` (567 pW). The state a legal input sequence reaches, held for a clock period, is what
+  a library should state; the statics do not yet do that.
 - **Setup and hold (listed, no bar).** Ours pass when the held output ends at the new (setup) or old
   (hold) level; the kit's setup for D rising at a slow clock edge is larger than ours (102 ps against
   37 ps at typ, 1.263 / 0.0186 ns), as a clock-to-Q push-out criterion would give. Hold agrees within
