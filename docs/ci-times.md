@@ -7,7 +7,10 @@ the per-cell cost is (total less the fixed stages) / cells. Budget: 60 minutes o
 ## Session 17: 27 cells, 703 tests, after merging parallel transistors and setting leakage states by `alter`
 
 Clean clones of commit 7882fee (the code of the final commit; later commits changed documents and
-the summary's layout only), the machine otherwise idle.
+the summary's layout only), the machine otherwise idle. A second 2-core run, on commit 6112364 (the
+same code), took **55.3 min, per-cell cost 1.78 min** (grading 11.0, Liberty 26.0, klayout-pex 2.4,
+batched DRC 2.6 min; 703 passed): the host's speed changed by a fifth between the two, so the 1.5-min
+target is not held (docs/unmet.md). The final commit's 8-core run took 24.7 min (0.71 per cell).
 
 | stage | before (session 16, 2 cores, 149b25a) | after, 2 cores (`CI=true taskset -c 0,1 bash .ci/run`) | before (session 16, 8 cores, 7e76f6d) | after, 8 cores (`CI=true bash .ci/run`) |
 |---|---|---|---|---|

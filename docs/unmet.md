@@ -30,3 +30,4 @@ when it is measured to meet its target. Nothing in the tests is skipped or expec
 | lab 4 `fs_tspc_nff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK; its CLK tables stop there) | 0.6408 ns (fast, -40 C: a low CLK pulse with 1.263 ns edges is not taken, one with 1.1 ns edges is; after a 2.5 ns falling edge SN's node sits at 0.72 V and QN at 0.135 V drawing 22 uA) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_nff/cell.yaml |
 | lab 4 `fs_tspc_pff`: slowest CLK edge the flip-flop is characterised for (Liberty `max_transition` on CLK) | 1.263 ns (fast, -40 C: a high CLK pulse with 2.5074 ns edges is not taken, even 7.2 ns wide) | the kit's whole slew index, 2.5074 ns, as `sg13g2_dfrbp_1` | labs/lab04_tspc_ff/fs_tspc_pff/cell.yaml |
 | Liberty leakage of the counter's flip-flop cells (`fs_toggle`, `fs_bit0` ... `fs_bit6`), typ | mean 47 uW (`fs_toggle`) and 56-59 uW (bit slices) against `sg13g2_dfrbp_1`'s 567 pW: each input state's DC operating point, and in states where preset or clear fights the loop, or a dynamic node sits at its leakage balance, that point draws 12-148 uW (`fs_bit3`: median of 64 states 12 uW; `fs_toggle`: median 380 pW, 4 of 16 states above 100 uW) | each state's leakage in the state a legal input sequence reaches, held for a clock period, as a library states it | forge/charact.py static_deck |
+| landing check's per-cell cost on 2 cores (issue 9) | 1.48 min (commit 7882fee: 46.9 min, Liberty 21.6) and 1.78 min (commit 6112364, the same code: 55.3 min, Liberty 26.0), both clean clones with the machine otherwise idle (`CI=true taskset -c 0,1 bash .ci/run`, 703 tests): the host's speed varies by a fifth between runs, so the target is not held | <= 1.5 min in every run, so that 30 cells fit 60 minutes | docs/ci-times.md |
