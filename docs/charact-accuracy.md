@@ -37,8 +37,8 @@ with the bench's settings and with a 1 ps step, side by side (worst error agains
 The largest errors are transitions of a few tens of picoseconds at 1 fF: ngspice's truncation control
 works on charge with a 10 fC floor (`chgtol`), above a 1 fF node's whole charge, so the step on such an
 edge is set by the edge's breakpoints alone. A 1e-15 floor cuts those errors three to five times for
-10 to 20 % more CPU time per arc; it is not taken while the landing check's 2-core budget (issue 9)
-holds only 1.48 of 1.5 minutes per cell.
+10 to 20 % more CPU time per arc; it is not taken: the landing check's 2-core budget (issue 9, 1.5
+minutes per cell) has no room for it (1.48 and 1.78 minutes in two runs of the same code).
 
 ## Causes of what is still beyond a bar
 
