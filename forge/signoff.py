@@ -312,7 +312,7 @@ def merge_parallel_mos(rows):
     twice as fast and closer to a 1 ps-step run). Other rows are returned as they are."""
     merged, order, rest = {}, [], []
     for words in rows:
-        if len(words) < 6 or not MOS_MODEL.fullmatch(words[4]) or any("=" not in w for w in words[5:]):
+        if len(words) < 5 or not MOS_MODEL.fullmatch(words[4]) or any("=" not in w for w in words[5:]):
             rest.append(words)
             continue
         d, g, s, b = words[:4]

@@ -1,6 +1,7 @@
 """ngspice on extracted netlists with the kit's models: logic sampling, energy, and a deck runner."""
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tempfile
@@ -58,6 +59,12 @@ def run_deck_text(deck: str, workdir: Path = None, name="deck") -> str:
     if proc.returncode != 0 or "simulation(s) aborted" in out or "no such vector" in out:
         raise RuntimeError(f"ngspice failed on {name}: " + "\n".join(out.splitlines()[-15:]))
     return out
+
+
+def child_cpu_seconds():
+    """CPU seconds (user + system) of this process's finished children: the ngspice runs' cost."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def run_deck(deck: str, workdir: Path = None, name="deck") -> dict:

@@ -8,7 +8,6 @@ number for both. The earlier commit's forge/charact.py, sim.py
 and tech.py are taken with `git show` into a temporary package; nothing of it is kept.
 """
 import argparse
-import resource
 import importlib
 import subprocess
 import sys
@@ -33,12 +32,6 @@ def load_old(commit, where: Path):
                                                      f"REPO = Path({str(REPO)!r})"))
     sys.path.insert(0, str(where))
     return importlib.import_module("forge_old.charact"), importlib.import_module("forge_old.sim")
-
-
-def child_cpu():
-    """CPU seconds (user + system) of the finished child processes (the ngspice runs)."""
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def counted(sim_module):
@@ -70,9 +63,10 @@ def main(argv=None):
         rows = []
         for name, mod, smod in ((f"{args.old} (earlier)", old_charact, old_sim), ("today", charact, sim)):
             count = counted(smod)
-            t0, c0 = time.time(), child_cpu()
+            t0, c0 = time.time(), sim.child_cpu_seconds()
             data = mod.characterise(pex, lab.spec, args.corner, d / name.split()[0])
-            rows.append((name, time.time() - t0, count[0], mod.liberty_text(lab.spec, data, 1.0), child_cpu() - c0))
+            rows.append((name, time.time() - t0, count[0], mod.liberty_text(lab.spec, data, 1.0),
+                         sim.child_cpu_seconds() - c0))
     print(f"characterise {lab.cell} at {args.corner} ({len(lab.spec['arcs'])} arcs), "
           f"{len(__import__('os').sched_getaffinity(0))} CPUs:")
     for name, secs, n, _, cpu in rows:

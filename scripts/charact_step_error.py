@@ -9,7 +9,6 @@ Runs the cell's reference layout through klayout-pex (as the landing check), 12 
 figure and the CPU seconds of both ways. --options tries other transient options beside the bench's.
 """
 import argparse
-import resource
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -23,11 +22,6 @@ from forge import build, charact, grading, signoff, sim  # noqa: E402
 SLEWS_NS = [0.0186, 0.174, 0.6408, 2.5074]
 LOADS_PF = [0.001, 0.039, 0.3]
 FIGURES = ("d_a", "tr_a", "q_a", "d_b", "tr_b", "q_b")
-
-
-def child_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def run_points(arc, points, workdir, options, step_s, tmax_s):
@@ -63,9 +57,9 @@ def main(argv=None):
         ways += [(o, o, charact.TRAN_STEP_S, charact.TRAN_TMAX_S) for o in args.options]
         results = []
         for k, (name, options, step, tmax) in enumerate(ways):
-            c0 = child_cpu()
+            c0 = sim.child_cpu_seconds()
             got = run_points(arc, points, d / f"way{k}", options, step, tmax)
-            results.append((name, got, child_cpu() - c0))
+            results.append((name, got, sim.child_cpu_seconds() - c0))
     ref = results[0][1]
     print(f"{lab.cell} arc {arc.inp}->{arc.out} ({arc.kind}) at {args.corner}: {len(points)} points "
           f"(slews {SLEWS_NS} ns x loads {LOADS_PF} pF)")
