@@ -7,7 +7,8 @@
 #   make grade CELL=fs_c2mos_n GDS=student.gds   (or LAB=lab02_c2mos/fs_c2mos_n, or LAB=lab01: a prefix naming one cell)
 #              [ARGS="--report DIR --gradescope results.json --keep DIR --json"]
 #   make grade-all CELL=fs_c2mos_n DIR=submissions/   grade a folder of student GDS files (grades.csv)
-#   make release VERSION=x.y.z   tag a release (refused while docs/unmet.md lists a figure)
+#   make release VERSION=x.y.z   tag a release (refused while `make unmet` lists anything)
+#   make unmet   the computed list: docs/unmet.md's measured rows, the specification not yet built, stale rows
 #   make handout LAB=lab02   what a student is handed (build/handout/<lab>/); make handouts for all
 #   make schematics          redraw every cell's xschem schematic and symbol from its CDL and check them
 VENV := .venv

@@ -1,10 +1,14 @@
 """A small placed-and-routed block that uses the slices next to kit standard cells.
 
 place_and_route_block(out_dir, cells) writes a structural Verilog block (several instances of
-each slice, chained output -> input, plus a kit inverter and NAND2 so that real CoreSite rows
-are used), runs OpenROAD (floorplan with the slices' DoubleSite rows, placement, the kit's power
-grid, global and detailed routing), merges the DEF with the kit std-cell GDS and the slices' GDS
-in KLayout, and runs the kit DRC (--no_density) and LVS on the merged layout.
+each slice, chained output -> input, every CLK pin on the one clock port, plus kit inverters and
+NAND2s so that real CoreSite rows are used), runs OpenROAD (floorplan with the slices' DoubleSite
+rows, placement, the kit's power grid, global and detailed routing), extracts the routed block
+with OpenRCX (the rules and model data/spec.yaml `block.rc` pairs with each corner), times it with
+OpenSTA at every corner (the kit's and our Liberty, the corner's SPEF, the corner's SDC written from
+`block:`, forge/sdc.py), reads back what OpenSTA applied and compares it with the specification,
+merges the DEF with the kit std-cell GDS and the slices' GDS in KLayout, and runs the kit DRC
+(--no_density) and LVS on the merged layout.
 
 Everything built goes to out_dir (by default build/block/); nothing is written into the repo.
 """
@@ -14,17 +18,26 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spec
 from .libviews import LEF_FILE, LIB_DIR, liberty_file
+from .sdc import PLATFORM, check_applied, parse_applied_sdc, sdc_text
 from .signoff import run_drc, run_lvs
-from .tech import BUILD, REPO, STDCELL
+from .tech import BUILD, LIB_SUFFIX, REPO, STDCELL
 
-PLATFORM = Path("/opt/orfs/flow/platforms/ihp-sg13g2")
 TECH_LEF = PLATFORM / "lef" / "sg13g2_tech.lef"
 SC_LEF = PLATFORM / "lef" / "sg13g2_stdcell.lef"
-SC_LIB = PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def sc_lib(corner):
+    """The kit's standard-cell Liberty of a corner, as the ORFS platform holds it."""
+    return PLATFORM / "lib" / f"sg13g2_stdcell_{LIB_SUFFIX[corner]}.lib"
+
+
+SC_LIB = sc_lib("typ")
 SC_GDS = PLATFORM / "gds" / "sg13g2_stdcell.gds"
 SC_CDL = STDCELL / "cdl" / "sg13g2_stdcell.cdl"
 LYP_MAP = PLATFORM / "sg13g2.map"
@@ -32,6 +45,7 @@ TOP = "fs_block"
 SITE_W, ROW_H = 0.48, 3.78
 MARGIN_X, MARGIN_Y = 18.72, 18.90   # die edge to core (site / row multiples): room for the TopMetal1/2 ring
 FILL_CELLS = "sg13g2_fill_2 sg13g2_fill_1"   # no decaps: they hold devices the netlist would need
+CLOCK_PIN = "CLK"     # the slices' clock input; every one joins the block's clock port
 
 
 @dataclass
@@ -42,6 +56,10 @@ class SliceCell:
     gds: Path
     cdl: Path
     chain: tuple = None   # (output pin, input pin) joining one instance to the next; default: last of each
+    libs: dict = None     # corner -> Liberty, for timing; default: the library's (lib/) per corner
+
+    def liberty(self, corner):
+        return Path(self.libs[corner]) if self.libs else LIB_DIR / liberty_file(corner)
 
     @classmethod
     def from_lab(cls, lab_dir, name, gds=None, **kw):
@@ -83,28 +101,33 @@ class Inst:
     conns: dict   # pin -> net
 
 
-def make_block(cells, copies=None):
-    """Instances, input ports, output ports. Per slice: `copies` instances chained through `chain`;
-    the first chain input is a top port, the remaining inputs are top ports too except one per slice
-    that goes through a kit inverter; the first free output of each chain and a spare input feed a
-    kit NAND2 whose output is a top port; every other free output is a top port."""
+def make_block(cells, copies=None, clock=None):
+    """Instances, input ports, output ports. Every CLK pin joins the one clock port `clock` (spec.yaml
+    block.clock.port), the block's first input. Per slice: `copies` instances chained through `chain`
+    (its input never the clock); the first chain input is a top port, and so are the other inputs,
+    except that those of the second copy each go through a kit inverter; the first free output of
+    each chain and a spare input feed a kit NAND2 whose output is a top port; every other free output
+    is a top port."""
     copies = copies or (3 if len(cells) == 1 else 2)
-    insts, ins, outs = [], [], []
+    clock = clock or spec.block()["clock"]["port"]
+    insts, ins, outs = [], [clock], []
     for s, cell in enumerate(cells):
         pins, _ = lef_macro(cell.lef, cell.name)
         i_pins = [p for p, d in pins if d == "INPUT"]
         o_pins = [p for p, d in pins if d == "OUTPUT"]
-        c_out, c_in = cell.chain or (o_pins[-1], i_pins[-1])
+        c_out, c_in = cell.chain or (o_pins[-1], [p for p in i_pins if p != CLOCK_PIN][-1])
         prev = None
         for k in range(copies):
             conns = {}
             for p in i_pins:
-                if p == c_in and prev is not None:
+                if p == CLOCK_PIN:
+                    conns[p] = clock
+                elif p == c_in and prev is not None:
                     conns[p] = prev
-                elif p != c_in and k == 1:        # this one is driven by a kit inverter
+                elif p != c_in and k == 1:        # driven by a kit inverter
                     conns[p] = f"s{s}_{p}_n{k}"
                     ins.append(f"s{s}_{p}_{k}")
-                    insts.append(Inst(f"inv_s{s}", "sg13g2_inv_1",
+                    insts.append(Inst(f"inv_s{s}_{p}", "sg13g2_inv_1",
                                       {"A": f"s{s}_{p}_{k}", "Y": conns[p]}))
                 else:
                     conns[p] = f"s{s}_{p}_{k}" if p != c_in else f"s{s}_{p}"
@@ -302,6 +325,234 @@ def parse_openroad(log: str):
     return res
 
 
+# ---------------------------------------------------------------- OpenRCX
+RCX_TCL = """
+read_lef {tech_lef}
+read_lef {sc_lef}
+{read_own_lefs}
+read_def {def_file}
+define_process_corner -ext_model_index {model} {name}
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
+"""
+
+
+def rcx_provenance(log: str) -> dict:
+    """The rules file and model index as OpenRCX's own log names them."""
+    m = re.search(r"RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)", log)
+    r = re.search(r"RCX-0435\] Reading extraction model file (\S+)", log)
+    return {"rules": r.group(1) if r else None, "model": int(m.group(1)) if m else None}
+
+
+def extract(out: Path, cells, def_file: Path, rules, model, name) -> dict:
+    """One OpenRCX run on the routed DEF: {'name', 'spef', 'log', 'rules', 'model', 'exit'}."""
+    out = Path(out).resolve()
+    spef, script = out / f"{name}.spef", out / f"{name}.rcx.tcl"
+    script.write_text(RCX_TCL.format(
+        tech_lef=TECH_LEF, sc_lef=SC_LEF, def_file=Path(def_file).resolve(), model=int(model), name=name,
+        rules=Path(rules).absolute(),
+        spef=spef, read_own_lefs="\n".join(f"read_lef {p}" for p in distinct(c.lef for c in cells))))
+    proc = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=out)
+    log = out / f"{name}.rcx.log"
+    log.write_text(proc.stdout + proc.stderr)
+    return {"name": name, "spef": str(spef), "log": str(log), "exit": proc.returncode,
+            **rcx_provenance(proc.stdout + proc.stderr)}
+
+
+def extract_corners(out: Path, cells, def_file: Path, block: dict) -> dict:
+    """{corner: extraction}: one OpenRCX run per distinct (rules, model) pair of block.rc."""
+    runs, by_corner = {}, {}
+    for corner, rc in block["rc"].items():
+        key = (rc["rules"], int(rc["model"]))
+        if key not in runs:
+            runs[key] = extract(out, cells, def_file, PLATFORM / rc["rules"], rc["model"], f"{TOP}_rc{len(runs)}")
+        by_corner[corner] = runs[key]
+    return by_corner
+
+
+def spef_caps(spef) -> dict:
+    """{net: total capacitance in pF} of a SPEF's D_NETs (its C_UNIT must be 1 PF, as OpenRCX writes)."""
+    text = Path(spef).read_text()
+    assert re.search(r"^\*C_UNIT 1 PF", text, re.M), spef
+    names = dict(re.findall(r"^\*(\d+) (\S+)$", text, re.M))
+    return {names.get(m.group(1), m.group(1)): float(m.group(2))
+            for m in re.finditer(r"^\*D_NET \*(\S+) (\S+)", text, re.M)}
+
+
+def caps_match(sta_caps: dict, caps: dict, tol: float) -> bool:
+    """Every net of an extraction has the capacitance OpenSTA holds, within tol (relative)."""
+    return bool(caps) and all(n in sta_caps and abs(sta_caps[n] - c) <= tol * c + 1e-9 for n, c in caps.items())
+
+
+# ---------------------------------------------------------------- OpenSTA
+STA_TCL = """
+{read_libs}
+proc readback {{tag sdc spef timing}} {{
+  read_verilog {verilog}
+  link_design {top}
+  read_spef $spef
+  read_sdc $sdc
+  write_sdc -no_timestamp -digits 9 {out}/$tag.applied.sdc
+  set f [open {out}/$tag.readback w]
+  foreach lib [get_libs *] {{ puts $f "LIB [get_property $lib filename]" }}
+  foreach p [all_inputs -no_clocks] {{ puts $f "IN [get_full_name $p]" }}
+  foreach p [all_outputs] {{ puts $f "OUT [get_full_name $p]" }}
+  foreach pin [get_pins -quiet */{clock_pin}] {{
+    puts $f "CLKPIN [get_full_name $pin] [get_full_name [get_nets -of_objects $pin]]"
+  }}
+  set scene [sta::cmd_scene]
+  foreach net [get_nets *] {{ puts $f "CAP [get_full_name $net] [$net wire_capacitance $scene max]" }}
+  close $f
+  report_parasitic_annotation > {out}/$tag.annotation
+  if {{$timing}} {{
+    set f [open {out}/$tag.timing w]
+    foreach mm {{max min}} {{
+      puts $f "WS $mm [sta::worst_slack_cmd $mm]"
+      puts $f "TNS $mm [sta::total_negative_slack_cmd $mm]"
+      puts $f "VIOL $mm [sta::endpoint_violation_count $mm]"
+    }}
+    close $f
+    check_setup -verbose -unconstrained_endpoints > {out}/$tag.unconstrained
+    report_check_types -max_slew -max_capacitance -max_fanout -violators > {out}/$tag.drv
+    report_checks -path_delay max -fields {{slew capacitance fanout}} -digits 4 > {out}/$tag.setup
+    report_checks -path_delay min -fields {{slew capacitance fanout}} -digits 4 > {out}/$tag.hold
+  }}
+}}
+{jobs}
+"""
+
+SECONDS_INF = 1e29    # OpenSTA's "no path" slack is 1e30 s
+
+
+def _ns(seconds):
+    x = float(seconds)
+    return float("inf") if abs(x) >= SECONDS_INF else x * 1e9
+
+
+def liberty_files(cells, corner):
+    return [sc_lib(corner)] + distinct(c.liberty(corner) for c in cells)
+
+
+def sta_session(out: Path, verilog: Path, cells, corner, jobs, timing=False):
+    """One OpenSTA process at `corner` reading back each (tag, sdc, spef) of jobs on a freshly linked
+    design (link_design clears the constraints and parasitics of the one before)."""
+    tcl = STA_TCL.format(
+        read_libs="\n".join(f"read_liberty {p}" for p in liberty_files(cells, corner)),
+        verilog=verilog, top=TOP, out=out, clock_pin=CLOCK_PIN,
+        jobs="\n".join(f"readback {tag} {{{Path(sdc).resolve()}}} {{{Path(spef).resolve()}}} {int(timing)}"
+                        for tag, sdc, spef in jobs))
+    script = out / f"sta_{corner}.tcl"
+    script.write_text(tcl)
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, cwd=out)
+    (out / f"sta_{corner}.log").write_text(proc.stdout + proc.stderr)
+    return proc
+
+
+def parse_readback(out: Path, tag: str, corner: str, extractions, tol, caps_cache, timing=False) -> dict:
+    """What OpenSTA applied for one job: its write_sdc, the ports, the CLK pins' nets, the Liberty
+    files, which extraction its parasitics equal (by every net's capacitance; the extraction's rules
+    and model from its OpenRCX log)."""
+    rb = {"corner": corner, "sdc": parse_applied_sdc((out / f"{tag}.applied.sdc").read_text()),
+          "inputs": [], "outputs": [], "clock_pins": {}, "liberty": []}
+    sta_caps = {}
+    for line in (out / f"{tag}.readback").read_text().splitlines():
+        w = line.split()
+        if w[0] == "LIB":
+            rb["liberty"].append(w[1])
+        elif w[0] == "IN":
+            rb["inputs"].append(w[1])
+        elif w[0] == "OUT":
+            rb["outputs"].append(w[1])
+        elif w[0] == "CLKPIN":
+            rb["clock_pins"][w[1]] = w[2]
+        elif w[0] == "CAP":
+            sta_caps[w[1]] = float(w[2]) * 1e12
+    annotation = (out / f"{tag}.annotation").read_text()
+    unannotated = sum(int(n) for n in re.findall(r"Found (\d+) (?:partially )?unannotated drivers", annotation))
+    matches = []
+    for e in extractions:
+        caps = caps_cache.setdefault(e["spef"], spef_caps(e["spef"]))
+        if caps_match(sta_caps, caps, tol):
+            matches.append({"name": e["name"], "rules": e["rules"], "model": e["model"], "spef": e["spef"]})
+    rb["rc"] = {"matches": matches, "unannotated": unannotated, "nets": len(sta_caps)}
+    if timing:
+        t = {}
+        for line in (out / f"{tag}.timing").read_text().splitlines():
+            key, mm, value = line.split()
+            side = "setup" if mm == "max" else "hold"
+            if key == "VIOL":
+                t[f"{side}_violating_endpoints"] = int(value)
+            else:
+                t[f"{side}_{'wns' if key == 'WS' else 'tns'}"] = _ns(value)
+        unc = (out / f"{tag}.unconstrained").read_text()
+        t["unconstrained_endpoints"] = re.findall(r"^\s+(\S+)\s*$", unc, re.M)
+        drv = (out / f"{tag}.drv").read_text()
+        for kind in ("max slew", "max capacitance", "max fanout"):
+            m = re.search(rf"^{kind}\s*$(.*?)(?=^max |\Z)", drv, re.M | re.S)
+            t[kind.replace(" ", "_") + "_violations"] = (
+                len(re.findall(r"\(VIOLATED\)", m.group(1))) if m else 0)
+        for side in ("setup", "hold"):
+            path = re.findall(r"^(?:Startpoint|Endpoint): (\S+)", (out / f"{tag}.{side}").read_text(), re.M)
+            t[f"worst_{side}_path"] = " -> ".join(path[:2])
+        t["reports"] = {k: str(out / f"{tag}.{k}") for k in ("setup", "hold", "drv", "unconstrained")}
+        rb["timing"] = t
+    return rb
+
+
+def readback(out: Path, verilog: Path, cells, jobs, extractions, tol=None, timing=False) -> dict:
+    """{tag: what OpenSTA applied} for jobs [(tag, corner, sdc, spef)]: one OpenSTA process per corner,
+    side by side; `extractions` are the candidates (forge/block.py: extract) the parasitics are matched to."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    verilog = Path(verilog).resolve()
+    tol = spec.block()["tolerance"] if tol is None else tol
+    by_corner = {}
+    for tag, corner, sdc, spef in jobs:
+        by_corner.setdefault(corner, []).append((tag, sdc, spef))
+    with ThreadPoolExecutor(len(by_corner)) as pool:
+        procs = dict(zip(by_corner, pool.map(lambda c: sta_session(out, verilog, cells, c, by_corner[c], timing),
+                                             by_corner)))
+    failed = {c: p.returncode for c, p in procs.items() if p.returncode != 0}
+    if failed:
+        raise RuntimeError(f"OpenSTA failed {failed}: see {out}/sta_<corner>.log")
+    caps_cache = {}
+    return {tag: parse_readback(out, tag, corner, extractions, tol, caps_cache, timing)
+            for tag, corner, _, _ in jobs}
+
+
+def timing_summary(timing: dict, insts) -> dict:
+    """The figures of one corner; unconstrained endpoints counted on our cells' pins only."""
+    own = {i.name for i in insts if not i.master.startswith("sg13g2_")}
+    t = {k: v for k, v in timing.items() if k not in ("unconstrained_endpoints", "reports")}
+    t["unconstrained_own"] = sorted(p for p in timing["unconstrained_endpoints"]
+                                    if "/" in p and p.split("/")[0] in own)
+    t["unconstrained_ports"] = sorted(p for p in timing["unconstrained_endpoints"] if "/" not in p)
+    return t
+
+
+def timing_text(summary: dict, block: dict, files: dict) -> str:
+    def f(x):
+        return f"{x:8.3f}" if x != float("inf") else "     inf"
+    lines = [f"{TOP}: OpenSTA on the routed block, OpenRCX SPEF per corner (data/spec.yaml block:)",
+             f"clock {block['clock']['name']} on port {block['clock']['port']}; ns",
+             "", "corner  period  setup WNS  setup TNS  viol  hold WNS  hold TNS  viol  slew/cap/fanout viol  "
+             "unconstrained (own pins / ports)"]
+    for c, t in summary.items():
+        lines.append(f"{c:6s} {block['period'][c]:7.3f} {f(t['setup_wns'])}   {f(t['setup_tns'])}  "
+                     f"{t['setup_violating_endpoints']:4d} {f(t['hold_wns'])}  {f(t['hold_tns'])}  "
+                     f"{t['hold_violating_endpoints']:4d}  {t['max_slew_violations']:4d} "
+                     f"{t['max_capacitance_violations']:4d} {t['max_fanout_violations']:4d}        "
+                     f"{len(t['unconstrained_own'])} / {len(t['unconstrained_ports'])}")
+    for c, t in summary.items():
+        lines.append(f"{c}: worst setup {t['worst_setup_path']}, worst hold {t['worst_hold_path']}")
+    for c, t in summary.items():
+        if t["unconstrained_own"]:
+            lines.append(f"{c}: unconstrained pins of our cells: {' '.join(t['unconstrained_own'])}")
+    lines += ["", "paths and limit reports: " + ", ".join(f"{k} {v}" for k, v in files.items())]
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- GDS merge
 def merge_gds(def_file: Path, gds_out: Path, cells):
     """DEF -> GDS in KLayout: routing and pins through the kit's layer map, cells from their GDS."""
@@ -345,7 +596,8 @@ def place_and_route_block(out_dir=None, cells=None, copies=None, threads=2, pad_
 
     pad_sites: placement padding (sites) left and right of every slice; 0 lets kit cells abut them.
     Returns {'placement_ok', 'route_drc', 'drc_errors', 'drc_by_rule', 'lvs_match', 'lvs_summary',
-    'seconds': {step: s}, 'files': {...}, ...}."""
+    'timing': {corner: figures}, 'applied': {corner: OpenSTA's readback}, 'readback_problems': [...],
+    'extractions': [...], 'seconds': {step: s}, 'files': {...}, ...}."""
     out = Path(out_dir or BUILD / "block").resolve()
     out.mkdir(parents=True, exist_ok=True)
     cells = cells or [lab01_cell()]
@@ -355,7 +607,7 @@ def place_and_route_block(out_dir=None, cells=None, copies=None, threads=2, pad_
     for c in cells:
         g = out / f"{c.name}.gds"
         shutil.copyfile(c.gds, g)
-        local.append(SliceCell(c.name, c.lef.resolve(), c.lib.resolve(), g, c.cdl.resolve(), c.chain))
+        local.append(SliceCell(c.name, c.lef.resolve(), c.lib.resolve(), g, c.cdl.resolve(), c.chain, c.libs))
     cells = local
 
     insts, ins, outs = make_block(cells, copies)
@@ -379,6 +631,12 @@ def place_and_route_block(out_dir=None, cells=None, copies=None, threads=2, pad_
         return res
 
     t = time.time()
+    timed_block = time_block(out, cells, vfile, def_file, insts)
+    res["files"].update(timed_block.pop("files", {}))
+    res.update(timed_block)
+    times["rcx_sta"] = round(time.time() - t, 2)
+
+    t = time.time()
     gds = out / f"{TOP}.gds"
     res["cells_without_gds"] = merge_gds(def_file, gds, cells)
     res["files"].update({"def": str(def_file), "gds": str(gds)})
@@ -397,6 +655,31 @@ def place_and_route_block(out_dir=None, cells=None, copies=None, threads=2, pad_
     return res
 
 
+def time_block(out: Path, cells, vfile: Path, def_file: Path, insts) -> dict:
+    """The routed block timed at every corner of block.period: an SDC per corner from spec.yaml, OpenRCX
+    per distinct RC pair, OpenSTA per corner; what OpenSTA applied compared with spec.yaml."""
+    block = spec.block()
+    sdcs = {}
+    for corner in block["period"]:
+        sdcs[corner] = out / f"{TOP}_{corner}.sdc"
+        sdcs[corner].write_text(sdc_text(block, corner, design=TOP))
+    rc = extract_corners(out, cells, def_file, block)
+    bad = {c: e["log"] for c, e in rc.items() if e["exit"] != 0 or not Path(e["spef"]).exists()}
+    if bad:
+        return {"error": f"OpenRCX failed: {bad}"}
+    extractions = list({e["name"]: e for e in rc.values()}.values())
+    jobs = [(corner, corner, sdcs[corner], rc[corner]["spef"]) for corner in sdcs]
+    applied = readback(out / "sta", vfile, cells, jobs, extractions, timing=True)
+    summary = {c: timing_summary(applied[c].pop("timing"), insts) for c in applied}
+    report = out / "timing.txt"
+    files = {"sdc": {c: str(p) for c, p in sdcs.items()}, "spef": {c: e["spef"] for c, e in rc.items()},
+             "rcx_log": {c: e["log"] for c, e in rc.items()}, "timing": str(report)}
+    report.write_text(timing_text(summary, block, {"OpenSTA": out / "sta" / "<corner>.{setup,hold,drv}",
+                                                   "SDC": out / f"{TOP}_<corner>.sdc"}))
+    return {"timing": summary, "applied": applied, "readback_problems": check_applied(applied, block),
+            "extractions": extractions, "files": files}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(BUILD / "block"))
@@ -406,6 +689,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     res = place_and_route_block(a.out, None, a.copies, a.threads, a.pad_sites)
     res.pop("instances", None)
+    res.pop("applied", None)
     print(json.dumps(res, indent=1))
 
 

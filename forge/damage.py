@@ -135,9 +135,11 @@ def remove_in_box(src: Path, dst: Path, layer: str, box_nm):
     return dst
 
 
-def nwell_tied_to_vdd(src: Path, dst: Path, tap_box_nm, nwell_x_nm, rail_y=3780):
+def nwell_tied_to_vdd(src: Path, dst: Path, tap_box_nm, nwell_x_nm, rail_y=None):
     """The thick-oxide NWell tied to VDD instead of VDDH: its VDDH tap's contacts removed and tap
     Activ with contacts put under the VDD rail across the well (what a frame tap there would do)."""
+    from .layout import VDD_Y
+    rail_y = VDD_Y if rail_y is None else rail_y
     ly, top = _open(src)
     cont = top.shapes(_layer(ly, "Cont"))
     box = kdb.Box(*tap_box_nm)
@@ -179,3 +181,63 @@ def lef_macro_dropped(lef_text: str, cell: str):
     if n != 1:
         raise ValueError(f"no MACRO {cell}")
     return out
+
+
+# -- the damage kinds of data/spec.yaml `damage:` ------------------------------------------------
+def _too_wide(lab, ref, out):
+    """The reference drawn one grid step wider than its outline."""
+    import copy
+    from .build import build_reference
+    from .layout import FRAME
+    wide = copy.deepcopy(lab.spec)
+    wide["outline"]["width"] += FRAME["grid"]
+    return build_reference(lab, wide, out / "too_wide" / f"{lab.cell}.gds")
+
+
+def _contact_removed(lab, ref, out):
+    dmg = lab.spec["damage"]
+    if "contact_box" in dmg:       # a pad away from the input's track
+        return remove_in_box(ref, out / "contact_removed.gds", "Cont", dmg["contact_box"])
+    return remove_gate_contact(ref, out / "contact_removed.gds", dmg["contact_of"])
+
+
+def _nwell_on_vdd(lab, ref, out):
+    dmg = lab.spec["damage"]
+    return nwell_tied_to_vdd(ref, out / "nwell_on_vdd.gds", dmg["hv_tap"], dmg["hv_nwell_x"])
+
+
+# kind -> maker(lab, reference GDS, output folder) -> damaged GDS; the layout kinds graded by the checker
+MAKERS = {
+    "too_wide": _too_wide,
+    "spacing_cut": lambda lab, ref, out: spacing_cut(ref, out / "spacing_cut.gds"),
+    "contact_removed": _contact_removed,
+    "inputs_swapped": lambda lab, ref, out: swap_pin_labels(ref, out / "inputs_swapped.gds",
+                                                            *lab.spec["damage"]["swap_inputs"]),
+    "inner_node_cut": lambda lab, ref, out: cut_metal(ref, out / "inner_node_cut.gds", lab.spec["damage"]["cut_node"]),
+    "cross_gate_cut": lambda lab, ref, out: remove_in_box(ref, out / "cross_gate_cut.gds", "Via1",
+                                                          lab.spec["damage"]["cross_gate_via"]),
+    "nwell_on_vdd": _nwell_on_vdd,
+}
+# the view kinds: damaged LEF or Liberty text, caught by the view checks
+TEXT_MAKERS = {
+    "lef_pin_moved": lambda lab, lef_text, lib_text: lef_pin_moved(lef_text, lab.pins("input")[0]),
+    "liberty_delay_halved": lambda lab, lef_text, lib_text: _halve_first_delay(lib_text),
+}
+
+
+def _halve_first_delay(lib_text):
+    from .libcheck import halve_first_delay
+    return halve_first_delay(lib_text)
+
+
+def applies(entry, lab):
+    """A spec damage kind applies to a lab when the cell.yaml gives one of the places it needs."""
+    needs = entry.get("needs")
+    return not needs or any(k in lab.spec.get("damage", {}) for k in needs)
+
+
+def layout_kinds(lab):
+    """{kind: spec entry} of the layout damage kinds the checker must catch on this lab's cell."""
+    from . import spec
+    lab_name = lab.name.split("/")[0]
+    return {k: v for k, v in spec.damage_kinds(lab_name).items() if k in MAKERS and applies(v, lab)}

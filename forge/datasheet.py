@@ -173,7 +173,7 @@ def dynamic_section(lab, pex):
                 worst[corner] = min(worst.get(corner, w), w)
         t = worst["slow"]
         bound = "at least " if t >= HOLD_STOP_S else ""
-        lines += ["", f"Minimum clock frequency (slow, 1.08 V, 125 C; the output is held for half of a 50 % "
+        lines += ["", f"Minimum clock frequency (slow, {CORNERS['slow'][1]:.2f} V, {CORNERS['slow'][2]:.0f} C; the output is held for half of a 50 % "
                   f"clock period): {bound}{1 / (2 * t) / 1e6:.3g} MHz "
                   f"(shortest hold {'more than ' if bound else ''}{t * 1e9:.1f} ns).", "",
                   f"Energy per clock cycle (CLK {1 / CYCLE_PERIOD_S / 1e6:.0f} MHz, D toggling once per cycle, "

@@ -2,7 +2,9 @@
 
 The kit deck's start-up dominates a slice's DRC (20 slices in one run took 1.8 x one slice), so the
 landing check, `make` and `grade-all` check all their layouts in a few runs, one per allowed CPU.
-A student's single GDS still goes through the kit deck alone (forge/signoff.run_drc).
+A student's single GDS still goes through the kit deck alone (forge/signoff.run_drc), and so does a
+layout with shapes outside its outline's window (forge/grading.outline_window): one reaching far out
+would overflow the batch's 32-bit coordinates or cover its neighbours.
 """
 import collections
 import re
@@ -17,6 +19,32 @@ from .tech import cpus
 GAP_NM = 40_000      # between layouts: far beyond the kit's largest spacing rule (NWell, TGO: a few um)
 
 
+def _top(src):
+    """The layout's own top cell, as _place copies it (not KLayout's context cell)."""
+    return [c for c in src.top_cells() if not c.name.startswith("$$$")][0]
+
+
+def _lab_of_cell():
+    """{cell name: Lab} of the cells exactly one lab grades."""
+    from . import grading
+    labs = [grading.Lab(f) for f in grading.lab_folders()]
+    cells = collections.Counter(lab.cell for lab in labs)
+    return {lab.cell: lab for lab in labs if cells[lab.cell] == 1}
+
+
+def _flat(gds: Path):
+    """(layout, cell): the layout's top cell flattened at 1 nm, as _place copies it."""
+    src = kdb.Layout()
+    src.read(str(gds))
+    top = _top(src)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell(top.name)
+    cell.copy_tree(top)
+    cell.flatten(True)
+    return ly, cell
+
+
 def _place(gds_files, out: Path, top: str):
     """Write one GDS: every layout flattened into a cell of its own, in a row, GAP_NM apart.
     Returns the placed windows (left, bottom, right, top) and offsets (dx, dy) in nm, one per input."""
@@ -27,9 +55,8 @@ def _place(gds_files, out: Path, top: str):
     for k, gds in enumerate(gds_files):
         src = kdb.Layout()
         src.read(str(gds))
-        tops = [c for c in src.top_cells() if not c.name.startswith("$$$")]
         cell = ly.create_cell(f"L{k:04d}")
-        cell.copy_tree(tops[0])             # copy_tree converts any database unit to 1 nm
+        cell.copy_tree(_top(src))           # copy_tree converts any database unit to 1 nm
         cell.flatten(True)
         box = cell.bbox()
         if box.empty():
@@ -76,12 +103,39 @@ def _attribute(db: Path, windows, offsets, top: str):
     return results, orphans
 
 
-def run_drc_many(gds_files, run_dir: Path, runs=None):
+def split(gds_files, labs=None):
+    """(indices of the layouts a batch may hold, {index: top cell name} of those that run alone).
+    labs: the Lab (or lab folder) of every layout, or a list with one per layout; by default the lab
+    grading the layout's top cell. A layout with shapes outside that lab's outline window, or with no
+    lab, runs alone."""
+    from . import grading
+    given = None
+    if labs is not None:
+        given = list(labs) if isinstance(labs, (list, tuple)) else [labs] * len(gds_files)
+        if len(given) != len(gds_files):
+            raise ValueError(f"{len(given)} labs for {len(gds_files)} layouts")
+        given = [lab if isinstance(lab, grading.Lab) else grading.Lab(lab) for lab in given]
+    by_cell = _lab_of_cell() if given is None else {}
+    batched, alone = [], {}
+    for i, gds in enumerate(gds_files):
+        ly, flat = _flat(gds)
+        lab = given[i] if given is not None else by_cell.get(flat.name)
+        if lab is None or grading.shapes_outside(ly, flat, grading.outline_window(lab).to_itype(ly.dbu)):
+            alone[i] = flat.name
+        else:
+            batched.append(i)
+    return batched, alone
+
+
+def run_drc_many(gds_files, run_dir: Path, runs=None, labs=None):
     """Kit DRC (--no_density) on many layouts in `runs` kit runs side by side (default: one per allowed
-    CPU). Returns one DrcResult per input, in order. A marker that cannot be placed is an error."""
+    CPU). Returns one DrcResult per input, in order. A marker that cannot be placed is an error.
+    A layout split() keeps out of the batches gets the kit deck on its own file, as checker.py runs it
+    (labs: as for split)."""
     gds_files = [Path(g) for g in gds_files]
+    batched, alone = split(gds_files, labs)
     runs = max(1, min(runs or cpus(), len(gds_files)))
-    groups = [list(range(k, len(gds_files), runs)) for k in range(runs)]
+    groups = [batched[k::runs] for k in range(min(runs, len(batched)))]
 
     def one(k, members):
         d = run_dir / f"batch{k}"
@@ -95,9 +149,15 @@ def run_drc_many(gds_files, run_dir: Path, runs=None):
             raise RuntimeError(f"batched kit DRC: markers outside every layout in {d}: {dict(orphans)}")
         return members, each
 
+    def single(i):
+        return [i], [run_drc(gds_files[i], alone[i], run_dir / f"alone{i:04d}")]
+
     results = [None] * len(gds_files)
     with ThreadPoolExecutor(runs) as pool:
-        for members, each in pool.map(lambda a: one(*a), enumerate(groups)):
+        futs = [pool.submit(one, k, members) for k, members in enumerate(groups)]
+        futs += [pool.submit(single, i) for i in alone]
+        for fut in futs:
+            members, each = fut.result()
             for i, r in zip(members, each):
                 results[i] = r
     return results

@@ -3,9 +3,10 @@
     python -m forge.gradeall LAB DIR [--out OUT] [--slurm]
 
 Side by side on the allowed CPUs: every readable layout is admitted by the checker, their kit DRC
-runs in a few batched runs, then each submission is graded by the same code as checker.py (with
-its DRC result handed in). Writes OUT/grades.csv (student, grade, points per stage, first reason)
-and OUT/reports/<student>.json and .txt; prints a line per finished submission.
+runs in a few batched runs (a layout with shapes outside its outline's window gets a kit run of its
+own), then each submission is graded by the same code as checker.py (with its DRC result handed
+in). Writes OUT/grades.csv (student, grade, points per stage, first reason) and
+OUT/reports/<student>.json and .txt; prints a line per finished submission.
 
 --slurm writes OUT/grade-all.slurm instead: a Slurm job array with one task per submission, each
 running the lab's checker.py on one file, and a last step merging the per-student JSON into
@@ -69,7 +70,8 @@ def grade_folder(lab, folder: Path, out: Path, jobs=None, say=print):
         if admitted:
             say(f"{len(files)} submissions, {len(admitted)} readable: kit DRC in batched runs")
             try:
-                drc = dict(zip(admitted, drcbatch.run_drc_many(list(admitted.values()), scratch / "drc", jobs)))
+                drc = dict(zip(admitted, drcbatch.run_drc_many(list(admitted.values()), scratch / "drc", jobs,
+                                                               labs=lab)))
             except RuntimeError as exc:    # a layout the batch cannot place: each runs the kit deck alone
                 say(f"batched DRC not usable ({str(exc)[:120]}); DRC per submission")
         results, t0 = {}, time.time()

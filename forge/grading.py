@@ -23,12 +23,13 @@ from pathlib import Path
 
 import yaml
 
+from . import spec
+
 MAX_BYTES = 20 * 1024 * 1024          # a slice is a few kB; anything this large is not a slice
 NAME_OK = re.compile(r"^[A-Za-z_][A-Za-z0-9_]{0,63}$")
-POINTS = {"outline": 15, "drc": 20, "lvs": 20, "sim_typ": 10, "sim_slow": 10, "sim_fast": 10, "objective": 15}
-POINTS_NO_OBJECTIVE = {**{k: v for k, v in POINTS.items() if k != "objective"},
-                       "sim_typ": 15, "sim_slow": 15, "sim_fast": 15}
-SIM_CORNERS = ("typ", "slow", "fast")
+POINTS = dict(spec.spec()["points"])
+POINTS_NO_OBJECTIVE = {**{k: v for k, v in POINTS.items() if k != "objective"}, **spec.spec()["points_no_objective"]}
+SIM_CORNERS = tuple(spec.corners())
 
 
 @dataclass
@@ -66,12 +67,22 @@ class Report:
                 "stages": [asdict(s) for s in self.stages], "reasons": self.reasons}
 
 
+def cell_spec(folder: Path) -> dict:
+    """A cell's cell.yaml completed from data/spec.yaml: the slice height and the lab's objectives."""
+    cell = yaml.safe_load((Path(folder) / "cell.yaml").read_text())
+    cell["outline"]["height"] = spec.spec()["slice"]["height"]
+    objectives = spec.objectives(cell["cell"])
+    if objectives:
+        cell["objectives"] = objectives
+    return cell
+
+
 class Lab:
     """A lab folder: cell.yaml, hand netlist, Verilog model, stimulus, reference figures."""
 
     def __init__(self, folder: Path):
         self.folder = Path(folder)
-        self.spec = yaml.safe_load((self.folder / "cell.yaml").read_text())
+        self.spec = cell_spec(self.folder)
         self.cell = self.spec["cell"]
         self.netlist = self.folder / f"{self.cell}.cdl"
         self.verilog = self.folder / f"{self.cell}.v"
@@ -140,6 +151,9 @@ def admit(gds: Path, lab: Lab, work: Path):
         layout = normalise.read_layout(gds)
     except Exception as exc:          # a damaged stream must end in a reason, not a traceback
         return None, f"the GDS cannot be read: {str(exc).splitlines()[0][:200]}"
+    max_cells = spec.limits()["cells"]
+    if layout.cells() > max_cells:
+        return None, f"the GDS holds {layout.cells()} cells; the limit is {max_cells} (a slice needs a few)"
     tops = normalise.top_cells(layout)
     if not tops:
         return None, "the GDS has no top cell" + (" with any shapes" if layout.cells() else "")
@@ -166,8 +180,38 @@ def admit(gds: Path, lab: Lab, work: Path):
 
 
 # -- stage a: outline and slice invariants -------------------------------------------------------
+def outline_window(lab: Lab):
+    """The slice outline grown by the overhang the outline stage allows (a kdb.DBox, um): what the
+    extraction reads of a layout."""
+    import klayout.db as kdb
+    grow = spec.limits()["outline_overhang_um"]
+    outline = kdb.DBox(0, 0, lab.spec["outline"]["width"] / 1000, lab.spec["outline"]["height"] / 1000)
+    return outline.enlarged(grow, grow)
+
+
+def shapes_outside(ly, top, window):
+    """(count, distance, layer key, bounding box) of the shapes not inside `window` (database units)
+    with the farthest one's, or None; a layer lying inside is not walked shape by shape."""
+    found, far = 0, None
+    for li in ly.layer_indexes():
+        bbox = top.bbox_per_layer(li)
+        if bbox.empty() or bbox.inside(window):
+            continue
+        info = ly.get_info(li)
+        for shape in top.shapes(li).each():
+            b = shape.bbox()
+            if b.inside(window):
+                continue
+            found += 1
+            dist = max(window.left - b.left, b.right - window.right, window.bottom - b.bottom, b.top - window.top)
+            if far is None or dist > far[0]:
+                far = (dist, (info.layer, info.datatype), b)
+    return (found, *far) if found else None
+
+
 def check_outline(gds: Path, lab: Lab):
     import klayout.db as kdb
+    from . import normalise
     from .layout import FRAME, TRACKS
     from .tech import LAYER
     ly = kdb.Layout()
@@ -194,6 +238,12 @@ def check_outline(gds: Path, lab: Lab):
         problems.append(f"width {um(w)} um is not on the {um(FRAME['grid'])} um grid")
     if w != want_w:
         problems.append(f"width {um(w)} um, the outline says {um(want_w)} um")
+    outside = shapes_outside(ly, top, outline_window(lab).to_itype(ly.dbu))
+    if outside:
+        n, dist, key, box = outside
+        problems.append(f"{n} shape(s) outside the outline ({um(want_w)} x {um(want_h)} um, passed by at most "
+                        f"{spec.limits()['outline_overhang_um']} um); the farthest, on {normalise.layer_name(key)} at "
+                        f"({um(box.left)}, {um(box.bottom)})-({um(box.right)}, {um(box.top)}) um, is {um(dist)} um out")
     m1, activ, cont, psd, nwell = (region(n) for n in ("Metal1", "Activ", "Cont", "pSD", "NWell"))
     half = FRAME["rail_half_width"]
     for label, y, tap in (("VSS", 0, "p"), ("VDD", FRAME["vdd_rail_y"], "n"), ("VSS", want_h, "p")):
@@ -341,6 +391,15 @@ def energy_stage(lab, energies, shares, transitions, figures):
                  {"energy_fJ": data, **({"split_fJ": split} if split else {}), **({"delay": delays} if delays else {})})
 
 
+def not_simulated(report, pts, why, objective_why):
+    """The simulation stages (and the objective) lost for one reason; the report as it stands."""
+    for corner in SIM_CORNERS:
+        report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"], why))
+    if "objective" in pts:
+        report.add(Stage("objective", 0, pts["objective"], objective_why))
+    return report
+
+
 def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None, report_dir=None) -> Report:
     """Grade one GDS. keep: folder to keep the run in (else a private temp folder, removed).
     drc: a signoff.DrcResult for this very layout from a batched kit DRC run (forge/drcbatch.py);
@@ -385,23 +444,21 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None, repor
         t0 = time.time()
         try:
             # extracted (Magic, lumped C: 0.5 s where klayout-pex takes 10 s, energies within 4 % on the
-            # slices) and simulated as drawn even after an LVS mismatch: students see what it does
-            pex = signoff.run_magic_pex(gds, lab.cell, work / "pex")
+            # slices) and simulated as drawn even after an LVS mismatch: students see what it does.
+            # Magic reads the outline's window only: a shape far outside costs it nothing
+            pex = signoff.run_magic_pex(gds, lab.cell, work / "pex", window=outline_window(lab))
         except RuntimeError as exc:
-            for corner in SIM_CORNERS:
-                report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"], f"extraction failed: {exc}"))
-            if "objective" in pts:
-                report.add(Stage("objective", 0, pts["objective"], "not measured: extraction failed"))
-            return report
+            return not_simulated(report, pts, f"extraction failed: {exc}", "not measured: extraction failed")
         pex_s = time.time() - t0
         if not signoff.device_count(pex):      # an empty frame (the starter): say what is missing
             wanted = signoff.device_count(lab.netlist)
             why = f"the extracted layout has no transistors: draw the {wanted} devices of {lab.netlist.name}"
-            for corner in SIM_CORNERS:
-                report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"], why))
-            if "objective" in pts:
-                report.add(Stage("objective", 0, pts["objective"], "not measured: " + why))
-            return report
+            return not_simulated(report, pts, why, "not measured: " + why)
+        devices, max_devices = signoff.device_count(pex), spec.limits()["extracted_devices"]
+        if devices > max_devices:             # ngspice's cost grows with them: bounded before it runs
+            why = (f"not simulated: the extracted layout has {devices} transistors; the limit is {max_devices} "
+                   f"({lab.netlist.name} has {signoff.device_count(lab.netlist)})")
+            return not_simulated(report, pts, why, why)
         inputs, vectors = model.read_stimulus(lab.stimulus)
         outputs = lab.pins("output")
         expect = model.model_outputs(lab.verilog, lab.cell, inputs, outputs, vectors, PERIOD_S * 1e9)
@@ -419,9 +476,9 @@ def grade(gds_path, lab_folder, keep=None, reference_mode=False, drc=None, repor
                     (got, energy), secs = fut.result()
                 except RuntimeError as exc:    # ngspice gave up (a floating gate, no operating point)
                     last = [ln for ln in str(exc).splitlines() if ln.strip()][-1:] or ["no message"]
-                    report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"],
-                                     "ngspice could not simulate the extracted layout (often a gate or node "
-                                     f"connected to nothing): {last[0].strip()[:160]}"))
+                    why = ("ngspice could not simulate the extracted layout (often a gate or node connected to "
+                           f"nothing): {last[0].strip()[:160]}") if not isinstance(exc, sim.PointLimit) else str(exc)
+                    report.add(Stage(f"sim_{corner}", 0, pts[f"sim_{corner}"], why))
                     sims_ok = False
                     continue
                 energies[corner] = energy / max(transitions, 1)

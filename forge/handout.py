@@ -18,22 +18,35 @@ from .layout import FRAME, ROW, THICK, TRACKS
 from .tech import BUILD, CORNERS, REPO, VDDH
 
 OUT = BUILD / "handout"
-THESIS_NAME = "000_74280095c0a6005a.txt"      # the pulse-counter thesis, as the seeds index names it
+# The pulse-counter thesis, found by its title in the reference documents' index (the index names
+# each document's file; a file name is never fixed here).
+THESIS_TITLE = "4-7GHz Tunable Programmable Pulse Generator in 65nm CMOS"
 THESIS_PLACES = [REPO.parent / "shared" / "seeds", REPO.parent.parent / "shared" / "seeds"]
-THESIS_TITLE = "4-7GHz Tunable Programmable Pulse Generator in 65nm CMOS (NTNU master's thesis)"
 
 
-def thesis_path():
-    return next((p / THESIS_NAME for p in THESIS_PLACES if (p / THESIS_NAME).exists()), None)
+def thesis_path(places=None):
+    """The thesis's text, by its title in <place>/INDEX.md; an error naming every place looked in."""
+    places = THESIS_PLACES if places is None else places
+    looked = []
+    for place in places:
+        index = Path(place) / "INDEX.md"
+        looked.append(str(index))
+        if not index.is_file():
+            continue
+        for line in index.read_text().splitlines():
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if line.startswith("|") and len(cells) >= 2 and cells[0] == THESIS_TITLE:
+                path = Path(place) / cells[1]
+                if path.is_file():
+                    return path
+                looked[-1] += f" (lists it as {cells[1]}, not there)"
+    raise FileNotFoundError(f"the thesis '{THESIS_TITLE}' is not found by its title in: {'; '.join(looked)}")
 
 
-def thesis_sections():
-    """Section number -> title, from the thesis's table of contents ({} if the text is not here)."""
-    path = thesis_path()
-    if path is None:
-        return {}
+def thesis_sections(places=None):
+    """Section number -> title, from the thesis's table of contents."""
     out = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in thesis_path(places).read_text(errors="replace").splitlines():
         m = re.match(r"^(\d+(?:\.\d+)+)\.?\s+(.+?)\s*(?:\.\s*){3,}\s*\d+\s*$", line)
         if m and m.group(1) not in out:
             out[m.group(1)] = re.sub(r"\s*<sup>(.*?)</sup>\s*", r"\1", m.group(2)).strip()
@@ -51,7 +64,7 @@ def description(lab: Lab):
 
 
 def circuit_text(lab: Lab):
-    """The description without its 'Lab N, cell M:' lead."""
+    """The description without its opening 'Lab N, cell M:'."""
     text = re.sub(r"^Lab \w+(, (cell|bit) \d+)?:\s*", "", description(lab))
     return text[:1].upper() + text[1:]
 
@@ -124,7 +137,6 @@ def sheet(lab: Lab) -> str:
     cell = lab.cell
     w, h = spec["outline"]["width"], spec["outline"]["height"]
     um = lambda v: f"{v / 1000:.2f}"      # noqa: E731
-    sections = thesis_sections()
     refs = thesis_refs(lab)
     sub = schematic.read_cdl(lab.netlist)
     notes, names, vectors = stimulus_notes(lab)
@@ -138,8 +150,12 @@ def sheet(lab: Lab) -> str:
                                                 else "") + ".", "",
            "## Circuit", "", circuit_text(lab), ""]
     if refs:
-        named = "; ".join(f"{r} {sections[r]}" if r in sections else r for r in refs)
-        out.append(f"From the pulse-counter thesis ({THESIS_TITLE}), section {named}.")
+        sections = thesis_sections()
+        unknown = [r for r in refs if r not in sections]
+        if unknown:
+            raise ValueError(f"{lab.folder / 'cell.yaml'} cites thesis sections {unknown}, not in its contents")
+        named = "; ".join(f"{r} {sections[r]}" for r in refs)
+        out.append(f"From the pulse-counter thesis ({THESIS_TITLE}, NTNU master's thesis), section {named}.")
     else:
         out.append("Not in the pulse-counter thesis: this cell is the counter's interface to the 3.3 V control "
                    "domain, added for SG13G2 (docs/shifters.md compares it with the kit's IO level shifters).")
@@ -249,7 +265,11 @@ def main(argv=None):
         return 2
     for folder in folders:
         lab = Lab(folder)
-        out = build_one(lab, Path(args.out).resolve())
+        try:
+            out = build_one(lab, Path(args.out).resolve())
+        except (FileNotFoundError, ValueError) as e:      # no sheet without its thesis section titles
+            print(f"handout {lab.name}: {e}", file=sys.stderr)
+            return 1
         print(f"{out}/: " + ", ".join(files(lab)))
     return 0
 

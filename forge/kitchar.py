@@ -13,15 +13,15 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import charact, kitref
+from . import charact, kitref, spec
 from .tech import LIB_SUFFIX, REPO, STDCELL
 
 KIT_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
 KIT_LIB = STDCELL / "lib"
 
-# Bars (issue 15): median delay and transition error within 5 %, every point within 15 %,
-# pin capacitance within 10 %.
-MEDIAN_BAR, POINT_BAR, CAP_BAR = 0.05, 0.15, 0.10
+# Bars: median delay and transition error, every point, pin capacitance (data/spec.yaml characteriser).
+_BARS = spec.spec()["characteriser"]          # accuracy on the kit's own cells, data/spec.yaml
+MEDIAN_BAR, POINT_BAR, CAP_BAR = _BARS["median"], _BARS["point"], _BARS["pin_capacitance"]
 
 # The kit cells as our cell.yaml specs would state them (pins, arcs, latch, constraints).
 _IO = lambda ins, outs: {**{p: ["input", None] for p in ins}, **{p: ["output", None] for p in outs},  # noqa: E731
@@ -233,8 +233,12 @@ def main(argv=None):
     text = report(results)
     print(text)
     print("seconds per cell and corner: " + ", ".join(f"{r['cell']} {r['corner']} {r['seconds']:.0f}" for r in results))
+    table = {tuple(line.split(" | ")[:2]): line for line in text.splitlines() if line.startswith("| sg13g2_")}
     for figure, (measured, bar) in unmet_rows(results).items():
-        print(f"| {figure} | {measured:+.1f} % | within {bar:.0f} % | forge/kitchar.py |")
+        cell, corner = re.search(r"`(\S+)` \((\w+)\)", figure).groups()
+        row = table[(f"| {cell}", corner)].replace("|", "\\|")      # the cause: this line of the report
+        print(f"| {figure} | {measured:+.1f} % | within {bar:.0f} % | forge/kitchar.py | "
+              f'holds docs/charact-accuracy.md "{row}" |')
     if args.out:          # the measured part between the markers; the prose around it is kept
         old = args.out.read_text() if args.out.exists() else f"{BEGIN}\n{END}\n"
         head, rest = old.split(BEGIN)

@@ -4,10 +4,10 @@ import re
 from pathlib import Path
 
 from .sim import header, run_deck, subckt_ports
-from .tech import CORNERS, STDCELL
+from .tech import CORNERS, PLATFORM, STDCELL
 
 KIT_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
-KIT_LEF = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
+KIT_LEF = PLATFORM / "lef" / "sg13g2_stdcell.lef"
 INVERTING = {"sg13g2_inv_1": True, "sg13g2_buf_1": False, "sg13g2_buf_4": False}
 PERIOD = 4e-9          # long enough for the slow corner to settle within each half period
 T0 = 0.2e-9            # first input edge; before it the DC operating point holds

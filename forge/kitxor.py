@@ -85,7 +85,7 @@ def find_kit_twins(gds_path, cell_name, layers=("Activ", "GatPoly", "Metal1")) -
                     break
             if not mos:
                 continue  # a sub-block without a transistor (fill, decap-less tie) proves nothing
-            # sub-block: origin-aligned in the lower row, mirrored at y=3.78 (brief), footprint placed in
+            # sub-block: origin-aligned in the lower row, mirrored at y=3.78, footprint placed in
             # either row (covers abutted upper-row MX at 7.56), and bbox-aligned
             ft = fp.transformed(t0)
             shifts = {(0, 0), (ob.left - kb.left, ob.bottom - kb.bottom)}

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import yaml
 
+from . import spec
 from .tech import REPO
 
 SLICE = yaml.safe_load((REPO / "data" / "slice.yaml").read_text())
-FRAME = SLICE["frame"]
+FRAME = {**spec.spec()["slice"], **SLICE["frame"]}     # the specification's frame, then our plan
 ROW = SLICE["row"]
 TRACKS = SLICE["tracks"]
 THICK = SLICE["thick_oxide"]
@@ -352,7 +353,7 @@ def write_gds(canvas, cell_name, path: Path):
 # The stages above share one device width per row and pads at the ends of a stack. The toggle and
 # the carry-lookahead stage mix widths (2x and 3x minimum transistors beside 0.64/1.22 um ones) and
 # need pads between fingers, above an empty PMOS band or on Metal2 jumpers across the rows, so these
-# helpers draw one piece at a time in row-local coordinates (lower-row orientation, as Row does).
+# functions draw one piece at a time in row-local coordinates (lower-row orientation, as Row does).
 LANE_T = 3300           # centre of a Metal1 channel above the PMOS contacts, under the VDD rail
 LANE_T_HALF = 80        # 0.16 um wide: 0.185 um above the contacts' strips, 0.18 um under the rail
 LANE_T_VIA = 3235       # a Via1 on lane T: its 0.29 um Metal1 pad reaches the channel's top

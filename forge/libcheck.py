@@ -6,11 +6,11 @@ that a machine with another core count still compares equal while a changed tabl
 """
 import re
 
-from . import charact
+from . import charact, spec
 
-LIB_REL_TOL = 0.01       # 1 % on simulated numbers
-LIB_ABS_TOL = 1e-4       # 0.1 ps, 0.1 fF, 0.1 fJ in the Liberty units (ns, pF, pJ)
-ARC_TOL = 0.10           # re-simulated arc against its table: within 10 %
+LIB_REL_TOL = spec.landing()["liberty_rel_tolerance"]    # simulated numbers, relative
+LIB_ABS_TOL = spec.landing()["liberty_abs_tolerance"]    # near zero, in the Liberty units (ns, pF, pJ)
+ARC_TOL = spec.landing()["arc_tolerance"]                # a re-simulated arc against its table
 NUM = re.compile(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
 
 

@@ -50,6 +50,7 @@ def icarus(testbench: str, sources, flags=("-gspecify",)):
                               capture_output=True, text=True)
         if comp.returncode != 0:
             raise RuntimeError("iverilog: " + comp.stderr.strip()[:500])
-        return subprocess.run(["vvp", "-n", str(work / "sim")], capture_output=True, text=True, timeout=120).stdout
+        # no time limit: our models and a testbench that ends in $finish after the last vector
+        return subprocess.run(["vvp", "-n", str(work / "sim")], capture_output=True, text=True).stdout
     finally:
         shutil.rmtree(work, ignore_errors=True)

@@ -123,7 +123,7 @@ def switching_deck(lab, pex, arcs, levels, corner, window_ns):
 def measure_switching(obj, lab, pex, work):
     arcs = [a for a in lab.spec["arcs"] if not charact.clocked(a)]
     hv = "VDDH" in lab.spec.get("supplies", {}) or bool(lab.spec.get("domains"))
-    levels = obj.get("vddh", [VDDH[obj["corner"]]]) if hv else [None]
+    levels = [VDDH[c] for c in obj.get("vddh_of", [obj["corner"]])] if hv else [None]   # VDDH of the named corners
     deck, cases = switching_deck(lab, pex, arcs, levels, obj["corner"], obj["window_ns"])
     r = sim.run_deck(deck, work / "switching", "switching")
     figs = {"vdd": CORNERS[obj["corner"]][1], "cases": [], "delay_ps": {}}

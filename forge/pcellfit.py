@@ -190,8 +190,9 @@ def build_gds(spec, cdl, variant, out: Path):
         js.write_text(json.dumps({"frame": str(frame_gds), "out": str(out), "H": H, "places": places}))
         script.write_text(KLAYOUT_SCRIPT)
         env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        # no time limit: our script placing a known list of the kit's PCells
         proc = subprocess.run(["klayout", "-zz", "-rd", f"spec_path={js}", "-r", str(script)],
-                              capture_output=True, text=True, env=env, timeout=300)
+                              capture_output=True, text=True, env=env)
     if proc.returncode or not out.exists():
         raise RuntimeError(f"klayout PCell placement failed: {proc.stdout[-800:]} {proc.stderr[-800:]}")
     return places

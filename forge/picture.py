@@ -8,9 +8,10 @@ from .tech import KLAYOUT_TECH
 LYP = KLAYOUT_TECH / "sg13g2.lyp"
 
 
-def render_png(gds_path, cell_name, png_path, width_px=1200, highlights=()):
+def render_png(gds_path, cell_name, png_path, width_px=1200, highlights=(), window=None):
     """Write `png_path` showing `cell_name` of `gds_path`, all hierarchy levels, kit colours; returns the path.
-    highlights: (layer, datatype, colour 0xRRGGBB, name) drawn on top in a bold frame (report markers)."""
+    highlights: (layer, datatype, colour 0xRRGGBB, name) drawn on top in a bold frame (report markers).
+    window: the area drawn (a klayout.db.DBox, um); default the cell's whole extent."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")   # white: readable in reports
     view.set_config("grid-visible", "false")
@@ -27,8 +28,12 @@ def render_png(gds_path, cell_name, png_path, width_px=1200, highlights=()):
     cv = view.cellview(idx)
     cv.cell = cv.layout().cell(cell_name)             # raises if the cell is absent, no silent empty picture
     view.max_hier()                                   # show sub-cell contents, not only frames
-    view.zoom_fit()
-    box = cv.cell.dbbox()
+    if window is None:
+        view.zoom_fit()
+        box = cv.cell.dbbox()
+    else:                                             # save_image fits the box to the picture's size
+        view.zoom_box(window)
+        box = window
     height_px = max(1, round(width_px * box.height() / box.width())) if box.width() > 0 else width_px
     png_path = Path(png_path)
     png_path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,7 @@
 """One Markdown page per graded submission: the grade table, the reasons, and the student's layout
-drawn by KLayout with the DRC markers and the first net LVS could not match highlighted."""
+drawn by KLayout with the DRC markers and the first net LVS could not match highlighted. The picture
+shows the outline's window (forge/grading.outline_window): a shape far outside would leave the slice
+a dot in a blank strip, so a line under the picture names what lies outside."""
 import re
 from pathlib import Path
 
@@ -30,9 +32,26 @@ def marked_copy(canonical: Path, drc_markers, net_shapes, out: Path):
     return out
 
 
+def outside_note(canonical: Path, window):
+    """One line on the shapes of the layout outside `window` (um), as the outline stage words it;
+    None if there are none."""
+    import klayout.db as kdb
+    from . import grading, normalise
+    ly = kdb.Layout()
+    ly.read(str(canonical))
+    found = grading.shapes_outside(ly, ly.top_cell(), window.to_itype(ly.dbu))
+    if not found:
+        return None
+    n, dist, key, box = found
+    um = lambda v: round(v * ly.dbu, 3)  # noqa: E731
+    return (f"{n} shape(s) lie outside the picture; the farthest, on {normalise.layer_name(key)} at "
+            f"({um(box.left)}, {um(box.bottom)})-({um(box.right)}, {um(box.top)}) um, is {um(dist)} um out.")
+
+
 def write(report, gds_path: Path, canonical: Path, lvs, work: Path, out_dir: Path):
     """Write out_dir/<cell>-<file>.md (and its .png when the layout was admitted); returns the page."""
-    from . import picture, signoff
+    import klayout.db as kdb
+    from . import grading, picture, signoff
     out_dir.mkdir(parents=True, exist_ok=True)
     name = page_name(report, gds_path)
     lines = [f"# {report.cell}: {Path(gds_path).name}", "",
@@ -55,15 +74,22 @@ def write(report, gds_path: Path, canonical: Path, lvs, work: Path, out_dir: Pat
             net_name, net_shapes = signoff.first_unmatched_net(lvs.lvsdb)
         marked = marked_copy(canonical, markers, net_shapes, work / f"{report.cell}_marked.gds")
         png = out_dir / f"{name}.png"
-        picture.render_png(marked, report.cell, png, highlights=[DRC_MARK, NET_MARK])
+        window = grading.outline_window(grading.Lab(grading.find_lab(report.lab)))
+        picture.render_png(marked, report.cell, png, highlights=[DRC_MARK, NET_MARK], window=window)
         legend = []
         if markers:
-            legend.append(f"red: {len(markers)} DRC marker(s)")
+            out = sum(1 for _, b in markers if not kdb.DBox(*b).inside(window))
+            legend.append(f"red: {len(markers)} DRC marker(s)"
+                          + (f", {out} of them outside the picture" if out else ""))
         if net_name:
             legend.append(f"blue: net {net_name}, the first LVS could not match")
         lines += ["", "## Layout", "", f"![{report.cell}]({png.name})", "",
-                  "Drawn by KLayout from the graded (normalised) layout" + (": " + "; ".join(legend) if legend else "")
-                  + ".", ""]
+                  f"Drawn by KLayout from the graded (normalised) layout over the outline's window "
+                  f"({window.left:g}, {window.bottom:g})-({window.right:g}, {window.top:g}) um"
+                  + (": " + "; ".join(legend) if legend else "") + ".", ""]
+        note = outside_note(canonical, window)
+        if note:
+            lines += [note, ""]
     page = out_dir / f"{name}.md"
     page.write_text("\n".join(lines) + "\n")
     return page

@@ -318,10 +318,13 @@ def _xschem(args, cwd):
 
 
 def _run(cmd, cwd):
-    """xschemrc puts netlist_dir under $PWD (the variable, not the working folder): both point to cwd."""
+    """xschemrc puts netlist_dir under $PWD (the variable, not the working folder): both point to cwd.
+    HOME too, its .xschem made first: xschem runs started together on a HOME without one race to make
+    it, and some exit with no netlist. PDK names the kit for xschemrc, whatever the machine's says."""
     import os
-    env = dict(os.environ, PWD=str(cwd))
-    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, env=env, timeout=120)
+    (Path(cwd) / ".xschem").mkdir(exist_ok=True)
+    env = dict(os.environ, PWD=str(cwd), HOME=str(cwd), PDK="ihp-sg13g2")
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, env=env)     # our schematics: no time limit
 
 
 def netlist(sch: Path, out_dir: Path) -> Path:

@@ -384,11 +384,23 @@ def device_count(netlist: Path) -> int:
                if line[:1] in "MmXx" and re.search(r"\bsg13_(lv|hv)_[np]mos\b", line))
 
 
-def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
+def run_magic_pex(gds: Path, top: str, out_dir: Path, window=None) -> Path:
     """Magic's extraction with lumped coupling and ground capacitance (ext2spice cthresh 0) of a flat
-    GDS: the devices as drawn and every net's capacitance, in under a second for a slice."""
+    GDS: the devices as drawn and every net's capacitance, in under a second for a slice.
+    window (a kdb.DBox, um), given for a student's layout: Magic reads a copy with only the layers that
+    carry devices or connections, cut to it (normalise.extraction_gds; the grade gives the slice outline
+    and the overhang the outline stage allows). Magic's run is bounded by its input, checked first
+    against data/spec.yaml `limits:` (cells, extent; with a window also vertices and merged polygons
+    per layer and in all, a slice's): past one, RuntimeError says which. Without a window the layout
+    is one we drew (a bench's slice, the lab 7 column of seven slices)."""
+    from . import normalise
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
+    if window is not None:
+        gds = normalise.extraction_gds(gds, top, out_dir / f"{top}_extract.gds", window)
+    too_large = normalise.extraction_size(gds, top, counts=window is not None)
+    if too_large:
+        raise RuntimeError(f"not extracted: {too_large}")
     spice = out_dir / f"{top}_magic_pex.spice"
     script = out_dir / "extract.tcl"
     script.write_text("\n".join([
@@ -396,7 +408,7 @@ def run_magic_pex(gds: Path, top: str, out_dir: Path, timeout=300) -> Path:
         f"gds read {Path(gds).resolve()}", f"load {top}", "select top cell", "port makeall", f"extract path {out_dir}",
         "extract all", "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {spice}", "quit -noprompt", ""]))
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                          capture_output=True, text=True, cwd=out_dir, timeout=timeout, stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
     (out_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     if not spice.exists() or f".subckt {top}" not in spice.read_text():
         raise RuntimeError(f"Magic extraction failed (exit {proc.returncode}); see {out_dir / 'magic.log'}")

@@ -4,10 +4,12 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
 from pathlib import Path
 
+from . import ngrun, spec
 from .tech import CORNERS, NGSPICE_DIR, VDDH, cpus
 
 MEAS_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
@@ -38,8 +40,23 @@ def header(corner: str) -> str:
     return f"* corner {corner}\n.lib cornerMOSlv.lib {section}\n.lib cornerMOShv.lib {section}\n.temp {temp}\n"
 
 
+class PointLimit(RuntimeError):
+    """A run stopped at data/spec.yaml's limits: tran_points (forge/ngrun.py)."""
+
+
+def limited(deck: str) -> str:
+    """The deck with ngspice's Newton iteration limits written after its title line (data/spec.yaml
+    limits: ngspice_options; ngspice's own defaults, which no deck of ours changes): every operating point
+    and time point is solved within a count of iterations, stated where it is read."""
+    opts = " ".join(f"{k}={v}" for k, v in spec.limits()["ngspice_options"].items())
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.options {opts}\n{rest}"
+
+
 def run_deck_text(deck: str, workdir: Path = None, name="deck") -> str:
-    """Run one batch deck and return what ngspice printed. Raises on a simulator error."""
+    """Run one batch deck and return what ngspice printed. Raises on a simulator error, PointLimit when
+    the run passes the accepted time point limit (forge/ngrun.py: `ngspice -b` through the shared
+    library, counting them; bounded by a count, not seconds)."""
     own = workdir is None
     workdir = Path(tempfile.mkdtemp(prefix="ngs_")) if own else workdir
     workdir.mkdir(parents=True, exist_ok=True)
@@ -47,18 +64,32 @@ def run_deck_text(deck: str, workdir: Path = None, name="deck") -> str:
     # spin-waiting on shared cores made 8 parallel decks ten times slower than one
     init = (NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n"
     (workdir / ".spiceinit").write_text(init)
-    (workdir / f"{name}.sp").write_text(deck)
+    (workdir / f"{name}.sp").write_text(limited(deck))
     env = dict(os.environ, PDK="ihp-sg13g2")
+    # -I: the script's folder (forge/, with its array.py) must not shadow the standard library; -S: the
+    # runner needs nothing from site-packages (its start-up is most of what it adds to a run)
+    cmd = [sys.executable, "-I", "-S", str(Path(ngrun.__file__)), f"{name}.sp", "--max-points",
+           str(spec.limits()["tran_points"])]
     with RUNNING:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=900)
+        proc = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
     if own:
         shutil.rmtree(workdir, ignore_errors=True)
+    if proc.returncode == ngrun.LIMIT_EXIT:
+        reason = next((ln for ln in proc.stdout.splitlines() if ln.startswith(ngrun.LIMIT_MARK)),
+                      f"{ngrun.LIMIT_MARK} passed {spec.limits()['tran_points']} accepted time points")
+        raise PointLimit(f"ngspice stopped on {name}: {reason}")
     if proc.returncode != 0 or "simulation(s) aborted" in out or "no such vector" in out:
-        raise RuntimeError(f"ngspice failed on {name}: " + "\n".join(out.splitlines()[-15:]))
+        said = [ln for ln in out.splitlines() if not ln.startswith("ngrun: ")]
+        raise RuntimeError(f"ngspice failed on {name}: " + "\n".join(said[-15:]))
     return out
+
+
+def accepted_points(log: str) -> int:
+    """The accepted time points of a run, from its log (forge/ngrun.py's last line)."""
+    m = re.search(r"^ngrun: (\d+) accepted time points", log, re.M)
+    return int(m.group(1)) if m else -1
 
 
 def child_cpu_seconds():

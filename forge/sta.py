@@ -17,7 +17,6 @@ _ERR = re.compile(r"^\s*(Error\b|\[ERROR\b)|\berror:|\bFORGE_FAIL\b", re.M | re.
 # 6 columns but axis has 7" loads a truncated table with exit 0. With warnings_fail (default) any warning
 # fails the read; the kit's own typ Liberty and LEFs read with none.
 _WARN = re.compile(r"^\s*(Warning\b|\[WARNING\b)", re.M)
-_TIMEOUT_S = 300
 
 
 def _tcl_path(p):
@@ -32,11 +31,8 @@ def _run(cmd, script, warnings_fail):
     with tempfile.TemporaryDirectory(prefix="forge_sta_") as d:
         tcl = Path(d) / "script.tcl"
         tcl.write_text(script)
-        try:
-            proc = subprocess.run(cmd + [str(tcl)], capture_output=True, text=True, cwd=d,
-                                  timeout=_TIMEOUT_S)
-        except subprocess.TimeoutExpired as e:
-            return False, f"timeout after {_TIMEOUT_S} s\n{e.stdout or ''}{e.stderr or ''}"
+        # no time limit: OpenSTA / OpenROAD reading our own views with a script that ends in `exit`
+        proc = subprocess.run(cmd + [str(tcl)], capture_output=True, text=True, cwd=d)
     log = proc.stdout + proc.stderr
     ok = (proc.returncode == 0 and not _ERR.search(log) and "FORGE_DONE" in log
           and not (warnings_fail and _WARN.search(log)))

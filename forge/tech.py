@@ -2,6 +2,8 @@
 import os
 from pathlib import Path
 
+from . import spec
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
@@ -11,6 +13,8 @@ NGSPICE_DIR = KIT / "libs.tech" / "ngspice"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
 IO_LIB = KIT / "libs.ref" / "sg13g2_io"
 TOOLS_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))     # OpenROAD-flow-scripts
+PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
 
@@ -41,18 +45,12 @@ RULE_NM = {
     "Act.a": 150, "Act.b": 210,
 }
 
-CORNERS = {
-    # name: (model section, supply V, temperature C)
-    "typ": ("mos_tt", 1.20, 25.0),
-    "slow": ("mos_ss", 1.08, 125.0),
-    "fast": ("mos_ff", 1.32, -40.0),
-}
-LIB_SUFFIX = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
-
-# Second supply of the shifter labs (3.3 V control domain): typ 3.3 V; slow 3.0 V as the kit's IO
-# library (sg13g2_io_slow_1p08V_3p0V_125C.lib), fast 3.6 V (sg13g2_io_fast_1p32V_3p6V_m40C.lib).
-# Pins in this domain are named in cell.yaml `domains:`.
-VDDH = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
+# The three corners (data/spec.yaml `corners:`): name -> (kit model section, VDD, temperature C),
+# the Liberty file suffix, and the second supply of the 3.3 V control domain (labs 8-10; pins in
+# that domain are named in cell.yaml `domains:`).
+CORNERS = {name: (c["models"], c["vdd"], c["temp_c"]) for name, c in spec.corners().items()}
+LIB_SUFFIX = {name: c["liberty"] for name, c in spec.corners().items()}
+VDDH = {name: c["vddh"] for name, c in spec.corners().items()}
 
 
 def cpus():

@@ -254,12 +254,12 @@ def drawing_labels(src, dst):
 def context_cell(src, dst):
     """Meta information saved with the layout: KLayout writes it into a $$$CONTEXT_INFO$$$ cell."""
     ly, _ = _open(src)
-    ly.add_meta_info(kdb.LayoutMetaInfo("saved_by", "KLayout 0.30 session", None, True))
+    ly.add_meta_info(kdb.LayoutMetaInfo("saved_by", "KLayout 0.30", None, True))
     return _write(ly, dst)
 
 
 def stray_cells(src, dst):
-    """An empty cell left over from the session (a second, empty top cell) beside the design."""
+    """An empty cell left over from editing (a second, empty top cell) beside the design."""
     ly, _ = _open(src)
     ly.create_cell("Untitled")
     ly.create_cell("scratch$1")

@@ -40,7 +40,8 @@ def counted(sim_module):
     real = sim_module.subprocess.run
 
     def run(cmd, *a, **k):
-        if cmd and cmd[0] == "ngspice":
+        # `ngspice -b`, or the runner that drives ngspice's shared library (forge/ngrun.py)
+        if cmd and (cmd[0] == "ngspice" or any(str(c).endswith("ngrun.py") for c in cmd)):
             count[0] += 1
         return real(cmd, *a, **k)
     sim_module.subprocess = type("sp", (), {"run": staticmethod(run), "TimeoutExpired": subprocess.TimeoutExpired})

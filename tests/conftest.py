@@ -1,4 +1,4 @@
-"""Shared fixtures: references built once per session (one gdsfactory import), graded in parallel."""
+"""Shared fixtures: references built once per test run (one gdsfactory import), graded in parallel."""
 import contextlib
 import os
 import sys
@@ -11,7 +11,7 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from forge import build, drcbatch, grading  # noqa: E402
+from forge import build, drcbatch, grading, spec  # noqa: E402
 from forge.tech import cpus  # noqa: E402
 
 JOBS = int(os.environ.get("FORGE_JOBS") or cpus())
@@ -21,7 +21,7 @@ T_START = time.time()
 
 
 def timed(stage, fixed=False):
-    """Context helper: add wall time to a named stage of the summary (fixed: not per cell)."""
+    """Context manager: add wall time to a named stage of the summary (fixed: not per cell)."""
     if fixed:
         FIXED.add(stage)
     class _T:
@@ -94,32 +94,14 @@ def grade_many(work):
 def graded(labs, references, work, grade_many):
     """Every reference and its damaged copies, graded concurrently. References keep their run
     (work/<lab>/grade) so later checks reuse the extracted netlist."""
-    import copy
     from forge import damage
     jobs = []
     for lab in labs:
         ref = references[lab.name]
         out = work / lab.name / "damaged"
         out.mkdir(parents=True, exist_ok=True)
-        dmg = lab.spec["damage"]
-        wide = copy.deepcopy(lab.spec)
-        wide["outline"]["width"] += 480
-        made = {
-            "too_wide": build.build_reference(lab, wide, out / "too_wide" / f"{lab.cell}.gds"),
-            "spacing_cut": damage.spacing_cut(ref, out / "spacing_cut.gds"),
-            "contact_removed": (damage.remove_in_box(ref, out / "contact_removed.gds", "Cont", dmg["contact_box"])
-                                if "contact_box" in dmg else     # a pad away from the input's track
-                                damage.remove_gate_contact(ref, out / "contact_removed.gds", dmg["contact_of"])),
-            "inner_node_cut": damage.cut_metal(ref, out / "inner_node_cut.gds", dmg["cut_node"]),
-        }
-        if "swap_inputs" in dmg:        # a cell with one input has nothing to swap
-            made["inputs_swapped"] = damage.swap_pin_labels(ref, out / "inputs_swapped.gds", *dmg["swap_inputs"])
-        if "cross_gate_via" in dmg:     # a latch: one PMOS gate cut from the opposite drain
-            made["cross_gate_cut"] = damage.remove_in_box(ref, out / "cross_gate_cut.gds", "Via1",
-                                                          dmg["cross_gate_via"])
-        if "hv_tap" in dmg:             # the thick-oxide NWell on VDD instead of VDDH
-            made["nwell_on_vdd"] = damage.nwell_tied_to_vdd(ref, out / "nwell_on_vdd.gds", dmg["hv_tap"],
-                                                           dmg["hv_nwell_x"])
+        # every layout damage kind of data/spec.yaml that this cell gives a place for
+        made = {kind: damage.MAKERS[kind](lab, ref, out) for kind in damage.layout_kinds(lab)}
         jobs.append((f"{lab.name}:reference", ref, lab.folder, work / lab.name / "grade"))
         jobs += [(f"{lab.name}:{kind}", gds, lab.folder, None) for kind, gds in made.items()]
     with timed("grade references + damaged"):
@@ -143,6 +125,7 @@ def pytest_terminal_summary(terminalreporter):
     total = time.time() - T_START
     cells = len(build.lab_folders())
     fixed = sum(v for k, v in STAGE_TIMES.items() if k in FIXED)
+    land = spec.landing()
     lines = [f"test stage times ({JOBS} jobs, {cells} cells):"]
     parts = {k: v for k, v in STAGE_TIMES.items() if k.startswith("  of which")}   # inside stages above
     lines += [f"  {name:42s} {secs / 60:6.1f} min{'  (fixed)' if name in FIXED else ''}"
@@ -151,7 +134,9 @@ def pytest_terminal_summary(terminalreporter):
               for name, secs in parts.items()]
     lines += [f"  {'make test total':42s} {total / 60:6.1f} min",
               f"  per-cell cost: (total - fixed stages) / cells = {(total - fixed) / 60:.1f} / {cells} = "
-              f"{(total - fixed) / 60 / cells:.2f} min per cell on {JOBS} CPUs"]
+              f"{(total - fixed) / 60 / cells:.2f} min per cell on {JOBS} CPUs",
+              f"  budget (data/spec.yaml landing): {land['budget_minutes']} min on {land['budget_cores']} cores, "
+              f"{land['per_cell_minutes']} min per cell"]
     text = "\n".join(lines)
     terminalreporter.write_line(text)
     out = REPO / "build" / "test-stage-times.txt"

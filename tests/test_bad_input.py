@@ -103,7 +103,7 @@ def test_checker_cli_touches_nothing_and_prints_grade(tmp_path, references):
     before = sorted(os.listdir(tmp_path)), sorted(os.listdir(LAB))
     for args in ([str(garbage)], [str(garbage), "--json"]):
         proc = subprocess.run([sys.executable, str(LAB / "checker.py"), *args], capture_output=True, text=True,
-                              cwd=tmp_path, timeout=300)
+                              cwd=tmp_path)     # bounded by the checker's count limits
         assert proc.returncode == 0 and "Traceback" not in proc.stderr + proc.stdout
         if "--json" in args:
             data = json.loads(proc.stdout)
@@ -112,8 +112,8 @@ def test_checker_cli_touches_nothing_and_prints_grade(tmp_path, references):
             assert proc.stdout.strip().splitlines()[-1] == "grade: 0/100"
     assert (sorted(os.listdir(tmp_path)), sorted(os.listdir(LAB))) == before
     proc = subprocess.run([sys.executable, str(LAB / "checker.py"), odd.name, "--keep", "run1", "--report", "pages",
-                           "--gradescope", "gs/results.json"], capture_output=True, text=True, cwd=tmp_path,
-                          timeout=900)
+                           "--gradescope", "gs/results.json"], capture_output=True, text=True,
+                          cwd=tmp_path)     # bounded by the checker's count limits, not seconds
     assert proc.stdout.strip().splitlines()[-1] == "grade: 100/100", proc.stdout + proc.stderr
     assert sorted(os.listdir(tmp_path)) == sorted(before[0] + ["gs", "pages", "run1"])
     assert sorted(os.listdir(LAB)) == before[1]

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
-from forge import build, damage, gradescope, grading, normalise, objectives, signoff, variants
+from forge import build, damage, gradescope, grading, normalise, objectives, signoff, spec, variants
 from forge.tech import KIT
 
 LABS = [grading.Lab(f).name for f in build.lab_folders()]
@@ -45,9 +45,7 @@ def test_spacing_cut_fails_drc(graded, lab):
 
 # every connectivity damage a lab's cell.yaml places (a one-input cell has no inputs to swap)
 CONNECTIVITY = [(lab.name, kind) for lab in map(grading.Lab, build.lab_folders())
-                for kind, key in (("contact_removed", "contact_of"), ("inputs_swapped", "swap_inputs"),
-                                  ("inner_node_cut", "cut_node"))
-                if key in lab.spec["damage"]]
+                for kind in ("contact_removed", "inputs_swapped", "inner_node_cut") if kind in damage.layout_kinds(lab)]
 
 
 @pytest.mark.parametrize("lab,kind", CONNECTIVITY)
@@ -55,9 +53,9 @@ def test_connectivity_damage_fails_lvs(graded, lab, kind):
     report = graded[f"{lab}:{kind}"]
     assert stage(report, "drc").points == grading.POINTS["drc"], report.reasons
     assert stage(report, "lvs").points == 0 and "do not match" in stage(report, "lvs").reason
-    if kind in ("inputs_swapped", "inner_node_cut"):     # the extracted layout misbehaves too
-        assert stage(report, "sim_typ").points == 0 and "differ from the Verilog model" in stage(report, "sim_typ").reason
-        assert stage(report, "sim_slow").points == 0
+    also = spec.damage_kinds()[kind].get("also", [])   # the extracted layout misbehaves too
+    for name in also:
+        assert stage(report, name).points == 0 and "differ from the Verilog model" in stage(report, name).reason
     assert report.grade < 100
 
 
@@ -109,7 +107,7 @@ def student_pcell_gds(out: Path):
     env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
     out.parent.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run(["klayout", "-zz", "-rd", f"out={out}", "-r", str(STUDENT_SCRIPT)],
-                          capture_output=True, text=True, env=env, timeout=300)
+                          capture_output=True, text=True, env=env)     # our script: no time limit
     assert proc.returncode == 0 and out.exists(), proc.stdout + proc.stderr
     return out
 
@@ -180,7 +178,8 @@ def test_lab1_grades_rise_fall_balance(extra_grades):
     worst = max(obj.data["figures"]["rise_fall_mismatch"]["mismatch_pct"].values())
     assert f"{worst:.1f} %" in obj.reason
     ref = grading.Lab(grading.find_lab(LAB1)).reference()["objective"]["rise_fall_mismatch"]["mismatch_pct"]
-    assert f"the reference's is {max(ref.values()):.1f} %, within 3 points passes" in obj.reason
+    band = spec.objectives(grading.Lab(grading.find_lab(LAB1)).cell)[0]["band_pct"]
+    assert f"the reference's is {max(ref.values()):.1f} %, within {band} points passes" in obj.reason
 
 
 @pytest.mark.parametrize("lab", LABS)
@@ -297,11 +296,11 @@ def test_make_grade_resolves_names(tmp_path):
     garbage = tmp_path / "garbage.gds"
     garbage.write_text("not a layout\n")
     proc = subprocess.run(["make", "-s", "grade", "LAB=lab10", f"GDS={garbage}"], cwd=REPO, capture_output=True,
-                          text=True, timeout=120)
+                          text=True)     # the checker's bounds are counts
     assert proc.returncode != 0 and len(proc.stderr.strip().splitlines()[0]) > 0
     assert proc.stderr.startswith("error: 'lab10' is ambiguous; valid names:"), proc.stderr
     proc = subprocess.run(["make", "-s", "grade", "CELL=fs_ls_down_en", f"GDS={garbage}"], cwd=REPO,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     assert proc.stdout.strip().splitlines()[0].startswith("lab10_isolation/fs_ls_down_en / fs_ls_down_en")
     assert proc.stdout.strip().splitlines()[-1] == "grade: 0/100"
 
@@ -323,10 +322,13 @@ def test_off_grid_points_cost_the_drc_points(tmp_path):
 def test_objective_judges_use_the_stated_bands():
     """The judges pass at the band and fail just beyond it (no measurement needed)."""
     ref = {"mismatch_pct": {"a": 1.0}, "trans_ps": {"a": [25, 25]}}
-    obj = {"corner": "typ", "band_pct": 3}
+    obj = spec.objectives("fs_clkbuf_pair")[0]
+    band = obj["band_pct"]
     figs = lambda m: {"mismatch_pct": {"a": m}, "trans_ps": {"a": [30, 25]}, "delay_ps": {}}  # noqa: E731
-    assert objectives.judge_mismatch(obj, figs(4.0), ref)[0] and not objectives.judge_mismatch(obj, figs(4.1), ref)[0]
-    hold = {"corner": "slow", "min_ratio": 0.5}
+    assert objectives.judge_mismatch(obj, figs(1.0 + band), ref)[0]
+    assert not objectives.judge_mismatch(obj, figs(1.0 + band + 0.1), ref)[0]
+    hold = spec.objectives("fs_c2mos_n")[0]
     ref = {"hold_ns": 1000.0, "bounded": False, "min_clock_MHz": 0.5}
     got = lambda t: {"hold_ns": t, "bounded": False, "min_clock_MHz": 1e3 / (2 * t)}  # noqa: E731
-    assert objectives.judge_hold(hold, got(500.0), ref)[0] and not objectives.judge_hold(hold, got(499.0), ref)[0]
+    at = 1000.0 * hold["min_ratio"]
+    assert objectives.judge_hold(hold, got(at), ref)[0] and not objectives.judge_hold(hold, got(at - 1.0), ref)[0]

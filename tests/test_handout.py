@@ -20,7 +20,7 @@ GRADED = ("lab01", "lab09")      # full checker runs on a thin-oxide and the VDD
 def handouts(tmp_path_factory):
     root = tmp_path_factory.mktemp("handout")
     proc = subprocess.run(["make", "-s", "handouts", f"HANDOUT_OUT={root}", f"PY={sys.executable}"],
-                          cwd=REPO, capture_output=True, text=True, timeout=600)
+                          cwd=REPO, capture_output=True, text=True)     # our make target: no time limit
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     return root
 
@@ -59,7 +59,7 @@ def test_starter_is_graded_by_the_checker(handouts):
     def run(lab):
         gds = handout.folder_of(lab, handouts) / f"{lab.cell}_starter.gds"
         proc = subprocess.run([sys.executable, str(lab.folder / "checker.py"), str(gds), "--json"],
-                              capture_output=True, text=True, timeout=900)
+                              capture_output=True, text=True)     # the checker's bounds are counts
         return lab, proc
 
     with ThreadPoolExecutor(len(labs)) as pool:
@@ -75,3 +75,18 @@ def test_starter_is_graded_by_the_checker(handouts):
             for corner in CORNERS:
                 assert stages[f"sim_{corner}"]["points"] == 0, stages[f"sim_{corner}"]
                 assert "has no transistors: draw the" in stages[f"sim_{corner}"]["reason"], stages[f"sim_{corner}"]
+
+
+def test_lab_sheet_names_the_thesis_sections_it_cites(tmp_path):
+    """The thesis is found by its title in the reference index; a sheet citing it names each section's
+    title (lab 5: 3.5.2 Toggle), and without the index the handout stops naming where it looked."""
+    lab = next(lab for lab in LABS if lab.name.startswith("lab05"))
+    text = handout.sheet(lab)
+    sections = handout.thesis_sections()
+    assert handout.thesis_refs(lab) == ["3.5.2", "2.2.2", "6.1"]
+    for ref in handout.thesis_refs(lab):
+        assert f"{ref} {sections[ref]}" in text, (ref, text)
+    assert "3.5.2 Toggle" in text and handout.THESIS_TITLE in text
+    with pytest.raises(FileNotFoundError) as err:
+        handout.thesis_path([tmp_path])
+    assert str(tmp_path / "INDEX.md") in str(err.value) and handout.THESIS_TITLE in str(err.value)

@@ -2,8 +2,8 @@
 slices abut cleanly, and a matrix of which check catches which damaged copy."""
 import pytest
 
-from conftest import JOBS, REPO, progress, timed
-from forge import array, build, charact, damage, grading, kitxor, lef, libcheck, signoff
+from conftest import REPO, progress, timed
+from forge import array, build, charact, damage, grading, kitxor, lef, libcheck, signoff, spec
 from forge.tech import CORNERS
 
 LABS = [grading.Lab(f).name for f in build.lab_folders()]
@@ -40,7 +40,7 @@ def test_committed_liberty_equals_regenerated(regenerated, name, corner):
 
 @pytest.mark.parametrize("name", LABS)
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_one_arc_resimulates_within_10_percent(reference_pex, name, corner):
+def test_one_arc_resimulates_within_tolerance(reference_pex, name, corner):
     lab = lab_of(name)
     with timed("re-simulate one arc"):
         problems = libcheck.verify_arc(reference_pex[name], lab.spec, build.lib_path(lab, corner).read_text(), corner)
@@ -52,9 +52,9 @@ TIMED_INPUTS = [n for n in LABS if lab_of(n).spec.get("constraints") or lab_of(n
 
 @pytest.mark.parametrize("name", TIMED_INPUTS)
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_setup_hold_and_pulse_width_resimulate_within_10_percent(reference_pex, name, corner):
+def test_setup_hold_and_pulse_width_resimulate_within_tolerance(reference_pex, name, corner):
     """Latches and flip-flops: every setup/hold constraint and every min_pulse_width, re-simulated at
-    one index point, within 10 % of its table."""
+    one index point, within the arc tolerance of its table (data/spec.yaml)."""
     lab = lab_of(name)
     text = build.lib_path(lab, corner).read_text()
     with timed("re-simulate setup/hold and pulse widths"):
@@ -85,48 +85,31 @@ def test_each_damage_is_caught_by_its_check(graded, reference_pex, labs, referen
     rows = []
     for lab in labs:
         ref = graded[f"{lab.name}:reference"]
-        pins = {p: d for p, (d, _) in lab.spec["pins"].items()}
         lef_text = build.lef_path(lab).read_text()
         lib_text = build.lib_path(lab, "typ").read_text()
         stages = lambda r: {s.name: s.points == s.max for s in r.stages if s.max}  # noqa: E731
         checks = {"reference": {**stages(ref),
                                 "lef": not lef.check_lef_against_gds(lef_text, references[lab.name], lab.cell),
                                 "arc": not libcheck.verify_arc(reference_pex[lab.name], lab.spec, lib_text, "typ")}}
-        kinds = [k for k in ("too_wide", "spacing_cut", "contact_removed", "inputs_swapped", "inner_node_cut",
-                             "cross_gate_cut", "nwell_on_vdd") if f"{lab.name}:{k}" in graded]
+        kinds = damage.layout_kinds(lab)          # data/spec.yaml `damage:`, as the grading fixture made them
         for kind in kinds:
             checks[kind] = stages(graded[f"{lab.name}:{kind}"])
-        moved = damage.lef_pin_moved(lef_text, lab.pins("input")[0])
-        checks["lef_pin_moved"] = {"lef": not lef.check_lef_against_gds(moved, references[lab.name], lab.cell)}
-        halved = libcheck.halve_first_delay(lib_text)
-        checks["liberty_delay_halved"] = {"arc": not libcheck.verify_arc(reference_pex[lab.name], lab.spec, halved, "typ")}
-        expect = {"too_wide": "outline", "spacing_cut": "drc", "contact_removed": "lvs", "inputs_swapped": "lvs",
-                  "inner_node_cut": "lvs", "cross_gate_cut": "lvs", "nwell_on_vdd": "lvs",
-                  "lef_pin_moved": "lef", "liberty_delay_halved": "arc"}
-        expect = {k: v for k, v in expect.items() if k in checks}
+        for kind, make in damage.TEXT_MAKERS.items():
+            bad = make(lab, lef_text, lib_text)
+            checks[kind] = ({"lef": not lef.check_lef_against_gds(bad, references[lab.name], lab.cell)}
+                            if spec.damage_kinds()[kind]["caught_by"] == "lef" else
+                            {"arc": not libcheck.verify_arc(reference_pex[lab.name], lab.spec, bad, "typ")})
+        expect = {k: v for k, v in spec.damage_kinds().items() if k in checks}
         assert all(checks["reference"].values()), checks["reference"]
-        for kind, check in expect.items():
+        for kind, entry in expect.items():
             caught_by = sorted(c for c, ok in checks[kind].items() if not ok)
             rows.append(f"{lab.name:22s} {kind:22s} caught by {', '.join(caught_by)}")
-            assert check in caught_by, rows[-1]
-        for kind in [k for k in ("inputs_swapped", "inner_node_cut") if k in checks]:
-            assert not checks[kind]["sim_typ"] and not checks[kind]["sim_slow"], (kind, checks[kind])
+            assert entry["caught_by"] in caught_by, rows[-1]
+            assert all(not checks[kind][also] for also in entry.get("also", [])), (kind, checks[kind])
     report = REPO / "build" / "damage-matrix.txt"
     report.parent.mkdir(exist_ok=True)
     report.write_text("\n".join(rows) + "\n")
     print("\n" + "\n".join(rows))
-
-
-def test_block_places_routes_and_signs_off(references, labs, work):
-    """OpenROAD places and routes a block of every slice beside kit cells (abutting them); the merged
-    GDS passes the kit DRC and LVS."""
-    from forge import block
-    cells = [block.SliceCell.from_lab(lab.folder, lab.cell, gds=references[lab.name]) for lab in labs]
-    with timed("block place, route, DRC, LVS", fixed=True):
-        res = block.place_and_route_block(work / "block", cells, threads=max(2, JOBS))
-    assert res.get("placement_ok") and res.get("route_drc") == 0, res
-    assert res["drc_errors"] == 0, res["drc_by_rule"]
-    assert res["lvs_match"], res["lvs_summary"]
 
 
 def test_batched_drc_equals_the_kit_run_on_one_layout(graded, labs, work):

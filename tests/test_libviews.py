@@ -9,9 +9,9 @@ import pytest
 from forge import damage, libviews, sta
 from forge.grading import Lab
 from forge.libviews import LEF_FILE, LIB_DIR, VERILOG_FILE, liberty_file
-from forge.tech import LIB_SUFFIX
+from forge.tech import LIB_SUFFIX, PLATFORM
 
-TECH_LEF = "/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
+TECH_LEF = str(PLATFORM / "lef" / "sg13g2_tech.lef")
 LABS = libviews.all_labs()
 CELLS = sorted(lab.cell for lab in LABS)
 FILES = [liberty_file(c) for c in LIB_SUFFIX] + [LEF_FILE, VERILOG_FILE]
@@ -62,7 +62,7 @@ def test_openroad_reads_the_merged_lef():
 def test_icarus_compiles_the_merged_verilog_with_every_cell(tmp_path):
     vvp = tmp_path / "forge_slices.vvp"
     proc = subprocess.run(["iverilog", "-Wall", "-o", str(vvp), str(LIB_DIR / VERILOG_FILE)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)     # our merged Verilog: no time limit
     assert proc.returncode == 0 and not proc.stderr.strip(), proc.stdout + proc.stderr
     # every module Icarus elaborated, by its definition name
     modules = sorted(set(re.findall(r'^\S+ \.scope module, "[^"]+" "([^"]+)"', vvp.read_text(), re.M)))
@@ -109,7 +109,7 @@ def test_merger_takes_either_per_cell_library_name(tmp_path):
     """Per-cell files named `forge_slices_<suffix>` (shared) or `<cell>_<suffix>` merge to the same text."""
     lab = labs_with_liberty("typ")[0]
     merged = {}
-    for name in ("forge_slices_typ_1p20V_25C", f"{lab.cell}_typ_1p20V_25C"):
+    for name in (f"forge_slices_{LIB_SUFFIX['typ']}", f"{lab.cell}_{LIB_SUFFIX['typ']}"):
         copy = copy_cell(lab, tmp_path / name / lab.cell)
         path = libviews.cell_liberty(copy, "typ")
         text = re.sub(r"^library \(\S+\)", f"library ({name})", path.read_text(), count=1, flags=re.M)
@@ -120,5 +120,5 @@ def test_merger_takes_either_per_cell_library_name(tmp_path):
         path.write_text(text)
         merged[name] = libviews.merge_liberty([copy], "typ")
     assert len(set(merged.values())) == 1
-    assert "library (forge_slices_typ_1p20V_25C) {" in merged[name]
+    assert f"library (forge_slices_{LIB_SUFFIX['typ']}) {{" in merged[name]
     assert f"library ({lab.cell}_" not in merged[name] and f"conditions ({lab.cell}_" not in merged[name]

@@ -47,7 +47,7 @@ def student_layouts(work):
     env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
     with timed("draw the student PCell layouts"):
         proc = subprocess.run(["klayout", "-zz", "-rd", f"jobs_path={out / 'jobs.json'}", "-r", str(out / "runner.py")],
-                              capture_output=True, text=True, env=env, timeout=600)
+                              capture_output=True, text=True, env=env)     # our scripts: no time limit
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     return {name: Path(job["out"]) for name, job in jobs.items()}
 

@@ -4,10 +4,10 @@ import re
 import pytest
 
 from forge import build, damage, grading, lef, sta
-from forge.tech import CORNERS, LAYER, REPO
+from forge.tech import CORNERS, LAYER, PLATFORM, REPO
 
 LABS = [grading.Lab(f).name for f in build.lab_folders()]
-TECH_LEF = "/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
+TECH_LEF = str(PLATFORM / "lef" / "sg13g2_tech.lef")
 
 
 def lab_of(name):

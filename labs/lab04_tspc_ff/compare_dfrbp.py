@@ -42,7 +42,8 @@ sys.path.insert(0, str(REPO))
 import numpy as np  # noqa: E402
 import yaml  # noqa: E402
 
-from forge import build, grading, kitref, signoff, sim  # noqa: E402
+from forge import build, grading, kitref, signoff, sim, unmet  # noqa: E402
+from forge.spec import labs  # noqa: E402
 from forge.tech import BUILD, CORNERS, STDCELL, cpus  # noqa: E402
 
 KIT_CELL = "sg13g2_dfrbp_1"
@@ -52,7 +53,7 @@ PERIOD_S = 2e-9                   # bench clock (50 %)
 LOAD_F = 13.7e-15
 SMALL_F = 1e-15                   # the output's load in the toggle, energy and constraint benches
 FANOUT = 4
-AIMS = {"clk_q": 0.6, "energy": 0.5, "fmax": 2.0}   # design targets against the kit cell (never a mark)
+AIMS = labs()[HERE.name]["aims"]   # design aims against the kit cell (data/spec.yaml; never a mark)
 
 
 @dataclass
@@ -408,7 +409,7 @@ def table(res, corners):
             aim_text = f"{'>=' if aim == 'fmax' else '<='} {want} x"
             for n, r in zip(names[:2], ratios):
                 if not (r >= want if aim == "fmax" else r <= want):
-                    missed.append((n, label, k, r, aim_text))
+                    missed.append((n, label, k, r, aim_text, key, aim))
         cols = []
         for n, v in zip(names, vals):
             text = f"{v * scale:.1f} {unit}"
@@ -440,6 +441,13 @@ def main(argv=None):
     return 0
 
 
+def cause(cell, corner, key, aim):
+    """The row's cause in docs/unmet.md: the ratio in compare_dfrbp.yaml past the spec's aim."""
+    path = "/".join((corner,) + key)
+    return unmet.aim_cause(f"labs/{HERE.name}/compare_dfrbp.yaml", f"{cell}/{path}", f"{KIT_CELL}/{path}",
+                           "below" if aim == "fmax" else "above", f"labs/{HERE.name}/aims/{aim}")
+
+
 def write(res, lines, missed):
     (HERE / "compare_dfrbp.yaml").write_text(
         "# Written by compare_dfrbp.py --write: measured on the extracted cells; seconds, joules, watts, hertz\n"
@@ -457,11 +465,12 @@ def write(res, lines, missed):
     start, end = "<!-- table: compare_dfrbp.py --write -->", "<!-- end of table -->"
     text = text[:text.index(start) + len(start)] + "\n" + "\n".join(lines) + "\n" + text[text.index(end):]
     doc.write_text(text)
-    unmet = REPO / "docs" / "unmet.md"
-    rows = [r for r in unmet.read_text().splitlines() if "compare_dfrbp.py" not in r]
+    unmet_md = REPO / "docs" / "unmet.md"
+    rows = [r for r in unmet_md.read_text().splitlines() if "compare_dfrbp.py" not in r]
     rows += [f"| lab 4 `{n}` {label} ({k}) against sg13g2_dfrbp_1 | {r:.2f} x | {aim} | "
-             f"labs/lab04_tspc_ff/compare_dfrbp.py |" for n, label, k, r, aim in missed]
-    unmet.write_text("\n".join(rows) + "\n")
+             f"labs/lab04_tspc_ff/compare_dfrbp.py | {cause(n, k, key, name)} |"
+             for n, label, k, r, aim, key, name in missed]
+    unmet_md.write_text("\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":

@@ -23,9 +23,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 import klayout.db as kdb  # noqa: E402
-import yaml  # noqa: E402
 
 from forge import sim  # noqa: E402
+from forge.grading import cell_spec  # noqa: E402
 from forge.layout import FRAME, H, TRACKS, VDD_Y, write_gds  # noqa: E402
 from forge.tech import BUILD, CORNERS, LAYER, RUN_LVS, TOOLS_PYTHON  # noqa: E402
 
@@ -53,7 +53,7 @@ def stage_spec(base, k):
 def build_column(out: Path) -> Path:
     """Draw the three stage variants and stack six of them (no mirror: both edges are VSS rails)."""
     from forge.dynamic import flip_flop
-    base = yaml.safe_load((HERE / "fs_tspc_pff" / "cell.yaml").read_text())
+    base = cell_spec(HERE / "fs_tspc_pff")
     variants = {}
     for k in range(3):
         spec = stage_spec(base, k)

@@ -49,7 +49,6 @@ cell: fs_cla{n}
 title: Carry-lookahead stage, {n} input{'s' if n > 1 else ''} (NAND precharge PP + SP)
 outline:
   width: {width}       # nm: the last input's track at {TRACK_X[n - 1]} + 0.48 um
-  height: 7560
 pins:
   CLK: [input, CLKB]
 {pins}
@@ -70,14 +69,9 @@ dynamic:              # held nodes: CO while CLK is high, nd while CLK is low
   states:
     - {{set: {st(0)}, level: 1}}                     # CO high, then CLK rises: CO held high
     - {{set: {st(0, 'A0')}, level: 0}}                    # CO low, then CLK rises: CO held low
-objectives:           # the lab's lesson, graded on the extracted netlist (forge/objectives.py)
-  - {{measure: single_zero, corner: slow, period_ns: {DESIGN_PERIOD_NS}, max_ratio: 1.25}}   # one input low after
-                        # all ones: CO settles within half the clock and 1.25 x the reference's time
 damage:               # where the test suite damages copies of the reference
 {damage(n)}"""
 
-
-DESIGN_PERIOD_NS = 2.0   # the design clock of labs 5 and 6: the toggle divides at slow with 2 ns, not 1.5 ns
 
 
 def damage(n):

@@ -95,7 +95,6 @@ title: Counter bit slice, bit {i} ({what}, then the toggle)
 bit: {i}
 outline:
   width: {WIDTH}       # nm: the column's tracks up to the VDD strap at {WIDTH - 480} + 0.48 um
-  height: 7560
 pins:
   CLK: [input, CLKB]
 {pins + chr(10) if pins else ''}  PRE_N: [input, PRE_N{i}]

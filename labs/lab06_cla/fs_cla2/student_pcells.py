@@ -1,5 +1,5 @@
 # A student's fs_cla2 drawn as the lab hands it out: the starter layout opened in KLayout, the kit's
-# SG13_dev nmos/pmos PCells placed in the lower row and wired by hand, with the drawing helpers of the
+# SG13_dev nmos/pmos PCells placed in the lower row and wired by hand, with the drawing functions of the
 # student's lab 5 toggle (labs/lab05_toggle/student_pcells.py). Written for the test suite; it shares no
 # code with generator.py. Lab 7's student bit slice draws this same stage with one input (cla() below).
 #

@@ -10,7 +10,8 @@ holds, switching at the lowest VDD), and a grade with the reason for every mark.
 (`docs/extraction.md` says why two extractors).
 
 The labs build a bit-sliced TSPC pulse counter (the circuit description is the pulse-counter
-thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V domain.
+thesis, "4-7GHz Tunable Programmable Pulse Generator in 65nm CMOS", found by its title in the
+reference documents' index), re-sized for SG13G2 and programmed from a 3.3 V domain.
 
 ## Two commands
 
@@ -18,8 +19,9 @@ thesis in `../shared/seeds/`), re-sized for SG13G2 and programmed from a 3.3 V d
 make setup     # install everything on a fresh machine (idempotent; a second run takes seconds)
 make           # build every lab's reference, grade it with its own checker, regenerate LEF,
                # Liberty and datasheet; print one table
-make test      # the landing check (pytest); .ci/run runs `make setup && make test`, then prints
-               # stage minutes, the per-cell cost and docs/unmet.md
+make test      # the landing check (pytest); .ci/run runs `make setup && make test` (empty HOME),
+               # then prints stage minutes, the per-cell cost and the list of figures not yet
+               # met (make unmet)
 ```
 
 Grade a student's layout: `make grade CELL=fs_c2mos_n GDS=path/to/student.gds` (or by the lab's
@@ -37,7 +39,7 @@ header) and `forge_slices.v` (every cell's Verilog model). `forge/libviews.py` m
 per-cell files; a run of `make` over all labs rebuilds them at the end, and `make libviews` rebuilds
 only `lib/` from the committed per-cell views. A missing per-cell view is an error naming the file,
 never a cell left out. `tests/test_libviews.py` checks that `lib/` equals a rebuild byte for byte,
-that OpenSTA reads the three Liberty files in one session and OpenROAD the LEF, listing every cell,
+that OpenSTA reads the three Liberty files in one run and OpenROAD the LEF, listing every cell,
 and that Icarus compiles the Verilog; the block test (`forge/block.py`) places and routes with them.
 
 ## Grading a course
@@ -45,7 +47,8 @@ and that Icarus compiles the Verilog; the block test (`forge/block.py`) places a
 `make grade-all LAB=lab02_c2mos/fs_c2mos_n DIR=submissions/` grades a folder of submissions, one
 file per student (file name = student id), side by side on every CPU the process may use: the
 readable layouts' kit DRC runs in a few batched runs (`forge/drcbatch.py`: the layouts placed
-40 um apart in one GDS, each marker given back to its layout), then each submission is graded by
+40 um apart in one GDS, each marker given back to its layout; a layout with shapes outside its
+outline's window runs the kit deck alone, as `checker.py` would), then each submission is graded by
 the same code as `checker.py`. It prints a line per finished submission and writes
 `submissions-grades/grades.csv` (student, grade, points per stage, first reason) and
 `reports/<student>.txt|json` (`OUT=dir` puts them elsewhere). `LAB` is a cell name, a lab folder
@@ -59,28 +62,55 @@ lab's `checker.py --json`); submit it with `sbatch`, then merge the reports into
 
 ## Figures not yet met, releases
 
-`docs/unmet.md` is the one list of stated targets not yet reached (a lab not yet built, a figure
-above its aim, a CI time over budget), one row each with the figure measured and the target.
-`.ci/run` prints it at the end; `make release VERSION=x.y.z` refuses to tag while it holds a row.
-No test is skipped or expected to fail (`tests/test_house_rules.py`, and a skipped test fails the
-session).
+`make unmet` prints the one list of stated targets not yet reached, computed by `forge/unmet.py`:
+the measured rows of `docs/unmet.md` (a figure past its aim, a CI time over budget: the figure
+measured, the target, where it is measured and its cause), then every part of the specification
+(`data/spec.yaml`) with nothing built behind it (a lab or cell without its folder, a cell's or the
+library's view missing, a damage kind without its maker in `forge/damage.py`, a corner without
+Liberty), then the rows whose cause no longer holds. A row's cause is a fact the list checks (a file
+holds a text, a figure of a YAML file is past the specification's aim, a kit folder holds only these
+files); a row whose cause is gone is stale and fails `tests/test_house_rules.py` until it is measured
+again and reworded or removed. `.ci/run` prints the list at the end; `make release VERSION=x.y.z`
+refuses to tag while it holds anything. No test is skipped or expected to fail
+(`tests/test_house_rules.py`, and a skipped test fails the run).
 
 ## What `make setup` installs
 
-- Debian packages only for tools missing from the machine image (ngspice, iverilog).
-  KLayout 0.30, Magic, OpenROAD/OpenSTA, the ihp-sg13g2 kit under `$PDK_ROOT` and the tools'
-  Python (`$PYTHON_EXE`, runs the kit's `run_drc.py`/`run_lvs.py`) come with the machine.
+`scripts/setup.sh` (as root; needs no HOME of its own):
+
+- Debian 13 packages with `apt-get`, each only when its command is missing (the image's builds in
+  `/usr/local/bin` are newer): `ngspice`, `klayout`, `xschem`, `iverilog`, `mawk` (awk, which xschem
+  netlists through), `make`, `git`, `bash`; and `libngspice0` when `ldconfig` knows no `libngspice.so`
+  (`forge/ngrun.py` loads it). `tests/test_setup.py` fails when the code runs a program or loads a library that is in
+  none of setup's lists, or when a list names one that nothing uses.
+- Checks, one line each for what is absent, then a non-zero exit: `openroad`, `sta` and `magic`
+  (no Debian 13 package, or a 2019 OpenSTA), `xschem` 3.4.7 or newer (Debian's 3.4.4 has no
+  `lvs_format`, so it cannot write the kit's LVS netlist: installed from Debian, it fails this
+  check), `iverilog`/`vvp` 13 or newer (Debian's 12 warns on the library's specify blocks under
+  `-Wall`); the ihp-sg13g2 kit under `$PDK_ROOT` with the
+  files we read (`run_drc.py`, `run_lvs.py`, ngspice `.spiceinit`, `xschemrc`, the Magic rc);
+  `$PYTHON_EXE` (runs the kit's `run_drc.py`/`run_lvs.py`) importing `klayout.db`; the
+  OpenROAD-flow-scripts platform `$FLOW_HOME/platforms/ihp-sg13g2` (block test, kit LEF); and
+  Python 3.12 (pyenv's under `$PYENV_ROOT`, `$HOME` or `/root`, or `python3.12` on `PATH`).
 - A Python 3.12 venv in `.venv` made with uv: `gdsfactory~=9.51.0 'gplugins[sax]~=2.1.0'
   pdk-schema scikit-rf pyyaml pytest`, then `ihp-gdsfactory==2.0.1 --no-deps` and `klayout-pex`.
   Our generators use gdsfactory with our own layer map (`forge/tech.py`, the kit's layer names;
   a test checks it against ihp-gdsfactory's `LayerMapIHP`), so the ~30 s `import ihp` is never paid.
 
+CI (`.ci/run`) runs `make setup` and `make test` with `CI=true` and HOME set to a new empty folder
+(XDG folders unset), so nothing leans on a developer's dotfiles or caches: uv, pip, matplotlib and
+KLayout make their folders there; xschem gets a HOME of its own per run (`forge/schematic.py`), as
+runs started together on a HOME without `.xschem` race to make it and some write no netlist, and
+`PDK=ihp-sg13g2` as ngspice does (a machine's own `PDK` may name another kit, and the kit's
+`xschemrc` then stops at that kit's missing files).
+
 ## Layout of the repository
 
 | where | what |
 |---|---|
-| `data/slice.yaml` | the slice frame and the counter-column Metal2 track plan (see `docs/slice.md`) |
-| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `normalise` the canonical layout a grade reads, `objectives` each lab's lesson measured, `report` the student's page, `gradescope` results.json, `damage` damaged copies and `variants` valid re-saves for the tests, `build` the main job, `libviews` the library-level views |
+| `data/spec.yaml` | the specification's values, once: corners, the slice frame, the landing check's limits, points, each lab's cells and objective limit, cell and library views, damage kinds, the block flow's SDC, derates and corner-RC pairs (read through `forge/spec.py`; `tests/test_spec.py` finds no second copy) |
+| `data/slice.yaml` | the slice's device plan and the counter-column Metal2 track plan (see `docs/slice.md`) |
+| `forge/` | shared package: `tech` layer map and kit paths, `layout` frame and CMOS stages, `hvlayout` thick-oxide stages, `dynamic` the TSPC stages and blocks of labs 2-3, `signoff` kit DRC/LVS and klayout-pex runners, `sim` ngspice benches, `model` Icarus runs of the Verilog models, `charact` NLDM characterisation and Liberty writer, `lef`, `sta` (OpenSTA/OpenROAD read checks), `datasheet`, `picture`, `kitref` (kit cells under the same bench), `grading` the checker framework, `normalise` the canonical layout a grade reads, `objectives` each lab's lesson measured, `report` the student's page, `gradescope` results.json, `damage` damaged copies and `variants` valid re-saves for the tests, `build` the main job, `libviews` the library-level views, `spec` the specification file, `unmet` the computed list of figures not yet met, `block` and `sdc` the block flow and its SDC, `ngrun` ngspice with a time-point limit |
 | `labs/labNN_<name>/` (or `labs/labNN_<name>/<cell>/` for a lab with several cells) | one lab: `cell.yaml` (outline, pins, sizing, arcs, objectives), hand netlist `.cdl`, `generator.py`, Verilog model `.v`, `tests/cases/stimulus.txt`, `checker.py`, LEF, Liberty per corner, `reference.yaml` (the reference's measured energy), `datasheet.md` |
 | `lib/` | library-level views merged from the cells' (see "Library views") |
 | `tests/` | the landing check |
@@ -100,7 +130,7 @@ session).
 | 5 toggle | `fs_toggle`: SP, PN and SN with the CI transistors, the dual-inverter locking loop (2 x minimum), preset PMOS (4 x) and clear NMOS (3 x), output inverter (B = bi, BN = !bi, the down-counter's output); CI low keeps the bit (1000 cycles at slow, 125 C; without the loop a 0 is lost in 99), CI high toggles it on every rising CLK edge; devices left of 7 um (`forge/dynamic.py: toggle`), Metal3 bridges to the B, BN, PRE_N, CI, CLR tracks; benches and sizing in [docs/counter-cells.md](docs/counter-cells.md) | complete: layout, LEF, models, Liberty at three corners (`ff` group, clock, preset and clear arcs), objective graded 100; CI setup/hold not yet (docs/unmet.md) |
 | 6 carry-lookahead stages (one folder per cell) | `fs_cla1` ... `fs_cla6`: NAND precharge PP then SP, CO = A0 & ... (on the CI track), one drawer (`forge/dynamic.py: cla`) and one writer (`make_cells.py`); every input PMOS 1.22 um (the first NAND's worst case copied, thesis 6.1); worst single-zero margin at slow and 500 MHz 753 ps (`fs_cla1`) to 673 ps (`fs_cla6`) | complete: layout, LEF, models, Liberty at three corners, objective graded 100 (`latch` group, opening-edge and evaluation arcs) |
 | 7 counter bit slice (one folder per cell) | `fs_bit0` ... `fs_bit6`: bit i of the 7-bit down-counter (thesis 3.5.4, figure 7.1), the carry-lookahead stage of lab 6 over the lower bits' BN (evaluates while CLK is low) and the toggle of lab 5 (at the rising edge) in series, CI a net inside the slice; `fs_bit0` the toggle alone with CI tied high; one drawer (`forge/dynamic.py: bit_slice`) and one writer (`make_cells.py`), 28.80 um wide (the column's tracks, [docs/slice.md](docs/slice.md)); `column.py`: b0 ... b6 stacked by abutment alone (`fs_count7`, 28.80 x 52.92 um), kit DRC and LVS clean, extracted (Magic) it counts down as the Verilog model at typ, slow and fast, up to 1.47 / 0.90 / 1.85 GHz (typ / slow / fast, `fmax.txt`) | complete: layout, LEF, models, Liberty (`ff` group, clock, preset and clear arcs) at three corners, graded 100; A0..A5 setup/hold and `min_pulse_width` not yet (docs/unmet.md) |
-| 11, optional E-TSPC | see the open issues | planned |
+| 11 pulse counter through the shifters, 12 optional E-TSPC divide-by-2/3 | as `data/spec.yaml` `labs:` names them | not yet built (listed by `make unmet`) |
 
 ## What a student is handed
 
@@ -132,12 +162,27 @@ the stimulus.
 `make grade CELL=<cell> GDS=<file> [ARGS="..."]` runs the cell's `checker.py`; options:
 `--json` (`{"grade", "max", "stages": [...], "reasons": [...]}`), `--keep DIR` (keep the run: DRC,
 LVS, extraction, decks; a relative folder is fine), `--report DIR` (one Markdown page per
-submission: grade table, reasons, and a KLayout picture of the layout with the DRC markers in red
-and the first net LVS could not match in blue), `--gradescope [FILE]` (Gradescope's `results.json`,
+submission: grade table, reasons, and a KLayout picture of the outline's window with the DRC markers in
+red and the first net LVS could not match in blue; shapes outside the window are named under it), `--gradescope [FILE]` (Gradescope's `results.json`,
 see `docs/gradescope.md`). The last line printed is `grade: N/100`. Bad input (not a GDS, empty, no
 or several top cells with shapes, a wrongly named top cell, huge files or hierarchies, labels that
 are not plain names) gets 0 and a reason, never a traceback. The checker works in its own temporary
 folder.
+
+**Limits are counts, never seconds.** Every run a grade starts is bounded by what it is given, checked
+before it runs (`data/spec.yaml` `limits:`, each with the need measured on the references, their
+re-saves and the student PCell layouts): a layout past a limit (flattened shapes, cells, vertices or
+merged polygons per layer and in all, coordinates) gets 0 with the limit named. Shapes on layers no
+check reads (TEXT 63/0 boxes) are dropped by the normalisation; Magic extracts only the layers that
+carry devices or connections, cut to the outline's window, and a layout with a device count past
+`extracted_devices` is not simulated. A shape beyond the outline (plus `outline_overhang_um`) fails
+the outline stage with its layer, place and distance; the kit DRC still runs on the whole layout and
+names it. ngspice runs through `forge/ngrun.py`, which drives ngspice's shared library and stops a
+run past `tran_points` accepted time points with that reason (ngspice has no such option); its
+Newton iteration limits are written into every deck. Bisections stop after a fixed number of steps
+(`forge/charact.py` `CONSTRAINT_STEPS`). Tools whose input is ours alone (Icarus on our models,
+xschem, OpenROAD and OpenSTA on our block) have no limit but that input.
+`scripts/bench_ngrun.py` runs the same decks through `ngspice -b` and the runner side by side.
 
 **Only the top cell's name is the student's.** Before grading, the file is normalised
 (`forge/normalise.py`) into one flat top cell with a 1 nm database unit, per layer the merged
@@ -157,8 +202,10 @@ compositions of them, and a lab 2 layout drawn with the kit's PCells
 | drc | 20 | kit DRC (`--no_density`) clean; the reason lists per rule the count, the kit's rule text and the first locations in um |
 | lvs | 20 | kit LVS against the hand netlist; the reason lists device counts per type (layout vs schematic), mislabelled, missing or shorted pins, and the nets and devices that do not match |
 | sim_typ, sim_slow, sim_fast | 10 each | the extracted netlist equals the Verilog model on the lab's stimulus at typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C; VDDH 3.6 V); the reason gives the vector, its time in ns, the inputs and the outputs that differ |
-| objective | 15 | the lab's lesson (cell.yaml `objectives:`, `forge/objectives.py`), measured on the extracted netlist when every corner works; per lab below |
+| objective | 15 | the lab's lesson (`data/spec.yaml` `labs: <lab>: objective`, `forge/objectives.py`), measured on the extracted netlist when every corner works; per lab below |
 | energy | 0 | energy per output transition at every corner and the delay, as ratios to the reference (`reference.yaml`, written by `make`) |
+
+Each objective's limit is stated once, in `data/spec.yaml` (`labs:`); the table says what it means.
 
 | lab | objective (15 points) |
 |---|---|
@@ -186,13 +233,21 @@ A lab without objectives gives their 15 points to the three corners (15 each).
 - committed LEF equals the regenerated one exactly; committed Liberty equals a fresh
   characterisation token for token, simulated numbers within 1 % (or 0.1 ps / fF / fJ);
   one arc per cell re-simulated within 10 % of its table at typ and slow; OpenSTA reads the
-  Liberty, OpenROAD the LEF;
+  Liberty, OpenROAD the LEF (the tolerances: `data/spec.yaml` `landing:`);
 - a KLayout XOR of Activ, GatPoly and Metal1 against every kit standard cell and the IO level
   shifters (origin- and bbox-aligned, mirrored, and as a sub-block of a slice) finds no twin;
 - OpenROAD places and routes a block of every slice beside abutting kit cells (double-height
   `DoubleSite` rows), VDDH included (Metal3 stripes over the up shifters' straps, Metal4 to a
-  third core ring), and the merged GDS passes the kit DRC and LVS;
-- damaged copies, each caught by its check (`build/damage-matrix.txt` lists which): one grid
+  third core ring), and the merged GDS passes the kit DRC and LVS; the block is extracted with
+  OpenRCX and timed by OpenSTA at typ, slow and fast with the SDC that `forge/sdc.py` writes from
+  `data/spec.yaml` `block:` (one clock on one port, input and output delays, max transition,
+  capacitance and fanout, early and late derates) and each corner's RC pair; OpenSTA's own
+  `write_sdc`, the Liberty it read and every net's capacitance against the paired SPEF are read back
+  and equal the specification, and a planted SDC value or RC set one step past `block.tolerance`
+  is caught while half a step is not (`tests/test_block.py`; worst slack per corner in
+  `build/block/timing.txt`, figures not met in `make unmet`);
+- damaged copies, each kind of `data/spec.yaml` `damage:` caught by the check it names
+  (`build/damage-matrix.txt` lists which; `forge/damage.py` `MAKERS` makes them): one grid
   step too wide (outline), a spacing cut (DRC), a gate's only contact removed (LVS), two inputs
   swapped and an inner node cut (LVS and simulation), a LEF pin moved off its shape (LEF check), a
   Liberty delay halved (arc re-simulation), lab 1 with unbalanced buffers (objective); bad inputs

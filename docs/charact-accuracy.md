@@ -9,9 +9,10 @@ Liberty at typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C):
 setup and hold by the same bisection as lab 3's latches). Regenerate the measured part with
 `.venv/bin/python -m forge.kitchar --out docs/charact-accuracy.md`.
 
-Bars (issue 15): median delay and transition error within 5 %, every point within 15 %, pin
-capacitance within 10 %. A figure beyond its bar is listed in `docs/unmet.md` with its value; the
-test fails when such a figure is missing from that list, or listed while it now meets its bar.
+Bars (data/spec.yaml `characteriser`): median delay and transition error within 5 %, every point
+within 15 %, pin capacitance within 10 %. A figure beyond its bar is listed in `docs/unmet.md` with
+its value; the test fails when such a figure is missing from that list, or listed while it now meets
+its bar.
 
 ## What changed, and what it bought
 
@@ -37,8 +38,9 @@ with the bench's settings and with a 1 ps step, side by side (worst error agains
 The largest errors are transitions of a few tens of picoseconds at 1 fF: ngspice's truncation control
 works on charge with a 10 fC floor (`chgtol`), above a 1 fF node's whole charge, so the step on such an
 edge is set by the edge's breakpoints alone. A 1e-15 floor cuts those errors three to five times for
-10 to 20 % more CPU time per arc; it is not taken: the landing check's 2-core budget (issue 9, 1.5
-minutes per cell) has no room for it (1.48 and 1.78 minutes in two runs of the same code).
+10 to 20 % more CPU time per arc; it is not taken: the landing check's 2-core budget
+(data/spec.yaml `landing`, 1.5 minutes per cell) has no room for it (1.48 and 1.78 minutes in two
+runs of the same code).
 
 ## Causes of what is still beyond a bar
 

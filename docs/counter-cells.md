@@ -1,7 +1,8 @@
 # The counter's toggle and carry-lookahead stages (labs 5 and 6)
 
-The pulse-counter thesis (`../shared/seeds/`, sections 2.2.2, 3.5.1, 3.5.2, 6.1) counts down with one
-TSPC toggle per bit and one carry-lookahead stage per bit above bit 0. Every figure below is measured
+The pulse-counter thesis ("4-7GHz Tunable Programmable Pulse Generator in 65nm CMOS", sections
+2.2.2, 3.5.1, 3.5.2, 6.1) counts down with one TSPC toggle per bit and one carry-lookahead stage per
+bit above bit 0. Every figure below is measured
 after extraction (Magic, as the checker extracts) with the kit's models by the lab folders' scripts;
 their output is committed beside them (`bench.txt`, `size_program.txt`, `size_wa.txt`). The design
 clock of labs 5 and 6 is 500 MHz (2 ns): the toggle divides by two at every corner with 2 ns, not
